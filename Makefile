@@ -1,0 +1,41 @@
+# klockring: `make` runs the typical transistor loop and prints its table; `make test` is CI's test.
+
+LEAVES  := ring_stage vtoi d2s outbuf div23 pfd cp lpf refbuf
+NETDIR  := build/netlist
+NETLISTS := $(foreach c,$(LEAVES),$(if $(wildcard analog/$(c).sch),$(NETDIR)/$(c).spice))
+CONFIG  := signoff/klockring.toml
+PYTHON  ?= python3
+# xschem needs $HOME/.xschem to exist, and runs started together need an in-memory undo.
+XSCHEM  := xschem -n -s -q -x --rcfile analog/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists loop test pytest signoff pending clean
+
+all: loop
+
+netlists: $(NETLISTS)
+
+$(NETDIR)/%.spice: analog/%.sch analog/xschemrc $(wildcard analog/symbols/*.sym)
+	@mkdir -p $(NETDIR) "$${HOME:-/tmp}/.xschem"
+	$(XSCHEM) -o $(NETDIR) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# The typical corner's whole transistor loop, with its table.
+loop: netlists
+	signoff sim $(CONFIG) loop --corner tt --out build/sim-loop
+	@cat build/sim-loop/spec/table.md
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every check, whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR do not.
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+test: netlists pytest signoff pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,354 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cp: current-steering charge pump, Icp = Iu*(8 + code), Iu = (vdd/2)/R0, dummy branch held at vctrl, replica-matched} 0 -260 0 0 0.3 0.3 {}
+T {The sources never stop: each switch pair steers its current between vctrl and the dummy node dum, which a follower holds at vctrl.} 0 -230 0 0 0.15 0.15 {}
+T {A replica unit pair at the node xr, which the replica amplifier holds at vctrl by setting vbp, makes one up unit equal one down unit at vctrl's level.} 0 -214 0 0 0.15 0.15 {}
+T {The reference current is vdd/2 over R0 in parallel with the code resistors, all of the filter's kind, so Icp*R of the filter holds over the resistor spread.} 0 -198 0 0 0.15 0.15 {}
+T {The code sets the reference current, Iu*(8 + code)/8, and both 8-unit arrays copy it: no switch sits in series with a source, and no leg is switched.} 0 -182 0 0 0.15 0.15 {}
+C {ipin.sym} 0 -520 0 0 {name=p1 lab=vdd}
+C {ipin.sym} 0 -500 0 0 {name=p2 lab=vss}
+C {ipin.sym} 0 -480 0 0 {name=p3 lab=up}
+C {ipin.sym} 0 -460 0 0 {name=p4 lab=upb}
+C {ipin.sym} 0 -440 0 0 {name=p5 lab=dn}
+C {ipin.sym} 0 -420 0 0 {name=p6 lab=dnb}
+C {ipin.sym} 0 -400 0 0 {name=p7 lab=c0}
+C {ipin.sym} 0 -380 0 0 {name=p8 lab=c1}
+C {ipin.sym} 0 -360 0 0 {name=p9 lab=c2}
+C {ipin.sym} 0 -340 0 0 {name=p10 lab=en}
+C {iopin.sym} 0 -320 0 0 {name=p11 lab=vctrl}
+C {nmos_lvt.sym} 0 0 0 0 {name=Nntb l=40n nfin=1}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vbt}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbt}
+C {lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
+T {Nntb: tail bias diode of the three amplifiers, 1 fin at 2*L (mirror)} -30 45 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 250 0 0 0 {name=Nrat l=40n nfin=2}
+C {lab_pin.sym} 270 -30 0 0 {name=l5 lab=ra_t}
+C {lab_pin.sym} 230 0 0 0 {name=l6 lab=vbt}
+C {lab_pin.sym} 270 0 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 270 30 0 0 {name=l8 lab=vss}
+T {Nrat: reference amplifier tail: 2 fins at 2*L off vbt, about 2 uA} 220 45 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 500 0 0 0 {name=Nrap l=20n nfin=4}
+C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=ra_a}
+C {lab_pin.sym} 480 0 0 0 {name=l10 lab=x0}
+C {lab_pin.sym} 520 0 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 520 30 0 0 {name=l12 lab=ra_t}
+T {Nrap: reference amplifier input pair, 4 fins each: weak inversion, so the common mode reaches down to 0.28 V} 470 45 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 750 0 0 0 {name=Nran l=20n nfin=4}
+C {lab_pin.sym} 770 -30 0 0 {name=l13 lab=g0}
+C {lab_pin.sym} 730 0 0 0 {name=l14 lab=half}
+C {lab_pin.sym} 770 0 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 770 30 0 0 {name=l16 lab=ra_t}
+T {Nran: reference amplifier input pair, other side (vdd/2 from the ladder)} 720 45 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 1000 0 0 0 {name=Nraa l=40n nfin=2}
+C {lab_pin.sym} 1020 -30 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l18 lab=ra_a}
+C {lab_pin.sym} 1020 0 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 1020 30 0 0 {name=l20 lab=ra_a}
+T {Nraa: reference amplifier mirror load, 2 fins at 2*L} 970 45 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 1250 0 0 0 {name=Nrao l=40n nfin=2}
+C {lab_pin.sym} 1270 -30 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 1230 0 0 0 {name=l22 lab=ra_a}
+C {lab_pin.sym} 1270 0 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 1270 30 0 0 {name=l24 lab=g0}
+T {Nrao: reference amplifier mirror output, as Nraa} 1220 45 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 0 200 0 0 {name=Nm0 l=40n nfin=4}
+C {lab_pin.sym} 20 170 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} -20 200 0 0 {name=l26 lab=g0}
+C {lab_pin.sym} 20 200 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 20 230 0 0 {name=l28 lab=x0}
+T {Nm0: reference PMOS, 4 fins at 2*L (mirror): carries vdd/2 over R0 and the switched code resistors, Iu*(8 + code)/8} -30 245 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 250 200 0 0 {name=Npoff1 l=40n nfin=1}
+C {lab_pin.sym} 270 170 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 230 200 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 270 200 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 270 230 0 0 {name=l32 lab=g0}
+T {Npoff1: en low: reference PMOS off, so vbn falls and every sink stops; 2*L against leakage} 220 245 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 500 200 0 0 {name=Nsc0 l=20n nfin=1}
+C {lab_pin.sym} 520 170 0 0 {name=l33 lab=k0}
+C {lab_pin.sym} 480 200 0 0 {name=l34 lab=c0}
+C {lab_pin.sym} 520 200 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 520 230 0 0 {name=l36 lab=vss}
+T {Nsc0: c0 high: adds R0b0 (one eighth of the reference current); 1 fin, its 5 to 10 kohm is about 1 % of 800 kohm} 470 245 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 750 200 0 0 {name=Nsc1 l=20n nfin=2}
+C {lab_pin.sym} 770 170 0 0 {name=l37 lab=k1}
+C {lab_pin.sym} 730 200 0 0 {name=l38 lab=c1}
+C {lab_pin.sym} 770 200 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 770 230 0 0 {name=l40 lab=vss}
+T {Nsc1: c1 high: adds R0b1; 2 fins keep the same share of 400 kohm as Nsc0 of its resistor} 720 245 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 1000 200 0 0 {name=Nsc2 l=20n nfin=4}
+C {lab_pin.sym} 1020 170 0 0 {name=l41 lab=k2}
+C {lab_pin.sym} 980 200 0 0 {name=l42 lab=c2}
+C {lab_pin.sym} 1020 200 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1020 230 0 0 {name=l44 lab=vss}
+T {Nsc2: c2 high: adds R0b2; 4 fins for 200 kohm} 970 245 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 1250 200 0 0 {name=Nmb l=40n nfin=4}
+C {lab_pin.sym} 1270 170 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1230 200 0 0 {name=l46 lab=g0}
+C {lab_pin.sym} 1270 200 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 1270 230 0 0 {name=l48 lab=vbn}
+T {Nmb: copy of the reference current, 4 fins at 2*L like Nm0} 1220 245 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 0 400 0 0 {name=Nmn l=40n nfin=2}
+C {lab_pin.sym} 20 370 0 0 {name=l49 lab=vbn}
+C {lab_pin.sym} -20 400 0 0 {name=l50 lab=vbn}
+C {lab_pin.sym} 20 400 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 20 430 0 0 {name=l52 lab=vss}
+T {Nmn: NMOS unit diode: 2 fins at 2*L = one unit, carries the reference current} -30 445 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 250 400 0 0 {name=Nrp l=40n nfin=8}
+C {lab_pin.sym} 270 370 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 230 400 0 0 {name=l54 lab=vbp}
+C {lab_pin.sym} 270 400 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 270 430 0 0 {name=l56 lab=rp}
+T {Nrp: replica up unit: 8 fins at 2*L (weak inversion keeps vbp inside the amplifier's range)} 220 445 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 500 400 0 0 {name=Nrps l=20n nfin=2}
+C {lab_pin.sym} 520 370 0 0 {name=l57 lab=rp}
+C {lab_pin.sym} 480 400 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 520 400 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 520 430 0 0 {name=l60 lab=xr}
+T {Nrps: replica up switch, always on: 2 fins for one unit, as Nsu has 16 for 8 units, so both drop alike} 470 445 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 750 400 0 0 {name=Nrns l=20n nfin=2}
+C {lab_pin.sym} 770 370 0 0 {name=l61 lab=xr}
+C {lab_pin.sym} 730 400 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 770 400 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 770 430 0 0 {name=l64 lab=rn}
+T {Nrns: replica down switch, always on: 2 fins for one unit, as Nsd} 720 445 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 1000 400 0 0 {name=Nrn l=40n nfin=2}
+C {lab_pin.sym} 1020 370 0 0 {name=l65 lab=rn}
+C {lab_pin.sym} 980 400 0 0 {name=l66 lab=vbn}
+C {lab_pin.sym} 1020 400 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1020 430 0 0 {name=l68 lab=vss}
+T {Nrn: replica down unit, 2 fins at 2*L} 970 445 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 1250 400 0 0 {name=Nrrt l=40n nfin=2}
+C {lab_pin.sym} 1270 370 0 0 {name=l69 lab=rr_t}
+C {lab_pin.sym} 1230 400 0 0 {name=l70 lab=vbt}
+C {lab_pin.sym} 1270 400 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1270 430 0 0 {name=l72 lab=vss}
+T {Nrrt: replica amplifier tail: 2 fins at 2*L off vbt, about 2 uA} 1220 445 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 0 600 0 0 {name=Nrrp l=20n nfin=4}
+C {lab_pin.sym} 20 570 0 0 {name=l73 lab=rr_a}
+C {lab_pin.sym} -20 600 0 0 {name=l74 lab=xr}
+C {lab_pin.sym} 20 600 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 20 630 0 0 {name=l76 lab=rr_t}
+T {Nrrp: replica amplifier input pair, 4 fins each: weak inversion, so the common mode reaches down to 0.28 V} -30 645 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 250 600 0 0 {name=Nrrn l=20n nfin=4}
+C {lab_pin.sym} 270 570 0 0 {name=l77 lab=vbp}
+C {lab_pin.sym} 230 600 0 0 {name=l78 lab=vctrl}
+C {lab_pin.sym} 270 600 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 270 630 0 0 {name=l80 lab=rr_t}
+T {Nrrn: replica amplifier input pair, other side (vctrl)} 220 645 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 500 600 0 0 {name=Nrra l=40n nfin=2}
+C {lab_pin.sym} 520 570 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 480 600 0 0 {name=l82 lab=rr_a}
+C {lab_pin.sym} 520 600 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 520 630 0 0 {name=l84 lab=rr_a}
+T {Nrra: replica amplifier mirror load, 2 fins at 2*L} 470 645 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 750 600 0 0 {name=Nrro l=40n nfin=2}
+C {lab_pin.sym} 770 570 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 730 600 0 0 {name=l86 lab=rr_a}
+C {lab_pin.sym} 770 600 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 770 630 0 0 {name=l88 lab=vbp}
+T {Nrro: replica amplifier mirror output, as Nrra} 720 645 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 1000 600 0 0 {name=Npoff2 l=40n nfin=1}
+C {lab_pin.sym} 1020 570 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 980 600 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 1020 600 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 1020 630 0 0 {name=l92 lab=vbp}
+T {Npoff2: en low: every PMOS source off; 2*L against leakage} 970 645 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 1250 600 0 0 {name=Nup l=40n nfin=64}
+C {lab_pin.sym} 1270 570 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 1230 600 0 0 {name=l94 lab=vbp}
+C {lab_pin.sym} 1270 600 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 1270 630 0 0 {name=l96 lab=pp}
+T {Nup: up source, 8 units of 8 fins at 2*L (mirror of Nrp): 8 x the reference current} 1220 645 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 0 800 0 0 {name=Ndn l=40n nfin=16}
+C {lab_pin.sym} 20 770 0 0 {name=l97 lab=nn}
+C {lab_pin.sym} -20 800 0 0 {name=l98 lab=vbn}
+C {lab_pin.sym} 20 800 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 20 830 0 0 {name=l100 lab=vss}
+T {Ndn: down sink, 8 units of 2 fins at 2*L (mirror of Nmn)} -30 845 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 250 800 0 0 {name=Nsu l=20n nfin=16}
+C {lab_pin.sym} 270 770 0 0 {name=l101 lab=pp}
+C {lab_pin.sym} 230 800 0 0 {name=l102 lab=upb}
+C {lab_pin.sym} 270 800 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 270 830 0 0 {name=l104 lab=vctrl}
+T {Nsu: up switch to vctrl: 16 fins for 8 to 15 units (drop no more than the replica's)} 220 845 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 500 800 0 0 {name=Nsud l=20n nfin=16}
+C {lab_pin.sym} 520 770 0 0 {name=l105 lab=pp}
+C {lab_pin.sym} 480 800 0 0 {name=l106 lab=up}
+C {lab_pin.sym} 520 800 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 520 830 0 0 {name=l108 lab=dum}
+T {Nsud: up switch to the dummy node: same as Nsu} 470 845 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 750 800 0 0 {name=Nsd l=20n nfin=16}
+C {lab_pin.sym} 770 770 0 0 {name=l109 lab=vctrl}
+C {lab_pin.sym} 730 800 0 0 {name=l110 lab=dn}
+C {lab_pin.sym} 770 800 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 770 830 0 0 {name=l112 lab=nn}
+T {Nsd: down switch from vctrl: 16 fins} 720 845 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 1000 800 0 0 {name=Nsdd l=20n nfin=16}
+C {lab_pin.sym} 1020 770 0 0 {name=l113 lab=dum}
+C {lab_pin.sym} 980 800 0 0 {name=l114 lab=dnb}
+C {lab_pin.sym} 1020 800 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1020 830 0 0 {name=l116 lab=nn}
+T {Nsdd: down switch from the dummy node: same as Nsd} 970 845 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 1250 800 0 0 {name=Nrdt l=40n nfin=4}
+C {lab_pin.sym} 1270 770 0 0 {name=l117 lab=rd_t}
+C {lab_pin.sym} 1230 800 0 0 {name=l118 lab=vbt}
+C {lab_pin.sym} 1270 800 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 1270 830 0 0 {name=l120 lab=vss}
+T {Nrdt: dummy follower tail: 4 fins at 2*L off vbt, about 4 uA} 1220 845 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 0 1000 0 0 {name=Nrdp l=20n nfin=4}
+C {lab_pin.sym} 20 970 0 0 {name=l121 lab=rd_a}
+C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=vctrl}
+C {lab_pin.sym} 20 1000 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 20 1030 0 0 {name=l124 lab=rd_t}
+T {Nrdp: dummy follower input pair, 4 fins each: weak inversion, so the common mode reaches down to 0.28 V} -30 1045 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 250 1000 0 0 {name=Nrdn l=20n nfin=4}
+C {lab_pin.sym} 270 970 0 0 {name=l125 lab=dum}
+C {lab_pin.sym} 230 1000 0 0 {name=l126 lab=dum}
+C {lab_pin.sym} 270 1000 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 270 1030 0 0 {name=l128 lab=rd_t}
+T {Nrdn: dummy follower input pair, other side (its output, unity gain)} 220 1045 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 500 1000 0 0 {name=Nrda l=40n nfin=2}
+C {lab_pin.sym} 520 970 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 480 1000 0 0 {name=l130 lab=rd_a}
+C {lab_pin.sym} 520 1000 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 520 1030 0 0 {name=l132 lab=rd_a}
+T {Nrda: dummy follower mirror load, 2 fins at 2*L} 470 1045 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 750 1000 0 0 {name=Nrdo l=40n nfin=2}
+C {lab_pin.sym} 770 970 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 730 1000 0 0 {name=l134 lab=rd_a}
+C {lab_pin.sym} 770 1000 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 770 1030 0 0 {name=l136 lab=dum}
+T {Nrdo: dummy follower mirror output, as Nrda} 720 1045 0 0 0.12 0.12 {}
+C {res.sym} 1000 1000 0 0 {name=Rtb value=\{400k*rscale\}}
+C {lab_pin.sym} 1000 970 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 1000 1030 0 0 {name=l138 lab=vbt}
+T {Rtb: tail bias resistor: about 1 uA into the 1-fin diode; always on, so the dummy follower holds its node (and the source drains) while the pump is off} 970 1045 0 0 0.12 0.12 {}
+C {res.sym} 1250 1000 0 0 {name=Rla value=\{200k*rscale\}}
+C {lab_pin.sym} 1250 970 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 1250 1030 0 0 {name=l140 lab=half}
+T {Rla: ladder top: the tap sits at vdd/2 (1.75 uA)} 1220 1045 0 0 0.12 0.12 {}
+C {res.sym} 0 1200 0 0 {name=Rlb value=\{200k*rscale\}}
+C {lab_pin.sym} 0 1170 0 0 {name=l141 lab=half}
+C {lab_pin.sym} 0 1230 0 0 {name=l142 lab=vss}
+T {Rlb: ladder bottom} -30 1245 0 0 0.12 0.12 {}
+C {res.sym} 250 1200 0 0 {name=R0 value=\{100k*rscale\}}
+C {lab_pin.sym} 250 1170 0 0 {name=l143 lab=x0}
+C {lab_pin.sym} 250 1230 0 0 {name=l144 lab=vss}
+T {R0: Iu = (vdd/2)/R0 = 3.5 uA at code 0, the same resistor kind as the filter, so Icp*R holds over rscale} 220 1245 0 0 0.12 0.12 {}
+C {res.sym} 500 1200 0 0 {name=R0b0 value=\{800k*rscale\}}
+C {lab_pin.sym} 500 1170 0 0 {name=l145 lab=x0}
+C {lab_pin.sym} 500 1230 0 0 {name=l146 lab=k0}
+T {R0b0: c0: one unit in eight more (8 x R0)} 470 1245 0 0 0.12 0.12 {}
+C {res.sym} 750 1200 0 0 {name=R0b1 value=\{400k*rscale\}}
+C {lab_pin.sym} 750 1170 0 0 {name=l147 lab=x0}
+C {lab_pin.sym} 750 1230 0 0 {name=l148 lab=k1}
+T {R0b1: c1: two units in eight more (4 x R0)} 720 1245 0 0 0.12 0.12 {}
+C {res.sym} 1000 1200 0 0 {name=R0b2 value=\{200k*rscale\}}
+C {lab_pin.sym} 1000 1170 0 0 {name=l149 lab=x0}
+C {lab_pin.sym} 1000 1230 0 0 {name=l150 lab=k2}
+T {R0b2: c2: four units in eight more (2 x R0)} 970 1245 0 0 0.12 0.12 {}
+C {cap.sym} 1250 1200 0 0 {name=Cc0 value=\{0.5p*cscale\}}
+C {lab_pin.sym} 1250 1170 0 0 {name=l151 lab=g0}
+C {lab_pin.sym} 1250 1230 0 0 {name=l152 lab=vdd}
+T {Cc0: compensation of the reference loop (dominant pole at g0)} 1220 1245 0 0 0.12 0.12 {}
+C {cap.sym} 0 1400 0 0 {name=Cbn value=\{0.2p*cscale\}}
+C {lab_pin.sym} 0 1370 0 0 {name=l153 lab=vbn}
+C {lab_pin.sym} 0 1430 0 0 {name=l154 lab=vss}
+T {Cbn: keeps vbn quiet when the down switches move the sink drains} -30 1445 0 0 0.12 0.12 {}
+C {cap.sym} 250 1400 0 0 {name=Ccr value=\{1p*cscale\}}
+C {lab_pin.sym} 250 1370 0 0 {name=l155 lab=vbp}
+C {lab_pin.sym} 250 1430 0 0 {name=l156 lab=vdd}
+T {Ccr: compensation of the replica loop (dominant pole at vbp)} 220 1445 0 0 0.12 0.12 {}
+C {cap.sym} 500 1400 0 0 {name=Cdum value=\{0.5p*cscale\}}
+C {lab_pin.sym} 500 1370 0 0 {name=l157 lab=dum}
+C {lab_pin.sym} 500 1430 0 0 {name=l158 lab=vss}
+T {Cdum: holds the dummy node through a one-sided pulse} 470 1445 0 0 0.12 0.12 {}
+C {cap.sym} 750 1400 0 0 {name=Cw_vbt value=\{cwire\}}
+C {lab_pin.sym} 750 1370 0 0 {name=l159 lab=vbt}
+C {lab_pin.sym} 750 1430 0 0 {name=l160 lab=vss}
+T {Cw_vbt: wire load of the local net vbt} 720 1445 0 0 0.12 0.12 {}
+C {cap.sym} 1000 1400 0 0 {name=Cw_half value=\{cwire\}}
+C {lab_pin.sym} 1000 1370 0 0 {name=l161 lab=half}
+C {lab_pin.sym} 1000 1430 0 0 {name=l162 lab=vss}
+T {Cw_half: wire load of the local net half} 970 1445 0 0 0.12 0.12 {}
+C {cap.sym} 1250 1400 0 0 {name=Cw_ra_t value=\{cwire\}}
+C {lab_pin.sym} 1250 1370 0 0 {name=l163 lab=ra_t}
+C {lab_pin.sym} 1250 1430 0 0 {name=l164 lab=vss}
+T {Cw_ra_t: wire load of the local net ra_t} 1220 1445 0 0 0.12 0.12 {}
+C {cap.sym} 0 1600 0 0 {name=Cw_ra_a value=\{cwire\}}
+C {lab_pin.sym} 0 1570 0 0 {name=l165 lab=ra_a}
+C {lab_pin.sym} 0 1630 0 0 {name=l166 lab=vss}
+T {Cw_ra_a: wire load of the local net ra_a} -30 1645 0 0 0.12 0.12 {}
+C {cap.sym} 250 1600 0 0 {name=Cw_x0 value=\{cwire\}}
+C {lab_pin.sym} 250 1570 0 0 {name=l167 lab=x0}
+C {lab_pin.sym} 250 1630 0 0 {name=l168 lab=vss}
+T {Cw_x0: wire load of the local net x0} 220 1645 0 0 0.12 0.12 {}
+C {cap.sym} 500 1600 0 0 {name=Cw_g0 value=\{cwire\}}
+C {lab_pin.sym} 500 1570 0 0 {name=l169 lab=g0}
+C {lab_pin.sym} 500 1630 0 0 {name=l170 lab=vss}
+T {Cw_g0: wire load of the local net g0} 470 1645 0 0 0.12 0.12 {}
+C {cap.sym} 750 1600 0 0 {name=Cw_k0 value=\{cwire\}}
+C {lab_pin.sym} 750 1570 0 0 {name=l171 lab=k0}
+C {lab_pin.sym} 750 1630 0 0 {name=l172 lab=vss}
+T {Cw_k0: wire load of the local net k0} 720 1645 0 0 0.12 0.12 {}
+C {cap.sym} 1000 1600 0 0 {name=Cw_k1 value=\{cwire\}}
+C {lab_pin.sym} 1000 1570 0 0 {name=l173 lab=k1}
+C {lab_pin.sym} 1000 1630 0 0 {name=l174 lab=vss}
+T {Cw_k1: wire load of the local net k1} 970 1645 0 0 0.12 0.12 {}
+C {cap.sym} 1250 1600 0 0 {name=Cw_k2 value=\{cwire\}}
+C {lab_pin.sym} 1250 1570 0 0 {name=l175 lab=k2}
+C {lab_pin.sym} 1250 1630 0 0 {name=l176 lab=vss}
+T {Cw_k2: wire load of the local net k2} 1220 1645 0 0 0.12 0.12 {}
+C {cap.sym} 0 1800 0 0 {name=Cw_vbn value=\{cwire\}}
+C {lab_pin.sym} 0 1770 0 0 {name=l177 lab=vbn}
+C {lab_pin.sym} 0 1830 0 0 {name=l178 lab=vss}
+T {Cw_vbn: wire load of the local net vbn} -30 1845 0 0 0.12 0.12 {}
+C {cap.sym} 250 1800 0 0 {name=Cw_rp value=\{cwire\}}
+C {lab_pin.sym} 250 1770 0 0 {name=l179 lab=rp}
+C {lab_pin.sym} 250 1830 0 0 {name=l180 lab=vss}
+T {Cw_rp: wire load of the local net rp} 220 1845 0 0 0.12 0.12 {}
+C {cap.sym} 500 1800 0 0 {name=Cw_vbp value=\{cwire\}}
+C {lab_pin.sym} 500 1770 0 0 {name=l181 lab=vbp}
+C {lab_pin.sym} 500 1830 0 0 {name=l182 lab=vss}
+T {Cw_vbp: wire load of the local net vbp} 470 1845 0 0 0.12 0.12 {}
+C {cap.sym} 750 1800 0 0 {name=Cw_xr value=\{cwire\}}
+C {lab_pin.sym} 750 1770 0 0 {name=l183 lab=xr}
+C {lab_pin.sym} 750 1830 0 0 {name=l184 lab=vss}
+T {Cw_xr: wire load of the local net xr} 720 1845 0 0 0.12 0.12 {}
+C {cap.sym} 1000 1800 0 0 {name=Cw_rn value=\{cwire\}}
+C {lab_pin.sym} 1000 1770 0 0 {name=l185 lab=rn}
+C {lab_pin.sym} 1000 1830 0 0 {name=l186 lab=vss}
+T {Cw_rn: wire load of the local net rn} 970 1845 0 0 0.12 0.12 {}
+C {cap.sym} 1250 1800 0 0 {name=Cw_rr_t value=\{cwire\}}
+C {lab_pin.sym} 1250 1770 0 0 {name=l187 lab=rr_t}
+C {lab_pin.sym} 1250 1830 0 0 {name=l188 lab=vss}
+T {Cw_rr_t: wire load of the local net rr_t} 1220 1845 0 0 0.12 0.12 {}
+C {cap.sym} 0 2000 0 0 {name=Cw_rr_a value=\{cwire\}}
+C {lab_pin.sym} 0 1970 0 0 {name=l189 lab=rr_a}
+C {lab_pin.sym} 0 2030 0 0 {name=l190 lab=vss}
+T {Cw_rr_a: wire load of the local net rr_a} -30 2045 0 0 0.12 0.12 {}
+C {cap.sym} 250 2000 0 0 {name=Cw_pp value=\{cwire\}}
+C {lab_pin.sym} 250 1970 0 0 {name=l191 lab=pp}
+C {lab_pin.sym} 250 2030 0 0 {name=l192 lab=vss}
+T {Cw_pp: wire load of the local net pp} 220 2045 0 0 0.12 0.12 {}
+C {cap.sym} 500 2000 0 0 {name=Cw_nn value=\{cwire\}}
+C {lab_pin.sym} 500 1970 0 0 {name=l193 lab=nn}
+C {lab_pin.sym} 500 2030 0 0 {name=l194 lab=vss}
+T {Cw_nn: wire load of the local net nn} 470 2045 0 0 0.12 0.12 {}
+C {cap.sym} 750 2000 0 0 {name=Cw_dum value=\{cwire\}}
+C {lab_pin.sym} 750 1970 0 0 {name=l195 lab=dum}
+C {lab_pin.sym} 750 2030 0 0 {name=l196 lab=vss}
+T {Cw_dum: wire load of the local net dum} 720 2045 0 0 0.12 0.12 {}
+C {cap.sym} 1000 2000 0 0 {name=Cw_rd_t value=\{cwire\}}
+C {lab_pin.sym} 1000 1970 0 0 {name=l197 lab=rd_t}
+C {lab_pin.sym} 1000 2030 0 0 {name=l198 lab=vss}
+T {Cw_rd_t: wire load of the local net rd_t} 970 2045 0 0 0.12 0.12 {}
+C {cap.sym} 1250 2000 0 0 {name=Cw_rd_a value=\{cwire\}}
+C {lab_pin.sym} 1250 1970 0 0 {name=l199 lab=rd_a}
+C {lab_pin.sym} 1250 2030 0 0 {name=l200 lab=vss}
+T {Cw_rd_a: wire load of the local net rd_a} 1220 2045 0 0 0.12 0.12 {}

@@ -1,0 +1,285 @@
+"""Buffer bench: duty cycle of clk_out, the ring's clock through d2s and outbuf, at 4.5 GHz over a
+fixed-seed mismatch run of 30 samples, and the power of d2s plus outbuf.
+
+The chain is the IP's own: the V-to-I (vtoi) in one band drives the ring (analog/ring.spice, four
+ring_stage cells); stage 3's outputs o3p/o3n drive d2s, as in the analog top; d2s drives outbuf and
+the divider's first TSPC cell, stood in for by an inverter of 2+2 fins on its own supply. clk_out
+carries 20 fF and 4 cwire; every net between blocks carries 4 cwire. vctrl comes from a bench source
+through the loop filter's R (3.6 kohm) into its C2 (1.9 pF); the band bits and en from bench sources
+through 1 kohm, like a driving gate. d2s and outbuf have a supply of their own, whose mean current
+over whole output cycles gives power_mw; ring, V-to-I and the divider's stand-in have another.
+
+Frequency: the nominal chain (no offsets) is tuned to 4.5 GHz within TUNE_TOL: it starts in START_BAND
+at Vmid, steps vctrl by the plan's gain (Kvco = 1.1 f per volt) from the measured frequency, and
+when vctrl would leave the control window, moves as many bands (1.14 in frequency each) as the error
+asks and sets vctrl in the new band. Every sample starts at that band and vctrl; one whose offsets
+(mostly the V-to-I's) move the ring more than SAMPLE_TOL from 4.5 GHz is tuned again the same way,
+as the loop would, and its last run is the one measured. Where ngspice finds no DC point in a band
+two or more away from the sample's start (seen at ff, where a V-to-I with offsets would not solve
+in band 6), the sample runs one band nearer with vctrl at the window's end toward the target, and
+op_fallbacks counts it. A short probe run (T_PROBE) first reads
+each sample's frequency, so that most samples need one full run.
+
+Each run starts from the ring's kick (o0p 0.30 V, o0n 0.10 V), with d2s's coupling caps charged to
+the ring nodes' mean less the first inverters' self-bias as the previous run measured them (the first
+run guesses 0.25 V and vdd/2), and is measured after T_SETTLE; the nominal figures come from a run
+after tuning, started from the means that tuning measured.
+
+Mismatch (architecture, "Mismatch"): every transistor of ring, V-to-I, d2s and outbuf gets a
+threshold offset delvtrand drawn from a normal distribution with sigma 27 mV / sqrt(nfin * L / 20 nm),
+by numpy's default_rng(seed), seeds 1 to 30, one draw per device line in the order of the sample's
+netlist. The ring's four stages are four copies of ring_stage (ring_stage_0 to _3), so each stage
+draws its own offsets. The nominal run has no offsets.
+
+Figures: duty_pct (one per sample, each judged), samples, duty_nominal_pct, duty_worst_pct (the
+sample farthest from 50 %), duty_sigma_pct, f_nominal_ghz, f_min_ghz and f_max_ghz (over the
+samples), band, vctrl_v, power_mw (nominal, d2s and outbuf together).
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches.ngrun import SimulationFailed, corner, run, work_folder  # noqa: E402
+from model import design, measure  # noqa: E402
+
+RING = ROOT / "analog" / "ring.spice"
+F_TARGET = 4.5e9
+TUNE_TOL = 0.02               # nominal frequency within 2 % of 4.5 GHz
+SAMPLE_TOL = 0.05             # a sample whose offsets move it further is tuned again, as the loop would
+TUNE_STEPS = 6
+START_BAND = 5
+KVCO_PER_F = 1.1              # 1/V: the plan's Kvco over f, for the vctrl steps only
+BAND_RATIO = 1.14             # the plan's frequency step from one band to the next
+SEEDS = range(1, 31)
+FALLBACKS = []                # runs whose DC point failed in a far band, and were run one band nearer
+SIGMA_1FIN = 27e-3            # V: threshold sigma of one fin at L = 20 nm
+T_SETTLE, T_STOP = 2.0e-9, 4.0e-9
+T_PROBE = 2.0e-9              # a short run that only reads a sample's frequency: one cycle or more
+T_RING = 1.0e-9               # after the ring has mostly settled (1.0 to 1.2 ns from the kick)
+RING_CM_GUESS = 0.25          # V: the ring nodes' mean before a run has measured it
+STAGES = 4
+DEVICE = re.compile(r"^(N\S*)\s.*\bnfin=(\d+)", re.IGNORECASE)
+LENGTH = re.compile(r"\bl=([0-9.]+)n\b", re.IGNORECASE)
+SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*\n?")
+
+
+def split_ring_stages(cells, ring):
+    """The cells' text with ring_stage copied once for each stage, and the ring's text using the copies."""
+    blocks = {m.group(1).lower(): m.group(0) for m in SUBCKT.finditer(cells)}
+    if "ring_stage" not in blocks:
+        raise SimulationFailed("the netlist holds no .subckt ring_stage")
+    stage = blocks["ring_stage"]
+    copies = "".join(re.sub(r"(?i)^(\.subckt\s+)ring_stage\b", rf"\g<1>ring_stage_{k}", stage, count=1, flags=re.M)
+                     + "\n" for k in range(STAGES))
+    cells = cells.replace(stage, copies)
+    used = iter(range(STAGES))
+    lines = []
+    for line in ring.splitlines():
+        if re.match(r"(?i)^X\S*\s.*\sring_stage\s*$", line):
+            line = re.sub(r"(?i)ring_stage\s*$", f"ring_stage_{next(used)}", line)
+        lines.append(line)
+    if next(used, None) is not None:
+        raise SimulationFailed(f"the ring does not instantiate ring_stage {STAGES} times")
+    return cells, "\n".join(lines) + "\n"
+
+
+def with_offsets(text, seed):
+    """TEXT with a drawn delvtrand on each transistor line (seed None: TEXT as it is)."""
+    if seed is None:
+        return text
+    rng = np.random.default_rng(seed)
+    lines, devices = [], 0
+    for line in text.splitlines():
+        if line[:1] in "Nn" and line.strip():
+            match, length = DEVICE.match(line), LENGTH.search(line)
+            if not match or not length:
+                raise SimulationFailed(f"cannot draw an offset for the device line {line!r}: no nfin or l in nm")
+            sigma = SIGMA_1FIN / np.sqrt(int(match.group(2)) * float(length.group(1)) / 20.0)
+            line = f"{line} delvtrand={rng.normal(0.0, sigma):.6f}"
+            devices += 1
+        lines.append(line)
+    if devices == 0:
+        raise SimulationFailed("the netlist holds no transistor to draw an offset for")
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, cells, ring, vdd, band, vctrl, start, t_stop):
+    bits = "\n".join(f"Vb{k} b{k}s 0 {vdd * ((band >> k) & 1):.4g}\nRb{k} b{k}s b{k} 1k\nCw_b{k} b{k} 0 {{4*cwire}}"
+                     for k in range(3))
+    return f"""* buffer bench: ring in band {band} at vctrl {vctrl:.4f} V, d2s and outbuf, clk_out into 20 fF
+.include "{header}"
+.include "{cells}"
+.include "{ring}"
+* ring, V-to-I and the divider's stand-in on one supply; d2s and outbuf on their own
+Vdr vdr 0 {vdd}
+Vdd vdd 0 {vdd}
+Vvc vcs 0 {vctrl:.4f}
+Rvc vcs vctrl {{3.6k*rscale}}
+Cvc vctrl 0 {{1.9p*cscale}}
+{bits}
+Ven ens 0 {vdd}
+Ren ens en 1k
+Xvtoi vdr 0 vctrl b0 b1 b2 en vbn vbp vtoi
+Xring vdr 0 vbn vbp o0p o0n o1p o1n o2p o2n o3p o3n ring
+Xd2s vdd 0 o3p o3n ck d2s
+Xout vdd 0 ck clk_out outbuf
+* the divider's first TSPC cell as a 2+2-fin inverter
+Nlp ckb ck vdr vdr pmos_lvt l=20n nfin=2
+Nln ckb ck 0 0 nmos_lvt l=20n nfin=2
+Cw_ckb ckb 0 {{cwire}}
+* the IP's output load and the wire of the nets between blocks
+Cload clk_out 0 {{20f*cscale}}
+Cw_out clk_out 0 {{4*cwire}}
+Cw_ck ck 0 {{4*cwire}}
+Cw_en en 0 {{4*cwire}}
+Cw_vctrl vctrl 0 {{4*cwire}}
+Cw_vbn vbn 0 {{4*cwire}}
+Cw_vbp vbp 0 {{4*cwire}}
+* The ring's kick on o0; the coupling caps charged to the ring nodes' mean in oscillation less the
+* first inverters' self-bias, as the last run measured them (so the self-bias starts where it ends),
+* and d2s's two paths at opposite rails (no DC point at the inverters' trip points, where Newton
+* needs gmin stepping).
+.ic v(o0p)=0.30 v(o0n)=0.10 v(o3p)={start["o3p"]:.4f} v(o3n)={start["o3n"]:.4f}
+.ic v(xd2s.a1)={start["a1"]:.4f} v(xd2s.b1)={start["b1"]:.4f} v(xd2s.a2)=0 v(xd2s.b2)={{vdd}}
+.control
+tran 0.5p {t_stop:g} 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk_out) v(o3p) v(o3n) v(xd2s.a1) v(xd2s.b1) i(Vdd)
+echo RUN_COMPLETE
+.endc
+.end
+"""
+
+
+def simulate(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, t_stop=T_STOP):
+    """One run; returns its waveforms and the nodes' means over its last 0.8 ns (the next start)."""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "cells.spice").write_text(cells_text)
+    (run_folder / "ring.spice").write_text(ring_text)
+    run(deck(header, run_folder / "cells.spice", run_folder / "ring.spice", vdd, band, vctrl, start, t_stop),
+        run_folder, "buffer")
+    data = measure.read_wrdata(run_folder / "wave.txt")
+    last = data["time"] >= t_stop - 0.8e-9
+    means = {node: float(np.mean(data[f"v({probe})"][last]))
+             for node, probe in (("o3p", "o3p"), ("o3n", "o3n"), ("a1", "xd2s.a1"), ("b1", "xd2s.b1"))}
+    return data, means
+
+
+def figures(data, vdd):
+    """Duty (%) of clk_out and the d2s-plus-outbuf power (W), over whole output cycles after T_SETTLE."""
+    t, out = data["time"], data["v(clk_out)"]
+    duty = measure.duty_cycle_pct(t, out, vdd / 2, t_from=T_SETTLE, min_cycles=6)
+    rises = measure.crossings(t, out, vdd / 2, "rise")
+    rises = rises[rises >= T_SETTLE]
+    span = (t >= rises[0]) & (t <= rises[-1])
+    current = -np.trapezoid(data["i(Vdd)"][span], t[span]) / (rises[-1] - rises[0])
+    return duty, current * vdd
+
+
+def retune(freq, band, vctrl):
+    """The next band and vctrl from a run at BAND and VCTRL that gave FREQ, by the plan's gains."""
+    wanted = vctrl + (F_TARGET - freq) / (KVCO_PER_F * freq)
+    if not design.VCTRL_BOTTOM <= wanted <= design.VCTRL_TOP:
+        # bands step by BAND_RATIO in frequency: move by as many as the error asks, then set vctrl
+        at_vmid = freq * (1 + KVCO_PER_F * (design.VMID - vctrl))
+        shift = int(round(np.log(F_TARGET / at_vmid) / np.log(BAND_RATIO))) or int(np.sign(wanted - vctrl))
+        new_band = int(np.clip(band + shift, 0, design.BANDS - 1))
+        at_vmid *= BAND_RATIO ** (new_band - band)
+        band, wanted = new_band, design.VMID + (F_TARGET - at_vmid) / (KVCO_PER_F * at_vmid)
+    return band, float(np.clip(wanted, design.VCTRL_BOTTOM, design.VCTRL_TOP))
+
+
+def ring_frequency(data, t_from, cycles):
+    return measure.frequency(data["time"], data["v(o3p)"] - data["v(o3n)"], 0.0, t_from=t_from, min_cycles=cycles)
+
+
+def tune(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, tolerance):
+    """Band and vctrl that put the chain within TOLERANCE of 4.5 GHz, starting from BAND and VCTRL;
+    returns them with the last run's waveforms, frequency and node means. A short probe run first
+    reads the frequency; each full run after it is judged again."""
+    data, _ = simulate(folder, f"{name}_probe", header, cells_text, ring_text, vdd, band, vctrl, start, T_PROBE)
+    freq = ring_frequency(data, T_RING, 1)
+    for step in range(TUNE_STEPS):
+        if abs(freq / F_TARGET - 1) > tolerance:
+            came_from = band
+            band, vctrl = retune(freq, band, vctrl)
+            try:
+                data, start = simulate(folder, f"{name}_{step}", header, cells_text, ring_text, vdd, band, vctrl, start)
+            except SimulationFailed as error:
+                if abs(band - came_from) < 2:
+                    raise
+                # a band two or more away whose DC point ngspice cannot find: one band nearer, vctrl at
+                # the window's end toward the target (recorded in op_fallbacks)
+                FALLBACKS.append(f"{name}: {error}")
+                toward = int(np.sign(band - came_from))
+                band, vctrl = band - toward, design.VCTRL_TOP if toward > 0 else design.VCTRL_BOTTOM
+                data, start = simulate(folder, f"{name}_{step}b", header, cells_text, ring_text, vdd, band, vctrl,
+                                       start)
+        else:
+            data, start = simulate(folder, f"{name}_{step}", header, cells_text, ring_text, vdd, band, vctrl, start)
+        freq = ring_frequency(data, T_SETTLE, 6)
+        if abs(freq / F_TARGET - 1) <= tolerance:
+            return band, vctrl, data, freq, start
+    raise SimulationFailed(f"{name}: no band and vctrl within {TUNE_STEPS} runs put the ring within "
+                           f"{tolerance:.0%} of 4.5 GHz (last: band {band}, {freq / 1e9:.3f} GHz)")
+
+
+def main():
+    c = corner()
+    folder = work_folder()
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    for key, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not Path(path).is_file():
+            raise SimulationFailed(f"{key} names no file; run the bench through signoff")
+    text = Path(netlist).read_text()
+    for cell in ("ring_stage", "vtoi", "d2s", "outbuf"):
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
+            raise SimulationFailed(f"the netlist holds no .subckt {cell}")
+    cells_text, ring_text = split_ring_stages(text, RING.read_text())
+
+    vdd = c["vdd"]
+    guess = {"o3p": RING_CM_GUESS, "o3n": RING_CM_GUESS, "a1": vdd / 2, "b1": vdd / 2}
+    band, vctrl, _, _, start = tune(folder, "tune", header, cells_text, ring_text, vdd,
+                                    START_BAND, design.VMID, guess, TUNE_TOL)
+    # the nominal figures come from a run that starts from the means that tuning measured
+    data, start = simulate(folder, "nominal", header, cells_text, ring_text, vdd, band, vctrl, start)
+    freq = ring_frequency(data, T_SETTLE, 6)
+    duty, power = figures(data, vdd)
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"f_nominal_ghz = {freq / 1e9:.4f}")
+    print(f"duty_nominal_pct = {duty:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    duties, freqs = [], []
+    for seed in SEEDS:
+        _, _, data, freq, _ = tune(folder, f"seed{seed:02d}", header, with_offsets(cells_text, seed), ring_text,
+                                   vdd, band, vctrl, start, SAMPLE_TOL)
+        duty, _ = figures(data, vdd)
+        print(f"duty_pct = {duty:.3f}", flush=True)
+        duties.append(duty)
+        freqs.append(freq)
+    duties = np.array(duties)
+    print(f"samples = {len(duties)}")
+    print(f"duty_worst_pct = {duties[np.argmax(np.abs(duties - 50))]:.3f}")
+    print(f"duty_sigma_pct = {duties.std(ddof=1):.3f}")
+    print(f"f_min_ghz = {min(freqs) / 1e9:.4f}")
+    print(f"f_max_ghz = {max(freqs) / 1e9:.4f}")
+    print(f"op_fallbacks = {len(FALLBACKS)}")
+    for note in FALLBACKS:
+        print(f"note: {note}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationFailed, measure.MeasurementError) as error:
+        print(f"buffer bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,287 @@
+"""Divider bench: every ratio 8 to 31 at the ring's highest frequency, the slow case at its lowest,
+and the divider's supply power at 4.5 GHz, N = 18.
+
+Input: a pulse source with 18 ps edges through 200 ohm and 4 cwire of route, then a buffer of the
+D2S output's strength (inverters of 4 and 8 fins) on its own supply. Output: fb loaded by a PFD-like
+input (a 2+2-fin inverter) and 4 cwire. The ratio bits come from PWL sources through 1 kohm and 4 cwire,
+as from the logic's register. Only the divider's own supply is measured for power.
+
+Frequencies, until the ring's measured levels exist:
+- F_HIGH = 9.0 GHz: the ring's clamped top at ff plus 10 % (design review, finding R6).
+- F_LOW = 1.5 GHz: below the lowest band's bottom at ss on the assumed corner spread.
+
+At F_HIGH one transient runs every ratio: p changes between cycles at times planned by a cycle
+model of the Vaucher chain (cycle_model below), so that each ratio is counted over two output
+cycles that no change can touch; the model only plans, and the counts come from the transistors.
+The plan starts from a short run at ratio 16 (ratios with p4 high have one state at an fb edge).
+At F_LOW one ratio, 9, runs alone (p4 low: the extension path; p0 high: the first cell swallows,
+so the second cell sees its longest clock phase, two input cycles). At 1 ps steps the divider
+costs about 9 s per ns, so the whole sweep at F_LOW (each ratio alone for five output cycles,
+about 1.6 us, some four hours) is left to a longer run: DIVIDER_LOW_RATIOS=all under signoff.
+
+Figures: wrong_ratios (ratios whose count differs from p at either frequency), f_high_ghz,
+f_low_ghz, ratios_high, ratios_low (how many were counted at each), power_mw.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.ngrun import SimulationFailed, corner, header_lines, run, work_folder  # noqa: E402
+from model import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+F_HIGH = 9.0e9
+F_LOW = 1.5e9
+F_POWER, N_POWER = 4.5e9, 18
+HIGH_RATIOS = list(range(16, 32)) + list(range(8, 16))
+LOW_RATIOS = list(range(16, 32)) + list(range(8, 16)) if os.environ.get("DIVIDER_LOW_RATIOS") == "all" else [9]
+T_START = 0.3e-9      # supplies ramp in 0.1 ns; the first input edge comes at 0.2 ns
+EDGE = 18e-12         # input edge time
+P_EDGE = 30e-12       # ratio-bit edge time
+
+
+def bits(ratio):
+    if not 8 <= ratio <= 31:
+        raise ValueError(f"ratio {ratio} is outside 8 to 31")
+    return [(ratio >> i) & 1 for i in range(5)]
+
+
+def cycle_model(state, ratio_at, cycles):
+    """Vaucher chain, one step per input rising edge; returns the cycles at which fb (cell 2's modout) rises.
+
+    STATE is a list of four [Q1, Q2, M] lists (changed in place); RATIO_AT(k) is the ratio at edge k.
+    Cell i+1 clocks when cell i's Q1 rises; cell 3's modin is cell 4's M OR NOT p4; cell 4's is high.
+    """
+    fb, prev = [], state[1][2]
+    for k in range(cycles):
+        p = bits(ratio_at(k))
+        i = 0
+        while True:
+            q1, q2, m = state[i]
+            modin = 1 if i == 3 else (state[3][2] | (1 - p[4])) if i == 2 else state[i + 1][2]
+            new_q1 = int(not (q1 or (q2 and modin and p[i])))
+            state[i] = [new_q1, q1, modin & q2]
+            if i < 3 and q1 == 0 and new_q1 == 1:
+                i += 1
+            else:
+                break
+        if state[1][2] and not prev:
+            fb.append(k)
+        prev = state[1][2]
+    return fb
+
+
+def orbit_state(ratio):
+    """The model's state just after an fb edge in steady division by RATIO (p4 high: it is unique)."""
+    state = [[0, 0, 0] for _ in range(4)]
+    edges = cycle_model(state, lambda k: ratio, 40 * ratio)
+    state = [[0, 0, 0] for _ in range(4)]
+    cycle_model(state, lambda k: ratio, edges[-1] + 1)
+    return state
+
+
+def plan(ratios):
+    """Change cycles and counted windows for RATIOS in turn, starting at an fb edge (cycle 0) of ratios[0].
+
+    The model starts just after that edge, which it counts as cycle -1: the next fb edges fall at
+    cycles N - 1, 2 N - 1 and so on. Returns (changes, windows, end): changes is a list of
+    (cycle, ratio); windows a list of (ratio, change_cycle, skip) where skip counts the output cycles
+    between the first fb edge at or after change_cycle - 1 and the two counted ones; end is the cycle
+    of the last counted edge.
+    """
+    start = orbit_state(ratios[0])
+    changes, windows = [(0, ratios[0])], [(ratios[0], 0, 0)]
+    end = 2 * ratios[0] - 1
+    for old, new in zip(ratios, ratios[1:]):
+        chosen = None
+        for skip in range(3):
+            good = []
+            for d in range(3, old - 2):
+                ok = True
+                for jitter in range(-2, 3):
+                    c = end - d + jitter
+                    edges = cycle_model([row[:] for row in start], lambda k: _ratio_at(changes, k, c, new),
+                                        end + (skip + 3) * new + 4)
+                    after = [e for e in edges if e >= end]
+                    before = [e for e in edges if e <= end]
+                    counted = after[skip:skip + 3]
+                    if (len(counted) < 3 or np.diff(counted).tolist() != [new, new] or before[-1] != end
+                            or (len(before) > 1 and before[-1] - before[-2] != old)):
+                        ok = False
+                        break
+                if ok:
+                    good.append(d)
+            if good:
+                chosen = (skip, good[len(good) // 2])
+                break
+        if chosen is None:
+            raise SimulationFailed(f"no change time for {old} to {new} keeps the counted cycles clean")
+        skip, d = chosen
+        c = end - d
+        edges = cycle_model([row[:] for row in start], lambda k: _ratio_at(changes, k, c, new), end + (skip + 3) * new + 4)
+        counted_start = [e for e in edges if e >= end][skip]
+        skip_meas = [e for e in edges if e >= c - 1].index(counted_start)
+        changes.append((c, new))
+        windows.append((new, c, skip_meas))
+        end = counted_start + 2 * new
+    return changes, windows, end
+
+
+def _ratio_at(changes, k, c_new, new):
+    if k >= c_new:
+        return new
+    ratio = changes[0][1]
+    for cycle, r in changes:
+        if k >= cycle:
+            ratio = r
+    return ratio
+
+
+def deck(name, freq, schedule, t_stop, probes):
+    """An ngspice deck: SCHEDULE is a list of (time, ratio), the first at time 0."""
+    period = 1 / freq
+    lines = [f"* divider bench: {name}", *header_lines(),
+             f'.include "{ROOT / "analog/divider.spice"}"',
+             ".param vdd_ramp=100p",
+             "Vdd vdd 0 pwl(0 0 {vdd_ramp} {vdd})",
+             "Vbench vddb 0 pwl(0 0 {vdd_ramp} {vdd})",
+             f"Vin src 0 pulse(0 {{vdd}} 200p {EDGE:.4g} {EDGE:.4g} {period / 2 - EDGE:.6g} {period:.6g})",
+             "Rs src s1 {200*rscale}",
+             "Cs s1 0 {4*cwire}",
+             "Nbp1 b1 s1 vddb vddb pmos_lvt l=20n nfin=4",
+             "Nbn1 b1 s1 0 0 nmos_lvt l=20n nfin=4",
+             "Cb1 b1 0 {cwire}",
+             "Nbp2 clk b1 vddb vddb pmos_lvt l=20n nfin=8",
+             "Nbn2 clk b1 0 0 nmos_lvt l=20n nfin=8",
+             "Cclk clk 0 {4*cwire}"]
+    for i in range(5):
+        points = []
+        level = None
+        for t, ratio in schedule:
+            bit = bits(ratio)[i]
+            if level is None:
+                points.append(f"0 {{{bit}*vdd}}")
+            elif bit != level:
+                points.append(f"{t:.6g} {{{level}*vdd}} {t + P_EDGE:.6g} {{{bit}*vdd}}")
+            level = bit
+        points.append(f"1 {{{level}*vdd}}")
+        lines += [f"Vp{i} pd{i} 0 pwl({' '.join(points)})", f"Rp{i} pd{i} p{i} {{1k*rscale}}", f"Cp{i} p{i} 0 {{4*cwire}}"]
+    lines += ["Xdiv vdd 0 clk p0 p1 p2 p3 p4 fb divider",
+              "Cfb fb 0 {4*cwire}",
+              "Nlp pfd fb vddb vddb pmos_lvt l=20n nfin=2",
+              "Nln pfd fb 0 0 nmos_lvt l=20n nfin=2",
+              "Cpfd pfd 0 {cwire}",
+              ".control",
+              f"tran 0.5p {t_stop:.6g} 0 1p",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.dat {' '.join(probes)}",
+              "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edges_of(folder, name, vdd):
+    data = measure.read_wrdata(Path(folder) / f"{name}.dat")
+    t = data["time"]
+    return data, measure.crossings(t, data["v(clk)"], vdd / 2, "rise"), measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+
+
+def sweep_high(folder, vdd):
+    """Every ratio in HIGH_RATIOS at F_HIGH in one transient; returns {ratio: counts}."""
+    period = 1 / F_HIGH
+    first = HIGH_RATIOS[0]
+    # Short run at the first ratio: its last fb edge anchors the plan (the long run repeats it exactly).
+    pre_stop = T_START + (5 * first + 2) * period
+    run(deck("div_pre", F_HIGH, [(0.0, first)], pre_stop, ["v(clk)", "v(fb)"]), folder, "div_pre")
+    _, clk_edges, fb_edges = edges_of(folder, "div_pre", vdd)
+    counts = np.diff(fb_edges[-3:]) / period if len(fb_edges) >= 3 else []
+    if len(fb_edges) < 3 or not np.allclose(counts, first, atol=0.3):
+        print(f"# high: no steady division by {first} to plan from (fb edges {len(fb_edges)})")
+        return {ratio: None for ratio in HIGH_RATIOS}
+    t_ref = fb_edges[-1]
+    changes, windows, end = plan(HIGH_RATIOS)
+    # Model cycle -1 set the fb edge at t_ref, so cycle k's fb edge would fall at t_ref + (k + 1) T;
+    # a change planned at cycle c comes one period before that.
+    schedule = [(0.0, first)] + [(t_ref + c * period, ratio) for c, ratio in changes[1:]]
+    t_stop = t_ref + (end + 2.5) * period
+    run(deck("div_high", F_HIGH, schedule, t_stop, ["v(clk)", "v(fb)"]), folder, "div_high")
+    _, clk_edges, fb_edges = edges_of(folder, "div_high", vdd)
+    result = {}
+    for (ratio, c, skip), (t_change, _) in zip(windows, [(t_ref - 0.5 * period, first)] + schedule[1:]):
+        try:
+            result[ratio] = measure.counts_after(clk_edges, fb_edges, t_change, skip, 2)
+        except measure.MeasurementError as error:
+            print(f"# high: ratio {ratio}: {error}")
+            result[ratio] = None
+    return result
+
+
+def count_low(folder, vdd, ratio):
+    """RATIO alone at F_LOW: the last two of four or more output cycles from start-up."""
+    period = 1 / F_LOW
+    t_stop = T_START + (5 * ratio + 2) * period
+    name = f"div_low{ratio}"
+    run(deck(name, F_LOW, [(0.0, ratio)], t_stop, ["v(clk)", "v(fb)"]), folder, name)
+    _, clk_edges, fb_edges = edges_of(folder, name, vdd)
+    try:
+        return measure.counts_after(clk_edges, fb_edges, T_START, max(1, np.count_nonzero(fb_edges >= T_START) - 3), 2)
+    except measure.MeasurementError as error:
+        print(f"# low: ratio {ratio}: {error}")
+        return None
+
+
+def power(folder, vdd):
+    """Mean divider supply power over the last two of four or more output cycles at F_POWER, N_POWER."""
+    period = 1 / F_POWER
+    t_stop = T_START + (5 * N_POWER + 2) * period
+    run(deck("div_power", F_POWER, [(0.0, N_POWER)], t_stop, ["v(clk)", "v(fb)", "i(Vdd)"]), folder, "div_power")
+    data, clk_edges, fb_edges = edges_of(folder, "div_power", vdd)
+    fb_edges = fb_edges[fb_edges >= T_START]
+    if len(fb_edges) < 4:
+        raise SimulationFailed(f"the power run gave {len(fb_edges)} fb edges; 4 needed")
+    a, b = fb_edges[-3], fb_edges[-1]
+    counts = measure.counts_after(clk_edges, fb_edges, a, 0, 2)
+    t, i = data["time"], data["i(Vdd)"]
+    sel = (t >= a) & (t <= b)
+    charge = np.trapezoid(i[sel], t[sel])
+    return -charge * vdd / (b - a) * 1e3, counts
+
+
+def main():
+    c = corner()
+    folder = work_folder()
+    vdd = c["vdd"]
+    wrong = []
+    high = sweep_high(folder, vdd)
+    for ratio, counts in high.items():
+        ok = counts is not None and all(n == ratio for n in counts)
+        print(f"# high {F_HIGH / 1e9:.1f} GHz ratio {ratio}: counts {counts}{'' if ok else '  WRONG'}")
+        if not ok:
+            wrong.append(("high", ratio))
+    for ratio in LOW_RATIOS:
+        counts = count_low(folder, vdd, ratio)
+        ok = counts is not None and all(n == ratio for n in counts)
+        print(f"# low {F_LOW / 1e9:.1f} GHz ratio {ratio}: counts {counts}{'' if ok else '  WRONG'}")
+        if not ok:
+            wrong.append(("low", ratio))
+    power_mw, counts = power(folder, vdd)
+    print(f"# power run at {F_POWER / 1e9:.1f} GHz: counts {counts}")
+    if any(n != N_POWER for n in counts):
+        wrong.append(("power", N_POWER))
+    print(f"wrong_ratios = {len({ratio for _, ratio in wrong})}")
+    print(f"f_high_ghz = {F_HIGH / 1e9:.3f}")
+    print(f"f_low_ghz = {F_LOW / 1e9:.3f}")
+    print(f"ratios_high = {len(HIGH_RATIOS)}")
+    print(f"ratios_low = {len(LOW_RATIOS)}")
+    print(f"power_mw = {power_mw:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationFailed, measure.MeasurementError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,318 @@
+"""The PFD, charge pump and loop filter bench: pump matching, leakage, preset, oscillator gain and spur.
+
+Signoff runs this as the `pump` bench at each corner, with the cells pfd, cp, lpf, refbuf, vtoi,
+ring_stage and d2s (the ring itself is analog/ring.spice, included by path). Plain ngspice decks, each
+written into $SIGNOFF_DIR:
+
+- pump_dc: the pump alone, vctrl held by a bench source and swept over the control window, the
+  switch inputs held through 1 kohm; up on then down on, at every code 0 to 7. Figures:
+  window_mismatch_pct (worst |Iup - Idn| over their mean, every code, over the window) and
+  icp_codeK_ua (mean of up and down at Vmid).
+- pump_leak: pump (enabled, switches idle) and filter (preset off) on vctrl, swept over the window;
+  then the pump disabled. Figures: leak_na (worst magnitude, enabled and idle), leak_spe_ps
+  (leak_na / Icp at code 0 x Tref, the static phase error it costs), leak_en_off_na.
+- pump_preset: the filter's preset, pump off, vctrl loaded with the V-to-I's input device: s1 s0 =
+  01 (V1, from Vmid), 10 (V2), 00 (Vmid, s1 falling), 11 (Vmid). Figures: preset_v1, preset_v2,
+  preset_vmid, preset_vmid11 (volts at vctrl), preset_err_mv (worst distance from the ladder's tap,
+  the design constant scaled to the corner's supply) and preset_settle_ns (the longest of the steps
+  from V1, V2 and Vmid, to within 1 mV).
+- vco_bK_vmid, vco_lo, vco_hi: the V-to-I and ring (as the vco bench builds them, with its deck
+  functions) at Vmid in the bands around the one that held 4.5 GHz at typical, until the band whose
+  Vmid frequency is nearest 4.5 GHz is found; then in that band at the lock voltage -+ 20 mV (the
+  pair taken again once about a better lock voltage if the first guess was more than 10 mV off).
+  Figures: band_lock, vctrl_lock_v, kvco_ghz_per_v (secant of the pair).
+- pump_lock: reference and feedback at 250 MHz in phase, each from a pulse source with 20 ps edges
+  through 100 ohm and a refbuf (the fb one stands for the divider's output stage), into the PFD,
+  pump (code 4) and filter; vctrl drives the V-to-I in the lock band, which drives the ring, whose
+  stage 0 drives the D2S. The filter starts at the lock voltage. Figures: reset_ps (up and dn pulse
+  width), pair_skew_ps (worst mid-rail crossing offset within the up/upb and dn/dnb pairs),
+  refbuf_delay_ps, ripple_mv (peak to peak of vctrl over the last cycles), ripple_fund_uv (vctrl's
+  tone at fref) and spur_dbc (narrowband FM: 20 log10(Kvco * tone / (2 fref)), Kvco from this run).
+
+Every net between blocks carries 4*cwire. The run exits non-zero when a simulation or a measurement fails.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import ngrun, vco  # noqa: E402
+from model import design, measure  # noqa: E402
+
+TREF = 1 / design.FREF_HZ
+CODES = range(design.PUMP_CODES)
+SWEEP = (round(design.VCTRL_BOTTOM - 0.02, 3), round(design.VCTRL_TOP + 0.02, 3), 0.01)   # vctrl sweep, volts: the window and 20 mV more each side
+CYCLES = 16                     # reference cycles of the lock run (the filter starts at the lock voltage)
+LAST = 8                        # the last cycles, judged for ripple
+PRESET_PHASE = 150e-9           # each preset step lasts this long
+PRESET_STEPS = [(0, 1, "v1", design.V1), (1, 0, "v2", design.V2), (0, 0, "vmid", design.VMID), (1, 1, "vmid11", design.VMID)]
+VDD_TYPICAL = 0.70              # supply at which model/design.py states the window; the ladder's taps scale with vdd
+TARGET_HZ = 4.5e9               # the oscillator frequency whose gain and lock voltage set the spur
+START_BAND = 5                  # band that held 4.5 GHz at Vmid at the typical corner: the search starts here
+KVCO_STEP = 0.020               # the gain pair sits this far either side of the lock voltage
+
+
+def sources(vdd, **levels):
+    """Static logic inputs: a bench source through 1 kohm for each, like a driving gate."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"V{name} {name}_s 0 {vdd * level:.4g}\nR{name} {name}_s {name} 1k")
+    return lines
+
+
+def wire(*nets):
+    return [f"Cw_{net} {net} 0 {{4*cwire}}" for net in nets]
+
+
+def dc_deck(head, vdd):
+    lines = ["* pump: up and down currents over the control window, every code", *head,
+             "Vdd vdd 0 {vdd}", "Vc vctrl 0 0.38",
+             *sources(vdd, up=0, upb=1, dn=0, dnb=1, c0=0, c1=0, c2=0, en=1),
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", *wire("up", "upb", "dn", "dnb", "vctrl"),
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
+        lines += [f"alter vc{k} dc = {vdd * ((code >> k) & 1):.4g}" for k in range(3)]
+        lines += [f"alter vup dc = {vdd:.4g}", "alter vupb dc = 0", f"dc vc {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+                  f"wrdata up{code}.dat i(vc)",
+                  "alter vup dc = 0", f"alter vupb dc = {vdd:.4g}", f"alter vdn dc = {vdd:.4g}", "alter vdnb dc = 0",
+                  f"dc vc {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", f"wrdata dn{code}.dat i(vc)",
+                  "alter vdn dc = 0", f"alter vdnb dc = {vdd:.4g}"]
+    lines += ["echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leak_deck(head, vdd):
+    lines = ["* pump: leakage into vctrl, pump idle and off, preset off", *head,
+             "Vdd vdd 0 {vdd}", "Vc vctrl 0 0.38",
+             *sources(vdd, up=0, upb=1, dn=0, dnb=1, c0=0, c1=0, c2=0, en=1, pre_en=0, s0=0, s1=0),
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp",
+             "Xlpf vdd 0 vctrl pre_en s0 s1 lpf", *wire("up", "upb", "dn", "dnb", "vctrl"),
+             "* a first guess for the reference loop: at ff, 125 C the first Newton step met a singular matrix at x0",
+             ".nodeset v(xcp.x0)={vdd/2} v(xcp.half)={vdd/2}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc vc {design.VCTRL_BOTTOM} {design.VCTRL_TOP} 0.02", "wrdata leak_idle.dat i(vc)",
+             "alter ven dc = 0",
+             f"dc vc {design.VCTRL_BOTTOM} {design.VCTRL_TOP} 0.02", "wrdata leak_off.dat i(vc)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load_lines():
+    """vctrl's next stage: the V-to-I's input device (2 fins at L = 40 nm) with its drain at vdd."""
+    return ["Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2"]
+
+
+def preset_deck(head, vdd):
+    p, e = PRESET_PHASE, 20e-12
+
+    def pwl(bit):
+        points, level = [], None
+        for k, step in enumerate(PRESET_STEPS):
+            new = vdd * step[bit]
+            if level is not None and new != level:
+                points += [f"{k * p:.6g} {level:.4g}", f"{k * p + e:.6g} {new:.4g}"]
+            elif level is None:
+                points.append(f"0 {new:.4g}")
+            level = new
+        points.append(f"{len(PRESET_STEPS) * p:.6g} {level:.4g}")
+        return "PWL(" + " ".join(points) + ")"
+    lines = ["* pump: the filter's preset to V1, V2, Vmid (s1 falling) and Vmid (11), pump off", *head,
+             "Vdd vdd 0 {vdd}",
+             *sources(vdd, up=0, upb=1, dn=0, dnb=1, c0=0, c1=0, c2=1, en=0, pre_en=1),
+             f"Vs1 s1_s 0 {pwl(0)}\nRs1 s1_s s1 1k", f"Vs0 s0_s 0 {pwl(1)}\nRs0 s0_s s0 1k",
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
+             *load_lines(), *wire("up", "upb", "dn", "dnb", "vctrl", "s0", "s1", "pre_en", "c0", "c1", "c2", "en"),
+             f".ic v(vctrl)={design.VMID} v(xlpf.z)={design.VMID}",
+             f".tran 0.1n {len(PRESET_STEPS) * p:.4g} 0 0.1n",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata preset.dat v(vctrl)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vco_deck(head, vdd, band, vctrl, title):
+    """The V-to-I and ring in BAND at VCTRL, built by the vco bench's own deck lines."""
+    lines = [f"* pump: {title}: band {band}, vctrl {vctrl:.4f} V", *vco.bench_lines(head, vdd, band, vctrl),
+             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
+             f".tran 1p {vco.tstop(band):.4g} 0 1p uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata point.dat " + " ".join(f"v({n})" for n in vco.NODES) + " i(vdd)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vco_frequency(head, vdd, folder, band, vctrl, name):
+    sub = folder / name
+    ngrun.run(vco_deck(head, vdd, band, vctrl, name), sub, name)
+    return vco.point_figures(sub / "point.dat", vco.SETTLE)["f"]
+
+
+def oscillator_gain(head, vdd, folder):
+    """Band nearest TARGET_HZ at Vmid (searched from START_BAND), then Kvco and the lock voltage there."""
+    seen = {}
+
+    def at_mid(band):
+        if band not in seen:
+            seen[band] = vco_frequency(head, vdd, folder, band, design.VMID, f"vco_b{band}_vmid")
+        return seen[band]
+    band = START_BAND
+    step = 1 if at_mid(band) < TARGET_HZ else -1
+    while 0 <= band + step < design.BANDS and (at_mid(band) - TARGET_HZ) * step < 0:
+        band += step
+        if (at_mid(band) - TARGET_HZ) * step >= 0:
+            break
+    band = min(seen, key=lambda b: abs(seen[b] - TARGET_HZ))
+    guess = design.VMID + (TARGET_HZ - seen[band]) / (1.1 * TARGET_HZ)   # architecture: Kvco = 1.1 f per volt
+    for attempt in range(2):
+        volts = [guess - KVCO_STEP, guess + KVCO_STEP]
+        freqs = [vco_frequency(head, vdd, folder, band, v, f"vco_{side}{attempt}") for v, side in zip(volts, ("lo", "hi"))]
+        gain, lock = measure.secant_lock(volts, freqs, TARGET_HZ)
+        if abs(lock - guess) <= 0.010:
+            break
+        guess = lock
+    else:
+        raise measure.MeasurementError(f"the lock voltage did not settle: {guess:.4f} V then {lock:.4f} V")
+    if not design.V1 <= lock <= design.V2:
+        raise measure.MeasurementError(f"band {band} holds {TARGET_HZ / 1e9:g} GHz at {lock:.3f} V, outside V1..V2")
+    for b, f in sorted(seen.items()):
+        print(f"f_b{b}_vmid_ghz = {f / 1e9:.6g}")
+    return {"band_lock": band, "vctrl_lock_v": lock, "kvco_ghz_per_v": gain / 1e9, "kvco_hz_per_v": gain}
+
+
+def lock_deck(head, vdd, band, vlock):
+    edge, start = 20e-12, 1e-9
+    clock = f"PULSE(0 {vdd} {start} {edge} {edge} {TREF / 2 - edge:.6g} {TREF:.6g})"
+    bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
+    lines = ["* pump: PFD, pump and filter with reference and feedback in phase at 250 MHz, into the V-to-I and ring", *head,
+             f".include \"{vco.RING}\"", "Vdd vdd 0 {vdd}",
+             f"Vref ref_s 0 {clock}\nRref ref_s ref 100", f"Vfb fb_s 0 {clock}\nRfb fb_s fbd 100",
+             *sources(vdd, c0=0, c1=0, c2=1, en=1, pre_en=0, s0=0, s1=0, **bits),
+             "* the V-to-I's enable rises after the operating point (from 0.1 ns, 20 ps edge): with the ring",
+             "* biased, ngspice found no operating point at tt; the ring starts from its kick, as in the vco bench",
+             f"Vven ven_s 0 PWL(0 0 0.1n 0 0.12n {vdd:.4g})\nRven ven_s ven 1k",
+             "Xrefbuf vdd 0 ref refi refbuf", "Xfbdrv vdd 0 fbd fb refbuf",
+             "Xpfd vdd 0 refi fb up upb dn dnb pfd",
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
+             "Xvtoi vdd 0 vctrl b0 b1 b2 ven vbn vbp vtoi",
+             "Xring vdd 0 vbn vbp " + " ".join(vco.NODES) + " ring", *vco.load_lines(),
+             *wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl", "c0", "c1", "c2", "en", "pre_en", "s0", "s1",
+                   "b0", "b1", "b2", "ven", "vbn", "vbp"),
+             f".ic v(vctrl)={vlock:.4f} v(xlpf.z)={vlock:.4f} v(o0p)=0.30 v(o0n)=0.05",
+             f".tran 1p {start + CYCLES * TREF:.6g} 0 2p",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             "wrdata lock.dat v(ref) v(refi) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def currents(folder, name):
+    data = measure.read_wrdata(folder / name)
+    scale = [key for key in data if key != "time"]
+    # wrdata of a dc sweep names its scale column after the swept source's vector; read it as volts
+    return data["time"], data[scale[-1]]
+
+
+def dc_figures(folder, vdd):
+    worst, figures = 0.0, {}
+    for code in CODES:
+        v, i_up = currents(folder, f"up{code}.dat")
+        v2, i_dn = currents(folder, f"dn{code}.dat")
+        if len(v) != len(v2):
+            raise measure.MeasurementError("the up and down sweeps differ in length")
+        # current that the pump pushes into vctrl flows into the bench source's + terminal
+        up, dn = i_up, -i_dn
+        worst = max(worst, measure.window_mismatch_pct(v, up, dn, design.VCTRL_BOTTOM, design.VCTRL_TOP))
+        mid = (float(measure.np.interp(design.VMID, v, up)) + float(measure.np.interp(design.VMID, v, dn))) / 2
+        figures[f"icp_code{code}_ua"] = mid * 1e6
+    figures["window_mismatch_pct"] = worst
+    return figures
+
+
+def leak_figures(folder, icp0_ua):
+    v, idle = currents(folder, "leak_idle.dat")
+    _, off = currents(folder, "leak_off.dat")
+    if icp0_ua <= 0:
+        raise measure.MeasurementError("the pump's code-0 current is not positive")
+    leak = float(measure.np.max(measure.np.abs(idle)))
+    return {"leak_na": leak * 1e9, "leak_spe_ps": leak / (icp0_ua * 1e-6) * TREF * 1e12,
+            "leak_en_off_na": float(measure.np.max(measure.np.abs(off))) * 1e9}
+
+
+def preset_figures(folder, vdd):
+    data = measure.read_wrdata(folder / "preset.dat")
+    t, v = data["time"], data["v(vctrl)"]
+    p = PRESET_PHASE
+    figures, levels, taps, settles = {}, [], [], []
+    for k, (_, _, name, target) in enumerate(PRESET_STEPS):
+        end = (k + 1) * p
+        level = float(measure.np.interp(end - 1e-9, t, v))
+        figures[f"preset_{name}"] = level
+        levels.append(level)
+        taps.append(target * vdd / VDD_TYPICAL)
+        if k < 3:                                      # the steps from Vmid (the start), V1 and V2
+            keep = t <= end
+            settles.append(measure.settle_time(t[keep], v[keep], k * p, 1e-3))
+    figures["preset_err_mv"] = measure.worst_offset(levels, taps) * 1e3
+    figures["preset_settle_ns"] = max(settles) * 1e9
+    return figures
+
+
+def lock_figures(folder, vdd, kvco_hz_per_v):
+    data = measure.read_wrdata(folder / "lock.dat")
+    t = data["time"]
+    half = vdd / 2
+    t_last = t[-1] - LAST * TREF
+    sel = t >= t_last - 0.5 * TREF
+    ts = t[sel]
+    widths = [measure.pulse_widths(ts, data[f"v({name})"][sel], half) for name in ("up", "dn")]
+    skew = 0.0
+    for a, b in (("up", "upb"), ("dn", "dnb")):
+        rise_a = measure.crossings(ts, data[f"v({a})"][sel], half, "rise")
+        fall_b = measure.crossings(ts, data[f"v({b})"][sel], half, "fall")
+        fall_a = measure.crossings(ts, data[f"v({a})"][sel], half, "fall")
+        rise_b = measure.crossings(ts, data[f"v({b})"][sel], half, "rise")
+        n = min(len(rise_a), len(fall_b), len(fall_a), len(rise_b))
+        if n < 2:
+            raise measure.MeasurementError(f"{a} and {b} switch fewer than twice in the last cycles")
+        skew = max(skew, float(measure.np.max(measure.np.abs(fall_b[:n] - rise_a[:n]))),
+                   float(measure.np.max(measure.np.abs(rise_b[:n] - fall_a[:n]))))
+    ref_in = measure.crossings(t, data["v(ref)"], half, "rise")
+    ref_out = measure.crossings(t, data["v(refi)"], half, "rise")
+    delay = float(measure.np.median([ref_out[ref_out > e][0] - e for e in ref_in[1:-1]]))
+    tone = measure.tone_amplitude(t, data["v(vctrl)"], design.FREF_HZ, t_last, LAST)
+    figures = {"reset_ps": float(measure.np.max(measure.np.concatenate(widths))) * 1e12,
+               "pair_skew_ps": skew * 1e12, "refbuf_delay_ps": delay * 1e12,
+               "ripple_mv": measure.peak_to_peak(t, data["v(vctrl)"], t_last) * 1e3,
+               "ripple_fund_uv": tone * 1e6}
+    figures["spur_dbc"] = measure.fm_spur_dbc(kvco_hz_per_v, tone, design.FREF_HZ)
+    return figures
+
+
+def main():
+    head = ngrun.header_lines()
+    folder, vdd = ngrun.work_folder(), ngrun.corner()["vdd"]
+    figures = {}
+    try:
+        ngrun.run(dc_deck(head, vdd), folder, "pump_dc")
+        figures.update(dc_figures(folder, vdd))
+        ngrun.run(leak_deck(head, vdd), folder, "pump_leak")
+        figures.update(leak_figures(folder, figures["icp_code0_ua"]))
+        ngrun.run(preset_deck(head, vdd), folder, "pump_preset")
+        figures.update(preset_figures(folder, vdd))
+        gain = oscillator_gain(head, vdd, folder)
+        figures.update(gain)
+        ngrun.run(lock_deck(head, vdd, gain["band_lock"], gain["vctrl_lock_v"]), folder, "pump_lock")
+        figures.update(lock_figures(folder, vdd, gain["kvco_hz_per_v"]))
+    except (ngrun.SimulationFailed, measure.MeasurementError) as error:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

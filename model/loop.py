@@ -1,0 +1,88 @@
+"""The charge-pump loop in the phase domain: its open-loop gain, closed-loop bandwidth and phase
+margin, and the passive filter that sets them.
+
+Phases are in cycles, so the oscillator's gain KV is in Hz per volt and the phase detector and
+pump give ICP amperes for a whole cycle of error (ICP / 2pi per radian):
+
+    Z(s)  = (1 + s*tz) / (s*Ct*(1 + s*tp)),  tz = R*C1,  tp = R*C1*C2/(C1 + C2),  Ct = C1 + C2
+    L(s)  = ICP * KV * Z(s) / (N * s) * exp(-s*Tref/2)        (the PFD samples once a reference period)
+    H(s)  = L / (1 + L)                                        (closed loop, output phase over N * input)
+
+The row `bandwidth` judges the -3 dB point of H, not the crossover of L (design-review R1), and
+the phase margin includes the PFD's sampling lag pi*fc/fref (R2).
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+
+@dataclass(frozen=True)
+class Filter:
+    r: float      # ohm
+    c1: float     # farad, in series with r
+    c2: float     # farad, across
+
+    @property
+    def tz(self):
+        return self.r * self.c1
+
+    @property
+    def tp(self):
+        return self.r * self.c1 * self.c2 / (self.c1 + self.c2)
+
+    def z(self, s):
+        return (1 + s * self.tz) / (s * (self.c1 + self.c2) * (1 + s * self.tp))
+
+    def scaled(self, rscale, cscale):
+        return Filter(self.r * rscale, self.c1 * cscale, self.c2 * cscale)
+
+
+@dataclass(frozen=True)
+class Loop:
+    icp: float        # ampere
+    kv: float         # Hz per volt
+    n: int            # divide ratio
+    filt: Filter
+    fref: float = 250e6
+    sampling: bool = True   # carry the PFD's lag exp(-s*Tref/2)
+
+    def open_loop(self, f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        gain = self.icp * self.kv * self.filt.z(s) / (self.n * s)
+        return gain * np.exp(-s / (2 * self.fref)) if self.sampling else gain
+
+    def closed_loop(self, f):
+        gain = self.open_loop(f)
+        return gain / (1 + gain)
+
+    def crossover_hz(self):
+        return brentq(lambda f: abs(self.open_loop(f)) - 1, 1e3, self.fref)
+
+    def phase_margin_deg(self):
+        return 180 + math.degrees(np.angle(self.open_loop(self.crossover_hz())))
+
+    def bandwidth_hz(self):
+        """The -3 dB point of the closed loop: the highest frequency where |H| falls through 1/sqrt(2)."""
+        grid = np.logspace(4, math.log10(self.fref / 2), 4000)
+        above = np.abs(self.closed_loop(grid)) >= 1 / math.sqrt(2)
+        if not above[0] or above[-1]:
+            raise ValueError("the closed loop has no -3 dB point below fref/2")
+        last = int(np.nonzero(above)[0][-1])
+        return brentq(lambda f: abs(self.closed_loop(f)) - 1 / math.sqrt(2), grid[last], grid[last + 1])
+
+
+def size_filter(icp, kv, n, fc, ratio=16.0):
+    """R, C1 and C2 for a crossover FC at the phase-margin peak, with C1 / C2 = RATIO (no sampling lag).
+
+    At the peak, wc = 1/sqrt(tz*tp); tz/tp = 1 + RATIO; and |L(j*wc)| = 1 sets the total capacitance.
+    """
+    wc = 2 * math.pi * fc
+    spread = math.sqrt(1 + ratio)                 # wc*tz = spread, wc*tp = 1/spread
+    ct = icp * kv / (n * wc ** 2) * math.sqrt((1 + spread ** 2) / (1 + spread ** -2))
+    c2 = ct / (1 + ratio)
+    c1 = ct - c2
+    r = spread / (wc * c1)
+    return Filter(r, c1, c2)

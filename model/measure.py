@@ -1,0 +1,361 @@
+"""Measurements that klockring's benches make on simulated waveforms.
+
+Every function checks what it is given and raises MeasurementError rather than return a figure it
+could not make: an empty, short, unsorted or non-finite input is an error, never a zero.
+Times are in seconds and frequencies in hertz unless a name says otherwise.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The input cannot give the figure asked for."""
+
+
+def _series(t, v):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError(f"time and value must be 1-D and of one length, not {t.shape} and {v.shape}")
+    if len(t) < 2:
+        raise MeasurementError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("the waveform holds a non-finite value")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time runs backwards in the waveform")
+    return t, v
+
+
+def read_wrdata(path):
+    """Read a table that ngspice's wrdata wrote with wr_singlescale and wr_vecnames.
+
+    Returns a dict from each column's name to its values; the first column is named 'time'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no data file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no data rows")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: a row is not numeric ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasurementError(f"{path}: rows do not have the {len(names)} columns that the header names")
+    columns = {name: rows[:, i] for i, name in enumerate(names)}
+    columns["time"] = columns.pop(names[0])
+    _series(columns["time"], columns["time"])
+    return columns
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which V crosses LEVEL going up (edge='rise') or down ('fall'), linearly interpolated."""
+    t, v = _series(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1, t0, t1 = v[idx], v[idx + 1], t[idx], t[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, t_from=0.0, min_cycles=4):
+    """Mean frequency of V's rising crossings of LEVEL after T_FROM, over at least MIN_CYCLES whole cycles."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= t_from]
+    if len(edges) < min_cycles + 1:
+        raise MeasurementError(f"only {len(edges)} rising edges after {t_from:g} s; {min_cycles + 1} needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(ref_edges, fb_edges):
+    """For each reference edge, the time of the nearest feedback edge less the reference edge's time.
+
+    Positive means that the divided clock lags the reference. A slipped cycle shows as a jump of
+    about one period (see cycle_slips). A reference edge with no feedback edge within a whole
+    reference period is refused: the divided clock has stopped or lost edges there.
+    """
+    ref, fb = np.asarray(ref_edges, dtype=float), np.asarray(fb_edges, dtype=float)
+    if len(ref) < 2 or len(fb) < 1:
+        raise MeasurementError("phase errors need at least two reference edges and one feedback edge")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
+        raise MeasurementError("edge times must rise strictly")
+    period = np.median(np.diff(ref))
+    nearest = np.clip(np.searchsorted(fb, ref), 1, len(fb) - 1) if len(fb) > 1 else np.zeros(len(ref), dtype=int)
+    if len(fb) > 1:
+        left, right = fb[nearest - 1], fb[nearest]
+        chosen = np.where(np.abs(left - ref) <= np.abs(right - ref), left, right)
+    else:
+        chosen = np.full(len(ref), fb[0])
+    errors = chosen - ref
+    if np.any(np.abs(errors) > period):
+        first = int(np.argmax(np.abs(errors) > period))
+        raise MeasurementError(f"reference edge {first} at {ref[first]:.4g} s has no feedback edge within a period")
+    return errors
+
+
+def cycle_slips(errors, period):
+    """Cycles slipped: steps of more than half a PERIOD between successive phase errors.
+
+    Nearest-edge pairing wraps a slipped cycle into a jump of about one period, in either direction.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2 or not np.all(np.isfinite(errors)) or not period > 0:
+        raise MeasurementError("slips need two or more finite phase errors and a positive period")
+    return int(np.count_nonzero(np.abs(np.diff(errors)) > period / 2))
+
+
+def hold(errors, cycles=10):
+    """Phase wander: the largest less the smallest of the last CYCLES phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < cycles or not np.all(np.isfinite(errors)):
+        raise MeasurementError(f"hold needs {cycles} finite phase errors, not {len(errors)}")
+    tail = errors[-cycles:]
+    return float(tail.max() - tail.min())
+
+
+def static_phase_error(errors, cycles=10):
+    """Magnitude of the mean of the last CYCLES phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < cycles or not np.all(np.isfinite(errors)):
+        raise MeasurementError(f"static phase error needs {cycles} finite phase errors, not {len(errors)}")
+    return float(abs(errors[-cycles:].mean()))
+
+
+def band_overlaps_pct(bands):
+    """Overlap of each pair of adjacent bands, in % of the upper band's bottom.
+
+    BANDS is a list of (lowest, highest) frequency of each band, in band order. A negative value is a gap.
+    """
+    bands = [tuple(map(float, band)) for band in bands]
+    if len(bands) < 2:
+        raise MeasurementError("overlap needs at least two bands")
+    for low, high in bands:
+        if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+            raise MeasurementError(f"band ({low:g}, {high:g}) is not a range of positive frequencies")
+    overlaps = []
+    for (low0, high0), (low1, high1) in zip(bands, bands[1:]):
+        if low1 <= low0:
+            raise MeasurementError("bands must be listed from the lowest to the highest")
+        overlaps.append((high0 - low1) / low1 * 100)
+    return overlaps
+
+
+def worst_overlap_pct(bands):
+    """The smallest overlap of adjacent bands, in %."""
+    return min(band_overlaps_pct(bands))
+
+
+def kvco_linearity_pct(volts, freqs, points):
+    """Largest departure of the local gain at POINTS from the secant between the first and last point, in %.
+
+    VOLTS and FREQS are a sampled tuning curve (volts rising); POINTS are the control voltages at which
+    the local slope is taken (by a central difference on the sampled curve).
+    """
+    v, f = _series(volts, freqs)
+    if np.any(np.diff(v) <= 0):
+        raise MeasurementError("control voltages must rise strictly")
+    points = [float(p) for p in points]
+    if len(points) < 2 or points[0] < v[0] or points[-1] > v[-1]:
+        raise MeasurementError("points must lie inside the sampled window, at least two of them")
+    secant = (np.interp(points[-1], v, f) - np.interp(points[0], v, f)) / (points[-1] - points[0])
+    if secant == 0:
+        raise MeasurementError("the tuning curve is flat between the end points")
+    slopes = np.gradient(f, v)
+    local = np.interp(points, v, slopes)
+    return float(np.max(np.abs(local / secant - 1)) * 100)
+
+
+def divide_ratio(t, clk, out, level, t_from=0.0):
+    """Input cycles per output cycle, counted between the first and last rising output edges after T_FROM."""
+    clk_edges = crossings(t, clk, level, "rise")
+    out_edges = crossings(t, out, level, "rise")
+    out_edges = out_edges[out_edges >= t_from]
+    if len(out_edges) < 2:
+        raise MeasurementError("fewer than two output edges: the divider does not divide")
+    counts = [int(np.count_nonzero((clk_edges >= a) & (clk_edges < b))) for a, b in zip(out_edges, out_edges[1:])]
+    return counts
+
+
+def window_mismatch_pct(volts, i_up, i_dn, low, high):
+    """Worst |Iup - Idn| over their mean, in %, at the control voltages from LOW to HIGH.
+
+    VOLTS are the control voltages at which both currents were taken; I_UP and I_DN are the
+    magnitudes of the up and down currents there, both positive.
+    """
+    v, up = _series(volts, i_up)
+    _, dn = _series(volts, i_dn)
+    if np.any(np.diff(v) <= 0):
+        raise MeasurementError("control voltages must rise strictly")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasurementError("an up or down current is not positive: a pump that does not pump, or a sign swapped")
+    inside = (v >= low - 1e-9) & (v <= high + 1e-9)
+    if np.count_nonzero(inside) < 2 or v[0] > low + 1e-9 or v[-1] < high - 1e-9:
+        raise MeasurementError(f"the sweep does not cover the window {low:g} to {high:g} V")
+    mismatch = np.abs(up - dn) / ((up + dn) / 2) * 100
+    return float(mismatch[inside].max())
+
+
+def pulse_widths(t, v, level):
+    """Width of each high pulse of V across LEVEL: each rising crossing to the falling crossing after it."""
+    rises, falls = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            widths.append(after[0] - rise)
+    if not widths:
+        raise MeasurementError("no whole pulse in the waveform")
+    return np.array(widths)
+
+
+def peak_to_peak(t, v, t_from):
+    """Largest less smallest value of V from T_FROM on."""
+    t, v = _series(t, v)
+    tail = v[t >= t_from]
+    if len(tail) < 2:
+        raise MeasurementError(f"no samples after {t_from:g} s")
+    return float(tail.max() - tail.min())
+
+
+def tone_amplitude(t, v, freq, t_from, cycles):
+    """Amplitude of V's component at FREQ over CYCLES whole periods from T_FROM, a straight drift removed.
+
+    The waveform is resampled on a uniform grid (SPICE steps are not uniform); a drift is not a tone,
+    so the line through the means of the first and the last cycle is taken out before the Fourier sum
+    (a tone averages to nothing over a cycle, so that line holds the drift alone).
+    """
+    t, v = _series(t, v)
+    if cycles < 2 or freq <= 0:
+        raise MeasurementError("a tone needs a positive frequency and at least two whole cycles")
+    t_end = t_from + cycles / freq
+    if t_from < t[0] or t_end > t[-1] * (1 + 1e-12):
+        raise MeasurementError(f"the waveform does not span {cycles} cycles from {t_from:g} s")
+    n = 256 * cycles
+    grid = t_from + np.arange(n) * (t_end - t_from) / n
+    u = np.interp(grid, t, v)
+    first, last = u[:256].mean(), u[-256:].mean()
+    centre = (grid - t_from) * freq - 0.5
+    u = u - (first + (last - first) * centre / (cycles - 1))
+    return float(2 * abs(np.sum(u * np.exp(-2j * np.pi * freq * (grid - t_from)))) / n)
+
+
+def fm_spur_dbc(kvco_hz_per_v, amplitude_v, fref_hz):
+    """Narrowband FM sideband of a tone of AMPLITUDE_V at FREF_HZ on the control voltage, in dBc."""
+    if not (kvco_hz_per_v > 0 and amplitude_v > 0 and fref_hz > 0):
+        raise MeasurementError("the spur needs a positive gain, amplitude and reference frequency")
+    return float(20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * fref_hz)))
+
+
+def settle_time(t, v, t_start, tolerance, hold=0.1):
+    """Time from T_START until V last lay more than TOLERANCE from its final value (0 if it never did).
+
+    The waveform must then stay settled for at least HOLD of the time after T_START, else it never settled.
+    """
+    t, v = _series(t, v)
+    after = t >= t_start
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError(f"no samples after {t_start:g} s")
+    tt, vv = t[after], v[after]
+    away = np.nonzero(np.abs(vv - vv[-1]) > tolerance)[0]
+    if len(away) and tt[-1] - tt[away[-1]] < hold * (tt[-1] - t_start):
+        raise MeasurementError("the waveform does not settle before its end")
+    return float(tt[away[-1] + 1] - t_start) if len(away) else 0.0
+
+
+def counts_after(clk_edges, out_edges, t_change, skip, count):
+    """Input cycles in each of COUNT output cycles, after SKIP, from the first output edge at or after T_CHANGE.
+
+    CLK_EDGES and OUT_EDGES are rising-edge times. An output cycle runs from one output edge to the
+    next and holds the input edges in [start, end). Too few output edges after T_CHANGE is an error.
+    """
+    clk, out = np.asarray(clk_edges, dtype=float), np.asarray(out_edges, dtype=float)
+    if int(skip) != skip or int(count) != count or skip < 0 or count < 1:
+        raise MeasurementError(f"skip must be 0 or more and count 1 or more, not {skip} and {count}")
+    for name, edges in (("input", clk), ("output", out)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError(f"the {name} edge times must be finite and rise strictly")
+    after = out[out >= t_change]
+    if len(after) < skip + count + 1:
+        raise MeasurementError(f"{len(after)} output edges after {t_change:g} s; {skip + count + 1} needed")
+    window = after[skip:skip + count + 1]
+    if len(clk) == 0 or clk[0] > window[0] or clk[-1] < window[-1]:
+        raise MeasurementError("the input edges do not span the counted output cycles")
+    return [int(np.count_nonzero((clk >= a) & (clk < b))) for a, b in zip(window, window[1:])]
+
+
+def duty_cycle_pct(t, v, level, t_from=0.0, min_cycles=4):
+    """Share of each cycle that V spends above LEVEL, in %, averaged over the whole cycles after T_FROM.
+
+    A cycle runs from one rising crossing to the next and must hold exactly one falling crossing and
+    last within 10 % of the median cycle; a glitch, a lost edge or fewer than MIN_CYCLES whole cycles
+    is an error.
+    """
+    t, v = _series(t, v)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[rises >= t_from]
+    if len(rises) < min_cycles + 1:
+        raise MeasurementError(f"only {len(rises)} rising crossings after {t_from:g} s; {min_cycles + 1} needed")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.1):
+        raise MeasurementError("a cycle departs from the median period by over 10 %: a glitch or a lost edge")
+    shares = []
+    for start, end in zip(rises, rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasurementError(f"the cycle at {start:.4g} s holds {len(inside)} falling crossings, not one")
+        shares.append((inside[0] - start) / (end - start))
+    return float(np.mean(shares) * 100)
+
+
+def voltage_at_frequency(volts, freqs, target):
+    """Control voltage at which a rising tuning curve reaches TARGET (linear between samples).
+
+    Returns None when TARGET lies outside the curve; a curve that does not rise strictly is an error.
+    """
+    v, f = _series(volts, freqs)
+    if np.any(np.diff(v) <= 0):
+        raise MeasurementError("control voltages must rise strictly")
+    if np.any(np.diff(f) <= 0):
+        raise MeasurementError("the tuning curve does not rise with the control voltage")
+    if not math.isfinite(target) or not f[0] <= target <= f[-1]:
+        return None
+    return float(np.interp(target, f, v))
+
+
+def secant_lock(volts, freqs, target):
+    """Gain and lock voltage from two points of a tuning curve: (gain in Hz/V, voltage at TARGET).
+
+    VOLTS and FREQS hold two control voltages, rising, and the frequencies there; the gain is their
+    secant and the lock voltage its straight line's crossing of TARGET. A gain that is not positive
+    (a swapped pair or a curve that falls) is an error.
+    """
+    v, f = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    if v.shape != (2,) or f.shape != (2,) or not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
+        raise MeasurementError("the secant needs two finite voltages and two finite frequencies")
+    if v[1] <= v[0]:
+        raise MeasurementError("the two control voltages must rise")
+    if not (math.isfinite(target) and target > 0) or np.any(f <= 0):
+        raise MeasurementError("frequencies and the target must be positive")
+    gain = (f[1] - f[0]) / (v[1] - v[0])
+    if gain <= 0:
+        raise MeasurementError("the frequency does not rise with the control voltage")
+    return float(gain), float(v[0] + (target - f[0]) / gain)
+
+
+def worst_offset(levels, targets):
+    """Largest |level - target| over paired LEVELS and TARGETS (same units); empty or unpaired input is an error."""
+    a, b = np.asarray(levels, dtype=float), np.asarray(targets, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or len(a) == 0:
+        raise MeasurementError("levels and targets must be 1-D, paired and not empty")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasurementError("a level or target is not finite")
+    return float(np.max(np.abs(a - b)))

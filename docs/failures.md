@@ -1,0 +1,106 @@
+# Design failures
+
+Each note: what failed, its cause, its fix. Figures name the run that showed them; all are from
+schematic simulations in ngspice on ASAP7 unless a note says otherwise.
+
+## Loop bring-up
+
+- **Stand-in loop slipped a cycle and settled slowly in band 4.** The first closed loop, every
+  block a behavioural stand-in (`benches/loop.py --standins ...`, tt), was started in band 4,
+  whose mid-window frequency is 3.99 GHz: the pump had to carry `vctrl` 0.12 V, past V2, the loop
+  slipped one cycle at about 105 ns and was still 35 ps off after 400 ns. Cause: the band, not the
+  loop; a band that holds the target near Vmid is what band search gives. Fix: band 5 (4.54 GHz at
+  Vmid); the same run then held 1.3 ps with no slip.
+- **Whole transistor loop found no operating point.** The first transistor run stopped with
+  "Transient op failed, timestep too small". Cause: a ring oscillator has no stable operating
+  point, and the PFD's and dividers' dynamic nodes none that ngspice finds. Fix: `uic`, with the
+  supply up at t = 0, the filter's capacitors at the preset level and one ring stage kicked.
+
+## Phase detector, pump and filter
+
+- **Pump mismatch from short-channel output resistance.** Plain mirrors moved about 10 % over
+  0.3 V of drain voltage even at L = 80 nm, about +-7 % up/down mismatch over the window. Fix: a
+  replica pair held at `vctrl` by an amplifier that sets the PMOS bias, and PMOS units of 8 fins at
+  2·L in weak inversion, which keeps their bias inside the amplifier's output range.
+- **PFD reset pulse too long at ss.** Four reset-delay inverters at 2·L gave 74 ps at tt, so more
+  than 80 ps at ss; all four at 20 nm gave 42 ps at ff, near the 40 ps floor. Fix: only the first
+  inverter at 2·L: 45 / 55 / 69 ps at ff / tt / ss (scratch runs, 2 fF loads).
+- **Preset too slow and offset.** A five-transistor follower through a transmission gate settled
+  in about 180 ns and sat 4 to 6 mV off: its tail was in triode at V1 and its gain low. Fix: drive
+  C1's node rather than `vctrl` (R·C1 alone is 108 ns) from a current-mirror amplifier whose output
+  is eight times its tail: about 60 ns; later also `vctrl` through its own switch pair, so it does
+  not lag C1's node by R·C2.
+- **Transient stopped with "Timestep too small" at `up` in the preset deck** on the falling edge of
+  s1 (V2 to Vmid), only with the pump present and without ngspice's hsa mode. Likely cause, in the
+  first filter: its tap select decoded s1 s0 into three enables through two gate levels, so on s1's
+  fall there was a moment with no tap switch on and the multiplexer's output, a gate node with one
+  wire load, floated. That run was not repeated here, so the cause is not proven. Fix: the select
+  is now a two-level tree of single pass devices driven by s1 and s0 themselves, in which every node
+  always has one path to a tap. The preset deck now steps 10 to 00 (s1 falling) and ran to its end
+  at tt, ss, ff and ff 125 C 0.665 V (scratch runs), and at tt and that crossing under signoff.
+- **Compact PFD: reset pulse too short.** Two true single-phase D = 1 flip-flops with a NAND and
+  three inverters at 20 nm gave a 42 ps reset at tt and 34 ps at ff (scratch runs, 1.5 fF loads).
+  Fix: the first two delay inverters at 80 nm and 60 nm: 43 / 56 / 77 ps at ff / tt / ss.
+- **Lean pump: up current 12 % over down at ss, code 7, top of the window.** With the code moved
+  into the reference (both arrays always 8 units), the 1-fin replica switches carried twice the
+  current per fin of the 16-fin main switches; the replica's larger drop pushed its up unit deeper
+  into triode near vdd, and the replica loop set vbp for a source weaker than the array's. Fix:
+  2-fin replica switches (one unit on two fins, as the arrays): 2.8 % worst at ss (scratch run).
+- **Lean preset: V2 7.6 mV low at tt.** The output source (64 fins) and its 32-fin switch carried
+  the follower's standing 8 x half-tail current; their drops left the source near triode at V2.
+  Fix: source 256 fins, its mirror loads 32, switch 128 fins: within 4.2 mV of the tap at every
+  corner (scratch runs). Still open: settling at ss takes about 60 ns against the 50 ns aim.
+- **Lean preset: 449 nA of leakage into `vctrl` at ff, 125 C, 0.665 V** (pump bench under signoff:
+  54 ps of static phase error against 45). Cause: the wide output source (256 fins) and its 128-fin
+  switch, both off with zero gate bias, and the floating node between them. Fix: with pre_en low, po
+  is pulled to vss and no to vdd (one fin each), so every preset switch is off with its gate 0.3 V
+  past its source: 42 nA at that crossing (scratch run).
+- **Leakage deck: "singular matrix" at the pump's x0 at ff, 125 C, 0.665 V** on the first Newton
+  step (gmin stepping then converged, but the bench refuses any such warning). Fix: a `.nodeset` of
+  x0 and the ladder's half tap to vdd/2 in the deck.
+- **Lock deck with the V-to-I and ring: "Transient op failed, timestep too small" at tt.** Cause: a
+  biased ring has no operating point that ngspice finds reliably (as in the loop bring-up). Fix: the
+  V-to-I's enable rises 0.1 ns after the operating point; the ring starts from its kick.
+- **Two filter devices had one name**; ngspice refused the netlist. Fix: renamed.
+
+## Ring and V-to-I
+
+- **Diode loads to vss as the clamp: no oscillation.** The ring sat in its balanced DC state at 30
+  to 70 uA a stage. Cause: diode loads kept each stage's gain under the sqrt(2) that four stages at
+  45 degrees need. Fix: the clamp across the pair.
+- **Clamp across the pair alone: common-mode oscillation.** Both outputs of every stage moved
+  together from -0.1 to 0.69 V and the D2S saw no differential clock. Cause: nothing set or damped
+  the common mode, and the skewed PMOS loads cut the head current when both their gates were high.
+  Fix: a cross-coupled NMOS pair to vss, a diode for common mode and a negative resistance for the
+  difference.
+- **Diode plus cross-coupled loads: frequency as I^0.45.** Cause: the delay was an RC set by gm,
+  not a slew set by current. Fix: no diode loads.
+- **PMOS clamp with an 8-fin cross-coupled pair: latched at 20 uA, common-mode oscillation from
+  the 90-degree start patterns at 190 uA.** Cause: the pair's strength did not follow the band
+  current. Fix: an NMOS clamp with the cross-coupled pair at 1.5 times it, which tracks the clamp's
+  Vgs.
+- **23 GHz at 30 uA on device capacitance alone.** Fix: a 10 fF delay capacitor on each output.
+- **Window 0.32 to 0.52 V: Kvco linearity 8.5 % at tt, 46 mV of overdrive at ff.** Cause: the
+  tuning NMOS sat near threshold at V1. Fix: window 0.34 to 0.54 V, cascode bias at 0.973 vdd, and a
+  degenerated PMOS complement that adds slope at the bottom.
+- **ss, band 7, with a 64-fin head: linearity 11.9 %.** Cause: the head's drain reached 0.584 V at a
+  0.665 V supply and left saturation. Fix: a 192-fin head and 64-fin skewed loads (about 7 % of
+  fmax at tt: 6.61 to 6.15 GHz). ss still misses by 0.14 points (6.14 % against 6 %, band 7); a
+  256-fin head gave 5.6 % at ss but 6.2 % at tt in scratch runs.
+- **vco bench at ff: "timestep too small" in the transient operating point** with the ring nodes
+  forced by `.ic`. Fix: `uic`, with `.ic` on vctrl and the ring nodes, one deck a point.
+- **Start-up check judged only 2 ns in band 0 and gave three false failures.** Fix: judge seven
+  cycles after 2 ns.
+
+## Divider
+
+- **TSPC cell lost its state at low clock rates.** At tt, ratio 16, the first divider (TSPC cells
+  at positions 1 and 2) miscounted at 3 GHz and at 9 GHz input. Cause: while the clock was high,
+  clock feedthrough through the clock PMOS lifted the floating stage-1 node to about 0.2 V, near the
+  LVT threshold, and the evaluate NMOS drained the precharged node over a 300 ps phase. First fix:
+  a static clocked-CMOS cell with keepers at all four positions (74 devices a cell).
+- **Time steps over 1 ps stop ngspice in the divider** ("timestep too small" a few ps after an
+  input edge); gear, damping, reltol and gmin did not help. The divider bench runs at 1 ps.
+- **Divider bench start-up windows too short:** at ff the first fb edge came 13 input cycles after
+  the start, so the 1.5 GHz run counted too few edges and reported ratio 9 wrong. Fix: five output
+  cycles, the last two counted.
