@@ -62,12 +62,6 @@ C {lab_pin.sym} -20 200 0 0 {name=l26 lab=g0}
 C {lab_pin.sym} 20 200 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l28 lab=x0}
 T {Nm0: reference PMOS, 4 fins at 2*L (mirror): carries vdd/2 over R0 and the switched code resistors, Iu*(8 + code)/8} -30 245 0 0 0.12 0.12 {}
-C {pmos_lvt.sym} 250 200 0 0 {name=Npoff1 l=40n nfin=1}
-C {lab_pin.sym} 270 170 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 230 200 0 0 {name=l30 lab=en}
-C {lab_pin.sym} 270 200 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 270 230 0 0 {name=l32 lab=g0}
-T {Npoff1: en low: reference PMOS off, so vbn falls and every sink stops; 2*L against leakage} 220 245 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 500 200 0 0 {name=Nsc0 l=20n nfin=1}
 C {lab_pin.sym} 520 170 0 0 {name=l33 lab=k0}
 C {lab_pin.sym} 480 200 0 0 {name=l34 lab=c0}
@@ -152,12 +146,6 @@ C {lab_pin.sym} 730 600 0 0 {name=l86 lab=rr_a}
 C {lab_pin.sym} 770 600 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 770 630 0 0 {name=l88 lab=vbp}
 T {Nrro: replica amplifier mirror output, as Nrra} 720 645 0 0 0.12 0.12 {}
-C {pmos_lvt.sym} 1000 600 0 0 {name=Npoff2 l=40n nfin=1}
-C {lab_pin.sym} 1020 570 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 980 600 0 0 {name=l90 lab=en}
-C {lab_pin.sym} 1020 600 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 1020 630 0 0 {name=l92 lab=vbp}
-T {Npoff2: en low: every PMOS source off; 2*L against leakage} 970 645 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 1250 600 0 0 {name=Nup l=40n nfin=64}
 C {lab_pin.sym} 1270 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1230 600 0 0 {name=l94 lab=vbp}
@@ -172,25 +160,25 @@ C {lab_pin.sym} 20 830 0 0 {name=l100 lab=vss}
 T {Ndn: down sink, 8 units of 2 fins at 2*L (mirror of Nmn)} -30 845 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 250 800 0 0 {name=Nsu l=20n nfin=16}
 C {lab_pin.sym} 270 770 0 0 {name=l101 lab=pp}
-C {lab_pin.sym} 230 800 0 0 {name=l102 lab=upb}
+C {lab_pin.sym} 230 800 0 0 {name=l102 lab=upbi}
 C {lab_pin.sym} 270 800 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 270 830 0 0 {name=l104 lab=vctrl}
-T {Nsu: up switch to vctrl: 16 fins for 8 to 15 units (drop no more than the replica's)} 220 845 0 0 0.12 0.12 {}
+T {Nsu: up switch to vctrl (gate upbi, up gated by en): 16 fins for 8 to 15 units (drop no more than the replica's)} 220 845 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 500 800 0 0 {name=Nsud l=20n nfin=16}
 C {lab_pin.sym} 520 770 0 0 {name=l105 lab=pp}
-C {lab_pin.sym} 480 800 0 0 {name=l106 lab=up}
+C {lab_pin.sym} 480 800 0 0 {name=l106 lab=upi}
 C {lab_pin.sym} 520 800 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 520 830 0 0 {name=l108 lab=dum}
 T {Nsud: up switch to the dummy node: same as Nsu} 470 845 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 750 800 0 0 {name=Nsd l=20n nfin=16}
 C {lab_pin.sym} 770 770 0 0 {name=l109 lab=vctrl}
-C {lab_pin.sym} 730 800 0 0 {name=l110 lab=dn}
+C {lab_pin.sym} 730 800 0 0 {name=l110 lab=dni}
 C {lab_pin.sym} 770 800 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 770 830 0 0 {name=l112 lab=nn}
 T {Nsd: down switch from vctrl: 16 fins} 720 845 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1000 800 0 0 {name=Nsdd l=20n nfin=16}
 C {lab_pin.sym} 1020 770 0 0 {name=l113 lab=dum}
-C {lab_pin.sym} 980 800 0 0 {name=l114 lab=dnb}
+C {lab_pin.sym} 980 800 0 0 {name=l114 lab=dnbi}
 C {lab_pin.sym} 1020 800 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1020 830 0 0 {name=l116 lab=nn}
 T {Nsdd: down switch from the dummy node: same as Nsd} 970 845 0 0 0.12 0.12 {}
@@ -352,3 +340,148 @@ C {cap.sym} 1250 2000 0 0 {name=Cw_rd_a value=\{cwire\}}
 C {lab_pin.sym} 1250 1970 0 0 {name=l199 lab=rd_a}
 C {lab_pin.sym} 1250 2030 0 0 {name=l200 lab=vss}
 T {Cw_rd_a: wire load of the local net rd_a} 1220 2045 0 0 0.12 0.12 {}
+T {Enable gating: en gates the PFD's pulses at the switches, so with en low both sources run into the dummy node and no current reaches vctrl, while every bias loop keeps running (the pump answers en at once).} 0 2200 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 0 2300 0 0 {name=Npen l=20n nfin=1}
+C {lab_pin.sym} 20 2270 0 0 {name=l901 lab=vdd}
+C {lab_pin.sym} -20 2300 0 0 {name=l902 lab=en}
+C {lab_pin.sym} 20 2300 0 0 {name=l903 lab=vdd}
+C {lab_pin.sym} 20 2330 0 0 {name=l904 lab=enb}
+T {Npen: en inverter, 1 fin: a static level for the two NOR gates} -30 2345 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 250 2300 0 0 {name=Nnen l=20n nfin=1}
+C {lab_pin.sym} 270 2270 0 0 {name=l905 lab=enb}
+C {lab_pin.sym} 230 2300 0 0 {name=l906 lab=en}
+C {lab_pin.sym} 270 2300 0 0 {name=l907 lab=vss}
+C {lab_pin.sym} 270 2330 0 0 {name=l908 lab=vss}
+T {Nnen: en inverter, 1 fin} 220 2345 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 500 2300 0 0 {name=Npua l=20n nfin=2}
+C {lab_pin.sym} 520 2270 0 0 {name=l909 lab=vdd}
+C {lab_pin.sym} 480 2300 0 0 {name=l910 lab=up}
+C {lab_pin.sym} 520 2300 0 0 {name=l911 lab=vdd}
+C {lab_pin.sym} 520 2330 0 0 {name=l912 lab=upbi}
+T {Npua: NAND of up and en, drives Nsu: 2 fins, one gate delay like the NOR beside it} 470 2345 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 750 2300 0 0 {name=Npue l=20n nfin=2}
+C {lab_pin.sym} 770 2270 0 0 {name=l913 lab=vdd}
+C {lab_pin.sym} 730 2300 0 0 {name=l914 lab=en}
+C {lab_pin.sym} 770 2300 0 0 {name=l915 lab=vdd}
+C {lab_pin.sym} 770 2330 0 0 {name=l916 lab=upbi}
+T {Npue: NAND of up and en, en side: 2 fins} 720 2345 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 1000 2300 0 0 {name=Nnua l=20n nfin=3}
+C {lab_pin.sym} 1020 2270 0 0 {name=l917 lab=upbi}
+C {lab_pin.sym} 980 2300 0 0 {name=l918 lab=up}
+C {lab_pin.sym} 1020 2300 0 0 {name=l919 lab=vss}
+C {lab_pin.sym} 1020 2330 0 0 {name=l920 lab=xu}
+T {Nnua: NAND pull-down, up input on top: 3 fins for the two-high stack} 970 2345 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 1250 2300 0 0 {name=Nnue l=20n nfin=3}
+C {lab_pin.sym} 1270 2270 0 0 {name=l921 lab=xu}
+C {lab_pin.sym} 1230 2300 0 0 {name=l922 lab=en}
+C {lab_pin.sym} 1270 2300 0 0 {name=l923 lab=vss}
+C {lab_pin.sym} 1270 2330 0 0 {name=l924 lab=vss}
+T {Nnue: NAND pull-down, en input: 3 fins} 1220 2345 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 0 2500 0 0 {name=Npub l=20n nfin=4}
+C {lab_pin.sym} 20 2470 0 0 {name=l925 lab=vdd}
+C {lab_pin.sym} -20 2500 0 0 {name=l926 lab=enb}
+C {lab_pin.sym} 20 2500 0 0 {name=l927 lab=vdd}
+C {lab_pin.sym} 20 2530 0 0 {name=l928 lab=yu}
+T {Npub: NOR of upb and enb, drives Nsud: enb on the outer PMOS, 4 fins for the two-high stack} -30 2545 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 250 2500 0 0 {name=Npuc l=20n nfin=4}
+C {lab_pin.sym} 270 2470 0 0 {name=l929 lab=yu}
+C {lab_pin.sym} 230 2500 0 0 {name=l930 lab=upb}
+C {lab_pin.sym} 270 2500 0 0 {name=l931 lab=vdd}
+C {lab_pin.sym} 270 2530 0 0 {name=l932 lab=upi}
+T {Npuc: NOR pull-up, upb input next to the output: 4 fins} 220 2545 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 500 2500 0 0 {name=Nnub l=20n nfin=1}
+C {lab_pin.sym} 520 2470 0 0 {name=l933 lab=upi}
+C {lab_pin.sym} 480 2500 0 0 {name=l934 lab=upb}
+C {lab_pin.sym} 520 2500 0 0 {name=l935 lab=vss}
+C {lab_pin.sym} 520 2530 0 0 {name=l936 lab=vss}
+T {Nnub: NOR pull-down, upb input: 1 fin} 470 2545 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 750 2500 0 0 {name=Nnuc l=20n nfin=1}
+C {lab_pin.sym} 770 2470 0 0 {name=l937 lab=upi}
+C {lab_pin.sym} 730 2500 0 0 {name=l938 lab=enb}
+C {lab_pin.sym} 770 2500 0 0 {name=l939 lab=vss}
+C {lab_pin.sym} 770 2530 0 0 {name=l940 lab=vss}
+T {Nnuc: NOR pull-down, enb input: 1 fin, holds upi low while en is low} 720 2545 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 0 2700 0 0 {name=Npdb l=20n nfin=4}
+C {lab_pin.sym} 20 2670 0 0 {name=l941 lab=vdd}
+C {lab_pin.sym} -20 2700 0 0 {name=l942 lab=enb}
+C {lab_pin.sym} 20 2700 0 0 {name=l943 lab=vdd}
+C {lab_pin.sym} 20 2730 0 0 {name=l944 lab=yd}
+T {Npdb: NOR of dnb and enb, drives Nsd: as Npub} -30 2745 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 250 2700 0 0 {name=Npdc l=20n nfin=4}
+C {lab_pin.sym} 270 2670 0 0 {name=l945 lab=yd}
+C {lab_pin.sym} 230 2700 0 0 {name=l946 lab=dnb}
+C {lab_pin.sym} 270 2700 0 0 {name=l947 lab=vdd}
+C {lab_pin.sym} 270 2730 0 0 {name=l948 lab=dni}
+T {Npdc: NOR pull-up, dnb input: as Npuc} 220 2745 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 500 2700 0 0 {name=Nndb l=20n nfin=1}
+C {lab_pin.sym} 520 2670 0 0 {name=l949 lab=dni}
+C {lab_pin.sym} 480 2700 0 0 {name=l950 lab=dnb}
+C {lab_pin.sym} 520 2700 0 0 {name=l951 lab=vss}
+C {lab_pin.sym} 520 2730 0 0 {name=l952 lab=vss}
+T {Nndb: NOR pull-down, dnb input: as Nnub} 470 2745 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 750 2700 0 0 {name=Nndc l=20n nfin=1}
+C {lab_pin.sym} 770 2670 0 0 {name=l953 lab=dni}
+C {lab_pin.sym} 730 2700 0 0 {name=l954 lab=enb}
+C {lab_pin.sym} 770 2700 0 0 {name=l955 lab=vss}
+C {lab_pin.sym} 770 2730 0 0 {name=l956 lab=vss}
+T {Nndc: NOR pull-down, enb input: holds dni low while en is low} 720 2745 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 0 2900 0 0 {name=Npda l=20n nfin=2}
+C {lab_pin.sym} 20 2870 0 0 {name=l957 lab=vdd}
+C {lab_pin.sym} -20 2900 0 0 {name=l958 lab=dn}
+C {lab_pin.sym} 20 2900 0 0 {name=l959 lab=vdd}
+C {lab_pin.sym} 20 2930 0 0 {name=l960 lab=dnbi}
+T {Npda: NAND of dn and en, drives Nsdd: as Npua} -30 2945 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 250 2900 0 0 {name=Npde l=20n nfin=2}
+C {lab_pin.sym} 270 2870 0 0 {name=l961 lab=vdd}
+C {lab_pin.sym} 230 2900 0 0 {name=l962 lab=en}
+C {lab_pin.sym} 270 2900 0 0 {name=l963 lab=vdd}
+C {lab_pin.sym} 270 2930 0 0 {name=l964 lab=dnbi}
+T {Npde: NAND of dn and en, en side: as Npue} 220 2945 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 500 2900 0 0 {name=Nnda l=20n nfin=3}
+C {lab_pin.sym} 520 2870 0 0 {name=l965 lab=dnbi}
+C {lab_pin.sym} 480 2900 0 0 {name=l966 lab=dn}
+C {lab_pin.sym} 520 2900 0 0 {name=l967 lab=vss}
+C {lab_pin.sym} 520 2930 0 0 {name=l968 lab=xd}
+T {Nnda: NAND pull-down, dn input on top: as Nnua} 470 2945 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 750 2900 0 0 {name=Nnde l=20n nfin=3}
+C {lab_pin.sym} 770 2870 0 0 {name=l969 lab=xd}
+C {lab_pin.sym} 730 2900 0 0 {name=l970 lab=en}
+C {lab_pin.sym} 770 2900 0 0 {name=l971 lab=vss}
+C {lab_pin.sym} 770 2930 0 0 {name=l972 lab=vss}
+T {Nnde: NAND pull-down, en input: as Nnue} 720 2945 0 0 0.12 0.12 {}
+C {cap.sym} 0 3100 0 0 {name=Cw_enb value=\{cwire\}}
+C {lab_pin.sym} 0 3070 0 0 {name=l973 lab=enb}
+C {lab_pin.sym} 0 3130 0 0 {name=l974 lab=vss}
+T {Cw_enb: wire load of the local net enb} -30 3145 0 0 0.12 0.12 {}
+C {cap.sym} 250 3100 0 0 {name=Cw_upbi value=\{cwire\}}
+C {lab_pin.sym} 250 3070 0 0 {name=l975 lab=upbi}
+C {lab_pin.sym} 250 3130 0 0 {name=l976 lab=vss}
+T {Cw_upbi: wire load of the local net upbi} 220 3145 0 0 0.12 0.12 {}
+C {cap.sym} 500 3100 0 0 {name=Cw_upi value=\{cwire\}}
+C {lab_pin.sym} 500 3070 0 0 {name=l977 lab=upi}
+C {lab_pin.sym} 500 3130 0 0 {name=l978 lab=vss}
+T {Cw_upi: wire load of the local net upi} 470 3145 0 0 0.12 0.12 {}
+C {cap.sym} 750 3100 0 0 {name=Cw_dni value=\{cwire\}}
+C {lab_pin.sym} 750 3070 0 0 {name=l979 lab=dni}
+C {lab_pin.sym} 750 3130 0 0 {name=l980 lab=vss}
+T {Cw_dni: wire load of the local net dni} 720 3145 0 0 0.12 0.12 {}
+C {cap.sym} 1000 3100 0 0 {name=Cw_dnbi value=\{cwire\}}
+C {lab_pin.sym} 1000 3070 0 0 {name=l981 lab=dnbi}
+C {lab_pin.sym} 1000 3130 0 0 {name=l982 lab=vss}
+T {Cw_dnbi: wire load of the local net dnbi} 970 3145 0 0 0.12 0.12 {}
+C {cap.sym} 1250 3100 0 0 {name=Cw_xu value=\{cwire\}}
+C {lab_pin.sym} 1250 3070 0 0 {name=l983 lab=xu}
+C {lab_pin.sym} 1250 3130 0 0 {name=l984 lab=vss}
+T {Cw_xu: wire load of the local net xu} 1220 3145 0 0 0.12 0.12 {}
+C {cap.sym} 1500 3100 0 0 {name=Cw_yu value=\{cwire\}}
+C {lab_pin.sym} 1500 3070 0 0 {name=l985 lab=yu}
+C {lab_pin.sym} 1500 3130 0 0 {name=l986 lab=vss}
+T {Cw_yu: wire load of the local net yu} 1470 3145 0 0 0.12 0.12 {}
+C {cap.sym} 1750 3100 0 0 {name=Cw_yd value=\{cwire\}}
+C {lab_pin.sym} 1750 3070 0 0 {name=l987 lab=yd}
+C {lab_pin.sym} 1750 3130 0 0 {name=l988 lab=vss}
+T {Cw_yd: wire load of the local net yd} 1720 3145 0 0 0.12 0.12 {}
+C {cap.sym} 2000 3100 0 0 {name=Cw_xd value=\{cwire\}}
+C {lab_pin.sym} 2000 3070 0 0 {name=l989 lab=xd}
+C {lab_pin.sym} 2000 3130 0 0 {name=l990 lab=vss}
+T {Cw_xd: wire load of the local net xd} 1970 3145 0 0 0.12 0.12 {}

@@ -4,16 +4,19 @@
 * 2000): ratio = 16 + 8 p3 + 4 p2 + 2 p1 + p0 with all four cells. The range extension ORs NOT p4
 * into the third cell's modulus input, so with p4 low the first three cells form the whole chain
 * (ratio = 8 + 4 p2 + 2 p1 + p0, p3 high) while the fourth keeps toggling unheard.
-* All four cells are the one static cell div23 (clocked-CMOS flip-flops with keepers): it divides
-* by 3 at 9 GHz at ss, and holds its state through the 7.5-input-cycle phases of cells 3 and 4.
+* Cells 1 and 2 are div23, true single-phase clock cells (32 devices each): the first toggles at up
+* to 9 GHz. Cells 3 and 4 are div23s, static transmission-gate cells with keepers (38 devices each):
+* they hold their state through clock phases of up to 7.5 input cycles. Both cells have the same
+* logic, so every cell position behaves alike at the level of clock cycles.
 * fb is the second cell's modulus output, buffered: one rising edge per divider cycle, set by a
 * clock edge of the first cell, high for two or three input cycles.
+* Devices: 2 x 32 + 2 x 38 + 8 (extension) + 4 (fb buffer) = 152.
 * Ports: vdd vss clk p0 p1 p2 p3 p4 fb. Nets between cells carry 4 cwire, local nets cwire.
 .subckt divider vdd vss clk p0 p1 p2 p3 p4 fb
 Xc1 vdd vss clk mod2 p0 mod1 o1 div23
 Xc2 vdd vss o1 mod3 p1 mod2 o2 div23
-Xc3 vdd vss o2 mod4x p2 mod3 o3 div23
-Xc4 vdd vss o3 vdd p3 mod4 o4 div23
+Xc3 vdd vss o2 mod4x p2 mod3 o3 div23s
+Xc4 vdd vss o3 vdd p3 mod4 o4 div23s
 * range extension: mod4x = mod4 OR NOT p4 (inverter, NOR2, inverter); it settles within one of
 * the third cell's clock periods, so minimum devices serve.
 Npe1 p4b p4 vdd vdd pmos_lvt l=20n nfin=1

@@ -145,10 +145,12 @@ Cw_vbp vbp 0 {{4*cwire}}
 * first inverters' self-bias, as the last run measured them (so the self-bias starts where it ends),
 * and d2s's two paths at opposite rails (no DC point at the inverters' trip points, where Newton
 * needs gmin stepping).
-.ic v(o0p)=0.30 v(o0n)=0.10 v(o3p)={start["o3p"]:.4f} v(o3n)={start["o3n"]:.4f}
+* No operating point is computed (uic): with offsets drawn, the ring and V-to-I of some samples have
+* none that ngspice finds at ff; the supplies are up at t = 0 and vctrl starts at its level.
+.ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.10 v(o3p)={start["o3p"]:.4f} v(o3n)={start["o3n"]:.4f}
 .ic v(xd2s.a1)={start["a1"]:.4f} v(xd2s.b1)={start["b1"]:.4f} v(xd2s.a2)=0 v(xd2s.b2)={{vdd}}
 .control
-tran 0.5p {t_stop:g} 0 1p
+tran 0.5p {t_stop:g} 0 1p uic
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk_out) v(o3p) v(o3n) v(xd2s.a1) v(xd2s.b1) i(Vdd)

@@ -1,23 +1,31 @@
-"""Divider bench: every ratio 8 to 31 at the ring's highest frequency, the slow case at its lowest,
+"""Divider bench: every ratio 8 to 31 at the ring's highest frequency, four ratios at its lowest,
 and the divider's supply power at 4.5 GHz, N = 18.
 
 Input: a pulse source with 18 ps edges through 200 ohm and 4 cwire of route, then a buffer of the
 D2S output's strength (inverters of 4 and 8 fins) on its own supply. Output: fb loaded by a PFD-like
 input (a 2+2-fin inverter) and 4 cwire. The ratio bits come from PWL sources through 1 kohm and 4 cwire,
-as from the logic's register. Only the divider's own supply is measured for power.
+as from the logic's register. Power is the mean current of the divider's own supply, which feeds
+every device of the divider and nothing else; the charge that the clock buffer spends on the
+divider's clock input is the driver's (the D2S in the loop) and is not in it.
 
 Frequencies, until the ring's measured levels exist:
 - F_HIGH = 9.0 GHz: the ring's clamped top at ff plus 10 % (design review, finding R6).
 - F_LOW = 1.5 GHz: below the lowest band's bottom at ss on the assumed corner spread.
 
-At F_HIGH one transient runs every ratio: p changes between cycles at times planned by a cycle
-model of the Vaucher chain (cycle_model below), so that each ratio is counted over two output
-cycles that no change can touch; the model only plans, and the counts come from the transistors.
-The plan starts from a short run at ratio 16 (ratios with p4 high have one state at an fb edge).
-At F_LOW one ratio, 9, runs alone (p4 low: the extension path; p0 high: the first cell swallows,
-so the second cell sees its longest clock phase, two input cycles). At 1 ps steps the divider
-costs about 9 s per ns, so the whole sweep at F_LOW (each ratio alone for five output cycles,
-about 1.6 us, some four hours) is left to a longer run: DIVIDER_LOW_RATIOS=all under signoff.
+At each frequency one transient runs its ratios in turn: p changes between cycles at times planned
+by a cycle model of the Vaucher chain (cycle_model below), so that each ratio is counted over two
+output cycles that no change can touch; the model only plans, and the counts come from the
+transistors. The plan starts from a short run at the first ratio (its last fb edge anchors the plan),
+which has p4 high: only then is the fourth cell's state at an fb edge unique, so that the model
+knows it; once p4 goes low the fourth cell toggles unheard, so no ratio with p4 high may follow.
+F_HIGH runs all 24 ratios (about 104 ns) at a 1 ps maximum step. F_LOW runs 17, 31, 15, 9 and 8
+(about 106 ns after a 58 ns anchor run) at a 2 ps maximum step, which halves its run time; the
+divider ran cleanly at 2, 2.5, 3 and 5 ps steps in scratch runs, and the 18 ps input edges are
+resolved by the step control at any maximum step. 31 gives every cell its longest clock phases
+(the fourth cell's high phase is 7.5 input cycles, 5 ns); 15, 9 and 8 take the range extension with
+the fourth cell unheard, 15 with every heard cell swallowing. The whole sweep at F_LOW (all 24
+ratios, about 620 ns, some 20 minutes a corner on one core) runs with DIVIDER_LOW_RATIOS=all; it
+exceeds the bench's time budget.
 
 Figures: wrong_ratios (ratios whose count differs from p at either frequency), f_high_ghz,
 f_low_ghz, ratios_high, ratios_low (how many were counted at each), power_mw.
@@ -38,7 +46,7 @@ F_HIGH = 9.0e9
 F_LOW = 1.5e9
 F_POWER, N_POWER = 4.5e9, 18
 HIGH_RATIOS = list(range(16, 32)) + list(range(8, 16))
-LOW_RATIOS = list(range(16, 32)) + list(range(8, 16)) if os.environ.get("DIVIDER_LOW_RATIOS") == "all" else [9]
+LOW_RATIOS = HIGH_RATIOS if os.environ.get("DIVIDER_LOW_RATIOS") == "all" else [17, 31, 15, 9, 8]
 T_START = 0.3e-9      # supplies ramp in 0.1 ns; the first input edge comes at 0.2 ns
 EDGE = 18e-12         # input edge time
 P_EDGE = 30e-12       # ratio-bit edge time
@@ -141,7 +149,7 @@ def _ratio_at(changes, k, c_new, new):
     return ratio
 
 
-def deck(name, freq, schedule, t_stop, probes):
+def deck(name, freq, schedule, t_stop, probes, max_step="1p"):
     """An ngspice deck: SCHEDULE is a list of (time, ratio), the first at time 0."""
     period = 1 / freq
     lines = [f"* divider bench: {name}", *header_lines(),
@@ -176,7 +184,7 @@ def deck(name, freq, schedule, t_stop, probes):
               "Nln pfd fb 0 0 nmos_lvt l=20n nfin=2",
               "Cpfd pfd 0 {cwire}",
               ".control",
-              f"tran 0.5p {t_stop:.6g} 0 1p",
+              f"tran 0.5p {t_stop:.6g} 0 {max_step}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat {' '.join(probes)}",
               "echo RUN_COMPLETE", ".endc", ".end"]
@@ -189,48 +197,34 @@ def edges_of(folder, name, vdd):
     return data, measure.crossings(t, data["v(clk)"], vdd / 2, "rise"), measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
 
 
-def sweep_high(folder, vdd):
-    """Every ratio in HIGH_RATIOS at F_HIGH in one transient; returns {ratio: counts}."""
-    period = 1 / F_HIGH
-    first = HIGH_RATIOS[0]
+def sweep(folder, vdd, freq, ratios, tag, max_step):
+    """Every ratio in RATIOS at FREQ in one transient; returns {ratio: counts}."""
+    period = 1 / freq
+    first = ratios[0]
     # Short run at the first ratio: its last fb edge anchors the plan (the long run repeats it exactly).
     pre_stop = T_START + (5 * first + 2) * period
-    run(deck("div_pre", F_HIGH, [(0.0, first)], pre_stop, ["v(clk)", "v(fb)"]), folder, "div_pre")
-    _, clk_edges, fb_edges = edges_of(folder, "div_pre", vdd)
+    run(deck(f"div_pre_{tag}", freq, [(0.0, first)], pre_stop, ["v(clk)", "v(fb)"], max_step), folder, f"div_pre_{tag}")
+    _, clk_edges, fb_edges = edges_of(folder, f"div_pre_{tag}", vdd)
     counts = np.diff(fb_edges[-3:]) / period if len(fb_edges) >= 3 else []
     if len(fb_edges) < 3 or not np.allclose(counts, first, atol=0.3):
-        print(f"# high: no steady division by {first} to plan from (fb edges {len(fb_edges)})")
-        return {ratio: None for ratio in HIGH_RATIOS}
+        print(f"# {tag}: no steady division by {first} to plan from (fb edges {len(fb_edges)})")
+        return {ratio: None for ratio in ratios}
     t_ref = fb_edges[-1]
-    changes, windows, end = plan(HIGH_RATIOS)
+    changes, windows, end = plan(ratios)
     # Model cycle -1 set the fb edge at t_ref, so cycle k's fb edge would fall at t_ref + (k + 1) T;
     # a change planned at cycle c comes one period before that.
     schedule = [(0.0, first)] + [(t_ref + c * period, ratio) for c, ratio in changes[1:]]
     t_stop = t_ref + (end + 2.5) * period
-    run(deck("div_high", F_HIGH, schedule, t_stop, ["v(clk)", "v(fb)"]), folder, "div_high")
-    _, clk_edges, fb_edges = edges_of(folder, "div_high", vdd)
+    run(deck(f"div_{tag}", freq, schedule, t_stop, ["v(clk)", "v(fb)"], max_step), folder, f"div_{tag}")
+    _, clk_edges, fb_edges = edges_of(folder, f"div_{tag}", vdd)
     result = {}
     for (ratio, c, skip), (t_change, _) in zip(windows, [(t_ref - 0.5 * period, first)] + schedule[1:]):
         try:
             result[ratio] = measure.counts_after(clk_edges, fb_edges, t_change, skip, 2)
         except measure.MeasurementError as error:
-            print(f"# high: ratio {ratio}: {error}")
+            print(f"# {tag}: ratio {ratio}: {error}")
             result[ratio] = None
     return result
-
-
-def count_low(folder, vdd, ratio):
-    """RATIO alone at F_LOW: the last two of four or more output cycles from start-up."""
-    period = 1 / F_LOW
-    t_stop = T_START + (5 * ratio + 2) * period
-    name = f"div_low{ratio}"
-    run(deck(name, F_LOW, [(0.0, ratio)], t_stop, ["v(clk)", "v(fb)"]), folder, name)
-    _, clk_edges, fb_edges = edges_of(folder, name, vdd)
-    try:
-        return measure.counts_after(clk_edges, fb_edges, T_START, max(1, np.count_nonzero(fb_edges >= T_START) - 3), 2)
-    except measure.MeasurementError as error:
-        print(f"# low: ratio {ratio}: {error}")
-        return None
 
 
 def power(folder, vdd):
@@ -255,18 +249,12 @@ def main():
     folder = work_folder()
     vdd = c["vdd"]
     wrong = []
-    high = sweep_high(folder, vdd)
-    for ratio, counts in high.items():
-        ok = counts is not None and all(n == ratio for n in counts)
-        print(f"# high {F_HIGH / 1e9:.1f} GHz ratio {ratio}: counts {counts}{'' if ok else '  WRONG'}")
-        if not ok:
-            wrong.append(("high", ratio))
-    for ratio in LOW_RATIOS:
-        counts = count_low(folder, vdd, ratio)
-        ok = counts is not None and all(n == ratio for n in counts)
-        print(f"# low {F_LOW / 1e9:.1f} GHz ratio {ratio}: counts {counts}{'' if ok else '  WRONG'}")
-        if not ok:
-            wrong.append(("low", ratio))
+    for tag, freq, ratios, max_step in (("high", F_HIGH, HIGH_RATIOS, "1p"), ("low", F_LOW, LOW_RATIOS, "2p")):
+        for ratio, counts in sweep(folder, vdd, freq, ratios, tag, max_step).items():
+            ok = counts is not None and all(n == ratio for n in counts)
+            print(f"# {tag} {freq / 1e9:.1f} GHz ratio {ratio}: counts {counts}{'' if ok else '  WRONG'}")
+            if not ok:
+                wrong.append((tag, ratio))
     power_mw, counts = power(folder, vdd)
     print(f"# power run at {F_POWER / 1e9:.1f} GHz: counts {counts}")
     if any(n != N_POWER for n in counts):

@@ -19,8 +19,11 @@ in benches/standins.spice; --header and --netlist then name the header and cells
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -32,8 +35,8 @@ from model.design import BANDS, CAL_K, CAL_M, FREF_HZ, PUMP_CODES, V1, V2, VMID 
 BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "divider", "outbuf")
 TREF = 1 / FREF_HZ
 T_RELEASE = 12e-9      # preset held until here, pump off
-T_SETTLE = 310e-9      # settling after the release; the last ten reference cycles are judged
-T_STEP = 1e-12         # largest time step (ASAP7's devices stop ngspice at longer steps)
+T_SETTLE = 440e-9      # settling after the release; the last ten reference cycles are judged
+T_STEP = 2e-12         # largest time step: a whole 322 ns run at tt went through at 2 ps; 3 ps stops ngspice
 START_ERROR = -0.7e-9  # fb less ref at the first comparison after the release: fb leads by 0.7 ns
 
 
@@ -53,7 +56,34 @@ def top_text(standins):
     return text
 
 
-def deck(includes, vdd, ndiv, band, code, ref_delay, standins=(), t_stop=None, step=T_STEP):
+def pump_bias(head, vdd, code, folder):
+    """The pump's internal node voltages at its operating point (enabled, idle, vctrl at Vmid).
+
+    The pump's bias loops slew their compensation capacitors for over 100 ns from a cold start; on the
+    chip they have settled long before a release. The loop deck starts them here, by .ic.
+    """
+    text = Path(head[1].split('"')[1]).read_text()      # HEAD: the header's and the cells' .include lines
+    body = text[text.lower().index(".subckt cp "):]
+    body = body[:body.lower().index(".ends")]
+    ports = body.split("\n")[0].split()[2:]
+    nodes = sorted({word for line in body.split("\n")[1:] if line[:1] in "NnRrCc"
+                    for word in line.split()[1:5 if line[:1] in "Nn" else 3]} - set(ports) - {"0"})
+    sources = [f"V{name} {name} 0 {vdd * level:.4g}" for name, level in
+               (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("en", 1), *((f"c{i}", b) for i, b in enumerate(bits(code, 3))))]
+    lines = ["* the pump's operating point", *head, "Vdd vdd 0 {vdd}", *sources, f"Vvc vctrl 0 {VMID:.4g}",
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", ".control", "op",
+             *(f"print v(xcp.{node})" for node in nodes), "echo RUN_COMPLETE", ".endc", ".end"]
+    log = ngrun.run("\n".join(lines) + "\n", folder, "pump_op")
+    found = dict(re.findall(r"(?m)^v\(xcp\.(\w+)\)\s*=\s*(\S+)", log))
+    if set(found) != set(nodes):
+        raise ngrun.SimulationFailed(f"the pump's operating point lacks {sorted(set(nodes) - set(found))[:5]}")
+    return {node: float(value) for node, value in found.items()}
+
+
+def deck(includes, vdd, ndiv, band, code, ref_delay, standins=(), t_stop=None, step=T_STEP, hold_at=None, bias=None):
+    """The loop deck. HOLD_AT (volts): no preset; the filter starts there and holds with the pump off
+    until the release (the power run's start in lock); otherwise the preset holds Vmid until then.
+    BIAS: the pump's internal nodes at its operating point, as .ic."""
     sources = []
     for name, value in zip(("n0", "n1", "n2", "n3", "n4"), bits(ndiv, 5)):
         sources.append(f"V{name} {name}_s 0 {vdd * value}\nR{name} {name}_s {name} 1k")
@@ -61,8 +91,10 @@ def deck(includes, vdd, ndiv, band, code, ref_delay, standins=(), t_stop=None, s
         for i, bit in enumerate(bits(value, 3)):
             sources.append(f"V{prefix}{i} {prefix}{i}_s 0 {vdd * bit}\nR{prefix}{i} {prefix}{i}_s {prefix}{i} 1k")
     release = f"{T_RELEASE:.4g}"
+    start = VMID if hold_at is None else hold_at
     sources += [
-        f"Vpre pre_s 0 PWL(0 {vdd} {release} {vdd} {T_RELEASE + 20e-12:.6g} 0)\nRpre pre_s pre_en 1k",
+        (f"Vpre pre_s 0 PWL(0 {vdd} {release} {vdd} {T_RELEASE + 20e-12:.6g} 0)" if hold_at is None else "Vpre pre_s 0 0")
+        + "\nRpre pre_s pre_en 1k",
         f"Vcpen cpen_s 0 PWL(0 0 {release} 0 {T_RELEASE + 20e-12:.6g} {vdd})\nRcpen cpen_s cp_en 1k",
         "Vs0 s0_s 0 0\nRs0 s0_s s0 1k\nVs1 s1_s 0 0\nRs1 s1_s s1 1k",
         f"Vref ref_s 0 PULSE(0 {vdd} {ref_delay:.6g} 20p 20p {TREF / 2 - 20e-12:.6g} {TREF:.6g})\nRref ref_s ref 100",
@@ -80,21 +112,23 @@ def deck(includes, vdd, ndiv, band, code, ref_delay, standins=(), t_stop=None, s
         "Cload clk_out 0 20f",
         ".save v(xdut.refi) v(fb) v(vctrl) i(Vdd)",
         # No operating point (a ring has none that holds): the supply is up at t = 0, every node starts
-        # at zero but the filter's two capacitors, at the preset level, and one ring stage's kick.
-        f".ic v(vctrl)={VMID:.4g} v(xdut.xlpf.z)={VMID:.4g} v(xdut.o0p)=0.30 v(xdut.o0n)=0.10",
+        # at zero but the supply, the filter's two capacitors at the preset level, one ring stage's
+        # kick, and the pump's bias nodes at their operating point.
+        f".ic v(vdd)={vdd} v(vctrl)={start:.4g} v(xdut.xlpf.z)={start:.4g} v(xdut.o0p)=0.30 v(xdut.o0n)=0.10",
+        *(f".ic v(xdut.xcp.{node})={value:.5g}" for node, value in (bias or {}).items()),
         f".tran {step:.3g} {t_stop or T_RELEASE + T_SETTLE:.6g} 0 {step:.3g} uic",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.dat v(xdut.refi) v(fb) v(vctrl)",
+        "wrdata loop.dat v(xdut.refi) v(fb) v(vctrl) i(Vdd)",
         "echo RUN_COMPLETE",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def ref_delay_for(data, vdd):
+def ref_delay_for(data, vdd, start_error=START_ERROR):
     """The reference's delay that puts the first comparison after the release START_ERROR off.
 
     The pre-run holds the preset with the pump off, so the divided clock's edges up to the release do
@@ -104,7 +138,7 @@ def ref_delay_for(data, vdd):
     after = fb[fb > T_RELEASE]
     if len(fb) < 2 or not len(after):
         raise measure.MeasurementError(f"the pre-run shows {len(fb)} fb edges, none after the release at {T_RELEASE:g} s")
-    return (after[0] - START_ERROR) % TREF
+    return (after[0] - start_error) % TREF
 
 
 def calibrate(head, vdd, ndiv, folder):
@@ -132,15 +166,17 @@ def calibrate(head, vdd, ndiv, folder):
                                      f"V1..V2, which does not hold {target / 1e9:.3f} GHz")
     dcount = CAL_M * (f2 - f1) / (ndiv * FREF_HZ)
     code = min(max(round(CAL_K / dcount) - 8, 0), PUMP_CODES - 1)
-    return band, code, (f2 - f1) / (V2 - V1)
+    volts, freqs = [V1, VMID, V2], [f1, at_mid[band], f2]
+    lock = float(np.interp(target, freqs, volts)) if freqs == sorted(freqs) else None
+    return band, code, (f2 - f1) / (V2 - V1), lock
 
 
-def figures(data, vdd):
+def figures(data, vdd, least=20):
     t = data["time"]
     ref = measure.crossings(t, data["v(xdut.refi)"], vdd / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     ref = ref[ref > T_RELEASE]
-    if len(ref) < 20:
+    if len(ref) < least:
         raise measure.MeasurementError(f"only {len(ref)} reference edges after the release")
     errors = measure.phase_errors(ref, fb)
     slips = measure.cycle_slips(errors, TREF)
@@ -157,6 +193,18 @@ def figures(data, vdd):
     }, errors, ref
 
 
+def power(data, vdd, ref):
+    """Mean supply power over the last ten reference cycles, in mW."""
+    t = data["time"]
+    span = (t >= ref[-11]) & (t <= ref[-1])
+    if span.sum() < 100:
+        raise measure.MeasurementError("too few points in the last ten reference cycles to average the supply")
+    current = -np.trapezoid(data["i(Vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
+    if not current > 0:
+        raise measure.MeasurementError(f"the supply delivers {current:g} A: no power to report")
+    return current * vdd * 1e3
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--standins", default="", help="development only: blocks to replace by stand-ins")
@@ -165,6 +213,7 @@ def main():
     parser.add_argument("--folder", help="development only: where to run")
     parser.add_argument("--step", type=float, default=T_STEP, help="development only: largest time step")
     parser.add_argument("--ndiv", type=int, default=18)
+    parser.add_argument("--power", action="store_true", help="the power bench: start in lock, average ten cycles")
     parser.add_argument("--band", type=int, help="development only: skip band search, use this band")
     parser.add_argument("--code", type=int, help="development only: skip calibration, use this pump code")
     args = parser.parse_args()
@@ -174,17 +223,32 @@ def main():
         folder, vdd = Path(args.folder or "build/loop-standins"), 0.7
     else:
         includes, folder, vdd = ngrun.header_lines(), ngrun.work_folder(), ngrun.corner()["vdd"]
+    lock = None
     if args.band is None or args.code is None:
-        band, code, kvco = calibrate(includes, vdd, args.ndiv, folder)
+        band, code, kvco, lock = calibrate(includes, vdd, args.ndiv, folder)
         print(f"kvco_ghz_per_v = {kvco / 1e9:.6g}")
     else:
         band, code = args.band, args.code
     print(f"band = {band}\ncode = {code}")
-    # Pre-run to the release (the reference plays no part before it), then the settling run.
-    ngrun.run(deck(includes, vdd, args.ndiv, band, code, 1e-9, standins, T_RELEASE + 2 * TREF, args.step), folder, "prerun")
-    delay = ref_delay_for(measure.read_wrdata(folder / "loop.dat"), vdd)
-    ngrun.run(deck(includes, vdd, args.ndiv, band, code, delay, standins, step=args.step), folder, "loop")
-    values, errors, ref = figures(measure.read_wrdata(folder / "loop.dat"), vdd)
+    if args.power:
+        # The power run: the filter starts at the calibration's lock voltage and the reference's phase
+        # at the divided clock's, so the loop is in lock from the release; ten cycles are averaged.
+        if lock is None:
+            raise SystemExit("the power run needs the calibration's lock voltage")
+        hold_at, start_error, t_stop = lock, 0.0, T_RELEASE + 12 * TREF
+    else:
+        hold_at, start_error, t_stop = None, START_ERROR, None
+    bias = pump_bias(includes, vdd, code, folder) if "cp" not in standins else None
+    # Pre-run to the release (the reference plays no part before it), then the run itself.
+    ngrun.run(deck(includes, vdd, args.ndiv, band, code, 1e-9, standins, T_RELEASE + 2 * TREF, args.step, hold_at, bias),
+              folder, "prerun")
+    delay = ref_delay_for(measure.read_wrdata(folder / "loop.dat"), vdd, start_error)
+    ngrun.run(deck(includes, vdd, args.ndiv, band, code, delay, standins, t_stop, args.step, hold_at, bias), folder, "loop")
+    data = measure.read_wrdata(folder / "loop.dat")
+    values, errors, ref = figures(data, vdd, 11 if args.power else 20)
+    if args.power:
+        values = {"total_mw": power(data, vdd, ref), "fb_mhz": values["fb_mhz"], "hold_ps": values["hold_ps"],
+                  "spe_ps": values["spe_ps"], "slips": values["slips"], "lock_v": lock}
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -38,7 +38,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import ngrun, vco  # noqa: E402
+from benches import loop, ngrun, vco  # noqa: E402
 from model import design, measure  # noqa: E402
 
 TREF = 1 / design.FREF_HZ
@@ -180,7 +180,7 @@ def oscillator_gain(head, vdd, folder):
     return {"band_lock": band, "vctrl_lock_v": lock, "kvco_ghz_per_v": gain / 1e9, "kvco_hz_per_v": gain}
 
 
-def lock_deck(head, vdd, band, vlock):
+def lock_deck(head, vdd, band, vlock, bias):
     edge, start = 20e-12, 1e-9
     clock = f"PULSE(0 {vdd} {start} {edge} {edge} {TREF / 2 - edge:.6g} {TREF:.6g})"
     bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
@@ -188,8 +188,9 @@ def lock_deck(head, vdd, band, vlock):
              f".include \"{vco.RING}\"", "Vdd vdd 0 {vdd}",
              f"Vref ref_s 0 {clock}\nRref ref_s ref 100", f"Vfb fb_s 0 {clock}\nRfb fb_s fbd 100",
              *sources(vdd, c0=0, c1=0, c2=1, en=1, pre_en=0, s0=0, s1=0, **bits),
-             "* the V-to-I's enable rises after the operating point (from 0.1 ns, 20 ps edge): with the ring",
-             "* biased, ngspice found no operating point at tt; the ring starts from its kick, as in the vco bench",
+             "* No operating point (uic), as in the loop bench: the supply, the filter at the lock voltage, the",
+             "* ring's kick and the pump's bias nodes (from the pump's own operating point) start by .ic; the",
+             "* V-to-I's enable rises at 0.1 ns, and the ring starts from its kick, as in the vco bench",
              f"Vven ven_s 0 PWL(0 0 0.1n 0 0.12n {vdd:.4g})\nRven ven_s ven 1k",
              "Xrefbuf vdd 0 ref refi refbuf", "Xfbdrv vdd 0 fbd fb refbuf",
              "Xpfd vdd 0 refi fb up upb dn dnb pfd",
@@ -198,8 +199,9 @@ def lock_deck(head, vdd, band, vlock):
              "Xring vdd 0 vbn vbp " + " ".join(vco.NODES) + " ring", *vco.load_lines(),
              *wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl", "c0", "c1", "c2", "en", "pre_en", "s0", "s1",
                    "b0", "b1", "b2", "ven", "vbn", "vbp"),
-             f".ic v(vctrl)={vlock:.4f} v(xlpf.z)={vlock:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {start + CYCLES * TREF:.6g} 0 2p",
+             f".ic v(vdd)={vdd} v(vctrl)={vlock:.4f} v(xlpf.z)={vlock:.4f} v(o0p)=0.30 v(o0n)=0.05",
+             *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()),
+             f".tran 1p {start + CYCLES * TREF:.6g} 0 2p uic",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata lock.dat v(ref) v(refi) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl)",
              "echo RUN_COMPLETE", ".endc", ".end"]
@@ -302,7 +304,8 @@ def main():
         figures.update(preset_figures(folder, vdd))
         gain = oscillator_gain(head, vdd, folder)
         figures.update(gain)
-        ngrun.run(lock_deck(head, vdd, gain["band_lock"], gain["vctrl_lock_v"]), folder, "pump_lock")
+        bias = loop.pump_bias(head, vdd, 4, folder)
+        ngrun.run(lock_deck(head, vdd, gain["band_lock"], gain["vctrl_lock_v"], bias), folder, "pump_lock")
         figures.update(lock_figures(folder, vdd, gain["kvco_hz_per_v"]))
     except (ngrun.SimulationFailed, measure.MeasurementError) as error:
         for name, value in figures.items():

@@ -16,6 +16,27 @@ schematic simulations in ngspice on ASAP7 unless a note says otherwise.
   point, and the PFD's and dividers' dynamic nodes none that ngspice finds. Fix: `uic`, with the
   supply up at t = 0, the filter's capacitors at the preset level and one ring stage kicked.
 
+- **Whole transistor loop too slow at 1 ps steps.** With 601 devices the loop ran at about 16 s per
+  ns of circuit time (ngspice's time goes into BSIM-CMG evaluations: about 7.4 us per device per
+  Newton iteration, 3.6 iterations a step), some 90 minutes a corner. Fix: leaner PFD, pump and
+  filter (168 to 96 devices), a leaner divider, and a 2 ps largest step: a 322 ns run at tt went
+  through at 2 ps, while 3 ps and 4 ps stopped with "timestep too small" at the divider's p0 input.
+- **Pump silent for 75 ns after the release; the loop slipped a cycle.** The first transistor loop
+  at tt (2 ps steps, 322 ns) held `vctrl` flat for 75 ns after `cp_en` rose, drifted 1.7 ns, slipped
+  once, and was still 165 ps off at the end. Cause: `en` low switched the pump's reference and
+  replica loops off, and on `en` their 2 uA tails slewed the 0.5 pF and 1 pF compensation
+  capacitors for 75 to 170 ns. Fix: the bias loops always run; `en` gates the PFD's pulses at the
+  switches (two NAND and two NOR gates), so with `en` low both sources run into the dummy node. The
+  pump then gives its 32 uA within one step of `en` (scratch run, tt, code 1).
+- **A cold start in the bench still leaves the pump's bias 170 ns from settled**, and with `uic`
+  every capacitor to vdd starts with vdd at 0 V, so `.ic` values to vdd were kicked 0.7 V high.
+  Fix: the loop bench takes the pump's bias nodes from its operating point and sets them, and vdd,
+  by `.ic`.
+- **Settling from the band's Vmid is long.** Band search picks band 6 at tt, whose lock voltage
+  (0.395 V) is 45 mV below the Vmid preset: a 6 % frequency step at the release. A stand-in loop
+  with that offset held 30 ps after 310 ns and 3.8 ps after 450 ns. Fix: the loop bench settles for
+  440 ns after the release.
+
 ## Phase detector, pump and filter
 
 - **Pump mismatch from short-channel output resistance.** Plain mirrors moved about 10 % over
@@ -99,8 +120,49 @@ schematic simulations in ngspice on ASAP7 unless a note says otherwise.
   clock feedthrough through the clock PMOS lifted the floating stage-1 node to about 0.2 V, near the
   LVT threshold, and the evaluate NMOS drained the precharged node over a 300 ps phase. First fix:
   a static clocked-CMOS cell with keepers at all four positions (74 devices a cell).
+- **The static divider was too large for the loop run.** Four 74-device static cells made 308 of
+  the loop's 601 devices. Fix: TSPC cells (`div23`, 32 devices) at positions 1 and 2 and a lean
+  static cell (`div23s`, 38 devices) at 3 and 4: 152 devices.
+- **A keeper on the TSPC stage-1 node stopped the cell.** An NMOS from the stage-1 node to the
+  stage-2 clock foot, gated by the precharged node, discharged the stage-1 node at each rising edge
+  as fast as that node discharged the precharged one: cell 1's output reached only 0.6 V and cell 2
+  never toggled (tt, 4.5 GHz, scratch run). Fix: no keeper; a 1-fin clock PMOS next to the stage-1
+  node keeps the feedthrough small, and the node rose at most 56 mV over a 1.33 ns phase at 0.75 GHz
+  at ff, 125 C, 0.665 V (scratch run).
+- **Static latch keepers beat their writers.** With 1-fin keepers at 20 nm, q1b stuck at 0.39 V and
+  cell 3 never toggled; at 60 nm with 1-fin writers, modout reached only 0.3 V at 9 GHz input. Cause:
+  FinFET current falls less than 1/L, so writer and keeper were about equally strong. Fix: keepers
+  at 100 nm, 2-fin master inverters and slave transmission gates.
+- **The divider bench's low-frequency sweep gave false wrong counts** (order 8, 9, 15, 31). Cause:
+  with p4 low the fourth cell toggles unheard, so the planning model lost its state and a ratio
+  change fell inside a counted cycle. Fix: start at a ratio with p4 high, and never follow a p4-low
+  ratio with a p4-high one.
 - **Time steps over 1 ps stop ngspice in the divider** ("timestep too small" a few ps after an
-  input edge); gear, damping, reltol and gmin did not help. The divider bench runs at 1 ps.
+  input edge) in the first, static divider; gear, damping, reltol and gmin did not help. Not
+  reproduced later: the 152-device divider, and the old one in the same bench, ran cleanly at 2,
+  2.5 and 3 ps (40 ns scratch runs). The divider bench runs its 9 GHz sweep at 1 ps and its 1.5 GHz
+  sweep at 2 ps.
 - **Divider bench start-up windows too short:** at ff the first fb edge came 13 input cycles after
   the start, so the 1.5 GHz run counted too few edges and reported ratio 9 wrong. Fix: five output
   cycles, the last two counted.
+
+## Output D2S, buffer and duty bench
+
+- **First D2S cut missed the duty budget.** With 2+2-fin first inverters, 3 fF coupling and a
+  1+1-fin cross-coupled pair, sigma was 1.18 % over 30 seeds at tt (3 sigma 3.5 % against 3 %).
+  Cause: the first inverter saturates, so its feedback resistor biases its input at the mean of a
+  rail-to-rail output, and its trip-point offset reaches the duty as about dVt/(vdd + pi*A) instead
+  of cancelling; 2 fins give 19 mV sigma. Fix: 8+8 fins and 10 fF coupling, a 4+4 cross pair,
+  8-fin later stages, an 8/32-fin output buffer: sigma 0.56 % at tt.
+- **A linear, diode-loaded first stage was worse** (sigma 1.32 %): the next, DC-coupled stage's
+  trip offset is referred back through a gain of only about 2. Dropped.
+- **Self-biased chain: no DC point without gmin stepping**, with "singular matrix" on some seeds.
+  Fix: `.ic` on the coupling nodes, the two paths at opposite rails.
+- **Self-bias settling:** with 500 kOhm the bias settled in about 2 ns and the duty drifted by up to
+  1 % inside the window. Fix: 200 kOhm, and each run starts from the node means of the one before.
+- **Mismatch samples far from 4.5 GHz:** the V-to-I's offsets move the ring by about 12 % sigma
+  (seed 18: 4.43 to 2.79 GHz), and fixed-band samples missed the frequency. Fix: a probe run and a
+  retune for each sample.
+- **ff: no operating point for some samples' ring and V-to-I with offsets** (seeds 20 and 23, bands
+  6 and 7). Fix: the buffer bench computes no operating point (`uic`, vctrl and the ring's kick set
+  by `.ic`), as the other ring benches do: all 30 samples at ff then ran (49.2 to 51.1 %).
