@@ -36,7 +36,7 @@ BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "divider", "outbu
 TREF = 1 / FREF_HZ
 T_RELEASE = 12e-9      # preset held until here, pump off
 T_SETTLE = 440e-9      # settling after the release; the last ten reference cycles are judged
-T_STEP = 2e-12         # largest time step: a whole 322 ns run at tt went through at 2 ps; 3 ps stops ngspice
+T_STEP = 1.5e-12       # largest time step: at 2 ps the ff loop stopped ngspice ("timestep too small") 1.5 ns in
 START_ERROR = -0.7e-9  # fb less ref at the first comparison after the release: fb leads by 0.7 ns
 
 

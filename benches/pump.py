@@ -201,7 +201,7 @@ def lock_deck(head, vdd, band, vlock, bias):
                    "b0", "b1", "b2", "ven", "vbn", "vbp"),
              f".ic v(vdd)={vdd} v(vctrl)={vlock:.4f} v(xlpf.z)={vlock:.4f} v(o0p)=0.30 v(o0n)=0.05",
              *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()),
-             f".tran 1p {start + CYCLES * TREF:.6g} 0 2p uic",
+             f".tran 1p {start + CYCLES * TREF:.6g} 0 1p uic",  # 2 ps steps stopped ngspice at ff
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata lock.dat v(ref) v(refi) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl)",
              "echo RUN_COMPLETE", ".endc", ".end"]
