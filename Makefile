@@ -35,7 +35,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-test: netlists pytest signoff pending
+test: netlists pytest pending signoff
 
 clean:
 	rm -rf build spec

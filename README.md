@@ -34,6 +34,27 @@ every row that is not met.
 
 RESULTS_TABLE
 
+How the loop bench runs (`benches/loop.py`, every block in transistors, `analog/klockring.spice`):
+band search and gain calibration first, as the logic will make them, on the corner's own V-to-I,
+ring and D2S (the band whose frequency at Vmid is nearest 4.5 GHz, then code = round(K/Δcount) − 8
+from the frequencies at V1 and V2); then the filter's preset holds Vmid with the pump off for 12 ns,
+the reference's phase is set so that the first comparison after the release is 0.7 ns off, and the
+loop settles for 440 ns. The last ten reference cycles give `hold_ps` (largest less smallest phase
+error) and `spe_ps` (magnitude of their mean). The reference enters from a pulse source with 20 ps
+edges through 100 Ω; the codes through 1 kΩ; `clk_out` drives 20 fF. The run is noiseless: its
+phase wander is no random jitter. Random jitter and phase noise are not estimated yet (they need
+the model).
+
+WALL_TIMES
+
+Plots (each from the run named under it): `docs/plots/tuning.png` (vco bench, tt, schematic),
+`docs/plots/lock.png` (loop bench, tt, schematic), `docs/plots/ring_phases.png` (vco bench, tt,
+band 6 at Vmid: the skewed PMOS gate of stage 2, o0p, leads its NMOS input o1p by one stage).
+
+Documents: `docs/port-record.md` (what 0.7 V did to the published 2.5 V cell), `docs/review.md`
+(each fault of the plan's reviews and the test or run that covers it), `docs/failures.md` (each
+design failure met: what, cause, fix).
+
 ## Use
 
 You need, on the machine: ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, GNU make,

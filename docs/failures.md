@@ -21,6 +21,12 @@ schematic simulations in ngspice on ASAP7 unless a note says otherwise.
   Newton iteration, 3.6 iterations a step), some 90 minutes a corner. Fix: leaner PFD, pump and
   filter (168 to 96 devices), a leaner divider, and a 2 ps largest step: a 322 ns run at tt went
   through at 2 ps, while 3 ps and 4 ps stopped with "timestep too small" at the divider's p0 input.
+- **ngspice stopped the ff loop at 2 ps steps.** In the first whole sign-off run the ff loop's
+  pre-run stopped 1.5 ns in with "timestep too small", naming the node n0 (the divider's p0 pin),
+  and the pump bench's lock deck at ff stopped at 4 ns naming `ref`. A larger capacitor or a lower
+  source impedance on n0, and gear integration, still stopped at the same place, so the named node
+  is not the cause; the same pre-run at 1.5 ps went through (20 ns scratch run). Fix: the loop
+  bench's largest step is 1.5 ps and the pump's lock deck's 1 ps.
 - **Pump silent for 75 ns after the release; the loop slipped a cycle.** The first transistor loop
   at tt (2 ps steps, 322 ns) held `vctrl` flat for 75 ns after `cp_en` rose, drifted 1.7 ns, slipped
   once, and was still 165 ps off at the end. Cause: `en` low switched the pump's reference and
