@@ -43,6 +43,15 @@ schematic simulations in ngspice on ASAP7 unless a note says otherwise.
   with that offset held 30 ps after 310 ns and 3.8 ps after 450 ns. Fix: the loop bench settles for
   440 ns after the release.
 
+- **ss: the loop slips a cycle, or has not settled in 440 ns.** At ss the preset holds vctrl at
+  the ladder's Vmid (0.42 V at 0.665 V) while band 6 locks at 0.46 V, so the divided clock drifts
+  later during the preset and the release finds the PFD in its up state: the first up pulse is
+  about 3.3 ns, vctrl overshoots to 0.52 V, and at 2 ps steps the loop slipped one cycle (first
+  sign-off run). At 1.5 ps it does not slip but is still settling at 440 ns (12.9 ps over the last
+  ten cycles; tt 4.7 ps, ff 0.04 ps). Not fixed yet: `lock_corners` stands in the pending list. The
+  cure belongs to the sequencer (release from the preset tap nearest the calibrated lock voltage,
+  or hold the PFD in reset through the preset), which is not built yet.
+
 ## Phase detector, pump and filter
 
 - **Pump mismatch from short-channel output resistance.** Plain mirrors moved about 10 % over
