@@ -14,6 +14,9 @@ Figures: band, code, kvco_ghz_per_v, hold_ps (phase wander over the last ten ref
 phase error over them), start_error_ns, fb_mhz, settle_ns (when the error last left a 10 ps band),
 slips (cycles slipped after the release).
 
+--power (the `power` bench): the same deck started near lock, its supply averaged over ten
+reference cycles after the release: total_mw, with fb_mhz, hold_ps, spe_ps and slips of those cycles.
+
 --standins NAME,... (development only, outside signoff) swaps blocks for the behavioural stand-ins
 in benches/standins.spice; --header and --netlist then name the header and cells to include.
 """
@@ -231,8 +234,9 @@ def main():
         band, code = args.band, args.code
     print(f"band = {band}\ncode = {code}")
     if args.power:
-        # The power run: the filter starts at the calibration's lock voltage and the reference's phase
-        # at the divided clock's, so the loop is in lock from the release; ten cycles are averaged.
+        # The power run: the filter starts at the calibration's lock voltage (interpolated between V1,
+        # Vmid and V2) and the reference's phase at the divided clock's, so the loop starts near lock;
+        # ten cycles are averaged, and their phase figures are printed beside the power.
         if lock is None:
             raise SystemExit("the power run needs the calibration's lock voltage")
         hold_at, start_error, t_stop = lock, 0.0, T_RELEASE + 12 * TREF
