@@ -5,7 +5,8 @@ plan") and each case of the second review of the plan (S1 to S4) has a test or a
 would show it, or names the part that will bring it; a part not built yet stands in
 `signoff/pending`. "Row" means a row of `signoff/klockring.toml` or of the locked limits, judged by
 `signoff run` at every corner unless it says otherwise. Figures are from the schematic, from the
-sign-off run of this commit (`signoff run signoff/klockring.toml`) unless a cell names a one-off run.
+last whole sign-off run (`signoff run signoff/klockring.toml`, by `.ci/run` in a fresh clone) unless
+a cell names a one-off run.
 
 | finding | what it guards | test or run now | state |
 |---|---|---|---|
