@@ -101,7 +101,7 @@ the model).
 
 Wall time of the loop bench in that run (8 cores, every bench of the run in parallel, one
 ngspice thread a run, 1.5 ps largest step): tt 29 min, ss 28 min, ff 29 min; the power bench
-8 min; the whole `signoff run` 39 min (its spec check: 2327 s). Every corner ran the whole
+8 min; the whole `signoff run` 33 to 39 min (spec check 1957 s and 2327 s in the last two runs). Every corner ran the whole
 transistor loop, so the specification's two-run form is not used.
 
 Plots, all from the sign-off run above: `docs/plots/tuning.png` (vco bench, tt, schematic),

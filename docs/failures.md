@@ -5,6 +5,14 @@ schematic simulations in ngspice on ASAP7 unless a note says otherwise.
 
 ## Loop bring-up
 
+The loop was closed first with every block a behavioural stand-in (`benches/standins.spice`), then
+with one block at a time in transistors among the stand-ins, then with every block in transistors.
+Runs at tt with `benches/loop.py --standins ...` (440 ns after the release, 0.7 ns start error;
+figures are hold and static error over the last ten cycles, schematic): refbuf and outbuf 2.0 and
+0.7 ps; lpf 1.4 and 1.5 ps; d2s 1.6 and 1.0 ps; cp 1.0 and 0.7 ps; pfd 0.5 and 2.6 ps; V-to-I and
+ring (band 6, code 1) 5.5 and 10.8 ps, settled 368 ns after the release; divider 0.2 and 0.5 ps. None slipped a
+cycle. The swaps that broke the whole loop are below.
+
 - **Stand-in loop slipped a cycle and settled slowly in band 4.** The first closed loop, every
   block a behavioural stand-in (`benches/loop.py --standins ...`, tt), was started in band 4,
   whose mid-window frequency is 3.99 GHz: the pump had to carry `vctrl` 0.12 V, past V2, the loop
