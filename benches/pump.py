@@ -42,6 +42,7 @@ from benches import loop, ngrun, vco  # noqa: E402
 from model import design, measure  # noqa: E402
 
 TREF = 1 / design.FREF_HZ
+LOCK_CODE = 4                   # pump code of the lock deck (c2 high), and of the pump's bias point that starts it
 CODES = range(design.PUMP_CODES)
 SWEEP = (round(design.VCTRL_BOTTOM - 0.02, 3), round(design.VCTRL_TOP + 0.02, 3), 0.01)   # vctrl sweep, volts: the window and 20 mV more each side
 CYCLES = 16                     # reference cycles of the lock run (the filter starts at the lock voltage)
@@ -187,7 +188,7 @@ def lock_deck(head, vdd, band, vlock, bias):
     lines = ["* pump: PFD, pump and filter with reference and feedback in phase at 250 MHz, into the V-to-I and ring", *head,
              f".include \"{vco.RING}\"", "Vdd vdd 0 {vdd}",
              f"Vref ref_s 0 {clock}\nRref ref_s ref 100", f"Vfb fb_s 0 {clock}\nRfb fb_s fbd 100",
-             *sources(vdd, c0=0, c1=0, c2=1, en=1, pre_en=0, s0=0, s1=0, **bits),
+             *sources(vdd, **{f"c{k}": (LOCK_CODE >> k) & 1 for k in range(3)}, en=1, pre_en=0, s0=0, s1=0, **bits),
              "* No operating point (uic), as in the loop bench: the supply, the filter at the lock voltage, the",
              "* ring's kick and the pump's bias nodes (from the pump's own operating point) start by .ic; the",
              "* V-to-I's enable rises at 0.1 ns, and the ring starts from its kick, as in the vco bench",
@@ -304,7 +305,7 @@ def main():
         figures.update(preset_figures(folder, vdd))
         gain = oscillator_gain(head, vdd, folder)
         figures.update(gain)
-        bias = loop.pump_bias(head, vdd, 4, folder)
+        bias = loop.pump_bias(head, vdd, LOCK_CODE, folder)
         ngrun.run(lock_deck(head, vdd, gain["band_lock"], gain["vctrl_lock_v"], bias), folder, "pump_lock")
         figures.update(lock_figures(folder, vdd, gain["kvco_hz_per_v"]))
     except (ngrun.SimulationFailed, measure.MeasurementError) as error:

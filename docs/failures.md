@@ -106,6 +106,11 @@ cycle. The swaps that broke the whole loop are below.
   biased ring has no operating point that ngspice finds reliably (as in the loop bring-up). Fix: the
   V-to-I's enable rises 0.1 ns after the operating point; the ring starts from its kick.
 - **Two filter devices had one name**; ngspice refused the netlist. Fix: renamed.
+- **Pump bench's lock deck: "Transient op failed" again after the pump's enable gating** (tt; every
+  node nan). Cause: with the PFD's outputs now into NAND and NOR gates as well as the ring's bias,
+  ngspice found no operating point for the deck. Fix: no operating point (`uic`), with the supply,
+  the filter, the ring's kick and the pump's bias nodes from the pump's own operating point set by
+  `.ic`, as in the loop bench.
 
 ## Ring and V-to-I
 
