@@ -1,27 +1,47 @@
-"""klockring's design constants: the frequency plan and the control window, in one place.
-
-The window is set by measurement (architecture, "Design point and budgets"): at every corner the
-pump matches within 10 % over it and the V-to-I's tuning leg keeps 50 mV of overdrive at its bottom.
-"""
+"""klockring's design constants: the frequency plan, the control window and the preset ladder."""
 
 FREF_HZ = 250e6                 # reference frequency
 N_MIN, N_MAX = 12, 18           # divide ratios of the frequency plan
 DIVIDER_RANGE = (8, 31)         # ratios the divider supports (four /2/3 cells with range extension)
 BANDS = 8                       # band codes 0..7, b[2:0]
 PUMP_CODES = 8                  # pump codes 0..7, c[2:0]: Icp = Iu * (8 + code)
+VDD_NOMINAL = 0.70
 
-VCTRL_BOTTOM = 0.34             # control window, volts, set by the vco bench: the V-to-I's tuning device keeps
-VCTRL_TOP = 0.54                # 50 mV overdrive at the bottom at every corner (ff, -40 C is the worst)
-PRESET_MARGIN = 0.020           # V1 = bottom + 20 mV, V2 = top - 20 mV
-V1 = VCTRL_BOTTOM + PRESET_MARGIN
-V2 = VCTRL_TOP - PRESET_MARGIN
-VMID = (V1 + V2) / 2
+# Control window and preset ladder, as fractions of vdd. The filter's ladder is a resistor string
+# from vdd, so its taps move with the supply: every bench, calibration and the model apply these
+# fractions at the corner's own vdd (at 0.70 V: window 0.34 to 0.54 V, V1 0.36, Vmid 0.44, V2 0.52).
+WINDOW_FRACTIONS = (0.34 / VDD_NOMINAL, 0.54 / VDD_NOMINAL)
+LADDER_FRACTIONS = {"v1": 36 / 70, "vmid": 44 / 70, "v2": 52 / 70}
 
-# Gain calibration (architecture, "Design point and budgets"; design review R3). The logic counts fb
-# over CAL_M reference cycles at V1 and at V2 in the chosen band; the difference already carries
-# Kvco/N, so code = round(CAL_K / dcount) - 8 holds Icp * Kvco / N near its design value
-# (Iu * (8 + code) * Kvco / N = 3.5 uA * 11.43 * 4.95 GHz/V / 18, i.e. Icp = 40 uA at 4.95 GHz/V, N = 18).
-ICP_KVCO_OVER_N = 3.5e-6 * (40e-6 / 3.5e-6) * 4.95e9 / 18   # A * Hz / V, the plan's loop gain constant
-IU_NOMINAL = 3.5e-6             # pump unit current, A
-CAL_M = 256                     # reference cycles in each count
+# Tap select of the filter's preset, s1 s0
+PRESET_SELECT = {"vmid": (0, 0), "v1": (0, 1), "v2": (1, 0)}
+
+
+def window(vdd):
+    """Bottom and top of the control window at supply VDD, volts."""
+    return WINDOW_FRACTIONS[0] * vdd, WINDOW_FRACTIONS[1] * vdd
+
+
+def presets(vdd):
+    """V1, Vmid and V2 at supply VDD, volts."""
+    return tuple(LADDER_FRACTIONS[tap] * vdd for tap in ("v1", "vmid", "v2"))
+
+
+def nearest_tap(volts, vdd):
+    """The preset tap ('v1', 'vmid' or 'v2') nearest VOLTS at supply VDD."""
+    return min(LADDER_FRACTIONS, key=lambda tap: abs(LADDER_FRACTIONS[tap] * vdd - volts))
+
+
+# Values at the nominal supply, for code that states the plan at 0.70 V
+VCTRL_BOTTOM, VCTRL_TOP = window(VDD_NOMINAL)
+V1, VMID, V2 = presets(VDD_NOMINAL)
+
+# Gain calibration. The logic counts fb over CAL_M reference cycles at V1 and at V2 in the chosen
+# band; the difference already carries Kvco/N, so code = round(CAL_K / dcount) - 8 holds
+# Icp * Kvco / N near its design value (Icp = 40 uA at 4.95 GHz/V, N = 18). CAL_K is fixed in the
+# logic, so it is stated at the nominal V2 - V1; at another supply the ladder's span and the pump's
+# vdd-referenced unit current move together and cancel to first order.
+ICP_KVCO_OVER_N = 40e-6 * 4.95e9 / 18      # A * Hz / V
+IU_NOMINAL = 3.5e-6                         # pump unit current at 0.70 V, A
+CAL_M = 256                                 # reference cycles in each count
 CAL_K = round(ICP_KVCO_OVER_N / IU_NOMINAL * CAL_M * (V2 - V1) / FREF_HZ)

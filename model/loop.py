@@ -64,6 +64,16 @@ class Loop:
     def phase_margin_deg(self):
         return 180 + math.degrees(np.angle(self.open_loop(self.crossover_hz())))
 
+    def poles(self):
+        """Closed-loop poles in rad/s, without the sampling lag: roots of N*Ct*tp*s^3 + N*Ct*s^2 + G*tz*s + G."""
+        gain, ct = self.icp * self.kv, self.filt.c1 + self.filt.c2
+        return np.roots([self.n * ct * self.filt.tp, self.n * ct, gain * self.filt.tz, gain])
+
+    def slow_time_constant(self):
+        """The slowest pole's time constant, seconds: the pole near the filter's zero, whose tail the
+        static phase error must outwait."""
+        return 1 / float(np.min(np.abs(self.poles().real)))
+
     def bandwidth_hz(self):
         """The -3 dB point of the closed loop: the highest frequency where |H| falls through 1/sqrt(2)."""
         grid = np.logspace(4, math.log10(self.fref / 2), 4000)
