@@ -45,3 +45,15 @@ ICP_KVCO_OVER_N = 40e-6 * 4.95e9 / 18      # A * Hz / V
 IU_NOMINAL = 3.5e-6                         # pump unit current at 0.70 V, A
 CAL_M = 256                                 # reference cycles in each count
 CAL_K = round(ICP_KVCO_OVER_N / IU_NOMINAL * CAL_M * (V2 - V1) / FREF_HZ)
+
+# Lock detection (the logic, and the model's lock time). D is the running difference of fb and
+# reference edges since the pump was enabled, never cleared while the pump runs. Lock is declared
+# when D has stayed within LOCK_TOLERANCE of its value at the start of LOCK_WINDOWS windows of
+# LOCK_WINDOW_CYCLES reference cycles; loss of lock when D moves by more than LOL_THRESHOLD from its
+# value at lock. 4 x 64 cycles: a loop 1 % off frequency slips 2.56 edges there, so it never locks.
+LOCK_WINDOW_CYCLES = 64
+LOCK_WINDOWS = 4
+LOCK_TOLERANCE = 1
+LOL_THRESHOLD = 2
+BAND_SEARCH_M = CAL_M           # reference cycles of each band-search count, at Vmid
+N_RESET = 18                    # divide ratio after reset
