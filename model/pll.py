@@ -2,9 +2,12 @@
 
 import bisect
 import math
+from dataclasses import dataclass
+
+import numpy as np
 
 from model import design
-from model.loop import Filter
+from model.loop import Filter, Loop
 
 R_FILTER, C1_FILTER, C2_FILTER = 3.6e3, 30e-12, 1.9e-12
 
@@ -206,3 +209,396 @@ class Plant:
             vctrl = min(max(vctrl, 0.0), self.vdd)
             q, d = f.c1 * vz + f.c2 * vctrl, vctrl - vz
         return q, d
+
+
+# Band search and gain calibration, as the logic makes them
+
+@dataclass(frozen=True)
+class Calibration:
+    band: int
+    dcount: float
+    code: int
+    cal_fail: bool
+    v_lock: float          # from the V1 and V2 counts' straight line
+    kvco_secant: float
+
+
+def band_search(curves, n, vdd=design.VDD_NOMINAL, fref=design.FREF_HZ, freq_scale=1.0):
+    """The band whose Vmid count is nearest the target among those whose V1..V2 span holds it, or None."""
+    curves = as_curves(curves)
+    v1, vmid, v2 = design.presets(vdd)
+    target = n * fref
+    held = [b for b, c in curves.items() if freq_scale * c(v1) <= target <= freq_scale * c(v2)]
+    if not held:
+        return None
+    return min(held, key=lambda b: abs(freq_scale * curves[b](vmid) - target))
+
+
+def calibrate(curves, n, vdd=design.VDD_NOMINAL, fref=design.FREF_HZ, freq_scale=1.0):
+    """Band search, then code = round(CAL_K / dcount) - 8 from the counts at V1 and V2, clamped."""
+    curves = as_curves(curves)
+    band = band_search(curves, n, vdd, fref, freq_scale)
+    if band is None:
+        raise ValueError(f"band search: no band's V1..V2 span holds {n * fref / 1e9:.3f} GHz")
+    v1, _, v2 = design.presets(vdd)
+    f1, f2 = freq_scale * curves[band](v1), freq_scale * curves[band](v2)
+    if not f2 > f1:
+        raise ValueError(f"band {band} does not rise from V1 to V2")
+    dcount = design.CAL_M * (f2 - f1) / (n * fref)
+    raw = round(design.CAL_K / dcount) - 8
+    code = min(max(raw, 0), design.PUMP_CODES - 1)
+    kvco = (f2 - f1) / (v2 - v1)
+    return Calibration(band, dcount, code, code != raw, v1 + (n * fref - f1) / kvco, kvco)
+
+
+def lock_voltage(curve, target):
+    """vctrl at which CURVE gives TARGET, or None when the curve never reaches it."""
+    volts, hz = curve.volts, curve.hz
+    for k in range(1, len(volts)):
+        if min(hz[k - 1], hz[k]) <= target <= max(hz[k - 1], hz[k]) and hz[k] != hz[k - 1]:
+            return volts[k - 1] + (target - hz[k - 1]) * (volts[k] - volts[k - 1]) / (hz[k] - hz[k - 1])
+    return None
+
+
+def kvco_at(curve, volts):
+    """Local gain, Hz/V, the curve's gradient interpolated at VOLTS (as the oscillator bench gives it)."""
+    curve = curve if isinstance(curve, Curve) else Curve(*curve)
+    return float(np.interp(volts, curve.volts, np.gradient(curve.hz, curve.volts)))
+
+
+# Loop figures after calibration
+
+@dataclass(frozen=True)
+class LoopPoint:
+    n: int
+    calibration: Calibration
+    icp: float
+    kvco: float            # local, at the lock voltage
+    v_lock: float          # on the curve
+    loop: Loop
+    crossover_hz: float
+    bw_hz: float
+    pm_deg: float
+    slow_tau_s: float
+
+    @property
+    def gain_over_n(self):
+        return self.icp * self.kvco / self.n
+
+
+def loop_point(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
+               filt=None):
+    curves = as_curves(curves)
+    cal = calibrate(curves, n, vdd, fref)
+    curve = curves[cal.band]
+    v_lock = lock_voltage(curve, n * fref)
+    if v_lock is None:
+        raise ValueError(f"band {cal.band} never reaches {n * fref / 1e9:.3f} GHz")
+    iu = iu if iu is not None else pump_unit(vdd, rscale)
+    icp = iu * (8 + cal.code)
+    kvco = kvco_at(curve, v_lock)
+    filt = (filt if filt is not None else Filter(R_FILTER, C1_FILTER, C2_FILTER)).scaled(rscale, cscale)
+    loop = Loop(icp, kvco, n, filt, fref)
+    return LoopPoint(n, cal, icp, kvco, v_lock, loop, loop.crossover_hz(), loop.bandwidth_hz(),
+                     loop.phase_margin_deg(), loop.slow_time_constant())
+
+
+def loop_figures(curves, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
+                 ratios=range(design.N_MIN, design.N_MAX + 1), filt=None):
+    """Bandwidth, margin and the calibrated pump at every ratio: {n: LoopPoint}."""
+    return {n: loop_point(curves, n, vdd, rscale, cscale, iu, fref, filt) for n in ratios}
+
+
+# Phase noise by source
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass(frozen=True)
+class RingNode:
+    gamma_rms: float       # Hajimiri and Lee: phase shift (rad) = Gamma * dq / q_max
+    gamma_dc: float
+    q_max: float           # C
+    white: float           # A^2/Hz, single-sided
+    flicker: float = 0.0   # A^2, S(f) = flicker / f
+    count: int = 1         # nodes alike
+
+
+@dataclass(frozen=True)
+class NoiseSources:
+    ring: tuple = ()
+    vtoi_white: float = 0.0        # V^2/Hz referred to vctrl
+    vtoi_flicker: float = 0.0      # V^2, S(f) = flicker / f
+    pump_white: float = 0.0        # A^2/Hz, both switches on
+    pump_flicker: float = 0.0      # A^2
+    pump_on_time: float = 0.0      # s each reference period in lock
+    divider_dbc: float = None      # dBc/Hz floor at the PFD input
+    reference_dbc: float = -150.0  # dBc/Hz floor, stated
+    temperature_c: float = 25.0
+
+
+SOURCES = ("ring", "vtoi", "pump", "filter", "reference", "divider")
+
+
+def edge_jitter_to_dbc(sigma_s, fref=design.FREF_HZ):
+    """White floor, dBc/Hz, of edges with independent rms jitter SIGMA_S at rate FREF."""
+    if not sigma_s > 0:
+        raise ValueError("edge jitter must be positive")
+    s_phi = (2 * math.pi * fref * sigma_s) ** 2 / (fref / 2)
+    return 10 * math.log10(s_phi / 2)
+
+
+def ring_phase_noise(nodes, f):
+    """Free-running S_phi (rad^2/Hz, single-sided) of the ring: sum of Gamma^2 * S_i / (q_max^2 * w^2)."""
+    f = np.asarray(f, dtype=float)
+    w2 = (2 * math.pi * f) ** 2
+    total = np.zeros_like(f)
+    for node in nodes:
+        if not (node.q_max > 0 and node.white >= 0 and node.flicker >= 0 and node.count >= 1):
+            raise ValueError(f"ring node {node} is not a noise source")
+        s_i = node.gamma_rms ** 2 * node.white + node.gamma_dc ** 2 * node.flicker / f
+        total += node.count * s_i / (node.q_max ** 2 * w2)
+    return total
+
+
+@dataclass
+class PhaseNoise:
+    f: np.ndarray
+    s_phi: dict             # rad^2/Hz at the output, single-sided, by source
+    f_out: float
+    band: tuple             # integration limits, Hz
+
+    def dbc(self, source=None):
+        s = self.total_s_phi() if source is None else self.s_phi[source]
+        with np.errstate(divide="ignore"):
+            return 10 * np.log10(s / 2)
+
+    def total_s_phi(self):
+        return sum(self.s_phi.values())
+
+    def jitter_s(self, source=None):
+        s = self.total_s_phi() if source is None else self.s_phi[source]
+        inside = (self.f >= self.band[0]) & (self.f <= self.band[1])
+        return math.sqrt(np.trapezoid(s[inside], self.f[inside])) / (2 * math.pi * self.f_out)
+
+    def jitters(self):
+        return {name: self.jitter_s(name) for name in self.s_phi}
+
+    def to_json(self):
+        return {"f_hz": self.f.tolist(), "f_out_hz": self.f_out, "band_hz": list(self.band),
+                "dbc_hz": {name: self.dbc(name).tolist() for name in self.s_phi} | {"total": self.dbc().tolist()},
+                "jitter_ps": {name: value * 1e12 for name, value in self.jitters().items()}
+                | {"total": self.jitter_s() * 1e12}}
+
+
+def phase_noise(loop, sources, f_out=None, f_low=10e3, f_high=100e6, points=2000, f=None):
+    """Output phase noise of each source through its own loop transfer, and its rms jitter."""
+    f_out = f_out if f_out is not None else loop.n * loop.fref
+    f = np.logspace(math.log10(f_low), math.log10(f_high), points) if f is None else np.asarray(f, float)
+    s = 2j * math.pi * f
+    gain = loop.open_loop(f)
+    error = 1 / (1 + gain)                         # oscillator-side sources
+    closed = gain / (1 + gain)                     # reference-side sources, before the N
+    to_phase = 2 * math.pi * loop.kv / s           # rad per volt at vctrl
+    filt = loop.filt
+    ct = filt.c1 + filt.c2
+
+    # oscillator side
+    out = {"ring": ring_phase_noise(sources.ring, f) * np.abs(error) ** 2}
+    s_v = sources.vtoi_white + sources.vtoi_flicker / f
+    out["vtoi"] = s_v * np.abs(to_phase * error) ** 2
+    s_r = 4 * BOLTZMANN * (sources.temperature_c + 273.15) * filt.r
+    resistor_to_vctrl = (filt.c1 / ct) / (1 + s * filt.tp)
+    out["filter"] = s_r * np.abs(resistor_to_vctrl * to_phase * error) ** 2
+
+    # pump: gated by its on-time in lock
+    duty = sources.pump_on_time * loop.fref
+    if not 0 <= duty <= 1:
+        raise ValueError("the pump's on-time must lie within a reference period")
+    s_i = duty * (sources.pump_white + sources.pump_flicker / f)
+    out["pump"] = s_i * np.abs(filt.z(s) * to_phase * error) ** 2
+
+    # reference and divider
+    for name, floor in (("reference", sources.reference_dbc), ("divider", sources.divider_dbc)):
+        s_in = np.zeros_like(f) if floor is None else np.full_like(f, 2 * 10 ** (floor / 10))
+        out[name] = s_in * np.abs(loop.n * closed) ** 2
+    for name, values in out.items():
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise ValueError(f"the {name} spectrum is not finite")
+    return PhaseNoise(f, out, f_out, (f_low, f_high))
+
+
+# Lock detection and the time-domain loop
+
+class LockDetector:
+    """The logic's rule: D, fb edges less reference edges since cp_en, never cleared while the pump runs.
+
+    Acquisition restarts its count whenever D leaves LOCK_TOLERANCE of its anchor; lock after
+    LOCK_WINDOWS * LOCK_WINDOW_CYCLES cycles held. Locked, a move beyond LOL_THRESHOLD is loss of lock.
+    """
+
+    def __init__(self):
+        self.difference = 0
+        self.anchor = 0
+        self.held = 0
+        self.cycles = 0
+        self.locked = False
+        self.lost = False
+        self.locked_cycle = None
+
+    def step(self, fb_edges):
+        self.cycles += 1
+        self.difference += fb_edges - 1
+        departure = self.difference - self.anchor
+        if not self.locked:
+            if abs(departure) > design.LOCK_TOLERANCE:
+                self.anchor, self.held = self.difference, 0
+                return False
+            self.held += 1
+            if self.held == design.LOCK_WINDOWS * design.LOCK_WINDOW_CYCLES:
+                self.locked, self.anchor, self.locked_cycle = True, self.difference, self.cycles
+        elif abs(departure) > design.LOL_THRESHOLD:
+            self.locked, self.lost = False, True
+        return self.locked
+
+
+# cp_en is registered on the reference's rising edge, so the PFD leaves reset just after that edge
+# and first sees whichever edge follows.
+RELEASE_AFTER_EDGE = 1e-12
+
+
+@dataclass
+class LockRun:
+    n: int
+    band: int
+    code: int
+    tap: str
+    start_volts: float
+    start_error_s: float
+    lock_us: float          # None when the detector never declared lock
+    lost: bool
+    errors_s: np.ndarray    # fb less ref at each reference edge from the release
+    vctrl: np.ndarray       # at each reference edge from the release
+    settle_us: float        # from the release until the error stays within 10 ps
+
+
+def edge_errors(ref_times, fb_times):
+    """The nearest fb edge less each reference edge (NaN where no fb edge lies within a period)."""
+    ref, fb = np.asarray(ref_times, float), np.asarray(fb_times, float)
+    if len(fb) == 0:
+        return np.full(len(ref), np.nan)
+    right = np.clip(np.searchsorted(fb, ref), 0, len(fb) - 1)
+    left = np.clip(right - 1, 0, len(fb) - 1)
+    chosen = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), fb[left], fb[right])
+    errors = chosen - ref
+    period = np.median(np.diff(ref)) if len(ref) > 1 else np.inf
+    return np.where(np.abs(errors) <= period, errors, np.nan)
+
+
+def run_loop(plant, cycles, start_error_s, detector=None, until_lock=False, hold_after_lock=0):
+    """Release PLANT (cp_en up, preset off) with its divider at START_ERROR_S and run it.
+
+    Returns the reference-edge errors, vctrl at each reference edge and the detector.
+    """
+    period = 1 / plant.fref
+    plant.set_start_error(start_error_s)
+    plant.pre_en, plant.cp_en = 0, 1
+    detector = detector or LockDetector()
+    fb_times, volts = [], []
+    if start_error_s < 0:
+        fb_times.append(start_error_s)
+    stop = cycles
+    for k in range(cycles):
+        volts.append(plant.vctrl)
+        edges = plant.period()
+        fb_times.extend(k * period + t for t in edges)
+        if detector.step(len(edges)) and until_lock and stop == cycles:
+            stop = k + 1 + hold_after_lock
+        if k + 1 >= stop:
+            break
+    ref_times = period * np.arange(len(volts))
+    return edge_errors(ref_times, fb_times), np.array(volts), detector
+
+
+def settle_time(errors, period, tolerance=10e-12):
+    outside = np.nonzero(~(np.abs(errors) <= tolerance))[0]
+    if len(outside) == len(errors):
+        return None
+    return (outside[-1] + 1) * period if len(outside) else 0.0
+
+
+START_ERRORS = (-0.4, -0.2, 0.2, 0.4)       # of a reference period
+
+
+def slowest(runs):
+    """The run that locked last; one that never locked is slower than any."""
+    if not runs:
+        raise ValueError("no lock runs to compare")
+    return max(runs, key=lambda run: math.inf if run.lock_us is None else run.lock_us)
+
+
+def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
+              start_error_s=None, start_volts=None, max_cycles=1500, release=RELEASE_AFTER_EDGE):
+    """From the end of calibration: the preset tap nearest the interpolated lock voltage, a start
+    phase error, then preset and PFD reset released together, until the detector declares lock.
+
+    START_ERROR_S None runs each of START_ERRORS and returns the slowest. START_VOLTS puts
+    vctrl and C1's node there in place of the tap (design review R7: vdd).
+    """
+    if start_error_s is None:
+        runs = [lock_time(curves, n, vdd, rscale, cscale, iu, fref, e / fref, start_volts, max_cycles, release)
+                for e in START_ERRORS]
+        return slowest(runs)
+
+    curves = as_curves(curves)
+    cal = calibrate(curves, n, vdd, fref)
+    tap = design.nearest_tap(cal.v_lock, vdd)
+    plant = Plant(curves, vdd, rscale, cscale, fref, iu=iu)
+    plant.band, plant.code, plant.ndiv, plant.release = cal.band, cal.code, n, release
+    plant.pre_sel = {"vmid": 0, "v1": 1, "v2": 2}[tap]
+    plant.pre_en, plant.cp_en = 1, 0
+    plant.period()
+    if start_volts is not None:
+        plant.pre_en = 0
+        plant.vctrl = plant.vz = start_volts
+    volts = plant.vctrl
+    errors, vctrl, detector = run_loop(plant, max_cycles, start_error_s, until_lock=True,
+                                       hold_after_lock=design.LOCK_WINDOW_CYCLES)
+    period = 1 / fref
+    lock_us = detector.locked_cycle * period * 1e6 if detector.locked_cycle else None
+    settle = settle_time(errors, period)
+    return LockRun(n, cal.band, cal.code, tap, volts, start_error_s, lock_us, detector.lost, errors, vctrl,
+                   None if settle is None else settle * 1e6)
+
+
+def lock_times(curves, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
+               ratios=range(design.N_MIN, design.N_MAX + 1), **options):
+    return {n: lock_time(curves, n, vdd, rscale, cscale, iu, fref, **options) for n in ratios}
+
+
+# From a given start, for the comparison with the transistor loop
+
+def phase_errors(cycles, n, code, start_volts, start_error_s, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0,
+                 curve=None, kvco=None, v_lock=None, iu=None, fref=design.FREF_HZ, release=RELEASE_AFTER_EDGE):
+    """fb less ref (s) at each of CYCLES reference edges from the release, the first at the release.
+
+    The oscillator is the band's CURVE (volts, hz), or a straight line of gain KVCO through
+    N * fref at V_LOCK. vctrl and C1's node start at START_VOLTS, the divider at START_ERROR_S.
+    """
+    if (curve is None) == (kvco is None):
+        raise ValueError("give either the band's curve or a gain with its lock voltage")
+    if curve is None:
+        if v_lock is None or not kvco > 0:
+            raise ValueError("a straight-line oscillator needs a positive gain and its lock voltage")
+        target = n * fref
+        volts = [0.0, vdd]
+        hz = [max(target + kvco * (v - v_lock), 0.01 * target) for v in volts]
+        curve = (volts, hz)
+    plant = Plant({0: curve}, vdd, rscale, cscale, fref, iu=iu)
+    plant.band, plant.code, plant.ndiv, plant.release = 0, code, n, release
+    plant.pre_en = 0
+    plant.vctrl = plant.vz = start_volts
+    errors, _, _ = run_loop(plant, cycles, start_error_s)
+    if np.any(np.isnan(errors)):
+        raise ValueError("the model's divided clock has no edge within a period of some reference edge")
+    return errors

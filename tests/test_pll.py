@@ -5,7 +5,12 @@ import math
 import pytest
 
 from model import design
-from model.pll import Plant, design_filter
+import numpy as np
+
+from model.loop import Filter, Loop
+from model.pll import (SOURCES, LockDetector, LockRun, NoiseSources, Plant, RingNode, band_search, calibrate,
+                       design_filter, edge_jitter_to_dbc, lock_time, lock_times, loop_figures, phase_errors,
+                       phase_noise, pump_unit, ring_phase_noise, run_loop, slowest)
 
 TREF = 1 / design.FREF_HZ
 N = 18
@@ -162,3 +167,245 @@ def test_pfd_keeps_its_state_across_periods_and_detects_frequency():
         fast.period()
         assert charge(fast) < last and fast.pfd == -1
         last = charge(fast)
+
+
+# loop: a textbook second-order loop (C2 = 0, no sampling lag)
+
+def textbook_loop():
+    filt = Filter(3.6e3, 30e-12, 0.0)
+    return Loop(40e-6, 4.95e9, 18, filt, sampling=False)
+
+
+def test_second_order_loop_bandwidth_and_margin_in_closed_form():
+    loop = textbook_loop()
+    k = loop.icp * loop.kv / (loop.n * loop.filt.c1)      # L = K * (1 + s*tz) / s^2
+    tz = loop.filt.tz
+    wn, zeta = math.sqrt(k), tz * math.sqrt(k) / 2
+    w3 = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    wc = math.sqrt((k ** 2 * tz ** 2 + math.sqrt(k ** 4 * tz ** 4 + 4 * k ** 2)) / 2)
+    assert loop.bandwidth_hz() == pytest.approx(w3 / (2 * math.pi), rel=1e-4)
+    assert loop.crossover_hz() == pytest.approx(wc / (2 * math.pi), rel=1e-4)
+    assert loop.phase_margin_deg() == pytest.approx(math.degrees(math.atan(wc * tz)), abs=0.01)
+
+
+# calibration
+
+def geometric_bands(kvco_over_f=1.1, vdd=0.70):
+    low, high = design.window(vdd)
+    volts = [low + (high - low) * k / 6 for k in range(7)]
+    return {b: (volts, [2.1e9 * 1.14 ** b * (1 + kvco_over_f * (v - low)) for v in volts]) for b in range(8)}
+
+
+def test_calibration_arithmetic_by_hand():
+    # V1..V2 = 0.16 V at 4.95 GHz/V over N = 18: dcount = 256 * 0.792 GHz / 4.5 GHz = 45.06, code 3
+    curves = {0: ([0.36, 0.52], [4.4e9, 4.4e9 + 0.16 * 4.95e9])}
+    cal = calibrate(curves, 18)
+    assert cal.dcount == pytest.approx(45.056, rel=1e-4)
+    assert design.CAL_K == 515 and cal.code == 3 and not cal.cal_fail
+    assert cal.kvco_secant == pytest.approx(4.95e9)
+    assert cal.v_lock == pytest.approx(0.36 + 0.1e9 / 4.95e9)
+
+
+def test_calibration_holds_icp_kvco_over_n_within_a_code_step_from_12_to_18():
+    # design review R3: the counts already carry Kvco/N, so the code does not follow N
+    for kvco_over_f in (0.95, 1.1, 1.3):
+        points = loop_figures(geometric_bands(kvco_over_f), ratios=(12, 18))
+        step = [points[n].loop.kv * pump_unit() / n for n in (12, 18)]
+        assert abs(points[12].gain_over_n - points[18].gain_over_n) <= max(step)
+        assert not points[12].calibration.cal_fail and not points[18].calibration.cal_fail
+
+
+def test_calibration_clamps_at_both_ends_of_the_code_range_and_flags_it():
+    def band(kvco):
+        return {0: ([0.36, 0.52], [4.5e9 + kvco * (v - 0.44) for v in (0.36, 0.52)])}
+
+    low = calibrate(band(1.5e9), 18)
+    high = calibrate(band(20e9), 18)
+    assert (low.code, low.cal_fail) == (7, True)
+    assert (high.code, high.cal_fail) == (0, True)
+
+
+def test_a_target_outside_every_band_fails_band_search():
+    assert band_search(geometric_bands(), 31) is None
+    with pytest.raises(ValueError):
+        calibrate(geometric_bands(), 31)
+    with pytest.raises(ValueError):
+        loop_figures(geometric_bands(), ratios=(12, 31))
+
+
+def test_garbled_curves_are_refused():
+    for bad in (([0.5, 0.4], [4e9, 4.2e9]), ([0.4], [4e9]), ([0.4, 0.5], [4e9, float("nan")]),
+                ([0.4, 0.5], [4e9, -1.0])):
+        with pytest.raises(ValueError):
+            Plant({0: bad})
+    with pytest.raises(ValueError):
+        Plant({})
+
+
+def test_loop_figures_at_the_design_point():
+    for n, point in loop_figures(geometric_bands()).items():
+        assert 7e6 <= point.bw_hz <= 13e6 and point.pm_deg >= 55
+        assert point.gain_over_n == pytest.approx(design.ICP_KVCO_OVER_N, rel=0.07)
+
+
+# phase noise
+
+def test_ring_node_follows_hajimiri_and_lee():
+    # Gamma_rms 0.5, q_max 10 fC, 1e-23 A^2/Hz: L(1 MHz) = 0.25e-23 / (2 * 1e-28 * (2 pi 1e6)^2) = -95.0 dBc/Hz
+    node = RingNode(gamma_rms=0.5, gamma_dc=0.1, q_max=10e-15, white=1e-23)
+    assert 10 * math.log10(ring_phase_noise([node], [1e6])[0] / 2) == pytest.approx(-95.0, abs=0.01)
+    four = RingNode(0.5, 0.1, 10e-15, 1e-23, count=4)
+    assert ring_phase_noise([four], [1e6])[0] == pytest.approx(4 * ring_phase_noise([node], [1e6])[0])
+
+    # flicker through Gamma_dc: a 1 MHz corner in the current gives (0.1/0.5)^2 of the white at 1 MHz
+    flicker = RingNode(0.5, 0.1, 10e-15, 0.0, flicker=1e-23 * 1e6)
+    assert ring_phase_noise([flicker], [1e6])[0] == pytest.approx(0.04 * ring_phase_noise([node], [1e6])[0])
+    with pytest.raises(ValueError):
+        ring_phase_noise([RingNode(0.5, 0.1, 0.0, 1e-23)], [1e6])
+
+
+def test_white_frequency_noise_gives_the_closed_form_jitter():
+    # S_phi = a / f^2 through E = s^2 / (s^2 + 2 zeta wn s + wn^2): integral a * pi / (4 zeta fn),
+    # less the tails outside 10 kHz to 100 MHz (a / f_high above, a * f_low^3 / (3 fn^4) below)
+    loop = textbook_loop()
+    k = loop.icp * loop.kv / (loop.n * loop.filt.c1)
+    fn, zeta = math.sqrt(k) / (2 * math.pi), loop.filt.tz * math.sqrt(k) / 2
+    s_v = 1e-16
+    a = loop.kv ** 2 * s_v
+    integral = a * (math.pi / (4 * zeta * fn) - 1 / 100e6 - 10e3 ** 3 / (3 * fn ** 4))
+    expected = math.sqrt(integral) / (2 * math.pi * 4.5e9)
+    noise = phase_noise(loop, NoiseSources(vtoi_white=s_v, reference_dbc=None), points=20000)
+    assert noise.jitter_s("vtoi") == pytest.approx(expected, rel=2e-3)
+    assert noise.jitter_s() == pytest.approx(expected, rel=2e-3)
+
+
+def test_filter_resistor_is_4ktr_at_vctrl():
+    # 3.6 kOhm at 25 C is 7.72 nV/rtHz; with C2 negligible it reaches vctrl whole
+    loop = Loop(40e-6, 4.95e9, 18, Filter(3.6e3, 30e-12, 1e-18))
+    resistor = phase_noise(loop, NoiseSources(reference_dbc=None)).jitter_s("filter")
+    referred = phase_noise(loop, NoiseSources(vtoi_white=7.72e-9 ** 2, reference_dbc=None)).jitter_s("vtoi")
+    assert resistor == pytest.approx(referred, rel=2e-3)
+    hot = phase_noise(loop, NoiseSources(reference_dbc=None, temperature_c=125)).jitter_s("filter")
+    assert hot / resistor == pytest.approx(math.sqrt(398.15 / 298.15), rel=1e-6)
+
+
+def test_pump_and_reference_in_band_are_multiplied_by_n():
+    loop = loop_figures(geometric_bands(), ratios=(18,))[18].loop
+    sources = NoiseSources(pump_white=1e-22, pump_on_time=60e-12, reference_dbc=-150.0)
+    noise = phase_noise(loop, sources, f=[20e3])
+    duty = 60e-12 * 250e6
+    assert noise.s_phi["pump"][0] == pytest.approx(18 ** 2 * (2 * math.pi) ** 2 * duty * 1e-22 / loop.icp ** 2,
+                                                  rel=0.01)
+    assert noise.dbc("reference")[0] == pytest.approx(-150 + 20 * math.log10(18), abs=0.05)
+    longer = phase_noise(loop, NoiseSources(pump_white=1e-22, pump_on_time=240e-12), f=[20e3])
+    assert longer.s_phi["pump"][0] == pytest.approx(4 * noise.s_phi["pump"][0])
+    with pytest.raises(ValueError):
+        phase_noise(loop, NoiseSources(pump_white=1e-22, pump_on_time=5e-9))
+
+
+def test_edge_jitter_floor_integrates_back_to_the_edge_jitter():
+    floor = edge_jitter_to_dbc(1e-12)
+    assert floor == pytest.approx(-140.05, abs=0.02)
+    s_phi = 2 * 10 ** (floor / 10)
+    assert math.sqrt(s_phi * 125e6) / (2 * math.pi * 250e6) == pytest.approx(1e-12)
+    with pytest.raises(ValueError):
+        edge_jitter_to_dbc(0.0)
+
+
+def test_jitter_by_source_adds_in_power():
+    loop = loop_figures(geometric_bands(), ratios=(18,))[18].loop
+    sources = NoiseSources(ring=(RingNode(0.3, 0.05, 5e-15, 1e-24, 1e-19, count=8),), vtoi_white=1e-16,
+                           pump_white=1e-22, pump_on_time=60e-12, divider_dbc=-150.0)
+    noise = phase_noise(loop, sources)
+    parts = noise.jitters()
+    assert set(parts) == set(SOURCES)
+    assert noise.jitter_s() == pytest.approx(math.sqrt(sum(v ** 2 for v in parts.values())), rel=1e-9)
+    table = noise.to_json()
+    assert set(table["dbc_hz"]) == set(SOURCES) | {"total"} and table["jitter_ps"]["total"] > 0
+
+
+# lock detection
+
+def test_detector_locks_an_exact_loop_after_four_windows():
+    detector = LockDetector()
+    states = [detector.step(1) for _ in range(300)]
+    assert states.index(True) + 1 == design.LOCK_WINDOWS * design.LOCK_WINDOW_CYCLES
+
+
+def test_detector_never_locks_a_loop_one_percent_off():
+    for extra in (+1, -1):
+        detector = LockDetector()
+        assert not any(detector.step(1 + (extra if k % 100 == 99 else 0)) for k in range(5000))
+
+
+def test_detector_loses_lock_on_a_slip_of_three():
+    detector = LockDetector()
+    for _ in range(256):
+        detector.step(1)
+    assert detector.locked
+    detector.step(2)
+    detector.step(2)
+    assert detector.locked and not detector.lost
+    detector.step(2)
+    assert detector.lost and not detector.locked
+
+
+def test_plant_one_percent_off_never_locks_and_an_exact_loop_does():
+    off = released(flat(1.01 * TARGET))
+    _, _, detector = run_loop(off, 3000, 0.2e-9)
+    assert not detector.locked and detector.locked_cycle is None
+
+    exact = released(sloped())
+    _, _, detector = run_loop(exact, 600, 0.2e-9)
+    assert detector.locked
+
+
+def test_lock_time_from_the_preset_at_every_ratio():
+    for n, run in lock_times(geometric_bands()).items():
+        assert run.lock_us is not None and run.lock_us <= 3.0 and not run.lost
+        assert abs(run.errors_s[-1]) < 5e-12
+
+
+def test_slowest_run_is_picked_in_either_order():
+    quick = LockRun(18, 4, 3, "vmid", 0.44, 0.0, 1.1, False, None, None, 0.3)
+    slow = LockRun(18, 4, 3, "vmid", 0.44, 0.0, 1.7, False, None, None, 0.9)
+    never = LockRun(18, 4, 3, "vmid", 0.44, 0.0, None, False, None, None, None)
+    assert slowest([quick, slow]) is slow and slowest([slow, quick]) is slow
+    assert slowest([never, slow]) is never and slowest([slow, never]) is never
+    with pytest.raises(ValueError):
+        slowest([])
+
+
+def test_start_at_vdd_pulls_in():
+    run = lock_time(geometric_bands(), 18, start_error_s=0.2e-9, start_volts=0.70)
+    assert run.start_volts == 0.70 and run.vctrl[0] == 0.70
+    assert run.lock_us is not None and abs(run.errors_s[-1]) < 5e-12
+
+
+# phase errors from a given start
+
+def test_phase_errors_start_at_the_given_error_and_settle():
+    errors = phase_errors(400, 18, 3, 0.45, 0.3e-9, kvco=5e9, v_lock=0.45, release=TREF / 2)
+    assert errors[0] == pytest.approx(0.3e-9, abs=1e-15)
+    assert abs(errors[-1]) < 1e-12
+    with pytest.raises(ValueError):
+        phase_errors(10, 18, 3, 0.45, 0.3e-9, curve=sloped()[0], kvco=5e9, v_lock=0.45)
+    with pytest.raises(ValueError):
+        phase_errors(10, 18, 3, 0.45, 0.3e-9, kvco=5e9)
+
+
+def test_phase_step_follows_the_continuous_loop():
+    # a small step through E = 1 / (1 + L): the sampled loop tracks it within a few percent of the step
+    from scipy import signal
+    kvco, code = 5e9, 3
+    step = 50e-12
+    errors = phase_errors(300, 18, code, 0.45, step, kvco=kvco, v_lock=0.45, release=TREF / 2)
+    filt = design_filter()
+    icp = pump_unit() * (8 + code)
+    gain = icp * kvco / 18
+    ct = filt.c1 + filt.c2
+    # E(s) = s^2 (1 + s tp) / (s^2 (1 + s tp) + G/Ct (1 + s tz)), the error of the fb phase
+    error_tf = signal.lti([filt.tp, 1, 0, 0], [filt.tp, 1, gain * filt.tz / ct, gain / ct])
+    t = TREF * np.arange(300) + TREF
+    _, expected = signal.step(error_tf, T=t)
+    assert np.max(np.abs(errors[1:] - step * expected[:-1])) < 0.1 * step
