@@ -132,6 +132,8 @@ class Plant:
 
     def _edge(self, q, d, i, remaining, span):
         """Time into the segment at which the oscillator completes REMAINING cycles, or None past SPAN."""
+        if remaining <= 0:
+            return 0.0
         if self._phase(q, d, i, span) < remaining:
             return None
         low, high = 0.0, span
@@ -152,6 +154,10 @@ class Plant:
     def period(self):
         period = 1 / self.fref
         f = self.filt
+        if not (int(self.ndiv) == self.ndiv and self.ndiv >= 1):
+            raise ValueError(f"divide ratio {self.ndiv} is not a positive integer")
+        if self.band not in self.curves:
+            raise ValueError(f"band {self.band} has no tuning curve")
         if self.pre_en:
             self.vctrl = self.vz = self.taps[self.pre_sel & 3]
 

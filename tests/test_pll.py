@@ -44,6 +44,18 @@ def test_edges_fall_at_the_oscillator_phase_over_n():
     assert edges[1][1] - edges[1][0] == pytest.approx(TREF / 2, rel=1e-9)
 
 
+def test_a_smaller_ratio_written_past_the_count_gives_an_edge_at_once():
+    plant = released(flat(TARGET))
+    plant.cp_en = 0
+    plant.set_start_error(0.5 * TREF)
+    plant.ndiv = 8
+    edges = plant.period()
+    assert edges[0] == 0.0 and edges[1] == pytest.approx(8 / TARGET)
+    plant.ndiv = 0
+    with pytest.raises(ValueError):
+        plant.period()
+
+
 def test_start_error_places_the_next_edge():
     for error in (0.7e-9, -0.7e-9):
         plant = released(flat(TARGET))
