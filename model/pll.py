@@ -77,6 +77,8 @@ class Plant:
         self.curves = as_curves(curves)
         self.vdd, self.fref = vdd, fref
         self.filt = (filt if filt is not None else Filter(R_FILTER, C1_FILTER, C2_FILTER)).scaled(rscale, cscale)
+        if not (self.filt.r > 0 and self.filt.c1 > 0 and self.filt.c2 > 0):
+            raise ValueError("the plant's filter needs a positive R, C1 and C2")
         self.iu = iu if iu is not None else pump_unit(vdd, rscale)
         v1, vmid, v2 = design.presets(vdd)
         self.taps = (vmid, v1, v2, vmid)
@@ -152,6 +154,7 @@ class Plant:
         return t
 
     def period(self):
+        """Advance one reference period: the fb edges' times after its reference edge, in seconds."""
         period = 1 / self.fref
         f = self.filt
         if not (int(self.ndiv) == self.ndiv and self.ndiv >= 1):
@@ -608,3 +611,41 @@ def phase_errors(cycles, n, code, start_volts, start_error_s, vdd=design.VDD_NOM
     if np.any(np.isnan(errors)):
         raise ValueError("the model's divided clock has no edge within a period of some reference edge")
     return errors
+
+
+# One corner's figures from its measured blocks
+
+@dataclass
+class CornerFigures:
+    loop: dict              # {n: LoopPoint}
+    lock: dict              # {n: LockRun} from the preset tap
+    rail_start: dict        # {n: LockRun} from vctrl at vdd
+    noise: PhaseNoise       # at N_MAX, 4.5 GHz
+
+
+def missing_sources(sources):
+    missing = []
+    if not sources.ring:
+        missing.append("ring nodes")
+    if not sources.vtoi_white > 0:
+        missing.append("V-to-I noise")
+    if not (sources.pump_white > 0 and sources.pump_on_time > 0):
+        missing.append("pump noise and its on-time")
+    if sources.divider_dbc is None:
+        missing.append("divider noise")
+    if sources.reference_dbc is None:
+        missing.append("reference floor")
+    return missing
+
+
+def corner_figures(curves, sources, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None,
+                   fref=design.FREF_HZ, ratios=range(design.N_MIN, design.N_MAX + 1)):
+    """Loop figures, lock times and phase noise of one corner; every noise source must be given."""
+    missing = missing_sources(sources)
+    if missing:
+        raise ValueError("phase noise needs every source: missing " + ", ".join(missing))
+    loop = loop_figures(curves, vdd, rscale, cscale, iu, fref, ratios)
+    lock = lock_times(curves, vdd, rscale, cscale, iu, fref, ratios)
+    rail = lock_times(curves, vdd, rscale, cscale, iu, fref, ratios, start_volts=vdd)
+    noise = phase_noise(loop[max(ratios)].loop, sources)
+    return CornerFigures(loop, lock, rail, noise)

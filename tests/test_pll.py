@@ -1,5 +1,6 @@
 """Tests of the phase-domain model against cases with known answers."""
 
+import dataclasses
 import math
 
 import pytest
@@ -9,6 +10,7 @@ import numpy as np
 
 from model.loop import Filter, Loop
 from model.pll import (SOURCES, LockDetector, LockRun, NoiseSources, Plant, RingNode, band_search, calibrate,
+                       corner_figures,
                        design_filter, edge_jitter_to_dbc, lock_time, lock_times, loop_figures, phase_errors,
                        phase_noise, pump_unit, ring_phase_noise, run_loop, slowest)
 
@@ -421,3 +423,16 @@ def test_phase_step_follows_the_continuous_loop():
     t = TREF * np.arange(300) + TREF
     _, expected = signal.step(error_tf, T=t)
     assert np.max(np.abs(errors[1:] - step * expected[:-1])) < 0.1 * step
+
+
+# one corner
+
+def test_corner_figures_need_every_noise_source():
+    sources = NoiseSources(ring=(RingNode(0.3, 0.05, 5e-15, 1e-24, 1e-19, count=8),), vtoi_white=1e-16,
+                           pump_white=1e-22, pump_on_time=60e-12, divider_dbc=-150.0)
+    figures = corner_figures(geometric_bands(), sources, ratios=(12, 18))
+    assert set(figures.loop) == set(figures.lock) == set(figures.rail_start) == {12, 18}
+    assert figures.noise.f_out == pytest.approx(4.5e9)
+    for missing in (dict(ring=()), dict(vtoi_white=0.0), dict(pump_on_time=0.0), dict(divider_dbc=None)):
+        with pytest.raises(ValueError):
+            corner_figures(geometric_bands(), dataclasses.replace(sources, **missing), ratios=(18,))
