@@ -436,3 +436,13 @@ def test_corner_figures_need_every_noise_source():
     for missing in (dict(ring=()), dict(vtoi_white=0.0), dict(pump_on_time=0.0), dict(divider_dbc=None)):
         with pytest.raises(ValueError):
             corner_figures(geometric_bands(), dataclasses.replace(sources, **missing), ratios=(18,))
+
+
+def test_freq_scale_moves_every_curve_and_band_search_follows():
+    plant = Plant(geometric_bands())
+    plant.band = 5
+    base = plant.frequency(0.44)
+    plant.freq_scale = 1.05
+    assert plant.frequency(0.44) == pytest.approx(1.05 * base)
+    # a drift of 14 % (one band ratio) moves the target into the band below
+    assert band_search(geometric_bands(), 18, freq_scale=1.14) == band_search(geometric_bands(), 18) - 1
