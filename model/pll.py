@@ -533,7 +533,7 @@ def settle_time(errors, period, tolerance=10e-12):
     outside = np.nonzero(~(np.abs(errors) <= tolerance))[0]
     if len(outside) == len(errors):
         return None
-    return (outside[-1] + 1) * period if len(outside) else 0.0
+    return float(outside[-1] + 1) * period if len(outside) else 0.0
 
 
 START_ERRORS = (-0.4, -0.2, 0.2, 0.4)       # of a reference period
