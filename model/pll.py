@@ -49,14 +49,6 @@ class Curve:
         x0, x1 = volts[k - 1], volts[k]
         return hz[k - 1] + (hz[k] - hz[k - 1]) * (v - x0) / (x1 - x0)
 
-    def slope(self, v):
-        """Local Kvco, Hz/V: the slope of the segment holding V (zero beyond the ends)."""
-        volts, hz = self.volts, self.hz
-        if v < volts[0] or v > volts[-1]:
-            return 0.0
-        k = min(max(bisect.bisect_right(volts, v), 1), len(volts) - 1)
-        return (hz[k] - hz[k - 1]) / (volts[k] - volts[k - 1])
-
 
 def as_curves(curves):
     if not curves:
@@ -80,6 +72,8 @@ class Plant:
         if not (self.filt.r > 0 and self.filt.c1 > 0 and self.filt.c2 > 0):
             raise ValueError("the plant's filter needs a positive R, C1 and C2")
         self.iu = iu if iu is not None else pump_unit(vdd, rscale)
+        if not self.iu > 0:
+            raise ValueError(f"pump unit current {self.iu} is not positive")
         v1, vmid, v2 = design.presets(vdd)
         self.taps = (vmid, v1, v2, vmid)
 
@@ -304,6 +298,8 @@ def loop_point(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=Non
     if v_lock is None:
         raise ValueError(f"band {cal.band} never reaches {n * fref / 1e9:.3f} GHz")
     iu = iu if iu is not None else pump_unit(vdd, rscale)
+    if not iu > 0:
+        raise ValueError(f"pump unit current {iu} is not positive")
     icp = iu * (8 + cal.code)
     kvco = kvco_at(curve, v_lock)
     filt = (filt if filt is not None else Filter(R_FILTER, C1_FILTER, C2_FILTER)).scaled(rscale, cscale)
@@ -363,7 +359,9 @@ def ring_phase_noise(nodes, f):
     w2 = (2 * math.pi * f) ** 2
     total = np.zeros_like(f)
     for node in nodes:
-        if not (node.q_max > 0 and node.white >= 0 and node.flicker >= 0 and node.count >= 1):
+        values = (node.gamma_rms, node.gamma_dc, node.q_max, node.white, node.flicker)
+        if not (all(math.isfinite(v) for v in values) and node.q_max > 0 and node.gamma_rms > 0
+                and node.white >= 0 and node.flicker >= 0 and node.count >= 1):
             raise ValueError(f"ring node {node} is not a noise source")
         s_i = node.gamma_rms ** 2 * node.white + node.gamma_dc ** 2 * node.flicker / f
         total += node.count * s_i / (node.q_max ** 2 * w2)

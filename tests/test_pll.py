@@ -124,6 +124,9 @@ def test_pump_code_and_supply_scale_the_current():
     plant.code = 7
     assert plant.icp == pytest.approx(3.5e-6 * 0.735 / 0.70 / 1.2 * 15)
     assert Plant(flat(TARGET), iu=1e-6).icp == pytest.approx(12e-6)
+    for bad in (0.0, -1e-6, float("nan")):
+        with pytest.raises(ValueError):
+            Plant(flat(TARGET), iu=bad)
 
 
 # plant: clamp, preset, held PFD
