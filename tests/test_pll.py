@@ -449,3 +449,11 @@ def test_freq_scale_moves_every_curve_and_band_search_follows():
     assert plant.frequency(0.44) == pytest.approx(1.05 * base)
     # a drift of 14 % (one band ratio) moves the target into the band below
     assert band_search(geometric_bands(), 18, freq_scale=1.14) == band_search(geometric_bands(), 18) - 1
+
+
+def test_band_search_picks_the_nearest_at_vmid_in_either_order():
+    v1, vmid, v2 = design.presets(0.70)
+    near = ([v1, vmid, v2], [4.30e9, 4.52e9, 4.70e9])
+    far = ([v1, vmid, v2], [4.10e9, 4.35e9, 4.60e9])
+    assert band_search({3: far, 4: near}, 18) == 4 and band_search({4: near, 3: far}, 18) == 4
+    assert band_search({3: near, 4: far}, 18) == 3 and band_search({4: far, 3: near}, 18) == 3
