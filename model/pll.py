@@ -502,18 +502,16 @@ def edge_errors(ref_times, fb_times):
     return np.where(np.abs(errors) <= period, errors, np.nan)
 
 
-def run_loop(plant, cycles, start_error_s, detector=None, until_lock=False, hold_after_lock=0):
-    """Release PLANT (cp_en up, preset off) with its divider at START_ERROR_S and run it.
+def run_loop(plant, cycles, detector=None, until_lock=False, hold_after_lock=0, earlier_fb=()):
+    """Release PLANT (cp_en up, preset off), its divider already placed, and run it.
 
-    Returns the reference-edge errors, vctrl at each reference edge and the detector.
+    Returns the error at each reference edge (EARLIER_FB: fb edges before the first), vctrl at
+    each reference edge and the detector.
     """
     period = 1 / plant.fref
-    plant.set_start_error(start_error_s)
     plant.pre_en, plant.cp_en = 0, 1
     detector = detector or LockDetector()
-    fb_times, volts = [], []
-    if start_error_s < 0:
-        fb_times.append(start_error_s)
+    fb_times, volts = list(earlier_fb), []
     stop = cycles
     for k in range(cycles):
         volts.append(plant.vctrl)
@@ -569,7 +567,8 @@ def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None
         plant.pre_en = 0
         plant.vctrl = plant.vz = start_volts
     volts = plant.vctrl
-    errors, vctrl, detector = run_loop(plant, max_cycles, start_error_s, until_lock=True,
+    plant.set_start_error(start_error_s)
+    errors, vctrl, detector = run_loop(plant, max_cycles, until_lock=True, earlier_fb=[min(start_error_s, 0.0)],
                                        hold_after_lock=design.LOCK_WINDOW_CYCLES)
     period = 1 / fref
     lock_us = detector.locked_cycle * period * 1e6 if detector.locked_cycle else None
@@ -586,11 +585,13 @@ def lock_times(curves, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, 
 # From a given start, for the comparison with the transistor loop
 
 def phase_errors(cycles, n, code, start_volts, start_error_s, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0,
-                 curve=None, kvco=None, v_lock=None, iu=None, fref=design.FREF_HZ, release=RELEASE_AFTER_EDGE):
+                 curve=None, kvco=None, v_lock=None, iu=None, fref=design.FREF_HZ, release=None):
     """fb less ref (s) at each of CYCLES reference edges from the release, the first at the release.
 
     The oscillator is the band's CURVE (volts, hz), or a straight line of gain KVCO through
     N * fref at V_LOCK. vctrl and C1's node start at START_VOLTS, the divider at START_ERROR_S.
+    RELEASE (s after the first reference edge) defaults to half a period, where the PFD takes the
+    first pair in order whatever the sign of the start error.
     """
     if (curve is None) == (kvco is None):
         raise ValueError("give either the band's curve or a gain with its lock voltage")
@@ -602,10 +603,24 @@ def phase_errors(cycles, n, code, start_volts, start_error_s, vdd=design.VDD_NOM
         hz = [max(target + kvco * (v - v_lock), 0.01 * target) for v in volts]
         curve = (volts, hz)
     plant = Plant({0: curve}, vdd, rscale, cscale, fref, iu=iu)
-    plant.band, plant.code, plant.ndiv, plant.release = 0, code, n, release
+    plant.band, plant.code, plant.ndiv = 0, code, n
+    plant.release = 0.5 / fref if release is None else release
     plant.pre_en = 0
     plant.vctrl = plant.vz = start_volts
-    errors, _, _ = run_loop(plant, cycles, start_error_s)
+    period = 1 / fref
+    if plant.release > 0:
+        # the first fb edge after the release pairs with the next reference edge, at Tref + error
+        f, first = plant.frequency(), period + start_error_s
+        plant.osc_phase = (-f * first) % n
+        if not first - n / f <= plant.release < first:
+            raise ValueError("the start error puts the first fb edge on the wrong side of the release")
+        errors, _, _ = run_loop(plant, cycles + 1)
+        errors = errors[1:]
+    else:
+        if start_error_s < 0:
+            raise ValueError("a PFD released before the reference edge takes a leading fb edge out of order")
+        plant.set_start_error(start_error_s)
+        errors, _, _ = run_loop(plant, cycles)
     if np.any(np.isnan(errors)):
         raise ValueError("the model's divided clock has no edge within a period of some reference edge")
     return errors

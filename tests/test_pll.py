@@ -369,11 +369,13 @@ def test_detector_loses_lock_on_a_slip_of_three():
 
 def test_plant_one_percent_off_never_locks_and_an_exact_loop_does():
     off = released(flat(1.01 * TARGET))
-    _, _, detector = run_loop(off, 3000, 0.2e-9)
+    off.set_start_error(0.2e-9)
+    _, _, detector = run_loop(off, 3000)
     assert not detector.locked and detector.locked_cycle is None
 
     exact = released(sloped())
-    _, _, detector = run_loop(exact, 600, 0.2e-9)
+    exact.set_start_error(0.2e-9)
+    _, _, detector = run_loop(exact, 600)
     assert detector.locked
 
 
@@ -402,9 +404,16 @@ def test_start_at_vdd_pulls_in():
 # phase errors from a given start
 
 def test_phase_errors_start_at_the_given_error_and_settle():
-    errors = phase_errors(400, 18, 3, 0.45, 0.3e-9, kvco=5e9, v_lock=0.45, release=TREF / 2)
-    assert errors[0] == pytest.approx(0.3e-9, abs=1e-15)
-    assert abs(errors[-1]) < 1e-12
+    for start in (0.3e-9, -0.3e-9):
+        errors = phase_errors(400, 18, 3, 0.45, start, kvco=5e9, v_lock=0.45)
+        # the first up pulse speeds the oscillator before its own fb edge: 1 ps of 300
+        assert errors[0] == pytest.approx(start, abs=1.5e-12)
+        assert abs(errors[1]) < abs(start) and errors[1] * start > 0
+        assert abs(errors[-1]) < 1e-12 and len(errors) == 400
+    assert phase_errors(5, 18, 3, 0.45, 0.3e-9, kvco=5e9, v_lock=0.45, release=0.0)[0] == pytest.approx(0.3e-9)
+    for start, release in ((-0.3e-9, 0.0), (-2.5e-9, TREF / 2), (2.5e-9, TREF / 2)):
+        with pytest.raises(ValueError):
+            phase_errors(5, 18, 3, 0.45, start, kvco=5e9, v_lock=0.45, release=release)
     with pytest.raises(ValueError):
         phase_errors(10, 18, 3, 0.45, 0.3e-9, curve=sloped()[0], kvco=5e9, v_lock=0.45)
     with pytest.raises(ValueError):
@@ -416,16 +425,15 @@ def test_phase_step_follows_the_continuous_loop():
     from scipy import signal
     kvco, code = 5e9, 3
     step = 50e-12
-    errors = phase_errors(300, 18, code, 0.45, step, kvco=kvco, v_lock=0.45, release=TREF / 2)
+    errors = phase_errors(300, 18, code, 0.45, step, kvco=kvco, v_lock=0.45)
     filt = design_filter()
     icp = pump_unit() * (8 + code)
     gain = icp * kvco / 18
     ct = filt.c1 + filt.c2
     # E(s) = s^2 (1 + s tp) / (s^2 (1 + s tp) + G/Ct (1 + s tz)), the error of the fb phase
     error_tf = signal.lti([filt.tp, 1, 0, 0], [filt.tp, 1, gain * filt.tz / ct, gain / ct])
-    t = TREF * np.arange(300) + TREF
-    _, expected = signal.step(error_tf, T=t)
-    assert np.max(np.abs(errors[1:] - step * expected[:-1])) < 0.1 * step
+    _, expected = signal.step(error_tf, T=TREF * np.arange(300))
+    assert np.max(np.abs(errors - step * expected)) < 0.1 * step
 
 
 # one corner
