@@ -568,7 +568,8 @@ def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None
         plant.vctrl = plant.vz = start_volts
     volts = plant.vctrl
     plant.set_start_error(start_error_s)
-    errors, vctrl, detector = run_loop(plant, max_cycles, until_lock=True, earlier_fb=[min(start_error_s, 0.0)],
+    earlier = [start_error_s] if start_error_s < 0 else []
+    errors, vctrl, detector = run_loop(plant, max_cycles, until_lock=True, earlier_fb=earlier,
                                        hold_after_lock=design.LOCK_WINDOW_CYCLES)
     period = 1 / fref
     lock_us = detector.locked_cycle * period * 1e6 if detector.locked_cycle else None
