@@ -392,10 +392,15 @@ class PhaseNoise:
         return {name: self.jitter_s(name) for name in self.s_phi}
 
     def to_json(self):
+        """Spectra and jitter by source; a silent source's dBc/Hz is null."""
+        def finite(values):
+            return [float(v) if math.isfinite(v) else None for v in values]
+
+        spectra = {name: finite(self.dbc(name)) for name in self.s_phi}
+        jitter = {name: value * 1e12 for name, value in self.jitters().items()}
         return {"f_hz": self.f.tolist(), "f_out_hz": self.f_out, "band_hz": list(self.band),
-                "dbc_hz": {name: self.dbc(name).tolist() for name in self.s_phi} | {"total": self.dbc().tolist()},
-                "jitter_ps": {name: value * 1e12 for name, value in self.jitters().items()}
-                | {"total": self.jitter_s() * 1e12}}
+                "dbc_hz": spectra | {"total": finite(self.dbc())},
+                "jitter_ps": jitter | {"total": self.jitter_s() * 1e12}}
 
 
 def phase_noise(loop, sources, f_out=None, f_low=10e3, f_high=100e6, points=2000, f=None):

@@ -1,6 +1,7 @@
 """Tests of the phase-domain model against cases with known answers."""
 
 import dataclasses
+import json
 import math
 
 import pytest
@@ -339,6 +340,17 @@ def test_jitter_by_source_adds_in_power():
     assert noise.jitter_s() == pytest.approx(math.sqrt(sum(v ** 2 for v in parts.values())), rel=1e-9)
     table = noise.to_json()
     assert set(table["dbc_hz"]) == set(SOURCES) | {"total"} and table["jitter_ps"]["total"] > 0
+    silent = phase_noise(loop, dataclasses.replace(sources, divider_dbc=None)).to_json()
+    assert silent["dbc_hz"]["divider"][0] is None and silent["jitter_ps"]["divider"] == 0
+    json.dumps(silent, allow_nan=False)
+
+
+def test_jitter_is_integrated_over_its_band_on_a_wider_grid():
+    loop = loop_figures(geometric_bands(), ratios=(18,))[18].loop
+    sources = NoiseSources(vtoi_white=1e-16)
+    plain = phase_noise(loop, sources, points=4000).jitter_s()
+    wide = phase_noise(loop, sources, f=np.logspace(3, 9, 8000))
+    assert wide.jitter_s() == pytest.approx(plain, rel=5e-3)
 
 
 # lock detection
