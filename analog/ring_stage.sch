@@ -20,7 +20,7 @@ C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=t}
 C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
-T {Nh: head source: 4 x the V-to-I's 48-fin vbp diode, 150 uA a stage at 4.5 GHz; 2L for flicker; 192 fins keep it saturated with 0.08 V of Vsd at the top band at ss (0.665 V)} 170 -220 0 0 0.15 0.15 {}
+T {Nh: head source: a quarter of the V-to-I's 768-fin vbp diode, about 160 uA a stage at 4.5 GHz; 2L for flicker; 192 fins for its Vsd at band 7 at ss (0.665 V), where node t rises highest} 170 -220 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 0 -80 0 0 {name=Npa l=20n nfin=64}
 C {lab_pin.sym} 20 -110 0 0 {name=l5 lab=t}
 C {lab_pin.sym} 20 -50 0 0 {name=l6 lab=outn}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 220 170 0 0 {name=l21 lab=s}
 C {lab_pin.sym} 220 230 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 180 200 0 0 {name=l23 lab=vbn}
 C {lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
-T {Nt: tail: 4 x the V-to-I's 16-fin vbn diode, equal to the head, so the falling edge also moves at the band current; 2L for flicker} 270 180 0 0 0.15 0.15 {}
+T {Nt: tail: equal to the V-to-I's 64-fin vbn diode, so it carries about the head's current and the falling edge also moves at the band current; 2L for flicker} 270 180 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 800 -80 0 0 {name=Nca l=40n nfin=8}
 C {lab_pin.sym} 820 -110 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 820 -50 0 0 {name=l26 lab=outp}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1220 -110 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 1220 -50 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1180 -80 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1220 -80 0 0 {name=l36 lab=vss}
-T {Nxa: cross-coupled pair: a diode load for common mode and a negative resistance for the differential; 12:8 against the clamp keeps it below the head current at every band (no latch-up) and strong enough to damp the common-mode ring mode} 1270 -100 0 0 0.15 0.15 {}
+T {Nxa: cross-coupled pair: a diode load for common mode and a negative resistance for the differential, which damps the common-mode ring mode; at 12 fins against the clamp's 8 it can carry 1.5 times the head current, so a stage alone could latch: the ring's start-up runs from equal states (vco bench, cm_start) are the check that the ring does not} 1270 -100 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 1200 80 0 0 {name=Nxb l=40n nfin=12}
 C {lab_pin.sym} 1220 50 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 1220 110 0 0 {name=l38 lab=vss}

@@ -3,7 +3,8 @@ fixed-seed mismatch run of 30 samples, and the power of d2s plus outbuf.
 
 The chain is the IP's own: the V-to-I (vtoi) in one band drives the ring (analog/ring.spice, four
 ring_stage cells); stage 3's outputs o3p/o3n drive d2s, as in the analog top; d2s drives outbuf and
-the divider's first TSPC cell, stood in for by an inverter of 2+2 fins on its own supply. clk_out
+the divider's first TSPC cell, stood in for by its clock gates (5 PMOS and 6 NMOS fins) on the
+ring's supply. clk_out
 carries 20 fF and 4 cwire; every net between blocks carries 4 cwire. vctrl comes from a bench source
 through the loop filter's R (3.6 kohm) into its C2 (1.9 pF); the band bits and en from bench sources
 through 1 kohm, like a driving gate. d2s and outbuf have a supply of their own, whose mean current
@@ -45,6 +46,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import vtoi_start  # noqa: E402
 from benches.ngrun import SimulationFailed, corner, run, work_folder  # noqa: E402
 from model import design, measure  # noqa: E402
 
@@ -55,8 +57,9 @@ SAMPLE_TOL = 0.05             # a sample whose offsets move it further is tuned 
 TUNE_STEPS = 6
 START_BAND = 5
 KVCO_PER_F = 1.1              # 1/V: the plan's Kvco over f, for the vctrl steps only
-BAND_RATIO = 1.14             # the plan's frequency step from one band to the next
+BAND_RATIO = 1.157            # the plan's frequency step from one band to the next
 SEEDS = range(1, 31)
+VDD = [None]                  # the corner's supply, for the window and presets
 FALLBACKS = []                # runs whose DC point failed in a far band, and were run one band nearer
 SIGMA_1FIN = 27e-3            # V: threshold sigma of one fin at L = 20 nm
 T_SETTLE, T_STOP = 2.0e-9, 4.0e-9
@@ -109,7 +112,7 @@ def with_offsets(text, seed):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, cells, ring, vdd, band, vctrl, start, t_stop):
+def deck(header, cells, ring, vdd, band, vctrl, start, t_stop, filter_ic):
     bits = "\n".join(f"Vb{k} b{k}s 0 {vdd * ((band >> k) & 1):.4g}\nRb{k} b{k}s b{k} 1k\nCw_b{k} b{k} 0 {{4*cwire}}"
                      for k in range(3))
     return f"""* buffer bench: ring in band {band} at vctrl {vctrl:.4f} V, d2s and outbuf, clk_out into 20 fF
@@ -129,10 +132,9 @@ Xvtoi vdr 0 vctrl b0 b1 b2 en vbn vbp vtoi
 Xring vdr 0 vbn vbp o0p o0n o1p o1n o2p o2n o3p o3n ring
 Xd2s vdd 0 o3p o3n ck d2s
 Xout vdd 0 ck clk_out outbuf
-* the divider's first TSPC cell as a 2+2-fin inverter
-Nlp ckb ck vdr vdr pmos_lvt l=20n nfin=2
-Nln ckb ck 0 0 nmos_lvt l=20n nfin=2
-Cw_ckb ckb 0 {{cwire}}
+* the divider's first TSPC cell: its clock gates, 5 PMOS and 6 NMOS fins
+Nlp vdr ck vdr vdr pmos_lvt l=20n nfin=5
+Nln 0 ck 0 0 nmos_lvt l=20n nfin=6
 * the IP's output load and the wire of the nets between blocks
 Cload clk_out 0 {{20f*cscale}}
 Cw_out clk_out 0 {{4*cwire}}
@@ -149,6 +151,8 @@ Cw_vbp vbp 0 {{4*cwire}}
 * none that ngspice finds at ff; the supplies are up at t = 0 and vctrl starts at its level.
 .ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.10 v(o3p)={start["o3p"]:.4f} v(o3n)={start["o3n"]:.4f}
 .ic v(xd2s.a1)={start["a1"]:.4f} v(xd2s.b1)={start["b1"]:.4f} v(xd2s.a2)=0 v(xd2s.b2)={{vdd}}
+* the V-to-I's filtered bias at its operating point (its filter settles in about 20 us)
+{filter_ic}
 .control
 tran 0.5p {t_stop:g} 0 1p uic
 set wr_singlescale
@@ -166,7 +170,9 @@ def simulate(folder, name, header, cells_text, ring_text, vdd, band, vctrl, star
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "cells.spice").write_text(cells_text)
     (run_folder / "ring.spice").write_text(ring_text)
-    run(deck(header, run_folder / "cells.spice", run_folder / "ring.spice", vdd, band, vctrl, start, t_stop),
+    filter_ic = vtoi_start.filter_ic([f'.include "{header}"', f'.include "{run_folder / "cells.spice"}"'],
+                                     run_folder / "filter_op")
+    run(deck(header, run_folder / "cells.spice", run_folder / "ring.spice", vdd, band, vctrl, start, t_stop, filter_ic),
         run_folder, "buffer")
     data = measure.read_wrdata(run_folder / "wave.txt")
     last = data["time"] >= t_stop - 0.8e-9
@@ -188,15 +194,17 @@ def figures(data, vdd):
 
 def retune(freq, band, vctrl):
     """The next band and vctrl from a run at BAND and VCTRL that gave FREQ, by the plan's gains."""
+    bottom, top = design.window(VDD[0])
+    vmid = design.presets(VDD[0])[1]
     wanted = vctrl + (F_TARGET - freq) / (KVCO_PER_F * freq)
-    if not design.VCTRL_BOTTOM <= wanted <= design.VCTRL_TOP:
+    if not bottom <= wanted <= top:
         # bands step by BAND_RATIO in frequency: move by as many as the error asks, then set vctrl
-        at_vmid = freq * (1 + KVCO_PER_F * (design.VMID - vctrl))
+        at_vmid = freq * (1 + KVCO_PER_F * (vmid - vctrl))
         shift = int(round(np.log(F_TARGET / at_vmid) / np.log(BAND_RATIO))) or int(np.sign(wanted - vctrl))
         new_band = int(np.clip(band + shift, 0, design.BANDS - 1))
         at_vmid *= BAND_RATIO ** (new_band - band)
-        band, wanted = new_band, design.VMID + (F_TARGET - at_vmid) / (KVCO_PER_F * at_vmid)
-    return band, float(np.clip(wanted, design.VCTRL_BOTTOM, design.VCTRL_TOP))
+        band, wanted = new_band, vmid + (F_TARGET - at_vmid) / (KVCO_PER_F * at_vmid)
+    return band, float(np.clip(wanted, bottom, top))
 
 
 def ring_frequency(data, t_from, cycles):
@@ -222,7 +230,7 @@ def tune(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, t
                 # the window's end toward the target (recorded in op_fallbacks)
                 FALLBACKS.append(f"{name}: {error}")
                 toward = int(np.sign(band - came_from))
-                band, vctrl = band - toward, design.VCTRL_TOP if toward > 0 else design.VCTRL_BOTTOM
+                band, vctrl = band - toward, design.window(vdd)[1 if toward > 0 else 0]
                 data, start = simulate(folder, f"{name}_{step}b", header, cells_text, ring_text, vdd, band, vctrl,
                                        start)
         else:
@@ -248,9 +256,10 @@ def main():
     cells_text, ring_text = split_ring_stages(text, RING.read_text())
 
     vdd = c["vdd"]
+    VDD[0] = vdd
     guess = {"o3p": RING_CM_GUESS, "o3n": RING_CM_GUESS, "a1": vdd / 2, "b1": vdd / 2}
     band, vctrl, _, _, start = tune(folder, "tune", header, cells_text, ring_text, vdd,
-                                    START_BAND, design.VMID, guess, TUNE_TOL)
+                                    START_BAND, design.presets(vdd)[1], guess, TUNE_TOL)
     # the nominal figures come from a run that starts from the means that tuning measured
     data, start = simulate(folder, "nominal", header, cells_text, ring_text, vdd, band, vctrl, start)
     freq = ring_frequency(data, T_SETTLE, 6)

@@ -1,30 +1,11 @@
 """The oscillator bench: tuning curves of the ring and its V-to-I in every band, and the ring's start-up.
 
-Signoff runs this as the `vco` bench at each corner, with the cells ring_stage, vtoi and d2s (the ring
-itself is analog/ring.spice, included by path). Plain ngspice decks, each written into $SIGNOFF_DIR:
-
-- vco_bK_pI (K = 0..7, I = 0..6): the V-to-I in band K driving the ring; vctrl from a bench source
-  through the loop filter's 3.6 kohm into 1.9 pF (its C2), the band bits and en from bench sources through 1 kohm, like
-  a driving gate. Stage 3's outputs drive the D2S, as in the analog top. The D2S output carries 1 fF
-  for the next stages' input and its wire. Seven control voltages over the window (bottom, V1, three between,
-  V2, top), one deck and transient each. Every run starts with `uic` (no operating point: at ff the
-  ring's operating point did not always converge), vctrl at its value and a differential kick on
-  stage 0, so that the V-to-I and the ring settle from zero within 1.5 ns.
-  Each point gives the frequency of stage 2's differential output, the smallest differential
-  amplitude of the four stages, the ring nodes' common mode and the supply current of ring and V-to-I.
-- vco_start_bK_PATTERN (K = 0 and 7, at Vmid): the ring started, with no kick, from outputs that are
-  equal in each stage (`uic`, every other node at zero, vctrl at Vmid): all at one level, at zero
-  (the supply just up), alternating high and low by stage, and the two 90-degree common-mode
-  patterns (high, mid, low, mid and high, high, low, low).
-  Each run lasts 2 ns plus 7 cycles at the plan's frequency; a start passes when, after 2 ns, every
-  stage shows a differential oscillation within 5 % of the band's frequency at Vmid with at least
-  0.3 V of differential amplitude.
-
-Figures: fmin_ghz (lowest of band 0 over the window), fmax_ghz (highest of band 7), overlap_pct (worst
-adjacent overlap over the window), span_overlap_pct (worst over V1..V2), kvco_linearity_pct (worst
-band: local gain at V1, Vmid and V2 against the V1..V2 secant), per-band lines, the band and gain at
-4.5 GHz and 3.0 GHz, the supply current and power of ring and V-to-I at 4.5 GHz, the swing and common
-mode of the ring nodes, and cm_start_failures. The run exits non-zero when a simulation fails.
+Control voltages, window and presets are those of the corner's own supply (design.window(vdd),
+design.presets(vdd)). Runs start with `uic` (the ring has no operating point that ngspice finds at
+every corner), with vbf of the V-to-I set to its operating point (benches/vtoi_start.py). Each
+band's lowest point runs first, and its frequency sets the run length of the band's other points; a
+run that shows fewer than CYCLES cycles after SETTLE is run again for CYCLES cycles of the frequency
+it showed, so the slowest ring is measured over as many of its own cycles as the fastest.
 
 `python3 benches/vco.py --plot DATA.json OUT.png` draws the tuning curves that a run left in
 $SIGNOFF_DIR/tuning.json, without simulating.
@@ -40,17 +21,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import ngrun  # noqa: E402
+from benches import ngrun, vtoi_start  # noqa: E402
 from model import design, measure  # noqa: E402
 
 RING = ROOT / "analog" / "ring.spice"
 NODES = ["o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n"]
-BOTTOM, TOP = design.VCTRL_BOTTOM, design.VCTRL_TOP
-V1, V2, VMID = design.V1, design.V2, design.VMID
-POINTS = [BOTTOM, V1, (V1 + VMID) / 2, VMID, (VMID + V2) / 2, V2, TOP]
-SETTLE = 1.5e-9                 # s: the ring and its bias settle from the kick within this
-CYCLES = 7                      # cycles measured after SETTLE (at the plan's frequency, so more at a fast corner)
-PLAN_F0, PLAN_RATIO = 2.1e9, 1.14
+SETTLE = 1.5e-9                 # s: the ring and the V-to-I's outputs settle from the kick within this
+CYCLES = 7                      # cycles of the ring's own frequency measured after SETTLE
+RERUNS = 3                      # runs after the first, for a ring slower than its first run assumed
+PLAN_F0, PLAN_RATIO = 1.9e9, 1.157   # first run's guess: band 0's lowest frequency at tt, the band step
 START_LEVELS = {"hi": 0.45, "mid": 0.25, "lo": 0.05}
 START_PATTERNS = {
     "equal": ["mid"] * 4,
@@ -60,16 +39,35 @@ START_PATTERNS = {
     "cm90sq": ["hi", "hi", "lo", "lo"],
 }
 START_BANDS = (0, 7)
-START_SETTLE = 2.0e-9           # s: a start-up run is judged after this, over 7 cycles at the plan frequency
+START_SETTLE = 2.0e-9           # s: a start-up run is judged after this, over CYCLES cycles at the band's Vmid frequency
 WORKERS = 2                     # ngspice runs at once
 
 
-def tstop(band):
-    return SETTLE + CYCLES / (PLAN_F0 * PLAN_RATIO ** band)
+def points(vdd):
+    """Control voltages of the tuning curves at supply VDD: bottom, V1, three between, V2, top."""
+    bottom, top = design.window(vdd)
+    v1, vmid, v2 = design.presets(vdd)
+    return [bottom, v1, (v1 + vmid) / 2, vmid, (vmid + v2) / 2, v2, top]
 
 
-def start_time(band):
-    return START_SETTLE + 7 / (PLAN_F0 * PLAN_RATIO ** band)
+def run_length(t_from, cycles, freq, margin=1.05):
+    """Stop time for CYCLES whole cycles at FREQ after T_FROM, with MARGIN on the count."""
+    if not (freq > 0 and np.isfinite(freq)) or cycles < 1:
+        raise measure.MeasurementError(f"no run length for {cycles} cycles at {freq!r} Hz")
+    return t_from + margin * (cycles + 1) / freq
+
+
+def next_length(t, diff, t_from, cycles, t_stop):
+    """None when DIFF shows CYCLES cycles after T_FROM; otherwise the stop time of the next run.
+
+    From two or more rising edges the ring's own frequency sets it; from fewer, the span doubles."""
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    edges = edges[edges >= t_from]
+    if len(edges) >= cycles + 1:
+        return None
+    if len(edges) >= 2:
+        return max(run_length(t_from, cycles, (len(edges) - 1) / (edges[-1] - edges[0])), t_stop * 1.25)
+    return t_from + 2 * (t_stop - t_from)
 
 
 def wire(*nets):
@@ -82,9 +80,16 @@ def sources(vdd, **levels):
 
 
 def load_lines():
-    """Stage 3's outputs into the D2S, as in the analog top; its output carries the next stages' input."""
-    return ["* stage 3 drives the output D2S; its output carries the output buffer's input and wire (1 fF)",
-            "Vdd2 vdd2 0 {vdd}", "Xd2s vdd2 0 o3p o3n dout d2s", "Cdout dout 0 {1f*cscale}", *wire("dout")]
+    """Stage 3's outputs into the D2S, as in the analog top, and the D2S into its real next stages' inputs."""
+    return ["* stage 3 drives the output D2S on its own supply",
+            "Vdd2 vdd2 0 {vdd}", "Xd2s vdd2 0 o3p o3n dout d2s",
+            "* the output buffer's input inverter (8 + 8 fins) and its second stage's gates (32 + 32)",
+            "Nlp1 dm dout vdd2 vdd2 pmos_lvt l=20n nfin=8", "Nln1 dm dout 0 0 nmos_lvt l=20n nfin=8",
+            "Nlp2 dq dm vdd2 vdd2 pmos_lvt l=20n nfin=32", "Nln2 dq dm 0 0 nmos_lvt l=20n nfin=32",
+            "Cw_dm dm 0 {cwire}", "Cw_dq dq 0 {cwire}",
+            "* the divider's first cell: 5 PMOS and 6 NMOS fins of clock gates",
+            "Nlp3 vdd2 dout vdd2 vdd2 pmos_lvt l=20n nfin=5", "Nln3 0 dout 0 0 nmos_lvt l=20n nfin=6",
+            *wire("dout")]
 
 
 def bench_lines(head, vdd, band, vctrl):
@@ -98,29 +103,44 @@ def bench_lines(head, vdd, band, vctrl):
             *wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp"), *load_lines()]
 
 
-def tuning_deck(head, vdd, band, index):
-    vctrl = POINTS[index]
-    lines = [f"* vco: band {band}, tuning point {index} (vctrl {vctrl:.3f} V)", *bench_lines(head, vdd, band, vctrl),
+def tuning_deck(head, ic, vdd, band, vctrl, t_stop):
+    lines = [f"* vco: band {band}, vctrl {vctrl:.4f} V", *bench_lines(head, vdd, band, vctrl), ic,
              f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {tstop(band):.4g} 0 1p uic",
+             f".tran 1p {t_stop:.4g} 0 1p uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata point.dat " + " ".join(f"v({n})" for n in NODES) + " i(vdd)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_deck(head, vdd, band, pattern):
+def start_deck(head, ic, vdd, band, vmid, pattern, t_stop):
     levels = START_PATTERNS[pattern]
     if levels[0] is None:
-        ic = " ".join(f"v({n})=0" for n in NODES)
+        start = " ".join(f"v({n})=0" for n in NODES)
     else:
-        ic = " ".join(f"v(o{k}{s})={START_LEVELS[levels[k]]}" for k in range(4) for s in "pn")
-    ic += f" v(vctrl)={VMID:.4f}"
+        start = " ".join(f"v(o{k}{s})={START_LEVELS[levels[k]]}" for k in range(4) for s in "pn")
+    start += f" v(vctrl)={vmid:.4f}"
     lines = [f"* vco: start-up of band {band} at Vmid from the pattern '{pattern}' (both outputs of each stage equal)",
-             *bench_lines(head, vdd, band, VMID), f".ic {ic}", f".tran 1p {start_time(band):.4g} 0 1p uic",
+             *bench_lines(head, vdd, band, vmid), ic, f".ic {start}", f".tran 1p {t_stop:.4g} 0 1p uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata start.dat " + " ".join(f"v({n})" for n in NODES), "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_point(head, ic, vdd, band, vctrl, folder, name, guess):
+    """One tuning point, run again until it shows CYCLES cycles of its own frequency; its data file.
+
+    GUESS is the frequency the first run assumes."""
+    t_stop = run_length(SETTLE, CYCLES, guess)
+    for attempt in range(RERUNS + 1):
+        sub = folder if attempt == 0 else folder.with_name(f"{folder.name}_r{attempt}")
+        ngrun.run(tuning_deck(head, ic, vdd, band, vctrl, t_stop), sub, name if attempt == 0 else f"{name}_r{attempt}")
+        data = measure.read_wrdata(sub / "point.dat")
+        longer = next_length(data["time"], data["v(o2p)"] - data["v(o2n)"], SETTLE, CYCLES, t_stop)
+        if longer is None:
+            return sub / "point.dat"
+        t_stop = longer
+    raise ngrun.SimulationFailed(f"{name}: fewer than {CYCLES} cycles after {RERUNS + 1} runs up to {t_stop:.3g} s")
 
 
 def point_figures(path, t_from):
@@ -128,7 +148,7 @@ def point_figures(path, t_from):
     data = measure.read_wrdata(path)
     t = data["time"]
     diff = [data[f"v(o{k}p)"] - data[f"v(o{k}n)"] for k in range(4)]
-    freq = measure.frequency(t, diff[2], 0.0, t_from=t_from)
+    freq = measure.frequency(t, diff[2], 0.0, t_from=t_from, min_cycles=CYCLES)
     amp = min(measure.peak_to_peak(t, d, t_from) / 2 for d in diff)
     keep = t >= t_from
     cm = float(np.mean([(data[f"v(o{k}p)"][keep] + data[f"v(o{k}n)"][keep]) / 2 for k in range(4)]))
@@ -144,98 +164,113 @@ def point_figures(path, t_from):
 def start_ok(path, f_ref):
     data = measure.read_wrdata(path)
     t = data["time"]
-    t_from = START_SETTLE
     for k in range(4):
         diff = data[f"v(o{k}p)"] - data[f"v(o{k}n)"]
         try:
-            freq = measure.frequency(t, diff, 0.0, t_from=t_from)
+            freq = measure.frequency(t, diff, 0.0, t_from=START_SETTLE)
         except measure.MeasurementError:
             return False
-        if abs(freq / f_ref - 1) > 0.05 or measure.peak_to_peak(t, diff, t_from) / 2 < 0.3:
+        if abs(freq / f_ref - 1) > 0.05 or measure.peak_to_peak(t, diff, START_SETTLE) / 2 < 0.3:
             return False
     return True
 
 
-def plan_band(curves, target):
+def plan_band(curves, target, volts, presets):
     """The band that band search picks for TARGET: its V1..V2 span holds it, its Vmid frequency is nearest."""
-    held = [b for b, c in curves.items() if np.interp(V1, POINTS, c["f"]) <= target <= np.interp(V2, POINTS, c["f"])]
+    v1, vmid, v2 = presets
+    held = [b for b, c in curves.items() if np.interp(v1, volts, c["f"]) <= target <= np.interp(v2, volts, c["f"])]
     if not held:
         return None
-    return min(held, key=lambda b: abs(np.interp(VMID, POINTS, curves[b]["f"]) - target))
+    return min(held, key=lambda b: abs(np.interp(vmid, volts, curves[b]["f"]) - target))
 
 
 def simulate():
     corner = ngrun.corner()
     vdd, folder = corner["vdd"], ngrun.work_folder()
     head = ngrun.header_lines()
-    jobs = {f"vco_b{b}_p{i}": (folder / f"b{b}_p{i}", tuning_deck(head, vdd, b, i))
-            for b in range(design.BANDS) for i in range(len(POINTS))}
-    for b in START_BANDS:
-        for pattern in START_PATTERNS:
-            jobs[f"vco_start_b{b}_{pattern}"] = (folder / f"start_b{b}_{pattern}", start_deck(head, vdd, b, pattern))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(ngrun.run, deck, sub, name) for name, (sub, deck) in jobs.items()}
-        for future in futures.values():
-            future.result()
+    ic = vtoi_start.filter_ic(head, folder / "filter_op")
+    volts = points(vdd)
+    vmid = design.presets(vdd)[1]
+    # each band's lowest point first: its frequency is the next runs' guess (the band's slowest)
+    paths = {}
+    for first in (True, False):
+        guess = {b: PLAN_F0 * PLAN_RATIO ** b if first else
+                 point_figures(paths[f"vco_b{b}_p0"], SETTLE)["f"] for b in range(design.BANDS)}
+        jobs = {f"vco_b{b}_p{i}": (head, ic, vdd, b, volts[i], folder / f"b{b}_p{i}", f"vco_b{b}_p{i}", guess[b])
+                for b in range(design.BANDS) for i in (range(1) if first else range(1, len(volts)))}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = {name: pool.submit(run_point, *job) for name, job in jobs.items()}
+            paths.update({name: future.result() for name, future in futures.items()})
 
     curves = {}
     for b in range(design.BANDS):
-        pts = [point_figures(folder / f"b{b}_p{i}" / "point.dat", SETTLE) for i in range(len(POINTS))]
+        pts = [point_figures(paths[f"vco_b{b}_p{i}"], SETTLE) for i in range(len(volts))]
         curves[b] = {key: [p[key] for p in pts] for key in pts[0]}
+
+    f_mid = {b: float(np.interp(vmid, volts, curves[b]["f"])) for b in START_BANDS}
+    starts = {(b, pattern): (folder / f"start_b{b}_{pattern}",
+                             start_deck(head, ic, vdd, b, vmid, pattern, run_length(START_SETTLE, CYCLES, f_mid[b])))
+              for b in START_BANDS for pattern in START_PATTERNS}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(ngrun.run, deck, sub, f"vco_start_b{b}_{pattern}")
+                   for (b, pattern), (sub, deck) in starts.items()]
+        for future in futures:
+            future.result()
     failures = 0
-    for b in START_BANDS:
-        f_ref = float(np.interp(VMID, POINTS, curves[b]["f"]))
-        for pattern in START_PATTERNS:
-            ok = start_ok(folder / f"start_b{b}_{pattern}" / "start.dat", f_ref)
-            print(f"start_b{b}_{pattern} = {int(ok)}")
-            failures += not ok
-    return corner, curves, failures
+    for (b, pattern), (sub, _) in starts.items():
+        ok = start_ok(sub / "start.dat", f_mid[b])
+        print(f"start_b{b}_{pattern} = {int(ok)}")
+        failures += not ok
+    return corner, volts, curves, failures
 
 
-def report(corner, curves, failures):
+def report(corner, volts, curves, failures):
+    vdd = corner["vdd"]
+    v1, vmid, v2 = design.presets(vdd)
     bands = range(design.BANDS)
     window = [(min(curves[b]["f"]), max(curves[b]["f"])) for b in bands]
-    spans = [(float(np.interp(V1, POINTS, curves[b]["f"])), float(np.interp(V2, POINTS, curves[b]["f"]))) for b in bands]
-    lin = [measure.kvco_linearity_pct(POINTS, curves[b]["f"], [V1, VMID, V2]) for b in bands]
+    spans = [(float(np.interp(v1, volts, curves[b]["f"])), float(np.interp(v2, volts, curves[b]["f"]))) for b in bands]
+    lin = [measure.kvco_linearity_pct(volts, curves[b]["f"], [v1, vmid, v2]) for b in bands]
     out = {"fmin_ghz": window[0][0] / 1e9, "fmax_ghz": window[-1][1] / 1e9,
            "overlap_pct": measure.worst_overlap_pct(window), "span_overlap_pct": measure.worst_overlap_pct(spans),
            "kvco_linearity_pct": max(lin)}
     for b in bands:
         f = curves[b]["f"]
-        secant = (spans[b][1] - spans[b][0]) / (V2 - V1)
+        secant = (spans[b][1] - spans[b][0]) / (v2 - v1)
         out[f"f_b{b}_lo_ghz"] = window[b][0] / 1e9
         out[f"f_b{b}_v1_ghz"] = spans[b][0] / 1e9
-        out[f"f_b{b}_vmid_ghz"] = float(np.interp(VMID, POINTS, f)) / 1e9
+        out[f"f_b{b}_vmid_ghz"] = float(np.interp(vmid, volts, f)) / 1e9
         out[f"f_b{b}_v2_ghz"] = spans[b][1] / 1e9
         out[f"f_b{b}_hi_ghz"] = window[b][1] / 1e9
         out[f"tune_b{b}_pct"] = (window[b][1] / window[b][0] - 1) * 100
-        out[f"kvco_over_f_b{b}_per_v"] = secant / float(np.interp(VMID, POINTS, f))
+        out[f"kvco_over_f_b{b}_per_v"] = secant / float(np.interp(vmid, volts, f))
         out[f"kvco_linearity_b{b}_pct"] = lin[b]
     for target, tag in ((4.5e9, "4g5"), (3.0e9, "3g0")):
-        band = plan_band(curves, target)
+        band = plan_band(curves, target, volts, (v1, vmid, v2))
         if band is None:
             out[f"band_{tag}_found"] = 0
             continue
         c = curves[band]
-        v = measure.voltage_at_frequency(POINTS, c["f"], target)
-        slope = float(np.interp(v, POINTS, np.gradient(c["f"], POINTS)))
+        v = measure.voltage_at_frequency(volts, c["f"], target)
+        slope = float(np.interp(v, volts, np.gradient(c["f"], volts)))
         out[f"band_{tag}"] = band
         out[f"vctrl_{tag}_v"] = v
         out[f"kvco_{tag}_hz_per_v"] = slope
         out[f"kvco_{tag}_ghz_per_v"] = slope / 1e9
         out[f"kvco_over_f_{tag}_per_v"] = slope / target
-        idd = float(np.interp(v, POINTS, c["idd"]))
+        idd = float(np.interp(v, volts, c["idd"]))
         out[f"idd_{tag}_ua"] = idd * 1e6
-        out[f"power_{tag}_mw"] = idd * corner["vdd"] * 1e3
+        out[f"power_{tag}_mw"] = idd * vdd * 1e3
     amps = [a for b in bands for a in curves[b]["amp"]]
     cms = [c for b in bands for c in curves[b]["cm"]]
     out["swing_min_v"] = min(amps)
     out["swing_max_v"] = max(amps)
     out["cm_min_v"] = min(cms)
     out["cm_max_v"] = max(cms)
-    out["node_low_v"] = min(l for b in bands for l in curves[b]["low"])
-    out["node_high_v"] = max(h for b in bands for h in curves[b]["high"])
-    out["vctrl_bottom_v"], out["vctrl_top_v"] = BOTTOM, TOP
+    out["node_low_v"] = min(low for b in bands for low in curves[b]["low"])
+    out["node_high_v"] = max(high for b in bands for high in curves[b]["high"])
+    out["vctrl_bottom_v"], out["vctrl_top_v"] = volts[0], volts[-1]
+    out["v1_v"], out["v2_v"] = v1, v2
     out["cm_start_failures"] = failures
     return out
 
@@ -269,13 +304,14 @@ def main(argv):
         print("usage: vco.py  (under signoff)  |  vco.py --plot DATA.json OUT.png", file=sys.stderr)
         return 2
     try:
-        corner, curves, failures = simulate()
-        figures = report(corner, curves, failures)
+        corner, volts, curves, failures = simulate()
+        figures = report(corner, volts, curves, failures)
     except (ngrun.SimulationFailed, measure.MeasurementError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
+    v1, _, v2 = design.presets(corner["vdd"])
     (ngrun.work_folder() / "tuning.json").write_text(json.dumps(
-        {"corner": corner["name"], "points": POINTS, "v1": V1, "v2": V2,
+        {"corner": corner["name"], "temp": corner["temp"], "vdd": corner["vdd"], "points": volts, "v1": v1, "v2": v2,
          "curves": {str(b): c for b, c in curves.items()}}))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
