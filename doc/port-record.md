@@ -81,21 +81,27 @@ source under the pair plus the clamp at 0.665 V.
 
 ## Results (vco bench, schematic)
 
-`signoff sim signoff/klockring.toml vco --corner C`, final sizes:
+`signoff sim signoff/klockring.toml vco --corner C` (`--at temp=-40` for the slow-and-cold
+crossing), the redesigned V-to-I:
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| fmin_ghz (band 0, window bottom) | 1.96 | 1.86 | 2.43 |
-| fmax_ghz (band 7, window top) | 6.15 | 5.58 | 7.45 |
-| overlap_pct (worst, window) | 11.3 | 9.5 | 11.5 |
-| span_overlap_pct (worst, V1..V2) | 6.2 | 5.0 | 6.4 |
-| kvco_linearity_pct (worst band, band 7) | 5.84 | 6.14 | 4.01 |
-| band holding 4.5 GHz (band search's pick), Kvco there | 6, 5.89 GHz/V | 6, 5.20 GHz/V | 4, 5.53 GHz/V |
-| ring + V-to-I at 4.5 GHz | 731 µA, 0.51 mW | 689 µA, 0.46 mW | 696 µA, 0.51 mW |
-| smallest differential amplitude | 0.373 V | 0.363 V | 0.373 V |
-| cm_start_failures (bands 0 and 7, five patterns) | 0 | 0 | 0 |
+| figure | tt | ss -40 C |
+|---|---|---|
+| fmin_ghz (band 0, window bottom) | 1.740 | 1.167 |
+| fmax_ghz (band 7, window top) | 6.360 | 4.632 |
+| overlap_pct (worst, window) | 6.90 | 7.36 |
+| span_overlap_pct (worst, V1..V2) | 2.39 | 2.58 |
+| kvco_linearity_pct (worst band) | 6.36 | 11.65 |
+| band holding 4.5 GHz | 6 | 7 |
+| Kvco at 4.5 GHz (GHz/V) | 5.63 | 6.06 |
+| Kvco/f at 4.5 GHz (/V) | 1.250 | 1.347 |
+| ring + V-to-I current at 4.5 GHz (µA) | 1456 | 1509 |
+| ring + V-to-I power at 4.5 GHz (mW) | 1.019 | 1.004 |
+| smallest differential amplitude (V) | 0.359 | 0.371 |
+| cm_start_failures | 0 | 0 |
+| Kvco/f, V1..V2 secant over f at Vmid, bands 0..7 (/V) | 1.12 to 1.23 | 1.25 to 1.41 |
 
-At ss the linearity row is missed by 0.14 % in band 7: the slope at V2 is low (the head's headroom
-at 0.665 V), while at tt the same band's slope at V1 is low (the tuning NMOS near threshold). A
-256-fin head moved band 7 to 5.6 % at ss but 6.2 % at tt in a scratch run; the two pull against
-each other and are not yet balanced.
+The linearity row is missed: at tt by 0.36 % (the local gain at V2 falls about 6 % under the
+secant as the tuning NMOS nears triode at the window top), at ss −40 °C by 5.7 % (the gain at V1 is
+8 to 12 % under it: at the cold slow corner both the tuning NMOS and the PMOS compensator are
+near threshold at the window bottom). The two corners pull in opposite directions; moving the
+ladder's V1 up, or a tuning device whose threshold tracks the window, is the open choice.
