@@ -81,27 +81,28 @@ source under the pair plus the clamp at 0.665 V.
 
 ## Results (vco bench, schematic)
 
-`signoff sim signoff/klockring.toml vco --corner C` (`--at temp=-40` for the slow-and-cold
-crossing), the redesigned V-to-I:
+`signoff sim signoff/klockring.toml vco --corner C`, with `--at temp=-40` for the slow-and-cold
+crossing and `--at temp=125 --at vdd=0.665` for the fast-and-hot one, the redesigned V-to-I:
 
-| figure | tt | ss -40 C |
-|---|---|---|
-| fmin_ghz (band 0, window bottom) | 1.740 | 1.167 |
-| fmax_ghz (band 7, window top) | 6.360 | 4.632 |
-| overlap_pct (worst, window) | 6.90 | 7.36 |
-| span_overlap_pct (worst, V1..V2) | 2.39 | 2.58 |
-| kvco_linearity_pct (worst band) | 6.36 | 11.65 |
-| band holding 4.5 GHz | 6 | 7 |
-| Kvco at 4.5 GHz (GHz/V) | 5.63 | 6.06 |
-| Kvco/f at 4.5 GHz (/V) | 1.250 | 1.347 |
-| ring + V-to-I current at 4.5 GHz (µA) | 1456 | 1509 |
-| ring + V-to-I power at 4.5 GHz (mW) | 1.019 | 1.004 |
-| smallest differential amplitude (V) | 0.359 | 0.371 |
-| cm_start_failures | 0 | 0 |
-| Kvco/f, V1..V2 secant over f at Vmid, bands 0..7 (/V) | 1.12 to 1.23 | 1.25 to 1.41 |
+| figure | tt | ss -40 C | ff 125 C 0.665 V |
+|---|---|---|---|
+| fmin_ghz (band 0, window bottom) | 1.740 | 1.167 | 2.470 |
+| fmax_ghz (band 7, window top) | 6.360 | 4.632 | 7.984 |
+| overlap_pct (worst, window) | 6.90 | 7.36 | 5.64 |
+| span_overlap_pct (worst, V1..V2) | 2.39 | 2.58 | 1.71 |
+| kvco_linearity_pct (worst band) | 6.36 | 11.65 | 6.54 |
+| band holding 4.5 GHz | 6 | 7 | 4 |
+| Kvco at 4.5 GHz (GHz/V) | 5.63 | 6.06 | 4.91 |
+| Kvco/f at 4.5 GHz (/V) | 1.250 | 1.347 | 1.092 |
+| ring + V-to-I current at 4.5 GHz (µA) | 1456 | 1509 | 1154 |
+| ring + V-to-I power at 4.5 GHz (mW) | 1.019 | 1.004 | 0.767 |
+| smallest differential amplitude (V) | 0.359 | 0.371 | 0.313 |
+| cm_start_failures | 0 | 0 | 0 |
+| Kvco/f, V1..V2 secant over f at Vmid, bands 0..7 (/V) | 1.12 to 1.23 | 1.25 to 1.41 | 1.04 to 1.16 |
 
-The linearity row is missed: at tt by 0.36 % (the local gain at V2 falls about 6 % under the
-secant as the tuning NMOS nears triode at the window top), at ss −40 °C by 5.7 % (the gain at V1 is
-8 to 12 % under it: at the cold slow corner both the tuning NMOS and the PMOS compensator are
-near threshold at the window bottom). The two corners pull in opposite directions; moving the
-ladder's V1 up, or a tuning device whose threshold tracks the window, is the open choice.
+The linearity row is missed: at tt by 0.36 % and at ff 125 °C 0.665 V by 0.54 % (the local gain at
+V2 falls about 6 % under the secant as the tuning NMOS nears triode at the window top), at
+ss −40 °C by 5.7 % (the gain at V1 is 8 to 12 % under it: at the cold slow corner both the tuning
+NMOS and the PMOS compensator are near threshold at the window bottom). The corners pull in
+opposite directions; moving the ladder's V1 up, or a tuning device whose threshold tracks the
+window, is the open choice.
