@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import loop, ngrun, vco  # noqa: E402
-from model import design, measure  # noqa: E402
+from model import design, measure, pll  # noqa: E402
 
 WORKERS = 2                     # ngspice runs at once
 RATIOS = range(design.N_MIN, design.N_MAX + 1)
@@ -38,6 +38,8 @@ F_FLICKER, F_WHITE = 1e3, 1e9   # Hz: where the flicker and the white levels are
 INJECTION = 2e-6                # A: bench current into vbn or vbp, for the ring's gain from each
 INJECT_START = 2.0e-9           # s: frequency read after this
 INJECT_CYCLES = 16
+DIVIDER_GATES = 5               # gates from the ring's clock edge to fb: the first cell's clock path and the fb buffer
+DIVIDER_EDGE = 15e-12           # s: fb's edge (analog/divider.spice), over which each gate's noise adds charge
 
 
 def ring_lines(head, vdd, band, vctrl):
@@ -269,3 +271,286 @@ def isf_figures(clean_path, kicked_path, kicks, charge):
     fit = measure.periodic_fit(phases, gammas, HARMONICS)
     return {"fit": fit, "phases": phases, "gammas": gammas, "q_max": q_max, "capacitance": capacitance,
             "amplitude": amplitude}
+
+
+# The V-to-I and its bias chain
+
+def vtoi_noise_deck(head, vdd, band, vctrl, point, gains):
+    """The V-to-I from an ideal vctrl, loaded by the ring held at a bias point; its output is the
+    ring's frequency deviation (Hz) that vbn and vbp make, so .noise refers it to vctrl in V/sqrt(Hz)."""
+    gain_n, gain_p = gains
+    bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
+    lines = [f"* model: V-to-I noise in band {band} at vctrl {vctrl:.4f} V, driving the ring's heads and tails",
+             *head, f'.include "{vco.RING}"', f"Vdd vdd 0 {vdd:.4g}", f"Vin vctrl 0 dc {vctrl:.5f} ac 1",
+             *vco.sources(vdd, **bits, en=1),
+             "Xvtoi vdd 0 vctrl b0 b1 b2 en vbn vbp vtoi",
+             *(f"Vh{n} {n} 0 {point[n]:.6f}" for n in RING_NODES),
+             "Xring vdd 0 vbn vbp " + " ".join(RING_NODES) + " ring",
+             *vco.wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp"),
+             "* frequency deviation from each bias line, by the gains that the injection runs measured",
+             f"Egn wn 0 vbn 0 {gain_n:.6e}", f"Egp wf wn vbp 0 {gain_p:.6e}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "op", "print v(vbn) v(vbp)",
+             "ac dec 1 1e3 1e3", "print vm(wf)",
+             "noise v(wf) vin dec 10 1e3 1e9", "setplot noise1", "wrdata vtoi_noise.dat inoise_spectrum onoise_spectrum",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed(log, name):
+    import re
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"the log prints {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+# The pump
+
+def pump_deck(head, vdd, code, vctrl):
+    """The pump at CODE with vctrl held at the lock voltage: up alone, down alone, then both on for .noise."""
+    bits = {f"c{k}": (code >> k) & 1 for k in range(3)}
+    lines = [f"* model: pump current and noise at code {code}, vctrl {vctrl:.4f} V", *head,
+             f"Vdd vdd 0 {vdd:.4g}", f"Vc vctrl 0 dc {vctrl:.5f} ac 1",
+             *vco.sources(vdd, up=1, upb=0, dn=0, dnb=1, en=1, **bits),
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", *vco.wire("up", "upb", "dn", "dnb", "vctrl"),
+             "Hsense sense 0 Vc 1",
+             ".control", "op", "let iup = i(vc)", "print iup",
+             f"alter vup dc = 0", f"alter vupb dc = {vdd:.4g}", f"alter vdn dc = {vdd:.4g}", "alter vdnb dc = 0",
+             "op", "let idn = -i(vc)", "print idn",
+             f"alter vup dc = {vdd:.4g}", "alter vupb dc = 0",
+             "op", "let iboth = i(vc)", "print iboth",
+             "noise v(sense) vc dec 10 1e3 1e9", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+             "wrdata pump_noise.dat onoise_spectrum",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_deck(head, vdd, code, vctrl, bias):
+    """Reference and feedback in phase through their buffers into the PFD, pump and filter: the
+    pulse width that both switches stay on each cycle in lock."""
+    edge, start = 20e-12, 0.5e-9
+    tref = 1 / design.FREF_HZ
+    clock = f"PULSE(0 {vdd} {start} {edge} {edge} {tref / 2 - edge:.6g} {tref:.6g})"
+    bits = {f"c{k}": (code >> k) & 1 for k in range(3)}
+    lines = [f"* model: PFD pulses in lock, code {code}", *head, f"Vdd vdd 0 {vdd:.4g}",
+             f"Vref ref_s 0 {clock}\nRref ref_s ref 100", f"Vfb fb_s 0 {clock}\nRfb fb_s fbd 100",
+             *vco.sources(vdd, en=1, pre_en=0, s0=0, s1=0, **bits),
+             "Xrefbuf vdd 0 ref refi refbuf", "Xfbbuf vdd 0 fbd fb refbuf", "Xpfd vdd 0 refi fb up upb dn dnb pfd",
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
+             "Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2",
+             *vco.wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl"),
+             f".ic v(vdd)={vdd} v(vctrl)={vctrl:.4f} v(xlpf.z)={vctrl:.4f}",
+             *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()),
+             f".tran 1p {start + 3 * tref:.6g} 0 1p uic",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata pfd.dat v(up) v(dn)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_on_time(path, vdd):
+    data = measure.read_wrdata(path)
+    t = data["time"]
+    keep = t >= t[-1] - 2 / design.FREF_HZ
+    widths = [measure.pulse_widths(t[keep], data[f"v({name})"][keep], vdd / 2) for name in ("up", "dn")]
+    return float(np.mean(np.concatenate(widths)))
+
+
+# The divider
+
+def divider_deck(head, vdd):
+    """An inverter of the divider's fb output stage (4 + 4 fins) held at its switching point, then its
+    drive at mid-rail with the input at either rail."""
+    lines = ["* model: noise and drive of the divider's output stage at its switching point", *head,
+             f"Vdd vdd 0 {vdd:.4g}", f"Vin in 0 dc {vdd / 2:.4f} ac 1", f"Vo out 0 dc {vdd / 2:.4f}",
+             "Np out in vdd vdd pmos_lvt l=20n nfin=4", "Nn out in 0 0 nmos_lvt l=20n nfin=4", "Hsense sense 0 Vo 1",
+             ".control", "noise v(sense) vin dec 10 1e3 1e9", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+             "wrdata divider_noise.dat onoise_spectrum",
+             f"alter vin dc = {vdd:.4g}", "op", "let isink = i(vo)", "print isink",
+             "alter vin dc = 0", "op", "let isource = -i(vo)", "print isource",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def divider_jitter(folder, log):
+    """Edge jitter of fb: each of DIVIDER_GATES gates on the edge's path taken as the output stage,
+    whose white noise current at the switching point adds charge over the edge, sigma^2 = S*tau/(2*I^2)."""
+    freqs, (density,) = read_noise(folder / "divider_noise.dat", ["onoise_spectrum"])
+    white, _ = measure.white_flicker(freqs, density)
+    drive = min(printed(log, "isink"), printed(log, "isource"))
+    if not drive > 0:
+        raise measure.MeasurementError("the divider's output stage does not drive its output")
+    return float(np.sqrt(DIVIDER_GATES * white * DIVIDER_EDGE / (2 * drive ** 2)))
+
+
+# The bench
+
+def measure_corner(head, corner, folder):
+    vdd = corner["vdd"]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        tuning = Tuning(head, vdd, folder, pool)
+        for band in range(design.BANDS):
+            for tap in (1, 0, 2):
+                tuning.start(band, tap)
+        curves = {band: tuning.curve(band) for band in range(design.BANDS)}
+        band = band_search(tuning, N_JITTER * design.FREF_HZ)
+        if band is None:
+            raise measure.MeasurementError(f"band search: no band's V1..V2 span holds N = {N_JITTER}")
+        code = gain_calibration(tuning, band, N_JITTER)
+        target = N_JITTER * design.FREF_HZ
+        v_lock, kvco = lock_point(*curves[band], target)
+        period = 1 / target
+
+        # impulse sensitivity, then the gains of the bias lines, the pump and the PFD
+        runs = {tag: pool.submit(ngrun.run, kick_deck(head, vdd, band, v_lock, period, charge), folder / f"isf_{tag}", "isf")
+                for tag, charge in (("clean", 0.0), ("kicked", KICK_CHARGE))}
+        injected = {node: pool.submit(ngrun.run, inject_deck(head, vdd, band, v_lock, period, node), folder / f"inject_{node or 'none'}", "inject")
+                    for node in (None, "vbn", "vbp")}
+        pump_log = pool.submit(ngrun.run, pump_deck(head, vdd, code, v_lock), folder / "pump", "pump")
+        bias = pool.submit(loop.pump_bias, head, vdd, code, folder / "pump_op").result()
+        pfd = pool.submit(ngrun.run, pfd_deck(head, vdd, code, v_lock, bias), folder / "pfd", "pfd")
+        divider_log = pool.submit(ngrun.run, divider_deck(head, vdd), folder / "divider", "divider")
+        for job in [*runs.values(), *injected.values(), pump_log, pfd, divider_log]:
+            job.result()
+
+    isf = isf_figures(folder / "isf_clean" / "ring.dat", folder / "isf_kicked" / "ring.dat", kick_times(period), KICK_CHARGE)
+    f_lock = measure.frequency(*(lambda d: (d["time"], d["v(o0p)"] - d["v(o0n)"]))(measure.read_wrdata(folder / "isf_clean" / "ring.dat")),
+                               0.0, t_from=ISF_START)
+    base = inject_figures(folder / "inject_none" / "inject.dat")
+    shifts = [np.subtract(inject_figures(folder / f"inject_{node}" / "inject.dat"), base) for node in ("vbn", "vbp")]
+    gains = measure.bias_gains(*[(d[1], d[2], d[0]) for d in shifts])
+
+    phases, points = bias_points(folder / "isf_clean" / "ring.dat", kick_times(period))
+    ngrun.run(ring_noise_deck(head, vdd, points), folder / "ring_noise", "noise")
+    ring = ring_noise(folder / "ring_noise", phases, isf["fit"])
+    log = ngrun.run(vtoi_noise_deck(head, vdd, band, v_lock, points[0], gains), folder / "vtoi_noise", "noise")
+    freqs, (vtoi,) = read_noise(folder / "vtoi_noise" / "vtoi_noise.dat", ["inoise_spectrum"])
+    vtoi_white, vtoi_flicker = measure.white_flicker(freqs, vtoi)
+    kvco_bias = printed(log, "vm(wf)")
+
+    pump = pump_log.result()
+    icp_up, icp_dn = printed(pump, "iup"), printed(pump, "idn")
+    freqs, (pump_density,) = read_noise(folder / "pump" / "pump_noise.dat", ["onoise_spectrum"])
+    pump_white, pump_flicker = measure.white_flicker(freqs, pump_density)
+    on_time = pfd_on_time(folder / "pfd" / "pfd.dat", vdd)
+    divider_sigma = divider_jitter(folder / "divider", divider_log.result())
+
+    return {
+        "curves": curves, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "f_lock": f_lock,
+        "isf": isf, "ring": ring, "gains": gains, "kvco_bias": kvco_bias,
+        "vtoi_white": vtoi_white, "vtoi_flicker": vtoi_flicker, "vtoi_density": (freqs, vtoi),
+        "icp": (icp_up + icp_dn) / 2, "icp_up": icp_up, "icp_dn": icp_dn,
+        "pump_white": pump_white, "pump_flicker": pump_flicker, "on_time": on_time, "divider_sigma": divider_sigma,
+    }
+
+
+def noise_sources(m, corner):
+    ring, isf = m["ring"], m["isf"]
+    nodes = 2 * 4
+    gamma_rms = float(np.sqrt(ring["weighted_white"] / (nodes * ring["node_white"])))
+    gamma_dc = float(np.sqrt(ring["weighted_flicker"] / (nodes * ring["node_flicker"]))) if ring["node_flicker"] > 0 else 0.0
+    node = pll.RingNode(gamma_rms, gamma_dc, isf["q_max"], ring["node_white"], ring["node_flicker"], nodes)
+    return pll.NoiseSources(ring=(node,), vtoi_white=m["vtoi_white"], vtoi_flicker=m["vtoi_flicker"],
+                            pump_white=m["pump_white"], pump_flicker=m["pump_flicker"], pump_on_time=m["on_time"],
+                            divider_dbc=pll.edge_jitter_to_dbc(m["divider_sigma"]), temperature_c=corner["temp"]), node
+
+
+def report(m, corner):
+    """The model at the corner on the measured parameters: (name, value) in print order, and the phase noise."""
+    sources, node = noise_sources(m, corner)
+    iu = m["icp"] / (8 + m["code"])
+    figures = pll.corner_figures(m["curves"], sources, corner["vdd"], corner["rscale"], corner["cscale"], iu)
+    out = []
+    for n in RATIOS:
+        out.append(("bw_mhz", figures.loop[n].bw_hz / 1e6))
+    for n in RATIOS:
+        out.append(("pm_deg", figures.loop[n].pm_deg))
+    for n in RATIOS:
+        run = figures.lock[n]
+        if run.lock_us is None:
+            raise measure.MeasurementError(f"the model does not lock at N = {n} within its run")
+        out.append(("lock_us", run.lock_us))
+    noise = figures.noise
+    jitters = noise.jitters()
+    out.append(("jitter_ps", noise.jitter_s() * 1e12))
+    out += [(f"jitter_{name}_ps", jitters[name] * 1e12) for name in pll.SOURCES]
+    for n in RATIOS:
+        point = figures.loop[n]
+        out += [(f"band_n{n}", point.calibration.band), (f"code_n{n}", point.calibration.code),
+                (f"kvco_n{n}_ghz_per_v", point.kvco / 1e9), (f"icp_n{n}_ua", point.icp * 1e6),
+                (f"bw_n{n}_mhz", point.bw_hz / 1e6), (f"pm_n{n}_deg", point.pm_deg),
+                (f"lock_n{n}_us", figures.lock[n].lock_us)]
+        rail = figures.rail_start[n].lock_us
+        out.append((f"lock_from_vdd_n{n}_us", rail if rail is not None else float("nan")))
+    isf = m["isf"]
+    fit = isf["fit"]
+    gn, gp = m["gains"]
+    out += [("band", m["band"]), ("code", m["code"]), ("vctrl_lock_v", m["v_lock"]), ("f_lock_ghz", m["f_lock"] / 1e9),
+            ("kvco_ghz_per_v", m["kvco"] / 1e9), ("kvco_bias_ghz_per_v", m["kvco_bias"] / 1e9),
+            ("kvco_vbn_ghz_per_v", gn / 1e9), ("kvco_vbp_ghz_per_v", gp / 1e9),
+            ("icp_ua", m["icp"] * 1e6), ("icp_up_ua", m["icp_up"] * 1e6), ("icp_dn_ua", m["icp_dn"] * 1e6),
+            ("gamma_rms", measure.periodic_rms(fit)), ("gamma_dc", fit[0]), ("gamma_max", float(np.max(np.abs(isf["gammas"])))),
+            ("gamma_rms_effective", node.gamma_rms), ("gamma_dc_effective", node.gamma_dc),
+            ("q_max_fc", isf["q_max"] * 1e15), ("node_capacitance_ff", isf["capacitance"] * 1e15),
+            ("node_amplitude_v", isf["amplitude"]), ("kicks", len(isf["gammas"])),
+            ("ring_node_white_pa_rthz", np.sqrt(m["ring"]["node_white"]) * 1e12),
+            ("ring_node_flicker_pa_rthz_1mhz", np.sqrt(m["ring"]["node_flicker"] / 1e6) * 1e12),
+            ("ring_dbc_1mhz_free", 10 * np.log10(pll.ring_phase_noise(sources.ring, [1e6])[0] / 2)),
+            ("vtoi_white_nv_rthz", np.sqrt(m["vtoi_white"]) * 1e9),
+            ("vtoi_flicker_nv_rthz_100khz", np.sqrt(m["vtoi_flicker"] / 1e5) * 1e9),
+            ("vtoi_rms_uv", measure.band_rms(*m["vtoi_density"], 10e3, 100e6) * 1e6),
+            ("pump_white_pa_rthz", np.sqrt(m["pump_white"]) * 1e12),
+            ("pump_flicker_pa_rthz_100khz", np.sqrt(m["pump_flicker"] / 1e5) * 1e12),
+            ("pump_on_ps", m["on_time"] * 1e12), ("divider_edge_jitter_fs", m["divider_sigma"] * 1e15),
+            ("divider_dbc_hz", sources.divider_dbc), ("reference_dbc_hz", sources.reference_dbc)]
+    return out, noise
+
+
+def plot(data_path, png_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = json.loads(Path(data_path).read_text())
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    for name, values in data["dbc_hz"].items():
+        if name == "total":
+            continue
+        ax.semilogx(data["f_hz"], values, lw=1.2, label=f"{name} ({data['jitter_ps'][name]:.2f} ps)")
+    ax.semilogx(data["f_hz"], data["dbc_hz"]["total"], "k", lw=2, label=f"total ({data['jitter_ps']['total']:.2f} ps)")
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("phase noise (dBc/Hz)")
+    ax.set_ylim(-170, -60)
+    ax.set_title(f"klockring at {data['f_out_hz'] / 1e9:.2f} GHz, corner {data['corner']}: phase noise by source\n"
+                 "estimate from simulated sensitivities and device noise (model)", fontsize=9)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7, title="rms jitter 10 kHz to 100 MHz", title_fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png_path, dpi=100)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", nargs=2, metavar=("JSON", "PNG"), help="draw the phase noise that a run wrote")
+    args = parser.parse_args(argv)
+    if args.plot:
+        plot(*args.plot)
+        return 0
+    started = time.time()
+    try:
+        corner, folder, head = ngrun.corner(), ngrun.work_folder(), ngrun.header_lines()
+        measured = measure_corner(head, corner, folder)
+        figures, noise = report(measured, corner)
+    except (ngrun.SimulationFailed, measure.MeasurementError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    (folder / "phase_noise.json").write_text(json.dumps(
+        {"corner": corner["name"], "note": "estimate from simulated sensitivities and device noise (model)",
+         **noise.to_json()}))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    print(f"run_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

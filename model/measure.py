@@ -359,3 +359,215 @@ def worst_offset(levels, targets):
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
         raise MeasurementError("a level or target is not finite")
     return float(np.max(np.abs(a - b)))
+
+
+def edge_shifts(t_ref, ref, t_test, test, windows):
+    """Mean time by which TEST's crossings of zero lag REF's, in each (start, end) window.
+
+    Both edges count; each crossing of TEST is paired with REF's nearest crossing of the same edge.
+    A window with no crossing, or a pair more than a quarter period apart (a slip), is an error.
+    """
+    edges = {}
+    for name, t, v in (("ref", t_ref, ref), ("test", t_test, test)):
+        rises, falls = crossings(t, v, 0.0, "rise"), crossings(t, v, 0.0, "fall")
+        if len(rises) < 3 or len(falls) < 3:
+            raise MeasurementError(f"the {name} waveform crosses zero too few times")
+        edges[name] = (rises, falls)
+    period = float(np.median(np.diff(edges["ref"][0])))
+    shifts = []
+    for start, end in windows:
+        pairs = []
+        for ref_edges, test_edges in zip(edges["ref"], edges["test"]):
+            for x in test_edges[(test_edges > start) & (test_edges < end)]:
+                pairs.append(x - ref_edges[np.argmin(np.abs(ref_edges - x))])
+        if not pairs:
+            raise MeasurementError(f"no crossing between {start:.4g} and {end:.4g} s")
+        if max(abs(p) for p in pairs) > period / 4:
+            raise MeasurementError(f"crossings between {start:.4g} and {end:.4g} s moved by over a quarter period")
+        shifts.append(float(np.mean(pairs)))
+    return np.array(shifts)
+
+
+def impulse_sensitivity(t_clean, clean, t_kicked, kicked, kicks, charge, q_max, settle=2.5):
+    """The impulse sensitivity of a node at the phase of each charge kick: (phases, gammas).
+
+    CLEAN and KICKED are lists of differential waveforms (one per stage) of two runs that differ only
+    by kicks of CHARGE coulombs into the node at times KICKS. The phase shift of kick j is the change
+    of the mean edge shift (kicked less clean) from the window before it to the window SETTLE cycles
+    after it; an advance is a positive shift. A phase is the kick's time after the last rising
+    crossing of KICKED[0], in cycles (0 to 1). gamma = phase shift (rad) * Q_MAX / CHARGE.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if len(clean) != len(kicked) or not clean:
+        raise MeasurementError("clean and kicked runs need the same waveforms, at least one")
+    if len(kicks) < 2 or np.any(np.diff(kicks) <= 0) or not (charge != 0 and q_max > 0):
+        raise MeasurementError("impulse sensitivity needs rising kick times, a charge and a positive charge swing")
+    rises = crossings(t_kicked, kicked[0], 0.0, "rise")
+    if len(rises) < 3:
+        raise MeasurementError("the kicked run does not oscillate")
+    period = float(np.median(np.diff(rises)))
+    if np.min(np.diff(kicks)) < (settle + 1) * period:
+        raise MeasurementError("kicks must lie at least SETTLE + 1 cycles apart")
+    end = min(t_clean[-1], t_kicked[-1]) - period / 4
+    windows = [(kicks[0] - 2 * period, kicks[0] - period / 4)]
+    windows += [(k + settle * period, nxt - period / 4) for k, nxt in zip(kicks, [*kicks[1:], end + period / 4])]
+    if windows[0][0] < max(t_clean[0], t_kicked[0]) or windows[-1][1] - windows[-1][0] < period / 2:
+        raise MeasurementError("the runs do not span a cycle before the first kick and half a cycle after the last")
+    shifts = np.mean([edge_shifts(t_clean, c, t_kicked, k, windows) for c, k in zip(clean, kicked)], axis=0)
+    advance = -2 * np.pi * np.diff(shifts) / period
+    phases = []
+    for k in kicks:
+        before = rises[rises <= k]
+        if not len(before):
+            raise MeasurementError(f"no rising crossing before the kick at {k:.4g} s")
+        phases.append(((k - before[-1]) / period) % 1.0)
+    return np.array(phases), advance * q_max / charge
+
+
+def periodic_fit(phases, values, harmonics):
+    """Least-squares Fourier series of VALUES over PHASES (cycles): (dc, cosines, sines) to HARMONICS."""
+    p, v = np.asarray(phases, dtype=float), np.asarray(values, dtype=float)
+    if p.ndim != 1 or p.shape != v.shape or not (np.all(np.isfinite(p)) and np.all(np.isfinite(v))):
+        raise MeasurementError("phases and values must be 1-D, paired and finite")
+    if len(p) < 2 * harmonics + 2:
+        raise MeasurementError(f"{len(p)} samples cannot fit {harmonics} harmonics")
+    n = np.arange(1, harmonics + 1)
+    basis = np.column_stack([np.ones_like(p), np.cos(2 * np.pi * np.outer(p, n)), np.sin(2 * np.pi * np.outer(p, n))])
+    coeffs, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError("the phases do not spread over the cycle enough for the fit")
+    return float(coeffs[0]), coeffs[1:harmonics + 1], coeffs[harmonics + 1:]
+
+
+def periodic_eval(fit, phases):
+    dc, cos, sin = fit
+    n = np.arange(1, len(cos) + 1)
+    arg = 2 * np.pi * np.outer(np.asarray(phases, dtype=float), n)
+    return dc + np.cos(arg) @ cos + np.sin(arg) @ sin
+
+
+def periodic_rms(fit):
+    dc, cos, sin = fit
+    return float(np.sqrt(dc ** 2 + (np.sum(cos ** 2) + np.sum(sin ** 2)) / 2))
+
+
+def white_flicker(freqs, density):
+    """White level W (unit^2/Hz) and flicker coefficient F (unit^2) of a noise density table, S = W + F/f.
+
+    DENSITY is in unit/sqrt(Hz), as ngspice's .noise writes it. Each point counts by its relative
+    error; a fit with a negative part, or a table that is short, unsorted or not positive, is an error.
+    """
+    f, d = _series(freqs, density)
+    if len(f) < 3 or np.any(np.diff(f) <= 0) or f[0] <= 0 or np.any(d <= 0):
+        raise MeasurementError("a noise table needs three or more rising positive frequencies and positive densities")
+    s = d ** 2
+    basis = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    tiny = 1e-9 * float(np.max(s))
+    if white < -tiny or flicker < -tiny * f[0]:
+        raise MeasurementError(f"the table is no white plus flicker noise (W {white:.3g}, F {flicker:.3g})")
+    worst = float(np.max(np.abs((max(white, 0) + max(flicker, 0) / f) / s - 1)))
+    if worst > 0.2:
+        raise MeasurementError(f"white plus flicker noise misses the table by {worst:.0%}")
+    return max(float(white), 0.0), max(float(flicker), 0.0)
+
+
+def band_rms(freqs, density, f_low, f_high):
+    """Root of the integral of DENSITY squared from F_LOW to F_HIGH, each segment a power law."""
+    f, d = _series(freqs, density)
+    if np.any(np.diff(f) <= 0) or f[0] <= 0 or np.any(d <= 0):
+        raise MeasurementError("the table needs rising positive frequencies and positive densities")
+    if not (f[0] <= f_low < f_high <= f[-1] * (1 + 1e-12)):
+        raise MeasurementError(f"the table does not span {f_low:g} to {f_high:g} Hz")
+    grid = np.unique(np.concatenate([[f_low, f_high], f[(f > f_low) & (f < f_high)]]))
+    s = np.exp(np.interp(np.log(grid), np.log(f), np.log(d ** 2)))
+    total = 0.0
+    for f0, f1, s0, s1 in zip(grid, grid[1:], s, s[1:]):
+        slope = np.log(s1 / s0) / np.log(f1 / f0)
+        total += s0 * f0 * np.log(f1 / f0) if abs(slope + 1) < 1e-9 else s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return float(np.sqrt(total))
+
+
+def cyclostationary_white(gamma_p, gamma_n, s_p, s_n, s_diff):
+    """Cycle average of Gamma' S Gamma for a node pair: the white noise that a stage's nodes turn into phase.
+
+    At each bias point, S_P and S_N are the noise current densities squared into the two nodes and
+    S_DIFF that of their difference (A^2/Hz), which gives the correlation; GAMMA_P and GAMMA_N are
+    the nodes' sensitivities there.
+    """
+    arrays = [np.asarray(a, dtype=float) for a in (gamma_p, gamma_n, s_p, s_n, s_diff)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 2:
+        raise MeasurementError("each quantity needs one value per bias point, two or more")
+    gp, gn, sp, sn, sd = arrays
+    if not all(np.all(np.isfinite(a)) for a in arrays) or np.any(sp < 0) or np.any(sn < 0) or np.any(sd < 0):
+        raise MeasurementError("noise densities must be finite and not negative")
+    cross = (sp + sn - sd) / 2
+    if np.any(np.abs(cross) > np.sqrt(sp * sn) * 1.01 + 1e-40):
+        raise MeasurementError("the difference's noise is not consistent with the nodes' own")
+    return float(np.mean(gp ** 2 * sp + gn ** 2 * sn + 2 * gp * gn * cross))
+
+
+def cyclostationary_flicker(gamma_p, gamma_n, a_p, a_n, a_diff):
+    """(cycle mean of Gamma . h)^2 for one device's flicker source, whose slow noise only the mean turns into phase.
+
+    A_P, A_N and A_DIFF are the device's flicker densities (A/sqrt(Hz) at one frequency) into the two
+    nodes and into their difference at each bias point; their relation gives the sign of the
+    injection into the second node against the first. The device injects into the node that carries
+    more of its noise over the cycle with one sign throughout (its drain or source is on that node).
+    """
+    arrays = [np.asarray(a, dtype=float) for a in (gamma_p, gamma_n, a_p, a_n, a_diff)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 2:
+        raise MeasurementError("each quantity needs one value per bias point, two or more")
+    gp, gn, ap, an, ad = arrays
+    if not all(np.all(np.isfinite(a)) for a in arrays) or np.any(ap < 0) or np.any(an < 0) or np.any(ad < 0):
+        raise MeasurementError("noise densities must be finite and not negative")
+    product = ap * an
+    sign = np.divide(ap ** 2 + an ** 2 - ad ** 2, 2 * product, out=np.zeros_like(ap), where=product > 0)
+    if np.any(np.abs(sign) > 1.05):
+        raise MeasurementError("the difference's noise is not consistent with the nodes' own")
+    sign = np.clip(sign, -1, 1)
+    if np.mean(ap) >= np.mean(an):
+        effect = gp * ap + gn * sign * an
+    else:
+        effect = gn * an + gp * sign * ap
+    return float(np.mean(effect) ** 2)
+
+
+def kick_capacitance(t_ref, ref, t_test, test, kicks, charge, width, lags):
+    """Capacitance of a kicked node: CHARGE over the median voltage step that each kick leaves on it.
+
+    REF and TEST are the node's voltage in the runs without and with kicks; before kick j the kicked
+    run lags by LAGS[j] seconds, so the step is TEST(t) - REF(t - lag), read at its largest within
+    WIDTH after the kick's start. A step of the wrong sign is an error.
+    """
+    t_ref, ref = _series(t_ref, ref)
+    t_test, test = _series(t_test, test)
+    kicks, lags = np.asarray(kicks, dtype=float), np.asarray(lags, dtype=float)
+    if kicks.shape != lags.shape or len(kicks) < 1 or charge == 0 or not width > 0:
+        raise MeasurementError("each kick needs its lag, and the charge and width must not be zero")
+    steps = []
+    for kick, lag in zip(kicks, lags):
+        times = np.linspace(kick - width / 2, kick + width, 61)
+        if times[0] < max(t_ref[0], t_test[0]) + abs(lag) or times[-1] > min(t_ref[-1], t_test[-1]) - abs(lag):
+            raise MeasurementError(f"the runs do not span the kick at {kick:.4g} s")
+        step = np.interp(times, t_test, test) - np.interp(times - lag, t_ref, ref)
+        steps.append(float(step[np.argmax(np.abs(step))]))
+    step = float(np.median(steps))
+    if step * charge <= 0:
+        raise MeasurementError("the kicks move the node against their charge")
+    return charge / step
+
+
+def bias_gains(first, second):
+    """Gains (Hz/V) of the frequency from two bias lines, from two runs that each move both lines.
+
+    FIRST and SECOND are (change of line 1, change of line 2, change of frequency) of two runs
+    against one without the change. Runs that move the lines alike cannot separate the gains.
+    """
+    rows = np.array([first, second], dtype=float)
+    if rows.shape != (2, 3) or not np.all(np.isfinite(rows)):
+        raise MeasurementError("each run needs two finite line changes and a frequency change")
+    lines, df = rows[:, :2], rows[:, 2]
+    if np.linalg.cond(lines) > 1e3:
+        raise MeasurementError("the two runs move the bias lines too much alike to separate their gains")
+    return tuple(float(g) for g in np.linalg.solve(lines, df))
