@@ -35,6 +35,7 @@ KICK_OPTIONS = ".options reltol=1e-5 vntol=1e-7 abstol=1e-14"
 # Bias points and noise
 INSTANTS = 16                   # bias points over one cycle
 F_FLICKER, F_WHITE = 1e3, 1e9   # Hz: where the flicker and the white levels are read
+NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this much; above it the model failed
 INJECTION = 2e-6                # A: bench current into vbn or vbp, for the ring's gain from each
 INJECT_START = 2.0e-9           # s: frequency read after this
 INJECT_CYCLES = 16
@@ -52,23 +53,23 @@ def kick_times(period):
     return first + np.arange(KICKS) * KICK_SPACING * period
 
 
-def kick_source(period, charge):
+def kick_source(period, charge, node="o0p"):
     """Triangular kicks into o0p; a CHARGE of 0 keeps the same breakpoints, so both runs take the same steps."""
     peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
     for t in kick_times(period):
         points += [f"{t - KICK_WIDTH / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_WIDTH / 2:.6e} 0"]
-    return "Ikick 0 o0p PWL(" + " ".join(points) + ")"
+    return f"Ikick 0 {node} PWL(" + " ".join(points) + ")"
 
 
 def kick_stop(period):
     return kick_times(period)[-1] + (KICK_SPACING + 1) * period
 
 
-def kick_deck(head, vdd, band, vctrl, period, charge):
-    title = f"{KICKS} kicks of {charge * 1e15:.3g} fC into o0p" if charge else "no kicks, the same breakpoints"
+def kick_deck(head, vdd, band, vctrl, period, charge, node="o0p"):
+    title = f"{KICKS} kicks of {charge * 1e15:.3g} fC into {node}" if charge else "no kicks, the same breakpoints"
     lines = [f"* model: impulse sensitivity, band {band}, vctrl {vctrl:.4f} V, {title}", KICK_OPTIONS,
-             *ring_lines(head, vdd, band, vctrl), kick_source(period, charge),
+             *ring_lines(head, vdd, band, vctrl), kick_source(period, charge, node),
              f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
              f".tran {ISF_STEP:.3g} {kick_stop(period):.6g} 0 {ISF_STEP:.3g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -178,7 +179,11 @@ def inject_figures(path):
 # Bias points and device noise
 
 def bias_points(path, kicks):
-    """Node voltages at INSTANTS points of one cycle of the run without kicks, from a rising crossing of stage 0."""
+    """Node voltages at INSTANTS points of one cycle of the run without kicks, from a rising crossing of stage 0.
+
+    The points fall between the stages' crossings: with both outputs of a stage held at one voltage
+    the cross-coupled devices sit at Vds = 0, where the device model's noise fails (amperes per root hertz).
+    """
     data = measure.read_wrdata(path)
     t = data["time"]
     rises = measure.crossings(t, data["v(o0p)"] - data["v(o0n)"], 0.0, "rise")
@@ -186,9 +191,10 @@ def bias_points(path, kicks):
     if len(rises) < 2:
         raise measure.MeasurementError("the run without kicks shows no whole cycle before the first kick")
     start, period = rises[-2], rises[-1] - rises[-2]
-    times = start + np.arange(INSTANTS) / INSTANTS * period
+    phases = (np.arange(INSTANTS) + 0.5) / INSTANTS
+    times = start + phases * period
     names = [*RING_NODES, "vbn", "vbp"]
-    return np.arange(INSTANTS) / INSTANTS, [{n: float(np.interp(x, t, data[f"v({n})"])) for n in names} for x in times]
+    return phases, [{n: float(np.interp(x, t, data[f"v({n})"])) for n in names} for x in times]
 
 
 def held_lines(vdd, points):
@@ -237,6 +243,9 @@ def ring_noise(folder, phases, fit):
         for i in range(len(phases)):
             columns = ["onoise_spectrum", *(f"onoise_n.xring.xs0.{d}_1overf" for d in STAGE_DEVICES)]
             freqs, values = read_noise(folder / f"noise_{i}_{tag}.dat", columns)
+            if np.max(values[0]) > NOISE_CEILING:
+                raise measure.MeasurementError(f"bias point {i}: {np.max(values[0]):.3g} A/rtHz into the node, "
+                                               "the device model's noise failed there")
             w, f = measure.white_flicker(freqs, values[0])
             levels.append((w, f))
             at = int(np.argmin(np.abs(freqs - F_FLICKER)))
@@ -292,7 +301,7 @@ def vtoi_noise_deck(head, vdd, band, vctrl, point, gains):
              ".control", "set wr_singlescale", "set wr_vecnames",
              "op", "print v(vbn) v(vbp)",
              "ac dec 1 1e3 1e3", "print vm(wf)",
-             "noise v(wf) vin dec 10 1e3 1e9", "setplot noise1", "wrdata vtoi_noise.dat inoise_spectrum onoise_spectrum",
+             "noise v(wf) vin dec 10 1e3 1e8", "setplot noise1", "wrdata vtoi_noise.dat inoise_spectrum onoise_spectrum",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -308,20 +317,19 @@ def printed(log, name):
 # The pump
 
 def pump_deck(head, vdd, code, vctrl):
-    """The pump at CODE with vctrl held at the lock voltage: up alone, down alone, then both on for .noise."""
+    """The pump at CODE with vctrl held at the lock voltage: both switches on for .noise, then up alone and down alone."""
     bits = {f"c{k}": (code >> k) & 1 for k in range(3)}
     lines = [f"* model: pump current and noise at code {code}, vctrl {vctrl:.4f} V", *head,
              f"Vdd vdd 0 {vdd:.4g}", f"Vc vctrl 0 dc {vctrl:.5f} ac 1",
-             *vco.sources(vdd, up=1, upb=0, dn=0, dnb=1, en=1, **bits),
+             *vco.sources(vdd, up=1, upb=0, dn=1, dnb=0, en=1, **bits),
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", *vco.wire("up", "upb", "dn", "dnb", "vctrl"),
              "Hsense sense 0 Vc 1",
-             ".control", "op", "let iup = i(vc)", "print iup",
-             f"alter vup dc = 0", f"alter vupb dc = {vdd:.4g}", f"alter vdn dc = {vdd:.4g}", "alter vdnb dc = 0",
-             "op", "let idn = -i(vc)", "print idn",
-             f"alter vup dc = {vdd:.4g}", "alter vupb dc = 0",
-             "op", "let iboth = i(vc)", "print iboth",
-             "noise v(sense) vc dec 10 1e3 1e9", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+             ".control", "noise v(sense) vc dec 10 1e3 1e8", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
              "wrdata pump_noise.dat onoise_spectrum",
+             "op", "let iboth = i(vc)", "print iboth",
+             "alter vdn dc = 0", f"alter vdnb dc = {vdd:.4g}", "op", "let iup = i(vc)", "print iup",
+             "alter vup dc = 0", f"alter vupb dc = {vdd:.4g}", f"alter vdn dc = {vdd:.4g}", "alter vdnb dc = 0",
+             "op", "let idn = -i(vc)", "print idn",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -364,10 +372,10 @@ def divider_deck(head, vdd):
     lines = ["* model: noise and drive of the divider's output stage at its switching point", *head,
              f"Vdd vdd 0 {vdd:.4g}", f"Vin in 0 dc {vdd / 2:.4f} ac 1", f"Vo out 0 dc {vdd / 2:.4f}",
              "Np out in vdd vdd pmos_lvt l=20n nfin=4", "Nn out in 0 0 nmos_lvt l=20n nfin=4", "Hsense sense 0 Vo 1",
-             ".control", "noise v(sense) vin dec 10 1e3 1e9", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+             ".control", "noise v(sense) vin dec 10 1e3 1e8", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
              "wrdata divider_noise.dat onoise_spectrum",
-             f"alter vin dc = {vdd:.4g}", "op", "let isink = i(vo)", "print isink",
-             "alter vin dc = 0", "op", "let isource = -i(vo)", "print isource",
+             f"alter vin dc = {vdd:.4g}", "op", "let isink = -i(vo)", "print isink",
+             "alter vin dc = 0", "op", "let isource = i(vo)", "print isource",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -523,7 +531,7 @@ def plot(data_path, png_path):
     ax.set_title(f"klockring at {data['f_out_hz'] / 1e9:.2f} GHz, corner {data['corner']}: phase noise by source\n"
                  "estimate from simulated sensitivities and device noise (model)", fontsize=9)
     ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=7, title="rms jitter 10 kHz to 100 MHz", title_fontsize=7)
+    ax.legend(fontsize=7, loc="lower left", title="rms jitter 10 kHz to 100 MHz", title_fontsize=7)
     fig.tight_layout()
     fig.savefig(png_path, dpi=100)
 
