@@ -1,6 +1,7 @@
 """Tests of the phase-domain model against cases with known answers."""
 
 import dataclasses
+import json
 import math
 
 import pytest
@@ -339,6 +340,17 @@ def test_jitter_by_source_adds_in_power():
     assert noise.jitter_s() == pytest.approx(math.sqrt(sum(v ** 2 for v in parts.values())), rel=1e-9)
     table = noise.to_json()
     assert set(table["dbc_hz"]) == set(SOURCES) | {"total"} and table["jitter_ps"]["total"] > 0
+    silent = phase_noise(loop, dataclasses.replace(sources, divider_dbc=None)).to_json()
+    assert silent["dbc_hz"]["divider"][0] is None and silent["jitter_ps"]["divider"] == 0
+    json.dumps(silent, allow_nan=False)
+
+
+def test_jitter_is_integrated_over_its_band_on_a_wider_grid():
+    loop = loop_figures(geometric_bands(), ratios=(18,))[18].loop
+    sources = NoiseSources(vtoi_white=1e-16)
+    plain = phase_noise(loop, sources, points=4000).jitter_s()
+    wide = phase_noise(loop, sources, f=np.logspace(3, 9, 8000))
+    assert wide.jitter_s() == pytest.approx(plain, rel=5e-3)
 
 
 # lock detection
@@ -369,11 +381,13 @@ def test_detector_loses_lock_on_a_slip_of_three():
 
 def test_plant_one_percent_off_never_locks_and_an_exact_loop_does():
     off = released(flat(1.01 * TARGET))
-    _, _, detector = run_loop(off, 3000, 0.2e-9)
+    off.set_start_error(0.2e-9)
+    _, _, detector = run_loop(off, 3000)
     assert not detector.locked and detector.locked_cycle is None
 
     exact = released(sloped())
-    _, _, detector = run_loop(exact, 600, 0.2e-9)
+    exact.set_start_error(0.2e-9)
+    _, _, detector = run_loop(exact, 600)
     assert detector.locked
 
 
@@ -402,9 +416,16 @@ def test_start_at_vdd_pulls_in():
 # phase errors from a given start
 
 def test_phase_errors_start_at_the_given_error_and_settle():
-    errors = phase_errors(400, 18, 3, 0.45, 0.3e-9, kvco=5e9, v_lock=0.45, release=TREF / 2)
-    assert errors[0] == pytest.approx(0.3e-9, abs=1e-15)
-    assert abs(errors[-1]) < 1e-12
+    for start in (0.3e-9, -0.3e-9):
+        errors = phase_errors(400, 18, 3, 0.45, start, kvco=5e9, v_lock=0.45)
+        # the first up pulse speeds the oscillator before its own fb edge: 1 ps of 300
+        assert errors[0] == pytest.approx(start, abs=1.5e-12)
+        assert abs(errors[1]) < abs(start) and errors[1] * start > 0
+        assert abs(errors[-1]) < 1e-12 and len(errors) == 400
+    assert phase_errors(5, 18, 3, 0.45, 0.3e-9, kvco=5e9, v_lock=0.45, release=0.0)[0] == pytest.approx(0.3e-9)
+    for start, release in ((-0.3e-9, 0.0), (-2.5e-9, TREF / 2), (2.5e-9, TREF / 2)):
+        with pytest.raises(ValueError):
+            phase_errors(5, 18, 3, 0.45, start, kvco=5e9, v_lock=0.45, release=release)
     with pytest.raises(ValueError):
         phase_errors(10, 18, 3, 0.45, 0.3e-9, curve=sloped()[0], kvco=5e9, v_lock=0.45)
     with pytest.raises(ValueError):
@@ -416,16 +437,15 @@ def test_phase_step_follows_the_continuous_loop():
     from scipy import signal
     kvco, code = 5e9, 3
     step = 50e-12
-    errors = phase_errors(300, 18, code, 0.45, step, kvco=kvco, v_lock=0.45, release=TREF / 2)
+    errors = phase_errors(300, 18, code, 0.45, step, kvco=kvco, v_lock=0.45)
     filt = design_filter()
     icp = pump_unit() * (8 + code)
     gain = icp * kvco / 18
     ct = filt.c1 + filt.c2
     # E(s) = s^2 (1 + s tp) / (s^2 (1 + s tp) + G/Ct (1 + s tz)), the error of the fb phase
     error_tf = signal.lti([filt.tp, 1, 0, 0], [filt.tp, 1, gain * filt.tz / ct, gain / ct])
-    t = TREF * np.arange(300) + TREF
-    _, expected = signal.step(error_tf, T=t)
-    assert np.max(np.abs(errors[1:] - step * expected[:-1])) < 0.1 * step
+    _, expected = signal.step(error_tf, T=TREF * np.arange(300))
+    assert np.max(np.abs(errors - step * expected)) < 0.1 * step
 
 
 # one corner
