@@ -182,31 +182,31 @@ C {lab_pin.sym} 980 800 0 0 {name=l114 lab=dnbi}
 C {lab_pin.sym} 1020 800 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1020 830 0 0 {name=l116 lab=nn}
 T {Nsdd: down switch from the dummy node: same as Nsd} 970 845 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 1250 800 0 0 {name=Nrdt l=40n nfin=4}
+C {nmos_lvt.sym} 1250 800 0 0 {name=Nrdt l=40n nfin=64}
 C {lab_pin.sym} 1270 770 0 0 {name=l117 lab=rd_t}
 C {lab_pin.sym} 1230 800 0 0 {name=l118 lab=vbt}
 C {lab_pin.sym} 1270 800 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1270 830 0 0 {name=l120 lab=vss}
-T {Nrdt: dummy follower tail: 4 fins at 2*L off vbt, about 4 uA} 1220 845 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 0 1000 0 0 {name=Nrdp l=20n nfin=4}
+T {Nrdt: dummy follower tail: 64 fins at 2*L off vbt, about 64 uA, above the largest pump current (code 7 at tt), so the follower can supply the dummy node through a one-sided pulse} 1220 845 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 0 1000 0 0 {name=Nrdp l=20n nfin=32}
 C {lab_pin.sym} 20 970 0 0 {name=l121 lab=rd_a}
 C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=vctrl}
 C {lab_pin.sym} 20 1000 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1030 0 0 {name=l124 lab=rd_t}
-T {Nrdp: dummy follower input pair, 4 fins each: weak inversion, so the common mode reaches down to 0.28 V} -30 1045 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 250 1000 0 0 {name=Nrdn l=20n nfin=4}
+T {Nrdp: dummy follower input pair, 32 fins each: about 1 uA a fin, weak inversion, so the common mode reaches the window's bottom with the tail saturated} -30 1045 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 250 1000 0 0 {name=Nrdn l=20n nfin=32}
 C {lab_pin.sym} 270 970 0 0 {name=l125 lab=dum}
 C {lab_pin.sym} 230 1000 0 0 {name=l126 lab=dum}
 C {lab_pin.sym} 270 1000 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 270 1030 0 0 {name=l128 lab=rd_t}
 T {Nrdn: dummy follower input pair, other side (its output, unity gain)} 220 1045 0 0 0.12 0.12 {}
-C {pmos_lvt.sym} 500 1000 0 0 {name=Nrda l=40n nfin=2}
+C {pmos_lvt.sym} 500 1000 0 0 {name=Nrda l=40n nfin=16}
 C {lab_pin.sym} 520 970 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 480 1000 0 0 {name=l130 lab=rd_a}
 C {lab_pin.sym} 520 1000 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 520 1030 0 0 {name=l132 lab=rd_a}
-T {Nrda: dummy follower mirror load, 2 fins at 2*L} 470 1045 0 0 0.12 0.12 {}
-C {pmos_lvt.sym} 750 1000 0 0 {name=Nrdo l=40n nfin=2}
+T {Nrda: dummy follower mirror load, 16 fins at 2*L, for the tail's full current} 470 1045 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 750 1000 0 0 {name=Nrdo l=40n nfin=16}
 C {lab_pin.sym} 770 970 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 730 1000 0 0 {name=l134 lab=rd_a}
 C {lab_pin.sym} 770 1000 0 0 {name=l135 lab=vdd}
@@ -252,10 +252,10 @@ C {cap.sym} 250 1400 0 0 {name=Ccr value=\{1p*cscale\}}
 C {lab_pin.sym} 250 1370 0 0 {name=l155 lab=vbp}
 C {lab_pin.sym} 250 1430 0 0 {name=l156 lab=vdd}
 T {Ccr: compensation of the replica loop (dominant pole at vbp)} 220 1445 0 0 0.12 0.12 {}
-C {cap.sym} 500 1400 0 0 {name=Cdum value=\{0.5p*cscale\}}
+C {cap.sym} 500 1400 0 0 {name=Cdum value=\{10p*cscale\}}
 C {lab_pin.sym} 500 1370 0 0 {name=l157 lab=dum}
 C {lab_pin.sym} 500 1430 0 0 {name=l158 lab=vss}
-T {Cdum: holds the dummy node through a one-sided pulse} 470 1445 0 0 0.12 0.12 {}
+T {Cdum: 10 pF: the follower delivers the pulse current only with 50 to 100 mV across its inputs, so the capacitor carries a 3.3 ns pulse within 20 mV} 470 1445 0 0 0.12 0.12 {}
 C {cap.sym} 750 1400 0 0 {name=Cw_vbt value=\{cwire\}}
 C {lab_pin.sym} 750 1370 0 0 {name=l159 lab=vbt}
 C {lab_pin.sym} 750 1430 0 0 {name=l160 lab=vss}

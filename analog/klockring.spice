@@ -8,7 +8,7 @@
 
 .subckt klockring vdd vss ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl
 Xrefbuf vdd vss ref refi refbuf
-Xpfd    vdd vss refi fb up upb dn dnb pfd
+Xpfd    vdd vss refi fb up upb dn dnb cp_en pfd
 Xcp     vdd vss up upb dn dnb c0 c1 c2 cp_en vctrl cp
 Xlpf    vdd vss vctrl pre_en s0 s1 lpf
 Xvtoi   vdd vss vctrl b0 b1 b2 vdd vbn vbp vtoi

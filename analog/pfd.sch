@@ -6,7 +6,8 @@ S {}
 E {}
 T {pfd: NAND-reset tri-state phase-frequency detector (two compact resettable D=1 flip-flops, a reset NAND and its delay)} 0 -260 0 0 0.3 0.3 {}
 T {Each side is a true single-phase flip-flop with D = 1: x precharges while its clock is low, the clock's rising edge pulls y low and sets it.} 0 -230 0 0 0.15 0.15 {}
-T {rst (the NAND of both states, through three inverters) pulls x low, which lifts y and clears the state about 60 ps after both are set: no dead zone.} 0 -214 0 0 0.15 0.15 {}
+T {rst (the NAND of both states, through two inverters and a NAND with en) pulls x low, which lifts y and clears the state about 60 ps after both are set: no dead zone.} 0 -214 0 0 0.15 0.15 {}
+T {en low holds rst high, so neither flip-flop can be set: up = dn = 0 until en rises, and the first edge of each input after that starts the first comparison.} 0 -166 0 0 0.15 0.15 {}
 T {up comes through a transmission gate and upb through an inverter from the same node, so each pair crosses mid-rail together.} 0 -198 0 0 0.15 0.15 {}
 T {Dynamic nodes hold at most half a reference cycle in lock (2 ns); leakage moves them far less than a threshold in that time.} 0 -182 0 0 0.15 0.15 {}
 C {ipin.sym} 0 -460 0 0 {name=p1 lab=vdd}
@@ -17,6 +18,7 @@ C {opin.sym} 0 -380 0 0 {name=p5 lab=up}
 C {opin.sym} 0 -360 0 0 {name=p6 lab=upb}
 C {opin.sym} 0 -340 0 0 {name=p7 lab=dn}
 C {opin.sym} 0 -320 0 0 {name=p8 lab=dnb}
+C {ipin.sym} 0 -300 0 0 {name=p9 lab=en}
 C {pmos_lvt.sym} 0 0 0 0 {name=Np1r l=20n nfin=2}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rst}
@@ -214,13 +216,13 @@ C {lab_pin.sym} 520 970 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 480 1000 0 0 {name=l130 lab=r2}
 C {lab_pin.sym} 520 1000 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 520 1030 0 0 {name=l132 lab=rst}
-T {Npd3: drives rst (active high) into four gates, 2+2 fins} 470 1045 0 0 0.12 0.12 {}
+T {Npd3: rst = NAND(r2, en), active high into four gates, 2+2 fins} 470 1045 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 750 1000 0 0 {name=Nnd3 l=20n nfin=2}
 C {lab_pin.sym} 770 970 0 0 {name=l133 lab=rst}
 C {lab_pin.sym} 730 1000 0 0 {name=l134 lab=r2}
 C {lab_pin.sym} 770 1000 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 770 1030 0 0 {name=l136 lab=vss}
-T {Nnd3: rst pull-down, 2 fins} 720 1045 0 0 0.12 0.12 {}
+C {lab_pin.sym} 770 1030 0 0 {name=l136 lab=rsn}
+T {Nnd3: rst pull-down, 2 fins, stacked on Nnd4} 720 1045 0 0 0.12 0.12 {}
 C {cap.sym} 1000 1000 0 0 {name=Cw_ar value=\{cwire\}}
 C {lab_pin.sym} 1000 970 0 0 {name=l137 lab=ar}
 C {lab_pin.sym} 1000 1030 0 0 {name=l138 lab=vss}
@@ -281,3 +283,19 @@ C {cap.sym} 0 1600 0 0 {name=Cw_rst value=\{cwire\}}
 C {lab_pin.sym} 0 1570 0 0 {name=l165 lab=rst}
 C {lab_pin.sym} 0 1630 0 0 {name=l166 lab=vss}
 T {Cw_rst: wire load of the local net rst} -30 1645 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 250 1600 0 0 {name=Npd4 l=20n nfin=2}
+C {lab_pin.sym} 270 1570 0 0 {name=l167 lab=vdd}
+C {lab_pin.sym} 230 1600 0 0 {name=l168 lab=en}
+C {lab_pin.sym} 270 1600 0 0 {name=l169 lab=vdd}
+C {lab_pin.sym} 270 1630 0 0 {name=l170 lab=rst}
+T {Npd4: en low: holds rst high (PFD in reset); 2 fins} 220 1645 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 500 1600 0 0 {name=Nnd4 l=20n nfin=2}
+C {lab_pin.sym} 520 1570 0 0 {name=l171 lab=rsn}
+C {lab_pin.sym} 480 1600 0 0 {name=l172 lab=en}
+C {lab_pin.sym} 520 1600 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 520 1630 0 0 {name=l174 lab=vss}
+T {Nnd4: en high: the NAND's lower pull-down, 2 fins; it slows only the fall of rst, which re-arms the flip-flops} 470 1645 0 0 0.12 0.12 {}
+C {cap.sym} 750 1600 0 0 {name=Cw_rsn value=\{cwire\}}
+C {lab_pin.sym} 750 1570 0 0 {name=l175 lab=rsn}
+C {lab_pin.sym} 750 1630 0 0 {name=l176 lab=vss}
+T {Cw_rsn: wire load of the local net rsn} 720 1645 0 0 0.12 0.12 {}

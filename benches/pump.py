@@ -53,6 +53,9 @@ VDD_TYPICAL = 0.70              # supply at which model/design.py states the win
 TARGET_HZ = 4.5e9               # the oscillator frequency whose gain and lock voltage set the spur
 START_BAND = 5                  # band that held 4.5 GHz at Vmid at the typical corner: the search starts here
 KVCO_STEP = 0.020               # the gain pair sits this far either side of the lock voltage
+DUMMY_PULSE = 3.3e-9            # one-sided pulse of the dummy deck: the first pulse of a release far from lock
+DUMMY_UP, DUMMY_DN = 2e-9, 30e-9
+DUMMY_AFTER = 20e-9
 
 
 def sources(vdd, **levels):
@@ -98,6 +101,45 @@ def leak_deck(head, vdd):
              f"dc vc {design.VCTRL_BOTTOM} {design.VCTRL_TOP} 0.02", "wrdata leak_off.dat i(vc)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def dummy_deck(head, vdd):
+    """The pump at its largest code, vctrl held at Vmid: one long up pulse, then one long down pulse."""
+    width, edge = DUMMY_PULSE, 20e-12
+    vmid = design.presets(vdd)[1]
+
+    def pulse(start, high):
+        low, top = (0, vdd) if high else (vdd, 0)
+        return (f"PWL(0 {low} {start:.6g} {low} {start + edge:.6g} {top} {start + width:.6g} {top} "
+                f"{start + width + edge:.6g} {low})")
+    lines = ["* pump: the dummy node through a long one-sided pulse, code 7", *head,
+             "Vdd vdd 0 {vdd}", f"Vc vctrl 0 {vmid:.4g}",
+             *sources(vdd, c0=1, c1=1, c2=1, en=1),
+             f"Vup up_s 0 {pulse(DUMMY_UP, True)}\nRup up_s up 1k", f"Vupb upb_s 0 {pulse(DUMMY_UP, False)}\nRupb upb_s upb 1k",
+             f"Vdn dn_s 0 {pulse(DUMMY_DN, True)}\nRdn dn_s dn 1k", f"Vdnb dnb_s 0 {pulse(DUMMY_DN, False)}\nRdnb dnb_s dnb 1k",
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", *wire("up", "upb", "dn", "dnb", "vctrl"),
+             f".tran 2p {DUMMY_DN + width + DUMMY_AFTER:.6g} 0 2p",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata dummy.dat v(xcp.dum) v(vctrl)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dummy_figures(folder):
+    """Largest movement of the dummy node from its idle level, from each pulse's start to DUMMY_AFTER past its end."""
+    data = measure.read_wrdata(folder / "dummy.dat")
+    t, dum, vctrl = data["time"], data["v(xcp.dum)"], data["v(vctrl)"]
+    idle = t < DUMMY_UP
+    if idle.sum() < 10:
+        raise measure.MeasurementError("no idle samples before the first pulse")
+    rest = float(measure.np.mean(dum[idle]))
+    steps = []
+    for start in (DUMMY_UP, DUMMY_DN):
+        span = (t >= start) & (t <= start + DUMMY_PULSE + DUMMY_AFTER)
+        if span.sum() < 10:
+            raise measure.MeasurementError(f"no samples after the pulse at {start:g} s")
+        steps.append(float(measure.np.max(measure.np.abs(dum[span] - rest))))
+    return {"dummy_offset_mv": abs(rest - float(measure.np.mean(vctrl[idle]))) * 1e3,
+            "dummy_step_mv": max(steps) * 1e3}
 
 
 def load_lines():
@@ -194,7 +236,7 @@ def lock_deck(head, vdd, band, vlock, bias):
              "* V-to-I's enable rises at 0.1 ns, and the ring starts from its kick, as in the vco bench",
              f"Vven ven_s 0 PWL(0 0 0.1n 0 0.12n {vdd:.4g})\nRven ven_s ven 1k",
              "Xrefbuf vdd 0 ref refi refbuf", "Xfbdrv vdd 0 fbd fb refbuf",
-             "Xpfd vdd 0 refi fb up upb dn dnb pfd",
+             "Xpfd vdd 0 refi fb up upb dn dnb en pfd",
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
              "Xvtoi vdd 0 vctrl b0 b1 b2 ven vbn vbp vtoi",
              "Xring vdd 0 vbn vbp " + " ".join(vco.NODES) + " ring", *vco.load_lines(),
