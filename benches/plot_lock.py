@@ -1,8 +1,9 @@
 """Plot a loop run's lock transient (vctrl and the phase error at each reference edge) to a PNG.
 
-Usage: python3 benches/plot_lock.py RUN_FOLDER OUT.png [TITLE]   (RUN_FOLDER holds loop.dat)
+Usage: python3 benches/plot_lock.py RUN_FOLDER OUT.png [TITLE]   (RUN_FOLDER holds loop.dat and loop.json)
 """
 
+import json
 import sys
 from pathlib import Path
 
@@ -11,24 +12,27 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.loop import T_RELEASE, figures  # noqa: E402
+from benches.loop import figures  # noqa: E402
 from model import measure  # noqa: E402
 
 
 def main(folder, out, title="klockring lock transient"):
     data = measure.read_wrdata(Path(folder) / "loop.dat")
+    run = json.loads((Path(folder) / "loop.json").read_text())
     vdd = float(data["v(xdut.refi)"].max())
-    values, errors, ref = figures(data, vdd)
+    values, errors, times = figures(data, vdd, run["release_s"], run["tau_s"])
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    top.plot(data["time"] * 1e9, data["v(vctrl)"], lw=0.8)
-    top.axvline(T_RELEASE * 1e9, color="grey", ls=":")
+    top.plot((data["time"] - run["release_s"]) * 1e9, data["v(vctrl)"], lw=0.8)
+    top.axvline(0, color="grey", ls=":")
     top.set_ylabel("vctrl (V)")
     top.set_title(title)
-    bottom.plot(ref * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
+    bottom.plot(times * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
     bottom.set_ylabel("fb - ref at each reference edge (ps)")
-    bottom.set_xlabel("time (ns)")
-    bottom.text(0.98, 0.9, f"hold {values['hold_ps']:.2f} ps, static error {values['spe_ps']:.1f} ps",
-                transform=bottom.transAxes, ha="right")
+    bottom.set_xlabel("time after the release (ns)")
+    text = f"tail {values['tail_ps']:.2f} ps"
+    if "hold_ps" in values:
+        text += f", hold {values['hold_ps']:.2f} ps, static error {values['spe_ps']:.1f} ps"
+    bottom.text(0.98, 0.9, text, transform=bottom.transAxes, ha="right")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     fig.tight_layout()

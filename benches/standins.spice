@@ -1,6 +1,7 @@
-* Behavioural stand-ins for klockring's blocks, used only by the loop bench while the transistor
-* loop was brought up one block at a time (`python3 benches/loop.py --standins ...`). Each has the
-* ports of the block it replaces and a name ending in _standin. None of them is part of the IP.
+* Behavioural stand-ins for klockring's blocks, used by the loop bench: the oscillator and divider
+* in the settling run of the two-run form, fitted to the corner's calibration, and any block while
+* the loop is brought up (`python3 benches/loop.py --standins ...`). Each has the ports of the block
+* it replaces and a name ending in _standin. None of them is part of the IP.
 * Their figures are plan values (architecture, "Design point and budgets"), overridable by .param.
 
 .param sb_f0 = 2.36e9        $ band 0 at mid-window, Hz; each band up by sb_ratio
@@ -54,7 +55,7 @@ Adiv dclk dfb fdiv
 Adac [dfb] [fb] dac
 .model adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
 .model fdiv d_fdiv(div_factor=sb_ndiv high_cycles={sb_ndiv/2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-.model dac dac_bridge(out_low=0 out_high=0.7 t_rise=20e-12 t_fall=20e-12)
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
 .ends divider_standin
 
 * Tri-state PFD: two flip-flops reset together 50 ps after both are set.
@@ -71,7 +72,7 @@ Adac [up_d upb_d dn_d dnb_d] [up upb dn dnb] dac
 .model pulldown d_pulldown(load=1e-15)
 .model dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model and d_and(rise_delay=50e-12 fall_delay=1e-12)
-.model dac dac_bridge(out_low=0 out_high=0.7 t_rise=10e-12 t_fall=10e-12)
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
 .ends pfd_standin
 
 * Pump: sb_iu*(8 + code) into vctrl while up, out while dn, nothing unless en.

@@ -359,3 +359,59 @@ def worst_offset(levels, targets):
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
         raise MeasurementError("a level or target is not finite")
     return float(np.max(np.abs(a - b)))
+
+
+class Tail:
+    """A settling fit: errors = final + amplitude * exp(-(t - t_end) / tau) over the fitted window."""
+
+    def __init__(self, amplitude, final, tau, moved):
+        self.amplitude, self.final, self.tau, self.moved = amplitude, final, tau, moved
+        self.tail = max(abs(amplitude), moved)
+
+
+def settling_tail(times, errors, tau, t_from, spread=2.0):
+    """How far a settling record has still to move, from a one-pole fit of its end.
+
+    TIMES and ERRORS are the record (s); the fit takes the points from T_FROM on, with the time
+    constant free within TAU / SPREAD to TAU * SPREAD. The tail is the larger of the fitted amplitude
+    still to come at the last point and the record's own movement over the fitted time constant
+    before it, so a time constant guessed short cannot hide what is left.
+    """
+    from scipy.optimize import minimize_scalar
+
+    t, e = _series(times, errors)
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("record times must rise strictly")
+    if not (math.isfinite(tau) and tau > 0 and spread > 1):
+        raise MeasurementError(f"the time constant {tau!r} must be positive and the spread above 1")
+    window = t >= t_from
+    tw, ew = t[window], e[window]
+    if len(tw) < 6 or tw[-1] - tw[0] < tau / spread:
+        raise MeasurementError("the fitted window holds under six points or under the shortest time constant")
+    t_end = tw[-1]
+
+    def solve(log_tau):
+        basis = np.column_stack([np.ones_like(tw), np.exp(-(tw - t_end) / math.exp(log_tau))])
+        coefficients, *_ = np.linalg.lstsq(basis, ew, rcond=None)
+        return coefficients, float(np.sum((basis @ coefficients - ew) ** 2))
+
+    best = minimize_scalar(lambda x: solve(x)[1], bounds=(math.log(tau / spread), math.log(tau * spread)),
+                           method="bounded", options={"xatol": 1e-4})
+    fitted = math.exp(best.x)
+    (final, amplitude), _ = solve(best.x)
+    if t_end - fitted < t[0]:
+        raise MeasurementError("the record is shorter than the fitted time constant")
+    moved = abs(e[-1] - float(np.interp(t_end - fitted, t, e)))
+    return Tail(float(amplitude), float(final), fitted, moved)
+
+
+def step_error_pct(model_errors, transistor_errors, step):
+    """Largest difference of two responses to one step, sample by sample, in % of the step."""
+    m, x = np.asarray(model_errors, dtype=float), np.asarray(transistor_errors, dtype=float)
+    if m.ndim != 1 or m.shape != x.shape or len(m) < 2:
+        raise MeasurementError(f"the responses must be 1-D, of one length and two samples or more, not {m.shape} and {x.shape}")
+    if not (np.all(np.isfinite(m)) and np.all(np.isfinite(x))):
+        raise MeasurementError("a response holds a non-finite value")
+    if not (math.isfinite(step) and step != 0):
+        raise MeasurementError(f"the step {step!r} must be finite and not zero")
+    return float(np.max(np.abs(m - x)) / abs(step) * 100)
