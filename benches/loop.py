@@ -36,7 +36,7 @@ TEN_CYCLE_ERROR = 0.2e-9  # its start error
 # cell's p input: the models' gate-tunneling current (igcmod) on that gate; a copy of the FF cards
 # with igcmod = 0 ran the same deck at 2 ps. So cold runs take 1.5 ps.
 STEP_WARM, STEP_COLD = 2e-12, 1.5e-12
-STEP_STANDINS = 2e-12
+STEP_STANDINS = 1.5e-12   # at 2 ps the stand-ins' bridges stopped ngspice at a reference edge (ss)
 
 
 def bits(value, width):
@@ -374,14 +374,15 @@ def ten_cycles(includes, vdd, ndiv, cal, folder, step, bias):
 
 
 def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=None, step=STEP_WARM,
-                    settle=None, calibration=None, standins=(), allow_two_runs=True):
+                    settle=None, calibration=None, standins=(), form=None):
     """Calibration, then the whole loop from the preset tap nearest the lock voltage, to a settled lock.
 
     START_ERROR None: START_ERROR in the direction of the drift that the tap's offset from the lock
-    voltage gives (a tap below it runs slow, so fb lags). SETTLE None: the model's run length; where
-    that exceeds SETTLE_MAX and ALLOW_TWO_RUNS, the specification's two-run form: the settling run
-    with the oscillator and divider as behavioural stand-ins fitted to calibration, then ten
-    reference cycles on transistors alone, started in lock.
+    voltage gives (a tap below it runs slow, so fb lags). SETTLE None: the model's run length. FORM
+    None: every block in transistors where the model's run length is at most SETTLE_MAX, else the
+    specification's two-run form ("two runs"): the settling run with the oscillator and divider as
+    behavioural stand-ins fitted to calibration, then ten reference cycles on transistors alone,
+    started in lock.
     """
     folder = Path(folder)
     cal = calibration or calibrate(includes, vdd, ndiv, folder)
@@ -390,13 +391,14 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
     tau = Loop(icp, cal.kvco_hz_per_v, ndiv, filt).slow_time_constant()
     if start_error is None:
         start_error = math.copysign(START_ERROR, cal.lock_v - cal.tap_v)
-    needed = None
-    if settle is None:
-        needed, settle = settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error)
-    form, run_step, params = "transistors", step, ""
-    if needed is not None and needed > SETTLE_MAX and allow_two_runs and not standins:
-        form, standins, run_step = "two runs", OSCILLATOR, STEP_STANDINS
-        settle = min(needed, 2 * SETTLE_MAX)
+    needed, planned = settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error)
+    if form is None:
+        form = "two runs" if needed > SETTLE_MAX and not standins else "transistors"
+    run_step, params = step, ""
+    if form == "two runs":
+        standins, run_step = OSCILLATOR, STEP_STANDINS
+        planned = min(needed, 2 * SETTLE_MAX)
+    settle = settle or planned
     if standins:
         params = standin_params(cal, vdd, ndiv)
     bias = pump_bias(includes, vdd, cal.code, cal.tap_v, folder) if "cp" not in standins else None
@@ -415,8 +417,7 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
                                        f"({errors[0] * 1e9:.3f} ns)")
     values["pfd_first_ns"] = compared * 1e9
     (folder / "loop.json").write_text(json.dumps({"release_s": release, "tau_s": tau, "form": form, "figures": values}))
-    if needed is not None:
-        values["settle_model_ns"] = needed * 1e9
+    values["settle_model_ns"] = needed * 1e9
     ten = {}
     if form == "two runs":
         ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step, pump_bias(includes, vdd, cal.code, cal.lock_v, folder))
@@ -452,6 +453,7 @@ def main():
     parser.add_argument("--settle", type=float, help="development only: run length after the release, s")
     parser.add_argument("--ndiv", type=int, default=18)
     parser.add_argument("--power", action="store_true", help="the power bench: start in lock, average ten cycles")
+    parser.add_argument("--form", choices=("transistors", "two runs"), help="development only: force the run's form")
     args = parser.parse_args()
     standins = tuple(name for name in args.standins.split(",") if name)
     if args.header:
@@ -470,7 +472,7 @@ def main():
             values = {"band": cal.band, "code": cal.code, **values}
         else:
             run = transistor_loop(includes, vdd, rscale, cscale, folder, args.ndiv, step=step, settle=args.settle,
-                                  standins=standins)
+                                  standins=standins, form=args.form)
             values = {"band": run.band, "code": run.code, "kvco_ghz_per_v": run.kvco_hz_per_v / 1e9,
                       "icp_ua": run.icp_a * 1e6, "lock_v": run.lock_v, "tap_v": run.tap_v,
                       "two_run_form": int(run.form == "two runs"), **run.figures, **run.ten_cycles}

@@ -1,36 +1,4 @@
-"""The PFD, charge pump and loop filter bench: pump matching, leakage, preset, oscillator gain and spur.
-
-Signoff runs this as the `pump` bench at each corner, with the cells pfd, cp, lpf, refbuf, vtoi,
-ring_stage and d2s (the ring itself is analog/ring.spice, included by path). Plain ngspice decks, each
-written into $SIGNOFF_DIR:
-
-- pump_dc: the pump alone, vctrl held by a bench source and swept over the control window, the
-  switch inputs held through 1 kohm; up on then down on, at every code 0 to 7. Figures:
-  window_mismatch_pct (worst |Iup - Idn| over their mean, every code, over the window) and
-  icp_codeK_ua (mean of up and down at Vmid).
-- pump_leak: pump (enabled, switches idle) and filter (preset off) on vctrl, swept over the window;
-  then the pump disabled. Figures: leak_na (worst magnitude, enabled and idle), leak_spe_ps
-  (leak_na / Icp at code 0 x Tref, the static phase error it costs), leak_en_off_na.
-- pump_preset: the filter's preset, pump off, vctrl loaded with the V-to-I's input device: s1 s0 =
-  01 (V1, from Vmid), 10 (V2), 00 (Vmid, s1 falling), 11 (Vmid). Figures: preset_v1, preset_v2,
-  preset_vmid, preset_vmid11 (volts at vctrl), preset_err_mv (worst distance from the ladder's tap,
-  the design constant scaled to the corner's supply) and preset_settle_ns (the longest of the steps
-  from V1, V2 and Vmid, to within 1 mV).
-- vco_bK_vmid, vco_lo, vco_hi: the V-to-I and ring (as the vco bench builds them, with its deck
-  functions) at Vmid in the bands around the one that held 4.5 GHz at typical, until the band whose
-  Vmid frequency is nearest 4.5 GHz is found; then in that band at the lock voltage -+ 20 mV (the
-  pair taken again once about a better lock voltage if the first guess was more than 10 mV off).
-  Figures: band_lock, vctrl_lock_v, kvco_ghz_per_v (secant of the pair).
-- pump_lock: reference and feedback at 250 MHz in phase, each from a pulse source with 20 ps edges
-  through 100 ohm and a refbuf (the fb one stands for the divider's output stage), into the PFD,
-  pump (code 4) and filter; vctrl drives the V-to-I in the lock band, which drives the ring, whose
-  stage 0 drives the D2S. The filter starts at the lock voltage. Figures: reset_ps (up and dn pulse
-  width), pair_skew_ps (worst mid-rail crossing offset within the up/upb and dn/dnb pairs),
-  refbuf_delay_ps, ripple_mv (peak to peak of vctrl over the last cycles), ripple_fund_uv (vctrl's
-  tone at fref) and spur_dbc (narrowband FM: 20 log10(Kvco * tone / (2 fref)), Kvco from this run).
-
-Every net between blocks carries 4*cwire. The run exits non-zero when a simulation or a measurement fails.
-"""
+"""The PFD, charge pump and loop filter bench at one corner, as signoff's `pump` bench."""
 
 import sys
 from pathlib import Path
@@ -44,12 +12,12 @@ from model import design, measure  # noqa: E402
 TREF = 1 / design.FREF_HZ
 LOCK_CODE = 4                   # pump code of the lock deck (c2 high), and of the pump's bias point that starts it
 CODES = range(design.PUMP_CODES)
-SWEEP = (round(design.VCTRL_BOTTOM - 0.02, 3), round(design.VCTRL_TOP + 0.02, 3), 0.01)   # vctrl sweep, volts: the window and 20 mV more each side
 CYCLES = 16                     # reference cycles of the lock run (the filter starts at the lock voltage)
 LAST = 8                        # the last cycles, judged for ripple
 PRESET_PHASE = 150e-9           # each preset step lasts this long
-PRESET_STEPS = [(0, 1, "v1", design.V1), (1, 0, "v2", design.V2), (0, 0, "vmid", design.VMID), (1, 1, "vmid11", design.VMID)]
-VDD_TYPICAL = 0.70              # supply at which model/design.py states the window; the ladder's taps scale with vdd
+PRESET_STEPS = [(0, 1, "v1", "v1"), (1, 0, "v2", "v2"), (0, 0, "vmid", "vmid"), (1, 1, "vmid11", "vmid")]
+PRESET_BAND = 4                 # band of the V-to-I that loads vctrl in the preset deck
+SPUR_OFFSET = 45e-12            # fb lags ref by the static phase error budget in the lock deck
 TARGET_HZ = 4.5e9               # the oscillator frequency whose gain and lock voltage set the spur
 START_BAND = 5                  # band that held 4.5 GHz at Vmid at the typical corner: the search starts here
 KVCO_STEP = 0.020               # the gain pair sits this far either side of the lock voltage
@@ -70,24 +38,33 @@ def wire(*nets):
     return [f"Cw_{net} {net} 0 {{4*cwire}}" for net in nets]
 
 
+def sweep(vdd):
+    """vctrl sweep, volts: the window at this supply and 20 mV more each side."""
+    bottom, top = design.window(vdd)
+    return round(bottom - 0.02, 3), round(top + 0.02, 3), 0.01
+
+
 def dc_deck(head, vdd):
+    """Up then down current into a held vctrl over the window, every code."""
     lines = ["* pump: up and down currents over the control window, every code", *head,
              "Vdd vdd 0 {vdd}", "Vc vctrl 0 0.38",
              *sources(vdd, up=0, upb=1, dn=0, dnb=1, c0=0, c1=0, c2=0, en=1),
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", *wire("up", "upb", "dn", "dnb", "vctrl"),
              ".control", "set wr_singlescale", "set wr_vecnames"]
+    start, stop, step = sweep(vdd)
     for code in CODES:
         lines += [f"alter vc{k} dc = {vdd * ((code >> k) & 1):.4g}" for k in range(3)]
-        lines += [f"alter vup dc = {vdd:.4g}", "alter vupb dc = 0", f"dc vc {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+        lines += [f"alter vup dc = {vdd:.4g}", "alter vupb dc = 0", f"dc vc {start} {stop} {step}",
                   f"wrdata up{code}.dat i(vc)",
                   "alter vup dc = 0", f"alter vupb dc = {vdd:.4g}", f"alter vdn dc = {vdd:.4g}", "alter vdnb dc = 0",
-                  f"dc vc {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", f"wrdata dn{code}.dat i(vc)",
+                  f"dc vc {start} {stop} {step}", f"wrdata dn{code}.dat i(vc)",
                   "alter vdn dc = 0", f"alter vdnb dc = {vdd:.4g}"]
     lines += ["echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def leak_deck(head, vdd):
+    """Leakage into a held vctrl: pump enabled and idle, then disabled; the filter's preset off."""
     lines = ["* pump: leakage into vctrl, pump idle and off, preset off", *head,
              "Vdd vdd 0 {vdd}", "Vc vctrl 0 0.38",
              *sources(vdd, up=0, upb=1, dn=0, dnb=1, c0=0, c1=0, c2=0, en=1, pre_en=0, s0=0, s1=0),
@@ -96,9 +73,9 @@ def leak_deck(head, vdd):
              "* a first guess for the reference loop: at ff, 125 C the first Newton step met a singular matrix at x0",
              ".nodeset v(xcp.x0)={vdd/2} v(xcp.half)={vdd/2}",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"dc vc {design.VCTRL_BOTTOM} {design.VCTRL_TOP} 0.02", "wrdata leak_idle.dat i(vc)",
+             "dc vc {:.4g} {:.4g} 0.02".format(*design.window(vdd)), "wrdata leak_idle.dat i(vc)",
              "alter ven dc = 0",
-             f"dc vc {design.VCTRL_BOTTOM} {design.VCTRL_TOP} 0.02", "wrdata leak_off.dat i(vc)",
+             "dc vc {:.4g} {:.4g} 0.02".format(*design.window(vdd)), "wrdata leak_off.dat i(vc)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -142,12 +119,14 @@ def dummy_figures(folder):
             "dummy_step_mv": max(steps) * 1e3}
 
 
-def load_lines():
-    """vctrl's next stage: the V-to-I's input device (2 fins at L = 40 nm) with its drain at vdd."""
-    return ["Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2"]
+def load_lines(vdd):
+    """vctrl's next stage: the V-to-I itself, enabled in PRESET_BAND (its outputs unloaded)."""
+    band = {f"b{k}": (PRESET_BAND >> k) & 1 for k in range(3)}
+    return [*sources(vdd, **band, ven=1), "Xvtoi vdd 0 vctrl b0 b1 b2 ven vbn vbp vtoi", *wire("b0", "b1", "b2", "ven", "vbn", "vbp")]
 
 
 def preset_deck(head, vdd):
+    """The filter's preset stepped through V1, V2, Vmid (s1 falling) and Vmid (11), pump off."""
     p, e = PRESET_PHASE, 20e-12
 
     def pwl(bit):
@@ -166,8 +145,8 @@ def preset_deck(head, vdd):
              *sources(vdd, up=0, upb=1, dn=0, dnb=1, c0=0, c1=0, c2=1, en=0, pre_en=1),
              f"Vs1 s1_s 0 {pwl(0)}\nRs1 s1_s s1 1k", f"Vs0 s0_s 0 {pwl(1)}\nRs0 s0_s s0 1k",
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
-             *load_lines(), *wire("up", "upb", "dn", "dnb", "vctrl", "s0", "s1", "pre_en", "c0", "c1", "c2", "en"),
-             f".ic v(vctrl)={design.VMID} v(xlpf.z)={design.VMID}",
+             *load_lines(vdd), *wire("up", "upb", "dn", "dnb", "vctrl", "s0", "s1", "pre_en", "c0", "c1", "c2", "en"),
+             f".ic v(vctrl)={design.presets(vdd)[1]:.4g} v(xlpf.z)={design.presets(vdd)[1]:.4g}",
              f".tran 0.1n {len(PRESET_STEPS) * p:.4g} 0 0.1n",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata preset.dat v(vctrl)",
              "echo RUN_COMPLETE", ".endc", ".end"]
@@ -194,10 +173,11 @@ def vco_frequency(head, vdd, folder, band, vctrl, name):
 def oscillator_gain(head, vdd, folder):
     """Band nearest TARGET_HZ at Vmid (searched from START_BAND), then Kvco and the lock voltage there."""
     seen = {}
+    v1, vmid, v2 = design.presets(vdd)
 
     def at_mid(band):
         if band not in seen:
-            seen[band] = vco_frequency(head, vdd, folder, band, design.VMID, f"vco_b{band}_vmid")
+            seen[band] = vco_frequency(head, vdd, folder, band, vmid, f"vco_b{band}_vmid")
         return seen[band]
     band = START_BAND
     step = 1 if at_mid(band) < TARGET_HZ else -1
@@ -206,7 +186,7 @@ def oscillator_gain(head, vdd, folder):
         if (at_mid(band) - TARGET_HZ) * step >= 0:
             break
     band = min(seen, key=lambda b: abs(seen[b] - TARGET_HZ))
-    guess = design.VMID + (TARGET_HZ - seen[band]) / (1.1 * TARGET_HZ)   # architecture: Kvco = 1.1 f per volt
+    guess = vmid + (TARGET_HZ - seen[band]) / (1.1 * TARGET_HZ)   # architecture: Kvco = 1.1 f per volt
     for attempt in range(2):
         volts = [guess - KVCO_STEP, guess + KVCO_STEP]
         freqs = [vco_frequency(head, vdd, folder, band, v, f"vco_{side}{attempt}") for v, side in zip(volts, ("lo", "hi"))]
@@ -216,7 +196,7 @@ def oscillator_gain(head, vdd, folder):
         guess = lock
     else:
         raise measure.MeasurementError(f"the lock voltage did not settle: {guess:.4f} V then {lock:.4f} V")
-    if not design.V1 <= lock <= design.V2:
+    if not v1 <= lock <= v2:
         raise measure.MeasurementError(f"band {band} holds {TARGET_HZ / 1e9:g} GHz at {lock:.3f} V, outside V1..V2")
     for b, f in sorted(seen.items()):
         print(f"f_b{b}_vmid_ghz = {f / 1e9:.6g}")
@@ -224,12 +204,14 @@ def oscillator_gain(head, vdd, folder):
 
 
 def lock_deck(head, vdd, band, vlock, bias):
+    """PFD, pump and filter into the V-to-I and ring from real edges, fb SPUR_OFFSET late: the spur."""
     edge, start = 20e-12, 1e-9
-    clock = f"PULSE(0 {vdd} {start} {edge} {edge} {TREF / 2 - edge:.6g} {TREF:.6g})"
+    clock = "PULSE(0 {} {{:.6g}} {} {} {:.6g} {:.6g})".format(vdd, edge, edge, TREF / 2 - edge, TREF)
     bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
     lines = ["* pump: PFD, pump and filter with reference and feedback in phase at 250 MHz, into the V-to-I and ring", *head,
              f".include \"{vco.RING}\"", "Vdd vdd 0 {vdd}",
-             f"Vref ref_s 0 {clock}\nRref ref_s ref 100", f"Vfb fb_s 0 {clock}\nRfb fb_s fbd 100",
+             f"Vref ref_s 0 {clock.format(start)}\nRref ref_s ref 100",
+             f"Vfb fb_s 0 {clock.format(start + SPUR_OFFSET)}\nRfb fb_s fbd 100",
              *sources(vdd, **{f"c{k}": (LOCK_CODE >> k) & 1 for k in range(3)}, en=1, pre_en=0, s0=0, s1=0, **bits),
              "* No operating point (uic), as in the loop bench: the supply, the filter at the lock voltage, the",
              "* ring's kick and the pump's bias nodes (from the pump's own operating point) start by .ic; the",
@@ -267,8 +249,9 @@ def dc_figures(folder, vdd):
             raise measure.MeasurementError("the up and down sweeps differ in length")
         # current that the pump pushes into vctrl flows into the bench source's + terminal
         up, dn = i_up, -i_dn
-        worst = max(worst, measure.window_mismatch_pct(v, up, dn, design.VCTRL_BOTTOM, design.VCTRL_TOP))
-        mid = (float(measure.np.interp(design.VMID, v, up)) + float(measure.np.interp(design.VMID, v, dn))) / 2
+        worst = max(worst, measure.window_mismatch_pct(v, up, dn, *design.window(vdd)))
+        vmid = design.presets(vdd)[1]
+        mid = (float(measure.np.interp(vmid, v, up)) + float(measure.np.interp(vmid, v, dn))) / 2
         figures[f"icp_code{code}_ua"] = mid * 1e6
     figures["window_mismatch_pct"] = worst
     return figures
@@ -294,7 +277,7 @@ def preset_figures(folder, vdd):
         level = float(measure.np.interp(end - 1e-9, t, v))
         figures[f"preset_{name}"] = level
         levels.append(level)
-        taps.append(target * vdd / VDD_TYPICAL)
+        taps.append(design.LADDER_FRACTIONS[target] * vdd)
         if k < 3:                                      # the steps from Vmid (the start), V1 and V2
             keep = t <= end
             settles.append(measure.settle_time(t[keep], v[keep], k * p, 1e-3))
@@ -345,6 +328,8 @@ def main():
         figures.update(leak_figures(folder, figures["icp_code0_ua"]))
         ngrun.run(preset_deck(head, vdd), folder, "pump_preset")
         figures.update(preset_figures(folder, vdd))
+        ngrun.run(dummy_deck(head, vdd), folder, "pump_dummy")
+        figures.update(dummy_figures(folder))
         gain = oscillator_gain(head, vdd, folder)
         figures.update(gain)
         bias = loop.pump_bias(head, vdd, LOCK_CODE, folder)
