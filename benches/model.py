@@ -28,7 +28,7 @@ KICK_CHARGE = 0.05e-15          # C: about 1 % of the node's charge swing, small
 KICK_WIDTH = 4e-12              # s: base of the triangular kick, under 2 % of the cycle
 KICK_SETTLE = 2.5               # cycles after a kick before its phase shift is read
 ISF_START = 2.5e-9              # s: the ring and its bias settle from the start-up kick within this
-ISF_STEP = 0.25e-12             # s: largest step of the kick runs, the same in both
+ISF_STEP = 0.5e-12              # s: largest step of the kick runs, the same in both (0.25 ps moved Gamma by 0.5 %)
 HARMONICS = 8                   # Fourier terms of the sensitivity fit
 KICK_OPTIONS = ".options reltol=1e-5 vntol=1e-7 abstol=1e-14"
 
@@ -54,7 +54,7 @@ def kick_times(period):
 
 
 def kick_source(period, charge, node="o0p"):
-    """Triangular kicks into o0p; a CHARGE of 0 keeps the same breakpoints, so both runs take the same steps."""
+    """Triangular kicks into NODE; a CHARGE of 0 keeps the same breakpoints, so both runs take the same steps."""
     peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
     for t in kick_times(period):
@@ -90,52 +90,9 @@ def tuning_deck(head, vdd, band, vctrl):
     return "\n".join(lines) + "\n"
 
 
-class Tuning:
-    """Frequencies of the transistor oscillator at the ladder's taps, each band measured once, two at a time."""
-
-    def __init__(self, head, vdd, folder, pool):
-        self.head, self.vdd, self.folder, self.pool = head, vdd, folder, pool
-        self.taps = design.presets(vdd)
-        self.jobs = {}
-
-    def start(self, band, tap):
-        key = (band, tap)
-        if key not in self.jobs:
-            volts = self.taps[tap]
-            sub = self.folder / f"tune_b{band}_t{tap}"
-            self.jobs[key] = self.pool.submit(self._run, band, volts, sub)
-        return self.jobs[key]
-
-    def _run(self, band, volts, sub):
-        ngrun.run(tuning_deck(self.head, self.vdd, band, volts), sub, "tune")
-        return vco.point_figures(sub / "point.dat", vco.SETTLE)["f"]
-
-    def freq(self, band, tap):
-        return self.start(band, tap).result()
-
-    def curve(self, band):
-        return list(self.taps), [self.freq(band, tap) for tap in range(3)]
-
-
-def band_search(tuning, target):
-    """The band nearest TARGET at Vmid among those whose V1..V2 span holds it (None when none does)."""
-    mids = {band: tuning.freq(band, 1) for band in range(design.BANDS)}
-    order = sorted(mids, key=lambda b: abs(mids[b] - target))[:2]
-    for band in order:
-        tuning.start(band, 0), tuning.start(band, 2)
-    for band in order:
-        if tuning.freq(band, 0) <= target <= tuning.freq(band, 2):
-            return band
-    return None
-
-
-def gain_calibration(tuning, band, ndiv):
-    """The pump code from the V1 and V2 counts, as the logic sets it (without the count's quantisation)."""
-    f1, f2 = tuning.freq(band, 0), tuning.freq(band, 2)
-    dcount = design.CAL_M * (f2 - f1) / (ndiv * design.FREF_HZ)
-    if not dcount > 0:
-        raise measure.MeasurementError(f"band {band} does not tune upwards from V1 to V2")
-    return min(max(round(design.CAL_K / dcount) - 8, 0), design.PUMP_CODES - 1)
+def tune(head, vdd, band, volts, folder):
+    ngrun.run(tuning_deck(head, vdd, band, volts), folder, "tune")
+    return vco.point_figures(folder / "point.dat", vco.SETTLE)["f"]
 
 
 def lock_point(volts, freqs, target):
@@ -344,7 +301,7 @@ def pfd_deck(head, vdd, code, vctrl, bias):
     lines = [f"* model: PFD pulses in lock, code {code}", *head, f"Vdd vdd 0 {vdd:.4g}",
              f"Vref ref_s 0 {clock}\nRref ref_s ref 100", f"Vfb fb_s 0 {clock}\nRfb fb_s fbd 100",
              *vco.sources(vdd, en=1, pre_en=0, s0=0, s1=0, **bits),
-             "Xrefbuf vdd 0 ref refi refbuf", "Xfbbuf vdd 0 fbd fb refbuf", "Xpfd vdd 0 refi fb up upb dn dnb pfd",
+             "Xrefbuf vdd 0 ref refi refbuf", "Xfbbuf vdd 0 fbd fb refbuf", "Xpfd vdd 0 refi fb up upb dn dnb en pfd",
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
              "Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2",
              *vco.wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl"),
@@ -395,16 +352,13 @@ def divider_jitter(folder, log):
 
 def measure_corner(head, corner, folder):
     vdd = corner["vdd"]
+    taps = design.presets(vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        tuning = Tuning(head, vdd, folder, pool)
-        for band in range(design.BANDS):
-            for tap in (1, 0, 2):
-                tuning.start(band, tap)
-        curves = {band: tuning.curve(band) for band in range(design.BANDS)}
-        band = band_search(tuning, N_JITTER * design.FREF_HZ)
-        if band is None:
-            raise measure.MeasurementError(f"band search: no band's V1..V2 span holds N = {N_JITTER}")
-        code = gain_calibration(tuning, band, N_JITTER)
+        jobs = {(band, k): pool.submit(tune, head, vdd, band, volts, folder / f"tune_b{band}_t{k}")
+                for band in range(design.BANDS) for k, volts in enumerate(taps)}
+        curves = {band: (list(taps), [jobs[band, k].result() for k in range(len(taps))]) for band in range(design.BANDS)}
+        calibration = pll.calibrate(curves, N_JITTER, vdd)
+        band, code = calibration.band, calibration.code
         target = N_JITTER * design.FREF_HZ
         v_lock, kvco = lock_point(*curves[band], target)
         period = 1 / target
@@ -415,7 +369,7 @@ def measure_corner(head, corner, folder):
         injected = {node: pool.submit(ngrun.run, inject_deck(head, vdd, band, v_lock, period, node), folder / f"inject_{node or 'none'}", "inject")
                     for node in (None, "vbn", "vbp")}
         pump_log = pool.submit(ngrun.run, pump_deck(head, vdd, code, v_lock), folder / "pump", "pump")
-        bias = pool.submit(loop.pump_bias, head, vdd, code, folder / "pump_op").result()
+        bias = pool.submit(loop.pump_bias, head, vdd, code, v_lock, folder / "pump_op").result()
         pfd = pool.submit(ngrun.run, pfd_deck(head, vdd, code, v_lock, bias), folder / "pfd", "pfd")
         divider_log = pool.submit(ngrun.run, divider_deck(head, vdd), folder / "divider", "divider")
         for job in [*runs.values(), *injected.values(), pump_log, pfd, divider_log]:
@@ -485,6 +439,7 @@ def report(m, corner):
     for n in RATIOS:
         point = figures.loop[n]
         out += [(f"band_n{n}", point.calibration.band), (f"code_n{n}", point.calibration.code),
+                (f"cal_fail_n{n}", int(point.calibration.cal_fail)),
                 (f"kvco_n{n}_ghz_per_v", point.kvco / 1e9), (f"icp_n{n}_ua", point.icp * 1e6),
                 (f"bw_n{n}_mhz", point.bw_hz / 1e6), (f"pm_n{n}_deg", point.pm_deg),
                 (f"lock_n{n}_us", figures.lock[n].lock_us)]
@@ -536,9 +491,34 @@ def plot(data_path, png_path):
     fig.savefig(png_path, dpi=100)
 
 
+def loop_calibration(m, vdd):
+    """The loop bench's calibration from this bench's tuning runs, so that the loop runs in the same band and code."""
+    volts, (f1, f_mid, f2) = m["curves"][m["band"]]
+    target = N_JITTER * design.FREF_HZ
+    kvco, lock = measure.secant_lock([volts[0], volts[2]], [f1, f2], target)
+    tap = design.nearest_tap(lock, vdd)
+    dcount = design.CAL_M * (f2 - f1) / target
+    return loop.Calibration(m["band"], m["code"], f1, f_mid, f2, kvco, lock, tap, design.LADDER_FRACTIONS[tap] * vdd, dcount)
+
+
+def compare_loop(m, corner, head, folder):
+    """The whole transistor loop from its preset, and the model from the same start: (name, value) in print order."""
+    run = loop.transistor_loop(head, corner["vdd"], corner["rscale"], corner["cscale"], folder, N_JITTER,
+                               step=loop.step_for(corner["temp"]), calibration=loop_calibration(m, corner["vdd"]))
+    model = pll.phase_errors(len(run.errors), N_JITTER, run.code, run.tap_v, run.start_error_s, corner["vdd"],
+                             corner["rscale"], corner["cscale"], curve=m["curves"][run.band], iu=run.icp_a / (8 + run.code))
+    (folder / "step.json").write_text(json.dumps({"times_s": run.times.tolist(), "transistors_s": run.errors.tolist(),
+                                                  "model_s": model.tolist(), "form": run.form}))
+    out = [("step_error_pct", measure.step_error_pct(model, run.errors, run.start_error_s)),
+           ("two_run_form", int(run.form == "two runs")), ("loop_kvco_ghz_per_v", run.kvco_hz_per_v / 1e9),
+           ("loop_icp_ua", run.icp_a * 1e6), ("lock_v", run.lock_v), ("tap_v", run.tap_v)]
+    return out + list(run.figures.items()) + list(run.ten_cycles.items())
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", nargs=2, metavar=("JSON", "PNG"), help="draw the phase noise that a run wrote")
+    parser.add_argument("--loop", action="store_true", help="the loop bench: then the whole transistor loop against the model")
     args = parser.parse_args(argv)
     if args.plot:
         plot(*args.plot)
@@ -548,8 +528,10 @@ def main(argv):
         corner, folder, head = ngrun.corner(), ngrun.work_folder(), ngrun.header_lines()
         measured = measure_corner(head, corner, folder)
         figures, noise = report(measured, corner)
+        if args.loop:
+            figures += compare_loop(measured, corner, head, folder / "loop")
     except (ngrun.SimulationFailed, measure.MeasurementError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"{'loop' if args.loop else 'model'} bench failed: {error}", file=sys.stderr)
         return 1
     (folder / "phase_noise.json").write_text(json.dumps(
         {"corner": corner["name"], "note": "estimate from simulated sensitivities and device noise (model)",
