@@ -36,6 +36,9 @@ KICK_OPTIONS = ".options reltol=1e-5 vntol=1e-7 abstol=1e-14"
 INSTANTS = 16                   # bias points over one cycle
 F_FLICKER, F_WHITE = 1e3, 1e9   # Hz: where the flicker and the white levels are read
 NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this much; above it the model failed
+# The pump's noise rolls off above about 20 MHz at ss (its bias nodes' poles), where the loop already
+# suppresses it: its white level is fitted below PUMP_FIT_TOP and overstates it above.
+PUMP_FIT_TOP = 10e6
 INJECTION = 2e-6                # A: bench current into vbn or vbp, for the ring's gain from each
 INJECT_START = 2.0e-9           # s: frequency read after this
 INJECT_CYCLES = 16
@@ -93,17 +96,6 @@ def tuning_deck(head, vdd, band, vctrl):
 def tune(head, vdd, band, volts, folder):
     ngrun.run(tuning_deck(head, vdd, band, volts), folder, "tune")
     return vco.point_figures(folder / "point.dat", vco.SETTLE)["f"]
-
-
-def lock_point(volts, freqs, target):
-    """Control voltage and local gain at TARGET on the parabola through three tuning points."""
-    coeffs = np.polyfit(volts, freqs, 2)
-    roots = [r.real for r in np.roots(coeffs - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
-    inside = [r for r in roots if volts[0] - 0.05 <= r <= volts[-1] + 0.05]
-    if len(inside) != 1:
-        raise measure.MeasurementError(f"the tuning parabola reaches {target / 1e9:.3f} GHz at {len(inside)} points near the window")
-    v = inside[0]
-    return float(v), float(np.polyval(np.polyder(coeffs), v))
 
 
 # The ring's gain from each bias line
@@ -178,6 +170,14 @@ def ring_noise_deck(head, vdd, points):
     return "\n".join(lines) + "\n"
 
 
+def fit_noise(freqs, density, name, top=None):
+    keep = freqs <= top * (1 + 1e-9) if top else np.ones(len(freqs), dtype=bool)
+    try:
+        return measure.white_flicker(freqs[keep], density[keep])
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"{name} noise: {error}") from None
+
+
 def read_noise(path, columns):
     data = measure.read_wrdata(path)
     missing = [c for c in columns if c not in data]
@@ -203,7 +203,7 @@ def ring_noise(folder, phases, fit):
             if np.max(values[0]) > NOISE_CEILING:
                 raise measure.MeasurementError(f"bias point {i}: {np.max(values[0]):.3g} A/rtHz into the node, "
                                                "the device model's noise failed there")
-            w, f = measure.white_flicker(freqs, values[0])
+            w, f = fit_noise(freqs, values[0], f"bias point {i}, {tag}")
             levels.append((w, f))
             at = int(np.argmin(np.abs(freqs - F_FLICKER)))
             for d, v in zip(STAGE_DEVICES, values[1:]):
@@ -341,7 +341,7 @@ def divider_jitter(folder, log):
     """Edge jitter of fb: each of DIVIDER_GATES gates on the edge's path taken as the output stage,
     whose white noise current at the switching point adds charge over the edge, sigma^2 = S*tau/(2*I^2)."""
     freqs, (density,) = read_noise(folder / "divider_noise.dat", ["onoise_spectrum"])
-    white, _ = measure.white_flicker(freqs, density)
+    white, _ = fit_noise(freqs, density, "divider")
     drive = min(printed(log, "isink"), printed(log, "isource"))
     if not drive > 0:
         raise measure.MeasurementError("the divider's output stage does not drive its output")
@@ -350,7 +350,8 @@ def divider_jitter(folder, log):
 
 # The bench
 
-def measure_corner(head, corner, folder):
+def simulate(head, corner, folder):
+    """The transient runs, two at a time: tuning, calibration, the kicks, the bias lines, pump, PFD and divider."""
     vdd = corner["vdd"]
     taps = design.presets(vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -360,7 +361,7 @@ def measure_corner(head, corner, folder):
         calibration = pll.calibrate(curves, N_JITTER, vdd)
         band, code = calibration.band, calibration.code
         target = N_JITTER * design.FREF_HZ
-        v_lock, kvco = lock_point(*curves[band], target)
+        v_lock, kvco = measure.parabola_crossing(*curves[band], target)
         period = 1 / target
 
         # impulse sensitivity, then the gains of the bias lines, the pump and the PFD
@@ -374,7 +375,13 @@ def measure_corner(head, corner, folder):
         divider_log = pool.submit(ngrun.run, divider_deck(head, vdd), folder / "divider", "divider")
         for job in [*runs.values(), *injected.values(), pump_log, pfd, divider_log]:
             job.result()
+    return {"curves": curves, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco}
 
+
+def analyse(head, corner, folder, state):
+    """The short noise runs at the bias points, then every parameter the model takes."""
+    vdd, band, code, v_lock = corner["vdd"], state["band"], state["code"], state["v_lock"]
+    period = 1 / (N_JITTER * design.FREF_HZ)
     isf = isf_figures(folder / "isf_clean" / "ring.dat", folder / "isf_kicked" / "ring.dat", kick_times(period), KICK_CHARGE)
     f_lock = measure.frequency(*(lambda d: (d["time"], d["v(o0p)"] - d["v(o0n)"]))(measure.read_wrdata(folder / "isf_clean" / "ring.dat")),
                                0.0, t_from=ISF_START)
@@ -387,18 +394,18 @@ def measure_corner(head, corner, folder):
     ring = ring_noise(folder / "ring_noise", phases, isf["fit"])
     log = ngrun.run(vtoi_noise_deck(head, vdd, band, v_lock, points[0], gains), folder / "vtoi_noise", "noise")
     freqs, (vtoi,) = read_noise(folder / "vtoi_noise" / "vtoi_noise.dat", ["inoise_spectrum"])
-    vtoi_white, vtoi_flicker = measure.white_flicker(freqs, vtoi)
+    vtoi_white, vtoi_flicker = fit_noise(freqs, vtoi, "V-to-I")
     kvco_bias = printed(log, "vm(wf)")
 
-    pump = pump_log.result()
+    pump = (folder / "pump" / "pump.log").read_text()
     icp_up, icp_dn = printed(pump, "iup"), printed(pump, "idn")
     freqs, (pump_density,) = read_noise(folder / "pump" / "pump_noise.dat", ["onoise_spectrum"])
-    pump_white, pump_flicker = measure.white_flicker(freqs, pump_density)
+    pump_white, pump_flicker = fit_noise(freqs, pump_density, "pump", PUMP_FIT_TOP)
     on_time = pfd_on_time(folder / "pfd" / "pfd.dat", vdd)
-    divider_sigma = divider_jitter(folder / "divider", divider_log.result())
+    divider_sigma = divider_jitter(folder / "divider", (folder / "divider" / "divider.log").read_text())
 
     return {
-        "curves": curves, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "f_lock": f_lock,
+        **state, "f_lock": f_lock,
         "isf": isf, "ring": ring, "gains": gains, "kvco_bias": kvco_bias,
         "vtoi_white": vtoi_white, "vtoi_flicker": vtoi_flicker, "vtoi_density": (freqs, vtoi),
         "icp": (icp_up + icp_dn) / 2, "icp_up": icp_up, "icp_dn": icp_dn,
@@ -469,6 +476,10 @@ def report(m, corner):
     return out, noise
 
 
+LABELS = {"ring": "ring devices", "vtoi": "V-to-I and bias chain", "pump": "pump", "filter": "filter resistor",
+          "reference": "reference (stated floor)", "divider": "divider (estimate)"}
+
+
 def plot(data_path, png_path):
     import matplotlib
     matplotlib.use("Agg")
@@ -478,7 +489,7 @@ def plot(data_path, png_path):
     for name, values in data["dbc_hz"].items():
         if name == "total":
             continue
-        ax.semilogx(data["f_hz"], values, lw=1.2, label=f"{name} ({data['jitter_ps'][name]:.2f} ps)")
+        ax.semilogx(data["f_hz"], values, lw=1.2, label=f"{LABELS.get(name, name)} ({data['jitter_ps'][name]:.2f} ps)")
     ax.semilogx(data["f_hz"], data["dbc_hz"]["total"], "k", lw=2, label=f"total ({data['jitter_ps']['total']:.2f} ps)")
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("phase noise (dBc/Hz)")
@@ -526,7 +537,7 @@ def main(argv):
     started = time.time()
     try:
         corner, folder, head = ngrun.corner(), ngrun.work_folder(), ngrun.header_lines()
-        measured = measure_corner(head, corner, folder)
+        measured = analyse(head, corner, folder, simulate(head, corner, folder))
         figures, noise = report(measured, corner)
         if args.loop:
             figures += compare_loop(measured, corner, head, folder / "loop")

@@ -626,3 +626,24 @@ def bias_gains(first, second):
     if np.linalg.cond(lines) > 1e3:
         raise MeasurementError("the two runs move the bias lines too much alike to separate their gains")
     return tuple(float(g) for g in np.linalg.solve(lines, df))
+
+
+def parabola_crossing(volts, freqs, target):
+    """Control voltage and local gain where the parabola through three tuning points reaches TARGET.
+
+    The crossing must be the only one within 50 mV of the points; a curve that falls there is an error.
+    """
+    v, f = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    if v.shape != (3,) or f.shape != (3,) or not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
+        raise MeasurementError("the parabola needs three finite voltages and frequencies")
+    if np.any(np.diff(v) <= 0) or not math.isfinite(target):
+        raise MeasurementError("the voltages must rise and the target be finite")
+    coeffs = np.polyfit(v, f, 2)
+    roots = [r.real for r in np.roots(coeffs - np.array([0, 0, target])) if abs(r.imag) < 1e-9 * max(1.0, abs(r.real))]
+    inside = [r for r in roots if v[0] - 0.05 <= r <= v[-1] + 0.05]
+    if len(inside) != 1:
+        raise MeasurementError(f"the tuning parabola reaches {target:g} Hz at {len(inside)} points near the window")
+    slope = float(np.polyval(np.polyder(coeffs), inside[0]))
+    if slope <= 0:
+        raise MeasurementError("the tuning falls at the crossing")
+    return float(inside[0]), slope

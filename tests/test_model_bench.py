@@ -190,3 +190,17 @@ def test_bias_gains_known_answer_and_alike_runs():
         measure.bias_gains((0.004, 0.003, 1e7), (0.008, 0.006, 2e7))
     with pytest.raises(MeasurementError):
         measure.bias_gains((0.004, np.nan, 1e7), second + (1e7,))
+
+
+def test_parabola_crossing_known_curve():
+    volts = [0.36, 0.44, 0.52]
+    curve = lambda v: 4e9 + 6e9 * (v - 0.40) - 4e9 * (v - 0.40) ** 2
+    volts_at, slope = measure.parabola_crossing(volts, [curve(v) for v in volts], 4.3e9)
+    assert curve(volts_at) == pytest.approx(4.3e9, rel=1e-9)
+    assert slope == pytest.approx(6e9 - 8e9 * (volts_at - 0.40), rel=1e-9)
+    with pytest.raises(MeasurementError):
+        measure.parabola_crossing(volts, [curve(v) for v in volts], 9e9)
+    with pytest.raises(MeasurementError):
+        measure.parabola_crossing(volts[::-1], [curve(v) for v in volts], 4.3e9)
+    with pytest.raises(MeasurementError):
+        measure.parabola_crossing(volts, [curve(v) for v in volts][::-1], 4.3e9)
