@@ -1,0 +1,557 @@
+"""The model bench: the loop's parameters measured on transistors at the corner, then the phase-domain model."""
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import loop, ngrun, vco  # noqa: E402
+from model import design, measure, pll  # noqa: E402
+
+WORKERS = 2                     # ngspice runs at once
+RATIOS = range(design.N_MIN, design.N_MAX + 1)
+N_JITTER = design.N_MAX         # the jitter row is judged at 4.5 GHz
+RING_NODES = vco.NODES
+STAGE_DEVICES = ("nh", "npa", "npb", "nna", "nnb", "nt", "nca", "ncb", "nxa", "nxb")
+
+# Impulse sensitivity
+KICKS = 32                      # charge kicks in one transient, one into o0p each
+KICK_SPACING = 4 + 1 / KICKS    # cycles from one kick to the next: the phase steps 1/KICKS of a cycle each time
+KICK_CHARGE = 0.05e-15          # C: about 1 % of the node's charge swing, small enough to stay linear
+KICK_WIDTH = 4e-12              # s: base of the triangular kick, under 2 % of the cycle
+KICK_SETTLE = 2.5               # cycles after a kick before its phase shift is read
+ISF_START = 2.5e-9              # s: the ring and its bias settle from the start-up kick within this
+ISF_STEP = 0.5e-12              # s: largest step of the kick runs, the same in both (0.25 ps moved Gamma by 0.5 %)
+HARMONICS = 8                   # Fourier terms of the sensitivity fit
+KICK_OPTIONS = ".options reltol=1e-5 vntol=1e-7 abstol=1e-14"
+
+# Bias points and noise
+INSTANTS = 16                   # bias points over one cycle
+F_FLICKER, F_WHITE = 1e3, 1e9   # Hz: where the flicker and the white levels are read
+NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this much; above it the model failed
+# The pump's noise rolls off above about 20 MHz at ss (its bias nodes' poles), where the loop already
+# suppresses it: its white level is fitted below PUMP_FIT_TOP and overstates it above.
+PUMP_FIT_TOP = 10e6
+INJECTION = 2e-6                # A: bench current into vbn or vbp, for the ring's gain from each
+INJECT_START = 2.0e-9           # s: frequency read after this
+INJECT_CYCLES = 16
+DIVIDER_GATES = 5               # gates from the ring's clock edge to fb: the first cell's clock path and the fb buffer
+DIVIDER_EDGE = 15e-12           # s: fb's edge (analog/divider.spice), over which each gate's noise adds charge
+
+
+def ring_lines(head, vdd, band, vctrl):
+    """The V-to-I in BAND at VCTRL driving the ring and its D2S load, as the vco bench builds them."""
+    return vco.bench_lines(head, vdd, band, vctrl)
+
+
+def kick_times(period):
+    first = ISF_START + 3 * period
+    return first + np.arange(KICKS) * KICK_SPACING * period
+
+
+def kick_source(period, charge, node="o0p"):
+    """Triangular kicks into NODE; a CHARGE of 0 keeps the same breakpoints, so both runs take the same steps."""
+    peak = 2 * charge / KICK_WIDTH
+    points = ["0 0"]
+    for t in kick_times(period):
+        points += [f"{t - KICK_WIDTH / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_WIDTH / 2:.6e} 0"]
+    return f"Ikick 0 {node} PWL(" + " ".join(points) + ")"
+
+
+def kick_stop(period):
+    return kick_times(period)[-1] + (KICK_SPACING + 1) * period
+
+
+def kick_deck(head, vdd, band, vctrl, period, charge, node="o0p"):
+    title = f"{KICKS} kicks of {charge * 1e15:.3g} fC into {node}" if charge else "no kicks, the same breakpoints"
+    lines = [f"* model: impulse sensitivity, band {band}, vctrl {vctrl:.4f} V, {title}", KICK_OPTIONS,
+             *ring_lines(head, vdd, band, vctrl), kick_source(period, charge, node),
+             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
+             f".tran {ISF_STEP:.3g} {kick_stop(period):.6g} 0 {ISF_STEP:.3g} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata ring.dat " + " ".join(f"v({n})" for n in RING_NODES) + " v(vbn) v(vbp)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Gain and tuning
+
+def tuning_deck(head, vdd, band, vctrl):
+    lines = [f"* model: tuning of band {band} at vctrl {vctrl:.4f} V", *ring_lines(head, vdd, band, vctrl),
+             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
+             f".tran 1p {vco.tstop(band):.4g} 0 1p uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata point.dat " + " ".join(f"v({n})" for n in RING_NODES) + " i(vdd)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tune(head, vdd, band, volts, folder):
+    ngrun.run(tuning_deck(head, vdd, band, volts), folder, "tune")
+    return vco.point_figures(folder / "point.dat", vco.SETTLE)["f"]
+
+
+# The ring's gain from each bias line
+
+def inject_deck(head, vdd, band, vctrl, period, node):
+    """The oscillator at the lock point with INJECTION amperes from the bench into NODE (vbn or vbp), or none."""
+    source = f"Iinj 0 {node} {INJECTION:.4g}" if node else "* no injection"
+    lines = [f"* model: ring frequency with {INJECTION * 1e6:.3g} uA into {node}" if node else "* model: ring frequency, no injection",
+             *ring_lines(head, vdd, band, vctrl), source,
+             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
+             f".tran 1p {INJECT_START + INJECT_CYCLES * period:.6g} 0 1p uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata inject.dat v(o0p) v(o0n) v(vbn) v(vbp)", "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def inject_figures(path):
+    data = measure.read_wrdata(path)
+    t = data["time"]
+    diff = data["v(o0p)"] - data["v(o0n)"]
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    edges = edges[edges >= INJECT_START]
+    if len(edges) < 5:
+        raise measure.MeasurementError(f"{path}: only {len(edges)} cycles after {INJECT_START:g} s")
+    span = (t >= edges[0]) & (t <= edges[-1])
+    mean = {name: float(np.trapezoid(data[f"v({name})"][span], t[span]) / (edges[-1] - edges[0])) for name in ("vbn", "vbp")}
+    return (len(edges) - 1) / (edges[-1] - edges[0]), mean["vbn"], mean["vbp"]
+
+
+# Bias points and device noise
+
+def bias_points(path, kicks):
+    """Node voltages at INSTANTS points of one cycle of the run without kicks, from a rising crossing of stage 0.
+
+    The points fall between the stages' crossings: with both outputs of a stage held at one voltage
+    the cross-coupled devices sit at Vds = 0, where the device model's noise fails (amperes per root hertz).
+    """
+    data = measure.read_wrdata(path)
+    t = data["time"]
+    rises = measure.crossings(t, data["v(o0p)"] - data["v(o0n)"], 0.0, "rise")
+    rises = rises[(rises > ISF_START) & (rises < kicks[0])]
+    if len(rises) < 2:
+        raise measure.MeasurementError("the run without kicks shows no whole cycle before the first kick")
+    start, period = rises[-2], rises[-1] - rises[-2]
+    phases = (np.arange(INSTANTS) + 0.5) / INSTANTS
+    times = start + phases * period
+    names = [*RING_NODES, "vbn", "vbp"]
+    return phases, [{n: float(np.interp(x, t, data[f"v({n})"])) for n in names} for x in times]
+
+
+def held_lines(vdd, points):
+    """The ring with every node and both bias lines held at the first bias point; sensed at o0p and o0n."""
+    first = points[0]
+    return [f"Vdd vdd 0 {vdd:.4g}",
+            *(f"Vh{n} {n} 0 dc {first[n]:.6f}" + (" ac 1" if n == "vbn" else "") for n in [*RING_NODES, "vbn", "vbp"]),
+            "Xring vdd 0 vbn vbp " + " ".join(RING_NODES) + " ring",
+            "Hsp sp 0 Vho0p 1", "Hsn sn 0 Vho0n 1"]
+
+
+def ring_noise_deck(head, vdd, points):
+    flicker = " ".join(f"onoise_n.xring.xs0.{d}_1overf" for d in STAGE_DEVICES)
+    lines = ["* model: noise currents into o0p and o0n at the cycle's bias points, every ring node held",
+             *head, f'.include "{vco.RING}"', *held_lines(vdd, points), ".control", "set wr_singlescale", "set wr_vecnames"]
+    plot = 1
+    for i, point in enumerate(points):
+        lines += [f"alter vh{n} dc = {point[n]:.6f}" for n in [*RING_NODES, "vbn", "vbp"]]
+        for tag, output in (("p", "v(sp)"), ("n", "v(sn)"), ("d", "v(sp,sn)")):
+            lines += [f"noise {output} vhvbn dec 1 {F_FLICKER:g} {F_WHITE:g} 1", f"setplot noise{plot}",
+                      f"wrdata noise_{i}_{tag}.dat onoise_spectrum {flicker}"]
+            plot += 2
+    lines += ["echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_noise(freqs, density, name, top=None):
+    keep = freqs <= top * (1 + 1e-9) if top else np.ones(len(freqs), dtype=bool)
+    try:
+        return measure.white_flicker(freqs[keep], density[keep])
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"{name} noise: {error}") from None
+
+
+def read_noise(path, columns):
+    data = measure.read_wrdata(path)
+    missing = [c for c in columns if c not in data]
+    if missing:
+        raise measure.MeasurementError(f"{path} lacks {missing[0]}")
+    return data["time"], [data[c] for c in columns]
+
+
+def ring_noise(folder, phases, fit):
+    """White and flicker phase-noise coefficients of the ring's devices: L(f) = white/f^2 + flicker/f^3.
+
+    Each stage's nodes turn their noise currents into phase through their sensitivities, o0n's
+    being o0p's half a cycle on; the four stages are alike and their noise independent.
+    """
+    gp, gn = measure.periodic_eval(fit, phases), measure.periodic_eval(fit, phases + 0.5)
+    white, node_white, node_flicker = {}, [], []
+    flick = {d: {} for d in STAGE_DEVICES}
+    for tag in "pnd":
+        levels, per_device = [], {d: [] for d in STAGE_DEVICES}
+        for i in range(len(phases)):
+            columns = ["onoise_spectrum", *(f"onoise_n.xring.xs0.{d}_1overf" for d in STAGE_DEVICES)]
+            freqs, values = read_noise(folder / f"noise_{i}_{tag}.dat", columns)
+            if np.max(values[0]) > NOISE_CEILING:
+                raise measure.MeasurementError(f"bias point {i}: {np.max(values[0]):.3g} A/rtHz into the node, "
+                                               "the device model's noise failed there")
+            w, f = fit_noise(freqs, values[0], f"bias point {i}, {tag}")
+            levels.append((w, f))
+            at = int(np.argmin(np.abs(freqs - F_FLICKER)))
+            for d, v in zip(STAGE_DEVICES, values[1:]):
+                per_device[d].append(float(v[at]))
+        white[tag] = np.array([w for w, _ in levels])
+        if tag == "p":
+            node_white = white[tag]
+            node_flicker = np.array([f for _, f in levels])
+        for d in STAGE_DEVICES:
+            flick[d][tag] = np.array(per_device[d])
+    weighted_white = measure.cyclostationary_white(gp, gn, white["p"], white["n"], white["d"])
+    weighted_flicker = sum(measure.cyclostationary_flicker(gp, gn, flick[d]["p"], flick[d]["n"], flick[d]["d"])
+                           for d in STAGE_DEVICES) * F_FLICKER
+    return {"weighted_white": 4 * weighted_white, "weighted_flicker": 4 * weighted_flicker,
+            "node_white": float(np.mean(node_white)), "node_flicker": float(np.mean(node_flicker))}
+
+
+def isf_figures(clean_path, kicked_path, kicks, charge):
+    """Impulse sensitivity of o0p from the runs without and with kicks: its fit, samples, charge swing and capacitance."""
+    clean, kicked = measure.read_wrdata(clean_path), measure.read_wrdata(kicked_path)
+    diffs = [[run[f"v(o{k}p)"] - run[f"v(o{k}n)"] for k in range(4)] for run in (clean, kicked)]
+    tc, tk = clean["time"], kicked["time"]
+    steady = tc >= ISF_START
+    amplitude = (clean["v(o0p)"][steady].max() - clean["v(o0p)"][steady].min()) / 2
+    rises = measure.crossings(tk, diffs[1][0], 0.0, "rise")
+    period = float(np.median(np.diff(rises[rises > ISF_START])))
+    lags = measure.edge_shifts(tc, diffs[0][0], tk, diffs[1][0], [(k - 1.25 * period, k - period / 4) for k in kicks])
+    capacitance = measure.kick_capacitance(tc, clean["v(o0p)"], tk, kicked["v(o0p)"], kicks, charge, KICK_WIDTH, lags)
+    q_max = capacitance * amplitude
+    phases, gammas = measure.impulse_sensitivity(tc, diffs[0], tk, diffs[1], kicks, charge, q_max, KICK_SETTLE)
+    fit = measure.periodic_fit(phases, gammas, HARMONICS)
+    return {"fit": fit, "phases": phases, "gammas": gammas, "q_max": q_max, "capacitance": capacitance,
+            "amplitude": amplitude}
+
+
+# The V-to-I and its bias chain
+
+def vtoi_noise_deck(head, vdd, band, vctrl, point, gains):
+    """The V-to-I from an ideal vctrl, loaded by the ring held at a bias point; its output is the
+    ring's frequency deviation (Hz) that vbn and vbp make, so .noise refers it to vctrl in V/sqrt(Hz)."""
+    gain_n, gain_p = gains
+    bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
+    lines = [f"* model: V-to-I noise in band {band} at vctrl {vctrl:.4f} V, driving the ring's heads and tails",
+             *head, f'.include "{vco.RING}"', f"Vdd vdd 0 {vdd:.4g}", f"Vin vctrl 0 dc {vctrl:.5f} ac 1",
+             *vco.sources(vdd, **bits, en=1),
+             "Xvtoi vdd 0 vctrl b0 b1 b2 en vbn vbp vtoi",
+             *(f"Vh{n} {n} 0 {point[n]:.6f}" for n in RING_NODES),
+             "Xring vdd 0 vbn vbp " + " ".join(RING_NODES) + " ring",
+             *vco.wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp"),
+             "* frequency deviation from each bias line, by the gains that the injection runs measured",
+             f"Egn wn 0 vbn 0 {gain_n:.6e}", f"Egp wf wn vbp 0 {gain_p:.6e}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "op", "print v(vbn) v(vbp)",
+             "ac dec 1 1e3 1e3", "print vm(wf)",
+             "noise v(wf) vin dec 10 1e3 1e8", "setplot noise1", "wrdata vtoi_noise.dat inoise_spectrum onoise_spectrum",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed(log, name):
+    import re
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"the log prints {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+# The pump
+
+def pump_deck(head, vdd, code, vctrl):
+    """The pump at CODE with vctrl held at the lock voltage: both switches on for .noise, then up alone and down alone."""
+    bits = {f"c{k}": (code >> k) & 1 for k in range(3)}
+    lines = [f"* model: pump current and noise at code {code}, vctrl {vctrl:.4f} V", *head,
+             f"Vdd vdd 0 {vdd:.4g}", f"Vc vctrl 0 dc {vctrl:.5f} ac 1",
+             *vco.sources(vdd, up=1, upb=0, dn=1, dnb=0, en=1, **bits),
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", *vco.wire("up", "upb", "dn", "dnb", "vctrl"),
+             "Hsense sense 0 Vc 1",
+             ".control", "noise v(sense) vc dec 10 1e3 1e8", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+             "wrdata pump_noise.dat onoise_spectrum",
+             "op", "let iboth = i(vc)", "print iboth",
+             "alter vdn dc = 0", f"alter vdnb dc = {vdd:.4g}", "op", "let iup = i(vc)", "print iup",
+             "alter vup dc = 0", f"alter vupb dc = {vdd:.4g}", f"alter vdn dc = {vdd:.4g}", "alter vdnb dc = 0",
+             "op", "let idn = -i(vc)", "print idn",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_deck(head, vdd, code, vctrl, bias):
+    """Reference and feedback in phase through their buffers into the PFD, pump and filter: the
+    pulse width that both switches stay on each cycle in lock."""
+    edge, start = 20e-12, 0.5e-9
+    tref = 1 / design.FREF_HZ
+    clock = f"PULSE(0 {vdd} {start} {edge} {edge} {tref / 2 - edge:.6g} {tref:.6g})"
+    bits = {f"c{k}": (code >> k) & 1 for k in range(3)}
+    lines = [f"* model: PFD pulses in lock, code {code}", *head, f"Vdd vdd 0 {vdd:.4g}",
+             f"Vref ref_s 0 {clock}\nRref ref_s ref 100", f"Vfb fb_s 0 {clock}\nRfb fb_s fbd 100",
+             *vco.sources(vdd, en=1, pre_en=0, s0=0, s1=0, **bits),
+             "Xrefbuf vdd 0 ref refi refbuf", "Xfbbuf vdd 0 fbd fb refbuf", "Xpfd vdd 0 refi fb up upb dn dnb en pfd",
+             "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
+             "Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2",
+             *vco.wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl"),
+             f".ic v(vdd)={vdd} v(vctrl)={vctrl:.4f} v(xlpf.z)={vctrl:.4f}",
+             *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()),
+             f".tran 1p {start + 3 * tref:.6g} 0 1p uic",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata pfd.dat v(up) v(dn)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_on_time(path, vdd):
+    data = measure.read_wrdata(path)
+    t = data["time"]
+    keep = t >= t[-1] - 2 / design.FREF_HZ
+    widths = [measure.pulse_widths(t[keep], data[f"v({name})"][keep], vdd / 2) for name in ("up", "dn")]
+    return float(np.mean(np.concatenate(widths)))
+
+
+# The divider
+
+def divider_deck(head, vdd):
+    """An inverter of the divider's fb output stage (4 + 4 fins) held at its switching point, then its
+    drive at mid-rail with the input at either rail."""
+    lines = ["* model: noise and drive of the divider's output stage at its switching point", *head,
+             f"Vdd vdd 0 {vdd:.4g}", f"Vin in 0 dc {vdd / 2:.4f} ac 1", f"Vo out 0 dc {vdd / 2:.4f}",
+             "Np out in vdd vdd pmos_lvt l=20n nfin=4", "Nn out in 0 0 nmos_lvt l=20n nfin=4", "Hsense sense 0 Vo 1",
+             ".control", "noise v(sense) vin dec 10 1e3 1e8", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+             "wrdata divider_noise.dat onoise_spectrum",
+             f"alter vin dc = {vdd:.4g}", "op", "let isink = -i(vo)", "print isink",
+             "alter vin dc = 0", "op", "let isource = i(vo)", "print isource",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def divider_jitter(folder, log):
+    """Edge jitter of fb: each of DIVIDER_GATES gates on the edge's path taken as the output stage,
+    whose white noise current at the switching point adds charge over the edge, sigma^2 = S*tau/(2*I^2)."""
+    freqs, (density,) = read_noise(folder / "divider_noise.dat", ["onoise_spectrum"])
+    white, _ = fit_noise(freqs, density, "divider")
+    drive = min(printed(log, "isink"), printed(log, "isource"))
+    if not drive > 0:
+        raise measure.MeasurementError("the divider's output stage does not drive its output")
+    return float(np.sqrt(DIVIDER_GATES * white * DIVIDER_EDGE / (2 * drive ** 2)))
+
+
+# The bench
+
+def simulate(head, corner, folder):
+    """The transient runs, two at a time: tuning, calibration, the kicks, the bias lines, pump, PFD and divider."""
+    vdd = corner["vdd"]
+    taps = design.presets(vdd)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {(band, k): pool.submit(tune, head, vdd, band, volts, folder / f"tune_b{band}_t{k}")
+                for band in range(design.BANDS) for k, volts in enumerate(taps)}
+        curves = {band: (list(taps), [jobs[band, k].result() for k in range(len(taps))]) for band in range(design.BANDS)}
+        calibration = pll.calibrate(curves, N_JITTER, vdd)
+        band, code = calibration.band, calibration.code
+        target = N_JITTER * design.FREF_HZ
+        v_lock, kvco = measure.parabola_crossing(*curves[band], target)
+        period = 1 / target
+
+        # impulse sensitivity, then the gains of the bias lines, the pump and the PFD
+        runs = {tag: pool.submit(ngrun.run, kick_deck(head, vdd, band, v_lock, period, charge), folder / f"isf_{tag}", "isf")
+                for tag, charge in (("clean", 0.0), ("kicked", KICK_CHARGE))}
+        injected = {node: pool.submit(ngrun.run, inject_deck(head, vdd, band, v_lock, period, node), folder / f"inject_{node or 'none'}", "inject")
+                    for node in (None, "vbn", "vbp")}
+        pump_log = pool.submit(ngrun.run, pump_deck(head, vdd, code, v_lock), folder / "pump", "pump")
+        bias = pool.submit(loop.pump_bias, head, vdd, code, v_lock, folder / "pump_op").result()
+        pfd = pool.submit(ngrun.run, pfd_deck(head, vdd, code, v_lock, bias), folder / "pfd", "pfd")
+        divider_log = pool.submit(ngrun.run, divider_deck(head, vdd), folder / "divider", "divider")
+        for job in [*runs.values(), *injected.values(), pump_log, pfd, divider_log]:
+            job.result()
+    return {"curves": curves, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco}
+
+
+def analyse(head, corner, folder, state):
+    """The short noise runs at the bias points, then every parameter the model takes."""
+    vdd, band, code, v_lock = corner["vdd"], state["band"], state["code"], state["v_lock"]
+    period = 1 / (N_JITTER * design.FREF_HZ)
+    isf = isf_figures(folder / "isf_clean" / "ring.dat", folder / "isf_kicked" / "ring.dat", kick_times(period), KICK_CHARGE)
+    f_lock = measure.frequency(*(lambda d: (d["time"], d["v(o0p)"] - d["v(o0n)"]))(measure.read_wrdata(folder / "isf_clean" / "ring.dat")),
+                               0.0, t_from=ISF_START)
+    base = inject_figures(folder / "inject_none" / "inject.dat")
+    shifts = [np.subtract(inject_figures(folder / f"inject_{node}" / "inject.dat"), base) for node in ("vbn", "vbp")]
+    gains = measure.bias_gains(*[(d[1], d[2], d[0]) for d in shifts])
+
+    phases, points = bias_points(folder / "isf_clean" / "ring.dat", kick_times(period))
+    ngrun.run(ring_noise_deck(head, vdd, points), folder / "ring_noise", "noise")
+    ring = ring_noise(folder / "ring_noise", phases, isf["fit"])
+    log = ngrun.run(vtoi_noise_deck(head, vdd, band, v_lock, points[0], gains), folder / "vtoi_noise", "noise")
+    freqs, (vtoi,) = read_noise(folder / "vtoi_noise" / "vtoi_noise.dat", ["inoise_spectrum"])
+    vtoi_white, vtoi_flicker = fit_noise(freqs, vtoi, "V-to-I")
+    kvco_bias = printed(log, "vm(wf)")
+
+    pump = (folder / "pump" / "pump.log").read_text()
+    icp_up, icp_dn = printed(pump, "iup"), printed(pump, "idn")
+    freqs, (pump_density,) = read_noise(folder / "pump" / "pump_noise.dat", ["onoise_spectrum"])
+    pump_white, pump_flicker = fit_noise(freqs, pump_density, "pump", PUMP_FIT_TOP)
+    on_time = pfd_on_time(folder / "pfd" / "pfd.dat", vdd)
+    divider_sigma = divider_jitter(folder / "divider", (folder / "divider" / "divider.log").read_text())
+
+    return {
+        **state, "f_lock": f_lock,
+        "isf": isf, "ring": ring, "gains": gains, "kvco_bias": kvco_bias,
+        "vtoi_white": vtoi_white, "vtoi_flicker": vtoi_flicker, "vtoi_density": (freqs, vtoi),
+        "icp": (icp_up + icp_dn) / 2, "icp_up": icp_up, "icp_dn": icp_dn,
+        "pump_white": pump_white, "pump_flicker": pump_flicker, "on_time": on_time, "divider_sigma": divider_sigma,
+    }
+
+
+def noise_sources(m, corner):
+    ring, isf = m["ring"], m["isf"]
+    nodes = 2 * 4
+    gamma_rms = float(np.sqrt(ring["weighted_white"] / (nodes * ring["node_white"])))
+    gamma_dc = float(np.sqrt(ring["weighted_flicker"] / (nodes * ring["node_flicker"]))) if ring["node_flicker"] > 0 else 0.0
+    node = pll.RingNode(gamma_rms, gamma_dc, isf["q_max"], ring["node_white"], ring["node_flicker"], nodes)
+    return pll.NoiseSources(ring=(node,), vtoi_white=m["vtoi_white"], vtoi_flicker=m["vtoi_flicker"],
+                            pump_white=m["pump_white"], pump_flicker=m["pump_flicker"], pump_on_time=m["on_time"],
+                            divider_dbc=pll.edge_jitter_to_dbc(m["divider_sigma"]), temperature_c=corner["temp"]), node
+
+
+def report(m, corner):
+    """The model at the corner on the measured parameters: (name, value) in print order, and the phase noise."""
+    sources, node = noise_sources(m, corner)
+    iu = m["icp"] / (8 + m["code"])
+    figures = pll.corner_figures(m["curves"], sources, corner["vdd"], corner["rscale"], corner["cscale"], iu)
+    out = []
+    for n in RATIOS:
+        out.append(("bw_mhz", figures.loop[n].bw_hz / 1e6))
+    for n in RATIOS:
+        out.append(("pm_deg", figures.loop[n].pm_deg))
+    for n in RATIOS:
+        run = figures.lock[n]
+        if run.lock_us is None:
+            raise measure.MeasurementError(f"the model does not lock at N = {n} within its run")
+        out.append(("lock_us", run.lock_us))
+    noise = figures.noise
+    jitters = noise.jitters()
+    out.append(("jitter_ps", noise.jitter_s() * 1e12))
+    out += [(f"jitter_{name}_ps", jitters[name] * 1e12) for name in pll.SOURCES]
+    for n in RATIOS:
+        point = figures.loop[n]
+        out += [(f"band_n{n}", point.calibration.band), (f"code_n{n}", point.calibration.code),
+                (f"cal_fail_n{n}", int(point.calibration.cal_fail)),
+                (f"kvco_n{n}_ghz_per_v", point.kvco / 1e9), (f"icp_n{n}_ua", point.icp * 1e6),
+                (f"bw_n{n}_mhz", point.bw_hz / 1e6), (f"pm_n{n}_deg", point.pm_deg),
+                (f"lock_n{n}_us", figures.lock[n].lock_us)]
+        rail = figures.rail_start[n].lock_us
+        out.append((f"lock_from_vdd_n{n}_us", rail if rail is not None else float("nan")))
+    isf = m["isf"]
+    fit = isf["fit"]
+    gn, gp = m["gains"]
+    out += [("band", m["band"]), ("code", m["code"]), ("vctrl_lock_v", m["v_lock"]), ("f_lock_ghz", m["f_lock"] / 1e9),
+            ("kvco_ghz_per_v", m["kvco"] / 1e9), ("kvco_bias_ghz_per_v", m["kvco_bias"] / 1e9),
+            ("kvco_vbn_ghz_per_v", gn / 1e9), ("kvco_vbp_ghz_per_v", gp / 1e9),
+            ("icp_ua", m["icp"] * 1e6), ("icp_up_ua", m["icp_up"] * 1e6), ("icp_dn_ua", m["icp_dn"] * 1e6),
+            ("gamma_rms", measure.periodic_rms(fit)), ("gamma_dc", fit[0]), ("gamma_max", float(np.max(np.abs(isf["gammas"])))),
+            ("gamma_rms_effective", node.gamma_rms), ("gamma_dc_effective", node.gamma_dc),
+            ("q_max_fc", isf["q_max"] * 1e15), ("node_capacitance_ff", isf["capacitance"] * 1e15),
+            ("node_amplitude_v", isf["amplitude"]), ("kicks", len(isf["gammas"])),
+            ("ring_node_white_pa_rthz", np.sqrt(m["ring"]["node_white"]) * 1e12),
+            ("ring_node_flicker_pa_rthz_1mhz", np.sqrt(m["ring"]["node_flicker"] / 1e6) * 1e12),
+            ("ring_dbc_1mhz_free", 10 * np.log10(pll.ring_phase_noise(sources.ring, [1e6])[0] / 2)),
+            ("vtoi_white_nv_rthz", np.sqrt(m["vtoi_white"]) * 1e9),
+            ("vtoi_flicker_nv_rthz_100khz", np.sqrt(m["vtoi_flicker"] / 1e5) * 1e9),
+            ("vtoi_rms_uv", measure.band_rms(*m["vtoi_density"], 10e3, 100e6) * 1e6),
+            ("pump_white_pa_rthz", np.sqrt(m["pump_white"]) * 1e12),
+            ("pump_flicker_pa_rthz_100khz", np.sqrt(m["pump_flicker"] / 1e5) * 1e12),
+            ("pump_on_ps", m["on_time"] * 1e12), ("divider_edge_jitter_fs", m["divider_sigma"] * 1e15),
+            ("divider_dbc_hz", sources.divider_dbc), ("reference_dbc_hz", sources.reference_dbc)]
+    return out, noise
+
+
+LABELS = {"ring": "ring devices", "vtoi": "V-to-I and bias chain", "pump": "pump", "filter": "filter resistor",
+          "reference": "reference (stated floor)", "divider": "divider (estimate)"}
+
+
+def plot(data_path, png_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = json.loads(Path(data_path).read_text())
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    for name, values in data["dbc_hz"].items():
+        if name == "total":
+            continue
+        ax.semilogx(data["f_hz"], values, lw=1.2, label=f"{LABELS.get(name, name)} ({data['jitter_ps'][name]:.2f} ps)")
+    ax.semilogx(data["f_hz"], data["dbc_hz"]["total"], "k", lw=2, label=f"total ({data['jitter_ps']['total']:.2f} ps)")
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("phase noise (dBc/Hz)")
+    ax.set_ylim(-170, -60)
+    ax.set_title(f"klockring at {data['f_out_hz'] / 1e9:.2f} GHz, corner {data['corner']}: phase noise by source\n"
+                 "estimate from simulated sensitivities and device noise (model)", fontsize=9)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7, loc="lower left", title="rms jitter 10 kHz to 100 MHz", title_fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png_path, dpi=100)
+
+
+def loop_calibration(m, vdd):
+    """The loop bench's calibration from this bench's tuning runs, so that the loop runs in the same band and code."""
+    volts, (f1, f_mid, f2) = m["curves"][m["band"]]
+    target = N_JITTER * design.FREF_HZ
+    kvco, lock = measure.secant_lock([volts[0], volts[2]], [f1, f2], target)
+    tap = design.nearest_tap(lock, vdd)
+    dcount = design.CAL_M * (f2 - f1) / target
+    return loop.Calibration(m["band"], m["code"], f1, f_mid, f2, kvco, lock, tap, design.LADDER_FRACTIONS[tap] * vdd, dcount)
+
+
+def compare_loop(m, corner, head, folder):
+    """The whole transistor loop from its preset, and the model from the same start: (name, value) in print order."""
+    run = loop.transistor_loop(head, corner["vdd"], corner["rscale"], corner["cscale"], folder, N_JITTER,
+                               step=loop.step_for(corner["temp"]), calibration=loop_calibration(m, corner["vdd"]))
+    model = pll.phase_errors(len(run.errors), N_JITTER, run.code, run.tap_v, run.start_error_s, corner["vdd"],
+                             corner["rscale"], corner["cscale"], curve=m["curves"][run.band], iu=run.icp_a / (8 + run.code))
+    (folder / "step.json").write_text(json.dumps({"times_s": run.times.tolist(), "transistors_s": run.errors.tolist(),
+                                                  "model_s": model.tolist(), "form": run.form}))
+    out = [("step_error_pct", measure.step_error_pct(model, run.errors, run.start_error_s)),
+           ("two_run_form", int(run.form == "two runs")), ("loop_kvco_ghz_per_v", run.kvco_hz_per_v / 1e9),
+           ("loop_icp_ua", run.icp_a * 1e6), ("lock_v", run.lock_v), ("tap_v", run.tap_v)]
+    return out + list(run.figures.items()) + list(run.ten_cycles.items())
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", nargs=2, metavar=("JSON", "PNG"), help="draw the phase noise that a run wrote")
+    parser.add_argument("--loop", action="store_true", help="the loop bench: then the whole transistor loop against the model")
+    args = parser.parse_args(argv)
+    if args.plot:
+        plot(*args.plot)
+        return 0
+    started = time.time()
+    try:
+        corner, folder, head = ngrun.corner(), ngrun.work_folder(), ngrun.header_lines()
+        measured = analyse(head, corner, folder, simulate(head, corner, folder))
+        figures, noise = report(measured, corner)
+        if args.loop:
+            figures += compare_loop(measured, corner, head, folder / "loop")
+    except (ngrun.SimulationFailed, measure.MeasurementError, ValueError) as error:
+        print(f"{'loop' if args.loop else 'model'} bench failed: {error}", file=sys.stderr)
+        return 1
+    (folder / "phase_noise.json").write_text(json.dumps(
+        {"corner": corner["name"], "note": "estimate from simulated sensitivities and device noise (model)",
+         **noise.to_json()}))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    print(f"run_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
