@@ -1,35 +1,4 @@
-"""Divider bench: every ratio 8 to 31 at the ring's highest frequency, four ratios at its lowest,
-and the divider's supply power at 4.5 GHz, N = 18.
-
-Input: a pulse source with 18 ps edges through 200 ohm and 4 cwire of route, then a buffer of the
-D2S output's strength (inverters of 4 and 8 fins) on its own supply. Output: fb loaded by a PFD-like
-input (a 2+2-fin inverter) and 4 cwire. The ratio bits come from PWL sources through 1 kohm and 4 cwire,
-as from the logic's register. Power is the mean current of the divider's own supply, which feeds
-every device of the divider and nothing else; the charge that the clock buffer spends on the
-divider's clock input is the driver's (the D2S in the loop) and is not in it.
-
-Frequencies, until the ring's measured levels exist:
-- F_HIGH = 9.0 GHz: the ring's clamped top at ff plus 10 % (design review, finding R6).
-- F_LOW = 1.5 GHz: below the lowest band's bottom at ss on the assumed corner spread.
-
-At each frequency one transient runs its ratios in turn: p changes between cycles at times planned
-by a cycle model of the Vaucher chain (cycle_model below), so that each ratio is counted over two
-output cycles that no change can touch; the model only plans, and the counts come from the
-transistors. The plan starts from a short run at the first ratio (its last fb edge anchors the plan),
-which has p4 high: only then is the fourth cell's state at an fb edge unique, so that the model
-knows it; once p4 goes low the fourth cell toggles unheard, so no ratio with p4 high may follow.
-F_HIGH runs all 24 ratios (about 104 ns) at a 1 ps maximum step. F_LOW runs 17, 31, 15, 9 and 8
-(about 106 ns after a 58 ns anchor run) at a 2 ps maximum step, which halves its run time; the
-divider ran cleanly at 2, 2.5, 3 and 5 ps steps in scratch runs, and the 18 ps input edges are
-resolved by the step control at any maximum step. 31 gives every cell its longest clock phases
-(the fourth cell's high phase is 7.5 input cycles, 5 ns); 15, 9 and 8 take the range extension with
-the fourth cell unheard, 15 with every heard cell swallowing. The whole sweep at F_LOW (all 24
-ratios, about 620 ns, some 20 minutes a corner on one core) runs with DIVIDER_LOW_RATIOS=all; it
-exceeds the bench's time budget.
-
-Figures: wrong_ratios (ratios whose count differs from p at either frequency), f_high_ghz,
-f_low_ghz, ratios_high, ratios_low (how many were counted at each), power_mw.
-"""
+"""The divider bench at one corner, as signoff's `divider` bench."""
 
 import os
 import sys
@@ -42,10 +11,13 @@ from benches.ngrun import SimulationFailed, corner, header_lines, run, work_fold
 from model import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-F_HIGH = 9.0e9
-F_LOW = 1.5e9
+F_HIGH = 9.5e9        # the ring's clamped top at ff plus 10 % (design review R6)
+F_LOW = 1.5e9         # below the lowest band's bottom at ss on the assumed corner spread
 F_POWER, N_POWER = 4.5e9, 18
 HIGH_RATIOS = list(range(16, 32)) + list(range(8, 16))
+# At F_LOW, 31 gives every cell its longest clock phases (the fourth cell's high phase is 7.5 input
+# cycles, 5 ns); 15, 9 and 8 take the range extension with the fourth cell unheard. Every ratio at
+# F_LOW (about 620 ns, some 20 minutes on one core) runs with DIVIDER_LOW_RATIOS=all.
 LOW_RATIOS = HIGH_RATIOS if os.environ.get("DIVIDER_LOW_RATIOS") == "all" else [17, 31, 15, 9, 8]
 T_START = 0.3e-9      # supplies ramp in 0.1 ns; the first input edge comes at 0.2 ns
 EDGE = 18e-12         # input edge time
@@ -150,7 +122,13 @@ def _ratio_at(changes, k, c_new, new):
 
 
 def deck(name, freq, schedule, t_stop, probes, max_step="1p"):
-    """An ngspice deck: SCHEDULE is a list of (time, ratio), the first at time 0."""
+    """An ngspice deck: SCHEDULE is a list of (time, ratio), the first at time 0.
+
+    The clock comes from a pulse source through 200 ohm into copies of the D2S's last two stages
+    (8 fins each, on the bench's own supply), and it loads them as in the analog top: the divider and
+    the output buffer, which drives 20 fF. The ratio bits come through 1 kohm, fb drives a PFD-like
+    input; every route carries 4 cwire. The divider's own supply feeds nothing else.
+    """
     period = 1 / freq
     lines = [f"* divider bench: {name}", *header_lines(),
              f'.include "{ROOT / "analog/divider.spice"}"',
@@ -160,12 +138,19 @@ def deck(name, freq, schedule, t_stop, probes, max_step="1p"):
              f"Vin src 0 pulse(0 {{vdd}} 200p {EDGE:.4g} {EDGE:.4g} {period / 2 - EDGE:.6g} {period:.6g})",
              "Rs src s1 {200*rscale}",
              "Cs s1 0 {4*cwire}",
-             "Nbp1 b1 s1 vddb vddb pmos_lvt l=20n nfin=4",
-             "Nbn1 b1 s1 0 0 nmos_lvt l=20n nfin=4",
+             "Nbp1 b1 s1 vddb vddb pmos_lvt l=20n nfin=8",
+             "Nbn1 b1 s1 0 0 nmos_lvt l=20n nfin=8",
              "Cb1 b1 0 {cwire}",
              "Nbp2 clk b1 vddb vddb pmos_lvt l=20n nfin=8",
              "Nbn2 clk b1 0 0 nmos_lvt l=20n nfin=8",
-             "Cclk clk 0 {4*cwire}"]
+             "Cclk clk 0 {4*cwire}",
+             "* the output buffer on the same clock net",
+             "Nop1 om clk vddb vddb pmos_lvt l=20n nfin=8",
+             "Non1 om clk 0 0 nmos_lvt l=20n nfin=8",
+             "Nop2 oo om vddb vddb pmos_lvt l=20n nfin=32",
+             "Non2 oo om 0 0 nmos_lvt l=20n nfin=32",
+             "Com om 0 {cwire}",
+             "Coo oo 0 20f"]
     for i in range(5):
         points = []
         level = None

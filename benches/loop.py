@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from benches import ngrun  # noqa: E402
 from model import design, measure  # noqa: E402
 from model.loop import Loop  # noqa: E402
-from model.pll import design_filter, phase_errors  # noqa: E402
+from model.pll import design_filter, phase_errors, pump_unit  # noqa: E402
 
 BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "divider", "outbuf")
 OSCILLATOR = ("vtoi", "ring", "d2s", "divider")    # the behavioural blocks of the two-run form's settling run
@@ -167,8 +167,8 @@ def pump_current(head, vdd, code, vctrl, folder):
     return (up + dn) / 2
 
 
-def pump_bias(head, vdd, code, vctrl, folder):
-    """The pump's internal node voltages at its operating point (enabled, idle, vctrl at VCTRL).
+def pump_bias(head, vdd, code, folder, vctrl=None):
+    """The pump's internal node voltages at its operating point (enabled, idle, vctrl at VCTRL, or Vmid).
 
     The pump's bias loops slew their compensation capacitors for over 100 ns from a cold start; on the
     chip they have settled long before a release. The loop deck starts them here, by .ic.
@@ -179,6 +179,7 @@ def pump_bias(head, vdd, code, vctrl, folder):
     ports = body.split("\n")[0].split()[2:]
     nodes = sorted({word for line in body.split("\n")[1:] if line[:1] in "NnRrCc"
                     for word in line.split()[1:5 if line[:1] in "Nn" else 3]} - set(ports) - {"0"})
+    vctrl = design.presets(vdd)[1] if vctrl is None else vctrl
     sources = [f"V{name} {name} 0 {vdd * level:.4g}" for name, level in
                (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("en", 1), *((f"c{i}", b) for i, b in enumerate(bits(code, 3))))]
     lines = ["* the pump's operating point", *head, "Vdd vdd 0 {vdd}", *sources, f"Vvc vctrl 0 {vctrl:.4g}",
@@ -191,11 +192,12 @@ def pump_bias(head, vdd, code, vctrl, folder):
     return {node: float(value) for node, value in found.items()}
 
 
-def standin_params(cal, vdd, ndiv):
-    """The behavioural oscillator fitted to calibration: Vmid's frequency and the V1..V2 secant."""
-    vmid = design.presets(vdd)[1]
+def standin_params(cal, vdd, rscale, ndiv):
+    """The behavioural oscillator fitted to calibration (Vmid's frequency and the V1..V2 secant), and
+    the other stand-ins' levels at this supply."""
+    v1, vmid, v2 = design.presets(vdd)
     return (f".param sb_ndiv={ndiv} sb_f0={cal.f_vmid:.6g} sb_ratio=1 sb_kf={cal.kvco_hz_per_v / cal.f_vmid:.6g} "
-            f"sb_vmid={vmid:.5g}")
+            f"sb_vmid={vmid:.5g} sb_v1={v1:.5g} sb_v2={v2:.5g} sb_iu={pump_unit(vdd, rscale):.5g}")
 
 
 def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias, release=None, select=None,
@@ -400,8 +402,8 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
         planned = min(needed, 2 * SETTLE_MAX)
     settle = settle or planned
     if standins:
-        params = standin_params(cal, vdd, ndiv)
-    bias = pump_bias(includes, vdd, cal.code, cal.tap_v, folder) if "cp" not in standins else None
+        params = standin_params(cal, vdd, rscale, ndiv)
+    bias = pump_bias(includes, vdd, cal.code, folder, cal.tap_v) if "cp" not in standins else None
     select = design.PRESET_SELECT[cal.tap]
     common = (includes, vdd, ndiv, cal.band, cal.code, cal.tap_v)
     ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, run_step, bias, select=select, standins=standins,
@@ -420,7 +422,7 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
     values["settle_model_ns"] = needed * 1e9
     ten = {}
     if form == "two runs":
-        ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step, pump_bias(includes, vdd, cal.code, cal.lock_v, folder))
+        ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step, pump_bias(includes, vdd, cal.code, folder, cal.lock_v))
     return LoopRun(values, times, errors, cal.band, cal.code, cal.kvco_hz_per_v, icp, cal.tap, cal.tap_v, cal.lock_v,
                    float(errors[0]), ndiv, vdd, rscale, cscale, filt, tau, form, ten)
 
@@ -429,7 +431,7 @@ def power_run(includes, vdd, ndiv, folder, step):
     """The whole IP near lock at N: filter at the calibrated lock voltage, reference in phase, the
     supply averaged over the last ten of POWER_CYCLES reference cycles."""
     cal = calibrate(includes, vdd, ndiv, folder)
-    bias = pump_bias(includes, vdd, cal.code, cal.lock_v, folder)
+    bias = pump_bias(includes, vdd, cal.code, folder, cal.lock_v)
     common = (includes, vdd, ndiv, cal.band, cal.code, cal.lock_v)
     ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, step, bias, save_pfd=False), folder, "prerun")
     release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, 0.0)
