@@ -309,7 +309,9 @@ def lock_figures(folder, vdd, kvco_hz_per_v):
     ref_out = measure.crossings(t, data["v(refi)"], half, "rise")
     delay = float(measure.np.median([ref_out[ref_out > e][0] - e for e in ref_in[1:-1]]))
     tone = measure.tone_amplitude(t, data["v(vctrl)"], design.FREF_HZ, t_last, LAST)
-    figures = {"reset_ps": float(measure.np.max(measure.np.concatenate(widths))) * 1e12,
+    # fb comes SPUR_OFFSET late, so the dn pulse is the reset pulse and up is that much wider
+    figures = {"reset_ps": min(float(measure.np.max(w)) for w in widths) * 1e12,
+               "up_pulse_ps": float(measure.np.max(widths[0])) * 1e12,
                "pair_skew_ps": skew * 1e12, "refbuf_delay_ps": delay * 1e12,
                "ripple_mv": measure.peak_to_peak(t, data["v(vctrl)"], t_last) * 1e3,
                "ripple_fund_uv": tone * 1e6}
