@@ -167,8 +167,8 @@ def pump_current(head, vdd, code, vctrl, folder):
     return (up + dn) / 2
 
 
-def pump_bias(head, vdd, code, folder, vctrl=None):
-    """The pump's internal node voltages at its operating point (enabled, idle, vctrl at VCTRL, or Vmid).
+def pump_bias(head, vdd, code, vctrl, folder):
+    """The pump's internal node voltages at its operating point (enabled, idle, vctrl at VCTRL).
 
     The pump's bias loops slew their compensation capacitors for over 100 ns from a cold start; on the
     chip they have settled long before a release. The loop deck starts them here, by .ic.
@@ -179,7 +179,6 @@ def pump_bias(head, vdd, code, folder, vctrl=None):
     ports = body.split("\n")[0].split()[2:]
     nodes = sorted({word for line in body.split("\n")[1:] if line[:1] in "NnRrCc"
                     for word in line.split()[1:5 if line[:1] in "Nn" else 3]} - set(ports) - {"0"})
-    vctrl = design.presets(vdd)[1] if vctrl is None else vctrl
     sources = [f"V{name} {name} 0 {vdd * level:.4g}" for name, level in
                (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("en", 1), *((f"c{i}", b) for i, b in enumerate(bits(code, 3))))]
     lines = ["* the pump's operating point", *head, "Vdd vdd 0 {vdd}", *sources, f"Vvc vctrl 0 {vctrl:.4g}",
@@ -403,7 +402,7 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
     settle = settle or planned
     if standins:
         params = standin_params(cal, vdd, rscale, ndiv)
-    bias = pump_bias(includes, vdd, cal.code, folder, cal.tap_v) if "cp" not in standins else None
+    bias = pump_bias(includes, vdd, cal.code, cal.tap_v, folder) if "cp" not in standins else None
     select = design.PRESET_SELECT[cal.tap]
     common = (includes, vdd, ndiv, cal.band, cal.code, cal.tap_v)
     ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, run_step, bias, select=select, standins=standins,
@@ -422,7 +421,7 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
     values["settle_model_ns"] = needed * 1e9
     ten = {}
     if form == "two runs":
-        ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step, pump_bias(includes, vdd, cal.code, folder, cal.lock_v))
+        ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step, pump_bias(includes, vdd, cal.code, cal.lock_v, folder))
     return LoopRun(values, times, errors, cal.band, cal.code, cal.kvco_hz_per_v, icp, cal.tap, cal.tap_v, cal.lock_v,
                    float(errors[0]), ndiv, vdd, rscale, cscale, filt, tau, form, ten)
 
@@ -431,7 +430,7 @@ def power_run(includes, vdd, ndiv, folder, step):
     """The whole IP near lock at N: filter at the calibrated lock voltage, reference in phase, the
     supply averaged over the last ten of POWER_CYCLES reference cycles."""
     cal = calibrate(includes, vdd, ndiv, folder)
-    bias = pump_bias(includes, vdd, cal.code, folder, cal.lock_v)
+    bias = pump_bias(includes, vdd, cal.code, cal.lock_v, folder)
     common = (includes, vdd, ndiv, cal.band, cal.code, cal.lock_v)
     ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, step, bias, save_pfd=False), folder, "prerun")
     release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, 0.0)

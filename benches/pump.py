@@ -334,7 +334,7 @@ def main():
         figures.update(dummy_figures(folder))
         gain = oscillator_gain(head, vdd, folder)
         figures.update(gain)
-        bias = loop.pump_bias(head, vdd, LOCK_CODE, folder, gain["vctrl_lock_v"])
+        bias = loop.pump_bias(head, vdd, LOCK_CODE, gain["vctrl_lock_v"], folder)
         ngrun.run(lock_deck(head, vdd, gain["band_lock"], gain["vctrl_lock_v"], bias), folder, "pump_lock")
         figures.update(lock_figures(folder, vdd, gain["kvco_hz_per_v"]))
     except (ngrun.SimulationFailed, measure.MeasurementError) as error:
