@@ -25,6 +25,8 @@ T_PRESET = 12e-9          # the preset holds at least this long, pump off and PF
 RELEASE_LEAD = 0.5e-9     # the release comes this long before the earlier edge of the first comparison
 START_ERROR = 0.7e-9      # magnitude of fb less ref at the first comparison
 TAIL_LIMIT = 5e-12        # hold_ps and spe_ps are printed only from a run with less than this still to move
+# Run length after the release. Above SETTLE_MAX a whole-transistor run would take over 30
+# minutes on a loaded machine (about 2.7 s per ns at 2 ps), so the two-run form serves.
 SETTLE_MIN, SETTLE_MAX = 200e-9, 560e-9
 HOLD_CYCLES = 10
 START_BAND = 5            # band search walks from here; the bands rise monotonically
