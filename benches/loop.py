@@ -98,18 +98,18 @@ def top_text(standins):
     return text
 
 
-def oscillator_frequency(head, vdd, band, vctrl, folder, name):
-    """The V-to-I, ring and D2S of the oscillator bench in BAND at VCTRL."""
+def oscillator_frequency(head, ic, vdd, band, vctrl, folder, name, guess=None):
+    """The V-to-I, ring and D2S of the oscillator bench in BAND at VCTRL, run for the bench's cycles."""
     from benches import vco
-    lines = [f"* loop calibration: band {band}, vctrl {vctrl:.4f} V", *vco.bench_lines(head, vdd, band, vctrl),
-             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {vco.tstop(band):.4g} 0 1p uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata point.dat " + " ".join(f"v({n})" for n in vco.NODES) + " i(vdd)",
-             "echo RUN_COMPLETE", ".endc", ".end"]
-    sub = folder / name
-    ngrun.run("\n".join(lines) + "\n", sub, "osc")
-    return vco.point_figures(sub / "point.dat", vco.SETTLE)["f"]
+    guess = guess or vco.PLAN_F0 * vco.PLAN_RATIO ** band
+    path = vco.run_point(head, ic, vdd, band, vctrl, folder / name, name, guess)
+    return vco.point_figures(path, vco.SETTLE)["f"]
+
+
+def filter_start(head, folder, instances):
+    """The .ic line that starts the V-to-I's filtered bias at its operating point (benches/vtoi_start.py)."""
+    from benches import vtoi_start
+    return vtoi_start.filter_ic(head, folder / "filter_op", instances)
 
 
 def calibrate(head, vdd, ndiv, folder):
@@ -120,11 +120,12 @@ def calibrate(head, vdd, ndiv, folder):
     """
     target = ndiv * design.FREF_HZ
     v1, vmid, v2 = design.presets(vdd)
+    ic = filter_start(head, folder, ("xvtoi",))
     at_mid = {}
 
     def mid(band):
         if band not in at_mid:
-            at_mid[band] = oscillator_frequency(head, vdd, band, vmid, folder, f"cal_b{band}_vmid")
+            at_mid[band] = oscillator_frequency(head, ic, vdd, band, vmid, folder, f"cal_b{band}_vmid")
         return at_mid[band]
 
     band = START_BAND
@@ -133,8 +134,8 @@ def calibrate(head, vdd, ndiv, folder):
         band += step
         mid(band)
     band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
-    f1 = oscillator_frequency(head, vdd, band, v1, folder, f"cal_b{band}_v1")
-    f2 = oscillator_frequency(head, vdd, band, v2, folder, f"cal_b{band}_v2")
+    f1 = oscillator_frequency(head, ic, vdd, band, v1, folder, f"cal_b{band}_v1", at_mid[band] * 0.9)
+    f2 = oscillator_frequency(head, ic, vdd, band, v2, folder, f"cal_b{band}_v2", at_mid[band])
     if not f1 <= target <= f2:
         raise ngrun.SimulationFailed(f"band search: band {band} spans {f1 / 1e9:.3f} to {f2 / 1e9:.3f} GHz over "
                                      f"V1..V2, which does not hold {target / 1e9:.3f} GHz")
@@ -202,10 +203,10 @@ def standin_params(cal, vdd, rscale, ndiv):
 
 
 def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias, release=None, select=None,
-         standins=(), params="", save_pfd=True, save_clock=False):
+         standins=(), params="", save_pfd=True, save_clock=False, vtoi_ic=""):
     """The loop deck. SELECT (s1, s0): the preset holds that tap until RELEASE (None: throughout);
     SELECT None: no preset, the filter starts at START_V and holds with the pump off until RELEASE.
-    BIAS: the pump's internal nodes at its operating point, as .ic."""
+    BIAS: the pump's internal nodes at its operating point, as .ic; VTOI_IC: the V-to-I's filtered bias."""
     sources = []
     for name, value in zip(("n0", "n1", "n2", "n3", "n4"), bits(ndiv, 5)):
         sources.append(f"V{name} {name}_s 0 {vdd * value}\nR{name} {name}_s {name} 1k")
@@ -250,6 +251,7 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         # kick, and the pump's bias nodes at their operating point.
         f".ic v(vdd)={vdd} v(vctrl)={start_v:.4g} v(xdut.xlpf.z)={start_v:.4g} {ring_kick}",
         *(f".ic v(xdut.xcp.{node})={value:.5g}" for node, value in (bias or {}).items()),
+        vtoi_ic if "vtoi" not in standins else "",
         f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g} uic",
         ".control",
         "run",
@@ -351,16 +353,16 @@ def settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error):
     return needed, min(max(needed, SETTLE_MIN), SETTLE_MAX)
 
 
-def ten_cycles(includes, vdd, ndiv, cal, folder, step, bias):
+def ten_cycles(includes, vdd, ndiv, cal, folder, step, bias, vtoi_ic):
     """The two-run form's transistor run: every block in transistors, released in lock (filter at the
     calibrated lock voltage, no preset) with a small phase error, for ten reference cycles. It must
     show N clock cycles in every fb cycle and a first correction of the right sign."""
     pre = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, 1e-9, T_PRESET + 2 * TREF, step, bias,
-               save_pfd=False)
+               save_pfd=False, vtoi_ic=vtoi_ic)
     ngrun.run(pre, folder, "ten_prerun")
     release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, TEN_CYCLE_ERROR)
     run = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, delay, release + (TEN_CYCLES + 0.5) * TREF, step,
-               bias, release=release, save_clock=True)
+               bias, release=release, save_clock=True, vtoi_ic=vtoi_ic)
     ngrun.run(run, folder, "ten_cycles")
     data = measure.read_wrdata(folder / "loop.dat")
     ref, fb, errors = phase_record(data, vdd, release, TEN_CYCLES)
@@ -406,12 +408,13 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
         params = standin_params(cal, vdd, rscale, ndiv)
     bias = pump_bias(includes, vdd, cal.code, cal.tap_v, folder) if "cp" not in standins else None
     select = design.PRESET_SELECT[cal.tap]
+    vtoi_ic = filter_start(includes, folder, ("xdut.xvtoi",))
     common = (includes, vdd, ndiv, cal.band, cal.code, cal.tap_v)
     ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, run_step, bias, select=select, standins=standins,
-                   params=params, save_pfd=False), folder, "prerun")
+                   params=params, save_pfd=False, vtoi_ic=vtoi_ic), folder, "prerun")
     release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, start_error)
     ngrun.run(deck(*common, delay, release + settle, run_step, bias, release=release, select=select,
-                   standins=standins, params=params), folder, "loop")
+                   standins=standins, params=params, vtoi_ic=vtoi_ic), folder, "loop")
     data = measure.read_wrdata(folder / "loop.dat")
     values, errors, times = figures(data, vdd, release, tau)
     compared = first_comparison(data, vdd, release)
@@ -423,7 +426,8 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
     values["settle_model_ns"] = needed * 1e9
     ten = {}
     if form == "two runs":
-        ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step, pump_bias(includes, vdd, cal.code, cal.lock_v, folder))
+        ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step, pump_bias(includes, vdd, cal.code, cal.lock_v, folder),
+                         vtoi_ic)
     return LoopRun(values, times, errors, cal.band, cal.code, cal.kvco_hz_per_v, icp, cal.tap, cal.tap_v, cal.lock_v,
                    float(errors[0]), ndiv, vdd, rscale, cscale, filt, tau, form, ten)
 
@@ -433,11 +437,12 @@ def power_run(includes, vdd, ndiv, folder, step):
     supply averaged over the last ten of POWER_CYCLES reference cycles."""
     cal = calibrate(includes, vdd, ndiv, folder)
     bias = pump_bias(includes, vdd, cal.code, cal.lock_v, folder)
+    vtoi_ic = filter_start(includes, folder, ("xdut.xvtoi",))
     common = (includes, vdd, ndiv, cal.band, cal.code, cal.lock_v)
-    ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, step, bias, save_pfd=False), folder, "prerun")
+    ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, step, bias, save_pfd=False, vtoi_ic=vtoi_ic), folder, "prerun")
     release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, 0.0)
-    ngrun.run(deck(*common, delay, release + POWER_CYCLES * TREF, step, bias, release=release, save_pfd=False),
-              folder, "loop")
+    ngrun.run(deck(*common, delay, release + POWER_CYCLES * TREF, step, bias, release=release, save_pfd=False,
+                   vtoi_ic=vtoi_ic), folder, "loop")
     data = measure.read_wrdata(folder / "loop.dat")
     ref, fb, errors = phase_record(data, vdd, release, HOLD_CYCLES + 1)
     tail_fb = fb[fb > ref[-HOLD_CYCLES - 1]]

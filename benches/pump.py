@@ -153,31 +153,18 @@ def preset_deck(head, vdd):
     return "\n".join(lines) + "\n"
 
 
-def vco_deck(head, vdd, band, vctrl, title):
-    """The V-to-I and ring in BAND at VCTRL, built by the vco bench's own deck lines."""
-    lines = [f"* pump: {title}: band {band}, vctrl {vctrl:.4f} V", *vco.bench_lines(head, vdd, band, vctrl),
-             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {vco.tstop(band):.4g} 0 1p uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata point.dat " + " ".join(f"v({n})" for n in vco.NODES) + " i(vdd)",
-             "echo RUN_COMPLETE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def vco_frequency(head, vdd, folder, band, vctrl, name):
-    sub = folder / name
-    ngrun.run(vco_deck(head, vdd, band, vctrl, name), sub, name)
-    return vco.point_figures(sub / "point.dat", vco.SETTLE)["f"]
-
-
 def oscillator_gain(head, vdd, folder):
     """Band nearest TARGET_HZ at Vmid (searched from START_BAND), then Kvco and the lock voltage there."""
     seen = {}
     v1, vmid, v2 = design.presets(vdd)
+    ic = loop.filter_start(head, folder, ("xvtoi",))
+
+    def frequency(band, volts, name, guess=None):
+        return loop.oscillator_frequency(head, ic, vdd, band, volts, folder, name, guess)
 
     def at_mid(band):
         if band not in seen:
-            seen[band] = vco_frequency(head, vdd, folder, band, vmid, f"vco_b{band}_vmid")
+            seen[band] = frequency(band, vmid, f"vco_b{band}_vmid")
         return seen[band]
     band = START_BAND
     step = 1 if at_mid(band) < TARGET_HZ else -1
@@ -189,7 +176,7 @@ def oscillator_gain(head, vdd, folder):
     guess = vmid + (TARGET_HZ - seen[band]) / (1.1 * TARGET_HZ)   # architecture: Kvco = 1.1 f per volt
     for attempt in range(2):
         volts = [guess - KVCO_STEP, guess + KVCO_STEP]
-        freqs = [vco_frequency(head, vdd, folder, band, v, f"vco_{side}{attempt}") for v, side in zip(volts, ("lo", "hi"))]
+        freqs = [frequency(band, v, f"vco_{side}{attempt}", seen[band]) for v, side in zip(volts, ("lo", "hi"))]
         gain, lock = measure.secant_lock(volts, freqs, TARGET_HZ)
         if abs(lock - guess) <= 0.010:
             break
@@ -200,10 +187,10 @@ def oscillator_gain(head, vdd, folder):
         raise measure.MeasurementError(f"band {band} holds {TARGET_HZ / 1e9:g} GHz at {lock:.3f} V, outside V1..V2")
     for b, f in sorted(seen.items()):
         print(f"f_b{b}_vmid_ghz = {f / 1e9:.6g}")
-    return {"band_lock": band, "vctrl_lock_v": lock, "kvco_ghz_per_v": gain / 1e9, "kvco_hz_per_v": gain}
+    return {"band_lock": band, "vctrl_lock_v": lock, "kvco_ghz_per_v": gain / 1e9, "kvco_hz_per_v": gain, "vtoi_ic": ic}
 
 
-def lock_deck(head, vdd, band, vlock, bias):
+def lock_deck(head, vdd, band, vlock, bias, vtoi_ic):
     """PFD, pump and filter into the V-to-I and ring from real edges, fb SPUR_OFFSET late: the spur."""
     edge, start = 20e-12, 1e-9
     clock = "PULSE(0 {} {{:.6g}} {} {} {:.6g} {:.6g})".format(vdd, edge, edge, TREF / 2 - edge, TREF)
@@ -225,7 +212,7 @@ def lock_deck(head, vdd, band, vlock, bias):
              *wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl", "c0", "c1", "c2", "en", "pre_en", "s0", "s1",
                    "b0", "b1", "b2", "ven", "vbn", "vbp"),
              f".ic v(vdd)={vdd} v(vctrl)={vlock:.4f} v(xlpf.z)={vlock:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()),
+             *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()), vtoi_ic,
              f".tran 1p {start + CYCLES * TREF:.6g} 0 1p uic",  # 2 ps steps stopped ngspice at ff
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata lock.dat v(ref) v(refi) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl)",
@@ -333,9 +320,10 @@ def main():
         ngrun.run(dummy_deck(head, vdd), folder, "pump_dummy")
         figures.update(dummy_figures(folder))
         gain = oscillator_gain(head, vdd, folder)
+        vtoi_ic = gain.pop("vtoi_ic")
         figures.update(gain)
         bias = loop.pump_bias(head, vdd, LOCK_CODE, gain["vctrl_lock_v"], folder)
-        ngrun.run(lock_deck(head, vdd, gain["band_lock"], gain["vctrl_lock_v"], bias), folder, "pump_lock")
+        ngrun.run(lock_deck(head, vdd, gain["band_lock"], gain["vctrl_lock_v"], bias, vtoi_ic), folder, "pump_lock")
         figures.update(lock_figures(folder, vdd, gain["kvco_hz_per_v"]))
     except (ngrun.SimulationFailed, measure.MeasurementError) as error:
         for name, value in figures.items():
