@@ -32,7 +32,7 @@ def main(folder, out, title="klockring lock transient"):
     text = f"tail {values['tail_ps']:.2f} ps"
     if "hold_ps" in values:
         text += f", hold {values['hold_ps']:.2f} ps, static error {values['spe_ps']:.1f} ps"
-    bottom.text(0.98, 0.9, text, transform=bottom.transAxes, ha="right")
+    bottom.set_title(text, fontsize=9)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     fig.tight_layout()
