@@ -1,0 +1,23 @@
+"""The logic bench's cases, by name, in the order the bench runs them."""
+
+from model import design
+
+CORNERS = ("tt", "ss", "ff")
+RATIOS = range(design.N_MIN, design.N_MAX + 1)
+
+CASES = (
+    ["reset_power_up"]
+    + [f"lock_{corner}_n{n}" for corner in CORNERS for n in RATIOS]
+    + [f"gain_spread_{corner}" for corner in CORNERS]
+    + ["out_of_band", "cal_fail_low_gain", "cal_fail_high_gain",
+       "slip_1pct", "slip_3pct", "lol_1pct", "lol_3pct",
+       "drift_relock", "register_bad_writes", "n_write_during_lock", "reset_during_lock"]
+)
+
+OUTPUTS = ("reg_rdata", "ndiv", "band", "icp", "cp_en", "pre_en", "pre_sel", "lock", "lol",
+           "band_fail", "cal_fail")
+
+# Cases whose result also gives a figure of their own
+OUT_OF_BAND = ("out_of_band",)
+CAL_FAIL = ("cal_fail_low_gain", "cal_fail_high_gain")
+RESET = ("reset_power_up", "reset_during_lock")

@@ -1,0 +1,629 @@
+"""klockring_ctrl closed around the model's plant, one reference period at a time."""
+
+import json
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model import design  # noqa: E402
+from model.pll import Curve, Plant  # noqa: E402
+import cases  # noqa: E402
+import expect  # noqa: E402
+
+FREF = design.FREF_HZ
+REF_PERIOD_PS = round(1e12 / FREF)
+OUTPUTS = cases.OUTPUTS
+RESET_VALUES = {"ndiv": design.N_RESET, "band": 4, "icp": 4, "cp_en": 0, "pre_en": 1, "pre_sel": 0,
+                "lock": 0, "lol": 0, "band_fail": 0, "cal_fail": 0, "reg_rdata": 0}
+
+# Registers
+NDIV, STATUS, LOOP, CAL_COUNT, LOCK_DIFF = range(5)
+STATUS_LOL, STATUS_WRITE_ERROR = 1 << 1, 1 << 4
+RUN_STATE = 8
+
+# Limits, in reference cycles
+WINDOW = design.CAL_M + 32 + 4                  # one count with its settling wait
+SEARCH_LIMIT = (design.BANDS + 2 * design.BANDS) * WINDOW + 100
+LOCK_LIMIT = 750                                # 3 us, the specification's lock time
+HOLD = 512
+FB_HIGH_CYCLES = 2                              # the divider's fb is high for two or three ring cycles
+FREQUENCY_TOLERANCE = 2e-3
+
+# The clock and plant loop of the case that runs now; a new case stops them
+_running = []
+
+
+def curve_file(corner):
+    return expect.load_curves(ROOT / "tests" / "cases" / f"band_curves_{corner}.json")
+
+
+def record(name, failures, **info):
+    """Appends one case's result to the file that benches/logic.py reads."""
+    if name not in cases.CASES:
+        failures = failures + [f"case {name} is not in the bench's case list"]
+    path = os.environ.get("LOGIC_RESULTS")
+    if path:
+        with open(path, "a") as out:
+            out.write(json.dumps({"case": name, "failures": failures, **info}) + "\n")
+    for failure in failures:
+        cocotb.log.error(f"{name}: {failure}")
+    cocotb.log.info(f"{name}: {'pass' if not failures else 'FAIL'} {info}")
+
+
+class Harness:
+    """The DUT and the plant: each reference edge, the DUT's outputs set the plant's inputs, and the
+    plant's period gives the fb edges that the bench drives into fb_clk."""
+
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.plant = Plant(case["curves"], vdd=case["vdd"], rscale=case["rscale"], cscale=case["cscale"])
+        self.cycle = 0
+        self.outputs = {}
+        self.unknown = set()
+        self.samples = []
+        self.keep_samples = False
+        self.pump_cut = False
+        self.on_cycle = []
+        self._tick = Event()
+
+    async def start(self, reset_cycles=4):
+        await self.begin()
+        await self.cycles(reset_cycles)
+        await self.release()
+
+    async def begin(self):
+        """Inputs driven, rst_n asserted, the clock and the plant running."""
+        dut = self.dut
+        while _running:
+            _running.pop().cancel()
+        await Timer(1, unit="ps")               # out of a read-only phase that the last case ended in
+        dut.rst_n.value = 0
+        dut.fb_clk.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        _running.append(Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start())
+        _running.append(cocotb.start_soon(self._loop()))
+
+    async def release(self):
+        await FallingEdge(self.dut.ref_clk)
+        self.dut.rst_n.value = 1
+        # the reset synchronizer holds the registers for two more edges
+        await self.cycles(3)
+
+    def sample(self):
+        values, raw = {}, {}
+        for name in OUTPUTS:
+            value = getattr(self.dut, name).value
+            raw[name] = str(value)
+            if value.is_resolvable:
+                values[name] = int(value)
+            else:
+                self.unknown.add(name)
+        if self.keep_samples:
+            self.samples.append(raw)
+        return values
+
+    async def _loop(self):
+        plant = self.plant
+        while True:
+            await RisingEdge(self.dut.ref_clk)
+            await ReadOnly()
+            self.cycle += 1
+            self.outputs = self.sample()
+            out = self.outputs
+            plant.band = out.get("band", plant.band)
+            plant.code = out.get("icp", plant.code)
+            plant.ndiv = out.get("ndiv", plant.ndiv)
+            plant.cp_en = 0 if self.pump_cut else out.get("cp_en", 0)
+            plant.pre_en = out.get("pre_en", 1)
+            plant.pre_sel = out.get("pre_sel", 0)
+            for hook in self.on_cycle:
+                hook(self)
+            width_ps = max(1, round(FB_HIGH_CYCLES / plant.frequency() * 1e12))
+            for edge in plant.period():
+                cocotb.start_soon(self._pulse(max(1, round(edge * 1e12)), width_ps))
+            tick, self._tick = self._tick, Event()
+            tick.set()
+
+    async def _pulse(self, delay_ps, width_ps):
+        await Timer(delay_ps, unit="ps")
+        self.dut.fb_clk.value = 1
+        await Timer(width_ps, unit="ps")
+        self.dut.fb_clk.value = 0
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await self._tick.wait()
+
+    async def wait_for(self, condition, limit):
+        """Reference cycles until CONDITION(outputs) holds, or None after LIMIT."""
+        for k in range(1, limit + 1):
+            await self._tick.wait()
+            if condition(self.outputs):
+                return k
+        return None
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        value = dut.reg_rdata.value
+        if not value.is_resolvable:
+            raise AssertionError(f"register {address} reads {value}")
+        return int(value)
+
+    def fb_ratio_error(self, n):
+        return self.plant.frequency() / (n * FREF) - 1
+
+
+async def acquire(h, n, failures, scale=1.0, label=""):
+    """From a (re)start to lock at ratio N: the release, its band, code and tap, then lock and a hold.
+    Returns what the release set, or None when the loop was never released."""
+    case = h.case
+    cycles = await h.wait_for(lambda o: o.get("cp_en") == 1 or o.get("band_fail") == 1, SEARCH_LIMIT)
+    out = dict(h.outputs)
+    if cycles is None or out.get("cp_en") != 1:
+        failures.append(f"{label}no release within {SEARCH_LIMIT} cycles (band_fail {out.get('band_fail')})")
+        return None
+    release = {"band": out["band"], "code": out["icp"], "tap": out["pre_sel"], "cal_fail": out["cal_fail"],
+               "search_cycles": cycles}
+
+    search = expect.expected_search(case["curves"], n, case["vdd"], scale)
+    if out["band"] not in search.bands:
+        failures.append(f"{label}band {out['band']}, expected one of {sorted(search.bands)}")
+        return release
+    calibration = expect.expected_calibration(case["curves"][out["band"]], n, case["vdd"], scale)
+    release["dcount"] = calibration.dcount
+    if out["icp"] not in calibration.codes:
+        failures.append(f"{label}code {out['icp']}, expected one of {sorted(calibration.codes)} "
+                        f"(CAL_K/dcount - 8 = {calibration.ideal:.2f})")
+    if bool(out["cal_fail"]) not in calibration.clamped:
+        failures.append(f"{label}cal_fail {out['cal_fail']} at CAL_K/dcount - 8 = {calibration.ideal:.2f}")
+    if out["pre_sel"] not in calibration.taps:
+        failures.append(f"{label}release tap {out['pre_sel']}, expected one of {sorted(calibration.taps)}")
+
+    lock = await h.wait_for(lambda o: o.get("lock") == 1, LOCK_LIMIT)
+    if lock is None:
+        failures.append(f"{label}no lock within {LOCK_LIMIT} cycles of the release")
+        return release
+    release["lock_cycles"] = lock
+    lol = h.outputs.get("lol")
+    dropped = await h.wait_for(lambda o: o.get("lock") != 1 or o.get("lol") != lol, HOLD)
+    if dropped is not None:
+        failures.append(f"{label}lock dropped {dropped} cycles after it was declared")
+    error = h.fb_ratio_error(n)
+    if abs(error) > FREQUENCY_TOLERANCE:
+        failures.append(f"{label}fb frequency {error * 100:+.3f} % off the reference in lock")
+    return release
+
+
+async def started(dut, corner):
+    h = Harness(dut, curve_file(corner))
+    await h.start()
+    return h
+
+
+async def run_case(name, body):
+    failures, info = [], {}
+    try:
+        await body(failures, info)
+    except Exception as error:          # a crash is a failure of the case, and the next case still runs
+        failures.append(f"crashed: {error!r}")
+        cocotb.log.error(traceback.format_exc())
+    record(name, failures, **info)
+    return failures
+
+
+# Reset from power-up: every output known from the first sample, at its reset value
+
+@cocotb.test()
+async def reset_power_up(dut):
+    async def body(failures, info):
+        h = Harness(dut, curve_file("tt"))
+        h.keep_samples = True
+        dut.rst_n.value = 0
+        await Timer(1, unit="ps")
+        h.samples.append({name: str(getattr(dut, name).value) for name in OUTPUTS})
+        await h.begin()
+        await h.cycles(8)
+        for name, value in RESET_VALUES.items():
+            if h.outputs.get(name) != value:
+                failures.append(f"{name} is {h.outputs.get(name)} in reset, not {value}")
+        await h.release()
+        await h.cycles(300)
+        unknown = expect.unknown_outputs(h.samples) | h.unknown
+        info["unknowns"] = len(unknown)
+        if unknown:
+            failures.append(f"unknown outputs after reset: {sorted(unknown)}")
+        if h.outputs.get("pre_en") != 1 or h.outputs.get("cp_en") != 0:
+            failures.append("the pump ran or the preset was released during band search")
+    await run_case("reset_power_up", body)
+
+
+# Every ratio at each corner's curves
+
+async def lock_corner(dut, corner):
+    products, failed = {}, []
+    for n in cases.RATIOS:
+        async def body(failures, info, n=n):
+            h = await started(dut, corner)
+            if n != design.N_RESET:
+                await h.write(NDIV, n)
+            release = await acquire(h, n, failures)
+            if release:
+                info.update(release)
+                if "dcount" in release:
+                    products[n] = (release["code"], release["dcount"])
+        if await run_case(f"lock_{corner}_n{n}", body):
+            failed.append(n)
+
+    async def spread(failures, info):
+        if len(products) < len(cases.RATIOS):
+            failures.append(f"no calibration to compare at N = {sorted(set(cases.RATIOS) - set(products))}")
+        if products:
+            gain = expect.gain_products(products)
+            ratio = max(gain.values()) / min(gain.values())
+            allowed = expect.gain_spread_allowed(products)
+            info.update(spread=round(ratio, 4), allowed=round(allowed, 4))
+            if ratio > allowed:
+                failures.append(f"Icp*Kvco/N spreads {ratio:.3f} x over N, more than one code step ({allowed:.3f})")
+    await run_case(f"gain_spread_{corner}", spread)
+
+
+@cocotb.test()
+async def lock_tt(dut):
+    await lock_corner(dut, "tt")
+
+
+@cocotb.test()
+async def lock_ss(dut):
+    await lock_corner(dut, "ss")
+
+
+@cocotb.test()
+async def lock_ff(dut):
+    await lock_corner(dut, "ff")
+
+
+# A target outside every band: band search flags it and the pump stays off
+
+def out_of_band_ratio(case):
+    curves = {b: Curve(*c) for b, c in case["curves"].items()}
+    top = max(max(c.hz) for c in curves.values())
+    bottom = min(min(c.hz) for c in curves.values())
+    low, high = design.DIVIDER_RANGE
+    above = [n for n in range(low, high + 1) if n * FREF > 1.02 * top]
+    below = [n for n in range(low, high + 1) if n * FREF < bottom / 1.02]
+    if above:
+        return min(above)
+    if below:
+        return max(below)
+    raise ValueError("every ratio in the divider's range falls inside a band")
+
+
+@cocotb.test()
+async def out_of_band(dut):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        n = out_of_band_ratio(h.case)
+        info["n"] = n
+        if not expect.expected_search(h.case["curves"], n, h.case["vdd"]).must_fail:
+            failures.append(f"N = {n} is not outside every band")
+        await h.write(NDIV, n)
+        flagged = await h.wait_for(lambda o: o.get("band_fail") == 1 or o.get("cp_en") == 1, SEARCH_LIMIT)
+        if flagged is None or h.outputs.get("band_fail") != 1:
+            failures.append(f"band_fail not set (cp_en {h.outputs.get('cp_en')})")
+            return
+        info["flag_cycles"] = flagged
+        pumped = await h.wait_for(lambda o: o.get("cp_en") != 0 or o.get("pre_en") != 1
+                                  or o.get("band_fail") != 1 or o.get("lock") != 0, 2 * WINDOW)
+        if pumped is not None:
+            failures.append(f"the pump ran, the preset was released or the flag dropped {pumped} cycles after band_fail")
+        status = await h.read(STATUS)
+        if not status & (1 << 2):
+            failures.append(f"STATUS {status:#06x} does not show band_fail")
+        info["flagged"] = int(not failures)
+    await run_case("out_of_band", body)
+
+
+# Plants that calibration can't meet: the tuning squeezed or stretched about Vmid
+
+def scaled_tuning(case, factor):
+    vmid = design.presets(case["vdd"])[1]
+    curves = {}
+    for band, (volts, hz) in case["curves"].items():
+        centre = Curve(volts, hz)(vmid)
+        curves[band] = (volts, [centre + factor * (f - centre) for f in hz])
+    return {**case, "curves": curves}
+
+
+def nearest_vmid_ratio(case):
+    """The ratio of the frequency plan whose target lies nearest a band's frequency at Vmid."""
+    vmid = design.presets(case["vdd"])[1]
+    centres = [Curve(*c)(vmid) for c in case["curves"].values()]
+    return min(cases.RATIOS, key=lambda n: min(abs(n * FREF / f - 1) for f in centres))
+
+
+async def cal_fail_case(dut, name, factor, code):
+    async def body(failures, info):
+        case = scaled_tuning(curve_file("tt"), factor)
+        h = Harness(dut, case)
+        await h.start()
+        n = nearest_vmid_ratio(case)
+        info["n"] = n
+        await h.write(NDIV, n)
+        release = await h.wait_for(lambda o: o.get("cp_en") == 1 or o.get("band_fail") == 1, SEARCH_LIMIT)
+        out = h.outputs
+        if release is None or out.get("cp_en") != 1:
+            failures.append(f"no release (band_fail {out.get('band_fail')})")
+            return
+        calibration = expect.expected_calibration(case["curves"][out["band"]], n, case["vdd"])
+        info.update(band=out["band"], code=out["icp"], ideal=round(calibration.ideal, 2))
+        if calibration.clamped != {True}:
+            failures.append(f"the case does not need clamping (CAL_K/dcount - 8 = {calibration.ideal:.2f})")
+        if out["cal_fail"] != 1:
+            failures.append("cal_fail not set")
+        if out["icp"] != code:
+            failures.append(f"code {out['icp']}, not clamped to {code}")
+        status = await h.read(STATUS)
+        if not status & (1 << 3):
+            failures.append(f"STATUS {status:#06x} does not show cal_fail")
+        info["flagged"] = int(not failures)
+    await run_case(name, body)
+
+
+@cocotb.test()
+async def cal_fail_low_gain(dut):
+    await cal_fail_case(dut, "cal_fail_low_gain", 0.4, design.PUMP_CODES - 1)
+
+
+@cocotb.test()
+async def cal_fail_high_gain(dut):
+    await cal_fail_case(dut, "cal_fail_high_gain", 2.2, 0)
+
+
+# A loop slipping 1 to 3 % off frequency: the band's clamped end lies short of the target
+
+def clamp_below_target(h, n, offset):
+    """freq_scale that puts the band's clamped maximum OFFSET below N * fref."""
+    curve = h.plant.curves[h.plant.band]
+    return (1 - offset) * n * FREF / max(curve.hz)
+
+
+async def slip_case(dut, name, offset):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        n = 16
+        await h.write(NDIV, n)
+        release = await h.wait_for(lambda o: o.get("cp_en") == 1, SEARCH_LIMIT)
+        if release is None:
+            failures.append("no release")
+            return
+        h.plant.freq_scale = clamp_below_target(h, n, offset)
+        locked = await h.wait_for(lambda o: o.get("lock") == 1, 2048)
+        info["slip_edges"] = round(-h.fb_ratio_error(n) * 2048, 1)
+        if locked is not None:
+            failures.append(f"lock declared {locked} cycles after the release, {offset * 100:.0f} % off frequency")
+    await run_case(name, body)
+
+
+async def lol_case(dut, name, offset):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        n = 16
+        await h.write(NDIV, n)
+        first = await acquire(h, n, failures)
+        if not first or "lock_cycles" not in first:
+            return
+        h.plant.freq_scale = clamp_below_target(h, n, offset)
+        lost = await h.wait_for(lambda o: o.get("lock") != 1 or o.get("lol") == 1, 1024)
+        if lost is None:
+            failures.append(f"lock held {offset * 100:.0f} % off frequency")
+            return
+        info["loss_cycles"] = lost
+        restart = await h.wait_for(lambda o: o.get("cp_en") == 0 and o.get("pre_en") == 1, 4)
+        if h.outputs.get("lol") != 1:
+            failures.append("lol not set at the loss of lock")
+        if restart is None and not (h.outputs.get("cp_en") == 0 and h.outputs.get("pre_en") == 1):
+            failures.append("no restart at the loss of lock")
+        # Sticky: still set after the restart, cleared only by a write of one
+        await h.cycles(64)
+        if h.outputs.get("lol") != 1:
+            failures.append("lol cleared itself")
+        await h.write(STATUS, STATUS_LOL)
+        await h.cycles(2)
+        if h.outputs.get("lol") != 0:
+            failures.append("lol not cleared by a write of one to STATUS")
+    await run_case(name, body)
+
+
+@cocotb.test()
+async def slip_1pct(dut):
+    await slip_case(dut, "slip_1pct", 0.01)
+
+
+@cocotb.test()
+async def slip_3pct(dut):
+    await slip_case(dut, "slip_3pct", 0.03)
+
+
+@cocotb.test()
+async def lol_1pct(dut):
+    await lol_case(dut, "lol_1pct", 0.01)
+
+
+@cocotb.test()
+async def lol_3pct(dut):
+    await lol_case(dut, "lol_3pct", 0.03)
+
+
+# A drift until only another band holds the target: loss of lock, band search, relock there
+
+def drift_end(case, n, band):
+    """The scale at which band BAND's clamped maximum lies 1.5 % under the target, and the bands
+    that then hold it."""
+    curve = Curve(*case["curves"][band])
+    scale = n * FREF / max(curve.hz) / 1.015
+    search = expect.expected_search(case["curves"], n, case["vdd"], scale)
+    return scale, search
+
+
+@cocotb.test()
+async def drift_relock(dut):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        n = 15
+        await h.write(NDIV, n)
+        first = await acquire(h, n, failures, label="first lock: ")
+        if not first or "lock_cycles" not in first:
+            return
+        old_band = first["band"]
+        scale, search = drift_end(h.case, n, old_band)
+        info.update(old_band=old_band, scale=round(scale, 4), bands=sorted(search.bands))
+        if old_band in search.bands or search.may_fail:
+            failures.append(f"the drift leaves no other band alone to hold the target ({sorted(search.bands)})")
+            return
+
+        ramp = 1500
+        start = h.cycle
+
+        def drift(harness):
+            x = min(1.0, (harness.cycle - start) / ramp)
+            harness.plant.freq_scale = 1 + (scale - 1) * x
+        h.on_cycle.append(drift)
+
+        lost = await h.wait_for(lambda o: o.get("lock") != 1, ramp + 1024)
+        if lost is None:
+            failures.append("lock held through the drift")
+            return
+        info["loss_cycle"] = lost
+        if await h.wait_for(lambda o: o.get("cp_en") == 0, 4) is None:
+            failures.append("no restart at the loss of lock")
+        if h.outputs.get("lol") != 1:
+            failures.append("lol not set at the loss of lock")
+        await h.cycles(max(0, ramp - (h.cycle - start)))
+        again = await acquire(h, n, failures, scale=scale, label="relock: ")
+        if again:
+            info["new_band"] = again["band"]
+            if again["band"] == old_band:
+                failures.append(f"relocked in the old band {old_band}")
+        if h.outputs.get("lol") != 1:
+            failures.append("lol did not stay set")
+    await run_case("drift_relock", body)
+
+
+# Register writes during lock: refused ratios, read-only registers, then a new N
+
+@cocotb.test()
+async def register_writes(dut):
+    h = None
+
+    async def bad_writes(failures, info):
+        nonlocal h
+        h = await started(dut, "tt")
+        n = 15
+        await h.write(NDIV, n)
+        first = await acquire(h, n, failures)
+        if not first or "lock_cycles" not in first:
+            return
+
+        status = await h.read(STATUS)
+        loop = await h.read(LOOP)
+        dcount = await h.read(CAL_COUNT)
+        if status & 1 != 1 or status >> 8 & 0xF != RUN_STATE or status & STATUS_WRITE_ERROR:
+            failures.append(f"STATUS {status:#06x} in lock")
+        if loop & 7 != first["band"] or loop >> 4 & 7 != first["code"] or not loop >> 13 & 1:
+            failures.append(f"LOOP {loop:#06x} against band {first['band']}, code {first['code']}")
+        if abs(dcount - first.get("dcount", 0)) > expect.COUNT_TOLERANCE:
+            failures.append(f"CAL_COUNT {dcount} against {first.get('dcount', 0):.1f}")
+
+        for value in (0, 7, 32, 255, 0xFFFF):
+            await h.write(NDIV, value)
+            ndiv = await h.read(NDIV)
+            status = await h.read(STATUS)
+            if ndiv != n or h.outputs.get("ndiv") != n:
+                failures.append(f"a write of {value} changed N to {ndiv}")
+            if not status & STATUS_WRITE_ERROR:
+                failures.append(f"a write of {value} to NDIV set no error")
+            if h.outputs.get("lock") != 1 or h.outputs.get("cp_en") != 1:
+                failures.append(f"a refused write of {value} disturbed the loop")
+            await h.write(STATUS, STATUS_WRITE_ERROR)
+            if await h.read(STATUS) & STATUS_WRITE_ERROR:
+                failures.append("the write error was not cleared by a write of one")
+
+        for address in (LOOP, CAL_COUNT, LOCK_DIFF, 5, 7):
+            before = await h.read(address) if address < 5 else 0
+            await h.write(address, 0x5A5A)
+            if not await h.read(STATUS) & STATUS_WRITE_ERROR:
+                failures.append(f"a write to read-only address {address} set no error")
+            if address == LOOP and await h.read(LOOP) != before:
+                failures.append("a write to LOOP changed it")
+            await h.write(STATUS, STATUS_WRITE_ERROR)
+        if h.outputs.get("lock") != 1:
+            failures.append("the refused writes disturbed the lock")
+    await run_case("register_bad_writes", bad_writes)
+
+    async def new_ratio(failures, info):
+        if h is None or h.outputs.get("lock") != 1:
+            failures.append("no lock to start from")
+            return
+        n = 12
+        await h.write(NDIV, n)
+        stopped = await h.wait_for(lambda o: o.get("cp_en") == 0 and o.get("pre_en") == 1 and o.get("lock") == 0, 3)
+        if stopped is None:
+            failures.append("writing N did not restart the sequencer")
+        again = await acquire(h, n, failures)
+        if again:
+            info.update(band=again["band"], code=again["code"])
+        if h.outputs.get("ndiv") != n:
+            failures.append(f"ndiv {h.outputs.get('ndiv')} after writing {n}")
+        if h.outputs.get("lol") != 0:
+            failures.append("writing N set lol")
+    await run_case("n_write_during_lock", new_ratio)
+
+    async def reset_in_lock(failures, info):
+        if h is None:
+            failures.append("no running loop to reset")
+            return
+        h.samples, h.unknown = [], set()
+        h.keep_samples = True
+        await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 0
+        await Timer(1, unit="ps")
+        h.samples.append({name: str(getattr(dut, name).value) for name in OUTPUTS})
+        await h.cycles(4)
+        for name, value in RESET_VALUES.items():
+            if h.outputs.get(name) != value:
+                failures.append(f"{name} is {h.outputs.get(name)} in reset, not {value}")
+        await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 1
+        await h.cycles(64)
+        unknown = expect.unknown_outputs(h.samples) | h.unknown
+        info["unknowns"] = len(unknown)
+        if unknown:
+            failures.append(f"unknown outputs after reset: {sorted(unknown)}")
+        if h.outputs.get("ndiv") != design.N_RESET:
+            failures.append(f"ndiv {h.outputs.get('ndiv')} after reset, not {design.N_RESET}")
+    await run_case("reset_during_lock", reset_in_lock)
