@@ -11,7 +11,7 @@ CASES = (
     + [f"gain_spread_{corner}" for corner in CORNERS]
     + ["out_of_band", "cal_fail_low_gain", "cal_fail_high_gain",
        "slip_1pct", "slip_3pct", "lol_1pct", "lol_3pct",
-       "drift_relock", "register_bad_writes", "n_write_during_lock", "reset_during_lock"]
+       "drift_relock", "rail_recovery", "register_bad_writes", "n_write_during_lock", "reset_during_lock"]
 )
 
 OUTPUTS = ("reg_rdata", "ndiv", "band", "icp", "cp_en", "pre_en", "pre_sel", "lock", "lol",

@@ -534,6 +534,30 @@ async def drift_relock(dut):
     await run_case("drift_relock", body)
 
 
+# vctrl thrown to the supply rail in lock (design review R7): the loop must lock again
+
+@cocotb.test()
+async def rail_recovery(dut):
+    async def body(failures, info):
+        h = await started(dut, "ff")
+        n = design.N_RESET
+        first = await acquire(h, n, failures, label="first lock: ")
+        if not first or "lock_cycles" not in first:
+            return
+        h.plant.vctrl = h.plant.vz = h.case["vdd"]
+        dropped = await h.wait_for(lambda o: o.get("lock") != 1, HOLD)
+        info["dropped_cycles"] = dropped
+        again = await h.wait_for(lambda o: o.get("lock") == 1 and o.get("cp_en") == 1, SEARCH_LIMIT + LOCK_LIMIT)
+        if again is None:
+            failures.append("no lock again after vctrl was put at vdd")
+            return
+        info.update(relock_cycles=again, lol=h.outputs.get("lol"))
+        await h.cycles(HOLD)
+        if h.outputs.get("lock") != 1 or abs(h.fb_ratio_error(n)) > FREQUENCY_TOLERANCE:
+            failures.append(f"lock not held after the recovery ({h.fb_ratio_error(n) * 100:+.3f} %)")
+    await run_case("rail_recovery", body)
+
+
 # Register writes during lock: refused ratios, read-only registers, then a new N
 
 @cocotb.test()
