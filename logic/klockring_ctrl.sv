@@ -20,6 +20,7 @@ module klockring_ctrl #(
     parameter int PRESET_VMID        = 0,
     parameter int PRESET_V1          = 1,
     parameter int PRESET_V2          = 2,
+    // 128 ns: about twice the filter preset's settling to 1 mV between taps
     parameter int SETTLE_CYCLES      = 32,
     parameter int EDGE_WIDTH         = 6,
     parameter int COUNT_WIDTH        = 12,

@@ -20,11 +20,14 @@ module lock_detector #(
     output logic signed [DIFF_WIDTH-1:0] difference
 );
 
-  localparam logic signed [DIFF_WIDTH-1:0] DIFF_MAX = {1'b0, {(DIFF_WIDTH - 1) {1'b1}}};
-  localparam logic signed [DIFF_WIDTH-1:0] DIFF_MIN = {1'b1, {(DIFF_WIDTH - 1) {1'b0}}};
+  localparam logic signed [DIFF_WIDTH:0] DIFF_MAX = (DIFF_WIDTH + 1)'(2 ** (DIFF_WIDTH - 1) - 1);
+  localparam logic signed [DIFF_WIDTH:0] DIFF_MIN = -(DIFF_WIDTH + 1)'(2 ** (DIFF_WIDTH - 1));
+  localparam logic signed [DIFF_WIDTH:0] HOLD_LIMIT = (DIFF_WIDTH + 1)'(TOLERANCE);
+  localparam logic signed [DIFF_WIDTH:0] LOSS_LIMIT = (DIFF_WIDTH + 1)'(LOSS_THRESHOLD);
   localparam int CYCLE_WIDTH = $clog2(WINDOW_CYCLES);
   localparam int HELD_WIDTH = $clog2(WINDOWS + 1);
 
+  logic signed [  DIFF_WIDTH:0] step;
   logic signed [  DIFF_WIDTH:0] sum;
   logic signed [DIFF_WIDTH-1:0] difference_next;
   logic signed [DIFF_WIDTH-1:0] anchor;
@@ -33,10 +36,11 @@ module lock_detector #(
   logic        [  HELD_WIDTH-1:0] windows_held;
 
   // Running difference, saturating
-  assign sum = difference + $signed({1'b0, edges}) - 1;
-  assign difference_next = sum > DIFF_MAX ? DIFF_MAX : sum < DIFF_MIN ? DIFF_MIN : DIFF_WIDTH'(sum);
+  assign step = $signed((DIFF_WIDTH + 1)'(edges)) - (DIFF_WIDTH + 1)'(1);
+  assign sum = (DIFF_WIDTH + 1)'(difference) + step;
+  assign difference_next = sum > DIFF_MAX ? DIFF_WIDTH'(DIFF_MAX) : sum < DIFF_MIN ? DIFF_WIDTH'(DIFF_MIN) : DIFF_WIDTH'(sum);
 
-  assign departure = difference_next - anchor;
+  assign departure = (DIFF_WIDTH + 1)'(difference_next) - (DIFF_WIDTH + 1)'(anchor);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -59,7 +63,7 @@ module lock_detector #(
 
       // Acquisition: restart the count of held windows whenever the difference departs
       if (!lock) begin
-        if (departure > TOLERANCE || departure < -TOLERANCE) begin
+        if (departure > HOLD_LIMIT || departure < -HOLD_LIMIT) begin
           anchor       <= difference_next;
           cycle        <= '0;
           windows_held <= '0;
@@ -76,7 +80,7 @@ module lock_detector #(
         end
 
       // Hold: the anchor is the difference at lock
-      end else if (departure > LOSS_THRESHOLD || departure < -LOSS_THRESHOLD) begin
+      end else if (departure > LOSS_LIMIT || departure < -LOSS_LIMIT) begin
         lock <= 1'b0;
         lost <= 1'b1;
       end
