@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
-import cases  # noqa: E402
+import case_list as cases  # noqa: E402
 
 SOURCES = ["reset_sync", "fb_edge_counter", "gray_sync", "edge_window", "lock_detector",
            "gain_calibration", "ctrl_registers", "ctrl_sequencer", "klockring_ctrl"]

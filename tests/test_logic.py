@@ -1,5 +1,6 @@
 """Tests of the logic's constants and of what its bench expects and reports."""
 
+import importlib.util
 import json
 import re
 import sys
@@ -9,14 +10,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "logic" / "tb"))
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
-import cases  # noqa: E402
+import case_list as cases  # noqa: E402
 import expect  # noqa: E402
-import logic as bench  # noqa: E402
 import make_band_curves  # noqa: E402
 from model import design  # noqa: E402
+
+# benches/logic.py by path: the name `logic` is also the RTL's folder
+_spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 VOLTS = [0.30, 0.40, 0.50, 0.60]
 
@@ -232,3 +236,13 @@ def test_figures_refuse_a_run_that_ended_early():
     partial.pop("drift_relock")
     with pytest.raises(RuntimeError):
         bench.figures(partial)
+
+
+def test_bench_exits_non_zero_when_the_simulation_cannot_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def no_simulator(work, testcase=None):
+        raise RuntimeError("no simulator")
+    monkeypatch.setattr(bench, "simulate", no_simulator)
+    assert bench.main([]) == 1
+    assert "failures =" not in capsys.readouterr().out

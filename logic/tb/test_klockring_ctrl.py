@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import design  # noqa: E402
 from model.pll import Curve, Plant  # noqa: E402
-import cases  # noqa: E402
+import case_list as cases  # noqa: E402
 import expect  # noqa: E402
 
 FREF = design.FREF_HZ
