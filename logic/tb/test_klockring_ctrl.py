@@ -40,6 +40,7 @@ FREQUENCY_TOLERANCE = 2e-3
 
 # The clock and plant loop of the case that runs now; a new case stops them
 _running = []
+_failed = []
 
 
 def curve_file(corner):
@@ -72,7 +73,6 @@ class Harness:
         self.unknown = set()
         self.samples = []
         self.keep_samples = False
-        self.pump_cut = False
         self.on_cycle = []
         self._tick = Event()
 
@@ -125,7 +125,7 @@ class Harness:
             plant.band = out.get("band", plant.band)
             plant.code = out.get("icp", plant.code)
             plant.ndiv = out.get("ndiv", plant.ndiv)
-            plant.cp_en = 0 if self.pump_cut else out.get("cp_en", 0)
+            plant.cp_en = out.get("cp_en", 0)
             plant.pre_en = out.get("pre_en", 1)
             plant.pre_sel = out.get("pre_sel", 0)
             for hook in self.on_cycle:
@@ -233,12 +233,24 @@ async def run_case(name, body):
         failures.append(f"crashed: {error!r}")
         cocotb.log.error(traceback.format_exc())
     record(name, failures, **info)
+    if failures:
+        _failed.append(name)
     return failures
+
+
+def bench_test(function):
+    """A cocotb test that fails when any case it ran failed, after every case has run."""
+    async def test(dut):
+        before = len(_failed)
+        await function(dut)
+        assert len(_failed) == before, f"failed: {', '.join(_failed[before:])}"
+    test.__name__ = test.__qualname__ = function.__name__
+    return cocotb.test()(test)
 
 
 # Reset from power-up: every output known from the first sample, at its reset value
 
-@cocotb.test()
+@bench_test
 async def reset_power_up(dut):
     async def body(failures, info):
         h = Harness(dut, curve_file("tt"))
@@ -292,17 +304,17 @@ async def lock_corner(dut, corner):
     await run_case(f"gain_spread_{corner}", spread)
 
 
-@cocotb.test()
+@bench_test
 async def lock_tt(dut):
     await lock_corner(dut, "tt")
 
 
-@cocotb.test()
+@bench_test
 async def lock_ss(dut):
     await lock_corner(dut, "ss")
 
 
-@cocotb.test()
+@bench_test
 async def lock_ff(dut):
     await lock_corner(dut, "ff")
 
@@ -323,7 +335,7 @@ def out_of_band_ratio(case):
     raise ValueError("every ratio in the divider's range falls inside a band")
 
 
-@cocotb.test()
+@bench_test
 async def out_of_band(dut):
     async def body(failures, info):
         h = await started(dut, "tt")
@@ -394,12 +406,12 @@ async def cal_fail_case(dut, name, factor, code):
     await run_case(name, body)
 
 
-@cocotb.test()
+@bench_test
 async def cal_fail_low_gain(dut):
     await cal_fail_case(dut, "cal_fail_low_gain", 0.4, design.PUMP_CODES - 1)
 
 
-@cocotb.test()
+@bench_test
 async def cal_fail_high_gain(dut):
     await cal_fail_case(dut, "cal_fail_high_gain", 2.2, 0)
 
@@ -459,22 +471,22 @@ async def lol_case(dut, name, offset):
     await run_case(name, body)
 
 
-@cocotb.test()
+@bench_test
 async def slip_1pct(dut):
     await slip_case(dut, "slip_1pct", 0.01)
 
 
-@cocotb.test()
+@bench_test
 async def slip_3pct(dut):
     await slip_case(dut, "slip_3pct", 0.03)
 
 
-@cocotb.test()
+@bench_test
 async def lol_1pct(dut):
     await lol_case(dut, "lol_1pct", 0.01)
 
 
-@cocotb.test()
+@bench_test
 async def lol_3pct(dut):
     await lol_case(dut, "lol_3pct", 0.03)
 
@@ -490,7 +502,7 @@ def drift_end(case, n, band):
     return scale, search
 
 
-@cocotb.test()
+@bench_test
 async def drift_relock(dut):
     async def body(failures, info):
         h = await started(dut, "tt")
@@ -536,7 +548,7 @@ async def drift_relock(dut):
 
 # vctrl thrown to the supply rail in lock (design review R7): the loop must lock again
 
-@cocotb.test()
+@bench_test
 async def rail_recovery(dut):
     async def body(failures, info):
         h = await started(dut, "ff")
@@ -560,7 +572,7 @@ async def rail_recovery(dut):
 
 # Register writes during lock: refused ratios, read-only registers, then a new N
 
-@cocotb.test()
+@bench_test
 async def register_writes(dut):
     h = None
 
