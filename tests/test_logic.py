@@ -246,3 +246,13 @@ def test_bench_exits_non_zero_when_the_simulation_cannot_run(monkeypatch, tmp_pa
     monkeypatch.setattr(bench, "simulate", no_simulator)
     assert bench.main([]) == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+def test_bench_expectations_agree_with_the_model_on_every_case_file():
+    from model import pll
+    for corner in cases.CORNERS:
+        case = expect.load_curves(ROOT / "tests" / "cases" / f"band_curves_{corner}.json")
+        for n in cases.RATIOS:
+            calibration = pll.calibrate(case["curves"], n, case["vdd"])
+            assert calibration.band in expect.expected_search(case["curves"], n, case["vdd"]).bands
+            assert calibration.code in expect.expected_calibration(case["curves"][calibration.band], n, case["vdd"]).codes
