@@ -16,14 +16,10 @@ module gray_sync #(
   logic [WIDTH-1:0] binary;
   logic [WIDTH-1:0] binary_last;
 
-  function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] code);
-    logic [WIDTH-1:0] value;
-    value[WIDTH-1] = code[WIDTH-1];
-    for (int i = WIDTH - 2; i >= 0; i--) value[i] = value[i+1] ^ code[i];
-    return value;
-  endfunction
-
-  assign binary = gray_to_binary(gray_ref);
+  // Gray to binary: bit i is the parity of the Gray bits from i up
+  always_comb begin
+    for (int i = 0; i < WIDTH; i++) binary[i] = ^(gray_ref >> i);
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
