@@ -1,0 +1,137 @@
+"""The lock detector and the fb counter's crossing in Icarus, each against a known edge stream."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+from model import design
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LOCK_BENCH = """
+module lock_stream;
+  logic clk = 0, rst_n = 1, enable = 0;
+  logic [5:0] edges;
+  logic lock, lost;
+  logic signed [11:0] difference;
+  int cycle = 0, slip = 0;
+  real offset;
+  lock_detector #(.WINDOW_CYCLES(%(window)d), .WINDOWS(%(windows)d), .TOLERANCE(%(tolerance)d),
+                  .LOSS_THRESHOLD(%(loss)d)) dut (.*);
+  always #2 clk = ~clk;
+  // fb edges of a loop OFFSET off frequency: one a cycle, and one more or one fewer at each slip
+  always @(negedge clk) begin
+    cycle <= cycle + 1;
+    if ($floor((cycle + 1) * offset) != $floor(cycle * offset)) edges <= offset > 0 ? 6'd2 : 6'd0;
+    else edges <= 6'd1;
+    if (lock) $display("lock %%0d", cycle);
+    if (lost) $display("lost %%0d", cycle);
+  end
+  initial begin
+    if (!$value$plusargs("offset=%%f", offset)) offset = 0.0;
+    edges = 1;
+    #1 rst_n = 0;
+    #9 rst_n = 1;
+    @(negedge clk) enable = 1;
+    cycle = 0;
+    repeat (3000) @(posedge clk);
+    $display("end %%0d", difference);
+    $finish;
+  end
+endmodule
+"""
+
+CROSSING_BENCH = """
+`timescale 1ns/1ps
+module crossing_stream;
+  logic ref_clk = 0, fb_clk = 0, rst_n = 1;
+  logic [5:0] gray, edges;
+  int pulses = 0, counted = 0;
+  fb_edge_counter #(.WIDTH(6)) counter (.fb_clk(fb_clk), .rst_n(rst_n), .gray(gray));
+  gray_sync #(.WIDTH(6)) crossing (.clk(ref_clk), .rst_n(rst_n), .gray_in(gray), .edges(edges));
+  always #2 ref_clk = ~ref_clk;
+  always @(posedge ref_clk) if (rst_n) counted <= counted + edges;
+  // fb at %(fb_ghz)s GHz, high for %(high_ps)d ps, from a start that drifts against the reference
+  // a falling rst_n resets both domains; an initial value alone would not
+  initial begin
+    #1 rst_n = 0;
+    #2 rst_n = 1;
+    #20.37;
+    repeat (%(pulses)d) begin
+      fb_clk = 1;
+      #(%(high_ps)d * 1ps) fb_clk = 0;
+      #(%(low_ps)d * 1ps);
+      pulses++;
+    end
+    #40 $display("pulses %%0d counted %%0d", pulses, counted);
+    $finish;
+  end
+endmodule
+"""
+
+
+def icarus(tmp_path, name, text, sources, *plusargs):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed"
+    bench = tmp_path / f"{name}.sv"
+    bench.write_text(text)
+    image = tmp_path / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", name,
+                    *[str(ROOT / "logic" / f"{s}.sv") for s in sources], str(bench)], check=True)
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], check=True, capture_output=True, text=True)
+    return result.stdout.split("\n")
+
+
+def lock_events(tmp_path, offset):
+    text = LOCK_BENCH % {"window": design.LOCK_WINDOW_CYCLES, "windows": design.LOCK_WINDOWS,
+                         "tolerance": design.LOCK_TOLERANCE, "loss": design.LOL_THRESHOLD}
+    lines = icarus(tmp_path, "lock_stream", text, ["lock_detector"], f"+offset={offset}")
+    locks = [int(line.split()[1]) for line in lines if line.startswith("lock")]
+    lost = [int(line.split()[1]) for line in lines if line.startswith("lost")]
+    end = [int(line.split()[1]) for line in lines if line.startswith("end")]
+    assert end, "the lock bench did not finish"
+    return locks, lost, end[0]
+
+
+def test_exact_loop_locks_after_four_windows(tmp_path):
+    locks, lost, difference = lock_events(tmp_path, 0.0)
+    held = design.LOCK_WINDOWS * design.LOCK_WINDOW_CYCLES
+    assert locks and held - 2 <= locks[0] <= held + 2
+    assert not lost and difference == 0
+
+
+def test_loop_one_percent_fast_or_slow_never_locks(tmp_path):
+    for offset in (0.01, -0.01):
+        locks, _, difference = lock_events(tmp_path, offset)
+        assert not locks, f"locked {offset * 100:+.0f} % off frequency"
+        # the running difference is never cleared: 3000 cycles at 1 % is 30 edges
+        assert abs(difference - 3000 * offset) <= 2 and difference * offset > 0
+
+
+def test_loop_half_a_percent_off_locks_then_loses_lock(tmp_path):
+    # 0.3 % slips one edge in 333 cycles: held over four windows, then lost as the slips add up
+    locks, lost, _ = lock_events(tmp_path, 0.003)
+    assert locks and lost and lost[0] > locks[0]
+    assert lost[0] - locks[0] <= 3 / 0.003 + 2
+
+
+def crossing(tmp_path, fb_ghz, pulses, high_ps):
+    period_ps = round(1000 / fb_ghz)
+    text = CROSSING_BENCH % {"fb_ghz": fb_ghz, "high_ps": high_ps, "low_ps": period_ps - high_ps,
+                             "pulses": pulses}
+    lines = icarus(tmp_path, "crossing_stream", text, ["reset_sync", "fb_edge_counter", "gray_sync"])
+    found = [line.split() for line in lines if line.startswith("pulses")]
+    assert found, "the crossing bench did not finish"
+    return int(found[0][1]), int(found[0][3])
+
+
+def test_crossing_counts_every_edge_at_the_fastest_fb(tmp_path):
+    # band 7 at ff over N = 8: about 1.1 GHz, high for two ring cycles (about 220 ps)
+    pulses, counted = crossing(tmp_path, 1.1, 3000, 220)
+    assert pulses == 3000
+    # the two fb edges that release the fb domain's reset are not counted
+    assert pulses - 2 <= counted <= pulses
+
+
+def test_crossing_counts_a_slow_fb(tmp_path):
+    pulses, counted = crossing(tmp_path, 0.17, 500, 700)
+    assert pulses == 500 and pulses - 2 <= counted <= pulses
