@@ -49,7 +49,8 @@ module ctrl_sequencer #(
 
   localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
 
-  // Band search and calibration use one window length
+  // The V1 and V2 counts serve both the span check and calibration, so CAL_CYCLES must equal
+  // SEARCH_CYCLES (both 256 in the design constants).
   localparam int WINDOW_CYCLES = SEARCH_CYCLES;
 
   logic                   window_start;
