@@ -49,6 +49,9 @@ def main(argv):
     if tuning.get("corner") != args.corner:
         raise ValueError(f"{args.tuning} is a run at {tuning.get('corner')!r}, not {args.corner!r}")
     volts, bands = band_curves(tuning)
+    settings = corner_settings(args.corner)
+    if "vdd" in tuning and abs(float(tuning["vdd"]) - settings["vdd"]) > 1e-6:
+        raise ValueError(f"{args.tuning} ran at {tuning['vdd']} V, not at the corner's {settings['vdd']} V")
 
     out = Path(__file__).resolve().parent / f"band_curves_{args.corner}.json"
     out.write_text(json.dumps({
@@ -56,7 +59,7 @@ def main(argv):
         "run": args.run,
         "source_sha256": hashlib.sha256(text.encode()).hexdigest(),
         "corner": args.corner,
-        **corner_settings(args.corner),
+        **settings,
         "volts": volts,
         "bands": bands,
     }, indent=1) + "\n")
