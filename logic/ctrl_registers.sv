@@ -1,7 +1,7 @@
 // Register block on a synchronous bus in the reference domain: NDIV, STATUS and read-only views of
 // the loop. A write of N outside the divider's range is refused, so N keeps its old value and the
-// sticky write error is set; an accepted write asks the sequencer to restart. Reads return the
-// addressed register one cycle after reg_addr.
+// sticky write error is set; an accepted write asks the sequencer to restart. lol is set by a loss
+// of lock or by a loop that never locked. Reads return the addressed register one cycle after reg_addr.
 module ctrl_registers #(
     parameter int N_RESET       = 18,
     parameter int N_LOWEST      = 8,
@@ -20,7 +20,7 @@ module ctrl_registers #(
     output logic                         restart,
     output logic                         lol,
     input  logic                         lock,
-    input  logic                         lock_lost,
+    input  logic                         lol_set,
     input  logic                         band_fail,
     input  logic                         cal_fail,
     input  logic [                  3:0] state,
@@ -68,7 +68,7 @@ module ctrl_registers #(
       end
 
       // Sticky flags: set wins over a clear in the same cycle
-      if (lock_lost) lol <= 1'b1;
+      if (lol_set) lol <= 1'b1;
       else if (status_write && reg_wdata[STATUS_LOL]) lol <= 1'b0;
 
       if (reg_we && (ndiv_write ? !ndiv_valid : !status_write)) write_error <= 1'b1;

@@ -3,7 +3,8 @@
 // target and counts it at V1 and V2; a band whose V1..V2 counts do not hold the target is set
 // aside and the next nearest is tried, and when none is left band_fail holds the pump off. The V1
 // and V2 counts of the band found set the pump code and the release tap; the preset and the PFD's
-// reset are released together, and a loss of lock or a new N starts again from band search.
+// reset are released together. A loss of lock, a loop still unlocked ACQUIRE_CYCLES after its release
+// (vctrl held at a rail, for one) or a new N starts again from band search.
 module ctrl_sequencer #(
     parameter int BANDS         = 8,
     parameter int BAND_RESET    = 4,
@@ -16,6 +17,7 @@ module ctrl_sequencer #(
     parameter int CAL_CYCLES    = 256,
     parameter int CAL_K         = 515,
     parameter int SETTLE_CYCLES = 32,
+    parameter int ACQUIRE_CYCLES = 2048,
     parameter int EDGE_WIDTH    = 6,
     parameter int COUNT_WIDTH   = 12
 ) (
@@ -23,7 +25,9 @@ module ctrl_sequencer #(
     input  logic                   rst_n,
     input  logic [ EDGE_WIDTH-1:0] edges,
     input  logic                   restart,
+    input  logic                   lock,
     input  logic                   lock_lost,
+    output logic                   no_lock,
     output logic [            2:0] band,
     output logic [            2:0] icp,
     output logic                   cp_en,
@@ -48,6 +52,7 @@ module ctrl_sequencer #(
   localparam logic [3:0] NO_BAND = 4'd9;
 
   localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
+  localparam int ACQUIRE_WIDTH = $clog2(ACQUIRE_CYCLES + 1);
 
   // The V1 and V2 counts serve both the span check and calibration, so CAL_CYCLES must equal
   // SEARCH_CYCLES (both 256 in the design constants).
@@ -61,6 +66,8 @@ module ctrl_sequencer #(
   logic [COUNT_WIDTH-1:0] count_v1;
   logic [COUNT_WIDTH-1:0] count_v2;
   logic [ SETTLE_WIDTH-1:0] settle;
+  logic [ACQUIRE_WIDTH-1:0] acquire;
+  logic                     locked_once;
 
   logic [            2:0] nearest;
   logic                   any_left;
@@ -123,6 +130,7 @@ module ctrl_sequencer #(
 
   assign span_holds = count_v1 <= COUNT_WIDTH'(CAL_CYCLES) && count_v2 >= COUNT_WIDTH'(CAL_CYCLES);
   assign running    = state == RUN;
+  assign no_lock    = running && !locked_once && !lock && acquire == ACQUIRE_WIDTH'(ACQUIRE_CYCLES);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -140,11 +148,13 @@ module ctrl_sequencer #(
       count_v1     <= '0;
       count_v2     <= '0;
       settle       <= '0;
+      acquire      <= '0;
+      locked_once  <= 1'b0;
       for (int b = 0; b < BANDS; b++) mid_count[b] <= '0;
     end else begin
       window_start <= 1'b0;
 
-      if (restart || (state == RUN && lock_lost)) begin
+      if (restart || (state == RUN && (lock_lost || no_lock))) begin
         state <= SEARCH_START;
         cp_en <= 1'b0;
         pre_en <= 1'b1;
@@ -221,14 +231,19 @@ module ctrl_sequencer #(
           // Release the preset and the PFD's reset together
           PRESET:
           if (settle == '0) begin
-            pre_en <= 1'b0;
-            cp_en  <= 1'b1;
-            state  <= RUN;
+            pre_en      <= 1'b0;
+            cp_en       <= 1'b1;
+            acquire     <= '0;
+            locked_once <= 1'b0;
+            state       <= RUN;
           end else begin
             settle <= settle - 1'b1;
           end
 
-          RUN: ;
+          // Acquisition time limit
+          RUN:
+          if (lock) locked_once <= 1'b1;
+          else if (!locked_once) acquire <= acquire + 1'b1;
 
           NO_BAND: begin
             cp_en   <= 1'b0;

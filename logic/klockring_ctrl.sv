@@ -22,6 +22,8 @@ module klockring_ctrl #(
     parameter int PRESET_V2          = 2,
     // 128 ns: about twice the filter preset's settling to 1 mV between taps
     parameter int SETTLE_CYCLES      = 32,
+    // 8.2 us, about 2.7 times the specification's lock time
+    parameter int ACQUIRE_CYCLES     = 2048,
     parameter int EDGE_WIDTH         = 6,
     parameter int COUNT_WIDTH        = 12,
     parameter int DIFF_WIDTH         = 12
@@ -50,6 +52,7 @@ module klockring_ctrl #(
   logic        [EDGE_WIDTH-1:0] edges;
   logic                         restart;
   logic                         lock_lost;
+  logic                         no_lock;
   logic                         running;
   logic        [           3:0] state;
   logic        [COUNT_WIDTH-1:0] dcount;
@@ -90,6 +93,7 @@ module klockring_ctrl #(
       .CAL_CYCLES   (CAL_M),
       .CAL_K        (CAL_K),
       .SETTLE_CYCLES(SETTLE_CYCLES),
+      .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
       .EDGE_WIDTH   (EDGE_WIDTH),
       .COUNT_WIDTH  (COUNT_WIDTH)
   ) sequencer (
@@ -97,7 +101,9 @@ module klockring_ctrl #(
       .rst_n    (ref_rst_n),
       .edges    (edges),
       .restart  (restart),
+      .lock     (lock),
       .lock_lost(lock_lost),
+      .no_lock  (no_lock),
       .band     (band),
       .icp      (icp),
       .cp_en    (cp_en),
@@ -145,7 +151,7 @@ module klockring_ctrl #(
       .restart   (restart),
       .lol       (lol),
       .lock      (lock),
-      .lock_lost (lock_lost),
+      .lol_set   (lock_lost || no_lock),
       .band_fail (band_fail),
       .cal_fail  (cal_fail),
       .state     (state),

@@ -2,7 +2,6 @@
 
 import importlib.util
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -25,14 +24,6 @@ _spec.loader.exec_module(bench)
 VOLTS = [0.30, 0.40, 0.50, 0.60]
 
 
-def sv_parameters(path):
-    text = Path(path).read_text()
-    found = dict(re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(-?\d+)", text))
-    if not found:
-        raise ValueError(f"{path}: no integer parameters")
-    return {name: int(value) for name, value in found.items()}
-
-
 def flat(hz):
     return (VOLTS, [hz] * len(VOLTS))
 
@@ -45,7 +36,7 @@ def linear(hz_at_vmid, per_volt, vdd=0.70):
 # Constants
 
 def test_logic_parameters_are_the_design_constants():
-    p = sv_parameters(ROOT / "logic" / "klockring_ctrl.sv")
+    p = expect.logic_parameters(ROOT / "logic" / "klockring_ctrl.sv")
     assert p["CAL_M"] == design.CAL_M and p["CAL_K"] == design.CAL_K
     assert p["BAND_SEARCH_M"] == design.BAND_SEARCH_M
     assert p["LOCK_WINDOW_CYCLES"] == design.LOCK_WINDOW_CYCLES
@@ -63,7 +54,7 @@ def test_parameter_reader_refuses_a_file_without_parameters(tmp_path):
     garbled = tmp_path / "empty.sv"
     garbled.write_text("module empty; endmodule\n")
     with pytest.raises(ValueError):
-        sv_parameters(garbled)
+        expect.logic_parameters(garbled)
 
 
 # Counts and band search

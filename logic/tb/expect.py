@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,6 +10,15 @@ from model import design
 from model.pll import Curve
 
 COUNT_TOLERANCE = 2         # edges: a window's count may be off by one at each end
+TOP = Path(__file__).resolve().parents[1] / "klockring_ctrl.sv"
+
+
+def logic_parameters(path=TOP):
+    """The integer parameters of an RTL file, by name."""
+    found = re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(-?\d+)", Path(path).read_text())
+    if not found:
+        raise ValueError(f"{path}: no integer parameters")
+    return {name: int(value) for name, value in found}
 
 
 def load_curves(path):

@@ -34,6 +34,7 @@ RUN_STATE = 8
 WINDOW = design.CAL_M + 32 + 4                  # one count with its settling wait
 SEARCH_LIMIT = (design.BANDS + 2 * design.BANDS) * WINDOW + 100
 LOCK_LIMIT = 750                                # 3 us, the specification's lock time
+ACQUIRE_LIMIT = expect.logic_parameters()["ACQUIRE_CYCLES"]
 HOLD = 512
 FB_HIGH_CYCLES = 2                              # the divider's fb is high for two or three ring cycles
 FREQUENCY_TOLERANCE = 2e-3
@@ -434,10 +435,19 @@ async def slip_case(dut, name, offset):
             failures.append("no release")
             return
         h.plant.freq_scale = clamp_below_target(h, n, offset)
-        locked = await h.wait_for(lambda o: o.get("lock") == 1, 2048)
-        info["slip_edges"] = round(-h.fb_ratio_error(n) * 2048, 1)
+        locked = await h.wait_for(lambda o: o.get("lock") == 1 or o.get("cp_en") == 0, ACQUIRE_LIMIT - 8)
+        info["slip_edges"] = round(-h.fb_ratio_error(n) * ACQUIRE_LIMIT, 1)
         if locked is not None:
-            failures.append(f"lock declared {locked} cycles after the release, {offset * 100:.0f} % off frequency")
+            failures.append(f"lock declared or loop stopped {locked} cycles after the release, "
+                            f"{offset * 100:.0f} % off frequency")
+            return
+
+        # Never locked: given up at the acquisition limit, with lol, and started again
+        restart = await h.wait_for(lambda o: o.get("cp_en") == 0, 16)
+        if restart is None:
+            failures.append(f"no restart {ACQUIRE_LIMIT} cycles after the release")
+        elif h.outputs.get("lol") != 1 or h.outputs.get("pre_en") != 1:
+            failures.append("lol not set or preset not on at the restart")
     await run_case(name, body)
 
 
