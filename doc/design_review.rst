@@ -91,3 +91,88 @@ README; a figure from a one-off run names that run.
      - fb counted in its own domain and passed by Gray code; constrained at the ring's clamped
        maximum over the smallest N.
      - Logic in its own domain now; the flow's timing constraint is later work.
+   * - L1
+     - The V-to-I's bias chain gives 143 nV/rtHz at ``vctrl`` and about 19 ps of jitter (tt, band 6).
+     - binding
+     - V-to-I redesigned: the band DAC on the NMOS side feeding a vbp diode at the ring's current,
+       the fixed legs' gate filtered at 8 kHz from a zero-TC reference, long-L mirrors. 13 to
+       17 nV/rtHz remain (the vbp diode alone about 11), about 2 ps, against the plan's 1 ps, which
+       would need the diode at twice the ring's current.
+     - Row ``model.jitter_ps`` with the V-to-I as its own source (``jitter_vtoi_ps``);
+       ``benches/vtoi_noise.py`` (one-off runs at tt, ss, ff: 14.7, 17.0, 13.0 nV/rtHz white).
+   * - L2
+     - The pump's matched pair sized without regard to mismatch: 37 to 70 ps of static error at 3 sigma.
+     - binding
+     - Not covered yet: the pump over mismatch is later work.
+     - None yet; listed in ``signoff/pending``.
+   * - L3
+     - The static phase error read from a loop still settling (ss: 10 ps over the last ten cycles).
+     - binding
+     - PFD held in reset while ``cp_en`` is low; release from the tap nearest the interpolated lock
+       voltage; run length from the model; hold and static error printed only when a one-pole fit
+       of the record's end leaves under 5 ps to move. Where the whole loop needs over 560 ns (ss)
+       the two-run form serves.
+     - Rows ``lock_typical``, ``lock_corners``, ``static_phase_error``, ``loop_start_error``,
+       ``loop_ten_cycle_count``, ``loop_ten_cycle_correction``; ``tests/test_loop_bench.py``.
+   * - L4
+     - The benches apply the 0.70 V presets at every corner.
+     - binding
+     - Window and ladder as fractions of vdd in the design constants, applied at the corner's
+       supply in the oscillator, pump and loop benches, calibration, the model and the logic bench.
+     - ``tests/test_design.py``; the oscillator rows at each corner's own V1 and V2.
+   * - L5
+     - Band 7 tops out at 4.45 GHz at ss, -40 C; band 0 starts at 3.07 GHz at ff, 125 C, 0.665 V.
+     - binding
+     - Fixed legs from a reference at its zero-TC density; upper band legs widened; the oscillator
+       bench runs seven cycles of the ring's own frequency.
+     - Project rows ``range_high_ss_cold``, ``range_low_ff_hot``, ``band_overlap_*`` and
+       ``vco_span_overlap_*`` at both crossings.
+   * - L-minor
+     - Comments that contradict their devices; the pump's dummy node falling 0.18 V in a long pulse;
+       bench loads lighter than the next stage; the spur from in-phase inputs only; the divider
+       proven at 9.0 GHz against 9.5 GHz needed.
+     - minor
+     - Comments corrected (the cross-coupled pair can latch a lone stage; the head's Vsd); the dummy
+       node held by 10 pF and a 64 uA follower; the D2S into its real loads, the divider bench's
+       clock from D2S-sized stages with the output buffer on it, the V-to-I on ``vctrl`` in the
+       preset deck; the spur with fb 45 ps late; the divider at 9.5 GHz. Supply pushing, the
+       leakage crossing in CI and the dual-delay comparison are later work.
+     - Pump-bench figure ``pump.dummy_step_mv`` (one-off runs: 15.2, 11.9, 19.4 mV at tt, ss, ff);
+       rows ``ref_spur`` and ``divider_ratios``.
+   * - V1
+     - The planned precharge of the V-to-I's filtered bias leaves it high by its switch's drop
+       (12 to 17 % of band current with a 256-fin switch) for the 20 us the filter holds it.
+     - budget
+     - Precharge removed (its off-state leakage at 125 C also pulled the node 0.15 V high); every
+       bench that starts with ``uic`` sets the node from the V-to-I's operating point.
+     - ``benches/vtoi_start.py``, used by the oscillator, buffer, pump, loop, power and model benches.
+   * - V2
+     - The tuning device's 50 mV overdrive at the window bottom is checked at ff, -40 C, where it is
+       easiest; at ss, -40 C, 0.665 V it falls to 18 to 25 mV.
+     - budget
+     - Checked at ss, -40 C: 64 mV with the first degeneration, about 10 mV less with the final one
+       (not measured again). The window was not moved.
+     - Row ``vco_kvco_linearity`` at the slow-and-cold crossing (one-off run: 11.65 %, missed).
+   * - V3
+     - The band-6 degeneration drops 97 to 115 mV at the window top, not the planned 70 mV.
+     - budget
+     - Accepted: 95 to 150 mV with the final degeneration, chosen for Kvco linearity and Kvco/f; the
+       tuning device compresses at V2 in band 7.
+     - Row ``vco_kvco_linearity``.
+   * - V4
+     - A 100 us reset is 3.75 time constants of the bias filter at the slow passive corner.
+     - budget
+     - The reset after power-up must last at least 160 us; a requirement on the system.
+     - None in CI; stated in the README.
+   * - P1
+     - A 64 uA dummy follower cannot hold the dummy node within 20 mV through a 3.3 ns pulse.
+     - budget
+     - 10 pF on the dummy node beside the 64 uA follower.
+     - Figure ``pump.dummy_step_mv``.
+   * - P2
+     - A tail fit with the model's time constant fixed passes a run 8 ps from settled when the real
+       constant is 20 % longer.
+     - budget
+     - The time constant is fitted, bounded to 0.5 to 2 times the model's, and the tail counts what
+       the record moved over its last time constant.
+     - ``tests/test_loop_bench.py`` (the settling tail's tests).

@@ -51,14 +51,38 @@ cycle. The swaps that broke the whole loop are below.
   with that offset held 30 ps after 310 ns and 3.8 ps after 450 ns. Fix: the loop bench settles for
   440 ns after the release.
 
-- **ss: the loop slips a cycle, or has not settled in 440 ns.** At ss the preset holds vctrl at
-  the ladder's Vmid (0.42 V at 0.665 V) while band 6 locks at 0.46 V, so the divided clock drifts
-  later during the preset and the release finds the PFD in its up state: the first up pulse is
-  about 3.3 ns, vctrl overshoots to 0.52 V, and at 2 ps steps the loop slipped one cycle (first
-  sign-off run). At 1.5 ps it does not slip but is still settling at 440 ns (12.9 ps over the last
-  ten cycles; tt 4.7 ps, ff 0.04 ps). Not fixed yet: `lock_corners` stands in the pending list. The
-  cure belongs to the sequencer (release from the preset tap nearest the calibrated lock voltage,
-  or hold the PFD in reset through the preset), which is not built yet.
+- **ss: the loop slipped a cycle or had not settled in 440 ns.** At ss the preset held vctrl at
+  the ladder's Vmid (0.42 V at 0.665 V) while band 6 locks at 0.46 V, so the divided clock drifted
+  later during the preset and the release found the PFD in its up state: the first up pulse was
+  about 3.3 ns and vctrl overshot to 0.52 V. Cause: the PFD ran while the preset held, and the
+  release came from Vmid whatever the lock voltage. Fix: the PFD is held in reset while cp_en is
+  low (rst = NAND(r2, en)), and the loop is released from the tap nearest the lock voltage that
+  calibration interpolates, with the first comparison set to the start error and checked against
+  the PFD's own up and dn pulses.
+- **A settled figure read from a run still settling.** hold_ps and spe_ps were read from the last
+  ten cycles of a fixed-length run, which at ss still moved 10 ps over those cycles. Cause: the
+  slow closed-loop pole (66 ns tt, 108 ns ss, 52 ns ff from the model at the calibrated code) and
+  a start 30 to 45 mV from lock, since the taps are 80 mV apart. Fix: the run length comes from the
+  model on the same start, the end of the record is fitted with one pole (time constant free
+  within half to twice the model's), and hold_ps and spe_ps are printed only when the larger of the
+  fitted amplitude and the record's own movement over the last time constant is under 5 ps.
+- **2 ps steps stop ngspice in the cold loop: the models' gate-tunneling current.** The ff loop's
+  pre-run stopped 0.8 ns in with "timestep too small ... trouble with node n0" (the first divider
+  cell's p input) at 2 ps, and at 3 ps earlier still; `.option abstol=1e-9` and `chgtol`, gear
+  integration, `rshunt`, and driving n0 through 1 mOhm stopped at the same node. A copy of the FF
+  model cards with igcmod = 0 (diagnostic only, never used by a bench) ran the same deck 20 ns at
+  2 ps; gidlmod = 0 alone did not. Cause: the gate-tunneling current of the devices gated by p0,
+  which are on with their drain and source moving together at the clock rate. Fix: the loop runs
+  at 1.5 ps at or below 0 C and at 2 ps above; KLU (`.option klu`), which gives the same fb edges
+  within 0.1 fs, saves a further 30 %.
+- **Stand-in oscillator and divider stopped ngspice at a reference edge at 2 ps (ss).** "timestep
+  too small" at the D2S stand-in's B source, and without KLU at the divider stand-in's DAC bridge,
+  both at reference-edge breakpoints. Fix: the two-run form's settling run takes 1.5 ps.
+- **The whole loop at ss needs about 700 ns.** With its slow pole at about 105 ns and a start
+  34 mV from lock, the run to a 5 ps tail is over 30 minutes on transistors. Fix: at ss the
+  specification's two-run form serves (settling run with stand-in oscillator and divider fitted at
+  the corner, and ten reference cycles on transistors alone, started in lock); tt and ff run every
+  block in transistors.
 
 ## Phase detector, pump and filter
 
@@ -112,6 +136,14 @@ cycle. The swaps that broke the whole loop are below.
   the filter, the ring's kick and the pump's bias nodes from the pump's own operating point set by
   `.ic`, as in the loop bench.
 
+- **Pump's dummy node fell from 0.40 to 0.22 V after a 3.3 ns pulse.** Cause: a one-sided pulse
+  pulls the whole array current (28 to 65 uA) from the dummy node, and its follower (a 4 uA
+  five-transistor amplifier) gives at most its tail current; even a tail above the pump current
+  delivers it only with 50 to 100 mV across its inputs (64-fin tail: 77, 84, 68 mV at tt, ss, ff;
+  128-fin: 41 mV at tt; pump_dummy deck at code 7, one-off runs). Fix: a 64-fin tail (about 64 uA),
+  32-fin pair, 16-fin mirror, and 10 pF on the dummy node: 15.2, 11.9, 19.4 mV (one-off runs of the
+  pump bench's pump_dummy deck).
+
 ## Ring and V-to-I
 
 - **Diode loads to vss as the clamp: no oscillation.** The ring sat in its balanced DC state at 30
@@ -140,6 +172,22 @@ cycle. The swaps that broke the whole loop are below.
   forced by `.ic`. Fix: `uic`, with `.ic` on vctrl and the ring nodes, one deck a point.
 - **Start-up check judged only 2 ns in band 0 and gave three false failures.** Fix: judge seven
   cycles after 2 ns.
+
+- **The ring's own devices gave about 4 ps of jitter, four times their budget.** The model bench
+  (tt, ss, ff, schematic) gave the ring's devices 4.1, 3.9 and 4.6 ps of rms jitter from 10 kHz to
+  100 MHz at 4.5 GHz against the plan's 1.2 ps, an estimate from the ring's impulse sensitivity and
+  device noise; with the redesigned V-to-I the whole loop came to 4.56 to 4.97 ps, within 0.03 ps of
+  the row at ff. Cause: the clamp devices and the skewed loads put about 6 pA/rtHz of white noise
+  into each node, with a charge swing of only 4.3 fC. Fix: every device of the stage at twice its
+  fins and the delay capacitors at 20 fF, so the ring runs at the same frequency with twice the
+  current: 2.97 ps at tt and 3.20 ps at ff for the ring's devices (model bench, one-off runs with
+  the earlier V-to-I), 0.95 mW for ring and V-to-I at that time. A ring three times the size gave
+  2.38 ps but would have taken the ring and the redesigned V-to-I to about 1.9 mW, over the plan's
+  1.5 mW.
+- **A ring three times the size read low at the bottom of the slow bands at ss.** Its bias lines
+  carry three times the gate capacitance from the same diodes, so they had not settled within the
+  oscillator bench's 1.5 ns from `uic` (band 2's bottom 2.332 GHz against 2.350 GHz from 3 ns on).
+  Fix: none needed at twice the size, whose points agree with the first ring's within 0.2 %.
 
 ## Divider
 
@@ -194,3 +242,60 @@ cycle. The swaps that broke the whole loop are below.
 - **ff: no operating point for some samples' ring and V-to-I with offsets** (seeds 20 and 23, bands
   6 and 7). Fix: the buffer bench computes no operating point (`uic`, vctrl and the ring's kick set
   by `.ic`), as the other ring benches do: all 30 samples at ff then ran (49.2 to 51.1 %).
+
+## V-to-I redesign
+
+- **A precharge branch pulled the filtered bias 0.15 V high at 125 C.** A 64-times copy of the
+  reference, switched onto the fixed legs' filter node for 1.5 ns after en, was to start that node
+  in benches that begin at zero. One-off DC runs at ss and ff, 125 C: the node sat at 0.60 to
+  0.63 V against 0.45 to 0.47 V. Cause: the off-state leakage of its 256-fin supply switch and
+  48-fin pass gate, through the 20 Mohm filter resistor. Fix: no switch touches the node; the
+  filter is 2 Mohm and 10 pF, and benches set the node by `.ic` from the V-to-I's operating point
+  (`benches/vtoi_start.py`).
+- **Kvco linearity 20 % with small degeneration.** The first V-to-I at the ring's current (tuning
+  NMOS with about 0.4 kohm a band) gave `vco_kvco_linearity` 20.4 % at tt: the local gain at V1
+  was 18 to 20 % under the secant. Cause: at the window bottom the tuning NMOS carries little
+  current, so its gm, not the resistor, sets the gain, and the gain rises with vctrl. Fix: a
+  degenerated PMOS on vctrl in each leg feeding vbp, whose falling current adds slope at the
+  bottom, a 192-fin cascode for headroom at the top, and less tuning gain (Kvco/f 1.12 to
+  1.24 /V): 6.3 to 6.7 % at tt, the rest being the slope at V2, where the tuning NMOS nears triode.
+  Still missed: at ss and ss, -40 C the slope at V1 is 8 to 12 % low, since the tuning device and
+  its compensator are both near threshold there, and one compensator size cannot serve both ends.
+- **ngspice found no operating point of the V-to-I at ss, -40 C** in DC sweeps with ring heads as
+  loads ("trouble with node xvtoi.enb"), and a transient of the same deck stopped at 28 ps unless
+  trtol was raised. Cause not found. The benches are not affected: the oscillator bench's
+  transients at ss, -40 C run with 1 ps steps, and the V-to-I alone (`benches/vtoi_start.py`)
+  solves at every corner.
+- **The oscillator bench ran too few cycles for the slowest ring.** At ss, -40 C the first bench
+  stopped on band 7's top with fewer cycles than it needed. Fix: each band's lowest point runs
+  first and sets the run length of the band's other points from its own frequency, and a run that
+  shows fewer than 7 cycles after 1.5 ns is run again for 7 cycles of the frequency it showed.
+- **Band 7 topped out at 4.447 GHz at ss, -40 C with the first cut of the new V-to-I.** Fix: the
+  upper band legs widened; 4.632 GHz in the next run.
+
+## Model and its bench
+
+- **A noise table that is no white plus flicker noise stopped the model bench at ss.** The pump's
+  output noise (both switches on) rolls off above about 20 MHz at ss, where its bias nodes' poles
+  filter it, and the fit refused it (88 % off at 100 MHz). Cause: the table ran to 100 MHz for
+  every source. Fix: the pump's white level is fitted below 10 MHz, where the loop passes pump
+  noise; above it the fit overstates the pump's noise.
+- **The device model's noise fails at Vds = 0.** At a bias point where both outputs of a stage
+  sat at one voltage (a crossing), `.noise` returned 76 A/rtHz into o0p from the clamp devices.
+  Fix: the bias points fall between the stages' crossings, and a point above 10 nA/rtHz is refused.
+- **The plan's lock-time budget was below the lock detector's own least time.** The plan budgets
+  1 us from the end of calibration, but the detector declares lock only after 4 windows of 64
+  reference cycles held, 1.024 us, however fast the loop settles (the model settles in 0.18 to
+  0.55 us). Cause: the budget was set before the detector's rule. Fix: none in the design; the
+  row's 3 us holds, and 1.024 us is the figure at every ratio.
+
+## Logic
+
+- **Register write lost just after reset.** The logic bench's first out-of-band run released the
+  loop at N = 18 instead of flagging N = 26. Cause: the bench wrote NDIV while the reference
+  domain's reset synchronizer still held the register block. Fix: none in the logic, since the
+  synchronizer is what makes the release safe; software waits two reference cycles after reset
+  (register table), and the bench waits three.
+- **Gray-to-binary loop refused by Yosys's own reader.** A function with a down-counting loop went
+  through `read_slang` but not `read_verilog -sv`. Fix: each binary bit is the parity of the Gray
+  bits from its own position up, so either front end takes the logic.
