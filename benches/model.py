@@ -447,7 +447,8 @@ def report(m, corner):
         point = figures.loop[n]
         out += [(f"band_n{n}", point.calibration.band), (f"code_n{n}", point.calibration.code),
                 (f"cal_fail_n{n}", int(point.calibration.cal_fail)),
-                (f"kvco_n{n}_ghz_per_v", point.kvco / 1e9), (f"icp_n{n}_ua", point.icp * 1e6),
+                (f"kvco_n{n}_ghz_per_v", point.kvco / 1e9), (f"kvco_over_f_n{n}_per_v", point.kvco / (n * design.FREF_HZ)),
+                (f"icp_n{n}_ua", point.icp * 1e6),
                 (f"bw_n{n}_mhz", point.bw_hz / 1e6), (f"pm_n{n}_deg", point.pm_deg),
                 (f"lock_n{n}_us", figures.lock[n].lock_us)]
         rail = figures.rail_start[n].lock_us
