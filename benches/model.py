@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -264,7 +265,6 @@ def vtoi_noise_deck(head, vdd, band, vctrl, point, gains):
 
 
 def printed(log, name):
-    import re
     found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
     if len(found) != 1:
         raise measure.MeasurementError(f"the log prints {name} {len(found)} times, not once")
