@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, ngrun, vco  # noqa: E402
+from benches import loop, ngrun, vco, vtoi_start  # noqa: E402
 from model import design, measure, pll  # noqa: E402
 
 WORKERS = 2                     # ngspice runs at once
@@ -36,11 +36,12 @@ KICK_OPTIONS = ".options reltol=1e-5 vntol=1e-7 abstol=1e-14"
 # Bias points and noise
 INSTANTS = 16                   # bias points over one cycle
 F_FLICKER, F_WHITE = 1e3, 1e9   # Hz: where the flicker and the white levels are read
+JITTER_BAND = (10e3, 100e6)     # Hz
 NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this much; above it the model failed
 # The pump's noise rolls off above about 20 MHz at ss (its bias nodes' poles), where the loop already
 # suppresses it: its white level is fitted below PUMP_FIT_TOP and overstates it above.
 PUMP_FIT_TOP = 10e6
-INJECTION = 2e-6                # A: bench current into vbn or vbp, for the ring's gain from each
+INJECTION = {"vbn": 2e-6, "vbp": 8e-6}   # A: bench current into each bias line, about 1 % of its diode's
 INJECT_START = 2.0e-9           # s: frequency read after this
 INJECT_CYCLES = 16
 DIVIDER_GATES = 5               # gates from the ring's clock edge to fb: the first cell's clock path and the fb buffer
@@ -70,10 +71,10 @@ def kick_stop(period):
     return kick_times(period)[-1] + (KICK_SPACING + 1) * period
 
 
-def kick_deck(head, vdd, band, vctrl, period, charge, node="o0p"):
+def kick_deck(head, ic, vdd, band, vctrl, period, charge, node="o0p"):
     title = f"{KICKS} kicks of {charge * 1e15:.3g} fC into {node}" if charge else "no kicks, the same breakpoints"
     lines = [f"* model: impulse sensitivity, band {band}, vctrl {vctrl:.4f} V, {title}", KICK_OPTIONS,
-             *ring_lines(head, vdd, band, vctrl), kick_source(period, charge, node),
+             *ring_lines(head, vdd, band, vctrl), ic, kick_source(period, charge, node),
              f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
              f".tran {ISF_STEP:.3g} {kick_stop(period):.6g} 0 {ISF_STEP:.3g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -84,28 +85,19 @@ def kick_deck(head, vdd, band, vctrl, period, charge, node="o0p"):
 
 # Gain and tuning
 
-def tuning_deck(head, vdd, band, vctrl):
-    lines = [f"* model: tuning of band {band} at vctrl {vctrl:.4f} V", *ring_lines(head, vdd, band, vctrl),
-             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {vco.tstop(band):.4g} 0 1p uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata point.dat " + " ".join(f"v({n})" for n in RING_NODES) + " i(vdd)",
-             "echo RUN_COMPLETE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def tune(head, vdd, band, volts, folder):
-    ngrun.run(tuning_deck(head, vdd, band, volts), folder, "tune")
-    return vco.point_figures(folder / "point.dat", vco.SETTLE)["f"]
+def tune(head, ic, vdd, band, volts, folder):
+    """Frequency of BAND at VOLTS, run until it shows the vco bench's count of its own cycles."""
+    path = vco.run_point(head, ic, vdd, band, volts, folder, "tune", vco.PLAN_F0 * vco.PLAN_RATIO ** band)
+    return vco.point_figures(path, vco.SETTLE)["f"]
 
 
 # The ring's gain from each bias line
 
-def inject_deck(head, vdd, band, vctrl, period, node):
+def inject_deck(head, ic, vdd, band, vctrl, period, node):
     """The oscillator at the lock point with INJECTION amperes from the bench into NODE (vbn or vbp), or none."""
-    source = f"Iinj 0 {node} {INJECTION:.4g}" if node else "* no injection"
-    lines = [f"* model: ring frequency with {INJECTION * 1e6:.3g} uA into {node}" if node else "* model: ring frequency, no injection",
-             *ring_lines(head, vdd, band, vctrl), source,
+    source = f"Iinj 0 {node} {INJECTION[node]:.4g}" if node else "* no injection"
+    lines = [f"* model: ring frequency with {INJECTION[node] * 1e6:.3g} uA into {node}" if node else "* model: ring frequency, no injection",
+             KICK_OPTIONS, *ring_lines(head, vdd, band, vctrl), ic, source,
              f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
              f".tran 1p {INJECT_START + INJECT_CYCLES * period:.6g} 0 1p uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -354,8 +346,9 @@ def simulate(head, corner, folder):
     """The transient runs, two at a time: tuning, calibration, the kicks, the bias lines, pump, PFD and divider."""
     vdd = corner["vdd"]
     taps = design.presets(vdd)
+    ic = vtoi_start.filter_ic(head, folder / "filter_op")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {(band, k): pool.submit(tune, head, vdd, band, volts, folder / f"tune_b{band}_t{k}")
+        jobs = {(band, k): pool.submit(tune, head, ic, vdd, band, volts, folder / f"tune_b{band}_t{k}")
                 for band in range(design.BANDS) for k, volts in enumerate(taps)}
         curves = {band: (list(taps), [jobs[band, k].result() for k in range(len(taps))]) for band in range(design.BANDS)}
         calibration = pll.calibrate(curves, N_JITTER, vdd)
@@ -365,9 +358,9 @@ def simulate(head, corner, folder):
         period = 1 / target
 
         # impulse sensitivity, then the gains of the bias lines, the pump and the PFD
-        runs = {tag: pool.submit(ngrun.run, kick_deck(head, vdd, band, v_lock, period, charge), folder / f"isf_{tag}", "isf")
+        runs = {tag: pool.submit(ngrun.run, kick_deck(head, ic, vdd, band, v_lock, period, charge), folder / f"isf_{tag}", "isf")
                 for tag, charge in (("clean", 0.0), ("kicked", KICK_CHARGE))}
-        injected = {node: pool.submit(ngrun.run, inject_deck(head, vdd, band, v_lock, period, node), folder / f"inject_{node or 'none'}", "inject")
+        injected = {node: pool.submit(ngrun.run, inject_deck(head, ic, vdd, band, v_lock, period, node), folder / f"inject_{node or 'none'}", "inject")
                     for node in (None, "vbn", "vbp")}
         pump_log = pool.submit(ngrun.run, pump_deck(head, vdd, code, v_lock), folder / "pump", "pump")
         bias = pool.submit(loop.pump_bias, head, vdd, code, v_lock, folder / "pump_op").result()
@@ -394,7 +387,9 @@ def analyse(head, corner, folder, state):
     ring = ring_noise(folder / "ring_noise", phases, isf["fit"])
     log = ngrun.run(vtoi_noise_deck(head, vdd, band, v_lock, points[0], gains), folder / "vtoi_noise", "noise")
     freqs, (vtoi,) = read_noise(folder / "vtoi_noise" / "vtoi_noise.dat", ["inoise_spectrum"])
-    vtoi_white, vtoi_flicker = fit_noise(freqs, vtoi, "V-to-I")
+    # The fixed legs' 8 kHz filter shapes the reference's noise into a 1/f^3 slope at vctrl, which no
+    # white plus flicker fit follows: the model takes the bound that lies on or above the table.
+    vtoi_white, vtoi_flicker = measure.white_flicker_bound(freqs, vtoi, *JITTER_BAND)
     kvco_bias = printed(log, "vm(wf)")
 
     pump = (folder / "pump" / "pump.log").read_text()
@@ -411,6 +406,13 @@ def analyse(head, corner, folder, state):
         "icp": (icp_up + icp_dn) / 2, "icp_up": icp_up, "icp_dn": icp_dn,
         "pump_white": pump_white, "pump_flicker": pump_flicker, "on_time": on_time, "divider_sigma": divider_sigma,
     }
+
+
+def table_spectrum(loop_model, freqs, density, f):
+    """The V-to-I's output phase noise (rad^2/Hz) from its own table, through the model's oscillator-side
+    transfer (model/pll.py: vctrl to phase 2*pi*Kvco/s, then 1/(1 + L))."""
+    s_v = np.exp(np.interp(np.log(f), np.log(freqs), np.log(density ** 2)))
+    return s_v * np.abs(loop_model.kv / f / (1 + loop_model.open_loop(f))) ** 2
 
 
 def noise_sources(m, corner):
@@ -439,10 +441,15 @@ def report(m, corner):
         if run.lock_us is None:
             raise measure.MeasurementError(f"the model does not lock at N = {n} within its run")
         out.append(("lock_us", run.lock_us))
+    # The V-to-I's white plus flicker bound lies above its table by up to 10 times between 10 kHz and
+    # 1 MHz (the fixed legs' filter makes a 1/f^3 slope there): its spectrum is replaced by the table's own.
     noise = figures.noise
+    bound = noise.jitter_s("vtoi")
+    noise.s_phi["vtoi"] = table_spectrum(figures.loop[N_JITTER].loop, *m["vtoi_density"], noise.f)
     jitters = noise.jitters()
     out.append(("jitter_ps", noise.jitter_s() * 1e12))
     out += [(f"jitter_{name}_ps", jitters[name] * 1e12) for name in pll.SOURCES]
+    out.append(("jitter_vtoi_bound_ps", bound * 1e12))
     for n in RATIOS:
         point = figures.loop[n]
         out += [(f"band_n{n}", point.calibration.band), (f"code_n{n}", point.calibration.code),

@@ -647,3 +647,21 @@ def parabola_crossing(volts, freqs, target):
     if slope <= 0:
         raise MeasurementError("the tuning falls at the crossing")
     return float(inside[0]), slope
+
+
+def white_flicker_bound(freqs, density, f_low, f_high):
+    """White level W and flicker coefficient F whose W + F/f lies on or above a noise table from F_LOW to F_HIGH.
+
+    W is the table's least density squared there and F the largest (S - W) * f, so the bound
+    touches the table at its floor and at one point below; a table that is white plus flicker noise
+    gives back its own W and F, to within F / F_HIGH. DENSITY is in unit/sqrt(Hz).
+    """
+    f, d = _series(freqs, density)
+    if np.any(np.diff(f) <= 0) or f[0] <= 0 or np.any(d <= 0):
+        raise MeasurementError("a noise table needs rising positive frequencies and positive densities")
+    inside = (f >= f_low * (1 - 1e-9)) & (f <= f_high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 3 or f[0] > f_low * (1 + 1e-9) or f[-1] < f_high * (1 - 1e-9):
+        raise MeasurementError(f"the table does not cover {f_low:g} to {f_high:g} Hz with three points or more")
+    s, fi = d[inside] ** 2, f[inside]
+    white = float(s.min())
+    return white, float(np.max((s - white) * fi))

@@ -204,3 +204,19 @@ def test_parabola_crossing_known_curve():
         measure.parabola_crossing(volts[::-1], [curve(v) for v in volts], 4.3e9)
     with pytest.raises(MeasurementError):
         measure.parabola_crossing(volts, [curve(v) for v in volts][::-1], 4.3e9)
+
+
+def test_white_flicker_bound_gives_back_white_and_flicker_and_bounds_a_steeper_table():
+    f, d = noise_table(2e-16, 3e-12)
+    assert measure.white_flicker_bound(f, d, 1e4, 1e8) == pytest.approx((2e-16 + 3e-12 / 1e8, 3e-12 * (1 - 1e4 / 1e8)), rel=1e-6)
+    # a filtered low-frequency source, falling as 1/f^3 above 8 kHz, over a white floor
+    f = np.logspace(3, 8, 51)
+    s = 2e-16 + 1e-12 / f / (1 + (f / 8e3) ** 2)
+    white, flicker = measure.white_flicker_bound(f, np.sqrt(s), 1e4, 1e8)
+    inside = f >= 1e4
+    assert np.all(white + flicker / f[inside] >= s[inside] * (1 - 1e-9))
+    assert np.any(np.isclose(white + flicker / f[inside], s[inside], rtol=1e-9))
+    with pytest.raises(MeasurementError):
+        measure.white_flicker_bound(f, np.sqrt(s), 1e2, 1e8)
+    with pytest.raises(MeasurementError):
+        measure.white_flicker_bound(f, -np.sqrt(s), 1e4, 1e8)
