@@ -104,12 +104,12 @@ ngspice thread a run, 1.5 ps largest step): tt 29 min, ss 28 min, ff 29 min; the
 8 min; the whole `signoff run` 33 to 39 min (spec check 1957 s and 2327 s in the last two runs). Every corner ran the whole
 transistor loop, so the specification's two-run form is not used.
 
-Plots, all from the sign-off run above: `docs/plots/tuning.png` (vco bench, tt, schematic),
-`docs/plots/lock.png` (loop bench, tt, schematic), `docs/plots/ring_phases.png` (vco bench, tt,
+Plots, all from the sign-off run above: `doc/plots/tuning.png` (vco bench, tt, schematic),
+`doc/plots/lock.png` (loop bench, tt, schematic), `doc/plots/ring_phases.png` (vco bench, tt,
 band 6 at Vmid: the skewed PMOS gate of stage 2, o0p, leads its NMOS input o1p by one stage).
 
-Documents: `docs/port-record.md` (what 0.7 V did to the published 2.5 V cell), `docs/review.md`
-(each fault of the plan's reviews and the test or run that covers it), `docs/failures.md` (each
+Documents: `doc/port-record.md` (what 0.7 V did to the published 2.5 V cell), `doc/design_review.rst`
+(each fault of the plan's reviews and the test or run that covers it), `doc/failures.md` (each
 design failure met: what, cause, fix).
 
 ## Use
