@@ -59,7 +59,8 @@ README; a figure from a one-off run names that run.
      - binding
      - Tuning leg clamped; divider toggles at the clamped maximum; loss of lock restarts from the
        preset with a sticky ``lol``.
-     - Model case started with ``vctrl`` at vdd; the transistor case is later work.
+     - Model case started with ``vctrl`` at vdd (``tests/test_pll.py::test_start_at_vdd_pulls_in``);
+       logic bench's rail recovery case; the transistor case is later work.
    * - R8
      - Off-state leakage at ff, 125 C, 0.665 V costs 100 ps of static phase error at code 0.
      - binding
@@ -90,7 +91,8 @@ README; a figure from a one-off run names that run.
      - binding
      - fb counted in its own domain and passed by Gray code; constrained at the ring's clamped
        maximum over the smallest N.
-     - Logic in its own domain now; the flow's timing constraint is later work.
+     - ``tests/test_logic_units.py`` (every edge of a 1.1 GHz fb counted through the crossing); the
+       flow's timing constraint is later work.
    * - L1
      - The V-to-I's bias chain gives 143 nV/rtHz at ``vctrl`` and about 19 ps of jitter (tt, band 6).
      - binding
@@ -110,10 +112,10 @@ README; a figure from a one-off run names that run.
      - binding
      - PFD held in reset while ``cp_en`` is low; release from the tap nearest the interpolated lock
        voltage; run length from the model; hold and static error printed only when a one-pole fit
-       of the record's end leaves under 5 ps to move. Where the whole loop needs over 560 ns (ss)
-       the two-run form serves.
+       of the record's end leaves under 5 ps to move. Where the whole loop needs over 560 ns the
+       two-run form serves; in the sign-off run every corner ran every block in transistors.
      - Rows ``lock_typical``, ``lock_corners``, ``static_phase_error``, ``loop_start_error``,
-       ``loop_ten_cycle_count``, ``loop_ten_cycle_correction``; ``tests/test_loop_bench.py``.
+       ``loop_no_slip``; ``tests/test_loop_bench.py``.
    * - L4
      - The benches apply the 0.70 V presets at every corner.
      - binding

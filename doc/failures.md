@@ -78,11 +78,11 @@ cycle. The swaps that broke the whole loop are below.
 - **Stand-in oscillator and divider stopped ngspice at a reference edge at 2 ps (ss).** "timestep
   too small" at the D2S stand-in's B source, and without KLU at the divider stand-in's DAC bridge,
   both at reference-edge breakpoints. Fix: the two-run form's settling run takes 1.5 ps.
-- **The whole loop at ss needs about 700 ns.** With its slow pole at about 105 ns and a start
-  34 mV from lock, the run to a 5 ps tail is over 30 minutes on transistors. Fix: at ss the
-  specification's two-run form serves (settling run with stand-in oscillator and divider fitted at
-  the corner, and ten reference cycles on transistors alone, started in lock); tt and ff run every
-  block in transistors.
+- **The whole loop at ss needed about 700 ns.** With its slow pole at about 105 ns and a start
+  34 mV from lock, the run to a 5 ps tail was over 30 minutes on transistors (one-off run with the
+  first ring, 704 ns). Fix: the bench switches to the specification's two-run form where the model
+  asks for more than 560 ns. With the ring at twice its size the model asks for 528 ns at ss, so in
+  the sign-off run every corner ran every block in transistors.
 
 ## Phase detector, pump and filter
 
