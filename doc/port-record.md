@@ -69,6 +69,15 @@ source under the pair plus the clamp at 0.665 V.
    threshold needed a window bottom of at least 0.32 V; the ss −40 °C crossing binds (threshold
    0.243 V against 0.232 V at ff −40 °C, square-root extrapolation at Vds = 0.3 V, L = 40 nm).
 
+8. **The ring at twice its size, for its own noise.** With the quieter V-to-I the ring's own
+   devices set the jitter: 4.1 ps at tt and 4.6 ps at ff (model bench, an estimate from simulated
+   sensitivities and device noise), the clamp devices and skewed loads putting about 6 pA/√Hz
+   into each node with a charge swing of 4.3 fC. Every device of the stage now has twice the fins
+   given above (head 384, skewed loads 128, inputs 64, tail 128, clamp 16, cross-coupled pair 24)
+   and the delay capacitors are 20 fF, so the ring runs at the same frequency with twice the
+   current (about 310 µA a stage at 4.5 GHz), mirrored at 1:2 from the V-to-I's diodes. Its
+   devices now give 3.2 ps at tt (3.83 ps for the whole loop) in the sign-off run's model bench.
+
 ## First-cut findings that shaped it (scratch decks, tt unless stated)
 
 | first cut | what the ring did | cause |
