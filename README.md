@@ -36,7 +36,7 @@ Nothing analog is drawn.
 ## Results
 
 The table is the one that `signoff run signoff/klockring.toml` wrote
-(`build/signoff/klockring/spec/table.md`) when `.ci/run` ran in a fresh clone of this design, with
+(`build/signoff/klockring/spec/table.md`) when `.ci/run` ran in a fresh clone of this design (commit 0ae5bc5), with
 two rows of that run left out here: the two-run form's ten-cycle rows at ss, which had no figure
 because the loop ran every block in transistors at ss too, and which the configuration no longer
 holds. Rows from the transistor benches are schematic simulations in ngspice on ASAP7; rows marked
