@@ -543,6 +543,16 @@ def band_rms(freqs, density, f_low, f_high):
     return float(np.sqrt(total))
 
 
+def _bias_point_arrays(gamma_p, gamma_n, *densities):
+    """The two sensitivities and the noise densities at each bias point, checked alike."""
+    arrays = [np.asarray(a, dtype=float) for a in (gamma_p, gamma_n, *densities)]
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 2:
+        raise MeasurementError("each quantity needs one value per bias point, two or more")
+    if not all(np.all(np.isfinite(a)) for a in arrays) or any(np.any(a < 0) for a in arrays[2:]):
+        raise MeasurementError("noise densities must be finite and not negative")
+    return arrays
+
+
 def cyclostationary_white(gamma_p, gamma_n, s_p, s_n, s_diff):
     """Cycle average of Gamma' S Gamma for a node pair: the white noise that a stage's nodes turn into phase.
 
@@ -550,12 +560,7 @@ def cyclostationary_white(gamma_p, gamma_n, s_p, s_n, s_diff):
     S_DIFF that of their difference (A^2/Hz), which gives the correlation; GAMMA_P and GAMMA_N are
     the nodes' sensitivities there.
     """
-    arrays = [np.asarray(a, dtype=float) for a in (gamma_p, gamma_n, s_p, s_n, s_diff)]
-    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 2:
-        raise MeasurementError("each quantity needs one value per bias point, two or more")
-    gp, gn, sp, sn, sd = arrays
-    if not all(np.all(np.isfinite(a)) for a in arrays) or np.any(sp < 0) or np.any(sn < 0) or np.any(sd < 0):
-        raise MeasurementError("noise densities must be finite and not negative")
+    gp, gn, sp, sn, sd = _bias_point_arrays(gamma_p, gamma_n, s_p, s_n, s_diff)
     cross = (sp + sn - sd) / 2
     if np.any(np.abs(cross) > np.sqrt(sp * sn) * 1.01 + 1e-40):
         raise MeasurementError("the difference's noise is not consistent with the nodes' own")
@@ -570,12 +575,7 @@ def cyclostationary_flicker(gamma_p, gamma_n, a_p, a_n, a_diff):
     injection into the second node against the first. The device injects into the node that carries
     more of its noise over the cycle with one sign throughout (its drain or source is on that node).
     """
-    arrays = [np.asarray(a, dtype=float) for a in (gamma_p, gamma_n, a_p, a_n, a_diff)]
-    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 2:
-        raise MeasurementError("each quantity needs one value per bias point, two or more")
-    gp, gn, ap, an, ad = arrays
-    if not all(np.all(np.isfinite(a)) for a in arrays) or np.any(ap < 0) or np.any(an < 0) or np.any(ad < 0):
-        raise MeasurementError("noise densities must be finite and not negative")
+    gp, gn, ap, an, ad = _bias_point_arrays(gamma_p, gamma_n, a_p, a_n, a_diff)
     product = ap * an
     sign = np.divide(ap ** 2 + an ** 2 - ad ** 2, 2 * product, out=np.zeros_like(ap), where=product > 0)
     if np.any(np.abs(sign) > 1.05):
