@@ -22,6 +22,8 @@ from model.loop import Loop  # noqa: E402
 from model.pll import design_filter, phase_errors, pump_unit  # noqa: E402
 
 BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "divider", "outbuf")
+# the top's instances, each on its own supply source in the power bench
+POWER_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "div", "out")
 OSCILLATOR = ("vtoi", "ring", "d2s", "divider")    # the behavioural blocks of the two-run form's settling run
 TREF = 1 / design.FREF_HZ
 T_PRESET = 12e-9          # the preset holds at least this long, pump off and PFD in reset
@@ -263,8 +265,8 @@ def standin_params(cal, vdd, rscale, ndiv):
 
 
 def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias, release=None, select=None,
-         standins=(), params="", save_pfd=True, save_clock=False, vtoi_ic=""):
-    """The loop deck. SELECT (s1, s0): the preset holds that tap until RELEASE (None: throughout);
+         standins=(), params="", save_pfd=True, save_clock=False, vtoi_ic="", split=False):
+    """The loop deck. SPLIT: each block on its own supply source Vdd_<instance> (the power bench). SELECT (s1, s0): the preset holds that tap until RELEASE (None: throughout);
     SELECT None: no preset, the filter starts at START_V and holds with the pump off until RELEASE.
     BIAS: the pump's internal nodes at its operating point, as .ic; VTOI_IC: the V-to-I's filtered bias."""
     sources = []
@@ -287,6 +289,12 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         f"Vref ref_s 0 PULSE(0 {vdd} {ref_delay:.6g} {edge:.3g} {edge:.3g} {TREF / 2 - edge:.6g} {TREF:.6g})\nRref ref_s ref 100",
     ]
     saved = ["v(xdut.refi)", "v(fb)", "v(vctrl)", "i(Vdd)"]
+    top = top_text(standins).replace(".subckt klockring ", ".subckt klockring_top ")
+    blocks = []
+    if split:
+        top, blocks = split_supplies(top)
+        sources += [f"Vdd_{name} vdd_{name} 0 {{vdd}}" for name in blocks]
+        saved += [f"i(Vdd_{name})" for name in blocks]
     if save_pfd:
         saved += ["v(xdut.up)", "v(xdut.dn)"]
     if save_clock:
@@ -300,16 +308,19 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         ".option klu",
         f'.include "{ROOT / "analog/ring.spice"}"' if "ring" not in standins else "",
         f'.include "{ROOT / "analog/divider.spice"}"' if "divider" not in standins else "",
-        top_text(standins).replace(".subckt klockring ", ".subckt klockring_top "),
+        top,
         "Vdd vdd 0 {vdd}",
         *sources,
-        "Xdut vdd 0 ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl klockring_top",
+        "Xdut vdd 0 ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl "
+        + "".join(f"vdd_{name} " for name in blocks) + "klockring_top",
         "Cload clk_out 0 20f",
         ".save " + " ".join(saved),
         # No operating point (a ring has none that holds): the supply is up at t = 0, every node starts
         # at zero but the supply, the filter's two capacitors at the start level, one ring stage's
         # kick, and the pump's bias nodes at their operating point.
         f".ic v(vdd)={vdd} v(vctrl)={start_v:.4g} v(xdut.xlpf.z)={start_v:.4g} {ring_kick}",
+        # each block's own supply up at t = 0 too, as the shared one is
+        ".ic " + " ".join(f"v(vdd_{name})={vdd}" for name in blocks) if blocks else "",
         *(f".ic v(xdut.xcp.{node})={value:.5g}" for node, value in (bias or {}).items()),
         vtoi_ic if "vtoi" not in standins else "",
         f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g} uic",
@@ -390,16 +401,36 @@ def figures(data, vdd, release, tau, least=HOLD_CYCLES + 10):
     return values, errors, times
 
 
-def power(data, vdd, ref):
-    """Mean supply power over the last ten reference cycles, in mW."""
+def power(data, vdd, ref, source="Vdd"):
+    """Mean power that supply SOURCE delivers over the last ten reference cycles, in mW."""
     t = data["time"]
     span = (t >= ref[-HOLD_CYCLES - 1]) & (t <= ref[-1])
     if span.sum() < 100:
         raise measure.MeasurementError("too few points in the last ten reference cycles to average the supply")
-    current = -np.trapezoid(data["i(Vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
+    key = f"i({source})"
+    if key not in data:
+        raise measure.MeasurementError(f"the record has no current of {source}")
+    current = -np.trapezoid(data[key][span], t[span]) / (t[span][-1] - t[span][0])
     if not current > 0:
-        raise measure.MeasurementError(f"the supply delivers {current:g} A: no power to report")
+        raise measure.MeasurementError(f"{source} delivers {current:g} A: no power to report")
     return current * vdd * 1e3
+
+
+def split_supplies(text):
+    """The top subcircuit TEXT with each block's supply pin on a port of its own, vdd_<instance>,
+    so that the power bench can feed each block from its own source; the instances' names."""
+    lines, names = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and len(words) > 2 and words[1] == "vdd":
+            names.append(words[0][1:].lower())
+            line = " ".join([words[0], f"vdd_{names[-1]}", *words[2:]])
+        lines.append(line)
+    head = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt ")]
+    if len(head) != 1 or not names:
+        raise SystemExit("the top has no single .subckt with blocks on vdd to split")
+    lines[head[0]] += " " + " ".join(f"vdd_{name}" for name in names)
+    return "\n".join(lines) + "\n", names
 
 
 def settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error, start_v=None):
@@ -736,11 +767,13 @@ def power_run(includes, vdd, ndiv, folder, step):
     ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, step, bias, save_pfd=False, vtoi_ic=vtoi_ic), folder, "prerun")
     release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, 0.0)
     ngrun.run(deck(*common, delay, release + POWER_CYCLES * TREF, step, bias, release=release, save_pfd=False,
-                   vtoi_ic=vtoi_ic), folder, "loop")
+                   vtoi_ic=vtoi_ic, split=True), folder, "loop")
     data = measure.read_wrdata(folder / "loop.dat")
     ref, fb, errors = phase_record(data, vdd, release, HOLD_CYCLES + 1)
     tail_fb = fb[fb > ref[-HOLD_CYCLES - 1]]
-    return cal, {"total_mw": power(data, vdd, ref), "fb_mhz": (len(tail_fb) - 1) / (tail_fb[-1] - tail_fb[0]) / 1e6,
+    blocks = {name: power(data, vdd, ref, f"Vdd_{name}") for name in POWER_BLOCKS}
+    return cal, {"total_mw": sum(blocks.values()), **{f"{name}_mw": mw for name, mw in blocks.items()},
+                 "fb_mhz": (len(tail_fb) - 1) / (tail_fb[-1] - tail_fb[0]) / 1e6,
                  "slips": measure.cycle_slips(errors, TREF), "lock_v": cal.lock_v}
 
 

@@ -348,3 +348,26 @@ def test_phase_domain_oscillator_divides_its_frequency(tmp_path):
     assert len(rises) == 4
     assert np.diff(rises) == pytest.approx(4e-9, abs=0.5e-12)
     assert rises[0] == pytest.approx((18 / 4 + 0.125) / 4.5e9, abs=2e-12)
+
+
+def test_split_supplies_gives_each_block_its_own_port():
+    text = (".subckt klockring_top vdd vss ref fb\nXrefbuf vdd vss ref refi refbuf\nXvtoi vdd vss vc b0 b1 b2 vdd vbn vbp vtoi\n"
+            "Cw refi vss 1f\n.ends klockring_top\n")
+    split, names = loop.split_supplies(text)
+    assert names == ["refbuf", "vtoi"]
+    assert ".subckt klockring_top vdd vss ref fb vdd_refbuf vdd_vtoi" in split
+    assert "Xrefbuf vdd_refbuf vss ref refi refbuf" in split
+    # only the supply pin moves: the V-to-I's enable stays on vdd
+    assert "Xvtoi vdd_vtoi vss vc b0 b1 b2 vdd vbn vbp vtoi" in split
+    with pytest.raises(SystemExit):
+        loop.split_supplies("Xrefbuf vdd vss ref refi refbuf\n")
+
+
+def test_power_of_one_block_reads_its_own_source_and_fails_without_it():
+    data = waves(lambda when: np.zeros_like(when), current=-2e-3, stop=100e-9)
+    data["i(Vdd_ring)"] = np.full_like(data["time"], -1e-3)
+    ref, _, _ = loop.phase_record(data, VDD, RELEASE)
+    assert loop.power(data, VDD, ref, "Vdd_ring") == pytest.approx(0.7, rel=1e-3)
+    assert loop.power(data, VDD, ref) == pytest.approx(1.4, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        loop.power(data, VDD, ref, "Vdd_div")

@@ -376,3 +376,22 @@ cycle. The swaps that broke the whole loop are below.
 - **Gray-to-binary loop refused by Yosys's own reader.** A function with a down-counting loop went
   through `read_slang` but not `read_verilog -sv`. Fix: each binary bit is the parity of the Gray
   bits from its own position up, so either front end takes the logic.
+
+## Rows missed after three attempts
+
+- **`vco_kvco_linearity` (project row, at most 6 %): missed at every corner.** Best figures, sign-off
+  run of commit 01537fd (schematic, vco bench): 6.72 % at tt, 9.70 % at ss, 8.60 % at ff, and 11.64 %
+  at ss, -40 C. Attempts, each with its runs above: (1) the first ring's V-to-I with a 192-fin and
+  then a 256-fin head ("ss, band 7, with a 64-fin head", Ring and V-to-I): 6.14 % at ss, and 5.6 % at
+  ss against 6.2 % at tt with 256 fins, so one head size could not serve both corners; (2) the
+  redesigned V-to-I with small degeneration ("Kvco linearity 20 % with small degeneration", V-to-I
+  redesign): 20.4 % at tt; (3) the degenerated PMOS compensator on `vctrl`, a 192-fin cascode and
+  less tuning gain (same note): 6.3 to 6.7 % at tt, 8 to 12 % at ss and ss, -40 C. Analysis: at ss
+  the local gain at V1 is 8 to 12 % under the secant because the tuning NMOS and its compensator are
+  both near threshold there; elsewhere the gain at V2 is about 6 % under it as the tuning NMOS nears
+  triode. One compensator size moves the two ends in opposite directions. The next step would be a
+  change of plan, not of sizes: V1 raised about 30 mV on the ladder, with the filter and the logic's
+  taps changed to match. What the miss costs: calibration measures the V1..V2 secant, so the gain
+  at the lock point differs from the calibrated one by up to the row's figure; the bandwidth and
+  margin rows, which the model judges with the local gain of the parabola through V1, Vmid and V2
+  at the lock voltage, are met at every corner.

@@ -1,0 +1,209 @@
+# klockring datasheet
+
+klockring is a clock generator for a system on chip: an integer-N charge-pump PLL that multiplies a
+250 MHz reference by N = 12 to 18 to 3.0 to 4.5 GHz in 250 MHz steps. It finds its own band and
+sets its own loop gain after reset, presets its filter near the lock voltage, and reports lock and
+loss of lock. The oscillator is a four-stage differential, voltage-clamped ring whose PMOS loads
+take the stage two back (negative-skewed, or dual-delay, paths), tuned through a V-to-I converter
+with an eight-band current DAC. The IP is designed on the ASAP7 predictive kit with low-threshold
+FinFETs, for 0.7 V ±5 % and -40 to 125 °C.
+
+Every figure names the run that made it and where it comes from:
+
+- *schematic*: ngspice on the transistor schematics (ASAP7 BSIM-CMG models, ideal resistors and
+  capacitors at their corner spread, estimated wire loads); nothing analog is drawn;
+- *model*: the phase-domain model fed by that corner's block simulations; jitter and phase noise
+  are estimates from simulated sensitivities and device noise (ngspice's devices are silent in a
+  transient, and it has no periodic noise analysis);
+- *layout*: the control logic routed by the kit's stock OpenROAD flow;
+- *RTL*: the control logic in Icarus Verilog.
+
+Unless a line says otherwise, the figures come from {{run}}, at its three corners:
+tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives at their corner spread
+(resistors ×1.00, ×1.15, ×0.85; capacitors ×1.00, ×1.10, ×0.90).
+
+## Block diagram
+
+```
+ ref 250 MHz ─►[refbuf]─► PFD ─ up/dn ─► CP (3-bit code) ─► LPF (R, C1, C2, preset) ─ vctrl ─► V-to-I + band DAC
+                           ▲  ▲ cp_en (reset)                  ▲ pre_en, s1 s0                      │ vbn, vbp
+                           │ fb                                                                      ▼
+                      divider ◄── D2S ◄── ring: 4 differential dual-delay stages, clamped ───────────┘
+                   (4 × ÷2/3 + ext.)  └──► outbuf ──► clk_out (20 fF)
+                           │ fb_clk
+                           ▼
+            klockring_ctrl (SystemVerilog, ref_clk domain): sequencer, band search, gain
+            calibration, lock and loss of lock, registers ──► ndiv, band, icp, cp_en, pre_en, pre_sel
+```
+
+| block | what it is |
+|---|---|
+| `refbuf` | reference input buffer, two inverters |
+| `pfd` | NAND-reset tri-state phase-frequency detector, held in reset while `cp_en` is low |
+| `cp` | current-steering charge pump, 3-bit code (Icp = (8 + code) units), dummy branch, up/down replica for matching |
+| `lpf` | passive second-order filter R, C1, C2 with a vdd-ladder preset to V1, Vmid or V2 |
+| `vtoi` | V-to-I: eight NMOS band legs (fixed part on a filtered zero-TC bias, degenerated tuning part on `vctrl`) into the diode that biases the ring |
+| `ring` | four `ring_stage` cells: NMOS inputs from stage k-1, skewed PMOS loads from stage k-2, NMOS clamp, cross-coupled common-mode pair |
+| `d2s` | AC-coupled self-biased differential-to-single-ended converter |
+| `divider` | four ÷2/3 cells (TSPC at positions 1 and 2, static at 3 and 4) with range extension, ratios 8 to 31 |
+| `outbuf` | output buffer for 20 fF |
+| `klockring_ctrl` | control logic, 250 MHz reference domain, fb edges counted in fb_clk's own domain and passed in Gray code |
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| `vdd`, `vss` | supply | 0.665 to 0.735 V; one supply for every block |
+| `ref` | in | 250 MHz reference, rail to rail; the benches drive it through 100 Ω with 20 ps edges |
+| `clk_out` | out | 3.0 to 4.5 GHz, rail to rail into 20 fF |
+| `rst_n` | in | asynchronous reset, active low; synchronised in each clock domain |
+| `reg_addr[2:0]`, `reg_wdata[15:0]`, `reg_we` | in | register port, sampled on `ref` |
+| `reg_rdata[15:0]` | out | the addressed register, one reference cycle after `reg_addr` |
+| `lock`, `lol`, `band_fail`, `cal_fail` | out | status, as in the STATUS register |
+
+Inside the IP the logic drives the analog top's control pins (`n4..n0` = `ndiv`, `b2..b0` = `band`,
+`c2..c0` = `icp`, `cp_en`, `pre_en`, `s1 s0` = `pre_sel`) and counts the divider's output `fb`;
+`vctrl` is an internal node, reachable for test only.
+
+## Registers
+
+| address | name | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0 | NDIV | [4:0] | 18 | RW | divide ratio N. A write of 8 to 31 restarts band search and calibration; any other value is refused (N kept, write_error set) |
+| 1 | STATUS | [0] lock | 0 | RO | lock detector |
+| 1 | STATUS | [1] lol | 0 | W1C | sticky: loss of lock, or no lock 2048 cycles after a release |
+| 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
+| 1 | STATUS | [3] cal_fail | 0 | RO | pump code clamped at 0 or 7 |
+| 1 | STATUS | [4] write_error | 0 | W1C | sticky: a write was refused (N out of range, or a read-only or unused address) |
+| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 9 (8 is run) |
+| 2 | LOOP | [2:0] band, [6:4] icp, [9:8] pre_sel, [12] pre_en, [13] cp_en | 0x1044 | RO | what the sequencer drives |
+| 3 | CAL_COUNT | [11:0] | 0 | RO | count at V2 less count at V1 of the last calibration |
+| 4 | LOCK_DIFF | [15:0] | 0 | RO | running difference of fb and reference edges, signed |
+| 5 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
+
+Writes are taken on the reference edge where `reg_we` is high. For two reference cycles after
+`rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
+10 pF filter: after power-up, hold `rst_n` low for at least 160 µs.
+
+## Start-up and lock
+
+After reset the logic holds the pump off and the PFD in reset, presets the filter to Vmid and counts
+fb over 256 reference cycles in each band; it picks the band whose V1..V2 span holds the target and
+whose Vmid count is nearest it (`band_fail` if none does). It then counts at V1 and V2 and sets the
+pump code to round(515 / (count at V2 - count at V1)) - 8, which holds Icp·Kvco/N constant
+(`cal_fail` where the code clamps), presets the filter to the tap nearest the lock voltage, and
+releases the preset and the PFD together. `lock` rises when the running difference of fb and
+reference edges stays within ±1 over four windows of 64 cycles; a move of more than 2, or no lock
+2048 cycles after a release, sets `lol` and restarts at band search.
+
+## Frequency plan
+
+| N | output | tt: band, code | ss: band, code | ff: band, code |
+|---|---|---|---|---|
+| 12 | 3.00 GHz | {{model.band_n12@tt:.0f}}, {{model.code_n12@tt:.0f}} | {{model.band_n12@ss:.0f}}, {{model.code_n12@ss:.0f}} | {{model.band_n12@ff:.0f}}, {{model.code_n12@ff:.0f}} |
+| 13 | 3.25 GHz | {{model.band_n13@tt:.0f}}, {{model.code_n13@tt:.0f}} | {{model.band_n13@ss:.0f}}, {{model.code_n13@ss:.0f}} | {{model.band_n13@ff:.0f}}, {{model.code_n13@ff:.0f}} |
+| 14 | 3.50 GHz | {{model.band_n14@tt:.0f}}, {{model.code_n14@tt:.0f}} | {{model.band_n14@ss:.0f}}, {{model.code_n14@ss:.0f}} | {{model.band_n14@ff:.0f}}, {{model.code_n14@ff:.0f}} |
+| 15 | 3.75 GHz | {{model.band_n15@tt:.0f}}, {{model.code_n15@tt:.0f}} | {{model.band_n15@ss:.0f}}, {{model.code_n15@ss:.0f}} | {{model.band_n15@ff:.0f}}, {{model.code_n15@ff:.0f}} |
+| 16 | 4.00 GHz | {{model.band_n16@tt:.0f}}, {{model.code_n16@tt:.0f}} | {{model.band_n16@ss:.0f}}, {{model.code_n16@ss:.0f}} | {{model.band_n16@ff:.0f}}, {{model.code_n16@ff:.0f}} |
+| 17 | 4.25 GHz | {{model.band_n17@tt:.0f}}, {{model.code_n17@tt:.0f}} | {{model.band_n17@ss:.0f}}, {{model.code_n17@ss:.0f}} | {{model.band_n17@ff:.0f}}, {{model.code_n17@ff:.0f}} |
+| 18 | 4.50 GHz | {{model.band_n18@tt:.0f}}, {{model.code_n18@tt:.0f}} | {{model.band_n18@ss:.0f}}, {{model.code_n18@ss:.0f}} | {{model.band_n18@ff:.0f}}, {{model.code_n18@ff:.0f}} |
+
+Band search and gain calibration of the model bench on that corner's oscillator (schematic tuning
+curves, model arithmetic of the logic). The divider takes N = 8 to 31; outside 12 to 18 the
+target may lie outside every band, which band search flags. The fb clock reaches the ring's
+clamped maximum over N during band search and after a start at a rail; the logic is timed for it
+(see "Control logic" below).
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply `vdd` | 0.665 | 0.70 | 0.735 | V |
+| junction temperature | -40 | 25 | 125 | °C |
+| reference frequency | | 250 | | MHz |
+| divide ratio N (specified range) | 12 | | 18 | |
+| divide ratio N (accepted) | 8 | | 31 | |
+| output load | | 20 | | fF |
+
+## Electrical characteristics
+
+| quantity | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 0, window bottom | {{vco.fmin_ghz@tt}} | {{vco.fmin_ghz@ss}} | {{vco.fmin_ghz@ff}} | GHz | ≤ 3.0 | schematic, vco bench |
+| highest frequency, band 7, window top | {{vco.fmax_ghz@tt}} | {{vco.fmax_ghz@ss}} | {{vco.fmax_ghz@ff}} | GHz | ≥ 4.5 | schematic, vco bench |
+| worst adjacent band overlap | {{vco.overlap_pct@tt}} | {{vco.overlap_pct@ss}} | {{vco.overlap_pct@ff}} | % | ≥ 5 | schematic, vco bench |
+| control window (bottom to top) | {{vco.vctrl_bottom_v@tt:.3f}} to {{vco.vctrl_top_v@tt:.3f}} | {{vco.vctrl_bottom_v@ss:.3f}} to {{vco.vctrl_top_v@ss:.3f}} | {{vco.vctrl_bottom_v@ff:.3f}} to {{vco.vctrl_top_v@ff:.3f}} | V | | design (fractions of vdd) |
+| band at 4.5 GHz, its lock voltage | {{vco.band_4g5@tt:.0f}}, {{vco.vctrl_4g5_v@tt:.3f}} | {{vco.band_4g5@ss:.0f}}, {{vco.vctrl_4g5_v@ss:.3f}} | {{vco.band_4g5@ff:.0f}}, {{vco.vctrl_4g5_v@ff:.3f}} | V | | schematic, vco bench |
+| Kvco at 4.5 GHz | {{vco.kvco_4g5_ghz_per_v@tt}} | {{vco.kvco_4g5_ghz_per_v@ss}} | {{vco.kvco_4g5_ghz_per_v@ff}} | GHz/V | | schematic, vco bench |
+| Kvco at 3.0 GHz | {{vco.kvco_3g0_ghz_per_v@tt}} | {{vco.kvco_3g0_ghz_per_v@ss}} | {{vco.kvco_3g0_ghz_per_v@ff}} | GHz/V | | schematic, vco bench |
+| Kvco linearity, worst band (local gain at V1, Vmid, V2 against the V1..V2 secant) | {{vco.kvco_linearity_pct@tt}} | {{vco.kvco_linearity_pct@ss}} | {{vco.kvco_linearity_pct@ff}} | % | ≤ 6 (project row) | schematic, vco bench; **missed** |
+| smallest differential stage swing | {{vco.swing_min_v@tt}} | {{vco.swing_min_v@ss}} | {{vco.swing_min_v@ff}} | V | ≥ 0.35 (plan) | schematic, vco bench |
+| closed-loop bandwidth, N = 12 to 18 | {{spec.bandwidth@tt|min:.2f}} to {{spec.bandwidth@tt|max:.2f}} | {{spec.bandwidth@ss|min:.2f}} to {{spec.bandwidth@ss|max:.2f}} | {{spec.bandwidth@ff|min:.2f}} to {{spec.bandwidth@ff|max:.2f}} | MHz | 7 to 13 | model |
+| phase margin, N = 12 to 18 | {{spec.phase_margin@tt|min:.1f}} to {{spec.phase_margin@tt|max:.1f}} | {{spec.phase_margin@ss|min:.1f}} to {{spec.phase_margin@ss|max:.1f}} | {{spec.phase_margin@ff|min:.1f}} to {{spec.phase_margin@ff|max:.1f}} | deg | ≥ 55 | model |
+| pump current at N = 18 | {{model.icp_n18_ua@tt}} | {{model.icp_n18_ua@ss}} | {{model.icp_n18_ua@ff}} | µA | | model bench (schematic pump) |
+| filter R, C1, C2 fitted at `vctrl` | {{model.filter_r_kohm@tt:.2f}} kΩ, {{model.filter_c1_pf@tt:.1f}}, {{model.filter_c2_pf@tt:.2f}} pF | {{model.filter_r_kohm@ss:.2f}} kΩ, {{model.filter_c1_pf@ss:.1f}}, {{model.filter_c2_pf@ss:.2f}} pF | {{model.filter_r_kohm@ff:.2f}} kΩ, {{model.filter_c1_pf@ff:.1f}}, {{model.filter_c2_pf@ff:.2f}} pF | | | schematic, `.ac` of the filter |
+| integrated rms jitter, 10 kHz to 100 MHz, 4.5 GHz | {{model.jitter_ps@tt:.2f}} | {{model.jitter_ps@ss:.2f}} | {{model.jitter_ps@ff:.2f}} | ps | ≤ 5 (stretch 3.5) | model, an estimate |
+| … from the ring's devices | {{model.jitter_ring_ps@tt:.2f}} | {{model.jitter_ring_ps@ss:.2f}} | {{model.jitter_ring_ps@ff:.2f}} | ps | | model, an estimate |
+| … from the V-to-I and its bias | {{model.jitter_vtoi_ps@tt:.2f}} | {{model.jitter_vtoi_ps@ss:.2f}} | {{model.jitter_vtoi_ps@ff:.2f}} | ps | | model, an estimate |
+| … from the filter resistor | {{model.jitter_filter_ps@tt:.2f}} | {{model.jitter_filter_ps@ss:.2f}} | {{model.jitter_filter_ps@ff:.2f}} | ps | | model, an estimate |
+| … from the pump | {{model.jitter_pump_ps@tt:.2f}} | {{model.jitter_pump_ps@ss:.2f}} | {{model.jitter_pump_ps@ff:.2f}} | ps | | model, an estimate |
+| … from the reference (-150 dBc/Hz floor, stated) | {{model.jitter_reference_ps@tt:.2f}} | {{model.jitter_reference_ps@ss:.2f}} | {{model.jitter_reference_ps@ff:.2f}} | ps | | model, an estimate |
+| … from the divider | {{model.jitter_divider_ps@tt:.3f}} | {{model.jitter_divider_ps@ss:.3f}} | {{model.jitter_divider_ps@ff:.3f}} | ps | | model, an estimate |
+| reference spur in lock | {{pump.spur_dbc@tt:.1f}} | {{pump.spur_dbc@ss:.1f}} | {{pump.spur_dbc@ff:.1f}} | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
+| static phase error in lock, untrimmed | {{spec.static_phase_error@tt:.2f}} | {{spec.static_phase_error@ss:.2f}} | {{spec.static_phase_error@ff:.2f}} | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
+| static phase error, worst pump mismatch sample | {{pump.mismatch_spe_ps@tt:.2f}} | {{pump.mismatch_spe_ps@ss:.2f}} | {{pump.mismatch_spe_ps@ff:.2f}} | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
+| output duty cycle, 30 mismatch seeds | {{spec.duty_cycle@tt|min:.2f}} to {{spec.duty_cycle@tt|max:.2f}} | {{spec.duty_cycle@ss|min:.2f}} to {{spec.duty_cycle@ss|max:.2f}} | {{spec.duty_cycle@ff|min:.2f}} to {{spec.duty_cycle@ff|max:.2f}} | % | 45 to 55 | schematic, buffer bench |
+| lock time, end of calibration to lock, N = 12 to 18 | {{spec.lock_time@tt:.3f}} | {{spec.lock_time@ss:.3f}} | {{spec.lock_time@ff:.3f}} | µs | ≤ 3 | model |
+| logic's lock flag after its own release, N = 18 | {{loop.logic_lock_us@tt:.3f}} | {{loop.logic_lock_us@ss:.3f}} | {{loop.logic_lock_us@ff:.3f}} | µs | ≤ 3 | RTL in the schematic loop's settling run |
+| settling after the release, no slip | {{loop.settle_ns@tt:.0f}} | {{loop.settle_ns@ss:.0f}} | {{loop.settle_ns@ff:.0f}} | ns | | schematic loop, settling run |
+| ring and V-to-I at 4.5 GHz | {{vco.power_4g5_mw@tt:.2f}} | {{vco.power_4g5_mw@ss:.2f}} | {{vco.power_4g5_mw@ff:.2f}} | mW | | schematic, vco bench |
+| ring and V-to-I at 3.0 GHz | {{vco.power_3g0_mw@tt:.2f}} | {{vco.power_3g0_mw@ss:.2f}} | {{vco.power_3g0_mw@ff:.2f}} | mW | | schematic, vco bench |
+
+### Power by block, locked at 4.5 GHz (tt)
+
+The whole analog top in lock at N = 18, each block on its own supply source, averaged over the last
+ten of twelve reference cycles (schematic, power bench, tt only as the specification's power row
+asks). The logic's power is not simulated.
+
+| block | power |
+|---|---|
+| reference buffer | {{power.refbuf_mw@tt:.4f}} mW |
+| PFD | {{power.pfd_mw@tt:.4f}} mW |
+| charge pump | {{power.cp_mw@tt:.4f}} mW |
+| filter and preset ladder | {{power.lpf_mw@tt:.4f}} mW |
+| V-to-I | {{power.vtoi_mw@tt:.4f}} mW |
+| ring | {{power.ring_mw@tt:.4f}} mW |
+| D2S | {{power.d2s_mw@tt:.4f}} mW |
+| divider | {{power.div_mw@tt:.4f}} mW |
+| output buffer into 20 fF | {{power.out_mw@tt:.4f}} mW |
+| **total** | **{{power.total_mw@tt:.3f}} mW** (limit 13 mW, stretch 9 mW) |
+
+SUPPLY_PUSHING
+
+DUAL_DELAY
+
+## Control logic
+
+LOGIC_FLOW
+
+## Plots
+
+- `doc/plots/tuning.png`: the eight bands over the control window at tt (schematic, vco bench).
+- `doc/plots/lock.png`: the settling run at tt (stand-in oscillator and divider, transistor
+  PFD, pump and filter, the logic in Icarus), with the model's trace.
+- `doc/plots/phase_noise.png`: phase noise by source at the worst corner (model, an estimate from
+  simulated sensitivities and device noise).
+- `doc/plots/pushing.png`: supply pushing of every band at each corner (schematic).
+- `doc/plots/layout.png`: the routed control logic (layout, stock OpenROAD flow).
+
+## Wire loads and crossings
+
+The document "The ring's wire loads, doubled" gives every margin with the ring's wire loads
+doubled (every bench at every corner) and how much wire load the ring can take before a row fails.
+The document "Crossings" gives each block's shortest bench at the crossings of the ranges that the
+sign-off corners do not pair (slow and cold, fast and hot at the low supply, and the passives
+against the transistors). Both are schematic results, each naming its runs.
+
+## Unmet and open
+
+UNMET
