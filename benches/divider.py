@@ -8,11 +8,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import vco, vtoi_start  # noqa: E402
 from benches.ngrun import SimulationFailed, corner, header_lines, run, work_folder  # noqa: E402
-from model import measure  # noqa: E402
+from model import design, measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-F_HIGH = 9.5e9        # the ring's clamped top at ff plus 10 % (design review R6)
+TOP_MARGIN = 1.1      # the first cell toggles at the ring's clamped maximum plus 10 % (design review R6)
+F_FLOOR = 9.5e9       # lowest top frequency, whatever the clamp at the corner
+CLAMP_BAND = design.BANDS - 1
 F_LOW = 1.5e9         # below the lowest band's bottom at ss on the assumed corner spread
 F_POWER, N_POWER = 4.5e9, 18
 HIGH_RATIOS = list(range(16, 32)) + list(range(8, 16))
@@ -23,7 +26,8 @@ LOW_RATIOS = HIGH_RATIOS if os.environ.get("DIVIDER_LOW_RATIOS") == "all" else [
 T_START = 0.3e-9      # supplies ramp in 0.1 ns; the first input edge comes at 0.2 ns
 EDGE = 18e-12         # input edge time
 P_EDGE = 30e-12       # ratio-bit edge time
-WORKERS = 3           # ngspice runs at once: the two sweeps and the power run
+PULSE_RATIOS = (8, 12)  # fb high time at the top frequency, for the fb counter's clock constraint
+WORKERS = 3           # ngspice runs at once: the clamp point then the high sweep, the low sweep, the power run
 
 
 def bits(ratio):
@@ -178,6 +182,34 @@ def deck(name, freq, schedule, t_stop, probes, max_step="1p"):
     return "\n".join(lines) + "\n"
 
 
+def clamp_frequency(folder, vdd):
+    """The ring's clamped maximum at the corner: band 7 with vctrl at the supply, so the tuning leg sits
+    at its clamp, with the V-to-I, ring and D2S loads of the vco bench."""
+    head = header_lines()
+    ic = vtoi_start.filter_ic(head, folder / "clamp_op")
+    guess = vco.PLAN_F0 * vco.PLAN_RATIO ** CLAMP_BAND
+    path = vco.run_point(head, ic, vdd, CLAMP_BAND, vdd, folder / "clamp", "div_clamp", guess)
+    return vco.point_figures(path, vco.SETTLE)["f"]
+
+
+def top_frequency(clamp_hz):
+    """The high sweep's input frequency: TOP_MARGIN over the clamped maximum, never under F_FLOOR."""
+    try:
+        clamp = float(clamp_hz)
+    except (TypeError, ValueError):
+        raise measure.MeasurementError(f"no clamped maximum to set the top frequency from: {clamp_hz!r}") from None
+    if not (np.isfinite(clamp) and clamp > 0):
+        raise measure.MeasurementError(f"the clamped maximum must be a positive frequency, not {clamp_hz!r}")
+    return max(TOP_MARGIN * clamp, F_FLOOR)
+
+
+def top_sweep(folder, vdd):
+    """Clamped maximum, top frequency and the high sweep's results at it."""
+    clamp = clamp_frequency(folder, vdd)
+    top = top_frequency(clamp)
+    return clamp, top, sweep(folder, vdd, top, HIGH_RATIOS, "high", "1p")
+
+
 def edges_of(folder, name, vdd):
     data = measure.read_wrdata(Path(folder) / f"{name}.dat")
     t = data["time"]
@@ -185,7 +217,7 @@ def edges_of(folder, name, vdd):
 
 
 def sweep(folder, vdd, freq, ratios, tag, max_step):
-    """Every ratio in RATIOS at FREQ in one transient; returns {ratio: counts}."""
+    """Every ratio in RATIOS at FREQ in one transient; returns {ratio: (counts, fb high times)}."""
     period = 1 / freq
     first = ratios[0]
     # Short run at the first ratio: its last fb edge anchors the plan (the long run repeats it exactly).
@@ -195,7 +227,7 @@ def sweep(folder, vdd, freq, ratios, tag, max_step):
     counts = np.diff(fb_edges[-3:]) / period if len(fb_edges) >= 3 else []
     if len(fb_edges) < 3 or not np.allclose(counts, first, atol=0.3):
         print(f"# {tag}: no steady division by {first} to plan from (fb edges {len(fb_edges)})")
-        return {ratio: None for ratio in ratios}
+        return {ratio: (None, None) for ratio in ratios}
     t_ref = fb_edges[-1]
     changes, windows, end = plan(ratios)
     # Model cycle -1 set the fb edge at t_ref, so cycle k's fb edge would fall at t_ref + (k + 1) T;
@@ -203,14 +235,15 @@ def sweep(folder, vdd, freq, ratios, tag, max_step):
     schedule = [(0.0, first)] + [(t_ref + c * period, ratio) for c, ratio in changes[1:]]
     t_stop = t_ref + (end + 2.5) * period
     run(deck(f"div_{tag}", freq, schedule, t_stop, ["v(clk)", "v(fb)"], max_step), folder, f"div_{tag}")
-    _, clk_edges, fb_edges = edges_of(folder, f"div_{tag}", vdd)
+    data, clk_edges, fb_edges = edges_of(folder, f"div_{tag}", vdd)
     result = {}
     for (ratio, c, skip), (t_change, _) in zip(windows, [(t_ref - 0.5 * period, first)] + schedule[1:]):
         try:
-            result[ratio] = measure.counts_after(clk_edges, fb_edges, t_change, skip, 2)
+            result[ratio] = (measure.counts_after(clk_edges, fb_edges, t_change, skip, 2),
+                             measure.high_times_after(data["time"], data["v(fb)"], vdd / 2, t_change, skip, 2))
         except measure.MeasurementError as error:
             print(f"# {tag}: ratio {ratio}: {error}")
-            result[ratio] = None
+            result[ratio] = (None, None)
     return result
 
 
@@ -236,26 +269,36 @@ def main():
     folder = work_folder()
     vdd = c["vdd"]
     wrong = []
-    runs = (("high", F_HIGH, HIGH_RATIOS, "1p"), ("low", F_LOW, LOW_RATIOS, "2p"))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sweeps = [pool.submit(sweep, folder, vdd, freq, ratios, tag, max_step) for tag, freq, ratios, max_step in runs]
+        top_job = pool.submit(top_sweep, folder, vdd)
+        low_job = pool.submit(sweep, folder, vdd, F_LOW, LOW_RATIOS, "low", "2p")
         power_job = pool.submit(power, folder, vdd)
-        for (tag, freq, _, _), job in zip(runs, sweeps):
-            for ratio, counts in job.result().items():
-                ok = counts is not None and all(n == ratio for n in counts)
-                print(f"# {tag} {freq / 1e9:.1f} GHz ratio {ratio}: counts {counts}{'' if ok else '  WRONG'}")
-                if not ok:
-                    wrong.append((tag, ratio))
+        clamp, top, high = top_job.result()
+        low = low_job.result()
         power_mw, counts = power_job.result()
+    print(f"# clamped maximum (band {CLAMP_BAND}, vctrl at {vdd:.3f} V) {clamp / 1e9:.3f} GHz, top {top / 1e9:.3f} GHz")
+    for tag, freq, results in (("high", top, high), ("low", F_LOW, low)):
+        for ratio, (ratio_counts, _) in results.items():
+            ok = ratio_counts is not None and all(n == ratio for n in ratio_counts)
+            print(f"# {tag} {freq / 1e9:.2f} GHz ratio {ratio}: counts {ratio_counts}{'' if ok else '  WRONG'}")
+            if not ok:
+                wrong.append((tag, ratio))
     print(f"# power run at {F_POWER / 1e9:.1f} GHz: counts {counts}")
     if any(n != N_POWER for n in counts):
         wrong.append(("power", N_POWER))
     print(f"wrong_ratios = {len({ratio for _, ratio in wrong})}")
-    print(f"f_high_ghz = {F_HIGH / 1e9:.3f}")
+    print(f"clamp_ghz = {clamp / 1e9:.3f}")
+    print(f"top_ghz = {top / 1e9:.3f}")
     print(f"f_low_ghz = {F_LOW / 1e9:.3f}")
     print(f"ratios_high = {len(HIGH_RATIOS)}")
     print(f"ratios_low = {len(LOW_RATIOS)}")
     print(f"power_mw = {power_mw:.4f}")
+    for ratio in PULSE_RATIOS:
+        highs = high[ratio][1]
+        if highs is None:
+            print(f"# fb high time at ratio {ratio}: not measured, the ratio's counted cycles are missing")
+            continue
+        print(f"fb_high_n{ratio}_ps = {min(highs) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -318,6 +318,26 @@ def counts_after(clk_edges, out_edges, t_change, skip, count):
     return [int(np.count_nonzero((clk >= a) & (clk < b))) for a, b in zip(window, window[1:])]
 
 
+def high_times_after(t, v, level, t_change, skip, count):
+    """High time of each of COUNT pulses of V across LEVEL, after SKIP, from the first rising crossing at or after T_CHANGE.
+
+    Each pulse must fall before the next rising crossing; a pulse without its fall is an error.
+    """
+    rises, falls = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
+    if int(skip) != skip or int(count) != count or skip < 0 or count < 1:
+        raise MeasurementError(f"skip must be 0 or more and count 1 or more, not {skip} and {count}")
+    after = rises[rises >= t_change]
+    if len(after) < skip + count:
+        raise MeasurementError(f"{len(after)} rising crossings after {t_change:g} s; {skip + count} needed")
+    times = []
+    for k in range(skip, skip + count):
+        later = falls[falls > after[k]]
+        if not len(later) or (k + 1 < len(after) and later[0] > after[k + 1]):
+            raise MeasurementError(f"the pulse rising at {after[k]:g} s has no fall before the next rise")
+        times.append(float(later[0] - after[k]))
+    return times
+
+
 def duty_cycle_pct(t, v, level, t_from=0.0, min_cycles=4):
     """Share of each cycle that V spends above LEVEL, in %, averaged over the whole cycles after T_FROM.
 
