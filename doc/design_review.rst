@@ -53,7 +53,11 @@ README; a figure from a one-off run names that run.
      - binding
      - Cells 3 and 4 and the extension hold state statically; the first cell toggles at the clamped
        maximum at ff plus 10 %.
-     - Row ``divider.wrong_ratios`` = 0 at the ring's lowest and highest frequency.
+     - Row ``divider.wrong_ratios`` = 0: every ratio 8 to 31 at 1.1 times the ring's clamped
+       maximum, which the bench measures at the corner (band 7, ``vctrl`` at the supply), never
+       under 9.5 GHz, and five ratios at 1.5 GHz. One-off divider bench runs of commit a46ff6b
+       (schematic): clamped maximum 7.23, 5.65 and 9.53 GHz at tt, ss and ff, so the top frequency
+       was 9.5, 9.5 and 10.48 GHz, with no wrong ratio.
    * - R7
      - At ff in band 7 the pump carries ``vctrl`` to vdd, the divider drops edges and the state holds.
      - binding

@@ -211,7 +211,7 @@ with the cells as the SPICE that xschem netlists from their schematics.
 | bench | what it runs | figures |
 |---|---|---|
 | `vco` | V-to-I and ring in every band at seven points of the window at the corner's supply, for seven cycles of the ring's own frequency; start-up from equal and common-mode states | range, band and span overlap, Kvco linearity, start-up failures; also at ss, -40 C and ff, 125 C, 0.665 V |
-| `divider` | the divider at every ratio 8 to 31 at 9.5 GHz and at 1.5 GHz, clocked like the D2S drives it | wrong ratios |
+| `divider` | the ring's clamped maximum at the corner (V-to-I, ring and D2S in band 7 with `vctrl` at the supply), then the divider at every ratio 8 to 31 at 1.1 times that (never under 9.5 GHz) and at 1.5 GHz, clocked like the D2S drives it | wrong ratios, clamped maximum, top frequency, fb high time at N = 8 and 12 |
 | `pump` | PFD, pump and filter: currents over the window at every code, leakage, preset, dummy node, a lock deck with fb 45 ps late; the currents again over 30 fixed mismatch seeds | mismatch, leakage's static error, spur with the oscillator's gain; the worst seed's mismatch and the static error it implies |
 | `buffer` | ring, D2S and output buffer at 4.5 GHz over 30 fixed mismatch seeds | duty cycle |
 | `power` | the whole analog top in lock at 4.5 GHz | total power |
