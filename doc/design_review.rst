@@ -150,7 +150,8 @@ README; a figure from a one-off run names that run.
      - Comments corrected (the cross-coupled pair can latch a lone stage; the head's Vsd); the dummy
        node held by 10 pF and a 64 uA follower; the D2S into its real loads, the divider bench's
        clock from D2S-sized stages with the output buffer on it, the V-to-I on ``vctrl`` in the
-       preset deck; the spur with fb 45 ps late; the divider at 9.5 GHz. The leakage crossing
+       preset deck; the spur with fb 45 ps late; the divider at 1.1 times the ring's clamped maximum
+       at its corner, never under 9.5 GHz (R6). The leakage crossing
        is recorded with the other crossings (``make crossings``, outside CI); the transistor loop
        at N = 12 is a recorded run (``make loop-n12``). Supply pushing and the dual-delay
        comparison are later work.
