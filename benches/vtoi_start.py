@@ -20,9 +20,10 @@ FILTER_NODE = "vbf"
 _VALUE = re.compile(rf"(?im)^v\(xop\.{FILTER_NODE}\)\s*=\s*(\S+)")
 
 
-def operating_point_deck(include_lines, start=()):
+def operating_point_deck(include_lines, start=(), supply="{vdd}"):
     """A deck that prints vbf of a lone V-to-I; INCLUDE_LINES put the corner and the cells in it.
-    START: lines that set Newton's first guess (start_lines), in place of the hand hints."""
+    START: lines that set Newton's first guess (start_lines), in place of the hand hints. SUPPLY:
+    the V-to-I's supply and enable level, the corner's vdd unless given."""
     hints = list(start) or [
         "* en is high, so enb is low; with offsets at ss, -40 C Newton went to NaN at enb without the hint,",
         "* and another seed needed more than the default 100 iterations",
@@ -30,8 +31,8 @@ def operating_point_deck(include_lines, start=()):
     return "\n".join([
         "* V-to-I alone: the operating point of its filtered bias",
         *include_lines,
-        "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
+        f"Vdd vdd 0 {supply}",
+        f"Ven en 0 {supply}",
         "Xop vdd 0 0 0 0 0 en vbn vbp vtoi",
         *hints,
         ".control", "op", f"print v(xop.{FILTER_NODE})",
@@ -55,15 +56,16 @@ def filter_volts(log_text):
     return float(found.group(1))
 
 
-def filter_ic(include_lines, folder, instances=("xvtoi",), start=()):
+def filter_ic(include_lines, folder, instances=("xvtoi",), start=(), supply="{vdd}"):
     """The `.ic` line that starts vbf of each V-to-I instance (a path such as xtop.xvtoi) at its operating
     point. Where Newton fails from the hand hints, START (start_lines) is the second first guess: at
-    ss, -40 C one mismatch seed of 30 went to NaN from the hints and another failed from START alone."""
+    ss, -40 C one mismatch seed of 30 went to NaN from the hints and another failed from START alone.
+    SUPPLY is the V-to-I's supply, as in operating_point_deck."""
     try:
-        log = ngrun.run(operating_point_deck(include_lines), folder, "vtoi_filter_op")
+        log = ngrun.run(operating_point_deck(include_lines, supply=supply), folder, "vtoi_filter_op")
     except ngrun.SimulationFailed:
         if not start:
             raise
-        log = ngrun.run(operating_point_deck(include_lines, start), folder, "vtoi_filter_op_started")
+        log = ngrun.run(operating_point_deck(include_lines, start, supply), folder, "vtoi_filter_op_started")
     volts = filter_volts(log)
     return ".ic " + " ".join(f"v({path}.{FILTER_NODE})={volts:.6f}" for path in instances)
