@@ -281,6 +281,41 @@ def fm_spur_dbc(kvco_hz_per_v, amplitude_v, fref_hz):
     return float(20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * fref_hz)))
 
 
+def supply_pushing(vdds, freqs):
+    """Supply pushing df/dvdd (Hz/V) from the frequency at a low, the nominal and a high supply.
+
+    Returns the central difference across the two outer supplies, the one-sided slopes below and
+    above the nominal one (their difference shows the curvature), and the central slope over the
+    nominal frequency in %/V. Supplies must rise strictly and frequencies be positive.
+    """
+    try:
+        v = np.asarray(vdds, dtype=float)
+        f = np.asarray(freqs, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"a supply or frequency is not a number ({error})") from None
+    if v.shape != (3,) or f.shape != (3,):
+        raise MeasurementError(f"pushing needs three supplies and three frequencies, not {v.shape} and {f.shape}")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
+        raise MeasurementError("a supply or frequency is not finite")
+    if np.any(np.diff(v) <= 0):
+        raise MeasurementError("the supplies must rise strictly: low, nominal, high")
+    if np.any(f <= 0):
+        raise MeasurementError("a frequency is not positive: the ring did not oscillate there")
+    central = (f[2] - f[0]) / (v[2] - v[0])
+    return {"central": float(central), "below": float((f[1] - f[0]) / (v[1] - v[0])),
+            "above": float((f[2] - f[1]) / (v[2] - v[1])), "pct_per_v": float(central / f[1] * 100)}
+
+
+def pushing_spur_dbc(kvdd_hz_per_v, ripple_v, ripple_hz):
+    """Narrow-band FM sideband, in dBc, of supply ripple of RIPPLE_V at RIPPLE_HZ on a ring whose
+    pushing is KVDD_HZ_PER_V; either sign of pushing gives the same sideband."""
+    if not all(math.isfinite(x) for x in (kvdd_hz_per_v, ripple_v, ripple_hz)):
+        raise MeasurementError("the pushing, ripple and its frequency must be finite")
+    if kvdd_hz_per_v == 0:
+        raise MeasurementError("zero pushing has no sideband in dBc")
+    return fm_spur_dbc(abs(kvdd_hz_per_v), ripple_v, ripple_hz)
+
+
 def settle_time(t, v, t_start, tolerance, hold=0.1):
     """Time from T_START until V last lay more than TOLERANCE from its final value (0 if it never did).
 
