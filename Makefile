@@ -116,3 +116,27 @@ $(WIRES)/%/spec/values.csv:
 	signoff sim $$config $$bench --corner $$corner $$at --at wscale=$$wscale -j 1 --out $(WIRES)/$* \
 	    > $(WIRES)/$*.out 2>&1 || echo "$*: a row missed or a run failed, see $(WIRES)/$*.out"; \
 	test -s $@
+
+# Supply pushing by band at tt, ss and ff, and the ring against its unskewed twin at tt, outside CI
+# (benches/datasheet_records.toml). Each bench runs three ngspice runs at once, one corner after another;
+# the records, the plot and the tables for the documents follow from the runs' pushing.json and dual_delay.json.
+DATASHEET_RECORDS := benches/datasheet_records.toml
+PUSHING_CORNERS := tt ss ff
+
+.PHONY: pushing dual-delay
+
+pushing: netlists
+	@for corner in $(PUSHING_CORNERS); do \
+	    echo "signoff sim $(DATASHEET_RECORDS) pushing --corner $$corner --out build/sim-pushing-$$corner"; \
+	    rm -rf build/sim-pushing-$$corner; \
+	    signoff sim $(DATASHEET_RECORDS) pushing --corner $$corner --out build/sim-pushing-$$corner \
+	        > build/sim-pushing-$$corner.log 2>&1 || { cat build/sim-pushing-$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) benches/pushing.py --report records/pushing.toml doc/plots/pushing.png \
+	    $(foreach c,$(PUSHING_CORNERS),build/sim-pushing-$(c))
+
+dual-delay: netlists
+	rm -rf build/sim-dual-delay-tt
+	signoff sim $(DATASHEET_RECORDS) dual_delay --corner tt --out build/sim-dual-delay-tt > build/sim-dual-delay-tt.log 2>&1 \
+	    || { cat build/sim-dual-delay-tt.log; exit 1; }
+	$(PYTHON) benches/dual_delay.py --report records/dual-delay.toml build/sim-dual-delay-tt
