@@ -297,7 +297,7 @@ def plot(runs, path):
             ax.plot(bands, [p[key] for p in pts], "o-", ms=3, color=color, label=f"{name} Kvdd/f")
             ax.plot(bands, [p["kvco_pct_per_v"] for p in pts], ":", color=color, lw=0.9, label=f"{name} Kvco/f")
     axes[0].set_title("settled bias (slow supply change)", fontsize=9)
-    axes[1].set_title("bias filter holding (ripple above 8 kHz)", fontsize=9)
+    axes[1].set_title("bias filter holding (ripple well above 8 kHz)", fontsize=9)
     for ax in axes:
         ax.set_xlabel("band at its Vmid")
         ax.grid(alpha=0.3)
