@@ -265,8 +265,10 @@ SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 Longer runs are make targets outside CI, each recorded in the documents: `make loop-n12`,
 `make loop-rail` and `make loop-pump-seed` (the whole loop in transistors at N = 12, from vdd, and at
 ss with the pump at its worst mismatch seed), `make crossings` (each block's shortest bench at the
-crossings of the ranges) and `make wires` (every bench with the ring's wire loads doubled, then the
-report's tables).
+crossings of the ranges), `make wires` (every bench with the ring's wire loads doubled, then the
+report's tables), `make pushing` (supply pushing in every band and at the 4.5 and 3.0 GHz lock
+points, tt, ss and ff) and `make dual-delay` (the ring against the same ring with unskewed loads,
+tt), the last two from `benches/datasheet_records.toml` into `records/`.
 
 ## Documents
 
@@ -274,9 +276,11 @@ report's tables).
 `doc/design_review.rst` holds every fault found in the reviews of the plan and of the first loop,
 with its fix and the test or run that covers it. `doc/wire-loads.md` says how every margin moves with the ring's wire loads doubled
 and how much load the ring can take; `doc/crossings.md` holds each block at the crossings that the
-ranges allow. `doc/failures.md` keeps each design failure met:
+ranges allow. `doc/pushing.md` gives the ring's supply pushing by band and the spur of supply
+ripple, and `doc/dual-delay.md` what the skewed loads buy against a conventional ring. `doc/failures.md` keeps each design failure met:
 what failed, its cause, its fix. The plots in `doc/plots/` are `tuning.png` (vco bench, tt,
 schematic), `lock.png` (the loop bench's settling run at tt in the sign-off run: stand-in oscillator and divider, transistor PFD, pump and filter, the logic in Icarus), `phase_noise.png` (model bench at the worst
 corner, an estimate from simulated sensitivities and device noise), `ring_phases.png` (vco bench,
 tt, the skewed PMOS gate leading the NMOS input by one stage) and `ring_reach.png` (vco bench at ss
-and at ss, -40 C with more wire load on the ring, schematic).
+and at ss, -40 C with more wire load on the ring, schematic) and `pushing.png` (pushing bench, tt,
+ss and ff, schematic).

@@ -376,3 +376,24 @@ cycle. The swaps that broke the whole loop are below.
 - **Gray-to-binary loop refused by Yosys's own reader.** A function with a down-counting loop went
   through `read_slang` but not `read_verilog -sv`. Fix: each binary bit is the parity of the Gray
   bits from its own position up, so either front end takes the logic.
+
+## Supply pushing and the dual-delay comparison
+
+- **A slow supply drift within the specification's range takes the lock voltage out of the
+  control window.** The pushing bench (`make pushing`, commit f6f9c32, schematic) gives a settled
+  pushing of 1.2 to 1.65 times the tuning gain, so after calibration the loop moves vctrl by that
+  much per volt of supply drift. At the 4.5 GHz lock point vctrl reaches the window's bottom after
+  33 mV of slow supply rise at tt (band 6, 0.385 V) and 27 mV at ff (band 4, 0.396 V), and at the
+  3.0 GHz lock point at ss it reaches the top after 22 mV of fall (band 4, 0.477 V), against the
+  supply's ±5 % (33 to 37 mV). Cause: the V-to-I's fixed legs, about 80 % of the band current,
+  mirror (vdd − Vgs)/Rref, which moves by about 4 /V, chosen so that the band current keeps the
+  resistor's temperature coefficient, and calibration places the lock voltage anywhere in the V1..V2
+  span. Fix: none made yet. Either a fixed current that does not follow the supply (a Vgs/R or
+  beta-multiplier reference, its temperature coefficient then set anew), or a recalibration that
+  the logic starts when vctrl nears the window's edge. Ripple above the bias filter's 8 kHz is
+  not affected: held, the pushing is −0.21 to 0.32 of the frequency per volt.
+- **The dual-delay bench's polarity check met a singular matrix.** The operating point of one
+  ring_stage with its loads crossed stopped on "singular matrix" at the V-to-I's enable node, from
+  the V-to-I's usual hint, while the same deck with the loads at the inputs' polarity went through.
+  Cause: Newton's start, not the circuit (the V-to-I is identical in both decks). Fix: the second
+  deck starts from the first deck's V-to-I nodes by `.nodeset`, with gmin stepping from there.

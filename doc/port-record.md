@@ -115,3 +115,10 @@ ss −40 °C by 5.7 % (the gain at V1 is 8 to 12 % under it: at the cold slow co
 NMOS and the PMOS compensator are near threshold at the window bottom). The corners pull in
 opposite directions; moving the ladder's V1 up, or a tuning device whose threshold tracks the
 window, is the open choice.
+
+## What the skew still buys at 0.7 V
+
+The paper's rings differ by 2.8/1.9 = 1.47 in their highest frequency. Our ring against the same
+ring with its PMOS loads on its inputs (`make dual-delay`, tt, commit f6f9c32, schematic) runs
+1.29 to 1.36 times faster at Vmid over the eight bands, 1.37 at the top band's window top and 1.39
+at the V-to-I's clamp, for the same bias current. `doc/dual-delay.md` gives the table.
