@@ -153,8 +153,9 @@ README; a figure from a one-off run names that run.
        preset deck; the spur with fb 45 ps late; the divider at 1.1 times the ring's clamped maximum
        at its corner, never under 9.5 GHz (R6). The leakage crossing
        is recorded with the other crossings (``make crossings``, outside CI); the transistor loop
-       at N = 12 is a recorded run (``make loop-n12``). Supply pushing and the dual-delay
-       comparison are later work.
+       at N = 12 is a recorded run (``make loop-n12``). Supply pushing (``make pushing``) and the
+       dual-delay comparison (``make dual-delay``) are recorded runs, in the documents "Supply
+       pushing of the ring" and "What the dual-delay ring buys".
      - Pump-bench figure ``pump.dummy_step_mv`` (one-off runs: 15.2, 11.9, 19.4 mV at tt, ss, ff);
        rows ``ref_spur`` and ``divider_ratios``.
    * - V1
