@@ -116,3 +116,16 @@ $(WIRES)/%/spec/values.csv:
 	signoff sim $$config $$bench --corner $$corner $$at --at wscale=$$wscale -j 1 --out $(WIRES)/$* \
 	    > $(WIRES)/$*.out 2>&1 || echo "$*: a row missed or a run failed, see $(WIRES)/$*.out"; \
 	test -s $@
+
+# The logic's stock OpenROAD flow (flow/run.sh, into build/flow), and a PNG of its routed layout
+# from the flow's GDS.
+FLOW_GDS   := build/flow/results/asap7/klockring_ctrl/base/6_final.gds
+PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: flow layout-png
+
+flow:
+	flow/run.sh
+
+layout-png: flow
+	$(PYTHON_EXE) benches/plot_layout.py $(FLOW_GDS) doc/plots/layout.png
