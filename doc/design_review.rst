@@ -93,7 +93,9 @@ README; a figure from a one-off run names that run.
      - fb counted in its own domain and passed by Gray code; constrained at the ring's clamped
        maximum over the smallest N.
      - ``tests/test_logic_units.py`` (every edge of a 1.1 GHz fb counted through the crossing); the
-       flow's timing constraint is later work.
+       flow's constraints (fb_clk at 839 ps with its 210 ps high time, the Gray crossing bounded by
+       ``set_max_delay`` of one fb period), judged by the ``flow`` bench's rows
+       ``flow.setup_slack_ns`` and ``flow.hold_slack_ns`` and its planted fault.
    * - L1
      - The V-to-I's bias chain gives 143 nV/rtHz at ``vctrl`` and about 19 ps of jitter (tt, band 6).
      - binding

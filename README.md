@@ -274,9 +274,11 @@ report's tables).
 `doc/design_review.rst` holds every fault found in the reviews of the plan and of the first loop,
 with its fix and the test or run that covers it. `doc/wire-loads.md` says how every margin moves with the ring's wire loads doubled
 and how much load the ring can take; `doc/crossings.md` holds each block at the crossings that the
-ranges allow. `doc/failures.md` keeps each design failure met:
+ranges allow. `doc/flow.md` holds the logic's layout from the kit's stock OpenROAD flow, with
+its constraints and results. `doc/failures.md` keeps each design failure met:
 what failed, its cause, its fix. The plots in `doc/plots/` are `tuning.png` (vco bench, tt,
 schematic), `lock.png` (the loop bench's settling run at tt in the sign-off run: stand-in oscillator and divider, transistor PFD, pump and filter, the logic in Icarus), `phase_noise.png` (model bench at the worst
 corner, an estimate from simulated sensitivities and device noise), `ring_phases.png` (vco bench,
-tt, the skewed PMOS gate leading the NMOS input by one stage) and `ring_reach.png` (vco bench at ss
-and at ss, -40 C with more wire load on the ring, schematic).
+tt, the skewed PMOS gate leading the NMOS input by one stage), `ring_reach.png` (vco bench at ss
+and at ss, -40 C with more wire load on the ring, schematic) and `layout.png` (the logic's routed layout from
+the stock flow).

@@ -376,3 +376,15 @@ cycle. The swaps that broke the whole loop are below.
 - **Gray-to-binary loop refused by Yosys's own reader.** A function with a down-counting loop went
   through `read_slang` but not `read_verilog -sv`. Fix: each binary bit is the parity of the Gray
   bits from its own position up, so either front end takes the logic.
+
+## Logic flow
+
+- **The reset's crossing bound failed by 753 ps before placement.** The first constraints bounded
+  rst_n to fb_clk's reset synchronizer by one fb period (839 ps) with `-ignore_clock_latency`, and
+  the synthesised netlist's check at the slow corner gave -752.5 ps. Cause: a bound from an input
+  port counts from the SoC's register, so it carries the port's 1600 ps input delay. Fix: the bound
+  is the SoC's budget plus one fb period (2439 ps); the routed block
+  meets it with 599 ps to spare at slow (flow bench, commit 1d5d4d6).
+- **Input delays fell on the read-data outputs.** A `reg_*` pattern for the SoC's inputs also named
+  `reg_rdata`, and OpenSTA refused an input delay on each of its 16 bits (STA-0440). Fix: the
+  inputs are named `reg_addr*`, `reg_wdata*` and `reg_we`.
