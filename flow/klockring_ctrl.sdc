@@ -9,7 +9,7 @@ create_clock -name ref_clk -period 4000 [get_ports ref_clk]
 # vctrl at the rail, 0.735 V, -40 C; one-off run of commit 9905024) over N = 8, the smallest ratio
 # the register block accepts, is 1.19 GHz, so 839 ps. fb is the second divider cell's modulus
 # output and stays high for two input cycles at N = 8: 212.3 ps at 9.5 GHz in the divider bench
-# (ff, commit 9905024), of which 2.2 ps is its rise-fall asymmetry; at 9.53 GHz that is 212 ps.
+# (ff, commit 9905024), 2.2 ps over two input periods; at 9.53 GHz that is 212 ps.
 # We round it down to 210 ps.
 set fb_period 839
 create_clock -name fb_clk -period $fb_period -waveform {0 210} [get_ports fb_clk]
@@ -27,7 +27,7 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 4 [all_outputs]
 
 # Port budgets
-# rst_n and reg_* come from the SoC's registers on ref_clk: their clock-to-output, tree and route
+# rst_n and the register bus's inputs come from the SoC's registers on ref_clk: their clock-to-output, tree and route
 # take up to 40 % of the cycle, and no credit is taken for them on hold.
 set outside [at_mean_arrival ref_clk]
 set soc_delay 1600
