@@ -27,8 +27,8 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 4 [all_outputs]
 
 # Port budgets
-# rst_n and the register bus's inputs come from the SoC's registers on ref_clk: their clock-to-output, tree and route
-# take up to 40 % of the cycle, and no credit is taken for them on hold.
+# rst_n and the register bus's inputs come from the SoC's registers on ref_clk. Their
+# clock-to-output, tree and route take up to 40 % of the cycle, and no credit is taken on hold.
 set outside [at_mean_arrival ref_clk]
 set soc_delay 1600
 set soc_inputs [get_ports {rst_n reg_addr* reg_wdata* reg_we}]
