@@ -6,7 +6,7 @@ RTL through its built-in slang front end). `flow/run.sh` runs the flow's own Mak
 `flow/config.mk`, and everything it writes lands in `build/flow`. Nothing in the flow is our own
 beyond its settings, the constraints in `flow/klockring_ctrl.sdc` and a four-line hook that repairs
 timing once the clock tree is built. `make flow` runs it and `make layout-png` draws
-`doc/plots/layout.png` from its GDS.
+`doc/plots/layout.png` from its GDS (the flow bench's run on commit 1d5d4d6).
 
 ## Settings
 
