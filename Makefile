@@ -28,10 +28,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every check, whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR do not.
-# -j 9: signoff gives each of the three faults' runs a third of its cores, and three lets each run
-# its bench's three corners side by side (at 8, two and then one).
+# -j 12: signoff gives each of the four faults' runs a quarter of its cores, and three lets each
+# run its bench's three corners side by side.
 signoff: netlists
-	signoff run $(CONFIG) -j 9
+	signoff run $(CONFIG) -j 12
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
@@ -140,3 +140,16 @@ dual-delay: netlists
 	signoff sim $(DATASHEET_RECORDS) dual_delay --corner tt --out build/sim-dual-delay-tt > build/sim-dual-delay-tt.log 2>&1 \
 	    || { cat build/sim-dual-delay-tt.log; exit 1; }
 	$(PYTHON) benches/dual_delay.py --report records/dual-delay.toml build/sim-dual-delay-tt
+
+# The logic's stock OpenROAD flow (flow/run.sh, into build/flow), and a PNG of its routed layout
+# from the flow's GDS.
+FLOW_GDS   := build/flow/results/asap7/klockring_ctrl/base/6_final.gds
+PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: flow layout-png
+
+flow:
+	flow/run.sh
+
+layout-png: flow
+	$(PYTHON_EXE) benches/plot_layout.py $(FLOW_GDS) doc/plots/layout.png
