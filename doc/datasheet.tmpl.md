@@ -178,13 +178,75 @@ asks). The logic's power is not simulated.
 | output buffer into 20 fF | {{power.out_mw@tt:.4f}} mW |
 | **total** | **{{power.total_mw@tt:.3f}} mW** (limit 13 mW, stretch 9 mW) |
 
-SUPPLY_PUSHING
+### Supply pushing
 
-DUAL_DELAY
+The ring's frequency with `vdd` stepped ±5 % around each corner's supply, `vctrl` held, every band at
+its Vmid preset and the frequency plan's two ends at their lock voltages (schematic, `make pushing`,
+commit f6f9c32; the document "Supply pushing of the ring" has every point). *Settled* lets the
+V-to-I's filtered bias follow the supply (drift slower than its 8 kHz filter, which the loop follows
+by moving `vctrl`); *held* keeps it at the nominal supply's value (ripple, such as at 250 MHz, that
+the loop does not correct). The spur is the FM sideband of 1 mV of supply ripple at 250 MHz,
+20·log10(Kvdd · 1 mV / (2 · 250 MHz)), with the held Kvdd on its steeper side.
+
+| quantity | tt | ss | ff | unit |
+|---|---|---|---|---|
+| pushing, settled, bands 0 to 7 | 3.63 to 8.63 | 2.86 to 7.30 | 4.83 to 10.95 | GHz/V |
+| pushing, settled, over frequency | 151 to 185 | 162 to 180 | 142 to 179 | %/V |
+| settled pushing over tuning gain Kvdd/Kvco | 1.20 to 1.58 | 1.26 to 1.54 | 1.31 to 1.65 | |
+| pushing, held, over frequency | -20.9 to 27.0 | -12.8 to 20.9 | -8.4 to 32.4 | %/V |
+| spur from 1 mV of supply ripple at 250 MHz, worst band | -50.2 | -57.9 | -51.1 | dBc |
+| spur from 1 mV on `vctrl` at 250 MHz, for comparison | -46.7 to -36.9 | -48.5 to -38.7 | -44.5 to -35.5 | dBc |
+| slow supply drift after calibration that takes `vctrl` to the window's edge, 4.5 GHz / 3.0 GHz | 33 / 61 | 75 / 22 | 27 / 48 | mV |
+
+The last line is short of the supply's ±5 % (33 to 37 mV) at 4.5 GHz at tt and ff and at 3.0 GHz
+at ss: the V-to-I's fixed current follows (vdd − Vgs)/Rref, so a slow drift of that size after
+calibration takes the lock voltage to the control window's edge. No loop was run there; past the
+edge the loop may lose lock, which sets `lol` and recalibrates. Ripple is not affected.
+
+### What the dual-delay loads buy
+
+The same ring with each stage's PMOS loads taken from the stage before, at the NMOS inputs'
+polarity (the conventional voltage-clamped stage), beside the IP's ring, with the same V-to-I,
+band codes and `vctrl`, so equal band current (schematic, tt, `make dual-delay`, commit f6f9c32; the
+document "What the dual-delay ring buys" has every band). The conventional ring oscillates in every
+band.
+
+| point | skewed (IP) | conventional | speed-up |
+|---|---|---|---|
+| band 0 at Vmid | 1.965 GHz, 0.504 mW | 1.522 GHz, 0.501 mW | 1.29 |
+| band 7 at Vmid | 5.707 GHz, 1.894 mW | 4.195 GHz, 1.832 mW | 1.36 |
+| band 7 at the window's top | 6.398 GHz, 2.129 mW | 4.666 GHz, 2.040 mW | 1.37 |
+| band 7 at the V-to-I's clamp | 7.228 GHz, 2.401 mW | 5.206 GHz, 2.277 mW | 1.39 |
+
+Power is the ring's and the V-to-I's. The skewed loads give 1.29 to 1.39 times the frequency at
+0.5 to 5.5 % more power, 0.76 to 0.78 of the energy per cycle. The source paper ("A Design of
+Differential Voltage Clamped VCO for Improved Characteristics of Operating Frequency", section 2.2)
+reports 2.8 against 1.9 GHz, about 1.47, at 0.25 µm and 2.5 V; what the 0.7 V supply, the clamp and
+the head current source take from that was not isolated.
 
 ## Control logic
 
-LOGIC_FLOW
+`klockring_ctrl` (SystemVerilog in `logic/`) runs in the reference domain; fb edges are counted by
+a 6-bit counter in fb's own domain and cross in Gray code through two flops. Its bench in Icarus
+closes 37 cases around the model's plant with each corner's band curves, and its reset test fails
+on any unknown output (RTL, {{run}}: {{logic.failures@tt:.0f}} failed checks).
+
+The logic is taken to a routed layout by the ASAP7 kit's stock OpenROAD flow (`flow/run.sh`,
+`flow/config.mk`, `flow/klockring_ctrl.sdc`; the document "Logic layout" has the settings and why).
+`ref_clk` is constrained at 4000 ps; `fb_clk` at 839 ps with a 210 ps high time, the ring's clamped
+maximum of 9.53 GHz at ff over N = 8, the smallest ratio the register block accepts, with the
+divider's two-input-cycle pulse (the divider bench puts fb's high time at 192 ps at its 10.48 GHz
+test frequency, 212 ps at 9.5 GHz). The Gray count's crossing is bounded under one fb period; cells
+and nets carry a 5 % derate, early and late.
+
+| figure | value | from |
+|---|---|---|
+| worst setup slack, slow and fast corners | {{flow.setup_slack_ns@tt:.3f}} ns | layout, flow bench |
+| worst hold slack, slow and fast corners | {{flow.hold_slack_ns@tt:.3f}} ns | layout, flow bench |
+| detailed routing violations | {{flow.route_violations@tt:.0f}} | layout, flow bench |
+| logic cells (fillers, decaps and taps left out) | {{flow.cells@tt:.0f}} | layout, flow bench |
+| cell area | {{flow.area_um2@tt:.1f}} µm² | layout, flow bench |
+| core area, utilisation | {{flow.core_area_um2@tt:.1f}} µm², {{flow.utilisation_pct@tt:.1f}} % | layout, flow bench |
 
 ## Plots
 
@@ -206,4 +268,26 @@ against the transistors). Both are schematic results, each naming its runs.
 
 ## Unmet and open
 
-UNMET
+Open items stand in the project's pending list, which CI prints; each is run and printed where a
+bench gives it.
+
+- **Kvco linearity (project row, at most 6 %): missed at every corner**, {{vco.kvco_linearity_pct@tt:.2f}} %
+  at tt, {{vco.kvco_linearity_pct@ss:.2f}} % at ss and {{vco.kvco_linearity_pct@ff:.2f}} % at ff
+  (schematic). Three attempts are recorded in the design failures; the next step is a change of the
+  ladder's V1. Calibration measures the V1..V2 secant, so the gain at the lock point differs from
+  the calibrated one by up to that figure; bandwidth and margin, judged with the local gain, are
+  met at every corner.
+- **Ring stage swing below the plan's 0.35 V**: {{vco.swing_min_v@ss:.3f}} V at ss, and 0.313 V at ff,
+  125 °C, 0.665 V (one-off run). No row of the specification binds it; the D2S is driven rail to
+  rail and the duty-cycle row is met.
+- **Slow supply drift after calibration** (above): 22 to 33 mV takes `vctrl` to the window's edge at
+  some lock points, inside the supply's ±5 %. No row binds it.
+- **Stretch jitter (3.5 ps), missed at every corner**: {{model.jitter_ps@tt:.2f}}, {{model.jitter_ps@ss:.2f}}
+  and {{model.jitter_ps@ff:.2f}} ps at tt, ss and ff, mostly from the ring's own devices (model, an
+  estimate). A stretch row gates nothing.
+- **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
+  figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
+  are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its
+  LVS (the flow's `make lvs` fails as installed), gate-level simulation and power; the loop with
+  every block in transistors at ss and ff (recorded runs at tt, and at ss with the pump's worst
+  mismatch seed, are in the README); supply pushing and the dual-delay comparison at the crossings.
