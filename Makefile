@@ -153,3 +153,11 @@ flow:
 
 layout-png: flow
 	$(PYTHON_EXE) benches/plot_layout.py $(FLOW_GDS) doc/plots/layout.png
+
+# The datasheet from a sign-off run's figures: doc/datasheet.tmpl.md filled into doc/datasheet.md.
+DATASHEET_SPEC ?= build/signoff/klockring/spec
+DATASHEET_RUN  ?= the sign-off run in $(DATASHEET_SPEC)
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) benches/datasheet.py --spec $(DATASHEET_SPEC) --run "$(DATASHEET_RUN)"
