@@ -2,7 +2,7 @@ import pytest
 
 from benches import datasheet
 
-SPEC = "tests/cases/datasheet/spec"
+SPEC = "tests/cases/datasheet/figures"
 
 
 def test_figures_come_from_their_corner_with_their_format():
