@@ -248,8 +248,8 @@ guesses, not its circuit).
 
 ## Use
 
-You need, on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog 13, the ASAP7 kit under
-`$PDK_ROOT`, GNU make, Python 3 with the packages in `requirements.txt` (cocotb among them), and
+You need, on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog 13, OpenROAD and Yosys with
+OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`), the ASAP7 kit under `$PDK_ROOT`, GNU make, Python 3 with the packages in `requirements.txt` (cocotb among them), and
 **`signoff`**, the project's sign-off command (`signoff help`). signoff judges every figure against
 the locked rows in `signoff/klockring.limits.toml` and the project's own rows in
 `signoff/klockring.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
@@ -268,11 +268,15 @@ ss with the pump at its worst mismatch seed), `make crossings` (each block's sho
 crossings of the ranges), `make wires` (every bench with the ring's wire loads doubled, then the
 report's tables), `make pushing` (supply pushing in every band and at the 4.5 and 3.0 GHz lock
 points, tt, ss and ff) and `make dual-delay` (the ring against the same ring with unskewed loads,
-tt), the last two from `benches/datasheet_records.toml` into `records/`.
+tt), the last two from `benches/datasheet_records.toml` into `records/`. `make flow` takes the
+logic through the kit's stock OpenROAD flow alone (the sign-off run does it in its `flow` bench),
+`make layout-png` draws its routed layout, and `make datasheet` fills `doc/datasheet.md` from the
+sign-off run in `build/signoff/klockring`.
 
 ## Documents
 
-`doc/port-record.md` says what 0.7 V did to the published 2.5 V cell and what changed in response.
+`doc/datasheet.md` is the IP's datasheet: pins, registers, frequency plan, operating conditions and
+every electrical figure at each corner with its run. `doc/port-record.md` says what 0.7 V did to the published 2.5 V cell and what changed in response.
 `doc/design_review.rst` holds every fault found in the reviews of the plan and of the first loop,
 with its fix and the test or run that covers it. `doc/wire-loads.md` says how every margin moves with the ring's wire loads doubled
 and how much load the ring can take; `doc/crossings.md` holds each block at the crossings that the
