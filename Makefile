@@ -28,10 +28,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every check, whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR do not.
-# -j 12: signoff gives each of the four faults' runs a quarter of its cores, and three lets each
-# run its bench's three corners side by side.
+# -j 15: the loop bench, the longest, starts with the first benches rather than after them, and
+# signoff gives each of the four faults' runs a quarter of its cores (three: a bench's three
+# corners side by side).
 signoff: netlists
-	signoff run $(CONFIG) -j 12
+	signoff run $(CONFIG) -j 15
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

@@ -25,6 +25,11 @@ HIGH_RATIOS = list(range(16, 32)) + list(range(8, 16))
 LOW_RATIOS = HIGH_RATIOS if os.environ.get("DIVIDER_LOW_RATIOS") == "all" else [17, 31, 15, 9, 8]
 T_START = 0.3e-9      # supplies ramp in 0.1 ns; the first input edge comes at 0.2 ns
 EDGE = 18e-12         # input edge time
+# Largest steps: about 50 a cycle at the top frequency, 330 at F_LOW; the error control still cuts
+# them at every edge. At 2 ps against 1 ps the high sweep's counts were the same at tt, ss and ff
+# and fb's high time moved by under 0.05 ps; 4 ps at F_LOW stopped at ff (timestep too small).
+HIGH_STEP = "2p"
+LOW_STEP = "2p"
 P_EDGE = 30e-12       # ratio-bit edge time
 PULSE_RATIOS = (8, 12)  # fb high time at the top frequency, for the fb counter's clock constraint
 WORKERS = 3           # ngspice runs at once: the clamp point then the high sweep, the low sweep, the power run
@@ -207,7 +212,7 @@ def top_sweep(folder, vdd):
     """Clamped maximum, top frequency and the high sweep's results at it."""
     clamp = clamp_frequency(folder, vdd)
     top = top_frequency(clamp)
-    return clamp, top, sweep(folder, vdd, top, HIGH_RATIOS, "high", "1p")
+    return clamp, top, sweep(folder, vdd, top, HIGH_RATIOS, "high", HIGH_STEP)
 
 
 def edges_of(folder, name, vdd):
@@ -271,7 +276,7 @@ def main():
     wrong = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         top_job = pool.submit(top_sweep, folder, vdd)
-        low_job = pool.submit(sweep, folder, vdd, F_LOW, LOW_RATIOS, "low", "2p")
+        low_job = pool.submit(sweep, folder, vdd, F_LOW, LOW_RATIOS, "low", LOW_STEP)
         power_job = pool.submit(power, folder, vdd)
         clamp, top, high = top_job.result()
         low = low_job.result()

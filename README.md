@@ -21,34 +21,13 @@ Nothing analog is drawn.
             calibration, lock and loss of lock, registers ──► ndiv, band, icp, cp_en, pre_en, pre_sel
 ```
 
-| block | file | what it is |
-|---|---|---|
-| `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair for the common mode, 20 fF delay capacitors |
-| `ring` | `analog/ring.spice` | four stages, one crossing |
-| `vtoi` | `analog/vtoi.sch` | eight NMOS band legs (fixed NMOS on a filtered zero-TC bias, degenerated tuning NMOS and PMOS compensator on `vctrl`) into the diode of the ring's heads, tuning cascode as the clamp |
-| `d2s`, `outbuf` | `analog/d2s.sch`, `analog/outbuf.sch` | AC-coupled self-biased inverters (no input-pair offset), output buffer for 20 fF |
-| `div23`, `div23s`, `divider` | `analog/div23.sch`, `analog/div23s.sch`, `analog/divider.spice` | four ÷2/3 cells of the Vaucher kind (TSPC at positions 1 and 2, static with keepers at 3 and 4) with range extension, ratios 8 to 31 |
-| `pfd`, `cp`, `lpf`, `refbuf` | `analog/*.sch` | NAND-reset tri-state PFD held in reset while `cp_en` is low, current-steering pump with a dummy branch, a vdd/R-referenced unit current and a full-size replica of both source arrays for up/down matching, passive second-order filter with a vdd-ladder preset, reference buffer |
-| `klockring` | `analog/klockring.spice` | the whole analog top |
-| `klockring_ctrl` | `logic/*.sv` | the control logic |
-| model | `model/pll.py`, `model/loop.py` | the phase-domain model: loop gain, bandwidth and margin, phase noise by source, the time-domain loop the logic bench closes around |
-
 ## Results
 
-The table is the one that `signoff run signoff/klockring.toml` wrote
-(`build/signoff/klockring/spec/table.md`) when `.ci/run` ran in a fresh clone of this design (commit
-01537fd). Rows from the transistor benches are schematic simulations in ngspice on ASAP7; rows
-marked (model) come from the phase-domain model fed by that corner's block simulations; the logic
-rows are RTL simulations. "Worst" is the worst corner's figure, and "Least" and "Greatest" span the
-corners run. The loop rows (hold, static phase error, the model's agreement, the logic's lock) come
-from the two-run form's settling run, whose oscillator and divider are stand-ins fitted to that
-corner's calibration and whose reference buffer, PFD, pump and filter are transistors; the
-ten-cycle rows come from the run with every block in transistors. The run ended SIGNOFF OPEN: every
-failing item stands in `signoff/pending`. The logic's layout flow is not built (its three rows are
-not measured), and the oscillator's gain linearity misses its project row at every corner; both
-stand in the pending list with their reasons. The three planted faults (the lock detector's
-cleared window, the pump's unit resistor, the divider's swallow term) were each caught by the row
-named for it.
+From `signoff run signoff/klockring.toml`, as `.ci/run` ran it in a fresh clone of commit c592e9a
+(`build/signoff/klockring/spec/table.md`). Transistor rows are schematic simulations in ngspice on
+ASAP7, (model) rows come from the phase-domain model fed by that corner's block simulations, the
+logic rows from RTL in Icarus, and the three flow rows from the logic's routed layout. "Worst" is
+the worst corner's figure; "Least" and "Greatest" span the corners run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,16 +52,16 @@ named for it.
 | band search flags a target outside every band as failed | at least 1 | 1 |  | tt | 1 | 1 | met |
 | gain calibration flags a case that it cannot meet | at least 1 | 1 |  | tt | 1 | 1 | met |
 | outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.4274 | ns | tt | 0.4274 | 0.4274 | met |
+| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.0233 | ns | tt | 0.0233 | 0.0233 | met |
+| violations left after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst \|Iup - Idn\| over their mean across the control window, every pump code (transistor bench) | at most 10 | 0.91992 | % | ss | 0.052142 | 0.91992 | met on the schematic |
 | static phase error from leakage into vctrl (pump idle, preset off) over Icp at code 0, times Tref; binding at ff, 125 C, 0.665 V (transistor bench) | at most 45 | 1.4366 | ps | ss | 0.023266 | 1.4366 | met on the schematic |
 | largest movement of the pump's dummy node during and 20 ns after a 3.3 ns one-sided pulse at code 7 (transistor bench) | at most 25 | 19.215 | mV | ff | 11.654 | 19.215 | met on the schematic |
 | fixed-seed samples of the pump's threshold offsets, drawn from the stated sigma (transistor bench) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
 | worst sample's \|Iup - Idn\| over their mean across the control window at the lock code, the pump at drawn threshold offsets (transistor bench) | at most 10 | 7.9592 | % | ff | 4.8252 | 7.9592 | met on the schematic |
 | static phase error that the worst sample implies: the PFD's reset pulse in lock times its mismatch, plus the leakage term (transistor bench) | at most 45 | 5.2067 | ps | ss | 3.4449 | 5.2067 | met on the schematic |
-| ratios 8 to 31 whose count of input cycles per output cycle differs from p: every ratio at the ring's highest frequency (9.5 GHz), ratios 8, 9, 15, 17 and 31 at its lowest (1.5 GHz) (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| ratios 8 to 31 whose count of input cycles per output cycle differs from p: every ratio at 1.1 times the ring's clamped maximum that the bench measures at the corner (band 7, vctrl at the supply; never under 9.5 GHz), ratios 8, 9, 15, 17 and 31 at the ring's lowest frequency (1.5 GHz) (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | worst overlap of adjacent bands' V1..V2 spans, which band search uses, at the corner's supply (transistor bench) | at least 1 | 1.9031 | % | ff | 1.9031 | 2.4184 | met on the schematic |
 | worst band: local Kvco at V1, Vmid and V2 against the V1..V2 secant that calibration measures (transistor bench) | at most 6 | 9.7018 | % | ss | 6.716 | 9.7018 | missed on the schematic |
 | highest frequency of the highest band at ss, -40 C, 0.665 V (transistor bench) | at least 4.5 | 4.6535 | GHz | ss temp=-40 | 4.6535 | 4.6535 | met on the schematic |
@@ -98,6 +77,15 @@ named for it.
 | from the logic's release of the preset to its lock flag, held to the specification's lock time (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at most 3 | 1.024 | us | tt | 1.024 | 1.024 | met on the schematic |
 | fb cycles without exactly N clock cycles in ten reference cycles started in lock (ten-cycle run: every block in transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the first correction moves vctrl against the start error, and the error shrinks over ten cycles (ten-cycle run: every block in transistors, started in lock) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+
+The run ended SIGNOFF OPEN: the one failing item, the oscillator's gain linearity (a project row),
+stands in `signoff/pending` with its three attempts. The loop rows (hold, static phase error, the
+model's agreement, the logic's lock) come from the two-run form's settling run, whose oscillator and
+divider are stand-ins fitted to that corner's calibration and whose reference buffer, PFD, pump and
+filter are transistors; the ten-cycle rows come from the run with every block in transistors. The
+four planted faults (the lock detector's cleared window, the pump's unit resistor, the divider's
+swallow term, the Gray crossing's bound left out of the flow's constraints) were each caught by the
+row named for it. `doc/datasheet.md` gives every figure by corner.
 
 Jitter is an estimate from simulated sensitivities and device noise, through the model (model
 bench): 3.82 ps at tt, 3.59 ps at ss and 3.65 ps at ff. At tt the ring's devices give 3.23 ps, the
@@ -117,12 +105,28 @@ corner. The static phase error of 1.3, 0.4 and 1.3 ps is the transistor PFD's an
 stand-in oscillator is noiseless, so the hold figure is no jitter. In the ten cycles on transistors
 alone, started in lock with 0.18 ns of error, every fb cycle held exactly N ring cycles and the
 first correction moved `vctrl` by 1.97, 1.77 and 2.62 mV against the error. Ring and V-to-I take
-1.45 mW at 4.5 GHz at tt (vco bench); the whole IP takes 1.66 mW (power bench).
+1.45 mW at 4.5 GHz at tt (vco bench); the whole IP takes 1.66 mW (power bench, each block on its
+own supply source): ring 0.86, V-to-I 0.58, pump 0.10, output buffer 0.06, D2S 0.04, divider
+0.01 mW, and the filter's ladder, PFD and reference buffer under 0.01 mW together.
 
 Wall times of that run on this machine (8 cores, `signoff run -j 9`, one ngspice thread a run):
 the whole `.ci/run` 42.0 minutes, its benches 32.5 minutes and the three faults 9.4.
 The loop bench took 17.5 to 18 minutes a corner, started 12 to 15 minutes into the run. CI stops a run
 at 120 minutes.
+
+## Blocks
+
+| block | file | what it is |
+|---|---|---|
+| `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair for the common mode, 20 fF delay capacitors |
+| `ring` | `analog/ring.spice` | four stages, one crossing |
+| `vtoi` | `analog/vtoi.sch` | eight NMOS band legs (fixed NMOS on a filtered zero-TC bias, degenerated tuning NMOS and PMOS compensator on `vctrl`) into the diode of the ring's heads, tuning cascode as the clamp |
+| `d2s`, `outbuf` | `analog/d2s.sch`, `analog/outbuf.sch` | AC-coupled self-biased inverters (no input-pair offset), output buffer for 20 fF |
+| `div23`, `div23s`, `divider` | `analog/div23.sch`, `analog/div23s.sch`, `analog/divider.spice` | four ÷2/3 cells of the Vaucher kind (TSPC at positions 1 and 2, static with keepers at 3 and 4) with range extension, ratios 8 to 31 |
+| `pfd`, `cp`, `lpf`, `refbuf` | `analog/*.sch` | NAND-reset tri-state PFD held in reset while `cp_en` is low, current-steering pump with a dummy branch, a vdd/R-referenced unit current and a full-size replica of both source arrays for up/down matching, passive second-order filter with a vdd-ladder preset, reference buffer |
+| `klockring` | `analog/klockring.spice` | the whole analog top |
+| `klockring_ctrl` | `logic/*.sv` | the control logic |
+| model | `model/pll.py`, `model/loop.py` | the phase-domain model: loop gain, bandwidth and margin, phase noise by source, the time-domain loop the logic bench closes around |
 
 ## How it works
 

@@ -229,14 +229,15 @@ the head current source take from that was not isolated.
 `klockring_ctrl` (SystemVerilog in `logic/`) runs in the reference domain; fb edges are counted by
 a 6-bit counter in fb's own domain and cross in Gray code through two flops. Its bench in Icarus
 closes 37 cases around the model's plant with each corner's band curves, and its reset test fails
-on any unknown output (RTL, {{run}}: {{logic.failures@tt:.0f}} failed checks).
+on any unknown output: {{logic.failures@tt:.0f}} failed checks and {{logic.reset_unknowns@tt:.0f}} unknown outputs after
+reset (RTL).
 
 The logic is taken to a routed layout by the ASAP7 kit's stock OpenROAD flow (`flow/run.sh`,
 `flow/config.mk`, `flow/klockring_ctrl.sdc`; the document "Logic layout" has the settings and why).
 `ref_clk` is constrained at 4000 ps; `fb_clk` at 839 ps with a 210 ps high time, the ring's clamped
 maximum of 9.53 GHz at ff over N = 8, the smallest ratio the register block accepts, with the
-divider's two-input-cycle pulse (the divider bench puts fb's high time at 192 ps at its 10.48 GHz
-test frequency, 212 ps at 9.5 GHz). The Gray count's crossing is bounded under one fb period; cells
+divider's two-input-cycle pulse (the divider bench puts fb's high time at N = 8 at {{divider.fb_high_n8_ps@ff:.0f}} ps at
+its {{divider.top_ghz@ff:.2f}} GHz test frequency at ff, schematic). The Gray count's crossing is bounded under one fb period; cells
 and nets carry a 5 % derate, early and late.
 
 | figure | value | from |

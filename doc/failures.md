@@ -246,6 +246,10 @@ cycle. The swaps that broke the whole loop are below.
 - **Divider bench start-up windows too short:** at ff the first fb edge came 13 input cycles after
   the start, so the 1.5 GHz run counted too few edges and reported ratio 9 wrong. Fix: five output
   cycles, the last two counted.
+- **The divider bench's low sweep at 4 ps steps stopped at ff** ("timestep too small" at the clock
+  source's node, 0.89 ns into the pre-run), in a one-off run made to shorten CI. Cause not found;
+  the same deck at 2 ps runs. Fix: the low sweep stays at 2 ps; the high sweep went from 1 ps to
+  2 ps, with the same counts at tt, ss and ff and fb's high time within 0.05 ps.
 
 ## Output D2S, buffer and duty bench
 

@@ -1,0 +1,296 @@
+# klockring datasheet
+
+klockring is a clock generator for a system on chip: an integer-N charge-pump PLL that multiplies a
+250 MHz reference by N = 12 to 18 to 3.0 to 4.5 GHz in 250 MHz steps. It finds its own band and
+sets its own loop gain after reset, presets its filter near the lock voltage, and reports lock and
+loss of lock. The oscillator is a four-stage differential, voltage-clamped ring whose PMOS loads
+take the stage two back (negative-skewed, or dual-delay, paths), tuned through a V-to-I converter
+with an eight-band current DAC. The IP is designed on the ASAP7 predictive kit with low-threshold
+FinFETs, for 0.7 V ±5 % and -40 to 125 °C.
+
+Every figure names the run that made it and where it comes from:
+
+- *schematic*: ngspice on the transistor schematics (ASAP7 BSIM-CMG models, ideal resistors and
+  capacitors at their corner spread, estimated wire loads); nothing analog is drawn;
+- *model*: the phase-domain model fed by that corner's block simulations; jitter and phase noise
+  are estimates from simulated sensitivities and device noise (ngspice's devices are silent in a
+  transient, and it has no periodic noise analysis);
+- *layout*: the control logic routed by the kit's stock OpenROAD flow;
+- *RTL*: the control logic in Icarus Verilog.
+
+Unless a line says otherwise, the figures come from the sign-off run of commit c592e9a (`.ci/run` in a fresh clone), at its three corners:
+tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives at their corner spread
+(resistors ×1.00, ×1.15, ×0.85; capacitors ×1.00, ×1.10, ×0.90).
+
+## Block diagram
+
+```
+ ref 250 MHz ─►[refbuf]─► PFD ─ up/dn ─► CP (3-bit code) ─► LPF (R, C1, C2, preset) ─ vctrl ─► V-to-I + band DAC
+                           ▲  ▲ cp_en (reset)                  ▲ pre_en, s1 s0                      │ vbn, vbp
+                           │ fb                                                                      ▼
+                      divider ◄── D2S ◄── ring: 4 differential dual-delay stages, clamped ───────────┘
+                   (4 × ÷2/3 + ext.)  └──► outbuf ──► clk_out (20 fF)
+                           │ fb_clk
+                           ▼
+            klockring_ctrl (SystemVerilog, ref_clk domain): sequencer, band search, gain
+            calibration, lock and loss of lock, registers ──► ndiv, band, icp, cp_en, pre_en, pre_sel
+```
+
+| block | what it is |
+|---|---|
+| `refbuf` | reference input buffer, two inverters |
+| `pfd` | NAND-reset tri-state phase-frequency detector, held in reset while `cp_en` is low |
+| `cp` | current-steering charge pump, 3-bit code (Icp = (8 + code) units), dummy branch, up/down replica for matching |
+| `lpf` | passive second-order filter R, C1, C2 with a vdd-ladder preset to V1, Vmid or V2 |
+| `vtoi` | V-to-I: eight NMOS band legs (fixed part on a filtered zero-TC bias, degenerated tuning part on `vctrl`) into the diode that biases the ring |
+| `ring` | four `ring_stage` cells: NMOS inputs from stage k-1, skewed PMOS loads from stage k-2, NMOS clamp, cross-coupled common-mode pair |
+| `d2s` | AC-coupled self-biased differential-to-single-ended converter |
+| `divider` | four ÷2/3 cells (TSPC at positions 1 and 2, static at 3 and 4) with range extension, ratios 8 to 31 |
+| `outbuf` | output buffer for 20 fF |
+| `klockring_ctrl` | control logic, 250 MHz reference domain, fb edges counted in fb_clk's own domain and passed in Gray code |
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| `vdd`, `vss` | supply | 0.665 to 0.735 V; one supply for every block |
+| `ref` | in | 250 MHz reference, rail to rail; the benches drive it through 100 Ω with 20 ps edges |
+| `clk_out` | out | 3.0 to 4.5 GHz, rail to rail into 20 fF |
+| `rst_n` | in | asynchronous reset, active low; synchronised in each clock domain |
+| `reg_addr[2:0]`, `reg_wdata[15:0]`, `reg_we` | in | register port, sampled on `ref` |
+| `reg_rdata[15:0]` | out | the addressed register, one reference cycle after `reg_addr` |
+| `lock`, `lol`, `band_fail`, `cal_fail` | out | status, as in the STATUS register |
+
+Inside the IP the logic drives the analog top's control pins (`n4..n0` = `ndiv`, `b2..b0` = `band`,
+`c2..c0` = `icp`, `cp_en`, `pre_en`, `s1 s0` = `pre_sel`) and counts the divider's output `fb`;
+`vctrl` is an internal node, reachable for test only.
+
+## Registers
+
+| address | name | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0 | NDIV | [4:0] | 18 | RW | divide ratio N. A write of 8 to 31 restarts band search and calibration; any other value is refused (N kept, write_error set) |
+| 1 | STATUS | [0] lock | 0 | RO | lock detector |
+| 1 | STATUS | [1] lol | 0 | W1C | sticky: loss of lock, or no lock 2048 cycles after a release |
+| 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
+| 1 | STATUS | [3] cal_fail | 0 | RO | pump code clamped at 0 or 7 |
+| 1 | STATUS | [4] write_error | 0 | W1C | sticky: a write was refused (N out of range, or a read-only or unused address) |
+| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 9 (8 is run) |
+| 2 | LOOP | [2:0] band, [6:4] icp, [9:8] pre_sel, [12] pre_en, [13] cp_en | 0x1044 | RO | what the sequencer drives |
+| 3 | CAL_COUNT | [11:0] | 0 | RO | count at V2 less count at V1 of the last calibration |
+| 4 | LOCK_DIFF | [15:0] | 0 | RO | running difference of fb and reference edges, signed |
+| 5 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
+
+Writes are taken on the reference edge where `reg_we` is high. For two reference cycles after
+`rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
+10 pF filter: after power-up, hold `rst_n` low for at least 160 µs.
+
+## Start-up and lock
+
+After reset the logic holds the pump off and the PFD in reset, presets the filter to Vmid and counts
+fb over 256 reference cycles in each band; it picks the band whose V1..V2 span holds the target and
+whose Vmid count is nearest it (`band_fail` if none does). It then counts at V1 and V2 and sets the
+pump code to round(515 / (count at V2 - count at V1)) - 8, which holds Icp·Kvco/N constant
+(`cal_fail` where the code clamps), presets the filter to the tap nearest the lock voltage, and
+releases the preset and the PFD together. `lock` rises when the running difference of fb and
+reference edges stays within ±1 over four windows of 64 cycles; a move of more than 2, or no lock
+2048 cycles after a release, sets `lol` and restarts at band search.
+
+## Frequency plan
+
+| N | output | tt: band, code | ss: band, code | ff: band, code |
+|---|---|---|---|---|
+| 12 | 3.00 GHz | 3, 3 | 4, 4 | 1, 3 |
+| 13 | 3.25 GHz | 3, 4 | 5, 3 | 1, 4 |
+| 14 | 3.50 GHz | 4, 3 | 5, 4 | 2, 3 |
+| 15 | 3.75 GHz | 4, 4 | 6, 3 | 2, 4 |
+| 16 | 4.00 GHz | 5, 3 | 6, 3 | 3, 3 |
+| 17 | 4.25 GHz | 5, 3 | 7, 2 | 3, 4 |
+| 18 | 4.50 GHz | 6, 2 | 7, 3 | 4, 3 |
+
+Band search and gain calibration of the model bench on that corner's oscillator (schematic tuning
+curves, model arithmetic of the logic). The divider takes N = 8 to 31; outside 12 to 18 the
+target may lie outside every band, which band search flags. The fb clock reaches the ring's
+clamped maximum over N during band search and after a start at a rail; the logic is timed for it
+(see "Control logic" below).
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply `vdd` | 0.665 | 0.70 | 0.735 | V |
+| junction temperature | -40 | 25 | 125 | °C |
+| reference frequency | | 250 | | MHz |
+| divide ratio N (specified range) | 12 | | 18 | |
+| divide ratio N (accepted) | 8 | | 31 | |
+| output load | | 20 | | fF |
+
+## Electrical characteristics
+
+| quantity | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 0, window bottom | 1.74 | 1.44 | 2.38 | GHz | ≤ 3.0 | schematic, vco bench |
+| highest frequency, band 7, window top | 6.4 | 5.03 | 8.53 | GHz | ≥ 4.5 | schematic, vco bench |
+| worst adjacent band overlap | 6.95 | 6.57 | 6.52 | % | ≥ 5 | schematic, vco bench |
+| control window (bottom to top) | 0.340 to 0.540 | 0.323 to 0.513 | 0.357 to 0.567 | V | | design (fractions of vdd) |
+| band at 4.5 GHz, its lock voltage | 6, 0.385 | 7, 0.419 | 4, 0.396 | V | | schematic, vco bench |
+| Kvco at 4.5 GHz | 5.65 | 5.76 | 5.24 | GHz/V | | schematic, vco bench |
+| Kvco at 3.0 GHz | 3.44 | 3.22 | 3.46 | GHz/V | | schematic, vco bench |
+| Kvco linearity, worst band (local gain at V1, Vmid, V2 against the V1..V2 secant) | 6.72 | 9.7 | 8.6 | % | ≤ 6 (project row) | schematic, vco bench; **missed** |
+| smallest differential stage swing | 0.361 | 0.333 | 0.371 | V | ≥ 0.35 (plan) | schematic, vco bench |
+| closed-loop bandwidth, N = 12 to 18 | 9.47 to 10.25 | 9.45 to 10.23 | 9.79 to 10.64 | MHz | 7 to 13 | model |
+| phase margin, N = 12 to 18 | 58.1 to 58.4 | 57.6 to 58.2 | 57.4 to 57.4 | deg | ≥ 55 | model |
+| pump current at N = 18 | 35 | 31.7 | 47.9 | µA | | model bench (schematic pump) |
+| filter R, C1, C2 fitted at `vctrl` | 3.60 kΩ, 30.0, 1.90 pF | 4.14 kΩ, 33.0, 2.09 pF | 3.06 kΩ, 27.0, 1.71 pF | | | schematic, `.ac` of the filter |
+| integrated rms jitter, 10 kHz to 100 MHz, 4.5 GHz | 3.82 | 3.59 | 3.65 | ps | ≤ 5 (stretch 3.5) | model, an estimate |
+| … from the ring's devices | 3.23 | 2.79 | 3.17 | ps | | model, an estimate |
+| … from the V-to-I and its bias | 1.84 | 2.01 | 1.69 | ps | | model, an estimate |
+| … from the filter resistor | 0.81 | 0.98 | 0.59 | ps | | model, an estimate |
+| … from the pump | 0.27 | 0.34 | 0.20 | ps | | model, an estimate |
+| … from the reference (-150 dBc/Hz floor, stated) | 0.10 | 0.10 | 0.11 | ps | | model, an estimate |
+| … from the divider | 0.041 | 0.061 | 0.032 | ps | | model, an estimate |
+| reference spur in lock | -49.2 | -51.5 | -46.9 | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
+| static phase error in lock, untrimmed | 1.32 | 0.36 | 1.27 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
+| static phase error, worst pump mismatch sample | 3.64 | 5.21 | 3.44 | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
+| output duty cycle, 30 mismatch seeds | 49.17 to 50.54 | 48.97 to 50.49 | 49.14 to 50.45 | % | 45 to 55 | schematic, buffer bench |
+| lock time, end of calibration to lock, N = 12 to 18 | 1.024 | 1.024 | 1.024 | µs | ≤ 3 | model |
+| logic's lock flag after its own release, N = 18 | 1.024 | 1.024 | 1.024 | µs | ≤ 3 | RTL in the schematic loop's settling run |
+| settling after the release, no slip | 396 | 272 | 272 | ns | | schematic loop, settling run |
+| ring and V-to-I at 4.5 GHz | 1.45 | 1.31 | 1.42 | mW | | schematic, vco bench |
+| ring and V-to-I at 3.0 GHz | 0.86 | 0.81 | 0.84 | mW | | schematic, vco bench |
+
+### Power by block, locked at 4.5 GHz (tt)
+
+The whole analog top in lock at N = 18, each block on its own supply source, averaged over the last
+ten of twelve reference cycles (schematic, power bench, tt only as the specification's power row
+asks). The logic's power is not simulated.
+
+| block | power |
+|---|---|
+| reference buffer | 0.0002 mW |
+| PFD | 0.0013 mW |
+| charge pump | 0.1030 mW |
+| filter and preset ladder | 0.0070 mW |
+| V-to-I | 0.5807 mW |
+| ring | 0.8646 mW |
+| D2S | 0.0368 mW |
+| divider | 0.0120 mW |
+| output buffer into 20 fF | 0.0591 mW |
+| **total** | **1.665 mW** (limit 13 mW, stretch 9 mW) |
+
+### Supply pushing
+
+The ring's frequency with `vdd` stepped ±5 % around each corner's supply, `vctrl` held, every band at
+its Vmid preset and the frequency plan's two ends at their lock voltages (schematic, `make pushing`,
+commit f6f9c32; the document "Supply pushing of the ring" has every point). *Settled* lets the
+V-to-I's filtered bias follow the supply (drift slower than its 8 kHz filter, which the loop follows
+by moving `vctrl`); *held* keeps it at the nominal supply's value (ripple, such as at 250 MHz, that
+the loop does not correct). The spur is the FM sideband of 1 mV of supply ripple at 250 MHz,
+20·log10(Kvdd · 1 mV / (2 · 250 MHz)), with the held Kvdd on its steeper side.
+
+| quantity | tt | ss | ff | unit |
+|---|---|---|---|---|
+| pushing, settled, bands 0 to 7 | 3.63 to 8.63 | 2.86 to 7.30 | 4.83 to 10.95 | GHz/V |
+| pushing, settled, over frequency | 151 to 185 | 162 to 180 | 142 to 179 | %/V |
+| settled pushing over tuning gain Kvdd/Kvco | 1.20 to 1.58 | 1.26 to 1.54 | 1.31 to 1.65 | |
+| pushing, held, over frequency | -20.9 to 27.0 | -12.8 to 20.9 | -8.4 to 32.4 | %/V |
+| spur from 1 mV of supply ripple at 250 MHz, worst band | -50.2 | -57.9 | -51.1 | dBc |
+| spur from 1 mV on `vctrl` at 250 MHz, for comparison | -46.7 to -36.9 | -48.5 to -38.7 | -44.5 to -35.5 | dBc |
+| slow supply drift after calibration that takes `vctrl` to the window's edge, 4.5 GHz / 3.0 GHz | 33 / 61 | 75 / 22 | 27 / 48 | mV |
+
+The last line is short of the supply's ±5 % (33 to 37 mV) at 4.5 GHz at tt and ff and at 3.0 GHz
+at ss: the V-to-I's fixed current follows (vdd − Vgs)/Rref, so a slow drift of that size after
+calibration takes the lock voltage to the control window's edge. No loop was run there; past the
+edge the loop may lose lock, which sets `lol` and recalibrates. Ripple is not affected.
+
+### What the dual-delay loads buy
+
+The same ring with each stage's PMOS loads taken from the stage before, at the NMOS inputs'
+polarity (the conventional voltage-clamped stage), beside the IP's ring, with the same V-to-I,
+band codes and `vctrl`, so equal band current (schematic, tt, `make dual-delay`, commit f6f9c32; the
+document "What the dual-delay ring buys" has every band). The conventional ring oscillates in every
+band.
+
+| point | skewed (IP) | conventional | speed-up |
+|---|---|---|---|
+| band 0 at Vmid | 1.965 GHz, 0.504 mW | 1.522 GHz, 0.501 mW | 1.29 |
+| band 7 at Vmid | 5.707 GHz, 1.894 mW | 4.195 GHz, 1.832 mW | 1.36 |
+| band 7 at the window's top | 6.398 GHz, 2.129 mW | 4.666 GHz, 2.040 mW | 1.37 |
+| band 7 at the V-to-I's clamp | 7.228 GHz, 2.401 mW | 5.206 GHz, 2.277 mW | 1.39 |
+
+Power is the ring's and the V-to-I's. The skewed loads give 1.29 to 1.39 times the frequency at
+0.5 to 5.5 % more power, 0.76 to 0.78 of the energy per cycle. The source paper ("A Design of
+Differential Voltage Clamped VCO for Improved Characteristics of Operating Frequency", section 2.2)
+reports 2.8 against 1.9 GHz, about 1.47, at 0.25 µm and 2.5 V; what the 0.7 V supply, the clamp and
+the head current source take from that was not isolated.
+
+## Control logic
+
+`klockring_ctrl` (SystemVerilog in `logic/`) runs in the reference domain; fb edges are counted by
+a 6-bit counter in fb's own domain and cross in Gray code through two flops. Its bench in Icarus
+closes 37 cases around the model's plant with each corner's band curves, and its reset test fails
+on any unknown output: 0 failed checks and 0 unknown outputs after
+reset (RTL).
+
+The logic is taken to a routed layout by the ASAP7 kit's stock OpenROAD flow (`flow/run.sh`,
+`flow/config.mk`, `flow/klockring_ctrl.sdc`; the document "Logic layout" has the settings and why).
+`ref_clk` is constrained at 4000 ps; `fb_clk` at 839 ps with a 210 ps high time, the ring's clamped
+maximum of 9.53 GHz at ff over N = 8, the smallest ratio the register block accepts, with the
+divider's two-input-cycle pulse (the divider bench puts fb's high time at N = 8 at 192 ps at
+its 10.48 GHz test frequency at ff, schematic). The Gray count's crossing is bounded under one fb period; cells
+and nets carry a 5 % derate, early and late.
+
+| figure | value | from |
+|---|---|---|
+| worst setup slack, slow and fast corners | 0.427 ns | layout, flow bench |
+| worst hold slack, slow and fast corners | 0.023 ns | layout, flow bench |
+| detailed routing violations | 0 | layout, flow bench |
+| logic cells (fillers, decaps and taps left out) | 3774 | layout, flow bench |
+| cell area | 443.7 µm² | layout, flow bench |
+| core area, utilisation | 1053.3 µm², 42.1 % | layout, flow bench |
+
+## Plots
+
+- `doc/plots/tuning.png`: the eight bands over the control window at tt (schematic, vco bench).
+- `doc/plots/lock.png`: the settling run at tt (stand-in oscillator and divider, transistor
+  PFD, pump and filter, the logic in Icarus), with the model's trace.
+- `doc/plots/phase_noise.png`: phase noise by source at the worst corner (model, an estimate from
+  simulated sensitivities and device noise).
+- `doc/plots/pushing.png`: supply pushing of every band at each corner (schematic).
+- `doc/plots/layout.png`: the routed control logic (layout, stock OpenROAD flow).
+
+## Wire loads and crossings
+
+The document "The ring's wire loads, doubled" gives every margin with the ring's wire loads
+doubled (every bench at every corner) and how much wire load the ring can take before a row fails.
+The document "Crossings" gives each block's shortest bench at the crossings of the ranges that the
+sign-off corners do not pair (slow and cold, fast and hot at the low supply, and the passives
+against the transistors). Both are schematic results, each naming its runs.
+
+## Unmet and open
+
+Open items stand in the project's pending list, which CI prints; each is run and printed where a
+bench gives it.
+
+- **Kvco linearity (project row, at most 6 %): missed at every corner**, 6.72 %
+  at tt, 9.70 % at ss and 8.60 % at ff
+  (schematic). Three attempts are recorded in the design failures; the next step is a change of the
+  ladder's V1. Calibration measures the V1..V2 secant, so the gain at the lock point differs from
+  the calibrated one by up to that figure; bandwidth and margin, judged with the local gain, are
+  met at every corner.
+- **Ring stage swing below the plan's 0.35 V**: 0.333 V at ss, and 0.313 V at ff,
+  125 °C, 0.665 V (one-off run). No row of the specification binds it; the D2S is driven rail to
+  rail and the duty-cycle row is met.
+- **Slow supply drift after calibration** (above): 22 to 33 mV takes `vctrl` to the window's edge at
+  some lock points, inside the supply's ±5 %. No row binds it.
+- **Stretch jitter (3.5 ps), missed at every corner**: 3.82, 3.59
+  and 3.65 ps at tt, ss and ff, mostly from the ring's own devices (model, an
+  estimate). A stretch row gates nothing.
+- **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
+  figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
+  are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its
+  LVS (the flow's `make lvs` fails as installed), gate-level simulation and power; the loop with
+  every block in transistors at ss and ff (recorded runs at tt, and at ss with the pump's worst
+  mismatch seed, are in the README); supply pushing and the dual-delay comparison at the crossings.
+
+<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit c592e9a (`.ci/run` in a fresh clone): edit the template -->
