@@ -23,7 +23,7 @@ Nothing analog is drawn.
 
 ## Results
 
-From `signoff run signoff/klockring.toml`, as `.ci/run` ran it in a fresh clone of commit c592e9a
+From `signoff run signoff/klockring.toml`, as `.ci/run` ran it in a fresh clone of commit 096c04e
 (`build/signoff/klockring/spec/table.md`). Transistor rows are schematic simulations in ngspice on
 ASAP7, (model) rows come from the phase-domain model fed by that corner's block simulations, the
 logic rows from RTL in Icarus, and the three flow rows from the logic's routed layout. "Worst" is
@@ -109,10 +109,13 @@ first correction moved `vctrl` by 1.97, 1.77 and 2.62 mV against the error. Ring
 own supply source): ring 0.86, V-to-I 0.58, pump 0.10, output buffer 0.06, D2S 0.04, divider
 0.01 mW, and the filter's ladder, PFD and reference buffer under 0.01 mW together.
 
-Wall times of that run on this machine (8 cores, `signoff run -j 9`, one ngspice thread a run):
-the whole `.ci/run` 42.0 minutes, its benches 32.5 minutes and the three faults 9.4.
-The loop bench took 17.5 to 18 minutes a corner, started 12 to 15 minutes into the run. CI stops a run
-at 120 minutes.
+Wall times of that run on this machine (8 cores, `signoff run -j 15`, one ngspice thread a run):
+the whole `.ci/run` 44.8 minutes, its benches 35.7 minutes and the four faults 9.0. The loop bench
+took 29 minutes at tt and ss, started with the first benches, and 19 minutes at ff, started at 16
+minutes. The run before it (commit c592e9a, `-j 12`, the divider's high sweep at
+1 ps steps) gave the same figures in 45.8 minutes, over the 45 minutes that CI aims to stay under;
+the divider's step and `-j 15` brought it to 44.8, which leaves little room. CI stops a run at 120
+minutes.
 
 ## Blocks
 
@@ -222,6 +225,7 @@ with the cells as the SPICE that xschem netlists from their schematics.
 | `model` | tuning and calibration, 32 charge kicks for the ring's impulse sensitivity, `.noise` at 16 bias points of the cycle, the V-to-I's noise at `vctrl`, the pump's current, noise and on-time, the filter's impedance at `vctrl` (preset off, idle pump, at the lock voltage) with R, C1 and C2 fitted to it; then the phase-domain model (`model/pll.py`) on those | bandwidth and margin at every N 12 to 18, jitter by source, lock time, the fitted filter |
 | `loop` | band search and calibration on the oscillator, then the two-run form: the settling run (the analog top with the V-to-I, ring, D2S and divider as stand-ins fitted to that calibration, `klockring_ctrl` in Icarus through `d_cosim` releasing the preset with a 0.7 ns phase error and judging lock) and ten reference cycles with every block in transistors started in lock; the model from the settling run's start | hold, static phase error (settled runs only), the model's agreement, the logic's lock flag and time, the ten cycles' count and correction |
 | `logic` | `klockring_ctrl` in Icarus with cocotb, closed around the model's plant with each corner's band curves (37 cases) | failures, out-of-band and calibration flags, unknown outputs after reset |
+| `flow` | `klockring_ctrl` through the kit's stock OpenROAD flow (`flow/run.sh`), then the routed block timed at the slow and fast corners, one OpenROAD session each | worst setup and hold slack over both corners, detailed-routing violations, cell count and area (printed, never binding) |
 
 The loop bench takes the specification's two-run form at every corner. The settling run's V-to-I
 stand-in follows the parabola through calibration's three measured frequencies, and its ring, D2S

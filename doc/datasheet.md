@@ -18,7 +18,7 @@ Every figure names the run that made it and where it comes from:
 - *layout*: the control logic routed by the kit's stock OpenROAD flow;
 - *RTL*: the control logic in Icarus Verilog.
 
-Unless a line says otherwise, the figures come from the sign-off run of commit c592e9a (`.ci/run` in a fresh clone), at its three corners:
+Unless a line says otherwise, the figures come from the sign-off run of commit 096c04e (`.ci/run` in a fresh clone), at its three corners:
 tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives at their corner spread
 (resistors ×1.00, ×1.15, ×0.85; capacitors ×1.00, ×1.10, ×0.90).
 
@@ -293,4 +293,4 @@ bench gives it.
   every block in transistors at ss and ff (recorded runs at tt, and at ss with the pump's worst
   mismatch seed, are in the README); supply pushing and the dual-delay comparison at the crossings.
 
-<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit c592e9a (`.ci/run` in a fresh clone): edit the template -->
+<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit 096c04e (`.ci/run` in a fresh clone): edit the template -->
