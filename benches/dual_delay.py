@@ -88,7 +88,7 @@ def simulate(corner, folder):
                 return pushing.deck(head, ic, vdd, band, vctrl, t_stop, ring=subckt, ring_file=ring_file,
                                     title=f"dual_delay {name}")
 
-            jobs[(ring, band, where)] = (pushing.run_until, make, folder / name, f"dual_delay_{name}", guess,
+            jobs[(ring, band, where)] = (vco.run_until, make, folder / name, f"dual_delay_{name}", guess,
                                          CYCLES, ring == "conventional")
     paths = pushing.pool_run(jobs)
     runs = {}

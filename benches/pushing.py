@@ -62,24 +62,6 @@ def deck(head, ic, supply, band, vctrl, t_stop, ring="ring", ring_file=vco.RING,
     return "\n".join(lines) + "\n"
 
 
-def run_until(make_deck, folder, name, guess, cycles=CYCLES, may_stop=False):
-    """Run MAKE_DECK(t_stop) until it shows CYCLES cycles after vco.SETTLE; the data file's path.
-
-    A ring that shows too few after vco.RERUNS longer runs has stopped: None when MAY_STOP, else an error."""
-    t_stop = vco.run_length(vco.SETTLE, cycles, guess)
-    for attempt in range(vco.RERUNS + 1):
-        sub = folder if attempt == 0 else folder.with_name(f"{folder.name}_r{attempt}")
-        ngrun.run(make_deck(t_stop), sub, name if attempt == 0 else f"{name}_r{attempt}")
-        data = measure.read_wrdata(sub / "point.dat")
-        longer = vco.next_length(data["time"], data["v(o2p)"] - data["v(o2n)"], vco.SETTLE, cycles, t_stop)
-        if longer is None:
-            return sub / "point.dat"
-        t_stop = longer
-    if may_stop:
-        return None
-    raise ngrun.SimulationFailed(f"{name}: fewer than {cycles} cycles after {vco.RERUNS + 1} runs up to {t_stop:.3g} s")
-
-
 def run_figures(path, supply):
     """Frequency, smallest stage amplitude, and the power of ring and V-to-I (vdd) and of the D2S
     and its loads (vdd2), averaged over whole cycles after vco.SETTLE."""
@@ -154,7 +136,7 @@ def simulate(corner, folder):
             def make(t_stop, ic=ic, supply=supply, band=band, v=vctrl + offset, name=f"{tag}_{run}"):
                 return deck(head, ic, supply, band, v, t_stop, title=f"pushing {name}")
 
-            jobs[(tag, run)] = (run_until, make, folder / f"{tag}_{run}", f"pushing_{tag}_{run}", guess)
+            jobs[(tag, run)] = (vco.run_until, make, folder / f"{tag}_{run}", f"pushing_{tag}_{run}", guess, CYCLES)
     paths = pool_run(jobs)
     runs = {key: run_figures(path, supplies[RUNS[key[1]][0]]) for key, path in paths.items()}
     return supplies, volts, curves, points, runs

@@ -127,20 +127,27 @@ def start_deck(head, ic, vdd, band, vmid, pattern, t_stop):
     return "\n".join(lines) + "\n"
 
 
-def run_point(head, ic, vdd, band, vctrl, folder, name, guess):
-    """One tuning point, run again until it shows CYCLES cycles of its own frequency; its data file.
-
-    GUESS is the frequency the first run assumes."""
-    t_stop = run_length(SETTLE, CYCLES, guess)
+def run_until(make_deck, folder, name, guess, cycles=CYCLES, may_stop=False):
+    """Run MAKE_DECK(t_stop) until it shows CYCLES cycles of its own frequency after SETTLE; the data
+    file's path. GUESS is the frequency the first run assumes. A ring that shows too few after RERUNS
+    longer runs has stopped: None when MAY_STOP, else an error."""
+    t_stop = run_length(SETTLE, cycles, guess)
     for attempt in range(RERUNS + 1):
         sub = folder if attempt == 0 else folder.with_name(f"{folder.name}_r{attempt}")
-        ngrun.run(tuning_deck(head, ic, vdd, band, vctrl, t_stop), sub, name if attempt == 0 else f"{name}_r{attempt}")
+        ngrun.run(make_deck(t_stop), sub, name if attempt == 0 else f"{name}_r{attempt}")
         data = measure.read_wrdata(sub / "point.dat")
-        longer = next_length(data["time"], data["v(o2p)"] - data["v(o2n)"], SETTLE, CYCLES, t_stop)
+        longer = next_length(data["time"], data["v(o2p)"] - data["v(o2n)"], SETTLE, cycles, t_stop)
         if longer is None:
             return sub / "point.dat"
         t_stop = longer
-    raise ngrun.SimulationFailed(f"{name}: fewer than {CYCLES} cycles after {RERUNS + 1} runs up to {t_stop:.3g} s")
+    if may_stop:
+        return None
+    raise ngrun.SimulationFailed(f"{name}: fewer than {cycles} cycles after {RERUNS + 1} runs up to {t_stop:.3g} s")
+
+
+def run_point(head, ic, vdd, band, vctrl, folder, name, guess):
+    """One tuning point, run again until it shows CYCLES cycles of its own frequency; its data file."""
+    return run_until(lambda t_stop: tuning_deck(head, ic, vdd, band, vctrl, t_stop), folder, name, guess)
 
 
 def point_figures(path, t_from):

@@ -31,3 +31,8 @@ def test_rows_pick_their_least_or_greatest_value():
 def test_a_row_with_many_values_needs_a_pick_and_a_garbled_one_fails(text):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.fill(text, SPEC, "run X")
+
+
+def test_the_pick_does_not_follow_the_order_of_the_rows():
+    # bandwidth lists its smaller value first, gain its larger
+    assert datasheet.fill("{{spec.gain@tt|min}} {{spec.gain@tt|max}}", SPEC, "run X") == "7.25 12.5"
