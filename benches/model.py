@@ -463,6 +463,8 @@ def report(m, corner):
     """The model at the corner on the measured parameters: (name, value) in print order, and the phase noise."""
     sources, node = noise_sources(m, corner)
     iu = m["icp"] / (8 + m["code"])
+    # The centring path's gains and range are not measured at the corner yet, so the model runs
+    # without it. Its Centring (model/loop.py) enters here, as corner_figures' and window_points' centring.
     figures = pll.corner_figures(m["curves"], sources, corner["vdd"], corner["rscale"], corner["cscale"], iu,
                                  filt=m["filter"])
     out = []
@@ -470,6 +472,14 @@ def report(m, corner):
         out.append(("bw_mhz", figures.loop[n].bw_hz / 1e6))
     for n in RATIOS:
         out.append(("pm_deg", figures.loop[n].pm_deg))
+
+    # lock forced at V1 and V2
+    ends = {n: pll.window_points(m["curves"], n, corner["vdd"], corner["rscale"], corner["cscale"], iu,
+                                 filt=m["filter"]) for n in RATIOS}
+    for end in ("low", "high"):
+        out += [(f"bw_window_{end}_mhz", ends[n][end].bw_hz / 1e6) for n in RATIOS]
+    for end in ("low", "high"):
+        out += [(f"pm_window_{end}_deg", ends[n][end].pm_deg) for n in RATIOS]
     for n in RATIOS:
         run = figures.lock[n]
         if run.lock_us is None:

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import design
-from model.loop import Filter, Loop
+from model.loop import Centring, Filter, Loop
 
 R_FILTER, C1_FILTER, C2_FILTER = 3.6e3, 30e-12, 1.9e-12
 
@@ -56,6 +56,17 @@ def as_curves(curves):
     return {int(band): c if isinstance(c, Curve) else Curve(*c) for band, c in curves.items()}
 
 
+def centring_for(centring, band):
+    """The centring path for BAND: one Centring for every band, a mapping {band: Centring}, or None."""
+    if centring is None or isinstance(centring, Centring):
+        return centring
+    if band not in centring:
+        raise ValueError(f"the centring path has no parameters for band {band}")
+    if not isinstance(centring[band], Centring):
+        raise ValueError(f"band {band}'s centring path is not a Centring")
+    return centring[band]
+
+
 class Plant:
     """Pump, filter, oscillator and divider, advanced one reference period at a time.
 
@@ -63,10 +74,13 @@ class Plant:
     current and the difference d = vctrl - vz relaxes with tp = R*C1*C2/(C1 + C2) towards
     i*tp/C2. The oscillator's phase is the integral of the curve's frequency over that voltage.
     FILT is the filter at the corner, as measured; without it, the design's scaled by RSCALE and CSCALE.
+
+    CENTRING (model/loop.py: Centring, at the corner, or {band: Centring}) adds the slow path's trim
+    to the curve's frequency. It is held at its preset while cp_en is low, as the logic holds it.
     """
 
     def __init__(self, curves, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, fref=design.FREF_HZ,
-                 filt=None, iu=None):
+                 filt=None, iu=None, centring=None):
         self.curves = as_curves(curves)
         self.vdd, self.fref = vdd, fref
         self.filt = filt if filt is not None else design_filter(rscale, cscale)
@@ -75,6 +89,9 @@ class Plant:
         self.iu = iu if iu is not None else pump_unit(vdd, rscale)
         if not self.iu > 0:
             raise ValueError(f"pump unit current {self.iu} is not positive")
+        self.centring = centring
+        for band in self.curves if centring is not None else ():
+            centring_for(centring, band)
         v1, vmid, v2 = design.presets(vdd)
         self.taps = (vmid, v1, v2, vmid)
 
@@ -97,12 +114,21 @@ class Plant:
         self.pfd = 0
         self._running = False
 
+        # centring path, Hz of frequency at fixed vctrl: its integrator and the trim past the reference filter
+        self.integral_hz = 0.0
+        self.trim_hz = 0.0
+
     @property
     def icp(self):
         return self.iu * (8 + self.code)
 
     def frequency(self, volts=None):
-        return self.freq_scale * self.curves[self.band](self.vctrl if volts is None else volts)
+        f = self.freq_scale * self.curves[self.band](self.vctrl if volts is None else volts)
+        return f if self.centring is None else f + self.trim_hz
+
+    @property
+    def centre_hold(self):
+        return not self.cp_en
 
     def set_start_error(self, seconds):
         """Place the divider so that its next edge falls SECONDS after the next reference edge."""
@@ -167,7 +193,7 @@ class Plant:
             self.pfd = 0 if self.pfd < 0 else 1
         release = None if running or not self.cp_en else min(self.release, period)
 
-        edges, t = [], 0.0
+        edges, t, area = [], 0.0, 0.0
         q = f.c1 * self.vz + f.c2 * self.vctrl
         d = self.vctrl - self.vz
         while True:
@@ -176,12 +202,14 @@ class Plant:
             step = self._edge(q, d, i, self.ndiv - self.osc_phase, span)
             if step is None:
                 self.osc_phase += self._phase(q, d, i, span)
+                area += self._area(q, d, i, span)
                 q, d = self._advance(q, d, i, span)
                 t += span
                 if release is None:
                     break
                 running, release = True, None
                 continue
+            area += self._area(q, d, i, step)
             q, d = self._advance(q, d, i, step)
             t += step
             edges.append(t)
@@ -196,7 +224,35 @@ class Plant:
             ct = f.c1 + f.c2
             self.vctrl = (q + f.c1 * d) / ct
             self.vz = (q - f.c2 * d) / ct
+        if self.centring is not None:
+            self._centre(area if not self.pre_en else self.vctrl * period, period)
         return edges
+
+    def _area(self, q, d, i, t):
+        """Integral of vctrl over the first T seconds of a segment (the rail clamp left out)."""
+        if self.centring is None or self.pre_en:
+            return 0.0
+        f = self.filt
+        d_end = i * f.tp / f.c2
+        tail = (d - d_end) * f.tp * -math.expm1(-t / f.tp)
+        return (q * t + i * t * t / 2 + f.c1 * (d_end * t + tail)) / (f.c1 + f.c2)
+
+    def _centre(self, area, period):
+        """Advance the centring path over one period from vctrl's integral AREA (V*s) in it.
+
+        The integrator stops at the range ends (no wind-up past them). The reference filter sees the
+        integrator's mean over the period, and the trim it gives is held through the next period,
+        one period late against a pole some 10^4 periods slow.
+        """
+        path = centring_for(self.centring, self.band)
+        if self.centre_hold:
+            self.integral_hz = self.trim_hz = 0.0
+            return
+        vmid = design.LADDER_FRACTIONS["vmid"] * self.vdd + path.offset
+        start = self.integral_hz
+        self.integral_hz = min(max(start + path.rate * (area - vmid * period), path.low_hz), path.high_hz)
+        mean = 0.5 * (start + self.integral_hz)
+        self.trim_hz = mean + (self.trim_hz - mean) * math.exp(-period / path.tf)
 
     def _advance(self, q, d, i, t):
         if self.pre_en:
@@ -291,7 +347,7 @@ class LoopPoint:
 
 
 def loop_point(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
-               filt=None):
+               filt=None, centring=None):
     curves = as_curves(curves)
     cal = calibrate(curves, n, vdd, fref)
     curve = curves[cal.band]
@@ -304,15 +360,53 @@ def loop_point(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=Non
     icp = iu * (8 + cal.code)
     kvco = kvco_at(curve, v_lock)
     filt = filt if filt is not None else design_filter(rscale, cscale)
-    loop = Loop(icp, kvco, n, filt, fref)
+    loop = Loop(icp, kvco, n, filt, fref, centring=centring_for(centring, cal.band))
     return LoopPoint(n, cal, icp, kvco, v_lock, loop, loop.crossover_hz(), loop.bandwidth_hz(),
                      loop.phase_margin_deg(), loop.slow_time_constant())
 
 
 def loop_figures(curves, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
-                 ratios=range(design.N_MIN, design.N_MAX + 1), filt=None):
+                 ratios=range(design.N_MIN, design.N_MAX + 1), filt=None, centring=None):
     """Bandwidth, margin and the calibrated pump at every ratio: {n: LoopPoint}."""
-    return {n: loop_point(curves, n, vdd, rscale, cscale, iu, fref, filt) for n in ratios}
+    return {n: loop_point(curves, n, vdd, rscale, cscale, iu, fref, filt, centring) for n in ratios}
+
+
+def local_gain(curve, volts):
+    """Local gain, Hz/V, at VOLTS: the slope there of the parabola through the curve's three sampled
+    points nearest it (the secant of a two-point curve). A three-point curve (V1, Vmid, V2) thus gives
+    its end slopes by the parabola, not the one-sided differences that kvco_at takes."""
+    curve = curve if isinstance(curve, Curve) else Curve(*curve)
+    v, f = np.array(curve.volts), np.array(curve.hz)
+    if not (math.isfinite(volts) and v[0] <= volts <= v[-1]):
+        raise ValueError(f"{volts} V lies outside the sampled curve, {v[0]:.4f} to {v[-1]:.4f} V")
+    if len(v) == 2:
+        return float((f[1] - f[0]) / (v[1] - v[0]))
+    first = int(np.argmin(np.abs(v[1:-1] - volts)))
+    coeffs = np.polyfit(v[first:first + 3], f[first:first + 3], 2)
+    return float(np.polyval(np.polyder(coeffs), volts))
+
+
+def window_points(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
+                  filt=None, centring=None):
+    """The loop with its lock forced to each end of the calibrated span, at the local gain there and
+    the code from calibration: {'low': LoopPoint at V1, 'high': LoopPoint at V2}."""
+    curves = as_curves(curves)
+    cal = calibrate(curves, n, vdd, fref)
+    iu = iu if iu is not None else pump_unit(vdd, rscale)
+    if not iu > 0:
+        raise ValueError(f"pump unit current {iu} is not positive")
+    icp = iu * (8 + cal.code)
+    filt = filt if filt is not None else design_filter(rscale, cscale)
+    v1, _, v2 = design.presets(vdd)
+    out = {}
+    for end, volts in (("low", v1), ("high", v2)):
+        kvco = local_gain(curves[cal.band], volts)
+        if not kvco > 0:
+            raise ValueError(f"band {cal.band} does not rise at {volts:.4f} V")
+        loop = Loop(icp, kvco, n, filt, fref, centring=centring_for(centring, cal.band))
+        out[end] = LoopPoint(n, cal, icp, kvco, volts, loop, loop.crossover_hz(), loop.bandwidth_hz(),
+                             loop.phase_margin_deg(), loop.slow_time_constant())
+    return out
 
 
 # Phase noise by source
@@ -412,7 +506,8 @@ def phase_noise(loop, sources, f_out=None, f_low=10e3, f_high=100e6, points=2000
     gain = loop.open_loop(f)
     error = 1 / (1 + gain)                         # oscillator-side sources
     closed = gain / (1 + gain)                     # reference-side sources, before the N
-    to_phase = 2 * math.pi * loop.kv / s           # rad per volt at vctrl
+    to_phase = 2 * math.pi * loop.kv / s           # rad per volt inside the V-to-I
+    at_vctrl = to_phase * loop.tuning(f)           # rad per volt on vctrl, which the centring path also senses
     filt = loop.filt
     ct = filt.c1 + filt.c2
 
@@ -422,14 +517,14 @@ def phase_noise(loop, sources, f_out=None, f_low=10e3, f_high=100e6, points=2000
     out["vtoi"] = s_v * np.abs(to_phase * error) ** 2
     s_r = 4 * BOLTZMANN * (sources.temperature_c + 273.15) * filt.r
     resistor_to_vctrl = (filt.c1 / ct) / (1 + s * filt.tp)
-    out["filter"] = s_r * np.abs(resistor_to_vctrl * to_phase * error) ** 2
+    out["filter"] = s_r * np.abs(resistor_to_vctrl * at_vctrl * error) ** 2
 
     # pump: gated by its on-time in lock
     duty = sources.pump_on_time * loop.fref
     if not 0 <= duty <= 1:
         raise ValueError("the pump's on-time must lie within a reference period")
     s_i = duty * (sources.pump_white + sources.pump_flicker / f)
-    out["pump"] = s_i * np.abs(filt.z(s) * to_phase * error) ** 2
+    out["pump"] = s_i * np.abs(filt.z(s) * at_vctrl * error) ** 2
 
     # reference and divider
     for name, floor in (("reference", sources.reference_dbc), ("divider", sources.divider_dbc)):
@@ -549,22 +644,25 @@ def slowest(runs):
 
 
 def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
-              start_error_s=None, start_volts=None, max_cycles=1500, release=RELEASE_AFTER_EDGE, filt=None):
+              start_error_s=None, start_volts=None, max_cycles=1500, release=RELEASE_AFTER_EDGE, filt=None,
+              centring=None):
     """From the end of calibration: the preset tap nearest the interpolated lock voltage, a start
     phase error, then preset and PFD reset released together, until the detector declares lock.
 
     START_ERROR_S None runs each of START_ERRORS and returns the slowest. START_VOLTS puts
-    vctrl and C1's node there in place of the tap (design review R7: vdd). FILT as the plant takes it.
+    vctrl and C1's node there in place of the tap (design review R7: vdd). FILT and CENTRING as the
+    plant takes them; the centring path is held through calibration and released with the pump.
     """
     if start_error_s is None:
-        runs = [lock_time(curves, n, vdd, rscale, cscale, iu, fref, e / fref, start_volts, max_cycles, release, filt)
+        runs = [lock_time(curves, n, vdd, rscale, cscale, iu, fref, e / fref, start_volts, max_cycles, release, filt,
+                          centring)
                 for e in START_ERRORS]
         return slowest(runs)
 
     curves = as_curves(curves)
     cal = calibrate(curves, n, vdd, fref)
     tap = design.nearest_tap(cal.v_lock, vdd)
-    plant = Plant(curves, vdd, rscale, cscale, fref, filt=filt, iu=iu)
+    plant = Plant(curves, vdd, rscale, cscale, fref, filt=filt, iu=iu, centring=centring)
     plant.band, plant.code, plant.ndiv, plant.release = cal.band, cal.code, n, release
     plant.pre_sel = {"vmid": 0, "v1": 1, "v2": 2}[tap]
     plant.pre_en, plant.cp_en = 1, 0
@@ -659,14 +757,15 @@ def missing_sources(sources):
 
 
 def corner_figures(curves, sources, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None,
-                   fref=design.FREF_HZ, ratios=range(design.N_MIN, design.N_MAX + 1), filt=None):
+                   fref=design.FREF_HZ, ratios=range(design.N_MIN, design.N_MAX + 1), filt=None, centring=None):
     """Loop figures, lock times and phase noise of one corner; every noise source must be given.
-    FILT is the corner's measured filter; without it, the design's scaled by RSCALE and CSCALE."""
+    FILT is the corner's measured filter; without it, the design's scaled by RSCALE and CSCALE.
+    CENTRING is the path at the corner (model/loop.py: Centring, or {band: Centring}), or None."""
     missing = missing_sources(sources)
     if missing:
         raise ValueError("phase noise needs every source: missing " + ", ".join(missing))
-    loop = loop_figures(curves, vdd, rscale, cscale, iu, fref, ratios, filt)
-    lock = lock_times(curves, vdd, rscale, cscale, iu, fref, ratios, filt=filt)
-    rail = lock_times(curves, vdd, rscale, cscale, iu, fref, ratios, start_volts=vdd, filt=filt)
+    loop = loop_figures(curves, vdd, rscale, cscale, iu, fref, ratios, filt, centring)
+    lock = lock_times(curves, vdd, rscale, cscale, iu, fref, ratios, filt=filt, centring=centring)
+    rail = lock_times(curves, vdd, rscale, cscale, iu, fref, ratios, start_volts=vdd, filt=filt, centring=centring)
     noise = phase_noise(loop[max(ratios)].loop, sources)
     return CornerFigures(loop, lock, rail, noise)
