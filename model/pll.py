@@ -643,6 +643,21 @@ def slowest(runs):
     return max(runs, key=lambda run: math.inf if run.lock_us is None else run.lock_us)
 
 
+def preset_plant(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
+                 release=RELEASE_AFTER_EDGE, filt=None, centring=None):
+    """The plant at the end of calibration, held at the preset tap nearest the interpolated lock
+    voltage with the pump off and the centring path at its preset: (plant, calibration, tap)."""
+    curves = as_curves(curves)
+    cal = calibrate(curves, n, vdd, fref)
+    tap = design.nearest_tap(cal.v_lock, vdd)
+    plant = Plant(curves, vdd, rscale, cscale, fref, filt=filt, iu=iu, centring=centring)
+    plant.band, plant.code, plant.ndiv, plant.release = cal.band, cal.code, n, release
+    plant.pre_sel = {"vmid": 0, "v1": 1, "v2": 2}[tap]
+    plant.pre_en, plant.cp_en = 1, 0
+    plant.period()
+    return plant, cal, tap
+
+
 def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
               start_error_s=None, start_volts=None, max_cycles=1500, release=RELEASE_AFTER_EDGE, filt=None,
               centring=None):
@@ -659,14 +674,7 @@ def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None
                 for e in START_ERRORS]
         return slowest(runs)
 
-    curves = as_curves(curves)
-    cal = calibrate(curves, n, vdd, fref)
-    tap = design.nearest_tap(cal.v_lock, vdd)
-    plant = Plant(curves, vdd, rscale, cscale, fref, filt=filt, iu=iu, centring=centring)
-    plant.band, plant.code, plant.ndiv, plant.release = cal.band, cal.code, n, release
-    plant.pre_sel = {"vmid": 0, "v1": 1, "v2": 2}[tap]
-    plant.pre_en, plant.cp_en = 1, 0
-    plant.period()
+    plant, cal, tap = preset_plant(curves, n, vdd, rscale, cscale, iu, fref, release, filt, centring)
     if start_volts is not None:
         plant.pre_en = 0
         plant.vctrl = plant.vz = start_volts
