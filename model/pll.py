@@ -242,7 +242,7 @@ class Plant:
 
         The integrator stops at the range ends (no wind-up past them). The reference filter sees the
         integrator's mean over the period, and the trim it gives is held through the next period,
-        one period late against a pole some 10^4 periods slow.
+        one period late against a filter pole thousands of periods slow.
         """
         path = centring_for(self.centring, self.band)
         if self.centre_hold:
