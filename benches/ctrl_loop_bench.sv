@@ -52,6 +52,7 @@ module ctrl_loop_bench #(
   logic [ 1:0] pre_sel;
   logic        band_fail;
   logic        cal_fail;
+  logic [ 6:0] trim;
 
   klockring_ctrl dut (
       .ref_clk  (ref_clk),
@@ -70,7 +71,12 @@ module ctrl_loop_bench #(
       .lock     (lock),
       .lol      (lol),
       .band_fail(band_fail),
-      .cal_fail (cal_fail)
+      .cal_fail (cal_fail),
+      // The settling run's V-to-I is a stand-in without the trim, and the run ends long before the
+      // centring path's first decision, so the window comparator's outputs rest low.
+      .centre_hi(1'b0),
+      .centre_lo(1'b0),
+      .trim     (trim)
   );
 
   assign {cp_en_n, pre_en_n} = ~{cp_en, pre_en};

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 import case_list as cases  # noqa: E402
 
 SOURCES = ["reset_sync", "fb_edge_counter", "gray_sync", "edge_window", "lock_detector",
-           "gain_calibration", "ctrl_registers", "ctrl_sequencer", "klockring_ctrl"]
+           "gain_calibration", "ctrl_registers", "ctrl_sequencer", "centring", "klockring_ctrl"]
 TOP = "klockring_ctrl"
 TIMESCALE = ("1ns", "1ps")
 

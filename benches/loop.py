@@ -52,7 +52,7 @@ PHASE_STANDINS = ("ring", "d2s", "divider")    # their phase-domain stand-ins in
 
 # The logic in the settling run: klockring_ctrl in Icarus through d_cosim, loaded once after reset
 LOGIC_SOURCES = ("reset_sync", "fb_edge_counter", "gray_sync", "edge_window", "lock_detector",
-                 "gain_calibration", "ctrl_registers", "ctrl_sequencer", "klockring_ctrl")
+                 "gain_calibration", "ctrl_registers", "ctrl_sequencer", "centring", "klockring_ctrl")
 LOGIC_BENCH = ROOT / "benches" / "ctrl_loop_bench.sv"
 LOGIC_CONTROLS = ("cp_en", "pre_en", "s0", "s1", "b0", "b1", "b2", "c0", "c1", "c2", "n0", "n1", "n2", "n3", "n4")
 LOGIC_FLAGS = ("lock", "lol")

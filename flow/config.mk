@@ -4,7 +4,8 @@ export DESIGN_NAME = klockring_ctrl
 export WORK_HOME   = build/flow
 
 export VERILOG_FILES = $(addprefix logic/,reset_sync.sv fb_edge_counter.sv gray_sync.sv edge_window.sv \
-                         lock_detector.sv gain_calibration.sv ctrl_registers.sv ctrl_sequencer.sv klockring_ctrl.sv)
+                         lock_detector.sv gain_calibration.sv ctrl_registers.sv ctrl_sequencer.sv centring.sv \
+                         klockring_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE      = flow/klockring_ctrl.sdc
 

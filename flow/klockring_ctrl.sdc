@@ -40,11 +40,14 @@ set_output_delay {*}$outside -min 0 [get_ports reg_rdata*]
 # The analog blocks take the codes and enables as levels. Half a reference cycle is left for
 # their route and settling, because the pump enable and the preset's release must stand before
 # the PFD's next comparison.
-set analog_outputs [get_ports {ndiv* band* icp* cp_en pre_en pre_sel* lock lol band_fail cal_fail}]
+set analog_outputs [get_ports {ndiv* band* icp* cp_en pre_en pre_sel* lock lol band_fail cal_fail trim*}]
 set_output_delay {*}$outside -max 2000 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
 # Crossings
+# The window comparator's outputs are asynchronous levels, taken by the centring path's two-flop
+# synchronizers; no arrival time at them means anything.
+set_false_path -from [get_ports {centre_hi centre_lo}]
 # The Gray count from fb_clk's registers into the reference domain's first stage: its bits' skew
 # must stay under one fb period, so that each sample is a count within one edge of the truth. A
 # bound with -ignore_clock_latency holds the data path alone; hold between the unrelated clocks

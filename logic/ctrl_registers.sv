@@ -1,14 +1,16 @@
 // Register block on a synchronous bus in the reference domain: NDIV, STATUS and read-only views of
-// the loop. A write of N outside the divider's range is refused, so N keeps its old value and the
-// sticky write error is set; an accepted write asks the sequencer to restart. lol is set by a loss
-// of lock or by a loop that never locked. Reads return the addressed register one cycle after reg_addr.
+// the loop and the centring trim. A write of N outside the divider's range is refused, so N keeps
+// its old value and the sticky write error is set; an accepted write asks the sequencer to restart.
+// lol is set by a loss of lock, by a loop that never locked or by the centring trim's range end.
+// Reads return the addressed register one cycle after reg_addr.
 module ctrl_registers #(
     parameter int N_RESET       = 18,
     parameter int N_LOWEST      = 8,
     parameter int N_HIGHEST     = 31,
     parameter int DATA_WIDTH    = 16,
     parameter int COUNT_WIDTH   = 12,
-    parameter int DIFF_WIDTH    = 12
+    parameter int DIFF_WIDTH    = 12,
+    parameter int TRIM_WIDTH    = 7
 ) (
     input  logic                         clk,
     input  logic                         rst_n,
@@ -30,7 +32,8 @@ module ctrl_registers #(
     input  logic                         pre_en,
     input  logic [                  1:0] pre_sel,
     input  logic [      COUNT_WIDTH-1:0] dcount,
-    input  logic signed [DIFF_WIDTH-1:0] difference
+    input  logic signed [DIFF_WIDTH-1:0] difference,
+    input  logic        [TRIM_WIDTH-1:0] trim
 );
 
   localparam logic [2:0] ADDR_NDIV = 3'd0;
@@ -38,6 +41,7 @@ module ctrl_registers #(
   localparam logic [2:0] ADDR_LOOP = 3'd2;
   localparam logic [2:0] ADDR_CAL_COUNT = 3'd3;
   localparam logic [2:0] ADDR_LOCK_DIFF = 3'd4;
+  localparam logic [2:0] ADDR_TRIM = 3'd5;
   localparam int STATUS_LOL = 1;
   localparam int STATUS_WRITE_ERROR = 4;
 
@@ -86,6 +90,7 @@ module ctrl_registers #(
       ADDR_LOOP:      read_value = DATA_WIDTH'({cp_en, pre_en, 2'b00, pre_sel, 1'b0, icp, 1'b0, band});
       ADDR_CAL_COUNT: read_value = DATA_WIDTH'(dcount);
       ADDR_LOCK_DIFF: read_value = DATA_WIDTH'(difference);
+      ADDR_TRIM:      read_value = DATA_WIDTH'(trim);
       default:        read_value = '0;
     endcase
   end

@@ -4,7 +4,9 @@
 // aside and the next nearest is tried, and when none is left band_fail holds the pump off. The V1
 // and V2 counts of the band found set the pump code and the release tap; the preset and the PFD's
 // reset are released together. A loss of lock, a loop still unlocked ACQUIRE_CYCLES after its release
-// (vctrl held at a rail, for one) or a new N starts again from band search.
+// (vctrl held at a rail, for one), the centring trim's range end or a new N starts again from band
+// search. The trim returns to its preset on every restart, and the fixed legs follow it through the
+// V-to-I's reference filter, so a restart that finds the trim moved waits TRIM_SETTLE_CYCLES first.
 module ctrl_sequencer #(
     parameter int BANDS         = 8,
     parameter int BAND_RESET    = 4,
@@ -18,6 +20,7 @@ module ctrl_sequencer #(
     parameter int CAL_K         = 515,
     parameter int SETTLE_CYCLES = 32,
     parameter int ACQUIRE_CYCLES = 2048,
+    parameter int TRIM_SETTLE_CYCLES = 32768,
     parameter int EDGE_WIDTH    = 6,
     parameter int COUNT_WIDTH   = 12
 ) (
@@ -27,6 +30,8 @@ module ctrl_sequencer #(
     input  logic                   restart,
     input  logic                   lock,
     input  logic                   lock_lost,
+    input  logic                   trim_end,
+    input  logic                   trim_moved,
     output logic                   no_lock,
     output logic [            2:0] band,
     output logic [            2:0] icp,
@@ -50,9 +55,11 @@ module ctrl_sequencer #(
   localparam logic [3:0] PRESET = 4'd7;
   localparam logic [3:0] RUN = 4'd8;
   localparam logic [3:0] NO_BAND = 4'd9;
+  localparam logic [3:0] TRIM_WAIT = 4'd10;
 
   localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
   localparam int ACQUIRE_WIDTH = $clog2(ACQUIRE_CYCLES + 1);
+  localparam int TRIM_WAIT_WIDTH = $clog2(TRIM_SETTLE_CYCLES + 1);
 
   // The V1 and V2 counts serve both the span check and calibration, so CAL_CYCLES must equal
   // SEARCH_CYCLES (both 256 in the design constants).
@@ -68,6 +75,7 @@ module ctrl_sequencer #(
   logic [ SETTLE_WIDTH-1:0] settle;
   logic [ACQUIRE_WIDTH-1:0] acquire;
   logic                     locked_once;
+  logic [TRIM_WAIT_WIDTH-1:0] trim_wait;
 
   logic [            2:0] nearest;
   logic                   any_left;
@@ -150,12 +158,14 @@ module ctrl_sequencer #(
       settle       <= '0;
       acquire      <= '0;
       locked_once  <= 1'b0;
+      trim_wait    <= '0;
       for (int b = 0; b < BANDS; b++) mid_count[b] <= '0;
     end else begin
       window_start <= 1'b0;
 
-      if (restart || (state == RUN && (lock_lost || no_lock))) begin
-        state <= SEARCH_START;
+      if (restart || (state == RUN && (lock_lost || no_lock || trim_end))) begin
+        state <= trim_moved || state == TRIM_WAIT ? TRIM_WAIT : SEARCH_START;
+        trim_wait <= TRIM_WAIT_WIDTH'(TRIM_SETTLE_CYCLES);
         cp_en <= 1'b0;
         pre_en <= 1'b1;
         pre_sel <= 2'(TAP_VMID);
@@ -244,6 +254,11 @@ module ctrl_sequencer #(
           RUN:
           if (lock) locked_once <= 1'b1;
           else if (!locked_once) acquire <= acquire + 1'b1;
+
+          // The fixed legs settle back to the preset trim
+          TRIM_WAIT:
+          if (trim_wait == '0) state <= SEARCH_START;
+          else trim_wait <= trim_wait - 1'b1;
 
           NO_BAND: begin
             cp_en   <= 1'b0;

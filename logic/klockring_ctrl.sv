@@ -1,6 +1,8 @@
 // klockring's control logic, clocked by the 250 MHz reference. It finds the band and pump code for
 // the programmed N, presets the filter near the lock voltage, releases the loop and watches lock.
 // fb edges are counted in fb_clk's own domain and cross into the reference domain as a Gray code.
+// In lock, a slow trim of the V-to-I's fixed current keeps vctrl inside the window comparator's
+// dead band around Vmid.
 // The parameters below are the design constants that the model uses too.
 module klockring_ctrl #(
     parameter int BANDS              = 8,
@@ -24,6 +26,13 @@ module klockring_ctrl #(
     parameter int SETTLE_CYCLES      = 32,
     // 8.2 us, about 2.7 times the specification's lock time
     parameter int ACQUIRE_CYCLES     = 2048,
+    parameter int TRIM_WIDTH         = 7,
+    parameter int TRIM_PRESET        = 64,
+    // 65.5 us: over three time constants of the V-to-I's reference filter, so a step has settled
+    // before the next decision
+    parameter int TRIM_PERIOD_CYCLES = 16384,
+    // 131 us: five time constants of that filter at the slow passives
+    parameter int TRIM_SETTLE_CYCLES = 32768,
     parameter int EDGE_WIDTH         = 6,
     parameter int COUNT_WIDTH        = 12,
     parameter int DIFF_WIDTH         = 12
@@ -44,7 +53,10 @@ module klockring_ctrl #(
     output logic        lock,
     output logic        lol,
     output logic        band_fail,
-    output logic        cal_fail
+    output logic        cal_fail,
+    input  logic        centre_hi,
+    input  logic        centre_lo,
+    output logic [ 6:0] trim
 );
 
   logic                         ref_rst_n;
@@ -57,6 +69,8 @@ module klockring_ctrl #(
   logic        [           3:0] state;
   logic        [COUNT_WIDTH-1:0] dcount;
   logic signed [DIFF_WIDTH-1:0] difference;
+  logic                         trim_end;
+  logic                         trim_moved;
 
   reset_sync ref_reset (
       .clk       (ref_clk),
@@ -94,6 +108,7 @@ module klockring_ctrl #(
       .CAL_K        (CAL_K),
       .SETTLE_CYCLES(SETTLE_CYCLES),
       .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
+      .TRIM_SETTLE_CYCLES(TRIM_SETTLE_CYCLES),
       .EDGE_WIDTH   (EDGE_WIDTH),
       .COUNT_WIDTH  (COUNT_WIDTH)
   ) sequencer (
@@ -103,6 +118,8 @@ module klockring_ctrl #(
       .restart  (restart),
       .lock     (lock),
       .lock_lost(lock_lost),
+      .trim_end (trim_end),
+      .trim_moved(trim_moved),
       .no_lock  (no_lock),
       .band     (band),
       .icp      (icp),
@@ -151,7 +168,7 @@ module klockring_ctrl #(
       .restart   (restart),
       .lol       (lol),
       .lock      (lock),
-      .lol_set   (lock_lost || no_lock),
+      .lol_set   (lock_lost || no_lock || trim_end),
       .band_fail (band_fail),
       .cal_fail  (cal_fail),
       .state     (state),
@@ -161,7 +178,24 @@ module klockring_ctrl #(
       .pre_en    (pre_en),
       .pre_sel   (pre_sel),
       .dcount    (dcount),
-      .difference(difference)
+      .difference(difference),
+      .trim      (trim)
+  );
+
+  centring #(
+      .WIDTH        (TRIM_WIDTH),
+      .PRESET       (TRIM_PRESET),
+      .PERIOD_CYCLES(TRIM_PERIOD_CYCLES)
+  ) centre (
+      .clk      (ref_clk),
+      .rst_n    (ref_rst_n),
+      .hold     (!running),
+      .active   (lock),
+      .hi_async (centre_hi),
+      .lo_async (centre_lo),
+      .code     (trim),
+      .range_end(trim_end),
+      .moved    (trim_moved)
   );
 
 endmodule

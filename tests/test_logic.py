@@ -48,6 +48,9 @@ def test_logic_parameters_are_the_design_constants():
     assert p["BANDS"] == design.BANDS and p["PUMP_CODES"] == design.PUMP_CODES
     for tap, (s1, s0) in design.PRESET_SELECT.items():
         assert p[f"PRESET_{tap.upper()}"] == 2 * s1 + s0
+    assert p["TRIM_WIDTH"] == design.TRIM_BITS and p["TRIM_PRESET"] == design.TRIM_PRESET
+    assert p["TRIM_PERIOD_CYCLES"] == design.TRIM_PERIOD_CYCLES
+    assert p["TRIM_SETTLE_CYCLES"] == design.TRIM_SETTLE_CYCLES
 
 
 def test_parameter_reader_refuses_a_file_without_parameters(tmp_path):

@@ -135,3 +135,82 @@ def test_crossing_counts_every_edge_at_the_fastest_fb(tmp_path):
 def test_crossing_counts_a_slow_fb(tmp_path):
     pulses, counted = crossing(tmp_path, 0.17, 500, 700)
     assert pulses == 500 and pulses - 2 <= counted <= pulses
+
+
+CENTRING_BENCH = """
+module centring_stream;
+  logic clk = 0, rst_n = 1, hold = 1, active = 0, hi = 0, lo = 0;
+  logic [6:0] code;
+  logic range_end, moved;
+  int decisions = 0;
+  centring #(.WIDTH(7), .PRESET(%(preset)d), .PERIOD_CYCLES(8)) dut (
+      .clk(clk), .rst_n(rst_n), .hold(hold), .active(active), .hi_async(hi), .lo_async(lo),
+      .code(code), .range_end(range_end), .moved(moved));
+  always #2 clk = ~clk;
+  always @(posedge clk) if (range_end) $display("end %%0d", code);
+  task automatic windows(int count);
+    repeat (8 * count) @(posedge clk);
+    @(negedge clk) $display("code %%0d moved %%0d", code, moved);
+  endtask
+  initial begin
+    #1 rst_n = 0;
+    #5 rst_n = 1;
+    // held: no step whatever the comparator says
+    @(negedge clk) hi = 1;
+    windows(3);
+    // released but not locked: no step
+    hold = 0;
+    windows(3);
+    // locked, vctrl high: %(up)d steps up
+    active = 1;
+    windows(%(up)d);
+    // dead band: no step
+    hi = 0;
+    windows(3);
+    // both outputs high: no step
+    hi = 1; lo = 1;
+    windows(3);
+    // vctrl low: %(down)d steps down
+    hi = 0;
+    windows(%(down)d);
+    // hold returns the preset
+    hold = 1;
+    windows(1);
+    $display("done");
+    $finish;
+  end
+endmodule
+"""
+
+
+def centring_run(tmp_path, preset, up, down):
+    text = CENTRING_BENCH % {"preset": preset, "up": up, "down": down}
+    lines = icarus(tmp_path, "centring_stream", text, ["centring"])
+    assert "done" in lines, "the centring bench did not finish"
+    codes = [int(line.split()[1]) for line in lines if line.startswith("code")]
+    ends = [int(line.split()[1]) for line in lines if line.startswith("end")]
+    return codes, ends
+
+
+def test_centring_steps_up_on_hi_and_down_on_lo_and_holds_otherwise(tmp_path):
+    codes, ends = centring_run(tmp_path, 64, 5, 9)
+    held, unlocked, up, dead, both, down, preset = codes
+    assert held == unlocked == 64
+    assert up == 69, "a high vctrl must raise the code, one step a window"
+    assert dead == both == 69
+    assert down == 60
+    assert preset == 64 and not ends
+
+
+def test_centring_range_end_at_the_top_and_at_the_bottom(tmp_path):
+    # from 124, eight windows up: three steps to 127, then a range end at each window that asks past it
+    codes, ends = centring_run(tmp_path, 124, 8, 1)
+    assert codes[2] == 127 and len(ends) == 5 and set(ends) == {127}
+    codes, ends = centring_run(tmp_path, 2, 1, 9)
+    assert codes[5] == 0 and len(ends) == 6 and set(ends) == {0}
+
+
+def test_centring_bench_refuses_a_missing_module(tmp_path):
+    import pytest
+    with pytest.raises(subprocess.CalledProcessError):
+        icarus(tmp_path, "centring_stream", CENTRING_BENCH % {"preset": 64, "up": 1, "down": 1}, ["lock_detector"])

@@ -11,11 +11,12 @@ CASES = (
     + [f"gain_spread_{corner}" for corner in CORNERS]
     + ["out_of_band", "cal_fail_low_gain", "cal_fail_high_gain",
        "slip_1pct", "slip_3pct", "lol_1pct", "lol_3pct",
-       "drift_relock", "rail_recovery", "register_bad_writes", "n_write_during_lock", "reset_during_lock"]
+       "drift_relock", "rail_recovery", "register_bad_writes", "n_write_during_lock", "reset_during_lock",
+       "centring_follows_drift", "centring_restart_waits", "centring_range_end"]
 )
 
 OUTPUTS = ("reg_rdata", "ndiv", "band", "icp", "cp_en", "pre_en", "pre_sel", "lock", "lol",
-           "band_fail", "cal_fail")
+           "band_fail", "cal_fail", "trim")
 
 # Cases whose result also gives a figure of their own
 OUT_OF_BAND = ("out_of_band",)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Deposit
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -23,12 +24,15 @@ FREF = design.FREF_HZ
 REF_PERIOD_PS = round(1e12 / FREF)
 OUTPUTS = cases.OUTPUTS
 RESET_VALUES = {"ndiv": design.N_RESET, "band": 4, "icp": 4, "cp_en": 0, "pre_en": 1, "pre_sel": 0,
-                "lock": 0, "lol": 0, "band_fail": 0, "cal_fail": 0, "reg_rdata": 0}
+                "lock": 0, "lol": 0, "band_fail": 0, "cal_fail": 0, "reg_rdata": 0, "trim": design.TRIM_PRESET}
 
 # Registers
-NDIV, STATUS, LOOP, CAL_COUNT, LOCK_DIFF = range(5)
+NDIV, STATUS, LOOP, CAL_COUNT, LOCK_DIFF, TRIM = range(6)
 STATUS_LOL, STATUS_WRITE_ERROR = 1 << 1, 1 << 4
-RUN_STATE = 8
+RUN_STATE, TRIM_WAIT_STATE = 8, 10
+
+# The plant's frequency moves by this fraction per trim step (the trim's design step, about 1 %)
+TRIM_STEP = 0.01
 
 # Limits, in reference cycles
 WINDOW = design.CAL_M + 32 + 4                  # one count with its settling wait
@@ -76,6 +80,9 @@ class Harness:
         self.keep_samples = False
         self.on_cycle = []
         self._tick = Event()
+        self.scale = 1.0                # the plant's frequency scale before the trim
+        self.trim_step = TRIM_STEP
+        self.comparator = None          # (hi, lo) forced, in place of the plant's vctrl against the thresholds
 
     async def start(self, reset_cycles=4):
         await self.begin()
@@ -93,6 +100,8 @@ class Harness:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
+        dut.centre_hi.value = 0
+        dut.centre_lo.value = 0
         _running.append(Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start())
         _running.append(cocotb.start_soon(self._loop()))
 
@@ -131,11 +140,21 @@ class Harness:
             plant.pre_sel = out.get("pre_sel", 0)
             for hook in self.on_cycle:
                 hook(self)
+            trim = out.get("trim", design.TRIM_PRESET)
+            plant.freq_scale = self.scale * (1 + self.trim_step * (trim - design.TRIM_PRESET))
+            low, high = design.centre_thresholds(plant.vdd)
+            levels = self.comparator or (int(plant.vctrl > high), int(plant.vctrl < low))
+            cocotb.start_soon(self._compare(*levels))
             width_ps = max(1, round(FB_HIGH_CYCLES / plant.frequency() * 1e12))
             for edge in plant.period():
                 cocotb.start_soon(self._pulse(max(1, round(edge * 1e12)), width_ps))
             tick, self._tick = self._tick, Event()
             tick.set()
+
+    async def _compare(self, hi, lo):
+        await Timer(1, unit="ps")
+        self.dut.centre_hi.value = hi
+        self.dut.centre_lo.value = lo
 
     async def _pulse(self, delay_ps, width_ps):
         await Timer(delay_ps, unit="ps")
@@ -434,7 +453,7 @@ async def slip_case(dut, name, offset):
         if release is None:
             failures.append("no release")
             return
-        h.plant.freq_scale = clamp_below_target(h, n, offset)
+        h.scale = clamp_below_target(h, n, offset)
         locked = await h.wait_for(lambda o: o.get("lock") == 1 or o.get("cp_en") == 0, ACQUIRE_LIMIT - 8)
         info["slip_edges"] = round(-h.fb_ratio_error(n) * ACQUIRE_LIMIT, 1)
         if locked is not None:
@@ -459,7 +478,7 @@ async def lol_case(dut, name, offset):
         first = await acquire(h, n, failures)
         if not first or "lock_cycles" not in first:
             return
-        h.plant.freq_scale = clamp_below_target(h, n, offset)
+        h.scale = clamp_below_target(h, n, offset)
         lost = await h.wait_for(lambda o: o.get("lock") != 1 or o.get("lol") == 1, 1024)
         if lost is None:
             failures.append(f"lock held {offset * 100:.0f} % off frequency")
@@ -533,7 +552,7 @@ async def drift_relock(dut):
 
         def drift(harness):
             x = min(1.0, (harness.cycle - start) / ramp)
-            harness.plant.freq_scale = 1 + (scale - 1) * x
+            harness.scale = 1 + (scale - 1) * x
         h.on_cycle.append(drift)
 
         lost = await h.wait_for(lambda o: o.get("lock") != 1, ramp + 1024)
@@ -673,3 +692,109 @@ async def register_writes(dut):
         if h.outputs.get("ndiv") != design.N_RESET:
             failures.append(f"ndiv {h.outputs.get('ndiv')} after reset, not {design.N_RESET}")
     await run_case("reset_during_lock", reset_in_lock)
+
+
+# Centring in lock: the trim follows a drift and keeps vctrl inside the window comparator's thresholds
+
+PERIOD = design.TRIM_PERIOD_CYCLES
+
+
+def inside_thresholds(h):
+    low, high = design.centre_thresholds(h.plant.vdd)
+    return low <= h.plant.vctrl <= high
+
+
+async def settle_trim(h, failures, windows, label):
+    """Whole trim periods until vctrl rests inside the thresholds; the periods taken, or None."""
+    for k in range(windows + 1):
+        if inside_thresholds(h) and k > 0:
+            return k
+        await h.cycles(PERIOD)
+        if h.outputs.get("lock") != 1 or h.outputs.get("lol") != 0:
+            failures.append(f"{label}lock lost while the trim stepped (trim {h.outputs.get('trim')})")
+            return None
+    failures.append(f"{label}vctrl {h.plant.vctrl:.4f} V still outside the thresholds after {windows} periods")
+    return None
+
+
+@bench_test
+async def centring(dut):
+    h = None
+
+    async def follows_drift(failures, info):
+        nonlocal h
+        h = await started(dut, "tt")
+        n = design.N_RESET
+        first = await acquire(h, n, failures, label="first lock: ")
+        if not first or "lock_cycles" not in first:
+            return
+        low, high = design.centre_thresholds(h.plant.vdd)
+        start = h.plant.vctrl
+        info["start_vctrl"] = round(start, 4)
+        if await settle_trim(h, failures, 12, "from the release: ") is None:
+            return
+        trim = h.outputs["trim"]
+        if (start < low and trim >= design.TRIM_PRESET) or (start > high and trim <= design.TRIM_PRESET):
+            failures.append(f"trim {trim} moved the wrong way from vctrl {start:.4f} V")
+
+        # a 4 % rise of the band's frequency lowers vctrl about 30 mV; the trim must step down
+        before, ramp, begin = trim, 2000, h.cycle
+
+        def drift(harness):
+            harness.scale = 1 + 0.04 * min(1.0, (harness.cycle - begin) / ramp)
+        h.on_cycle.append(drift)
+        await h.cycles(ramp)
+        periods = await settle_trim(h, failures, 10, "after the drift: ")
+        info.update(trim_before=before, trim_after=h.outputs.get("trim"), periods=periods)
+        if periods is not None and h.outputs["trim"] >= before:
+            failures.append(f"trim {h.outputs['trim']} did not step down from {before} after a frequency rise")
+        if await h.read(TRIM) != h.outputs.get("trim"):
+            failures.append("the TRIM register does not read the trim code")
+    await run_case("centring_follows_drift", follows_drift)
+
+    async def restart_waits(failures, info):
+        if h is None or h.outputs.get("lock") != 1 or h.outputs.get("trim") == design.TRIM_PRESET:
+            failures.append("no lock with a moved trim to start from")
+            return
+        n = 15
+        await h.write(NDIV, n)
+        back = await h.wait_for(lambda o: o.get("trim") == design.TRIM_PRESET and o.get("cp_en") == 0, 3)
+        if back is None:
+            failures.append("writing N did not return the trim to its preset")
+        state = await h.read(STATUS) >> 8
+        if state != TRIM_WAIT_STATE:
+            failures.append(f"state {state} after the restart, not the trim's settling wait")
+        waited = await h.wait_for(lambda o: o.get("cp_en") == 1, design.TRIM_SETTLE_CYCLES + SEARCH_LIMIT)
+        info["release_cycles"] = waited
+        if waited is not None and waited < design.TRIM_SETTLE_CYCLES:
+            failures.append(f"released {waited} cycles after the restart, inside the {design.TRIM_SETTLE_CYCLES}-cycle wait")
+        h.scale = 1.0
+        await h.cycles(1)
+        if waited is None:
+            failures.append("no release after the wait")
+            return
+        lock = await h.wait_for(lambda o: o.get("lock") == 1, LOCK_LIMIT)
+        if lock is None:
+            failures.append("no lock after the wait")
+    await run_case("centring_restart_waits", restart_waits)
+
+    async def range_end(failures, info):
+        if h is None or h.outputs.get("lock") != 1:
+            failures.append("no lock to start from")
+            return
+        # a trim one step from its bottom and a comparator that keeps asking for less
+        h.trim_step = 0.0
+        h.comparator = (0, 1)
+        await FallingEdge(dut.ref_clk)
+        dut.centre.code.value = Deposit(1)
+        lost = await h.wait_for(lambda o: o.get("lol") == 1, 2 * PERIOD + 8)
+        info["lol_cycles"] = lost
+        if lost is None:
+            failures.append("a step asked for past the trim's bottom raised no lol")
+            return
+        back = await h.wait_for(lambda o: o.get("trim") == design.TRIM_PRESET and o.get("cp_en") == 0, 3)
+        if back is None:
+            failures.append("the range end did not restart with the trim at its preset")
+        if await h.read(STATUS) >> 8 != TRIM_WAIT_STATE:
+            failures.append("the range end's restart did not wait for the trim to settle")
+    await run_case("centring_range_end", range_end)
