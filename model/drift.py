@@ -1,46 +1,106 @@
-"""Holding lock after calibration through slow supply and temperature ramps, with the centring path."""
+"""Holding lock after calibration through slow supply and temperature ramps, with and without the centring path."""
 
 import math
+import tomllib
 from dataclasses import dataclass
 
 import numpy as np
 
 from model import design, pll
+from model.loop import Centring
 
 SUPPLY_ENDS = (0.665, 0.735)            # V
 TEMPERATURE_ENDS = (-40.0, 125.0)       # C
 
-# One end of a range to the other takes RAMP_S: 50 times the plan's path time constant (40 us at
-# 6.8 kHz behind the 8 kHz filter), and the path lags a ramp by its rate of drift over the path's gain.
-RAMP_S = 2e-3
+# One end of a range to the other: 70 mV or 165 K a second, faster than a die's temperature can
+# move and far under the trim's slew (0.5 % of f a step at 15.3 k steps a second)
+RAMP_S = 1.0
 
 START_ERROR = 0.2                       # of a reference period, at the release
-GUARD_V = 2e-3                          # the plant runs period by period this near the curve's reachable end
-SETTLED_V = 0.1e-3                      # the fast loop counts as settled this near its steady lock voltage
-SETTLED_PERIODS = 64
-STEP_S = 1e-6                           # the path's steps while the fast loop is taken at its steady state
-SETTLE_TIME_CONSTANTS = 10              # of the path's slowest, at the corner before the ramp and after it
-SETTLE_WITHOUT_PATH_S = 20e-6
-MAX_PERIODS = 300_000
+ACQUIRE_CYCLES = 2048                   # the logic's restart when no lock comes within this
+SETTLE_PERIODS = 128                    # trim periods at the corner before the ramp, and after it
 
 
 @dataclass(frozen=True)
 class Drift:
-    """The tuning's drift at a fixed vctrl, by band, measured about the corner's own supply and temperature."""
+    """The tuning's drift at a fixed vctrl by band, about the corner's own supply and temperature."""
 
     supply: dict            # {band: d ln f / d vdd}, 1/V
-    temperature: dict       # {band: d ln f / d T}, 1/K
+    temperature: dict       # {band: (temperatures C, ln f less its value at the corner's temperature)}
 
     def __post_init__(self):
-        for name, values in (("supply", self.supply), ("temperature", self.temperature)):
-            if not values or not all(math.isfinite(v) for v in values.values()):
-                raise ValueError(f"the {name} drift needs a finite sensitivity for each band")
+        if not self.supply or not all(isinstance(k, (int, float)) and math.isfinite(k) for k in self.supply.values()):
+            raise ValueError("the supply drift needs a finite sensitivity for each band")
+        if not self.temperature:
+            raise ValueError("the temperature drift needs a table for each band")
+        for band, table in self.temperature.items():
+            temps, logs = (np.asarray(x, dtype=float) for x in table)
+            if (temps.ndim != 1 or temps.shape != logs.shape or len(temps) < 2 or not np.all(np.isfinite(temps))
+                    or not np.all(np.isfinite(logs)) or np.any(np.diff(temps) <= 0)):
+                raise ValueError(f"band {band}'s temperature drift needs two or more rising temperatures, "
+                                 "each with a finite ln f")
 
-    def scale(self, band, dvdd, dtemp):
-        """f(vdd0 + DVDD, T0 + DTEMP) / f(vdd0, T0) at a fixed vctrl."""
+    def scale(self, band, dvdd, temp):
+        """f(vdd0 + DVDD, TEMP) / f(vdd0, T0) at a fixed vctrl."""
         if band not in self.supply or band not in self.temperature:
             raise ValueError(f"the drift has no sensitivity for band {band}")
-        return math.exp(self.supply[band] * dvdd + self.temperature[band] * dtemp)
+        temps, logs = self.temperature[band]
+        if not temps[0] <= temp <= temps[-1]:
+            raise ValueError(f"{temp} C lies outside band {band}'s measured temperatures, {temps[0]} to {temps[-1]} C")
+        return math.exp(self.supply[band] * dvdd + float(np.interp(temp, temps, logs)))
+
+
+def supply_sensitivity(record_text, corner, vdd, temp, bands=range(design.BANDS)):
+    """{band: d ln f / d vdd} at Vmid from the pushing record (records/pushing.toml), its settled
+    pushing; the record's corner must sit at VDD and TEMP."""
+    try:
+        record = tomllib.loads(record_text)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"the pushing record does not read: {error}") from None
+    section = record.get(corner)
+    if not isinstance(section, dict):
+        raise ValueError(f"the pushing record has no corner {corner}")
+    if section.get("vdd") != vdd or section.get("temp") != temp:
+        raise ValueError(f"the pushing record's {corner} ran at {section.get('vdd')} V, {section.get('temp')} C, "
+                         f"not {vdd} V, {temp} C")
+    out = {}
+    for band in bands:
+        entry = section.get(f"b{band}", {})
+        value = entry.get("kvdd_pct_per_v")
+        if entry.get("band") != band or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"the pushing record's {corner} has no settled pushing for band {band}")
+        out[band] = value / 100
+    return out
+
+
+def temperature_table(frequencies, temp):
+    """{band: (temperatures, ln f less ln f at TEMP)} from {band: {temperature: f at Vmid}}."""
+    out = {}
+    for band, points in frequencies.items():
+        if temp not in points:
+            raise ValueError(f"band {band} has no frequency at the corner's {temp} C")
+        if not all(math.isfinite(f) and f > 0 for f in points.values()):
+            raise ValueError(f"band {band}'s frequencies must be positive and finite")
+        temps = sorted(points)
+        out[band] = (tuple(temps), tuple(math.log(points[t] / points[temp]) for t in temps))
+    return out
+
+
+def window_curve(curve, vdd):
+    """CURVE carried to the control window's edges by the parabola through its three nearest points,
+    where it stops short of them (the model bench measures V1, Vmid and V2)."""
+    curve = curve if isinstance(curve, pll.Curve) else pll.Curve(*curve)
+    low, high = design.window(vdd)
+    volts, hz = list(curve.volts), list(curve.hz)
+    if len(volts) < 3:
+        raise ValueError("a tuning curve needs three points to carry to the window's edges")
+    if volts[0] > low:
+        coeffs = np.polyfit(volts[:3], hz[:3], 2)
+        volts, hz = [low] + volts, [float(np.polyval(coeffs, low))] + hz
+    if volts[-1] < high:
+        coeffs = np.polyfit(volts[-3:], hz[-3:], 2)
+        volts, hz = volts + [high], hz + [float(np.polyval(coeffs, high))]
+    return pll.Curve(volts, hz)
 
 
 def _legs(start, ends, ramp_s):
@@ -72,47 +132,20 @@ class RampCase:
     band: int
     code: int
     lost: bool
-    lost_at: tuple          # (s from the release, V, C) at the loss of lock, or None
-    v_settled: float        # lock voltage at the corner, the path settled, as the ramp starts
-    v_end: float            # lock voltage after the last hold
-    distance_v: float       # smallest distance of the lock voltage from the window's nearer edge over the ramp
-    distance_at: tuple      # (s from the release, V, C, lock voltage) there
-    excursion: float        # the path's largest integral against its range end there (1: at the end)
-    trace: dict             # t (s from the release), vdd, temp, vctrl, integral_hz by step or period, to the restart
-    periods: int            # reference periods run on the plant
-    steps: int              # steps with the fast loop at its steady state
+    lost_at: tuple          # (s from lock, V, C, cause) at the loss of lock, or None
+    v_settled: float        # lock voltage at the corner as the ramp starts
+    v_end: float            # lock voltage at the end
+    distance_v: float       # smallest distance of vctrl from the window's nearer edge from the ramp's start
+    distance_at: tuple      # (s from lock, V, C, vctrl) there
+    trim_low: int           # lowest and highest trim codes reached
+    trim_high: int
+    steps: int              # trim steps taken
+    drift_over_slew: float  # the ramp's fastest drift of f at a fixed vctrl over the trim's slew
+    step: pll.TrimStep      # the worse of one step up and one down at the corner's lock point
+    trace: dict             # t (s from lock), vdd, temp, vctrl, trim at each trim period
 
 
-def lock_voltage(plant, scale, trim_hz):
-    """vctrl at which the plant's band runs at N*fref at SCALE and TRIM_HZ, or None out of its reach."""
-    curve = plant.curves[plant.band]
-    return pll.lock_voltage(curve, (plant.ndiv * plant.fref - trim_hz) / scale)
-
-
-def _reach(plant, vdd):
-    curve = plant.curves[plant.band]
-    return max(curve.volts[0], 0.0), min(curve.volts[-1], vdd)
-
-
-def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centring=None, rscale=1.0, cscale=1.0,
-              iu=None, fref=design.FREF_HZ, filt=None, settle_s=None, coarse=True, max_periods=MAX_PERIODS):
-    """Calibration at the corner (VDD, TEMP), the release with the path held until then, the path's
-    settling at the corner, the RAMP (breakpoints (s, V, C) from the corner, as supply_ramp and
-    temperature_ramp give them) and a last hold, judged by the logic's lock rule.
-
-    CURVES are the bands' tuning at the corner, DRIFT their sensitivities about it, CENTRING the path
-    at the corner (model/loop.py: Centring, or {band: Centring}) or None. A loss of lock returns the
-    path to its preset, as the logic's restart does, and ends the case. The window's edges and the
-    path's Vmid follow the supply's own value.
-
-    Where the fast loop is settled and its lock voltage lies more than GUARD_V inside the band's
-    reachable span (COARSE), the fast loop is taken at its steady state: vctrl on the curve where the
-    oscillator runs at N*fref, no slip, so the detector's count holds. Only the path and the drift
-    then advance, in STEP_S steps of classical Runge-Kutta that land on the ramp's breakpoints. The
-    fast loop's own lag behind the ramp is left out: a phase error of well under a picosecond, and
-    the ripple of vctrl within a period, which the plant reads at the reference edge (0.3 mV at
-    ramps a hundred times faster than RAMP_S, and in proportion to the ramp's speed).
-    """
+def _checked_ramp(ramp, vdd, temp):
     points = np.array(ramp, dtype=float)
     if points.ndim != 2 or points.shape[1] != 3 or len(points) < 1:
         raise ValueError("a ramp is breakpoints (s, V, C)")
@@ -123,142 +156,149 @@ def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centrin
         raise ValueError("a ramp starts at the corner's own supply and temperature")
     if np.any(supplies <= 0):
         raise ValueError("a ramp's supply must stay positive")
+    return times, supplies, temps
 
+
+def worse_step(steps):
+    """The step that departs most, then moves vctrl most."""
+    if not steps:
+        raise ValueError("no trim steps to compare")
+    return max(steps, key=lambda s: (s.lost, s.departure, s.phase_s, s.excursion_v))
+
+
+def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centring=None, rscale=1.0, cscale=1.0,
+              iu=None, fref=design.FREF_HZ, filt=None, settle_periods=SETTLE_PERIODS):
+    """Calibration at the corner (VDD, TEMP), the release and lock on the plant, then the trim's
+    periods at the corner, the RAMP (breakpoints (s, V, C) from the corner) and as many periods
+    again, judged by the logic's rules. CURVES are the bands' tuning at the corner over the control
+    window, DRIFT their sensitivities about it, CENTRING the path (model/loop.py: Centring) or None,
+    which holds the trim at its preset.
+
+    Between trim steps the fast loop holds vctrl at the lock voltage, where the band at the trim's
+    code runs at N*fref: the loop follows a drift over a trim period (65.5 us) with a phase error of
+    femtoseconds. At the end of each period the logic steps the trim from the comparator's outputs
+    on that voltage, and each step disturbs the loop as trim_step gives it at the corner's lock
+    point. A lock voltage outside the curve's span is a loss of lock, because the model's oscillator
+    tunes no further than the window where the pump holds its currents; so is the trim's range end,
+    and a step that moves the lock detector's difference past its threshold. A loss of lock ends
+    the case, with the trim back at its preset.
+    """
+    times, supplies, temps = _checked_ramp(ramp, vdd, temp)
+    curves = pll.as_curves(curves)
     plant, cal, _ = pll.preset_plant(curves, n, vdd, rscale, cscale, iu, fref, filt=filt, centring=centring)
-    curve = plant.curves[cal.band]
+    band, curve = cal.band, plant.curves[cal.band]
     if any(b <= a for a, b in zip(curve.hz, curve.hz[1:])):
-        raise ValueError(f"band {cal.band}'s tuning must rise at every point for the ramp case")
-    drift.scale(cal.band, 0.0, 0.0)
-    path = pll.centring_for(centring, cal.band)
-    if settle_s is None:
-        kvco = pll.kvco_at(curve, cal.v_lock)
-        settle_s = (SETTLE_TIME_CONSTANTS * path.time_constant(kvco) if path is not None else SETTLE_WITHOUT_PATH_S)
+        raise ValueError(f"band {band}'s tuning must rise at every point for the ramp case")
+    plant.freq_scale = drift.scale(band, 0.0, temp)
+    path = plant.centring
+    trim = pll.TrimLogic(path) if path is not None else None
+    reach = (max(curve.volts[0], 0.0), curve.volts[-1])
+
+    # release and lock at the corner
     period = 1 / fref
-    start = settle_s
-    end = start + times[-1] + settle_s
-    stops = np.append(start + times, end)
+    plant.set_start_error(START_ERROR * period)
+    _, volts, detector = pll.run_loop(plant, ACQUIRE_CYCLES, until_lock=True)
+    if not detector.locked:
+        raise ValueError(f"N = {n} does not lock at the corner within {ACQUIRE_CYCLES} cycles")
+
+    step = None
+    if path is not None:
+        step = worse_step([pll.trim_step(curves, n, path, move, vdd=vdd, rscale=rscale, cscale=cscale, iu=iu,
+                                         fref=fref, filt=filt, freq_scale=plant.freq_scale) for move in (1, -1)])
+
+    trim_period = (path.period_cycles if path is not None else design.TRIM_PERIOD_CYCLES) * period
+    start = settle_periods * trim_period
+    count = int(math.ceil((2 * start + times[-1]) / trim_period))
 
     def corner_at(t):
         x = t - start
         return float(np.interp(x, times, supplies)), float(np.interp(x, times, temps))
 
-    def scale_at(t):
-        supply, temperature = corner_at(t)
-        return drift.scale(cal.band, supply - vdd, temperature - temp)
+    trace = {name: [] for name in ("t", "vdd", "temp", "vctrl", "trim")}
+    worst = {"distance": math.inf, "at": None}
+    code = design.TRIM_PRESET
+    low_code, high_code, steps, lost_at, v_settled, fastest, last = code, code, 0, None, None, 0.0, None
+    v = float(volts[-1])
 
-    trace = {name: [] for name in ("t", "vdd", "temp", "vctrl", "integral_hz")}
-    worst = {"distance": math.inf, "at": None, "excursion": 0.0}
-    v_settled = None
-
-    def record(t, volts, integral):
+    def lock_at(t, code):
+        """vctrl in lock at T with the trim at CODE (None out of the tuning's reach), the supply, the
+        temperature and ln f's drift at a fixed vctrl."""
         supply, temperature = corner_at(t)
-        for name, value in zip(trace, (t, supply, temperature, volts, integral)):
-            trace[name].append(value)
+        drifted = math.log(drift.scale(band, supply - vdd, temperature))
+        trimmed = path.scale(band, code) if path is not None else 1.0
+        volts = pll.lock_voltage(curve, n * fref / (math.exp(drifted) * trimmed))
+        inside = volts is not None and reach[0] <= volts <= min(reach[1], supply)
+        return (volts if inside else None), supply, temperature, drifted
+
+    def judge(t, volts, supply, temperature):
         if t < start:
             return
         low, high = design.window(supply)
         distance = min(volts - low, high - volts)
         if distance < worst["distance"]:
             worst.update(distance=distance, at=(t, supply, temperature, volts))
-        if path is not None:
-            worst["excursion"] = max(worst["excursion"], integral / path.high_hz, integral / path.low_hz)
 
-    def steady(t, integral, trim):
-        """The path's derivatives (Hz/s) with the fast loop at its lock voltage, or None out of reach."""
-        supply, _ = corner_at(t)
-        volts = lock_voltage(plant, scale_at(t), trim)
-        low, high = _reach(plant, supply)
-        if volts is None or not low + GUARD_V < volts < high - GUARD_V:
-            return None
-        if path is None:
-            return 0.0, 0.0, volts
-        vmid = design.LADDER_FRACTIONS["vmid"] * supply + path.offset
-        rising = path.rate * (volts - vmid)
-        if (integral >= path.high_hz and rising > 0) or (integral <= path.low_hz and rising < 0):
-            rising = 0.0
-        return rising, (integral - trim) / path.tf, volts
-
-    # release and acquisition
-    plant.set_start_error(START_ERROR * period)
-    plant.pre_en, plant.cp_en = 0, 1
-    detector = pll.LockDetector()
-    t, periods, steps, quiet = 0.0, 0, 0, 0
-    full = True
-    lost_at = None
-    while t < end:
-        if full:
-            supply, _ = corner_at(t)
-            plant.vdd = supply
-            plant.freq_scale = scale_at(t)
-            edges = plant.period()
-            periods += 1
-            t += period
-            detector.step(len(edges))
-            record(t, plant.vctrl, plant.integral_hz)
-            if detector.lost:
-                lost_at = (t, *corner_at(t))
-                plant.cp_en = 0
-                plant.period()
-                t += period
-                for name, value in zip(trace, (t, *corner_at(t), plant.vctrl, plant.integral_hz)):
-                    trace[name].append(value)
-                break
-            if periods >= max_periods:
-                raise RuntimeError(f"the ramp case reached {periods} reference periods on the plant")
-            target = lock_voltage(plant, scale_at(t), plant.trim_hz)
-            low, high = _reach(plant, supply)
-            near = target is not None and abs(plant.vctrl - target) < SETTLED_V
-            quiet = quiet + 1 if near and detector.locked else 0
-            inside = target is not None and low + 2 * GUARD_V < target < high - 2 * GUARD_V
-            if coarse and quiet >= SETTLED_PERIODS and inside:
-                full = False
-            if v_settled is None and t >= start:
-                v_settled = plant.vctrl
-            continue
-
-        # fast loop at its steady state
-        u, y = plant.integral_hz, plant.trim_hz
-        h = min(STEP_S, float(stops[np.searchsorted(stops, t, side="right")]) - t)
-        k1 = steady(t, u, y)
-        k2 = k1 and steady(t + h / 2, u + h / 2 * k1[0], y + h / 2 * k1[1])
-        k3 = k2 and steady(t + h / 2, u + h / 2 * k2[0], y + h / 2 * k2[1])
-        k4 = k3 and steady(t + h, u + h * k3[0], y + h * k3[1])
-        if not k4:
-            # Near the reachable end the plant takes over, in lock at the steady state.
-            full, quiet = True, 0
-            plant.vctrl = plant.vz = k1[2] if k1 else plant.vctrl
-            plant.pfd = 0
-            plant.set_start_error(0.0)
-            continue
-        if path is not None:
-            u += h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-            plant.integral_hz = min(max(u, path.low_hz), path.high_hz)
-            plant.trim_hz = y + h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
-        t += h
-        steps += 1
-        volts = lock_voltage(plant, scale_at(t), plant.trim_hz)
-        plant.vctrl = plant.vz = volts if volts is not None else plant.vctrl
-        supply, _ = corner_at(t)
-        plant.vdd, plant.freq_scale = supply, scale_at(t)
-        record(t, plant.vctrl, plant.integral_hz)
+    for k in range(1, count + 1):
+        t = k * trim_period
+        volts, supply, temperature, drifted = lock_at(t, code)
+        if last is not None:
+            fastest = max(fastest, abs(drifted - last) / trim_period)
+        last = drifted
+        if volts is None:
+            lost_at = (t, supply, temperature, "the tuning's reach")
+            break
+        judge(t, volts, supply, temperature)
         if v_settled is None and t >= start:
-            v_settled = plant.vctrl
+            v_settled = volts
+        v = volts
+        for name, value in zip(trace, (t, supply, temperature, volts, code)):
+            trace[name].append(value)
+        if trim is None:
+            continue
 
-    return RampCase(n, cal.band, cal.code, lost_at is not None, lost_at, v_settled, plant.vctrl,
-                    worst["distance"], worst["at"], worst["excursion"],
-                    {name: np.array(values) for name, values in trace.items()}, periods, steps)
+        # the logic's decision at the period's end
+        move = trim.decide(*Centring.comparator(volts, supply))
+        if trim.range_end:
+            lost_at = (t, supply, temperature, "the trim's range end")
+            break
+        if not move:
+            continue
+        steps += 1
+        code = trim.code
+        low_code, high_code = min(low_code, code), max(high_code, code)
+        if step.lost:
+            lost_at = (t, supply, temperature, "a trim step's disturbance")
+            break
+        after, *_ = lock_at(t, code)
+        if after is None:
+            lost_at = (t, supply, temperature, "the tuning's reach")
+            break
+        judge(t, after + math.copysign(step.overshoot_v, after - volts), supply, temperature)
+        v = after
+
+    if lost_at is not None and trim is not None:
+        trim.step(False, False, False, False)
+    slew = path.slew(band, fref) if path is not None else math.nan
+    return RampCase(n, band, cal.code, lost_at is not None, lost_at, v_settled, v, worst["distance"], worst["at"],
+                    low_code, high_code, steps, fastest / slew, step,
+                    {name: np.array(values) for name, values in trace.items()})
 
 
-def ramp_figures(curves, drift, vdd, temp, centring=None, ratios=range(design.N_MIN, design.N_MAX + 1), **options):
-    """Both ramps at every ratio: the smallest distance from the window's nearer edge (V) of each ramp,
-    the path's largest excursion, the losses of lock, and the cases by (ramp, N)."""
+def ramp_figures(curves, drift, vdd, temp, centring=None, ratios=range(design.N_MIN, design.N_MAX + 1),
+                 ramp_s=RAMP_S, **options):
+    """Both ramps at every ratio: the smallest distance from the window's nearer edge (V) of each
+    ramp, the losses of lock, the trim's codes and slew, and the cases by (ramp, N)."""
     cases = {}
-    for name, ramp in (("supply", supply_ramp(vdd, temp)), ("temperature", temperature_ramp(vdd, temp))):
+    for name, ramp in (("supply", supply_ramp(vdd, temp, ramp_s)), ("temperature", temperature_ramp(vdd, temp, ramp_s))):
         for n in ratios:
             cases[name, n] = ramp_case(curves, n, drift, ramp, vdd, temp, centring, **options)
     if not cases:
         raise ValueError("no ratios to run")
-    return {"supply_v": min(c.distance_v for (name, _), c in cases.items() if name == "supply"),
-            "temperature_v": min(c.distance_v for (name, _), c in cases.items() if name == "temperature"),
-            "excursion": max(c.excursion for c in cases.values()),
-            "losses": sum(c.lost for c in cases.values()), "cases": cases}
+
+    def nearest(ramp):
+        return min(c.distance_v for (name, _), c in cases.items() if name == ramp)
+
+    return {"supply_v": nearest("supply"), "temperature_v": nearest("temperature"),
+            "losses": sum(c.lost for c in cases.values()),
+            "trim_low": min(c.trim_low for c in cases.values()), "trim_high": max(c.trim_high for c in cases.values()),
+            "drift_over_slew": max(c.drift_over_slew for c in cases.values()), "cases": cases}

@@ -8,24 +8,37 @@ pump give ICP amperes for a whole cycle of error (ICP / 2pi per radian):
     L(s)  = ICP * KV * Z(s) / (N * s) * exp(-s*Tref/2)        (the PFD samples once a reference period)
     H(s)  = L / (1 + L)                                        (closed loop, output phase over N * input)
 
-With the centring path in place the oscillator's frequency is KV*vctrl + KT*vci, where the
-integrator node vci follows dvci/dt = (GM/CI)*(vctrl - Vmid) through the reference filter's pole
-tf = RF*CF. Seen from the fast loop the tuning gain becomes
-
-    KV * (1 + P(s)),  P(s) = wu / (s*(1 + s*tf)),  wu = KT*GM / (CI*KV)   (the path's unity-gain frequency)
-
-so L carries the factor 1 + P, and so does every noise source that appears as a voltage on vctrl.
-
 The row `bandwidth` judges the -3 dB point of H, not the crossover of L (design-review R1), and
 the phase margin includes the PFD's sampling lag pi*fc/fref (R2).
+
+The centring path is a window comparator on vctrl and a 7-bit trim of the V-to-I's fixed legs,
+stepped by the logic once every TRIM_PERIOD_CYCLES reference cycles while the loop is locked:
+
+    f(vctrl, code) = f_band(vctrl) * (1 + STEP * (code - TRIM_PRESET))
+    code += 1 when vctrl > 46/70 vdd,  code -= 1 when vctrl < 42/70 vdd,  else held
+
+It holds no integrator in the fast loop, so L(s) is unchanged but for the comparator's input
+capacitance, which adds to C2. Its fastest action is STEP * fref / TRIM_PERIOD_CYCLES of f per
+second, at fref / TRIM_PERIOD_CYCLES steps a second (15.3 kHz), which stands in for a unity-gain
+frequency against the crossover.
 """
 
-import dataclasses
 import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
+
+from model import design
+
+# Trim step, fraction of f at fixed vctrl per code: the plan's estimate from the DAC's 1.0 to 1.3 %
+# of the fixed legs' reference current, not yet measured; the ends of that estimate.
+TRIM_STEP_LOW, TRIM_STEP_HIGH = 0.005, 0.0065
+
+# Two 32-fin, 160 nm NMOS inputs on vctrl: 6.4 fF each with the source held at 0 V (the kit's device
+# at tt, an .ac run of one transistor), 0.7 fF in its pair with the tail following. Not yet measured
+# on the cell; the filter deck of the model bench does not hold the comparator.
+COMPARATOR_INPUT_F = 13e-15
 
 
 @dataclass(frozen=True)
@@ -50,58 +63,6 @@ class Filter:
 
 
 @dataclass(frozen=True)
-class Centring:
-    """The slow centring path, as the fast loop and the time-domain plant see it, at the corner."""
-
-    kt: float               # Hz of frequency per volt of the integrator node vci
-    gm: float               # siemens, the integrator's transconductance
-    ci: float               # farad, the integrating capacitor
-    low_hz: float           # Hz at fixed vctrl: the trim's range end below its preset (negative)
-    high_hz: float          # Hz at fixed vctrl: the range end above its preset (positive)
-    rf: float = 2e6         # ohm, the reference filter
-    cf: float = 10e-12      # farad, the reference filter
-    offset: float = 0.0     # volt, the integrator's input offset: vctrl settles at Vmid plus this
-
-    def __post_init__(self):
-        values = dataclasses.astuple(self)
-        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
-            raise ValueError(f"the centring path's parameters must be finite numbers: {self}")
-        if not (self.kt > 0 and self.gm > 0 and self.ci > 0 and self.rf > 0 and self.cf > 0):
-            raise ValueError("the centring path needs a positive KT, GM, CI, RF and CF (a negative one turns it "
-                             "into positive feedback)")
-        if not self.low_hz < 0 < self.high_hz:
-            raise ValueError(f"the centring path's range ends {self.low_hz:g} and {self.high_hz:g} Hz must lie "
-                             "below and above its preset, in that order")
-
-    @property
-    def rate(self):
-        """Hz of trim per second, for each volt of vctrl - Vmid."""
-        return self.kt * self.gm / self.ci
-
-    @property
-    def tf(self):
-        return self.rf * self.cf
-
-    def unity_gain_hz(self, kv):
-        return self.rate / (kv * 2 * math.pi)
-
-    def scaled(self, rscale, cscale):
-        """Nominal values moved by the corner's passive spread."""
-        return dataclasses.replace(self, rf=self.rf * rscale, cf=self.cf * cscale, ci=self.ci * cscale)
-
-    def gain(self, s, kv):
-        """P(s): the path's share of the tuning gain, against KV's own."""
-        return self.rate / (kv * s * (1 + s * self.tf))
-
-    def poles(self, kv):
-        """Poles (rad/s) of the path's own loop, the fast loop taken as holding the frequency: 1 + P = 0."""
-        return np.roots([self.tf, 1.0, self.rate / kv])
-
-    def time_constant(self, kv):
-        return 1 / float(np.min(np.abs(self.poles(kv).real)))
-
-
-@dataclass(frozen=True)
 class Loop:
     icp: float        # ampere
     kv: float         # Hz per volt
@@ -109,20 +70,10 @@ class Loop:
     filt: Filter
     fref: float = 250e6
     sampling: bool = True   # carry the PFD's lag exp(-s*Tref/2)
-    centring: Centring = None
-
-    def tuning(self, f):
-        """1 + P: the tuning gain from vctrl over KV, with the centring path in place (1 without it)."""
-        f = np.asarray(f, dtype=float)
-        if self.centring is None:
-            return np.ones_like(f)
-        return 1 + self.centring.gain(2j * math.pi * f, self.kv)
 
     def open_loop(self, f):
         s = 2j * math.pi * np.asarray(f, dtype=float)
         gain = self.icp * self.kv * self.filt.z(s) / (self.n * s)
-        if self.centring is not None:
-            gain = gain * self.tuning(f)
         return gain * np.exp(-s / (2 * self.fref)) if self.sampling else gain
 
     def closed_loop(self, f):
@@ -136,24 +87,14 @@ class Loop:
         return 180 + math.degrees(np.angle(self.open_loop(self.crossover_hz())))
 
     def poles(self):
-        """Closed-loop poles in rad/s, without the sampling lag: roots of N*Ct*tp*s^3 + N*Ct*s^2 + G*tz*s + G,
-        and with the centring path N*Ct*s^2*(1 + s*tp)*s*(1 + s*tf) + G*(1 + s*tz)*(s*(1 + s*tf) + wu)."""
+        """Closed-loop poles in rad/s, without the sampling lag: roots of N*Ct*tp*s^3 + N*Ct*s^2 + G*tz*s + G."""
         gain, ct = self.icp * self.kv, self.filt.c1 + self.filt.c2
-        fast = [self.n * ct * self.filt.tp, self.n * ct, 0.0, 0.0]
-        zero = [gain * self.filt.tz, gain]
-        if self.centring is None:
-            return np.roots(np.polyadd(fast, zero))
-        path = self.centring
-        return np.roots(np.polyadd(np.polymul(fast, [path.tf, 1.0, 0.0]),
-                                   np.polymul(zero, [path.tf, 1.0, path.rate / self.kv])))
+        return np.roots([self.n * ct * self.filt.tp, self.n * ct, gain * self.filt.tz, gain])
 
     def slow_time_constant(self):
-        """The fast loop's slowest pole's time constant, seconds: the pole near the filter's zero, whose
-        tail the static phase error must outwait. The centring path's poles are slower still, but they
-        move vctrl back to Vmid and the phase error only by the fast loop's lag behind that, so they
-        are left out."""
-        fast = dataclasses.replace(self, centring=None)
-        return 1 / float(np.min(np.abs(fast.poles().real)))
+        """The slowest pole's time constant, seconds: the pole near the filter's zero, whose tail the
+        static phase error must outwait."""
+        return 1 / float(np.min(np.abs(self.poles().real)))
 
     def bandwidth_hz(self):
         """The -3 dB point of the closed loop: the highest frequency where |H| falls through 1/sqrt(2)."""
@@ -177,3 +118,62 @@ def size_filter(icp, kv, n, fc, ratio=16.0):
     c1 = ct - c2
     r = spread / (wc * c1)
     return Filter(r, c1, c2)
+
+
+@dataclass(frozen=True)
+class Centring:
+    step: object                                    # fraction of f per code, or {band: fraction}
+    input_capacitance: float = COMPARATOR_INPUT_F   # farad on vctrl
+    period_cycles: int = design.TRIM_PERIOD_CYCLES
+    preset: int = design.TRIM_PRESET
+    top: int = 2 ** design.TRIM_BITS - 1
+
+    def __post_init__(self):
+        steps = self.step.values() if isinstance(self.step, dict) else [self.step]
+        if not steps or not all(isinstance(k, (int, float)) and math.isfinite(k) and 0 < k < 1 for k in steps):
+            raise ValueError(f"the trim step must be a fraction of f between 0 and 1, or one for each band: {self.step}")
+        if not (math.isfinite(self.input_capacitance) and self.input_capacitance >= 0):
+            raise ValueError(f"the comparator's input capacitance {self.input_capacitance} is not a capacitance")
+        if not (int(self.period_cycles) == self.period_cycles >= 1 and 0 <= self.preset <= self.top):
+            raise ValueError("the trim needs a whole period of cycles and its preset inside its codes")
+        if min(steps) * self.preset >= 1:
+            raise ValueError("the trim's lowest code would stop the ring")
+
+    def step_for(self, band):
+        if not isinstance(self.step, dict):
+            return float(self.step)
+        if band not in self.step:
+            raise ValueError(f"the trim has no step for band {band}")
+        return float(self.step[band])
+
+    def scale(self, band, code):
+        """f at CODE over f at the preset, at a fixed vctrl."""
+        if not 0 <= code <= self.top:
+            raise ValueError(f"trim code {code} lies outside 0..{self.top}")
+        return 1 + self.step_for(band) * (code - self.preset)
+
+    @staticmethod
+    def comparator(vctrl, vdd):
+        """(hi, lo) of the window comparator."""
+        low, high = design.centre_thresholds(vdd)
+        return vctrl > high, vctrl < low
+
+    @staticmethod
+    def direction(hi, lo):
+        """The logic's step: up on hi, down on lo, none on both (a broken comparator) or neither."""
+        return int(bool(hi) and not lo) - int(bool(lo) and not hi)
+
+    def steps_per_second(self, fref=design.FREF_HZ):
+        return fref / self.period_cycles
+
+    def slew(self, band, fref=design.FREF_HZ):
+        """Largest rate of the trim, fraction of f per second."""
+        return self.step_for(band) * self.steps_per_second(fref)
+
+    def rate_over_crossover(self, loop):
+        """Steps per second over the fast loop's crossover."""
+        return self.steps_per_second(loop.fref) / loop.crossover_hz()
+
+    def loaded(self, filt):
+        """The filter with the comparator's inputs on vctrl."""
+        return Filter(filt.r, filt.c1, filt.c2 + self.input_capacitance)

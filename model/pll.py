@@ -56,15 +56,19 @@ def as_curves(curves):
     return {int(band): c if isinstance(c, Curve) else Curve(*c) for band, c in curves.items()}
 
 
-def centring_for(centring, band):
-    """The centring path for BAND: one Centring for every band, a mapping {band: Centring}, or None."""
-    if centring is None or isinstance(centring, Centring):
-        return centring
-    if band not in centring:
-        raise ValueError(f"the centring path has no parameters for band {band}")
-    if not isinstance(centring[band], Centring):
-        raise ValueError(f"band {band}'s centring path is not a Centring")
-    return centring[band]
+def checked_centring(centring, bands):
+    """CENTRING (model/loop.py: Centring) or None, with a trim step for each of BANDS."""
+    if centring is None:
+        return None
+    if not isinstance(centring, Centring):
+        raise ValueError(f"the centring path must be a Centring, not {centring!r}")
+    for band in bands:
+        centring.step_for(band)
+    return centring
+
+
+def loaded_filter(filt, centring):
+    return filt if centring is None else centring.loaded(filt)
 
 
 class Plant:
@@ -74,24 +78,21 @@ class Plant:
     current and the difference d = vctrl - vz relaxes with tp = R*C1*C2/(C1 + C2) towards
     i*tp/C2. The oscillator's phase is the integral of the curve's frequency over that voltage.
     FILT is the filter at the corner, as measured; without it, the design's scaled by RSCALE and CSCALE.
-
-    CENTRING (model/loop.py: Centring, at the corner, or {band: Centring}) adds the slow path's trim
-    to the curve's frequency. It is held at its preset while cp_en is low, as the logic holds it.
+    CENTRING (model/loop.py: Centring) scales the frequency by the trim code TRIM and puts the
+    comparator's inputs on vctrl; the logic sets TRIM as it sets the band and the pump code.
     """
 
     def __init__(self, curves, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, fref=design.FREF_HZ,
                  filt=None, iu=None, centring=None):
         self.curves = as_curves(curves)
         self.vdd, self.fref = vdd, fref
-        self.filt = filt if filt is not None else design_filter(rscale, cscale)
+        self.centring = checked_centring(centring, self.curves)
+        self.filt = loaded_filter(filt if filt is not None else design_filter(rscale, cscale), self.centring)
         if not (self.filt.r > 0 and self.filt.c1 > 0 and self.filt.c2 > 0):
             raise ValueError("the plant's filter needs a positive R, C1 and C2")
         self.iu = iu if iu is not None else pump_unit(vdd, rscale)
         if not self.iu > 0:
             raise ValueError(f"pump unit current {self.iu} is not positive")
-        self.centring = centring
-        for band in self.curves if centring is not None else ():
-            centring_for(centring, band)
         v1, vmid, v2 = design.presets(vdd)
         self.taps = (vmid, v1, v2, vmid)
 
@@ -103,6 +104,7 @@ class Plant:
         self.pre_en = 1
         self.pre_sel = 0
         self.freq_scale = 1.0
+        self.trim = design.TRIM_PRESET
 
         # A rising cp_en frees the PFD this long after the period's reference edge; at 0 it sees
         # that edge. Released next to an edge, the PFD can take the first pair in the wrong order.
@@ -114,21 +116,17 @@ class Plant:
         self.pfd = 0
         self._running = False
 
-        # centring path, Hz of frequency at fixed vctrl: its integrator and the trim past the reference filter
-        self.integral_hz = 0.0
-        self.trim_hz = 0.0
-
     @property
     def icp(self):
         return self.iu * (8 + self.code)
 
     def frequency(self, volts=None):
         f = self.freq_scale * self.curves[self.band](self.vctrl if volts is None else volts)
-        return f if self.centring is None else f + self.trim_hz
+        return f if self.centring is None else f * self.centring.scale(self.band, self.trim)
 
-    @property
-    def centre_hold(self):
-        return not self.cp_en
+    def comparator(self):
+        """(hi, lo) of the window comparator on vctrl."""
+        return Centring.comparator(self.vctrl, self.vdd)
 
     def set_start_error(self, seconds):
         """Place the divider so that its next edge falls SECONDS after the next reference edge."""
@@ -193,7 +191,7 @@ class Plant:
             self.pfd = 0 if self.pfd < 0 else 1
         release = None if running or not self.cp_en else min(self.release, period)
 
-        edges, t, area = [], 0.0, 0.0
+        edges, t = [], 0.0
         q = f.c1 * self.vz + f.c2 * self.vctrl
         d = self.vctrl - self.vz
         while True:
@@ -202,14 +200,12 @@ class Plant:
             step = self._edge(q, d, i, self.ndiv - self.osc_phase, span)
             if step is None:
                 self.osc_phase += self._phase(q, d, i, span)
-                area += self._area(q, d, i, span)
                 q, d = self._advance(q, d, i, span)
                 t += span
                 if release is None:
                     break
                 running, release = True, None
                 continue
-            area += self._area(q, d, i, step)
             q, d = self._advance(q, d, i, step)
             t += step
             edges.append(t)
@@ -224,35 +220,7 @@ class Plant:
             ct = f.c1 + f.c2
             self.vctrl = (q + f.c1 * d) / ct
             self.vz = (q - f.c2 * d) / ct
-        if self.centring is not None:
-            self._centre(area if not self.pre_en else self.vctrl * period, period)
         return edges
-
-    def _area(self, q, d, i, t):
-        """Integral of vctrl over the first T seconds of a segment (the rail clamp left out)."""
-        if self.centring is None or self.pre_en:
-            return 0.0
-        f = self.filt
-        d_end = i * f.tp / f.c2
-        tail = (d - d_end) * f.tp * -math.expm1(-t / f.tp)
-        return (q * t + i * t * t / 2 + f.c1 * (d_end * t + tail)) / (f.c1 + f.c2)
-
-    def _centre(self, area, period):
-        """Advance the centring path over one period from vctrl's integral AREA (V*s) in it.
-
-        The integrator stops at the range ends (no wind-up past them). The reference filter sees the
-        integrator's mean over the period, and the trim it gives is held through the next period,
-        one period late against a filter pole thousands of periods slow.
-        """
-        path = centring_for(self.centring, self.band)
-        if self.centre_hold:
-            self.integral_hz = self.trim_hz = 0.0
-            return
-        vmid = design.LADDER_FRACTIONS["vmid"] * self.vdd + path.offset
-        start = self.integral_hz
-        self.integral_hz = min(max(start + path.rate * (area - vmid * period), path.low_hz), path.high_hz)
-        mean = 0.5 * (start + self.integral_hz)
-        self.trim_hz = mean + (self.trim_hz - mean) * math.exp(-period / path.tf)
 
     def _advance(self, q, d, i, t):
         if self.pre_en:
@@ -359,8 +327,8 @@ def loop_point(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=Non
         raise ValueError(f"pump unit current {iu} is not positive")
     icp = iu * (8 + cal.code)
     kvco = kvco_at(curve, v_lock)
-    filt = filt if filt is not None else design_filter(rscale, cscale)
-    loop = Loop(icp, kvco, n, filt, fref, centring=centring_for(centring, cal.band))
+    filt = loaded_filter(filt if filt is not None else design_filter(rscale, cscale), checked_centring(centring, curves))
+    loop = Loop(icp, kvco, n, filt, fref)
     return LoopPoint(n, cal, icp, kvco, v_lock, loop, loop.crossover_hz(), loop.bandwidth_hz(),
                      loop.phase_margin_deg(), loop.slow_time_constant())
 
@@ -396,14 +364,14 @@ def window_points(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=
     if not iu > 0:
         raise ValueError(f"pump unit current {iu} is not positive")
     icp = iu * (8 + cal.code)
-    filt = filt if filt is not None else design_filter(rscale, cscale)
+    filt = loaded_filter(filt if filt is not None else design_filter(rscale, cscale), checked_centring(centring, curves))
     v1, _, v2 = design.presets(vdd)
     out = {}
     for end, volts in (("low", v1), ("high", v2)):
         kvco = local_gain(curves[cal.band], volts)
         if not kvco > 0:
             raise ValueError(f"band {cal.band} does not rise at {volts:.4f} V")
-        loop = Loop(icp, kvco, n, filt, fref, centring=centring_for(centring, cal.band))
+        loop = Loop(icp, kvco, n, filt, fref)
         out[end] = LoopPoint(n, cal, icp, kvco, volts, loop, loop.crossover_hz(), loop.bandwidth_hz(),
                              loop.phase_margin_deg(), loop.slow_time_constant())
     return out
@@ -437,6 +405,9 @@ class NoiseSources:
     temperature_c: float = 25.0
 
 
+# The centring path is no source. Its comparator is unclocked and reaches the loop only through the
+# logic's decision, and its trim is static between steps (none at all while vctrl rests inside the
+# comparator's thresholds); the trim DAC's resistors belong to the V-to-I's reference and its noise.
 SOURCES = ("ring", "vtoi", "pump", "filter", "reference", "divider")
 
 
@@ -506,8 +477,7 @@ def phase_noise(loop, sources, f_out=None, f_low=10e3, f_high=100e6, points=2000
     gain = loop.open_loop(f)
     error = 1 / (1 + gain)                         # oscillator-side sources
     closed = gain / (1 + gain)                     # reference-side sources, before the N
-    to_phase = 2 * math.pi * loop.kv / s           # rad per volt inside the V-to-I
-    at_vctrl = to_phase * loop.tuning(f)           # rad per volt on vctrl, which the centring path also senses
+    to_phase = 2 * math.pi * loop.kv / s           # rad per volt at vctrl
     filt = loop.filt
     ct = filt.c1 + filt.c2
 
@@ -517,14 +487,14 @@ def phase_noise(loop, sources, f_out=None, f_low=10e3, f_high=100e6, points=2000
     out["vtoi"] = s_v * np.abs(to_phase * error) ** 2
     s_r = 4 * BOLTZMANN * (sources.temperature_c + 273.15) * filt.r
     resistor_to_vctrl = (filt.c1 / ct) / (1 + s * filt.tp)
-    out["filter"] = s_r * np.abs(resistor_to_vctrl * at_vctrl * error) ** 2
+    out["filter"] = s_r * np.abs(resistor_to_vctrl * to_phase * error) ** 2
 
     # pump: gated by its on-time in lock
     duty = sources.pump_on_time * loop.fref
     if not 0 <= duty <= 1:
         raise ValueError("the pump's on-time must lie within a reference period")
     s_i = duty * (sources.pump_white + sources.pump_flicker / f)
-    out["pump"] = s_i * np.abs(filt.z(s) * at_vctrl * error) ** 2
+    out["pump"] = s_i * np.abs(filt.z(s) * to_phase * error) ** 2
 
     # reference and divider
     for name, floor in (("reference", sources.reference_dbc), ("divider", sources.divider_dbc)):
@@ -568,6 +538,39 @@ class LockDetector:
         elif abs(departure) > design.LOL_THRESHOLD:
             self.locked, self.lost = False, True
         return self.locked
+
+
+class TrimLogic:
+    """The logic's trim: held at its preset while the loop is not running; in lock, one step from
+    the comparator's outputs at the end of each trim period. A step past either end of the code is
+    a range end, which the sequencer takes as a loss of lock."""
+
+    def __init__(self, centring):
+        self.path = centring
+        self.code = centring.preset
+        self.cycle = 0
+        self.range_end = False
+
+    def decide(self, hi, lo):
+        move = Centring.direction(hi, lo)
+        self.range_end = move != 0 and not 0 <= self.code + move <= self.path.top
+        if not self.range_end:
+            self.code += move
+        return move
+
+    def step(self, running, locked, hi, lo):
+        """One reference cycle; the code."""
+        self.range_end = False
+        if not running:
+            self.code, self.cycle = self.path.preset, 0
+        elif not locked:
+            self.cycle = 0
+        else:
+            self.cycle += 1
+            if self.cycle == self.path.period_cycles:
+                self.cycle = 0
+                self.decide(hi, lo)
+        return self.code
 
 
 # cp_en is registered on the reference's rising edge, so the PFD leaves reset just after that edge
@@ -646,7 +649,7 @@ def slowest(runs):
 def preset_plant(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
                  release=RELEASE_AFTER_EDGE, filt=None, centring=None):
     """The plant at the end of calibration, held at the preset tap nearest the interpolated lock
-    voltage with the pump off and the centring path at its preset: (plant, calibration, tap)."""
+    voltage with the pump off and the trim at its preset: (plant, calibration, tap)."""
     curves = as_curves(curves)
     cal = calibrate(curves, n, vdd, fref)
     tap = design.nearest_tap(cal.v_lock, vdd)
@@ -666,7 +669,7 @@ def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None
 
     START_ERROR_S None runs each of START_ERRORS and returns the slowest. START_VOLTS puts
     vctrl and C1's node there in place of the tap (design review R7: vdd). FILT and CENTRING as the
-    plant takes them; the centring path is held through calibration and released with the pump.
+    plant takes them; the trim first steps a whole trim period after lock, past the end of the run.
     """
     if start_error_s is None:
         runs = [lock_time(curves, n, vdd, rscale, cscale, iu, fref, e / fref, start_volts, max_cycles, release, filt,
@@ -693,6 +696,68 @@ def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None
 def lock_times(curves, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
                ratios=range(design.N_MIN, design.N_MAX + 1), **options):
     return {n: lock_time(curves, n, vdd, rscale, cscale, iu, fref, **options) for n in ratios}
+
+
+# One trim step in lock
+
+TRIM_LEAD_PERIODS = 200         # from the release to the step: the loop settled from a 10 ps start
+TRIM_STEP_PERIODS = 400         # after the step: 1.6 us, over 20 of the fast loop's slowest time constants
+
+
+@dataclass
+class TrimStep:
+    move: int
+    phase_s: float          # largest |fb - ref| after the step
+    excursion_v: float      # vctrl's largest move from its value before the step
+    settled_v: float        # vctrl's move at the end, the lock voltage's
+    overshoot_v: float      # vctrl past its settled move, in that move's direction
+    departure: int          # largest move of the lock detector's difference from its value at the step
+    lost: bool
+
+
+def trim_step(curves, n, centring, move=1, trim=None, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None,
+              fref=design.FREF_HZ, filt=None, freq_scale=1.0, periods=TRIM_STEP_PERIODS):
+    """The trim moved by MOVE codes from TRIM (the preset by default) at a reference edge, the loop
+    locked with band and code from calibration at the corner: the step's disturbance."""
+    if move not in (-1, 1):
+        raise ValueError("the logic steps the trim by one code")
+    plant, cal, _ = preset_plant(curves, n, vdd, rscale, cscale, iu, fref, filt=filt, centring=centring)
+    if plant.centring is None:
+        raise ValueError("a trim step needs the centring path")
+    plant.trim = plant.centring.preset if trim is None else trim
+    plant.freq_scale = freq_scale
+    plant.centring.scale(cal.band, plant.trim + move)
+    v_lock = lock_voltage(plant.curves[cal.band], n * fref / (freq_scale * plant.centring.scale(cal.band, plant.trim)))
+    if v_lock is None:
+        raise ValueError(f"band {cal.band} does not reach {n * fref / 1e9:.3f} GHz at trim {plant.trim}")
+    plant.pre_en = 0
+    plant.vctrl = plant.vz = v_lock
+    plant.set_start_error(10e-12)
+    plant.cp_en = 1
+
+    period = 1 / fref
+    detector = LockDetector()
+    fb_times, volts, departure = [], [], 0
+    for k in range(TRIM_LEAD_PERIODS + periods):
+        if k == TRIM_LEAD_PERIODS:
+            anchor, v_before = detector.difference, plant.vctrl
+            plant.trim += move
+        volts.append(plant.vctrl)
+        edges = plant.period()
+        fb_times.extend(k * period + t for t in edges)
+        detector.step(len(edges))
+        if k >= TRIM_LEAD_PERIODS:
+            departure = max(departure, abs(detector.difference - anchor))
+    volts.append(plant.vctrl)
+
+    errors = edge_errors(period * np.arange(len(volts) - 1), fb_times)[TRIM_LEAD_PERIODS:]
+    moves = np.array(volts[TRIM_LEAD_PERIODS:]) - v_before
+    settled = float(moves[-1])
+    sign = 1.0 if settled >= 0 else -1.0
+    lost = bool(np.any(np.isnan(errors))) or departure > design.LOL_THRESHOLD
+    return TrimStep(move, float(np.nanmax(np.abs(errors))) if not np.all(np.isnan(errors)) else math.inf,
+                    float(np.max(np.abs(moves))), settled, max(0.0, float(np.max(sign * moves)) - abs(settled)),
+                    departure, lost)
 
 
 # From a given start, for the comparison with the transistor loop
@@ -768,7 +833,7 @@ def corner_figures(curves, sources, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1
                    fref=design.FREF_HZ, ratios=range(design.N_MIN, design.N_MAX + 1), filt=None, centring=None):
     """Loop figures, lock times and phase noise of one corner; every noise source must be given.
     FILT is the corner's measured filter; without it, the design's scaled by RSCALE and CSCALE.
-    CENTRING is the path at the corner (model/loop.py: Centring, or {band: Centring}), or None."""
+    CENTRING (model/loop.py: Centring) puts the comparator's inputs on vctrl, or None."""
     missing = missing_sources(sources)
     if missing:
         raise ValueError("phase noise needs every source: missing " + ", ".join(missing))
