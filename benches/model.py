@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import loop, ngrun, vco, vtoi_start  # noqa: E402
-from model import design, measure, pll  # noqa: E402
+from model import design, drift, measure, pll  # noqa: E402
+from model.loop import TRIM_STEP_HIGH, TRIM_STEP_LOW, Centring  # noqa: E402
 
 WORKERS = 2                     # ngspice runs at once
 RATIOS = range(design.N_MIN, design.N_MAX + 1)
@@ -463,10 +464,8 @@ def report(m, corner):
     """The model at the corner on the measured parameters: (name, value) in print order, and the phase noise."""
     sources, node = noise_sources(m, corner)
     iu = m["icp"] / (8 + m["code"])
-    # The centring path's gains and range are not measured at the corner yet, so the model runs
-    # without it. Its Centring (model/loop.py) enters here, as corner_figures' and window_points' centring.
     figures = pll.corner_figures(m["curves"], sources, corner["vdd"], corner["rscale"], corner["cscale"], iu,
-                                 filt=m["filter"])
+                                 filt=m["filter"], centring=CENTRING)
     out = []
     for n in RATIOS:
         out.append(("bw_mhz", figures.loop[n].bw_hz / 1e6))
@@ -475,7 +474,7 @@ def report(m, corner):
 
     # lock forced at V1 and V2
     ends = {n: pll.window_points(m["curves"], n, corner["vdd"], corner["rscale"], corner["cscale"], iu,
-                                 filt=m["filter"]) for n in RATIOS}
+                                 filt=m["filter"], centring=CENTRING) for n in RATIOS}
     for end in ("low", "high"):
         out += [(f"bw_window_{end}_mhz", ends[n][end].bw_hz / 1e6) for n in RATIOS]
     for end in ("low", "high"):
@@ -528,6 +527,85 @@ def report(m, corner):
             ("pump_on_ps", m["on_time"] * 1e12), ("divider_edge_jitter_fs", m["divider_sigma"] * 1e15),
             ("divider_dbc_hz", sources.divider_dbc), ("reference_dbc_hz", sources.reference_dbc)]
     return out, noise
+
+
+# The centring path and the ramps after calibration
+
+# The trim's step is the plan's estimate, not yet measured: the path runs at both of its ends. Its
+# comparator's inputs on vctrl enter every loop figure.
+CENTRING = Centring(TRIM_STEP_LOW)
+CENTRING_STEPS = {"low": Centring(TRIM_STEP_LOW), "high": Centring(TRIM_STEP_HIGH)}
+PUSHING_RECORD = ROOT / "records" / "pushing.toml"
+TEMPERATURE_FLOOR = 1e-4        # |ln f| moved at least this far by 65 K or more, or the deck's .temp did not take
+
+
+def temperature_tuning(head, corner, folder, curves):
+    """Each band at Vmid at the temperature range's ends, the corner's supply, with the corner's own
+    Vmid point: {band: {C: Hz}}."""
+    vdd, temp = corner["vdd"], corner["temp"]
+    vmid = design.presets(vdd)[1]
+    out = {band: {temp: hz[1]} for band, (_, hz) in curves.items()}
+    ends = [t for t in drift.TEMPERATURE_ENDS if t != temp]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        heads = {t: [*head, f".temp {t:g}"] for t in ends}
+        ics = {t: pool.submit(vtoi_start.filter_ic, heads[t], folder / f"filter_op_{t:g}C") for t in ends}
+        jobs = {(band, t): pool.submit(tune, heads[t], ics[t].result(), vdd, band, vmid, folder / f"tune_b{band}_{t:g}C")
+                for t in ends for band in curves}
+        for (band, t), job in jobs.items():
+            out[band][t] = job.result()
+    for t in ends:
+        if all(abs(np.log(out[band][t] / out[band][temp])) < TEMPERATURE_FLOOR for band in curves):
+            raise measure.MeasurementError(f"no band moved at {t:g} C: the deck's temperature did not take")
+    return out
+
+
+def centring_report(m, corner, temperatures, folder):
+    """The trim's step in lock, its rate against the crossover, and both ramps with the path at each
+    end of its step and without it: (name, value) in print order."""
+    vdd, temp = corner["vdd"], corner["temp"]
+    iu = m["icp"] / (8 + m["code"])
+    options = dict(rscale=corner["rscale"], cscale=corner["cscale"], iu=iu, filt=m["filter"])
+    sensitivity = drift.Drift(drift.supply_sensitivity(PUSHING_RECORD.read_text(), corner["name"], vdd, temp),
+                              drift.temperature_table(temperatures, temp))
+    curves = {band: drift.window_curve(curve, vdd) for band, curve in m["curves"].items()}
+
+    out, summary = [], {}
+    crossover = min(min(point.crossover_hz for point in pll.window_points(m["curves"], n, vdd, centring=CENTRING,
+                                                                          **options).values())
+                        for n in RATIOS)
+    out.append(("centre_crossover_over_steps", crossover / CENTRING.steps_per_second()))
+    steps = [drift.worse_step([pll.trim_step(curves, n, CENTRING_STEPS["high"], move, vdd=vdd, **options)
+                               for move in (1, -1)]) for n in RATIOS]
+    step = drift.worse_step(steps)
+    dead_band = np.diff(design.centre_thresholds(vdd))[0]
+    out += [("centre_step_phase_ps", step.phase_s * 1e12), ("centre_step_departure", step.departure),
+            ("centre_step_vctrl_mv", max(s.excursion_v for s in steps) * 1e3),
+            ("centre_step_over_dead_band", max(abs(s.settled_v) for s in steps) / dead_band)]
+
+    for name, path in (("without_path", None), *CENTRING_STEPS.items()):
+        figures = drift.ramp_figures(curves, sensitivity, vdd, temp, path, RATIOS, **options)
+        summary[name] = {f"{ramp}_{n}": {"lost": case.lost, "lost_at": case.lost_at, "distance_v": case.distance_v,
+                                          "trim": [case.trim_low, case.trim_high], "steps": case.steps}
+                         for (ramp, n), case in figures["cases"].items()}
+        if path is None:
+            out += [("ramp_losses_without_path", figures["losses"]),
+                    ("ramp_supply_distance_without_path_mv", figures["supply_v"] * 1e3),
+                    ("ramp_temperature_distance_without_path_mv", figures["temperature_v"] * 1e3)]
+            continue
+        out += [("ramp_losses", figures["losses"]),
+                ("ramp_distance_mv", min(figures["supply_v"], figures["temperature_v"]) * 1e3),
+                (f"ramp_supply_distance_{name}_step_mv", figures["supply_v"] * 1e3),
+                (f"ramp_temperature_distance_{name}_step_mv", figures["temperature_v"] * 1e3),
+                (f"ramp_trim_lowest_{name}_step", figures["trim_low"]),
+                (f"ramp_trim_highest_{name}_step", figures["trim_high"]),
+                (f"ramp_drift_over_slew_{name}_step", figures["drift_over_slew"])]
+    names = dict(zip(drift.TEMPERATURE_ENDS, ("cold", "hot")))
+    for band in sorted(temperatures):
+        out += [(f"dlnf_dvdd_b{band}_per_v", sensitivity.supply[band]),
+                *((f"f_b{band}_{names[t]}_over_corner", np.exp(value))
+                  for t, value in zip(*sensitivity.temperature[band]) if t != temp)]
+    (folder / "ramps.json").write_text(json.dumps(summary, indent=1))
+    return out
 
 
 LABELS = {"ring": "ring devices", "vtoi": "V-to-I and bias chain", "pump": "pump", "filter": "filter resistor",
@@ -599,6 +677,8 @@ def main(argv):
         else:
             measured = analyse(head, corner, folder, simulate(head, corner, folder))
             figures, noise = report(measured, corner)
+            figures += centring_report(measured, corner, temperature_tuning(head, corner, folder, measured["curves"]),
+                                       folder)
             (folder / "phase_noise.json").write_text(json.dumps(
                 {"corner": corner["name"], "note": "estimate from simulated sensitivities and device noise (model)",
                  **noise.to_json()}))

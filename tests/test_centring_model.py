@@ -313,3 +313,59 @@ def test_a_garbled_ramp_is_refused(ramp):
 def test_a_loop_that_cannot_lock_at_the_corner_fails():
     with pytest.raises(ValueError):
         drift.ramp_case(straight(), 18, constant(0.5), AT_CORNER, centring=PLAN)
+
+
+# the model bench's centring part
+
+def bench_inputs(vdd=0.70):
+    taps = list(design.presets(vdd))
+    curves = {b: (taps, [c(v) for v in taps]) for b, c in pll.as_curves(geometric_bands(vdd=vdd)).items()}
+    return {"curves": curves, "icp": 40e-6, "code": 3, "filter": pll.design_filter()}
+
+
+def test_the_bench_prints_the_path_s_figures_from_the_record_and_the_temperature_points(monkeypatch, tmp_path):
+    from benches import model as bench
+    monkeypatch.setattr(bench, "RATIOS", (18,))
+    m = bench_inputs()
+    temperatures = {b: {25.0: hz[1], -40.0: 1.05 * hz[1], 125.0: 0.93 * hz[1]} for b, (_, hz) in m["curves"].items()}
+    corner = {"name": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    figures = dict(bench.centring_report(m, corner, temperatures, tmp_path))
+    assert figures["dlnf_dvdd_b0_per_v"] == pytest.approx(1.84515)
+    assert figures["f_b3_cold_over_corner"] == pytest.approx(1.05) and figures["f_b3_hot_over_corner"] == pytest.approx(0.93)
+    assert figures["ramp_losses"] == 0 and figures["ramp_distance_mv"] > 60
+    assert figures["centre_crossover_over_steps"] >= 300
+    assert 0 < figures["centre_step_over_dead_band"] < 0.25 and figures["centre_step_departure"] <= 2
+    assert (tmp_path / "ramps.json").is_file()
+
+    # a corner that the pushing record does not hold
+    with pytest.raises(ValueError):
+        bench.centring_report(m, dict(corner, vdd=0.72), temperatures, tmp_path)
+    with pytest.raises(ValueError):
+        bench.centring_report(m, corner, {b: {-40.0: 1.0e9, 125.0: 0.9e9} for b in m["curves"]}, tmp_path)
+
+
+def test_the_temperature_points_fail_when_the_deck_s_temperature_does_not_take(monkeypatch, tmp_path):
+    from benches import model as bench
+    m = bench_inputs()
+    monkeypatch.setattr(bench.vtoi_start, "filter_ic", lambda head, folder: "* ic")
+    seen = []
+
+    def tune(head, ic, vdd, band, volts, folder):
+        seen.append(head[-1])
+        shift = {".temp -40": 1.05, ".temp 125": 0.93}[head[-1]]
+        return m["curves"][band][1][1] * shift
+
+    monkeypatch.setattr(bench, "tune", tune)
+    corner = {"name": "tt", "vdd": 0.7, "temp": 25.0}
+    points = bench.temperature_tuning(["* head"], corner, tmp_path, m["curves"])
+    assert points[2][-40.0] == pytest.approx(1.05 * m["curves"][2][1][1]) and len(seen) == 16
+    assert points[2][25.0] == m["curves"][2][1][1]
+
+    # the ss corner sits at 125 C: only -40 C is run
+    seen.clear()
+    bench.temperature_tuning(["* head"], dict(corner, temp=125.0), tmp_path, m["curves"])
+    assert set(seen) == {".temp -40"} and len(seen) == 8
+
+    monkeypatch.setattr(bench, "tune", lambda head, ic, vdd, band, volts, folder: m["curves"][band][1][1])
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.temperature_tuning(["* head"], corner, tmp_path, m["curves"])
