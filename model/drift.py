@@ -178,10 +178,11 @@ def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centrin
     code runs at N*fref: the loop follows a drift over a trim period (65.5 us) with a phase error of
     femtoseconds. At the end of each period the logic steps the trim from the comparator's outputs
     on that voltage, and each step disturbs the loop as trim_step gives it at the corner's lock
-    point. A lock voltage outside the curve's span is a loss of lock, because the model's oscillator
-    tunes no further than the window where the pump holds its currents; so is the trim's range end,
-    and a step that moves the lock detector's difference past its threshold. A loss of lock ends
-    the case, with the trim back at its preset.
+    point, taken as a step (the V-to-I's reference filter, 20 to 25 us, spreads it in the circuit).
+    A lock voltage past the control window's edge at the present supply, or past the curve, counts
+    as a loss of lock: the model takes no tuning where the pump no longer holds its currents. So do
+    the trim's range end and a step that moves the lock detector's difference past its threshold.
+    A loss of lock ends the case, with the trim back at its preset.
     """
     times, supplies, temps = _checked_ramp(ramp, vdd, temp)
     curves = pll.as_curves(curves)
@@ -192,7 +193,6 @@ def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centrin
     plant.freq_scale = drift.scale(band, 0.0, temp)
     path = plant.centring
     trim = pll.TrimLogic(path) if path is not None else None
-    reach = (max(curve.volts[0], 0.0), curve.volts[-1])
 
     # release and lock at the corner
     period = 1 / fref
@@ -221,13 +221,14 @@ def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centrin
     v = float(volts[-1])
 
     def lock_at(t, code):
-        """vctrl in lock at T with the trim at CODE (None out of the tuning's reach), the supply, the
-        temperature and ln f's drift at a fixed vctrl."""
+        """vctrl in lock at T with the trim at CODE (None past the window or the curve), the supply,
+        the temperature and ln f's drift at a fixed vctrl."""
         supply, temperature = corner_at(t)
         drifted = math.log(drift.scale(band, supply - vdd, temperature))
         trimmed = path.scale(band, code) if path is not None else 1.0
         volts = pll.lock_voltage(curve, n * fref / (math.exp(drifted) * trimmed))
-        inside = volts is not None and reach[0] <= volts <= min(reach[1], supply)
+        low, high = design.window(supply)
+        inside = volts is not None and max(low, curve.volts[0]) <= volts <= min(high, curve.volts[-1])
         return (volts if inside else None), supply, temperature, drifted
 
     def judge(t, volts, supply, temperature):
@@ -245,7 +246,7 @@ def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centrin
             fastest = max(fastest, abs(drifted - last) / trim_period)
         last = drifted
         if volts is None:
-            lost_at = (t, supply, temperature, "the tuning's reach")
+            lost_at = (t, supply, temperature, "the window's edge")
             break
         judge(t, volts, supply, temperature)
         if v_settled is None and t >= start:
@@ -271,7 +272,7 @@ def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centrin
             break
         after, *_ = lock_at(t, code)
         if after is None:
-            lost_at = (t, supply, temperature, "the tuning's reach")
+            lost_at = (t, supply, temperature, "the window's edge")
             break
         judge(t, after + math.copysign(step.overshoot_v, after - volts), supply, temperature)
         v = after

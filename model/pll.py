@@ -718,7 +718,8 @@ class TrimStep:
 def trim_step(curves, n, centring, move=1, trim=None, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None,
               fref=design.FREF_HZ, filt=None, freq_scale=1.0, periods=TRIM_STEP_PERIODS):
     """The trim moved by MOVE codes from TRIM (the preset by default) at a reference edge, the loop
-    locked with band and code from calibration at the corner: the step's disturbance."""
+    locked with band and code from calibration at the corner: the step's disturbance. The frequency
+    steps at once; in the circuit the V-to-I's reference filter spreads it over 20 to 25 us."""
     if move not in (-1, 1):
         raise ValueError("the logic steps the trim by one code")
     plant, cal, _ = preset_plant(curves, n, vdd, rscale, cscale, iu, fref, filt=filt, centring=centring)

@@ -195,13 +195,22 @@ def test_a_constant_drift_settles_the_trim_at_the_code_computed_by_hand():
 def test_a_wrong_sign_loses_lock(monkeypatch):
     monkeypatch.setattr(Centring, "direction", staticmethod(lambda hi, lo: int(bool(lo) and not hi) - int(bool(hi) and not lo)))
     case = drift.ramp_case(straight(), 18, constant(0.96), AT_CORNER, centring=PLAN, settle_periods=32)
-    assert case.lost and case.lost_at[3] == "the tuning's reach"
+    assert case.lost and case.lost_at[3] == "the window's edge"
 
 
 def test_the_range_end_is_a_loss_of_lock():
     # lock at 0.44 + (1/0.6 - 1)/10 = 0.507 V; back to 0.46 V needs 78 codes up, past 127
     case = drift.ramp_case(straight(10.0), 18, constant(0.6), AT_CORNER, centring=PLAN, settle_periods=96)
     assert case.lost and case.lost_at[3] == "the trim's range end" and case.trim_high == 127
+
+
+def test_a_lock_past_the_window_s_edge_is_a_loss_where_the_curve_still_reaches():
+    # lock at 0.44 + (1/0.9 - 1) = 0.551 V, past the window's 0.54 V top; the curve runs to 0.70 V
+    wide = {0: ([0.20, 0.70], [TARGET * (1 + (v - 0.44)) for v in (0.20, 0.70)])}
+    case = drift.ramp_case(wide, 18, constant(0.9), AT_CORNER, centring=None, settle_periods=4)
+    assert case.lost and case.lost_at[3] == "the window's edge" and case.lost_at[0] == pytest.approx(16384 * TREF)
+    held = drift.ramp_case(wide, 18, constant(0.94), AT_CORNER, centring=None, settle_periods=4)
+    assert not held.lost and held.v_end == pytest.approx(1 / 0.94 - 1 + 0.44, rel=1e-6)
 
 
 def test_a_comparator_with_both_outputs_high_holds_the_trim(monkeypatch):
@@ -224,7 +233,7 @@ def sensitive(bands):
 def test_without_the_path_a_supply_ramp_loses_lock_and_with_it_the_lock_holds_near_vmid():
     curves = geometric_bands()
     without = drift.ramp_case(curves, 15, sensitive(curves), drift.supply_ramp(0.70, 25.0), centring=None)
-    assert without.lost and without.lost_at[3] == "the tuning's reach" and without.lost_at[1] > 0.72
+    assert without.lost and without.lost_at[3] == "the window's edge" and without.lost_at[1] > 0.72
     held = drift.ramp_case(curves, 15, sensitive(curves), drift.supply_ramp(0.70, 25.0), centring=PLAN)
     assert not held.lost and held.steps > 20
     # the window is 0.34..0.54 V at 0.70 V and the thresholds 0.42..0.46 V, so about 80 mV remain, less a step
