@@ -370,6 +370,21 @@ cycle. The swaps that broke the whole loop are below.
   gave bandwidth 12.73 to 13.30 MHz, margin 10.66 to 10.93 deg and jitter 6.53 ps: the bandwidth,
   margin and jitter rows all fail.
 
+- **The model's centring path was a form that the design does not have.** The model carried an
+  integrating path (a transconductor into a capacitor, then the reference filter's pole) in the
+  loop's transfer, the noise transfers and the plant, while the design holds a window comparator on
+  vctrl (42/70 and 46/70 of vdd) and a 7-bit trim that the logic steps by one code every 16384
+  reference cycles in lock. Cause: the model followed the plan's first form, which the design
+  review ("Review of the built specification", D1) replaced. Fix: the model's path is the
+  comparator and the stepped trim. The fast loop's transfer keeps no integrator and takes only the
+  comparator's input capacitance on C2, and each step is a frequency step at a fixed vctrl whose
+  disturbance the model bench prints. At tt (model bench, commit 661bb81, schematic tuning and
+  temperature points, the pushing record's supply drift) the supply and temperature ramps lose lock
+  in 7 of 14 cases without the path (N = 13, 15 and 17 after 11 to 29 mV of supply fall, N = 18 at
+  0.726 V, N = 12, 16 and 18 between 85 and 122 C), counted with the window's edge at the present
+  supply (commit 571e4a1, recomputed from that run's records). With the path none is lost, the lock
+  voltage keeps 76 mV from the window's edge and the trim stays within codes 37 to 95.
+
 ## Logic
 
 - **Register write lost just after reset.** The logic bench's first out-of-band run released the
