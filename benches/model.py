@@ -540,21 +540,22 @@ TEMPERATURE_FLOOR = 1e-4        # |ln f| moved at least this far by 65 K or more
 
 
 def temperature_tuning(head, corner, folder, curves):
-    """Each band at Vmid at the temperature range's ends, the corner's supply, with the corner's own
-    Vmid point: {band: {C: Hz}}."""
+    """Each band that calibration picks for N = 12 to 18 at Vmid at the temperature range's ends,
+    the corner's supply, with the corner's own Vmid point: {band: {C: Hz}}."""
     vdd, temp = corner["vdd"], corner["temp"]
     vmid = design.presets(vdd)[1]
-    out = {band: {temp: hz[1]} for band, (_, hz) in curves.items()}
+    bands = sorted({pll.calibrate(curves, n, vdd).band for n in RATIOS})
+    out = {band: {temp: curves[band][1][1]} for band in bands}
     ends = [t for t in drift.TEMPERATURE_ENDS if t != temp]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         heads = {t: [*head, f".temp {t:g}"] for t in ends}
         ics = {t: pool.submit(vtoi_start.filter_ic, heads[t], folder / f"filter_op_{t:g}C") for t in ends}
         jobs = {(band, t): pool.submit(tune, heads[t], ics[t].result(), vdd, band, vmid, folder / f"tune_b{band}_{t:g}C")
-                for t in ends for band in curves}
+                for t in ends for band in bands}
         for (band, t), job in jobs.items():
             out[band][t] = job.result()
     for t in ends:
-        if all(abs(np.log(out[band][t] / out[band][temp])) < TEMPERATURE_FLOOR for band in curves):
+        if all(abs(np.log(out[band][t] / out[band][temp])) < TEMPERATURE_FLOOR for band in bands):
             raise measure.MeasurementError(f"no band moved at {t:g} C: the deck's temperature did not take")
     return out
 

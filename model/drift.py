@@ -12,9 +12,9 @@ from model.loop import Centring
 SUPPLY_ENDS = (0.665, 0.735)            # V
 TEMPERATURE_ENDS = (-40.0, 125.0)       # C
 
-# One end of a range to the other: 70 mV or 165 K a second, faster than a die's temperature can
-# move and far under the trim's slew (0.5 % of f a step at 15.3 k steps a second)
-RAMP_S = 1.0
+# One end of a range to the other: faster than a die's supply or temperature drifts, and still
+# under a hundredth of the trim's slew (0.5 % of f a step at 15.3 k steps a second)
+RAMP_S = 0.2
 
 START_ERROR = 0.2                       # of a reference period, at the release
 ACQUIRE_CYCLES = 2048                   # the logic's restart when no lock comes within this

@@ -238,7 +238,7 @@ def test_without_the_path_a_supply_ramp_loses_lock_and_with_it_the_lock_holds_ne
     assert not held.lost and held.steps > 20
     # the window is 0.34..0.54 V at 0.70 V and the thresholds 0.42..0.46 V, so about 80 mV remain, less a step
     assert 0.070 < held.distance_v <= 0.080
-    assert held.drift_over_slew == pytest.approx(1.8 * 0.07 / (0.005 * 250e6 / 16384), rel=1e-3)
+    assert held.drift_over_slew == pytest.approx(1.8 * 0.07 / drift.RAMP_S / (0.005 * 250e6 / 16384), rel=1e-3)
 
 
 def test_ramp_figures_take_the_nearest_edge_and_count_losses_in_either_order(monkeypatch):
@@ -366,14 +366,16 @@ def test_the_temperature_points_fail_when_the_deck_s_temperature_does_not_take(m
 
     monkeypatch.setattr(bench, "tune", tune)
     corner = {"name": "tt", "vdd": 0.7, "temp": 25.0}
+    bands = {pll.calibrate(m["curves"], n, 0.7).band for n in bench.RATIOS}
     points = bench.temperature_tuning(["* head"], corner, tmp_path, m["curves"])
-    assert points[2][-40.0] == pytest.approx(1.05 * m["curves"][2][1][1]) and len(seen) == 16
-    assert points[2][25.0] == m["curves"][2][1][1]
+    assert set(points) == bands and len(bands) >= 3 and len(seen) == 2 * len(bands)
+    assert points[3][-40.0] == pytest.approx(1.05 * m["curves"][3][1][1])
+    assert points[3][125.0] == pytest.approx(0.93 * m["curves"][3][1][1]) and points[3][25.0] == m["curves"][3][1][1]
 
     # the ss corner sits at 125 C: only -40 C is run
     seen.clear()
     bench.temperature_tuning(["* head"], dict(corner, temp=125.0), tmp_path, m["curves"])
-    assert set(seen) == {".temp -40"} and len(seen) == 8
+    assert set(seen) == {".temp -40"} and len(seen) == len(bands)
 
     monkeypatch.setattr(bench, "tune", lambda head, ic, vdd, band, volts, folder: m["curves"][band][1][1])
     with pytest.raises(bench.measure.MeasurementError):
