@@ -43,11 +43,14 @@ TEN_CYCLE_ERROR = 0.2e-9  # its start error
 # cell's p input: the models' gate-tunneling current (igcmod) on that gate; a copy of the FF cards
 # with igcmod = 0 ran the same deck at 2 ps. So cold runs take 1.5 ps.
 STEP_WARM, STEP_COLD = 2e-12, 1.5e-12
-# The settling run's oscillator carries phase, not a 4.5 GHz wave: at 3 ps, 0.49 s per ns against
-# 0.8 with the wave (tt and ff). Longer steps stop after the release ("timestep too small" at an fb
-# edge that the logic samples): 10 ps at tt, 5 ps at ff; the wave stand-in stopped at 8 ps.
-STEP_STANDINS = 3e-12
-STEP_PRERUN = 10e-12      # before the release (no PFD, no pump) 10 ps ran through at ff
+# The settling run's largest step. Its oscillator carries phase, not a 4.5 GHz wave, so between edges
+# nothing moves faster than the filter; at each edge the step control shrinks the step, once
+# CHARGE_TOL lets it see the femtofarad nodes of the PFD, the pump's switches and the kit's
+# inverters, and the divider stand-in's observer shows it fb's edges. Without them a step longer
+# than about 5 ps could land inside an fb edge, and Newton never recovered at the PFD.
+STEP_STANDINS = 50e-12
+STEP_PRERUN = STEP_STANDINS
+CHARGE_TOL = 1e-16        # C; ngspice's 1e-14 is over the charge that a 0.15 fF node swings
 PHASE_STANDINS = ("ring", "d2s", "divider")    # their phase-domain stand-ins in the settling run
 
 # The logic in the settling run: klockring_ctrl in Icarus through d_cosim, loaded once after reset
@@ -553,6 +556,7 @@ def logic_deck(includes, vdd, ndiv, cal, ref_delay, t_stop, step, bias, params, 
         f"* klockring settling run: klockring_ctrl in Icarus, stand-ins for {', '.join(OSCILLATOR)}",
         *includes, f'.include "{ROOT / "benches/standins.spice"}"', params,
         ".option klu",
+        f".option chgtol={CHARGE_TOL:g}",
         top, kit_cell(GATE),
         "Vdd vdd 0 {vdd}",
         f"Vref ref_s 0 PULSE(0 {vdd} {ref_delay:.6g} {ref_edge:.3g} {ref_edge:.3g} {TREF / 2 - ref_edge:.6g} {TREF:.6g})",

@@ -57,6 +57,10 @@ B1 out vss V = v(inp) - v(inn)
 * fb low at phase 0; the edge takes about 35 ps (10 to 90 %) at 250 MHz
 .subckt divider_phase_standin vdd vss clk p0 p1 p2 p3 p4 fb
 B1 fb vss V = 0.5 * v(vdd) * (1 - tanh(40 * cos(2 * pi * v(clk) / sb_ndiv)))
+* step-control observer, read by nothing: 1 at each fb edge, 0 between; its charge lets the step
+* control see an edge coming, which fb's femtofarads do not
+Bseen seen vss V = 1 - pow(tanh(40 * cos(2 * pi * v(clk) / sb_ndiv)), 2)
+Cseen seen vss 1p
 .ends divider_phase_standin
 
 * Comparators and buffers with a finite gain, so their edges take a few picoseconds.

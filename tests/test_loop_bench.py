@@ -316,6 +316,7 @@ def test_pre_run_deck_leaves_out_only_the_named_blocks(monkeypatch):
     monkeypatch.setattr(loop, "kit_cell", lambda name: f".subckt {name} VSS VDD A Y\n.ends\n")
     cal = loop.Calibration(6, 2, 4.36e9, 4.82e9, 5.26e9, 5.64e9, 0.385, "v1", 0.36, 51.4)
     text = loop.logic_deck([], VDD, 18, cal, 1e-9, 160e-9, 3e-12, None, "", "ctrl", "tt", left_out=loop.PRERUN_LEFT_OUT)
+    assert f"\n.option chgtol={loop.CHARGE_TOL:g}\n" in text
     assert "\nXpfd " not in text and "\nXcp " not in text and "\nXout " not in text
     assert "\nXlpf " in text and "\nXrefbuf " in text and "v(xdut.up)" not in text
     whole = loop.logic_deck([], VDD, 18, cal, 1e-9, 160e-9, 3e-12, None, "", "ctrl", "tt")
@@ -348,6 +349,29 @@ def test_phase_domain_oscillator_divides_its_frequency(tmp_path):
     assert len(rises) == 4
     assert np.diff(rises) == pytest.approx(4e-9, abs=0.5e-12)
     assert rises[0] == pytest.approx((18 / 4 + 0.125) / 4.5e9, abs=2e-12)
+
+
+def test_divider_stand_in_observer_peaks_at_each_fb_edge_and_rests_between(tmp_path):
+    """The settling run's step control sees fb's edges through the observer: 1 at each crossing of
+    half the supply, rising or falling, and under 1e-9 a quarter period away; fb itself as before."""
+    deck = "\n".join([
+        "* the divider stand-in's step-control observer",
+        f'.include "{loop.ROOT / "benches/standins.spice"}"',
+        ".param sb_ndiv=18",
+        "Vdd vdd 0 0.7", "Vck ck 0 PWL(0 0 14e-9 63)",           # 4.5 GHz of phase
+        "Xdiv vdd 0 ck n0 n1 n2 n3 n4 fb divider_phase_standin",
+        ".tran 1e-12 14e-9 0 1e-12",
+        ".control", "run", "set wr_singlescale", "wrdata seen.dat v(fb) v(xdiv.seen)", "echo RUN_COMPLETE",
+        ".endc", ".end", ""])
+    ngrun.run(deck, tmp_path, "seen")
+    data = np.loadtxt(tmp_path / "seen.dat")
+    t, fb, seen = data[:, 0], data[:, 1], data[:, 2]
+    rises, falls = measure.crossings(t, fb, 0.35, "rise"), measure.crossings(t, fb, 0.35, "fall")
+    assert len(rises) == 4 and len(falls) == 3
+    edges = np.sort(np.concatenate([rises, falls]))
+    assert np.interp(edges, t, seen) == pytest.approx(1.0, abs=0.01)
+    assert np.all(np.interp(edges[1:] - 1e-9, t, seen) < 1e-9)
+    assert rises[0] == pytest.approx((18 / 4) / 4.5e9, abs=2e-12)
 
 
 def test_split_supplies_gives_each_block_its_own_port():
