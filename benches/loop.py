@@ -44,13 +44,14 @@ TEN_CYCLE_ERROR = 0.2e-9  # its start error
 # with igcmod = 0 ran the same deck at 2 ps. So cold runs take 1.5 ps.
 STEP_WARM, STEP_COLD = 2e-12, 1.5e-12
 # The settling run's largest step. Its oscillator carries phase, not a 4.5 GHz wave, so between edges
-# nothing moves faster than the filter; at each edge the step control shrinks the step, once
-# CHARGE_TOL lets it see the femtofarad nodes of the PFD, the pump's switches and the kit's
-# inverters, and the divider stand-in's observer shows it fb's edges. Without them a step longer
-# than about 5 ps could land inside an fb edge, and Newton never recovered at the PFD.
+# only the filter moves; at each edge the step control shrinks the step, once CHARGE_TOL lets it
+# see the femtofarad nodes (PFD, the pump's switches, the kit's inverters) and the divider
+# stand-in's observer shows it fb's edges. Without them the step did not shrink before an fb edge:
+# a step into the edge failed Newton at the PFD, which never recovered ("timestep too small" at
+# 10 ps at tt, 5 ps at ff; at 30 ps with CHARGE_TOL alone).
 STEP_STANDINS = 50e-12
 STEP_PRERUN = STEP_STANDINS
-CHARGE_TOL = 1e-16        # C; ngspice's 1e-14 is over the charge that a 0.15 fF node swings
+CHARGE_TOL = 1e-16        # C; ngspice's 1e-14 is more than a 0.15 fF node's whole swing
 PHASE_STANDINS = ("ring", "d2s", "divider")    # their phase-domain stand-ins in the settling run
 
 # The logic in the settling run: klockring_ctrl in Icarus through d_cosim, loaded once after reset
