@@ -322,6 +322,31 @@ cycle. The swaps that broke the whole loop are below.
   Longer steps ran faster before the release (a 10 ps limit: 60 ns of the ff deck in 9.5 s against
   43 s), but stopped after it on "timestep too small" at an fb edge, at 10 ps at tt and at 5 ps at
   ff, with KLU or sparse, gear or trap, more gmin or rshunt alike; the limit stays at 3 ps.
+- **Loop bench 29 minutes at tt and ss, most of it the settling run.** One-off loop bench at tt
+  (commit 36baa1e, `signoff sim`, this 8-core machine shared with other runs): 13.6 minutes, of
+  which calibration 26 s, the pre-run 18 s and the settling run 12.9 minutes (1214 ns), the ten
+  cycles beside it 5.7. ngspice's `rusage` over the settling deck's first 250 ns: 84 150 points,
+  one every 3 ps with one rejected, 2.2 Newton iterations each, 158 s, 108 s of it device loads.
+  Cause: the step control never shrank a step, so only the largest step kept the steps into an
+  edge short. Its charge tolerance (`chgtol`, 1e-14 C) is more than the whole swing of the deck's
+  femtofarad nodes, and fb is an ideal source's node. A longer step landed inside an edge, and
+  Newton failed there and never recovered ("singular matrix" at pump nodes, then "timestep too
+  small", cause unrecorded): at 10 ps at the first fb fall after the release; at the release
+  without the pump; never without the PFD. With `chgtol` at 1e-16 alone, 20 ps ran (56 s for the
+  250 ns) but 30 ps stopped at that fb fall, whose first 46 mV passed in one 50 ps step; `trtol`
+  at 7 (`set xtrtol`) stopped at the first reference edge. Fix: `chgtol` 1e-16 in the settling
+  run and its pre-run, an observer in the divider stand-in (1 - tanh^2 of fb's argument, 1 at each
+  fb edge and 0 between, on a 1 pF node that nothing reads) that shows the step control each fb
+  edge coming, and a 50 ps largest step: 15 670 points and 3 714 rejected, 63 000 iterations, 49 s
+  for the same 250 ns, fb within 0.26 ps of the 3 ps run. Loop bench runs of commit df09176
+  (same machine): 4.8, 5.1 and 6.9 minutes at tt, ss and ff; settling runs 3.7, 3.5 and 4.3
+  minutes (76 800 points at tt). Each loop figure moved by under a tenth of its margin (tt against
+  the run of 36baa1e, ss and ff against the sign-off run of 096c04e): static phase error 1.32,
+  0.36, 1.27 to 1.53, 0.44, 1.59 ps; model agreement 1.42, 2.27, 1.32 to 1.46, 2.26, 1.40 %; hold
+  under 0.06 ps; start error 0.704 to 0.706 ns; no slip; lock 1.024 us after the release; ten cycles
+  unchanged. The ten cycles on transistors (2 ps, 1.5 ps at ff) are now the longer path, 4.4, 4.3
+  and 6.0 minutes; the same `chgtol` there did not lift their step (4 ps at tt and 2 ps at ff
+  stopped at the divider's p0 pin within 10 ns of the start).
 
 - **The whole `.ci/run` over 45 minutes.** The CI run of commit 9392163 (fresh clone, 8 cores)
   took 45.7 minutes: 32.8 for the benches, then 12.7 for the three planted faults. Cause: signoff
