@@ -352,8 +352,8 @@ def test_phase_domain_oscillator_divides_its_frequency(tmp_path):
 
 
 def test_divider_stand_in_observer_peaks_at_each_fb_edge_and_rests_between(tmp_path):
-    """The settling run's step control sees fb's edges through the observer: 1 at each crossing of
-    half the supply, rising or falling, and under 1e-9 a quarter period away; fb itself as before."""
+    """The observer is 1 at each crossing of half the supply, rising or falling, and under 1e-9 a
+    quarter period away; fb rises where the phase passes N/4."""
     deck = "\n".join([
         "* the divider stand-in's step-control observer",
         f'.include "{loop.ROOT / "benches/standins.spice"}"',
