@@ -38,6 +38,7 @@ START_BAND = 5            # band search walks from here; the bands rise monotoni
 POWER_CYCLES = 12
 TEN_CYCLES = 10           # the two-run form's transistor run: cycles after a release in lock
 TEN_CYCLE_ERROR = 0.2e-9  # its start error
+TEN_START = 8e-9          # its release comes at least this long after the start: fb's first regular edge at 7.7 ns (tt, ff)
 
 # At 2 ps ngspice stops the cold (ff, -40 C) loop with "timestep too small" at the first divider
 # cell's p input: the models' gate-tunneling current (igcmod) on that gate; a copy of the FF cards
@@ -269,10 +270,11 @@ def standin_params(cal, vdd, rscale, ndiv):
 
 
 def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias, release=None, select=None,
-         standins=(), params="", save_pfd=True, save_clock=False, vtoi_ic="", split=False):
+         standins=(), params="", save_pfd=True, save_clock=False, vtoi_ic="", split=False, left_out=()):
     """The loop deck. SPLIT: each block on its own supply source Vdd_<instance> (the power bench). SELECT (s1, s0): the preset holds that tap until RELEASE (None: throughout);
     SELECT None: no preset, the filter starts at START_V and holds with the pump off until RELEASE.
-    BIAS: the pump's internal nodes at its operating point, as .ic; VTOI_IC: the V-to-I's filtered bias."""
+    BIAS: the pump's internal nodes at its operating point, as .ic; VTOI_IC: the V-to-I's filtered bias.
+    LEFT_OUT: instances of the top (Xpfd, Xcp) that a pre-run without a release leaves out."""
     sources = []
     for name, value in zip(("n0", "n1", "n2", "n3", "n4"), bits(ndiv, 5)):
         sources.append(f"V{name} {name}_s 0 {vdd * value}\nR{name} {name}_s {name} 1k")
@@ -293,7 +295,7 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         f"Vref ref_s 0 PULSE(0 {vdd} {ref_delay:.6g} {edge:.3g} {edge:.3g} {TREF / 2 - edge:.6g} {TREF:.6g})\nRref ref_s ref 100",
     ]
     saved = ["v(xdut.refi)", "v(fb)", "v(vctrl)", "i(Vdd)"]
-    top = top_text(standins).replace(".subckt klockring ", ".subckt klockring_top ")
+    top = leave_out(top_text(standins).replace(".subckt klockring ", ".subckt klockring_top "), left_out)
     blocks = []
     if split:
         top, blocks = split_supplies(top)
@@ -339,18 +341,27 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
     ]) + "\n"
 
 
-def release_for(data, vdd, start_error):
+def leave_out(top, instances):
+    """The top's text with INSTANCES commented out."""
+    for instance in instances:
+        top, found = re.subn(rf"(?m)^{instance}\s.*$", f"* {instance} left out of this run", top)
+        if not found:
+            raise ngrun.SimulationFailed(f"the top has no instance {instance}")
+    return top
+
+
+def release_for(data, vdd, start_error, least=T_PRESET):
     """Release time and reference delay that make the first comparison START_ERROR (fb less ref).
 
     The pre-run holds the preset with the PFD in reset throughout, so its fb edges are the run's own
     up to the release. The first pair is an fb edge and the reference edge START_ERROR before it; the
-    release comes RELEASE_LEAD before the earlier of the two, and at least T_PRESET after the start.
+    release comes RELEASE_LEAD before the earlier of the two, and at least LEAST after the start.
     """
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     lead = RELEASE_LEAD + max(start_error, 0.0)
-    usable = fb[(fb - lead >= T_PRESET)]
+    usable = fb[(fb - lead >= least)]
     if len(fb) < 2 or not len(usable):
-        raise measure.MeasurementError(f"the pre-run shows {len(fb)} fb edges, none {lead * 1e9:.2f} ns after {T_PRESET:g} s")
+        raise measure.MeasurementError(f"the pre-run shows {len(fb)} fb edges, none {lead * 1e9:.2f} ns after {least:g} s")
     t_fb = usable[0]
     if not abs(start_error) < TREF - RELEASE_LEAD:
         raise measure.MeasurementError("a start error that large pairs the release with another cycle's edge")
@@ -451,11 +462,12 @@ def settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error, start_v=None):
 def ten_cycles(includes, vdd, ndiv, cal, folder, step, bias, vtoi_ic):
     """The two-run form's transistor run: every block in transistors, released in lock (filter at the
     calibrated lock voltage, no preset) with a small phase error, for ten reference cycles. It must
-    show N clock cycles in every fb cycle and a first correction of the right sign."""
-    pre = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, 1e-9, T_PRESET + 2 * TREF, step, bias,
-               save_pfd=False, vtoi_ic=vtoi_ic)
+    show N clock cycles in every fb cycle and a first correction of the right sign. Its pre-run
+    leaves out the PFD, held in reset, and the pump, off."""
+    pre = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, 1e-9, TEN_START + 2 * TREF, step, None,
+               save_pfd=False, vtoi_ic=vtoi_ic, left_out=PRERUN_LEFT_OUT)
     ngrun.run(pre, folder, "ten_prerun")
-    release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, TEN_CYCLE_ERROR)
+    release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, TEN_CYCLE_ERROR, TEN_START)
     run = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, delay, release + (TEN_CYCLES + 0.5) * TREF, step,
                bias, release=release, save_clock=True, vtoi_ic=vtoi_ic)
     ngrun.run(run, folder, "ten_cycles")
@@ -544,10 +556,7 @@ def logic_deck(includes, vdd, ndiv, cal, ref_delay, t_stop, step, bias, params, 
     delay, edge = LOGIC_TIMING[process]
     top = top_text(OSCILLATOR, PHASE_STANDINS).replace(".subckt klockring ", ".subckt klockring_top ")
     top = re.sub(r"(?m)^(\.subckt klockring_top .*)$", r"\1 refi", top)
-    for instance in ("Xout", *left_out):
-        top, found = re.subn(rf"(?m)^{instance}\s.*$", f"* {instance} left out of this run", top)
-        if not found:
-            raise ngrun.SimulationFailed(f"the top has no instance {instance}")
+    top = leave_out(top, ("Xout", *left_out))
     gates = [f"Xg_{pin} 0 vdd {pin}_a {pin} {GATE}" for pin in LOGIC_CONTROLS]
     saved = ["v(refi)", "v(fb)", "v(vctrl)", "v(cp_en)", "v(pre_en)", "v(lock)", "v(lol)", "i(Vdd)"]
     if "Xpfd" not in left_out:

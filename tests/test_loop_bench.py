@@ -330,6 +330,25 @@ def test_pre_run_deck_leaves_out_only_the_named_blocks(monkeypatch):
         loop.logic_deck([], VDD, 18, cal, 1e-9, 160e-9, 3e-12, None, "", "ctrl", "tt", left_out=("Xnone",))
 
 
+def test_ten_cycle_pre_run_deck_leaves_out_the_pfd_and_pump_only():
+    pre = loop.deck([], VDD, 18, 6, 2, 0.385, 1e-9, 16e-9, 2e-12, None, save_pfd=False, left_out=loop.PRERUN_LEFT_OUT)
+    assert "\nXpfd " not in pre and "\nXcp " not in pre and ".ic v(xdut.xcp." not in pre
+    for instance in ("Xrefbuf", "Xlpf", "Xvtoi", "Xring", "Xd2s", "Xdiv", "Xout"):
+        assert f"\n{instance} " in pre
+    whole = loop.deck([], VDD, 18, 6, 2, 0.385, 1e-9, 16e-9, 2e-12, {"x0": 0.35}, release=12e-9)
+    assert "\nXpfd " in whole and "\nXcp " in whole and ".ic v(xdut.xcp.x0)=0.35" in whole
+    with pytest.raises(Exception):
+        loop.deck([], VDD, 18, 6, 2, 0.385, 1e-9, 16e-9, 2e-12, None, left_out=("Xnone",))
+
+
+def test_ten_cycle_release_comes_after_its_own_least_start():
+    data = waves(lambda when: np.full_like(when, 1.3e-9), stop=40e-9)   # fb edges at 1.3 ns + k * 4 ns
+    release, _ = loop.release_for(data, VDD, loop.TEN_CYCLE_ERROR, loop.TEN_START)
+    assert release == pytest.approx(9.3e-9 - loop.TEN_CYCLE_ERROR - loop.RELEASE_LEAD, abs=5e-12)
+    release, _ = loop.release_for(data, VDD, loop.TEN_CYCLE_ERROR)
+    assert release == pytest.approx(13.3e-9 - loop.TEN_CYCLE_ERROR - loop.RELEASE_LEAD, abs=5e-12)
+
+
 def test_phase_domain_oscillator_divides_its_frequency(tmp_path):
     """4.5 GHz on vbn, N = 18: fb rises every 4 ns, first where the phase passes N/4 + 1/8 cycles."""
     deck = "\n".join([
