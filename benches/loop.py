@@ -38,7 +38,7 @@ START_BAND = 5            # band search walks from here; the bands rise monotoni
 POWER_CYCLES = 12
 TEN_CYCLES = 10           # the two-run form's transistor run: cycles after a release in lock
 TEN_CYCLE_ERROR = 0.2e-9  # its start error
-TEN_START = 8e-9          # its release comes at least this long after the start: fb's first regular edge at 7.7 ns (tt, ff)
+TEN_START = 8e-9          # its least release time: fb's first regular edge is at 7.7 ns at tt, ss and ff
 
 # At 2 ps ngspice stops the cold (ff, -40 C) loop with "timestep too small" at the first divider
 # cell's p input: the models' gate-tunneling current (igcmod) on that gate; a copy of the FF cards

@@ -344,9 +344,18 @@ cycle. The swaps that broke the whole loop are below.
   the run of 36baa1e, ss and ff against the sign-off run of 096c04e): static phase error 1.32,
   0.36, 1.27 to 1.53, 0.44, 1.59 ps; model agreement 1.42, 2.27, 1.32 to 1.46, 2.26, 1.40 %; hold
   under 0.06 ps; start error 0.704 to 0.706 ns; no slip; lock 1.024 us after the release; ten cycles
-  unchanged. The ten cycles on transistors (2 ps, 1.5 ps at ff) are now the longer path, 4.4, 4.3
-  and 6.0 minutes; the same `chgtol` there did not lift their step (4 ps at tt and 2 ps at ff
-  stopped at the divider's p0 pin within 10 ns of the start).
+  unchanged.
+- **The ten cycles on transistors then the longer path.** In those runs the ten cycles (2 ps, 1.5
+  ps at ff) took 4.4, 4.3 and 6.0 minutes beside the settling run. Cause: their pre-run (20 ns)
+  and run (57 ns) both started 12 ns before the release, a reference cycle after fb's first
+  regular edge (7.7 ns at tt, ss and ff), and the pre-run carried the PFD and pump, held in reset
+  and off. The same `chgtol` did not lift their step: 4 ps at tt and 2 ps at ff stopped at the
+  divider's p0 pin within 10 ns of the start, as before. Fix: the release from 8 ns, and the
+  pre-run (16 ns) without the PFD and pump (fb within 1.4 ps, 16 % less per ns; scratch run at tt).
+  Loop bench runs of commit f172ca6 on a busier machine (load 8 to 10 of 8 cores against 5 to 7):
+  4.7, 5.9 and 6.7 minutes at tt, ss and ff; ten cycles 4.0, 4.8 and 5.9 minutes, settling runs
+  4.2, 4.3 and 5.6; ten cycles' start error 178, 175, 180 ps, none miscounted, each first
+  correction against the error (1.94, 1.76, 2.57 mV).
 
 - **The whole `.ci/run` over 45 minutes.** The CI run of commit 9392163 (fresh clone, 8 cores)
   took 45.7 minutes: 32.8 for the benches, then 12.7 for the three planted faults. Cause: signoff
