@@ -350,8 +350,9 @@ cycle. The swaps that broke the whole loop are below.
   and run (57 ns) both started 12 ns before the release, a reference cycle after fb's first
   regular edge (7.7 ns at tt, ss and ff), and the pre-run carried the PFD and pump, held in reset
   and off. The same `chgtol` did not lift their step: 4 ps at tt and 2 ps at ff stopped at the
-  divider's p0 pin within 10 ns of the start, as before. Fix: the release from 8 ns, and the
-  pre-run (16 ns) without the PFD and pump (fb within 1.4 ps, 16 % less per ns; scratch run at tt).
+  divider's p0 pin within 10 ns of the start, as before, and `vntol` at 1e-5 did not either (3 ps
+  at tt, 2 ps at ff). Fix: the release from 8 ns, and the pre-run (16 ns) without the PFD and pump
+  (fb within 1.4 ps, 16 % less per ns; scratch run at tt).
   Loop bench runs of commit f172ca6 on a busier machine (load 8 to 10 of 8 cores against 5 to 7):
   4.7, 5.9 and 6.7 minutes at tt, ss and ff; ten cycles 4.0, 4.8 and 5.9 minutes, settling runs
   4.2, 4.3 and 5.6; ten cycles' start error 178, 175, 180 ps, none miscounted, each first
