@@ -338,7 +338,10 @@ cycle. The swaps that broke the whole loop are below.
   run and its pre-run, an observer in the divider stand-in (1 - tanh^2 of fb's argument, 1 at each
   fb edge and 0 between, on a 1 pF node that nothing reads) that shows the step control each fb
   edge coming, and a 50 ps largest step: 15 670 points and 3 714 rejected, 63 000 iterations, 49 s
-  for the same 250 ns, fb within 0.26 ps of the 3 ps run. Loop bench runs of commit df09176
+  for the same 250 ns, fb within 0.26 ps of the 3 ps run. The whole settling decks of the runs
+  below also ran at 70 ps (tt, ss) and 100 ps (ff); at 100 ps ss stopped at an fb fall 57 ns after
+  the release, and an observer four times wider stopped sooner (its smoother bump let 25 ps steps
+  into the edge), so the largest step has about 1.4 times in hand. Loop bench runs of commit df09176
   (same machine): 4.8, 5.1 and 6.9 minutes at tt, ss and ff; settling runs 3.7, 3.5 and 4.3
   minutes (76 800 points at tt). Each loop figure moved by under a tenth of its margin (tt against
   the run of 36baa1e, ss and ff against the sign-off run of 096c04e): static phase error 1.32,
