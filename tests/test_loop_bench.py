@@ -316,6 +316,7 @@ def test_pre_run_deck_leaves_out_only_the_named_blocks(monkeypatch):
     monkeypatch.setattr(loop, "kit_cell", lambda name: f".subckt {name} VSS VDD A Y\n.ends\n")
     cal = loop.Calibration(6, 2, 4.36e9, 4.82e9, 5.26e9, 5.64e9, 0.385, "v1", 0.36, 51.4)
     text = loop.logic_deck([], VDD, 18, cal, 1e-9, 160e-9, 3e-12, None, "", "ctrl", "tt", left_out=loop.PRERUN_LEFT_OUT)
+    assert f"\n.option chgtol={loop.CHARGE_TOL:g}\n" in text
     assert "\nXpfd " not in text and "\nXcp " not in text and "\nXout " not in text
     assert "\nXlpf " in text and "\nXrefbuf " in text and "v(xdut.up)" not in text
     whole = loop.logic_deck([], VDD, 18, cal, 1e-9, 160e-9, 3e-12, None, "", "ctrl", "tt")
@@ -327,6 +328,25 @@ def test_pre_run_deck_leaves_out_only_the_named_blocks(monkeypatch):
     assert whole.count(f" {loop.GATE}\n") == len(loop.LOGIC_CONTROLS)
     with pytest.raises(Exception):
         loop.logic_deck([], VDD, 18, cal, 1e-9, 160e-9, 3e-12, None, "", "ctrl", "tt", left_out=("Xnone",))
+
+
+def test_ten_cycle_pre_run_deck_leaves_out_the_pfd_and_pump_only():
+    pre = loop.deck([], VDD, 18, 6, 2, 0.385, 1e-9, 16e-9, 2e-12, None, save_pfd=False, left_out=loop.PRERUN_LEFT_OUT)
+    assert "\nXpfd " not in pre and "\nXcp " not in pre and ".ic v(xdut.xcp." not in pre
+    for instance in ("Xrefbuf", "Xlpf", "Xvtoi", "Xring", "Xd2s", "Xdiv", "Xout"):
+        assert f"\n{instance} " in pre
+    whole = loop.deck([], VDD, 18, 6, 2, 0.385, 1e-9, 16e-9, 2e-12, {"x0": 0.35}, release=12e-9)
+    assert "\nXpfd " in whole and "\nXcp " in whole and ".ic v(xdut.xcp.x0)=0.35" in whole
+    with pytest.raises(Exception):
+        loop.deck([], VDD, 18, 6, 2, 0.385, 1e-9, 16e-9, 2e-12, None, left_out=("Xnone",))
+
+
+def test_ten_cycle_release_comes_after_its_own_least_start():
+    data = waves(lambda when: np.full_like(when, 1.3e-9), stop=40e-9)   # fb edges at 1.3 ns + k * 4 ns
+    release, _ = loop.release_for(data, VDD, loop.TEN_CYCLE_ERROR, loop.TEN_START)
+    assert release == pytest.approx(9.3e-9 - loop.TEN_CYCLE_ERROR - loop.RELEASE_LEAD, abs=5e-12)
+    release, _ = loop.release_for(data, VDD, loop.TEN_CYCLE_ERROR)
+    assert release == pytest.approx(13.3e-9 - loop.TEN_CYCLE_ERROR - loop.RELEASE_LEAD, abs=5e-12)
 
 
 def test_phase_domain_oscillator_divides_its_frequency(tmp_path):
@@ -348,6 +368,29 @@ def test_phase_domain_oscillator_divides_its_frequency(tmp_path):
     assert len(rises) == 4
     assert np.diff(rises) == pytest.approx(4e-9, abs=0.5e-12)
     assert rises[0] == pytest.approx((18 / 4 + 0.125) / 4.5e9, abs=2e-12)
+
+
+def test_divider_stand_in_observer_peaks_at_each_fb_edge_and_rests_between(tmp_path):
+    """The observer is 1 at each crossing of half the supply, rising or falling, and under 1e-9 a
+    quarter period away; fb rises where the phase passes N/4."""
+    deck = "\n".join([
+        "* the divider stand-in's step-control observer",
+        f'.include "{loop.ROOT / "benches/standins.spice"}"',
+        ".param sb_ndiv=18",
+        "Vdd vdd 0 0.7", "Vck ck 0 PWL(0 0 14e-9 63)",           # 4.5 GHz of phase
+        "Xdiv vdd 0 ck n0 n1 n2 n3 n4 fb divider_phase_standin",
+        ".tran 1e-12 14e-9 0 1e-12",
+        ".control", "run", "set wr_singlescale", "wrdata seen.dat v(fb) v(xdiv.seen)", "echo RUN_COMPLETE",
+        ".endc", ".end", ""])
+    ngrun.run(deck, tmp_path, "seen")
+    data = np.loadtxt(tmp_path / "seen.dat")
+    t, fb, seen = data[:, 0], data[:, 1], data[:, 2]
+    rises, falls = measure.crossings(t, fb, 0.35, "rise"), measure.crossings(t, fb, 0.35, "fall")
+    assert len(rises) == 4 and len(falls) == 3
+    edges = np.sort(np.concatenate([rises, falls]))
+    assert np.interp(edges, t, seen) == pytest.approx(1.0, abs=0.01)
+    assert np.all(np.interp(edges[1:] - 1e-9, t, seen) < 1e-9)
+    assert rises[0] == pytest.approx((18 / 4) / 4.5e9, abs=2e-12)
 
 
 def test_split_supplies_gives_each_block_its_own_port():
