@@ -1,6 +1,6 @@
 # klockring: `make` runs the typical loop bench and prints its table; `make test` is CI's test.
 
-LEAVES  := ring_stage vtoi d2s outbuf div23 div23s pfd cp lpf refbuf
+LEAVES  := ring_stage vtoi d2s outbuf div23 div23s pfd cp lpf refbuf trim centre
 NETDIR  := build/netlist
 NETLISTS := $(foreach c,$(LEAVES),$(if $(wildcard analog/$(c).sch),$(NETDIR)/$(c).spice))
 CONFIG  := signoff/klockring.toml

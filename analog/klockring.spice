@@ -4,14 +4,17 @@
 *
 * Ports: supply; the 250 MHz reference in; the output clock; the divide ratio n4..n0 (binary, 8..31);
 * the band b2..b0; the pump code c2..c0; pump enable; the filter's preset enable and select;
-* the divided clock fb (for the logic's counter) and the control voltage (for test).
+* the divided clock fb (for the logic's counter) and the control voltage (for test); the centring
+* trim t6..t0 (binary, preset 64) and the window comparator's outputs hi and lo.
 
-.subckt klockring vdd vss ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl
+.subckt klockring vdd vss ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl t0 t1 t2 t3 t4 t5 t6 hi lo
 Xrefbuf vdd vss ref refi refbuf
 Xpfd    vdd vss refi fb up upb dn dnb cp_en pfd
 Xcp     vdd vss up upb dn dnb c0 c1 c2 cp_en vctrl cp
 Xlpf    vdd vss vctrl pre_en s0 s1 lpf
-Xvtoi   vdd vss vctrl b0 b1 b2 vdd vbn vbp vtoi
+Xvtoi   vdd vss vctrl b0 b1 b2 vdd vr vbn vbp vtoi
+Xtrim   vdd vss vdd t0 t1 t2 t3 t4 t5 t6 vr trim
+Xcentre vdd vss vctrl vdd hi lo centre
 Xring   vdd vss vbn vbp o0p o0n o1p o1n o2p o2n o3p o3n ring
 Xd2s    vdd vss o3p o3n ck d2s
 Xdiv    vdd vss ck n0 n1 n2 n3 n4 fb divider
@@ -25,6 +28,7 @@ Cw_dnb   dnb   vss {4*cwire}
 Cw_vctrl vctrl vss {4*cwire}
 Cw_vbn   vbn   vss {4*cwire}
 Cw_vbp   vbp   vss {4*cwire}
+Cw_vr    vr    vss {4*cwire}
 Cw_ck    ck    vss {4*cwire}
 Cw_fb    fb    vss {4*cwire}
 Cw_out   clk_out vss {4*cwire}
@@ -45,4 +49,13 @@ Cw_cpen cp_en vss {4*cwire}
 Cw_pre pre_en vss {4*cwire}
 Cw_s0 s0 vss {4*cwire}
 Cw_s1 s1 vss {4*cwire}
+Cw_t0 t0 vss {4*cwire}
+Cw_t1 t1 vss {4*cwire}
+Cw_t2 t2 vss {4*cwire}
+Cw_t3 t3 vss {4*cwire}
+Cw_t4 t4 vss {4*cwire}
+Cw_t5 t5 vss {4*cwire}
+Cw_t6 t6 vss {4*cwire}
+Cw_hi hi vss {4*cwire}
+Cw_lo lo vss {4*cwire}
 .ends klockring

@@ -93,6 +93,7 @@ def split_ring_stages(cells, ring):
 def deck(header, cells, ring, vdd, band, vctrl, start, t_stop, filter_ic):
     bits = "\n".join(f"Vb{k} b{k}s 0 {vdd * ((band >> k) & 1):.4g}\nRb{k} b{k}s b{k} 1k\nCw_b{k} b{k} 0 {{4*cwire}}"
                      for k in range(3))
+    trim = "\n".join([*vtoi_start.trim_sources(vdd), *(f"Cw_{net} {net} 0 {{4*cwire}}" for net in (*vtoi_start.TRIM_NETS, "vr"))])
     return f"""* buffer bench: ring in band {band} at vctrl {vctrl:.4f} V, d2s and outbuf, clk_out into 20 fF
 .include "{header}"
 .include "{cells}"
@@ -104,9 +105,11 @@ Vvc vcs 0 {vctrl:.4f}
 Rvc vcs vctrl {{3.6k*rscale}}
 Cvc vctrl 0 {{1.9p*cscale}}
 {bits}
+{trim}
 Ven ens 0 {vdd}
 Ren ens en 1k
-Xvtoi vdr 0 vctrl b0 b1 b2 en vbn vbp vtoi
+{vtoi_start.trim_instance(supply="vdr")}
+Xvtoi vdr 0 vctrl b0 b1 b2 en vr vbn vbp vtoi
 Xring vdr 0 vbn vbp o0p o0n o1p o1n o2p o2n o3p o3n ring
 Xd2s vdd 0 o3p o3n ck d2s
 Xout vdd 0 ck clk_out outbuf

@@ -44,7 +44,8 @@ def polarity_deck(head, vdd, vctrl, high, low, crossed, start=()):
     return "\n".join([
         f"* dual_delay: polarity of the unskewed loads ({'crossed' if crossed else 'same as the inputs'})",
         *head, f"Vdd vdd 0 {vdd:.6f}", f"Vvc vctrl 0 {vctrl:.5f}", *vco.sources(vdd, **bits, en=1),
-        "Xvtoi vdd 0 vctrl b0 b1 b2 en vbn vbp vtoi",
+        *vco.sources(vdd, **vtoi_start.trim_levels()), vtoi_start.trim_instance(),
+        "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
         f"Vip inp 0 {high:.4f}", f"Vin inn 0 {low:.4f}",
         f"Xst vdd 0 vbn vbp inp inn {skp} {skn} outp outn ring_stage",
         *(start or ["* the V-to-I's enable hint, as in its own operating-point deck",

@@ -16,14 +16,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import mismatch, ngrun  # noqa: E402
+from benches import mismatch, ngrun, vtoi_start  # noqa: E402
 from model import design, measure  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.pll import design_filter, phase_errors, pump_unit  # noqa: E402
 
 BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "divider", "outbuf")
 # the top's instances, each on its own supply source in the power bench
-POWER_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "div", "out")
+POWER_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "div", "out", "trim", "centre")
 OSCILLATOR = ("vtoi", "ring", "d2s", "divider")    # the behavioural blocks of the two-run form's settling run
 TREF = 1 / design.FREF_HZ
 T_PRESET = 12e-9          # the preset holds at least this long, pump off and PFD in reset
@@ -311,8 +311,8 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         top,
         "Vdd vdd 0 {vdd}",
         *sources,
-        "Xdut vdd 0 ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl "
-        + "".join(f"vdd_{name} " for name in blocks) + "klockring_top",
+        "Xdut vdd 0 ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl t0 t1 t2 t3 t4 t5 t6 hi lo "
+        + "".join(f"vdd_{name} " for name in blocks) + "klockring_top", *vtoi_start.centring_lines(vdd),
         "Cload clk_out 0 20f",
         ".save " + " ".join(saved),
         # No operating point (a ring has none that holds): the supply is up at t = 0, every node starts
@@ -557,7 +557,8 @@ def logic_deck(includes, vdd, ndiv, cal, ref_delay, t_stop, step, bias, params, 
         "Vdd vdd 0 {vdd}",
         f"Vref ref_s 0 PULSE(0 {vdd} {ref_delay:.6g} {ref_edge:.3g} {ref_edge:.3g} {TREF / 2 - ref_edge:.6g} {TREF:.6g})",
         "Rref ref_s ref 100",
-        "Xdut vdd 0 ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl refi klockring_top",
+        "Xdut vdd 0 ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl t0 t1 t2 t3 t4 t5 t6 hi lo refi klockring_top",
+        *vtoi_start.centring_lines(vdd),
         "Cload clk_out 0 20f",
         "* the logic: clocks in at half the supply, control pins out through the kit's inverters",
         "Aclocks [refi fb] [ref_d fb_d] logic_in",

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, mismatch, ngrun, vco  # noqa: E402
+from benches import loop, mismatch, ngrun, vco, vtoi_start  # noqa: E402
 from model import design, measure  # noqa: E402
 
 TREF = 1 / design.FREF_HZ
@@ -163,7 +163,8 @@ def dummy_figures(folder):
 def load_lines(vdd):
     """vctrl's next stage: the V-to-I itself, enabled in PRESET_BAND (its outputs unloaded)."""
     band = {f"b{k}": (PRESET_BAND >> k) & 1 for k in range(3)}
-    return [*sources(vdd, **band, ven=1), "Xvtoi vdd 0 vctrl b0 b1 b2 ven vbn vbp vtoi", *wire("b0", "b1", "b2", "ven", "vbn", "vbp")]
+    return [*sources(vdd, **band, ven=1), *sources(vdd, **vtoi_start.trim_levels()), vtoi_start.trim_instance(en="ven"),
+            "Xvtoi vdd 0 vctrl b0 b1 b2 ven vr vbn vbp vtoi", *wire("b0", "b1", "b2", "ven", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS)]
 
 
 def preset_deck(head, vdd):
@@ -241,6 +242,7 @@ def lock_deck(head, vdd, band, vlock, bias, vtoi_ic):
              f"Vref ref_s 0 {clock.format(start)}\nRref ref_s ref 100",
              f"Vfb fb_s 0 {clock.format(start + SPUR_OFFSET)}\nRfb fb_s fbd 100",
              *sources(vdd, **{f"c{k}": (LOCK_CODE >> k) & 1 for k in range(3)}, en=1, pre_en=0, s0=0, s1=0, **bits),
+             *sources(vdd, **vtoi_start.trim_levels()),
              "* No operating point (uic), as in the loop bench: the supply, the filter at the lock voltage, the",
              "* ring's kick and the pump's bias nodes (from the pump's own operating point) start by .ic; the",
              "* V-to-I's enable rises at 0.1 ns, and the ring starts from its kick, as in the vco bench",
@@ -248,10 +250,11 @@ def lock_deck(head, vdd, band, vlock, bias, vtoi_ic):
              "Xrefbuf vdd 0 ref refi refbuf", "Xfbdrv vdd 0 fbd fb refbuf",
              "Xpfd vdd 0 refi fb up upb dn dnb en pfd",
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
-             "Xvtoi vdd 0 vctrl b0 b1 b2 ven vbn vbp vtoi",
+             vtoi_start.trim_instance(en="ven"),
+             "Xvtoi vdd 0 vctrl b0 b1 b2 ven vr vbn vbp vtoi",
              "Xring vdd 0 vbn vbp " + " ".join(vco.NODES) + " ring", *vco.load_lines(),
              *wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl", "c0", "c1", "c2", "en", "pre_en", "s0", "s1",
-                   "b0", "b1", "b2", "ven", "vbn", "vbp"),
+                   "b0", "b1", "b2", "ven", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS),
              f".ic v(vdd)={vdd} v(vctrl)={vlock:.4f} v(xlpf.z)={vlock:.4f} v(o0p)=0.30 v(o0n)=0.05",
              *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()), vtoi_ic,
              f".tran 1p {start + CYCLES * TREF:.6g} 0 1p uic",  # 2 ps steps stopped ngspice at ff

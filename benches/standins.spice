@@ -15,7 +15,7 @@
 .param sb_ndiv = 18
 
 * V-to-I: carries the oscillator's frequency on vbn, in units of 10 GHz.
-.subckt vtoi_standin vdd vss vctrl b0 b1 b2 en vbn vbp
+.subckt vtoi_standin vdd vss vctrl b0 b1 b2 en vr vbn vbp
 Bf vbn vss V = sb_f0 * pow(sb_ratio, (v(b0) > 0.5*vdd) + 2*(v(b1) > 0.5*vdd) + 4*(v(b2) > 0.5*vdd))
 + * (1 + (v(vctrl) - sb_vmid) * (sb_kf + sb_kq * (v(vctrl) - sb_vmid))) / 1e10
 Rbp vbp vss 1k

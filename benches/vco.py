@@ -97,10 +97,11 @@ def bench_lines(head, vdd, band, vctrl):
     return [*head, f".include \"{RING}\"",
             "Vdd vdd 0 {vdd}",
             f"Vvc vcs 0 {vctrl:.4f}", "Rvc vcs vctrl {3.6k*rscale}", "Cvc vctrl 0 {1.9p*cscale}",
-            *sources(vdd, **bits, en=1),
-            "Xvtoi vdd 0 vctrl b0 b1 b2 en vbn vbp vtoi",
+            *sources(vdd, **bits, en=1), *sources(vdd, **vtoi_start.trim_levels()),
+            vtoi_start.trim_instance(),
+            "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
             "Xring vdd 0 vbn vbp " + " ".join(NODES) + " ring",
-            *wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp"), *load_lines()]
+            *wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS), *load_lines()]
 
 
 def tuning_deck(head, ic, vdd, band, vctrl, t_stop):

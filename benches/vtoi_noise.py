@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import ngrun  # noqa: E402
+from benches import ngrun, vtoi_start  # noqa: E402
 from model import design, measure  # noqa: E402
 
 BAND = 6
@@ -33,7 +33,7 @@ def deck(head, vdd, vctrl, bias=None):
              "Vdd vdd 0 {vdd}", "Vhead vdd0 vdd 0", f"Vvc vctrl 0 dc {vctrl:.4f} ac 1",
              *(f"V{name} {name} 0 {level:.4f}" for name, level in bits.items()), "Ven en 0 {vdd}"]
     if bias is None:
-        lines.append("Xvtoi vdd 0 vctrl b0 b1 b2 en vbn vbp vtoi")
+        lines += [*vtoi_start.trim_sources(vdd), vtoi_start.trim_instance(), "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi"]
     else:
         lines += [f"Vbp vbp 0 dc {bias[0]:.6f} ac 1", f"Vbn vbn 0 dc {bias[1]:.6f}"]
     lines += [f"V{name} {name} 0 {level:.4f}" for name, level in STAGE_INPUTS.items()]

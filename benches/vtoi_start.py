@@ -3,8 +3,8 @@
 The fixed legs' gate (vbf) sits behind a filter that settles in about 20 us (25 us at the slow
 resistor and capacitor corner), so a transient that starts with every node at zero would run with
 the fixed legs off for its whole length. The chip settles there once after power-up; a bench starts
-vbf at its operating point instead: the V-to-I alone (vctrl at 0 V, band 0, en high), whose vbf is
-the reference's own voltage and depends on nothing outside the V-to-I.
+vbf at its operating point instead: the V-to-I alone (vctrl at 0 V, band 0, en high) with its trim DAC at the preset code, whose vbf
+is the reference's own voltage and depends on nothing else.
 """
 
 import re
@@ -15,9 +15,43 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import mismatch, ngrun  # noqa: E402
+from model import design  # noqa: E402
 
 FILTER_NODE = "vbf"
+TRIM_NETS = tuple(f"t{k}" for k in range(design.TRIM_BITS))
 _VALUE = re.compile(rf"(?im)^v\(xop\.{FILTER_NODE}\)\s*=\s*(\S+)")
+
+
+def trim_levels(code=design.TRIM_PRESET):
+    """Logic levels (0 or 1) of t0..t6 for a trim code."""
+    if not 0 <= code < 2 ** design.TRIM_BITS:
+        raise ValueError(f"trim code {code} is outside 0..{2 ** design.TRIM_BITS - 1}")
+    return {net: (code >> k) & 1 for k, net in enumerate(TRIM_NETS)}
+
+
+def trim_instance(supply="vdd", en="en", vr="vr", name="Xtrim"):
+    """The trim DAC beside a V-to-I: SUPPLY, its enable EN, t0..t6 and the reference node VR."""
+    return f"{name} {supply} 0 {en} {' '.join(TRIM_NETS)} {vr} trim"
+
+
+def trim_sources(high, code=design.TRIM_PRESET):
+    """t0..t6 at CODE from bench sources through 1 kohm, like the other static inputs; HIGH is the
+    logic high (volts, or a SPICE expression such as {vdd})."""
+    lines = []
+    for net, bit in trim_levels(code).items():
+        level = (f"{high * bit:.4g}" if isinstance(high, (int, float)) else high) if bit else "0"
+        lines.append(f"V{net} {net}_s 0 {level}\nR{net} {net}_s {net} 1k")
+    return lines
+
+
+def centring_lines(high, instance="xdut"):
+    """For a deck around the analog top: t0..t6 at the preset through 1 kohm, and hi and lo each into
+    a synchronizer flop's input (a 1 + 1 fin inverter) as the logic would load them."""
+    lines = trim_sources(high)
+    for out in ("hi", "lo"):
+        lines += [f"N{out}_p {out}_sync {out} vdd vdd pmos_lvt l=20n nfin=1",
+                  f"N{out}_n {out}_sync {out} 0 0 nmos_lvt l=20n nfin=1"]
+    return lines
 
 
 def operating_point_deck(include_lines, start=(), supply="{vdd}"):
@@ -33,7 +67,9 @@ def operating_point_deck(include_lines, start=(), supply="{vdd}"):
         *include_lines,
         f"Vdd vdd 0 {supply}",
         f"Ven en 0 {supply}",
-        "Xop vdd 0 0 0 0 0 en vbn vbp vtoi",
+        *trim_sources(supply),
+        trim_instance(),
+        "Xop vdd 0 0 0 0 0 en vr vbn vbp vtoi",
         *hints,
         ".control", "op", f"print v(xop.{FILTER_NODE})",
         "set wr_singlescale", "set wr_vecnames", "wrdata start.txt all", "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
@@ -43,7 +79,7 @@ def start_lines(include_lines, folder):
     """A first guess for a V-to-I with mismatch offsets: every node of the V-to-I without them
     (INCLUDE_LINES), and gmin stepping from there."""
     ngrun.run(operating_point_deck(include_lines), folder, "vtoi_start_op")
-    volts = mismatch.last_voltages((Path(folder) / "start.txt").read_text(), "xop", ("vbn", "vbp"))
+    volts = mismatch.last_voltages((Path(folder) / "start.txt").read_text(), "xop", ("vbn", "vbp", "vr"))
     return ["* first guess: the V-to-I without offsets; gmin stepping from it", mismatch.nodeset_line(volts),
             ".option noopiter"]
 

@@ -57,3 +57,17 @@ LOCK_TOLERANCE = 1
 LOL_THRESHOLD = 2
 BAND_SEARCH_M = CAL_M           # reference cycles of each band-search count, at Vmid
 N_RESET = 18                    # divide ratio after reset
+
+# Centring of vctrl in lock. The window comparator's thresholds are fractions of vdd (0.42 and 0.46 V
+# at 0.70 V); the logic steps the 7-bit trim of the fixed legs' reference once a period while vctrl
+# lies outside them, and waits after a restart that finds the trim moved.
+CENTRE_FRACTIONS = (42 / 70, 46 / 70)
+TRIM_BITS = 7
+TRIM_PRESET = 64
+TRIM_PERIOD_CYCLES = 16384
+TRIM_SETTLE_CYCLES = 32768
+
+
+def centre_thresholds(vdd):
+    """The window comparator's lower and upper thresholds at supply VDD, volts."""
+    return CENTRE_FRACTIONS[0] * vdd, CENTRE_FRACTIONS[1] * vdd
