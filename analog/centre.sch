@@ -4,10 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {centre: window comparator on vctrl for the centring trim} 0 -480 0 0 0.3 0.3 {}
-T {Ports: vdd vss vctrl en hi lo. hi is high while vctrl is above 46/70 of vdd, lo while it is below 42/70 of vdd (0.46 and 0.42 V at 0.70 V); en low turns the cell off with both outputs low.} 0 -450 0 0 0.15 0.15 {}
-T {Each comparator is an NMOS pair with a PMOS mirror load and a resistor tail, then a long inverter, a NAND with en and an output inverter. Nothing is clocked, so nothing kicks charge into vctrl.} 0 -434 0 0 0.15 0.15 {}
-T {In the upper comparator vctrl drives the output side's input, in the lower one the diode side's, so a high output means vctrl beyond its threshold in both.} 0 -418 0 0 0.15 0.15 {}
+T {centre: window comparator on vctrl} 0 -480 0 0 0.3 0.3 {}
+T {In the upper comparator vctrl drives the output side's input, in the lower one the diode side's, so a high output means vctrl beyond its threshold in both. Nothing is clocked, so nothing kicks charge into vctrl.} 0 -450 0 0 0.15 0.15 {}
 C {ipin.sym} -200 -360 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -200 -340 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -320 0 0 {name=p3 lab=vctrl}
