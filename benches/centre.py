@@ -1,0 +1,396 @@
+"""centre bench: the window comparator and the trim DAC of the centring path, by operating points."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import mismatch, ngrun, vtoi_start  # noqa: E402
+from model import design  # noqa: E402
+from model.measure import MeasurementError  # noqa: E402
+
+SUPPLY_ENDS = (0.665, 0.735)
+TEMP_ENDS = (-40.0, 125.0)
+BRACKET = 0.02                 # V searched each side of a nominal threshold
+HALVINGS = 8                   # 40 mV / 2^8: 0.16 mV
+RESOLUTION = 1e-3              # V: widest gap a search may leave between its two states
+SEEDS = range(1, 5)
+SEARCHES = ("lower", "upper")
+FAILED = 1.0                   # A: printed for an operating point that failed
+NUDGES = (0.0, 3e-4, -3e-4, 6e-4, -6e-4)     # V: where a failed search point is tried again
+OP_FAILURE = re.compile(r'(?i)(error: transient op failed, timestep too small|error: the operating point could '
+                        r'not be simulated successfully\.|doanalyses: op: +timestep too small; trouble with node "\S+"|'
+                        r'op simulation\(s\) aborted|error: rhs "[^"]+" invalid|warning: singular matrix: +check nodes? \S+( and \S+)?)')
+PRESET = design.TRIM_PRESET
+TOP = 2 ** design.TRIM_BITS - 1
+STEP_CODES = {"low": 0, "mid": PRESET - 1, "high": TOP - 1}     # code k steps to k + 1
+HEAD_BANDS = (0, 7)
+HEAD_CODES = (0, 1, PRESET - 1, PRESET, PRESET + 1, TOP - 1, TOP)
+SLOPE_DV = 5e-3                # V each side of Vmid for the tuning slope
+# A band's frequency drift at a fixed vctrl from 125 to -40 C at ss, 0.665 V (design review D1), which
+# the band current's range must hold with DRIFT_MARGIN to spare; the frequency follows the band current.
+DRIFT_PCT = {0: 19.4, 7: 7.5}
+DRIFT_MARGIN = 1.25
+
+# (hi, lo) expected at V1, Vmid and V2 with en high, and everywhere with en low
+EXPECTED = {("on", "v1"): (0, 1), ("on", "vmid"): (0, 0), ("on", "v2"): (1, 0),
+            ("off", "v1"): (0, 0), ("off", "vmid"): (0, 0), ("off", "v2"): (0, 0)}
+LOGIC_LOW, LOGIC_HIGH = 0.2, 0.8     # fractions of vdd for a clean level
+
+
+# Measurement
+
+def records(log, tag, width):
+    """Every line 'TAG v1 .. vWIDTH' of an ngspice log, as float tuples."""
+    rows = []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != width + 1:
+            raise MeasurementError(f"'{tag}' line with {len(fields) - 1} fields, {width} expected: {line!r}")
+        try:
+            values = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise MeasurementError(f"'{tag}' line that is not numbers: {line!r}") from None
+        if not all(np.isfinite(values)):
+            raise MeasurementError(f"'{tag}' line with a value that is not finite: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasurementError(f"no '{tag}' line in the log")
+    return rows
+
+
+def switch_point(points, vdd, high_above):
+    """The input where an output changes state, from the (input, output) pairs of a search: midway
+    between the highest input read in the lower state and the lowest read in the upper one.
+    HIGH_ABOVE: the output is high above its threshold (hi), or low above it (lo)."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim == 2 and points.shape[1:] == (2,):
+        points = points[points[:, 1] != -1]      # points whose operating point failed
+    if points.ndim != 2 or points.shape[1] != 2 or len(points) < 2 or not np.all(np.isfinite(points)):
+        raise MeasurementError("a threshold search needs two or more finite (input, output) pairs")
+    above = (points[:, 1] > vdd / 2) == high_above
+    if above.all() or not above.any():
+        raise MeasurementError("the output never changed state over the search: threshold outside it, or polarity swapped")
+    below_top, above_bottom = points[~above, 0].max(), points[above, 0].min()
+    if below_top >= above_bottom:
+        raise MeasurementError(f"the output reads both states on both sides ({below_top:.6f} V, {above_bottom:.6f} V)")
+    if above_bottom - below_top > RESOLUTION:
+        raise MeasurementError(f"the search ended {1e3 * (above_bottom - below_top):.3f} mV wide")
+    return (below_top + above_bottom) / 2
+
+
+def polarity_errors(probes, vdd):
+    """Outputs of the probes {(en, tap): (hi, lo) volts} that are not the expected clean level."""
+    if set(probes) != set(EXPECTED):
+        raise MeasurementError(f"probes {sorted(probes)} are not the expected set")
+    errors = 0
+    for key, levels in probes.items():
+        for volts, want in zip(levels, EXPECTED[key]):
+            clean = volts > LOGIC_HIGH * vdd if want else volts < LOGIC_LOW * vdd
+            errors += not clean
+    return errors
+
+
+def worst_signed(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values or not all(np.isfinite(values)):
+        raise MeasurementError("no finite values to pick the worst of")
+    return max(values, key=abs)
+
+
+def dac_figures(currents):
+    """Monotonicity, steps and range of the reference current over every code, in % of the preset's."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (TOP + 1,) or not np.all(np.isfinite(currents)) or currents[PRESET] <= 0:
+        raise MeasurementError(f"{currents.size} currents, {TOP + 1} finite ones with a positive preset expected")
+    steps = 100 * np.diff(currents) / currents[PRESET]
+    figures = {f"step_{name}_pct": steps[code] for name, code in STEP_CODES.items()}
+    figures.update(nonrising=int(np.sum(steps <= 0)), step_max_pct=steps.max(), step_min_pct=steps.min(),
+                   **range_figures(currents[0], currents[PRESET], currents[TOP]))
+    return figures
+
+
+def range_figures(bottom, preset, top):
+    """The range up and down from the preset, in % of the preset."""
+    if not (np.isfinite([bottom, preset, top]).all() and preset > 0):
+        raise MeasurementError("a range needs finite currents and a positive preset")
+    return {"range_up_pct": 100 * (top / preset - 1), "range_down_pct": 100 * (1 - bottom / preset)}
+
+
+def range_cover(range_pct, drift_pct):
+    """A range over the drift that it must hold plus DRIFT_MARGIN (at least 1 covers it)."""
+    if not (np.isfinite(range_pct) and np.isfinite(drift_pct)) or drift_pct <= 0:
+        raise MeasurementError("a range is judged against a positive drift")
+    return range_pct / (DRIFT_MARGIN * drift_pct)
+
+
+def vctrl_step_mv(step_current, slope):
+    """A trim step as the move of vctrl that gives the same band current (SLOPE: A per V), mV."""
+    if not (np.isfinite(step_current) and np.isfinite(slope)) or slope <= 0:
+        raise MeasurementError("the band current must rise with vctrl")
+    return 1e3 * step_current / slope
+
+
+# Decks
+
+def sources(high, **levels):
+    return [f"V{name} {name}_s 0 {high * level:.6g}\nR{name} {name}_s {name} 1k" for name, level in levels.items()]
+
+
+def logic_loads(*nets):
+    """Each net into a synchronizer flop's input (a 1 + 1 fin inverter), as the logic loads it."""
+    return [line for net in nets for line in (f"Np_{net} {net}_q {net} vdd vdd pmos_lvt l=20n nfin=1",
+                                              f"Nn_{net} {net}_q {net} 0 0 nmos_lvt l=20n nfin=1")]
+
+
+def wire(*nets):
+    return [f"Cw_{net} {net} 0 {{4*cwire}}" for net in nets]
+
+
+def search_lines(tag, output, start, high_above, vdd):
+    """Bisection of vctrl for OUTPUT's threshold over START +- BRACKET; prints each (vctrl, output) pair
+    it reads as 'TAG vctrl volts', -1 for a point whose operating point failed, and 'TAG_failed' for a
+    halving whose every try failed."""
+    upper_state = f"out > {vdd / 2:.6g}" if high_above else f"out < {vdd / 2:.6g}"
+    far = start - BRACKET
+    lines = [f"let a = {far:.6g}", f"let b = {start + BRACKET:.6g}"]
+    for end in ("a", "b"):
+        lines += ["let out = -1", f"alter vvc dc = $&{end}", "op", f"let out = v({output})", f"echo {tag} $&{end} $&out",
+                  "destroy"]
+    lines += [f"repeat {HALVINGS}", "let m = (a + b) / 2", "let out = -1"]
+    # Near the threshold Newton can leave the last solution for NaN: a failed point is tried again a
+    # little aside, after a fresh operating point at the bracket's end.
+    for index, nudge in enumerate(NUDGES):
+        lines += ["if out < 0"]
+        if index:
+            lines += [f"alter vvc dc = {far:.6g}", "op", "destroy"]
+        lines += [f"let x = m + {nudge:.6g}", "alter vvc dc = $&x", "op", f"let out = v({output})",
+                  f"echo {tag} $&x $&out", "destroy", "end"]
+    lines += ["if out < 0", f"echo {tag}_failed $&m", "else", f"if {upper_state}", "let b = x", "else", "let a = x",
+              "end", "end", "end"]
+    return lines
+
+
+def run_deck(deck_text, folder, name, searches=()):
+    """ngrun.run for a deck of operating points. A singular matrix met on the way to a converged point
+    is allowed, and so are the lines of each failed point of the threshold SEARCHES, which the search
+    tried again aside; the failed points must match the searches' -1 points one for one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if ngrun._ERRORS.search(line) and not OP_FAILURE.search(line)]
+    if done.returncode != 0 or bad or not re.search(rf"(?m)^{ngrun.END_MARK}\s*$", text):
+        reason = bad[0] if bad else f"exit code {done.returncode}" if done.returncode else "the run stopped before its end"
+        raise ngrun.SimulationFailed(f"ngspice on {deck}: {reason} (log: {log})")
+    aborted = len(re.findall(r"(?m)^\s*op simulation\(s\) aborted", text))
+    failed = sum(1 for line in text.splitlines() if line.strip() == "retry")
+    failed += sum(1 for tag in searches for line in text.splitlines()
+                  if line.split()[:1] == [tag] and len(line.split()) == 3 and line.split()[2] == "-1")
+    if aborted != failed:
+        raise ngrun.SimulationFailed(f"{deck}: {aborted} failed operating points, {failed} of them in the searches (log: {log})")
+    return text
+
+
+def comparator_deck(include_lines, vdd, probe=True):
+    lower, upper = design.centre_thresholds(vdd)
+    taps = dict(zip(("v1", "vmid", "v2"), design.presets(vdd)))
+    probes = []
+    for en, level in (("on", vdd), ("off", 0.0)) if probe else ():
+        probes.append(f"alter ven dc = {level:.6g}")
+        for tap, volts in taps.items():
+            probes += [f"alter vvc dc = {volts:.6g}", "op", "let h = v(hi)", "let l = v(lo)", "let c = i(vvc)",
+                       f"echo probe_{en}_{tap} $&h $&l $&c", "destroy"]
+    return "\n".join([
+        f"* centre bench: window comparator at {vdd:.4g} V",
+        *include_lines,
+        f"Vdd vdd 0 {vdd:.6g}",
+        f"Vvc vcs 0 {taps['vmid']:.6g}", "Rvc vcs vctrl {3.6k*rscale}",
+        *sources(vdd, en=1),
+        "* Newton alone seldom reaches a point near the threshold: gmin stepping from the start halves the run",
+        ".option itl1=500 noopiter",
+        "Xcentre vdd 0 vctrl en hi lo centre",
+        *logic_loads("hi", "lo"), *wire("vctrl", "en", "hi", "lo"),
+        ".control", *probes, f"alter ven dc = {vdd:.6g}",
+        *search_lines("lower", "lo", lower, False, vdd),
+        *search_lines("upper", "hi", upper, True, vdd),
+        "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
+
+
+def comparator_figures(log, vdd, probe=True):
+    probes, input_current = {}, np.nan
+    for en in ("on", "off") if probe else ():
+        for tap in ("v1", "vmid", "v2"):
+            hi, lo, current = records(log, f"probe_{en}_{tap}", 3)[0]
+            probes[(en, tap)] = (hi, lo)
+            if (en, tap) == ("on", "vmid"):
+                input_current = current
+    for tag in ("lower", "upper"):
+        if any(line.split()[:1] == [f"{tag}_failed"] for line in log.splitlines()):
+            raise MeasurementError(f"the {tag} threshold's search met a point that failed at every try")
+    lower, upper = design.centre_thresholds(vdd)
+    return {"lower_err_mv": 1e3 * (switch_point(records(log, "lower", 2), vdd, False) - lower),
+            "upper_err_mv": 1e3 * (switch_point(records(log, "upper", 2), vdd, True) - upper),
+            "polarity_errors": polarity_errors(probes, vdd) if probe else 0, "input_pa": -1e12 * input_current}
+
+
+def point_lines(expression, label):
+    """An operating point that prints 'LABEL value' of EXPRESSION. Newton can run off to NaN from the
+    last point (the models have no step limiting), so a failed point prints 'retry' and runs once more
+    by gmin stepping from the start, as every later point then does; a point that fails twice prints FAILED. A device's current can be read from a failed point, a node
+    voltage cannot, so EXPRESSION is read through v(vr)."""
+    expression = f"v(vr) * 0 + {expression}"
+    return [f"let i = {FAILED:g}", "op", f"let i = {expression}", f"if i > {FAILED / 2:g}", "echo retry", "destroy", "option noopiter", "op",
+            f"let i = {expression}", "end", f"echo {label} $&i", "destroy"]
+
+
+def dac_deck(include_lines, vdd, temp):
+    """The trim beside the V-to-I (vctrl at Vmid): the reference current at every code, then the
+    band current that the heads copy around the preset and the ends, then the ends at the other
+    supplies and temperatures."""
+    _, vmid, _ = design.presets(vdd)
+    nets = vtoi_start.TRIM_NETS
+
+    def code_lines(code, high):
+        return [f"alter v{net} dc = {high * level:.6g}" for net, level in vtoi_start.trim_levels(code).items()]
+
+    def point(device, label):
+        return point_lines(f"@n.xvtoi.{device}[ids]", label)
+
+    control = []
+    for code in range(TOP + 1):
+        control += [*code_lines(code, vdd), *point("nref", f"code {code}")]
+    for band in HEAD_BANDS:
+        control += [f"alter v{net} dc = {vdd * ((band >> k) & 1):.6g}" for k, net in enumerate(("b0", "b1", "b2"))]
+        for code in HEAD_CODES:
+            control += [*code_lines(code, vdd), *point("nbp", f"head_{band} {code}")]
+        control += code_lines(PRESET, vdd)
+        for sign in (-1, 1):
+            control += [f"alter vvc dc = {vmid + sign * SLOPE_DV:.6g}", *point("nbp", f"slope_{band} {sign}")]
+        control.append(f"alter vvc dc = {vmid:.6g}")
+    cases = [(supply, temp) for supply in SUPPLY_ENDS if abs(supply - vdd) > 1e-6]
+    cases += [(vdd, other) for other in TEMP_ENDS if abs(other - temp) > 1e-6]
+    for index, (supply, case_temp) in enumerate(cases):
+        control += [f"alter vdd dc = {supply:.6g}", f"alter ven dc = {supply:.6g}",
+                    f"alter vvc dc = {design.presets(supply)[1]:.6g}", f"option temp = {case_temp:.6g}"]
+        for code in (0, PRESET, TOP):
+            control += [*code_lines(code, supply), *point("nref", f"case {index} {supply:.6g} {case_temp:.6g} {code}")]
+    return "\n".join([
+        f"* centre bench: trim DAC beside the V-to-I at {vdd:.4g} V",
+        *include_lines,
+        f"Vdd vdd 0 {vdd:.6g}",
+        f"Vvc vcs 0 {vmid:.6g}", "Rvc vcs vctrl {3.6k*rscale}",
+        *sources(vdd, en=1, b0=0, b1=0, b2=0, **vtoi_start.trim_levels(PRESET)),
+        vtoi_start.trim_instance(),
+        "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
+        *wire("vctrl", "en", "b0", "b1", "b2", "vr", "vbn", "vbp", *nets),
+        "* the V-to-I's enable hint, as in its own operating-point deck", ".nodeset v(xvtoi.enb)=0", ".option itl1=500",
+        ".control", *control, "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
+
+
+def dac_records(log, tag, width):
+    """records() of the DAC deck, refusing a point that failed twice."""
+    rows = records(log, tag, width)
+    if any(abs(row[-1]) >= FAILED / 2 for row in rows):
+        raise MeasurementError(f"a '{tag}' operating point failed twice")
+    return rows
+
+
+def dac_results(log):
+    rows = dac_records(log, "code", 2)
+    codes = [int(code) for code, _ in rows]
+    if codes != list(range(TOP + 1)):
+        raise MeasurementError("the code sweep did not run every code once, in order")
+    currents = [current for _, current in rows]
+    figures = dac_figures(currents)
+    figures["iref_preset_ua"] = 1e6 * currents[PRESET]
+
+    # the heads' current is the band current's copy: its steps against its slope on vctrl
+    largest, covers_up, covers_down = 0.0, [], []
+    for band in HEAD_BANDS:
+        head = {int(code): -current for code, current in dac_records(log, f"head_{band}", 2)}
+        slope = {int(sign): -current for sign, current in dac_records(log, f"slope_{band}", 2)}
+        if set(head) != set(HEAD_CODES) or set(slope) != {-1, 1}:
+            raise MeasurementError(f"band {band}: the head-current points are incomplete")
+        per_volt = (slope[1] - slope[-1]) / (2 * SLOPE_DV)
+        for code in (0, PRESET - 1, PRESET, TOP - 1):
+            largest = max(largest, vctrl_step_mv(head[code + 1] - head[code], per_volt))
+        spans = range_figures(head[0], head[PRESET], head[TOP])
+        figures[f"head_up_b{band}_pct"], figures[f"head_down_b{band}_pct"] = spans["range_up_pct"], spans["range_down_pct"]
+        covers_up.append(range_cover(spans["range_up_pct"], DRIFT_PCT[band]))
+        covers_down.append(range_cover(spans["range_down_pct"], DRIFT_PCT[band]))
+    figures.update(vctrl_step_mv=largest, cover_up=min(covers_up), cover_down=min(covers_down))
+
+    ups, downs = [figures["range_up_pct"]], [figures["range_down_pct"]]
+    by_case = {}
+    for index, supply, temp, code, current in dac_records(log, "case", 5):
+        by_case.setdefault((int(index), supply, temp), {})[int(code)] = current
+    for (_, supply, temp), currents in sorted(by_case.items()):
+        if set(currents) != {0, PRESET, TOP}:
+            raise MeasurementError(f"the range at {supply} V, {temp} C lacks a code")
+        spans = range_figures(currents[0], currents[PRESET], currents[TOP])
+        ups.append(spans["range_up_pct"])
+        downs.append(spans["range_down_pct"])
+    figures.update(range_up_least_pct=min(ups), range_down_least_pct=min(downs))
+    return figures
+
+
+def simulate():
+    corner = ngrun.corner()
+    folder = ngrun.work_folder()
+    head = ngrun.header_lines()
+    vdd = corner["vdd"]
+
+    figures = {}
+    own = comparator_figures(run_deck(comparator_deck(head, vdd), folder, "centre_own", SEARCHES), vdd)
+    ends = [comparator_figures(run_deck(comparator_deck(head, supply), folder, f"centre_{supply:g}", SEARCHES), supply)
+            for supply in SUPPLY_ENDS]
+    figures.update(lower_err_mv=own["lower_err_mv"], upper_err_mv=own["upper_err_mv"],
+                   ends_err_mv=worst_signed(e[name] for e in ends for name in ("lower_err_mv", "upper_err_mv")),
+                   polarity_errors=own["polarity_errors"] + sum(e["polarity_errors"] for e in ends),
+                   input_pa=own["input_pa"])
+
+    # mismatch: each seed's thresholds against the nominal ones
+    offsets, bands = [], [own["upper_err_mv"] - own["lower_err_mv"]]
+    for seed in SEEDS:
+        seeded = mismatch.includes_with_offsets(head, "centre", seed, folder)
+        drawn = comparator_figures(run_deck(comparator_deck(seeded, vdd, probe=False), folder, f"centre_seed{seed:02d}", SEARCHES),
+                                   vdd, probe=False)
+        offsets += [drawn["lower_err_mv"] - own["lower_err_mv"], drawn["upper_err_mv"] - own["upper_err_mv"]]
+        bands.append(drawn["upper_err_mv"] - drawn["lower_err_mv"])
+    figures["offset_sigma_mv"] = float(np.sqrt(np.mean(np.square(offsets))))
+    dead_band_mv = 1e3 * (design.CENTRE_FRACTIONS[1] - design.CENTRE_FRACTIONS[0]) * vdd + min(bands)
+
+    dac = dac_results(run_deck(dac_deck(head, vdd, corner["temp"]), folder, "trim"))
+    figures.update(dac)
+    figures["deadband_steps"] = dead_band_mv / dac["vctrl_step_mv"]
+    return figures
+
+
+def main(argv):
+    if argv:
+        print("usage: centre.py  (under signoff)", file=sys.stderr)
+        return 2
+    try:
+        figures = simulate()
+    except (ngrun.SimulationFailed, MeasurementError) as error:
+        print(f"centre bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
