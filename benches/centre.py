@@ -279,6 +279,8 @@ def dac_deck(include_lines, vdd, temp):
         for sign in (-1, 1):
             control += [f"alter vvc dc = {vmid + sign * SLOPE_DV:.6g}", *point("nbp", f"slope_{band} {sign}")]
         control.append(f"alter vvc dc = {vmid:.6g}")
+    # band 0 again: with every leg on, Newton failed at ss, -40 C
+    control += [f"alter v{net} dc = 0" for net in ("b0", "b1", "b2")]
     cases = [(supply, temp) for supply in SUPPLY_ENDS if abs(supply - vdd) > 1e-6]
     cases += [(vdd, other) for other in TEMP_ENDS if abs(other - temp) > 1e-6]
     for index, (supply, case_temp) in enumerate(cases):
@@ -354,11 +356,12 @@ def simulate():
 
     figures = {}
     own = comparator_figures(run_deck(comparator_deck(head, vdd), folder, "centre_own", SEARCHES), vdd)
-    ends = [comparator_figures(run_deck(comparator_deck(head, supply), folder, f"centre_{supply:g}", SEARCHES), supply)
+    ends = [own if abs(supply - vdd) < 1e-6 else
+            comparator_figures(run_deck(comparator_deck(head, supply), folder, f"centre_{supply:g}", SEARCHES), supply)
             for supply in SUPPLY_ENDS]
     figures.update(lower_err_mv=own["lower_err_mv"], upper_err_mv=own["upper_err_mv"],
                    ends_err_mv=worst_signed(e[name] for e in ends for name in ("lower_err_mv", "upper_err_mv")),
-                   polarity_errors=own["polarity_errors"] + sum(e["polarity_errors"] for e in ends),
+                   polarity_errors=own["polarity_errors"] + sum(e["polarity_errors"] for e in ends if e is not own),
                    input_pa=own["input_pa"])
 
     # mismatch: each seed's thresholds against the nominal ones

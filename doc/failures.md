@@ -432,3 +432,34 @@ cycle. The swaps that broke the whole loop are below.
 - **Input delays fell on the read-data outputs.** A `reg_*` pattern for the SoC's inputs also named
   `reg_rdata`, and OpenSTA refused an input delay on each of its 16 bits (STA-0440). Fix: the
   inputs are named `reg_addr*`, `reg_wdata*` and `reg_we`.
+
+## Centring cells
+
+Figures from one-off operating points of the V-to-I and the trim (schematic, ngspice) and from the
+centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
+
+- **The preset code gave 6 % more reference current than the single resistor.** With Rref at 35k
+  and 1.5 MΩ DAC units, code 64 gave 15.47 µA at tt against the 14.57 µA of the former 14k Rref
+  (the note beside Rref said 16 µA; it was stale). Cause: the former Rref hung from vde, 26 mV under
+  vdd behind the 4-fin enable switch, while the DAC's branches hang from vdd through switches that
+  drop about 1 %. Fix: both resistors sized on the measured current: Rref 125k and a 1.15 MΩ unit
+  give 14.56 µA at tt. The enable switch's drop moves with the corner and the DAC's does not, so
+  code 64 gives +3.5 % at ss and −1.4 % at ff against the former reference.
+- **The trim's steps compressed and its range fell short.** With Rref at 35k (40 % of the preset
+  conductance) the steps fell from 0.96 % of the preset current at code 0 to 0.40 % at code 127,
+  and the range was +30 % and −48 % at tt (+25 % at ss). Cause: each branch carries
+  (vdd − vr)/R, and vr, the reference diode's Vgs (about 8.5 kΩ small-signal against 14 kΩ of
+  source), rises with the code. Fix: Rref holds 1/8 of the preset conductance and the DAC 7/8, so
+  code 127 switches in 1.86 times the preset conductance: +42 % and −80 % at tt, steps 1.89 % to
+  0.52 % (centre bench). A binary code whose preset is code 64 can never reach twice the preset
+  conductance, so the range up stays under about +45 % at tt with this structure.
+- **The comparator's DC sweep and slow ramp stopped at its switching point.** A `.dc` sweep of
+  vctrl (0.2 mV steps) and a 20 µs ramp at tt, 0.665 V stopped on "timestep too small" where lo
+  switched, and operating points within about 0.3 mV of either threshold failed at random (4 to 15 %
+  of them), every node NaN. The same points converge from another start. Cause: Newton's steps,
+  not the circuit: the BSIM-CMG model compiled with OpenVAF limits no step, and the two stages'
+  gain sends Newton from the last solution to 1e41 V. Fix: the bench finds each threshold by
+  bisection of operating points, tries a failed point again 0.3 and 0.6 mV aside after an
+  operating point at the bracket's end, and accepts only as many failed points as the searches
+  marked; gmin stepping from the start (`noopiter`) halves the comparator runs. In the DAC's deck
+  a failed point (ss, −40 C, code 64 after code 0) is run again by gmin stepping from the start.
