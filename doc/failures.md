@@ -456,10 +456,12 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
 - **The comparator's DC sweep and slow ramp stopped at its switching point.** A `.dc` sweep of
   vctrl (0.2 mV steps) and a 20 µs ramp at tt, 0.665 V stopped on "timestep too small" where lo
   switched, and operating points within about 0.3 mV of either threshold failed at random (4 to 15 %
-  of them), every node NaN. The same points converge from another start. Cause: Newton's steps,
+  of them; 15 of 34 at ff, 0.735 V), every node NaN. The same points converge from another start. Cause: Newton's steps,
   not the circuit: the BSIM-CMG model compiled with OpenVAF limits no step, and the two stages'
   gain sends Newton from the last solution to 1e41 V. Fix: the bench finds each threshold by
   bisection of operating points, tries a failed point again 0.3 and 0.6 mV aside after an
   operating point at the bracket's end, and accepts only as many failed points as the searches
   marked; gmin stepping from the start (`noopiter`) halves the comparator runs. In the DAC's deck
-  a failed point (ss, −40 C, code 64 after code 0) is run again by gmin stepping from the start.
+  a failed point is run again by gmin stepping from the start; at ss, −40 C codes 64 and 127 still
+  failed twice while the band code was left at 7 (every leg on), and pass with band 0, which the
+  reference current does not depend on.
