@@ -1,0 +1,652 @@
+"""The lock voltage of every lock point N = 12 to 18 after the supply or the temperature moves, with
+the centring path settled.
+
+The ring sees the V-to-I only through vbp and vbn, which the head diode sets from the band current,
+so at one supply and temperature its frequency is one function of that current. The bench runs, at
+the corner's own supply and temperature and at each moved one:
+
+- the V-to-I and its trim DAC from their operating point with vctrl ramped slowly (0.32 V/us; half
+  the rate moves the current under 0.01 %): the head diode's current over vctrl, in every band at
+  code 64 over 0.40 to 0.86 of vdd, and over the comparator's thresholds and 25 mV beyond them at
+  each code that the walk asks for. A DC sweep would do, but ngspice's Newton loses this circuit
+  part-way through some sweeps (-40 C, high vctrl); the ramp's time steps never do;
+- the centre cell in DC: its thresholds are where lo falls and hi rises through vdd/2;
+- the V-to-I, trim, ring and the D2S with its loads in transient (the vco bench's deck at that supply
+  and temperature, vbf started at its operating point) at 10 to 11 band currents that span the
+  frequency plan; the ring's frequency over the band current is the monotone cubic through them in
+  log-log;
+- band search and pump code at the corner's own supply and temperature on tuning curves made from
+  these (pll.calibrate, trim at 64); at each moved supply and temperature the current of each point's
+  frequency, the lock voltage in its calibrated band at code 64 (held), and the code at which the
+  centring path's walk (logic/centring.sv: one code a period, up while vctrl is above the upper
+  threshold, down while below the lower) ends inside the thresholds or at a range end. The walk's
+  end is found from a few codes (settle_fast), which gives the walk's answer wherever the lock voltage
+  moves monotonically with the code;
+- one direct transient at each row's worst settled point (band, code, lock voltage), whose frequency
+  against N x 250 MHz is the interpolation's error, printed in % and in mV of vctrl.
+
+Distances are from the nearer edge of V1..V2 at the moved supply (design.presets). A point whose walk
+ends at a range end has lost lock: its row's figure is then not printed, and the point is.
+"""
+
+import math
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import ngrun, vco, vtoi_start  # noqa: E402
+from model import design, measure, pll  # noqa: E402
+
+SUPPLY_ENDS = (0.665, 0.735)            # V
+TEMP_ENDS = (-40.0, 125.0)              # C
+WORKERS = 2                             # ngspice runs at once
+WIDE = (0.40, 0.86)                     # code 64 sweep, fractions of vdd
+GRID_STEP = 0.0025                       # V, of the tables made from the ramps
+NARROW_MARGIN = 0.025                   # V beyond each threshold, codes other than 64
+RAMP_RATE = 0.32e6                      # V/s: 1 us over the wide span; half this moves the current under 0.01 %
+RAMP_HOLD = 5e-9                        # s at the ramp's start, from the operating point
+CENTRE_SPAN = (0.54, 0.74)              # centre cell sweep, fractions of vdd
+CENTRE_STEP = 0.0005                    # V
+OWN_SPAN_HZ = (2.4e9, 5.3e9)            # ring map at the corner's own conditions (band search's reach)
+MOVED_SPAN_HZ = (2.7e9, 5.0e9)          # ring map at a moved supply or temperature
+OWN_POINTS, MOVED_POINTS = 8, 7         # transient points of the ring map after the first three
+MAP_ROUNDS = 2                          # extra rounds when a target falls outside a map's points
+CYCLES = vco.CYCLES                     # ring cycles measured after vco.SETTLE
+
+
+class Missing(Exception):
+    """A walk needs the DC sweep of (band, code), not run yet."""
+
+    def __init__(self, band, code):
+        super().__init__(f"band {band}, code {code}")
+        self.band, self.code = band, code
+
+
+# measurement
+
+def lock_voltage(volts, current, target):
+    """vctrl at which the band current reaches TARGET on a sweep; -inf or +inf when the target lies
+    below or above the whole sweep (the lock voltage is past that end)."""
+    v, i = np.asarray(volts, float), np.abs(np.asarray(current, float))
+    if v.ndim != 1 or v.shape != i.shape or len(v) < 2:
+        raise measure.MeasurementError("a current sweep needs at least two points, as many volts as currents")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))) or not target > 0:
+        raise measure.MeasurementError("a current sweep or its target is not finite and positive")
+    if np.any(np.diff(v) <= 0):
+        raise measure.MeasurementError("a current sweep's volts must rise")
+    if np.any(np.diff(i) <= 0):
+        raise measure.MeasurementError("the band current does not rise with vctrl over the sweep")
+    if target < i[0]:
+        return -math.inf
+    if target > i[-1]:
+        return math.inf
+    return float(np.interp(target, i, v))
+
+
+def distance_mv(v, presets):
+    """Signed distance of V from the nearer edge of V1..V2, mV (negative outside)."""
+    v1, _, v2 = presets
+    return min(v - v1, v2 - v) * 1e3
+
+
+def settle(lock_at, lower, upper, start=design.TRIM_PRESET, top=2 ** design.TRIM_BITS - 1):
+    """The centring path's walk: from START, one code a step, up while LOCK_AT(code) lies above UPPER,
+    down while it lies below LOWER. Returns (code, volts, status, codes visited); status 'inside', or
+    'range_end' when a step past 0 or TOP is asked for, or 'overshoot' when the walk turns back."""
+    if not lower < upper:
+        raise measure.MeasurementError(f"comparator thresholds out of order: {lower} and {upper}")
+    code, direction, visited = start, 0, []
+    while True:
+        v = lock_at(code)
+        if isinstance(v, float) and math.isnan(v):
+            raise measure.MeasurementError(f"no lock voltage at code {code}")
+        visited.append(code)
+        step = 1 if v > upper else -1 if v < lower else 0
+        if step == 0:
+            return code, v, "inside", visited
+        if direction and step != direction:
+            return code, v, "overshoot", visited
+        if not 0 <= code + step <= top:
+            return code, v, "range_end", visited
+        direction, code = step, code + step
+
+
+def settle_fast(lock_at, lower, upper, start=design.TRIM_PRESET, top=2 ** design.TRIM_BITS - 1, first=8):
+    """The end of settle's walk, found with few codes run: a probe FIRST codes on, then codes predicted
+    from the slope, then interpolation inside the bracket until the first code that is not outside is
+    next to the last code that is. Equal to settle's answer wherever the lock voltage moves monotonically
+    with the code. Returns (code, volts, status, codes run)."""
+    if not lower < upper:
+        raise measure.MeasurementError(f"comparator thresholds out of order: {lower} and {upper}")
+    seen = {}
+
+    def at(code):
+        if code not in seen:
+            seen[code] = lock_at(code)
+            if isinstance(seen[code], float) and math.isnan(seen[code]):
+                raise measure.MeasurementError(f"no lock voltage at code {code}")
+        return seen[code]
+
+    v0 = at(start)
+    if lower <= v0 <= upper:
+        return start, v0, "inside", [start]
+    d = 1 if v0 > upper else -1
+    goal, end = (upper, top) if d > 0 else (lower, 0)
+
+    def outside(v):
+        return v > upper if d > 0 else v < lower
+
+    def clamp(code, low, high):
+        return max(low, min(high, code)) if low <= high else min(low, max(high, code))
+
+    def crossing(a, b):
+        """First code past A (towards B) predicted not outside, from the line through A and B."""
+        va, vb = at(a), at(b)
+        if math.isfinite(va) and math.isfinite(vb) and va != vb:
+            return a + d * math.ceil((goal - va) / (vb - va) * (b - a) * d - 1e-9)
+        return None
+
+    a, probe = start, clamp(start + d * first, start + d, end)
+    while outside(at(probe)):
+        a = probe
+        if probe == end:
+            return end, at(end), "range_end", sorted(seen)
+        guess = crossing(start, probe)
+        if guess is None or (guess - probe) * d < 1:
+            guess = probe + d * 2 * abs(probe - start)
+        probe = clamp(guess, probe + d, end)
+    b = probe
+    while abs(b - a) > 1:
+        guess = crossing(a, b)
+        if guess is None:
+            guess = a + d * (abs(b - a) // 2)
+        elif guess == b:
+            guess = b - d
+        probe = clamp(guess, a + d, b - d)
+        if outside(at(probe)):
+            a = probe
+        else:
+            b = probe
+    v = at(b)
+    return b, v, "inside" if lower <= v <= upper else "overshoot", sorted(seen)
+
+
+def worst(points):
+    """The point of least distance (the first of equals); POINTS hold a 'distance_mv' each."""
+    if not points:
+        raise measure.MeasurementError("no points to pick the worst from")
+    for p in points:
+        if not math.isfinite(p["distance_mv"]):
+            raise measure.MeasurementError(f"a point's distance is not finite: {p}")
+    return min(points, key=lambda p: p["distance_mv"])
+
+
+def thresholds(volts, hi, lo, vdd):
+    """The window comparator's thresholds from a DC sweep of its input: where lo falls and hi rises
+    through vdd/2. Each must cross once."""
+    half = vdd / 2
+    v = np.asarray(volts, float)
+    found = []
+    for name, out, edge in (("lo", lo, "fall"), ("hi", hi, "rise")):
+        out = np.asarray(out, float)
+        edges = measure.crossings(v, out, half, edge)
+        other = measure.crossings(v, out, half, "rise" if edge == "fall" else "fall")
+        if len(edges) != 1 or len(other):
+            raise measure.MeasurementError(f"the comparator's {name} output crosses vdd/2 {len(edges)} times "
+                                           f"{edge} and {len(other)} times the other way over the sweep")
+        found.append(float(edges[0]))
+    if not found[0] < found[1]:
+        raise measure.MeasurementError(f"the comparator's thresholds are out of order: lo {found[0]}, hi {found[1]}")
+    return tuple(found)
+
+
+class RingMap:
+    """The ring's frequency over the band current at one supply and temperature: the monotone cubic
+    (PCHIP) through measured points in log-log, and its inverse. Outside the points only the forward
+    direction answers, along the end segment's power law (band search's far bands)."""
+
+    def __init__(self, current, hz):
+        from scipy.interpolate import PchipInterpolator
+        pts = sorted(zip(np.abs(np.asarray(current, float)), np.asarray(hz, float)))
+        i, f = np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
+        if len(i) < 3 or not (np.all(np.isfinite(i)) and np.all(np.isfinite(f))) or np.any(i <= 0) or np.any(f <= 0):
+            raise measure.MeasurementError("a ring map needs three or more finite, positive points")
+        if np.any(np.diff(i) <= 0) or np.any(np.diff(f) <= 0):
+            raise measure.MeasurementError("the ring's frequency does not rise with its band current")
+        self.i, self.f = i, f
+        self._fwd = PchipInterpolator(np.log(i), np.log(f), extrapolate=False)
+        self._inv = PchipInterpolator(np.log(f), np.log(i), extrapolate=False)
+
+    def hz(self, current):
+        x = math.log(abs(current))
+        lx, lf = np.log(self.i), np.log(self.f)
+        if x < lx[0] or x > lx[-1]:
+            k = (0, 1) if x < lx[0] else (-2, -1)
+            slope = (lf[k[1]] - lf[k[0]]) / (lx[k[1]] - lx[k[0]])
+            return float(math.exp(lf[k[0]] + slope * (x - lx[k[0]])))
+        return float(math.exp(self._fwd(x)))
+
+    def current(self, hz):
+        if not self.f[0] <= hz <= self.f[-1]:
+            raise measure.MeasurementError(f"{hz / 1e9:.4g} GHz lies outside the map's {self.f[0] / 1e9:.4g} to "
+                                           f"{self.f[-1] / 1e9:.4g} GHz")
+        return float(math.exp(self._inv(math.log(hz))))
+
+    def covers(self, hz):
+        return self.f[0] < hz < self.f[-1]
+
+
+def power_law(current, hz):
+    """log f = a + p log I through measured points: the first guess that places the next points."""
+    p, a = np.polyfit(np.log(np.abs(current)), np.log(hz), 1)
+    return lambda f: float(np.exp((np.log(f) - a) / p))
+
+
+# decks
+
+def condition_name(cond):
+    vdd, temp = cond
+    return f"v{round(vdd * 1000)}_t{'m' if temp < 0 else ''}{abs(round(temp))}"
+
+
+def static_sources(supply, band, code):
+    bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
+    return [*vco.sources(supply, **bits, en=1), *vco.sources(supply, **vtoi_start.trim_levels(code))]
+
+
+def ramp_deck(head, cond, code, ramps, hints=False):
+    """The V-to-I and its trim at CODE from its operating point, vctrl held, then ramped slowly
+    (RAMP_RATE) in each band; RAMPS: (name, band, v_from, v_to), each written to NAME.dat. HINTS: the
+    operating point's hints, for a deck whose first operating point failed without them."""
+    supply, temp = cond
+    lines = [f"* drift: V-to-I and trim at code {code}, vctrl ramped, {supply:.4f} V, {temp:g} C",
+             *head, f".temp {temp:g}", f"Vdd vdd 0 {supply:.6f}", "Vvc vctrl 0 PWL(0 0.4 1u 0.4)",
+             *static_sources(supply, 0, code), vtoi_start.trim_instance(),
+             "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
+             *vco.wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS),
+             *(["* the operating point's hints of benches/vtoi_start.py: enb low, more iterations",
+                ".nodeset v(xvtoi.enb)=0", ".option itl1=500"] if hints else []),
+             ".control", "set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]"]
+    for name, band, v_from, v_to in ramps:
+        t_end = RAMP_HOLD + (v_to - v_from) / RAMP_RATE
+        lines += [f"alter vb{k} dc={supply * ((band >> k) & 1):.6f}" for k in range(3)]
+        lines += [f"alter @vvc[pwl] = [ 0 {v_from:.5f} {RAMP_HOLD:.4g} {v_from:.5f} {t_end:.4g} {v_to:.5f} ]",
+                  f"tran 1p {t_end:.4g} 0 2n", f"wrdata {name}.dat v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]",
+                  "destroy all"]
+    lines += ["echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_table(path, step):
+    """Band current over vctrl from a ramp's data, after the hold, on a grid of STEP volts; and vbf."""
+    data = measure.read_wrdata(path)
+    vbf = data["v(xvtoi.vbf)"]
+    if np.ptp(vbf) > 1e-4:
+        raise measure.MeasurementError(f"{path}: vbf moved {np.ptp(vbf) * 1e3:.2f} mV during the ramp")
+    keep = data["time"] > RAMP_HOLD
+    v, i = data["v(vctrl)"][keep], np.abs(data["@n.xvtoi.nbp[ids]"][keep])
+    if len(v) < 10 or np.any(np.diff(v) <= 0):
+        raise measure.MeasurementError(f"{path}: the ramp's vctrl does not rise through the run")
+    grid = np.arange(v[0], v[-1] + step / 2, step)
+    grid = grid[grid <= v[-1]]
+    return grid, np.interp(grid, v, i), float(np.median(vbf))
+
+
+def centre_deck(head, cond):
+    supply, temp = cond
+    lo, hi = (f * supply for f in CENTRE_SPAN)
+    lines = [f"* drift: centre cell in DC, {supply:.4f} V, {temp:g} C", *head, f".temp {temp:g}",
+             f"Vdd vdd 0 {supply:.6f}", "Vvc vctrl 0 0.4", *vco.sources(supply, en=1),
+             "Xcentre vdd 0 vctrl en hi lo centre",
+             "* hi and lo into a synchronizer flop's input each (1 + 1 fin inverter)",
+             "Nhi_p hi_sync hi vdd vdd pmos_lvt l=20n nfin=1", "Nhi_n hi_sync hi 0 0 nmos_lvt l=20n nfin=1",
+             "Nlo_p lo_sync lo vdd vdd pmos_lvt l=20n nfin=1", "Nlo_n lo_sync lo 0 0 nmos_lvt l=20n nfin=1",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc vvc {lo:.5f} {hi:.5f} {CENTRE_STEP:.5f}", "wrdata centre.dat v(hi) v(lo)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_deck(head, ic, cond, band, code, vctrl, t_stop):
+    """The vco bench's oscillator (V-to-I, trim, ring, D2S and its loads) at the condition's supply and temperature."""
+    supply, temp = cond
+    loads = [f"Vdd2 vdd2 0 {supply:.6f}" if line.startswith("Vdd2 ") else line for line in vco.load_lines()]
+    lines = [f"* drift: ring at band {band}, code {code}, vctrl {vctrl:.5f} V, {supply:.4f} V, {temp:g} C",
+             *head, f".temp {temp:g}", f".include \"{vco.RING}\"",
+             f"Vdd vdd 0 {supply:.6f}",
+             f"Vvc vcs 0 {vctrl:.5f}", "Rvc vcs vctrl {3.6k*rscale}", "Cvc vctrl 0 {1.9p*cscale}",
+             *static_sources(supply, band, code), vtoi_start.trim_instance(),
+             "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
+             "Xring vdd 0 vbn vbp " + " ".join(vco.NODES) + " ring",
+             *vco.wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS), *loads, ic,
+             f".ic v(vctrl)={vctrl:.5f} v(o0p)=0.30 v(o0n)=0.05",
+             f".tran 1p {t_stop:.4g} 0 1p uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata point.dat " + " ".join(f"v({n})" for n in vco.NODES),
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# simulation
+
+class Condition:
+    """One supply and temperature: its DC sweeps, comparator thresholds, vbf and ring map."""
+
+    def __init__(self, cond, head, folder):
+        self.cond, self.head = cond, head
+        self.vdd, self.temp = cond
+        self.folder = folder / condition_name(cond)
+        self.sweeps = {}            # (band, code) -> (volts, |current|, vbf)
+        self.points = []            # (band, vctrl, |current|, hz) of the ring map
+        self.map = None
+        self.lower = self.upper = None
+        self.ic = None
+        self.decks = 0
+
+    def run_dc(self, requests):
+        """Band current over vctrl for REQUESTS [(band, code, wide)]: one ramp deck a code."""
+        todo = [(b, c, w) for b, c, w in requests if (b, c) not in self.sweeps]
+        if not todo:
+            return
+        for code in sorted({c for _, c, _ in todo}):
+            ramps = []
+            for band, _, wide in [r for r in todo if r[1] == code]:
+                span = (WIDE[0] * self.vdd, WIDE[1] * self.vdd) if wide else \
+                    (self.lower - NARROW_MARGIN, self.upper + NARROW_MARGIN)
+                ramps.append((f"ramp_b{band}_c{code}", band, *span))
+            sub = self.run_ramps(code, ramps)
+            groups = [(ramps, sub)] if sub or len(ramps) == 1 else [([r], self.run_ramps(code, [r])) for r in ramps]
+            for group, where in groups:
+                if where is None:
+                    raise ngrun.SimulationFailed(f"{condition_name(self.cond)}: the ramp of band {group[0][1]}, "
+                                                 f"code {code} failed with and without the hints")
+                for name, band, *_ in group:
+                    self.sweeps[(band, code)] = ramp_table(where / f"{name}.dat", GRID_STEP)
+
+    def run_ramps(self, code, ramps):
+        """One ramp deck, again with the operating point's hints when it fails; its folder, or None."""
+        for hints in (False, True):
+            self.decks += 1
+            sub = self.folder / f"ramp{self.decks}"
+            try:
+                ngrun.run(ramp_deck(self.head, self.cond, code, ramps, hints), sub, f"drift_ramp{self.decks}")
+                return sub
+            except ngrun.SimulationFailed as error:
+                print(f"drift: {error}; {'giving up on this deck' if hints else 'again with the hints'}",
+                      file=sys.stderr)
+        return None
+
+    def prepare(self):
+        """Comparator thresholds, code-64 sweeps of every band, and vbf's operating point."""
+        sub = self.folder / "centre"
+        ngrun.run(centre_deck(self.head, self.cond), sub, "drift_centre")
+        data = measure.read_wrdata(sub / "centre.dat")
+        self.lower, self.upper = thresholds(data["time"], data["v(hi)"], data["v(lo)"], self.vdd)
+        self.run_dc([(b, design.TRIM_PRESET, True) for b in range(design.BANDS)])
+        self.ic = f".ic v(xvtoi.vbf)={self.sweeps[(0, design.TRIM_PRESET)][2]:.6f}"
+        return self
+
+    def current(self, band, vctrl, code=design.TRIM_PRESET):
+        v, i, _ = self.sweeps[(band, code)]
+        if not v[0] <= vctrl <= v[-1]:
+            raise measure.MeasurementError(f"{vctrl:.4f} V lies outside the sweep of band {band}, code {code}")
+        return float(np.interp(vctrl, v, i))
+
+    def place(self, target_current):
+        """The band and vctrl (code 64) whose DC current is TARGET_CURRENT, nearest the band's Vmid."""
+        vmid = design.presets(self.vdd)[1]
+        best = None
+        for band in range(design.BANDS):
+            v, i, _ = self.sweeps[(band, design.TRIM_PRESET)]
+            at = lock_voltage(v, i, target_current)
+            if math.isfinite(at) and (best is None or abs(at - vmid) < abs(best[1] - vmid)):
+                best = (band, at)
+        if best is None:
+            raise measure.MeasurementError(f"no band reaches {target_current * 1e6:.1f} uA over the sweep")
+        return best
+
+    def lock_at(self, band, target_current):
+        """LOCK_AT(code) for the walk: raises Missing for a sweep not run yet."""
+        def at(code):
+            if (band, code) not in self.sweeps:
+                raise Missing(band, code)
+            v, i, _ = self.sweeps[(band, code)]
+            return lock_voltage(v, i, target_current)
+        return at
+
+
+def walk_all(c, cal):
+    """Every lock point's walk at condition C from its calibrated band: the lock voltage held at code
+    64, and the code where the centring path settles. Sweeps that the walks ask for run a round at a time."""
+    found = {}
+    while True:
+        missing = set()
+        for n, f in targets().items():
+            if n in found:
+                continue
+            band = cal[n]["band"]
+            target = c.map.current(f)
+            try:
+                code, vl, status, visited = settle_fast(c.lock_at(band, target), c.lower, c.upper)
+            except Missing as need:
+                missing.add((band, need.code))
+                continue
+            v, i, _ = c.sweeps[(band, design.TRIM_PRESET)]
+            found[n] = {"cond": c.cond, "n": n, "band": band, "code": code, "vlock": vl, "status": status,
+                        "runs": len(visited), "target_ua": target * 1e6, "held_vlock": lock_voltage(v, i, target),
+                        "held_sweep": (float(v[0]), float(v[-1])),
+                        "presets": design.presets(c.vdd), "lower": c.lower, "upper": c.upper}
+        if not missing:
+            return found
+        c.run_dc([(band, code, False) for band, code in sorted(missing)])
+
+
+def ring_point(cond, band, code, vctrl, ic, guess, folder, name):
+    """Frequency of the oscillator deck at one point."""
+    def make(t_stop):
+        return ring_deck(cond.head, ic, cond.cond, band, code, vctrl, t_stop)
+    path = vco.run_until(make, folder, name, guess, CYCLES)
+    data = measure.read_wrdata(path)
+    return measure.frequency(data["time"], data["v(o2p)"] - data["v(o2n)"], 0.0, t_from=vco.SETTLE, min_cycles=CYCLES)
+
+
+def map_points(pool, cond, currents, guess_hz, tag):
+    """Transient points of COND's ring map at CURRENTS (code 64), added to cond.points."""
+    jobs = []
+    for k, cur in enumerate(currents):
+        band, v = cond.place(cur)
+        name = f"ring_{tag}{len(cond.points) + k}"
+        jobs.append((band, v, cond.current(band, v),
+                     pool.submit(ring_point, cond, band, design.TRIM_PRESET, v, cond.ic, guess_hz(cur),
+                                 cond.folder / name, f"drift_{condition_name(cond.cond)}_{name}")))
+    return jobs
+
+
+def collect(cond, jobs):
+    for band, v, cur, future in jobs:
+        cond.points.append((band, v, cur, future.result()))
+    cond.map = RingMap([p[2] for p in cond.points], [p[3] for p in cond.points])
+
+
+def geometric(a, b, count):
+    return list(np.exp(np.linspace(np.log(a), np.log(b), count)))
+
+
+def targets():
+    return {n: n * design.FREF_HZ for n in range(design.N_MIN, design.N_MAX + 1)}
+
+
+def simulate(corner, folder):
+    head = ngrun.header_lines()
+    own = (corner["vdd"], corner["temp"])
+    moves = {"supply": [(v, corner["temp"]) for v in SUPPLY_ENDS], "temp": [(corner["vdd"], t) for t in TEMP_ENDS]}
+    unique = list(dict.fromkeys([own, *moves["supply"], *moves["temp"]]))
+    conds = {c: Condition(c, head, folder) for c in unique}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for future in [pool.submit(c.prepare) for c in conds.values()]:
+            future.result()
+
+        # the ring map at the corner's own conditions: three spread points, then the span band search reaches
+        base = conds[own]
+        vmid = design.presets(base.vdd)[1]
+        spread = [base.current(b, vmid) for b in (1, 4, 7)]
+        collect(base, map_points(pool, base, spread, lambda cur: 2e9 * cur / spread[0], "s"))
+        first = power_law([p[2] for p in base.points], [p[3] for p in base.points])
+        collect(base, map_points(pool, base, geometric(first(OWN_SPAN_HZ[0]), first(OWN_SPAN_HZ[1]), OWN_POINTS),
+                                 lambda cur: base.map.hz(cur), "m"))
+        # moved conditions: placed by the own map's power law, then more points while a target is outside
+        guess = power_law([p[2] for p in base.points], [p[3] for p in base.points])
+        moved = [c for c in conds.values() if c is not base]
+        jobs = {c.cond: map_points(pool, c, geometric(guess(MOVED_SPAN_HZ[0]), guess(MOVED_SPAN_HZ[1]), MOVED_POINTS),
+                                   lambda cur: base.map.hz(cur), "m") for c in moved}
+        for c in moved:
+            collect(c, jobs[c.cond])
+        for _ in range(MAP_ROUNDS):
+            more = {}
+            for c in conds.values():
+                low, high = min(targets().values()) * 0.98, max(targets().values()) * 1.02
+                law = power_law([p[2] for p in c.points], [p[3] for p in c.points])
+                extra = [law(f) for f in (low, high) if not c.map.covers(f)]
+                if extra:
+                    more[c.cond] = map_points(pool, c, extra, lambda cur, c=c: c.map.hz(cur), "x")
+            for key, job in more.items():
+                collect(conds[key], job)
+            if not more:
+                break
+
+        # calibration at the corner's own supply and temperature, trim at 64
+        volts = vco.points(base.vdd)
+        curves = {b: (volts, [base.map.hz(base.current(b, v)) for v in volts]) for b in range(design.BANDS)}
+        cal = {}
+        for n, f in targets().items():
+            c = pll.calibrate(curves, n, base.vdd)
+            v, i, _ = base.sweeps[(c.band, design.TRIM_PRESET)]
+            cal[n] = {"band": c.band, "pump": c.code, "cal_fail": c.cal_fail,
+                      "vlock": lock_voltage(v, i, base.map.current(f))}
+
+        # the centring path's walk at each moved condition, the conditions side by side
+        walked = {c: pool.submit(walk_all, conds[c], cal) for c in dict.fromkeys(x for e in moves.values() for x in e)}
+        walked = {c: future.result() for c, future in walked.items()}
+        results = {}
+        for row, ends in moves.items():
+            for cond in ends:
+                for n, r in walked[cond].items():
+                    results[(row, cond, n)] = dict(r, row=row)
+
+        # one direct transient at each row's worst settled point
+        checks = {}
+        for row in moves:
+            pts = [r for r in results.values() if r["row"] == row and r["status"] == "inside"]
+            if not pts:
+                continue
+            for r in pts:
+                r["distance_mv"] = distance_mv(r["vlock"], r["presets"])
+            w = worst(pts)
+            c = conds[w["cond"]]
+            ic = f".ic v(xvtoi.vbf)={c.sweeps[(w['band'], w['code'])][2]:.6f}"
+            checks[row] = (w, pool.submit(ring_point, c, w["band"], w["code"], w["vlock"], ic, w["n"] * design.FREF_HZ,
+                                          c.folder / f"check_{row}", f"drift_check_{row}"))
+        checks = {row: (w, future.result()) for row, (w, future) in checks.items()}
+    return conds, cal, results, checks
+
+
+def slope_hz_per_v(c, band, code, vlock):
+    v, i, _ = c.sweeps[(band, code)]
+    didv = float(np.interp(vlock, v, np.gradient(i, v)))
+    cur = float(np.interp(vlock, v, i))
+    dfdi = (c.map.hz(cur * 1.01) - c.map.hz(cur * 0.99)) / (0.02 * cur)
+    return didv * dfdi
+
+
+def end_tag(row, end):
+    if row == "supply":
+        return f"v{round(end * 1000)}"
+    return f"t{'m' if end < 0 else ''}{abs(round(end))}"
+
+
+def report(corner, conds, cal, results, checks):
+    out = {}
+    for n, c in cal.items():
+        out[f"cal_n{n}_band"] = c["band"]
+        out[f"cal_n{n}_pump"] = c["pump"]
+        out[f"cal_n{n}_vlock_v"] = c["vlock"]
+    for cond, c in conds.items():
+        tag = condition_name(cond)
+        out[f"{tag}_lower_v"], out[f"{tag}_upper_v"] = c.lower, c.upper
+        out[f"{tag}_map_points"] = len(c.points)
+    lines = []
+    for row, ends in (("supply", SUPPLY_ENDS), ("temp", TEMP_ENDS)):
+        rs = [r for r in results.values() if r["row"] == row]
+        for r in rs:
+            r["end"] = r["cond"][0] if row == "supply" else r["cond"][1]
+            tag = f"{row}_{end_tag(row, r['end'])}_n{r['n']}"
+            out[f"{tag}_code"] = r["code"]
+            if math.isfinite(r["vlock"]):
+                out[f"{tag}_vlock_v"] = r["vlock"]
+            # past the code-64 sweep: the sweep's end bounds the distance, which is further outside still
+            held = r["held_vlock"] if math.isfinite(r["held_vlock"]) else \
+                r["held_sweep"][0 if r["held_vlock"] < 0 else 1]
+            r["held_mv"] = distance_mv(held, r["presets"])
+        ends_hit = [r for r in rs if r["status"] != "inside"]
+        out[f"{row}_range_ends"] = len(ends_hit)
+        codes = [r["code"] for r in rs]
+        out[f"{row}_code_min"], out[f"{row}_code_max"] = min(codes), max(codes)
+        for r in ends_hit:
+            lines.append(f"{row}: N = {r['n']} at {r['end']:g} ({r['status']}): band {r['band']}, code {r['code']}, "
+                         f"lock voltage {r['vlock']:.4f} V outside {r['lower']:.4f} to {r['upper']:.4f} V: lock lost")
+        if not ends_hit:
+            w = worst(rs)
+            out[f"{row}_mv"] = w["distance_mv"]
+            out[f"{row}_worst_n"], out[f"{row}_worst_end"] = w["n"], w["end"]
+            out[f"{row}_worst_band"], out[f"{row}_worst_code"] = w["band"], w["code"]
+            out[f"{row}_worst_vlock_v"] = w["vlock"]
+            lines.append(f"{row}: worst N = {w['n']} at {w['end']:g}: band {w['band']}, code {w['code']}, "
+                         f"lock voltage {w['vlock']:.4f} V, {w['distance_mv']:.2f} mV from V1..V2")
+        w = worst([dict(r, distance_mv=r["held_mv"]) for r in rs])
+        out[f"{row}_held_mv"] = w["distance_mv"]
+        out[f"{row}_held_is_bound"] = int(not math.isfinite(w["held_vlock"]))
+        out[f"{row}_held_beyond_sweep"] = sum(not math.isfinite(r["held_vlock"]) for r in rs)
+        out[f"{row}_held_worst_n"], out[f"{row}_held_worst_end"] = w["n"], w["end"]
+        if math.isfinite(w["held_vlock"]):
+            out[f"{row}_held_worst_vlock_v"] = w["held_vlock"]
+        if row in checks:
+            w, f = checks[row]
+            c = conds[w["cond"]]
+            target = w["n"] * design.FREF_HZ
+            out[f"{row}_check_ghz"] = f / 1e9
+            out[f"{row}_check_error_pct"] = (f / target - 1) * 100
+            out[f"{row}_check_error_mv"] = (f - target) / slope_hz_per_v(c, w["band"], w["code"], w["vlock"]) * 1e3
+    return out, lines
+
+
+def main(argv):
+    if argv:
+        print("usage: drift.py  (under signoff)", file=sys.stderr)
+        return 2
+    start = time.monotonic()
+    try:
+        corner, folder = ngrun.corner(), ngrun.work_folder()
+        conds, cal, results, checks = simulate(corner, folder)
+        figures, lines = report(corner, conds, cal, results, checks)
+    except (ngrun.SimulationFailed, measure.MeasurementError, ValueError) as error:
+        print(f"drift bench failed: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line, file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,210 @@
+"""Short tests of the drift bench's measurement: the centring walk, the lock voltage, the worst point,
+the comparator's thresholds and the ring map."""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import drift
+from model import design
+from model.measure import MeasurementError
+
+PRESETS = design.presets(0.70)                  # V1 0.36, Vmid 0.44, V2 0.52
+LOWER, UPPER = design.centre_thresholds(0.70)   # 0.42, 0.46
+
+
+def linear_lock(v_at_64, mv_per_code):
+    """Made-up plant: the lock voltage falls MV_PER_CODE for each code above 64."""
+    return lambda code: v_at_64 - (code - 64) * mv_per_code * 1e-3
+
+
+def test_walk_known_answer_up():
+    # 0.502 V at 64, 4 mV a code: 0.462 at 74 is still above 0.46, 0.458 at 75 is not
+    code, v, status, visited = drift.settle(linear_lock(0.502, 4.0), LOWER, UPPER)
+    assert (code, status) == (75, "inside")
+    assert v == pytest.approx(0.458)
+    assert visited == list(range(64, 76))
+    assert drift.distance_mv(v, PRESETS) == pytest.approx(62.0)
+
+
+def test_walk_known_answer_down():
+    # 0.380 V at 64, 3 mV a code: the first code at or above 0.42 is 50 (0.422 V)
+    code, v, status, _ = drift.settle(linear_lock(0.380, 3.0), LOWER, UPPER)
+    assert (code, status) == (50, "inside")
+    assert v == pytest.approx(0.422)
+    assert drift.distance_mv(v, PRESETS) == pytest.approx(62.0)
+
+
+def test_walk_stays_at_the_preset_inside():
+    code, v, status, visited = drift.settle(linear_lock(0.440, 4.0), LOWER, UPPER)
+    assert (code, status, visited) == (64, "inside", [64])
+
+
+def test_walk_to_a_range_end_fails():
+    # 1 mV a code cannot bring 0.60 V down to 0.46 V within 63 codes
+    code, v, status, _ = drift.settle(linear_lock(0.600, 1.0), LOWER, UPPER)
+    assert (code, status) == (127, "range_end")
+    assert v > UPPER
+    code, _, status, _ = drift.settle(linear_lock(0.300, 1.0), LOWER, UPPER)
+    assert (code, status) == (0, "range_end")
+
+
+def test_walk_past_the_sweep_steps_on():
+    # a lock voltage past the sweep's top reads +inf: the comparator sees vctrl high and steps up
+    plant = lambda code: math.inf if code < 70 else 0.45
+    code, _, status, _ = drift.settle(plant, LOWER, UPPER)
+    assert (code, status) == (70, "inside")
+
+
+def test_walk_that_jumps_the_window_is_an_overshoot():
+    code, _, status, _ = drift.settle(linear_lock(0.47, 60.0), LOWER, UPPER)
+    assert status == "overshoot"
+
+
+def test_walk_refuses_swapped_thresholds_and_nan():
+    with pytest.raises(MeasurementError):
+        drift.settle(linear_lock(0.44, 4.0), UPPER, LOWER)
+    with pytest.raises(MeasurementError):
+        drift.settle(lambda code: float("nan"), LOWER, UPPER)
+
+
+def test_distance_takes_the_nearer_edge_with_sign():
+    assert drift.distance_mv(0.37, PRESETS) == pytest.approx(10.0)
+    assert drift.distance_mv(0.51, PRESETS) == pytest.approx(10.0)
+    assert drift.distance_mv(0.53, PRESETS) == pytest.approx(-10.0)
+
+
+def test_lock_voltage_known_answer_and_ends():
+    volts = np.linspace(0.30, 0.60, 31)
+    current = 100e-6 + 200e-6 * (volts - 0.30)       # 100 uA at 0.30 V, 200 uA/V
+    assert drift.lock_voltage(volts, current, 150e-6) == pytest.approx(0.55)
+    assert drift.lock_voltage(volts, -current, 150e-6) == pytest.approx(0.55)   # a PMOS diode's sign
+    assert drift.lock_voltage(volts, current, 90e-6) == -math.inf
+    assert drift.lock_voltage(volts, current, 170e-6) == math.inf
+
+
+@pytest.mark.parametrize("bad", ["falling", "short", "nan", "target"])
+def test_lock_voltage_refuses_garbled_input(bad):
+    volts = np.linspace(0.30, 0.60, 31)
+    current = 100e-6 + 200e-6 * (volts - 0.30)
+    target = 150e-6
+    if bad == "falling":
+        current = current[::-1]
+    elif bad == "short":
+        volts, current = volts[:1], current[:1]
+    elif bad == "nan":
+        current = current.copy()
+        current[5] = np.nan
+    else:
+        target = 0.0
+    with pytest.raises(MeasurementError):
+        drift.lock_voltage(volts, current, target)
+
+
+def test_worst_in_both_orders():
+    a = {"n": 12, "distance_mv": 31.0}
+    b = {"n": 17, "distance_mv": 12.5}
+    assert drift.worst([a, b]) is b
+    assert drift.worst([b, a]) is b
+
+
+def test_worst_refuses_nothing_and_non_finite():
+    with pytest.raises(MeasurementError):
+        drift.worst([])
+    with pytest.raises(MeasurementError):
+        drift.worst([{"n": 12, "distance_mv": float("nan")}])
+
+
+def comparator(volts, lower, upper, vdd=0.70):
+    hi = np.where(volts > upper, vdd, 0.0)
+    lo = np.where(volts < lower, vdd, 0.0)
+    return hi, lo
+
+
+def test_thresholds_known_answer():
+    volts = np.arange(0.38, 0.50, 0.0005)
+    hi, lo = comparator(volts, 0.4203, 0.4598)
+    lower, upper = drift.thresholds(volts, hi, lo, 0.70)
+    assert lower == pytest.approx(0.4203, abs=0.0005)
+    assert upper == pytest.approx(0.4598, abs=0.0005)
+
+
+def test_thresholds_refuse_swapped_outputs_and_no_crossing():
+    volts = np.arange(0.38, 0.50, 0.0005)
+    hi, lo = comparator(volts, 0.42, 0.46)
+    with pytest.raises(MeasurementError):
+        drift.thresholds(volts, lo, hi, 0.70)
+    with pytest.raises(MeasurementError):
+        drift.thresholds(volts, np.zeros_like(volts), lo, 0.70)
+
+
+def test_ring_map_known_answer_and_inverse():
+    current = np.array([100e-6, 150e-6, 200e-6, 300e-6])
+    hz = 2e9 * (current / 100e-6) ** 0.9                 # a power law the cubic holds exactly
+    ring = drift.RingMap(current, hz)
+    assert ring.hz(250e-6) == pytest.approx(2e9 * 2.5 ** 0.9, rel=1e-6)
+    assert ring.current(2e9 * 2.5 ** 0.9) == pytest.approx(250e-6, rel=1e-6)
+    assert ring.hz(400e-6) == pytest.approx(2e9 * 4 ** 0.9, rel=1e-6)       # the end segment's law
+    with pytest.raises(MeasurementError):
+        ring.current(1e9)
+
+
+def test_ring_map_refuses_a_falling_or_short_map():
+    with pytest.raises(MeasurementError):
+        drift.RingMap([100e-6, 150e-6, 200e-6], [3e9, 2.9e9, 3.1e9])
+    with pytest.raises(MeasurementError):
+        drift.RingMap([100e-6, 150e-6], [3e9, 3.5e9])
+
+
+def test_ramp_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        drift.ramp_table(tmp_path / "none.dat", drift.GRID_STEP)
+
+
+def test_ramp_table_refuses_a_moving_bias(tmp_path):
+    t = np.linspace(0, 1e-6, 50)
+    v = np.where(t < drift.RAMP_HOLD, 0.3, 0.3 + (t - drift.RAMP_HOLD) * drift.RAMP_RATE)
+    rows = [f"{a:.6e} {b:.6e} {0.47 + 0.002 * (a > 5e-7):.6e} {-(1e-4 + 2e-4 * b):.6e}" for a, b in zip(t, v)]
+    path = tmp_path / "ramp.dat"
+    path.write_text("time v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]\n" + "\n".join(rows) + "\n")
+    with pytest.raises(MeasurementError):
+        drift.ramp_table(path, drift.GRID_STEP)
+
+
+PLANTS = {
+    "up_4mv": linear_lock(0.502, 4.0),
+    "up_1mv": linear_lock(0.4875, 0.9),     # 31 codes: 95 at 0.4596 V
+    "down_3mv": linear_lock(0.380, 3.0),
+    "down_slow": linear_lock(0.395, 0.45),
+    "inside": linear_lock(0.441, 4.0),
+    "range_end_top": linear_lock(0.600, 1.0),
+    "range_end_bottom": linear_lock(0.300, 1.0),
+    "curved": lambda code: 0.40 + 0.12 * math.exp(-(code - 64) / 30.0),
+    "past_the_sweep": lambda code: math.inf if code < 81 else 0.47 - (code - 81) * 0.002,
+}
+
+
+@pytest.mark.parametrize("name", sorted(PLANTS))
+def test_fast_walk_ends_where_the_walk_ends(name):
+    plant = PLANTS[name]
+    runs = []
+
+    def counted(code):
+        runs.append(code)
+        return plant(code)
+    slow = drift.settle(plant, LOWER, UPPER)
+    fast = drift.settle_fast(counted, LOWER, UPPER)
+    assert fast[:3] == slow[:3]
+    assert len(set(runs)) <= max(12, len(slow[3]))       # the point of it: few codes run
+
+
+def test_fast_walk_runs_few_codes_on_a_line():
+    runs = set()
+
+    def counted(code):
+        runs.add(code)
+        return PLANTS["up_1mv"](code)
+    code, _, status, _ = drift.settle_fast(counted, LOWER, UPPER)
+    assert status == "inside" and code == 95
+    assert len(runs) <= 5
