@@ -208,3 +208,28 @@ def test_fast_walk_runs_few_codes_on_a_line():
     code, _, status, _ = drift.settle_fast(counted, LOWER, UPPER)
     assert status == "inside" and code == 95
     assert len(runs) <= 5
+
+
+def fake_results(statuses):
+    """Two rows of three points at 0.70 V: lock voltages 0.40, 0.45 and 0.50 V (distances 40, 70, 20 mV)."""
+    results = {}
+    for row, cond in (("supply", (0.665, 25.0)), ("temp", (0.70, 125.0))):
+        for k, (n, v) in enumerate(((12, 0.40), (13, 0.45), (14, 0.50))):
+            status = statuses.get((row, n), "inside")
+            r = {"row": row, "cond": cond, "n": n, "band": 3, "code": 64 + k, "vlock": v, "status": status,
+                 "held_vlock": v + 0.03, "held_sweep": (0.28, 0.60), "presets": PRESETS, "lower": LOWER,
+                 "upper": UPPER}
+            if status == "inside":
+                r["distance_mv"] = drift.distance_mv(v, PRESETS)
+            results[(row, cond, n)] = r
+    return results
+
+
+def test_report_known_answer_and_a_range_end_that_fails():
+    out, lines = drift.report({}, {}, {}, fake_results({("supply", 13): "range_end"}), {})
+    assert "supply_mv" not in out                   # lock lost: the row gets no figure
+    assert out["supply_range_ends"] == 1
+    assert any("N = 13" in line and "range_end" in line for line in lines)
+    assert out["temp_mv"] == pytest.approx(20.0)    # 0.50 V, 20 mV under V2
+    assert out["temp_worst_n"] == 14
+    assert out["temp_held_mv"] == pytest.approx(-10.0)   # held 0.53 V, past V2

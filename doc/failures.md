@@ -432,3 +432,26 @@ cycle. The swaps that broke the whole loop are below.
 - **Input delays fell on the read-data outputs.** A `reg_*` pattern for the SoC's inputs also named
   `reg_rdata`, and OpenSTA refused an input delay on each of its 16 bits (STA-0440). Fix: the
   inputs are named `reg_addr*`, `reg_wdata*` and `reg_we`.
+
+## Drift bench
+
+- **The V-to-I's DC sweeps stopped part-way.** A `dc` sweep of vctrl at code 64 (tt models,
+  0.70 V, -40 C, band 0) stopped at 0.535 V going up ("timestep too small", trouble at `b0`), and
+  at 0.665 V, -40 C codes 104 to 127 stopped at 0.485 to 0.525 V; swept downward the first case
+  passed and other bands stopped instead. KLU, smaller pivots, tolerances and more iterations did
+  not cure it. Cause: Newton loses the circuit from one point to the next (singular-matrix warnings
+  at off compensator nodes such as `xvtoi.w3` and at the devices' thermal nodes); where both
+  directions ran they agree, so the circuit has one solution there. Fix: the V-to-I from its
+  operating point with vctrl ramped at 0.32 V/us in a transient, whose time steps never lose it
+  (half the rate moves the current under 0.01 %).
+- **The ramp started with `uic` stopped at its first time point.** With vbf set by `.ic` and every
+  other node at zero (2 ns largest step), ngspice stopped 21 ps in at tt, 25 C. Fix: each ramp starts
+  from ngspice's operating point at its first vctrl, vbf included; a deck whose operating point fails
+  runs again with the hints of the V-to-I's start (enb low, 500 iterations), which the code-64 deck
+  at tt, -40 C needs.
+- **The walk one code a deck broke the bench's budget.** One deck for every code the centring path
+  visits (up to 45 codes from 64 at tt, 0.665 V) took 1030 CPU-s and 650 s wall at tt, against 15
+  CPU-minutes and 8 minutes at two workers. Fix: the walk's end from a probe 8 codes on, the
+  slope's prediction and interpolation inside the bracket (3 to 6 codes a point), held equal to the
+  one-code walk by the tests on lines, a curve, both range ends and a start past the sweep; tt then
+  took 714 CPU-s and 406 s (`signoff sim ... drift --corner tt`, commit b9d4efc).
