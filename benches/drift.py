@@ -10,7 +10,9 @@ the corner's own supply and temperature and at each moved one:
   code 64 over 0.40 to 0.86 of vdd, and over the comparator's thresholds and 25 mV beyond them at
   each code that the walk asks for. A DC sweep would do, but ngspice's Newton loses this circuit
   part-way through some sweeps (-40 C, high vctrl); the ramp's time steps never do;
-- the centre cell in DC: its thresholds are where lo falls and hi rises through vdd/2;
+- the centre cell in DC: its thresholds are where lo falls and hi rises through vdd/2 over a sweep
+  of vctrl. Where the sweep stops (at ss, 0.665 V, -40 C at the lower switch) they come from
+  operating points bisected to 0.1 mV, each started from a solved neighbour;
 - the V-to-I, trim, ring and the D2S with its loads in transient (the vco bench's deck at that supply
   and temperature, vbf started at its operating point) at 10 to 11 band currents that span the
   frequency plan; the ring's frequency over the band current is the monotone cubic through them in
@@ -30,6 +32,7 @@ ends at a range end has lost lock: its row's figure is then not printed, and the
 """
 
 import math
+import re
 import resource
 import sys
 import time
@@ -41,7 +44,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import ngrun, vco, vtoi_start  # noqa: E402
+from benches import mismatch, ngrun, vco, vtoi_start  # noqa: E402
 from model import design, measure, pll  # noqa: E402
 
 SUPPLY_ENDS = (0.665, 0.735)            # V
@@ -53,7 +56,9 @@ NARROW_MARGIN = 0.025                   # V beyond each threshold, codes other t
 RAMP_RATE = 0.32e6                      # V/s: 1 us over the wide span; half this moves the current under 0.01 %
 RAMP_HOLD = 5e-9                        # s at the ramp's start, from the operating point
 CENTRE_SPAN = (0.54, 0.74)              # centre cell sweep, fractions of vdd
-CENTRE_STEP = 0.0005                    # V
+CENTRE_STEP = 0.5e-3                    # V, the centre cell's DC sweep
+CENTRE_TOL = 0.1e-3                     # V, the thresholds' bisection
+CENTRE_LIMIT = 1.0e-3                   # V, widest bracket left where Newton finds no operating point
 OWN_SPAN_HZ = (2.4e9, 5.3e9)            # ring map at the corner's own conditions (band search's reach)
 MOVED_SPAN_HZ = (2.7e9, 5.0e9)          # ring map at a moved supply or temperature
 OWN_POINTS, MOVED_POINTS = 8, 7         # transient points of the ring map after the first three
@@ -188,23 +193,52 @@ def worst(points):
     return min(points, key=lambda p: p["distance_mv"])
 
 
-def thresholds(volts, hi, lo, vdd):
-    """The window comparator's thresholds from a DC sweep of its input: where lo falls and hi rises
-    through vdd/2. Each must cross once."""
+def bisect_switch(is_high, a, b, tol, limit=CENTRE_LIMIT):
+    """Where IS_HIGH(v, near) changes between A and B (one side high, the other low): (volts, bracket).
+    NEAR is the end of the bracket whose solution starts the run; IS_HIGH gives None where it has no
+    answer. Each point is tried from A's side, then from B's; the bisection stops where neither
+    answers, and the bracket left must be under LIMIT wide."""
+    ha, hb = is_high(a, None), is_high(b, None)
+    if ha is None or hb is None or ha == hb:
+        raise measure.MeasurementError(f"the output must switch between {a:.4f} and {b:.4f} V")
+    while abs(b - a) > tol:
+        mid = (a + b) / 2
+        answer = is_high(mid, a)
+        if answer is None:
+            answer = is_high(mid, b)
+        if answer is None:
+            break
+        a, b = (mid, b) if answer == ha else (a, mid)
+    if abs(b - a) > limit:
+        raise measure.MeasurementError(f"no answer between {a:.5f} and {b:.5f} V, wider than {limit * 1e3:g} mV")
+    return (a + b) / 2, abs(b - a)
+
+
+def thresholds(outputs, vdd, span=CENTRE_SPAN, tol=CENTRE_TOL):
+    """The window comparator's thresholds from its DC outputs: OUTPUTS(v) gives (hi, lo) in volts with
+    vctrl at v, or None where there is no operating point. Below the window lo is high and hi low, at
+    its middle both low, above it hi high and lo low; the lower threshold is where lo crosses vdd/2,
+    the upper where hi does. Returns (lower, upper, the wider of their brackets)."""
     half = vdd / 2
-    v = np.asarray(volts, float)
-    found = []
-    for name, out, edge in (("lo", lo, "fall"), ("hi", hi, "rise")):
-        out = np.asarray(out, float)
-        edges = measure.crossings(v, out, half, edge)
-        other = measure.crossings(v, out, half, "rise" if edge == "fall" else "fall")
-        if len(edges) != 1 or len(other):
-            raise measure.MeasurementError(f"the comparator's {name} output crosses vdd/2 {len(edges)} times "
-                                           f"{edge} and {len(other)} times the other way over the sweep")
-        found.append(float(edges[0]))
-    if not found[0] < found[1]:
-        raise measure.MeasurementError(f"the comparator's thresholds are out of order: lo {found[0]}, hi {found[1]}")
-    return tuple(found)
+    bottom, middle, top = span[0] * vdd, sum(design.CENTRE_FRACTIONS) / 2 * vdd, span[1] * vdd
+    expect = {bottom: (False, True), middle: (False, False), top: (True, False)}
+    for v, (hi_high, lo_high) in expect.items():
+        got = outputs(v, None)
+        if got is None:
+            raise measure.MeasurementError(f"no operating point of the comparator at {v:.4f} V")
+        hi, lo = got
+        if (hi > half, lo > half) != (hi_high, lo_high):
+            raise measure.MeasurementError(f"at {v:.4f} V the comparator gives hi {hi:.3f} V and lo {lo:.3f} V, "
+                                           f"not hi {'high' if hi_high else 'low'} and lo {'high' if lo_high else 'low'}")
+
+    def side(k):
+        def is_high(v, near):
+            got = outputs(v, near)
+            return None if got is None else got[k] > half
+        return is_high
+    lower, lower_bracket = bisect_switch(side(1), bottom, middle, tol)
+    upper, upper_bracket = bisect_switch(side(0), middle, top, tol)
+    return lower, upper, max(lower_bracket, upper_bracket)
 
 
 class RingMap:
@@ -299,7 +333,8 @@ def ramp_table(path, step):
     return grid, np.interp(grid, v, i), float(np.median(vbf))
 
 
-def centre_deck(head, cond):
+def centre_sweep_deck(head, cond):
+    """The centre cell in DC with vctrl swept over CENTRE_SPAN."""
     supply, temp = cond
     lo, hi = (f * supply for f in CENTRE_SPAN)
     lines = [f"* drift: centre cell in DC, {supply:.4f} V, {temp:g} C", *head, f".temp {temp:g}",
@@ -312,6 +347,57 @@ def centre_deck(head, cond):
              f"dc vvc {lo:.5f} {hi:.5f} {CENTRE_STEP:.5f}", "wrdata centre.dat v(hi) v(lo)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def sweep_thresholds(volts, hi, lo, vdd):
+    """The thresholds from a DC sweep: where lo falls and hi rises through vdd/2, once each."""
+    v, half, found = np.asarray(volts, float), vdd / 2, []
+    for name, out, edge in (("lo", lo, "fall"), ("hi", hi, "rise")):
+        out = np.asarray(out, float)
+        edges = measure.crossings(v, out, half, edge)
+        other = measure.crossings(v, out, half, "rise" if edge == "fall" else "fall")
+        if len(edges) != 1 or len(other):
+            raise measure.MeasurementError(f"the comparator's {name} output crosses vdd/2 {len(edges)} times "
+                                           f"{edge} and {len(other)} times the other way over the sweep")
+        found.append(float(edges[0]))
+    if not found[0] < found[1]:
+        raise measure.MeasurementError(f"the comparator's thresholds are out of order: lo {found[0]}, hi {found[1]}")
+    return found[0], found[1], CENTRE_STEP
+
+
+def centre_deck(head, cond, vctrl, start=()):
+    """The centre cell's operating point with vctrl at VCTRL; START: lines that set Newton's first guess."""
+    supply, temp = cond
+    lines = [f"* drift: centre cell at vctrl {vctrl:.6f} V, {supply:.4f} V, {temp:g} C", *head, f".temp {temp:g}",
+             f"Vdd vdd 0 {supply:.6f}", f"Vvc vctrl 0 {vctrl:.6f}", *vco.sources(supply, en=1),
+             "Xcentre vdd 0 vctrl en hi lo centre",
+             "* hi and lo into a synchronizer flop's input each (1 + 1 fin inverter)",
+             "Nhi_p hi_sync hi vdd vdd pmos_lvt l=20n nfin=1", "Nhi_n hi_sync hi 0 0 nmos_lvt l=20n nfin=1",
+             "Nlo_p lo_sync lo vdd vdd pmos_lvt l=20n nfin=1", "Nlo_n lo_sync lo 0 0 nmos_lvt l=20n nfin=1",
+             *start, ".control", "op", "print all", "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def centre_outputs(head, cond, folder):
+    """OUTPUTS(v, near) for thresholds: the centre cell's hi and lo at vctrl v, Newton started from the
+    solution found at vctrl NEAR (None: from zero), or None where ngspice finds no operating point.
+    At ss, 0.665 V, -40 C Newton from zero finds none within a few mV of the lower switch, and from a
+    neighbour on the same side it does."""
+    count, solved = [0], {}
+
+    def outputs(v, near):
+        count[0] += 1
+        start = [mismatch.nodeset_line(solved[near])] if near in solved else []
+        try:
+            log = ngrun.run(centre_deck(head, cond, v, start), folder / f"op{count[0]}", f"drift_centre{count[0]}")
+        except ngrun.SimulationFailed:
+            return None
+        found = dict(re.findall(r"(?m)^([\w.]+)\s*=\s*(\S+)\s*$", log))
+        if "hi" not in found or "lo" not in found:
+            raise ngrun.SimulationFailed(f"the centre cell's run at {v:.5f} V printed no hi and lo")
+        solved[v] = {node: float(value) for node, value in found.items() if node not in ("vdd", "vctrl", "en_s")}
+        return float(found["hi"]), float(found["lo"])
+    return outputs
 
 
 def ring_deck(head, ic, cond, band, code, vctrl, t_stop):
@@ -346,7 +432,7 @@ class Condition:
         self.sweeps = {}            # (band, code) -> (volts, |current|, vbf)
         self.points = []            # (band, vctrl, |current|, hz) of the ring map
         self.map = None
-        self.lower = self.upper = None
+        self.lower = self.upper = self.bracket = None
         self.ic = None
         self.decks = 0
 
@@ -386,9 +472,14 @@ class Condition:
     def prepare(self):
         """Comparator thresholds, code-64 sweeps of every band, and vbf's operating point."""
         sub = self.folder / "centre"
-        ngrun.run(centre_deck(self.head, self.cond), sub, "drift_centre")
-        data = measure.read_wrdata(sub / "centre.dat")
-        self.lower, self.upper = thresholds(data["time"], data["v(hi)"], data["v(lo)"], self.vdd)
+        try:
+            ngrun.run(centre_sweep_deck(self.head, self.cond), sub, "drift_centre")
+            data = measure.read_wrdata(sub / "centre.dat")
+            self.lower, self.upper, self.bracket = sweep_thresholds(data["time"], data["v(hi)"], data["v(lo)"],
+                                                                    self.vdd)
+        except ngrun.SimulationFailed as error:
+            print(f"drift: {error}; the thresholds from operating points instead", file=sys.stderr)
+            self.lower, self.upper, self.bracket = thresholds(centre_outputs(self.head, self.cond, sub), self.vdd)
         self.run_dc([(b, design.TRIM_PRESET, True) for b in range(design.BANDS)])
         self.ic = f".ic v(xvtoi.vbf)={self.sweeps[(0, design.TRIM_PRESET)][2]:.6f}"
         return self
@@ -580,6 +671,7 @@ def report(corner, conds, cal, results, checks):
     for cond, c in conds.items():
         tag = condition_name(cond)
         out[f"{tag}_lower_v"], out[f"{tag}_upper_v"] = c.lower, c.upper
+        out[f"{tag}_threshold_bracket_mv"] = c.bracket * 1e3
         out[f"{tag}_map_points"] = len(c.points)
     lines = []
     for row, ends in (("supply", SUPPLY_ENDS), ("temp", TEMP_ENDS)):

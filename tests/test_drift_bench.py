@@ -116,27 +116,36 @@ def test_worst_refuses_nothing_and_non_finite():
         drift.worst([{"n": 12, "distance_mv": float("nan")}])
 
 
-def comparator(volts, lower, upper, vdd=0.70):
-    hi = np.where(volts > upper, vdd, 0.0)
-    lo = np.where(volts < lower, vdd, 0.0)
-    return hi, lo
+def comparator(lower, upper, vdd=0.70, swapped=False):
+    """A made-up window comparator's DC outputs (hi, lo) over vctrl."""
+    def outputs(v, near=None):
+        hi, lo = (vdd if v > upper else 0.0), (vdd if v < lower else 0.0)
+        return (lo, hi) if swapped else (hi, lo)
+    return outputs
 
 
 def test_thresholds_known_answer():
-    volts = np.arange(0.38, 0.50, 0.0005)
-    hi, lo = comparator(volts, 0.4203, 0.4598)
-    lower, upper = drift.thresholds(volts, hi, lo, 0.70)
-    assert lower == pytest.approx(0.4203, abs=0.0005)
-    assert upper == pytest.approx(0.4598, abs=0.0005)
+    lower, upper, bracket = drift.thresholds(comparator(0.4203, 0.4598), 0.70)
+    assert lower == pytest.approx(0.4203, abs=drift.CENTRE_TOL)
+    assert upper == pytest.approx(0.4598, abs=drift.CENTRE_TOL)
+    assert bracket <= drift.CENTRE_TOL
 
 
-def test_thresholds_refuse_swapped_outputs_and_no_crossing():
-    volts = np.arange(0.38, 0.50, 0.0005)
-    hi, lo = comparator(volts, 0.42, 0.46)
+def test_thresholds_across_points_without_an_answer():
+    # no operating point within 0.15 mV of the lower switch: the middle of the gap, its width the bracket
+    known = comparator(0.4203, 0.4598)
+    lower, upper, bracket = drift.thresholds(lambda v, near: None if abs(v - 0.4203) < 0.15e-3 else known(v), 0.70)
+    assert lower == pytest.approx(0.4203, abs=0.2e-3)
+    assert 0.3e-3 <= bracket <= drift.CENTRE_LIMIT
     with pytest.raises(MeasurementError):
-        drift.thresholds(volts, lo, hi, 0.70)
+        drift.thresholds(lambda v, near: None if abs(v - 0.4203) < 2e-3 else known(v), 0.70)
+
+
+def test_thresholds_refuse_swapped_outputs_and_a_dead_output():
     with pytest.raises(MeasurementError):
-        drift.thresholds(volts, np.zeros_like(volts), lo, 0.70)
+        drift.thresholds(comparator(0.42, 0.46, swapped=True), 0.70)
+    with pytest.raises(MeasurementError):
+        drift.thresholds(lambda v, near: (0.0, comparator(0.42, 0.46)(v)[1]), 0.70)
 
 
 def test_ring_map_known_answer_and_inverse():
@@ -233,3 +242,16 @@ def test_report_known_answer_and_a_range_end_that_fails():
     assert out["temp_mv"] == pytest.approx(20.0)    # 0.50 V, 20 mV under V2
     assert out["temp_worst_n"] == 14
     assert out["temp_held_mv"] == pytest.approx(-10.0)   # held 0.53 V, past V2
+
+
+def test_sweep_thresholds_known_answer_and_refusals():
+    volts = np.arange(0.38, 0.50, 0.0005)
+    known = comparator(0.4203, 0.4598)
+    hi, lo = np.array([known(v) for v in volts]).T
+    lower, upper, _ = drift.sweep_thresholds(volts, hi, lo, 0.70)
+    assert lower == pytest.approx(0.4203, abs=0.0005)
+    assert upper == pytest.approx(0.4598, abs=0.0005)
+    with pytest.raises(MeasurementError):
+        drift.sweep_thresholds(volts, lo, hi, 0.70)
+    with pytest.raises(MeasurementError):
+        drift.sweep_thresholds(volts, np.zeros_like(volts), lo, 0.70)
