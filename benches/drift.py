@@ -54,7 +54,10 @@ WIDE = (0.40, 0.86)                     # code 64 sweep, fractions of vdd
 GRID_STEP = 0.0025                       # V, of the tables made from the ramps
 NARROW_MARGIN = 0.025                   # V beyond each threshold, codes other than 64
 RAMP_RATE = 0.32e6                      # V/s: 1 us over the wide span; half this moves the current under 0.01 %
-RAMP_HOLD = 5e-9                        # s at the ramp's start, from the operating point
+RAMP_HOLD = 5e-9                        # s at the operating point, and again at the ramp's start
+RAMP_DOWN = 20e-9                       # s from a lifted operating point down to the ramp's start
+RAMP_START = 2 * RAMP_HOLD + RAMP_DOWN
+RAMP_TRIES = ((False, 0.0), (True, 0.0), (True, 0.02), (False, 0.02), (True, 0.05), (True, 0.08))
 CENTRE_SPAN = (0.54, 0.74)              # centre cell sweep, fractions of vdd
 CENTRE_STEP = 0.5e-3                    # V, the centre cell's DC sweep
 CENTRE_TOL = 0.1e-3                     # V, the thresholds' bisection
@@ -295,10 +298,12 @@ def static_sources(supply, band, code):
     return [*vco.sources(supply, **bits, en=1), *vco.sources(supply, **vtoi_start.trim_levels(code))]
 
 
-def ramp_deck(head, cond, code, ramps, hints=False):
+def ramp_deck(head, cond, code, ramps, hints=False, lift=0.0):
     """The V-to-I and its trim at CODE from its operating point, vctrl held, then ramped slowly
     (RAMP_RATE) in each band; RAMPS: (name, band, v_from, v_to), each written to NAME.dat. HINTS: the
-    operating point's hints, for a deck whose first operating point failed without them."""
+    operating point's hints, for a deck whose first operating point failed without them. LIFT: the
+    operating point taken LIFT volts above the ramp's start, and vctrl brought down to it before the
+    ramp (Newton fails at some starts and not at others near them)."""
     supply, temp = cond
     lines = [f"* drift: V-to-I and trim at code {code}, vctrl ramped, {supply:.4f} V, {temp:g} C",
              *head, f".temp {temp:g}", f"Vdd vdd 0 {supply:.6f}", "Vvc vctrl 0 PWL(0 0.4 1u 0.4)",
@@ -309,9 +314,10 @@ def ramp_deck(head, cond, code, ramps, hints=False):
                 ".nodeset v(xvtoi.enb)=0", ".option itl1=500"] if hints else []),
              ".control", "set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]"]
     for name, band, v_from, v_to in ramps:
-        t_end = RAMP_HOLD + (v_to - v_from) / RAMP_RATE
+        t_end = RAMP_START + (v_to - v_from) / RAMP_RATE
         lines += [f"alter vb{k} dc={supply * ((band >> k) & 1):.6f}" for k in range(3)]
-        lines += [f"alter @vvc[pwl] = [ 0 {v_from:.5f} {RAMP_HOLD:.4g} {v_from:.5f} {t_end:.4g} {v_to:.5f} ]",
+        lines += [f"alter @vvc[pwl] = [ 0 {v_from + lift:.5f} {RAMP_HOLD:.4g} {v_from + lift:.5f} "
+                  f"{RAMP_HOLD + RAMP_DOWN:.4g} {v_from:.5f} {RAMP_START:.4g} {v_from:.5f} {t_end:.4g} {v_to:.5f} ]",
                   f"tran 1p {t_end:.4g} 0 2n", f"wrdata {name}.dat v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]",
                   "destroy all"]
     lines += ["echo RUN_COMPLETE", ".endc", ".end"]
@@ -321,10 +327,10 @@ def ramp_deck(head, cond, code, ramps, hints=False):
 def ramp_table(path, step):
     """Band current over vctrl from a ramp's data, after the hold, on a grid of STEP volts; and vbf."""
     data = measure.read_wrdata(path)
-    vbf = data["v(xvtoi.vbf)"]
+    vbf = data["v(xvtoi.vbf)"][data["time"] > RAMP_START]
     if np.ptp(vbf) > 1e-4:
         raise measure.MeasurementError(f"{path}: vbf moved {np.ptp(vbf) * 1e3:.2f} mV during the ramp")
-    keep = data["time"] > RAMP_HOLD
+    keep = data["time"] > RAMP_START
     v, i = data["v(vctrl)"][keep], np.abs(data["@n.xvtoi.nbp[ids]"][keep])
     if len(v) < 10 or np.any(np.diff(v) <= 0):
         raise measure.MeasurementError(f"{path}: the ramp's vctrl does not rise through the run")
@@ -457,16 +463,16 @@ class Condition:
                     self.sweeps[(band, code)] = ramp_table(where / f"{name}.dat", GRID_STEP)
 
     def run_ramps(self, code, ramps):
-        """One ramp deck, again with the operating point's hints when it fails; its folder, or None."""
-        for hints in (False, True):
+        """One ramp deck, again with the operating point's hints and from lifted starts (RAMP_TRIES) when
+        it fails; its folder, or None."""
+        for hints, lift in RAMP_TRIES:
             self.decks += 1
             sub = self.folder / f"ramp{self.decks}"
             try:
-                ngrun.run(ramp_deck(self.head, self.cond, code, ramps, hints), sub, f"drift_ramp{self.decks}")
+                ngrun.run(ramp_deck(self.head, self.cond, code, ramps, hints, lift), sub, f"drift_ramp{self.decks}")
                 return sub
             except ngrun.SimulationFailed as error:
-                print(f"drift: {error}; {'giving up on this deck' if hints else 'again with the hints'}",
-                      file=sys.stderr)
+                print(f"drift: {error}; tried with hints {hints}, lift {lift} V", file=sys.stderr)
         return None
 
     def prepare(self):

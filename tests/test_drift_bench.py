@@ -173,7 +173,7 @@ def test_ramp_table_refuses_a_missing_file(tmp_path):
 
 def test_ramp_table_refuses_a_moving_bias(tmp_path):
     t = np.linspace(0, 1e-6, 50)
-    v = np.where(t < drift.RAMP_HOLD, 0.3, 0.3 + (t - drift.RAMP_HOLD) * drift.RAMP_RATE)
+    v = np.where(t < drift.RAMP_START, 0.3, 0.3 + (t - drift.RAMP_START) * drift.RAMP_RATE)
     rows = [f"{a:.6e} {b:.6e} {0.47 + 0.002 * (a > 5e-7):.6e} {-(1e-4 + 2e-4 * b):.6e}" for a, b in zip(t, v)]
     path = tmp_path / "ramp.dat"
     path.write_text("time v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]\n" + "\n".join(rows) + "\n")

@@ -455,3 +455,11 @@ cycle. The swaps that broke the whole loop are below.
   slope's prediction and interpolation inside the bracket (3 to 6 codes a point), held equal to the
   one-code walk by the tests on lines, a curve, both range ends and a start past the sweep; tt then
   took 714 CPU-s and 406 s (`signoff sim ... drift --corner tt`, commit b9d4efc).
+- **The comparator's DC sweep stopped at its lower switch at ss, 0.665 V, -40 C.** The sweep
+  stopped at vctrl 0.3996 V ("timestep too small"); from zero, Newton found no operating point at
+  0.3970 V or at 0.3989 to 0.4000 V, and a transient from zero stopped 0.17 ns in at that bias.
+  From a solved neighbour on the same side each point converged at once (0.3989 V with lo high,
+  0.3996 V with lo low). Cause: the cell's gain at its switch (a weak-inversion first stage, about
+  70 from vctrl to `ol`, then two more stages), where Newton from zero lands on neither side. Fix:
+  where the sweep stops, the thresholds come from operating points bisected to 0.1 mV, each
+  started from the solution at the nearer end of its bracket (0.3991 and 0.4371 V there, in 4 s).
