@@ -463,3 +463,10 @@ cycle. The swaps that broke the whole loop are below.
   70 from vctrl to `ol`, then two more stages), where Newton from zero lands on neither side. Fix:
   where the sweep stops, the thresholds come from operating points bisected to 0.1 mV, each
   started from the solution at the nearer end of its bracket (0.3991 and 0.4371 V there, in 4 s).
+- **The trim's range is nearly used up at ff, 0.665 V.** With the supply moved from ff's 0.735 V
+  to 0.665 V (-40 C), the centring path settles N = 15 at code 126 and N = 13 at 124 of 127 (drift
+  bench, ff, commit 8208b75, schematic); the rows hold (57.0 mV), but the plan asks for the drift at
+  a fixed vctrl plus 25 %, and this leaves one code. Cause: at ff the fixed legs' current falls
+  about 1.2 % a code's worth per 5 mV of supply, and 70 mV of fall asks for some 60 codes up from
+  64. Fix (open): more range in the trim DAC (an eighth bit, or a larger unit with the preset moved
+  to keep the step), or fixed legs that follow the supply less.
