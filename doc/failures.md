@@ -466,7 +466,8 @@ cycle. The swaps that broke the whole loop are below.
 - **The trim's range is nearly used up at ff, 0.665 V.** With the supply moved from ff's 0.735 V
   to 0.665 V (-40 C), the centring path settles N = 15 at code 126 and N = 13 at 124 of 127 (drift
   bench, ff, commit 8208b75, schematic); the rows hold (57.0 mV), but the plan asks for the drift at
-  a fixed vctrl plus 25 %, and this leaves one code. Cause: at ff the fixed legs' current falls
-  about 1.2 % a code's worth per 5 mV of supply, and 70 mV of fall asks for some 60 codes up from
-  64. Fix (open): more range in the trim DAC (an eighth bit, or a larger unit with the preset moved
-  to keep the step), or fixed legs that follow the supply less.
+  a fixed vctrl plus 25 %, and this leaves one code. Cause: the fixed legs mirror (vdd - Vgs)/Rref,
+  so the 70 mV fall from ff's own supply, the largest move of any corner, needs 31 to 62 codes up
+  from 64 (ss, -40 C reaches 112, tt, 0.665 V reaches 103). Fix (open): more range in the trim DAC
+  (an eighth bit, or a larger unit with the preset moved to keep the step), or fixed legs that
+  follow the supply less.
