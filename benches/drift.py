@@ -2,33 +2,30 @@
 the centring path settled.
 
 The ring sees the V-to-I only through vbp and vbn, which the head diode sets from the band current,
-so at one supply and temperature its frequency is one function of that current. The bench runs, at
-the corner's own supply and temperature and at each moved one:
+so at one supply and temperature the ring's frequency is one function of that current. The bench
+therefore measures the V-to-I with its trim apart from the ring: its head diode's current over vctrl,
+in every band at code 64 and at each code the centring path reaches. The ring, loaded by its D2S as
+in the vco bench, runs in transient at 7 to 11 band currents that span the frequency plan (11 at the
+corner's own supply and temperature, 7 at a moved one, and more where a target falls outside them),
+and the monotone cubic through them in log-log maps current to frequency. One direct transient at
+each row's worst settled point (band, code, lock voltage) checks the map: its frequency against
+N x 250 MHz is printed in % and in mV of vctrl.
 
-- the V-to-I and its trim DAC from their operating point with vctrl ramped slowly (0.32 V/us; half
-  the rate moves the current under 0.01 %): the head diode's current over vctrl, in every band at
-  code 64 over 0.40 to 0.86 of vdd, and over the comparator's thresholds and 25 mV beyond them at
-  each code that the walk asks for. A DC sweep would do, but ngspice's Newton loses this circuit
-  part-way through some sweeps (-40 C, high vctrl); the ramp's time steps never do;
-- the centre cell in DC: its thresholds are where lo falls and hi rises through vdd/2 over a sweep
-  of vctrl. Where the sweep stops (at ss, 0.665 V, -40 C at the lower switch) they come from
-  operating points bisected to 0.1 mV, each started from a solved neighbour;
-- the V-to-I, trim, ring and the D2S with its loads in transient (the vco bench's deck at that supply
-  and temperature, vbf started at its operating point) at 10 to 11 band currents that span the
-  frequency plan; the ring's frequency over the band current is the monotone cubic through them in
-  log-log;
-- band search and pump code at the corner's own supply and temperature on tuning curves made from
-  these (pll.calibrate, trim at 64); at each moved supply and temperature the current of each point's
-  frequency, the lock voltage in its calibrated band at code 64 (held), and the code at which the
-  centring path's walk (logic/centring.sv: one code a period, up while vctrl is above the upper
-  threshold, down while below the lower) ends inside the thresholds or at a range end. The walk's
-  end is found from a few codes (settle_fast), which gives the walk's answer wherever the lock voltage
-  moves monotonically with the code;
-- one direct transient at each row's worst settled point (band, code, lock voltage), whose frequency
-  against N x 250 MHz is the interpolation's error, printed in % and in mV of vctrl.
+Band and pump code come from pll.calibrate on tuning curves made this way at the corner's own supply
+and temperature, trim at 64. At each moved supply or temperature the code then walks as the logic
+steps it (one code a period, up while vctrl lies above the comparator's upper threshold, down while
+below the lower), until the lock voltage lies between them or the walk reaches a range end. The
+walk's end is found from a few codes (settle_fast), which equals the walk wherever the lock voltage
+moves monotonically with the code. Distances are from the nearer edge of V1..V2 at the moved supply.
+A walk that ends at a range end has lost lock: its row's figure is not printed, and the point is.
 
-Distances are from the nearer edge of V1..V2 at the moved supply (design.presets). A point whose walk
-ends at a range end has lost lock: its row's figure is then not printed, and the point is.
+The V-to-I's current comes from a slow ramp of vctrl (0.32 V/us; half the rate moves it under 0.01 %)
+after an operating point, since ngspice's Newton loses this circuit part-way through some DC sweeps
+(-40 C, high vctrl). Where an operating point fails, the deck runs again with the V-to-I's start
+hints and then from a lifted vctrl that is brought down to the ramp's start. The comparator's
+thresholds are where lo falls and hi rises through vdd/2 in a DC sweep of the centre cell; where the
+sweep stops (ss, 0.665 V, -40 C, at the lower switch) they come from operating points bisected to
+0.1 mV, each started from a solved neighbour.
 """
 
 import math

@@ -467,7 +467,7 @@ cycle. The swaps that broke the whole loop are below.
   to 0.665 V (-40 C), the centring path settles N = 15 at code 126 and N = 13 at 124 of 127 (drift
   bench, ff, commit 8208b75, schematic); the rows hold (57.0 mV), but the plan asks for the drift at
   a fixed vctrl plus 25 %, and this leaves one code. Cause: the fixed legs mirror (vdd - Vgs)/Rref,
-  so the 70 mV fall from ff's own supply, the largest move of any corner, needs 31 to 62 codes up
+  so the 70 mV fall from ff's own supply, the largest move of any corner, needs 20 to 62 codes up
   from 64 (ss, -40 C reaches 112, tt, 0.665 V reaches 103). Fix (open): more range in the trim DAC
   (an eighth bit, or a larger unit with the preset moved to keep the step), or fixed legs that
   follow the supply less.
