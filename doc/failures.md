@@ -518,3 +518,42 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
   a failed point is run again by gmin stepping from the start; at ss, −40 C codes 64 and 127 still
   failed twice while the band code was left at 7 (every leg on), and pass with band 0, which the
   reference current does not depend on.
+
+## Drift bench
+
+- **The V-to-I's DC sweeps stopped part-way.** A `dc` sweep of vctrl at code 64 (tt models,
+  0.70 V, -40 C, band 0) stopped at 0.535 V going up ("timestep too small", trouble at `b0`), and
+  at 0.665 V, -40 C codes 104 to 127 stopped at 0.485 to 0.525 V; swept downward the first case
+  passed and other bands stopped instead. KLU, smaller pivots, tolerances and more iterations did
+  not cure it. Cause: Newton loses the circuit from one point to the next (singular-matrix warnings
+  at off compensator nodes such as `xvtoi.w3` and at the devices' thermal nodes); where both
+  directions ran they agree, so the circuit has one solution there. Fix: the V-to-I from its
+  operating point with vctrl ramped at 0.32 V/us in a transient, whose time steps never lose it
+  (half the rate moves the current under 0.01 %).
+- **The ramp started with `uic` stopped at its first time point.** With vbf set by `.ic` and every
+  other node at zero (2 ns largest step), ngspice stopped 21 ps in at tt, 25 C. Fix: each ramp starts
+  from ngspice's operating point at its first vctrl, vbf included; a deck whose operating point fails
+  runs again with the hints of the V-to-I's start (enb low, 500 iterations), which the code-64 deck
+  at tt, -40 C needs.
+- **The walk one code a deck broke the bench's budget.** One deck for every code the centring path
+  visits (up to 45 codes from 64 at tt, 0.665 V) took 1030 CPU-s and 650 s wall at tt, against 15
+  CPU-minutes and 8 minutes at two workers. Fix: the walk's end from a probe 8 codes on, the
+  slope's prediction and interpolation inside the bracket (3 to 6 codes a point), held equal to the
+  one-code walk by the tests on lines, a curve, both range ends and a start past the sweep; tt then
+  took 714 CPU-s and 406 s (`signoff sim ... drift --corner tt`, commit b9d4efc).
+- **The comparator's DC sweep stopped at its lower switch at ss, 0.665 V, -40 C.** The sweep
+  stopped at vctrl 0.3996 V ("timestep too small"); from zero, Newton found no operating point at
+  0.3970 V or at 0.3989 to 0.4000 V, and a transient from zero stopped 0.17 ns in at that bias.
+  From a solved neighbour on the same side each point converged at once (0.3989 V with lo high,
+  0.3996 V with lo low). Cause: the cell's gain at its switch (a weak-inversion first stage, about
+  70 from vctrl to `ol`, then two more stages), where Newton from zero lands on neither side. Fix:
+  where the sweep stops, the thresholds come from operating points bisected to 0.1 mV, each
+  started from the solution at the nearer end of its bracket (0.3991 and 0.4371 V there, in 4 s).
+- **The trim's range is nearly used up at ff, 0.665 V.** With the supply moved from ff's 0.735 V
+  to 0.665 V (-40 C), the centring path settles N = 15 at code 126 and N = 13 at 124 of 127 (drift
+  bench, ff, commit 8208b75, schematic); the rows hold (57.0 mV), but the plan asks for the drift at
+  a fixed vctrl plus 25 %, and this leaves one code. Cause: the fixed legs mirror (vdd - Vgs)/Rref,
+  so the 70 mV fall from ff's own supply, the largest move of any corner, needs 20 to 62 codes up
+  from 64 (ss, -40 C reaches 112, tt, 0.665 V reaches 103). Fix (open): more range in the trim DAC
+  (an eighth bit, or a larger unit with the preset moved to keep the step), or fixed legs that
+  follow the supply less.
