@@ -102,7 +102,7 @@ C {lab_pin.sym} 1070 -70 0 0 {name=l61 lab=out}
 C {lab_pin.sym} 1030 -40 0 0 {name=l62 lab=a3}
 C {lab_pin.sym} 1070 -40 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1070 -10 0 0 {name=l64 lab=vss}
-T {Np3a/Nn3a 8+8 fins: drives the divider's first cell (2 to 4 fins), the output buffer (8+8) and 4 cwire of route} 1100 -120 0 0 0.15 0.15 {}
+T {Np3a/Nn3a 8+8 fins: drives the divider's first cell (its clock gates, 5 PMOS and 6 NMOS fins), the output buffer (8+8) and 4 cwire of route} 1100 -120 0 0 0.15 0.15 {}
 C {cap.sym} 150 600 0 0 {name=Cw1 value=\{cwire\}}
 C {lab_pin.sym} 150 570 0 0 {name=l65 lab=a1}
 C {lab_pin.sym} 150 630 0 0 {name=l66 lab=vss}

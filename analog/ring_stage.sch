@@ -75,11 +75,11 @@ C {lab_pin.sym} 1220 110 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1180 80 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 1220 80 0 0 {name=l40 lab=vss}
 T {Nxb: cross-coupled, matched to Nxa} 1270 60 0 0 0.15 0.15 {}
-C {cap.sym} 1600 -80 0 0 {name=Cla value=\{20f*cscale\}}
+C {cap.sym} 1600 -80 0 0 {name=Cla value=\{24f*cscale\}}
 C {lab_pin.sym} 1600 -110 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1600 -50 0 0 {name=l42 lab=vss}
-T {Cla: delay capacitor: 20f sets the frequency per band current (4.5 GHz near 310 uA a stage); device capacitance alone would need under 60 uA} 1620 -45 0 0 0.15 0.15 {}
-C {cap.sym} 1600 80 0 0 {name=Clb value=\{20f*cscale\}}
+T {Cla: delay capacitor: sets the frequency per band current (4.5 GHz near 310 uA a stage). 24f rather than 20f since the junction capacitance at t speeds the ring (it stores charge that the skewed loads dump into the rising output): 20f gave band 7 7.48 GHz at tt; 24f puts band 7 at 4.8 GHz at ss, -40 C and band 0 at 2.3 GHz at ff, 125 C, 0.665 V} 1620 -45 0 0 0.15 0.15 {}
+C {cap.sym} 1600 80 0 0 {name=Clb value=\{24f*cscale\}}
 C {lab_pin.sym} 1600 50 0 0 {name=l43 lab=outn}
 C {lab_pin.sym} 1600 110 0 0 {name=l44 lab=vss}
 T {Clb: delay capacitor, matched to Cla} 1620 115 0 0 0.15 0.15 {}

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 import time
@@ -50,6 +51,12 @@ FILTER_SWEEP = (10e3, 3e9, 10)  # Hz, Hz, points a decade: two decades below the
 FILTER_CHOKE = 1e9              # H: holds vctrl's bias; 6e13 ohm at 10 kHz, 1e-4 of C1 + C2's admittance
 VTOI_GATE = "Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2"    # the V-to-I's load on vctrl, in the PFD and filter decks
 
+# Figure of merit of the ring's phase noise
+FOM_OFFSET = 1e6                # Hz
+BOLTZMANN = 1.380649e-23        # J/K
+# The textbook bound for a ring oscillator at room temperature, L >= 7.33 kT/P (f0/df)^2, as a figure of merit
+RING_FOM_BOUND = 10 * math.log10(7.33 * BOLTZMANN * 300.0 / 1e-3)
+
 
 def ring_lines(head, vdd, band, vctrl):
     """The V-to-I in BAND at VCTRL driving the ring and its D2S load, as the vco bench builds them."""
@@ -89,9 +96,19 @@ def kick_deck(head, ic, vdd, band, vctrl, period, charge, node="o0p"):
 # Gain and tuning
 
 def tune(head, ic, vdd, band, volts, folder):
-    """Frequency of BAND at VOLTS, run until it shows the vco bench's count of its own cycles."""
+    """Frequency and supply current of BAND at VOLTS, run until it shows the vco bench's count of its own cycles."""
     path = vco.run_point(head, ic, vdd, band, volts, folder, "tune", vco.PLAN_F0 * vco.PLAN_RATIO ** band)
-    return vco.point_figures(path, vco.SETTLE)["f"]
+    return vco.point_figures(path, vco.SETTLE)
+
+
+def phase_noise_fom(l_dbc_hz, f0_hz, offset_hz, power_w):
+    """Figure of merit of an oscillator's phase noise L at OFFSET_HZ from F0_HZ, drawing POWER_W."""
+    values = (l_dbc_hz, f0_hz, offset_hz, power_w)
+    if not (all(isinstance(v, (int, float)) and math.isfinite(v) for v in values)
+            and 0 < offset_hz < f0_hz and power_w > 0 and l_dbc_hz < 0):
+        raise measure.MeasurementError(f"no figure of merit from L {l_dbc_hz!r} dBc/Hz at {offset_hz!r} Hz "
+                                       f"from {f0_hz!r} Hz and {power_w!r} W")
+    return l_dbc_hz - 20 * math.log10(f0_hz / offset_hz) + 10 * math.log10(power_w / 1e-3)
 
 
 # The ring's gain from each bias line
@@ -380,7 +397,8 @@ def simulate(head, corner, folder):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {(band, k): pool.submit(tune, head, ic, vdd, band, volts, folder / f"tune_b{band}_t{k}")
                 for band in range(design.BANDS) for k, volts in enumerate(taps)}
-        curves = {band: (list(taps), [jobs[band, k].result() for k in range(len(taps))]) for band in range(design.BANDS)}
+        points = {key: job.result() for key, job in jobs.items()}
+        curves = {band: (list(taps), [points[band, k]["f"] for k in range(len(taps))]) for band in range(design.BANDS)}
         calibration = pll.calibrate(curves, N_JITTER, vdd)
         band, code = calibration.band, calibration.code
         target = N_JITTER * design.FREF_HZ
@@ -399,7 +417,9 @@ def simulate(head, corner, folder):
         divider_log = pool.submit(ngrun.run, divider_deck(head, vdd), folder / "divider", "divider")
         for job in [filter_log, *runs.values(), *injected.values(), pump_log, pfd, divider_log]:
             job.result()
-    return {"curves": curves, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco}
+    # ring and V-to-I supply current at the lock point, from the calibrated band's three taps
+    idd = float(np.interp(v_lock, taps, [points[band, k]["idd"] for k in range(len(taps))]))
+    return {"curves": curves, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "ring_power": idd * vdd}
 
 
 def analyse(head, corner, folder, state):
@@ -497,6 +517,7 @@ def report(m, corner):
     isf = m["isf"]
     fit = isf["fit"]
     gn, gp = m["gains"]
+    ring_dbc = float(10 * np.log10(pll.ring_phase_noise(sources.ring, [FOM_OFFSET])[0] / 2))
     out += [("band", m["band"]), ("code", m["code"]), ("vctrl_lock_v", m["v_lock"]), ("f_lock_ghz", m["f_lock"] / 1e9),
             ("kvco_ghz_per_v", m["kvco"] / 1e9), ("kvco_bias_ghz_per_v", m["kvco_bias"] / 1e9),
             ("kvco_vbn_ghz_per_v", gn / 1e9), ("kvco_vbp_ghz_per_v", gp / 1e9),
@@ -509,7 +530,10 @@ def report(m, corner):
             ("node_amplitude_v", isf["amplitude"]), ("kicks", len(isf["gammas"])),
             ("ring_node_white_pa_rthz", np.sqrt(m["ring"]["node_white"]) * 1e12),
             ("ring_node_flicker_pa_rthz_1mhz", np.sqrt(m["ring"]["node_flicker"] / 1e6) * 1e12),
-            ("ring_dbc_1mhz_free", 10 * np.log10(pll.ring_phase_noise(sources.ring, [1e6])[0] / 2)),
+            ("ring_dbc_1mhz_free", ring_dbc),
+            ("ring_vtoi_power_mw", m["ring_power"] * 1e3),
+            ("ring_fom_dbc_hz", phase_noise_fom(ring_dbc, m["f_lock"], FOM_OFFSET, m["ring_power"])),
+            ("ring_fom_bound_dbc_hz", RING_FOM_BOUND),
             ("vtoi_white_nv_rthz", np.sqrt(m["vtoi_white"]) * 1e9),
             ("vtoi_flicker_nv_rthz_100khz", np.sqrt(m["vtoi_flicker"] / 1e5) * 1e9),
             ("vtoi_rms_uv", measure.band_rms(*m["vtoi_density"], 10e3, 100e6) * 1e6),

@@ -282,3 +282,19 @@ def test_filter_figures_read_the_bench_table_and_refuse_a_missing_one(tmp_path):
     for name in ("half.dat", "missing.dat"):
         with pytest.raises(MeasurementError):
             bench.filter_figures(tmp_path / name)
+
+
+def test_phase_noise_fom_known_answer():
+    from benches import model as bench
+    # -79.3 dBc/Hz at 1 MHz from 4.5 GHz on 1.45 mW
+    assert bench.phase_noise_fom(-79.3, 4.5e9, 1e6, 1.45e-3) == pytest.approx(-150.75, abs=0.01)
+    assert bench.phase_noise_fom(-79.3, 4.5e9, 1e6, 2.9e-3) == pytest.approx(-147.74, abs=0.01)
+    assert bench.RING_FOM_BOUND == pytest.approx(-165.2, abs=0.1)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 4.5e9, 1e6, 1.45e-3), (-79.3, 4.5e9, 1e6, 0.0),
+                                  (-79.3, 1e6, 4.5e9, 1.45e-3), (79.3, 4.5e9, 1e6, 1.45e-3), (-79.3, "4.5e9", 1e6, 1e-3)])
+def test_phase_noise_fom_refuses_garbled_input(args):
+    from benches import model as bench
+    with pytest.raises(MeasurementError):
+        bench.phase_noise_fom(*args)

@@ -402,6 +402,45 @@ cycle. The swaps that broke the whole loop are below.
   Cause: Newton's start, not the circuit (the V-to-I is identical in both decks). Fix: the second
   deck starts from the first deck's V-to-I nodes by `.nodeset`, with gmin stepping from there.
 
+## Junction areas
+
+Every device now carries junction areas and perimeters from its fins (the device symbols), which
+the schematics lacked before. Each ring output carries 248 fins of diffusion, the head's drain `t`
+640 (head 384, skewed loads 128 + 128) and the tail's drain `s` 256 (tail 128, inputs 64 + 64).
+
+- **The ring ran faster, not slower, with junction capacitance.** The vco bench at tt (schematic,
+  20 fF delay capacitors) moved band 0's bottom from 1.736 to 2.305 GHz and band 7's top from 6.398
+  to 7.478 GHz, the worst overlap from 6.95 to 5.91 %, the gain linearity from 6.7 to 12.4 %, and the
+  nodes' high level fell from 0.39 to 0.35 V at the same supply current. At tt, 125 C, 0.665 V the
+  band 0 start-up checks all failed, on the bench's 0.3 V amplitude test rather than on any
+  common-mode state. Cause: the capacitance at `t`. The head is a current source into `t`, and
+  between edges it charges `t`'s capacitance. When stage k-2 turns a skewed load on, that charge
+  reaches the rising output through the load's channel, faster than the head current alone would
+  bring it. The edge then follows the load's on-resistance into the node rather than the head
+  current, so the ring speeds up, its frequency follows the band current more weakly (the bands'
+  spread narrows) and the swing is cut before the clamp reaches its level. One-off runs of the vco
+  bench's tuning deck, tt, junction areas or a plain capacitor on some nets only:
+
+  | junction areas on | band 0, window bottom (GHz) | band 7, window top (GHz) | high level, band 0 (V) |
+  |---|---|---|---|
+  | none (the design before) | 1.736 | 6.398 | 0.390 |
+  | every device | 2.305 | 7.478 | 0.348 |
+  | the output nodes only | 1.361 | 5.071 | 0.393 |
+  | `t` and `s` only | 3.509 | 10.818 | 0.344 |
+  | `t` only | 3.501 | 10.787 | 0.345 |
+  | `s` only | 1.789 | 6.563 | 0.391 |
+  | none, 20 fF on `t` | 3.273 | 9.909 | 0.346 |
+  | none, 20 fF on `s` | 1.818 | 6.653 | 0.391 |
+
+  On the outputs alone the junctions slow the ring by about 22 %, as expected. On `t` alone they
+  double its speed in band 0, and a plain 20 fF capacitor on `t` does nearly the same, so the
+  diodes' own behaviour plays no part. `s` moves the ring by 3 %. In band 0 the skewed load's current
+  peaks at 111 uA against the head's 93 uA without areas (the devices' own capacitance at `t`), and
+  at 188 uA with the junctions on `t`. In band 7 the figures are 545 and 817 uA against 450 uA.
+  Fix: the delay capacitors `Cla` and `Clb` from 20 to 24 fF, so the output nodes hold more charge
+  against `t`'s. The junction capacitance at `t` stays, since the head's width is set by its
+  headroom at ss.
+
 ## Rows missed after three attempts
 
 - **`vco_kvco_linearity` (project row, at most 6 %): missed at every corner.** Best figures, sign-off
