@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ring_stage: differential voltage-clamped delay stage with negative-skewed (dual-delay) PMOS loads. NMOS inputs take stage k-1, the PMOS loads take stage k-2 (same polarity), so a rising output starts one stage early. The band current enters from the top (head source, vbp) and is steered by the skewed PMOS pair; the NMOS pair discharges through the tail (vbn). An NMOS clamp across the outputs limits the differential swing, so each edge moves a fixed charge and the frequency follows the band current. A cross-coupled NMOS pair to vss sets the common mode (a diode for common mode) and regenerates the differential mode, which stops the four-stage common-mode oscillation.} 0 -400 0 0 0.3 0.3 {}
+T {ring_stage: differential voltage-clamped delay stage, negative-skewed PMOS loads} 0 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -360 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -200 -340 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -320 0 0 {name=p3 lab=vbn}
@@ -15,71 +15,71 @@ C {ipin.sym} -200 -240 0 0 {name=p7 lab=skp}
 C {ipin.sym} -200 -220 0 0 {name=p8 lab=skn}
 C {opin.sym} -200 -200 0 0 {name=p9 lab=outp}
 C {opin.sym} -200 -180 0 0 {name=p10 lab=outn}
-C {pmos_lvt.sym} 100 -200 0 0 {name=Nh l=40n nfin=384}
+C {pmos_lvt.sym} 100 -200 0 0 {name=Nh l=40n nfin=768}
 C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=t}
 C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
-T {Nh: head source: half the V-to-I's 768-fin vbp diode, so the four heads carry twice its current, about 310 uA a stage at 4.5 GHz: the charge swing that holds the ring's own jitter near 3 ps (model estimate); 2L for flicker; 384 fins for its Vsd at band 7 at ss (0.665 V), where node t rises highest} 170 -220 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 0 -80 0 0 {name=Npa l=20n nfin=128}
+T {Nh: head source, as wide as the V-to-I's 768-fin vbp diode, so each head carries its whole current: about 620 uA a stage at 4.5 GHz, which holds the ring's own jitter near 2.3 ps (model estimate); 2L for flicker; three times a skewed load's fins for its Vsd at band 7 at ss (0.665 V), where node t rises highest} 170 -220 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 -80 0 0 {name=Npa l=20n nfin=256}
 C {lab_pin.sym} 20 -110 0 0 {name=l5 lab=t}
 C {lab_pin.sym} 20 -50 0 0 {name=l6 lab=outn}
 C {lab_pin.sym} -20 -80 0 0 {name=l7 lab=skp}
 C {lab_pin.sym} 20 -80 0 0 {name=l8 lab=vdd}
-T {Npa: skewed load on outn, gated by stage k-2; L min for speed; 128 fins keep its drop small, which leaves the head its headroom at ss} 70 -100 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 400 -80 0 0 {name=Npb l=20n nfin=128}
+T {Npa: skewed load on outn, gated by stage k-2; L min for speed; a third of the head's fins keeps its drop small, which leaves the head its headroom at ss} 70 -100 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 400 -80 0 0 {name=Npb l=20n nfin=256}
 C {lab_pin.sym} 420 -110 0 0 {name=l9 lab=t}
 C {lab_pin.sym} 420 -50 0 0 {name=l10 lab=outp}
 C {lab_pin.sym} 380 -80 0 0 {name=l11 lab=skn}
 C {lab_pin.sym} 420 -80 0 0 {name=l12 lab=vdd}
 T {Npb: skewed load on outp, matched to Npa} 470 -100 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 0 80 0 0 {name=Nna l=40n nfin=64}
+C {nmos_lvt.sym} 0 80 0 0 {name=Nna l=40n nfin=128}
 C {lab_pin.sym} 20 50 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 20 110 0 0 {name=l14 lab=s}
 C {lab_pin.sym} -20 80 0 0 {name=l15 lab=inp}
 C {lab_pin.sym} 20 80 0 0 {name=l16 lab=vss}
 T {Nna: input from stage k-1; 2L for matching and flicker; fins so that it takes the whole tail current at the clamped gate swing} 70 60 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 400 80 0 0 {name=Nnb l=40n nfin=64}
+C {nmos_lvt.sym} 400 80 0 0 {name=Nnb l=40n nfin=128}
 C {lab_pin.sym} 420 50 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 420 110 0 0 {name=l18 lab=s}
 C {lab_pin.sym} 380 80 0 0 {name=l19 lab=inn}
 C {lab_pin.sym} 420 80 0 0 {name=l20 lab=vss}
 T {Nnb: input, matched to Nna} 470 60 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 200 200 0 0 {name=Nt l=40n nfin=128}
+C {nmos_lvt.sym} 200 200 0 0 {name=Nt l=40n nfin=256}
 C {lab_pin.sym} 220 170 0 0 {name=l21 lab=s}
 C {lab_pin.sym} 220 230 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 180 200 0 0 {name=l23 lab=vbn}
 C {lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
-T {Nt: tail: twice the V-to-I's 64-fin vbn diode, so it carries about the head's current and the falling edge also moves at the band current; 2L for flicker} 270 180 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 800 -80 0 0 {name=Nca l=40n nfin=16}
+T {Nt: tail: four times the V-to-I's 64-fin vbn diode, so it carries about the head's current and the falling edge also moves at the band current; 2L for flicker} 270 180 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 800 -80 0 0 {name=Nca l=40n nfin=32}
 C {lab_pin.sym} 820 -110 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 820 -50 0 0 {name=l26 lab=outp}
 C {lab_pin.sym} 780 -80 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 820 -80 0 0 {name=l28 lab=vss}
 T {Nca: clamp outn above outp: carries the head current at the swing's extreme, its Vgs sets the differential swing (>= 0.35 V at the lowest band and every corner); 2L raises its Vgs} 870 -100 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 800 80 0 0 {name=Ncb l=40n nfin=16}
+C {nmos_lvt.sym} 800 80 0 0 {name=Ncb l=40n nfin=32}
 C {lab_pin.sym} 820 50 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 820 110 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 780 80 0 0 {name=l31 lab=outp}
 C {lab_pin.sym} 820 80 0 0 {name=l32 lab=vss}
 T {Ncb: clamp outp above outn, matched to Nca} 870 60 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1200 -80 0 0 {name=Nxa l=40n nfin=24}
+C {nmos_lvt.sym} 1200 -80 0 0 {name=Nxa l=40n nfin=48}
 C {lab_pin.sym} 1220 -110 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 1220 -50 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1180 -80 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1220 -80 0 0 {name=l36 lab=vss}
-T {Nxa: cross-coupled pair: a diode load for common mode and a negative resistance for the differential, which damps the common-mode ring mode; at 24 fins against the clamp's 16 it can carry 1.5 times the head current, so a stage alone could latch: the ring's start-up runs from equal states (vco bench, cm_start) are the check that the ring does not} 1270 -100 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1200 80 0 0 {name=Nxb l=40n nfin=24}
+T {Nxa: cross-coupled pair: a diode load for common mode and a negative resistance for the differential, which damps the common-mode ring mode; at 1.5 times the clamp's fins it can carry 1.5 times the head current, so a stage alone could latch: the ring's start-up runs from equal states (vco bench, cm_start) are the check that the ring does not} 1270 -100 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1200 80 0 0 {name=Nxb l=40n nfin=48}
 C {lab_pin.sym} 1220 50 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 1220 110 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1180 80 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 1220 80 0 0 {name=l40 lab=vss}
 T {Nxb: cross-coupled, matched to Nxa} 1270 60 0 0 0.15 0.15 {}
-C {cap.sym} 1600 -80 0 0 {name=Cla value=\{24f*cscale\}}
+C {cap.sym} 1600 -80 0 0 {name=Cla value=\{48f*cscale\}}
 C {lab_pin.sym} 1600 -110 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1600 -50 0 0 {name=l42 lab=vss}
-T {Cla: delay capacitor: sets the frequency per band current (4.5 GHz near 310 uA a stage). 24f rather than 20f since the junction capacitance at t speeds the ring (it stores charge that the skewed loads dump into the rising output): 20f gave band 7 7.48 GHz at tt; 24f puts band 7 at 4.8 GHz at ss, -40 C and band 0 at 2.3 GHz at ff, 125 C, 0.665 V} 1620 -45 0 0 0.15 0.15 {}
-C {cap.sym} 1600 80 0 0 {name=Clb value=\{24f*cscale\}}
+T {Cla: delay capacitor: sets the frequency per band current, twice the 24f that the ring at half this size took against the junction capacitance at t (which speeds the ring, since the skewed loads dump t's charge into the rising output)} 1620 -45 0 0 0.15 0.15 {}
+C {cap.sym} 1600 80 0 0 {name=Clb value=\{48f*cscale\}}
 C {lab_pin.sym} 1600 50 0 0 {name=l43 lab=outn}
 C {lab_pin.sym} 1600 110 0 0 {name=l44 lab=vss}
 T {Clb: delay capacitor, matched to Cla} 1620 115 0 0 0.15 0.15 {}
