@@ -47,3 +47,23 @@ def test_every_device_carries_junction_areas(leaf):
     devices = len(re.findall(r"^N\S+ .* [np]mos_lvt ", text, re.M))
     assert devices == drawn > 0
     assert junction_faults(text) == []
+
+
+def wire_loads(spice, net):
+    """Capacitors from NET to vss in SPICE, as their value expressions."""
+    return [m.group(1) for m in re.finditer(rf"^C\S* {net} vss \{{([^}}]+)\}}", spice, re.M)]
+
+
+def test_wire_loads_finds_only_the_named_net():
+    spice = "Ca o3p vss {cwire*wscale}\nCb o3p vss {4*cwire}\nCc o3n vss {4*cwire}\nCd o3pp vss {cwire}\n"
+    assert wire_loads(spice, "o3p") == ["cwire*wscale", "4*cwire"]
+    assert wire_loads(spice, "o2p") == []
+
+
+def test_ring_outputs_into_the_d2s_carry_a_net_between_blocks():
+    ring = (ROOT / "analog" / "ring.spice").read_text()
+    for k in range(4):
+        for side in "pn":
+            loads = wire_loads(ring, f"o{k}{side}")
+            assert "cwire*wscale" in loads
+            assert ("4*cwire" in loads) == (k == 3)
