@@ -56,7 +56,7 @@ C {lab_pin.sym} 820 -110 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 820 -50 0 0 {name=l26 lab=outp}
 C {lab_pin.sym} 780 -80 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 820 -80 0 0 {name=l28 lab=vss}
-T {Nca: clamp outn above outp: carries the head current at the swing's extreme, so its Vgs sets the differential swing; 2L raises its Vgs. Smallest differential amplitude, band 0 at the window bottom: 0.288 V at ff, 125 C, 0.665 V, 0.312 V at ss, 0.320 V at ff, 0.335 V at ss, -40 C (vco bench, commit 156485b)} 870 -100 0 0 0.15 0.15 {}
+T {Nca: clamp outn above outp: carries the head current at the swing's extreme, so its Vgs sets the differential swing; 2L raises its Vgs. Smallest differential amplitude, band 0 at the window bottom: 0.288 V at ff, 125 C, 0.665 V, 0.312 V at ss, 0.320 V at ff, 0.325 V at tt, 0.335 V at ss, -40 C (vco bench, commits 156485b and 51c41a4)} 870 -100 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 800 80 0 0 {name=Ncb l=40n nfin=96}
 C {lab_pin.sym} 820 50 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 820 110 0 0 {name=l30 lab=outn}

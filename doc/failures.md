@@ -441,6 +441,54 @@ the schematics lacked before. Each ring output carries 248 fins of diffusion, th
   against `t`'s. The junction capacitance at `t` stays, since the head's width is set by its
   headroom at ss.
 
+- **The jitter row missed with the junction areas.** The model bench at tt on the ring of 24 fF
+  delay capacitors (run on the tree of commit 10da10f, model estimate) gave 5.56 ps against the
+  locked 5 ps row: ring devices 5.16 ps against 3.23 ps before the areas, V-to-I 1.94 ps. Cause: the
+  ring's impulse sensitivity doubled (rms 0.38 to 0.77, mean -0.07 to -0.26, so more flicker is
+  also upconverted), while the node's charge swing grew only from 8.3 to 9.7 fC (node 35 to 48 fF,
+  amplitude 0.235 to 0.201 V), so the phase that a unit of injected charge moves rose by 71 %
+  where the larger node should have cut it. Likely the same cause as above, not run down: the
+  rising edge follows `t`'s charge through the skewed load rather than the node's own current. Fix: the ring scaled, every fin and the delay capacitors together, with the V-to-I
+  unchanged. Model bench at tt, schematic:
+
+  | ring | jitter (ps) | ring devices (ps) | V-to-I (ps) | ring and V-to-I (mW) | run |
+  |---|---|---|---|---|---|
+  | head 384 fins, 24 fF | 5.56 | 5.16 | 1.94 | 1.33 | tree of 10da10f |
+  | head 768 fins, 48 fF | 4.29 | 3.67 | 2.09 | 2.13 | commit e3df9d3 |
+  | head 768 fins, 48 fF, tail 512 fins | 4.09 | 3.55 | 1.89 | 1.77 | scratch tree |
+  | head 2304 fins, 144 fF | 2.81 | 2.12 | 1.69 | 5.32 | commit 156485b |
+
+  The ring's term falls as the square root of its size. The row with the tail at twice the head's
+  ratio is the cheaper direction per milliwatt (the falling edge speeds up and the V-to-I's vbn path
+  moves the frequency half as much), but it also moves every band up by about one band, so it would
+  need the range rows re-run at the crossings. It was not pursued.
+
+- **The range missed at ss and at ff with the junction areas.** The vco bench (schematic) on the
+  ring at six times its first size (commit 156485b): at ss (125 C, 0.665 V) band 7 reaches
+  4.430 GHz at the window's top against `range_high`'s 4.5 GHz, and 4.350 GHz at V2, so no band
+  holds 4.5 GHz; at ff (-40 C, 0.735 V) band 0 starts at 3.147 GHz against `range_low`'s 3.0 GHz,
+  and 3.231 GHz at V1, so no band holds 3.0 GHz. The crossings hold (4.818 GHz at ss, -40 C and
+  2.303 GHz at ff, 125 C, 0.665 V), and so do the overlaps. The ring with 24 fF delay capacitors,
+  before the scaling, misses at ss the same way (4.417 GHz, band 7 at V2 4.337 GHz; tree of commit
+  10da10f), so the scaling is not the cause. Cause: the oscillator's frequency now falls with
+  temperature. At ss band 7's top is 4.818 GHz cold and 4.430 GHz hot, where before the areas it was
+  4.653 and 5.029 GHz (sign-off run of commit 096c04e). The nominal corners pair slow devices with
+  125 C and fast devices with -40 C, so they have become the range's extremes, which the crossings
+  were before. From band 7 at V2 at ss to band 0 at V1 at ff the bands span 1.35 times, and 1.5
+  times is needed. The delay capacitors cannot close that gap, since they move both ends the same
+  way and the bottom more (20 to 24 fF lowered band 0's bottom by 18 % and band 7's top by 13 % at
+  tt). Not fixed: the bands must span about 11 % more between those two corners, from the
+  V-to-I's legs or from a stage whose frequency follows its current more closely. It stays open,
+  and the model bench cannot run at ss (no band for N = 18) or at ff (none for N = 12).
+  The gain linearity row, pending, moved from 6.7 to 9.7 % to 11.2 % at tt, 10.2 % at ss, 13.4 %
+  at ff, 8.8 % at ss, -40 C and 10.3 % at ff, 125 C, 0.665 V (same runs).
+- **Band 0 start-up runs read as failures at ff, 125 C, 0.665 V.** The vco bench's crossing run
+  on commit 156485b counted all five band-0 patterns as failed. Every one oscillates differentially
+  at the band's frequency (2.57 GHz) in every stage, with a differential amplitude of 0.298 V against
+  the bench's 0.3 V threshold. Cause: the junction capacitance cut the clamped swing (the smallest
+  amplitude is 0.288 V there). Not fixed: the row `vco_cm_start` is judged at the nominal corners,
+  where it is met, and the start itself is sound.
+
 ## Rows missed after three attempts
 
 - **`vco_kvco_linearity` (project row, at most 6 %): missed at every corner.** Best figures, sign-off
