@@ -480,6 +480,13 @@ the schematics lacked before. Each ring output carries 248 fins of diffusion, th
   tt). Not fixed: the bands must span about 11 % more between those two corners, from the
   V-to-I's legs or from a stage whose frequency follows its current more closely. It stays open,
   and the model bench cannot run at ss (no band for N = 18) or at ff (none for N = 12).
+  One-off runs of the vco bench on scratch trees, the skewed loads changed alone (the rest as
+  commit 156485b): at 1536 fins band 7's top at ss fell to 3.997 GHz (4.667 GHz at -40 C); at 384
+  fins it rose to 4.535 GHz (4.764 GHz at -40 C) and band 0's bottom at ff fell to 3.052 GHz, so
+  `range_high` at ss is met and `range_low` at ff misses by 1.7 %. Band 7 at V2 at ss is 4.460 GHz
+  and band 0 at V1 at ff 3.128 GHz there, a span of 1.43. Wider loads make the temperature coefficient
+  more negative and narrower ones less, so narrower loads are the next step to try,
+  with the head's headroom at ss, the jitter and tt to be run again on them.
   The gain linearity row, pending, moved from 6.7 to 9.7 % to 11.2 % at tt, 10.2 % at ss, 13.4 %
   at ff, 8.8 % at ss, -40 C and 10.3 % at ff, 125 C, 0.665 V (same runs).
 - **Band 0 start-up runs read as failures at ff, 125 C, 0.665 V.** The vco bench's crossing run
