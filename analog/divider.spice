@@ -5,7 +5,7 @@
 * into the third cell's modulus input, so with p4 low the first three cells form the whole chain
 * (ratio = 8 + 4 p2 + 2 p1 + p0, p3 high) while the fourth keeps toggling unheard.
 * Cells 1 and 2 are div23, true single-phase clock cells (32 devices each): the first toggles at up
-* to 10.5 GHz, the ring's clamped maximum at ff plus 10 %. Cells 3 and 4 are div23s, static transmission-gate cells with keepers (38 devices each):
+* to 11.8 GHz, the ring's clamped maximum at ff (10.75 GHz) plus 10 %. Cells 3 and 4 are div23s, static transmission-gate cells with keepers (38 devices each):
 * they hold their state through clock phases of up to 7.5 input cycles. Both cells have the same
 * logic, so every cell position behaves alike at the level of clock cycles.
 * fb is the second cell's modulus output, buffered: one rising edge per divider cycle, set by a
