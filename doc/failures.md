@@ -441,6 +441,19 @@ the schematics lacked before. Each ring output carries 248 fins of diffusion, th
   against `t`'s. The junction capacitance at `t` stays, since the head's width is set by its
   headroom at ss.
 
+- **The divider's own devices carried no junction areas.** The range extension and the fb buffer
+  (12 devices) are written by hand in the divider's SPICE level, which the symbols' areas do not
+  reach, and the netlist test reads only the cells that xschem netlists. Fix: the same areas and
+  perimeters a fin written on each of them (commit 9ae817f).
+- **The buffer bench stopped at ss: the ring no longer reaches 4.5 GHz there.** At ss (buffer
+  bench, schematic, commit 9ae817f, 24 fF delay capacitors) the nominal chain gave 4.417 GHz in band
+  7 at the window's top (0.513 V), inside the bench's 2 % tuning tolerance, and seed 19's offsets
+  left it at 4.195 GHz in band 7 at the top, past the 5 % that a sample may lie off, so the bench
+  stopped after 18 of its 30 seeds (duty 48.80 to 50.57 %, nominal 49.48 %) and printed no duty row.
+  Cause: the ring's range at ss, not the D2S or the buffer; band 7's top at ss was 5.03 GHz before
+  the junction areas (vco bench, sign-off run of commit 096c04e). Fix: none in the output path; the
+  duty row at ss waits on the ring's range there, which the oscillator's range row judges.
+
 ## Rows missed after three attempts
 
 - **`vco_kvco_linearity` (project row, at most 6 %): missed at every corner.** Best figures, sign-off
