@@ -446,13 +446,20 @@ the schematics lacked before. Each ring output carries 248 fins of diffusion, th
   reach, and the netlist test reads only the cells that xschem netlists. Fix: the same areas and
   perimeters a fin written on each of them (commit 9ae817f).
 - **The buffer bench stopped at ss: the ring no longer reaches 4.5 GHz there.** At ss (buffer
-  bench, schematic, commit 9ae817f, 24 fF delay capacitors) the nominal chain gave 4.417 GHz in band
+  bench, schematic, commit fab01cf, 24 fF delay capacitors) the nominal chain gave 4.417 GHz in band
   7 at the window's top (0.513 V), inside the bench's 2 % tuning tolerance, and seed 19's offsets
   left it at 4.195 GHz in band 7 at the top, past the 5 % that a sample may lie off, so the bench
   stopped after 18 of its 30 seeds (duty 48.80 to 50.57 %, nominal 49.48 %) and printed no duty row.
   Cause: the ring's range at ss, not the D2S or the buffer; band 7's top at ss was 5.03 GHz before
   the junction areas (vco bench, sign-off run of commit 096c04e). Fix: none in the output path; the
   duty row at ss waits on the ring's range there, which the oscillator's range row judges.
+- **The pump bench stopped at ss on a singular matrix.** Its DC sweeps of the up and down currents
+  (pump bench, ss, commit 9ae817f) warned "singular matrix" at `xcp.dum` and an internal node of
+  `Nsdd`, which the bench refuses, so it printed no pump row at ss. Cause: Newton's start, not the
+  circuit. The warning comes only with `Nsdd`'s junction areas and from the bench's first guesses
+  (`dum` 0.38 V, `nn` 0.3 V). In scratch copies of the deck the 16 sweeps' currents with and without
+  those areas agree within 1e-7, and a first guess of `nn` at 0.25 V, or of `dum` at the sweep's
+  first point, gives no warning. Fix: none in the pump; the bench's first guesses, open.
 
 ## Rows missed after three attempts
 
