@@ -452,7 +452,9 @@ the schematics lacked before. Each ring output carries 248 fins of diffusion, th
   stopped after 18 of its 30 seeds (duty 48.80 to 50.57 %, nominal 49.48 %) and printed no duty row.
   Cause: the ring's range at ss, not the D2S or the buffer; band 7's top at ss was 5.03 GHz before
   the junction areas (vco bench, sign-off run of commit 096c04e). Fix: none in the output path; the
-  duty row at ss waits on the ring's range there, which the oscillator's range row judges.
+  duty row at ss waits on the ring's range there, which the oscillator's range row judges. The
+  power bench at ss (no row there; same commit) stopped on the same cause: band search found band 7
+  spanning 3.627 to 4.337 GHz over V1..V2.
 - **The pump bench stopped at ss on a singular matrix.** Its DC sweeps of the up and down currents
   (pump bench, ss, commit 9ae817f) warned "singular matrix" at `xcp.dum` and an internal node of
   `Nsdd`, which the bench refuses, so it printed no pump row at ss. Cause: Newton's start, not the
