@@ -453,7 +453,7 @@ the schematics lacked before. Each ring output carries 248 fins of diffusion, th
   Cause: the ring's range at ss, not the D2S or the buffer; band 7's top at ss was 5.03 GHz before
   the junction areas (vco bench, sign-off run of commit 096c04e). Fix: none in the output path; the
   duty row at ss waits on the ring's range there, which the oscillator's range row judges. The
-  power bench at ss (no row there; same commit) stopped on the same cause: band search found band 7
+  power bench at ss (no row there; commit 8d1a9bc) stopped on the same cause: band search found band 7
   spanning 3.627 to 4.337 GHz over V1..V2.
 - **The pump bench stopped at ss on a singular matrix.** Its DC sweeps of the up and down currents
   (pump bench, ss, commit 9ae817f) warned "singular matrix" at `xcp.dum` and an internal node of
