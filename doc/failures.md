@@ -455,11 +455,16 @@ cycle. The swaps that broke the whole loop are below.
   Cause: Newton's start, not the circuit (the V-to-I is identical in both decks). Fix: the second
   deck starts from the first deck's V-to-I nodes by `.nodeset`, with gmin stepping from there.
 
-## Junction areas
+## Junction areas (held back)
 
-Every device now carries junction areas and perimeters from its fins (the device symbols), which
-the schematics lacked before. Each ring output carries 248 fins of diffusion, the head's drain `t`
-640 (head 384, skewed loads 128 + 128) and the tail's drain `s` 256 (tail 128, inputs 64 + 64).
+Junction areas and perimeters from each device's fins (7 nm fin by 34 nm of diffusion, the ASAP7
+PDK Design Rule Manual, sections 3.3 and 3.4) were put on both device symbols and on the divider's
+hand-written devices (commits 6899ad8 and 9ae817f), and every bench below was run on them. They are
+held back from the design: with them the ring misses the locked range rows at ss and at ff (below),
+so the landed schematics still carry no junction areas and run without junction capacitance. Each
+ring output would carry 248 fins of diffusion, the head's drain `t` 640 (head 384, skewed loads
+128 + 128) and the tail's drain `s` 256 (tail 128, inputs 64 + 64). The figures below are from
+those trees, named by commit; none of them describes the landed design.
 
 - **The ring ran faster, not slower, with junction capacitance.** The vco bench at tt (schematic,
   20 fF delay capacitors) moved band 0's bottom from 1.736 to 2.305 GHz and band 7's top from 6.398

@@ -78,18 +78,6 @@ source under the pair plus the clamp at 0.665 V.
    current (about 310 µA a stage at 4.5 GHz), mirrored at 1:2 from the V-to-I's diodes. Its
    devices now give 3.2 ps at tt (3.83 ps for the whole loop) in the sign-off run's model bench.
 
-9. **Junction areas, and the ring at three times that size.** With every device's junction areas
-   in the schematics, the junction capacitance at the head's drain `t` reaches the rising output
-   through the skewed load, so the ring ran faster than its head current alone would take it and
-   its impulse sensitivity doubled. The delay capacitors went to 24 fF to hold the range at tt, and
-   the jitter then missed its 5 ps row: 5.56 ps at tt, 5.16 ps of it from the ring's devices (model
-   bench). Every device of the stage and both delay capacitors are now three times the sizes above
-   (head 2304 fins, skewed loads 768, inputs 384, tail 768, clamp 96, cross-coupled pair 144,
-   delay capacitors 144 fF), so each head mirrors the V-to-I's vbp diode at 3:1 and the ring draws
-   about 1.7 mA a stage at 4.5 GHz. Its devices give 2.12 ps at tt, 2.81 ps for the whole loop, for
-   5.32 mW of ring and V-to-I at 4.5 GHz (model bench, commit 156485b). The range is not held at ss
-   and ff (results below).
-
 ## First-cut findings that shaped it (scratch decks, tt unless stated)
 
 | first cut | what the ring did | cause |
@@ -102,49 +90,31 @@ source under the pair plus the clamp at 0.665 V.
 
 ## Results (vco bench, schematic)
 
-`signoff sim signoff/klockring.toml vco --corner C` on commits 156485b (ss, ff) and 51c41a4 (tt),
-whose netlists are the same: the ring at three times the sizes of item 8, with junction areas. Each
-run takes its corner's crossings with it. The columns are
-tt, ss and ff and the two crossings that the rows judge. The tt, ss and ff runs took 9.3, 9.3 and
-10.2 minutes.
+`signoff sim signoff/klockring.toml vco --corner C`, with `--at temp=-40` for the slow-and-cold
+crossing and `--at temp=125 --at vdd=0.665` for the fast-and-hot one, the redesigned V-to-I:
 
-| figure | tt | ss | ss -40 C | ff | ff 125 C 0.665 V |
-|---|---|---|---|---|---|
-| fmin_ghz (band 0, window bottom) | 1.866 | 1.229 | 1.358 | 3.147 | 2.303 |
-| fmax_ghz (band 7, window top) | 6.497 | 4.430 | 4.818 | 10.004 | 7.533 |
-| band 0 at V1 (GHz) | 1.913 | 1.257 | 1.391 | 3.231 | 2.353 |
-| band 7 at V2 (GHz) | 6.388 | 4.350 | 4.730 | 9.861 | 7.413 |
-| overlap_pct (worst, window) | 6.53 | 6.83 | 6.51 | 5.41 | 5.67 |
-| span_overlap_pct (worst, V1..V2) | 2.19 | 2.34 | 2.20 | 1.58 | 1.68 |
-| kvco_linearity_pct (worst band) | 11.22 | 10.16 | 8.81 | 13.44 | 10.30 |
-| band holding 4.5 GHz | 5 | none | 7 | 2 | 4 |
-| Kvco at 4.5 GHz (GHz/V) | 4.72 | none | 4.78 | 4.86 | 4.88 |
-| Kvco/f at 4.5 GHz (/V) | 1.050 | none | 1.063 | 1.081 | 1.085 |
-| ring + V-to-I current at 4.5 GHz (mA) | 7.60 | none | 7.75 | 5.42 | 6.97 |
-| ring + V-to-I power at 4.5 GHz (mW) | 5.32 | none | 5.15 | 3.98 | 4.64 |
-| band holding 3.0 GHz | 2 | 5 | 4 | none | 1 |
-| ring + V-to-I power at 3.0 GHz (mW) | 3.16 | 3.74 | 3.14 | none | 2.71 |
-| smallest differential amplitude (V) | 0.325 | 0.312 | 0.335 | 0.320 | 0.288 |
-| cm_start_failures | 0 | 0 | 0 | 0 | 5 |
-| Kvco/f, V1..V2 secant over f at Vmid, bands 0..7 (/V) | 1.06 to 1.16 | 1.17 to 1.21 | 1.10 to 1.27 | 0.86 to 1.07 | 1.05 to 1.12 |
+| figure | tt | ss -40 C | ff 125 C 0.665 V |
+|---|---|---|---|
+| fmin_ghz (band 0, window bottom) | 1.740 | 1.167 | 2.470 |
+| fmax_ghz (band 7, window top) | 6.360 | 4.632 | 7.984 |
+| overlap_pct (worst, window) | 6.90 | 7.36 | 5.64 |
+| span_overlap_pct (worst, V1..V2) | 2.39 | 2.58 | 1.71 |
+| kvco_linearity_pct (worst band) | 6.36 | 11.65 | 6.54 |
+| band holding 4.5 GHz | 6 | 7 | 4 |
+| Kvco at 4.5 GHz (GHz/V) | 5.63 | 6.06 | 4.91 |
+| Kvco/f at 4.5 GHz (/V) | 1.250 | 1.347 | 1.092 |
+| ring + V-to-I current at 4.5 GHz (µA) | 1456 | 1509 | 1154 |
+| ring + V-to-I power at 4.5 GHz (mW) | 1.019 | 1.004 | 0.767 |
+| smallest differential amplitude (V) | 0.359 | 0.371 | 0.313 |
+| cm_start_failures | 0 | 0 | 0 |
+| Kvco/f, V1..V2 secant over f at Vmid, bands 0..7 (/V) | 1.12 to 1.23 | 1.25 to 1.41 | 1.04 to 1.16 |
 
-Two range rows are missed. At ss band 7 tops out at 4.430 GHz (at least 4.5), and at ff band 0
-starts at 3.147 GHz (at most 3.0), so no band holds 4.5 GHz at ss or 3.0 GHz at ff. The junction
-areas turned the oscillator's temperature coefficient negative (band 7's top at ss is 4.818 GHz at
-−40 °C and 4.430 GHz at 125 °C), so the nominal corners, which pair slow devices with heat and fast
-ones with cold, are now the ends of the range. The ring before the scaling misses at ss the same
-way. Both runs are in "Design failures", section "Junction areas".
-
-At 4.5 GHz and tt the ring draws 4.80 mW and the V-to-I 0.53 mW (a one-off run of the bench's
-tuning deck with the ring on its own supply, band 5, `vctrl` 0.466 V). Before the junction areas
-and the scaling the two together drew 1.45 mW at tt (sign-off run of commit 096c04e). The plan's
-1.5 mW budget for them no longer holds. The IP's 13 mW row is far off, but the power bench was not
-re-run.
-
-The ring starts from every pattern at every corner and crossing run. At ff, 125 °C, 0.665 V the bench counts band 0's
-five starts as failed only because its differential amplitude, 0.298 V, is under the bench's 0.3 V
-threshold. The linearity row stays missed (10.2 to 13.4 %), as it was before the junction areas
-(6.7 to 9.7 %).
+The linearity row is missed: at tt by 0.36 % and at ff 125 °C 0.665 V by 0.54 % (the local gain at
+V2 falls about 6 % under the secant as the tuning NMOS nears triode at the window top), at
+ss −40 °C by 5.7 % (the gain at V1 is 8 to 12 % under it: at the cold slow corner both the tuning
+NMOS and the PMOS compensator are near threshold at the window bottom). The corners pull in
+opposite directions; moving the ladder's V1 up, or a tuning device whose threshold tracks the
+window, is the open choice.
 
 ## What the skew still buys at 0.7 V
 

@@ -42,8 +42,6 @@ The oscillator bench was run at larger wscale at ss (125 °C, 0.665 V) and at th
 
 A tighter limit is band 7 at V2, which band search needs to hold the 4.5 GHz target. At ss, -40 °C it is 4.537 GHz at wscale 1 and 4.523 GHz at wscale 2, and by the same fit it reaches 4.5 GHz near 0.4 fF a node (wscale about 3.8). No row binds it yet.
 
-These points were run on the ring before its devices carried junction areas, at a sixth of its present size with 20 fF delay capacitors, and were not re-run on the present ring (head 2304 fins, 144 fF delay capacitors, commit 156485b). On that ring `range_high` at ss already misses at wscale 1 (4.430 GHz, vco bench), so ss has no reach left to measure, while at ss, -40 C band 7 reaches 4.818 GHz and 4.730 GHz at V2.
-
 ## What it means
 
 The design tolerates a slowdown to about 0.97 of its schematic at the cold crossing (1.2 to 1.8 fF a node against a node of about 36 fF) and about 0.89 at ss, 125 °C. An extracted ring at 0.45 to 0.8 of its schematic would lose the top of the range at ss, so a layout must give the load back. The 20 fF delay capacitors are where it can: each fF of extracted load a node can come out of `Cla` and `Clb`. This was not run.
