@@ -4,8 +4,11 @@ Design review
 Every fault found in the reviews of the plan and of the first loop stands here with the case that
 showed it, its severity, the fix (or the reason there is none) and the test or run that covers it.
 The cases come from "Design review of the klockring plan" (R1 to R9), its second reading (S1 to S4),
-the "Review of the first loop" (L1 to L5 and the smaller items), and the review of the changed
-V-to-I and loop plan (V-rows). Severity is *binding* where a locked row of the specification fails,
+the "Review of the first loop" (L1 to L5 and the smaller items), the review of the changed
+V-to-I and loop plan (V-rows), the "Review of the built specification" (D-rows) and the "Review of
+the modes plan" (F-rows) where this design answers them, and the two readings of the centring
+path's plan before it was built (C1 to C6 on its first, analog form, which was dropped; C7 to C13
+on the digital form that was built). Severity is *binding* where a locked row of the specification fails,
 *budget* where a budget of the plan fails with the row still met, and *minor* otherwise. A row
 means a row of ``signoff/klockring.toml`` or of the locked limits, judged by ``signoff run`` at
 every corner unless it says otherwise. States are those of the last whole sign-off run named in the
@@ -197,3 +200,146 @@ README; a figure from a one-off run names that run.
      - The time constant is fitted, bounded to 0.5 to 2 times the model's, and the tail counts what
        the record moved over its last time constant.
      - ``tests/test_loop_bench.py`` (the settling tail's tests).
+   * - D1
+     - After calibration the lock voltage drifts to the window's edge: 15.9 mV of slow supply fall at
+       tt, N = 13, or about 50 K of temperature (a band's frequency at fixed ``vctrl`` falls 7.5 to
+       19.4 % from 125 to -40 C at ss); a loss of lock restarts band search.
+     - binding
+     - A slow centring path: the window comparator ``centre`` on ``vctrl`` (42/70 and 46/70 of vdd),
+       the 7-bit trim DAC ``trim`` beside the V-to-I's reference resistor, stepped once every 16384
+       reference cycles in lock by ``logic/centring.sv``; held at its preset through band search and
+       calibration, back to it on a loss of lock, its range end a loss of lock.
+     - Locked rows ``drift_supply`` and ``drift_temperature`` (drift bench, every corner); the centre
+       bench's rows; logic bench cases ``centring_follows_drift``, ``centring_restart_waits``,
+       ``centring_range_end``; model rows ``ramp_lock_losses``, ``ramp_window_distance``,
+       ``centring_rate``.
+   * - D2
+     - No device carried junction areas, so every bench ran without junction capacitance.
+     - binding
+     - Not fixed. With the areas (``asej``, ``adej``, ``psej``, ``pdej`` from ``nfin`` in both
+       symbols, 7 nm by 34 nm of diffusion a fin, the kit's design rule manual, sections 3.3 and 3.4)
+       the ring ran faster, not slower: the capacitance at the head's drain reaches the rising output
+       through the skewed load. Its temperature coefficient turned negative, and ``range_high`` at ss
+       and ``range_low`` at ff missed on every ring tried, so the areas are held back (design
+       failures, "Junction areas (held back)").
+     - Pending item ``junction-areas``; the vco, model, divider, pump, buffer and power runs on the
+       held-back trees named in the design failures.
+   * - D6
+     - The ring's noise is about 14 dB from the ring-oscillator bound; the stretch jitter (3.5 ps) is
+       missed at tt and ff (3.82 ps at tt).
+     - budget
+     - Not fixed on the landed design. With junction areas the ring's impulse sensitivity doubles,
+       so the ring's size waits for them: at six times its first size it gave 2.81 ps at tt (model
+       bench, commit 156485b, held back with the areas). The model bench now prints the ring's
+       figure of merit beside the ring-oscillator bound.
+     - Stretch row ``jitter_stretch`` (printed, gates nothing); model bench figures
+       ``ring_fom_dbc_hz`` and ``ring_fom_bound_dbc_hz``; ``tests/test_model_bench.py``
+       (the figure of merit's known answer and garbled inputs).
+   * - D8
+     - Stale device notes (``vtoi.sch``, ``Nca``, ``Np3a``, the port record's 1.02 mW); the D2S's two
+       ring outputs without their 4x wire load; the gain-linearity miss costs bandwidth and margin at
+       the window's ends, which no row showed.
+     - minor
+     - Notes in ``vtoi.sch``, ``Nca`` and ``Np3a`` brought up to date. Bandwidth and margin with the
+       lock at V1 and at V2 are project rows of the model bench. Not done: the port record's power
+       table, and the 4x wire load on ``o3p`` and ``o3n`` (it went with the held-back ring).
+     - Model rows ``bandwidth_window_low``, ``bandwidth_window_high``, ``phase_margin_window_low``,
+       ``phase_margin_window_high``.
+   * - F1
+     - A replica-referenced bias has a stable zero-current state and needs 0.8 to 0.95 V.
+     - binding
+     - No replica reference is used: the centring path trims the existing (vdd - Vgs)/R reference,
+       which has no zero-current state.
+     - None needed; the V-to-I start-up stays covered by ``vco_cm_start`` and ``benches/vtoi_start.py``.
+   * - F2
+     - At ss the tuning NMOS's threshold moves the 3.0 GHz lock voltage 68 mV from 125 to -40 C, 33 mV
+       past the window's top; a reference on the fixed legs alone cannot follow it.
+     - binding
+     - The centring path trims the fixed legs until ``vctrl`` is back inside the comparator's window,
+       whatever moved it; its range is sized for the whole drift plus 25 %.
+     - Locked row ``drift_temperature`` at every corner.
+   * - C1
+     - Centring plan, first form (an analog integrator of vctrl - Vmid trimming the fixed legs through a
+       transconductor): at 0.665 V there is no headroom for the trim pair and the integrator around
+       vdd/2.
+     - binding
+     - First form dropped; the second form is digital: a window comparator, the logic's counter and a
+       resistor DAC, which need no linear headroom.
+     - Row ``centre_threshold_supply_ends`` (comparator at 0.665 and 0.735 V); row ``centre_polarity``.
+   * - C2
+     - First form: the trim's range is about half of what the drift needs, since its current splits
+       between the reference resistor and the diode (57 %).
+     - binding
+     - Second form: the DAC beside the reference resistor moves the reference itself; range sized on
+       measured current with a 25 % margin over the worst band's drift.
+     - Rows ``trim_range_up``, ``trim_range_down``, ``trim_cover_up``, ``trim_cover_down``.
+   * - C3
+     - First form: a restart begins band search before the reference filter (20 us) has settled from
+       the trim's last value.
+     - binding
+     - The sequencer waits ``TRIM_SETTLE_CYCLES`` (32768 reference cycles) after a restart that finds
+       the trim moved, before band search.
+     - Logic bench case ``centring_restart_waits``.
+   * - C4
+     - First form: the path's polarity was never specified nor checked; a wrong sign is positive
+       feedback.
+     - binding
+     - Up on ``hi`` (vctrl above the window) raises the reference current and the frequency at a fixed
+       vctrl, so the loop answers with a lower vctrl.
+     - Rows ``centre_polarity`` and ``trim_monotonic``; logic bench case ``centring_follows_drift``;
+       ``tests/test_centring_model.py::test_a_wrong_sign_loses_lock``.
+   * - C5
+     - First form: a drift bench that starts with ``uic`` or ``.ic`` at the held point cannot see the
+       settled state.
+     - binding
+     - The drift bench settles the code by the logic's rule on operating points and the ring's
+       measured tuning at each moved condition.
+     - Locked rows ``drift_supply`` and ``drift_temperature``.
+   * - C6
+     - First form: no flag when the trim reaches a range end.
+     - minor
+     - A step past code 0 or 127 is a loss of lock (``trim_end`` into the sequencer's loss of lock).
+     - Logic bench case ``centring_range_end``; the drift bench counts a range end as a miss.
+   * - C7
+     - Second form: the DAC's step compresses with (vde - Vgs); the plan's 1 % step is 1.0 to 1.3 %, and
+       f moves only 0.5 to 0.6 times the reference's fraction.
+     - binding
+     - Seven bits, sized on measured current; the model carries the step as a named parameter.
+     - Rows ``trim_step_low``, ``trim_step_mid``, ``trim_step_high``; model rows ``ramp_lock_losses``,
+       ``ramp_window_distance``.
+   * - C8
+     - Second form: the range-end rule must be the same in the bench and in the logic.
+     - binding
+     - Both count a step past either end as a loss of lock.
+     - Logic bench case ``centring_range_end``; drift bench (a range end fails the row).
+   * - C9
+     - Second form: no top-level check of the path's polarity through the cells.
+     - binding
+     - Polarity checked in the centre bench and in the logic bench's plant; a planted swap of ``hi``
+       and ``lo`` is not among CI's faults (CI's time).
+     - Row ``centre_polarity``; logic bench cases ``centring_*``.
+   * - C10
+     - Second form: the settled code is ambiguous inside the dead band.
+     - minor
+     - The drift figure is the distance from the window's edge, not a code; any code whose lock
+       voltage lies inside the comparator's window is settled.
+     - Locked rows ``drift_supply`` and ``drift_temperature``.
+   * - C11
+     - Second form: the comparator's offset (sigma about 7 mV) against a dead band of two steps;
+       both outputs high.
+     - minor
+     - Long input pairs, a second stage; both high holds the code.
+     - Rows ``centre_offset`` and ``centre_dead_band``; ``tests/test_logic_units.py::test_centring_steps_up_on_hi_and_down_on_lo_and_holds_otherwise``.
+   * - C12
+     - Second form: the DAC's switches must scale with their branches for the steps to stay binary.
+     - minor
+     - Switch fins scaled with each branch's conductance.
+     - Row ``trim_monotonic``.
+   * - C13
+     - Second form: the model needs the measured frequency drift and bandwidth and margin at the
+       drifted lock points.
+     - minor
+     - The model bench measures each band at Vmid at -40 and 125 C, reads the supply's from the
+       pushing record, and prints bandwidth and margin at V1 and V2.
+     - Model rows ``bandwidth_window_low``, ``bandwidth_window_high``, ``phase_margin_window_low``,
+       ``phase_margin_window_high``, ``ramp_lock_losses``.
