@@ -578,7 +578,7 @@ def temperature_tuning(head, corner, folder, curves):
         jobs = {(band, t): pool.submit(tune, heads[t], ics[t].result(), vdd, band, vmid, folder / f"tune_b{band}_{t:g}C")
                 for t in ends for band in bands}
         for (band, t), job in jobs.items():
-            out[band][t] = job.result()
+            out[band][t] = job.result()["f"]
     for t in ends:
         if all(abs(np.log(out[band][t] / out[band][temp])) < TEMPERATURE_FLOOR for band in bands):
             raise measure.MeasurementError(f"no band moved at {t:g} C: the deck's temperature did not take")

@@ -362,7 +362,7 @@ def test_the_temperature_points_fail_when_the_deck_s_temperature_does_not_take(m
     def tune(head, ic, vdd, band, volts, folder):
         seen.append(head[-1])
         shift = {".temp -40": 1.05, ".temp 125": 0.93}[head[-1]]
-        return m["curves"][band][1][1] * shift
+        return {"f": m["curves"][band][1][1] * shift, "idd": 1e-3}
 
     monkeypatch.setattr(bench, "tune", tune)
     corner = {"name": "tt", "vdd": 0.7, "temp": 25.0}
@@ -377,6 +377,6 @@ def test_the_temperature_points_fail_when_the_deck_s_temperature_does_not_take(m
     bench.temperature_tuning(["* head"], dict(corner, temp=125.0), tmp_path, m["curves"])
     assert set(seen) == {".temp -40"} and len(seen) == len(bands)
 
-    monkeypatch.setattr(bench, "tune", lambda head, ic, vdd, band, volts, folder: m["curves"][band][1][1])
+    monkeypatch.setattr(bench, "tune", lambda head, ic, vdd, band, volts, folder: {"f": m["curves"][band][1][1]})
     with pytest.raises(bench.measure.MeasurementError):
         bench.temperature_tuning(["* head"], corner, tmp_path, m["curves"])

@@ -127,6 +127,7 @@ minutes.
 | `d2s`, `outbuf` | `analog/d2s.sch`, `analog/outbuf.sch` | AC-coupled self-biased inverters (no input-pair offset), output buffer for 20 fF |
 | `div23`, `div23s`, `divider` | `analog/div23.sch`, `analog/div23s.sch`, `analog/divider.spice` | four ÷2/3 cells of the Vaucher kind (TSPC at positions 1 and 2, static with keepers at 3 and 4) with range extension, ratios 8 to 31 |
 | `pfd`, `cp`, `lpf`, `refbuf` | `analog/*.sch` | NAND-reset tri-state PFD held in reset while `cp_en` is low, current-steering pump with a dummy branch, a vdd/R-referenced unit current and a full-size replica of both source arrays for up/down matching, passive second-order filter with a vdd-ladder preset, reference buffer |
+| `centre`, `trim` | `analog/centre.sch`, `analog/trim.sch` | the centring path's window comparator on `vctrl` (42/70 and 46/70 of vdd, unclocked) and its 7-bit resistor DAC beside the V-to-I's reference resistor (preset code 64) |
 | `klockring` | `analog/klockring.spice` | the whole analog top |
 | `klockring_ctrl` | `logic/*.sv` | the control logic |
 | model | `model/pll.py`, `model/loop.py` | the phase-domain model: loop gain, bandwidth and margin, phase noise by source, the time-domain loop the logic bench closes around |
@@ -157,6 +158,21 @@ restarts at band search.
 The V-to-I's fixed legs sit behind a 2 MΩ, 10 pF filter (20 to 25 µs). The reset that follows
 power-up must therefore last at least 160 µs before band search starts.
 
+Calibration fixes band and pump code once, but the lock voltage drifts with supply and temperature
+(the fixed legs mirror (vdd - Vgs)/Rref, and the tuning device's threshold moves with temperature).
+A slow centring path holds it near Vmid in lock. The window comparator `centre` watches `vctrl`
+against 42/70 and 46/70 of vdd, and once every 16384 reference cycles (65.5 µs) in lock the logic
+steps the 7-bit trim of the V-to-I's reference current by one code: up while `vctrl` is above the
+window (more fixed current, so the loop answers with a lower `vctrl`), down while it is below, and
+not at all inside it or with both outputs high. The trim sits beside the reference resistor (Rref
+holds 1/8 of the preset conductance, the DAC 7/8), so code 64 gives the former reference current and
+one code moves it by 0.4 to 1.9 % (centre bench). The trim is held at 64 through band search and
+calibration, returned to 64 by a loss of lock or a restart, and a step past code 0 or 127 is a loss
+of lock; after a restart that finds the trim moved, the sequencer waits 32768 reference cycles for
+the reference filter before band search. The steps are static between updates and the comparator is
+unclocked, so the path adds no noise in the loop's band; its rate, about 15 000 steps a second, is
+over 300 times under the loop's crossover.
+
 ## Control logic
 
 `klockring_ctrl` (`logic/`, synthesisable SystemVerilog, one module a file) runs in the reference
@@ -182,6 +198,8 @@ code through two flops.
 | `lol` | out | 1 | sticky loss of lock |
 | `band_fail` | out | 1 | no band's V1..V2 span holds the target; the pump stays off |
 | `cal_fail` | out | 1 | gain calibration clamped the pump code |
+| `centre_hi`, `centre_lo` | in | 1 each | the window comparator's outputs, static levels, each through a two-flop synchronizer in the reference domain |
+| `trim` | out | 7 | the centring trim's code to the trim DAC; 64 at reset |
 
 | address | name | bits | reset | access | meaning |
 |---|---|---|---|---|---|
@@ -191,22 +209,26 @@ code through two flops.
 | 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
 | 1 | STATUS | [3] cal_fail | 0 | RO | pump code clamped at 0 or 7 |
 | 1 | STATUS | [4] write_error | 0 | W1C | sticky: a write was refused (N out of range, or a read-only or unused address) |
-| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 9 (8 is run) |
+| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 10 (8 is run, 10 the wait for the trim's reference filter after a restart) |
 | 2 | LOOP | [2:0] band, [6:4] icp, [9:8] pre_sel, [12] pre_en, [13] cp_en | 0x1044 | RO | what the sequencer drives |
 | 3 | CAL_COUNT | [11:0] | 0 | RO | count at V2 less count at V1 of the last calibration |
 | 4 | LOCK_DIFF | [15:0] | 0 | RO | running difference of fb and reference edges, signed |
-| 5 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
+| 5 | TRIM | [6:0] | 64 | RO | the centring trim's code |
+| 6 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
 
 Writes are taken on the `ref_clk` edge where `reg_we` is high. For two reference cycles after
 `rst_n` rises the reset synchronizer still holds the register block, so software must wait that long
 before its first write.
 
-The logic bench runs 37 cases around the model's plant with the tt, ss and ff band curves of the vco
+The logic bench runs 40 cases around the model's plant with the tt, ss and ff band curves of the vco
 bench (`tests/cases/`, generated from the vco runs by `tests/cases/make_band_curves.py`): every N 12
 to 18 at each corner (right band, code within the count's tolerance of the calibration's arithmetic,
 lock within 3 us), a target outside every band, calibration clamped at both ends, loops slipping 1 %
 and 3 % off frequency, loss of lock from lock, a drift that only the next band can hold, `vctrl` put
-at vdd in lock, bad register writes, N written during lock, and reset from power-up and during lock.
+at vdd in lock, bad register writes, N written during lock, reset from power-up and during lock, and three cases
+of the centring path: a slow drift of the plant's frequency that the trim follows with the lock held,
+a restart with the trim moved that waits before band search, and a drift past the trim's range end,
+which is a loss of lock.
 The planted fault `tests/faults/lock_window_cleared.patch` (a lock detector that clears its
 difference every window) makes the slipping case lock, and the sign-off run's fault check catches it.
 
@@ -224,7 +246,9 @@ with the cells as the SPICE that xschem netlists from their schematics.
 | `power` | the whole analog top in lock at 4.5 GHz | total power |
 | `model` | tuning and calibration, 32 charge kicks for the ring's impulse sensitivity, `.noise` at 16 bias points of the cycle, the V-to-I's noise at `vctrl`, the pump's current, noise and on-time, the filter's impedance at `vctrl` (preset off, idle pump, at the lock voltage) with R, C1 and C2 fitted to it; then the phase-domain model (`model/pll.py`) on those | bandwidth and margin at every N 12 to 18, jitter by source, lock time, the fitted filter |
 | `loop` | band search and calibration on the oscillator, then the two-run form: the settling run (the analog top with the V-to-I, ring, D2S and divider as stand-ins fitted to that calibration, `klockring_ctrl` in Icarus through `d_cosim` releasing the preset with a 0.7 ns phase error and judging lock) and ten reference cycles with every block in transistors started in lock; the model from the settling run's start | hold, static phase error (settled runs only), the model's agreement, the logic's lock flag and time, the ten cycles' count and correction |
-| `logic` | `klockring_ctrl` in Icarus with cocotb, closed around the model's plant with each corner's band curves (37 cases) | failures, out-of-band and calibration flags, unknown outputs after reset |
+| `centre` | the window comparator by bisected operating points at the corner, at 0.665 and 0.735 V and over 4 fixed mismatch seeds; the V-to-I's reference current at all 128 trim codes and at the supply and temperature ends | thresholds against 42/70 and 46/70 of vdd, polarity, offset, dead band in steps, the trim's monotonicity, steps and range, and its cover of the drift |
+| `drift` | calibration at the corner from the ring's frequency against its band current (transient points) and the V-to-I's current over `vctrl` and code (slow ramps), then the supply at 0.665 and 0.735 V and the temperature at -40 and 125 C, the trim settled by the logic's rule against the `centre` cell's thresholds there, every N 12 to 18 | the lock voltage's smallest distance from the window's nearer edge after each move, the worst point and the codes reached, and the same with the trim held at 64 |
+| `logic` | `klockring_ctrl` in Icarus with cocotb, closed around the model's plant with each corner's band curves (40 cases) | failures, out-of-band and calibration flags, unknown outputs after reset |
 | `flow` | `klockring_ctrl` through the kit's stock OpenROAD flow (`flow/run.sh`), then the routed block timed at the slow and fast corners, one OpenROAD session each | worst setup and hold slack over both corners, detailed-routing violations, cell count and area (printed, never binding) |
 
 The loop bench takes the specification's two-run form at every corner. The settling run's V-to-I

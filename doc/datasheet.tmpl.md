@@ -62,7 +62,8 @@ tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives a
 | `lock`, `lol`, `band_fail`, `cal_fail` | out | status, as in the STATUS register |
 
 Inside the IP the logic drives the analog top's control pins (`n4..n0` = `ndiv`, `b2..b0` = `band`,
-`c2..c0` = `icp`, `cp_en`, `pre_en`, `s1 s0` = `pre_sel`) and counts the divider's output `fb`;
+`c2..c0` = `icp`, `cp_en`, `pre_en`, `s1 s0` = `pre_sel`, `t6..t0` = `trim`), reads the window
+comparator's `hi` and `lo`, and counts the divider's output `fb`;
 `vctrl` is an internal node, reachable for test only.
 
 ## Registers
@@ -75,11 +76,12 @@ Inside the IP the logic drives the analog top's control pins (`n4..n0` = `ndiv`,
 | 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
 | 1 | STATUS | [3] cal_fail | 0 | RO | pump code clamped at 0 or 7 |
 | 1 | STATUS | [4] write_error | 0 | W1C | sticky: a write was refused (N out of range, or a read-only or unused address) |
-| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 9 (8 is run) |
+| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 10 (8 is run, 10 the wait for the trim's reference filter after a restart) |
 | 2 | LOOP | [2:0] band, [6:4] icp, [9:8] pre_sel, [12] pre_en, [13] cp_en | 0x1044 | RO | what the sequencer drives |
 | 3 | CAL_COUNT | [11:0] | 0 | RO | count at V2 less count at V1 of the last calibration |
 | 4 | LOCK_DIFF | [15:0] | 0 | RO | running difference of fb and reference edges, signed |
-| 5 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
+| 5 | TRIM | [6:0] | 64 | RO | the centring trim's code |
+| 6 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
 
 Writes are taken on the reference edge where `reg_we` is high. For two reference cycles after
 `rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
@@ -95,6 +97,14 @@ pump code to round(515 / (count at V2 - count at V1)) - 8, which holds Icp·Kvco
 releases the preset and the PFD together. `lock` rises when the running difference of fb and
 reference edges stays within ±1 over four windows of 64 cycles; a move of more than 2, or no lock
 2048 cycles after a release, sets `lol` and restarts at band search.
+
+In lock a slow centring path holds `vctrl` near Vmid through supply and temperature drift: once
+every 16384 reference cycles (65.5 µs) the logic steps the 7-bit trim of the V-to-I's reference
+current by one code, up while the window comparator finds `vctrl` above 46/70 of vdd, down while it
+is below 42/70, and not at all between them. The trim is 64 through band search and calibration,
+returns to 64 on a loss of lock or a restart, and a step past code 0 or 127 is a loss of lock. After
+a restart that finds the trim moved, the sequencer waits 32768 reference cycles (131 µs) for the
+V-to-I's reference filter before band search.
 
 ## Frequency plan
 
@@ -203,6 +213,30 @@ at ss: the V-to-I's fixed current follows (vdd − Vgs)/Rref, so a slow drift of
 calibration takes the lock voltage to the control window's edge. No loop was run there; past the
 edge the loop may lose lock, which sets `lol` and recalibrates. Ripple is not affected.
 
+The last line is the design before the centring path. With it, the drift bench below holds every
+lock point at least 10 mV inside the window at each end of the supply range.
+
+### Holding lock after calibration
+
+Band and code from calibration at the corner's own supply and temperature, then the supply moved
+to 0.665 and 0.735 V, or the temperature to -40 and 125 °C, and the centring trim settled by the
+logic's rule against the window comparator's thresholds there, every N 12 to 18 (drift bench,
+schematic: V-to-I, trim, comparator, ring and D2S). The comparator and trim figures come from the
+centre bench (schematic), the ramps from the model fed by the corner's measured tuning.
+
+| quantity | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| lock voltage from the window's nearer edge, supply moved | {{drift.supply_mv@tt:.1f}} | {{drift.supply_mv@ss:.1f}} | {{drift.supply_mv@ff:.1f}} | mV | ≥ 10 | schematic, drift bench |
+| lock voltage from the window's nearer edge, temperature moved | {{drift.temp_mv@tt:.1f}} | {{drift.temp_mv@ss:.1f}} | {{drift.temp_mv@ff:.1f}} | mV | ≥ 10 | schematic, drift bench |
+| comparator's upper threshold less 46/70 of vdd | {{centre.upper_err_mv@tt:.2f}} | {{centre.upper_err_mv@ss:.2f}} | {{centre.upper_err_mv@ff:.2f}} | mV | ±3 (project row) | schematic, centre bench |
+| comparator's lower threshold less 42/70 of vdd | {{centre.lower_err_mv@tt:.2f}} | {{centre.lower_err_mv@ss:.2f}} | {{centre.lower_err_mv@ff:.2f}} | mV | ±3 (project row) | schematic, centre bench |
+| comparator's offset, rms over 4 seeds | {{centre.offset_sigma_mv@tt:.2f}} | {{centre.offset_sigma_mv@ss:.2f}} | {{centre.offset_sigma_mv@ff:.2f}} | mV | ≤ 7 (project row) | schematic, centre bench |
+| trim step, code 0 to 1 / 63 to 64 / 126 to 127 | {{centre.step_low_pct@tt:.2f}} / {{centre.step_mid_pct@tt:.2f}} / {{centre.step_high_pct@tt:.2f}} | {{centre.step_low_pct@ss:.2f}} / {{centre.step_mid_pct@ss:.2f}} / {{centre.step_high_pct@ss:.2f}} | {{centre.step_low_pct@ff:.2f}} / {{centre.step_mid_pct@ff:.2f}} / {{centre.step_high_pct@ff:.2f}} | % of the preset reference | ≤ 3.5 (project rows) | schematic, centre bench |
+| trim range up / down, least over the supply and temperature ends | {{centre.range_up_least_pct@tt:.1f}} / {{centre.range_down_least_pct@tt:.1f}} | {{centre.range_up_least_pct@ss:.1f}} / {{centre.range_down_least_pct@ss:.1f}} | {{centre.range_up_least_pct@ff:.1f}} / {{centre.range_down_least_pct@ff:.1f}} | % of the preset reference | ≥ 24.3 (project rows) | schematic, centre bench |
+| losses of lock over the supply and temperature ramps, with the path | {{model.ramp_losses@tt:.0f}} | {{model.ramp_losses@ss:.0f}} | {{model.ramp_losses@ff:.0f}} | | 0 (project row) | model |
+| lock voltage from the window's edge over the ramps | {{model.ramp_distance_mv@tt:.1f}} | {{model.ramp_distance_mv@ss:.1f}} | {{model.ramp_distance_mv@ff:.1f}} | mV | ≥ 10 (project row) | model |
+| slowest crossover over the trim's steps a second | {{model.centre_crossover_over_steps@tt:.0f}} | {{model.centre_crossover_over_steps@ss:.0f}} | {{model.centre_crossover_over_steps@ff:.0f}} | | ≥ 300 (project row) | model |
+
 ### What the dual-delay loads buy
 
 The same ring with each stage's PMOS loads taken from the stage before, at the NMOS inputs'
@@ -281,8 +315,11 @@ bench gives it.
 - **Ring stage swing below the plan's 0.35 V**: {{vco.swing_min_v@ss:.3f}} V at ss, and 0.313 V at ff,
   125 °C, 0.665 V (one-off run). No row of the specification binds it; the D2S is driven rail to
   rail and the duty-cycle row is met.
-- **Slow supply drift after calibration** (above): 22 to 33 mV takes `vctrl` to the window's edge at
-  some lock points, inside the supply's ±5 %. No row binds it.
+- **Junction areas**: the schematics carry none yet. With them the ring misses its range at ss and
+  ff (the design failures, "Junction areas (held back)"), so every figure here is without junction
+  capacitance.
+- **The trim's range at ff**: with the supply moved to 0.665 V the centring path settles at code 126
+  of 127 (drift bench), inside the drift rows but short of the plan's 25 % of range in hand.
 - **Stretch jitter (3.5 ps), missed at every corner**: {{model.jitter_ps@tt:.2f}}, {{model.jitter_ps@ss:.2f}}
   and {{model.jitter_ps@ff:.2f}} ps at tt, ss and ff, mostly from the ring's own devices (model, an
   estimate). A stretch row gates nothing.
