@@ -21,10 +21,12 @@ from model import design, measure  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.pll import design_filter, phase_errors, pump_unit  # noqa: E402
 
-BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "divider", "outbuf")
+BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "divider", "outbuf", "centre")
 # the top's instances, each on its own supply source in the power bench
 POWER_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "ring", "d2s", "div", "out", "trim", "centre")
-OSCILLATOR = ("vtoi", "ring", "d2s", "divider")    # the behavioural blocks of the two-run form's settling run
+OSCILLATOR = ("vtoi", "ring", "d2s", "divider", "centre")    # the behavioural blocks of the two-run form's settling run
+# centre: its comparator's input gates on vctrl alone, since the settling run's logic holds the trim at
+# its preset (benches/ctrl_loop_bench.sv ties centre_hi and centre_lo low)
 TREF = 1 / design.FREF_HZ
 T_PRESET = 12e-9          # the preset holds at least this long, pump off and PFD in reset
 RELEASE_LEAD = 0.5e-9     # the release comes this long before the earlier edge of the first comparison

@@ -21,6 +21,14 @@ Bf vbn vss V = sb_f0 * pow(sb_ratio, (v(b0) > 0.5*vdd) + 2*(v(b1) > 0.5*vdd) + 4
 Rbp vbp vss 1k
 .ends vtoi_standin
 
+* Window comparator: its two input devices' gates on vctrl (the load the loop sees); hi and lo held low.
+.subckt centre_standin vdd vss vctrl en hi lo
+Nh2 vss vctrl vss vss nmos_lvt l=160n nfin=32
+Nl1 vss vctrl vss vss nmos_lvt l=160n nfin=32
+Rhi hi vss 1k
+Rlo lo vss 1k
+.ends centre_standin
+
 * Ring: integrates the frequency on vbn into phase (cycles) and puts out eight phases as sines.
 .subckt ring_standin vdd vss vbn vbp o0p o0n o1p o1n o2p o2n o3p o3n
 Aint vbn ph integ

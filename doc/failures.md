@@ -423,6 +423,15 @@ cycle. The swaps that broke the whole loop are below.
   supply (commit 571e4a1, recomputed from that run's records). With the path none is lost, the lock
   voltage keeps 76 mV from the window's edge and the trim stays within codes 37 to 95.
 
+- **The model bench stopped at ss and ff on its temperature points.** `signoff sim ... model` at
+  ss and ff (commit 15b0b23, schematic) exited on a TypeError in the temperature points: a division
+  of the tuning run's result by a frequency. Cause: the tuning run had come to return its figures
+  (frequency and supply current, for the ring's figure of merit) while the temperature points,
+  written beside it, still took it for the frequency alone, and the tests' stand-in for the tuning
+  run returned a bare frequency. Fix: the temperature points read the frequency from the figures,
+  and the tests' stand-in returns figures; the model bench then met every row at ss and ff
+  (commit 755518c).
+
 ## Logic
 
 - **Register write lost just after reset.** The logic bench's first out-of-band run released the
