@@ -117,6 +117,21 @@ minutes. The run before it (commit c592e9a, `-j 12`, the divider's high sweep at
 the divider's step and `-j 15` brought it to 44.8, which leaves little room. CI stops a run at 120
 minutes.
 
+### The last CI run
+
+The table above is the sign-off run of commit 096c04e, before the centring path. The CI run of
+commit aab8b2a (`.ci/run` in a fresh clone with an empty HOME, 8 cores) ended SIGNOFF FAIL:
+the vco bench at ss ran past its 30-minute time-out under CI's load, so that corner's oscillator
+rows were not measured (they were met in a one-off `signoff sim ... vco --corner ss` of commit
+403e749: 1.468 and 5.128 GHz, overlap 6.01 %, 4.651 GHz at ss, -40 C). Every other row that ran
+was met or stands in `signoff/pending`, among them the locked drift rows (drift bench, schematic),
+the centre bench's rows and the model's ramp and window-end rows. Its spec checks took 47.6
+minutes and the whole run more than 58 minutes (its planted faults were still running 58 minutes in, when this was written), over the 45 minutes that CI aims at: the centre and
+drift benches and the model's temperature points added about a fifth to the work, and under that
+load each bench ran 2.5 to 3 times slower than alone. The vco bench's time-out is now 45 minutes,
+as the model's; that change has had no CI run. The datasheet was not refilled from a failing run
+and still gives the run of commit 096c04e.
+
 ## Blocks
 
 | block | file | what it is |

@@ -379,6 +379,29 @@ cycle. The swaps that broke the whole loop are below.
   cell without its keeper was not simulated at slower clocks or over longer holds. Fix: the
   divider fault that stands is the swallow term taken from the wrong net, which the bench counts.
 
+- **The settling run stopped at 1.77 ns with the window comparator in the analog top.** The CI
+  run of commit 755518c stopped the loop bench at every corner in the settling run's pre-run
+  ("timestep too small" at 1.77 ns, tt). The same deck with the trim DAC left out stopped in the
+  same place, and with the comparator left out it ran through (one-off runs of that deck, tt).
+  Cause: the comparator's high-gain stages, started from `uic` at the settling run's 50 ps largest
+  step. Fix: in the settling run, whose logic holds the trim at its preset (the bench's top ties
+  `centre_hi` and `centre_lo` low), the comparator stands in as its two input devices' gates on
+  `vctrl`; the ten cycles keep it in transistors. The loop bench at tt then met every row in 6.5
+  minutes (commit aab8b2a).
+- **CI over 45 minutes, and three benches past their time-outs.** The CI run of commit 755518c
+  (fresh clone, 8 cores) took 54.5 minutes and stopped the model bench at ff after its 30 minutes
+  and the drift bench at tt and ss after their 15. Alone each ran in 8 to 10 and 4 to 7 minutes.
+  Cause: the centre and drift benches and the model's temperature points added about a fifth to
+  the work, so with `-j 15` every bench ran 2.5 to 3 times slower than alone (the buffer bench 28.5
+  minutes a corner, the model 29). Fix: time-outs for that load (model 45 minutes, drift 30). The
+  whole run stays over the 45 minutes that CI aims at; cutting it is open.
+  The CI run of commit aab8b2a then met every row that ran, and stopped the vco bench at ss
+  after its 30 minutes (26.8 minutes in the run before, about 10 alone). Fix: the vco bench's
+  time-out 45 minutes too; that change has not had a CI run.
+- **The Gray-crossing fault's patch stopped applying.** The constraints gained the window
+  comparator's false path above the Gray count's bound, and the planted fault's hunk no longer
+  matched (CI run of commit 755518c). Fix: the patch's context taken from the new constraints.
+
 ## Model and its bench
 
 - **A noise table that is no white plus flicker noise stopped the model bench at ss.** The pump's
