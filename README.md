@@ -126,7 +126,7 @@ rows were not measured (they were met in a one-off `signoff sim ... vco --corner
 403e749: 1.468 and 5.128 GHz, overlap 6.01 %, 4.651 GHz at ss, -40 C). Every other row that ran
 was met or stands in `signoff/pending`, among them the locked drift rows (drift bench, schematic),
 the centre bench's rows and the model's ramp and window-end rows. Its spec checks took 47.6
-minutes and the whole run more than 58 minutes (its planted faults were still running 58 minutes in, when this was written), over the 45 minutes that CI aims at: the centre and
+minutes and the whole run 60.9 minutes (the four planted faults, each caught, 13.1), over the 45 minutes that CI aims at: the centre and
 drift benches and the model's temperature points added about a fifth to the work, and under that
 load each bench ran 2.5 to 3 times slower than alone. The vco bench's time-out is now 45 minutes,
 as the model's; that change has had no CI run. The datasheet was not refilled from a failing run
