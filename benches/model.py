@@ -595,7 +595,7 @@ def centring_report(m, corner, temperatures, folder):
                               drift.temperature_table(temperatures, temp))
     curves = {band: drift.window_curve(curve, vdd) for band, curve in m["curves"].items()}
 
-    out, summary = [], {}
+    out, summary, worst = [], {}, {"losses": 0, "distance_v": math.inf}
     crossover = min(min(point.crossover_hz for point in pll.window_points(m["curves"], n, vdd, centring=CENTRING,
                                                                           **options).values())
                         for n in RATIOS)
@@ -618,13 +618,15 @@ def centring_report(m, corner, temperatures, folder):
                     ("ramp_supply_distance_without_path_mv", figures["supply_v"] * 1e3),
                     ("ramp_temperature_distance_without_path_mv", figures["temperature_v"] * 1e3)]
             continue
-        out += [("ramp_losses", figures["losses"]),
-                ("ramp_distance_mv", min(figures["supply_v"], figures["temperature_v"]) * 1e3),
-                (f"ramp_supply_distance_{name}_step_mv", figures["supply_v"] * 1e3),
+        worst["losses"] += figures["losses"]
+        worst["distance_v"] = min(worst["distance_v"], figures["supply_v"], figures["temperature_v"])
+        out += [(f"ramp_supply_distance_{name}_step_mv", figures["supply_v"] * 1e3),
                 (f"ramp_temperature_distance_{name}_step_mv", figures["temperature_v"] * 1e3),
                 (f"ramp_trim_lowest_{name}_step", figures["trim_low"]),
                 (f"ramp_trim_highest_{name}_step", figures["trim_high"]),
                 (f"ramp_drift_over_slew_{name}_step", figures["drift_over_slew"])]
+    # the rows: losses over both ends of the step's estimate, and the nearer approach of either
+    out += [("ramp_losses", worst["losses"]), ("ramp_distance_mv", worst["distance_v"] * 1e3)]
     names = dict(zip(drift.TEMPERATURE_ENDS, ("cold", "hot")))
     for band in sorted(temperatures):
         out += [(f"dlnf_dvdd_b{band}_per_v", sensitivity.supply[band]),

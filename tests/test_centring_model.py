@@ -338,7 +338,12 @@ def test_the_bench_prints_the_path_s_figures_from_the_record_and_the_temperature
     m = bench_inputs()
     temperatures = {b: {25.0: hz[1], -40.0: 1.05 * hz[1], 125.0: 0.93 * hz[1]} for b, (_, hz) in m["curves"].items()}
     corner = {"name": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
-    figures = dict(bench.centring_report(m, corner, temperatures, tmp_path))
+    printed = bench.centring_report(m, corner, temperatures, tmp_path)
+    names = [name for name, _ in printed]
+    assert len(names) == len(set(names)), "a figure printed twice"
+    figures = dict(printed)
+    nearest = min(figures[f"ramp_{kind}_distance_{step}_step_mv"] for kind in ("supply", "temperature") for step in ("low", "high"))
+    assert figures["ramp_distance_mv"] == pytest.approx(nearest)
     assert figures["dlnf_dvdd_b0_per_v"] == pytest.approx(1.84515)
     assert figures["f_b3_cold_over_corner"] == pytest.approx(1.05) and figures["f_b3_hot_over_corner"] == pytest.approx(0.93)
     assert figures["ramp_losses"] == 0 and figures["ramp_distance_mv"] > 60

@@ -181,12 +181,12 @@ steps the 7-bit trim of the V-to-I's reference current by one code: up while `vc
 window (more fixed current, so the loop answers with a lower `vctrl`), down while it is below, and
 not at all inside it or with both outputs high. The trim sits beside the reference resistor (Rref
 holds 1/8 of the preset conductance, the DAC 7/8), so code 64 gives the former reference current and
-one code moves it by 0.4 to 1.9 % (centre bench). The trim is held at 64 through band search and
+one code moves it by 0.42 to 1.89 % (centre bench, schematic, CI run of commit aab8b2a). The trim is held at 64 through band search and
 calibration, returned to 64 by a loss of lock or a restart, and a step past code 0 or 127 is a loss
 of lock; after a restart that finds the trim moved, the sequencer waits 32768 reference cycles for
 the reference filter before band search. The steps are static between updates and the comparator is
 unclocked, so the path adds no noise in the loop's band; its rate, about 15 000 steps a second, is
-over 300 times under the loop's crossover.
+356 to 366 times under the loop's slowest crossover (model, CI run of commit aab8b2a).
 
 ## Control logic
 

@@ -455,6 +455,12 @@ cycle. The swaps that broke the whole loop are below.
   and the tests' stand-in returns figures; the model bench then met every row at ss and ff
   (commit 755518c).
 
+- **The model bench printed its ramp rows twice.** `ramp_losses` and `ramp_distance_mv` were
+  printed once for each end of the trim step's estimate, two values under one name (CI run of
+  commit aab8b2a: "6 values" for three corners), which the datasheet's filler refuses. Cause: the
+  rows were written inside the loop over the two ends. Fix: each row printed once, the losses
+  summed and the nearest approach taken over both ends; a test that no figure is printed twice.
+
 ## Logic
 
 - **Register write lost just after reset.** The logic bench's first out-of-band run released the
