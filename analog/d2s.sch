@@ -13,7 +13,7 @@ C {opin.sym} 0 -280 0 0 {name=p5 lab=out}
 C {cap.sym} 100 -100 0 0 {name=Cca value=\{10f*cscale\}}
 C {lab_pin.sym} 100 -130 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 100 -70 0 0 {name=l2 lab=a1}
-T {Cca, Ccb 10 fF: several times the biased 8+8-fin gate with its Miller part, so about 90 % of the ring's swing reaches a1; the ring node sees about 1 fF through it} 120 -60 0 0 0.15 0.15 {}
+T {Cca, Ccb 10 fF: several times the biased 8+8-fin gate with its Miller part (a1 carries no diffusion, so no junction), so about 90 % of the ring's swing reaches a1; the ring node sees about 1 fF through it} 120 -60 0 0 0.15 0.15 {}
 C {cap.sym} 100 300 0 0 {name=Ccb value=\{10f*cscale\}}
 C {lab_pin.sym} 100 270 0 0 {name=l3 lab=inn}
 C {lab_pin.sym} 100 330 0 0 {name=l4 lab=b1}

@@ -12,7 +12,7 @@ C {ipin.sym} 0 -180 0 0 {name=p4 lab=modin}
 C {ipin.sym} 0 -160 0 0 {name=p5 lab=p}
 C {opin.sym} 0 -140 0 0 {name=p6 lab=modout}
 C {opin.sym} 0 -120 0 0 {name=p7 lab=out}
-T {div23: divide-by-2/3 cell of the Vaucher kind for cells 1 and 2 of the divider, clocked up to 10.5 GHz (the ring's clamped maximum at ff, plus 10 %).} 300 -240 0 0 0.2 0.2 {}
+T {div23: divide-by-2/3 cell of the Vaucher kind for cells 1 and 2 of the divider, clocked up to 11.8 GHz (the ring's clamped maximum at ff, 10.75 GHz with junction capacitance, plus 10 %).} 300 -240 0 0 0.2 0.2 {}
 T {Logic, two flip-flops: FF-A Q1+ = NOT(Q1 + p modin Mb); FF-M Mb+ = NOT(modin Q1b Mb); out = Q1, modout = M = NOT Mb.} 300 -220 0 0 0.2 0.2 {}
 T {This is the three-flip-flop form Q1+ = NOT(Q1 + Q2 modin p), Q2+ = Q1, M+ = modin Q2 with Q2 replaced by NOT Q1 AND NOT M,} 300 -200 0 0 0.2 0.2 {}
 T {which equals Q2 on every state after the first clock edge; the third flip-flop is gone.} 300 -180 0 0 0.2 0.2 {}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1620 70 0 0 {name=l21 lab=xa}
 C {lab_pin.sym} 1580 100 0 0 {name=l22 lab=out}
 C {lab_pin.sym} 1620 100 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1620 130 0 0 {name=l24 lab=vss}
-T {FF-A stage 1 pull-down by q1: 2 fins, the toggle path at 10.5 GHz} 1645 140 0 0 0.12 0.12 {}
+T {FF-A stage 1 pull-down by q1: 2 fins, the toggle path at 11.8 GHz} 1645 140 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 100 300 0 0 {name=NnA2 l=20n nfin=2}
 C {lab_pin.sym} 120 270 0 0 {name=l25 lab=xa}
 C {lab_pin.sym} 80 300 0 0 {name=l26 lab=p}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1020 270 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 1020 300 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1020 330 0 0 {name=l40 lab=ya}
-T {FF-A stage 2 precharge: 2 fins restore ya within half a 10.5 GHz period} 1045 340 0 0 0.12 0.12 {}
+T {FF-A stage 2 precharge: 2 fins restore ya within half an 11.8 GHz period} 1045 340 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1300 300 0 0 {name=NnA5 l=20n nfin=2}
 C {lab_pin.sym} 1320 270 0 0 {name=l41 lab=ya}
 C {lab_pin.sym} 1280 300 0 0 {name=l42 lab=xa}

@@ -30,7 +30,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 380 60 0 0 {name=l14 lab=m}
 C {lab_pin.sym} 420 60 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 420 90 0 0 {name=l16 lab=vss}
-T {Np2/Nn2 32+32 fins: 20 fF + route with edges of about 15 ps (10 to 90 %), a fifteenth of the half period; wide enough that its drive mismatch moves the duty about 0.1 % (one sigma)} 450 -20 0 0 0.15 0.15 {}
+T {Np2/Nn2 32+32 fins: 20 fF, route and its own 2.4 fF of drain junction with edges of 15 to 18 ps at tt, 23 to 29 ps at ss (10 to 90 %); wide enough that its drive mismatch moves the duty about 0.1 % (one sigma)} 450 -20 0 0 0.15 0.15 {}
 C {cap.sym} 250 200 0 0 {name=Cw1 value=\{cwire\}}
 C {lab_pin.sym} 250 170 0 0 {name=l17 lab=m}
 C {lab_pin.sym} 250 230 0 0 {name=l18 lab=vss}

@@ -192,7 +192,7 @@ C {lab_pin.sym} 1020 770 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 980 800 0 0 {name=l114 lab=r0}
 C {lab_pin.sym} 1020 800 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1020 830 0 0 {name=l116 lab=r1}
-T {Npd1: reset delay inverter at L = 80n (slow on purpose): with the gates around it the reset pulse is 40 to 80 ps at every corner, so no dead zone} 970 845 0 0 0.12 0.12 {}
+T {Npd1: reset delay inverter at L = 80n (slow on purpose): with the gates around it and their junctions the reset pulse is 54 ps at ff, 73 ps at tt and about 100 ps at ss, so no dead zone} 970 845 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1250 800 0 0 {name=Nnd1 l=80n nfin=1}
 C {lab_pin.sym} 1270 770 0 0 {name=l117 lab=r1}
 C {lab_pin.sym} 1230 800 0 0 {name=l118 lab=r0}
