@@ -114,8 +114,8 @@ Xring vdr 0 vbn vbp o0p o0n o1p o1n o2p o2n o3p o3n ring
 Xd2s vdd 0 o3p o3n ck d2s
 Xout vdd 0 ck clk_out outbuf
 * the divider's first TSPC cell: its clock gates, 5 PMOS and 6 NMOS fins
-Nlp vdr ck vdr vdr pmos_lvt l=20n nfin=5
-Nln 0 ck 0 0 nmos_lvt l=20n nfin=6
+Nlp vdr ck vdr vdr pmos_lvt l=20n nfin=5 asej={{ 5 *2.38e-16}} adej={{ 5 *2.38e-16}} psej={{ 5 *8.2e-8}} pdej={{ 5 *8.2e-8}}
+Nln 0 ck 0 0 nmos_lvt l=20n nfin=6 asej={{ 6 *2.38e-16}} adej={{ 6 *2.38e-16}} psej={{ 6 *8.2e-8}} pdej={{ 6 *8.2e-8}}
 * the IP's output load and the wire of the nets between blocks
 Cload clk_out 0 {{20f*cscale}}
 Cw_out clk_out 0 {{4*cwire}}

@@ -147,8 +147,8 @@ def sources(high, **levels):
 
 def logic_loads(*nets):
     """Each net into a synchronizer flop's input (a 1 + 1 fin inverter), as the logic loads it."""
-    return [line for net in nets for line in (f"Np_{net} {net}_q {net} vdd vdd pmos_lvt l=20n nfin=1",
-                                              f"Nn_{net} {net}_q {net} 0 0 nmos_lvt l=20n nfin=1")]
+    return [line for net in nets for line in (f"Np_{net} {net}_q {net} vdd vdd pmos_lvt l=20n nfin=1 asej={{ 1 *2.38e-16}} adej={{ 1 *2.38e-16}} psej={{ 1 *8.2e-8}} pdej={{ 1 *8.2e-8}}",
+                                              f"Nn_{net} {net}_q {net} 0 0 nmos_lvt l=20n nfin=1 asej={{ 1 *2.38e-16}} adej={{ 1 *2.38e-16}} psej={{ 1 *8.2e-8}} pdej={{ 1 *8.2e-8}}")]
 
 
 def wire(*nets):

@@ -344,8 +344,10 @@ def centre_sweep_deck(head, cond):
              f"Vdd vdd 0 {supply:.6f}", "Vvc vctrl 0 0.4", *vco.sources(supply, en=1),
              "Xcentre vdd 0 vctrl en hi lo centre",
              "* hi and lo into a synchronizer flop's input each (1 + 1 fin inverter)",
-             "Nhi_p hi_sync hi vdd vdd pmos_lvt l=20n nfin=1", "Nhi_n hi_sync hi 0 0 nmos_lvt l=20n nfin=1",
-             "Nlo_p lo_sync lo vdd vdd pmos_lvt l=20n nfin=1", "Nlo_n lo_sync lo 0 0 nmos_lvt l=20n nfin=1",
+             "Nhi_p hi_sync hi vdd vdd pmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
+             "Nhi_n hi_sync hi 0 0 nmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
+             "Nlo_p lo_sync lo vdd vdd pmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
+             "Nlo_n lo_sync lo 0 0 nmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vvc {lo:.5f} {hi:.5f} {CENTRE_STEP:.5f}", "wrdata centre.dat v(hi) v(lo)",
              "echo RUN_COMPLETE", ".endc", ".end"]
@@ -375,8 +377,10 @@ def centre_deck(head, cond, vctrl, start=()):
              f"Vdd vdd 0 {supply:.6f}", f"Vvc vctrl 0 {vctrl:.6f}", *vco.sources(supply, en=1),
              "Xcentre vdd 0 vctrl en hi lo centre",
              "* hi and lo into a synchronizer flop's input each (1 + 1 fin inverter)",
-             "Nhi_p hi_sync hi vdd vdd pmos_lvt l=20n nfin=1", "Nhi_n hi_sync hi 0 0 nmos_lvt l=20n nfin=1",
-             "Nlo_p lo_sync lo vdd vdd pmos_lvt l=20n nfin=1", "Nlo_n lo_sync lo 0 0 nmos_lvt l=20n nfin=1",
+             "Nhi_p hi_sync hi vdd vdd pmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
+             "Nhi_n hi_sync hi 0 0 nmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
+             "Nlo_p lo_sync lo vdd vdd pmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
+             "Nlo_n lo_sync lo 0 0 nmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
              *start, ".control", "op", "print all", "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -492,7 +492,7 @@ def ten_cycles(includes, vdd, ndiv, cal, folder, step, bias, vtoi_ic):
 def kit_cell(name, path=None):
     """A standard cell's transistor netlist from the kit, with its parasitic subcircuits, as ngspice
     with the OSDI models takes it: devices renamed to start with N, the width (which BSIM-CMG does not
-    take) and the extraction's coordinates dropped."""
+    take) and the extraction's coordinates dropped, junction areas and perimeters from nfin added."""
     if path is None:
         if not os.environ.get("PDK_ROOT"):
             raise ngrun.SimulationFailed("PDK_ROOT is not set: no standard cells for the logic's gates")
@@ -515,6 +515,12 @@ def kit_cell(name, path=None):
             continue
         if words[0][:1] in "Mm":
             words = ["N" + words[0]] + [w for w in words[1:] if not w.lower().startswith("w=")]
+            fins = [w.split("=")[1] for w in words if w.lower().startswith("nfin=")]
+            if len(fins) != 1 or not fins[0].isdigit():
+                raise ngrun.SimulationFailed(f"the kit's device line {line!r} has no nfin for its junction areas")
+            # junction areas and perimeters a fin, as the device symbols give them
+            words += [f"asej={{ {fins[0]} *2.38e-16}}", f"adej={{ {fins[0]} *2.38e-16}}",
+                      f"psej={{ {fins[0]} *8.2e-8}}", f"pdej={{ {fins[0]} *8.2e-8}}"]
         out.append(" ".join(word.replace("%", "_") for word in words))
         if words[0].lower() == ".ends":
             keep = False

@@ -50,7 +50,8 @@ DIVIDER_GATES = 5               # gates from the ring's clock edge to fb: the fi
 DIVIDER_EDGE = 15e-12           # s: fb's edge (analog/divider.spice), over which each gate's noise adds charge
 FILTER_SWEEP = (10e3, 3e9, 10)  # Hz, Hz, points a decade: two decades below the design's zero (1.5 MHz), two above its pole (25 MHz)
 FILTER_CHOKE = 1e9              # H: holds vctrl's bias; 6e13 ohm at 10 kHz, 1e-4 of C1 + C2's admittance
-VTOI_GATE = "Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2"    # the V-to-I's load on vctrl, in the PFD and filter decks
+# the V-to-I's load on vctrl, in the PFD and filter decks
+VTOI_GATE = "Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2 asej={ 2 *2.38e-16} adej={ 2 *2.38e-16} psej={ 2 *8.2e-8} pdej={ 2 *8.2e-8}"
 
 # Figure of merit of the ring's phase noise
 FOM_OFFSET = 1e6                # Hz
@@ -369,7 +370,9 @@ def divider_deck(head, vdd):
     drive at mid-rail with the input at either rail."""
     lines = ["* model: noise and drive of the divider's output stage at its switching point", *head,
              f"Vdd vdd 0 {vdd:.4g}", f"Vin in 0 dc {vdd / 2:.4f} ac 1", f"Vo out 0 dc {vdd / 2:.4f}",
-             "Np out in vdd vdd pmos_lvt l=20n nfin=4", "Nn out in 0 0 nmos_lvt l=20n nfin=4", "Hsense sense 0 Vo 1",
+             "Np out in vdd vdd pmos_lvt l=20n nfin=4 asej={ 4 *2.38e-16} adej={ 4 *2.38e-16} psej={ 4 *8.2e-8} pdej={ 4 *8.2e-8}",
+             "Nn out in 0 0 nmos_lvt l=20n nfin=4 asej={ 4 *2.38e-16} adej={ 4 *2.38e-16} psej={ 4 *8.2e-8} pdej={ 4 *8.2e-8}",
+             "Hsense sense 0 Vo 1",
              ".control", "noise v(sense) vin dec 10 1e3 1e8", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
              "wrdata divider_noise.dat onoise_spectrum",
              f"alter vin dc = {vdd:.4g}", "op", "let isink = -i(vo)", "print isink",

@@ -23,8 +23,8 @@ Rbp vbp vss 1k
 
 * Window comparator: its two input devices' gates on vctrl (the load the loop sees); hi and lo held low.
 .subckt centre_standin vdd vss vctrl en hi lo
-Nh2 vss vctrl vss vss nmos_lvt l=160n nfin=32
-Nl1 vss vctrl vss vss nmos_lvt l=160n nfin=32
+Nh2 vss vctrl vss vss nmos_lvt l=160n nfin=32 asej={ 32 *2.38e-16} adej={ 32 *2.38e-16} psej={ 32 *8.2e-8} pdej={ 32 *8.2e-8}
+Nl1 vss vctrl vss vss nmos_lvt l=160n nfin=32 asej={ 32 *2.38e-16} adej={ 32 *2.38e-16} psej={ 32 *8.2e-8} pdej={ 32 *8.2e-8}
 Rhi hi vss 1k
 Rlo lo vss 1k
 .ends centre_standin

@@ -84,11 +84,14 @@ def load_lines():
     return ["* stage 3 drives the output D2S on its own supply",
             "Vdd2 vdd2 0 {vdd}", "Xd2s vdd2 0 o3p o3n dout d2s",
             "* the output buffer's input inverter (8 + 8 fins) and its second stage's gates (32 + 32)",
-            "Nlp1 dm dout vdd2 vdd2 pmos_lvt l=20n nfin=8", "Nln1 dm dout 0 0 nmos_lvt l=20n nfin=8",
-            "Nlp2 dq dm vdd2 vdd2 pmos_lvt l=20n nfin=32", "Nln2 dq dm 0 0 nmos_lvt l=20n nfin=32",
+            "Nlp1 dm dout vdd2 vdd2 pmos_lvt l=20n nfin=8 asej={ 8 *2.38e-16} adej={ 8 *2.38e-16} psej={ 8 *8.2e-8} pdej={ 8 *8.2e-8}",
+            "Nln1 dm dout 0 0 nmos_lvt l=20n nfin=8 asej={ 8 *2.38e-16} adej={ 8 *2.38e-16} psej={ 8 *8.2e-8} pdej={ 8 *8.2e-8}",
+            "Nlp2 dq dm vdd2 vdd2 pmos_lvt l=20n nfin=32 asej={ 32 *2.38e-16} adej={ 32 *2.38e-16} psej={ 32 *8.2e-8} pdej={ 32 *8.2e-8}",
+            "Nln2 dq dm 0 0 nmos_lvt l=20n nfin=32 asej={ 32 *2.38e-16} adej={ 32 *2.38e-16} psej={ 32 *8.2e-8} pdej={ 32 *8.2e-8}",
             "Cw_dm dm 0 {cwire}", "Cw_dq dq 0 {cwire}",
             "* the divider's first cell: 5 PMOS and 6 NMOS fins of clock gates",
-            "Nlp3 vdd2 dout vdd2 vdd2 pmos_lvt l=20n nfin=5", "Nln3 0 dout 0 0 nmos_lvt l=20n nfin=6",
+            "Nlp3 vdd2 dout vdd2 vdd2 pmos_lvt l=20n nfin=5 asej={ 5 *2.38e-16} adej={ 5 *2.38e-16} psej={ 5 *8.2e-8} pdej={ 5 *8.2e-8}",
+            "Nln3 0 dout 0 0 nmos_lvt l=20n nfin=6 asej={ 6 *2.38e-16} adej={ 6 *2.38e-16} psej={ 6 *8.2e-8} pdej={ 6 *8.2e-8}",
             *wire("dout")]
 
 

@@ -49,8 +49,8 @@ def centring_lines(high, instance="xdut"):
     a synchronizer flop's input (a 1 + 1 fin inverter) as the logic would load them."""
     lines = trim_sources(high)
     for out in ("hi", "lo"):
-        lines += [f"N{out}_p {out}_sync {out} vdd vdd pmos_lvt l=20n nfin=1",
-                  f"N{out}_n {out}_sync {out} 0 0 nmos_lvt l=20n nfin=1"]
+        lines += [f"N{out}_p {out}_sync {out} vdd vdd pmos_lvt l=20n nfin=1 asej={{ 1 *2.38e-16}} adej={{ 1 *2.38e-16}} psej={{ 1 *8.2e-8}} pdej={{ 1 *8.2e-8}}",
+                  f"N{out}_n {out}_sync {out} 0 0 nmos_lvt l=20n nfin=1 asej={{ 1 *2.38e-16}} adej={{ 1 *2.38e-16}} psej={{ 1 *8.2e-8}} pdej={{ 1 *8.2e-8}}"]
     return lines
 
 

@@ -1,7 +1,10 @@
+import os
 import re
 from pathlib import Path
 
 import pytest
+
+from benches import loop, ngrun
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = re.search(r"^LEAVES\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
@@ -47,6 +50,53 @@ def test_every_device_carries_junction_areas(leaf):
     devices = len(re.findall(r"^N\S+ .* [np]mos_lvt ", text, re.M))
     assert devices == drawn > 0
     assert junction_faults(text) == []
+
+
+# Device lines that the benches write into their decks themselves: string literals in their scripts
+# (f-strings' doubled braces as ngspice reads them) and lines of their SPICE files
+BENCH_SOURCES = sorted([*(ROOT / "benches").glob("*.py"), *(ROOT / "benches").rglob("*.spice")])
+WRITTEN_DEVICE = re.compile(r"""(?<![\w{])N[\w{}]*\s[^"'\n]*?\b[np]mos_lvt\b[^"'\n]*""")
+
+
+def written_devices(source):
+    """The device lines in SOURCE, a bench's script or SPICE file, as the decks carry them."""
+    return [m.group(0).replace("{{", "{").replace("}}", "}").rstrip() for m in WRITTEN_DEVICE.finditer(source)]
+
+
+def test_written_devices_reads_literals_and_fstrings():
+    source = ('lines = ["Nb1 b s vdd vdd pmos_lvt l=20n nfin=8", "Cb b 0 1f"]\n'
+              'f"N{out}_n {out}_q {out} 0 0 nmos_lvt l=20n nfin=1 asej={{ 1 *2.38e-16}}"  # comment\n'
+              "Nh2 vss vctrl vss vss nmos_lvt l=160n nfin=32\n")
+    assert written_devices(source) == ["Nb1 b s vdd vdd pmos_lvt l=20n nfin=8",
+                                       "N{out}_n {out}_q {out} 0 0 nmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16}",
+                                       "Nh2 vss vctrl vss vss nmos_lvt l=160n nfin=32"]
+    assert junction_faults("\n".join(written_devices(source))) == written_devices(source)
+
+
+@pytest.mark.parametrize("source", BENCH_SOURCES, ids=lambda p: str(p.relative_to(ROOT)))
+def test_every_device_a_bench_writes_carries_junction_areas(source):
+    text = source.read_text()
+    devices = written_devices(text)
+    assert len(devices) == len(re.findall(r"\b[np]mos_lvt\b", text)), "a device the reader cannot take apart"
+    assert junction_faults("\n".join(devices)) == []
+
+
+def kit_path():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: the kit's cells cannot be read"
+    return Path(os.environ["PDK_ROOT"]) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
+
+
+def test_the_kits_gates_in_the_loop_bench_carry_junction_areas():
+    text = loop.kit_cell(loop.GATE, kit_path())
+    assert len(re.findall(r"^N\S+ .* [np]mos_lvt ", text, re.M)) == 2
+    assert junction_faults(text) == []
+
+
+def test_a_kit_device_without_nfin_is_refused(tmp_path):
+    kit = tmp_path / "cells.sp"
+    kit.write_text(".subckt INV VSS VDD A Y\nM0 Y A VSS VSS nmos_lvt L=2e-08 W=8.1e-08\n.ends\n")
+    with pytest.raises(ngrun.SimulationFailed):
+        loop.kit_cell("INV", kit)
 
 
 def wire_loads(spice, net):
