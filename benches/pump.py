@@ -46,10 +46,15 @@ def sweep(vdd):
     return round(bottom - 0.02, 3), round(top + 0.02, 3), 0.01
 
 
-HAND_GUESSES = [
-    "* first guesses for the reference loop (as in the leakage deck) and the sources' drains: at",
-    "* ss, -40 C two seeds' first Newton steps met a singular matrix without them",
-    ".nodeset v(xcp.x0)={vdd/2} v(xcp.half)={vdd/2} v(xcp.dum)=0.38 v(xcp.pp)=0.45 v(xcp.nn)=0.3"]
+def hand_guesses(vdd):
+    """First guesses at the sweep's first point: the reference loop (as in the leakage deck), the
+    sources' drains, and dum, which the follower holds at vctrl. Without them two seeds met a singular
+    matrix at ss, -40 C; with dum at 0.38 V every sweep at ss met one at Nsdd."""
+    return ["* first guesses: the reference loop, the sources' drains, dum at the sweep's first point",
+            ".nodeset v(xcp.x0)={vdd/2} v(xcp.half)={vdd/2} "
+            f"v(xcp.dum)={sweep(vdd)[0]} v(xcp.pp)=0.45 v(xcp.nn)=0.3"]
+
+
 DIRECTIONS = ("up", "dn")
 
 
@@ -68,9 +73,9 @@ def direction_lines(vdd, code, direction, on):
     return lines + [f"alter {pair[0]} dc = {vdd * on:.4g}", f"alter {pair[1]} dc = {vdd * (not on):.4g}"]
 
 
-def dc_deck(head, vdd, codes=CODES, directions=DIRECTIONS, guesses=HAND_GUESSES):
+def dc_deck(head, vdd, codes=CODES, directions=DIRECTIONS, guesses=None):
     """Up then down current into a held vctrl over the window, at each of CODES."""
-    lines = dc_lines(head, vdd, guesses)
+    lines = dc_lines(head, vdd, hand_guesses(vdd) if guesses is None else guesses)
     start, stop, step = sweep(vdd)
     for code in codes:
         lines += [f"alter vc{k} dc = {vdd * ((code >> k) & 1):.4g}" for k in range(3)]
@@ -84,7 +89,7 @@ def dc_deck(head, vdd, codes=CODES, directions=DIRECTIONS, guesses=HAND_GUESSES)
 
 def start_deck(head, vdd, code, direction):
     """The operating point at the first point of DIRECTION's sweep at CODE; writes every node to start.txt."""
-    lines = dc_lines(head, vdd, HAND_GUESSES) + direction_lines(vdd, code, direction, True)
+    lines = dc_lines(head, vdd, hand_guesses(vdd)) + direction_lines(vdd, code, direction, True)
     lines += [f"alter vc dc = {sweep(vdd)[0]}", "op", "wrdata start.txt all", "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
