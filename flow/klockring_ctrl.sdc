@@ -5,14 +5,13 @@ source /opt/signoff/sdc.tcl
 # Clocks
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
 
-# fb_clk at its fastest: the ring's clamped maximum of 9.53 GHz (vco bench, ff deck of band 7 with
-# vctrl at the rail, 0.735 V, -40 C; one-off run of commit 9905024) over N = 8, the smallest ratio
-# the register block accepts, is 1.19 GHz, so 839 ps. fb is the second divider cell's modulus
-# output and stays high for two input cycles at N = 8: 212.3 ps at 9.5 GHz in the divider bench
-# (ff, commit 9905024), 2.2 ps over two input periods; at 9.53 GHz that is 212 ps.
-# We round it down to 210 ps.
-set fb_period 839
-create_clock -name fb_clk -period $fb_period -waveform {0 210} [get_ports fb_clk]
+# fb_clk at its fastest: the ring's clamped maximum of 10.803 GHz (divider bench, ff, band 7 with
+# vctrl at the rail, 0.735 V, -40 C, junction areas on every device; commit c39a189) over N = 8, the
+# smallest ratio the register block accepts, is 1.350 GHz, so 740 ps. fb is the second divider
+# cell's modulus output and stays high for two input cycles at N = 8: 171.9 ps at 11.884 GHz in the
+# same run, 3.6 ps over two input periods; at 10.803 GHz that is 188.8 ps, rounded down to 185 ps.
+set fb_period 740
+create_clock -name fb_clk -period $fb_period -waveform {0 185} [get_ports fb_clk]
 
 # Derates
 set_timing_derate -early -cell_delay -net_delay 0.95
