@@ -6,7 +6,7 @@ S {}
 E {}
 T {pfd: NAND-reset tri-state phase-frequency detector (two compact resettable D=1 flip-flops, a reset NAND and its delay)} 0 -260 0 0 0.3 0.3 {}
 T {Each side is a true single-phase flip-flop with D = 1: x precharges while its clock is low, the clock's rising edge pulls y low and sets it.} 0 -230 0 0 0.15 0.15 {}
-T {rst (the NAND of both states, through two inverters and a NAND with en) pulls x low, which lifts y and clears the state about 60 ps after both are set: no dead zone.} 0 -214 0 0 0.15 0.15 {}
+T {rst (the NAND of both states, through two inverters and a NAND with en) pulls x low, which lifts y and clears the state 42 to 77 ps after both are set: no dead zone.} 0 -214 0 0 0.15 0.15 {}
 T {en low holds rst high, so neither flip-flop can be set: up = dn = 0 until en rises, and the first edge of each input after that starts the first comparison.} 0 -166 0 0 0.15 0.15 {}
 T {up comes through a transmission gate and upb through an inverter from the same node, so each pair crosses mid-rail together.} 0 -198 0 0 0.15 0.15 {}
 T {Dynamic nodes hold at most half a reference cycle in lock (2 ns); leakage moves them far less than a threshold in that time.} 0 -182 0 0 0.15 0.15 {}
@@ -187,30 +187,30 @@ C {lab_pin.sym} 730 800 0 0 {name=l110 lab=dni}
 C {lab_pin.sym} 770 800 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 770 830 0 0 {name=l112 lab=vss}
 T {Nnrb: reset NAND pull-down stack, 2 fins} 720 845 0 0 0.12 0.12 {}
-C {pmos_lvt.sym} 1000 800 0 0 {name=Npd1 l=80n nfin=1}
+C {pmos_lvt.sym} 1000 800 0 0 {name=Npd1 l=20n nfin=1}
 C {lab_pin.sym} 1020 770 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 980 800 0 0 {name=l114 lab=r0}
 C {lab_pin.sym} 1020 800 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1020 830 0 0 {name=l116 lab=r1}
-T {Npd1: reset delay inverter at L = 80n (slow on purpose): with the gates around it and their junctions the reset pulse is 54 ps at ff, 73 ps at tt and about 100 ps at ss, so no dead zone} 970 845 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 1250 800 0 0 {name=Nnd1 l=80n nfin=1}
+T {Npd1: reset delay inverter, 1 fin at L = 20n: with the junctions the pulse spreads 1.8 times from ff to ss, so the delay is kept short to fit 40 to 80 ps (42 ps at ff, 56 ps at tt, 77 ps at ss); at L = 80n ss gave 102 ps} 970 845 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 1250 800 0 0 {name=Nnd1 l=20n nfin=1}
 C {lab_pin.sym} 1270 770 0 0 {name=l117 lab=r1}
 C {lab_pin.sym} 1230 800 0 0 {name=l118 lab=r0}
 C {lab_pin.sym} 1270 800 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1270 830 0 0 {name=l120 lab=vss}
-T {Nnd1: reset delay inverter, 1 fin at L = 80n (delay)} 1220 845 0 0 0.12 0.12 {}
-C {pmos_lvt.sym} 0 1000 0 0 {name=Npd2 l=60n nfin=1}
+T {Nnd1: reset delay inverter, 1 fin at L = 20n (as Npd1)} 1220 845 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 0 1000 0 0 {name=Npd2 l=40n nfin=1}
 C {lab_pin.sym} 20 970 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=r1}
 C {lab_pin.sym} 20 1000 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 20 1030 0 0 {name=l124 lab=r2}
-T {Npd2: reset delay, 1+1 fin at L = 60n (delay)} -30 1045 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 250 1000 0 0 {name=Nnd2 l=60n nfin=1}
+T {Npd2: reset delay, 1+1 fin at L = 40n: the pulse's trim (42 ps at ff with it, 40 ps with 20n)} -30 1045 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 250 1000 0 0 {name=Nnd2 l=40n nfin=1}
 C {lab_pin.sym} 270 970 0 0 {name=l125 lab=r2}
 C {lab_pin.sym} 230 1000 0 0 {name=l126 lab=r1}
 C {lab_pin.sym} 270 1000 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 270 1030 0 0 {name=l128 lab=vss}
-T {Nnd2: reset delay, 1 fin at L = 60n (delay)} 220 1045 0 0 0.12 0.12 {}
+T {Nnd2: reset delay, 1 fin at L = 40n (as Npd2)} 220 1045 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 500 1000 0 0 {name=Npd3 l=20n nfin=2}
 C {lab_pin.sym} 520 970 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 480 1000 0 0 {name=l130 lab=r2}
