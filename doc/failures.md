@@ -614,6 +614,47 @@ those trees, named by commit; none of them describes the landed design.
   those areas agree within 1e-7, and a first guess of `nn` at 0.25 V, or of `dum` at the sweep's
   first point, gives no warning. Fix: none in the pump; the bench's first guesses, open.
 
+### The blocks around the ring, with the junction areas
+
+Runs of `signoff sim` on the tree of commit 95835f7 and its successors (schematic, each note names
+its commit); the ring and the V-to-I are as that commit left them.
+
+- **Devices that the benches write themselves carried no junction areas.** The divider bench's
+  clock and load gates, the vco and drift benches' D2S loads, the logic's input gates in the centre,
+  drift and centring decks, the model bench's V-to-I gate and divider stage, the window comparator's
+  stand-in and the kit's inverters that the settling run copies (about 30 devices) had `l` and `nfin`
+  only. Cause: the symbols' areas reach the netlisted cells alone, and the netlist test read only
+  those. Fix: the symbols' areas and perimeters a fin on every such line, and on the kit's cells as
+  the loop bench copies them (a kit device without `nfin` is refused); a test reads every device
+  line of the benches' scripts and SPICE files and the copied kit cell (commit c39a189).
+- **The pump bench's DC sweeps met a singular matrix at ss.** Every one of the 16 sweeps, and the
+  down direction's first point in the seeds' start deck, warned at `xcp.dum` and `Nsdd`'s thermal
+  node (pump bench, ss, commit 9ae817f; scratch decks on commit c39a189). Cause: Newton's start, not
+  the circuit (the earlier note above): the bench's first guess of `dum` at 0.38 V, where each sweep
+  starts at 0.303 V. Fix: `dum`'s first guess at the sweep's first
+  point, which the follower holds it near. Scratch decks at tt, ss, ff, ss -40 C, ff 125 C 0.665 V,
+  tt 125 C and tt -40 C gave no warning in the whole sweep or the start decks at codes 0, 4 and 7
+  (a guess of `nn` 30 mV under the sweep's start warned at tt 125 C). Under signoff at ss (commit
+  44d5916) the sweeps and the 30 seeds ran clean: mismatch 0.92 %, worst seed 4.83 %, leakage
+  1.44 ps, dummy node 11.7 mV.
+- **The pump bench still stops at ss, on the ring's range.** After its pump rows it found band 7
+  reaching 4.5 GHz at 0.512 V, over V2 (0.494 V), and stopped before the lock deck, so the spur and
+  the worst seed's static error are not measured at ss (commit 44d5916). Cause: the ring's range at
+  ss (above, "The range missed at ss and at ff"); the PFD and pump play no part. Fix: none here.
+- **The PFD's reset pulse was 102 ps at ss.** With the junction areas the pulse was 54, 73 and
+  102 ps at ff, tt and ss (pump bench at ff, commit 261b338; a scratch deck of reference buffers,
+  PFD and pump gave the same and 84 ps at ss -40 C), against the plan's 40 to 80 ps. Cause: the
+  junction capacitance on every node of the reset loop slowed it by 26 to 32 % (43, 56 and 77 ps
+  before the areas, "Compact PFD" above), and the pulse spreads 1.8 to 1.9 times from ff to ss
+  whatever its delay, so 40 to 80 ps leaves only a few picoseconds at each end. Fix: the delay inverters at 20 and 40 nm (from 80 and 60 nm):
+  42.1 ps at ff and 55.9 ps at tt (pump bench, commit a5e9ba6), 77 ps at ss, 66 ps at ss -40 C and
+  54 ps at ff 125 C 0.665 V (scratch deck); both inverters at 20 nm gave 40 ps at ff. The worst seed's
+  static error moved from 4.31 to 3.37 ps at ff and the spur from -47.94 to -47.91 dBc.
+- **fb_clk was timed at a clamped maximum that the ring no longer holds.** The logic's constraints
+  took fb_clk at 9.53 GHz over 8 (839 ps); the divider bench at ff measured 10.803 GHz with the
+  junction areas (commit c39a189). Cause: the ring's speed-up with the areas (above). Fix: fb_clk at
+  740 ps with a 185 ps high time, from the same run's fb high time at N = 8 (171.9 ps at 11.884 GHz).
+
 ## Rows missed after three attempts
 
 - **`vco_kvco_linearity` (project row, at most 6 %): missed at every corner.** Best figures, sign-off
