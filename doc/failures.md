@@ -654,6 +654,8 @@ its commit); the ring and the V-to-I are as that commit left them.
   took fb_clk at 9.53 GHz over 8 (839 ps); the divider bench at ff measured 10.803 GHz with the
   junction areas (commit c39a189). Cause: the ring's speed-up with the areas (above). Fix: fb_clk at
   740 ps with a 185 ps high time, from the same run's fb high time at N = 8 (171.9 ps at 11.884 GHz).
+  The routed block meets it: worst setup slack 0.326 ns, on fb_clk's counter (0.427 ns at 839 ps),
+  hold 0.020 ns, no routing violation (flow bench, commit 9dc21de).
 
 ## Rows missed after three attempts
 
