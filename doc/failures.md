@@ -641,6 +641,8 @@ its commit); the ring and the V-to-I are as that commit left them.
   reaching 4.5 GHz at 0.512 V, over V2 (0.494 V), and stopped before the lock deck, so the spur and
   the worst seed's static error are not measured at ss (commit 44d5916). Cause: the ring's range at
   ss (above, "The range missed at ss and at ff"); the PFD and pump play no part. Fix: none here.
+  The buffer bench, whose tuning allows 2 %, ran at ss on the same ring: band 7 at the window's top
+  (0.513 V), 4.507 GHz, duty 48.73 to 50.62 % over its 30 seeds (commit 9dc21de).
 - **The PFD's reset pulse was 102 ps at ss.** With the junction areas the pulse was 54, 73 and
   102 ps at ff, tt and ss (pump bench at ff, commit 261b338; a scratch deck of reference buffers,
   PFD and pump gave the same and 84 ps at ss -40 C), against the plan's 40 to 80 ps. Cause: the
