@@ -18,8 +18,10 @@ asks and sets vctrl in the new band. Every sample starts at that band and vctrl;
 as the loop would, and its last run is the one measured. Where ngspice finds no DC point in a band
 two or more away from the sample's start (seen at ff, where a V-to-I with offsets would not solve
 in band 6), the sample runs one band nearer with vctrl at the window's end toward the target, and
-op_fallbacks counts it. A short probe run (T_PROBE) first reads
-each sample's frequency, so that most samples need one full run.
+op_fallbacks counts it. Each sample's first run is a full one at the band and vctrl it starts
+from; its first T_PROBE is read for the frequency, and where that lies within the tolerance the run
+is the one judged, so that most samples need one run. Otherwise the sample is tuned from that
+frequency and the run is set aside.
 
 Each run starts from the ring's kick (o0p 0.30 V, o0n 0.10 V), with d2s's coupling caps charged to
 the ring nodes' mean less the first inverters' self-bias as the previous run measured them (the first
@@ -40,6 +42,7 @@ samples), band, vctrl_v, power_mw (nominal, d2s and outbuf together).
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -60,11 +63,12 @@ START_BAND = 5
 KVCO_PER_F = 1.1              # 1/V: the plan's Kvco over f, for the vctrl steps only
 BAND_RATIO = 1.157            # the plan's frequency step from one band to the next
 SEEDS = range(1, 31)
+WORKERS = 2                   # samples run at once, each one ngspice run at a time
 VDD = [None]                  # the corner's supply, for the window and presets
 VTOI_START = []               # the seeds' second first guess for the V-to-I's operating point
 FALLBACKS = []                # runs whose DC point failed in a far band, and were run one band nearer
 T_SETTLE, T_STOP = 2.0e-9, 4.0e-9
-T_PROBE = 2.0e-9              # a short run that only reads a sample's frequency: one cycle or more
+T_PROBE = 2.0e-9              # the first run's span read for a sample's frequency: one cycle or more
 T_RING = 1.0e-9               # after the ring has mostly settled (1.0 to 1.2 ns from the kick)
 RING_CM_GUESS = 0.25          # V: the ring nodes' mean before a run has measured it
 STAGES = 4
@@ -194,16 +198,18 @@ def ring_frequency(data, t_from, cycles):
 
 def tune(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, tolerance):
     """Band and vctrl that put the chain within TOLERANCE of 4.5 GHz, starting from BAND and VCTRL;
-    returns them with the last run's waveforms, frequency and node means. A short probe run first
-    reads the frequency; each full run after it is judged again."""
-    data, _ = simulate(folder, f"{name}_probe", header, cells_text, ring_text, vdd, band, vctrl, start, T_PROBE)
-    freq = ring_frequency(data, T_RING, 1)
+    returns them with the last run's waveforms, frequency and node means. The first full run's frequency
+    over its first T_PROBE decides whether it is judged or the chain is tuned from it; each run after
+    it is judged again."""
+    first = simulate(folder, f"{name}_0", header, cells_text, ring_text, vdd, band, vctrl, start)
+    freq = ring_frequency(head_of(first[0], T_PROBE), T_RING, 1)
     for step in range(TUNE_STEPS):
         if abs(freq / F_TARGET - 1) > tolerance:
             came_from = band
+            run_name = f"{name}_{step}" if step else f"{name}_0t"
             band, vctrl = retune(freq, band, vctrl)
             try:
-                data, start = simulate(folder, f"{name}_{step}", header, cells_text, ring_text, vdd, band, vctrl, start)
+                data, start = simulate(folder, run_name, header, cells_text, ring_text, vdd, band, vctrl, start)
             except SimulationFailed as error:
                 if abs(band - came_from) < 2:
                     raise
@@ -212,8 +218,10 @@ def tune(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, t
                 FALLBACKS.append(f"{name}: {error}")
                 toward = int(np.sign(band - came_from))
                 band, vctrl = band - toward, design.window(vdd)[1 if toward > 0 else 0]
-                data, start = simulate(folder, f"{name}_{step}b", header, cells_text, ring_text, vdd, band, vctrl,
+                data, start = simulate(folder, f"{run_name}b", header, cells_text, ring_text, vdd, band, vctrl,
                                        start)
+        elif step == 0:
+            data, start = first
         else:
             data, start = simulate(folder, f"{name}_{step}", header, cells_text, ring_text, vdd, band, vctrl, start)
         freq = ring_frequency(data, T_SETTLE, 6)
@@ -221,6 +229,14 @@ def tune(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, t
             return band, vctrl, data, freq, start
     raise SimulationFailed(f"{name}: no band and vctrl within {TUNE_STEPS} runs put the ring within "
                            f"{tolerance:.0%} of 4.5 GHz (last: band {band}, {freq / 1e9:.3f} GHz)")
+
+
+def head_of(data, t_end):
+    """The waveforms of DATA up to T_END: a run read as if it had stopped there."""
+    keep = data["time"] <= t_end
+    if not keep.any():
+        raise measure.MeasurementError(f"the run has no point before {t_end:g} s")
+    return {key: values[keep] for key, values in data.items()}
 
 
 def main():
@@ -253,13 +269,20 @@ def main():
     VTOI_START[:] = vtoi_start.start_lines([f'.include "{header}"', f'.include "{folder / "nominal" / "cells.spice"}"'],
                                            folder / "vtoi_start")
     duties, freqs = [], []
-    for seed in SEEDS:
-        _, _, data, freq, _ = tune(folder, f"seed{seed:02d}", header, with_offsets(cells_text, seed), ring_text,
-                                   vdd, band, vctrl, start, SAMPLE_TOL)
-        duty, _ = figures(data, vdd)
-        print(f"duty_pct = {duty:.3f}", flush=True)
-        duties.append(duty)
-        freqs.append(freq)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(tune, folder, f"seed{seed:02d}", header, with_offsets(cells_text, seed), ring_text,
+                            vdd, band, vctrl, start, SAMPLE_TOL) for seed in SEEDS]
+        try:
+            for job in jobs:
+                _, _, data, freq, _ = job.result()
+                duty, _ = figures(data, vdd)
+                print(f"duty_pct = {duty:.3f}", flush=True)
+                duties.append(duty)
+                freqs.append(freq)
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
     duties = np.array(duties)
     print(f"samples = {len(duties)}")
     print(f"duty_worst_pct = {duties[np.argmax(np.abs(duties - 50))]:.3f}")
