@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ BRACKET = 0.02                 # V searched each side of a nominal threshold
 HALVINGS = 8                   # 40 mV / 2^8: 0.16 mV
 RESOLUTION = 1e-3              # V: widest gap a search may leave between its two states
 SEEDS = range(1, 5)
+WORKERS = 2                    # ngspice runs at once: the trim DAC's deck beside the comparator's
 SEARCHES = ("lower", "upper")
 FAILED = 1.0                   # A: printed for an operating point that failed
 NUDGES = (0.0, 3e-4, -3e-4, 6e-4, -6e-4)     # V: where a failed search point is tried again
@@ -355,6 +357,20 @@ def simulate():
     vdd = corner["vdd"]
 
     figures = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        dac_log = pool.submit(run_deck, dac_deck(head, vdd, corner["temp"]), folder, "trim")
+        figures.update(comparator_runs(head, vdd, folder))
+        dac = dac_results(dac_log.result())
+    figures.update(dac)
+    figures["deadband_steps"] = (1e3 * (design.CENTRE_FRACTIONS[1] - design.CENTRE_FRACTIONS[0]) * vdd
+                                 + figures.pop("min_band_mv")) / dac["vctrl_step_mv"]
+    return figures
+
+
+def comparator_runs(head, vdd, folder):
+    """The comparator at the corner's supply and the supply's ends, then at each mismatch seed: its
+    figures, and the narrowest dead band's excess over the nominal fractions (min_band_mv)."""
+    figures = {}
     own = comparator_figures(run_deck(comparator_deck(head, vdd), folder, "centre_own", SEARCHES), vdd)
     ends = [own if abs(supply - vdd) < 1e-6 else
             comparator_figures(run_deck(comparator_deck(head, supply), folder, f"centre_{supply:g}", SEARCHES), supply)
@@ -373,11 +389,7 @@ def simulate():
         offsets += [drawn["lower_err_mv"] - own["lower_err_mv"], drawn["upper_err_mv"] - own["upper_err_mv"]]
         bands.append(drawn["upper_err_mv"] - drawn["lower_err_mv"])
     figures["offset_sigma_mv"] = float(np.sqrt(np.mean(np.square(offsets))))
-    dead_band_mv = 1e3 * (design.CENTRE_FRACTIONS[1] - design.CENTRE_FRACTIONS[0]) * vdd + min(bands)
-
-    dac = dac_results(run_deck(dac_deck(head, vdd, corner["temp"]), folder, "trim"))
-    figures.update(dac)
-    figures["deadband_steps"] = dead_band_mv / dac["vctrl_step_mv"]
+    figures["min_band_mv"] = min(bands)
     return figures
 
 
