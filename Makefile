@@ -28,11 +28,13 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every check, whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR do not.
-# -j 15: the loop bench, the longest, starts with the first benches rather than after them, and
-# signoff gives each of the four faults' runs a quarter of its cores (three: a bench's three
-# corners side by side).
+# -j 12: twelve bench runs at once, one a corner, started in the order of the rows (the locked
+# rows first: vco, model, pump, buffer, then power, loop, logic, flow, drift, divider, centre and
+# the oscillator's crossings). Most benches start two ngspice runs at once, so twelve keep about
+# twenty on the 8 cores; more only slows each bench towards its time-out. signoff gives each of the
+# four faults' runs a quarter of its cores (three: a bench's three corners side by side).
 signoff: netlists
-	signoff run $(CONFIG) -j 15
+	signoff run $(CONFIG) -j 12
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
