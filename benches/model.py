@@ -18,7 +18,7 @@ from benches import loop, ngrun, vco, vtoi_start  # noqa: E402
 from model import design, drift, measure, pll  # noqa: E402
 from model.loop import TRIM_STEP_HIGH, TRIM_STEP_LOW, Centring  # noqa: E402
 
-WORKERS = 2                     # ngspice runs at once
+WORKERS = 3                     # ngspice runs at once: the two kick runs and the rest beside them
 RATIOS = range(design.N_MIN, design.N_MAX + 1)
 N_JITTER = design.N_MAX         # the jitter row is judged at 4.5 GHz
 RING_NODES = vco.NODES

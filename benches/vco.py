@@ -40,7 +40,7 @@ START_PATTERNS = {
 }
 START_BANDS = (0, 7)
 START_SETTLE = 2.0e-9           # s: a start-up run is judged after this, over CYCLES cycles at the band's Vmid frequency
-WORKERS = 2                     # ngspice runs at once
+WORKERS = 3                     # ngspice runs at once: a crossing run is the last sign-off job to start
 
 
 def points(vdd):
