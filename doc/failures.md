@@ -398,6 +398,12 @@ cycle. The swaps that broke the whole loop are below.
   The CI run of commit aab8b2a then met every row that ran, and stopped the vco bench at ss
   after its 30 minutes (26.8 minutes in the run before, about 10 alone). Fix: the vco bench's
   time-out 45 minutes too; that change has not had a CI run.
+- **The buffer bench simulated each sample's first 2 ns twice.** A 2 ns probe run read each
+  mismatch sample's frequency, and the 4 ns run that was judged then started again from the same
+  state: a third of the bench's ngspice time (buffer bench alone at tt, commit 95835f7: 9.4 minutes
+  of CPU on one core). Fix: the 4 ns run comes first and its first 2 ns are read as the probe was;
+  two samples run at once. The same 30 duty cycles as printed, in 6.7 minutes of CPU and
+  3.7 of wall (buffer bench alone at tt, commit 907d7c4, schematic).
 - **The Gray-crossing fault's patch stopped applying.** The constraints gained the window
   comparator's false path above the Gray count's bound, and the planted fault's hunk no longer
   matched (CI run of commit 755518c). Fix: the patch's context taken from the new constraints.
