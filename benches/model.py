@@ -392,7 +392,7 @@ def divider_jitter(folder, log):
 # The bench
 
 def simulate(head, corner, folder):
-    """The transient runs, two at a time: tuning, calibration, the kicks, the bias lines, pump, PFD and divider."""
+    """The transient runs, WORKERS at a time: tuning, calibration, the kicks, the bias lines, pump, PFD and divider."""
     vdd = corner["vdd"]
     taps = design.presets(vdd)
     ic = vtoi_start.filter_ic(head, folder / "filter_op")
