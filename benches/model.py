@@ -18,7 +18,7 @@ from benches import loop, ngrun, vco, vtoi_start  # noqa: E402
 from model import design, drift, measure, pll  # noqa: E402
 from model.loop import TRIM_STEP_HIGH, TRIM_STEP_LOW, Centring  # noqa: E402
 
-WORKERS = 2                     # ngspice runs at once
+WORKERS = 3                     # ngspice runs at once: the two kick runs and the rest beside them
 RATIOS = range(design.N_MIN, design.N_MAX + 1)
 N_JITTER = design.N_MAX         # the jitter row is judged at 4.5 GHz
 RING_NODES = vco.NODES
@@ -395,7 +395,7 @@ def divider_jitter(folder, log):
 # The bench
 
 def simulate(head, corner, folder):
-    """The transient runs, two at a time: tuning, calibration, the kicks, the bias lines, pump, PFD and divider."""
+    """The transient runs, WORKERS at a time: tuning, calibration, the kicks, the bias lines, pump, PFD and divider."""
     vdd = corner["vdd"]
     taps = design.presets(vdd)
     ic = vtoi_start.filter_ic(head, folder / "filter_op")
