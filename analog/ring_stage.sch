@@ -21,13 +21,13 @@ C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=t}
 C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
 T {Nh: head source: half the V-to-I's 768-fin vbp diode, so the four heads carry twice its current, about 310 uA a stage at 4.5 GHz: the charge swing that holds the ring's own jitter near 3 ps (model estimate); 2L for flicker; 384 fins for its Vsd at band 7 at ss (0.665 V), where node t rises highest} 170 -220 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 0 -80 0 0 {name=Npa l=20n nfin=768}
+C {pmos_lvt.sym} 0 -80 0 0 {name=Npa l=20n nfin=384}
 C {lab_pin.sym} 20 -110 0 0 {name=l5 lab=t}
 C {lab_pin.sym} 20 -50 0 0 {name=l6 lab=outn}
 C {lab_pin.sym} -20 -80 0 0 {name=l7 lab=skp}
 C {lab_pin.sym} 20 -80 0 0 {name=l8 lab=vdd}
 T {Npa: skewed load on outn, gated by stage k-2; L min for speed; 128 fins keep its drop small, which leaves the head its headroom at ss} 70 -100 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 400 -80 0 0 {name=Npb l=20n nfin=768}
+C {pmos_lvt.sym} 400 -80 0 0 {name=Npb l=20n nfin=384}
 C {lab_pin.sym} 420 -110 0 0 {name=l9 lab=t}
 C {lab_pin.sym} 420 -50 0 0 {name=l10 lab=outp}
 C {lab_pin.sym} 380 -80 0 0 {name=l11 lab=skn}
