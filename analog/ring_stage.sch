@@ -20,13 +20,13 @@ C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=t}
 C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
-T {Nh: head source: half the V-to-I's 768-fin vbp diode, so the four heads carry twice its current, about 310 uA a stage at 4.5 GHz: the charge swing that holds the ring's own jitter near 3 ps (model estimate); 2L for flicker; 384 fins for its Vsd at band 7 at ss (0.665 V), where node t rises highest} 170 -220 0 0 0.15 0.15 {}
+T {Nh: head source: three times the V-to-I's 768-fin vbp diode; 2304 fins, six times the first ring with every device and Cla, for the ring's own noise; 2L for flicker; its Vsd at band 7 at ss (0.665 V), where node t rises highest: band 7 still tunes to 4.849 GHz at the window's top (vco bench, ss)} 170 -220 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 0 -80 0 0 {name=Npa l=20n nfin=384}
 C {lab_pin.sym} 20 -110 0 0 {name=l5 lab=t}
 C {lab_pin.sym} 20 -50 0 0 {name=l6 lab=outn}
 C {lab_pin.sym} -20 -80 0 0 {name=l7 lab=skp}
 C {lab_pin.sym} 20 -80 0 0 {name=l8 lab=vdd}
-T {Npa: skewed load on outn, gated by stage k-2; L min for speed; 128 fins keep its drop small, which leaves the head its headroom at ss} 70 -100 0 0 0.15 0.15 {}
+T {Npa: skewed load on outn, gated by stage k-2; L min for speed; 384 fins, half the six-fold 768: less diffusion on t, whose stored charge the load passes to the rising output, so the frequency follows the head current more closely and no longer falls with temperature (band 7 at the window's top 4.849 GHz at ss, 4.813 GHz at ss -40 C; band 0 at the bottom 2.835 GHz at ff, 2.545 GHz at ff 125 C 0.665 V; vco bench)} 70 -100 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 400 -80 0 0 {name=Npb l=20n nfin=384}
 C {lab_pin.sym} 420 -110 0 0 {name=l9 lab=t}
 C {lab_pin.sym} 420 -50 0 0 {name=l10 lab=outp}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 50 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 20 110 0 0 {name=l14 lab=s}
 C {lab_pin.sym} -20 80 0 0 {name=l15 lab=inp}
 C {lab_pin.sym} 20 80 0 0 {name=l16 lab=vss}
-T {Nna: input from stage k-1; 2L for matching and flicker; fins so that it takes the whole tail current at the clamped gate swing} 70 60 0 0 0.15 0.15 {}
+T {Nna: input from stage k-1; 2L for matching and flicker; 384 fins (six times the first ring) so that it takes the whole tail current at the clamped gate swing} 70 60 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 400 80 0 0 {name=Nnb l=40n nfin=384}
 C {lab_pin.sym} 420 50 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 420 110 0 0 {name=l18 lab=s}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 220 170 0 0 {name=l21 lab=s}
 C {lab_pin.sym} 220 230 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 180 200 0 0 {name=l23 lab=vbn}
 C {lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
-T {Nt: tail: twice the V-to-I's 64-fin vbn diode, so it carries about the head's current and the falling edge also moves at the band current; 2L for flicker} 270 180 0 0 0.15 0.15 {}
+T {Nt: tail: 12 times the V-to-I's 64-fin vbn diode, which a quarter-size copy of the vbp diode feeds, so it carries the head's current and the falling edge also moves at the band current; 2L for flicker} 270 180 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 800 -80 0 0 {name=Nca l=40n nfin=96}
 C {lab_pin.sym} 820 -110 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 820 -50 0 0 {name=l26 lab=outp}
 C {lab_pin.sym} 780 -80 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 820 -80 0 0 {name=l28 lab=vss}
-T {Nca: clamp outn above outp: carries the head current at the swing's extreme, its Vgs sets the differential swing (smallest 0.333 V at ss and 0.313 V at ff, 125 C, 0.665 V in the vco bench, under the plan's 0.35 V; the D2S is still driven rail to rail); 2L raises its Vgs} 870 -100 0 0 0.15 0.15 {}
+T {Nca: clamp outn above outp: carries the head current at the swing's extreme, its Vgs sets the differential swing; 96 fins, six times the first ring (smallest swing 0.322 V at ss, 0.328 V at ff, 0.297 V at ff 125 C 0.665 V; vco bench; under the plan's 0.35 V, the D2S still driven rail to rail); 2L raises its Vgs} 870 -100 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 800 80 0 0 {name=Ncb l=40n nfin=96}
 C {lab_pin.sym} 820 50 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 820 110 0 0 {name=l30 lab=outn}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1220 -110 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 1220 -50 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1180 -80 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1220 -80 0 0 {name=l36 lab=vss}
-T {Nxa: cross-coupled pair: a diode load for common mode and a negative resistance for the differential, which damps the common-mode ring mode; at 24 fins against the clamp's 16 it can carry 1.5 times the head current, so a stage alone could latch: the ring's start-up runs from equal states (vco bench, cm_start) are the check that the ring does not} 1270 -100 0 0 0.15 0.15 {}
+T {Nxa: cross-coupled pair: a diode load for common mode and a negative resistance for the differential, which damps the common-mode ring mode; at 144 fins against the clamp's 96 it can carry 1.5 times the head current, so a stage alone could latch: the ring's start-up runs from equal states are the check that the ring does not (no failure at ss, ff or tt; vco bench, cm_start)} 1270 -100 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 1200 80 0 0 {name=Nxb l=40n nfin=144}
 C {lab_pin.sym} 1220 50 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 1220 110 0 0 {name=l38 lab=vss}
@@ -78,7 +78,7 @@ T {Nxb: cross-coupled, matched to Nxa} 1270 60 0 0 0.15 0.15 {}
 C {cap.sym} 1600 -80 0 0 {name=Cla value=\{144f*cscale\}}
 C {lab_pin.sym} 1600 -110 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1600 -50 0 0 {name=l42 lab=vss}
-T {Cla: delay capacitor: 20f sets the frequency per band current (4.5 GHz near 310 uA a stage); device capacitance alone would need under 60 uA} 1620 -45 0 0 0.15 0.15 {}
+T {Cla: delay capacitor: 144 fF, six times the first ring's 24 fF with the devices, sets the frequency per band current: 4.5 GHz in band 7 at 0.432 V at ss and in band 2 at 0.504 V at ff (vco bench)} 1620 -45 0 0 0.15 0.15 {}
 C {cap.sym} 1600 80 0 0 {name=Clb value=\{144f*cscale\}}
 C {lab_pin.sym} 1600 50 0 0 {name=l43 lab=outn}
 C {lab_pin.sym} 1600 110 0 0 {name=l44 lab=vss}
