@@ -78,6 +78,18 @@ source under the pair plus the clamp at 0.665 V.
    current (about 310 µA a stage at 4.5 GHz), mirrored at 1:2 from the V-to-I's diodes. Its
    devices now give 3.2 ps at tt (3.83 ps for the whole loop) in the sign-off run's model bench.
 
+9. **Junction areas on every device, and the ring at six times its size.** Every device carries
+   asej, adej from nfin × 7 nm × 34 nm and psej, pdej from nfin × 82 nm. The capacitance at the
+   head's drain `t` then reaches the rising output through the skewed load and makes the frequency
+   fall with temperature, which made the nominal ss and ff corners the ends of the range; and the
+   ring's impulse sensitivity doubled, against the jitter row. The ring's every device and delay
+   capacitor are now six times the sizes above (head 2304, inputs 384, tail 768, clamp 96,
+   cross-coupled pair 144 fins, 144 fF), except the skewed loads at 384 fins, which cuts `t`'s
+   diffusion; each head mirrors the 768-fin vbp diode at 3:1. The V-to-I's reference diode is at 6
+   fins, under its zero-temperature-coefficient density, with Rref 197 kΩ and the fixed legs' fins
+   tripled (69, 16, 20, 24, 30, 36, 45, 54), so the band current rises with temperature. The results
+   below are of this ring.
+
 ## First-cut findings that shaped it (scratch decks, tt unless stated)
 
 | first cut | what the ring did | cause |
@@ -90,31 +102,34 @@ source under the pair plus the clamp at 0.665 V.
 
 ## Results (vco bench, schematic)
 
-`signoff sim signoff/klockring.toml vco --corner C`, with `--at temp=-40` for the slow-and-cold
-crossing and `--at temp=125 --at vdd=0.665` for the fast-and-hot one, the redesigned V-to-I:
+`signoff sim signoff/klockring.toml vco --corner C`, which also runs the slow-and-cold crossing
+(`temp=-40`) and the fast-and-hot one (`temp=125`, `vdd=0.665`) at the corner's models; commit
+3f30b08, every device with its junction areas, the ring at six times its first size:
 
-| figure | tt | ss -40 C | ff 125 C 0.665 V |
-|---|---|---|---|
-| fmin_ghz (band 0, window bottom) | 1.740 | 1.167 | 2.470 |
-| fmax_ghz (band 7, window top) | 6.360 | 4.632 | 7.984 |
-| overlap_pct (worst, window) | 6.90 | 7.36 | 5.64 |
-| span_overlap_pct (worst, V1..V2) | 2.39 | 2.58 | 1.71 |
-| kvco_linearity_pct (worst band) | 6.36 | 11.65 | 6.54 |
-| band holding 4.5 GHz | 6 | 7 | 4 |
-| Kvco at 4.5 GHz (GHz/V) | 5.63 | 6.06 | 4.91 |
-| Kvco/f at 4.5 GHz (/V) | 1.250 | 1.347 | 1.092 |
-| ring + V-to-I current at 4.5 GHz (µA) | 1456 | 1509 | 1154 |
-| ring + V-to-I power at 4.5 GHz (mW) | 1.019 | 1.004 | 0.767 |
-| smallest differential amplitude (V) | 0.359 | 0.371 | 0.313 |
-| cm_start_failures | 0 | 0 | 0 |
-| Kvco/f, V1..V2 secant over f at Vmid, bands 0..7 (/V) | 1.12 to 1.23 | 1.25 to 1.41 | 1.04 to 1.16 |
+| figure | tt | ss | ff | ss -40 C | ff 125 C 0.665 V |
+|---|---|---|---|---|---|
+| fmin_ghz (band 0, window bottom) | 1.789 | 1.387 | 2.835 | 1.183 | 2.545 |
+| band 0 at V1 (GHz) | 1.841 | 1.419 | 2.923 | 1.217 | 2.603 |
+| band 7 at V2 (GHz) | 6.512 | 4.774 | 9.352 | 4.713 | 8.024 |
+| fmax_ghz (band 7, window top) | 6.632 | 4.849 | 9.523 | 4.813 | 8.144 |
+| overlap_pct (worst, window) | 9.22 | 6.47 | 9.32 | 10.70 | 6.17 |
+| span_overlap_pct (worst, V1..V2) | 4.12 | 2.10 | 4.41 | 4.99 | 2.10 |
+| kvco_linearity_pct (worst band) | 13.14 | 12.05 | 12.86 | 8.54 | 12.90 |
+| band holding 4.5 GHz | 5 | 7 | 2 | 7 | 3 |
+| Kvco at 4.5 GHz (GHz/V) | 5.44 | 4.60 | 4.51 | 5.49 | 4.61 |
+| Kvco/f at 4.5 GHz (/V) | 1.209 | 1.022 | 1.002 | 1.221 | 1.024 |
+| ring + V-to-I current at 4.5 GHz (µA) | 7513 | 8109 | 5781 | 7513 | 6431 |
+| ring + V-to-I power at 4.5 GHz (mW) | 5.26 | 5.39 | 4.25 | 5.00 | 4.28 |
+| smallest differential amplitude (V) | 0.334 | 0.322 | 0.328 | 0.348 | 0.297 |
+| cm_start_failures | 0 | 0 | 0 | 0 | 0 |
+| Kvco/f, V1..V2 secant over f at Vmid, bands 0..7 (/V) | 1.18 to 1.29 | 1.04 to 1.21 | 1.08 to 1.20 | 1.31 to 1.47 | 1.00 to 1.14 |
 
-The linearity row is missed: at tt by 0.36 % and at ff 125 °C 0.665 V by 0.54 % (the local gain at
-V2 falls about 6 % under the secant as the tuning NMOS nears triode at the window top), at
-ss −40 °C by 5.7 % (the gain at V1 is 8 to 12 % under it: at the cold slow corner both the tuning
-NMOS and the PMOS compensator are near threshold at the window bottom). The corners pull in
-opposite directions; moving the ladder's V1 up, or a tuning device whose threshold tracks the
-window, is the open choice.
+Wall times: 357 s at tt, 548 s at ss, 321 s at ff, each with its two crossings. Every range,
+overlap and start-up row is met at the three corners and at both crossings. The linearity row is
+missed everywhere, worst in band 7 at the window top (13.1 % at tt; 3.6 to 7.4 % in bands 0 to 5
+at tt, -40 C): the local gain at V2 falls under the secant as band 7's head current nears its
+headroom. The tt run's own crossings: 6.817 GHz at tt, -40 C and 1.884 GHz at tt, 125 C, 0.665 V.
+The ff run's `temp=-40` column is its corner itself.
 
 ## What the skew still buys at 0.7 V
 
