@@ -50,7 +50,7 @@ T {Ns0: switch 0: 1 fin, scaled with the branch, so every branch loses the same 
 C {res.sym} 1500 100 0 0 {name=Rb0 value=\{1800k*rscale\}}
 C {lab_pin.sym} 1500 70 0 0 {name=l21 lab=d0}
 C {lab_pin.sym} 1500 130 0 0 {name=l22 lab=vr}
-T {Rb0: branch 0: one unit; 64 units with Rref give the V-to-I its former 14k reference current at tt} 1520 135 0 0 0.15 0.15 {}
+T {Rb0: branch 0: one unit, 1800k, scaled by Rref's 197/125 so the trim's step and range in percent of the reference current stay as before; 64 units are 7/8 of the preset conductance} 1520 135 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1800 100 0 0 {name=Ng1a l=20n nfin=1}
 C {lab_pin.sym} 1820 70 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1820 130 0 0 {name=l24 lab=g1}
