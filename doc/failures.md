@@ -493,16 +493,16 @@ cycle. The swaps that broke the whole loop are below.
   Cause: Newton's start, not the circuit (the V-to-I is identical in both decks). Fix: the second
   deck starts from the first deck's V-to-I nodes by `.nodeset`, with gmin stepping from there.
 
-## Junction areas (held back)
+## Junction areas
 
 Junction areas and perimeters from each device's fins (7 nm fin by 34 nm of diffusion, the ASAP7
 PDK Design Rule Manual, sections 3.3 and 3.4) were put on both device symbols and on the divider's
-hand-written devices (commits 6899ad8 and 9ae817f), and every bench below was run on them. They are
-held back from the design: with them the ring misses the locked range rows at ss and at ff (below),
-so the landed schematics still carry no junction areas and run without junction capacitance. Each
-ring output would carry 248 fins of diffusion, the head's drain `t` 640 (head 384, skewed loads
-128 + 128) and the tail's drain `s` 256 (tail 128, inputs 64 + 64). The figures below are from
-those trees, named by commit; none of them describes the landed design.
+hand-written devices (commits 6899ad8 and 9ae817f), and every bench below was run on them. With them
+the ring first missed the locked range rows at ss and at ff and the jitter row at tt, so they were
+held back for a time. Each ring output of the first ring carried 248 fins of diffusion, the head's
+drain `t` 640 (head 384, skewed loads 128 + 128) and the tail's drain `s` 256 (tail 128, inputs
+64 + 64). The figures in the failures below are from those trees, named by commit; the fix is the
+last item.
 
 - **The ring ran faster, not slower, with junction capacitance.** The vco bench at tt (schematic,
   20 fF delay capacitors) moved band 0's bottom from 1.736 to 2.305 GHz and band 7's top from 6.398
@@ -592,6 +592,22 @@ those trees, named by commit; none of them describes the landed design.
   amplitude is 0.288 V there). Not fixed: the row `vco_cm_start` is judged at the nominal corners,
   where it is met, and the start itself is sound.
 
+- **Fix: narrower skewed loads and a reference current that rises with temperature** (commit
+  3f30b08, junction areas on every device, the ring at six times its first size). The skewed loads
+  at 384 fins, half the six-fold 768, cut `t`'s diffusion; the V-to-I's reference diode at 6 fins
+  with Rref 197 kOhm sits under its zero-temperature-coefficient density, with the fixed legs' fins
+  tripled and the trim's resistors scaled by the same 197/125, so the band current rises with
+  temperature against the ring. The vco bench (schematic) then met every range, overlap and
+  start-up row at the three corners and both crossings: band 7 at the window's top 4.849 GHz at ss
+  (4.774 at V2) and 4.813 GHz at ss, -40 C; band 0 at the bottom 2.835 GHz at ff (2.923 at V1) and
+  2.545 GHz at ff, 125 C, 0.665 V; 1.789 and 6.632 GHz at tt; worst overlap 6.17 % (ff, 125 C,
+  0.665 V), worst V1..V2 overlap 2.10 %; smallest swing 0.297 V (ff, 125 C, 0.665 V) with no
+  start-up failure. The model bench (model estimate) gave jitter 2.93 ps at tt and 2.11 ps at ss
+  against the 5 ps row and the 3.5 ps stretch row, bandwidth 10.73 and 9.27 MHz, phase margin 57.8
+  and 57.7 degrees, every window-end, ramp and centring row met. Ring and V-to-I take 5.26 mW at
+  4.5 GHz at tt (5.39 at ss, 4.25 at ff; vco bench). Not run on this commit: the model bench at ff,
+  the drift, centre and power benches; the linearity row stays missed (13.1 % at tt, 12.1 % at ss,
+  12.9 % at ff, worst in band 7 at V2).
 - **The divider's own devices carried no junction areas.** The range extension and the fb buffer
   (12 devices) are written by hand in the divider's SPICE level, which the symbols' areas do not
   reach, and the netlist test reads only the cells that xschem netlists. Fix: the same areas and
