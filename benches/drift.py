@@ -555,10 +555,19 @@ def ring_point(cond, band, code, vctrl, ic, guess, folder, name):
     return measure.frequency(data["time"], data["v(o2p)"] - data["v(o2n)"], 0.0, t_from=vco.SETTLE, min_cycles=CYCLES)
 
 
+def reachable(cond, currents):
+    """CURRENTS held inside what the bands reach over their sweeps at code 64, repeats dropped."""
+    sweeps = [cond.sweeps[(b, design.TRIM_PRESET)][1] for b in range(design.BANDS)]
+    low, high = min(float(np.min(np.abs(i))) for i in sweeps), max(float(np.max(np.abs(i))) for i in sweeps)
+    kept = [min(max(cur, low), high) for cur in currents]
+    return list(dict.fromkeys(kept))
+
+
 def map_points(pool, cond, currents, guess_hz, tag):
-    """Transient points of COND's ring map at CURRENTS (code 64), added to cond.points."""
+    """Transient points of COND's ring map at CURRENTS (code 64; each held inside the bands' reach),
+    added to cond.points."""
     jobs = []
-    for k, cur in enumerate(currents):
+    for k, cur in enumerate(reachable(cond, currents)):
         band, v = cond.place(cur)
         name = f"ring_{tag}{len(cond.points) + k}"
         jobs.append((band, v, cond.current(band, v),

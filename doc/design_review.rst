@@ -8,7 +8,8 @@ the "Review of the first loop" (L1 to L5 and the smaller items), the review of t
 V-to-I and loop plan (V-rows), the "Review of the built specification" (D-rows) and the "Review of
 the modes plan" (F-rows) where this design answers them, and the two readings of the centring
 path's plan before it was built (C1 to C6 on its first, analog form, which was dropped; C7 to C13
-on the digital form that was built). Severity is *binding* where a locked row of the specification fails,
+on the digital form that was built), and the reading of the oscillator's change for junction
+areas before it was built (J1 to J8). Severity is *binding* where a locked row of the specification fails,
 *budget* where a budget of the plan fails with the row still met, and *minor* otherwise. A row
 means a row of ``signoff/klockring.toml`` or of the locked limits, judged by ``signoff run`` at
 every corner unless it says otherwise. States are those of the last whole sign-off run named in the
@@ -216,35 +217,41 @@ README; a figure from a one-off run names that run.
    * - D2
      - No device carried junction areas, so every bench ran without junction capacitance.
      - binding
-     - Not fixed. With the areas (``asej``, ``adej``, ``psej``, ``pdej`` from ``nfin`` in both
-       symbols, 7 nm by 34 nm of diffusion a fin, the kit's design rule manual, sections 3.3 and 3.4)
-       the ring ran faster, not slower: the capacitance at the head's drain reaches the rising output
-       through the skewed load. Its temperature coefficient turned negative, and ``range_high`` at ss
-       and ``range_low`` at ff missed on every ring tried, so the areas are held back (design
-       failures, "Junction areas (held back)").
-     - Pending item ``junction-areas``; the vco, model, divider, pump, buffer and power runs on the
-       held-back trees named in the design failures.
+     - ``asej``, ``adej``, ``psej`` and ``pdej`` from ``nfin`` in both symbols (7 nm by 34 nm of
+       diffusion a fin and its 82 nm perimeter, the kit's design rule manual, sections 3.3 and 3.4),
+       on the divider's hand-written devices and on every device a bench writes. The ring ran faster,
+       not slower: the capacitance at the head's drain reaches the rising output through the skewed
+       load, and the ring's temperature coefficient turned negative, so ``range_high`` at ss and
+       ``range_low`` at ff missed. Fix: skewed loads at half the scaled ring's ratio (384 fins), and a
+       band current that rises with temperature (the reference diode at 6 fins, under the density
+       where its Vgs holds with temperature, the fixed legs' fins to match); the PFD's reset delay
+       shortened to stay within 40 to 80 ps; fb_clk's constraint at the faster clamped maximum
+       (design failures, "Junction areas").
+     - ``tests/test_netlists.py`` (every netlisted and bench-written device carries the four
+       parameters); range, overlap and crossing rows (vco bench, every corner); every bench re-run
+       in the sign-off run named in the README.
    * - D6
      - The ring's noise is about 14 dB from the ring-oscillator bound; the stretch jitter (3.5 ps) is
        missed at tt and ff (3.82 ps at tt).
      - budget
-     - Not fixed on the landed design. With junction areas the ring's impulse sensitivity doubles,
-       so the ring's size waits for them: at six times its first size it gave 2.81 ps at tt (model
-       bench, commit 156485b, held back with the areas). The model bench now prints the ring's
-       figure of merit beside the ring-oscillator bound.
-     - Stretch row ``jitter_stretch`` (printed, gates nothing); model bench figures
-       ``ring_fom_dbc_hz`` and ``ring_fom_bound_dbc_hz``; ``tests/test_model_bench.py``
-       (the figure of merit's known answer and garbled inputs).
+     - The ring at six times its first size (every stage device and the delay capacitors; each head
+       mirrors the V-to-I's diode at 3:1), sized with the junction areas in place, for about 5.3 mW
+       of ring and V-to-I at 4.5 GHz. The model bench prints the ring's figure of merit beside the
+       ring-oscillator bound.
+     - Row ``jitter_stretch`` (model, every corner); model bench figures ``ring_fom_dbc_hz`` and
+       ``ring_fom_bound_dbc_hz``; ``tests/test_model_bench.py`` (the figure of merit's known answer
+       and garbled inputs).
    * - D8
      - Stale device notes (``vtoi.sch``, ``Nca``, ``Np3a``, the port record's 1.02 mW); the D2S's two
        ring outputs without their 4x wire load; the gain-linearity miss costs bandwidth and margin at
        the window's ends, which no row showed.
      - minor
-     - Notes in ``vtoi.sch``, ``Nca`` and ``Np3a`` brought up to date. Bandwidth and margin with the
-       lock at V1 and at V2 are project rows of the model bench. Not done: the port record's power
-       table, and the 4x wire load on ``o3p`` and ``o3n`` (it went with the held-back ring).
+     - Notes in ``vtoi.sch``, ``ring_stage.sch`` and ``Np3a`` brought up to date with the runs of the
+       junction-area design; the port record's results table from the vco bench on it (ring and
+       V-to-I 5.26 mW at tt); ``o3p`` and ``o3n`` carry 4 ``cwire`` each as nets between blocks.
+       Bandwidth and margin with the lock at V1 and at V2 are project rows of the model bench.
      - Model rows ``bandwidth_window_low``, ``bandwidth_window_high``, ``phase_margin_window_low``,
-       ``phase_margin_window_high``.
+       ``phase_margin_window_high``; the vco and buffer benches on ``analog/ring.spice``.
    * - F1
      - A replica-referenced bias has a stable zero-current state and needs 0.8 to 0.95 V.
      - binding
@@ -343,3 +350,62 @@ README; a figure from a one-off run names that run.
        pushing record, and prints bandwidth and margin at V1 and V2.
      - Model rows ``bandwidth_window_low``, ``bandwidth_window_high``, ``phase_margin_window_low``,
        ``phase_margin_window_high``, ``ramp_lock_losses``.
+   * - J1
+     - Oscillator change for junction areas: the reference (vdd - Vgs)/Rref rises 16 to 18 % from
+       0.665 to 0.735 V, which at a fixed control voltage moves band 0 about 17 %, against about 6 %
+       that the window leaves above its lower edge.
+     - binding
+     - The plan that was read left out the centring path, which trims the same reference until
+       ``vctrl`` is back in its window; the drift rows are judged with it settled. Its range at ff with
+       the supply moved to 0.665 V is the open item ``trim-range``.
+     - Locked rows ``drift_supply`` and ``drift_temperature`` (drift bench, every corner).
+   * - J2
+     - The shared band current (reference, legs, vbp diode) is unfiltered; its noise, with a
+       frequency gain near 1 per fraction of current, would give 11 to 16 ps (estimate from one leg's
+       ``.noise``).
+     - binding
+     - The fixed legs' gate is filtered at 8 kHz (``Rf``, ``Cf``); the V-to-I's whole noise at the
+       ring's heads, from ``.noise`` of the V-to-I and its bias chain, enters the model: 1.86 ps at tt
+       and 1.57 ps at ss of 2.93 and 2.11 ps in all (model bench, commit 3f30b08, schematic).
+     - Rows ``jitter`` and ``jitter_stretch`` (model, every corner), which carry the V-to-I's term.
+   * - J3
+     - With a band current that rises with temperature, band 0's bottom may exceed 3.0 GHz at ff,
+       0.735 V, 125 C (about 3.14 GHz, an estimate), a case outside the table.
+     - minor
+     - Not a row: the range rows are judged at the three corners and the two crossings the
+       specification names (ff at 125 C is taken at 0.665 V, where band 0 starts at 2.545 GHz). Not run.
+     - None; written here as a case not simulated.
+   * - J4
+     - The plan's current chain (about 108 uA in band 7's fixed leg, 13 times that in the ring) did
+       not add up to the 8.7 mA quoted, so the band and tuning split was not stated.
+     - budget
+     - The figures are the vco bench's measured currents, not a hand chain; the band steps and
+       overlaps are measured at every corner.
+     - Rows ``band_overlap``, ``vco_span_overlap`` and their crossings (vco bench).
+   * - J5
+     - The old reference diode was not at its zero-temperature-coefficient density (that is near
+       6 uA a fin at L 80 nm), so the change adds about 4.5 points of temperature slope, not all of it.
+     - minor
+     - Accepted; the notes in ``vtoi.sch`` state the density as under the zero-coefficient point, and
+       the range rows judge the result, not the argument.
+     - Range rows at ss and ff (vco bench).
+   * - J6
+     - The plan's ss and ff figures came from a reference resistor of 192 kOhm, not the 197 kOhm
+       built.
+     - minor
+     - The vco bench re-ran on the built values at tt, ss and ff with their crossings (commit
+       3f30b08).
+     - Range and overlap rows (vco bench, every corner).
+   * - J7
+     - Band search steps through bands up to 9.6 GHz at ff; a divider that cannot toggle there reads a
+       low count.
+     - budget
+     - The divider bench clocks every ratio at 1.1 times the ring's clamped maximum that it measures
+       at the corner, never under 9.5 GHz; fb_clk's constraint takes that maximum.
+     - Row ``divider_ratios`` (divider bench, every corner); the flow's setup slack on fb_clk.
+   * - J8
+     - The power claim rests on no tt run; the other blocks have no budget beside the ring.
+     - minor
+     - The power bench measures the whole IP in lock at 4.5 GHz at tt, block by block; the README
+       gives it.
+     - Locked power rows (power bench, tt).

@@ -255,3 +255,16 @@ def test_sweep_thresholds_known_answer_and_refusals():
         drift.sweep_thresholds(volts, lo, hi, 0.70)
     with pytest.raises(MeasurementError):
         drift.sweep_thresholds(volts, np.zeros_like(volts), lo, 0.70)
+
+
+class _Swept:
+    def __init__(self, tops):
+        self.sweeps = {(b, drift.design.TRIM_PRESET): (np.array([0.3, 0.5]), np.array([top / 2, top]), 0.4)
+                       for b, top in enumerate(tops)}
+
+
+def test_map_currents_held_inside_the_bands_reach():
+    cond = _Swept([100e-6 * 1.2 ** b for b in range(drift.design.BANDS)])
+    top = 100e-6 * 1.2 ** (drift.design.BANDS - 1)
+    assert drift.reachable(cond, [10e-6, 80e-6, 2 * top]) == [50e-6, 80e-6, top]
+    assert drift.reachable(cond, [3 * top, 2 * top]) == [top]

@@ -614,6 +614,18 @@ last item.
   4.5 GHz at tt (5.39 at ss, 4.25 at ff; vco bench). Not run on this commit: the model bench at ff,
   the drift, centre and power benches; the linearity row stays missed (13.1 % at tt, 12.1 % at ss,
   12.9 % at ff, worst in band 7 at V2).
+- **Narrower skewed loads starved the head at ss.** On the six-fold ring, loads of 256 or 192 fins
+  lost band 7's current at ss: the head's drain `t` rose to 0.556 V against the 0.665 V supply
+  (one-off tuning decks on the vco bench's deck builders, schematic). Cause: the head's
+  source-drain headroom at band 7. Fix: 384 fins, the narrowest that keeps it.
+- **A lower-density reference collapsed the tuning range at ss.** With the reference diode and the
+  fixed legs at three and four times their fins but the leg switches unchanged, the worst overlap
+  at ss fell to 2.3 % (same decks). Cause: the switches' drop, shared with the tuning legs,
+  degenerated the legs and cut each band's tuning. Fix: every leg switch at twice its leg's fins.
+- **A rising reference cut the overlap at the hot corners.** With the diode at four times its fins
+  the worst overlap at ss was 4.92 % (same decks). Cause: at 125 C the fixed legs carry more of the
+  band current, so the tuning legs' share, and each band's span, shrink. Fix: three times (6 fins),
+  with the two lowest steps made larger to lower band 0 at ff.
 - **The divider's own devices carried no junction areas.** The range extension and the fb buffer
   (12 devices) are written by hand in the divider's SPICE level, which the symbols' areas do not
   reach, and the netlist test reads only the cells that xschem netlists. Fix: the same areas and

@@ -28,11 +28,11 @@ registers, so after the tree it is referred to a register near that mean.
 | clock | period | high time | source of the figure |
 |---|---|---|---|
 | `ref_clk` | 4000 ps | 2000 ps | the 250 MHz reference |
-| `fb_clk` | 839 ps | 210 ps | the ring's clamped maximum of 9.53 GHz (vco bench's ff deck of band 7 with `vctrl` at the rail, 0.735 V, -40 °C, a one-off run of commit 9905024, schematic) over N = 8, the smallest ratio the register block accepts, rounded down |
+| `fb_clk` | 740 ps | 185 ps | the ring's clamped maximum of 10.803 GHz with the junction areas (divider bench at ff, band 7 with `vctrl` at the rail, 0.735 V, -40 °C, commit c39a189, schematic, on the ring before its skewed loads were halved) over N = 8, the smallest ratio the register block accepts, rounded down |
 
 The fb high time is that of the divider. fb is the second cell's modulus output, which stays high
-for two input cycles at N = 8. The divider bench at ff (commit 9905024, schematic, 9.5 GHz input)
-gave 212.3 ps for it, 2.02 input cycles, and at 9.53 GHz that is 212 ps, rounded down to 210 ps.
+for two input cycles at N = 8. The divider bench at ff (commit c39a189, schematic, 11.884 GHz
+input) gave 171.9 ps for it, and at 10.803 GHz that is 188.8 ps, rounded down to 185 ps.
 In the same run the output stays high for two input cycles at every even ratio and three at every
 odd one, so no ratio gives a shorter pulse than N = 8 at the top frequency.
 
@@ -46,7 +46,7 @@ odd one, so no ratio gives a shorter pulse than N = 8 at the top frequency.
 
 Two crossings carry a bound with `set_max_delay -ignore_clock_latency` and lose their hold check.
 The Gray count goes from every fb_clk register into the reference domain's first synchronizer stage
-within one fb period (839 ps). Synthesis merges the Gray count's top bit with the binary count's,
+within one fb period (740 ps). Synthesis merges the Gray count's top bit with the binary count's,
 so the bound starts at the clock rather than at named registers. The reset's release reaches fb's
 reset synchronizer within the SoC's 1600 ps plus one fb period, since a bound from an input port
 includes its input delay.
@@ -57,6 +57,10 @@ Layout: routed, from the stock flow. All figures come from the flow bench (`benc
 by `signoff sim signoff/klockring.toml flow` on commit 1d5d4d6, two cores. The bench builds from
 an empty `build/flow`, then times the final database with its extracted parasitics in one
 OpenROAD session per corner, with the constraints read after the tree as in the flow.
+
+At fb_clk's period of 740 ps the flow bench on commit 9dc21de gave a worst setup slack of 0.326 ns
+(fb_clk's counter), a worst hold slack of 0.020 ns and no routing violation. The tables below are
+from the run at 839 ps.
 
 | figure | slow | fast |
 |---|---|---|
@@ -92,4 +96,4 @@ KLayout DRC deck on the GDS (the count above is the detailed router's), LVS (the
 fails as installed), a typical-corner timing, a gate-level simulation of the routed netlist, and
 power or IR-drop analysis. OpenSTA leaves fb_clk out of its pulse-width report, because an exception
 starts from that clock. The flip-flops' widest requirement in the same report is 47 ps at slow
-(on `ref_clk`), against fb's 210 ps high time, but fb_clk's own pins were not checked.
+(on `ref_clk`), against fb's high time (210 ps then, 185 ps now), but fb_clk's own pins were not checked.
