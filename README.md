@@ -23,122 +23,127 @@ Nothing analog is drawn.
 
 ## Results
 
-From `signoff run signoff/klockring.toml`, as `.ci/run` ran it in a fresh clone of commit 096c04e
-(`build/signoff/klockring/spec/table.md`). Transistor rows are schematic simulations in ngspice on
-ASAP7, (model) rows come from the phase-domain model fed by that corner's block simulations, the
-logic rows from RTL in Icarus, and the three flow rows from the logic's routed layout. "Worst" is
-the worst corner's figure; "Least" and "Greatest" span the corners run.
+From `signoff run signoff/klockring.toml`, as `.ci/run` ran it in a fresh clone of commit 9524b73
+with an empty HOME (`build/signoff/klockring/spec/table.md`). Transistor rows are schematic
+simulations in ngspice on ASAP7 with every device's junction areas, (model) rows come from the
+phase-domain model fed by that corner's block simulations, the logic rows from RTL in Icarus, and
+the flow rows from the logic's routed layout. "Worst" is the worst corner's figure; "Least" and
+"Greatest" span the corners run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency of the lowest band, over the control window that the pump holds (transistor bench) | at most 3 | 2.3755 | GHz | ff | 1.4366 | 2.3755 | met on the schematic |
-| highest frequency of the highest band, over the control window that the pump holds (transistor bench) | at least 4.5 | 5.0295 | GHz | ss | 5.0295 | 8.5342 | met on the schematic |
-| each pair of adjacent bands: top of the lower less bottom of the upper, over the bottom of the upper (transistor bench) | at least 5 | 6.519 | % | ff | 6.519 | 6.9451 | met on the schematic |
-| closed-loop bandwidth after gain calibration, every ratio 12 to 18 (model) | at least 7, at most 13 | 10.643 | MHz | ff | 9.4507 | 10.643 | met on the schematic |
-| phase margin after gain calibration, every ratio 12 to 18 (model) | at least 55 | 57.356 | deg | ff | 57.356 | 58.399 | met on the schematic |
-| integrated rms jitter, 10 kHz to 100 MHz, at 4.5 GHz; an estimate from simulated sensitivities and device noise (model) | at most 5 | 3.8194 | ps | tt | 3.5914 | 3.8194 | met on the schematic |
-| stretch: integrated rms jitter, 10 kHz to 100 MHz, at 4.5 GHz (model estimate) | at most 3.5 | 3.8194 | ps | tt | 3.5914 | 3.8194 | missed on the schematic (stretch) |
+| lowest frequency of the lowest band, over the control window that the pump holds (transistor bench) | at most 3 | 2.8347 | GHz | ff | 1.3866 | 2.8347 | met on the schematic |
+| highest frequency of the highest band, over the control window that the pump holds (transistor bench) | at least 4.5 | 4.8489 | GHz | ss | 4.8489 | 9.5229 | met on the schematic |
+| each pair of adjacent bands: top of the lower less bottom of the upper, over the bottom of the upper (transistor bench) | at least 5 | 6.4688 | % | ss | 6.4688 | 9.3183 | met on the schematic |
+| closed-loop bandwidth after gain calibration, every ratio 12 to 18 (model) | at least 7, at most 13 | 10.745 | MHz | tt | 9.2707 | 10.745 | met on the schematic |
+| phase margin after gain calibration, every ratio 12 to 18 (model) | at least 55 | 57.239 | deg | ff | 57.239 | 58.278 | met on the schematic |
+| integrated rms jitter, 10 kHz to 100 MHz, at 4.5 GHz; an estimate from simulated sensitivities and device noise (model) | at most 5 | 4.0413 | ps | ff | 2.1395 | 4.0413 | met on the schematic |
+| stretch: integrated rms jitter, 10 kHz to 100 MHz, at 4.5 GHz (model estimate) | at most 3.5 | 4.0413 | ps | ff | 2.1395 | 4.0413 | missed on the schematic (stretch) |
 | from the end of calibration to lock, every ratio 12 to 18 (model) | at most 3 | 1.024 | us | tt | 1.024 | 1.024 | met on the schematic |
-| reference spur from the PFD and pump in lock, with the oscillator's gain (transistor bench) | at most -35 | -46.872 | dBc | ff | -51.547 | -46.872 | met on the schematic |
-| output duty cycle at 4.5 GHz, every sample of the fixed-seed mismatch run (buffer bench) | at least 45, at most 55 | 48.973 | % | ss | 48.973 | 50.542 | met on the schematic |
+| reference spur from the PFD and pump in lock, with the oscillator's gain (transistor bench) | at most -35 | -48.727 | dBc | ff | -54.483 | -48.727 | met on the schematic |
+| output duty cycle at 4.5 GHz, every sample of the fixed-seed mismatch run (buffer bench) | at least 45, at most 55 | 48.687 | % | ss | 48.687 | 50.47 | met on the schematic |
 | mismatch samples in the duty-cycle run, threshold offsets drawn from the stated sigma | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
-| the whole IP locked at 4.5 GHz (schematic) | at most 13 | 1.6647 | mW | tt | 1.6647 | 1.6647 | met on the schematic |
-| stretch: the whole IP locked at 4.5 GHz (schematic) | at most 9 | 1.6647 | mW | tt | 1.6647 | 1.6647 | met on the schematic (stretch) |
-| phase wander over the last ten reference cycles, after settling from a preset phase error (transistor loop run) | at most 10 | 0.00083529 |  | tt | 0.00083529 | 0.00083529 | met on the schematic |
-| phase wander over the last ten reference cycles, after settling from a preset phase error (transistor loop run) | at most 10 | 0.017318 |  | ff | 0.00083529 | 0.017318 | met on the schematic |
-| magnitude of the mean offset between reference and divided clock in lock, untrimmed (transistor loop run) | at most 100 | 1.3206 | ps | tt | 0.35899 | 1.3206 | met on the schematic |
-| largest difference between the model's and the transistors' responses to a phase step, in % of the step | at most 20 | 2.2691 | % | ss | 1.3201 | 2.2691 | met on the schematic |
+| the whole IP locked at 4.5 GHz (schematic) | at most 13 | 5.5089 | mW | tt | 5.5089 | 5.5089 | met on the schematic |
+| stretch: the whole IP locked at 4.5 GHz (schematic) | at most 9 | 5.5089 | mW | tt | 5.5089 | 5.5089 | met on the schematic (stretch) |
+| phase wander over the last ten reference cycles, after settling from a preset phase error (transistor loop run) | at most 10 | 0.06891 | ps | tt | 0.06891 | 0.06891 | met on the schematic |
+| phase wander over the last ten reference cycles, after settling from a preset phase error (transistor loop run) | at most 10 | 0.06891 | ps | tt | 0.021952 | 0.06891 | met on the schematic |
+| magnitude of the mean offset between reference and divided clock in lock, untrimmed (transistor loop run) | at most 100 | 3.7505 | ps | ss | 0.55152 | 3.7505 | met on the schematic |
+| largest difference between the model's and the transistors' responses to a phase step, in % of the step | at most 20 | 2.8618 | % | ff | 1.9227 | 2.8618 | met on the schematic |
 | failed checks of the self-checking logic bench, closed around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | band search flags a target outside every band as failed | at least 1 | 1 |  | tt | 1 | 1 | met |
 | gain calibration flags a case that it cannot meet | at least 1 | 1 |  | tt | 1 | 1 | met |
 | outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.4274 | ns | tt | 0.4274 | 0.4274 | met |
-| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.0233 | ns | tt | 0.0233 | 0.0233 | met |
+| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.3256 | ns | tt | 0.3256 | 0.3256 | met |
+| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.0198 | ns | tt | 0.0198 | 0.0198 | met |
 | violations left after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst \|Iup - Idn\| over their mean across the control window, every pump code (transistor bench) | at most 10 | 0.91992 | % | ss | 0.052142 | 0.91992 | met on the schematic |
-| static phase error from leakage into vctrl (pump idle, preset off) over Icp at code 0, times Tref; binding at ff, 125 C, 0.665 V (transistor bench) | at most 45 | 1.4366 | ps | ss | 0.023266 | 1.4366 | met on the schematic |
-| largest movement of the pump's dummy node during and 20 ns after a 3.3 ns one-sided pulse at code 7 (transistor bench) | at most 25 | 19.215 | mV | ff | 11.654 | 19.215 | met on the schematic |
+| smallest distance of the lock voltage from the control window's nearer edge, every lock point N = 12 to 18, after the supply moves from the corner's own to either end of 0.665 to 0.735 V, band and code from calibration at the corner and any slow centring path settled (transistor bench) | at least 10 | 56.999 | mV | ff | 56.999 | 58.035 | met on the schematic |
+| smallest distance of the lock voltage from the control window's nearer edge, every lock point N = 12 to 18, after the temperature moves from the corner's own to either end of -40 to 125 C, band and code from calibration at the corner and any slow centring path settled (transistor bench) | at least 10 | 57.039 | mV | ss | 57.039 | 63.406 | met on the schematic |
+| integrated rms jitter, 10 kHz to 100 MHz, fractional mode at 4.475 GHz (N = 17, F = 0.9); an estimate from simulated sensitivities, device noise and the modulator's error through the measured PFD, pump and phase spacing (model) | at most 5 |  | ps |  |  |  | not measured |
+| worst fractional spur 10 kHz to 100 MHz from the carrier, N = 17 with F = 2^-10, 2^-6, 0.04, 0.25, 0.5, 1/3 and 0.9, with the pump's measured nonlinearity and the phase spacing of the worst mismatch seed (model) | at most -40 |  | dBc |  |  |  | not measured |
+| closed-loop bandwidth in fractional mode after gain calibration, N.F = 12.04 and 17.9 (model) | at least 7, at most 13 |  | MHz |  |  |  | not measured |
+| phase margin in fractional mode after gain calibration, N.F = 12.04 and 17.9 (model) | at least 55 |  | deg |  |  |  | not measured |
+| fractional mode (N = 17, F = 0.9): the logic's lock flag rises after its own release and stays up to the end of the settling run (modulator in Icarus; PFD, pump and filter in transistors) | at least 1 |  |  |  |  |  | not measured |
+| fb periods, in ten reference cycles in fractional mode with every block in transistors started in lock, whose length in eighths of a ring period differs from what the modulator asked for (transistor run) | at most 0 |  |  |  |  |  | not measured |
+| fall of the output spectrum's largest 100 kHz band with the spread on, against the unspread tone, at 4.5 GHz (model) | at least 15 |  | dB |  |  |  | not measured |
+| losses of lock, by the logic's rule, over two spread periods started in lock at 4.5 GHz (model) | at most 0 |  |  |  |  |  | not measured |
+| highest frequency of the highest band at ss, -40 C, 0.665 V (transistor bench) | at least 4.5 | 4.8128 | GHz | ss temp=-40 | 4.8128 | 4.8128 | met on the schematic |
+| lowest frequency of the lowest band at ff, 125 C, 0.665 V (transistor bench) | at most 3 | 2.545 | GHz | ff temp=125 vdd=0.665 | 2.545 | 2.545 | met on the schematic |
+| worst adjacent band overlap over the window at ss, -40 C, 0.665 V (transistor bench) | at least 5 | 10.699 | % | ss temp=-40 | 10.699 | 10.699 | met on the schematic |
+| worst adjacent band overlap over the window at ff, 125 C, 0.665 V (transistor bench) | at least 5 | 6.1681 | % | ff temp=125 vdd=0.665 | 6.1681 | 6.1681 | met on the schematic |
+| worst overlap of adjacent V1..V2 spans at ss, -40 C, 0.665 V (transistor bench) | at least 1 | 5.0023 | % | ss temp=-40 | 5.0023 | 5.0023 | met on the schematic |
+| worst overlap of adjacent V1..V2 spans at ff, 125 C, 0.665 V (transistor bench) | at least 1 | 2.1005 | % | ff temp=125 vdd=0.665 | 2.1005 | 2.1005 | met on the schematic |
+| worst \|Iup - Idn\| over their mean across the control window, every pump code (transistor bench) | at most 10 | 0.91993 | % | ss | 0.052145 | 0.91993 | met on the schematic |
+| static phase error from leakage into vctrl (pump idle, preset off) over Icp at code 0, times Tref; binding at ff, 125 C, 0.665 V (transistor bench) | at most 45 | 1.4364 | ps | ss | 0.023128 | 1.4364 | met on the schematic |
+| largest movement of the pump's dummy node during and 20 ns after a 3.3 ns one-sided pulse at code 7 (transistor bench) | at most 25 | 19.224 | mV | ff | 11.668 | 19.224 | met on the schematic |
 | fixed-seed samples of the pump's threshold offsets, drawn from the stated sigma (transistor bench) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
 | worst sample's \|Iup - Idn\| over their mean across the control window at the lock code, the pump at drawn threshold offsets (transistor bench) | at most 10 | 7.9592 | % | ff | 4.8252 | 7.9592 | met on the schematic |
-| static phase error that the worst sample implies: the PFD's reset pulse in lock times its mismatch, plus the leakage term (transistor bench) | at most 45 | 5.2067 | ps | ss | 3.4449 | 5.2067 | met on the schematic |
+| static phase error that the worst sample implies: the PFD's reset pulse in lock times its mismatch, plus the leakage term (transistor bench) | at most 45 | 5.1368 | ps | ss | 3.374 | 5.1368 | met on the schematic |
 | ratios 8 to 31 whose count of input cycles per output cycle differs from p: every ratio at 1.1 times the ring's clamped maximum that the bench measures at the corner (band 7, vctrl at the supply; never under 9.5 GHz), ratios 8, 9, 15, 17 and 31 at the ring's lowest frequency (1.5 GHz) (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst overlap of adjacent bands' V1..V2 spans, which band search uses, at the corner's supply (transistor bench) | at least 1 | 1.9031 | % | ff | 1.9031 | 2.4184 | met on the schematic |
-| worst band: local Kvco at V1, Vmid and V2 against the V1..V2 secant that calibration measures (transistor bench) | at most 6 | 9.7018 | % | ss | 6.716 | 9.7018 | missed on the schematic |
-| highest frequency of the highest band at ss, -40 C, 0.665 V (transistor bench) | at least 4.5 | 4.6535 | GHz | ss temp=-40 | 4.6535 | 4.6535 | met on the schematic |
-| lowest frequency of the lowest band at ff, 125 C, 0.665 V (transistor bench) | at most 3 | 2.4682 | GHz | ff temp=125 vdd=0.665 | 2.4682 | 2.4682 | met on the schematic |
-| worst adjacent band overlap over the window at ss, -40 C, 0.665 V (transistor bench) | at least 5 | 7.4219 | % | ss temp=-40 | 7.4219 | 7.4219 | met on the schematic |
-| worst adjacent band overlap over the window at ff, 125 C, 0.665 V (transistor bench) | at least 5 | 5.6766 | % | ff temp=125 vdd=0.665 | 5.6766 | 5.6766 | met on the schematic |
-| worst overlap of adjacent V1..V2 spans at ss, -40 C, 0.665 V (transistor bench) | at least 1 | 2.5944 | % | ss temp=-40 | 2.5944 | 2.5944 | met on the schematic |
-| worst overlap of adjacent V1..V2 spans at ff, 125 C, 0.665 V (transistor bench) | at least 1 | 1.7226 | % | ff temp=125 vdd=0.665 | 1.7226 | 1.7226 | met on the schematic |
+| window comparator's upper threshold (hi rises above it) less 46/70 of the corner's vdd (transistor bench) | at least -3, at most 3 | 0.234 | mV | tt | 0.078 | 0.234 | met on the schematic |
+| window comparator's lower threshold (lo rises below it) less 42/70 of the corner's vdd (transistor bench) | at least -3, at most 3 | 0.078 | mV | tt | 0.078 | 0.078 | met on the schematic |
+| worst of both thresholds less 42/70 and 46/70 of vdd, the supply at 0.665 and at 0.735 V (transistor bench) | at least -3, at most 3 | 0.234 | mV | tt | 0.078 | 0.234 | met on the schematic |
+| outputs not at the expected clean level: at V2 hi high and lo low, at V1 lo high and hi low, both low at Vmid and with en low; the corner's supply, 0.665 and 0.735 V (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| rms shift of both thresholds over 4 fixed mismatch seeds of the comparator (transistor bench) | at most 7 | 4.0734 | mV | ff | 3.9201 | 4.0734 | met on the schematic |
+| narrowest dead band, nominal and the 4 seeds, over the largest trim step as a move of vctrl (the heads' current step over its slope on vctrl, bands 0 and 7) (transistor bench) | at least 2 | 3.4813 |  | ss | 3.4813 | 4.3371 | met on the schematic |
+| codes 0 to 126 whose next code does not raise the V-to-I's reference current (the logic steps up on hi) (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| reference current's step from code 0 to 1, in % of its preset (64) value; two steps of 3.5 % fill the 38 mV dead band at 0.665 V at the least tuning gain (1.1 f/V) if f moved 0.6 of it (transistor bench) | at most 3.5 | 1.5912 | % | tt | 1.5416 | 1.5912 | met on the schematic |
+| reference current's step from code 63 to 64, in % of its preset value (transistor bench) | at most 3.5 | 1.1754 | % | ff | 1.0248 | 1.1754 | met on the schematic |
+| reference current's step from code 126 to 127, in % of its preset value (transistor bench) | at most 3.5 | 0.99507 | % | ff | 0.80346 | 0.99507 | met on the schematic |
+| reference current at code 127 over the preset's, less 1, least of the corner's own supply and temperature, 0.665 and 0.735 V, -40 and 125 C; at least the worst band's drift (19.4 %, design review D1) plus 25 % (transistor bench) | at least 24.3 | 56.892 | % | ss | 56.892 | 59.879 | met on the schematic |
+| 1 less the reference current at code 0 over the preset's, least of the same conditions (transistor bench) | at least 24.3 | 78.551 | % | ss | 78.551 | 78.841 | met on the schematic |
+| the heads' current at code 127 over the preset's, less 1, against 1.25 times the band's frequency drift at a fixed vctrl from 125 to -40 C at ss (band 0 19.4 %, band 7 7.5 %, design review D1); worst of bands 0 and 7 (transistor bench) | at least 1 | 1.7817 |  | ss | 1.7817 | 2.0276 | met on the schematic |
+| the same for code 0 against the same drifts (transistor bench) | at least 1 | 2.5017 |  | ss | 2.5017 | 2.6098 | met on the schematic |
+| worst overlap of adjacent bands' V1..V2 spans, which band search uses, at the corner's supply (transistor bench) | at least 1 | 2.0999 | % | ss | 2.0999 | 4.4179 | met on the schematic |
+| worst band: local Kvco at V1, Vmid and V2 against the V1..V2 secant that calibration measures (transistor bench) | at most 6 | 13.142 | % | tt | 12.053 | 13.142 | missed on the schematic |
 | starts of the ring (lowest and highest band) from equal outputs in each stage, alternating equal levels and the 90-degree common-mode patterns that end in no differential oscillation (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| phase error at the first comparison after the logic releases the preset (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at least 0.5 | 0.70381 | ns | ff | 0.70381 | 0.70658 | met on the schematic |
+| closed-loop bandwidth with the lock at V1 and the local Kvco there, pump code from calibration, every ratio 12 to 18 (model) | at least 7, at most 13 | 11.841 | MHz | ff | 9.5374 | 11.841 | met on the schematic |
+| closed-loop bandwidth with the lock at V2 and the local Kvco there, pump code from calibration, every ratio 12 to 18 (model) | at least 7, at most 13 | 8.7063 | MHz | ss | 8.7063 | 10.026 | met on the schematic |
+| phase margin with the lock at V1 and the local Kvco there, pump code from calibration, every ratio 12 to 18 (model) | at least 55 | 57.228 | deg | ff | 57.228 | 58.071 | met on the schematic |
+| phase margin with the lock at V2 and the local Kvco there, pump code from calibration, every ratio 12 to 18 (model) | at least 55 | 56.959 | deg | ff | 56.959 | 58.595 | met on the schematic |
+| losses of lock by the logic's rules (the tuning's reach, the trim's range end, a step's disturbance) over the supply and the temperature ramps, the trim step at each end of its estimate, every ratio 12 to 18 (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| smallest distance of the lock voltage from the control window's nearer edge over both ramps with the centring path, every ratio 12 to 18 (model) | at least 10 | 75.964 | mV | tt | 75.964 | 75.978 | met on the schematic |
+| slowest crossover of the fast loop, the lock at V1 or V2 at every ratio 12 to 18, over the trim's steps per second (model) | at least 300 | 342.36 |  | ss | 342.36 | 361.09 | met on the schematic |
+| phase error at the first comparison after the logic releases the preset (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at least 0.5 | 0.70473 | ns | ss | 0.70473 | 0.705 | met on the schematic |
 | reference cycles slipped while the loop settles from the preset (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | klockring_ctrl's lock flag rose after the logic's own release and stayed up to the end of the run (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | from the logic's release of the preset to its lock flag, held to the specification's lock time (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at most 3 | 1.024 | us | tt | 1.024 | 1.024 | met on the schematic |
 | fb cycles without exactly N clock cycles in ten reference cycles started in lock (ten-cycle run: every block in transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the first correction moves vctrl against the start error, and the error shrinks over ten cycles (ten-cycle run: every block in transistors, started in lock) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-The run ended SIGNOFF OPEN: the one failing item, the oscillator's gain linearity (a project row),
-stands in `signoff/pending` with its three attempts. The loop rows (hold, static phase error, the
-model's agreement, the logic's lock) come from the two-run form's settling run, whose oscillator and
-divider are stand-ins fitted to that corner's calibration and whose reference buffer, PFD, pump and
-filter are transistors; the ten-cycle rows come from the run with every block in transistors. The
-four planted faults (the lock detector's cleared window, the pump's unit resistor, the divider's
-swallow term, the Gray crossing's bound left out of the flow's constraints) were each caught by the
-row named for it. `doc/datasheet.md` gives every figure by corner.
+The spec checks ended OPEN: every failing item stands in `signoff/pending` (the oscillator's gain
+linearity, a project row missed after three attempts, and the fractional-N and spread-spectrum rows,
+not built yet). The drift rows hold with 57 to 63 mV against 10 mV at every corner (drift bench,
+schematic). `doc/datasheet.md` gives every figure by corner.
 
 Jitter is an estimate from simulated sensitivities and device noise, through the model (model
-bench): 3.82 ps at tt, 3.59 ps at ss and 3.65 ps at ff. At tt the ring's devices give 3.23 ps, the
-V-to-I and its bias chain 1.84 ps, the filter resistor 0.81 ps, the pump 0.27 ps, the reference
-(stated -150 dBc/Hz floor) 0.10 ps and the divider (an estimate from its output stage's noise)
-0.04 ps. The 3.5 ps stretch row is missed by the ring's own devices. `doc/plots/phase_noise.png`
-shows the sources at tt, the worst corner. The model's filter is the one the model bench fits to
-the filter's impedance at each corner: R, C1 and C2 of 3.60 kOhm, 30.0 pF and 1.90 pF at tt.
+bench): 3.07 ps at tt, 2.14 ps at ss and 4.04 ps at ff. At tt the ring's devices give 2.09 ps, the
+V-to-I and its bias chain 2.08 ps, the filter resistor 0.79 ps, the pump 0.26 ps, the reference
+(stated -150 dBc/Hz floor) 0.10 ps and the divider 0.04 ps. At ff the ring's devices give 3.39 ps
+(its figure of merit -145.8 dBc/Hz against -154.9 at ss), so the 3.5 ps stretch row is missed at ff
+only; it stands in `signoff/pending` as `jitter-stretch`.
 
-The loop bench (N = 18) calibrated band 6, code 2 at tt (Kvco 5.64 GHz/V, Icp 35.0 uA, lock
-0.385 V, preset V1), band 7, code 3 at ss (5.65 GHz/V, 31.7 uA, Vmid) and band 4, code 3 at ff
-(4.98 GHz/V, 47.9 uA, V1). In the settling run the logic released the preset at about 150 ns with
-the PFD's first comparison 0.70 ns off, the loop settled (within half of the 5 ps tail limit of its
-end) 396, 272 and 272 ns after the release with no slipped cycle, the slow pole fitted at 72, 106 and
-54 ns against the model's 71, 106 and 44 ns, and `lock` rose 1.024 us after the release at every
-corner. The static phase error of 1.3, 0.4 and 1.3 ps is the transistor PFD's and pump's; the
-stand-in oscillator is noiseless, so the hold figure is no jitter. In the ten cycles on transistors
-alone, started in lock with 0.18 ns of error, every fb cycle held exactly N ring cycles and the
-first correction moved `vctrl` by 1.97, 1.77 and 2.62 mV against the error. Ring and V-to-I take
-1.45 mW at 4.5 GHz at tt (vco bench); the whole IP takes 1.66 mW (power bench, each block on its
-own supply source): ring 0.86, V-to-I 0.58, pump 0.10, output buffer 0.06, D2S 0.04, divider
-0.01 mW, and the filter's ladder, PFD and reference buffer under 0.01 mW together.
-
-Wall times of that run on this machine (8 cores, `signoff run -j 15`, one ngspice thread a run):
-the whole `.ci/run` 44.8 minutes, its benches 35.7 minutes and the four faults 9.0. The loop bench
-took 29 minutes at tt and ss, started with the first benches, and 19 minutes at ff, started at 16
-minutes. The run before it (commit c592e9a, `-j 12`, the divider's high sweep at
-1 ps steps) gave the same figures in 45.8 minutes, over the 45 minutes that CI aims to stay under;
-the divider's step and `-j 15` brought it to 44.8, which leaves little room. CI stops a run at 120
-minutes.
+Power at 4.5 GHz at tt (power bench, each block on its own supply source, schematic): 5.51 mW in
+all; ring 4.73, V-to-I 0.52, pump 0.11, output buffer 0.07, D2S 0.05, divider 0.02, trim 0.01 mW,
+and the filter's ladder, PFD and reference buffer under 0.01 mW together. The ring is six times its
+first size for its own noise.
 
 ### The last CI run
 
-The table above is the sign-off run of commit 096c04e, before the centring path. The CI run of
-commit aab8b2a (`.ci/run` in a fresh clone with an empty HOME, 8 cores) ended SIGNOFF FAIL:
-the vco bench at ss ran past its 30-minute time-out under CI's load, so that corner's oscillator
-rows were not measured (they were met in a one-off `signoff sim ... vco --corner ss` of commit
-403e749: 1.468 and 5.128 GHz, overlap 6.01 %, 4.651 GHz at ss, -40 C). Every other row that ran
-was met or stands in `signoff/pending`, among them the locked drift rows (drift bench, schematic),
-the centre bench's rows and the model's ramp and window-end rows. Its spec checks took 47.6
-minutes and the whole run 60.9 minutes (the four planted faults, each caught, 13.1), over the 45 minutes that CI aims at: the centre and
-drift benches and the model's temperature points added about a fifth to the work, and under that
-load each bench ran 2.5 to 3 times slower than alone. The vco bench's time-out is now 45 minutes,
-as the model's; that change has had no CI run. The datasheet was not refilled from a failing run
-and still gives the run of commit 096c04e.
+`.ci/run` in a fresh clone of commit 9524b73, with an empty HOME and `../shared` beside it, on 8
+cores (`signoff run -j 12`, one ngspice thread a run): SIGNOFF OPEN, exit 0, in 44.8 minutes
+(2690 s) in all: the spec checks 34.8 minutes and the four planted faults 9.9 minutes, each fault
+caught by the row named for it. That is just under the 45 minutes that CI aims at, with no margin
+for a busier machine. The run before it, of commit d75a5a9, stopped on the drift bench at ss (its
+ring map asked for more current than band 7 reaches); commit 9524b73 holds the map inside the
+bands' reach. The pending list's `jitter-stretch` line was added after this run, from its figures.
 
 ## Blocks
 
 | block | file | what it is |
 |---|---|---|
-| `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair for the common mode, 20 fF delay capacitors |
+| `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair for the common mode, 144 fF delay capacitors; six times its first size, every device with its junction areas |
 | `ring` | `analog/ring.spice` | four stages, one crossing |
-| `vtoi` | `analog/vtoi.sch` | eight NMOS band legs (fixed NMOS on a filtered zero-TC bias, degenerated tuning NMOS and PMOS compensator on `vctrl`) into the diode of the ring's heads, tuning cascode as the clamp |
+| `vtoi` | `analog/vtoi.sch` | eight NMOS band legs (fixed NMOS on a filtered bias from a reference diode under its zero-temperature-coefficient density, so the band current rises with temperature, degenerated tuning NMOS and PMOS compensator on `vctrl`) into the diode of the ring's heads, tuning cascode as the clamp |
 | `d2s`, `outbuf` | `analog/d2s.sch`, `analog/outbuf.sch` | AC-coupled self-biased inverters (no input-pair offset), output buffer for 20 fF |
 | `div23`, `div23s`, `divider` | `analog/div23.sch`, `analog/div23s.sch`, `analog/divider.spice` | four ÷2/3 cells of the Vaucher kind (TSPC at positions 1 and 2, static with keepers at 3 and 4) with range extension, ratios 8 to 31 |
 | `pfd`, `cp`, `lpf`, `refbuf` | `analog/*.sch` | NAND-reset tri-state PFD held in reset while `cp_en` is low, current-steering pump with a dummy branch, a vdd/R-referenced unit current and a full-size replica of both source arrays for up/down matching, passive second-order filter with a vdd-ladder preset, reference buffer |
@@ -153,10 +158,15 @@ The ring's four stages each take their NMOS inputs from the stage before and the
 the stage two back, so a rising output starts one stage early (the dual-delay technique of the
 source paper, ported from 2.5 V CMOS to 0.7 V FinFETs; `doc/port-record.md` says what changed). An
 NMOS clamp across each stage's outputs fixes the swing, so each edge moves a fixed charge and the
-frequency follows the current that the V-to-I sets. The V-to-I sums eight band legs, each a fixed
-NMOS whose gate is a filtered, zero-temperature-coefficient bias and a degenerated tuning NMOS on
-`vctrl`, straight into the diode that biases the ring's heads. Every band tunes by about 25 % over
-the control window, with a gain of 1.1 to 1.3 times the frequency per volt.
+frequency follows the current that the V-to-I sets. Every device carries its junction areas; the
+capacitance they put at the head's drain reaches the rising output through the skewed load, which
+speeds the ring and makes its frequency fall with temperature (design failures, "Junction areas").
+The V-to-I sums eight band legs, each a fixed NMOS whose gate is a filtered bias from a reference
+diode run under its zero-temperature-coefficient density, so that the band current rises with
+temperature against the ring, and a degenerated tuning NMOS on `vctrl`, straight into the diode
+that biases the ring's heads. Every band tunes by about 25 % over
+the control window, with a V1..V2 gain of 1.0 to 1.5 times the frequency per volt over the corners
+and crossings (vco bench; the port record, "Results").
 
 The control window and the filter's three preset taps (V1, Vmid, V2) are fractions of vdd (0.36,
 0.44 and 0.52 V at 0.70 V). After reset the logic holds the pump off and the PFD in reset, presets

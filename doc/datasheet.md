@@ -18,7 +18,7 @@ Every figure names the run that made it and where it comes from:
 - *layout*: the control logic routed by the kit's stock OpenROAD flow;
 - *RTL*: the control logic in Icarus Verilog.
 
-Unless a line says otherwise, the figures come from the sign-off run of commit 096c04e (`.ci/run` in a fresh clone), at its three corners:
+Unless a line says otherwise, the figures come from the CI run of commit 9524b73 (.ci/run in a fresh clone), at its three corners:
 tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives at their corner spread
 (resistors ×1.00, ×1.15, ×0.85; capacitors ×1.00, ×1.10, ×0.90).
 
@@ -62,7 +62,8 @@ tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives a
 | `lock`, `lol`, `band_fail`, `cal_fail` | out | status, as in the STATUS register |
 
 Inside the IP the logic drives the analog top's control pins (`n4..n0` = `ndiv`, `b2..b0` = `band`,
-`c2..c0` = `icp`, `cp_en`, `pre_en`, `s1 s0` = `pre_sel`) and counts the divider's output `fb`;
+`c2..c0` = `icp`, `cp_en`, `pre_en`, `s1 s0` = `pre_sel`, `t6..t0` = `trim`), reads the window
+comparator's `hi` and `lo`, and counts the divider's output `fb`;
 `vctrl` is an internal node, reachable for test only.
 
 ## Registers
@@ -75,11 +76,12 @@ Inside the IP the logic drives the analog top's control pins (`n4..n0` = `ndiv`,
 | 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
 | 1 | STATUS | [3] cal_fail | 0 | RO | pump code clamped at 0 or 7 |
 | 1 | STATUS | [4] write_error | 0 | W1C | sticky: a write was refused (N out of range, or a read-only or unused address) |
-| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 9 (8 is run) |
+| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 10 (8 is run, 10 the wait for the trim's reference filter after a restart) |
 | 2 | LOOP | [2:0] band, [6:4] icp, [9:8] pre_sel, [12] pre_en, [13] cp_en | 0x1044 | RO | what the sequencer drives |
 | 3 | CAL_COUNT | [11:0] | 0 | RO | count at V2 less count at V1 of the last calibration |
 | 4 | LOCK_DIFF | [15:0] | 0 | RO | running difference of fb and reference edges, signed |
-| 5 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
+| 5 | TRIM | [6:0] | 64 | RO | the centring trim's code |
+| 6 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
 
 Writes are taken on the reference edge where `reg_we` is high. For two reference cycles after
 `rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
@@ -96,17 +98,25 @@ releases the preset and the PFD together. `lock` rises when the running differen
 reference edges stays within ±1 over four windows of 64 cycles; a move of more than 2, or no lock
 2048 cycles after a release, sets `lol` and restarts at band search.
 
+In lock a slow centring path holds `vctrl` near Vmid through supply and temperature drift: once
+every 16384 reference cycles (65.5 µs) the logic steps the 7-bit trim of the V-to-I's reference
+current by one code, up while the window comparator finds `vctrl` above 46/70 of vdd, down while it
+is below 42/70, and not at all between them. The trim is 64 through band search and calibration,
+returns to 64 on a loss of lock or a restart, and a step past code 0 or 127 is a loss of lock. After
+a restart that finds the trim moved, the sequencer waits 32768 reference cycles (131 µs) for the
+V-to-I's reference filter before band search.
+
 ## Frequency plan
 
 | N | output | tt: band, code | ss: band, code | ff: band, code |
 |---|---|---|---|---|
-| 12 | 3.00 GHz | 3, 3 | 4, 4 | 1, 3 |
-| 13 | 3.25 GHz | 3, 4 | 5, 3 | 1, 4 |
-| 14 | 3.50 GHz | 4, 3 | 5, 4 | 2, 3 |
-| 15 | 3.75 GHz | 4, 4 | 6, 3 | 2, 4 |
-| 16 | 4.00 GHz | 5, 3 | 6, 3 | 3, 3 |
-| 17 | 4.25 GHz | 5, 3 | 7, 2 | 3, 4 |
-| 18 | 4.50 GHz | 6, 2 | 7, 3 | 4, 3 |
+| 12 | 3.00 GHz | 3, 2 | 4, 4 | 0, 1 |
+| 13 | 3.25 GHz | 3, 2 | 5, 3 | 0, 2 |
+| 14 | 3.50 GHz | 3, 3 | 5, 4 | 0, 3 |
+| 15 | 3.75 GHz | 4, 2 | 6, 4 | 1, 2 |
+| 16 | 4.00 GHz | 4, 3 | 6, 4 | 1, 3 |
+| 17 | 4.25 GHz | 5, 2 | 7, 4 | 2, 3 |
+| 18 | 4.50 GHz | 5, 2 | 7, 5 | 2, 3 |
 
 Band search and gain calibration of the model bench on that corner's oscillator (schematic tuning
 curves, model arithmetic of the logic). The divider takes N = 8 to 31; outside 12 to 18 the
@@ -129,35 +139,35 @@ clamped maximum over N during band search and after a start at a rail; the logic
 
 | quantity | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0, window bottom | 1.74 | 1.44 | 2.38 | GHz | ≤ 3.0 | schematic, vco bench |
-| highest frequency, band 7, window top | 6.4 | 5.03 | 8.53 | GHz | ≥ 4.5 | schematic, vco bench |
-| worst adjacent band overlap | 6.95 | 6.57 | 6.52 | % | ≥ 5 | schematic, vco bench |
+| lowest frequency, band 0, window bottom | 1.79 | 1.39 | 2.83 | GHz | ≤ 3.0 | schematic, vco bench |
+| highest frequency, band 7, window top | 6.63 | 4.85 | 9.52 | GHz | ≥ 4.5 | schematic, vco bench |
+| worst adjacent band overlap | 9.24 | 6.47 | 9.32 | % | ≥ 5 | schematic, vco bench |
 | control window (bottom to top) | 0.340 to 0.540 | 0.323 to 0.513 | 0.357 to 0.567 | V | | design (fractions of vdd) |
-| band at 4.5 GHz, its lock voltage | 6, 0.385 | 7, 0.419 | 4, 0.396 | V | | schematic, vco bench |
-| Kvco at 4.5 GHz | 5.65 | 5.76 | 5.24 | GHz/V | | schematic, vco bench |
-| Kvco at 3.0 GHz | 3.44 | 3.22 | 3.46 | GHz/V | | schematic, vco bench |
-| Kvco linearity, worst band (local gain at V1, Vmid, V2 against the V1..V2 secant) | 6.72 | 9.7 | 8.6 | % | ≤ 6 (project row) | schematic, vco bench; **missed** |
-| smallest differential stage swing | 0.361 | 0.333 | 0.371 | V | ≥ 0.35 (plan) | schematic, vco bench |
-| closed-loop bandwidth, N = 12 to 18 | 9.47 to 10.25 | 9.45 to 10.23 | 9.79 to 10.64 | MHz | 7 to 13 | model |
-| phase margin, N = 12 to 18 | 58.1 to 58.4 | 57.6 to 58.2 | 57.4 to 57.4 | deg | ≥ 55 | model |
-| pump current at N = 18 | 35 | 31.7 | 47.9 | µA | | model bench (schematic pump) |
-| filter R, C1, C2 fitted at `vctrl` | 3.60 kΩ, 30.0, 1.90 pF | 4.14 kΩ, 33.0, 2.09 pF | 3.06 kΩ, 27.0, 1.71 pF | | | schematic, `.ac` of the filter |
-| integrated rms jitter, 10 kHz to 100 MHz, 4.5 GHz | 3.82 | 3.59 | 3.65 | ps | ≤ 5 (stretch 3.5) | model, an estimate |
-| … from the ring's devices | 3.23 | 2.79 | 3.17 | ps | | model, an estimate |
-| … from the V-to-I and its bias | 1.84 | 2.01 | 1.69 | ps | | model, an estimate |
-| … from the filter resistor | 0.81 | 0.98 | 0.59 | ps | | model, an estimate |
-| … from the pump | 0.27 | 0.34 | 0.20 | ps | | model, an estimate |
+| band at 4.5 GHz, its lock voltage | 5, 0.457 | 7, 0.432 | 2, 0.504 | V | | schematic, vco bench |
+| Kvco at 4.5 GHz | 5.44 | 4.6 | 4.5 | GHz/V | | schematic, vco bench |
+| Kvco at 3.0 GHz | 4.02 | 3.31 | 4.2 | GHz/V | | schematic, vco bench |
+| Kvco linearity, worst band (local gain at V1, Vmid, V2 against the V1..V2 secant) | 13.1 | 12.1 | 12.9 | % | ≤ 6 (project row) | schematic, vco bench; **missed** |
+| smallest differential stage swing | 0.334 | 0.322 | 0.328 | V | ≥ 0.35 (plan) | schematic, vco bench |
+| closed-loop bandwidth, N = 12 to 18 | 9.57 to 10.74 | 9.27 to 10.06 | 9.64 to 10.64 | MHz | 7 to 13 | model |
+| phase margin, N = 12 to 18 | 57.8 to 58.3 | 57.7 to 58.2 | 57.2 to 57.3 | deg | ≥ 55 | model |
+| pump current at N = 18 | 35.4 | 37 | 48.5 | µA | | model bench (schematic pump) |
+| filter R, C1, C2 fitted at `vctrl` | 3.60 kΩ, 30.0, 1.91 pF | 4.14 kΩ, 33.0, 2.10 pF | 3.06 kΩ, 27.0, 1.72 pF | | | schematic, `.ac` of the filter |
+| integrated rms jitter, 10 kHz to 100 MHz, 4.5 GHz | 3.07 | 2.14 | 4.04 | ps | ≤ 5 (stretch 3.5) | model, an estimate |
+| … from the ring's devices | 2.09 | 1.09 | 3.39 | ps | | model, an estimate |
+| … from the V-to-I and its bias | 2.08 | 1.62 | 2.13 | ps | | model, an estimate |
+| … from the filter resistor | 0.79 | 0.82 | 0.55 | ps | | model, an estimate |
+| … from the pump | 0.26 | 0.30 | 0.19 | ps | | model, an estimate |
 | … from the reference (-150 dBc/Hz floor, stated) | 0.10 | 0.10 | 0.11 | ps | | model, an estimate |
-| … from the divider | 0.041 | 0.061 | 0.032 | ps | | model, an estimate |
-| reference spur in lock | -49.2 | -51.5 | -46.9 | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
-| static phase error in lock, untrimmed | 1.32 | 0.36 | 1.27 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
-| static phase error, worst pump mismatch sample | 3.64 | 5.21 | 3.44 | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
-| output duty cycle, 30 mismatch seeds | 49.17 to 50.54 | 48.97 to 50.49 | 49.14 to 50.45 | % | 45 to 55 | schematic, buffer bench |
+| … from the divider | 0.041 | 0.059 | 0.031 | ps | | model, an estimate |
+| reference spur in lock | -50.1 | -54.5 | -48.7 | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
+| static phase error in lock, untrimmed | 1.39 | 3.75 | 0.55 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
+| static phase error, worst pump mismatch sample | 3.58 | 5.14 | 3.37 | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
+| output duty cycle, 30 mismatch seeds | 48.82 to 50.47 | 48.69 to 50.47 | 48.70 to 50.32 | % | 45 to 55 | schematic, buffer bench |
 | lock time, end of calibration to lock, N = 12 to 18 | 1.024 | 1.024 | 1.024 | µs | ≤ 3 | model |
 | logic's lock flag after its own release, N = 18 | 1.024 | 1.024 | 1.024 | µs | ≤ 3 | RTL in the schematic loop's settling run |
-| settling after the release, no slip | 396 | 272 | 272 | ns | | schematic loop, settling run |
-| ring and V-to-I at 4.5 GHz | 1.45 | 1.31 | 1.42 | mW | | schematic, vco bench |
-| ring and V-to-I at 3.0 GHz | 0.86 | 0.81 | 0.84 | mW | | schematic, vco bench |
+| settling after the release, no slip | 368 | 448 | 236 | ns | | schematic loop, settling run |
+| ring and V-to-I at 4.5 GHz | 5.26 | 5.39 | 4.25 | mW | | schematic, vco bench |
+| ring and V-to-I at 3.0 GHz | 3.21 | 3.46 | 2.42 | mW | | schematic, vco bench |
 
 ### Power by block, locked at 4.5 GHz (tt)
 
@@ -167,16 +177,16 @@ asks). The logic's power is not simulated.
 
 | block | power |
 |---|---|
-| reference buffer | 0.0002 mW |
-| PFD | 0.0013 mW |
-| charge pump | 0.1030 mW |
+| reference buffer | 0.0003 mW |
+| PFD | 0.0016 mW |
+| charge pump | 0.1055 mW |
 | filter and preset ladder | 0.0070 mW |
-| V-to-I | 0.5807 mW |
-| ring | 0.8646 mW |
-| D2S | 0.0368 mW |
-| divider | 0.0120 mW |
-| output buffer into 20 fF | 0.0591 mW |
-| **total** | **1.665 mW** (limit 13 mW, stretch 9 mW) |
+| V-to-I | 0.5233 mW |
+| ring | 4.7280 mW |
+| D2S | 0.0505 mW |
+| divider | 0.0159 mW |
+| output buffer into 20 fF | 0.0657 mW |
+| **total** | **5.509 mW** (limit 13 mW, stretch 9 mW) |
 
 ### Supply pushing
 
@@ -202,6 +212,30 @@ The last line is short of the supply's ±5 % (33 to 37 mV) at 4.5 GHz at tt and 
 at ss: the V-to-I's fixed current follows (vdd − Vgs)/Rref, so a slow drift of that size after
 calibration takes the lock voltage to the control window's edge. No loop was run there; past the
 edge the loop may lose lock, which sets `lol` and recalibrates. Ripple is not affected.
+
+The last line is the design before the centring path. With it, the drift bench below holds every
+lock point at least 10 mV inside the window at each end of the supply range.
+
+### Holding lock after calibration
+
+Band and code from calibration at the corner's own supply and temperature, then the supply moved
+to 0.665 and 0.735 V, or the temperature to -40 and 125 °C, and the centring trim settled by the
+logic's rule against the window comparator's thresholds there, every N 12 to 18 (drift bench,
+schematic: V-to-I, trim, comparator, ring and D2S). The comparator and trim figures come from the
+centre bench (schematic), the ramps from the model fed by the corner's measured tuning.
+
+| quantity | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| lock voltage from the window's nearer edge, supply moved | 58.0 | 57.1 | 57.0 | mV | ≥ 10 | schematic, drift bench |
+| lock voltage from the window's nearer edge, temperature moved | 60.5 | 57.0 | 63.4 | mV | ≥ 10 | schematic, drift bench |
+| comparator's upper threshold less 46/70 of vdd | 0.23 | 0.23 | 0.08 | mV | ±3 (project row) | schematic, centre bench |
+| comparator's lower threshold less 42/70 of vdd | 0.08 | 0.08 | 0.08 | mV | ±3 (project row) | schematic, centre bench |
+| comparator's offset, rms over 4 seeds | 4.03 | 3.92 | 4.07 | mV | ≤ 7 (project row) | schematic, centre bench |
+| trim step, code 0 to 1 / 63 to 64 / 126 to 127 | 1.59 / 1.13 / 0.93 | 1.54 / 1.02 / 0.80 | 1.55 / 1.18 / 1.00 | % of the preset reference | ≤ 3.5 (project rows) | schematic, centre bench |
+| trim range up / down, least over the supply and temperature ends | 58.5 / 78.7 | 56.9 / 78.6 | 59.9 / 78.8 | % of the preset reference | ≥ 24.3 (project rows) | schematic, centre bench |
+| losses of lock over the supply and temperature ramps, with the path | 0 | 0 | 0 | | 0 (project row) | model |
+| lock voltage from the window's edge over the ramps | 76.0 | 76.0 | 76.0 | mV | ≥ 10 (project row) | model |
+| slowest crossover over the trim's steps a second | 361 | 342 | 358 | | ≥ 300 (project row) | model |
 
 ### What the dual-delay loads buy
 
@@ -236,18 +270,18 @@ The logic is taken to a routed layout by the ASAP7 kit's stock OpenROAD flow (`f
 `flow/config.mk`, `flow/klockring_ctrl.sdc`; the document "Logic layout" has the settings and why).
 `ref_clk` is constrained at 4000 ps; `fb_clk` at 839 ps with a 210 ps high time, the ring's clamped
 maximum of 9.53 GHz at ff over N = 8, the smallest ratio the register block accepts, with the
-divider's two-input-cycle pulse (the divider bench puts fb's high time at N = 8 at 192 ps at
-its 10.48 GHz test frequency at ff, schematic). The Gray count's crossing is bounded under one fb period; cells
+divider's two-input-cycle pulse (the divider bench puts fb's high time at N = 8 at 177 ps at
+its 11.56 GHz test frequency at ff, schematic). The Gray count's crossing is bounded under one fb period; cells
 and nets carry a 5 % derate, early and late.
 
 | figure | value | from |
 |---|---|---|
-| worst setup slack, slow and fast corners | 0.427 ns | layout, flow bench |
-| worst hold slack, slow and fast corners | 0.023 ns | layout, flow bench |
+| worst setup slack, slow and fast corners | 0.326 ns | layout, flow bench |
+| worst hold slack, slow and fast corners | 0.020 ns | layout, flow bench |
 | detailed routing violations | 0 | layout, flow bench |
-| logic cells (fillers, decaps and taps left out) | 3774 | layout, flow bench |
-| cell area | 443.7 µm² | layout, flow bench |
-| core area, utilisation | 1053.3 µm², 42.1 % | layout, flow bench |
+| logic cells (fillers, decaps and taps left out) | 4013 | layout, flow bench |
+| cell area | 476.6 µm² | layout, flow bench |
+| core area, utilisation | 1128.1 µm², 42.2 % | layout, flow bench |
 
 ## Plots
 
@@ -272,20 +306,20 @@ against the transistors). Both are schematic results, each naming its runs.
 Open items stand in the project's pending list, which CI prints; each is run and printed where a
 bench gives it.
 
-- **Kvco linearity (project row, at most 6 %): missed at every corner**, 6.72 %
-  at tt, 9.70 % at ss and 8.60 % at ff
+- **Kvco linearity (project row, at most 6 %): missed at every corner**, 13.14 %
+  at tt, 12.05 % at ss and 12.86 % at ff
   (schematic). Three attempts are recorded in the design failures; the next step is a change of the
   ladder's V1. Calibration measures the V1..V2 secant, so the gain at the lock point differs from
   the calibrated one by up to that figure; bandwidth and margin, judged with the local gain, are
   met at every corner.
-- **Ring stage swing below the plan's 0.35 V**: 0.333 V at ss, and 0.313 V at ff,
-  125 °C, 0.665 V (one-off run). No row of the specification binds it; the D2S is driven rail to
+- **Ring stage swing below the plan's 0.35 V**: 0.322 V at ss, and 0.297 V at ff,
+  125 °C, 0.665 V (vco bench, commit 3f30b08). No row of the specification binds it; the D2S is driven rail to
   rail and the duty-cycle row is met.
-- **Slow supply drift after calibration** (above): 22 to 33 mV takes `vctrl` to the window's edge at
-  some lock points, inside the supply's ±5 %. No row binds it.
-- **Stretch jitter (3.5 ps), missed at every corner**: 3.82, 3.59
-  and 3.65 ps at tt, ss and ff, mostly from the ring's own devices (model, an
-  estimate). A stretch row gates nothing.
+- **The trim's range at ff**: with the supply moved to 0.665 V the centring path settles at code 126
+  of 127 (drift bench), inside the drift rows but short of the plan's 25 % of range in hand.
+- **Stretch jitter (3.5 ps)**: 3.07, 2.14
+  and 4.04 ps at tt, ss and ff (model, an estimate from simulated sensitivities
+  and device noise), from the ring at six times its first size.
 - **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
   figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
   are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its
@@ -293,4 +327,4 @@ bench gives it.
   every block in transistors at ss and ff (recorded runs at tt, and at ss with the pump's worst
   mismatch seed, are in the README); supply pushing and the dual-delay comparison at the crossings.
 
-<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit 096c04e (`.ci/run` in a fresh clone): edit the template -->
+<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the CI run of commit 9524b73 (.ci/run in a fresh clone): edit the template -->
