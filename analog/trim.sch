@@ -46,7 +46,7 @@ C {lab_pin.sym} 1220 70 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1220 130 0 0 {name=l18 lab=d0}
 C {lab_pin.sym} 1180 100 0 0 {name=l19 lab=g0}
 C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=vdd}
-T {Ns0: switch 0: 1 fin, scaled with the branch, so every branch loses the same fraction (1.4 mV, 0.6 % at tt) and the steps stay binary} 1250 80 0 0 0.15 0.15 {}
+T {Ns0: switch 0: 1 fin, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1250 80 0 0 0.15 0.15 {}
 C {res.sym} 1500 100 0 0 {name=Rb0 value=\{1800k*rscale\}}
 C {lab_pin.sym} 1500 70 0 0 {name=l21 lab=d0}
 C {lab_pin.sym} 1500 130 0 0 {name=l22 lab=vr}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 620 310 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 620 370 0 0 {name=l40 lab=d1}
 C {lab_pin.sym} 580 340 0 0 {name=l41 lab=g1}
 C {lab_pin.sym} 620 340 0 0 {name=l42 lab=vdd}
-T {Ns1: switch 1: 2 fins, scaled with the branch, so every branch loses the same fraction (1.4 mV, 0.6 % at tt) and the steps stay binary} 650 320 0 0 0.15 0.15 {}
+T {Ns1: switch 1: 2 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 650 320 0 0 0.15 0.15 {}
 C {res.sym} 900 340 0 0 {name=Rb1 value=\{900k*rscale\}}
 C {lab_pin.sym} 900 310 0 0 {name=l43 lab=d1}
 C {lab_pin.sym} 900 370 0 0 {name=l44 lab=vr}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 610 0 0 {name=l62 lab=d2}
 C {lab_pin.sym} -20 580 0 0 {name=l63 lab=g2}
 C {lab_pin.sym} 20 580 0 0 {name=l64 lab=vdd}
-T {Ns2: switch 2: 4 fins, scaled with the branch, so every branch loses the same fraction (1.4 mV, 0.6 % at tt) and the steps stay binary} 50 560 0 0 0.15 0.15 {}
+T {Ns2: switch 2: 4 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 50 560 0 0 0.15 0.15 {}
 C {res.sym} 300 580 0 0 {name=Rb2 value=\{450k*rscale\}}
 C {lab_pin.sym} 300 550 0 0 {name=l65 lab=d2}
 C {lab_pin.sym} 300 610 0 0 {name=l66 lab=vr}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1820 550 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1820 610 0 0 {name=l84 lab=d3}
 C {lab_pin.sym} 1780 580 0 0 {name=l85 lab=g3}
 C {lab_pin.sym} 1820 580 0 0 {name=l86 lab=vdd}
-T {Ns3: switch 3: 8 fins, scaled with the branch, so every branch loses the same fraction (1.4 mV, 0.6 % at tt) and the steps stay binary} 1850 560 0 0 0.15 0.15 {}
+T {Ns3: switch 3: 8 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1850 560 0 0 0.15 0.15 {}
 C {res.sym} 2100 580 0 0 {name=Rb3 value=\{225k*rscale\}}
 C {lab_pin.sym} 2100 550 0 0 {name=l87 lab=d3}
 C {lab_pin.sym} 2100 610 0 0 {name=l88 lab=vr}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1220 790 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1220 850 0 0 {name=l106 lab=d4}
 C {lab_pin.sym} 1180 820 0 0 {name=l107 lab=g4}
 C {lab_pin.sym} 1220 820 0 0 {name=l108 lab=vdd}
-T {Ns4: switch 4: 16 fins, scaled with the branch, so every branch loses the same fraction (1.4 mV, 0.6 % at tt) and the steps stay binary} 1250 800 0 0 0.15 0.15 {}
+T {Ns4: switch 4: 16 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1250 800 0 0 0.15 0.15 {}
 C {res.sym} 1500 820 0 0 {name=Rb4 value=\{112.5k*rscale\}}
 C {lab_pin.sym} 1500 790 0 0 {name=l109 lab=d4}
 C {lab_pin.sym} 1500 850 0 0 {name=l110 lab=vr}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 620 1030 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 620 1090 0 0 {name=l128 lab=d5}
 C {lab_pin.sym} 580 1060 0 0 {name=l129 lab=g5}
 C {lab_pin.sym} 620 1060 0 0 {name=l130 lab=vdd}
-T {Ns5: switch 5: 32 fins, scaled with the branch, so every branch loses the same fraction (1.4 mV, 0.6 % at tt) and the steps stay binary} 650 1040 0 0 0.15 0.15 {}
+T {Ns5: switch 5: 32 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 650 1040 0 0 0.15 0.15 {}
 C {res.sym} 900 1060 0 0 {name=Rb5 value=\{56.25k*rscale\}}
 C {lab_pin.sym} 900 1030 0 0 {name=l131 lab=d5}
 C {lab_pin.sym} 900 1090 0 0 {name=l132 lab=vr}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 20 1270 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 20 1330 0 0 {name=l150 lab=d6}
 C {lab_pin.sym} -20 1300 0 0 {name=l151 lab=g6}
 C {lab_pin.sym} 20 1300 0 0 {name=l152 lab=vdd}
-T {Ns6: switch 6: 64 fins, scaled with the branch, so every branch loses the same fraction (1.4 mV, 0.6 % at tt) and the steps stay binary} 50 1280 0 0 0.15 0.15 {}
+T {Ns6: switch 6: 64 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 50 1280 0 0 0.15 0.15 {}
 C {res.sym} 300 1300 0 0 {name=Rb6 value=\{28.125k*rscale\}}
 C {lab_pin.sym} 300 1270 0 0 {name=l153 lab=d6}
 C {lab_pin.sym} 300 1330 0 0 {name=l154 lab=vr}
