@@ -693,6 +693,33 @@ its commit); the ring and the V-to-I are as that commit left them.
   The routed block meets it: worst setup slack 0.326 ns, on fb_clk's counter (0.427 ns at 839 ps),
   hold 0.020 ns, no routing violation (flow bench, commit 9dc21de).
 
+- **The stretch jitter missed at ff: the cross-coupled pair held the charge on a node.** The model
+  bench at ff (CI run of commit 9524b73, an estimate) gave 4.04 ps against the 3.5 ps stretch row:
+  ring devices 3.39 ps at a figure of merit of -145.8 dBc/Hz, against -154.9 at ss. Cause: the
+  ring's impulse sensitivity at ff was three times that at ss (rms 1.07 against 0.35), with peaks
+  of 2.2 while the output sits at its top. The 144-fin pair, 1.5 times the clamp, regenerates the
+  difference between a stage's outputs, so charge that lands on a node there is held, and grows,
+  until the stage's next edge, where the clamp would have taken it. Fix: the pair at 96 fins, the
+  clamp's size, with the delay capacitors from 144 to 167 fF so that band 0 starts at ff where it
+  did; and the V-to-I at twice its size (every current path's fins doubled and its resistors
+  halved, the trim DAC with it), whose term moved between 2.0 and 2.7 ps with the lock point.
+  Runs of the model bench's own steps on the CI run's netlists with the cells edited (schematic,
+  estimates; jitter in ps):
+
+  | cross-coupled pair, delay capacitor | V-to-I | ff | ff ring | ff V-to-I | tt | ss |
+  |---|---|---|---|---|---|---|
+  | 144 fins, 144 fF | as built | 4.04 | 3.39 | 2.13 | 3.07 | 2.14 |
+  | 96 fins, 144 fF | as built | no lock at 3.0 GHz: every band 18 % faster | | | | |
+  | 96 fins, 192 fF | as built | 2.69 | 1.67 | 2.00 | | |
+  | 96 fins, 168 fF | as built | 3.24 | 1.70 | 2.68 | | |
+  | 72 fins, 210 fF | as built | 2.64 | 1.29 | 2.21 | | |
+  | 72 fins, 178 fF | as built | 2.76 | 1.34 | 2.32 | 2.48 | 1.88 |
+  | 96 fins, 167 fF | twice | 2.63 | 1.67 | 1.93 | 2.11 | 1.61 |
+
+  The pair at 72 fins failed the start-up check: at ss, -40 C, 0.665 V band 7 started into the
+  common-mode oscillation from both 90-degree patterns (vco bench, cm_start 2). Start-up runs of
+  those two patterns alone found the edge between 78 fins (fails) and 84 (starts), so 96 keeps 14 %.
+
 ## Rows missed after three attempts
 
 - **`vco_kvco_linearity` (project row, at most 6 %): missed at every corner.** Best figures, sign-off
