@@ -20,7 +20,7 @@ C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=t}
 C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
-T {Nh: head source: 1.5 times the V-to-I's 1536-fin vbp diode; 2304 fins, six times the first ring's head, for the ring's own noise; 2L for flicker; its Vsd at band 7 at ss (0.665 V), where node t rises highest: band 7 still tunes to 4.809 GHz at the window's top (vco bench, ss)} 170 -220 0 0 0.15 0.15 {}
+T {Nh: head source: three times the V-to-I's 768-fin vbp diode; 2304 fins, six times the first ring's head, for the ring's own noise; 2L for flicker; its Vsd at band 7 at ss (0.665 V), where node t rises highest: band 7 still tunes to 4.809 GHz at the window's top (vco bench, ss)} 170 -220 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 0 -80 0 0 {name=Npa l=20n nfin=384}
 C {lab_pin.sym} 20 -110 0 0 {name=l5 lab=t}
 C {lab_pin.sym} 20 -50 0 0 {name=l6 lab=outn}

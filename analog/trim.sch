@@ -41,16 +41,16 @@ C {lab_pin.sym} 920 130 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 880 100 0 0 {name=l15 lab=en}
 C {lab_pin.sym} 920 100 0 0 {name=l16 lab=vss}
 T {Ng0d: NAND} 950 80 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1200 100 0 0 {name=Ns0 l=20n nfin=2}
+C {pmos_lvt.sym} 1200 100 0 0 {name=Ns0 l=20n nfin=1}
 C {lab_pin.sym} 1220 70 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1220 130 0 0 {name=l18 lab=d0}
 C {lab_pin.sym} 1180 100 0 0 {name=l19 lab=g0}
 C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=vdd}
-T {Ns0: switch 0: 2 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1250 80 0 0 0.15 0.15 {}
-C {res.sym} 1500 100 0 0 {name=Rb0 value=\{900k*rscale\}}
+T {Ns0: switch 0: 1 fin, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1250 80 0 0 0.15 0.15 {}
+C {res.sym} 1500 100 0 0 {name=Rb0 value=\{1800k*rscale\}}
 C {lab_pin.sym} 1500 70 0 0 {name=l21 lab=d0}
 C {lab_pin.sym} 1500 130 0 0 {name=l22 lab=vr}
-T {Rb0: branch 0: one unit, 900k, scaled with Rref so the trim's step and range in percent of the reference current stay as before; 64 units are 7/8 of the preset conductance} 1520 135 0 0 0.15 0.15 {}
+T {Rb0: branch 0: one unit, 1800k, scaled by Rref's 197/125 so the trim's step and range in percent of the reference current stay as before; 64 units are 7/8 of the preset conductance} 1520 135 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1800 100 0 0 {name=Ng1a l=20n nfin=1}
 C {lab_pin.sym} 1820 70 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1820 130 0 0 {name=l24 lab=g1}
@@ -75,13 +75,13 @@ C {lab_pin.sym} 320 370 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 280 340 0 0 {name=l37 lab=en}
 C {lab_pin.sym} 320 340 0 0 {name=l38 lab=vss}
 T {Ng1d: NAND} 350 320 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 600 340 0 0 {name=Ns1 l=20n nfin=4}
+C {pmos_lvt.sym} 600 340 0 0 {name=Ns1 l=20n nfin=2}
 C {lab_pin.sym} 620 310 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 620 370 0 0 {name=l40 lab=d1}
 C {lab_pin.sym} 580 340 0 0 {name=l41 lab=g1}
 C {lab_pin.sym} 620 340 0 0 {name=l42 lab=vdd}
-T {Ns1: switch 1: 4 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 650 320 0 0 0.15 0.15 {}
-C {res.sym} 900 340 0 0 {name=Rb1 value=\{450k*rscale\}}
+T {Ns1: switch 1: 2 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 650 320 0 0 0.15 0.15 {}
+C {res.sym} 900 340 0 0 {name=Rb1 value=\{900k*rscale\}}
 C {lab_pin.sym} 900 310 0 0 {name=l43 lab=d1}
 C {lab_pin.sym} 900 370 0 0 {name=l44 lab=vr}
 T {Rb1: branch 1: conductance 2^1 units} 920 375 0 0 0.15 0.15 {}
@@ -109,13 +109,13 @@ C {lab_pin.sym} 2120 370 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 2080 340 0 0 {name=l59 lab=en}
 C {lab_pin.sym} 2120 340 0 0 {name=l60 lab=vss}
 T {Ng2d: NAND} 2150 320 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 0 580 0 0 {name=Ns2 l=20n nfin=8}
+C {pmos_lvt.sym} 0 580 0 0 {name=Ns2 l=20n nfin=4}
 C {lab_pin.sym} 20 550 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 610 0 0 {name=l62 lab=d2}
 C {lab_pin.sym} -20 580 0 0 {name=l63 lab=g2}
 C {lab_pin.sym} 20 580 0 0 {name=l64 lab=vdd}
-T {Ns2: switch 2: 8 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 50 560 0 0 0.15 0.15 {}
-C {res.sym} 300 580 0 0 {name=Rb2 value=\{225k*rscale\}}
+T {Ns2: switch 2: 4 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 50 560 0 0 0.15 0.15 {}
+C {res.sym} 300 580 0 0 {name=Rb2 value=\{450k*rscale\}}
 C {lab_pin.sym} 300 550 0 0 {name=l65 lab=d2}
 C {lab_pin.sym} 300 610 0 0 {name=l66 lab=vr}
 T {Rb2: branch 2: conductance 2^2 units} 320 615 0 0 0.15 0.15 {}
@@ -143,13 +143,13 @@ C {lab_pin.sym} 1520 610 0 0 {name=l80 lab=vss}
 C {lab_pin.sym} 1480 580 0 0 {name=l81 lab=en}
 C {lab_pin.sym} 1520 580 0 0 {name=l82 lab=vss}
 T {Ng3d: NAND} 1550 560 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1800 580 0 0 {name=Ns3 l=20n nfin=16}
+C {pmos_lvt.sym} 1800 580 0 0 {name=Ns3 l=20n nfin=8}
 C {lab_pin.sym} 1820 550 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1820 610 0 0 {name=l84 lab=d3}
 C {lab_pin.sym} 1780 580 0 0 {name=l85 lab=g3}
 C {lab_pin.sym} 1820 580 0 0 {name=l86 lab=vdd}
-T {Ns3: switch 3: 16 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1850 560 0 0 0.15 0.15 {}
-C {res.sym} 2100 580 0 0 {name=Rb3 value=\{112.5k*rscale\}}
+T {Ns3: switch 3: 8 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1850 560 0 0 0.15 0.15 {}
+C {res.sym} 2100 580 0 0 {name=Rb3 value=\{225k*rscale\}}
 C {lab_pin.sym} 2100 550 0 0 {name=l87 lab=d3}
 C {lab_pin.sym} 2100 610 0 0 {name=l88 lab=vr}
 T {Rb3: branch 3: conductance 2^3 units} 2120 615 0 0 0.15 0.15 {}
@@ -177,13 +177,13 @@ C {lab_pin.sym} 920 850 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 880 820 0 0 {name=l103 lab=en}
 C {lab_pin.sym} 920 820 0 0 {name=l104 lab=vss}
 T {Ng4d: NAND} 950 800 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1200 820 0 0 {name=Ns4 l=20n nfin=32}
+C {pmos_lvt.sym} 1200 820 0 0 {name=Ns4 l=20n nfin=16}
 C {lab_pin.sym} 1220 790 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1220 850 0 0 {name=l106 lab=d4}
 C {lab_pin.sym} 1180 820 0 0 {name=l107 lab=g4}
 C {lab_pin.sym} 1220 820 0 0 {name=l108 lab=vdd}
-T {Ns4: switch 4: 32 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1250 800 0 0 0.15 0.15 {}
-C {res.sym} 1500 820 0 0 {name=Rb4 value=\{56.25k*rscale\}}
+T {Ns4: switch 4: 16 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1250 800 0 0 0.15 0.15 {}
+C {res.sym} 1500 820 0 0 {name=Rb4 value=\{112.5k*rscale\}}
 C {lab_pin.sym} 1500 790 0 0 {name=l109 lab=d4}
 C {lab_pin.sym} 1500 850 0 0 {name=l110 lab=vr}
 T {Rb4: branch 4: conductance 2^4 units} 1520 855 0 0 0.15 0.15 {}
@@ -211,13 +211,13 @@ C {lab_pin.sym} 320 1090 0 0 {name=l124 lab=vss}
 C {lab_pin.sym} 280 1060 0 0 {name=l125 lab=en}
 C {lab_pin.sym} 320 1060 0 0 {name=l126 lab=vss}
 T {Ng5d: NAND} 350 1040 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 600 1060 0 0 {name=Ns5 l=20n nfin=64}
+C {pmos_lvt.sym} 600 1060 0 0 {name=Ns5 l=20n nfin=32}
 C {lab_pin.sym} 620 1030 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 620 1090 0 0 {name=l128 lab=d5}
 C {lab_pin.sym} 580 1060 0 0 {name=l129 lab=g5}
 C {lab_pin.sym} 620 1060 0 0 {name=l130 lab=vdd}
-T {Ns5: switch 5: 64 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 650 1040 0 0 0.15 0.15 {}
-C {res.sym} 900 1060 0 0 {name=Rb5 value=\{28.125k*rscale\}}
+T {Ns5: switch 5: 32 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 650 1040 0 0 0.15 0.15 {}
+C {res.sym} 900 1060 0 0 {name=Rb5 value=\{56.25k*rscale\}}
 C {lab_pin.sym} 900 1030 0 0 {name=l131 lab=d5}
 C {lab_pin.sym} 900 1090 0 0 {name=l132 lab=vr}
 T {Rb5: branch 5: conductance 2^5 units} 920 1095 0 0 0.15 0.15 {}
@@ -245,13 +245,13 @@ C {lab_pin.sym} 2120 1090 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 2080 1060 0 0 {name=l147 lab=en}
 C {lab_pin.sym} 2120 1060 0 0 {name=l148 lab=vss}
 T {Ng6d: NAND} 2150 1040 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 0 1300 0 0 {name=Ns6 l=20n nfin=128}
+C {pmos_lvt.sym} 0 1300 0 0 {name=Ns6 l=20n nfin=64}
 C {lab_pin.sym} 20 1270 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 20 1330 0 0 {name=l150 lab=d6}
 C {lab_pin.sym} -20 1300 0 0 {name=l151 lab=g6}
 C {lab_pin.sym} 20 1300 0 0 {name=l152 lab=vdd}
-T {Ns6: switch 6: 128 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 50 1280 0 0 0.15 0.15 {}
-C {res.sym} 300 1300 0 0 {name=Rb6 value=\{14.0625k*rscale\}}
+T {Ns6: switch 6: 64 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 50 1280 0 0 0.15 0.15 {}
+C {res.sym} 300 1300 0 0 {name=Rb6 value=\{28.125k*rscale\}}
 C {lab_pin.sym} 300 1270 0 0 {name=l153 lab=d6}
 C {lab_pin.sym} 300 1330 0 0 {name=l154 lab=vr}
 T {Rb6: branch 6: conductance 2^6 units} 320 1335 0 0 0.15 0.15 {}

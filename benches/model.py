@@ -43,7 +43,7 @@ NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this m
 # The pump's noise rolls off above about 20 MHz at ss (its bias nodes' poles), where the loop already
 # suppresses it: its white level is fitted below PUMP_FIT_TOP and overstates it above.
 PUMP_FIT_TOP = 10e6
-INJECTION = {"vbn": 2e-6, "vbp": 8e-6}   # A: bench current into each bias line, about 0.5 % of its diode's
+INJECTION = {"vbn": 2e-6, "vbp": 8e-6}   # A: bench current into each bias line, about 1 % of its diode's
 INJECT_START = 2.0e-9           # s: frequency read after this
 INJECT_CYCLES = 16
 DIVIDER_GATES = 5               # gates from the ring's clock edge to fb: the first cell's clock path and the fb buffer

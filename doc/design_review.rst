@@ -237,9 +237,7 @@ README; a figure from a one-off run names that run.
      - The ring at six times its first size (every stage device and the delay capacitors), sized
        with the junction areas in place. At ff that left 4.04 ps: the cross-coupled pair, 1.5 times
        the clamp, held the charge that noise puts on a node at its top and tripled the impulse
-       sensitivity. The pair is now the clamp's size (96 fins) with 167 fF delay capacitors, and the
-       V-to-I twice its size (each head mirrors its diode at 3:2), which halves its noise against the
-       band current. The model bench prints the ring's figure of merit beside the ring-oscillator
+       sensitivity. The pair is now the clamp's size (96 fins) with 167 fF delay capacitors. The model bench prints the ring's figure of merit beside the ring-oscillator
        bound.
      - Row ``jitter_stretch`` (model, every corner); model bench figures ``ring_fom_dbc_hz`` and
        ``ring_fom_bound_dbc_hz``; ``tests/test_model_bench.py`` (the figure of merit's known answer

@@ -164,7 +164,7 @@ speeds the ring and makes its frequency fall with temperature (design failures, 
 The V-to-I sums eight band legs, each a fixed NMOS whose gate is a filtered bias from a reference
 diode run under its zero-temperature-coefficient density, so that the band current rises with
 temperature against the ring, and a degenerated tuning NMOS on `vctrl`, straight into the diode that
-biases the ring's heads, at two thirds of one head's size. The cross-coupled pair that sets each
+biases the ring's heads, at a third of one head's size. The cross-coupled pair that sets each
 stage's common mode is no larger than the clamp: a stronger pair regenerates the charge that noise
 puts on an output at its top; at 1.5 times the clamp it tripled the ring's impulse sensitivity at ff
 (design failures, "Junction areas"). Every band tunes by about 25 % over the control window, with a

@@ -701,8 +701,12 @@ its commit); the ring and the V-to-I are as that commit left them.
   difference between a stage's outputs, so charge that lands on a node there is held, and grows,
   until the stage's next edge, where the clamp would have taken it. Fix: the pair at 96 fins, the
   clamp's size, with the delay capacitors from 144 to 167 fF so that band 0 starts at ff where it
-  did; and the V-to-I at twice its size (every current path's fins doubled and its resistors
-  halved, the trim DAC with it), whose term moved between 2.0 and 2.7 ps with the lock point.
+  did. The V-to-I's term moved between 2.0 and 2.7 ps with the lock point; the V-to-I at twice its
+  size (every current path's fins doubled and its resistors halved, the trim DAC with it) cut it to
+  1.9 ps at ff and 1.3 ps at tt, but in the CI run of commit 5fc7195 the drift bench's operating
+  point failed at ff, -40 C, 0.665 V in band 6 (gmin and source stepping failed, a .nodeset from
+  band 5 did not help) and the loop bench at ff stopped on a co-simulation time reversal at 0.5 ns
+  (cause not run down). It was taken back out; the cause of both stays open.
   Runs of the model bench's own steps on the CI run's netlists with the cells edited (schematic,
   estimates; jitter in ps):
 

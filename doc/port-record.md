@@ -88,11 +88,11 @@ source under the pair plus the clamp at 0.665 V.
    ring's impulse sensitivity doubled, against the jitter row. The ring's every device and delay
    capacitor are now six times the sizes above (head 2304, inputs 384, tail 768, clamp 96), except
    the skewed loads at 384 fins, which cuts `t`'s diffusion, and the cross-coupled pair at the
-   clamp's 96 fins with 167 fF delay capacitors; each head mirrors the 1536-fin vbp diode at 3:2.
-   The V-to-I's reference diode is at 12 fins, under its zero-temperature-coefficient density, with
-   Rref 98.5 kΩ and the fixed legs at 138, 32, 40, 48, 60, 72, 90 and 108 fins, so the band current
-   rises with temperature. The results below are of the ring before the pair and the V-to-I took
-   these sizes (144-fin pair, 144 fF, the V-to-I at half its size).
+   clamp's 96 fins with 167 fF delay capacitors; each head mirrors the 768-fin vbp diode at 3:1.
+   The V-to-I's reference diode is at 6 fins, under its zero-temperature-coefficient density, with
+   Rref 197 kΩ and the fixed legs' fins tripled (69, 16, 20, 24, 30, 36, 45, 54), so the band
+   current rises with temperature. The results below are of the ring before the pair took its size
+   (144 fins, 144 fF).
 
 ## First-cut findings that shaped it (scratch decks, tt unless stated)
 
