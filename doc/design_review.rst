@@ -234,15 +234,13 @@ README; a figure from a one-off run names that run.
      - The ring's noise is about 14 dB from the ring-oscillator bound; the stretch jitter (3.5 ps) is
        missed at tt and ff (3.82 ps at tt).
      - budget
-     - The ring at six times its first size (every stage device and the delay capacitors), sized
-       with the junction areas in place. At ff that left 4.04 ps: the cross-coupled pair, 1.5 times
-       the clamp, held the charge that noise puts on a node at its top and tripled the impulse
-       sensitivity. The pair is now the clamp's size (96 fins) with 167 fF delay capacitors. The model bench prints the ring's figure of merit beside the ring-oscillator
-       bound.
+     - The ring at six times its first size (every stage device and the delay capacitors; each head
+       mirrors the V-to-I's diode at 3:1), sized with the junction areas in place, for about 5.3 mW
+       of ring and V-to-I at 4.5 GHz. The model bench prints the ring's figure of merit beside the
+       ring-oscillator bound.
      - Row ``jitter_stretch`` (model, every corner); model bench figures ``ring_fom_dbc_hz`` and
        ``ring_fom_bound_dbc_hz``; ``tests/test_model_bench.py`` (the figure of merit's known answer
-       and garbled inputs); rows ``vco_cm_start``, ``vco_cm_start_ss_cold`` and ``vco_cm_start_ff_hot``
-       (vco bench, every corner and both crossings) for the smaller pair.
+       and garbled inputs).
    * - D8
      - Stale device notes (``vtoi.sch``, ``Nca``, ``Np3a``, the port record's 1.02 mW); the D2S's two
        ring outputs without their 4x wire load; the gain-linearity miss costs bandwidth and margin at

@@ -136,12 +136,16 @@ caught by the row named for it. That is just under the 45 minutes that CI aims a
 for a busier machine. The run before it, of commit d75a5a9, stopped on the drift bench at ss (its
 ring map asked for more current than band 7 reaches); commit 9524b73 holds the map inside the
 bands' reach. The pending list's `jitter-stretch` line was added after this run, from its figures.
+Two later CI runs, of commits 5fc7195 and 30b6984 (a smaller cross-coupled pair, and the V-to-I at
+twice its size), ended SIGNOFF ERROR: the drift and loop benches at ff, then the pump bench at ss
+and ff (design failures, "Junction areas"). Their analog changes were taken back out, so the
+analog cells are again those of the run above; no CI run has been made of the commit that did so.
 
 ## Blocks
 
 | block | file | what it is |
 |---|---|---|
-| `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair for the common mode at the clamp's size, 167 fF delay capacitors; six times its first size, every device with its junction areas |
+| `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair for the common mode, 144 fF delay capacitors; six times its first size, every device with its junction areas |
 | `ring` | `analog/ring.spice` | four stages, one crossing |
 | `vtoi` | `analog/vtoi.sch` | eight NMOS band legs (fixed NMOS on a filtered bias from a reference diode under its zero-temperature-coefficient density, so the band current rises with temperature, degenerated tuning NMOS and PMOS compensator on `vctrl`) into the diode of the ring's heads, tuning cascode as the clamp |
 | `d2s`, `outbuf` | `analog/d2s.sch`, `analog/outbuf.sch` | AC-coupled self-biased inverters (no input-pair offset), output buffer for 20 fF |
@@ -163,13 +167,10 @@ capacitance they put at the head's drain reaches the rising output through the s
 speeds the ring and makes its frequency fall with temperature (design failures, "Junction areas").
 The V-to-I sums eight band legs, each a fixed NMOS whose gate is a filtered bias from a reference
 diode run under its zero-temperature-coefficient density, so that the band current rises with
-temperature against the ring, and a degenerated tuning NMOS on `vctrl`, straight into the diode that
-biases the ring's heads, at a third of one head's size. The cross-coupled pair that sets each
-stage's common mode is no larger than the clamp: a stronger pair regenerates the charge that noise
-puts on an output at its top; at 1.5 times the clamp it tripled the ring's impulse sensitivity at ff
-(design failures, "Junction areas"). Every band tunes by about 25 % over the control window, with a
-V1..V2 gain of 1.0 to 1.5 times the frequency per volt over the corners and crossings (vco bench;
-the port record, "Results").
+temperature against the ring, and a degenerated tuning NMOS on `vctrl`, straight into the diode
+that biases the ring's heads. Every band tunes by about 25 % over
+the control window, with a V1..V2 gain of 1.0 to 1.5 times the frequency per volt over the corners
+and crossings (vco bench; the port record, "Results").
 
 The control window and the filter's three preset taps (V1, Vmid, V2) are fractions of vdd (0.36,
 0.44 and 0.52 V at 0.70 V). After reset the logic holds the pump off and the PFD in reset, presets

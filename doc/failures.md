@@ -699,14 +699,17 @@ its commit); the ring and the V-to-I are as that commit left them.
   ring's impulse sensitivity at ff was three times that at ss (rms 1.07 against 0.35), with peaks
   of 2.2 while the output sits at its top. The 144-fin pair, 1.5 times the clamp, regenerates the
   difference between a stage's outputs, so charge that lands on a node there is held, and grows,
-  until the stage's next edge, where the clamp would have taken it. Fix: the pair at 96 fins, the
-  clamp's size, with the delay capacitors from 144 to 167 fF so that band 0 starts at ff where it
-  did. The V-to-I's term moved between 2.0 and 2.7 ps with the lock point; the V-to-I at twice its
-  size (every current path's fins doubled and its resistors halved, the trim DAC with it) cut it to
-  1.9 ps at ff and 1.3 ps at tt, but in the CI run of commit 5fc7195 the drift bench's operating
-  point failed at ff, -40 C, 0.665 V in band 6 (gmin and source stepping failed, a .nodeset from
-  band 5 did not help) and the loop bench at ff stopped on a co-simulation time reversal at 0.5 ns
-  (cause not run down). It was taken back out; the cause of both stays open.
+  until the stage's next edge, where the clamp would have taken it. Tried: the pair at 96 fins,
+  the clamp's size, with the delay capacitors from 144 to 167 fF so that band 0 starts at ff where
+  it did. In the CI run of commit 30b6984 the model bench gave 3.24 ps at ff, 2.60 at tt and 1.90
+  at ss (ring 1.69, V-to-I 2.69 ps at ff), but the pump bench did not finish within its 30 minutes
+  at ss and ff: its lock deck (the ring in transistors) ran on past 20 minutes (cause not run
+  down). The V-to-I at twice its size (every current path's fins doubled and its resistors halved,
+  the trim DAC with it) cut its term to 1.9 ps at ff and 1.3 ps at tt, but in the CI run of commit
+  5fc7195 the drift bench's operating point failed at ff, -40 C, 0.665 V in band 6 after its
+  retries (a .nodeset from band 5 did not help) and the loop bench at ff stopped on a
+  co-simulation time reversal at 0.5 ns (cause not run down). Both changes were taken back out:
+  the ring and the V-to-I are as in the CI run of commit 9524b73, and the stretch row stays open.
   Runs of the model bench's own steps on the CI run's netlists with the cells edited (schematic,
   estimates; jitter in ps):
 

@@ -43,10 +43,7 @@ source under the pair plus the clamp at 0.665 V.
    The pair (`Nxa`, `Nxb`, 12 fins, 1.5 × the clamp) is a diode for common mode and a negative
    resistance for the differential. Its current follows the clamp's Vgs; at 1.5 × the clamp's fins
    it can carry 1.5 × the head current, so one stage alone could latch, and the ring's start-up
-   runs from equal states are what show that the ring does not. In the ring as built the pair is
-   the clamp's size: at 1.5 × it held the charge that noise puts on an output at its top and
-   tripled the impulse sensitivity at ff, and under 84 fins against the clamp's 96, band 7 starts
-   into the common-mode oscillation at ss, −40 °C (design failures, "Junction areas").
+   runs from equal states are what show that the ring does not.
 4. **Delay capacitors.** Device capacitance alone is about 1 fF a node (a 20 nm NMOS gate is
    0.05 fF a fin): the first-cut stage ran at 23 GHz with 30 µA. A 10 fF capacitor on each output
    (scaled by cscale) brings 4.5 GHz to about 150 µA a stage. It also makes the ring's wire load
@@ -86,13 +83,12 @@ source under the pair plus the clamp at 0.665 V.
    head's drain `t` then reaches the rising output through the skewed load and makes the frequency
    fall with temperature, which made the nominal ss and ff corners the ends of the range; and the
    ring's impulse sensitivity doubled, against the jitter row. The ring's every device and delay
-   capacitor are now six times the sizes above (head 2304, inputs 384, tail 768, clamp 96), except
-   the skewed loads at 384 fins, which cuts `t`'s diffusion, and the cross-coupled pair at the
-   clamp's 96 fins with 167 fF delay capacitors; each head mirrors the 768-fin vbp diode at 3:1.
-   The V-to-I's reference diode is at 6 fins, under its zero-temperature-coefficient density, with
-   Rref 197 kΩ and the fixed legs' fins tripled (69, 16, 20, 24, 30, 36, 45, 54), so the band
-   current rises with temperature. The results below are of the ring before the pair took its size
-   (144 fins, 144 fF).
+   capacitor are now six times the sizes above (head 2304, inputs 384, tail 768, clamp 96,
+   cross-coupled pair 144 fins, 144 fF), except the skewed loads at 384 fins, which cuts `t`'s
+   diffusion; each head mirrors the 768-fin vbp diode at 3:1. The V-to-I's reference diode is at 6
+   fins, under its zero-temperature-coefficient density, with Rref 197 kΩ and the fixed legs' fins
+   tripled (69, 16, 20, 24, 30, 36, 45, 54), so the band current rises with temperature. The results
+   below are of this ring.
 
 ## First-cut findings that shaped it (scratch decks, tt unless stated)
 
