@@ -137,9 +137,11 @@ for a busier machine. The run before it, of commit d75a5a9, stopped on the drift
 ring map asked for more current than band 7 reaches); commit 9524b73 holds the map inside the
 bands' reach. The pending list's `jitter-stretch` line was added after this run, from its figures.
 Two later CI runs, of commits 5fc7195 and 30b6984 (a smaller cross-coupled pair, and the V-to-I at
-twice its size), ended SIGNOFF ERROR: the drift and loop benches at ff, then the pump bench at ss
-and ff (design failures, "Junction areas"). Their analog changes were taken back out, so the
-analog cells are again those of the run above; no CI run has been made of the commit that did so.
+twice its size), failed in their spec checks (ERROR): the drift and loop benches at ff, then the
+pump bench at ss and ff (design failures, "Junction areas"). Both were stopped during their planted
+faults, so neither judged the faults; the second printed SIGNOFF FAIL, the first no verdict. Their
+analog changes were taken back out, so the analog cells are again those of the run above; no CI
+run has been made of the commit that did so.
 
 ## Blocks
 

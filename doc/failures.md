@@ -710,8 +710,9 @@ its commit); the ring and the V-to-I are as that commit left them.
   retries (a .nodeset from band 5 did not help) and the loop bench at ff stopped on a
   co-simulation time reversal at 0.5 ns (cause not run down). Both changes were taken back out:
   the ring and the V-to-I are as in the CI run of commit 9524b73, and the stretch row stays open.
-  Runs of the model bench's own steps on the CI run's netlists with the cells edited (schematic,
-  estimates; jitter in ps):
+  Runs of the model bench's own steps on the netlists of the CI run of 9524b73 with the cells
+  edited (schematic, estimates; jitter in ps); the first row is that CI run, which the same steps
+  gave again:
 
   | cross-coupled pair, delay capacitor | V-to-I | ff | ff ring | ff V-to-I | tt | ss |
   |---|---|---|---|---|---|---|
@@ -724,7 +725,8 @@ its commit); the ring and the V-to-I are as that commit left them.
   | 96 fins, 167 fF | twice | 2.63 | 1.67 | 1.93 | 2.11 | 1.61 |
 
   The pair at 72 fins failed the start-up check: at ss, -40 C, 0.665 V band 7 started into the
-  common-mode oscillation from both 90-degree patterns (vco bench, cm_start 2). Start-up runs of
+  common-mode oscillation from both 90-degree patterns (vco bench at that crossing, on an
+  uncommitted tree, cm_start 2). Start-up runs of
   those two patterns alone found the edge between 78 fins (fails) and 84 (starts), so 96 keeps 14 %.
 
 ## Rows missed after three attempts
