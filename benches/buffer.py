@@ -51,7 +51,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import vtoi_start  # noqa: E402
 from benches.mismatch import SUBCKT, with_offsets  # noqa: E402
-from benches.ngrun import SimulationFailed, corner, run, work_folder  # noqa: E402
+from benches.ngrun import SimulationFailed, corner, print_cost, run, work_folder  # noqa: E402
 from model import design, measure  # noqa: E402
 
 RING = ROOT / "analog" / "ring.spice"
@@ -292,6 +292,7 @@ def main():
     print(f"op_fallbacks = {len(FALLBACKS)}")
     for note in FALLBACKS:
         print(f"note: {note}", file=sys.stderr)
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -404,6 +404,7 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    ngrun.print_cost()
     return 0
 
 

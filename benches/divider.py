@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import vco, vtoi_start  # noqa: E402
-from benches.ngrun import SimulationFailed, corner, header_lines, run, work_folder  # noqa: E402
+from benches.ngrun import SimulationFailed, corner, header_lines, print_cost, run, work_folder  # noqa: E402
 from model import design, measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -304,6 +304,7 @@ def main():
             print(f"# fb high time at ratio {ratio}: not measured, the ratio's counted cycles are missing")
             continue
         print(f"fb_high_n{ratio}_ps = {min(highs) * 1e12:.2f}")
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -30,9 +30,7 @@ sweep stops (ss, 0.665 V, -40 C, at the lower switch) they come from operating p
 
 import math
 import re
-import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -738,7 +736,6 @@ def main(argv):
     if argv:
         print("usage: drift.py  (under signoff)", file=sys.stderr)
         return 2
-    start = time.monotonic()
     try:
         corner, folder = ngrun.corner(), ngrun.work_folder()
         conds, cal, results, checks = simulate(corner, folder)
@@ -750,9 +747,7 @@ def main(argv):
         print(line, file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
-    print(f"wall_s = {time.monotonic() - start:.1f}")
+    ngrun.print_cost()
     return 0
 
 

@@ -9,6 +9,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import ngrun  # noqa: E402
+
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 CONFIG = "flow/config.mk"
 SDC = "flow/klockring_ctrl.sdc"
@@ -141,6 +145,7 @@ def main():
     print(f"die_area_um2 = {slow['die_area_um2']:.2f}")
     print(f"utilisation_pct = {100 * slow['cell_area_um2'] / slow['core_area_um2']:.1f}")
     print(f"flow_minutes = {minutes:.2f}")
+    ngrun.print_cost()
     print(f"flow_cores = {os.environ.get('FLOW_CORES', 2)}")
 
 

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import case_list as cases  # noqa: E402
+from benches import ngrun  # noqa: E402
 
 SOURCES = ["reset_sync", "fb_edge_counter", "gray_sync", "edge_window", "lock_detector",
            "gain_calibration", "ctrl_registers", "ctrl_sequencer", "centring", "klockring_ctrl"]
@@ -72,6 +73,7 @@ def main(argv):
         print(f"case {name}: {verdict} ({info})")
     for name, value in values.items():
         print(f"{name} = {value}")
+    ngrun.print_cost()
     return 0
 
 

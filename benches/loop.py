@@ -848,6 +848,7 @@ def main():
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    ngrun.print_cost()
     return 0
 
 

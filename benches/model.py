@@ -5,7 +5,6 @@ import json
 import math
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -700,7 +699,6 @@ def main(argv):
     if args.plot:
         plot(*args.plot)
         return 0
-    started = time.time()
     try:
         corner, folder, head = ngrun.corner(), ngrun.work_folder(), ngrun.header_lines()
         if args.loop:
@@ -718,7 +716,7 @@ def main(argv):
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    print(f"run_s = {time.time() - started:.1f}")
+    ngrun.print_cost()
     return 0
 
 

@@ -7,13 +7,18 @@ an error line, raises SimulationFailed.
 
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 END_MARK = "RUN_COMPLETE"
 _ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                      r"no such vector|unable to open|is not a valid|too (few|many) parameters|undefined parameter|"
                      r"could not find a valid modelname|singular matrix")
+
+
+STARTED = time.monotonic()
 
 
 class SimulationFailed(RuntimeError):
@@ -69,3 +74,10 @@ def work_folder():
     if not path:
         raise SimulationFailed("SIGNOFF_DIR is not set; run the bench through signoff")
     return Path(path)
+
+
+def print_cost():
+    """The bench's CPU time (its own and every finished child's, ngspice's among them) and its wall time."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - STARTED:.1f}")

@@ -408,6 +408,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    ngrun.print_cost()
     return 0
 
 

@@ -326,6 +326,7 @@ def main(argv):
          "curves": {str(b): c for b, c in curves.items()}}))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    ngrun.print_cost()
     return 0
 
 
