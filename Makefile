@@ -28,14 +28,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every check, whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR do not.
-# -j 12: twelve bench runs at once, one a corner, started in the order of the rows (the locked
-# rows first: vco, model, pump, buffer, power, loop, logic, flow and drift; then the project rows:
-# the oscillator's two crossings, divider and centre). Most benches start two ngspice runs at once,
-# vco and model three (the model's three corners are the longest faults' run), so twelve keep 20 to
-# 27 on the 8 cores; more only slows each bench towards its time-out. signoff gives each of the four
-# faults' runs a quarter of its cores (three: a bench's three corners side by side).
+# Each bench runs one ngspice at a time, so one bench run a core keeps the load at the core count.
+JOBS ?= $(shell nproc)
+
 signoff: netlists
-	signoff run $(CONFIG) -j 12
+	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
