@@ -81,6 +81,25 @@ def test_every_device_a_bench_writes_carries_junction_areas(source):
     assert junction_faults("\n".join(devices)) == []
 
 
+# Hand-written SPICE above the leaves: every device line carries its areas too
+ANALOG_SPICE = sorted((ROOT / "analog").glob("*.spice"))
+
+
+@pytest.mark.parametrize("source", ANALOG_SPICE, ids=lambda p: p.name)
+def test_every_device_in_the_hand_written_spice_carries_junction_areas(source):
+    text = source.read_text()
+    devices = re.findall(r"^N\S+ .* [np]mos_lvt .*$", text, re.M)
+    assert len(devices) == len(re.findall(r"\b[np]mos_lvt\b", text)), "a device the reader cannot take apart"
+    assert junction_faults("\n".join(devices)) == []
+
+
+def test_the_hand_written_spice_is_read():
+    names = [path.name for path in ANALOG_SPICE]
+    assert {"divider.spice", "ring.spice", "klockring.spice"} <= set(names)
+    divider = (ROOT / "analog" / "divider.spice").read_text()
+    assert len(re.findall(r"^N\S+ .* [np]mos_lvt ", divider, re.M)) == 12
+
+
 def kit_path():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: the kit's cells cannot be read"
     return Path(os.environ["PDK_ROOT"]) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
