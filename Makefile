@@ -8,7 +8,7 @@ PYTHON  ?= python3
 # xschem needs $HOME/.xschem to exist, and runs started together need an in-memory undo.
 XSCHEM  := xschem -n -s -q -x --rcfile analog/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists loop test pytest signoff pending clean loop-pump-seed crossings
+.PHONY: all netlists loop test pytest signoff cost pending clean loop-pump-seed crossings
 
 all: loop
 
@@ -33,6 +33,10 @@ JOBS ?= $(shell nproc)
 
 signoff: netlists
 	signoff run $(CONFIG) -j $(JOBS)
+
+# CPU and wall time of every bench run of the last sign-off
+cost:
+	$(PYTHON) benches/cost_table.py build/signoff/klockring
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
