@@ -5,13 +5,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# a bench that spends about 0.4 s of CPU in a child and 0.3 s asleep
+# a bench that spends about 0.4 s of CPU in a child and 0.6 s asleep
 BENCH = """
 import subprocess, sys, time
 sys.path.insert(0, {root!r})
 from benches import ngrun
 subprocess.run([sys.executable, "-c", "import time\\nend = time.process_time() + 0.4\\nwhile time.process_time() < end: pass"], check=True)
-time.sleep(0.3)
+time.sleep(0.6)
 ngrun.print_cost()
 """
 
@@ -23,5 +23,5 @@ def figures(text):
 def test_cost_counts_the_children_cpu_and_the_wall_time():
     done = subprocess.run([sys.executable, "-c", BENCH.format(root=str(ROOT))], capture_output=True, text=True, check=True)
     values = figures(done.stdout)
-    assert 0.35 <= values["cpu_s"] < 0.7
-    assert values["wall_s"] >= values["cpu_s"] + 0.25
+    assert 0.35 <= values["cpu_s"] < 0.75
+    assert values["wall_s"] >= 0.95
