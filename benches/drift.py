@@ -5,11 +5,20 @@ The ring sees the V-to-I only through vbp and vbn, which the head diode sets fro
 so at one supply and temperature the ring's frequency is one function of that current. The bench
 therefore measures the V-to-I with its trim apart from the ring: its head diode's current over vctrl,
 in every band at code 64 and at each code the centring path reaches. The ring, loaded by its D2S as
-in the vco bench, runs in transient at 7 to 11 band currents that span the frequency plan (11 at the
-corner's own supply and temperature, 7 at a moved one, and more where a target falls outside them),
-and the monotone cubic through them in log-log maps current to frequency. One direct transient at
-each row's worst settled point (band, code, lock voltage) checks the map: its frequency against
-N x 250 MHz is printed in % and in mV of vctrl.
+in the vco bench, runs in transient at band currents whose frequencies lie no more than 20 % apart,
+and the monotone cubic through them in log-log maps current to frequency. That takes about seven
+points from 2.4 to 6 GHz at the corner's own supply and temperature and four over the targets and
+5 % at a moved one, and a point more where a target falls outside them. One direct transient at each
+row's worst settled point (band, code, lock voltage) checks the map: its frequency against
+N x 250 MHz is printed in % and in mV of vctrl. Thinned to this spacing, the maps of a tt run with
+seven to eleven points moved the moved conditions' lock voltages by 0.3 mV at most.
+
+The ring decks run one at a time, each for a length guessed from the points measured before it, at
+a 1.5 ps step at tt and ss and at 1 ps at ff. Against runs at 0.25 ps, the frequency read at 1.5 ps
+is within 0.093 % at tt (2.4 to 5.3 GHz, -40 to 125 C, 0.70 and 0.735 V) and 0.068 % at ss (1.8 to
+5.1 GHz, 125 and -40 C), where 1 ps is within 0.092 % and 0.085 %. At ff (2.6 to 8.6 GHz, -40 C)
+1.5 ps reads up to 0.22 % off and 1 ps 0.14 %, so ff keeps 1 ps. The error does not grow with the
+frequency, so one step serves every point of a corner. For scale, 0.1 % is about 0.9 mV of vctrl.
 
 Band and pump code come from pll.calibrate on tuning curves made this way at the corner's own supply
 and temperature, trim at 64. At each moved supply or temperature the code then walks as the logic
@@ -19,19 +28,20 @@ walk's end is found from a few codes (settle_fast), which equals the walk wherev
 moves monotonically with the code. Distances are from the nearer edge of V1..V2 at the moved supply.
 A walk that ends at a range end has lost lock: its row's figure is not printed, and the point is.
 
-The V-to-I's current comes from a slow ramp of vctrl (0.32 V/us; half the rate moves it under 0.01 %)
-after an operating point, since ngspice's Newton loses this circuit part-way through some DC sweeps
-(-40 C, high vctrl). Where an operating point fails, the deck runs again with the V-to-I's start
-hints and then from a lifted vctrl that is brought down to the ramp's start. The comparator's
-thresholds are where lo falls and hi rises through vdd/2 in a DC sweep of the centre cell; where the
-sweep stops (ss, 0.665 V, -40 C, at the lower switch) they come from operating points bisected to
-0.1 mV, each started from a solved neighbour.
+The V-to-I's current comes from a slow ramp of vctrl after an operating point, since ngspice's
+Newton loses this circuit part-way through some DC sweeps (-40 C, high vctrl). At 1.28 V/us the
+current is within 0.01 % of a ramp four times slower (tt at 25 and -40 C, ss and ff at -40 C). The
+ramps that a step of the bench needs run in one deck. A ramp whose operating point fails there runs
+again with the V-to-I's start hints and then from a lifted vctrl that is brought down to the ramp's
+start, and the deck's other ramps are kept unless its log shows a fault of another kind. The
+comparator's thresholds are where lo falls and hi rises through vdd/2 in a DC sweep of the centre
+cell. Where the sweep stops (ss, 0.665 V, -40 C, at the lower switch) they come from operating points
+bisected to 0.1 mV, each started from a solved neighbour.
 """
 
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,24 +54,30 @@ from model import design, measure, pll  # noqa: E402
 
 SUPPLY_ENDS = (0.665, 0.735)            # V
 TEMP_ENDS = (-40.0, 125.0)              # C
-WORKERS = 2                             # ngspice runs at once
 WIDE = (0.40, 0.86)                     # code 64 sweep, fractions of vdd
 GRID_STEP = 0.0025                       # V, of the tables made from the ramps
 NARROW_MARGIN = 0.025                   # V beyond each threshold, codes other than 64
-RAMP_RATE = 0.32e6                      # V/s: 1 us over the wide span; half this moves the current under 0.01 %
+RAMP_RATE = 1.28e6                      # V/s: a quarter of this moves the current under 0.01 %
+RAMP_MAX_STEP = 2e-9                    # s, 2.56 mV of vctrl a step on the ramp
 RAMP_HOLD = 5e-9                        # s at the operating point, and again at the ramp's start
 RAMP_DOWN = 20e-9                       # s from a lifted operating point down to the ramp's start
 RAMP_START = 2 * RAMP_HOLD + RAMP_DOWN
-RAMP_TRIES = ((False, 0.0), (True, 0.0), (True, 0.02), (False, 0.02), (True, 0.05), (True, 0.08))
+RAMP_TRIES = ((False, 0.0), (True, 0.0), (True, 0.02), (False, 0.02), (True, 0.05), (True, 0.08), (True, 0.15))
+OP_FAILURE = re.compile(r"^(Error: Transient op failed, timestep too small|Error: The operating point could "
+                        r"not be simulated successfully\.|doAnalyses: TRAN:  Timestep too small; initial timepoint:|"
+                        r"tran simulation\(s\) aborted|Error: no such vector v\(vctrl\)|"
+                        r"Error: incomplete or empty netlist)")
 CENTRE_SPAN = (0.54, 0.74)              # centre cell sweep, fractions of vdd
 CENTRE_STEP = 0.5e-3                    # V, the centre cell's DC sweep
 CENTRE_TOL = 0.1e-3                     # V, the thresholds' bisection
 CENTRE_LIMIT = 1.0e-3                   # V, widest bracket left where Newton finds no operating point
 OWN_SPAN_HZ = (2.4e9, 5.3e9)            # ring map at the corner's own conditions (band search's reach)
-MOVED_SPAN_HZ = (2.7e9, 5.0e9)          # ring map at a moved supply or temperature
-OWN_POINTS, MOVED_POINTS = 8, 7         # transient points of the ring map after the first three
+MOVED_SPAN_HZ = (2.85e9, 4.75e9)        # ring map at a moved supply or temperature: the targets and 5 %
+MAP_RATIO = 1.2                         # widest frequency ratio between neighbouring map points
 MAP_ROUNDS = 2                          # extra rounds when a target falls outside a map's points
 CYCLES = vco.CYCLES                     # ring cycles measured after vco.SETTLE
+RING_STEPS = {"tt": 1.5e-12, "ss": 1.5e-12}   # s, the ring decks' step by process; 1 ps elsewhere
+FIRST_GUESS_HZ = 2e9                    # the first ring point's run length, under band 1's Vmid frequency
 
 
 class Missing(Exception):
@@ -293,35 +309,39 @@ def static_sources(supply, band, code):
     return [*vco.sources(supply, **bits, en=1), *vco.sources(supply, **vtoi_start.trim_levels(code))]
 
 
-def ramp_deck(head, cond, code, ramps, hints=False, lift=0.0):
-    """The V-to-I and its trim at CODE from its operating point, vctrl held, then ramped slowly
-    (RAMP_RATE) in each band; RAMPS: (name, band, v_from, v_to), each written to NAME.dat. HINTS: the
-    operating point's hints, for a deck whose first operating point failed without them. LIFT: the
-    operating point taken LIFT volts above the ramp's start, and vctrl brought down to it before the
-    ramp (Newton fails at some starts and not at others near them)."""
+def ramp_deck(head, cond, ramps, hints=False, lift=0.0):
+    """The V-to-I and its trim from its operating point, vctrl held, then ramped slowly (RAMP_RATE);
+    RAMPS: (name, band, code, v_from, v_to), each run at its band and trim code and written to
+    NAME.dat. HINTS: the operating point's hints, for a deck whose first operating point failed without
+    them. LIFT: the operating point taken LIFT volts above the ramp's start, and vctrl brought down to
+    it before the ramp (Newton fails at some starts and not at others near them)."""
     supply, temp = cond
-    lines = [f"* drift: V-to-I and trim at code {code}, vctrl ramped, {supply:.4f} V, {temp:g} C",
+    lines = [f"* drift: V-to-I and trim, vctrl ramped, {supply:.4f} V, {temp:g} C",
              *head, f".temp {temp:g}", f"Vdd vdd 0 {supply:.6f}", "Vvc vctrl 0 PWL(0 0.4 1u 0.4)",
-             *static_sources(supply, 0, code), vtoi_start.trim_instance(),
+             *static_sources(supply, 0, ramps[0][2]), vtoi_start.trim_instance(),
              "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
              *vco.wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS),
              *(["* the operating point's hints of benches/vtoi_start.py: enb low, more iterations",
                 ".nodeset v(xvtoi.enb)=0", ".option itl1=500"] if hints else []),
              ".control", "set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]"]
-    for name, band, v_from, v_to in ramps:
+    for name, band, code, v_from, v_to in ramps:
         t_end = RAMP_START + (v_to - v_from) / RAMP_RATE
         lines += [f"alter vb{k} dc={supply * ((band >> k) & 1):.6f}" for k in range(3)]
+        lines += [f"alter v{net} dc={supply * level:.6f}" for net, level in vtoi_start.trim_levels(code).items()]
         lines += [f"alter @vvc[pwl] = [ 0 {v_from + lift:.5f} {RAMP_HOLD:.4g} {v_from + lift:.5f} "
                   f"{RAMP_HOLD + RAMP_DOWN:.4g} {v_from:.5f} {RAMP_START:.4g} {v_from:.5f} {t_end:.4g} {v_to:.5f} ]",
-                  f"tran 1p {t_end:.4g} 0 2n", f"wrdata {name}.dat v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]",
+                  f"tran 1p {t_end:.4g} 0 {RAMP_MAX_STEP:.4g}", f"wrdata {name}.dat v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]",
                   "destroy all"]
     lines += ["echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ramp_table(path, step):
-    """Band current over vctrl from a ramp's data, after the hold, on a grid of STEP volts; and vbf."""
+def ramp_table(path, step, v_end=None):
+    """Band current over vctrl from a ramp's data, after the hold, on a grid of STEP volts; and vbf.
+    V_END: where the ramp must end, within a millivolt."""
     data = measure.read_wrdata(path)
+    if v_end is not None and abs(data["v(vctrl)"][-1] - v_end) > 1e-3:
+        raise measure.MeasurementError(f"{path}: the ramp stops at {data['v(vctrl)'][-1]:.4f} V, not {v_end:.4f} V")
     vbf = data["v(xvtoi.vbf)"][data["time"] > RAMP_START]
     if np.ptp(vbf) > 1e-4:
         raise measure.MeasurementError(f"{path}: vbf moved {np.ptp(vbf) * 1e3:.2f} mV during the ramp")
@@ -332,6 +352,24 @@ def ramp_table(path, step):
     grid = np.arange(v[0], v[-1] + step / 2, step)
     grid = grid[grid <= v[-1]]
     return grid, np.interp(grid, v, i), float(np.median(vbf))
+
+
+def ramps_through(log_path, ramps):
+    """The RAMPS that a failed ramp deck still ran to the end: none unless its log shows only failed
+    operating points, each of which leaves its ramp without a data file."""
+    try:
+        log = Path(log_path).read_text()
+    except OSError:
+        return []
+    lines = [line.strip() for line in log.splitlines()]
+    if ngrun.END_MARK not in lines:
+        return []
+    failed = sum(line.startswith("Error: Transient op failed") for line in lines)
+    for line in lines:
+        if ngrun._ERRORS.search(line) and not OP_FAILURE.search(line):
+            return []
+    done = [r for r in ramps if (Path(log_path).parent / f"{r[0]}.dat").is_file()]
+    return done if failed and len(ramps) - len(done) == failed else []
 
 
 def centre_sweep_deck(head, cond):
@@ -405,7 +443,7 @@ def centre_outputs(head, cond, folder):
     return outputs
 
 
-def ring_deck(head, ic, cond, band, code, vctrl, t_stop):
+def ring_deck(head, ic, cond, band, code, vctrl, t_stop, step):
     """The vco bench's oscillator (V-to-I, trim, ring, D2S and its loads) at the condition's supply and temperature."""
     supply, temp = cond
     loads = [f"Vdd2 vdd2 0 {supply:.6f}" if line.startswith("Vdd2 ") else line for line in vco.load_lines()]
@@ -418,7 +456,7 @@ def ring_deck(head, ic, cond, band, code, vctrl, t_stop):
              "Xring vdd 0 vbn vbp " + " ".join(vco.NODES) + " ring",
              *vco.wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS), *loads, ic,
              f".ic v(vctrl)={vctrl:.5f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {t_stop:.4g} 0 1p uic",
+             f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata point.dat " + " ".join(f"v({n})" for n in vco.NODES),
              "echo RUN_COMPLETE", ".endc", ".end"]
@@ -430,8 +468,8 @@ def ring_deck(head, ic, cond, band, code, vctrl, t_stop):
 class Condition:
     """One supply and temperature: its DC sweeps, comparator thresholds, vbf and ring map."""
 
-    def __init__(self, cond, head, folder):
-        self.cond, self.head = cond, head
+    def __init__(self, cond, head, folder, step):
+        self.cond, self.head, self.step = cond, head, step
         self.vdd, self.temp = cond
         self.folder = folder / condition_name(cond)
         self.sweeps = {}            # (band, code) -> (volts, |current|, vbf)
@@ -442,37 +480,32 @@ class Condition:
         self.decks = 0
 
     def run_dc(self, requests):
-        """Band current over vctrl for REQUESTS [(band, code, wide)]: one ramp deck a code."""
-        todo = [(b, c, w) for b, c, w in requests if (b, c) not in self.sweeps]
-        if not todo:
-            return
-        for code in sorted({c for _, c, _ in todo}):
-            ramps = []
-            for band, _, wide in [r for r in todo if r[1] == code]:
-                span = (WIDE[0] * self.vdd, WIDE[1] * self.vdd) if wide else \
-                    (self.lower - NARROW_MARGIN, self.upper + NARROW_MARGIN)
-                ramps.append((f"ramp_b{band}_c{code}", band, *span))
-            sub = self.run_ramps(code, ramps)
-            groups = [(ramps, sub)] if sub or len(ramps) == 1 else [([r], self.run_ramps(code, [r])) for r in ramps]
-            for group, where in groups:
-                if where is None:
-                    raise ngrun.SimulationFailed(f"{condition_name(self.cond)}: the ramp of band {group[0][1]}, "
-                                                 f"code {code} failed with and without the hints")
-                for name, band, *_ in group:
-                    self.sweeps[(band, code)] = ramp_table(where / f"{name}.dat", GRID_STEP)
-
-    def run_ramps(self, code, ramps):
-        """One ramp deck, again with the operating point's hints and from lifted starts (RAMP_TRIES) when
-        it fails; its folder, or None."""
+        """Band current over vctrl for REQUESTS [(band, code, wide)], all in one ramp deck; the ramps that
+        fail in it run again with the next start of RAMP_TRIES."""
+        ramps = []
+        for band, code, wide in requests:
+            if (band, code) in self.sweeps or any(r[1:3] == (band, code) for r in ramps):
+                continue
+            span = (WIDE[0] * self.vdd, WIDE[1] * self.vdd) if wide else \
+                (self.lower - NARROW_MARGIN, self.upper + NARROW_MARGIN)
+            ramps.append((f"ramp_b{band}_c{code}", band, code, *span))
         for hints, lift in RAMP_TRIES:
+            if not ramps:
+                break
             self.decks += 1
-            sub = self.folder / f"ramp{self.decks}"
+            sub, name = self.folder / f"ramp{self.decks}", f"drift_ramp{self.decks}"
             try:
-                ngrun.run(ramp_deck(self.head, self.cond, code, ramps, hints, lift), sub, f"drift_ramp{self.decks}")
-                return sub
+                ngrun.run(ramp_deck(self.head, self.cond, ramps, hints, lift), sub, name)
+                done = ramps
             except ngrun.SimulationFailed as error:
                 print(f"drift: {error}; tried with hints {hints}, lift {lift} V", file=sys.stderr)
-        return None
+                done = ramps_through(sub / f"{name}.log", ramps)
+            for ramp_name, band, code, _, v_to in done:
+                self.sweeps[(band, code)] = ramp_table(sub / f"{ramp_name}.dat", GRID_STEP, v_to)
+            ramps = [r for r in ramps if r not in done]
+        if ramps:
+            raise ngrun.SimulationFailed(f"{condition_name(self.cond)}: the ramps {', '.join(r[0] for r in ramps)} "
+                                         f"failed from every start")
 
     def prepare(self):
         """Comparator thresholds, code-64 sweeps of every band, and vbf's operating point."""
@@ -547,7 +580,7 @@ def walk_all(c, cal):
 def ring_point(cond, band, code, vctrl, ic, guess, folder, name):
     """Frequency of the oscillator deck at one point."""
     def make(t_stop):
-        return ring_deck(cond.head, ic, cond.cond, band, code, vctrl, t_stop)
+        return ring_deck(cond.head, ic, cond.cond, band, code, vctrl, t_stop, cond.step)
     path = vco.run_until(make, folder, name, guess, CYCLES)
     data = measure.read_wrdata(path)
     return measure.frequency(data["time"], data["v(o2p)"] - data["v(o2n)"], 0.0, t_from=vco.SETTLE, min_cycles=CYCLES)
@@ -561,27 +594,46 @@ def reachable(cond, currents):
     return list(dict.fromkeys(kept))
 
 
-def map_points(pool, cond, currents, guess_hz, tag):
-    """Transient points of COND's ring map at CURRENTS (code 64; each held inside the bands' reach),
-    added to cond.points."""
-    jobs = []
-    for k, cur in enumerate(reachable(cond, currents)):
+def fill(span, have, ratio=MAP_RATIO):
+    """Frequencies to add to a ring map whose points lie at HAVE, so that its points reach both ends of
+    SPAN and neighbours over the span lie no more than RATIO apart. A point beyond an end counts for it
+    when it lies within RATIO of it, and each gap wider than RATIO is split evenly in log."""
+    low, high = span
+    if not 0 < low < high or not ratio > 1:
+        raise measure.MeasurementError(f"no map grid over {low:g} to {high:g} Hz at a ratio of {ratio:g}")
+    below = [h for h in have if low / ratio <= h <= low]
+    above = [h for h in have if high <= h <= high * ratio]
+    new = ([] if below else [low]) + ([] if above else [high])
+    start, end = max(below, default=low), min(above, default=high)
+    nodes = sorted({start, end, *(h for h in have if start < h < end)})
+    for a, b in zip(nodes, nodes[1:]):
+        parts = math.ceil(math.log(b / a) / math.log(ratio) - 1e-9)
+        new += [a * (b / a) ** (k / parts) for k in range(1, parts)]
+    return sorted(new)
+
+
+def bounded_guess(points, current):
+    """A run-length guess at CURRENT from the nearest map point [(band, vctrl, current, hz)]: its
+    frequency scaled as the current's square root above it and in proportion below it. The ring's
+    frequency rises about as I^0.75, so the guess lies under it and only lengthens the run, where one
+    over it by more than run_length's margin would run the deck again."""
+    _, _, near, hz = min(points, key=lambda p: abs(math.log(current / p[2])))
+    return hz * (current / near) ** (0.5 if current > near else 1.0)
+
+
+def add_points(cond, currents, guess_hz, tag):
+    """Transient points of COND's ring map at CURRENTS (code 64; each held inside the bands' reach, none
+    run twice), one after another, each run for GUESS_HZ(current) at the time it starts."""
+    for cur in reachable(cond, currents):
+        if any(cur == p[2] for p in cond.points):
+            continue
         band, v = cond.place(cur)
-        name = f"ring_{tag}{len(cond.points) + k}"
-        jobs.append((band, v, cond.current(band, v),
-                     pool.submit(ring_point, cond, band, design.TRIM_PRESET, v, cond.ic, guess_hz(cur),
-                                 cond.folder / name, f"drift_{condition_name(cond.cond)}_{name}")))
-    return jobs
-
-
-def collect(cond, jobs):
-    for band, v, cur, future in jobs:
-        cond.points.append((band, v, cur, future.result()))
-    cond.map = RingMap([p[2] for p in cond.points], [p[3] for p in cond.points])
-
-
-def geometric(a, b, count):
-    return list(np.exp(np.linspace(np.log(a), np.log(b), count)))
+        name = f"ring_{tag}{len(cond.points)}"
+        hz = ring_point(cond, band, design.TRIM_PRESET, v, cond.ic, guess_hz(cur), cond.folder / name,
+                        f"drift_{condition_name(cond.cond)}_{name}")
+        cond.points.append((band, v, cond.current(band, v), hz))
+        if len(cond.points) >= 3:
+            cond.map = RingMap([p[2] for p in cond.points], [p[3] for p in cond.points])
 
 
 def targets():
@@ -593,72 +645,75 @@ def simulate(corner, folder):
     own = (corner["vdd"], corner["temp"])
     moves = {"supply": [(v, corner["temp"]) for v in SUPPLY_ENDS], "temp": [(corner["vdd"], t) for t in TEMP_ENDS]}
     unique = list(dict.fromkeys([own, *moves["supply"], *moves["temp"]]))
-    conds = {c: Condition(c, head, folder) for c in unique}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for future in [pool.submit(c.prepare) for c in conds.values()]:
-            future.result()
+    step = RING_STEPS.get(corner["process"], 1e-12)
+    conds = {c: Condition(c, head, folder, step).prepare() for c in unique}
 
-        # the ring map at the corner's own conditions: three spread points, then the span band search reaches
-        base = conds[own]
-        vmid = design.presets(base.vdd)[1]
-        spread = [base.current(b, vmid) for b in (1, 4, 7)]
-        collect(base, map_points(pool, base, spread, lambda cur: 2e9 * cur / spread[0], "s"))
-        first = power_law([p[2] for p in base.points], [p[3] for p in base.points])
-        collect(base, map_points(pool, base, geometric(first(OWN_SPAN_HZ[0]), first(OWN_SPAN_HZ[1]), OWN_POINTS),
-                                 lambda cur: base.map.hz(cur), "m"))
-        # moved conditions: placed by the own map's power law, then more points while a target is outside
-        guess = power_law([p[2] for p in base.points], [p[3] for p in base.points])
-        moved = [c for c in conds.values() if c is not base]
-        jobs = {c.cond: map_points(pool, c, geometric(guess(MOVED_SPAN_HZ[0]), guess(MOVED_SPAN_HZ[1]), MOVED_POINTS),
-                                   lambda cur: base.map.hz(cur), "m") for c in moved}
-        for c in moved:
-            collect(c, jobs[c.cond])
-        for _ in range(MAP_ROUNDS):
-            more = {}
-            for c in conds.values():
-                low, high = min(targets().values()) * 0.98, max(targets().values()) * 1.02
-                law = power_law([p[2] for p in c.points], [p[3] for p in c.points])
-                extra = [law(f) for f in (low, high) if not c.map.covers(f)]
-                if extra:
-                    more[c.cond] = map_points(pool, c, extra, lambda cur, c=c: c.map.hz(cur), "x")
-            for key, job in more.items():
-                collect(conds[key], job)
-            if not more:
-                break
+    # the ring map at the corner's own conditions: three spread points, then the span band search reaches
+    base = conds[own]
+    vmid = design.presets(base.vdd)[1]
+    spread = [base.current(b, vmid) for b in (1, 4, 7)]
+    add_points(base, spread, lambda cur: bounded_guess(base.points, cur) if base.points else FIRST_GUESS_HZ, "s")
+    first = power_law([p[2] for p in base.points], [p[3] for p in base.points])
+    add_points(base, [first(f) for f in fill(OWN_SPAN_HZ, [p[3] for p in base.points])], base.map.hz, "m")
 
-        # calibration at the corner's own supply and temperature, trim at 64
-        volts = vco.points(base.vdd)
-        curves = {b: (volts, [base.map.hz(base.current(b, v)) for v in volts]) for b in range(design.BANDS)}
-        cal = {}
-        for n, f in targets().items():
-            c = pll.calibrate(curves, n, base.vdd)
-            v, i, _ = base.sweeps[(c.band, design.TRIM_PRESET)]
-            cal[n] = {"band": c.band, "pump": c.code, "cal_fail": c.cal_fail,
-                      "vlock": lock_voltage(v, i, base.map.current(f))}
+    # moved conditions: placed from the own map, scaled by the ratio of the frequency measured at the
+    # condition's last point to the own map's, the middle first; then a point at the span's end
+    # while a target is outside
+    law = power_law([p[2] for p in base.points], [p[3] for p in base.points])
 
-        # the centring path's walk at each moved condition, the conditions side by side
-        walked = {c: pool.submit(walk_all, conds[c], cal) for c in dict.fromkeys(x for e in moves.values() for x in e)}
-        walked = {c: future.result() for c, future in walked.items()}
-        results = {}
-        for row, ends in moves.items():
-            for cond in ends:
-                for n, r in walked[cond].items():
-                    results[(row, cond, n)] = dict(r, row=row)
+    def own_current(hz):
+        return base.map.current(hz) if base.map.covers(hz) else law(hz)
 
-        # one direct transient at each row's worst settled point
-        checks = {}
-        for row in moves:
-            pts = [r for r in results.values() if r["row"] == row and r["status"] == "inside"]
-            if not pts:
-                continue
-            for r in pts:
-                r["distance_mv"] = distance_mv(r["vlock"], r["presets"])
-            w = worst(pts)
-            c = conds[w["cond"]]
-            ic = f".ic v(xvtoi.vbf)={c.sweeps[(w['band'], w['code'])][2]:.6f}"
-            checks[row] = (w, pool.submit(ring_point, c, w["band"], w["code"], w["vlock"], ic, w["n"] * design.FREF_HZ,
-                                          c.folder / f"check_{row}", f"drift_check_{row}"))
-        checks = {row: (w, future.result()) for row, (w, future) in checks.items()}
+    middle = math.sqrt(MOVED_SPAN_HZ[0] * MOVED_SPAN_HZ[1])
+    for c in conds.values():
+        if c is base:
+            continue
+        for f in sorted(fill(MOVED_SPAN_HZ, []), key=lambda f: abs(math.log(f / middle))):
+            ratio = c.points[-1][3] / base.map.hz(c.points[-1][2]) if c.points else 1.0
+            add_points(c, [own_current(f / ratio)], lambda cur: ratio * base.map.hz(cur), "m")
+    for _ in range(MAP_ROUNDS):
+        more = False
+        for c in conds.values():
+            low, high = min(targets().values()) * 0.98, max(targets().values()) * 1.02
+            law_c = power_law([p[2] for p in c.points], [p[3] for p in c.points])
+            extra = [law_c(end) for f, end in zip((low, high), MOVED_SPAN_HZ) if not c.map.covers(f)]
+            if extra:
+                add_points(c, extra, c.map.hz, "x")
+                more = True
+        if not more:
+            break
+
+    # calibration at the corner's own supply and temperature, trim at 64
+    volts = vco.points(base.vdd)
+    curves = {b: (volts, [base.map.hz(base.current(b, v)) for v in volts]) for b in range(design.BANDS)}
+    cal = {}
+    for n, f in targets().items():
+        c = pll.calibrate(curves, n, base.vdd)
+        v, i, _ = base.sweeps[(c.band, design.TRIM_PRESET)]
+        cal[n] = {"band": c.band, "pump": c.code, "cal_fail": c.cal_fail,
+                  "vlock": lock_voltage(v, i, base.map.current(f))}
+
+    # the centring path's walk at each moved condition
+    walked = {c: walk_all(conds[c], cal) for c in dict.fromkeys(x for e in moves.values() for x in e)}
+    results = {}
+    for row, ends in moves.items():
+        for cond in ends:
+            for n, r in walked[cond].items():
+                results[(row, cond, n)] = dict(r, row=row)
+
+    # one direct transient at each row's worst settled point
+    checks = {}
+    for row in moves:
+        pts = [r for r in results.values() if r["row"] == row and r["status"] == "inside"]
+        if not pts:
+            continue
+        for r in pts:
+            r["distance_mv"] = distance_mv(r["vlock"], r["presets"])
+        w = worst(pts)
+        c = conds[w["cond"]]
+        ic = f".ic v(xvtoi.vbf)={c.sweeps[(w['band'], w['code'])][2]:.6f}"
+        checks[row] = (w, ring_point(c, w["band"], w["code"], w["vlock"], ic, w["n"] * design.FREF_HZ,
+                                     c.folder / f"check_{row}", f"drift_check_{row}"))
     return conds, cal, results, checks
 
 

@@ -2,6 +2,7 @@
 the comparator's thresholds and the ring map."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -268,3 +269,189 @@ def test_map_currents_held_inside_the_bands_reach():
     top = 100e-6 * 1.2 ** (drift.design.BANDS - 1)
     assert drift.reachable(cond, [10e-6, 80e-6, 2 * top]) == [50e-6, 80e-6, top]
     assert drift.reachable(cond, [3 * top, 2 * top]) == [top]
+
+
+def test_map_grid_known_answer_and_the_points_it_has():
+    # nothing yet: the ends and two between, 18.6 % apart
+    grid = drift.fill((2.85e9, 4.75e9), [], 1.2)
+    assert grid == pytest.approx([2.85e9, 2.85e9 * (5 / 3) ** (1 / 3), 2.85e9 * (5 / 3) ** (2 / 3), 4.75e9])
+    # 2.39 GHz stands for 2.4 GHz and 5.98 GHz, past 5.3 GHz by under 1.2, for 5.3 GHz
+    added = drift.fill((2.4e9, 5.3e9), [2.39e9, 3.78e9, 5.98e9], 1.2)
+    assert added == pytest.approx([2.39e9 * (3.78 / 2.39) ** (1 / 3), 2.39e9 * (3.78 / 2.39) ** (2 / 3),
+                                   3.78e9 * (5.98 / 3.78) ** (1 / 3), 3.78e9 * (5.98 / 3.78) ** (2 / 3)])
+    # 1.81 GHz is too far under 2.4 GHz to stand for it, and nothing lies above 4.44 GHz
+    added = drift.fill((2.4e9, 5.3e9), [1.81e9, 2.85e9, 4.44e9], 1.2)
+    assert added[0] == pytest.approx(2.4e9) and added[-1] == pytest.approx(5.3e9) and len(added) == 4
+    every = sorted(added + [2.85e9, 4.44e9])
+    assert max(b / a for a, b in zip(every, every[1:])) <= 1.2
+
+
+@pytest.mark.parametrize("span, ratio", [((4.75e9, 2.85e9), 1.2), ((2.85e9, 4.75e9), 1.0), ((0.0, 4.75e9), 1.2)])
+def test_map_grid_refuses_a_reversed_span_or_a_ratio_of_one(span, ratio):
+    with pytest.raises(MeasurementError):
+        drift.fill(span, [], ratio)
+
+
+def test_run_length_guess_lies_under_the_ring_in_both_directions():
+    ring = lambda cur: 3e9 * (cur / 400e-6) ** 0.75
+    points = [(1, 0.44, 200e-6, ring(200e-6)), (4, 0.44, 400e-6, ring(400e-6))]
+    above, below = drift.bounded_guess(points, 500e-6), drift.bounded_guess(points, 350e-6)
+    assert above == pytest.approx(3e9 * 1.25 ** 0.5)          # from 400 uA, as the square root
+    assert below == pytest.approx(3e9 * 0.875)                 # from 400 uA, in proportion
+    assert above < ring(500e-6) and below < ring(350e-6)
+    assert drift.bounded_guess(points, 250e-6) == pytest.approx(ring(200e-6) * 1.25 ** 0.5)
+    assert drift.bounded_guess(points[::-1], 500e-6) == above
+
+
+def test_ramp_deck_sets_each_ramps_band_and_code():
+    deck = drift.ramp_deck([], (0.70, 25.0), [("ramp_b5_c64", 5, 64, 0.28, 0.60), ("ramp_b2_c77", 2, 77, 0.40, 0.49)])
+    blocks = deck.split("destroy all")
+    first, second = blocks[0], blocks[1]
+    assert "alter vb0 dc=0.700000" in first and "alter vb1 dc=0.000000" in first and "alter vb2 dc=0.700000" in first
+    assert "alter vt6 dc=0.700000" in first and "alter vt0 dc=0.000000" in first
+    # 77 = 64 + 8 + 4 + 1
+    for k, bit in enumerate((1, 0, 1, 1, 0, 0, 1)):
+        assert f"alter vt{k} dc={0.7 * bit:.6f}" in second
+    assert "alter vb1 dc=0.700000" in second and "alter vb0 dc=0.000000" in second
+    assert "wrdata ramp_b2_c77.dat" in second and "wrdata ramp_b5_c64.dat" in first
+    assert f"0 {drift.RAMP_MAX_STEP:.4g}" in first
+
+
+def test_ring_deck_runs_at_its_step():
+    deck = drift.ring_deck([], ".ic v(xvtoi.vbf)=0.35", (0.70, 25.0), 3, 64, 0.44, 4e-9, 1.5e-12)
+    assert ".tran 1.5e-12 4e-09 0 1.5e-12 uic" in deck
+    assert drift.RING_STEPS == {"tt": 1.5e-12, "ss": 1.5e-12}      # ff at 1 ps: 1.5 ps reads 0.22 % off there
+
+
+class _Ring:
+    """A condition whose band current maps straight to its frequency (f = 1e13 * I), one band."""
+
+    def __init__(self):
+        self.cond, self.folder, self.points, self.map = (0.70, 25.0), drift.Path("/nonexistent"), [], None
+        self.sweeps = {(b, drift.design.TRIM_PRESET): (np.array([0.3, 0.6]), np.array([100e-6, 800e-6]), 0.4)
+                       for b in range(drift.design.BANDS)}
+        self.ic = ""
+
+    def place(self, current):
+        return 2, 0.3 + (current - 100e-6) / 700e-6 * 0.3
+
+    def current(self, band, v):
+        return 100e-6 + (v - 0.3) / 0.3 * 700e-6
+
+
+def test_points_run_once_each_with_the_guess_of_their_time(monkeypatch):
+    runs = []
+
+    def fake(cond, band, code, vctrl, ic, guess, folder, name):
+        runs.append((round(cond.current(band, vctrl) * 1e6, 3), len(cond.points), guess))
+        return 1e13 * cond.current(band, vctrl)
+    monkeypatch.setattr(drift, "ring_point", fake)
+    ring = _Ring()
+    drift.add_points(ring, [200e-6, 300e-6, 200e-6, 900e-6], lambda cur: len(ring.points) * 1e9, "s")
+    assert [r[:2] for r in runs] == [(200.0, 0), (300.0, 1), (800.0, 2)]    # 900 uA held at the bands' 800
+    assert [r[2] for r in runs] == [0.0, 1e9, 2e9]
+    assert ring.map.hz(250e-6) == pytest.approx(2.5e9, rel=1e-6)
+    drift.add_points(ring, [300e-6], lambda cur: 1e9, "m")
+    assert len(runs) == 3
+
+
+OP_FAILED = """Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+
+Error: The operating point could not be simulated successfully.
+    Any of the following steps may fail.!
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "b0"
+tran simulation(s) aborted
+Error: no such vector v(vctrl)
+"""
+
+RAMPS = [(f"ramp_b{b}_c72", b, 72, 0.37, 0.46) for b in (4, 5, 6)]
+
+
+def failed_deck(tmp_path, log, written):
+    for name in written:
+        (tmp_path / f"{name}.dat").write_text("time v(vctrl)\n0 0.37\n")
+    (tmp_path / "drift_ramp2.log").write_text(log)
+    return tmp_path / "drift_ramp2.log"
+
+
+def test_a_failed_deck_keeps_the_ramps_it_ran(tmp_path):
+    log = failed_deck(tmp_path, "No. of Data Rows : 180\nRUN_COMPLETE\n" + OP_FAILED, ["ramp_b4_c72", "ramp_b6_c72"])
+    assert drift.ramps_through(log, RAMPS) == [RAMPS[0], RAMPS[2]]
+
+
+@pytest.mark.parametrize("case", ["singular", "unfinished", "two_missing", "no_log", "other_error"])
+def test_a_failed_deck_keeps_nothing_it_cannot_account_for(tmp_path, case):
+    text = "RUN_COMPLETE\n" + OP_FAILED
+    written = ["ramp_b4_c72", "ramp_b6_c72"]
+    if case == "singular":
+        text += "Warning: singular matrix:  check nodes n.xvtoi.nni#t and vdd#branch\n"
+    elif case == "unfinished":
+        text = OP_FAILED
+    elif case == "two_missing":
+        written = ["ramp_b4_c72"]
+    elif case == "other_error":
+        text += "doAnalyses: TRAN:  Timestep too small; time = 2.1e-07, timestep = 1.25e-20: trouble with node \"vbn\"\n"
+    log = failed_deck(tmp_path, text, written)
+    if case == "no_log":
+        log.unlink()
+    assert drift.ramps_through(log, RAMPS) == []
+
+
+def test_ramp_table_refuses_a_ramp_that_stops_short(tmp_path):
+    t = np.linspace(0, 3e-7, 60)
+    v = np.where(t < drift.RAMP_START, 0.37, 0.37 + (t - drift.RAMP_START) * drift.RAMP_RATE)
+    rows = [f"{a:.6e} {b:.6e} 0.47 {-(1e-4 + 2e-4 * b):.6e}" for a, b in zip(t, v)]
+    path = tmp_path / "ramp.dat"
+    path.write_text("time v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]\n" + "\n".join(rows) + "\n")
+    grid, current, vbf = drift.ramp_table(path, drift.GRID_STEP, v[-1])
+    assert current[0] == pytest.approx(1e-4 + 2e-4 * 0.37, rel=1e-3) and vbf == pytest.approx(0.47)
+    with pytest.raises(MeasurementError):
+        drift.ramp_table(path, drift.GRID_STEP, v[-1] + 0.005)
+
+
+def ramp_runs(monkeypatch, tmp_path, fails):
+    """A condition whose ramp decks are faked: FAILS(band, code, try) tells whether a ramp's operating
+    point fails. Returns the condition and the decks run, each as (try, ramps)."""
+    decks = []
+
+    def run(text, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        pwl = [float(x) for x in re.search(r"alter @vvc\[pwl\] = \[ ([^\]]*) \]", text).group(1).split()]
+        tried = ("nodeset" in text, round(pwl[1] - pwl[5], 3))
+        k = [(hints, round(lift, 3)) for hints, lift in drift.RAMP_TRIES].index(tried)
+        names = re.findall(r"wrdata (ramp_b(\d)_c(\d+))\.dat", text)
+        decks.append((k, [n for n, _, _ in names]))
+        log = "RUN_COMPLETE\n"
+        for ramp, band, code in names:
+            if fails(int(band), int(code), k):
+                log += "Error: Transient op failed, timestep too small\n"
+            else:
+                (folder / f"{ramp}.dat").write_text("written\n")
+        (folder / f"{name}.log").write_text(log)
+        if "Error" in log:
+            raise drift.ngrun.SimulationFailed(f"{name}: op failed")
+        return log
+    monkeypatch.setattr(drift.ngrun, "run", run)
+    monkeypatch.setattr(drift, "ramp_table", lambda path, step, v_end=None: path.name)
+    cond = drift.Condition((0.70, 25.0), [], tmp_path, 1.5e-12)
+    cond.lower, cond.upper = 0.42, 0.46
+    return cond, decks
+
+
+def test_ramps_that_fail_run_again_alone_until_a_start_holds(monkeypatch, tmp_path):
+    # band 7 at code 67 converges only from the last start, band 6 from the second
+    cond, decks = ramp_runs(monkeypatch, tmp_path, lambda band, code, k: (band == 7 and k < 6) or (band == 6 and k < 1))
+    cond.run_dc([(5, 67, False), (6, 67, False), (7, 67, False)])
+    assert decks[0] == (0, ["ramp_b5_c67", "ramp_b6_c67", "ramp_b7_c67"])
+    assert decks[1] == (1, ["ramp_b6_c67", "ramp_b7_c67"])
+    assert decks[2:] == [(k, ["ramp_b7_c67"]) for k in range(2, 7)]
+    assert cond.sweeps == {(5, 67): "ramp_b5_c67.dat", (6, 67): "ramp_b6_c67.dat", (7, 67): "ramp_b7_c67.dat"}
+
+
+def test_a_ramp_that_fails_from_every_start_fails_the_bench(monkeypatch, tmp_path):
+    cond, decks = ramp_runs(monkeypatch, tmp_path, lambda band, code, k: band == 7)
+    with pytest.raises(drift.ngrun.SimulationFailed, match="ramp_b7_c67"):
+        cond.run_dc([(5, 67, False), (7, 67, False)])
+    assert len(decks) == len(drift.RAMP_TRIES) and (5, 67) in cond.sweeps

@@ -831,3 +831,24 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
   from 64 (ss, -40 C reaches 112, tt, 0.665 V reaches 103). Fix (open): more range in the trim DAC
   (an eighth bit, or a larger unit with the preset moved to keep the step), or fixed legs that
   follow the supply less.
+- **Near-repeated points bent the ring map.** At tt the three spread points (bands 1, 4 and 7 at
+  Vmid) fell 0.4 % and 0.02 % from two of the eight points placed over 2.4 to 5.3 GHz, and the
+  monotone cubic took its slope at the closer pair from their noise. Leaving the repeats out moved
+  the calibrated lock voltage of N = 16 by 0.9 mV. An extra point aimed exactly at the edge that a
+  target needs did the same at tt, -40 C, where it landed 0.02 % inside and a second one followed
+  0.03 % from it. Fix: the map's points fill the gaps between those already run, no more than 20 %
+  apart in frequency, and an extra point is aimed at the end of the map's span, 5 % past the targets.
+- **The ring map's first points ran short and ran again.** The spread points' run length came from
+  a guess in proportion to the band current, while the frequency rises about as its 0.75th power,
+  so the fastest ones showed too few cycles and ran a second time (tt band 7, ss bands 4 and 7,
+  about 10 s each). Fix: each point is guessed from the nearest point already run, as the square root
+  of the current above it, which stays under the ring's frequency.
+- **A ramp deck with one failed operating point ran again whole.** At tt, -40 C the code-64 deck
+  failed at band 6 and ran three times (44 s for eight ramps), and at ss, -40 C a deck of four ramps
+  at code 72 ran five times. Fix: the ramps of a step run in one deck, and from a failed deck the
+  ramps that reached their end are kept when its log shows only failed operating points, each of
+  which leaves its ramp without data. The others run again with the next start.
+- **Band 7 at code 67 found no operating point at ss, 0.665 V, -40 C.** The walk reached it once the
+  map's points moved, and every start failed (without and with the hints, vctrl lifted by up to
+  80 mV), with NaN at the band inputs. Lifted by 120 to 180 mV with the hints, the operating point
+  converged and the three ramps agree within 0.0002 %. Fix: a start lifted by 150 mV, tried last.
