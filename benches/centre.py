@@ -3,7 +3,6 @@
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +20,6 @@ BRACKET = 0.02                 # V searched each side of a nominal threshold
 HALVINGS = 8                   # 40 mV / 2^8: 0.16 mV
 RESOLUTION = 1e-3              # V: widest gap a search may leave between its two states
 SEEDS = range(1, 5)
-WORKERS = 2                    # ngspice runs at once: the trim DAC's deck beside the comparator's
 SEARCHES = ("lower", "upper")
 FAILED = 1.0                   # A: printed for an operating point that failed
 NUDGES = (0.0, 3e-4, -3e-4, 6e-4, -6e-4)     # V: where a failed search point is tried again
@@ -249,9 +247,10 @@ def comparator_figures(log, vdd, probe=True):
 
 def point_lines(expression, label):
     """An operating point that prints 'LABEL value' of EXPRESSION. Newton can run off to NaN from the
-    last point (the models have no step limiting), so a failed point prints 'retry' and runs once more
-    by gmin stepping from the start, as every later point then does; a point that fails twice prints FAILED. A device's current can be read from a failed point, a node
-    voltage cannot, so EXPRESSION is read through v(vr)."""
+    last point (the models have no step limiting), so the deck finds every point by gmin stepping
+    (noopiter), a failed point prints 'retry' and runs once more, and a point that fails twice prints
+    FAILED. A device's current can be read from a failed point, a node voltage cannot, so EXPRESSION is
+    read through v(vr)."""
     expression = f"v(vr) * 0 + {expression}"
     return [f"let i = {FAILED:g}", "op", f"let i = {expression}", f"if i > {FAILED / 2:g}", "echo retry", "destroy", "option noopiter", "op",
             f"let i = {expression}", "end", f"echo {label} $&i", "destroy"]
@@ -300,6 +299,8 @@ def dac_deck(include_lines, vdd, temp):
         "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
         *wire("vctrl", "en", "b0", "b1", "b2", "vr", "vbn", "vbp", *nets),
         "* the V-to-I's enable hint, as in its own operating-point deck", ".nodeset v(xvtoi.enb)=0", ".option itl1=500",
+        "* Newton alone failed from the last point at every code at tt before gmin stepping found it",
+        ".option noopiter",
         ".control", *control, "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
 
 
@@ -356,11 +357,8 @@ def simulate():
     head = ngrun.header_lines()
     vdd = corner["vdd"]
 
-    figures = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        dac_log = pool.submit(run_deck, dac_deck(head, vdd, corner["temp"]), folder, "trim")
-        figures.update(comparator_runs(head, vdd, folder))
-        dac = dac_results(dac_log.result())
+    dac = dac_results(run_deck(dac_deck(head, vdd, corner["temp"]), folder, "trim"))
+    figures = comparator_runs(head, vdd, folder)
     figures.update(dac)
     figures["deadband_steps"] = (1e3 * (design.CENTRE_FRACTIONS[1] - design.CENTRE_FRACTIONS[0]) * vdd
                                  + figures.pop("min_band_mv")) / dac["vctrl_step_mv"]

@@ -134,3 +134,10 @@ def test_range_cover_known_answer_and_refusal():
         centre.range_cover(25.0, 0.0)
     with pytest.raises(MeasurementError):
         centre.range_cover(np.nan, 20.0)
+
+
+def test_dac_deck_finds_every_point_by_gmin_stepping():
+    deck = centre.dac_deck([], 0.70, 25.0)
+    head, control = deck.split(".control")
+    assert ".option noopiter" in head
+    assert control.count("echo code") == 2 ** centre.design.TRIM_BITS and control.count("\nop\n") >= 158
