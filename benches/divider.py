@@ -1,8 +1,9 @@
 """The divider bench at one corner, as signoff's `divider` bench."""
 
+import math
 import os
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,18 +22,27 @@ F_POWER, N_POWER = 4.5e9, 18
 HIGH_RATIOS = list(range(16, 32)) + list(range(8, 16))
 # At F_LOW, 31 gives every cell its longest clock phases (the fourth cell's high phase is 7.5 input
 # cycles, 5 ns); 15, 9 and 8 take the range extension with the fourth cell unheard. Every ratio at
-# F_LOW (about 620 ns, some 20 minutes on one core) runs with DIVIDER_LOW_RATIOS=all.
+# F_LOW (about 620 ns) runs with DIVIDER_LOW_RATIOS=all.
 LOW_RATIOS = HIGH_RATIOS if os.environ.get("DIVIDER_LOW_RATIOS") == "all" else [17, 31, 15, 9, 8]
 T_START = 0.3e-9      # supplies ramp in 0.1 ns; the first input edge comes at 0.2 ns
+CLOCK_DELAY = 200e-12
 EDGE = 18e-12         # input edge time
-# Largest steps: about 50 a cycle at the top frequency, 330 at F_LOW; the error control still cuts
-# them at every edge. At 2 ps against 1 ps the high sweep's counts were the same at tt, ss and ff
-# and fb's high time moved by under 0.05 ps; 4 ps at F_LOW stopped at ff (timestep too small).
-HIGH_STEP = "2p"
-LOW_STEP = "2p"
+# Largest steps. At 2 ps against 1 ps the high sweep's counts were the same at tt, ss and ff and fb's
+# high time moved by under 0.05 ps. At 3 ps against 2 ps the counts were the same and fb's edges
+# moved by 0.2 ps (tt, 9.5 GHz) and 0.4 ps (ff, 11.6 GHz). At F_LOW, 10 ps against 2 ps kept the
+# counts and moved fb's edges by 1.7 ps at most (tt), 0.25 % of the period, but stopped ngspice at
+# ff (-40 C) on "timestep too small", as 4 ps once did; 3 ps ran there. The power run at 2 ps
+# against 1 ps read 0.04 % less power.
+HIGH_STEP = "3p"
+LOW_STEP, LOW_STEP_COLD = "10p", "3p"
+POWER_STEP = "2p"
 P_EDGE = 30e-12       # ratio-bit edge time
 PULSE_RATIOS = (8, 12)  # fb high time at the top frequency, for the fb counter's clock constraint
-WORKERS = 3           # ngspice runs at once: the clamp point then the high sweep, the low sweep, the power run
+
+
+def low_step(temp):
+    """The low sweep's largest step at TEMP (C)."""
+    return LOW_STEP_COLD if temp <= 0 else LOW_STEP
 
 
 def bits(ratio):
@@ -132,21 +142,29 @@ def _ratio_at(changes, k, c_new, new):
     return ratio
 
 
-def deck(name, freq, schedule, t_stop, probes, max_step="1p"):
+def deck(name, freq, schedule, t_stop, probes, max_step="1p", start=None, final=(), analysis=None):
     """An ngspice deck: SCHEDULE is a list of (time, ratio), the first at time 0.
 
     The clock comes from a pulse source through 200 ohm into copies of the D2S's last two stages
     (8 fins each, on the bench's own supply), and it loads them as in the analog top: the divider and
     the output buffer, which drives 20 fF. The ratio bits come through 1 kohm, fb drives a PFD-like
     input; every route carries 4 cwire. The divider's own supply feeds nothing else.
+
+    From power-up, or with START, a dict of node voltages, from that state with the supplies up and
+    the clock about to rise. FINAL: nodes whose last values the log prints. ANALYSIS replaces the
+    transient and the data file.
     """
     period = 1 / freq
+    if start is None:
+        supplies = [".param vdd_ramp=100p", "Vdd vdd 0 pwl(0 0 {vdd_ramp} {vdd})", "Vbench vddb 0 pwl(0 0 {vdd_ramp} {vdd})"]
+        delay = f"{CLOCK_DELAY:.6g}"
+    else:
+        supplies = ["Vdd vdd 0 {vdd}", "Vbench vddb 0 {vdd}"]
+        delay = "0"
     lines = [f"* divider bench: {name}", *header_lines(),
              f'.include "{ROOT / "analog/divider.spice"}"',
-             ".param vdd_ramp=100p",
-             "Vdd vdd 0 pwl(0 0 {vdd_ramp} {vdd})",
-             "Vbench vddb 0 pwl(0 0 {vdd_ramp} {vdd})",
-             f"Vin src 0 pulse(0 {{vdd}} 200p {EDGE:.4g} {EDGE:.4g} {period / 2 - EDGE:.6g} {period:.6g})",
+             *supplies,
+             f"Vin src 0 pulse(0 {{vdd}} {delay} {EDGE:.4g} {EDGE:.4g} {period / 2 - EDGE:.6g} {period:.6g})",
              "Rs src s1 {200*rscale}",
              "Cs s1 0 {4*cwire}",
              "Nbp1 b1 s1 vddb vddb pmos_lvt l=20n nfin=8 asej={ 8 *2.38e-16} adej={ 8 *2.38e-16} psej={ 8 *8.2e-8} pdej={ 8 *8.2e-8}",
@@ -178,13 +196,70 @@ def deck(name, freq, schedule, t_stop, probes, max_step="1p"):
               "Cfb fb 0 {4*cwire}",
               "Nlp pfd fb vddb vddb pmos_lvt l=20n nfin=2 asej={ 2 *2.38e-16} adej={ 2 *2.38e-16} psej={ 2 *8.2e-8} pdej={ 2 *8.2e-8}",
               "Nln pfd fb 0 0 nmos_lvt l=20n nfin=2 asej={ 2 *2.38e-16} adej={ 2 *2.38e-16} psej={ 2 *8.2e-8} pdej={ 2 *8.2e-8}",
-              "Cpfd pfd 0 {cwire}",
-              ".control",
-              f"tran 0.5p {t_stop:.6g} 0 {max_step}",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.dat {' '.join(probes)}",
-              "echo RUN_COMPLETE", ".endc", ".end"]
+              "Cpfd pfd 0 {cwire}"]
+    if start is not None:
+        lines += ["* the state at the end of the run before, held for the operating point",
+                  *(f".ic v({node})={volts:.10g}" for node, volts in sorted(start.items()))]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    if analysis:
+        lines += analysis
+    else:
+        lines += [f"tran 0.5p {t_stop:.6g} 0 {max_step}", f"wrdata {name}.dat {' '.join(probes)}"]
+    lines += [*final_lines(final), "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def final_lines(nodes):
+    """Control lines that print the last value of each of NODES into the log."""
+    return ["let last = length(time) - 1", *(f"print v({node})[last]" for node in nodes)] if nodes else []
+
+
+def restart_nodes(names, deck_text):
+    """Of the vector NAMES in a data file of DECK_TEXT, the nodes that a run can start from: every node
+    but those a voltage source sets and the devices' internal ones."""
+    sources = {line.split()[1].lower() for line in deck_text.splitlines() if line[:1] in "Vv" and len(line.split()) > 3}
+    # an operating point's data file repeats its first vector as the scale
+    return list(dict.fromkeys(name for name in names if name != "time" and "#" not in name and name.lower() not in sources))
+
+
+def node_names(folder, freq):
+    """The divider deck's nodes that the next run can start from, as ngspice names them."""
+    text = deck("div_nodes", freq, [(0.0, 8)], 0, [], analysis=["op", "wrdata div_nodes.dat all"])
+    run(text, folder, "div_nodes")
+    nodes = restart_nodes((Path(folder) / "div_nodes.dat").read_text().split("\n", 1)[0].split(), text)
+    if "fb" not in nodes or not any(name.startswith("xdiv.") for name in nodes):
+        raise SimulationFailed(f"the node list of the divider deck lacks fb or the divider's nodes: {nodes[:8]}")
+    return nodes
+
+
+def final_state(log, nodes):
+    """The last value of each of NODES from a run's log."""
+    found = dict(re.findall(r"(?m)^v\(([^)\s]+)\)\[last\]\s*=\s*(\S+)", log))
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise SimulationFailed(f"the run's log lacks the final voltage of {missing[:5]}")
+    try:
+        state = {node: float(found[node]) for node in nodes}
+    except ValueError as error:
+        raise SimulationFailed(f"a final voltage is not a number: {error}") from None
+    if not all(np.isfinite(list(state.values()))):
+        raise SimulationFailed("a final voltage is not finite")
+    return state
+
+
+def cut_time(freq, cycles):
+    """The first start of a rising input edge at least CYCLES input cycles after T_START."""
+    period = 1 / freq
+    k = math.ceil((T_START + cycles * period - CLOCK_DELAY) / period - 1e-9)
+    return CLOCK_DELAY + k * period
+
+
+def joined(before, after, t_cut):
+    """Waveforms of a run up to T_CUT and of the run started from its state there, on one time axis."""
+    keep = before["time"] < t_cut
+    if set(before) != set(after) or not keep.any() or len(after["time"]) < 2 or after["time"][0] != 0:
+        raise measure.MeasurementError("the two runs do not join: other columns, or an empty side")
+    return {key: np.concatenate([before[key][keep], after[key] + (t_cut if key == "time" else 0.0)]) for key in before}
 
 
 def clamp_frequency(folder, vdd):
@@ -208,27 +283,34 @@ def top_frequency(clamp_hz):
     return max(TOP_MARGIN * clamp, F_FLOOR)
 
 
-def top_sweep(folder, vdd):
+def top_sweep(folder, vdd, nodes):
     """Clamped maximum, top frequency and the high sweep's results at it."""
     clamp = clamp_frequency(folder, vdd)
     top = top_frequency(clamp)
-    return clamp, top, sweep(folder, vdd, top, HIGH_RATIOS, "high", HIGH_STEP)
+    return clamp, top, sweep(folder, vdd, top, HIGH_RATIOS, "high", HIGH_STEP, nodes)
+
+
+def edges(data, vdd):
+    t = data["time"]
+    return measure.crossings(t, data["v(clk)"], vdd / 2, "rise"), measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
 
 
 def edges_of(folder, name, vdd):
     data = measure.read_wrdata(Path(folder) / f"{name}.dat")
-    t = data["time"]
-    return data, measure.crossings(t, data["v(clk)"], vdd / 2, "rise"), measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    return (data, *edges(data, vdd))
 
 
-def sweep(folder, vdd, freq, ratios, tag, max_step):
-    """Every ratio in RATIOS at FREQ in one transient; returns {ratio: (counts, fb high times)}."""
+def sweep(folder, vdd, freq, ratios, tag, max_step, nodes):
+    """Every ratio in RATIOS at FREQ, the first from power-up, then the rest from the state where
+    that run ended; returns {ratio: (counts, fb high times)}."""
     period = 1 / freq
     first = ratios[0]
-    # Short run at the first ratio: its last fb edge anchors the plan (the long run repeats it exactly).
-    pre_stop = T_START + (5 * first + 2) * period
-    run(deck(f"div_pre_{tag}", freq, [(0.0, first)], pre_stop, ["v(clk)", "v(fb)"], max_step), folder, f"div_pre_{tag}")
-    _, clk_edges, fb_edges = edges_of(folder, f"div_pre_{tag}", vdd)
+    # The first ratio from power-up: its last fb edge anchors the plan, and the run goes on from its
+    # end, where the input is about to rise, with every node (NODES) at its last voltage.
+    t_cut = cut_time(freq, 5 * first + 2)
+    log = run(deck(f"div_pre_{tag}", freq, [(0.0, first)], t_cut, ["v(clk)", "v(fb)"], max_step, final=nodes),
+              folder, f"div_pre_{tag}")
+    before, clk_edges, fb_edges = edges_of(folder, f"div_pre_{tag}", vdd)
     counts = np.diff(fb_edges[-3:]) / period if len(fb_edges) >= 3 else []
     if len(fb_edges) < 3 or not np.allclose(counts, first, atol=0.3):
         print(f"# {tag}: no steady division by {first} to plan from (fb edges {len(fb_edges)})")
@@ -238,9 +320,15 @@ def sweep(folder, vdd, freq, ratios, tag, max_step):
     # Model cycle -1 set the fb edge at t_ref, so cycle k's fb edge would fall at t_ref + (k + 1) T;
     # a change planned at cycle c comes one period before that.
     schedule = [(0.0, first)] + [(t_ref + c * period, ratio) for c, ratio in changes[1:]]
+    if len(schedule) > 1 and schedule[1][0] <= t_cut + P_EDGE:
+        raise measure.MeasurementError(f"{tag}: the first change ({schedule[1][0]:.4g} s) comes before the first "
+                                       f"run's end ({t_cut:.4g} s)")
     t_stop = t_ref + (end + 2.5) * period
-    run(deck(f"div_{tag}", freq, schedule, t_stop, ["v(clk)", "v(fb)"], max_step), folder, f"div_{tag}")
-    data, clk_edges, fb_edges = edges_of(folder, f"div_{tag}", vdd)
+    later = [(0.0, first)] + [(t - t_cut, ratio) for t, ratio in schedule[1:]]
+    run(deck(f"div_{tag}", freq, later, t_stop - t_cut, ["v(clk)", "v(fb)"], max_step,
+             start=final_state(log, nodes)), folder, f"div_{tag}")
+    data = joined(before, measure.read_wrdata(Path(folder) / f"div_{tag}.dat"), t_cut)
+    clk_edges, fb_edges = edges(data, vdd)
     result = {}
     for (ratio, c, skip), (t_change, _) in zip(windows, [(t_ref - 0.5 * period, first)] + schedule[1:]):
         try:
@@ -256,7 +344,8 @@ def power(folder, vdd):
     """Mean divider supply power over the last two of four or more output cycles at F_POWER, N_POWER."""
     period = 1 / F_POWER
     t_stop = T_START + (5 * N_POWER + 2) * period
-    run(deck("div_power", F_POWER, [(0.0, N_POWER)], t_stop, ["v(clk)", "v(fb)", "i(Vdd)"]), folder, "div_power")
+    run(deck("div_power", F_POWER, [(0.0, N_POWER)], t_stop, ["v(clk)", "v(fb)", "i(Vdd)"], POWER_STEP), folder,
+        "div_power")
     data, clk_edges, fb_edges = edges_of(folder, "div_power", vdd)
     fb_edges = fb_edges[fb_edges >= T_START]
     if len(fb_edges) < 4:
@@ -274,13 +363,10 @@ def main():
     folder = work_folder()
     vdd = c["vdd"]
     wrong = []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        top_job = pool.submit(top_sweep, folder, vdd)
-        low_job = pool.submit(sweep, folder, vdd, F_LOW, LOW_RATIOS, "low", LOW_STEP)
-        power_job = pool.submit(power, folder, vdd)
-        clamp, top, high = top_job.result()
-        low = low_job.result()
-        power_mw, counts = power_job.result()
+    nodes = node_names(folder, F_LOW)
+    clamp, top, high = top_sweep(folder, vdd, nodes)
+    low = sweep(folder, vdd, F_LOW, LOW_RATIOS, "low", low_step(c["temp"]), nodes)
+    power_mw, counts = power(folder, vdd)
     print(f"# clamped maximum (band {CLAMP_BAND}, vctrl at {vdd:.3f} V) {clamp / 1e9:.3f} GHz, top {top / 1e9:.3f} GHz")
     for tag, freq, results in (("high", top, high), ("low", F_LOW, low)):
         for ratio, (ratio_counts, _) in results.items():

@@ -98,3 +98,82 @@ def test_clamp_refuses_a_ring_that_does_not_run(monkeypatch, tmp_path):
                         lambda head, folder: (_ for _ in ()).throw(SimulationFailed("no operating point")))
     with pytest.raises(SimulationFailed):
         divider.clamp_frequency(tmp_path, 0.735)
+
+
+def test_cut_time_is_an_input_edge_after_the_cycles():
+    period = 1 / 1.5e9
+    cut = divider.cut_time(1.5e9, 87)
+    assert cut == pytest.approx(divider.CLOCK_DELAY + 88 * period)
+    assert cut >= divider.T_START + 87 * period
+    # on an edge already: that edge, not the next
+    on_edge = divider.CLOCK_DELAY + 40 * period
+    cycles = (on_edge - divider.T_START) / period
+    assert divider.cut_time(1.5e9, cycles) == pytest.approx(on_edge)
+
+
+def test_joined_runs_share_one_time_axis_and_refuse_a_bad_join():
+    t = np.linspace(0, 1e-9, 11)
+    before = {"time": t, "v(fb)": t * 1e9}
+    after = {"time": t, "v(fb)": 1 + t * 1e9}
+    data = divider.joined(before, after, 0.5e-9)
+    assert np.all(np.diff(data["time"]) > 0)
+    assert data["time"][-1] == pytest.approx(1.5e-9)
+    assert data["v(fb)"][5] == pytest.approx(1.0) and data["v(fb)"][4] == pytest.approx(0.4)
+    with pytest.raises(MeasurementError):
+        divider.joined(before, {"time": t, "v(clk)": t}, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        divider.joined(before, {"time": t + 1e-12, "v(fb)": t}, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        divider.joined(before, after, 0.0)
+
+
+def test_final_state_reads_each_node_and_refuses_a_missing_or_garbled_one():
+    log = "v(clk)[last] = 6.999999876e-01\nv(xdiv.xc0.a1)[last] = 1.25e-02\nNo. of Data Rows : 10\n"
+    assert divider.final_state(log, ["clk", "xdiv.xc0.a1"]) == {"clk": pytest.approx(0.7), "xdiv.xc0.a1": 0.0125}
+    with pytest.raises(SimulationFailed):
+        divider.final_state(log, ["clk", "fb"])
+    with pytest.raises(SimulationFailed):
+        divider.final_state("v(clk)[last] = oops\n", ["clk"])
+    with pytest.raises(SimulationFailed):
+        divider.final_state("v(clk)[last] = nan\n", ["clk"])
+
+
+def test_node_names_keep_circuit_nodes_only(monkeypatch, tmp_path):
+    def run(text, folder, name):
+        (folder / "div_nodes.dat").write_text(" clk clk fb vdd pd0 src xdiv.fbi n.xdiv.xc0.nm1#di vdd#branch\n 0 0 0 0 0 0 0 0 0\n")
+        return "RUN_COMPLETE"
+
+    monkeypatch.setattr(divider, "header_lines", lambda: [])
+    monkeypatch.setattr(divider, "run", run)
+    assert divider.node_names(tmp_path, 1.5e9) == ["clk", "fb", "xdiv.fbi"]
+
+    def bare(text, folder, name):
+        (folder / "div_nodes.dat").write_text(" clk vdd\n 0 0\n")
+        return "RUN_COMPLETE"
+
+    monkeypatch.setattr(divider, "run", bare)
+    with pytest.raises(SimulationFailed):
+        divider.node_names(tmp_path, 1.5e9)
+
+
+def test_a_deck_from_a_state_starts_with_the_supplies_up_and_the_edge_at_once(monkeypatch):
+    monkeypatch.setattr(divider, "header_lines", lambda: ["* corner"])
+    cold = divider.deck("div_pre_low", 1.5e9, [(0.0, 17)], 5e-8, ["v(clk)", "v(fb)"], "10p", final=["clk", "xdiv.fbi"])
+    assert "pwl(0 0 {vdd_ramp} {vdd})" in cold and " 2e-10 " in cold and ".ic" not in cold
+    assert "print v(clk)[last]" in cold and "print v(xdiv.fbi)[last]" in cold and "tran 0.5p 5e-08 0 10p" in cold
+    warm = divider.deck("div_low", 1.5e9, [(0.0, 17), (1e-8, 31)], 1e-7, ["v(clk)", "v(fb)"], "10p",
+                        start={"clk": 0.0, "xdiv.fbi": 0.7})
+    assert "Vdd vdd 0 {vdd}" in warm and "vdd_ramp" not in warm
+    assert "pulse(0 {vdd} 0 " in warm
+    assert ".ic v(clk)=0\n" in warm and ".ic v(xdiv.fbi)=0.7\n" in warm and "print" not in warm
+
+
+def test_restart_nodes_leave_out_the_sources_nodes_and_internal_ones():
+    deck = "* t\nVdd vdd 0 {vdd}\nVin src 0 pulse(0 1 0 1p 1p 1n 2n)\nRs src s1 200\nvp0 PD0 0 0.7\n.ic v(s1)=0\n"
+    names = ["time", "s1", "s1", "vdd", "src", "pd0", "xdiv.a1", "n.xdiv.nm1#di", "vdd#branch"]
+    assert divider.restart_nodes(names, deck) == ["s1", "xdiv.a1"]
+    assert divider.restart_nodes(["time"], deck) == []
+
+
+def test_low_step_is_short_at_or_below_0_c():
+    assert [divider.low_step(temp) for temp in (125, 25, 0, -40)] == ["10p", "10p", "3p", "3p"]
