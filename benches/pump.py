@@ -26,6 +26,13 @@ DUMMY_PULSE = 3.3e-9            # one-sided pulse of the dummy deck: the first p
 DUMMY_UP, DUMMY_DN = 2e-9, 30e-9
 DUMMY_AFTER = 20e-9
 SEEDS = range(1, 31)            # fixed seeds of the mismatch run: the pump's devices at drawn offsets
+# Largest steps, each against the same deck at a finer one at tt. Lock deck against 1 ps: the reset
+# pulse +0.19 ps and the spur -0.007 dB at 2 ps (+0.47 ps at 3 ps, +0.96 ps at 4 ps). Gain runs
+# against 1 ps: the frequency +0.08 %, Kvco -0.11 %, the lock voltage -0.7 mV. Dummy deck against
+# 2 ps: dummy_step_mv moved by under 0.002 mV at 10 ps.
+LOCK_STEP = "2p"
+GAIN_STEP = "2p"
+DUMMY_STEP = "10p"
 
 
 def sources(vdd, **levels):
@@ -141,7 +148,7 @@ def dummy_deck(head, vdd):
              f"Vup up_s 0 {pulse(DUMMY_UP, True)}\nRup up_s up 1k", f"Vupb upb_s 0 {pulse(DUMMY_UP, False)}\nRupb upb_s upb 1k",
              f"Vdn dn_s 0 {pulse(DUMMY_DN, True)}\nRdn dn_s dn 1k", f"Vdnb dnb_s 0 {pulse(DUMMY_DN, False)}\nRdnb dnb_s dnb 1k",
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", *wire("up", "upb", "dn", "dnb", "vctrl"),
-             f".tran 2p {DUMMY_DN + width + DUMMY_AFTER:.6g} 0 2p",
+             f".tran 2p {DUMMY_DN + width + DUMMY_AFTER:.6g} 0 {DUMMY_STEP}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata dummy.dat v(xcp.dum) v(vctrl)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -200,6 +207,17 @@ def preset_deck(head, vdd):
     return "\n".join(lines) + "\n"
 
 
+def gain_deck(head, ic, vdd, band, vctrl, t_stop):
+    """The oscillator bench's tuning point (V-to-I, ring and its loads) at GAIN_STEP."""
+    lines = [f"* pump: oscillator gain, band {band}, vctrl {vctrl:.4f} V", *vco.bench_lines(head, vdd, band, vctrl), ic,
+             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
+             f".tran 1p {t_stop:.4g} 0 {GAIN_STEP} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata point.dat " + " ".join(f"v({n})" for n in vco.NODES) + " i(vdd)",
+             "echo RUN_COMPLETE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def oscillator_gain(head, vdd, folder):
     """Band nearest TARGET_HZ at Vmid (searched from START_BAND), then Kvco and the lock voltage there."""
     seen = {}
@@ -207,7 +225,9 @@ def oscillator_gain(head, vdd, folder):
     ic = loop.filter_start(head, folder, ("xvtoi",))
 
     def frequency(band, volts, name, guess=None):
-        return loop.oscillator_frequency(head, ic, vdd, band, volts, folder, name, guess)
+        guess = guess or vco.PLAN_F0 * vco.PLAN_RATIO ** band
+        path = vco.run_until(lambda t_stop: gain_deck(head, ic, vdd, band, volts, t_stop), folder / name, name, guess)
+        return vco.point_figures(path, vco.SETTLE)["f"]
 
     def at_mid(band):
         if band not in seen:
@@ -237,32 +257,51 @@ def oscillator_gain(head, vdd, folder):
     return {"band_lock": band, "vctrl_lock_v": lock, "kvco_ghz_per_v": gain / 1e9, "kvco_hz_per_v": gain, "vtoi_ic": ic}
 
 
+def held_ring():
+    """The ring's subcircuit (ring_held) with its loop closed without the inversion: stage 0 takes o3
+    and o2 straight, stage 1 takes o3 straight, so the four stages settle as a latch."""
+    text = vco.RING.read_text()
+    swaps = [("Xs0    vdd vss vbn vbp o3n o3p o2n o2p", "Xs0    vdd vss vbn vbp o3p o3n o2p o2n"),
+             ("Xs1    vdd vss vbn vbp o0p o0n o3n o3p", "Xs1    vdd vss vbn vbp o0p o0n o3p o3n"),
+             (".subckt ring ", ".subckt ring_held "), (".ends ring", ".ends ring_held")]
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise ngrun.SimulationFailed(f"{vco.RING} no longer holds '{old}' once; the held ring cannot be made from it")
+        text = text.replace(old, new)
+    return text
+
+
 def lock_deck(head, vdd, band, vlock, bias, vtoi_ic):
-    """PFD, pump and filter into the V-to-I and ring from real edges, fb SPUR_OFFSET late: the spur."""
+    """PFD, pump and filter into the V-to-I and the held ring from real edges, fb SPUR_OFFSET late: the spur."""
     edge, start = 20e-12, 1e-9
     clock = "PULSE(0 {} {{:.6g}} {} {} {:.6g} {:.6g})".format(vdd, edge, edge, TREF / 2 - edge, TREF)
     bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
-    lines = ["* pump: PFD, pump and filter with reference and feedback in phase at 250 MHz, into the V-to-I and ring", *head,
-             f".include \"{vco.RING}\"", "Vdd vdd 0 {vdd}",
+    lines = ["* pump: PFD, pump and filter with reference and feedback in phase at 250 MHz, into the V-to-I and held ring", *head,
+             held_ring(), "Vdd vdd 0 {vdd}",
              f"Vref ref_s 0 {clock.format(start)}\nRref ref_s ref 100",
              f"Vfb fb_s 0 {clock.format(start + SPUR_OFFSET)}\nRfb fb_s fbd 100",
              *sources(vdd, **{f"c{k}": (LOCK_CODE >> k) & 1 for k in range(3)}, en=1, pre_en=0, s0=0, s1=0, **bits),
              *sources(vdd, **vtoi_start.trim_levels()),
              "* No operating point (uic), as in the loop bench: the supply, the filter at the lock voltage, the",
-             "* ring's kick and the pump's bias nodes (from the pump's own operating point) start by .ic; the",
-             "* V-to-I's enable rises at 0.1 ns, and the ring starts from its kick, as in the vco bench",
+             "* held ring's outputs and the pump's bias nodes (from the pump's own operating point) start by .ic;",
+             "* the V-to-I's enable rises at 0.1 ns",
              f"Vven ven_s 0 PWL(0 0 0.1n 0 0.12n {vdd:.4g})\nRven ven_s ven 1k",
              "Xrefbuf vdd 0 ref refi refbuf", "Xfbdrv vdd 0 fbd fb refbuf",
              "Xpfd vdd 0 refi fb up upb dn dnb en pfd",
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
              vtoi_start.trim_instance(en="ven"),
              "Xvtoi vdd 0 vctrl b0 b1 b2 ven vr vbn vbp vtoi",
-             "Xring vdd 0 vbn vbp " + " ".join(vco.NODES) + " ring", *vco.load_lines(),
+             "* The ring is here as the V-to-I's load, every stage's head and tail gates on vbp and vbn. Held as",
+             "* a latch it loads them with the same devices and sets no 4.5 GHz edge for the step; the gain comes",
+             "* from the oscillating ring's own runs. At tt with the ring oscillating (vbp 0.16 mV and vbn 1.4 mV",
+             "* of ripple) the spur and the reset pulse read the same to five digits.",
+             "Xring vdd 0 vbn vbp " + " ".join(vco.NODES) + " ring_held", *vco.load_lines(),
              *wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl", "c0", "c1", "c2", "en", "pre_en", "s0", "s1",
                    "b0", "b1", "b2", "ven", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS),
-             f".ic v(vdd)={vdd} v(vctrl)={vlock:.4f} v(xlpf.z)={vlock:.4f} v(o0p)=0.30 v(o0n)=0.05",
+             f".ic v(vdd)={vdd} v(vctrl)={vlock:.4f} v(xlpf.z)={vlock:.4f} "
+             + " ".join(f"v(o{k}p)=0.45 v(o{k}n)=0.05" for k in range(4)),
              *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()), vtoi_ic,
-             f".tran 1p {start + CYCLES * TREF:.6g} 0 1p uic",  # 2 ps steps stopped ngspice at ff
+             f".tran 1p {start + CYCLES * TREF:.6g} 0 {LOCK_STEP} uic",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata lock.dat v(ref) v(refi) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl)",
              "echo RUN_COMPLETE", ".endc", ".end"]
