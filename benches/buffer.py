@@ -18,15 +18,17 @@ asks and sets vctrl in the new band. Every sample starts at that band and vctrl;
 as the loop would, and its last run is the one measured. Where ngspice finds no DC point in a band
 two or more away from the sample's start (seen at ff, where a V-to-I with offsets would not solve
 in band 6), the sample runs one band nearer with vctrl at the window's end toward the target, and
-op_fallbacks counts it. Each sample's first run is a full one at the band and vctrl it starts
-from; its first T_PROBE is read for the frequency, and where that lies within the tolerance the run
-is the one judged, so that most samples need one run. Otherwise the sample is tuned from that
-frequency and the run is set aside.
+op_fallbacks counts it. Each sample's first run is at the band and vctrl it starts from; its
+settling part (its first T_PROBE) is read for the frequency, and where that lies within the
+tolerance the run goes on to its measured part and is the one judged, so that most samples need one
+run. Otherwise the sample is tuned from that frequency and the run ends there.
 
 Each run starts from the ring's kick (o0p 0.30 V, o0n 0.10 V), with d2s's coupling caps charged to
 the ring nodes' mean less the first inverters' self-bias as the previous run measured them (the first
-run guesses 0.25 V and vdd/2), and is measured after T_SETTLE; the nominal figures come from a run
-after tuning, started from the means that tuning measured.
+run guesses 0.25 V and vdd/2), and is measured after T_SETTLE. It is two transients: the settling
+part up to T_SETTLE, and the measured part, which starts from every node's voltage where the
+settling part ended. The nominal figures come from a run after tuning, started from the means that
+tuning measured.
 
 Mismatch (architecture, "Mismatch"): every transistor of ring, V-to-I, d2s and outbuf gets a
 threshold offset delvtrand drawn from a normal distribution with sigma 27 mV / sqrt(nfin * L / 20 nm),
@@ -42,7 +44,6 @@ samples), band, vctrl_v, power_mw (nominal, d2s and outbuf together).
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import vtoi_start  # noqa: E402
+from benches.divider import final_lines, final_state, joined, restart_nodes  # noqa: E402
 from benches.mismatch import SUBCKT, with_offsets  # noqa: E402
 from benches.ngrun import SimulationFailed, corner, print_cost, run, work_folder  # noqa: E402
 from model import design, measure  # noqa: E402
@@ -63,12 +65,18 @@ START_BAND = 5
 KVCO_PER_F = 1.1              # 1/V: the plan's Kvco over f, for the vctrl steps only
 BAND_RATIO = 1.157            # the plan's frequency step from one band to the next
 SEEDS = range(1, 31)
-WORKERS = 2                   # samples run at once, each one ngspice run at a time
 VDD = [None]                  # the corner's supply, for the window and presets
+NODES = []                    # the nodes that a run's measured part starts from
 VTOI_START = []               # the seeds' second first guess for the V-to-I's operating point
 FALLBACKS = []                # runs whose DC point failed in a far band, and were run one band nearer
 T_SETTLE, T_STOP = 2.0e-9, 4.0e-9
 T_PROBE = 2.0e-9              # the first run's span read for a sample's frequency: one cycle or more
+# Each run is two transients: up to T_SETTLE at SETTLE_STEP, then on from every node's voltage there
+# at MEASURE_STEP, which sets the duty's edges. Duty against the 1 ps run (tt nominal and four seeds,
+# ff nominal and two seeds): 2 ps within -0.017 %, 2.5 ps -0.042 %, 3 ps -0.064 %; a settling
+# part at 4 ps before a 2 ps measured part -0.021 % (tt), and 2 ps then 2 ps read as one 2 ps run.
+SETTLE_STEP = "4p"
+MEASURE_STEP = "2p"
 T_RING = 1.0e-9               # after the ring has mostly settled (1.0 to 1.2 ns from the kick)
 RING_CM_GUESS = 0.25          # V: the ring nodes' mean before a run has measured it
 STAGES = 4
@@ -94,7 +102,9 @@ def split_ring_stages(cells, ring):
     return cells, "\n".join(lines) + "\n"
 
 
-def deck(header, cells, ring, vdd, band, vctrl, start, t_stop, filter_ic):
+def deck(header, cells, ring, vdd, band, vctrl, start, filter_ic, state=None, names=False):
+    """The settling part from the ring's kick; with STATE (node voltages), the measured part from
+    there; with NAMES, one step that lists the nodes."""
     bits = "\n".join(f"Vb{k} b{k}s 0 {vdd * ((band >> k) & 1):.4g}\nRb{k} b{k}s b{k} 1k\nCw_b{k} b{k} 0 {{4*cwire}}"
                      for k in range(3))
     trim = "\n".join([*vtoi_start.trim_sources(vdd), *(f"Cw_{net} {net} 0 {{4*cwire}}" for net in (*vtoi_start.TRIM_NETS, "vr"))])
@@ -128,7 +138,19 @@ Cw_en en 0 {{4*cwire}}
 Cw_vctrl vctrl 0 {{4*cwire}}
 Cw_vbn vbn 0 {{4*cwire}}
 Cw_vbp vbp 0 {{4*cwire}}
-* The ring's kick on o0; the coupling caps charged to the ring nodes' mean in oscillation less the
+{settled(state) if state else kicked(vctrl, start, filter_ic)}
+.control
+set wr_singlescale
+set wr_vecnames
+{control(state, names)}
+echo RUN_COMPLETE
+.endc
+.end
+"""
+
+
+def kicked(vctrl, start, filter_ic):
+    return f"""* The ring's kick on o0; the coupling caps charged to the ring nodes' mean in oscillation less the
 * first inverters' self-bias, as the last run measured them (so the self-bias starts where it ends),
 * and d2s's two paths at opposite rails (no DC point at the inverters' trip points, where Newton
 * needs gmin stepping).
@@ -137,30 +159,40 @@ Cw_vbp vbp 0 {{4*cwire}}
 .ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.10 v(o3p)={start["o3p"]:.4f} v(o3n)={start["o3n"]:.4f}
 .ic v(xd2s.a1)={start["a1"]:.4f} v(xd2s.b1)={start["b1"]:.4f} v(xd2s.a2)=0 v(xd2s.b2)={{vdd}}
 * the V-to-I's filtered bias at its operating point (its filter settles in about 20 us)
-{filter_ic}
-.control
-tran 0.5p {t_stop:g} 0 1p uic
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt v(clk_out) v(o3p) v(o3n) v(xd2s.a1) v(xd2s.b1) i(Vdd)
-echo RUN_COMPLETE
-.endc
-.end
-"""
+{filter_ic}"""
 
 
-def simulate(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, t_stop=T_STOP):
-    """One run; returns its waveforms and the nodes' means over its last 0.8 ns (the next start)."""
+def settled(state):
+    return "\n".join(["* every node where the settling part ended, held for the operating point",
+                      *(f".ic v({node})={volts:.10g}" for node, volts in sorted(state.items()))])
+
+
+def control(state, names):
+    probes = "v(clk_out) v(o3p) v(o3n) v(xd2s.a1) v(xd2s.b1) i(Vdd)"
+    if names:
+        return "tran 0.5p 1p 0 1p uic\nwrdata nodes.txt all"
+    if state:
+        return f"tran 0.5p {T_STOP - T_SETTLE:g} 0 {MEASURE_STEP}\nwrdata wave.txt {probes}"
+    return "\n".join([f"tran 0.5p {T_SETTLE:g} 0 {SETTLE_STEP} uic", f"wrdata settle.txt {probes}", *final_lines(NODES)])
+
+
+def simulate(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, go_on=None):
+    """One run; returns its waveforms and the nodes' means over its last 0.8 ns (the next start).
+    Where GO_ON, given the settling part's waveforms, says no, that part alone and no means."""
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / "cells.spice").write_text(cells_text)
     (run_folder / "ring.spice").write_text(ring_text)
     filter_ic = vtoi_start.filter_ic([f'.include "{header}"', f'.include "{run_folder / "cells.spice"}"'],
                                      run_folder / "filter_op", start=VTOI_START)
-    run(deck(header, run_folder / "cells.spice", run_folder / "ring.spice", vdd, band, vctrl, start, t_stop, filter_ic),
-        run_folder, "buffer")
-    data = measure.read_wrdata(run_folder / "wave.txt")
-    last = data["time"] >= t_stop - 0.8e-9
+    args = (header, run_folder / "cells.spice", run_folder / "ring.spice", vdd, band, vctrl, start, filter_ic)
+    log = run(deck(*args), run_folder, "buffer_settle")
+    settling = measure.read_wrdata(run_folder / "settle.txt")
+    if go_on is not None and not go_on(settling):
+        return settling, None
+    run(deck(*args, state=final_state(log, NODES)), run_folder, "buffer")
+    data = joined(settling, measure.read_wrdata(run_folder / "wave.txt"), T_SETTLE)
+    last = data["time"] >= T_STOP - 0.8e-9
     means = {node: float(np.mean(data[f"v({probe})"][last]))
              for node, probe in (("o3p", "o3p"), ("o3n", "o3n"), ("a1", "xd2s.a1"), ("b1", "xd2s.b1"))}
     return data, means
@@ -198,11 +230,15 @@ def ring_frequency(data, t_from, cycles):
 
 def tune(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, tolerance):
     """Band and vctrl that put the chain within TOLERANCE of 4.5 GHz, starting from BAND and VCTRL;
-    returns them with the last run's waveforms, frequency and node means. The first full run's frequency
-    over its first T_PROBE decides whether it is judged or the chain is tuned from it; each run after
-    it is judged again."""
-    first = simulate(folder, f"{name}_0", header, cells_text, ring_text, vdd, band, vctrl, start)
-    freq = ring_frequency(head_of(first[0], T_PROBE), T_RING, 1)
+    returns them with the last run's waveforms, frequency and node means. The first run's frequency over
+    its first T_PROBE, its settling part, decides whether its measured part is run and judged or the chain
+    is tuned from it; each run after it is judged again."""
+    def probe(data):
+        return ring_frequency(head_of(data, T_PROBE), T_RING, 1)
+
+    first = simulate(folder, f"{name}_0", header, cells_text, ring_text, vdd, band, vctrl, start,
+                     go_on=lambda settling: abs(probe(settling) / F_TARGET - 1) <= tolerance)
+    freq = probe(first[0])
     for step in range(TUNE_STEPS):
         if abs(freq / F_TARGET - 1) > tolerance:
             came_from = band
@@ -231,6 +267,22 @@ def tune(folder, name, header, cells_text, ring_text, vdd, band, vctrl, start, t
                            f"{tolerance:.0%} of 4.5 GHz (last: band {band}, {freq / 1e9:.3f} GHz)")
 
 
+def node_names(folder, header, cells_text, ring_text, vdd, start):
+    """The nodes of the bench's circuit that a measured part starts from, as ngspice names them."""
+    run_folder = folder / "nodes"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / "cells.spice").write_text(cells_text)
+    (run_folder / "ring.spice").write_text(ring_text)
+    text = deck(header, run_folder / "cells.spice", run_folder / "ring.spice", vdd, START_BAND, design.presets(vdd)[1],
+                start, "* one step to list the nodes", names=True)
+    run(text, run_folder, "buffer_nodes")
+    nodes = restart_nodes((run_folder / "nodes.txt").read_text().split("\n", 1)[0].split(), text)
+    missing = {"clk_out", "o3p", "xd2s.a1", "xvtoi.vbf"} - set(nodes)
+    if missing:
+        raise SimulationFailed(f"the buffer deck's node list lacks {sorted(missing)}")
+    return nodes
+
+
 def head_of(data, t_end):
     """The waveforms of DATA up to T_END: a run read as if it had stopped there."""
     keep = data["time"] <= t_end
@@ -255,6 +307,7 @@ def main():
     vdd = c["vdd"]
     VDD[0] = vdd
     guess = {"o3p": RING_CM_GUESS, "o3n": RING_CM_GUESS, "a1": vdd / 2, "b1": vdd / 2}
+    NODES[:] = node_names(folder, header, cells_text, ring_text, vdd, guess)
     band, vctrl, _, _, start = tune(folder, "tune", header, cells_text, ring_text, vdd,
                                     START_BAND, design.presets(vdd)[1], guess, TUNE_TOL)
     # the nominal figures come from a run that starts from the means that tuning measured
@@ -269,20 +322,13 @@ def main():
     VTOI_START[:] = vtoi_start.start_lines([f'.include "{header}"', f'.include "{folder / "nominal" / "cells.spice"}"'],
                                            folder / "vtoi_start")
     duties, freqs = [], []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(tune, folder, f"seed{seed:02d}", header, with_offsets(cells_text, seed), ring_text,
-                            vdd, band, vctrl, start, SAMPLE_TOL) for seed in SEEDS]
-        try:
-            for job in jobs:
-                _, _, data, freq, _ = job.result()
-                duty, _ = figures(data, vdd)
-                print(f"duty_pct = {duty:.3f}", flush=True)
-                duties.append(duty)
-                freqs.append(freq)
-        except BaseException:
-            for job in jobs:
-                job.cancel()
-            raise
+    for seed in SEEDS:
+        _, _, data, freq, _ = tune(folder, f"seed{seed:02d}", header, with_offsets(cells_text, seed), ring_text,
+                                   vdd, band, vctrl, start, SAMPLE_TOL)
+        duty, _ = figures(data, vdd)
+        print(f"duty_pct = {duty:.3f}", flush=True)
+        duties.append(duty)
+        freqs.append(freq)
     duties = np.array(duties)
     print(f"samples = {len(duties)}")
     print(f"duty_worst_pct = {duties[np.argmax(np.abs(duties - 50))]:.3f}")
