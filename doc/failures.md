@@ -160,6 +160,10 @@ cycle. The swaps that broke the whole loop are below.
   ngspice found no operating point for the deck. Fix: no operating point (`uic`), with the supply,
   the filter, the ring's kick and the pump's bias nodes from the pump's own operating point set by
   `.ic`, as in the loop bench.
+- **Lock deck at long steps.** With the ring held as a latch, a 20 ps largest step stopped at tt
+  ("timestep too small" at `ref` 1.1 ns in), and 10 ps ran but read the reset pulse 12 % long (62.9
+  against 55.9 ps at 1 ps), since the step control never shrank a step at the PFD's edges. Fix: the
+  deck runs at 2 ps, which reads the reset pulse 0.19 ps long at tt and 0.22 ps at ff.
 
 - **Pump's dummy node fell from 0.40 to 0.22 V after a 3.3 ns pulse.** Cause: a one-sided pulse
   pulls the whole array current (28 to 65 uA) from the dummy node, and its follower (a 4 uA
@@ -250,6 +254,11 @@ cycle. The swaps that broke the whole loop are below.
   source's node, 0.89 ns into the pre-run), in a one-off run made to shorten CI. Cause not found;
   the same deck at 2 ps runs. Fix: the low sweep stays at 2 ps; the high sweep went from 1 ps to
   2 ps, with the same counts at tt, ss and ff and fb's high time within 0.05 ps.
+- **The low sweep at 10 ps steps stopped at ff** ("timestep too small" at s1, the clock source's
+  node behind its 200 ohm, 79 ns in), in a one-off run made to cut the bench's CPU. With `chgtol` at
+  1e-16 it stopped at 122 ns, with gear integration at 16 ns. The same deck ran at 10 ps at tt and at
+  5 ps and 3 ps at ff. Cause not found; the cold loop's like stops came from the models'
+  gate-tunneling current. Fix: the low sweep at 3 ps at or below 0 C and at 10 ps above.
 
 ## Output D2S, buffer and duty bench
 
