@@ -1,19 +1,7 @@
-"""The oscillator bench: tuning curves of the ring and its V-to-I in every band, and the ring's start-up.
-
-Control voltages, window and presets are those of the corner's own supply (design.window(vdd),
-design.presets(vdd)). Runs start with `uic` (the ring has no operating point that ngspice finds at
-every corner), with vbf of the V-to-I set to its operating point (benches/vtoi_start.py). Each
-band's lowest point runs first, and its frequency sets the run length of the band's other points; a
-run that shows fewer than CYCLES cycles after SETTLE is run again for CYCLES cycles of the frequency
-it showed, so the slowest ring is measured over as many of its own cycles as the fastest.
-
-`python3 benches/vco.py --plot DATA.json OUT.png` draws the tuning curves that a run left in
-$SIGNOFF_DIR/tuning.json, without simulating.
-"""
+"""The oscillator bench: tuning curves of the ring and its V-to-I in every band, and the ring's start-up."""
 
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,9 +15,13 @@ from model import design, measure  # noqa: E402
 RING = ROOT / "analog" / "ring.spice"
 NODES = ["o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n"]
 SETTLE = 1.5e-9                 # s: the ring and the V-to-I's outputs settle from the kick within this
-CYCLES = 7                      # cycles of the ring's own frequency measured after SETTLE
-RERUNS = 3                      # runs after the first, for a ring slower than its first run assumed
-PLAN_F0, PLAN_RATIO = 1.9e9, 1.157   # first run's guess: band 0's lowest frequency at tt, the band step
+SETTLE_CYCLES = 4               # or within this many of the ring's own cycles, where that is sooner
+CYCLES = 7                      # cycles of the ring's own frequency measured after the settling time
+RERUNS = 3                      # runs after the first, for a ring outside its first run's guess
+STEP_CAP = 3e-12                # s: largest time step of a ring run
+STEPS_CYCLE = 50                # time steps a ring cycle at the least, where STEP_CAP gives fewer
+PLAN_F0, PLAN_RATIO = 1.9e9, 1.157   # band 0's lowest frequency at tt, the band step
+FIRST_SPREAD = 2.0              # band 0's lowest frequency at any corner lies within this factor of PLAN_F0
 START_LEVELS = {"hi": 0.45, "mid": 0.25, "lo": 0.05}
 START_PATTERNS = {
     "equal": ["mid"] * 4,
@@ -40,7 +32,6 @@ START_PATTERNS = {
 }
 START_BANDS = (0, 7)
 START_SETTLE = 2.0e-9           # s: a start-up run is judged after this, over CYCLES cycles at the band's Vmid frequency
-WORKERS = 3                     # ngspice runs at once: a crossing run is the last sign-off job to start
 
 
 def points(vdd):
@@ -55,6 +46,20 @@ def run_length(t_from, cycles, freq, margin=1.05):
     if not (freq > 0 and np.isfinite(freq)) or cycles < 1:
         raise measure.MeasurementError(f"no run length for {cycles} cycles at {freq!r} Hz")
     return t_from + margin * (cycles + 1) / freq
+
+
+def max_step(freq):
+    """Largest time step of a run of a ring at FREQ."""
+    if not (freq > 0 and np.isfinite(freq)):
+        raise measure.MeasurementError(f"no time step for a ring at {freq!r} Hz")
+    return min(STEP_CAP, 1.0 / (STEPS_CYCLE * freq))
+
+
+def settle_time(freq):
+    """Time from the kick after which a ring at FREQ is measured."""
+    if not (freq > 0 and np.isfinite(freq)):
+        raise measure.MeasurementError(f"no settling time for a ring at {freq!r} Hz")
+    return min(SETTLE, SETTLE_CYCLES / freq)
 
 
 def next_length(t, diff, t_from, cycles, t_stop):
@@ -107,17 +112,18 @@ def bench_lines(head, vdd, band, vctrl):
             *wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS), *load_lines()]
 
 
-def tuning_deck(head, ic, vdd, band, vctrl, t_stop):
+def tuning_deck(head, ic, vdd, band, vctrl, t_stop, step):
+    # uic: ngspice finds no operating point of the ring at every corner, so it starts from a kick
     lines = [f"* vco: band {band}, vctrl {vctrl:.4f} V", *bench_lines(head, vdd, band, vctrl), ic,
              f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {t_stop:.4g} 0 1p uic",
+             f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata point.dat " + " ".join(f"v({n})" for n in NODES) + " i(vdd)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_deck(head, ic, vdd, band, vmid, pattern, t_stop):
+def start_deck(head, ic, vdd, band, vmid, pattern, t_stop, step):
     levels = START_PATTERNS[pattern]
     if levels[0] is None:
         start = " ".join(f"v({n})=0" for n in NODES)
@@ -125,7 +131,7 @@ def start_deck(head, ic, vdd, band, vmid, pattern, t_stop):
         start = " ".join(f"v(o{k}{s})={START_LEVELS[levels[k]]}" for k in range(4) for s in "pn")
     start += f" v(vctrl)={vmid:.4f}"
     lines = [f"* vco: start-up of band {band} at Vmid from the pattern '{pattern}' (both outputs of each stage equal)",
-             *bench_lines(head, vdd, band, vmid), ic, f".ic {start}", f".tran 1p {t_stop:.4g} 0 1p uic",
+             *bench_lines(head, vdd, band, vmid), ic, f".ic {start}", f".tran {step:.4g} {t_stop:.4g} 0 {step:.4g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata start.dat " + " ".join(f"v({n})" for n in NODES), "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -149,9 +155,38 @@ def run_until(make_deck, folder, name, guess, cycles=CYCLES, may_stop=False):
     raise ngrun.SimulationFailed(f"{name}: fewer than {cycles} cycles after {RERUNS + 1} runs up to {t_stop:.3g} s")
 
 
+def run_tuning(head, ic, vdd, band, vctrl, folder, name, slow, fast, fixed_settle=True):
+    """One tuning point of a ring expected between SLOW and FAST Hz; its data file and settling time.
+
+    The run lasts CYCLES + 1 cycles at SLOW after the settling time, at the time step of FAST. A ring
+    outside that span is run again from what it showed, so every point is measured over CYCLES of its
+    own cycles at its own step. The settling time is SETTLE, or settle_time of the ring where
+    FIXED_SETTLE is false."""
+    for attempt in range(RERUNS + 1):
+        settle = SETTLE if fixed_settle else settle_time(slow)
+        t_stop = run_length(settle, CYCLES, slow, margin=1.0)
+        step = max_step(fast)
+        sub = folder if attempt == 0 else folder.with_name(f"{folder.name}_r{attempt}")
+        ngrun.run(tuning_deck(head, ic, vdd, band, vctrl, t_stop, step), sub, name if attempt == 0 else f"{name}_r{attempt}")
+        data = measure.read_wrdata(sub / "point.dat")
+        edges = measure.crossings(data["time"], data["v(o2p)"] - data["v(o2n)"], 0.0, "rise")
+        edges = edges[edges >= settle]
+        if len(edges) < 2:
+            slow = (CYCLES + 1) / (2 * (t_stop - settle))
+            continue
+        freq = (len(edges) - 1) / (edges[-1] - edges[0])
+        enough = len(edges) >= CYCLES + 1
+        settled = fixed_settle or settle * 1.05 >= settle_time(freq)
+        fine = step <= max_step(freq)
+        if enough and settled and fine:
+            return sub / "point.dat", settle
+        slow, fast = min(slow, freq / 1.02), max(fast, freq * 1.02)
+    raise ngrun.SimulationFailed(f"{name}: no run of {CYCLES} cycles at its own step after {RERUNS + 1} runs")
+
+
 def run_point(head, ic, vdd, band, vctrl, folder, name, guess):
-    """One tuning point, run again until it shows CYCLES cycles of its own frequency; its data file."""
-    return run_until(lambda t_stop: tuning_deck(head, ic, vdd, band, vctrl, t_stop), folder, name, guess)
+    """One tuning point measured after SETTLE, for a ring whose frequency GUESS is the band's lowest; its data file."""
+    return run_tuning(head, ic, vdd, band, vctrl, folder, name, guess / 1.05, 2 * guess)[0]
 
 
 def point_figures(path, t_from):
@@ -195,6 +230,27 @@ def plan_band(curves, target, volts, presets):
     return min(held, key=lambda b: abs(np.interp(vmid, volts, curves[b]["f"]) - target))
 
 
+def predict(freqs, volts, band, i):
+    """First guess of the ring's frequency at point I of BAND, and the factor either way that holds it.
+
+    From the same point of the band below, scaled by this band's own previous point; band 0 from its
+    own points, extrapolated along the window."""
+    if band == 0 and i == 0:
+        return PLAN_F0, FIRST_SPREAD
+    if i == 0:
+        below = freqs[(band - 1, 0)]
+        if band == 1:
+            return below * PLAN_RATIO, 1.08
+        return below * below / freqs[(band - 2, 0)], 1.04
+    last = freqs[(band, i - 1)]
+    if band > 0:
+        return last * freqs[(band - 1, i)] / freqs[(band - 1, i - 1)], 1.03
+    if i == 1:
+        return last * 1.04, 1.08
+    slope = (last - freqs[(band, i - 2)]) / (volts[i - 1] - volts[i - 2])
+    return last + slope * (volts[i] - volts[i - 1]), 1.03
+
+
 def simulate():
     corner = ngrun.corner()
     vdd, folder = corner["vdd"], ngrun.work_folder()
@@ -202,36 +258,30 @@ def simulate():
     ic = vtoi_start.filter_ic(head, folder / "filter_op")
     volts = points(vdd)
     vmid = design.presets(vdd)[1]
-    # each band's lowest point first: its frequency is the next runs' guess (the band's slowest)
-    paths = {}
-    for first in (True, False):
-        guess = {b: PLAN_F0 * PLAN_RATIO ** b if first else
-                 point_figures(paths[f"vco_b{b}_p0"], SETTLE)["f"] for b in range(design.BANDS)}
-        jobs = {f"vco_b{b}_p{i}": (head, ic, vdd, b, volts[i], folder / f"b{b}_p{i}", f"vco_b{b}_p{i}", guess[b])
-                for b in range(design.BANDS) for i in (range(1) if first else range(1, len(volts)))}
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = {name: pool.submit(run_point, *job) for name, job in jobs.items()}
-            paths.update({name: future.result() for name, future in futures.items()})
 
-    curves = {}
+    # tuning points, band by band and up the window: each guess from the points already run
+    freqs, curves = {}, {}
     for b in range(design.BANDS):
-        pts = [point_figures(paths[f"vco_b{b}_p{i}"], SETTLE) for i in range(len(volts))]
+        pts = []
+        for i, vctrl in enumerate(volts):
+            guess, spread = predict(freqs, volts, b, i)
+            path, settle = run_tuning(head, ic, vdd, b, vctrl, folder / f"b{b}_p{i}", f"vco_b{b}_p{i}",
+                                      guess / spread, guess * spread, fixed_settle=False)
+            pts.append(point_figures(path, settle))
+            freqs[(b, i)] = pts[-1]["f"]
         curves[b] = {key: [p[key] for p in pts] for key in pts[0]}
 
-    f_mid = {b: float(np.interp(vmid, volts, curves[b]["f"])) for b in START_BANDS}
-    starts = {(b, pattern): (folder / f"start_b{b}_{pattern}",
-                             start_deck(head, ic, vdd, b, vmid, pattern, run_length(START_SETTLE, CYCLES, f_mid[b])))
-              for b in START_BANDS for pattern in START_PATTERNS}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(ngrun.run, deck, sub, f"vco_start_b{b}_{pattern}")
-                   for (b, pattern), (sub, deck) in starts.items()]
-        for future in futures:
-            future.result()
+    # start-up
     failures = 0
-    for (b, pattern), (sub, _) in starts.items():
-        ok = start_ok(sub / "start.dat", f_mid[b])
-        print(f"start_b{b}_{pattern} = {int(ok)}")
-        failures += not ok
+    for b in START_BANDS:
+        f_mid = float(np.interp(vmid, volts, curves[b]["f"]))
+        for pattern in START_PATTERNS:
+            sub = folder / f"start_b{b}_{pattern}"
+            deck = start_deck(head, ic, vdd, b, vmid, pattern, run_length(START_SETTLE, CYCLES, f_mid), max_step(f_mid))
+            ngrun.run(deck, sub, f"vco_start_b{b}_{pattern}")
+            ok = start_ok(sub / "start.dat", f_mid)
+            print(f"start_b{b}_{pattern} = {int(ok)}")
+            failures += not ok
     return corner, volts, curves, failures
 
 

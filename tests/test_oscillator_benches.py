@@ -1,5 +1,7 @@
 """Short tests of the oscillator bench's run length and the V-to-I noise bench's measurements."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -37,6 +39,90 @@ def test_next_length_done_longer_or_doubled():
     assert longer == pytest.approx(vco.run_length(1.5e-9, 7, 1e9), rel=0.02)
     t, v = sine(0.3e9, 4e-9)            # at most one edge: the span doubles
     assert vco.next_length(t, v, 1.5e-9, 7, 4e-9) == pytest.approx(6.5e-9)
+
+
+def test_step_is_capped_and_finer_for_a_fast_ring():
+    assert vco.max_step(2e9) == pytest.approx(vco.STEP_CAP)
+    assert vco.max_step(1e10) == pytest.approx(1 / (vco.STEPS_CYCLE * 1e10))
+    assert vco.max_step(1e10) < vco.max_step(8e9) < vco.STEP_CAP
+    for bad in (0.0, -1e9, float("nan"), float("inf")):
+        with pytest.raises(MeasurementError):
+            vco.max_step(bad)
+
+
+def test_settle_time_in_cycles_below_settle():
+    assert vco.settle_time(1e9) == pytest.approx(vco.SETTLE)
+    assert vco.settle_time(8e9) == pytest.approx(vco.SETTLE_CYCLES / 8e9)
+    assert vco.settle_time(8e9) < vco.settle_time(4e9) < vco.SETTLE
+    with pytest.raises(MeasurementError):
+        vco.settle_time(0.0)
+
+
+def test_decks_carry_their_step():
+    deck = vco.tuning_deck(['.include "h"'], ".ic v(xvtoi.vbf)=0.4", 0.7, 3, 0.44, 4e-9, 1.5e-12)
+    assert ".tran 1.5e-12 4e-09 0 1.5e-12 uic" in deck and "v(vctrl)=0.4400" in deck
+    deck = vco.start_deck(['.include "h"'], ".ic v(xvtoi.vbf)=0.4", 0.7, 7, 0.44, "cm90", 5e-9, 1.2e-12)
+    assert ".tran 1.2e-12 5e-09 0 1.2e-12 uic" in deck
+
+
+def test_predict_from_the_band_below_and_along_band_0():
+    volts = [0.34, 0.36, 0.40, 0.44]
+    freqs = {(0, 0): 2.0e9, (0, 1): 2.1e9, (1, 0): 2.4e9, (1, 1): 2.6e9, (2, 0): 3.0e9}
+    assert vco.predict(freqs, volts, 0, 0) == (vco.PLAN_F0, vco.FIRST_SPREAD)
+    assert vco.predict(freqs, volts, 1, 0)[0] == pytest.approx(2.0e9 * vco.PLAN_RATIO)
+    assert vco.predict(freqs, volts, 3, 0)[0] == pytest.approx(3.0e9 * 3.0e9 / 2.4e9)
+    assert vco.predict(freqs, volts, 2, 1)[0] == pytest.approx(3.0e9 * 2.6e9 / 2.4e9)
+    assert vco.predict(freqs, volts, 0, 2)[0] == pytest.approx(2.1e9 + 0.1e9 * 0.04 / 0.02)
+    assert vco.predict(freqs, volts, 0, 1)[0] > 2.0e9
+    assert all(spread > 1 for spread in (vco.predict(freqs, volts, b, i)[1] for b, i in ((0, 1), (1, 1), (2, 0))))
+    with pytest.raises(KeyError):
+        vco.predict(freqs, volts, 2, 2)
+
+
+def fake_ring(freq_of_run, runs):
+    """A stand-in for ngspice: a ring at FREQ_OF_RUN(run number) Hz, sampled at the deck's own step."""
+    def run(deck, folder, name):
+        step, t_stop = (float(x) for x in re.search(r"(?m)^\.tran (\S+) (\S+) 0", deck).groups())
+        freq = freq_of_run(len(runs))
+        runs.append((name, step, t_stop))
+        folder.mkdir(parents=True, exist_ok=True)
+        t = np.arange(0, t_stop + step / 2, step)
+        columns = {"time": t}
+        for k in range(4):
+            phase = 2 * np.pi * freq * t - k * np.pi / 4
+            columns[f"v(o{k}p)"] = 0.35 + 0.2 * np.sin(phase)
+            columns[f"v(o{k}n)"] = 0.35 - 0.2 * np.sin(phase)
+        columns["i(vdd)"] = np.full_like(t, -1e-3)
+        rows = np.column_stack(list(columns.values()))
+        (folder / "point.dat").write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in r) for r in rows))
+        return "RUN_COMPLETE"
+    return run
+
+
+@pytest.mark.parametrize("actual, reruns", [(7.2e9, 0), (6.3e9, 1), (8.5e9, 1)])
+def test_run_tuning_runs_again_outside_its_span(monkeypatch, tmp_path, actual, reruns):
+    runs = []
+    monkeypatch.setattr(vco.ngrun, "run", fake_ring(lambda n: actual, runs))
+    path, settle = vco.run_tuning([], "", 0.7, 4, 0.44, tmp_path / "p", "p", 7.0e9, 7.4e9, fixed_settle=False)
+    assert len(runs) == reruns + 1
+    name, step, t_stop = runs[-1]
+    assert step <= vco.max_step(actual) * 1.0001
+    assert settle * 1.05 >= vco.settle_time(actual) and settle < vco.SETTLE
+    assert vco.point_figures(path, settle)["f"] == pytest.approx(actual, rel=1e-3)
+    if actual > 7.4e9:
+        assert runs[0][1] > vco.max_step(actual)      # the first run's step was too coarse for it
+
+
+def test_run_point_keeps_settle_and_fails_on_a_stopped_ring(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(vco.ngrun, "run", fake_ring(lambda n: 2.0e9, runs))
+    path = vco.run_point([], "", 0.7, 0, 0.34, tmp_path / "a", "a", 2.0e9)
+    assert len(runs) == 1 and vco.point_figures(path, vco.SETTLE)["f"] == pytest.approx(2.0e9, rel=1e-3)
+    runs.clear()
+    monkeypatch.setattr(vco.ngrun, "run", fake_ring(lambda n: 1e6, runs))
+    with pytest.raises(SimulationFailed):
+        vco.run_point([], "", 0.7, 0, 0.34, tmp_path / "b", "b", 2.0e9)
+    assert len(runs) == vco.RERUNS + 1
 
 
 def test_filter_volts_read_and_missing():
