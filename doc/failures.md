@@ -213,6 +213,35 @@ cycle. The swaps that broke the whole loop are below.
   carry three times the gate capacitance from the same diodes, so they had not settled within the
   oscillator bench's 1.5 ns from `uic` (band 2's bottom 2.332 GHz against 2.350 GHz from 3 ns on).
   Fix: none needed at twice the size, whose points agree with the first ring's within 0.2 %.
+- **The vco bench took 11 to 18 CPU-minutes a run, and a sign-off runs it five times.** Every
+  run stepped at 1 ps (430 to 720 steps a cycle in band 0), every point settled for 1.5 ns (ten
+  cycles in band 7), a band's points all ran as long as its slowest, and band 0's lowest point ran
+  twice at tt because the plan's guess was 6 % fast (825 CPU-s at tt and 1088 at ss, commit
+  2945d81, one ngspice run at a time on a loaded machine). Fix: the largest step is 3 ps, or a
+  fiftieth of the ring's cycle above 6.7 GHz. A point is measured after 1.5 ns or four of its
+  cycles, whichever is sooner. The points run band by band up the window, each for eight cycles of
+  a guess from the points already run, and run again only where the ring fell outside the guess.
+  The step comes from one-off tuning decks run at each step (frequency against the same deck at
+  1 ps, in %):
+
+  | deck | 2 ps | 3 ps | 4 ps |
+  |---|---|---|---|
+  | tt, band 0, window bottom (1.79 GHz) | +0.07 | +0.19 | +0.24 |
+  | tt, band 0, window top (2.32 GHz) | +0.18 | +0.24 | +0.32 |
+  | ss, band 0, window bottom (1.39 GHz) | -0.02 | +0.05 | +0.06 |
+  | ff, 125 C, 0.665 V, band 0, window bottom (2.55 GHz) | +0.12 | +0.15 | +0.19 |
+  | ss, -40 C, band 7, window top (4.81 GHz) | +0.03 | +0.08 | +0.16 |
+  | tt, band 7, window top (6.63 GHz) | +0.06 | +0.16 | |
+  | ff, band 7, window top (9.52 GHz) | +0.23 | +0.56 | |
+
+  Measured from four cycles on in place of 1.5 ns, no point of the 1 ps runs moved by more than
+  0.04 % at any corner or crossing. With both changes the points read 0.14 to 0.28 % above the 1 ps
+  runs at tt, under 0.2 % at ss and at both crossings, and up to 0.63 % at ff (bands 3 to 6 at
+  3 ps). The range rows moved by at most 0.22 %, the band and span overlaps by at most 0.10 points
+  (ff), and the gain linearity, a missed row, by up to 0.42 points. The bench then took 355 CPU-s
+  at tt, 327 at ss, 198 at ff, 348 at ss, -40 C and 224 at ff, 125 C, 0.665 V, against 825, 1088,
+  700, 966 and 641 before (`signoff sim` and one-off runs of both versions, one ngspice run at a
+  time, loaded machine), with every row met as before.
 
 ## Divider
 
