@@ -31,7 +31,7 @@ SEEDS = range(1, 31)            # fixed seeds of the mismatch run: the pump's de
 # against 1 ps: the frequency +0.08 %, Kvco -0.11 %, the lock voltage -0.7 mV. Dummy deck against
 # 2 ps: dummy_step_mv moved by under 0.002 mV at 10 ps.
 LOCK_STEP = "2p"
-GAIN_STEP = "2p"
+GAIN_STEP = 2e-12
 DUMMY_STEP = "10p"
 
 
@@ -207,17 +207,6 @@ def preset_deck(head, vdd):
     return "\n".join(lines) + "\n"
 
 
-def gain_deck(head, ic, vdd, band, vctrl, t_stop):
-    """The oscillator bench's tuning point (V-to-I, ring and its loads) at GAIN_STEP."""
-    lines = [f"* pump: oscillator gain, band {band}, vctrl {vctrl:.4f} V", *vco.bench_lines(head, vdd, band, vctrl), ic,
-             f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {t_stop:.4g} 0 {GAIN_STEP} uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata point.dat " + " ".join(f"v({n})" for n in vco.NODES) + " i(vdd)",
-             "echo RUN_COMPLETE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def oscillator_gain(head, vdd, folder):
     """Band nearest TARGET_HZ at Vmid (searched from START_BAND), then Kvco and the lock voltage there."""
     seen = {}
@@ -226,7 +215,8 @@ def oscillator_gain(head, vdd, folder):
 
     def frequency(band, volts, name, guess=None):
         guess = guess or vco.PLAN_F0 * vco.PLAN_RATIO ** band
-        path = vco.run_until(lambda t_stop: gain_deck(head, ic, vdd, band, volts, t_stop), folder / name, name, guess)
+        path = vco.run_until(lambda t_stop: vco.tuning_deck(head, ic, vdd, band, volts, t_stop, GAIN_STEP),
+                              folder / name, name, guess)
         return vco.point_figures(path, vco.SETTLE)["f"]
 
     def at_mid(band):

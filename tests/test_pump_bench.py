@@ -49,14 +49,6 @@ def test_lock_deck_loads_the_v_to_i_with_the_held_ring_at_its_step():
     assert "v(o3p)=0.45 v(o3n)=0.05" in deck and ".ic v(xcp.half)=0.35" in deck
 
 
-def test_gain_deck_is_the_oscillator_bench_point_at_its_own_step():
-    args = (["* corner"], ".ic v(xvtoi.vbf)=0.357", 0.7, 5, 0.4381, 3.4e-9)
-    ours, theirs = pump.gain_deck(*args).splitlines(), vco.tuning_deck(*args).splitlines()
-    assert ours[1:] == [f".tran 1p 3.4e-09 0 {pump.GAIN_STEP} uic" if line.startswith(".tran") else line
-                        for line in theirs[1:]]
-    assert pump.GAIN_STEP == "2p" and ".tran 1p 3.4e-09 0 1p uic" in theirs
-
-
 def test_dummy_deck_runs_at_its_step():
     deck = pump.dummy_deck(["* corner"], 0.7)
     assert re.search(rf"(?m)^\.tran 2p 5\.33e-08 0 {pump.DUMMY_STEP}$", deck)
