@@ -7,7 +7,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import mismatch, ngrun, vtoi_start  # noqa: E402
+from benches import mismatch, ngrun, vco, vtoi_start  # noqa: E402
 from model import design, measure  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.pll import design_filter, phase_errors, pump_unit  # noqa: E402
@@ -37,15 +36,27 @@ TAIL_LIMIT = 5e-12        # hold_ps and spe_ps are printed only from a run with 
 SETTLE_MIN, SETTLE_MAX = 200e-9, 560e-9
 HOLD_CYCLES = 10
 START_BAND = 5            # band search walks from here; the bands rise monotonically
+CAL_GUESS_PLAN, CAL_GUESS_STEP = 0.8, 0.9
 POWER_CYCLES = 12
 TEN_CYCLES = 10           # the two-run form's transistor run: cycles after a release in lock
 TEN_CYCLE_ERROR = 0.2e-9  # its start error
-TEN_START = 8e-9          # its least release time: fb's first regular edge is at 7.7 ns at tt, ss and ff
+
+# Runs started in lock (the ten cycles, the power bench) set their own start (plan_lines): fb's
+# start-up edges come before 2.1 ns at tt, ss and ff, and its first edge after PLAN_WATCH begins a
+# regular count of N.
+PLAN_WATCH = 4e-9
+PLAN_SPAN_CYCLES = 10     # clock cycles over which the run takes the clock's period
+PLAN_TOLERANCE = 10e-12   # the planned fb edge against the one that came
+PLAN_IDLE = 1.0           # s: the reference's and cp_en's first edge until the plan sets them
+PLAN_TAIL = 0.3e-9        # run past the last fb edge that a figure reads
 
 # At 2 ps ngspice stops the cold (ff, -40 C) loop with "timestep too small" at the first divider
 # cell's p input: the models' gate-tunneling current (igcmod) on that gate; a copy of the FF cards
 # with igcmod = 0 ran the same deck at 2 ps. So cold runs take 1.5 ps.
 STEP_WARM, STEP_COLD = 2e-12, 1.5e-12
+# The power bench averages supply current over ten cycles, where 55 steps of the ring's 4.5 GHz
+# cycle serve: its total at tt read 5.511, 5.509, 5.505 and 5.499 mW at 1.5, 2, 3 and 4 ps.
+STEP_POWER = 4e-12
 # The settling run's largest step. Its oscillator carries phase, not a 4.5 GHz wave, so between edges
 # only the filter moves; at each edge the step control shrinks the step, once CHARGE_TOL lets it
 # see the femtofarad nodes (PFD, the pump's switches, the kit's inverters) and the divider
@@ -55,6 +66,10 @@ STEP_WARM, STEP_COLD = 2e-12, 1.5e-12
 STEP_STANDINS = 50e-12
 STEP_PRERUN = STEP_STANDINS
 CHARGE_TOL = 1e-16        # C; ngspice's 1e-14 is more than a 0.15 fF node's whole swing
+# ngspice drops trtol from 7 to 1 in a deck with XSPICE devices unless xtrtol is set. At 2 the
+# settling run takes a fifth fewer steps and its fb edges move by under 0.3 ps (tt, ss, ff); at 4
+# it stopped at tt on an fb edge, at 3 it ran.
+TRTOL_STANDINS = 2
 PHASE_STANDINS = ("ring", "d2s", "divider")    # their phase-domain stand-ins in the settling run
 
 # The logic in the settling run: klockring_ctrl in Icarus through d_cosim, loaded once after reset
@@ -77,8 +92,10 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-def step_for(temp):
-    return STEP_COLD if temp <= 0 else STEP_WARM
+def step_for(temp, power=False):
+    if temp <= 0:
+        return STEP_COLD
+    return STEP_POWER if power else STEP_WARM
 
 
 @dataclass(frozen=True)
@@ -135,7 +152,6 @@ def top_text(standins, phase=()):
 
 def oscillator_frequency(head, ic, vdd, band, vctrl, folder, name, guess=None):
     """The V-to-I, ring and D2S of the oscillator bench in BAND at VCTRL, run for the bench's cycles."""
-    from benches import vco
     guess = guess or vco.PLAN_F0 * vco.PLAN_RATIO ** band
     path = vco.run_point(head, ic, vdd, band, vctrl, folder / name, name, guess)
     return vco.point_figures(path, vco.SETTLE)["f"]
@@ -157,28 +173,29 @@ def calibrate(head, vdd, ndiv, folder):
     v1, vmid, v2 = design.presets(vdd)
     ic = filter_start(head, folder, ("xvtoi",))
     at_mid = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        def run(band, volts, name, guess=None):
-            return pool.submit(oscillator_frequency, head, ic, vdd, band, volts, folder, name, guess)
 
-        # the walk's first two bands at once
-        first = {band: run(band, vmid, f"cal_b{band}_vmid") for band in (START_BAND, START_BAND + 1)}
+    def run(band, volts, name, guess):
+        return oscillator_frequency(head, ic, vdd, band, volts, folder, name, guess)
 
-        def mid(band):
-            if band not in at_mid:
-                at_mid[band] = (first[band] if band in first else run(band, vmid, f"cal_b{band}_vmid")).result()
-            return at_mid[band]
+    def mid(band):
+        # A run shorter than the ring's cycles is run again whole (benches/vco.py), so each guess
+        # errs low: the plan's band at 0.8 (ss runs at 0.84 of it), a band from its measured
+        # neighbour at 0.9 of the plan's step.
+        if band not in at_mid:
+            known = min(at_mid, key=lambda b: abs(b - band), default=None)
+            guess = (CAL_GUESS_PLAN * vco.PLAN_F0 * vco.PLAN_RATIO ** band if known is None
+                     else CAL_GUESS_STEP * at_mid[known] * vco.PLAN_RATIO ** (band - known))
+            at_mid[band] = run(band, vmid, f"cal_b{band}_vmid", guess)
+        return at_mid[band]
 
-        band = START_BAND
-        step = 1 if mid(band) < target else -1
-        while 0 <= band + step < design.BANDS and (mid(band) - target) * step < 0:
-            band += step
-            mid(band)
-        for job in first.values():
-            job.result()
-        band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
-        ends = [run(band, v1, f"cal_b{band}_v1", at_mid[band] * 0.9), run(band, v2, f"cal_b{band}_v2", at_mid[band])]
-        f1, f2 = (job.result() for job in ends)
+    band = START_BAND
+    step = 1 if mid(band) < target else -1
+    while 0 <= band + step < design.BANDS and (mid(band) - target) * step < 0:
+        band += step
+        mid(band)
+    band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
+    f1 = run(band, v1, f"cal_b{band}_v1", at_mid[band] * 0.9)
+    f2 = run(band, v2, f"cal_b{band}_v2", at_mid[band])
     if not f1 <= target <= f2:
         raise ngrun.SimulationFailed(f"band search: band {band} spans {f1 / 1e9:.3f} to {f2 / 1e9:.3f} GHz over "
                                      f"V1..V2, which does not hold {target / 1e9:.3f} GHz")
@@ -272,11 +289,13 @@ def standin_params(cal, vdd, rscale, ndiv):
 
 
 def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias, release=None, select=None,
-         standins=(), params="", save_pfd=True, save_clock=False, vtoi_ic="", split=False, left_out=()):
+         standins=(), params="", save_pfd=True, save_clock=False, vtoi_ic="", split=False, left_out=(), plan=None):
     """The loop deck. SPLIT: each block on its own supply source Vdd_<instance> (the power bench). SELECT (s1, s0): the preset holds that tap until RELEASE (None: throughout);
     SELECT None: no preset, the filter starts at START_V and holds with the pump off until RELEASE.
     BIAS: the pump's internal nodes at its operating point, as .ic; VTOI_IC: the V-to-I's filtered bias.
-    LEFT_OUT: instances of the top (Xpfd, Xcp) that a pre-run without a release leaves out."""
+    LEFT_OUT: instances of the top (Xpfd, Xcp) that a pre-run without a release leaves out.
+    PLAN (start error, run after the release): no preset, and the reference and the release are set
+    during the run itself (plan_lines); REF_DELAY and RELEASE are then unused."""
     sources = []
     for name, value in zip(("n0", "n1", "n2", "n3", "n4"), bits(ndiv, 5)):
         sources.append(f"V{name} {name}_s 0 {vdd * value}\nR{name} {name}_s {name} 1k")
@@ -284,7 +303,12 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         for i, bit in enumerate(bits(value, 3)):
             sources.append(f"V{prefix}{i} {prefix}{i}_s 0 {vdd * bit}\nR{prefix}{i} {prefix}{i}_s {prefix}{i} 1k")
     edge = 20e-12
-    if release is None:
+    if plan is not None:
+        if select is not None or release is not None:
+            raise SystemExit("a planned release takes no preset and no release time")
+        # both held idle until the run's own plan sets them (plan_lines)
+        pre, cpen, ref_delay = "0", f"PULSE(0 {vdd} {PLAN_IDLE:g} {edge:.3g} {edge:.3g} {PLAN_IDLE:g} {2 * PLAN_IDLE:g})", PLAN_IDLE
+    elif release is None:
         pre, cpen = (f"{vdd}" if select is not None else "0"), "0"
     else:
         pre = (f"PWL(0 {vdd} {release:.6g} {vdd} {release + edge:.6g} 0)" if select is not None else "0")
@@ -305,7 +329,7 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         saved += [f"i(Vdd_{name})" for name in blocks]
     if save_pfd:
         saved += ["v(xdut.up)", "v(xdut.dn)"]
-    if save_clock:
+    if save_clock or plan is not None:
         saved += ["v(xdut.ck)"]
     standin_text = [f'.include "{ROOT / "benches/standins.spice"}"', params] if standins else []
     ring_kick = (f"v(xdut.o0p)=0.30 v(xdut.o0n)=0.10" if "ring" not in standins else "")
@@ -333,7 +357,7 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         vtoi_ic if "vtoi" not in standins else "",
         f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g} uic",
         ".control",
-        "run",
+        *(plan_lines(vdd, ndiv, *plan) if plan is not None else ["run"]),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.dat " + " ".join(saved),
@@ -341,6 +365,61 @@ def deck(includes, vdd, ndiv, band, code, start_v, ref_delay, t_stop, step, bias
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def plan_lines(vdd, ndiv, start_error, after):
+    """The control lines of a run that sets its own start. With the reference idle and the PFD in
+    reset, the run stops just after fb's first rising edge past PLAN_WATCH and puts the next fb edge
+    N clock periods on, the period taken over the clock's last PLAN_SPAN_CYCLES cycles. The release
+    comes RELEASE_LEAD before the earlier of that edge and the reference edge that START_ERROR (fb
+    less ref) puts before it, the reference starts at that edge, and the run stops AFTER past the
+    release. The plan is printed for read_plan."""
+    half = vdd / 2
+    ref_width, edge = TREF / 2 - 20e-12, 20e-12
+    return [
+        f"stop when time = {PLAN_WATCH:g}", "run", "delete all",
+        f"stop when v(fb) < {0.2 * vdd:.4g}", "resume", "delete all",
+        f"stop when v(fb) > {half:.4g}", "resume", "delete all",
+        f"meas tran fb_last when v(fb)={half:.4g} rise=last",
+        f"let span_from = fb_last - {PLAN_SPAN_CYCLES * 1.25 * TREF / ndiv:.6g}",
+        f"meas tran ck_span trig v(xdut.ck) val={half:.4g} rise=1 td=$&span_from "
+        f"targ v(xdut.ck) val={half:.4g} rise={PLAN_SPAN_CYCLES + 1} td=$&span_from",
+        f"let fb_next = fb_last + {ndiv} * ck_span / {PLAN_SPAN_CYCLES}",
+        f"let ref_first = fb_next - ({start_error:.6g})",
+        f"let release = fb_next - {RELEASE_LEAD + max(start_error, 0.0):.6g}",
+        f"let stop_at = release + {after:.6g}",
+        "print fb_last ck_span fb_next ref_first release stop_at",
+        f"alter @vref[pulse] = [ 0 {vdd:.4g} $&ref_first {edge:.3g} {edge:.3g} {ref_width:.6g} {TREF:.6g} ]",
+        f"alter @vcpen[pulse] = [ 0 {vdd:.4g} $&release {edge:.3g} {edge:.3g} {PLAN_IDLE:g} {2 * PLAN_IDLE:g} ]",
+        "stop when time = $&stop_at", "resume",
+    ]
+
+
+def read_plan(log):
+    """The start that a planned run printed (plan_lines): its fb edges, the reference's first edge and
+    the release, in s."""
+    names = ("fb_last", "ck_span", "fb_next", "ref_first", "release", "stop_at")
+    found = dict(re.findall(r"(?m)^(" + "|".join(names) + r")\s*=\s*(\S+)\s*$", log))
+    try:
+        plan = {name: float(found[name]) for name in names}
+    except (KeyError, ValueError):
+        raise ngrun.SimulationFailed(f"the planned run printed no plan, or a garbled one: {sorted(found)}") from None
+    if not (0 < plan["fb_last"] < plan["release"] < plan["fb_next"] < plan["stop_at"] and plan["ck_span"] > 0):
+        raise measure.MeasurementError(f"the planned run's start is out of order: {plan}")
+    return plan
+
+
+def check_plan(data, vdd, plan, tolerance=None):
+    """The plan held: fb rose once between the release and PLAN_TOLERANCE after the fb edge the plan
+    put after it, within PLAN_TOLERANCE of that edge. Returns that edge's time."""
+    tolerance = PLAN_TOLERANCE if tolerance is None else tolerance
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    after = fb[(fb > plan["release"]) & (fb < plan["fb_next"] + TREF / 2)]
+    if len(after) != 1 or abs(after[0] - plan["fb_next"]) > tolerance:
+        seen = ", ".join(f"{edge * 1e9:.4f}" for edge in after) or "none"
+        raise measure.MeasurementError(f"fb rose at {seen} ns after the release, not within {tolerance * 1e12:.0f} ps "
+                                       f"of {plan['fb_next'] * 1e9:.4f} ns as the run planned")
+    return float(after[0])
 
 
 def leave_out(top, instances):
@@ -461,19 +540,24 @@ def settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error, start_v=None):
     return needed, min(max(needed, SETTLE_MIN), SETTLE_MAX)
 
 
+def plan_stop(after):
+    """A planned run's .tran stop, a bound that its plan's own stop comes before: fb's first edge
+    after PLAN_WATCH ends a count of at most 31 clock cycles, and the release comes within N more."""
+    return PLAN_WATCH + 4 * TREF + after
+
+
 def ten_cycles(includes, vdd, ndiv, cal, folder, step, bias, vtoi_ic):
     """The two-run form's transistor run: every block in transistors, released in lock (filter at the
     calibrated lock voltage, no preset) with a small phase error, for ten reference cycles. It must
-    show N clock cycles in every fb cycle and a first correction of the right sign. Its pre-run
-    leaves out the PFD, held in reset, and the pump, off."""
-    pre = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, 1e-9, TEN_START + 2 * TREF, step, None,
-               save_pfd=False, vtoi_ic=vtoi_ic, left_out=PRERUN_LEFT_OUT)
-    ngrun.run(pre, folder, "ten_prerun")
-    release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, TEN_CYCLE_ERROR, TEN_START)
-    run = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, delay, release + (TEN_CYCLES + 0.5) * TREF, step,
-               bias, release=release, save_clock=True, vtoi_ic=vtoi_ic)
-    ngrun.run(run, folder, "ten_cycles")
+    show N clock cycles in every fb cycle and a first correction of the right sign. The run sets its
+    own start (plan_lines), so no pre-run repeats its first nanoseconds."""
+    after = TEN_CYCLES * TREF + TEN_CYCLE_ERROR + RELEASE_LEAD + PLAN_TAIL
+    run = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, None, plan_stop(after), step, bias,
+               save_clock=True, vtoi_ic=vtoi_ic, plan=(TEN_CYCLE_ERROR, after))
+    plan = read_plan(ngrun.run(run, folder, "ten_cycles"))
     data = measure.read_wrdata(folder / "loop.dat")
+    check_plan(data, vdd, plan)
+    release = plan["release"]
     ref, fb, errors = phase_record(data, vdd, release, TEN_CYCLES)
     clock = measure.crossings(data["time"], data["v(xdut.ck)"], vdd / 2, "rise")
     counts = measure.counts_after(clock, fb, release, 0, len(fb[fb > release]) - 1)
@@ -557,14 +641,14 @@ def build_logic(folder, name, load):
 def logic_deck(includes, vdd, ndiv, cal, ref_delay, t_stop, step, bias, params, program, process="tt", left_out=()):
     """The settling run: vtoi, ring, d2s and divider as stand-ins, the ring, d2s and divider in the
     phase domain, the output buffer left out (it is outside the loop, and the phase-domain D2S gives
-    it no clock), every other block in transistors, and klockring_ctrl (PROGRAM, compiled by
-    build_logic) driving the top's control pins through the kit's inverters. Its clocks are the
-    reference as the refbuf gives it and fb. LEFT_OUT: instances of the top (Xpfd, Xcp) that a
-    pre-run leaves out."""
+    it no clock), the trim DAC left out (the V-to-I's stand-in takes no reference current from it),
+    every other block in transistors, and klockring_ctrl (PROGRAM, compiled by build_logic) driving
+    the top's control pins through the kit's inverters. Its clocks are the reference as the refbuf
+    gives it and fb. LEFT_OUT: instances of the top (Xpfd, Xcp) that a pre-run leaves out."""
     delay, edge = LOGIC_TIMING[process]
     top = top_text(OSCILLATOR, PHASE_STANDINS).replace(".subckt klockring ", ".subckt klockring_top ")
     top = re.sub(r"(?m)^(\.subckt klockring_top .*)$", r"\1 refi", top)
-    top = leave_out(top, ("Xout", *left_out))
+    top = leave_out(top, ("Xout", "Xtrim", *left_out))
     gates = [f"Xg_{pin} 0 vdd {pin}_a {pin} {GATE}" for pin in LOGIC_CONTROLS]
     saved = ["v(refi)", "v(fb)", "v(vctrl)", "v(cp_en)", "v(pre_en)", "v(lock)", "v(lol)", "i(Vdd)"]
     if "Xpfd" not in left_out:
@@ -580,7 +664,7 @@ def logic_deck(includes, vdd, ndiv, cal, ref_delay, t_stop, step, bias, params, 
         f"Vref ref_s 0 PULSE(0 {vdd} {ref_delay:.6g} {ref_edge:.3g} {ref_edge:.3g} {TREF / 2 - ref_edge:.6g} {TREF:.6g})",
         "Rref ref_s ref 100",
         "Xdut vdd 0 ref clk_out n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 cp_en pre_en s0 s1 fb vctrl t0 t1 t2 t3 t4 t5 t6 hi lo refi klockring_top",
-        *vtoi_start.centring_lines(vdd),
+        *vtoi_start.trim_sources(vdd),
         "Cload clk_out 0 20f",
         "* the logic: clocks in at half the supply, control pins out through the kit's inverters",
         "Aclocks [refi fb] [ref_d fb_d] logic_in",
@@ -595,7 +679,7 @@ def logic_deck(includes, vdd, ndiv, cal, ref_delay, t_stop, step, bias, params, 
         f".ic v(vdd)={vdd} v(vctrl)={cal.tap_v:.4g} v(xdut.xlpf.z)={cal.tap_v:.4g}",
         *(f".ic v(xdut.xcp.{node})={value:.5g}" for node, value in (bias or {}).items()),
         f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g} uic",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        ".control", f"set xtrtol={TRTOL_STANDINS}", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata loop.dat " + " ".join(saved),
         "echo RUN_COMPLETE", ".endc", ".end",
     ]) + "\n"
@@ -745,13 +829,11 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
         planned = needed
     ten, logic = {}, {}
     if form == "two runs":
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            ten_job = pool.submit(ten_cycles, includes, vdd, ndiv, cal, folder / "ten", step,
-                                  pump_bias(includes, vdd, cal.code, cal.lock_v, folder / "ten"),
-                                  filter_start(includes, folder / "ten", ("xdut.xvtoi",)))
-            data, release, logic = settling_run(includes, vdd, rscale, ndiv, cal, folder, STEP_STANDINS, settle or needed,
-                                                start_error, process)
-            ten = ten_job.result()
+        data, release, logic = settling_run(includes, vdd, rscale, ndiv, cal, folder, STEP_STANDINS, settle or needed,
+                                            start_error, process)
+        ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step,
+                         pump_bias(includes, vdd, cal.code, cal.lock_v, folder / "ten"),
+                         filter_start(includes, folder / "ten", ("xdut.xvtoi",)))
     else:
         settle = settle or planned
         params = standin_params(cal, vdd, rscale, ndiv) if standins else ""
@@ -786,12 +868,13 @@ def power_run(includes, vdd, ndiv, folder, step):
     cal = calibrate(includes, vdd, ndiv, folder)
     bias = pump_bias(includes, vdd, cal.code, cal.lock_v, folder)
     vtoi_ic = filter_start(includes, folder, ("xdut.xvtoi",))
-    common = (includes, vdd, ndiv, cal.band, cal.code, cal.lock_v)
-    ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, step, bias, save_pfd=False, vtoi_ic=vtoi_ic), folder, "prerun")
-    release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, 0.0)
-    ngrun.run(deck(*common, delay, release + POWER_CYCLES * TREF, step, bias, release=release, save_pfd=False,
-                   vtoi_ic=vtoi_ic, split=True), folder, "loop")
+    after = POWER_CYCLES * TREF
+    run = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, None, plan_stop(after), step, bias,
+               save_pfd=False, vtoi_ic=vtoi_ic, split=True, plan=(0.0, after))
+    plan = read_plan(ngrun.run(run, folder, "loop"))
     data = measure.read_wrdata(folder / "loop.dat")
+    check_plan(data, vdd, plan)
+    release = plan["release"]
     ref, fb, errors = phase_record(data, vdd, release, HOLD_CYCLES + 1)
     tail_fb = fb[fb > ref[-HOLD_CYCLES - 1]]
     blocks = {name: power(data, vdd, ref, f"Vdd_{name}") for name in POWER_BLOCKS}
@@ -828,7 +911,7 @@ def main():
         includes, folder = ngrun.header_lines(), ngrun.work_folder()
         vdd, rscale, cscale, temp = corner["vdd"], corner["rscale"], corner["cscale"], corner["temp"]
         process = corner["process"]
-    step = args.step or step_for(temp)
+    step = args.step or step_for(temp, args.power)
     if args.pump_seed is not None:
         folder.mkdir(parents=True, exist_ok=True)
         includes = mismatch.includes_with_offsets(includes, "cp", args.pump_seed, folder)

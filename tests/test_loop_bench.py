@@ -321,7 +321,8 @@ def test_pre_run_deck_leaves_out_only_the_named_blocks(monkeypatch):
     assert "\nXlpf " in text and "\nXrefbuf " in text and "v(xdut.up)" not in text
     whole = loop.logic_deck([], VDD, 18, cal, 1e-9, 160e-9, 3e-12, None, "", "ctrl", "tt")
     assert "\nXpfd " in whole and "\nXcp " in whole and "v(xdut.up)" in whole
-    assert "\nXout " not in whole
+    assert "\nXout " not in whole and "\nXtrim " not in whole and "\nXtrim " not in text
+    assert f"\nset xtrtol={loop.TRTOL_STANDINS}\nrun\n" in whole and f"\nset xtrtol={loop.TRTOL_STANDINS}\nrun\n" in text
     for block in ("ring", "d2s", "divider"):
         assert f" {block}_phase_standin\n" in whole and f" {block}_standin\n" not in whole
     assert " vtoi_standin\n" in whole
@@ -330,7 +331,7 @@ def test_pre_run_deck_leaves_out_only_the_named_blocks(monkeypatch):
         loop.logic_deck([], VDD, 18, cal, 1e-9, 160e-9, 3e-12, None, "", "ctrl", "tt", left_out=("Xnone",))
 
 
-def test_ten_cycle_pre_run_deck_leaves_out_the_pfd_and_pump_only():
+def test_pre_run_deck_without_a_release_leaves_out_the_pfd_and_pump_only():
     pre = loop.deck([], VDD, 18, 6, 2, 0.385, 1e-9, 16e-9, 2e-12, None, save_pfd=False, left_out=loop.PRERUN_LEFT_OUT)
     assert "\nXpfd " not in pre and "\nXcp " not in pre and ".ic v(xdut.xcp." not in pre
     for instance in ("Xrefbuf", "Xlpf", "Xvtoi", "Xring", "Xd2s", "Xdiv", "Xout"):
@@ -341,12 +342,66 @@ def test_ten_cycle_pre_run_deck_leaves_out_the_pfd_and_pump_only():
         loop.deck([], VDD, 18, 6, 2, 0.385, 1e-9, 16e-9, 2e-12, None, left_out=("Xnone",))
 
 
-def test_ten_cycle_release_comes_after_its_own_least_start():
-    data = waves(lambda when: np.full_like(when, 1.3e-9), stop=40e-9)   # fb edges at 1.3 ns + k * 4 ns
-    release, _ = loop.release_for(data, VDD, loop.TEN_CYCLE_ERROR, loop.TEN_START)
-    assert release == pytest.approx(9.3e-9 - loop.TEN_CYCLE_ERROR - loop.RELEASE_LEAD, abs=5e-12)
-    release, _ = loop.release_for(data, VDD, loop.TEN_CYCLE_ERROR)
-    assert release == pytest.approx(13.3e-9 - loop.TEN_CYCLE_ERROR - loop.RELEASE_LEAD, abs=5e-12)
+def test_planned_run_holds_the_reference_and_pump_until_its_plan_sets_them():
+    text = loop.deck([], VDD, 18, 6, 2, 0.385, None, 60e-9, 2e-12, {"x0": 0.35}, save_pfd=False,
+                     plan=(loop.TEN_CYCLE_ERROR, 41e-9))
+    assert f"Vref ref_s 0 PULSE(0 {VDD} {loop.PLAN_IDLE:g} " in text
+    assert f"Vcpen cpen_s 0 PULSE(0 {VDD} {loop.PLAN_IDLE:g} " in text
+    assert "Vpre pre_s 0 0\n" in text and "\nXpfd " in text and "\nXcp " in text and "v(xdut.ck)" in text
+    control = text[text.index(".control"):]
+    # the plan's stops come before its alterations, and the data is written after the last resume
+    order = [control.index(key) for key in (f"stop when time = {loop.PLAN_WATCH:g}", "stop when v(fb) >",
+                                             "let fb_next = fb_last + 18 * ck_span / 10", "alter @vref[pulse]",
+                                             "alter @vcpen[pulse]", "stop when time = $&stop_at", "wrdata")]
+    assert order == sorted(order)
+    assert f"let ref_first = fb_next - ({loop.TEN_CYCLE_ERROR:.6g})" in control
+    assert f"let release = fb_next - {loop.RELEASE_LEAD + loop.TEN_CYCLE_ERROR:.6g}" in control
+    with pytest.raises(SystemExit):
+        loop.deck([], VDD, 18, 6, 2, 0.385, None, 60e-9, 2e-12, None, release=12e-9, plan=(0.0, 48e-9))
+    with pytest.raises(SystemExit):
+        loop.deck([], VDD, 18, 6, 2, 0.385, None, 60e-9, 2e-12, None, select=(0, 1), plan=(0.0, 48e-9))
+
+
+PLAN_LOG = """fb_last = 7.9851190000e-09
+ck_span = 2.2131990000e-09
+fb_next = 1.1968877200e-08
+ref_first = 1.1768877200e-08
+release = 1.1268877200e-08
+stop_at = 5.2268877200e-08
+"""
+
+
+def test_plan_is_read_as_the_run_printed_it():
+    plan = loop.read_plan("Doing analysis\n" + PLAN_LOG + "RUN_COMPLETE\n")
+    assert plan["fb_next"] == pytest.approx(11.9688772e-9, abs=1e-18)
+    assert plan["release"] == pytest.approx(11.2688772e-9, abs=1e-18)
+    assert plan["ck_span"] == pytest.approx(2.213199e-9, abs=1e-18)
+
+
+def test_plan_refuses_a_missing_garbled_or_disordered_print():
+    with pytest.raises(ngrun.SimulationFailed):
+        loop.read_plan(PLAN_LOG.replace("release = 1.1268877200e-08\n", ""))
+    with pytest.raises(ngrun.SimulationFailed):
+        loop.read_plan(PLAN_LOG.replace("1.1268877200e-08", "nan?"))
+    with pytest.raises(MeasurementError):          # the release after the fb edge it leads
+        loop.read_plan(PLAN_LOG.replace("release = 1.1268877200e-08", "release = 1.2268877200e-08"))
+
+
+@pytest.mark.parametrize("offset", [-8e-12, 8e-12])
+def test_plan_holds_when_fb_comes_within_its_tolerance_either_way(offset):
+    plan = loop.read_plan(PLAN_LOG)
+    data = waves(lambda when: np.full_like(when, plan["fb_next"] % loop.TREF + offset), stop=40e-9)
+    assert loop.check_plan(data, VDD, plan) == pytest.approx(plan["fb_next"] + offset, abs=2e-12)
+
+
+@pytest.mark.parametrize("offset", [-15e-12, 15e-12, 2e-9])
+def test_plan_fails_when_fb_comes_elsewhere_or_not_at_all(offset):
+    plan = loop.read_plan(PLAN_LOG)
+    data = waves(lambda when: np.full_like(when, plan["fb_next"] % loop.TREF + offset), stop=40e-9)
+    with pytest.raises(MeasurementError):
+        loop.check_plan(data, VDD, plan)
+    with pytest.raises(MeasurementError):
+        loop.check_plan(waves(lambda when: np.full_like(when, 0.0), stop=10e-9), VDD, plan)
 
 
 def test_phase_domain_oscillator_divides_its_frequency(tmp_path):
@@ -414,3 +469,10 @@ def test_power_of_one_block_reads_its_own_source_and_fails_without_it():
     assert loop.power(data, VDD, ref) == pytest.approx(1.4, rel=1e-3)
     with pytest.raises(MeasurementError):
         loop.power(data, VDD, ref, "Vdd_div")
+
+
+def test_step_is_the_cold_one_below_zero_and_the_power_bench_own_above():
+    assert loop.step_for(25) == loop.STEP_WARM and loop.step_for(125) == loop.STEP_WARM
+    assert loop.step_for(25, power=True) == loop.STEP_POWER
+    assert loop.step_for(-40) == loop.STEP_COLD and loop.step_for(-40, power=True) == loop.STEP_COLD
+    assert loop.STEP_COLD < loop.STEP_WARM < loop.STEP_POWER
