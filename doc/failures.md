@@ -407,6 +407,33 @@ cycle. The swaps that broke the whole loop are below.
 - **The Gray-crossing fault's patch stopped applying.** The constraints gained the window
   comparator's false path above the Gray count's bound, and the planted fault's hunk no longer
   matched (CI run of commit 755518c). Fix: the patch's context taken from the new constraints.
+- **Loop bench 11 to 17 core-minutes a corner, power bench 5.8.** Loop bench runs at tt, ss and ff
+  (commit 2945d81, `signoff sim`, this shared machine) took 668, 692 and 1017 s of CPU. Cause: the
+  ten cycles' pre-run and the power bench's pre-run each simulated the first 16 to 20 ns of their
+  run a second time, calibration ran the second band of the walk whether the walk needed it or not
+  (band 6 at ff, whose walk went down to band 2), and at ss each band's first run was too short for
+  seven cycles and ran again whole, since the plan's guess of its frequency was 16 % high. Fix: a
+  run started in lock sets its own start. It stops just after fb's first edge past 4 ns, puts the
+  next fb edge 18 clock periods on (within 1.6 ps at tt), alters the reference's delay and the
+  release to suit, and resumes, so no pre-run is needed, and the bench checks that fb came within
+  10 ps of where the plan put it. Calibration walks one band at a time with guesses that err low,
+  and the settling run leaves out the trim DAC, which the V-to-I's stand-in does not read. The power
+  bench takes 4 ps (5.499 mW against 5.509 at 2 ps and 5.511 at 1.5 ps). After: 414, 468 and 563 s
+  of CPU for the loop bench, 191 s for the power bench, every row met with figures as before
+  within 0.1 ps of static phase error and of hold, 0.07 % of model agreement and 2.4 ps of
+  ten-cycle start error, one ngspice run at a time.
+- **Looser step control stopped the settling run.** ngspice takes trtol 1 in a deck with XSPICE
+  devices unless `xtrtol` is set. The tt settling run stopped with "timestep too small" between 1
+  and 65 ns after the release at trtol 4 and 7, at trtol 3 with `chgtol` 1e-15, at trtol 2 with
+  ngspice's own `chgtol`, and at trtol 3 with a 100 ps largest step (there at an fb fall, whose
+  first 0.1 V passed in one 41 ps step); its pre-run, without PFD and pump, stopped at a 500 ps
+  largest step. In a copy of that last run with fb kept from the logic, run with `set ngdebug`,
+  the matrix was singular at every retry down to a 1e-22 s step (KLU's numerical rank 388 of 1020 equations), so the run never
+  recovered from its first failed step. Fix: trtol 2 with `chgtol` 1e-16 and the 50 ps largest
+  step, in the settling run and its pre-run: a fifth fewer steps, with fb edges within 0.3 ps of
+  the run at trtol 1 over the whole run at ss and ff. Trtol 3 also ran through at ss and ff (0.6
+  ps), and trtol 2 with `chgtol` 1e-15 ran at tt, ss and ff with two fifths fewer steps but fb
+  edges up to 1.1 ps off, so neither was taken.
 
 ## Model and its bench
 
