@@ -34,17 +34,31 @@ def runs(spec):
     return out
 
 
+CORNERS = ("tt", "ss", "ff")
+
+
 def table(out):
-    """Markdown lines for SIGNOFF_OUT (a sign-off's output folder): the spec checks' runs, then the faults'."""
-    parts = [("spec checks", Path(out) / "spec")]
-    parts += [(f"fault {path.parent.parent.name}", path) for path in sorted(Path(out).glob("faults/*/run/spec"))]
-    lines = ["| part | bench | condition | CPU (min) | wall (min) |", "|---|---|---|---|---|"]
-    total = 0.0
-    for part, spec in parts:
-        for (bench, condition), (cpu, wall) in runs(spec).items():
-            lines.append(f"| {part} | {bench} | {condition} | {cpu / 60:.1f} | {wall / 60:.1f} |")
-            total += cpu
-    lines.append(f"| all | | | {total / 60:.1f} | |")
+    """Markdown lines for OUT, a sign-off's output folder: each bench's CPU minutes at tt, ss and ff, at
+    its other conditions (the crossings), in the planted faults' runs, and its longest wall time."""
+    parts = {"spec": runs(Path(out) / "spec")}
+    for path in sorted(Path(out).glob("faults/*/run/spec")):
+        parts[path.parent.parent.name] = runs(path)
+    benches = sorted({bench for found in parts.values() for bench, _ in found})
+    lines = ["| bench | tt | ss | ff | crossings | faults | longest wall |", "|---|---|---|---|---|---|---|"]
+    columns = {name: 0.0 for name in ("tt", "ss", "ff", "crossings", "faults")}
+    for bench in benches:
+        cpu, wall = dict.fromkeys(columns, 0.0), 0.0
+        for part, found in parts.items():
+            for (name, condition), (cpu_s, wall_s) in found.items():
+                if name != bench:
+                    continue
+                column = "faults" if part != "spec" else condition if condition in CORNERS else "crossings"
+                cpu[column] += cpu_s / 60
+                wall = max(wall, wall_s / 60)
+        for column in columns:
+            columns[column] += cpu[column]
+        lines.append(f"| {bench} | " + " | ".join(f"{cpu[c]:.1f}" for c in columns) + f" | {wall:.1f} |")
+    lines.append("| all | " + " | ".join(f"{columns[c]:.1f}" for c in columns) + f" | {sum(columns.values()):.1f} in all |")
     return lines
 
 
