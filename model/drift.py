@@ -21,24 +21,38 @@ ACQUIRE_CYCLES = 2048                   # the logic's restart when no lock comes
 SETTLE_PERIODS = 128                    # trim periods at the corner before the ramp, and after it
 
 
+def _checked_table(table, what):
+    """(rising points, ln f at each) as float arrays, or ValueError naming WHAT."""
+    try:
+        points, logs = (np.asarray(x, dtype=float) for x in table)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} needs a table of points and ln f") from None
+    if (points.ndim != 1 or points.shape != logs.shape or len(points) < 2 or not np.all(np.isfinite(points))
+            or not np.all(np.isfinite(logs)) or np.any(np.diff(points) <= 0)):
+        raise ValueError(f"{what} needs two or more rising points, each with a finite ln f")
+    return points, logs
+
+
 @dataclass(frozen=True)
 class Drift:
     """The tuning's drift at a fixed vctrl by band, about the corner's own supply and temperature."""
 
-    supply: dict            # {band: d ln f / d vdd}, 1/V
+    supply: dict            # {band: d ln f / d vdd in 1/V, or (supply moves V, ln f less its value at the corner's supply)}
     temperature: dict       # {band: (temperatures C, ln f less its value at the corner's temperature)}
 
     def __post_init__(self):
-        if not self.supply or not all(isinstance(k, (int, float)) and math.isfinite(k) for k in self.supply.values()):
-            raise ValueError("the supply drift needs a finite sensitivity for each band")
+        if not self.supply:
+            raise ValueError("the supply drift needs a sensitivity or a table for each band")
+        for band, value in self.supply.items():
+            if isinstance(value, (int, float)):
+                if not math.isfinite(value):
+                    raise ValueError(f"band {band}'s supply drift is not finite")
+            else:
+                _checked_table(value, f"band {band}'s supply drift")
         if not self.temperature:
             raise ValueError("the temperature drift needs a table for each band")
         for band, table in self.temperature.items():
-            temps, logs = (np.asarray(x, dtype=float) for x in table)
-            if (temps.ndim != 1 or temps.shape != logs.shape or len(temps) < 2 or not np.all(np.isfinite(temps))
-                    or not np.all(np.isfinite(logs)) or np.any(np.diff(temps) <= 0)):
-                raise ValueError(f"band {band}'s temperature drift needs two or more rising temperatures, "
-                                 "each with a finite ln f")
+            _checked_table(table, f"band {band}'s temperature drift")
 
     def scale(self, band, dvdd, temp):
         """f(vdd0 + DVDD, TEMP) / f(vdd0, T0) at a fixed vctrl."""
@@ -47,7 +61,16 @@ class Drift:
         temps, logs = self.temperature[band]
         if not temps[0] <= temp <= temps[-1]:
             raise ValueError(f"{temp} C lies outside band {band}'s measured temperatures, {temps[0]} to {temps[-1]} C")
-        return math.exp(self.supply[band] * dvdd + float(np.interp(temp, temps, logs)))
+        supply = self.supply[band]
+        if isinstance(supply, (int, float)):
+            pushed = supply * dvdd
+        else:
+            moves, pushes = supply
+            if not moves[0] - 1e-9 <= dvdd <= moves[-1] + 1e-9:
+                raise ValueError(f"a supply move of {dvdd * 1e3:.1f} mV lies outside band {band}'s measured "
+                                 f"{moves[0] * 1e3:.1f} to {moves[-1] * 1e3:.1f} mV")
+            pushed = float(np.interp(dvdd, moves, pushes))
+        return math.exp(pushed + float(np.interp(temp, temps, logs)))
 
 
 def supply_sensitivity(record_text, corner, vdd, temp, bands=range(design.BANDS)):
@@ -83,6 +106,19 @@ def temperature_table(frequencies, temp):
             raise ValueError(f"band {band}'s frequencies must be positive and finite")
         temps = sorted(points)
         out[band] = (tuple(temps), tuple(math.log(points[t] / points[temp]) for t in temps))
+    return out
+
+
+def supply_table(frequencies, vdd):
+    """{band: (supply moves from VDD, ln f less ln f at VDD)} from {band: {supply V: f at a fixed vctrl}}."""
+    out = {}
+    for band, points in frequencies.items():
+        if vdd not in points:
+            raise ValueError(f"band {band} has no frequency at the corner's {vdd} V")
+        if not all(math.isfinite(f) and f > 0 for f in points.values()):
+            raise ValueError(f"band {band}'s frequencies must be positive and finite")
+        supplies = sorted(points)
+        out[band] = (tuple(s - vdd for s in supplies), tuple(math.log(points[s] / points[vdd]) for s in supplies))
     return out
 
 
