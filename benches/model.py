@@ -5,7 +5,6 @@ import json
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,25 +12,29 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import loop, ngrun, vco, vtoi_start  # noqa: E402
+from benches import centre, loop, ngrun, vco, vtoi_start  # noqa: E402
 from model import design, drift, measure, pll  # noqa: E402
-from model.loop import TRIM_STEP_HIGH, TRIM_STEP_LOW, Centring  # noqa: E402
+from model.loop import TRIM_STEP_LOW, Centring  # noqa: E402
 
-WORKERS = 3                     # ngspice runs at once: the two kick runs and the rest beside them
 RATIOS = range(design.N_MIN, design.N_MAX + 1)
 N_JITTER = design.N_MAX         # the jitter row is judged at 4.5 GHz
 RING_NODES = vco.NODES
 STAGE_DEVICES = ("nh", "npa", "npb", "nna", "nnb", "nt", "nca", "ncb", "nxa", "nxb")
 
 # Impulse sensitivity
-KICKS = 32                      # charge kicks in one transient, one into o0p each
-KICK_SPACING = 4 + 1 / KICKS    # cycles from one kick to the next: the phase steps 1/KICKS of a cycle each time
+# 20 kicks 2 cycles apart, read a cycle on, against 32 kicks 4 cycles apart read 2.5 cycles on from
+# 2.5 ns (tt, ss) and 48 kicks (ff, where the 32 missed Gamma's peak): Gamma rms within 0.6 %, its mean
+# 0.9 %, the ring's jitter term 0.35 %, at 0.32 of the two runs' CPU. Reading a kick 1 to 2.5 cycles
+# on moves Gamma rms and mean by under 0.15 %: the ring's amplitude is back within a cycle. Per
+# nanosecond the runs cost least at 0.5 ps: 1.5 times as much at 0.35 ps, 1.15 at 0.7, 1.4 at 1.
+KICKS = 20                      # charge kicks in one transient, one into o0p each
+KICK_SPACING = 2 + 1 / KICKS    # cycles from one kick to the next: the phase steps 1/KICKS of a cycle each time
 KICK_CHARGE = 0.05e-15          # C: about 1 % of the node's charge swing, small enough to stay linear
 KICK_WIDTH = 4e-12              # s: base of the triangular kick, under 2 % of the cycle
-KICK_SETTLE = 2.5               # cycles after a kick before its phase shift is read
-ISF_START = 2.5e-9              # s: the ring and its bias settle from the start-up kick within this
+KICK_SETTLE = 1.0               # cycles after a kick before its phase shift is read
+ISF_START = 1.0e-9              # s: the ring and its bias settle from the start-up kick within this
 ISF_STEP = 0.5e-12              # s: largest step of the kick runs, the same in both (0.25 ps moved Gamma by 0.5 %)
-HARMONICS = 8                   # Fourier terms of the sensitivity fit
+HARMONICS = 8                   # Fourier terms of the sensitivity fit, 17 coefficients from the kicks
 KICK_OPTIONS = ".options reltol=1e-5 vntol=1e-7 abstol=1e-14"
 
 # Bias points and noise
@@ -42,9 +45,14 @@ NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this m
 # The pump's noise rolls off above about 20 MHz at ss (its bias nodes' poles), where the loop already
 # suppresses it: its white level is fitted below PUMP_FIT_TOP and overstates it above.
 PUMP_FIT_TOP = 10e6
+# Against 16 cycles from 2 ns at 1 ps (tt): the gains from vbn -0.14 % and vbp +0.03 %, the V-to-I's
+# jitter term -0.02 %, at 0.38 of the three runs' CPU. The two lines' difference from the run without
+# injection holds within 0.4 % from the third cycle on. The kick runs' tolerances stay: at ngspice's
+# own the gain from vbn moved by 8 %.
 INJECTION = {"vbn": 2e-6, "vbp": 8e-6}   # A: bench current into each bias line, about 1 % of its diode's
-INJECT_START = 2.0e-9           # s: frequency read after this
-INJECT_CYCLES = 16
+INJECT_START = 1.0e-9           # s: frequency read after this
+INJECT_CYCLES = 8
+INJECT_STEP = 0.5e-12           # s: the kick runs' step, which costs them less CPU a nanosecond than 0.35 or 0.7 ps
 DIVIDER_GATES = 5               # gates from the ring's clock edge to fb: the first cell's clock path and the fb buffer
 DIVIDER_EDGE = 15e-12           # s: fb's edge (analog/divider.spice), over which each gate's noise adds charge
 FILTER_SWEEP = (10e3, 3e9, 10)  # Hz, Hz, points a decade: two decades below the design's zero (1.5 MHz), two above its pole (25 MHz)
@@ -79,7 +87,8 @@ def kick_source(period, charge, node="o0p"):
 
 
 def kick_stop(period):
-    return kick_times(period)[-1] + (KICK_SPACING + 1) * period
+    """The run's end: the last kick's window as long as the others'."""
+    return kick_times(period)[-1] + (KICK_SPACING + 0.25) * period
 
 
 def kick_deck(head, ic, vdd, band, vctrl, period, charge, node="o0p"):
@@ -96,9 +105,20 @@ def kick_deck(head, ic, vdd, band, vctrl, period, charge, node="o0p"):
 
 # Gain and tuning
 
-def tune(head, ic, vdd, band, volts, folder):
-    """Frequency and supply current of BAND at VOLTS, run until it shows the vco bench's count of its own cycles."""
-    path = vco.run_point(head, ic, vdd, band, volts, folder, "tune", vco.PLAN_F0 * vco.PLAN_RATIO ** band)
+# First guesses of the tuning runs' frequencies: band 0's at Vmid over the plan's, each next band's
+# over its estimate, V1's and V2's over the band's Vmid, a moved supply's or temperature's over the corner's
+GUESS_BAND0 = 0.75
+GUESS_MARGIN = 0.95
+GUESS_TAPS = {0: 0.8, 2: 0.9}
+GUESS_MOVED = 0.85
+
+
+def tune(head, ic, vdd, band, volts, folder, guess=None):
+    """Frequency and supply current of BAND at VOLTS, run until it shows the vco bench's count of its own
+    cycles. GUESS (Hz) sets the first run's length, the plan's frequency of the band by default; a ring
+    slower than its guess runs a second time, longer."""
+    guess = guess if guess is not None else vco.PLAN_F0 * vco.PLAN_RATIO ** band
+    path = vco.run_point(head, ic, vdd, band, volts, folder, "tune", guess)
     return vco.point_figures(path, vco.SETTLE)
 
 
@@ -120,7 +140,7 @@ def inject_deck(head, ic, vdd, band, vctrl, period, node):
     lines = [f"* model: ring frequency with {INJECTION[node] * 1e6:.3g} uA into {node}" if node else "* model: ring frequency, no injection",
              KICK_OPTIONS, *ring_lines(head, vdd, band, vctrl), ic, source,
              f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
-             f".tran 1p {INJECT_START + INJECT_CYCLES * period:.6g} 0 1p uic",
+             f".tran {INJECT_STEP:.3g} {INJECT_START + INJECT_CYCLES * period:.6g} 0 {INJECT_STEP:.3g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata inject.dat v(o0p) v(o0n) v(vbn) v(vbp)", "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -134,8 +154,7 @@ def inject_figures(path):
     edges = edges[edges >= INJECT_START]
     if len(edges) < 5:
         raise measure.MeasurementError(f"{path}: only {len(edges)} cycles after {INJECT_START:g} s")
-    span = (t >= edges[0]) & (t <= edges[-1])
-    mean = {name: float(np.trapezoid(data[f"v({name})"][span], t[span]) / (edges[-1] - edges[0])) for name in ("vbn", "vbp")}
+    mean = {name: measure.window_mean(t, data[f"v({name})"], edges[0], edges[-1]) for name in ("vbn", "vbp")}
     return (len(edges) - 1) / (edges[-1] - edges[0]), mean["vbn"], mean["vbp"]
 
 
@@ -321,17 +340,23 @@ def pfd_deck(head, vdd, code, vctrl, bias):
              *vco.wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl"),
              f".ic v(vdd)={vdd} v(vctrl)={vctrl:.4f} v(xlpf.z)={vctrl:.4f}",
              *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()),
-             f".tran 1p {start + 3 * tref:.6g} 0 1p uic",
+             f".tran 1p {start + 2 * tref:.6g} 0 1p uic",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata pfd.dat v(up) v(dn)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def pfd_on_time(path, vdd):
+    """Both pulses' mean width over the run's last reference cycle. From the bias points' .ic the
+    first cycle's pulses lie within 0.1 ps of the next's, and the third cycle's repeat the second's."""
     data = measure.read_wrdata(path)
+    if "v(up)" not in data or "v(dn)" not in data:
+        raise measure.MeasurementError(f"{path} lacks v(up) or v(dn)")
     t = data["time"]
-    keep = t >= t[-1] - 2 / design.FREF_HZ
+    keep = t >= t[-1] - 1 / design.FREF_HZ
     widths = [measure.pulse_widths(t[keep], data[f"v({name})"][keep], vdd / 2) for name in ("up", "dn")]
+    if not all(len(w) for w in widths):
+        raise measure.MeasurementError(f"{path}: no up or no down pulse in the last reference cycle")
     return float(np.mean(np.concatenate(widths)))
 
 
@@ -391,53 +416,130 @@ def divider_jitter(folder, log):
     return float(np.sqrt(DIVIDER_GATES * white * DIVIDER_EDGE / (2 * drive ** 2)))
 
 
-# The bench
+# Tuning and calibration
 
-def simulate(head, corner, folder):
-    """The transient runs, WORKERS at a time: tuning, calibration, the kicks, the bias lines, pump, PFD and divider."""
+def weighed_bands(vmid, spans, ratios=RATIOS, fref=design.FREF_HZ):
+    """Bands whose V1 and V2 band search still needs: for each ratio it weighs the bands in order of
+    their Vmid frequency's distance from the target and stops at the first whose V1..V2 span holds it.
+    VMID is {band: f at Vmid} of every band, SPANS {band: (f at V1, f at V2)} of those measured so far."""
+    wanted = set()
+    for n in ratios:
+        target = n * fref
+        for band in sorted(vmid, key=lambda b: abs(vmid[b] - target)):
+            if band not in spans:
+                wanted.add(band)
+                break
+            low, high = spans[band]
+            if low <= target <= high:
+                break
+    return wanted
+
+
+def band_tuning(head, ic, vdd, folder):
+    """Every band at Vmid, then V1 and V2 of each band that band search weighs for N = 12 to 18:
+    ({band: [figures at V1, Vmid, V2]} of those bands, {band: f at Vmid} of every band)."""
+    taps = design.presets(vdd)
+    points = {}
+
+    def run(band, k, guess):
+        points[band, k] = tune(head, ic, vdd, band, taps[k], folder / f"tune_b{band}_t{k}", guess)
+
+    # Each first run is as long as its guess asks; a guess under the frequency costs a little length,
+    # one over it a second run. Band 0's guess covers ss, each next band's the last band step.
+    vmid = {}
+    for band in range(design.BANDS):
+        step = vmid[band - 1] / vmid[band - 2] if band >= 2 else vco.PLAN_RATIO
+        run(band, 1, GUESS_BAND0 * vco.PLAN_F0 if band == 0 else GUESS_MARGIN * vmid[band - 1] * step)
+        vmid[band] = points[band, 1]["f"]
+    while True:
+        spans = {band: (points[band, 0]["f"], points[band, 2]["f"]) for band in vmid if (band, 0) in points}
+        wanted = weighed_bands(vmid, spans)
+        if not wanted:
+            break
+        for band in sorted(wanted):
+            for k in (0, 2):
+                run(band, k, GUESS_TAPS[k] * vmid[band])
+    return {band: [points[band, k] for k in range(3)] for band in spans}, vmid
+
+
+def loop_gain(head, corner, folder):
+    """What bandwidth and margin take at the corner: the tuning that calibration needs, the filter at
+    the lock point of N_JITTER and the pump's current at its code there."""
     vdd = corner["vdd"]
     taps = design.presets(vdd)
     ic = vtoi_start.filter_ic(head, folder / "filter_op")
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {(band, k): pool.submit(tune, head, ic, vdd, band, volts, folder / f"tune_b{band}_t{k}")
-                for band in range(design.BANDS) for k, volts in enumerate(taps)}
-        points = {key: job.result() for key, job in jobs.items()}
-        curves = {band: (list(taps), [points[band, k]["f"] for k in range(len(taps))]) for band in range(design.BANDS)}
-        calibration = pll.calibrate(curves, N_JITTER, vdd)
-        band, code = calibration.band, calibration.code
-        target = N_JITTER * design.FREF_HZ
-        v_lock, kvco = measure.parabola_crossing(*curves[band], target)
-        period = 1 / target
+    tuning, vmid = band_tuning(head, ic, vdd, folder)
+    curves = {band: (list(taps), [p["f"] for p in figures]) for band, figures in tuning.items()}
+    calibration = pll.calibrate(curves, N_JITTER, vdd)
+    band, code = calibration.band, calibration.code
+    v_lock, kvco = measure.parabola_crossing(*curves[band], N_JITTER * design.FREF_HZ)
 
-        # the filter, the impulse sensitivity, then the gains of the bias lines, the pump and the PFD
-        filter_log = pool.submit(ngrun.run, filter_deck(head, vdd, code, v_lock), folder / "filter", "filter")
-        runs = {tag: pool.submit(ngrun.run, kick_deck(head, ic, vdd, band, v_lock, period, charge), folder / f"isf_{tag}", "isf")
-                for tag, charge in (("clean", 0.0), ("kicked", KICK_CHARGE))}
-        injected = {node: pool.submit(ngrun.run, inject_deck(head, ic, vdd, band, v_lock, period, node), folder / f"inject_{node or 'none'}", "inject")
-                    for node in (None, "vbn", "vbp")}
-        pump_log = pool.submit(ngrun.run, pump_deck(head, vdd, code, v_lock), folder / "pump", "pump")
-        bias = pool.submit(loop.pump_bias, head, vdd, code, v_lock, folder / "pump_op").result()
-        pfd = pool.submit(ngrun.run, pfd_deck(head, vdd, code, v_lock, bias), folder / "pfd", "pfd")
-        divider_log = pool.submit(ngrun.run, divider_deck(head, vdd), folder / "divider", "divider")
-        for job in [filter_log, *runs.values(), *injected.values(), pump_log, pfd, divider_log]:
-            job.result()
+    ngrun.run(filter_deck(head, vdd, code, v_lock), folder / "filter", "filter")
+    filt, filter_leak = filter_figures(folder / "filter" / "filter.dat")
+    pump = ngrun.run(pump_deck(head, vdd, code, v_lock), folder / "pump", "pump")
+    icp_up, icp_dn = printed(pump, "iup"), printed(pump, "idn")
+    if not (icp_up > 0 and icp_dn > 0):
+        raise measure.MeasurementError(f"the pump's currents at code {code} are not both positive: "
+                                       f"{icp_up:.3g} A up, {icp_dn:.3g} A down")
     # ring and V-to-I supply current at the lock point, from the calibrated band's three taps
-    idd = float(np.interp(v_lock, taps, [points[band, k]["idd"] for k in range(len(taps))]))
-    return {"curves": curves, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "ring_power": idd * vdd}
+    idd = float(np.interp(v_lock, taps, [p["idd"] for p in tuning[band]]))
+    return {"ic": ic, "curves": curves, "vmid": vmid, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco,
+            "ring_power": idd * vdd, "filter": filt, "filter_leak": filter_leak,
+            "icp": (icp_up + icp_dn) / 2, "icp_up": icp_up, "icp_dn": icp_dn}
+
+
+def gain_report(m, corner):
+    """Bandwidth and margin after calibration at every ratio, on the measured tuning, pump and filter."""
+    iu = m["icp"] / (8 + m["code"])
+    points = pll.loop_figures(m["curves"], corner["vdd"], corner["rscale"], corner["cscale"], iu, ratios=RATIOS,
+                              filt=m["filter"], centring=CENTRING)
+    out = [("bw_mhz", points[n].bw_hz / 1e6) for n in RATIOS]
+    out += [("pm_deg", points[n].pm_deg) for n in RATIOS]
+    for n in RATIOS:
+        point = points[n]
+        out += [(f"band_n{n}", point.calibration.band), (f"code_n{n}", point.calibration.code),
+                (f"kvco_n{n}_ghz_per_v", point.kvco / 1e9), (f"icp_n{n}_ua", point.icp * 1e6)]
+    out += [("icp_ua", m["icp"] * 1e6), ("filter_r_kohm", m["filter"].r / 1e3), ("filter_c1_pf", m["filter"].c1 * 1e12),
+            ("filter_c2_pf", m["filter"].c2 * 1e12), ("tuning_bands", len(m["curves"]))]
+    return out
+
+
+# The bench
+
+def simulate(head, corner, folder):
+    """The runs one at a time: tuning, calibration, filter and pump, then the kicks, the bias lines,
+    the PFD and the divider."""
+    vdd = corner["vdd"]
+    state = loop_gain(head, corner, folder)
+    ic, band, code, v_lock = state["ic"], state["band"], state["code"], state["v_lock"]
+    period = 1 / (N_JITTER * design.FREF_HZ)
+    for node in (None, "vbn", "vbp"):
+        ngrun.run(inject_deck(head, ic, vdd, band, v_lock, period, node), folder / f"inject_{node or 'none'}", "inject")
+    # The kicks step through the cycle by the ring's own period at the kick runs' step, which the run
+    # without injection shows: at the lock voltage from the tuning runs the ring ran 0.1 % slow at ff,
+    # enough over 129 cycles to leave a sixth of the cycle, Gamma's peak, without a kick.
+    state["kick_period"] = 1 / inject_figures(folder / "inject_none" / "inject.dat")[0]
+    for tag, charge in (("clean", 0.0), ("kicked", KICK_CHARGE)):
+        ngrun.run(kick_deck(head, ic, vdd, band, v_lock, state["kick_period"], charge), folder / f"isf_{tag}", "isf")
+    bias = loop.pump_bias(head, vdd, code, v_lock, folder / "pump_op")
+    ngrun.run(pfd_deck(head, vdd, code, v_lock, bias), folder / "pfd", "pfd")
+    ngrun.run(divider_deck(head, vdd), folder / "divider", "divider")
+    centre.run_deck(trim_deck(head, vdd, calibrated_bands(state["curves"], vdd)), folder / "trim", "trim")
+    return state
 
 
 def analyse(head, corner, folder, state):
     """The short noise runs at the bias points, then every parameter the model takes."""
     vdd, band, code, v_lock = corner["vdd"], state["band"], state["code"], state["v_lock"]
-    period = 1 / (N_JITTER * design.FREF_HZ)
-    isf = isf_figures(folder / "isf_clean" / "ring.dat", folder / "isf_kicked" / "ring.dat", kick_times(period), KICK_CHARGE)
+    kicks = kick_times(state["kick_period"])
+    isf = isf_figures(folder / "isf_clean" / "ring.dat", folder / "isf_kicked" / "ring.dat", kicks, KICK_CHARGE)
     f_lock = measure.frequency(*(lambda d: (d["time"], d["v(o0p)"] - d["v(o0n)"]))(measure.read_wrdata(folder / "isf_clean" / "ring.dat")),
                                0.0, t_from=ISF_START)
     base = inject_figures(folder / "inject_none" / "inject.dat")
     shifts = [np.subtract(inject_figures(folder / f"inject_{node}" / "inject.dat"), base) for node in ("vbn", "vbp")]
     gains = measure.bias_gains(*[(d[1], d[2], d[0]) for d in shifts])
 
-    phases, points = bias_points(folder / "isf_clean" / "ring.dat", kick_times(period))
+    phases, points = bias_points(folder / "isf_clean" / "ring.dat", kicks)
     ngrun.run(ring_noise_deck(head, vdd, points), folder / "ring_noise", "noise")
     ring = ring_noise(folder / "ring_noise", phases, isf["fit"])
     log = ngrun.run(vtoi_noise_deck(head, vdd, band, v_lock, points[0], gains), folder / "vtoi_noise", "noise")
@@ -447,21 +549,20 @@ def analyse(head, corner, folder, state):
     vtoi_white, vtoi_flicker = measure.white_flicker_bound(freqs, vtoi, *JITTER_BAND)
     kvco_bias = printed(log, "vm(wf)")
 
-    pump = (folder / "pump" / "pump.log").read_text()
-    icp_up, icp_dn = printed(pump, "iup"), printed(pump, "idn")
     freqs, (pump_density,) = read_noise(folder / "pump" / "pump_noise.dat", ["onoise_spectrum"])
     pump_white, pump_flicker = fit_noise(freqs, pump_density, "pump", PUMP_FIT_TOP)
     on_time = pfd_on_time(folder / "pfd" / "pfd.dat", vdd)
     divider_sigma = divider_jitter(folder / "divider", (folder / "divider" / "divider.log").read_text())
-    filt, filter_leak = filter_figures(folder / "filter" / "filter.dat")
+    curves = state["curves"]
+    trim = trim_figures((folder / "trim" / "trim.log").read_text(),
+                        {band: curves[band] for band in calibrated_bands(curves, vdd)}, vdd)
 
     return {
         **state, "f_lock": f_lock,
         "isf": isf, "ring": ring, "gains": gains, "kvco_bias": kvco_bias,
         "vtoi_white": vtoi_white, "vtoi_flicker": vtoi_flicker, "vtoi_density": (freqs, vtoi),
-        "icp": (icp_up + icp_dn) / 2, "icp_up": icp_up, "icp_dn": icp_dn,
         "pump_white": pump_white, "pump_flicker": pump_flicker, "on_time": on_time, "divider_sigma": divider_sigma,
-        "filter": filt, "filter_leak": filter_leak,
+        "trim": trim,
     }
 
 
@@ -553,69 +654,222 @@ def report(m, corner):
             ("pump_flicker_pa_rthz_100khz", np.sqrt(m["pump_flicker"] / 1e5) * 1e12),
             ("pump_on_ps", m["on_time"] * 1e12), ("divider_edge_jitter_fs", m["divider_sigma"] * 1e15),
             ("divider_dbc_hz", sources.divider_dbc), ("reference_dbc_hz", sources.reference_dbc)]
+    out += [(f"f_b{band}_vmid_ghz", f / 1e9) for band, f in sorted(m["vmid"].items())]
+    out.append(("tuning_bands", len(m["curves"])))
     return out, noise
 
 
 # The centring path and the ramps after calibration
 
-# The trim's step is the plan's estimate, not yet measured: the path runs at both of its ends. Its
-# comparator's inputs on vctrl enter every loop figure.
+# The path's comparator loads vctrl in every loop figure; the trim's step enters only the ramps and
+# the step's disturbance, which take it from this run's trim deck.
 CENTRING = Centring(TRIM_STEP_LOW)
-CENTRING_STEPS = {"low": Centring(TRIM_STEP_LOW), "high": Centring(TRIM_STEP_HIGH)}
-PUSHING_RECORD = ROOT / "records" / "pushing.toml"
 TEMPERATURE_FLOOR = 1e-4        # |ln f| moved at least this far by 65 K or more, or the deck's .temp did not take
+SUPPLY_FLOOR = 1e-3             # |ln f| moved at least this far by 35 mV or more, or the deck's supply did not take
+TRIM_TOP = 2 ** design.TRIM_BITS - 1
+TRIM_SLOPE_DV = 5e-3            # V each side of Vmid for the band current's slope
+REACH_PASSES = 6                # ramp passes until the codes reached lie inside those whose steps were taken
+REACH_MARGIN = 2                # codes added at each end of a reach that grew, for a smaller step's next pass
+
+
+def calibrated_bands(curves, vdd):
+    return sorted({pll.calibrate(curves, n, vdd).band for n in RATIOS})
+
+
+def moved_tuning(head, vdd, folder, curves, moves):
+    """Each band that calibration picks for N = 12 to 18, at the corner's Vmid, under each of MOVES
+    {key: (deck line, supply, folder suffix)}, the V-to-I's filtered bias at its operating point
+    there: {band: {key: Hz}}."""
+    vmid = design.presets(vdd)[1]
+    out = {band: {} for band in calibrated_bands(curves, vdd)}
+    for key, (line, supply, suffix) in moves.items():
+        moved = [*head, line]
+        ic = vtoi_start.filter_ic(moved, folder / f"filter_op_{suffix}")
+        for band in out:
+            f = curves[band][1][1]
+            out[band][key] = tune(moved, ic, supply, band, vmid, folder / f"tune_b{band}_{suffix}", GUESS_MOVED * f)["f"]
+    return out
 
 
 def temperature_tuning(head, corner, folder, curves):
     """Each band that calibration picks for N = 12 to 18 at Vmid at the temperature range's ends,
     the corner's supply, with the corner's own Vmid point: {band: {C: Hz}}."""
     vdd, temp = corner["vdd"], corner["temp"]
-    vmid = design.presets(vdd)[1]
-    bands = sorted({pll.calibrate(curves, n, vdd).band for n in RATIOS})
-    out = {band: {temp: curves[band][1][1]} for band in bands}
     ends = [t for t in drift.TEMPERATURE_ENDS if t != temp]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        heads = {t: [*head, f".temp {t:g}"] for t in ends}
-        ics = {t: pool.submit(vtoi_start.filter_ic, heads[t], folder / f"filter_op_{t:g}C") for t in ends}
-        jobs = {(band, t): pool.submit(tune, heads[t], ics[t].result(), vdd, band, vmid, folder / f"tune_b{band}_{t:g}C")
-                for t in ends for band in bands}
-        for (band, t), job in jobs.items():
-            out[band][t] = job.result()["f"]
+    out = moved_tuning(head, vdd, folder, curves, {t: (f".temp {t:g}", vdd, f"{t:g}C") for t in ends})
+    for band in out:
+        out[band][temp] = curves[band][1][1]
     for t in ends:
-        if all(abs(np.log(out[band][t] / out[band][temp])) < TEMPERATURE_FLOOR for band in bands):
+        if all(abs(np.log(out[band][t] / out[band][temp])) < TEMPERATURE_FLOOR for band in out):
             raise measure.MeasurementError(f"no band moved at {t:g} C: the deck's temperature did not take")
     return out
 
 
-def centring_report(m, corner, temperatures, folder):
+def supply_tuning(head, corner, folder, curves):
+    """The same bands at the corner's Vmid (vctrl held at its value) at the supply range's ends, the
+    corner's temperature, with the corner's own Vmid point: {band: {V: Hz}}."""
+    vdd = corner["vdd"]
+    ends = [v for v in drift.SUPPLY_ENDS if v != vdd]
+    out = moved_tuning(head, vdd, folder, curves, {v: (f".param vdd={v:.4g}", v, f"{v:g}V") for v in ends})
+    for band in out:
+        out[band][vdd] = curves[band][1][1]
+    for v in ends:
+        if all(abs(np.log(out[band][v] / out[band][vdd])) < SUPPLY_FLOOR for band in out):
+            raise measure.MeasurementError(f"no band moved at {v:g} V: the deck's supply did not take")
+    return out
+
+
+# The trim's step
+
+# Codes whose step to the next the trim deck measures. Every code measured once (tt, bands 3 to 5,
+# schematic) showed the band current's step falling smoothly from 1.24 % of the preset's current at
+# code 0 to 0.70 % at 126, none off a cubic through them by 2 %, so the steps between these codes are
+# read by straight lines: within 0.9 % of every code's own over codes 16 to 111, 2.3 % below.
+TRIM_STEP_CODES = (0, 16, 32, 48, 63, 64, 80, 96, 112, 126)
+
+
+def trim_code_lines(code, vdd):
+    return [f"alter v{net} dc = {vdd * level:.6g}" for net, level in vtoi_start.trim_levels(code).items()]
+
+
+def trim_deck(head, vdd, bands):
+    """The V-to-I and its trim DAC at Vmid in each of BANDS: the head diode's current, which the ring's
+    bias lines copy, at each code of TRIM_STEP_CODES and the next, then at the preset with vctrl
+    TRIM_SLOPE_DV each side of Vmid."""
+    vmid = design.presets(vdd)[1]
+    codes = sorted({c for k in TRIM_STEP_CODES for c in (k, k + 1)})
+    control = []
+    for band in bands:
+        control += [f"alter vb{k} dc = {vdd * ((band >> k) & 1):.6g}" for k in range(3)]
+        for code in codes:
+            control += [*trim_code_lines(code, vdd), *centre.point_lines("@n.xvtoi.nbp[ids]", f"trim_{band} {code}")]
+        control += trim_code_lines(design.TRIM_PRESET, vdd)
+        for sign in (-1, 1):
+            control += [f"alter vvc dc = {vmid + sign * TRIM_SLOPE_DV:.6g}",
+                        *centre.point_lines("@n.xvtoi.nbp[ids]", f"slope_{band} {sign}")]
+        control.append(f"alter vvc dc = {vmid:.6g}")
+    return "\n".join([
+        f"* model: band current at the trim's codes, bands {', '.join(map(str, bands))}, vctrl at Vmid", *head,
+        f"Vdd vdd 0 {vdd:.6g}", f"Vvc vcs 0 {vmid:.6g}", "Rvc vcs vctrl {3.6k*rscale}",
+        *centre.sources(vdd, en=1, b0=0, b1=0, b2=0, **vtoi_start.trim_levels()),
+        vtoi_start.trim_instance(), "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
+        *centre.wire("vctrl", "en", "b0", "b1", "b2", "vr", "vbn", "vbp", *vtoi_start.TRIM_NETS),
+        "* Newton from the last point fails at every code here: gmin stepping from the start",
+        ".nodeset v(xvtoi.enb)=0", ".option noopiter",
+        ".control", *control, "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
+
+
+def trim_steps(currents, slope, dlnf_dv):
+    """The steps of TRIM_STEP_CODES, each to the next code, as fractions of f at the preset at a fixed
+    vctrl, and the exponent alpha.
+
+    The ring sees the V-to-I only through the head diode's current I, so f follows I; about the
+    preset it goes as I^alpha, alpha = (d ln f / d vctrl) / (d ln I / d vctrl) at Vmid. CURRENTS is
+    {code: I} at those codes and the next, SLOPE I at the preset with vctrl TRIM_SLOPE_DV below and
+    above Vmid, DLNF_DV the band's d ln f / d vctrl there (1/V)."""
+    wanted = {c for k in TRIM_STEP_CODES for c in (k, k + 1)}
+    if set(currents) != wanted:
+        raise measure.MeasurementError(f"band currents at codes {sorted(currents)}, not {sorted(wanted)}")
+    values = np.array([currents[c] for c in sorted(wanted)], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasurementError("the band currents must be positive and finite")
+    below, above = slope
+    if not (math.isfinite(below) and math.isfinite(above) and above > below > 0):
+        raise measure.MeasurementError("the band current does not rise with vctrl at the preset")
+    if not (math.isfinite(dlnf_dv) and dlnf_dv > 0):
+        raise measure.MeasurementError(f"the band's tuning does not rise at Vmid ({dlnf_dv!r} /V)")
+    preset = currents[design.TRIM_PRESET]
+    alpha = dlnf_dv / ((above - below) / (2 * TRIM_SLOPE_DV) / preset)
+    steps = np.array([(currents[k + 1] / preset) ** alpha - (currents[k] / preset) ** alpha for k in TRIM_STEP_CODES])
+    if np.any(steps <= 0):
+        raise measure.MeasurementError(f"code {TRIM_STEP_CODES[int(np.argmin(steps))]} to the next does not raise "
+                                       "the band current")
+    return steps, alpha
+
+
+def trim_figures(log, curves, vdd):
+    """{band: (steps of TRIM_STEP_CODES, alpha)} from the trim deck's log, each band's d ln f / d vctrl
+    from its tuning."""
+    vmid = design.presets(vdd)[1]
+    out = {}
+    for band, curve in curves.items():
+        rows = centre.dac_records(log, f"trim_{band}", 2)
+        currents = {int(code): -current for code, current in rows}
+        if len(currents) != len(rows):
+            raise measure.MeasurementError(f"band {band}: a code's current is printed twice")
+        slope = dict((int(sign), -current) for sign, current in centre.dac_records(log, f"slope_{band}", 2))
+        if set(slope) != {-1, 1}:
+            raise measure.MeasurementError(f"band {band}: the band current's slope lacks a point")
+        dlnf_dv = pll.local_gain(curve, vmid) / pll.Curve(*curve)(vmid)
+        out[band] = trim_steps(currents, (slope[-1], slope[1]), dlnf_dv)
+    return out
+
+
+def step_range(steps, low_code, high_code):
+    """Least and greatest step into, within and out of codes LOW_CODE to HIGH_CODE, STEPS given at
+    TRIM_STEP_CODES and read between them by straight lines."""
+    if not 0 <= low_code <= high_code <= TRIM_TOP:
+        raise measure.MeasurementError(f"codes {low_code} to {high_code} lie outside the trim's")
+    first, last = max(low_code - 1, 0), min(high_code, TRIM_TOP - 1)
+    codes = [first, *(k for k in TRIM_STEP_CODES if first < k < last), last]
+    chosen = np.interp(codes, TRIM_STEP_CODES, steps)
+    return float(np.min(chosen)), float(np.max(chosen))
+
+
+def measured_paths(trim, reach):
+    """The path at each band's least and at its greatest step over the codes REACH (low, high)."""
+    ranges = {band: step_range(steps, *reach) for band, (steps, _) in trim.items()}
+    return {"low": Centring({band: r[0] for band, r in ranges.items()}),
+            "high": Centring({band: r[1] for band, r in ranges.items()})}
+
+
+def centring_report(m, corner, moved, folder):
     """The trim's step in lock, its rate against the crossover, and both ramps with the path at each
-    end of its step and without it: (name, value) in print order."""
+    end of its measured step over the codes the ramps reach, and without it: (name, value) in print
+    order. MOVED holds the calibrated bands' frequencies at the supply's and the temperature's ends."""
     vdd, temp = corner["vdd"], corner["temp"]
     iu = m["icp"] / (8 + m["code"])
     options = dict(rscale=corner["rscale"], cscale=corner["cscale"], iu=iu, filt=m["filter"])
-    sensitivity = drift.Drift(drift.supply_sensitivity(PUSHING_RECORD.read_text(), corner["name"], vdd, temp),
-                              drift.temperature_table(temperatures, temp))
-    curves = {band: drift.window_curve(curve, vdd) for band, curve in m["curves"].items()}
+    sensitivity = drift.Drift(drift.supply_table(moved["supply"], vdd), drift.temperature_table(moved["temperature"], temp))
+    curves = {band: drift.window_curve(m["curves"][band], vdd) for band in calibrated_bands(m["curves"], vdd)}
 
     out, summary, worst = [], {}, {"losses": 0, "distance_v": math.inf}
     crossover = min(min(point.crossover_hz for point in pll.window_points(m["curves"], n, vdd, centring=CENTRING,
                                                                           **options).values())
                         for n in RATIOS)
     out.append(("centre_crossover_over_steps", crossover / CENTRING.steps_per_second()))
-    steps = [drift.worse_step([pll.trim_step(curves, n, CENTRING_STEPS["high"], move, vdd=vdd, **options)
-                               for move in (1, -1)]) for n in RATIOS]
+
+    # The steps are taken over the codes that the ramps reach, which the steps themselves set. The
+    # smaller steps reach further, so the larger ones run once those have settled.
+    reach = (design.TRIM_PRESET, design.TRIM_PRESET)
+    for _ in range(REACH_PASSES):
+        paths = measured_paths(m["trim"], reach)
+        ramps = {}
+        for name in ("low", "high"):
+            ramps[name] = drift.ramp_figures(curves, sensitivity, vdd, temp, paths[name], RATIOS, **options)
+            low = min(figures["trim_low"] for figures in ramps.values())
+            high = max(figures["trim_high"] for figures in ramps.values())
+            if not reach[0] <= low <= high <= reach[1]:
+                break
+        else:
+            break
+        reach = (max(min(reach[0], low) - REACH_MARGIN, 0), min(max(reach[1], high) + REACH_MARGIN, TRIM_TOP))
+    else:
+        raise measure.MeasurementError(f"the codes the ramps reach did not settle in {REACH_PASSES} passes")
+
+    steps = [ramps["high"]["cases"]["supply", n].step for n in RATIOS]
     step = drift.worse_step(steps)
     dead_band = np.diff(design.centre_thresholds(vdd))[0]
     out += [("centre_step_phase_ps", step.phase_s * 1e12), ("centre_step_departure", step.departure),
             ("centre_step_vctrl_mv", max(s.excursion_v for s in steps) * 1e3),
             ("centre_step_over_dead_band", max(abs(s.settled_v) for s in steps) / dead_band)]
 
-    for name, path in (("without_path", None), *CENTRING_STEPS.items()):
-        figures = drift.ramp_figures(curves, sensitivity, vdd, temp, path, RATIOS, **options)
+    ramps = {"without_path": drift.ramp_figures(curves, sensitivity, vdd, temp, None, RATIOS, **options), **ramps}
+    for name, figures in ramps.items():
         summary[name] = {f"{ramp}_{n}": {"lost": case.lost, "lost_at": case.lost_at, "distance_v": case.distance_v,
                                           "trim": [case.trim_low, case.trim_high], "steps": case.steps}
                          for (ramp, n), case in figures["cases"].items()}
-        if path is None:
+        if name == "without_path":
             out += [("ramp_losses_without_path", figures["losses"]),
                     ("ramp_supply_distance_without_path_mv", figures["supply_v"] * 1e3),
                     ("ramp_temperature_distance_without_path_mv", figures["temperature_v"] * 1e3)]
@@ -627,13 +881,19 @@ def centring_report(m, corner, temperatures, folder):
                 (f"ramp_trim_lowest_{name}_step", figures["trim_low"]),
                 (f"ramp_trim_highest_{name}_step", figures["trim_high"]),
                 (f"ramp_drift_over_slew_{name}_step", figures["drift_over_slew"])]
-    # the rows: losses over both ends of the step's estimate, and the nearer approach of either
-    out += [("ramp_losses", worst["losses"]), ("ramp_distance_mv", worst["distance_v"] * 1e3)]
+    # the rows: losses over both ends of the measured step, and the nearer approach of either
+    out += [("ramp_losses", worst["losses"]), ("ramp_distance_mv", worst["distance_v"] * 1e3),
+            ("trim_reach_low", reach[0]), ("trim_reach_high", reach[1])]
     names = dict(zip(drift.TEMPERATURE_ENDS, ("cold", "hot")))
-    for band in sorted(temperatures):
-        out += [(f"dlnf_dvdd_b{band}_per_v", sensitivity.supply[band]),
+    for band in sorted(moved["temperature"]):
+        moves, pushes = sensitivity.supply[band]
+        low, high = paths["low"].step_for(band), paths["high"].step_for(band)
+        out += [(f"dlnf_dvdd_b{band}_per_v", (pushes[-1] - pushes[0]) / (moves[-1] - moves[0])),
                 *((f"f_b{band}_{names[t]}_over_corner", np.exp(value))
-                  for t, value in zip(*sensitivity.temperature[band]) if t != temp)]
+                  for t, value in zip(*sensitivity.temperature[band]) if t != temp),
+                (f"trim_alpha_b{band}", m["trim"][band][1]),
+                (f"trim_step_mid_b{band}_pct", m["trim"][band][0][TRIM_STEP_CODES.index(design.TRIM_PRESET - 1)] * 100),
+                (f"trim_step_least_b{band}_pct", low * 100), (f"trim_step_greatest_b{band}_pct", high * 100)]
     (folder / "ramps.json").write_text(json.dumps(summary, indent=1))
     return out
 
@@ -706,8 +966,9 @@ def main(argv):
         else:
             measured = analyse(head, corner, folder, simulate(head, corner, folder))
             figures, noise = report(measured, corner)
-            figures += centring_report(measured, corner, temperature_tuning(head, corner, folder, measured["curves"]),
-                                       folder)
+            moved = {"supply": supply_tuning(head, corner, folder, measured["curves"]),
+                     "temperature": temperature_tuning(head, corner, folder, measured["curves"])}
+            figures += centring_report(measured, corner, moved, folder)
             (folder / "phase_noise.json").write_text(json.dumps(
                 {"corner": corner["name"], "note": "estimate from simulated sensitivities and device noise (model)",
                  **noise.to_json()}))

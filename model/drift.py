@@ -203,12 +203,13 @@ def worse_step(steps):
 
 
 def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centring=None, rscale=1.0, cscale=1.0,
-              iu=None, fref=design.FREF_HZ, filt=None, settle_periods=SETTLE_PERIODS):
+              iu=None, fref=design.FREF_HZ, filt=None, settle_periods=SETTLE_PERIODS, step=None):
     """Calibration at the corner (VDD, TEMP), the release and lock on the plant, then the trim's
     periods at the corner, the RAMP (breakpoints (s, V, C) from the corner) and as many periods
     again, judged by the logic's rules. CURVES are the bands' tuning at the corner over the control
     window, DRIFT their sensitivities about it, CENTRING the path (model/loop.py: Centring) or None,
-    which holds the trim at its preset.
+    which holds the trim at its preset. STEP is the path's step disturbance at the corner's lock
+    point where another case of the same N has found it.
 
     Between trim steps the fast loop holds vctrl at the lock voltage, where the band at the trim's
     code runs at N*fref: the loop follows a drift over a trim period (65.5 us) with a phase error of
@@ -237,8 +238,9 @@ def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centrin
     if not detector.locked:
         raise ValueError(f"N = {n} does not lock at the corner within {ACQUIRE_CYCLES} cycles")
 
-    step = None
-    if path is not None:
+    if path is None:
+        step = None
+    elif step is None:
         step = worse_step([pll.trim_step(curves, n, path, move, vdd=vdd, rscale=rscale, cscale=cscale, iu=iu,
                                          fref=fref, filt=filt, freq_scale=plant.freq_scale) for move in (1, -1)])
 
@@ -328,7 +330,9 @@ def ramp_figures(curves, drift, vdd, temp, centring=None, ratios=range(design.N_
     cases = {}
     for name, ramp in (("supply", supply_ramp(vdd, temp, ramp_s)), ("temperature", temperature_ramp(vdd, temp, ramp_s))):
         for n in ratios:
-            cases[name, n] = ramp_case(curves, n, drift, ramp, vdd, temp, centring, **options)
+            # one step's disturbance at the corner's lock point serves both ramps
+            first = cases.get(("supply", n))
+            cases[name, n] = ramp_case(curves, n, drift, ramp, vdd, temp, centring, step=first and first.step, **options)
     if not cases:
         raise ValueError("no ratios to run")
 

@@ -243,6 +243,22 @@ def pulse_widths(t, v, level):
     return np.array(widths)
 
 
+def window_mean(t, v, start, stop):
+    """Mean of V over START..STOP exactly, the ends read between samples.
+
+    The samples inside a window cover it short of a time step at each end; a mean taken over them
+    but divided by the whole window reads low by up to two steps over the window, of the value."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("a window mean needs as many finite times as values, two or more")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the run, {t[0]:.4g} to {t[-1]:.4g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
 def peak_to_peak(t, v, t_from):
     """Largest less smallest value of V from T_FROM on."""
     t, v = _series(t, v)

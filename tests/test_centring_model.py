@@ -329,33 +329,62 @@ def test_a_loop_that_cannot_lock_at_the_corner_fails():
 def bench_inputs(vdd=0.70):
     taps = list(design.presets(vdd))
     curves = {b: (taps, [c(v) for v in taps]) for b, c in pll.as_curves(geometric_bands(vdd=vdd)).items()}
-    return {"curves": curves, "icp": 40e-6, "code": 3, "filter": pll.design_filter()}
+    # steps that rise from 0.40 % at code 0 to 0.66 % at code 126
+    from benches.model import TRIM_STEP_CODES
+    steps = 0.004 + 0.0026 * np.array(TRIM_STEP_CODES) / 126
+    return {"curves": curves, "icp": 40e-6, "code": 3, "filter": pll.design_filter(),
+            "trim": {b: (steps, 0.6) for b in curves}}
 
 
-def test_the_bench_prints_the_path_s_figures_from_the_record_and_the_temperature_points(monkeypatch, tmp_path):
+def bench_moves(m, vdd=0.70, temp=25.0):
+    mid = {b: hz[1] for b, (_, hz) in m["curves"].items()}
+    return {"supply": {b: {vdd - 0.035: 0.937 * f, vdd: f, vdd + 0.035: 1.065 * f} for b, f in mid.items()},
+            "temperature": {b: {temp: f, -40.0: 1.05 * f, 125.0: 0.93 * f} for b, f in mid.items()}}
+
+
+def test_the_bench_prints_the_path_s_figures_from_its_own_supply_temperature_and_trim_points(tmp_path):
     from benches import model as bench
-    monkeypatch.setattr(bench, "RATIOS", (18,))
     m = bench_inputs()
-    temperatures = {b: {25.0: hz[1], -40.0: 1.05 * hz[1], 125.0: 0.93 * hz[1]} for b, (_, hz) in m["curves"].items()}
     corner = {"name": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
-    printed = bench.centring_report(m, corner, temperatures, tmp_path)
+    printed = bench.centring_report(m, corner, bench_moves(m), tmp_path)
     names = [name for name, _ in printed]
     assert len(names) == len(set(names)), "a figure printed twice"
     figures = dict(printed)
     nearest = min(figures[f"ramp_{kind}_distance_{step}_step_mv"] for kind in ("supply", "temperature") for step in ("low", "high"))
     assert figures["ramp_distance_mv"] == pytest.approx(nearest)
-    assert figures["dlnf_dvdd_b0_per_v"] == pytest.approx(1.84515)
+    assert figures["dlnf_dvdd_b0_per_v"] == pytest.approx(math.log(1.065 / 0.937) / 0.07)
     assert figures["f_b3_cold_over_corner"] == pytest.approx(1.05) and figures["f_b3_hot_over_corner"] == pytest.approx(0.93)
     assert figures["ramp_losses"] == 0 and figures["ramp_distance_mv"] > 60
     assert figures["centre_crossover_over_steps"] >= 300
     assert 0 < figures["centre_step_over_dead_band"] < 0.25 and figures["centre_step_departure"] <= 2
     assert (tmp_path / "ramps.json").is_file()
 
-    # a corner that the pushing record does not hold
+    # the steps are those over the codes reached, and the ramps reach no code outside them
+    low, high = figures["trim_reach_low"], figures["trim_reach_high"]
+    reached = [figures[f"ramp_trim_{end}_{step}_step"] for end in ("lowest", "highest") for step in ("low", "high")]
+    assert low <= min(reached) and max(reached) <= high and low < 64 < high
+    def step(code):
+        return 0.004 + 0.0026 * code / 126
+    assert figures["trim_step_least_b3_pct"] == pytest.approx(100 * step(low - 1))
+    assert figures["trim_step_greatest_b3_pct"] == pytest.approx(100 * step(high))
+    assert figures["trim_step_mid_b3_pct"] == pytest.approx(100 * step(63))
+
+
+def test_the_bench_s_path_fails_without_a_corner_point_a_band_s_trim_or_a_settled_reach(monkeypatch, tmp_path):
+    from benches import model as bench
+    m = bench_inputs()
+    corner = {"name": "tt", "vdd": 0.7, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+    moves = bench_moves(m)
     with pytest.raises(ValueError):
-        bench.centring_report(m, dict(corner, vdd=0.72), temperatures, tmp_path)
+        bench.centring_report(m, dict(corner, vdd=0.72), moves, tmp_path)
     with pytest.raises(ValueError):
-        bench.centring_report(m, corner, {b: {-40.0: 1.0e9, 125.0: 0.9e9} for b in m["curves"]}, tmp_path)
+        bench.centring_report(m, corner, dict(moves, temperature={b: {-40.0: 1.0e9, 125.0: 0.9e9} for b in m["curves"]}),
+                              tmp_path)
+    with pytest.raises(ValueError):
+        bench.centring_report(dict(m, trim={0: m["trim"][0]}), corner, moves, tmp_path)
+    monkeypatch.setattr(bench, "REACH_PASSES", 1)
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.centring_report(m, corner, moves, tmp_path)
 
 
 def test_the_temperature_points_fail_when_the_deck_s_temperature_does_not_take(monkeypatch, tmp_path):
@@ -364,7 +393,7 @@ def test_the_temperature_points_fail_when_the_deck_s_temperature_does_not_take(m
     monkeypatch.setattr(bench.vtoi_start, "filter_ic", lambda head, folder: "* ic")
     seen = []
 
-    def tune(head, ic, vdd, band, volts, folder):
+    def tune(head, ic, vdd, band, volts, folder, guess=None):
         seen.append(head[-1])
         shift = {".temp -40": 1.05, ".temp 125": 0.93}[head[-1]]
         return {"f": m["curves"][band][1][1] * shift, "idd": 1e-3}
@@ -382,6 +411,60 @@ def test_the_temperature_points_fail_when_the_deck_s_temperature_does_not_take(m
     bench.temperature_tuning(["* head"], dict(corner, temp=125.0), tmp_path, m["curves"])
     assert set(seen) == {".temp -40"} and len(seen) == len(bands)
 
-    monkeypatch.setattr(bench, "tune", lambda head, ic, vdd, band, volts, folder: {"f": m["curves"][band][1][1]})
+    monkeypatch.setattr(bench, "tune", lambda head, ic, vdd, band, volts, folder, guess=None: {"f": m["curves"][band][1][1]})
     with pytest.raises(bench.measure.MeasurementError):
         bench.temperature_tuning(["* head"], corner, tmp_path, m["curves"])
+
+
+def test_the_supply_points_run_at_each_supply_end_with_vctrl_held(monkeypatch, tmp_path):
+    from benches import model as bench
+    m = bench_inputs()
+    monkeypatch.setattr(bench.vtoi_start, "filter_ic", lambda head, folder: "* ic")
+    seen = []
+
+    def tune(head, ic, vdd, band, volts, folder, guess=None):
+        seen.append((head[-1], vdd, volts))
+        shift = {".param vdd=0.665": 0.937, ".param vdd=0.735": 1.065}[head[-1]]
+        return {"f": m["curves"][band][1][1] * shift, "idd": 1e-3}
+
+    monkeypatch.setattr(bench, "tune", tune)
+    corner = {"name": "tt", "vdd": 0.7, "temp": 25.0}
+    bands = {pll.calibrate(m["curves"], n, 0.7).band for n in bench.RATIOS}
+    points = bench.supply_tuning(["* head"], corner, tmp_path, m["curves"])
+    assert set(points) == bands and len(seen) == 2 * len(bands)
+    # the logic's levels follow the supply; vctrl stays at the corner's Vmid
+    assert {(line, vdd) for line, vdd, _ in seen} == {(".param vdd=0.665", 0.665), (".param vdd=0.735", 0.735)}
+    assert all(volts == pytest.approx(0.44) for _, _, volts in seen)
+    assert points[3][0.665] == pytest.approx(0.937 * m["curves"][3][1][1]) and points[3][0.7] == m["curves"][3][1][1]
+
+    # ff sits at 0.735 V: only 0.665 V is run
+    seen.clear()
+    bench.supply_tuning(["* head"], dict(corner, vdd=0.735), tmp_path, m["curves"])
+    assert {line for line, _, _ in seen} == {".param vdd=0.665"}
+
+    monkeypatch.setattr(bench, "tune", lambda head, ic, vdd, band, volts, folder, guess=None: {"f": m["curves"][band][1][1]})
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.supply_tuning(["* head"], corner, tmp_path, m["curves"])
+
+
+def test_a_supply_table_interpolates_ln_f_and_refuses_a_move_outside_it():
+    table = drift.supply_table({3: {0.665: 3.7e9, 0.70: 4e9, 0.735: 4.2e9}}, 0.70)
+    assert table[3][0] == pytest.approx((-0.035, 0.0, 0.035))
+    assert table[3][1] == pytest.approx((math.log(0.925), 0.0, math.log(1.05)))
+    d = drift.Drift(table, {3: ((-40.0, 125.0), (0.0, 0.0))})
+    assert d.scale(3, 0.035, 25.0) == pytest.approx(1.05, rel=1e-12)
+    assert d.scale(3, -0.0175, 25.0) == pytest.approx(math.sqrt(0.925), rel=1e-12)
+    assert d.scale(3, 0.0, 25.0) == 1.0
+    for move in (-0.036, 0.04):
+        with pytest.raises(ValueError):
+            d.scale(3, move, 25.0)
+    # ss: the corner is the table's lower end
+    ss = drift.supply_table({3: {0.665: 4e9, 0.735: 4.5e9}}, 0.665)
+    assert ss[3][0] == pytest.approx((0.0, 0.07)) and ss[3][1][1] == pytest.approx(math.log(1.125))
+    for garble in ({3: {0.665: 3.7e9, 0.735: 4.2e9}}, {3: {0.70: 4e9, 0.735: 0.0}}):
+        with pytest.raises(ValueError):
+            drift.supply_table(garble, 0.70)
+    for garble in ({3: ((0.035, -0.035), (0.0, 0.0))}, {3: ((0.0,), (0.0,))}, {3: "1.8"},
+                   {3: ((-0.035, 0.035), (0.0, float("nan")))}):
+        with pytest.raises(ValueError):
+            drift.Drift(garble, {3: ((-40.0, 125.0), (0.0, 0.0))})

@@ -298,3 +298,259 @@ def test_phase_noise_fom_refuses_garbled_input(args):
     from benches import model as bench
     with pytest.raises(MeasurementError):
         bench.phase_noise_fom(*args)
+
+
+# the trim's step
+
+def linear_trim(gain_per_v=2.0, per_code=0.01, preset_current=100e-6):
+    """Band currents at the trim deck's codes, rising by PER_CODE of the preset's a code, and the
+    slope's two points at a d ln I / d vctrl of GAIN_PER_V."""
+    from benches import model as bench
+    codes = sorted({c for k in bench.TRIM_STEP_CODES for c in (k, k + 1)})
+    currents = {c: preset_current * (1 + per_code * (c - 64)) for c in codes}
+    dv = bench.TRIM_SLOPE_DV
+    return currents, (preset_current * (1 - gain_per_v * dv), preset_current * (1 + gain_per_v * dv))
+
+
+def test_trim_steps_known_answer():
+    from benches import model as bench
+    currents, slope = linear_trim()
+    # d ln f / dv of 1 /V over d ln I / dv of 2 /V: f goes as the square root of the band current
+    steps, alpha = bench.trim_steps(currents, slope, 1.0)
+    codes = list(bench.TRIM_STEP_CODES)
+    assert alpha == pytest.approx(0.5, rel=1e-12)
+    assert steps[codes.index(63)] == pytest.approx(1 - np.sqrt(0.99), rel=1e-9)
+    assert steps[codes.index(0)] == pytest.approx(np.sqrt(0.37) - np.sqrt(0.36), rel=1e-9)
+    assert steps[codes.index(126)] == pytest.approx(np.sqrt(1.63) - np.sqrt(1.62), rel=1e-9)
+    # f in step with the current: the current's own steps
+    steps, alpha = bench.trim_steps(currents, slope, 2.0)
+    assert alpha == pytest.approx(1.0) and steps == pytest.approx(np.full(len(codes), 0.01))
+
+
+def test_trim_steps_refuse_garbled_input():
+    from benches import model as bench
+    currents, (below, above) = linear_trim()
+    missing = {c: i for c, i in currents.items() if c != 17}
+    flat = {**currents, 33: currents[32]}
+    for args in [(missing, (below, above), 1.0), (currents, (above, below), 1.0), (currents, (below, above), -1.0),
+                 (currents, (below, float("nan")), 1.0), (currents, (below, above), float("inf")),
+                 (flat, (below, above), 1.0), ({c: -i for c, i in currents.items()}, (below, above), 1.0),
+                 ({**currents, 50: 1e-4}, (below, above), 1.0)]:
+        with pytest.raises(MeasurementError):
+            bench.trim_steps(*args)
+
+
+def test_step_range_reads_between_the_measured_codes_and_takes_both_ends_in_either_order():
+    from benches import model as bench
+    codes = np.array(bench.TRIM_STEP_CODES, dtype=float)
+    falling = 0.012 - 0.006 * codes / 126
+    # codes 40 to 83: the steps out of 39 and out of 83, read between 32 and 48 and between 80 and 96
+    assert bench.step_range(falling, 40, 83) == pytest.approx((0.012 - 0.006 * 83 / 126, 0.012 - 0.006 * 39 / 126))
+    rising = falling[::-1].copy()
+    low, high = bench.step_range(rising, 40, 83)
+    assert low == pytest.approx(np.interp(39, codes, rising)) and high == pytest.approx(np.interp(83, codes, rising))
+    # a dip at a measured code inside the span counts
+    dipped = falling.copy()
+    dipped[list(bench.TRIM_STEP_CODES).index(64)] = 0.001
+    assert bench.step_range(dipped, 40, 83)[0] == 0.001
+    assert bench.step_range(falling, 0, 127) == pytest.approx((falling[-1], falling[0]))
+    for span in ((70, 60), (-1, 64), (64, 128)):
+        with pytest.raises(MeasurementError):
+            bench.step_range(falling, *span)
+
+
+def trim_log(bands=(3, 4), per_code=0.01):
+    currents, slope = linear_trim(per_code=per_code)
+    lines = []
+    for band in bands:
+        lines += [f"trim_{band} {code} {-current:.9e}" for code, current in currents.items()]
+        lines += [f"slope_{band} -1 {-slope[0]:.9e}", f"slope_{band} 1 {-slope[1]:.9e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_figures_read_each_band_from_the_log_with_its_own_tuning():
+    from benches import model as bench
+    taps = [0.36, 0.44, 0.52]
+    # ln f rises 1 /V at Vmid in band 3 and 2 /V in band 4 (the parabola through f = e^(k v))
+    curves = {3: (taps, [1e9 * np.exp(v) for v in taps]), 4: (taps, [1e9 * np.exp(2 * v) for v in taps])}
+    figures = bench.trim_figures(trim_log(), curves, 0.70)
+    assert figures[3][1] == pytest.approx(0.5, rel=1e-2) and figures[4][1] == pytest.approx(1.0, rel=1e-2)
+    assert figures[4][0][list(bench.TRIM_STEP_CODES).index(63)] == pytest.approx(0.01, rel=1e-2)
+    for garbled in (trim_log(bands=(3,)), trim_log().replace("trim_4 80 ", "trim_4 79 "),
+                    trim_log() + "trim_4 80 -1e-4\n", trim_log().replace("slope_4 1 ", "slope_4 2 "),
+                    trim_log().replace("trim_3 16 -", "trim_3 16 -1")):
+        with pytest.raises(MeasurementError):
+            bench.trim_figures(garbled, curves, 0.70)
+
+
+# band search on the tuning it needs
+
+def full_and_weighed(curves, ratios):
+    """The bands that band search weighs for RATIOS, found as the bench finds them from Vmid alone."""
+    from benches import model as bench
+    vmid = {b: c[1][1] for b, c in curves.items()}
+    spans = {}
+    while True:
+        wanted = bench.weighed_bands(vmid, spans, ratios)
+        if not wanted:
+            return spans
+        spans.update({b: (curves[b][1][0], curves[b][1][2]) for b in wanted})
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_band_search_on_the_weighed_bands_picks_what_it_picks_on_every_band(seed):
+    from model import pll
+    rng = np.random.default_rng(seed)
+    taps = [0.36, 0.44, 0.52]
+    curves = {}
+    for band in range(8):
+        mid = 2.0e9 * (1.16 + 0.04 * rng.standard_normal()) ** band
+        gain = mid * rng.uniform(0.6, 1.6)
+        curves[band] = (taps, [mid - 0.08 * gain * rng.uniform(0.8, 1.2), mid, mid + 0.08 * gain * rng.uniform(0.8, 1.2)])
+    ratios = range(12, 19)
+    spans = full_and_weighed(curves, ratios)
+    subset = {b: curves[b] for b in spans}
+    for n in ratios:
+        try:
+            full = pll.calibrate(curves, n, 0.70)
+        except ValueError:
+            with pytest.raises(ValueError):
+                pll.calibrate(subset, n, 0.70)
+            continue
+        assert pll.calibrate(subset, n, 0.70) == full
+
+
+def test_the_plan_s_bands_need_the_spans_of_the_calibrated_bands_alone():
+    from model import pll
+    from tests.test_pll import geometric_bands
+    taps = [0.36, 0.44, 0.52]
+    curves = {b: (taps, [c(v) for v in taps]) for b, c in pll.as_curves(geometric_bands()).items()}
+    spans = full_and_weighed(curves, range(12, 19))
+    assert sorted(spans) == sorted({pll.calibrate(curves, n, 0.70).band for n in range(12, 19)})
+    assert len(spans) == 4
+
+
+def test_weighed_bands_take_the_nearest_at_vmid_first_and_the_next_when_it_does_not_hold():
+    from benches import model as bench
+    vmid = {0: 2.9e9, 1: 3.3e9, 2: 3.8e9}
+    assert bench.weighed_bands(vmid, {}, [13]) == {1}
+    # band 1 does not reach 3.25 GHz at V1..V2: band 0 is weighed next, then nothing more
+    assert bench.weighed_bands(vmid, {1: (3.26e9, 3.4e9)}, [13]) == {0}
+    assert bench.weighed_bands(vmid, {1: (3.26e9, 3.4e9), 0: (2.7e9, 3.1e9)}, [13]) == {2}
+    assert bench.weighed_bands(vmid, {1: (3.1e9, 3.4e9)}, [13]) == set()
+    assert bench.weighed_bands(vmid, {b: (1e9, 1.1e9) for b in vmid}, [13]) == set()
+
+
+# the gain bench
+
+def test_the_gain_bench_s_bandwidth_and_margin_are_the_model_bench_s():
+    from benches import model as bench
+    from model import pll
+    from tests.test_centring_model import bench_inputs
+    m = bench_inputs()
+    corner = {"vdd": 0.70, "rscale": 1.0, "cscale": 1.0}
+    figures = bench.gain_report(m, corner)
+    bw = [value for name, value in figures if name == "bw_mhz"]
+    pm = [value for name, value in figures if name == "pm_deg"]
+    points = pll.loop_figures(m["curves"], 0.70, iu=m["icp"] / 11, filt=m["filter"], centring=bench.CENTRING)
+    assert bw == pytest.approx([points[n].bw_hz / 1e6 for n in range(12, 19)], rel=1e-12)
+    assert pm == pytest.approx([points[n].pm_deg for n in range(12, 19)], rel=1e-12)
+    assert len(bw) == len(pm) == 7 and all(7 < b < 13 for b in bw)
+    # half the pump current: the fault that the bench must catch
+    halved = dict(bench.gain_report(dict(m, icp=m["icp"] / 2), corner))
+    low = min(value for name, value in bench.gain_report(dict(m, icp=m["icp"] / 2), corner) if name == "bw_mhz")
+    assert low < 7 and halved["icp_ua"] == pytest.approx(20)
+
+
+def test_band_tuning_runs_every_band_at_vmid_then_the_weighed_spans_with_guesses_under_each_frequency(monkeypatch,
+                                                                                                         tmp_path):
+    from benches import model as bench
+    from model import pll
+    from tests.test_pll import geometric_bands
+    bands = pll.as_curves(geometric_bands(vdd=0.665))
+    runs = []
+
+    def tune(head, ic, vdd, band, volts, folder, guess=None):
+        f = bands[band](volts) * 0.8          # the slow corner's ring
+        runs.append((band, round(volts, 4), guess, f))
+        return {"f": f, "idd": 1e-3}
+
+    monkeypatch.setattr(bench, "tune", tune)
+    tuning, vmid = bench.band_tuning(["* head"], "* ic", 0.665, tmp_path)
+    v1, mid, v2 = (round(v, 4) for v in bench.design.presets(0.665))
+    assert [(b, v) for b, v, _, _ in runs[:8]] == [(b, mid) for b in range(8)]
+    assert sorted(vmid) == list(range(8)) and vmid[3] == pytest.approx(0.8 * bands[3](0.665 * 44 / 70))
+    curves = {b: (list(bench.design.presets(0.665)), [p["f"] for p in points]) for b, points in tuning.items()}
+    assert sorted(tuning) == sorted({pll.calibrate(curves, n, 0.665).band for n in range(12, 19)})
+    assert len(runs) == 8 + 2 * len(tuning) and {v for b, v, _, _ in runs[8:]} == {v1, v2}
+    # a guess over its frequency makes a second run
+    assert all(guess < f for _, _, guess, f in runs)
+
+
+def test_pfd_on_time_reads_the_last_reference_cycle_alone(tmp_path):
+    from benches import model as bench
+    tref = 4e-9
+    t = np.arange(0, 0.5e-9 + 2 * tref, 1e-12)
+
+    def pulses(widths):
+        v = np.zeros_like(t)
+        for k, width in enumerate(widths):
+            edge = 0.5e-9 + k * tref + 30e-12
+            v[(t >= edge) & (t < edge + width)] = 0.7
+        return v
+
+    up, dn = pulses([80e-12, 50e-12]), pulses([90e-12, 60e-12])
+    rows = "\n".join(f" {a:.6e} {b:.4f} {c:.4f}" for a, b, c in zip(t, up, dn))
+    (tmp_path / "pfd.dat").write_text(" time v(up) v(dn)\n" + rows + "\n")
+    assert bench.pfd_on_time(tmp_path / "pfd.dat", 0.7) == pytest.approx(55e-12, abs=1.5e-12)
+    (tmp_path / "up.dat").write_text(" time v(up)\n" + "\n".join(f" {a:.6e} {b:.4f}" for a, b in zip(t, up)) + "\n")
+    (tmp_path / "flat.dat").write_text(" time v(up) v(dn)\n" + "\n".join(f" {a:.6e} {b:.4f} 0" for a, b in zip(t, up)) + "\n")
+    for name in ("up.dat", "flat.dat"):
+        with pytest.raises(MeasurementError):
+            bench.pfd_on_time(tmp_path / name, 0.7)
+
+
+def test_window_mean_is_exact_between_samples_and_refuses_a_window_outside_the_run():
+    t = np.arange(0, 3e-9, 1e-12) + 0.37e-12
+    v = 0.32 + 0.05 * np.sin(2 * np.pi * F0 * t)
+    # four whole cycles from a point between samples: the offset alone, to well under a microvolt
+    start = 0.5e-9 + 0.3e-12
+    assert measure.window_mean(t, v, start, start + 4 * T0) == pytest.approx(0.32, abs=2e-7)
+    assert measure.window_mean(t, 2 * v, start, start + 4 * T0) == pytest.approx(0.64, abs=4e-7)
+    ramp = 1e9 * t
+    assert measure.window_mean(t, ramp, 1e-9, 2e-9) == pytest.approx(1.5, rel=1e-9)
+    for window in ((0.0, 1e-9), (1e-9, 4e-9), (2e-9, 1e-9)):
+        with pytest.raises(MeasurementError):
+            measure.window_mean(t, v, *window)
+    with pytest.raises(MeasurementError):
+        measure.window_mean(t, v[:-1], 1e-9, 2e-9)
+
+
+def test_inject_figures_read_the_bias_lines_over_whole_cycles(tmp_path):
+    from benches import model as bench
+    t = np.arange(0, bench.INJECT_START + 10 * T0, 1e-12) + 0.4e-12
+    diff = np.sin(2 * np.pi * F0 * t)
+    vbn = 0.32 + 0.02 * np.sin(2 * np.pi * F0 * t + 0.5)
+    rows = "\n".join(f" {a:.9e} {b / 2:.9f} {-b / 2:.9f} {c:.9f} 0.4177" for a, b, c in zip(t, diff, vbn))
+    (tmp_path / "inject.dat").write_text(" time v(o0p) v(o0n) v(vbn) v(vbp)\n" + rows + "\n")
+    f, mean_n, mean_p = bench.inject_figures(tmp_path / "inject.dat")
+    assert f == pytest.approx(F0, rel=1e-6)
+    assert mean_n == pytest.approx(0.32, abs=1e-6) and mean_p == pytest.approx(0.4177, abs=1e-9)
+
+
+def test_the_kicks_step_through_the_ring_s_own_cycle_and_the_run_ends_after_the_last_window():
+    import re
+    from benches import model as bench
+    period = 1 / 4.4956e9
+    deck = bench.kick_deck(["* head"], "* ic", 0.735, 4, 0.40, period, bench.KICK_CHARGE)
+    peaks = [float(t) for t, i in re.findall(r"(\S+) (\S+)", deck.split("PWL(")[1].split(")")[0]) if float(i) > 0]
+    assert len(peaks) == bench.KICKS
+    assert np.diff(peaks) == pytest.approx(np.full(bench.KICKS - 1, (2 + 1 / bench.KICKS) * period), rel=1e-5)
+    # one kick a phase step of 1/KICKS of the ring's cycle: every phase once
+    phases = np.sort(((np.array(peaks) - peaks[0]) / period) % 1.0)
+    assert np.diff(phases) == pytest.approx(np.full(bench.KICKS - 1, 1 / bench.KICKS), abs=1e-4)
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck).group(1))
+    assert stop == pytest.approx(peaks[-1] + (bench.KICK_SPACING + 0.25) * period, rel=1e-5)
+    assert bench.KICK_SPACING - bench.KICK_SETTLE - 0.25 >= 0.5
+    clean = bench.kick_deck(["* head"], "* ic", 0.735, 4, 0.40, period, 0.0)
+    assert re.findall(r"(\S+) 0\.0+e\+00", clean.split("PWL(")[1])[:3] == [f"{t:.6e}" for t in peaks[:3]]

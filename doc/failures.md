@@ -467,6 +467,25 @@ cycle. The swaps that broke the whole loop are below.
   rows were written inside the loop over the two ends. Fix: each row printed once, the losses
   summed and the nearest approach taken over both ends; a test that no figure is printed twice.
 
+- **The bias lines' gains moved by a sixth between two runs of one deck.** The model bench's
+  injection runs read each bias line's mean over whole ring cycles, but summed the samples between
+  the first and last edge and divided by the time between those edges, so the mean read low by up
+  to two time steps over the span, of the line's voltage (up to 0.3 mV of 0.32 V at 1 ps). The gains
+  come from 0.7 mV and 30 uV moves of those means, so two tt runs whose only difference was vbf's
+  start in the seventh digit gave 15.5 and 13.3 GHz/V from vbn and -47.9 and -56.1 GHz/V from vbp
+  (model bench at tt, schematic, commit 2945d81 and a rerun of its decks). Fix: the mean is taken
+  over the window exactly, its ends read between samples; the same two runs then give 13.94 and
+  13.94 GHz/V and -56.20 and -56.21 GHz/V.
+- **The impulse sensitivity at ff left its peak unsampled.** The kicks were spaced 4 + 1/32 cycles
+  of 4.5 GHz, so that each fell 1/32 of a cycle later in the ring's phase, but at the lock voltage
+  that the tuning runs (1 ps steps) gave, the kick runs' ring (0.5 ps) ran at 4.4956 GHz at ff. Over
+  129 cycles the phases drifted by 0.13 of a cycle, and 0.25 to 0.41 of the cycle, where Gamma
+  reaches -2.3, had no kick: Gamma's rms read 1.066 and its mean -0.358 (model bench at ff,
+  schematic, commit 2945d81), against 1.111 and -0.378 from 48 kicks spaced by the ring's own
+  period. The ring's jitter term moved less, 3.386 against 3.400 ps, since the noise weights the
+  sensitivity at the bias points. Fix: the kicks are spaced by the ring's period as the run without
+  injection shows it at the kick runs' step, and the train is 41 cycles long.
+
 ## Logic
 
 - **Register write lost just after reset.** The logic bench's first out-of-band run released the
