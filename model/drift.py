@@ -21,24 +21,38 @@ ACQUIRE_CYCLES = 2048                   # the logic's restart when no lock comes
 SETTLE_PERIODS = 128                    # trim periods at the corner before the ramp, and after it
 
 
+def _checked_table(table, what):
+    """(rising points, ln f at each) as float arrays, or ValueError naming WHAT."""
+    try:
+        points, logs = (np.asarray(x, dtype=float) for x in table)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} needs a table of points and ln f") from None
+    if (points.ndim != 1 or points.shape != logs.shape or len(points) < 2 or not np.all(np.isfinite(points))
+            or not np.all(np.isfinite(logs)) or np.any(np.diff(points) <= 0)):
+        raise ValueError(f"{what} needs two or more rising points, each with a finite ln f")
+    return points, logs
+
+
 @dataclass(frozen=True)
 class Drift:
     """The tuning's drift at a fixed vctrl by band, about the corner's own supply and temperature."""
 
-    supply: dict            # {band: d ln f / d vdd}, 1/V
+    supply: dict            # {band: d ln f / d vdd in 1/V, or (supply moves V, ln f less its value at the corner's supply)}
     temperature: dict       # {band: (temperatures C, ln f less its value at the corner's temperature)}
 
     def __post_init__(self):
-        if not self.supply or not all(isinstance(k, (int, float)) and math.isfinite(k) for k in self.supply.values()):
-            raise ValueError("the supply drift needs a finite sensitivity for each band")
+        if not self.supply:
+            raise ValueError("the supply drift needs a sensitivity or a table for each band")
+        for band, value in self.supply.items():
+            if isinstance(value, (int, float)):
+                if not math.isfinite(value):
+                    raise ValueError(f"band {band}'s supply drift is not finite")
+            else:
+                _checked_table(value, f"band {band}'s supply drift")
         if not self.temperature:
             raise ValueError("the temperature drift needs a table for each band")
         for band, table in self.temperature.items():
-            temps, logs = (np.asarray(x, dtype=float) for x in table)
-            if (temps.ndim != 1 or temps.shape != logs.shape or len(temps) < 2 or not np.all(np.isfinite(temps))
-                    or not np.all(np.isfinite(logs)) or np.any(np.diff(temps) <= 0)):
-                raise ValueError(f"band {band}'s temperature drift needs two or more rising temperatures, "
-                                 "each with a finite ln f")
+            _checked_table(table, f"band {band}'s temperature drift")
 
     def scale(self, band, dvdd, temp):
         """f(vdd0 + DVDD, TEMP) / f(vdd0, T0) at a fixed vctrl."""
@@ -47,7 +61,16 @@ class Drift:
         temps, logs = self.temperature[band]
         if not temps[0] <= temp <= temps[-1]:
             raise ValueError(f"{temp} C lies outside band {band}'s measured temperatures, {temps[0]} to {temps[-1]} C")
-        return math.exp(self.supply[band] * dvdd + float(np.interp(temp, temps, logs)))
+        supply = self.supply[band]
+        if isinstance(supply, (int, float)):
+            pushed = supply * dvdd
+        else:
+            moves, pushes = supply
+            if not moves[0] - 1e-9 <= dvdd <= moves[-1] + 1e-9:
+                raise ValueError(f"a supply move of {dvdd * 1e3:.1f} mV lies outside band {band}'s measured "
+                                 f"{moves[0] * 1e3:.1f} to {moves[-1] * 1e3:.1f} mV")
+            pushed = float(np.interp(dvdd, moves, pushes))
+        return math.exp(pushed + float(np.interp(temp, temps, logs)))
 
 
 def supply_sensitivity(record_text, corner, vdd, temp, bands=range(design.BANDS)):
@@ -83,6 +106,19 @@ def temperature_table(frequencies, temp):
             raise ValueError(f"band {band}'s frequencies must be positive and finite")
         temps = sorted(points)
         out[band] = (tuple(temps), tuple(math.log(points[t] / points[temp]) for t in temps))
+    return out
+
+
+def supply_table(frequencies, vdd):
+    """{band: (supply moves from VDD, ln f less ln f at VDD)} from {band: {supply V: f at a fixed vctrl}}."""
+    out = {}
+    for band, points in frequencies.items():
+        if vdd not in points:
+            raise ValueError(f"band {band} has no frequency at the corner's {vdd} V")
+        if not all(math.isfinite(f) and f > 0 for f in points.values()):
+            raise ValueError(f"band {band}'s frequencies must be positive and finite")
+        supplies = sorted(points)
+        out[band] = (tuple(s - vdd for s in supplies), tuple(math.log(points[s] / points[vdd]) for s in supplies))
     return out
 
 
@@ -167,12 +203,13 @@ def worse_step(steps):
 
 
 def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centring=None, rscale=1.0, cscale=1.0,
-              iu=None, fref=design.FREF_HZ, filt=None, settle_periods=SETTLE_PERIODS):
+              iu=None, fref=design.FREF_HZ, filt=None, settle_periods=SETTLE_PERIODS, step=None):
     """Calibration at the corner (VDD, TEMP), the release and lock on the plant, then the trim's
     periods at the corner, the RAMP (breakpoints (s, V, C) from the corner) and as many periods
     again, judged by the logic's rules. CURVES are the bands' tuning at the corner over the control
     window, DRIFT their sensitivities about it, CENTRING the path (model/loop.py: Centring) or None,
-    which holds the trim at its preset.
+    which holds the trim at its preset. STEP is the path's step disturbance at the corner's lock
+    point where another case of the same N has found it.
 
     Between trim steps the fast loop holds vctrl at the lock voltage, where the band at the trim's
     code runs at N*fref: the loop follows a drift over a trim period (65.5 us) with a phase error of
@@ -201,8 +238,9 @@ def ramp_case(curves, n, drift, ramp, vdd=design.VDD_NOMINAL, temp=25.0, centrin
     if not detector.locked:
         raise ValueError(f"N = {n} does not lock at the corner within {ACQUIRE_CYCLES} cycles")
 
-    step = None
-    if path is not None:
+    if path is None:
+        step = None
+    elif step is None:
         step = worse_step([pll.trim_step(curves, n, path, move, vdd=vdd, rscale=rscale, cscale=cscale, iu=iu,
                                          fref=fref, filt=filt, freq_scale=plant.freq_scale) for move in (1, -1)])
 
@@ -292,7 +330,9 @@ def ramp_figures(curves, drift, vdd, temp, centring=None, ratios=range(design.N_
     cases = {}
     for name, ramp in (("supply", supply_ramp(vdd, temp, ramp_s)), ("temperature", temperature_ramp(vdd, temp, ramp_s))):
         for n in ratios:
-            cases[name, n] = ramp_case(curves, n, drift, ramp, vdd, temp, centring, **options)
+            # one step's disturbance at the corner's lock point serves both ramps
+            first = cases.get(("supply", n))
+            cases[name, n] = ramp_case(curves, n, drift, ramp, vdd, temp, centring, step=first and first.step, **options)
     if not cases:
         raise ValueError("no ratios to run")
 
