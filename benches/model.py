@@ -46,15 +46,16 @@ NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this m
 # suppresses it: its white level is fitted below PUMP_FIT_TOP and overstates it above.
 PUMP_FIT_TOP = 10e6
 # Against 16 cycles from 2 ns at 1 ps (tt): the gains from vbn -0.14 % and vbp +0.03 %, the V-to-I's
-# jitter term -0.02 %, at 0.38 of the three runs' CPU. The two lines' difference from the run without
-# injection holds within 0.4 % from the third cycle on. The kick runs' tolerances stay: at ngspice's
-# own the gain from vbn moved by 8 %.
+# jitter term -0.02 %, at 0.3 of the three runs' CPU; 5, 6 or 8 cycles read the same gains within
+# 0.01 %. The two lines' difference from the run without injection holds within 0.4 % from the third
+# cycle on. The kick runs' tolerances stay: at ngspice's own the gain from vbn moved by 8 %.
 INJECTION = {"vbn": 2e-6, "vbp": 8e-6}   # A: bench current into each bias line, about 1 % of its diode's
 INJECT_START = 1.0e-9           # s: frequency read after this
-INJECT_CYCLES = 8
+INJECT_CYCLES = 6
 INJECT_STEP = 0.5e-12           # s: the kick runs' step, which costs them less CPU a nanosecond than 0.35 or 0.7 ps
 DIVIDER_GATES = 5               # gates from the ring's clock edge to fb: the first cell's clock path and the fb buffer
 DIVIDER_EDGE = 15e-12           # s: fb's edge (analog/divider.spice), over which each gate's noise adds charge
+PFD_STEP = 2e-12                # s: against 1 ps (tt) the pulses' width +0.33 %, the pump's jitter term +0.17 %, at half the CPU
 FILTER_SWEEP = (10e3, 3e9, 10)  # Hz, Hz, points a decade: two decades below the design's zero (1.5 MHz), two above its pole (25 MHz)
 FILTER_CHOKE = 1e9              # H: holds vctrl's bias; 6e13 ohm at 10 kHz, 1e-4 of C1 + C2's admittance
 # the V-to-I's load on vctrl, in the PFD and filter decks
@@ -109,7 +110,7 @@ def kick_deck(head, ic, vdd, band, vctrl, period, charge, node="o0p"):
 # over its estimate, V1's and V2's over the band's Vmid, a moved supply's or temperature's over the corner's
 GUESS_BAND0 = 0.75
 GUESS_MARGIN = 0.95
-GUESS_TAPS = {0: 0.8, 2: 0.9}
+GUESS_TAPS = {0: 0.85, 2: 1.0}
 GUESS_MOVED = 0.85
 
 
@@ -340,7 +341,7 @@ def pfd_deck(head, vdd, code, vctrl, bias):
              *vco.wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl"),
              f".ic v(vdd)={vdd} v(vctrl)={vctrl:.4f} v(xlpf.z)={vctrl:.4f}",
              *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()),
-             f".tran 1p {start + 2 * tref:.6g} 0 1p uic",
+             f".tran {PFD_STEP:.3g} {start + 2 * tref:.6g} 0 {PFD_STEP:.3g} uic",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata pfd.dat v(up) v(dn)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
