@@ -42,6 +42,11 @@ INSTANTS = 16                   # bias points over one cycle
 F_FLICKER, F_WHITE = 1e3, 1e9   # Hz: where the flicker and the white levels are read
 JITTER_BAND = (10e3, 100e6)     # Hz
 NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this much; above it the model failed
+# At ff one bias point of 16 read 3.6 nA/rtHz, 180 times the others' median: the drain resistance's
+# noise of one cross-coupled device, whose Vds passed zero there. A point that far above the median
+# is taken again with every point a little aside; the sixteen stay evenly spread over the cycle.
+NOISE_OUTLIER = 10              # times the points' median white level
+BIAS_OFFSETS = (0.0, 0.25 / INSTANTS, -0.25 / INSTANTS)   # cycles
 # The pump's noise rolls off above about 20 MHz at ss (its bias nodes' poles), where the loop already
 # suppresses it: its white level is fitted below PUMP_FIT_TOP and overstates it above.
 PUMP_FIT_TOP = 10e6
@@ -161,8 +166,9 @@ def inject_figures(path):
 
 # Bias points and device noise
 
-def bias_points(path, kicks):
-    """Node voltages at INSTANTS points of one cycle of the run without kicks, from a rising crossing of stage 0.
+def bias_points(path, kicks, offset=0.0):
+    """Node voltages at INSTANTS points of one cycle of the run without kicks, from a rising crossing of
+    stage 0, each OFFSET of a cycle aside.
 
     The points fall between the stages' crossings: with both outputs of a stage held at one voltage
     the cross-coupled devices sit at Vds = 0, where the device model's noise fails (amperes per root hertz).
@@ -174,7 +180,7 @@ def bias_points(path, kicks):
     if len(rises) < 2:
         raise measure.MeasurementError("the run without kicks shows no whole cycle before the first kick")
     start, period = rises[-2], rises[-1] - rises[-2]
-    phases = (np.arange(INSTANTS) + 0.5) / INSTANTS
+    phases = ((np.arange(INSTANTS) + 0.5) / INSTANTS + offset) % 1.0
     times = start + phases * period
     names = [*RING_NODES, "vbn", "vbp"]
     return phases, [{n: float(np.interp(x, t, data[f"v({n})"])) for n in names} for x in times]
@@ -218,6 +224,16 @@ def read_noise(path, columns):
     if missing:
         raise measure.MeasurementError(f"{path} lacks {missing[0]}")
     return data["time"], [data[c] for c in columns]
+
+
+def noise_outliers(folder, count):
+    """Bias points whose white noise into o0p, into o0n or between them lies NOISE_OUTLIER times
+    over the points' median or more."""
+    levels = np.array([[read_noise(folder / f"noise_{i}_{tag}.dat", ["onoise_spectrum"])[1][0][-1] for tag in "pnd"]
+                       for i in range(count)])
+    if not np.all(np.isfinite(levels)) or np.any(levels <= 0):
+        raise measure.MeasurementError("a bias point's noise is not a positive number")
+    return [i for i in range(count) if np.any(levels[i] >= NOISE_OUTLIER * np.median(levels, axis=0))]
 
 
 def ring_noise(folder, phases, fit):
@@ -540,9 +556,16 @@ def analyse(head, corner, folder, state):
     shifts = [np.subtract(inject_figures(folder / f"inject_{node}" / "inject.dat"), base) for node in ("vbn", "vbp")]
     gains = measure.bias_gains(*[(d[1], d[2], d[0]) for d in shifts])
 
-    phases, points = bias_points(folder / "isf_clean" / "ring.dat", kicks)
-    ngrun.run(ring_noise_deck(head, vdd, points), folder / "ring_noise", "noise")
+    for offset in BIAS_OFFSETS:
+        phases, points = bias_points(folder / "isf_clean" / "ring.dat", kicks, offset)
+        ngrun.run(ring_noise_deck(head, vdd, points), folder / "ring_noise", "noise")
+        failed = noise_outliers(folder / "ring_noise", len(points))
+        if not failed:
+            break
+    else:
+        raise measure.MeasurementError(f"bias points {failed} read noise {NOISE_OUTLIER} times the median at every offset")
     ring = ring_noise(folder / "ring_noise", phases, isf["fit"])
+    ring["offset"] = offset
     log = ngrun.run(vtoi_noise_deck(head, vdd, band, v_lock, points[0], gains), folder / "vtoi_noise", "noise")
     freqs, (vtoi,) = read_noise(folder / "vtoi_noise" / "vtoi_noise.dat", ["inoise_spectrum"])
     # The fixed legs' 8 kHz filter shapes the reference's noise into a 1/f^3 slope at vctrl, which no
@@ -642,6 +665,7 @@ def report(m, corner):
             ("gamma_rms_effective", node.gamma_rms), ("gamma_dc_effective", node.gamma_dc),
             ("q_max_fc", isf["q_max"] * 1e15), ("node_capacitance_ff", isf["capacitance"] * 1e15),
             ("node_amplitude_v", isf["amplitude"]), ("kicks", len(isf["gammas"])),
+            ("bias_offset_cycles", m["ring"]["offset"]),
             ("ring_node_white_pa_rthz", np.sqrt(m["ring"]["node_white"]) * 1e12),
             ("ring_node_flicker_pa_rthz_1mhz", np.sqrt(m["ring"]["node_flicker"] / 1e6) * 1e12),
             ("ring_dbc_1mhz_free", ring_dbc),

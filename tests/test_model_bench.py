@@ -554,3 +554,46 @@ def test_the_kicks_step_through_the_ring_s_own_cycle_and_the_run_ends_after_the_
     assert bench.KICK_SPACING - bench.KICK_SETTLE - 0.25 >= 0.5
     clean = bench.kick_deck(["* head"], "* ic", 0.735, 4, 0.40, period, 0.0)
     assert re.findall(r"(\S+) 0\.0+e\+00", clean.split("PWL(")[1])[:3] == [f"{t:.6e}" for t in peaks[:3]]
+
+
+def noise_folder(tmp_path, whites, bad=None, level=3.6e-9):
+    for i, white in enumerate(whites):
+        for tag in "pnd":
+            value = level if (i, tag) == bad else white
+            (tmp_path / f"noise_{i}_{tag}.dat").write_text(f" frequency onoise_spectrum\n 1e3 {white * 10:.4e}\n 1e9 {value:.4e}\n")
+    return tmp_path
+
+
+def test_noise_outliers_find_a_failed_bias_point_in_any_place_and_output(tmp_path):
+    from benches import model as bench
+    whites = [2e-11 * (1 + 0.3 * np.sin(k)) for k in range(16)]
+    tmp = tmp_path
+    assert bench.noise_outliers(noise_folder(tmp, whites), 16) == []
+    for bad in ((14, "p"), (0, "d"), (7, "n")):
+        assert bench.noise_outliers(noise_folder(tmp, whites, bad), 16) == [bad[0]]
+    # five times the median is a bias point's own noise, not a failure
+    assert bench.noise_outliers(noise_folder(tmp, whites, (3, "p"), 5 * np.median(whites)), 16) == []
+    for garbled in (float("nan"), 0.0):
+        with pytest.raises(MeasurementError):
+            bench.noise_outliers(noise_folder(tmp, whites, (2, "n"), garbled), 16)
+    with pytest.raises(MeasurementError):
+        bench.noise_outliers(tmp, 17)
+
+
+def test_bias_points_are_spread_evenly_over_one_cycle_and_move_together(tmp_path):
+    from benches import model as bench
+    t = np.arange(0, 3e-9, 0.5e-12)
+    phase = 2 * np.pi * F0 * t
+    cols = {f"v(o{k}{s})": 0.2 + 0.15 * np.sin(phase - k * np.pi / 4 + (np.pi if s == "n" else 0)) for k in range(4) for s in "pn"}
+    cols.update({"v(vbn)": 0.32 + 0 * t, "v(vbp)": 0.42 + 0 * t})
+    names = list(cols)
+    rows = "\n".join(" ".join([f" {x:.6e}", *(f"{cols[n][i]:.6f}" for n in names)]) for i, x in enumerate(t))
+    (tmp_path / "ring.dat").write_text(" time " + " ".join(names) + "\n" + rows + "\n")
+    kicks = [bench.ISF_START + 3.2 * T0]
+    phases, points = bench.bias_points(tmp_path / "ring.dat", kicks)
+    assert phases == pytest.approx((np.arange(16) + 0.5) / 16)
+    # o0p - o0n = 0.3 sin: at phase 0.5/16 of the cycle after its rising crossing
+    assert points[0]["o0p"] - points[0]["o0n"] == pytest.approx(0.3 * np.sin(2 * np.pi * 0.5 / 16), abs=2e-3)
+    shifted, moved = bench.bias_points(tmp_path / "ring.dat", kicks, 1 / 64)
+    assert np.diff(shifted) == pytest.approx(np.full(15, 1 / 16)) and shifted[0] == pytest.approx(0.5 / 16 + 1 / 64)
+    assert moved[0]["o0p"] - moved[0]["o0n"] == pytest.approx(0.3 * np.sin(2 * np.pi * (0.5 / 16 + 1 / 64)), abs=2e-3)

@@ -485,6 +485,25 @@ cycle. The swaps that broke the whole loop are below.
   period. The ring's jitter term moved less, 3.386 against 3.400 ps, since the noise weights the
   sensitivity at the bias points. Fix: the kicks are spaced by the ring's period as the run without
   injection shows it at the kick runs' step, and the train is 41 cycles long.
+- **The ramp rows fed on an earlier design's pushing and on the plan's trim step.** The model
+  bench's supply ramp took each band's pushing from the pushing record (commit f6f9c32, before the
+  six-fold ring, the junction areas and the present V-to-I and trim), and both ramps took the trim's
+  step at the plan's 0.50 and 0.65 % of f, never measured (design review G1). At tt the record gave
+  1.73 to 1.80 /V for bands 3 to 5 where the present ring measures 1.21 to 1.27 /V (vctrl held,
+  the V-to-I's filtered bias settled at each supply), and the trim's step over the codes the ramps
+  reach (40 to 92) measures 0.55 to 0.76 % of f, 0.64 % at the preset. Fix: the bench runs the
+  calibrated bands at Vmid at both supply ends and the V-to-I with its DAC at sampled codes in
+  operating points, and the ramps take the pushing and the measured least and greatest steps from
+  them. The rows held on the new inputs: no loss of lock, and 76.0 mV from the window's edge (model
+  bench at tt, schematic, commit 4ff517c) against 76.0 mV on the record and the estimate.
+- **The model bench read 311 ps of jitter at ff.** With the kick runs started at 1 ns, the bias
+  points came from an earlier cycle, and at one of the sixteen (ff, phase 14.5/16) `.noise` gave
+  3.6 nA/rtHz into o0p, 180 times the others' median, all of it the drain resistance's noise of one
+  cross-coupled device of stage 0, whose Vds passed zero there (model bench at ff, schematic, commit
+  4ff517c). The 10 nA/rtHz ceiling let it through. Moving every held node by 0.5 mV cleared it, so
+  the failure sits on a knife's edge, and the earlier design's runs had missed it by chance. Fix: a
+  point ten times the median or more is refused, and the sixteen points are taken again a quarter
+  of their spacing aside; at ff the bench then reads 4.18 ps, the ring's term 3.40 ps.
 
 ## Logic
 
