@@ -42,19 +42,25 @@ INSTANTS = 16                   # bias points over one cycle
 F_FLICKER, F_WHITE = 1e3, 1e9   # Hz: where the flicker and the white levels are read
 JITTER_BAND = (10e3, 100e6)     # Hz
 NOISE_CEILING = 1e-8            # A/sqrt(Hz): no ring node's devices make this much; above it the model failed
+# At ff one bias point of 16 read 3.6 nA/rtHz, 180 times the others' median: the drain resistance's
+# noise of one cross-coupled device, whose Vds passed zero there. A point that far above the median
+# is taken again with every point a little aside; the sixteen stay evenly spread over the cycle.
+NOISE_OUTLIER = 10              # times the points' median white level
+BIAS_OFFSETS = (0.0, 0.25 / INSTANTS, -0.25 / INSTANTS)   # cycles
 # The pump's noise rolls off above about 20 MHz at ss (its bias nodes' poles), where the loop already
 # suppresses it: its white level is fitted below PUMP_FIT_TOP and overstates it above.
 PUMP_FIT_TOP = 10e6
 # Against 16 cycles from 2 ns at 1 ps (tt): the gains from vbn -0.14 % and vbp +0.03 %, the V-to-I's
-# jitter term -0.02 %, at 0.38 of the three runs' CPU. The two lines' difference from the run without
-# injection holds within 0.4 % from the third cycle on. The kick runs' tolerances stay: at ngspice's
-# own the gain from vbn moved by 8 %.
+# jitter term -0.02 %, at 0.3 of the three runs' CPU; 5, 6 or 8 cycles read the same gains within
+# 0.01 %. The two lines' difference from the run without injection holds within 0.4 % from the third
+# cycle on. The kick runs' tolerances stay: at ngspice's own the gain from vbn moved by 8 %.
 INJECTION = {"vbn": 2e-6, "vbp": 8e-6}   # A: bench current into each bias line, about 1 % of its diode's
 INJECT_START = 1.0e-9           # s: frequency read after this
-INJECT_CYCLES = 8
+INJECT_CYCLES = 6
 INJECT_STEP = 0.5e-12           # s: the kick runs' step, which costs them less CPU a nanosecond than 0.35 or 0.7 ps
 DIVIDER_GATES = 5               # gates from the ring's clock edge to fb: the first cell's clock path and the fb buffer
 DIVIDER_EDGE = 15e-12           # s: fb's edge (analog/divider.spice), over which each gate's noise adds charge
+PFD_STEP = 2e-12                # s: against 1 ps (tt) the pulses' width +0.33 %, the pump's jitter term +0.17 %, at half the CPU
 FILTER_SWEEP = (10e3, 3e9, 10)  # Hz, Hz, points a decade: two decades below the design's zero (1.5 MHz), two above its pole (25 MHz)
 FILTER_CHOKE = 1e9              # H: holds vctrl's bias; 6e13 ohm at 10 kHz, 1e-4 of C1 + C2's admittance
 # the V-to-I's load on vctrl, in the PFD and filter decks
@@ -109,7 +115,7 @@ def kick_deck(head, ic, vdd, band, vctrl, period, charge, node="o0p"):
 # over its estimate, V1's and V2's over the band's Vmid, a moved supply's or temperature's over the corner's
 GUESS_BAND0 = 0.75
 GUESS_MARGIN = 0.95
-GUESS_TAPS = {0: 0.8, 2: 0.9}
+GUESS_TAPS = {0: 0.85, 2: 1.0}
 GUESS_MOVED = 0.85
 
 
@@ -160,8 +166,9 @@ def inject_figures(path):
 
 # Bias points and device noise
 
-def bias_points(path, kicks):
-    """Node voltages at INSTANTS points of one cycle of the run without kicks, from a rising crossing of stage 0.
+def bias_points(path, kicks, offset=0.0):
+    """Node voltages at INSTANTS points of one cycle of the run without kicks, from a rising crossing of
+    stage 0, each OFFSET of a cycle aside.
 
     The points fall between the stages' crossings: with both outputs of a stage held at one voltage
     the cross-coupled devices sit at Vds = 0, where the device model's noise fails (amperes per root hertz).
@@ -173,7 +180,7 @@ def bias_points(path, kicks):
     if len(rises) < 2:
         raise measure.MeasurementError("the run without kicks shows no whole cycle before the first kick")
     start, period = rises[-2], rises[-1] - rises[-2]
-    phases = (np.arange(INSTANTS) + 0.5) / INSTANTS
+    phases = ((np.arange(INSTANTS) + 0.5) / INSTANTS + offset) % 1.0
     times = start + phases * period
     names = [*RING_NODES, "vbn", "vbp"]
     return phases, [{n: float(np.interp(x, t, data[f"v({n})"])) for n in names} for x in times]
@@ -217,6 +224,16 @@ def read_noise(path, columns):
     if missing:
         raise measure.MeasurementError(f"{path} lacks {missing[0]}")
     return data["time"], [data[c] for c in columns]
+
+
+def noise_outliers(folder, count):
+    """Bias points whose white noise into o0p, into o0n or between them lies NOISE_OUTLIER times
+    over the points' median or more."""
+    levels = np.array([[read_noise(folder / f"noise_{i}_{tag}.dat", ["onoise_spectrum"])[1][0][-1] for tag in "pnd"]
+                       for i in range(count)])
+    if not np.all(np.isfinite(levels)) or np.any(levels <= 0):
+        raise measure.MeasurementError("a bias point's noise is not a positive number")
+    return [i for i in range(count) if np.any(levels[i] >= NOISE_OUTLIER * np.median(levels, axis=0))]
 
 
 def ring_noise(folder, phases, fit):
@@ -340,7 +357,7 @@ def pfd_deck(head, vdd, code, vctrl, bias):
              *vco.wire("ref", "fbd", "refi", "fb", "up", "upb", "dn", "dnb", "vctrl"),
              f".ic v(vdd)={vdd} v(vctrl)={vctrl:.4f} v(xlpf.z)={vctrl:.4f}",
              *(f".ic v(xcp.{node})={value:.5g}" for node, value in bias.items()),
-             f".tran 1p {start + 2 * tref:.6g} 0 1p uic",
+             f".tran {PFD_STEP:.3g} {start + 2 * tref:.6g} 0 {PFD_STEP:.3g} uic",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata pfd.dat v(up) v(dn)",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -539,9 +556,16 @@ def analyse(head, corner, folder, state):
     shifts = [np.subtract(inject_figures(folder / f"inject_{node}" / "inject.dat"), base) for node in ("vbn", "vbp")]
     gains = measure.bias_gains(*[(d[1], d[2], d[0]) for d in shifts])
 
-    phases, points = bias_points(folder / "isf_clean" / "ring.dat", kicks)
-    ngrun.run(ring_noise_deck(head, vdd, points), folder / "ring_noise", "noise")
+    for offset in BIAS_OFFSETS:
+        phases, points = bias_points(folder / "isf_clean" / "ring.dat", kicks, offset)
+        ngrun.run(ring_noise_deck(head, vdd, points), folder / "ring_noise", "noise")
+        failed = noise_outliers(folder / "ring_noise", len(points))
+        if not failed:
+            break
+    else:
+        raise measure.MeasurementError(f"bias points {failed} read noise {NOISE_OUTLIER} times the median at every offset")
     ring = ring_noise(folder / "ring_noise", phases, isf["fit"])
+    ring["offset"] = offset
     log = ngrun.run(vtoi_noise_deck(head, vdd, band, v_lock, points[0], gains), folder / "vtoi_noise", "noise")
     freqs, (vtoi,) = read_noise(folder / "vtoi_noise" / "vtoi_noise.dat", ["inoise_spectrum"])
     # The fixed legs' 8 kHz filter shapes the reference's noise into a 1/f^3 slope at vctrl, which no
@@ -641,6 +665,7 @@ def report(m, corner):
             ("gamma_rms_effective", node.gamma_rms), ("gamma_dc_effective", node.gamma_dc),
             ("q_max_fc", isf["q_max"] * 1e15), ("node_capacitance_ff", isf["capacitance"] * 1e15),
             ("node_amplitude_v", isf["amplitude"]), ("kicks", len(isf["gammas"])),
+            ("bias_offset_cycles", m["ring"]["offset"]),
             ("ring_node_white_pa_rthz", np.sqrt(m["ring"]["node_white"]) * 1e12),
             ("ring_node_flicker_pa_rthz_1mhz", np.sqrt(m["ring"]["node_flicker"] / 1e6) * 1e12),
             ("ring_dbc_1mhz_free", ring_dbc),
