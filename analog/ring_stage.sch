@@ -20,13 +20,13 @@ C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=t}
 C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
-T {Nh: head source: three times the V-to-I's 768-fin vbp diode; 2304 fins, six times the first ring with every device and Cla, for the ring's own noise; 2L for flicker; its Vsd at band 7 at ss (0.665 V), where node t rises highest: band 7 still tunes to 4.849 GHz at the window's top (vco bench, ss)} 170 -220 0 0 0.15 0.15 {}
+T {Nh: head source: three times the V-to-I's 768-fin vbp diode; 2304 fins, six times the first ring's head, for the ring's own noise; 2L for flicker; its Vsd at band 7 at ss (0.665 V), where node t rises highest: band 7 still tunes to 4.809 GHz at the window's top (vco bench, ss)} 170 -220 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 0 -80 0 0 {name=Npa l=20n nfin=384}
 C {lab_pin.sym} 20 -110 0 0 {name=l5 lab=t}
 C {lab_pin.sym} 20 -50 0 0 {name=l6 lab=outn}
 C {lab_pin.sym} -20 -80 0 0 {name=l7 lab=skp}
 C {lab_pin.sym} 20 -80 0 0 {name=l8 lab=vdd}
-T {Npa: skewed load on outn, gated by stage k-2; L min for speed; 384 fins, half the six-fold 768: less diffusion on t, whose stored charge the load passes to the rising output, so the frequency follows the head current more closely and no longer falls with temperature (band 7 at the window's top 4.849 GHz at ss, 4.813 GHz at ss -40 C; band 0 at the bottom 2.835 GHz at ff, 2.545 GHz at ff 125 C 0.665 V; vco bench)} 70 -100 0 0 0.15 0.15 {}
+T {Npa: skewed load on outn, gated by stage k-2; L min for speed; 384 fins, half the six-fold 768: less diffusion on t, whose stored charge the load passes to the rising output, so the frequency follows the head current more closely and no longer falls with temperature (band 7 at the window's top 4.809 GHz at ss, 4.754 GHz at ss -40 C; band 0 at the bottom 2.840 GHz at ff, 2.671 GHz at ff 125 C 0.665 V; vco bench)} 70 -100 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 400 -80 0 0 {name=Npb l=20n nfin=384}
 C {lab_pin.sym} 420 -110 0 0 {name=l9 lab=t}
 C {lab_pin.sym} 420 -50 0 0 {name=l10 lab=outp}
@@ -56,30 +56,30 @@ C {lab_pin.sym} 820 -110 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 820 -50 0 0 {name=l26 lab=outp}
 C {lab_pin.sym} 780 -80 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 820 -80 0 0 {name=l28 lab=vss}
-T {Nca: clamp outn above outp: carries the head current at the swing's extreme, its Vgs sets the differential swing; 96 fins, six times the first ring (smallest swing 0.322 V at ss, 0.328 V at ff, 0.297 V at ff 125 C 0.665 V; vco bench; under the plan's 0.35 V, the D2S still driven rail to rail); 2L raises its Vgs} 870 -100 0 0 0.15 0.15 {}
+T {Nca: clamp outn above outp: carries the head current at the swing's extreme, its Vgs sets the differential swing; 96 fins, six times the first ring (smallest swing 0.318 V at ss, 0.329 V at ff, 0.294 V at ff 125 C 0.665 V; vco bench; under the plan's 0.35 V, the D2S still driven rail to rail); 2L raises its Vgs} 870 -100 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 800 80 0 0 {name=Ncb l=40n nfin=96}
 C {lab_pin.sym} 820 50 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 820 110 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 780 80 0 0 {name=l31 lab=outp}
 C {lab_pin.sym} 820 80 0 0 {name=l32 lab=vss}
 T {Ncb: clamp outp above outn, matched to Nca} 870 60 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1200 -80 0 0 {name=Nxa l=40n nfin=144}
+C {nmos_lvt.sym} 1200 -80 0 0 {name=Nxa l=40n nfin=96}
 C {lab_pin.sym} 1220 -110 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 1220 -50 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1180 -80 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1220 -80 0 0 {name=l36 lab=vss}
-T {Nxa: cross-coupled pair: a diode load for common mode and a negative resistance for the differential, which damps the common-mode ring mode; at 144 fins against the clamp's 96 it can carry 1.5 times the head current, so a stage alone could latch: the ring's start-up runs from equal states are the check that the ring does not (no failure at ss, ff or tt; vco bench, cm_start)} 1270 -100 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1200 80 0 0 {name=Nxb l=40n nfin=144}
+T {Nxa: cross-coupled pair: a diode load for common mode and a negative resistance for the differential, which damps the common-mode ring mode; 96 fins, the clamp's size: at 144 fins its regeneration held the charge of a kick on a node until the stage's next edge and doubled the ring's impulse sensitivity at ff (rms 1.07 at 144 fins, 0.55 at 96; model bench, ff, band 2 at 4.5 GHz); at 78 fins band 7 starts into the common-mode oscillation from the 90-degree patterns at ss, -40 C, 0.665 V, and at 84 it does not (start-up runs), so 96 keeps 14 % over that edge; the start-up runs from equal states at every corner are the check (vco bench, cm_start)} 1270 -100 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1200 80 0 0 {name=Nxb l=40n nfin=96}
 C {lab_pin.sym} 1220 50 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 1220 110 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1180 80 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 1220 80 0 0 {name=l40 lab=vss}
 T {Nxb: cross-coupled, matched to Nxa} 1270 60 0 0 0.15 0.15 {}
-C {cap.sym} 1600 -80 0 0 {name=Cla value=\{144f*cscale\}}
+C {cap.sym} 1600 -80 0 0 {name=Cla value=\{167f*cscale\}}
 C {lab_pin.sym} 1600 -110 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1600 -50 0 0 {name=l42 lab=vss}
-T {Cla: delay capacitor: 144 fF, six times the first ring's 24 fF with the devices, sets the frequency per band current: 4.5 GHz in band 7 at 0.432 V at ss and in band 2 at 0.504 V at ff (vco bench)} 1620 -45 0 0 0.15 0.15 {}
-C {cap.sym} 1600 80 0 0 {name=Clb value=\{144f*cscale\}}
+T {Cla: delay capacitor: 167 fF, the 144 fF of the ring at six times its first size plus what the pair's 48 fewer fins took off each output, so band 0 starts at V1 at ff where it did (2.93 GHz against 2.92 at 144 fins; model bench ff)} 1620 -45 0 0 0.15 0.15 {}
+C {cap.sym} 1600 80 0 0 {name=Clb value=\{167f*cscale\}}
 C {lab_pin.sym} 1600 50 0 0 {name=l43 lab=outn}
 C {lab_pin.sym} 1600 110 0 0 {name=l44 lab=vss}
 T {Clb: delay capacitor, matched to Cla} 1620 115 0 0 0.15 0.15 {}
