@@ -8,8 +8,9 @@ the "Review of the first loop" (L1 to L5 and the smaller items), the review of t
 V-to-I and loop plan (V-rows), the "Review of the built specification" (D-rows) and the "Review of
 the modes plan" (F-rows) where this design answers them, and the two readings of the centring
 path's plan before it was built (C1 to C6 on its first, analog form, which was dropped; C7 to C13
-on the digital form that was built), and the reading of the oscillator's change for junction
-areas before it was built (J1 to J8). Severity is *binding* where a locked row of the specification fails,
+on the digital form that was built), the reading of the oscillator's change for junction
+areas before it was built (J1 to J8), and the "Review of the drift hold and the junction areas"
+(G-rows) where this design answers them. Severity is *binding* where a locked row of the specification fails,
 *budget* where a budget of the plan fails with the row still met, and *minor* otherwise. A row
 means a row of ``signoff/klockring.toml`` or of the locked limits, judged by ``signoff run`` at
 every corner unless it says otherwise. States are those of the last whole sign-off run named in the
@@ -409,3 +410,32 @@ README; a figure from a one-off run names that run.
      - The power bench measures the whole IP in lock at 4.5 GHz at tt, block by block; the README
        gives it.
      - Locked power rows (power bench, tt).
+   * - G1
+     - The model bench's ramp rows read a supply-pushing record of an earlier design; records, plots
+       and the logic bench's band curves are of earlier designs too.
+     - budget
+     - The model bench measures the calibrated bands' frequency at both supply ends and the trim's
+       step around its preset in its own run, and the ramps take those; no sign-off bench reads
+       ``records/``. The logic bench's band curves, the plots and the records are not yet re-run.
+     - Rows ``ramp_lock_losses`` and ``ramp_window_distance`` (model bench, every corner);
+       ``tests/test_centring_model.py``. The rest stays open with the drift hold's repairs.
+   * - G4
+     - The ring's noise rises as the band holding 4.5 GHz falls: the 144-fin cross-coupled pair
+       regenerates a node's charge, and the stretch jitter is missed at ff (4.04 ps).
+     - budget
+     - The pair at the clamp's 96 fins, with 167 fF delay capacitors to keep band 0 where it was; the
+       pump bench's lock deck, which timed out on that ring, now holds the ring as a latch (the V-to-I's
+       real load without a 4.5 GHz edge). The V-to-I at 1.25 times its current is not yet tried.
+     - Stretch row ``jitter_stretch`` (model, every corner); rows ``vco_cm_start_ss_cold`` and
+       ``vco_cm_start_ff_hot`` (vco bench at both crossings).
+   * - G9
+     - A clean clone's ``.ci/run`` took 119.5 minutes and ended SIGNOFF FAIL: about ten core-hours of
+       simulation, and twelve bench runs of two or three ngspice runs each on eight cores, so benches
+       met time-outs set near their unloaded time.
+     - binding
+     - Each bench runs one ngspice at a time and signoff one bench a core (``-j`` from ``nproc``);
+       each deck at the step its fastest edge needs, chosen against finer runs (design failures,
+       under each bench); no run repeated within a bench; the pump fault aimed at the short gain
+       bench. Every bench prints ``cpu_s`` and ``wall_s``.
+     - ``.ci/run`` in a fresh clone, wall time and CPU in the README with the CPU of every bench run
+       (``make cost``); ``tests/test_cost.py``, ``tests/test_cost_table.py``.

@@ -665,6 +665,9 @@ def cyclostationary_white(gamma_p, gamma_n, s_p, s_n, s_diff):
     return float(np.mean(gp ** 2 * sp + gn ** 2 * sn + 2 * gp * gn * cross))
 
 
+FLICKER_DIGITS = 1e-6            # relative rounding of the noise densities as the .noise run prints them
+
+
 def cyclostationary_flicker(gamma_p, gamma_n, a_p, a_n, a_diff):
     """(cycle mean of Gamma . h)^2 for one device's flicker source, whose slow noise only the mean turns into phase.
 
@@ -675,10 +678,13 @@ def cyclostationary_flicker(gamma_p, gamma_n, a_p, a_n, a_diff):
     """
     gp, gn, ap, an, ad = _bias_point_arrays(gamma_p, gamma_n, a_p, a_n, a_diff)
     product = ap * an
-    sign = np.divide(ap ** 2 + an ** 2 - ad ** 2, 2 * product, out=np.zeros_like(ap), where=product > 0)
-    if np.any(np.abs(sign) > 1.05):
+    excess = ap ** 2 + an ** 2 - ad ** 2
+    # Where one node takes almost none of the device's noise, the densities' printed digits leave the
+    # excess undecided against so small a product; the check allows that rounding, since that node's
+    # share then carries no weight.
+    if np.any(np.abs(excess) > 1.05 * 2 * product + FLICKER_DIGITS * (ap ** 2 + an ** 2 + ad ** 2)):
         raise MeasurementError("the difference's noise is not consistent with the nodes' own")
-    sign = np.clip(sign, -1, 1)
+    sign = np.clip(np.divide(excess, 2 * product, out=np.zeros_like(ap), where=product > 0), -1, 1)
     if np.mean(ap) >= np.mean(an):
         effect = gp * ap + gn * sign * an
     else:

@@ -164,6 +164,13 @@ def test_cyclostationary_flicker_sign_and_both_orders():
     with pytest.raises(MeasurementError):
         measure.cyclostationary_flicker(gp, gn, a, b, 3 * a)
     with pytest.raises(MeasurementError):
+        measure.cyclostationary_flicker(gp, gn, a, b, 1.1 * (a + b))
+    # one node takes almost none of the noise, and the difference equals the other to ten digits
+    tiny = a * 3e-14
+    printed = np.array([float(f"{x * (1 + 1e-11):.10g}") for x in a])
+    assert measure.cyclostationary_flicker(gp, gn, a, tiny, printed) == pytest.approx(np.mean(gp * a) ** 2, rel=1e-9)
+    assert measure.cyclostationary_flicker(gn, gp, tiny, a, printed) == pytest.approx(np.mean(gp * a) ** 2, rel=1e-9)
+    with pytest.raises(MeasurementError):
         measure.cyclostationary_flicker(gp[:2], gn, a, b, a)
 
 

@@ -955,3 +955,18 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
   map's points moved, and every start failed (without and with the hints, vctrl lifted by up to
   80 mV), with NaN at the band inputs. Lifted by 120 to 180 mV with the hints, the operating point
   converged and the three ramps agree within 0.0002 %. Fix: a start lifted by 150 mV, tried last.
+
+## Sign-off cost
+
+- **A clean clone's `.ci/run` ran into CI's limit.** Run as CI runs it (commit 224f1ad, empty HOME,
+  8 cores, `signoff run -j 12`), its spec checks took 74 minutes and ended in ERROR with eight bench
+  runs past their time-outs, and the whole run printed SIGNOFF FAIL after 119.5 minutes. Cause: about
+  ten core-hours of simulation, since every deck stepped at 1 ps and several benches ran points
+  twice, and a planted pump fault reran the whole model bench at every corner. Twelve bench runs of
+  two or three ngspice runs each shared eight cores, so every bench ran at about a third of a core
+  against a time-out set near its own unloaded time. Fix: each bench runs one ngspice at a time and
+  signoff one bench a core (`-j` from `nproc`). Each deck runs at the step its fastest edge needs,
+  chosen against finer runs (the notes under each bench), no point runs twice, and the pump fault
+  reruns the short gain bench. The first whole run on the result (commit 37081c5, fresh clone, empty
+  HOME) took 30.4 minutes and 164 core-minutes, with every row met as before and the four faults
+  caught.
