@@ -23,8 +23,8 @@ STAGE_DEVICES = ("nh", "npa", "npb", "nna", "nnb", "nt", "nca", "ncb", "nxa", "n
 
 # Impulse sensitivity
 # 20 kicks 2 cycles apart, read a cycle on, against 32 kicks 4 cycles apart read 2.5 cycles on from
-# 2.5 ns (tt, ss) and 48 kicks (ff, where the 32 missed Gamma's peak): Gamma rms within 0.6 %, its mean
-# 0.9 %, the ring's jitter term 0.35 %, at 0.32 of the two runs' CPU. Reading a kick 1 to 2.5 cycles
+# 2.5 ns (tt, ss) and 48 kicks (ff, where the 32 missed Gamma's peak): Gamma rms within 1.7 %, its mean
+# 1.4 %, the ring's jitter term 0.35 %, at about a third of the two runs' CPU. Reading a kick 1 to 2.5 cycles
 # on moves Gamma rms and mean by under 0.15 %: the ring's amplitude is back within a cycle. Per
 # nanosecond the runs cost least at 0.5 ps: 1.5 times as much at 0.35 ps, 1.15 at 0.7, 1.4 at 1.
 KICKS = 20                      # charge kicks in one transient, one into o0p each
