@@ -425,7 +425,8 @@ README; a figure from a one-off run names that run.
      - budget
      - The pair at the clamp's 96 fins, with 167 fF delay capacitors to keep band 0 where it was; the
        pump bench's lock deck, which timed out on that ring, now holds the ring as a latch (the V-to-I's
-       real load without a 4.5 GHz edge). The V-to-I at 1.25 times its current is not yet tried.
+       real load without a 4.5 GHz edge). The stretch row is met at every corner (3.05 ps at ff, sign-off
+       run of commit 59544b8); the V-to-I at 1.25 times its current, for more margin, is not tried.
      - Stretch row ``jitter_stretch`` (model, every corner); rows ``vco_cm_start_ss_cold`` and
        ``vco_cm_start_ff_hot`` (vco bench at both crossings).
    * - G9

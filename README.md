@@ -23,131 +23,94 @@ Nothing analog is drawn.
 
 ## Results
 
-From `signoff run signoff/klockring.toml`, as `.ci/run` ran it in a fresh clone of commit 9524b73
-with an empty HOME (`build/signoff/klockring/spec/table.md`). Transistor rows are schematic
-simulations in ngspice on ASAP7 with every device's junction areas, (model) rows come from the
-phase-domain model fed by that corner's block simulations, the logic rows from RTL in Icarus, and
-the flow rows from the logic's routed layout. "Worst" is the worst corner's figure; "Least" and
-"Greatest" span the corners run.
+From `signoff run signoff/klockring.toml`, as `.ci/run` ran it in a fresh clone of commit 59544b8
+with an empty HOME and `../shared` beside it (`build/signoff/klockring/spec/table.md`). Schematic
+rows are simulations in ngspice on ASAP7 with every device's junction areas; model rows come from
+the phase-domain model fed by that corner's block simulations; the logic rows from RTL in Icarus
+and the flow rows from the logic's routed layout. "Worst" is the worst figure over tt, ss and ff,
+and "Where" its corner. The datasheet (`doc/datasheet.md`) gives every row at every corner.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| lowest frequency of the lowest band, over the control window that the pump holds (transistor bench) | at most 3 | 2.8347 | GHz | ff | 1.3866 | 2.8347 | met on the schematic |
-| highest frequency of the highest band, over the control window that the pump holds (transistor bench) | at least 4.5 | 4.8489 | GHz | ss | 4.8489 | 9.5229 | met on the schematic |
-| each pair of adjacent bands: top of the lower less bottom of the upper, over the bottom of the upper (transistor bench) | at least 5 | 6.4688 | % | ss | 6.4688 | 9.3183 | met on the schematic |
-| closed-loop bandwidth after gain calibration, every ratio 12 to 18 (model) | at least 7, at most 13 | 10.745 | MHz | tt | 9.2707 | 10.745 | met on the schematic |
-| phase margin after gain calibration, every ratio 12 to 18 (model) | at least 55 | 57.239 | deg | ff | 57.239 | 58.278 | met on the schematic |
-| integrated rms jitter, 10 kHz to 100 MHz, at 4.5 GHz; an estimate from simulated sensitivities and device noise (model) | at most 5 | 4.0413 | ps | ff | 2.1395 | 4.0413 | met on the schematic |
-| stretch: integrated rms jitter, 10 kHz to 100 MHz, at 4.5 GHz (model estimate) | at most 3.5 | 4.0413 | ps | ff | 2.1395 | 4.0413 | missed on the schematic (stretch) |
-| from the end of calibration to lock, every ratio 12 to 18 (model) | at most 3 | 1.024 | us | tt | 1.024 | 1.024 | met on the schematic |
-| reference spur from the PFD and pump in lock, with the oscillator's gain (transistor bench) | at most -35 | -48.727 | dBc | ff | -54.483 | -48.727 | met on the schematic |
-| output duty cycle at 4.5 GHz, every sample of the fixed-seed mismatch run (buffer bench) | at least 45, at most 55 | 48.687 | % | ss | 48.687 | 50.47 | met on the schematic |
-| mismatch samples in the duty-cycle run, threshold offsets drawn from the stated sigma | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
-| the whole IP locked at 4.5 GHz (schematic) | at most 13 | 5.5089 | mW | tt | 5.5089 | 5.5089 | met on the schematic |
-| stretch: the whole IP locked at 4.5 GHz (schematic) | at most 9 | 5.5089 | mW | tt | 5.5089 | 5.5089 | met on the schematic (stretch) |
-| phase wander over the last ten reference cycles, after settling from a preset phase error (transistor loop run) | at most 10 | 0.06891 | ps | tt | 0.06891 | 0.06891 | met on the schematic |
-| phase wander over the last ten reference cycles, after settling from a preset phase error (transistor loop run) | at most 10 | 0.06891 | ps | tt | 0.021952 | 0.06891 | met on the schematic |
-| magnitude of the mean offset between reference and divided clock in lock, untrimmed (transistor loop run) | at most 100 | 3.7505 | ps | ss | 0.55152 | 3.7505 | met on the schematic |
-| largest difference between the model's and the transistors' responses to a phase step, in % of the step | at most 20 | 2.8618 | % | ff | 1.9227 | 2.8618 | met on the schematic |
-| failed checks of the self-checking logic bench, closed around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| band search flags a target outside every band as failed | at least 1 | 1 |  | tt | 1 | 1 | met |
-| gain calibration flags a case that it cannot meet | at least 1 | 1 |  | tt | 1 | 1 | met |
-| outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.3256 | ns | tt | 0.3256 | 0.3256 | met |
-| worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.0198 | ns | tt | 0.0198 | 0.0198 | met |
-| violations left after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| smallest distance of the lock voltage from the control window's nearer edge, every lock point N = 12 to 18, after the supply moves from the corner's own to either end of 0.665 to 0.735 V, band and code from calibration at the corner and any slow centring path settled (transistor bench) | at least 10 | 56.999 | mV | ff | 56.999 | 58.035 | met on the schematic |
-| smallest distance of the lock voltage from the control window's nearer edge, every lock point N = 12 to 18, after the temperature moves from the corner's own to either end of -40 to 125 C, band and code from calibration at the corner and any slow centring path settled (transistor bench) | at least 10 | 57.039 | mV | ss | 57.039 | 63.406 | met on the schematic |
-| integrated rms jitter, 10 kHz to 100 MHz, fractional mode at 4.475 GHz (N = 17, F = 0.9); an estimate from simulated sensitivities, device noise and the modulator's error through the measured PFD, pump and phase spacing (model) | at most 5 |  | ps |  |  |  | not measured |
-| worst fractional spur 10 kHz to 100 MHz from the carrier, N = 17 with F = 2^-10, 2^-6, 0.04, 0.25, 0.5, 1/3 and 0.9, with the pump's measured nonlinearity and the phase spacing of the worst mismatch seed (model) | at most -40 |  | dBc |  |  |  | not measured |
-| closed-loop bandwidth in fractional mode after gain calibration, N.F = 12.04 and 17.9 (model) | at least 7, at most 13 |  | MHz |  |  |  | not measured |
-| phase margin in fractional mode after gain calibration, N.F = 12.04 and 17.9 (model) | at least 55 |  | deg |  |  |  | not measured |
-| fractional mode (N = 17, F = 0.9): the logic's lock flag rises after its own release and stays up to the end of the settling run (modulator in Icarus; PFD, pump and filter in transistors) | at least 1 |  |  |  |  |  | not measured |
-| fb periods, in ten reference cycles in fractional mode with every block in transistors started in lock, whose length in eighths of a ring period differs from what the modulator asked for (transistor run) | at most 0 |  |  |  |  |  | not measured |
-| fall of the output spectrum's largest 100 kHz band with the spread on, against the unspread tone, at 4.5 GHz (model) | at least 15 |  | dB |  |  |  | not measured |
-| losses of lock, by the logic's rule, over two spread periods started in lock at 4.5 GHz (model) | at most 0 |  |  |  |  |  | not measured |
-| highest frequency of the highest band at ss, -40 C, 0.665 V (transistor bench) | at least 4.5 | 4.8128 | GHz | ss temp=-40 | 4.8128 | 4.8128 | met on the schematic |
-| lowest frequency of the lowest band at ff, 125 C, 0.665 V (transistor bench) | at most 3 | 2.545 | GHz | ff temp=125 vdd=0.665 | 2.545 | 2.545 | met on the schematic |
-| worst adjacent band overlap over the window at ss, -40 C, 0.665 V (transistor bench) | at least 5 | 10.699 | % | ss temp=-40 | 10.699 | 10.699 | met on the schematic |
-| worst adjacent band overlap over the window at ff, 125 C, 0.665 V (transistor bench) | at least 5 | 6.1681 | % | ff temp=125 vdd=0.665 | 6.1681 | 6.1681 | met on the schematic |
-| worst overlap of adjacent V1..V2 spans at ss, -40 C, 0.665 V (transistor bench) | at least 1 | 5.0023 | % | ss temp=-40 | 5.0023 | 5.0023 | met on the schematic |
-| worst overlap of adjacent V1..V2 spans at ff, 125 C, 0.665 V (transistor bench) | at least 1 | 2.1005 | % | ff temp=125 vdd=0.665 | 2.1005 | 2.1005 | met on the schematic |
-| worst \|Iup - Idn\| over their mean across the control window, every pump code (transistor bench) | at most 10 | 0.91993 | % | ss | 0.052145 | 0.91993 | met on the schematic |
-| static phase error from leakage into vctrl (pump idle, preset off) over Icp at code 0, times Tref; binding at ff, 125 C, 0.665 V (transistor bench) | at most 45 | 1.4364 | ps | ss | 0.023128 | 1.4364 | met on the schematic |
-| largest movement of the pump's dummy node during and 20 ns after a 3.3 ns one-sided pulse at code 7 (transistor bench) | at most 25 | 19.224 | mV | ff | 11.668 | 19.224 | met on the schematic |
-| fixed-seed samples of the pump's threshold offsets, drawn from the stated sigma (transistor bench) | at least 30 | 30 |  | tt | 30 | 30 | met on the schematic |
-| worst sample's \|Iup - Idn\| over their mean across the control window at the lock code, the pump at drawn threshold offsets (transistor bench) | at most 10 | 7.9592 | % | ff | 4.8252 | 7.9592 | met on the schematic |
-| static phase error that the worst sample implies: the PFD's reset pulse in lock times its mismatch, plus the leakage term (transistor bench) | at most 45 | 5.1368 | ps | ss | 3.374 | 5.1368 | met on the schematic |
-| ratios 8 to 31 whose count of input cycles per output cycle differs from p: every ratio at 1.1 times the ring's clamped maximum that the bench measures at the corner (band 7, vctrl at the supply; never under 9.5 GHz), ratios 8, 9, 15, 17 and 31 at the ring's lowest frequency (1.5 GHz) (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| window comparator's upper threshold (hi rises above it) less 46/70 of the corner's vdd (transistor bench) | at least -3, at most 3 | 0.234 | mV | tt | 0.078 | 0.234 | met on the schematic |
-| window comparator's lower threshold (lo rises below it) less 42/70 of the corner's vdd (transistor bench) | at least -3, at most 3 | 0.078 | mV | tt | 0.078 | 0.078 | met on the schematic |
-| worst of both thresholds less 42/70 and 46/70 of vdd, the supply at 0.665 and at 0.735 V (transistor bench) | at least -3, at most 3 | 0.234 | mV | tt | 0.078 | 0.234 | met on the schematic |
-| outputs not at the expected clean level: at V2 hi high and lo low, at V1 lo high and hi low, both low at Vmid and with en low; the corner's supply, 0.665 and 0.735 V (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| rms shift of both thresholds over 4 fixed mismatch seeds of the comparator (transistor bench) | at most 7 | 4.0734 | mV | ff | 3.9201 | 4.0734 | met on the schematic |
-| narrowest dead band, nominal and the 4 seeds, over the largest trim step as a move of vctrl (the heads' current step over its slope on vctrl, bands 0 and 7) (transistor bench) | at least 2 | 3.4813 |  | ss | 3.4813 | 4.3371 | met on the schematic |
-| codes 0 to 126 whose next code does not raise the V-to-I's reference current (the logic steps up on hi) (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| reference current's step from code 0 to 1, in % of its preset (64) value; two steps of 3.5 % fill the 38 mV dead band at 0.665 V at the least tuning gain (1.1 f/V) if f moved 0.6 of it (transistor bench) | at most 3.5 | 1.5912 | % | tt | 1.5416 | 1.5912 | met on the schematic |
-| reference current's step from code 63 to 64, in % of its preset value (transistor bench) | at most 3.5 | 1.1754 | % | ff | 1.0248 | 1.1754 | met on the schematic |
-| reference current's step from code 126 to 127, in % of its preset value (transistor bench) | at most 3.5 | 0.99507 | % | ff | 0.80346 | 0.99507 | met on the schematic |
-| reference current at code 127 over the preset's, less 1, least of the corner's own supply and temperature, 0.665 and 0.735 V, -40 and 125 C; at least the worst band's drift (19.4 %, design review D1) plus 25 % (transistor bench) | at least 24.3 | 56.892 | % | ss | 56.892 | 59.879 | met on the schematic |
-| 1 less the reference current at code 0 over the preset's, least of the same conditions (transistor bench) | at least 24.3 | 78.551 | % | ss | 78.551 | 78.841 | met on the schematic |
-| the heads' current at code 127 over the preset's, less 1, against 1.25 times the band's frequency drift at a fixed vctrl from 125 to -40 C at ss (band 0 19.4 %, band 7 7.5 %, design review D1); worst of bands 0 and 7 (transistor bench) | at least 1 | 1.7817 |  | ss | 1.7817 | 2.0276 | met on the schematic |
-| the same for code 0 against the same drifts (transistor bench) | at least 1 | 2.5017 |  | ss | 2.5017 | 2.6098 | met on the schematic |
-| worst overlap of adjacent bands' V1..V2 spans, which band search uses, at the corner's supply (transistor bench) | at least 1 | 2.0999 | % | ss | 2.0999 | 4.4179 | met on the schematic |
-| worst band: local Kvco at V1, Vmid and V2 against the V1..V2 secant that calibration measures (transistor bench) | at most 6 | 13.142 | % | tt | 12.053 | 13.142 | missed on the schematic |
-| starts of the ring (lowest and highest band) from equal outputs in each stage, alternating equal levels and the 90-degree common-mode patterns that end in no differential oscillation (transistor bench) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| closed-loop bandwidth with the lock at V1 and the local Kvco there, pump code from calibration, every ratio 12 to 18 (model) | at least 7, at most 13 | 11.841 | MHz | ff | 9.5374 | 11.841 | met on the schematic |
-| closed-loop bandwidth with the lock at V2 and the local Kvco there, pump code from calibration, every ratio 12 to 18 (model) | at least 7, at most 13 | 8.7063 | MHz | ss | 8.7063 | 10.026 | met on the schematic |
-| phase margin with the lock at V1 and the local Kvco there, pump code from calibration, every ratio 12 to 18 (model) | at least 55 | 57.228 | deg | ff | 57.228 | 58.071 | met on the schematic |
-| phase margin with the lock at V2 and the local Kvco there, pump code from calibration, every ratio 12 to 18 (model) | at least 55 | 56.959 | deg | ff | 56.959 | 58.595 | met on the schematic |
-| losses of lock by the logic's rules (the tuning's reach, the trim's range end, a step's disturbance) over the supply and the temperature ramps, the trim step at each end of its estimate, every ratio 12 to 18 (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| smallest distance of the lock voltage from the control window's nearer edge over both ramps with the centring path, every ratio 12 to 18 (model) | at least 10 | 75.964 | mV | tt | 75.964 | 75.978 | met on the schematic |
-| slowest crossover of the fast loop, the lock at V1 or V2 at every ratio 12 to 18, over the trim's steps per second (model) | at least 300 | 342.36 |  | ss | 342.36 | 361.09 | met on the schematic |
-| phase error at the first comparison after the logic releases the preset (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at least 0.5 | 0.70473 | ns | ss | 0.70473 | 0.705 | met on the schematic |
-| reference cycles slipped while the loop settles from the preset (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| klockring_ctrl's lock flag rose after the logic's own release and stayed up to the end of the run (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| from the logic's release of the preset to its lock flag, held to the specification's lock time (settling run: klockring_ctrl in Icarus, stand-ins for V-to-I, ring, D2S and divider) | at most 3 | 1.024 | us | tt | 1.024 | 1.024 | met on the schematic |
-| fb cycles without exactly N clock cycles in ten reference cycles started in lock (ten-cycle run: every block in transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| the first correction moves vctrl against the start error, and the error shrinks over ten cycles (ten-cycle run: every block in transistors, started in lock) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Row | Limit | Worst | Where | Status | Run |
+|---|---|---|---|---|---|
+| `range_low` | at most 3 GHz | 2.82 GHz | ff | met | vco bench, schematic |
+| `range_high` | at least 4.5 GHz | 4.802 GHz | ss | met | vco bench, schematic |
+| `band_overlap` | at least 5 % | 5.9705 % | ss | met | vco bench, schematic |
+| `bandwidth` | at least 7, at most 13 MHz | 10.857 MHz | ff | met | model bench, model on this corner's block simulations |
+| `phase_margin` | at least 55 deg | 57.287 deg | ff | met | model bench, model on this corner's block simulations |
+| `jitter` | at most 5 ps | 3.047 ps | ff | met | model bench, model on this corner's block simulations |
+| `jitter_stretch` | at most 3.5 ps | 3.047 ps | ff | met (stretch) | model bench, model on this corner's block simulations |
+| `lock_time` | at most 3 us | 1.024 us | tt | met | model bench, model on this corner's block simulations |
+| `ref_spur` | at most -35 dBc | -47.522 dBc | ff | met | pump bench, schematic |
+| `duty_cycle` | at least 45, at most 55 % | 48.654 % | ff | met | buffer bench, schematic, 30 seeds |
+| `duty_samples` | at least 30  | 30 | tt | met | buffer bench, schematic, 30 seeds |
+| `power` | at most 13 mW | 5.1402 mW | tt | met | power bench, schematic |
+| `power_stretch` | at most 9 mW | 5.1402 mW | tt | met (stretch) | power bench, schematic |
+| `lock_typical` | at most 10 ps | 0.089339 ps | tt | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `lock_corners` | at most 10 ps | 0.12087 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `static_phase_error` | at most 100 ps | 3.6458 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `model_agreement` | at most 20 % | 2.7038 % | tt | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `logic_bench` | at most 0  | 0 | tt | met | logic bench, RTL in Icarus |
+| `logic_out_of_band` | at least 1  | 1 | tt | met | logic bench, RTL in Icarus |
+| `logic_cal_fail` | at least 1  | 1 | tt | met | logic bench, RTL in Icarus |
+| `logic_reset` | at most 0  | 0 | tt | met | logic bench, RTL in Icarus |
+| `logic_setup_slack` | at least 0 ns | 0.3256 ns | tt | met | flow, routed layout |
+| `logic_hold_slack` | at least 0 ns | 0.0198 ns | tt | met | flow, routed layout |
+| `logic_routed` | at most 0  | 0 | tt | met | flow, routed layout |
+| `drift_supply` | at least 10 mV | 57.287 mV | ss | met | drift bench, schematic |
+| `drift_temperature` | at least 10 mV | 57.287 mV | ss | met | drift bench, schematic |
 
-The spec checks ended OPEN: every failing item stands in `signoff/pending` (the oscillator's gain
-linearity, a project row missed after three attempts, and the fractional-N and spread-spectrum rows,
-not built yet). The drift rows hold with 57 to 63 mV against 10 mV at every corner (drift bench,
-schematic). `doc/datasheet.md` gives every figure by corner.
+The eight fractional-N and spread-spectrum rows (`frac_*`, `ssc_*`) are not built yet and stand in
+`signoff/pending`, with the project row `vco_kvco_linearity` (13.0 to 15.4 %, missed after three
+attempts). `model_agreement` is still judged against the settling run, whose oscillator is the
+model's own stand-in (design review D3, open). The spec checks ended OPEN, every failing item on the
+pending list, and the four planted faults were caught.
 
 Jitter is an estimate from simulated sensitivities and device noise, through the model (model
-bench): 3.07 ps at tt, 2.14 ps at ss and 4.04 ps at ff. At tt the ring's devices give 2.09 ps, the
-V-to-I and its bias chain 2.08 ps, the filter resistor 0.79 ps, the pump 0.26 ps, the reference
-(stated -150 dBc/Hz floor) 0.10 ps and the divider 0.04 ps. At ff the ring's devices give 3.39 ps
-(its figure of merit -145.8 dBc/Hz against -154.9 at ss), so the 3.5 ps stretch row is missed at ff
-only; it stands in `signoff/pending` as `jitter-stretch`.
+bench): 2.46 ps at tt, 1.90 ps at ss and 3.05 ps at ff. At ff the V-to-I and its bias chain give
+2.46 ps, the ring's devices 1.68 ps (a figure of merit of -152.0 dBc/Hz against the ring-oscillator
+bound of -165.2), the filter resistor 0.61 ps, the pump 0.20 ps, the reference (stated -150 dBc/Hz
+floor) 0.11 ps and the divider 0.03 ps. The cross-coupled pair at the clamp's size brought the ring's
+term at ff from 3.39 ps (CI run of commit 9524b73) to 1.68 ps (design failures, "Junction areas").
 
-Power at 4.5 GHz at tt (power bench, each block on its own supply source, schematic): 5.51 mW in
-all; ring 4.73, V-to-I 0.52, pump 0.11, output buffer 0.07, D2S 0.05, divider 0.02, trim 0.01 mW,
-and the filter's ladder, PFD and reference buffer under 0.01 mW together. The ring is six times its
-first size for its own noise.
+Power at 4.5 GHz at tt (power bench, each block on its own supply source, schematic): 5.14 mW in
+all; ring 4.39, V-to-I 0.49, pump 0.11, D2S and output buffer 0.07, divider 0.02, trim 0.01 mW, and
+the filter's ladder, window comparator, PFD and reference buffer 0.01 mW together.
 
-### The last CI run
+### Sign-off cost
 
-`.ci/run` in a fresh clone of commit 9524b73, with an empty HOME and `../shared` beside it, on 8
-cores (`signoff run -j 12`, one ngspice thread a run): SIGNOFF OPEN, exit 0, in 44.8 minutes
-(2690 s) in all: the spec checks 34.8 minutes and the four planted faults 9.9 minutes, each fault
-caught by the row named for it. That is just under the 45 minutes that CI aims at, with no margin
-for a busier machine. The run before it, of commit d75a5a9, stopped on the drift bench at ss (its
-ring map asked for more current than band 7 reaches); commit 9524b73 holds the map inside the
-bands' reach. The pending list's `jitter-stretch` line was added after this run, from its figures.
-Two later CI runs, of commits 5fc7195 and 30b6984 (a smaller cross-coupled pair, and the V-to-I at
-twice its size), failed in their spec checks (ERROR): the drift and loop benches at ff, then the
-pump bench at ss and ff (design failures, "Junction areas"). Both were stopped during their planted
-faults, so neither judged the faults; the second printed SIGNOFF FAIL, the first no verdict. Their
-analog changes were taken back out, so the analog cells are again those of the run above; no CI
-run has been made of the commit that did so.
+`.ci/run` of that commit on this 8-core machine took 30.3 minutes (1815 s) and 177 core-minutes of
+CPU (user plus system, `/usr/bin/time` around `.ci/run`); CI stops a run at 120 minutes and a later machine may
+have 2 cores, so the budget is 35 minutes and 240 core-minutes. Each bench runs one ngspice at a
+time and signoff one bench run a core, so the load stays at the core count on 8 cores and on 2.
+Every bench prints `cpu_s` and `wall_s`, and `make cost` tabulates them (CPU minutes by bench; the
+crossings are the vco bench at ss, -40 C and at ff, 125 C, 0.665 V; the faults column is each
+planted fault's rerun):
+
+| bench | tt | ss | ff | crossings | faults | longest wall |
+|---|---|---|---|---|---|---|
+| buffer | 3.7 | 3.5 | 3.8 | 0.0 | 0.0 | 4.5 |
+| centre | 1.1 | 0.7 | 3.0 | 0.0 | 0.0 | 3.0 |
+| divider | 4.0 | 3.8 | 4.7 | 0.0 | 10.8 | 4.7 |
+| drift | 5.1 | 4.4 | 4.9 | 0.0 | 0.0 | 5.5 |
+| flow | 12.7 | 0.0 | 0.0 | 0.0 | 13.3 | 8.8 |
+| gain | 1.6 | 0.0 | 0.0 | 0.0 | 1.6 | 1.6 |
+| logic | 1.9 | 0.0 | 0.0 | 0.0 | 1.9 | 2.0 |
+| loop | 8.5 | 8.1 | 10.2 | 0.0 | 0.0 | 11.6 |
+| model | 7.5 | 6.5 | 7.8 | 0.0 | 0.0 | 9.0 |
+| power | 3.0 | 0.0 | 0.0 | 0.0 | 0.0 | 3.3 |
+| pump | 3.2 | 3.6 | 3.4 | 0.0 | 0.0 | 4.3 |
+| vco | 5.5 | 6.6 | 4.2 | 11.6 | 0.0 | 7.6 |
+| all | 57.8 | 37.2 | 42.1 | 11.6 | 27.6 | 176.1 in all |
+
+Every bench's time-out (`minutes` in `signoff/klockring.toml`) is at least twice its longest wall
+time above. The same sign-off on commit 224f1ad, before these changes, ran past its time-outs and
+ended SIGNOFF FAIL after 119.5 minutes (design failures, "Sign-off cost").
 
 ## Blocks
 
 | block | file | what it is |
 |---|---|---|
-| `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair for the common mode, 144 fF delay capacitors; six times its first size, every device with its junction areas |
+| `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair at the clamp's size for the common mode, 167 fF delay capacitors; six times its first size, every device with its junction areas |
 | `ring` | `analog/ring.spice` | four stages, one crossing |
 | `vtoi` | `analog/vtoi.sch` | eight NMOS band legs (fixed NMOS on a filtered bias from a reference diode under its zero-temperature-coefficient density, so the band current rises with temperature, degenerated tuning NMOS and PMOS compensator on `vctrl`) into the diode of the ring's heads, tuning cascode as the clamp |
 | `d2s`, `outbuf` | `analog/d2s.sch`, `analog/outbuf.sch` | AC-coupled self-biased inverters (no input-pair offset), output buffer for 20 fF |
@@ -197,12 +160,12 @@ steps the 7-bit trim of the V-to-I's reference current by one code: up while `vc
 window (more fixed current, so the loop answers with a lower `vctrl`), down while it is below, and
 not at all inside it or with both outputs high. The trim sits beside the reference resistor (Rref
 holds 1/8 of the preset conductance, the DAC 7/8), so code 64 gives the former reference current and
-one code moves it by 0.42 to 1.89 % (centre bench, schematic, CI run of commit aab8b2a). The trim is held at 64 through band search and
+one code moves it by 0.80 to 1.59 % (centre bench, schematic, the sign-off run above). The trim is held at 64 through band search and
 calibration, returned to 64 by a loss of lock or a restart, and a step past code 0 or 127 is a loss
 of lock; after a restart that finds the trim moved, the sequencer waits 32768 reference cycles for
 the reference filter before band search. The steps are static between updates and the comparator is
 unclocked, so the path adds no noise in the loop's band; its rate, about 15 000 steps a second, is
-356 to 366 times under the loop's slowest crossover (model, CI run of commit aab8b2a).
+332 to 359 times under the loop's slowest crossover (model, the sign-off run above).
 
 ## Control logic
 
@@ -210,46 +173,11 @@ unclocked, so the path adds no noise in the loop's band; its rate, about 15 000 
 domain. The fb edges are counted in fb_clk's own domain by a 6-bit counter that crosses as a Gray
 code through two flops.
 
-| port | direction | width | meaning |
-|---|---|---|---|
-| `ref_clk` | in | 1 | 250 MHz reference; every register but the fb counter |
-| `rst_n` | in | 1 | asynchronous reset, active low, released through a two-flop synchronizer in each domain |
-| `fb_clk` | in | 1 | divider output; clocks the fb edge counter only |
-| `reg_addr` | in | 3 | register address |
-| `reg_wdata` | in | 16 | write data |
-| `reg_we` | in | 1 | write strobe, sampled on `ref_clk` |
-| `reg_rdata` | out | 16 | the addressed register, one `ref_clk` cycle after `reg_addr` |
-| `ndiv` | out | 5 | divide ratio N to the divider |
-| `band` | out | 3 | band code |
-| `icp` | out | 3 | pump code |
-| `cp_en` | out | 1 | pump enable; low holds the PFD in reset |
-| `pre_en` | out | 1 | filter preset on |
-| `pre_sel` | out | 2 | preset tap s1 s0: 00 Vmid, 01 V1, 10 V2 |
-| `lock` | out | 1 | lock detector |
-| `lol` | out | 1 | sticky loss of lock |
-| `band_fail` | out | 1 | no band's V1..V2 span holds the target; the pump stays off |
-| `cal_fail` | out | 1 | gain calibration clamped the pump code |
-| `centre_hi`, `centre_lo` | in | 1 each | the window comparator's outputs, static levels, each through a two-flop synchronizer in the reference domain |
-| `trim` | out | 7 | the centring trim's code to the trim DAC; 64 at reset |
-
-| address | name | bits | reset | access | meaning |
-|---|---|---|---|---|---|
-| 0 | NDIV | [4:0] | 18 | RW | divide ratio N. A write of 8 to 31 restarts band search and calibration; any other value is refused (N kept, write_error set) |
-| 1 | STATUS | [0] lock | 0 | RO | lock detector |
-| 1 | STATUS | [1] lol | 0 | W1C | sticky: loss of lock, or no lock 2048 cycles after a release |
-| 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
-| 1 | STATUS | [3] cal_fail | 0 | RO | pump code clamped at 0 or 7 |
-| 1 | STATUS | [4] write_error | 0 | W1C | sticky: a write was refused (N out of range, or a read-only or unused address) |
-| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 10 (8 is run, 10 the wait for the trim's reference filter after a restart) |
-| 2 | LOOP | [2:0] band, [6:4] icp, [9:8] pre_sel, [12] pre_en, [13] cp_en | 0x1044 | RO | what the sequencer drives |
-| 3 | CAL_COUNT | [11:0] | 0 | RO | count at V2 less count at V1 of the last calibration |
-| 4 | LOCK_DIFF | [15:0] | 0 | RO | running difference of fb and reference edges, signed |
-| 5 | TRIM | [6:0] | 64 | RO | the centring trim's code |
-| 6 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
-
-Writes are taken on the `ref_clk` edge where `reg_we` is high. For two reference cycles after
-`rst_n` rises the reset synchronizer still holds the register block, so software must wait that long
-before its first write.
+Its pins and register map are in the datasheet ("Pins", "Registers"). NDIV (address 0) holds N,
+reset 18; a write of 8 to 31 restarts band search and calibration, and any other value is refused
+with `write_error` set. STATUS (address 1) carries `lock`, the sticky `lol` and the sequencer's
+state. For two reference cycles after `rst_n` rises the reset synchronizer still holds the register
+block, so software must wait that long before its first write.
 
 The logic bench runs 40 cases around the model's plant with the tt, ss and ff band curves of the vco
 bench (`tests/cases/`, generated from the vco runs by `tests/cases/make_band_curves.py`): every N 12
@@ -266,16 +194,19 @@ difference every window) makes the slipping case lock, and the sign-off run's fa
 ## Benches
 
 Each bench is a plain ngspice deck written by a short Python script, run by signoff at each corner
-with the cells as the SPICE that xschem netlists from their schematics.
+with the cells as the SPICE that xschem netlists from their schematics. A bench runs one ngspice at
+a time, each deck at the step that its fastest edge needs, set against finer runs of the same deck
+(design failures, under each bench), and prints its CPU and wall time as `cpu_s` and `wall_s`.
 
 | bench | what it runs | figures |
 |---|---|---|
 | `vco` | V-to-I and ring in every band at seven points of the window at the corner's supply, for seven cycles of the ring's own frequency; start-up from equal and common-mode states | range, band and span overlap, Kvco linearity, start-up failures; also at ss, -40 C and ff, 125 C, 0.665 V |
 | `divider` | the ring's clamped maximum at the corner (V-to-I, ring and D2S in band 7 with `vctrl` at the supply), then the divider at every ratio 8 to 31 at 1.1 times that (never under 9.5 GHz) and at 1.5 GHz, clocked like the D2S drives it | wrong ratios, clamped maximum, top frequency, fb high time at N = 8 and 12 |
-| `pump` | PFD, pump and filter: currents over the window at every code, leakage, preset, dummy node, a lock deck with fb 45 ps late; the currents again over 30 fixed mismatch seeds | mismatch, leakage's static error, spur with the oscillator's gain; the worst seed's mismatch and the static error it implies |
+| `pump` | PFD, pump and filter: currents over the window at every code, leakage, preset, dummy node, a lock deck with fb 45 ps late into the V-to-I loaded by the ring's stages held as a latch (their heads and tails on vbp and vbn, no 4.5 GHz edge; the oscillating ring gives the same spur to five digits at tt and ff); the currents again over 30 fixed mismatch seeds | mismatch, leakage's static error, spur with the oscillator's gain; the worst seed's mismatch and the static error it implies |
 | `buffer` | ring, D2S and output buffer at 4.5 GHz over 30 fixed mismatch seeds | duty cycle |
 | `power` | the whole analog top in lock at 4.5 GHz | total power |
-| `model` | tuning and calibration, 32 charge kicks for the ring's impulse sensitivity, `.noise` at 16 bias points of the cycle, the V-to-I's noise at `vctrl`, the pump's current, noise and on-time, the filter's impedance at `vctrl` (preset off, idle pump, at the lock voltage) with R, C1 and C2 fitted to it; then the phase-domain model (`model/pll.py`) on those | bandwidth and margin at every N 12 to 18, jitter by source, lock time, the fitted filter |
+| `model` | tuning of the bands that calibration needs, the calibrated bands at both supply ends and both temperature ends, the trim's step, 20 charge kicks for the ring's impulse sensitivity, `.noise` at 16 bias points of the cycle, the V-to-I's noise at `vctrl`, the pump's current, noise and on-time, the filter's impedance at `vctrl` (preset off, idle pump, at the lock voltage) with R, C1 and C2 fitted to it; then the phase-domain model (`model/pll.py`) on those | bandwidth and margin at every N 12 to 18, jitter by source, lock time, the fitted filter |
+| `gain` | tuning for calibration, the filter and the pump's current, then the model (tt only; the pump fault's short bench) | bandwidth and margin at every N 12 to 18 |
 | `loop` | band search and calibration on the oscillator, then the two-run form: the settling run (the analog top with the V-to-I, ring, D2S and divider as stand-ins fitted to that calibration, `klockring_ctrl` in Icarus through `d_cosim` releasing the preset with a 0.7 ns phase error and judging lock) and ten reference cycles with every block in transistors started in lock; the model from the settling run's start | hold, static phase error (settled runs only), the model's agreement, the logic's lock flag and time, the ten cycles' count and correction |
 | `centre` | the window comparator by bisected operating points at the corner, at 0.665 and 0.735 V and over 4 fixed mismatch seeds; the V-to-I's reference current at all 128 trim codes and at the supply and temperature ends | thresholds against 42/70 and 46/70 of vdd, polarity, offset, dead band in steps, the trim's monotonicity, steps and range, and its cover of the drift |
 | `drift` | calibration at the corner from the ring's frequency against its band current (transient points) and the V-to-I's current over `vctrl` and code (slow ramps), then the supply at 0.665 and 0.735 V and the temperature at -40 and 125 C, the trim settled by the logic's rule against the `centre` cell's thresholds there, every N 12 to 18 | the lock voltage's smallest distance from the window's nearer edge after each move, the worst point and the codes reached, and the same with the trim held at 64 |
@@ -321,7 +252,8 @@ SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 - `make` builds the netlists from the schematics and runs the typical corner's loop bench
   (`signoff sim signoff/klockring.toml loop --corner tt`), then prints its table.
 - `make test` is CI's test command: every netlist from source, the Python tests, the pending list,
-  and `signoff run signoff/klockring.toml` whole.
+  and `signoff run signoff/klockring.toml` whole, one bench run a core (`-j` from `nproc`).
+- `make cost` prints the CPU and wall time of every bench run of the last sign-off run.
 
 `.ci/run` installs the Python packages and calls `make test`.
 
@@ -353,4 +285,8 @@ filter, the logic in Icarus), `phase_noise.png` (model bench at the worst corner
 simulated sensitivities and device noise), `ring_phases.png` (vco bench, tt, the skewed PMOS gate
 leading the NMOS input by one stage), `ring_reach.png` (vco bench at ss and at ss, -40 C with more
 wire load on the ring, schematic), `pushing.png` (pushing bench, tt, ss and ff, schematic) and
-`layout.png` (the logic's routed layout from the stock flow).
+`layout.png` (the logic's routed layout from the stock flow). The wire-load, crossing, pushing and
+dual-delay records, the port record's results, `ring_reach.png` and `pushing.png` were made on
+earlier designs (each names its commit): before the cross-coupled pair went to the clamp's size,
+and the pushing and dual-delay records before the junction areas. They have not been re-run on
+the present ring.

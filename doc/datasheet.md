@@ -18,7 +18,7 @@ Every figure names the run that made it and where it comes from:
 - *layout*: the control logic routed by the kit's stock OpenROAD flow;
 - *RTL*: the control logic in Icarus Verilog.
 
-Unless a line says otherwise, the figures come from the CI run of commit 9524b73 (.ci/run in a fresh clone), at its three corners:
+Unless a line says otherwise, the figures come from the sign-off run of commit 59544b8 (.ci/run in a fresh clone), at its three corners:
 tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives at their corner spread
 (resistors ×1.00, ×1.15, ×0.85; capacitors ×1.00, ×1.10, ×0.90).
 
@@ -110,13 +110,13 @@ V-to-I's reference filter before band search.
 
 | N | output | tt: band, code | ss: band, code | ff: band, code |
 |---|---|---|---|---|
-| 12 | 3.00 GHz | 3, 2 | 4, 4 | 0, 1 |
-| 13 | 3.25 GHz | 3, 2 | 5, 3 | 0, 2 |
-| 14 | 3.50 GHz | 3, 3 | 5, 4 | 0, 3 |
-| 15 | 3.75 GHz | 4, 2 | 6, 4 | 1, 2 |
-| 16 | 4.00 GHz | 4, 3 | 6, 4 | 1, 3 |
-| 17 | 4.25 GHz | 5, 2 | 7, 4 | 2, 3 |
-| 18 | 4.50 GHz | 5, 2 | 7, 5 | 2, 3 |
+| 12 | 3.00 GHz | 2, 2 | 4, 4 | 0, 0 |
+| 13 | 3.25 GHz | 3, 2 | 5, 4 | 0, 1 |
+| 14 | 3.50 GHz | 3, 3 | 5, 5 | 0, 2 |
+| 15 | 3.75 GHz | 4, 2 | 6, 5 | 1, 1 |
+| 16 | 4.00 GHz | 4, 3 | 6, 5 | 1, 2 |
+| 17 | 4.25 GHz | 4, 3 | 7, 6 | 2, 2 |
+| 18 | 4.50 GHz | 5, 3 | 7, 6 | 2, 2 |
 
 Band search and gain calibration of the model bench on that corner's oscillator (schematic tuning
 curves, model arithmetic of the logic). The divider takes N = 8 to 31; outside 12 to 18 the
@@ -139,35 +139,35 @@ clamped maximum over N during band search and after a start at a rail; the logic
 
 | quantity | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0, window bottom | 1.79 | 1.39 | 2.83 | GHz | ≤ 3.0 | schematic, vco bench |
-| highest frequency, band 7, window top | 6.63 | 4.85 | 9.52 | GHz | ≥ 4.5 | schematic, vco bench |
-| worst adjacent band overlap | 9.24 | 6.47 | 9.32 | % | ≥ 5 | schematic, vco bench |
+| lowest frequency, band 0, window bottom | 1.9 | 1.45 | 2.82 | GHz | ≤ 3.0 | schematic, vco bench |
+| highest frequency, band 7, window top | 6.71 | 4.8 | 9.81 | GHz | ≥ 4.5 | schematic, vco bench |
+| worst adjacent band overlap | 8.59 | 5.97 | 9.49 | % | ≥ 5 | schematic, vco bench |
 | control window (bottom to top) | 0.340 to 0.540 | 0.323 to 0.513 | 0.357 to 0.567 | V | | design (fractions of vdd) |
-| band at 4.5 GHz, its lock voltage | 5, 0.457 | 7, 0.432 | 2, 0.504 | V | | schematic, vco bench |
-| Kvco at 4.5 GHz | 5.44 | 4.6 | 4.5 | GHz/V | | schematic, vco bench |
-| Kvco at 3.0 GHz | 4.02 | 3.31 | 4.2 | GHz/V | | schematic, vco bench |
-| Kvco linearity, worst band (local gain at V1, Vmid, V2 against the V1..V2 secant) | 13.1 | 12.1 | 12.9 | % | ≤ 6 (project row) | schematic, vco bench; **missed** |
-| smallest differential stage swing | 0.334 | 0.322 | 0.328 | V | ≥ 0.35 (plan) | schematic, vco bench |
-| closed-loop bandwidth, N = 12 to 18 | 9.57 to 10.74 | 9.27 to 10.06 | 9.64 to 10.64 | MHz | 7 to 13 | model |
-| phase margin, N = 12 to 18 | 57.8 to 58.3 | 57.7 to 58.2 | 57.2 to 57.3 | deg | ≥ 55 | model |
-| pump current at N = 18 | 35.4 | 37 | 48.5 | µA | | model bench (schematic pump) |
+| band at 4.5 GHz, its lock voltage | 5, 0.413 | 7, 0.433 | 2, 0.475 | V | | schematic, vco bench |
+| Kvco at 4.5 GHz | 5.51 | 4.09 | 5.2 | GHz/V | | schematic, vco bench |
+| Kvco at 3.0 GHz | 3.67 | 3.28 | 4.55 | GHz/V | | schematic, vco bench |
+| Kvco linearity, worst band (local gain at V1, Vmid, V2 against the V1..V2 secant) | 14.5 | 13 | 15.4 | % | ≤ 6 (project row) | schematic, vco bench; **missed** |
+| smallest differential stage swing | 0.33 | 0.318 | 0.329 | V | ≥ 0.35 (plan) | schematic, vco bench |
+| closed-loop bandwidth, N = 12 to 18 | 9.37 to 10.43 | 9.18 to 10.15 | 9.90 to 10.86 | MHz | 7 to 13 | model |
+| phase margin, N = 12 to 18 | 58.0 to 58.3 | 57.6 to 58.3 | 57.3 to 57.3 | deg | ≥ 55 | model |
+| pump current at N = 18 | 38.5 | 39.6 | 44.2 | µA | | model bench (schematic pump) |
 | filter R, C1, C2 fitted at `vctrl` | 3.60 kΩ, 30.0, 1.91 pF | 4.14 kΩ, 33.0, 2.10 pF | 3.06 kΩ, 27.0, 1.72 pF | | | schematic, `.ac` of the filter |
-| integrated rms jitter, 10 kHz to 100 MHz, 4.5 GHz | 3.07 | 2.14 | 4.04 | ps | ≤ 5 (stretch 3.5) | model, an estimate |
-| … from the ring's devices | 2.09 | 1.09 | 3.39 | ps | | model, an estimate |
-| … from the V-to-I and its bias | 2.08 | 1.62 | 2.13 | ps | | model, an estimate |
-| … from the filter resistor | 0.79 | 0.82 | 0.55 | ps | | model, an estimate |
-| … from the pump | 0.26 | 0.30 | 0.19 | ps | | model, an estimate |
-| … from the reference (-150 dBc/Hz floor, stated) | 0.10 | 0.10 | 0.11 | ps | | model, an estimate |
-| … from the divider | 0.041 | 0.059 | 0.031 | ps | | model, an estimate |
-| reference spur in lock | -50.1 | -54.5 | -48.7 | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
-| static phase error in lock, untrimmed | 1.39 | 3.75 | 0.55 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
-| static phase error, worst pump mismatch sample | 3.58 | 5.14 | 3.37 | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
-| output duty cycle, 30 mismatch seeds | 48.82 to 50.47 | 48.69 to 50.47 | 48.70 to 50.32 | % | 45 to 55 | schematic, buffer bench |
+| integrated rms jitter, 10 kHz to 100 MHz, 4.5 GHz | 2.46 | 1.90 | 3.05 | ps | ≤ 5 (stretch 3.5) | model, an estimate |
+| … from the ring's devices | 1.29 | 0.88 | 1.68 | ps | | model, an estimate |
+| … from the V-to-I and its bias | 1.94 | 1.48 | 2.46 | ps | | model, an estimate |
+| … from the filter resistor | 0.76 | 0.74 | 0.61 | ps | | model, an estimate |
+| … from the pump | 0.26 | 0.28 | 0.20 | ps | | model, an estimate |
+| … from the reference (-150 dBc/Hz floor, stated) | 0.11 | 0.10 | 0.11 | ps | | model, an estimate |
+| … from the divider | 0.042 | 0.058 | 0.031 | ps | | model, an estimate |
+| reference spur in lock | -49.8 | -55.5 | -47.5 | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
+| static phase error in lock, untrimmed | 0.67 | 3.65 | 0.39 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
+| static phase error, worst pump mismatch sample | 3.59 | 5.14 | 3.39 | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
+| output duty cycle, 30 mismatch seeds | 48.83 to 50.58 | 48.66 to 50.52 | 48.65 to 50.42 | % | 45 to 55 | schematic, buffer bench |
 | lock time, end of calibration to lock, N = 12 to 18 | 1.024 | 1.024 | 1.024 | µs | ≤ 3 | model |
 | logic's lock flag after its own release, N = 18 | 1.024 | 1.024 | 1.024 | µs | ≤ 3 | RTL in the schematic loop's settling run |
-| settling after the release, no slip | 368 | 448 | 236 | ns | | schematic loop, settling run |
-| ring and V-to-I at 4.5 GHz | 5.26 | 5.39 | 4.25 | mW | | schematic, vco bench |
-| ring and V-to-I at 3.0 GHz | 3.21 | 3.46 | 2.42 | mW | | schematic, vco bench |
+| settling after the release, no slip | 372 | 456 | 260 | ns | | schematic loop, settling run |
+| ring and V-to-I at 4.5 GHz | 4.88 | 5.26 | 4.05 | mW | | schematic, vco bench |
+| ring and V-to-I at 3.0 GHz | 2.92 | 3.28 | 2.42 | mW | | schematic, vco bench |
 
 ### Power by block, locked at 4.5 GHz (tt)
 
@@ -179,14 +179,14 @@ asks). The logic's power is not simulated.
 |---|---|
 | reference buffer | 0.0003 mW |
 | PFD | 0.0016 mW |
-| charge pump | 0.1055 mW |
+| charge pump | 0.1093 mW |
 | filter and preset ladder | 0.0070 mW |
-| V-to-I | 0.5233 mW |
-| ring | 4.7280 mW |
-| D2S | 0.0505 mW |
+| V-to-I | 0.4913 mW |
+| ring | 4.3858 mW |
+| D2S | 0.0521 mW |
 | divider | 0.0159 mW |
-| output buffer into 20 fF | 0.0657 mW |
-| **total** | **5.509 mW** (limit 13 mW, stretch 9 mW) |
+| output buffer into 20 fF | 0.0659 mW |
+| **total** | **5.140 mW** (limit 13 mW, stretch 9 mW) |
 
 ### Supply pushing
 
@@ -226,8 +226,8 @@ centre bench (schematic), the ramps from the model fed by the corner's measured 
 
 | quantity | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| lock voltage from the window's nearer edge, supply moved | 58.0 | 57.1 | 57.0 | mV | ≥ 10 | schematic, drift bench |
-| lock voltage from the window's nearer edge, temperature moved | 60.5 | 57.0 | 63.4 | mV | ≥ 10 | schematic, drift bench |
+| lock voltage from the window's nearer edge, supply moved | 57.7 | 57.3 | 57.6 | mV | ≥ 10 | schematic, drift bench |
+| lock voltage from the window's nearer edge, temperature moved | 61.4 | 57.3 | 63.6 | mV | ≥ 10 | schematic, drift bench |
 | comparator's upper threshold less 46/70 of vdd | 0.23 | 0.23 | 0.08 | mV | ±3 (project row) | schematic, centre bench |
 | comparator's lower threshold less 42/70 of vdd | 0.08 | 0.08 | 0.08 | mV | ±3 (project row) | schematic, centre bench |
 | comparator's offset, rms over 4 seeds | 4.03 | 3.92 | 4.07 | mV | ≤ 7 (project row) | schematic, centre bench |
@@ -235,7 +235,7 @@ centre bench (schematic), the ramps from the model fed by the corner's measured 
 | trim range up / down, least over the supply and temperature ends | 58.5 / 78.7 | 56.9 / 78.6 | 59.9 / 78.8 | % of the preset reference | ≥ 24.3 (project rows) | schematic, centre bench |
 | losses of lock over the supply and temperature ramps, with the path | 0 | 0 | 0 | | 0 (project row) | model |
 | lock voltage from the window's edge over the ramps | 76.0 | 76.0 | 76.0 | mV | ≥ 10 (project row) | model |
-| slowest crossover over the trim's steps a second | 361 | 342 | 358 | | ≥ 300 (project row) | model |
+| slowest crossover over the trim's steps a second | 356 | 332 | 359 | | ≥ 300 (project row) | model |
 
 ### What the dual-delay loads buy
 
@@ -270,8 +270,8 @@ The logic is taken to a routed layout by the ASAP7 kit's stock OpenROAD flow (`f
 `flow/config.mk`, `flow/klockring_ctrl.sdc`; the document "Logic layout" has the settings and why).
 `ref_clk` is constrained at 4000 ps; `fb_clk` at 839 ps with a 210 ps high time, the ring's clamped
 maximum of 9.53 GHz at ff over N = 8, the smallest ratio the register block accepts, with the
-divider's two-input-cycle pulse (the divider bench puts fb's high time at N = 8 at 177 ps at
-its 11.56 GHz test frequency at ff, schematic). The Gray count's crossing is bounded under one fb period; cells
+divider's two-input-cycle pulse (the divider bench puts fb's high time at N = 8 at 173 ps at
+its 11.79 GHz test frequency at ff, schematic). The Gray count's crossing is bounded under one fb period; cells
 and nets carry a 5 % derate, early and late.
 
 | figure | value | from |
@@ -306,20 +306,18 @@ against the transistors). Both are schematic results, each naming its runs.
 Open items stand in the project's pending list, which CI prints; each is run and printed where a
 bench gives it.
 
-- **Kvco linearity (project row, at most 6 %): missed at every corner**, 13.14 %
-  at tt, 12.05 % at ss and 12.86 % at ff
+- **Kvco linearity (project row, at most 6 %): missed at every corner**, 14.52 %
+  at tt, 13.02 % at ss and 15.36 % at ff
   (schematic). Three attempts are recorded in the design failures; the next step is a change of the
   ladder's V1. Calibration measures the V1..V2 secant, so the gain at the lock point differs from
   the calibrated one by up to that figure; bandwidth and margin, judged with the local gain, are
   met at every corner.
-- **Ring stage swing below the plan's 0.35 V**: 0.322 V at ss, and 0.297 V at ff,
-  125 °C, 0.665 V (vco bench, commit 3f30b08). No row of the specification binds it; the D2S is driven rail to
-  rail and the duty-cycle row is met.
-- **The trim's range at ff**: with the supply moved to 0.665 V the centring path settles at code 126
-  of 127 (drift bench), inside the drift rows but short of the plan's 25 % of range in hand.
-- **Stretch jitter (3.5 ps)**: 3.07, 2.14
-  and 4.04 ps at tt, ss and ff (model, an estimate from simulated sensitivities
-  and device noise), from the ring at six times its first size.
+- **Ring stage swing below the plan's 0.35 V**: 0.318 V at ss, and 0.293 V at ff,
+  125 °C, 0.665 V (vco bench, sign-off run of commit 59544b8). No row of the specification binds it;
+  the D2S is driven rail to rail and the duty-cycle row is met.
+- **The trim's range where supply and temperature move together** is not run, since the drift bench
+  finds no operating point at those combined ends. At the single ends the walks reach codes 37 to 105
+  of 0 to 127 (drift bench, sign-off run of commit 59544b8).
 - **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
   figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
   are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its
@@ -327,4 +325,4 @@ bench gives it.
   every block in transistors at ss and ff (recorded runs at tt, and at ss with the pump's worst
   mismatch seed, are in the README); supply pushing and the dual-delay comparison at the crossings.
 
-<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the CI run of commit 9524b73 (.ci/run in a fresh clone): edit the template -->
+<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit 59544b8 (.ci/run in a fresh clone): edit the template -->

@@ -312,14 +312,12 @@ bench gives it.
   ladder's V1. Calibration measures the V1..V2 secant, so the gain at the lock point differs from
   the calibrated one by up to that figure; bandwidth and margin, judged with the local gain, are
   met at every corner.
-- **Ring stage swing below the plan's 0.35 V**: {{vco.swing_min_v@ss:.3f}} V at ss, and 0.297 V at ff,
-  125 °C, 0.665 V (vco bench, commit 3f30b08). No row of the specification binds it; the D2S is driven rail to
-  rail and the duty-cycle row is met.
-- **The trim's range at ff**: with the supply moved to 0.665 V the centring path settles at code 126
-  of 127 (drift bench), inside the drift rows but short of the plan's 25 % of range in hand.
-- **Stretch jitter (3.5 ps)**: {{model.jitter_ps@tt:.2f}}, {{model.jitter_ps@ss:.2f}}
-  and {{model.jitter_ps@ff:.2f}} ps at tt, ss and ff (model, an estimate from simulated sensitivities
-  and device noise), from the ring at six times its first size.
+- **Ring stage swing below the plan's 0.35 V**: {{vco.swing_min_v@ss:.3f}} V at ss, and 0.293 V at ff,
+  125 °C, 0.665 V (vco bench, sign-off run of commit 59544b8). No row of the specification binds it;
+  the D2S is driven rail to rail and the duty-cycle row is met.
+- **The trim's range where supply and temperature move together** is not run, since the drift bench
+  finds no operating point at those combined ends. At the single ends the walks reach codes 37 to 105
+  of 0 to 127 (drift bench, sign-off run of commit 59544b8).
 - **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
   figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
   are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its

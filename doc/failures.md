@@ -831,6 +831,10 @@ its commit); the ring and the V-to-I are as that commit left them.
   common-mode oscillation from both 90-degree patterns (vco bench at that crossing, on an
   uncommitted tree, cm_start 2). Start-up runs of
   those two patterns alone found the edge between 78 fins (fails) and 84 (starts), so 96 keeps 14 %.
+  Fix: the pair at 96 fins with 167 fF again, once the pump bench's lock deck held the ring as a
+  latch (Phase detector, pump and filter). In the sign-off run of commit 59544b8 the model bench gave
+  3.05 ps at ff (ring 1.68, V-to-I 2.46), 2.46 at tt and 1.90 at ss, and every row held, the
+  start-up rows at both crossings among them.
 
 ## Rows missed after three attempts
 
