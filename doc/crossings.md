@@ -1,16 +1,49 @@
 # Crossings
 
 The sign-off corners pair slow transistors with heat and fast transistors with cold. The
-specification's ranges also allow the other pairings, so each block's shortest bench was run once,
+specification's ranges also allow the other pairings, so each block's shortest bench is run once,
 outside CI, at four crossings: slow and cold (ss at -40 C), fast and hot at the low supply (ff at
 125 C and 0.665 V, where the pump's leakage row binds), and the passives against the transistors
 (ss with the fast spread rscale 0.85, cscale 0.90; ff with the slow spread rscale 1.15, cscale
-1.10). `make crossings` runs them, two at a time. Every figure below is from the schematic, one
-`signoff sim signoff/klockring.toml BENCH` run each, made at commit 00df190 (the
-resized pump) unless the table says otherwise. The oscillator's two temperature crossings are
-project rows of the configuration; their figures come from the last sign-off run (commit 0ae5bc5).
+1.10). `make crossings` runs them. The oscillator's two temperature crossings are also project rows
+of the configuration, judged in every sign-off run.
 
-## Results
+## Results on the present ring
+
+Every figure is from the schematic, one `signoff sim signoff/klockring.toml BENCH` run each, made
+at commit 744ce5d (the cross-coupled pair at the clamp's size, 167 fF delay capacitors).
+
+| Bench | Row | Limit | ss, -40 C | ff, 125 C, 0.665 V | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|---|
+| vco | range_low | at most 3 GHz | 1.243 | 2.658 | 2.03 | 1.828 |
+| vco | range_high | at least 4.5 GHz | 4.747 | 8.249 | 6.051 | 7.171 |
+| vco | band_overlap | at least 5 % | 9.524 | 5.883 | 3.624 | 12.73 |
+| vco | vco_span_overlap | at least 1 % | 4.699 | 2.068 | 0.523 | 6.579 |
+| vco | vco_kvco_linearity | at most 6 % | 7.502 | 14.31 | 14.28 | 13.18 |
+| vco | vco_cm_start | 0 | 0 | 0 | 0 | 0 |
+| pump | ref_spur | at most -35 dBc | no figure | -48.96 | -51.42 | -49.69 |
+| pump | pump_window_mismatch | at most 10 % | no figure | 1.26 | 1.643 | 0.04273 |
+| pump | pump_leakage | at most 45 ps | no figure | 1.769 | 1.068 | 0.03107 |
+| pump | pump_dummy_node | at most 25 mV | no figure | 18.45 | 18.1 | 12.61 |
+| pump | pump_mismatch_worst | at most 10 % | no figure | 5.89 | 8.525 | 8.717 |
+| pump | pump_mismatch_spe | at most 45 ps | no figure | 4.966 | 7.618 | 3.72 |
+| divider | divider_ratios | 0 | 0 | 0 | 0 | 0 |
+| buffer | duty_cycle | 45 to 55 % | 48.70 to 50.43 | 48.71 to 50.72 | 48.65 to 50.51 | 48.83 to 50.37 |
+
+Two cases miss. At ss with the fast passives the oscillator's worst band overlap is 3.62 % against
+the locked row's 5 %, and the worst V1..V2 span overlap 0.52 % against the project row's 1 %, so a
+target in that gap would get `band_fail`. The overlap rows are met at every sign-off corner and at
+the other three crossings. The ring of the earlier design (the 144-fin pair) was not run at this
+crossing with junction areas, so it is not known whether the change of the pair caused the miss.
+At ss, -40 C the pump bench stopped in its preset deck ("Transient op failed, timestep too small")
+before any figure. Both stand in the pending list. The gain linearity misses at every corner and
+crossing, as before.
+
+## Results of commit 00df190 (an earlier design)
+
+The table below is from the design before the junction areas and the six-fold ring, kept for
+comparison. It was made at commit 00df190 (the resized pump) unless the table says otherwise; the
+oscillator's two temperature crossings came from the sign-off run of commit 0ae5bc5.
 
 | Bench | Row | Limit | ss, -40 C | ff, 125 C, 0.665 V | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|---|---|
