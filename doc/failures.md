@@ -974,6 +974,9 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
   reruns the short gain bench. The first whole run on the result (commit 37081c5, fresh clone, empty
   HOME) took 30.4 minutes and 164 core-minutes, with every row met as before and the four faults
   caught.
+
+## Crossings
+
 - **The bands' overlap fell short at ss with the fast passives.** One-off crossing runs of the vco
   bench at commit 744ce5d gave a worst band overlap of 3.62 % (the locked row asks 5 %) and a worst
   V1..V2 span overlap of 0.52 % (project row 1 %) at ss with rscale 0.85 and cscale 0.90, while the
