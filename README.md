@@ -285,8 +285,9 @@ filter, the logic in Icarus), `phase_noise.png` (model bench at the worst corner
 simulated sensitivities and device noise), `ring_phases.png` (vco bench, tt, the skewed PMOS gate
 leading the NMOS input by one stage), `ring_reach.png` (vco bench at ss and at ss, -40 C with more
 wire load on the ring, schematic), `pushing.png` (pushing bench, tt, ss and ff, schematic) and
-`layout.png` (the logic's routed layout from the stock flow). The wire-load, crossing, pushing and
-dual-delay records, the port record's results, `ring_reach.png` and `pushing.png` were made on
-earlier designs (each names its commit): before the cross-coupled pair went to the clamp's size,
+`layout.png` (the logic's routed layout from the stock flow). `doc/crossings.md` was re-run on the present ring
+(two misses there stand in the pending list). The wire-load, pushing and dual-delay records, the
+port record's results, `ring_reach.png` and `pushing.png` were made on earlier designs (each names
+its commit): before the cross-coupled pair went to the clamp's size,
 and the pushing and dual-delay records before the junction areas. They have not been re-run on
 the present ring.
