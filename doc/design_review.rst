@@ -429,6 +429,13 @@ README; a figure from a one-off run names that run.
        run of commit 59544b8); the V-to-I at 1.25 times its current, for more margin, is not tried.
      - Stretch row ``jitter_stretch`` (model, every corner); rows ``vco_cm_start_ss_cold`` and
        ``vco_cm_start_ff_hot`` (vco bench at both crossings).
+   * - G6
+     - The test that every netlisted device carries its junction areas skips the hand-written SPICE
+       above the leaves.
+     - minor
+     - The test reads every ``analog/*.spice`` too, and checks that the divider's twelve hand-written
+       devices are among those it reads.
+     - ``tests/test_netlists.py``.
    * - G9
      - A clean clone's ``.ci/run`` took 119.5 minutes and ended SIGNOFF FAIL: about ten core-hours of
        simulation, and twelve bench runs of two or three ngspice runs each on eight cores, so benches

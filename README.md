@@ -63,7 +63,7 @@ The eight fractional-N and spread-spectrum rows (`frac_*`, `ssc_*`) are not buil
 `signoff/pending`, with the project row `vco_kvco_linearity` (13.0 to 15.4 %, missed after three
 attempts). `model_agreement` is still judged against the settling run, whose oscillator is the
 model's own stand-in (design review D3, open). The spec checks ended OPEN, every failing item on the
-pending list, and the four planted faults were caught.
+pending list, the four planted faults were caught, and the run's last line was SIGNOFF OPEN.
 
 Jitter is an estimate from simulated sensitivities and device noise, through the model (model
 bench): 2.46 ps at tt, 1.90 ps at ss and 3.05 ps at ff. At ff the V-to-I and its bias chain give

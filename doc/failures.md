@@ -570,6 +570,14 @@ cycle. The swaps that broke the whole loop are below.
   point ten times the median or more is refused, and the sixteen points are taken again a quarter
   of their spacing aside; at ff the bench then reads 4.18 ps, the ring's term 3.40 ps.
 
+- **The model bench stopped at ss on the ring with the pair at the clamp's size.** The flicker
+  weighting refused a bias point ("the difference's noise is not consistent with the nodes' own",
+  whole run of commit f296ec2): one cross-coupled device put 7.2e-11 A/rtHz into o0p and 2.4e-24 into
+  o0n, and with the densities printed to ten digits the excess of the squares, over so small a
+  product, read as a correlation of -414. Fix: the check allows the densities' printed digits
+  (1e-6 of their squares), so a node that takes almost none of a device's noise passes and adds no
+  weight, while a difference larger than the two nodes' sum still fails (`tests/test_model_bench.py`).
+
 ## Logic
 
 - **Register write lost just after reset.** The logic bench's first out-of-band run released the
