@@ -51,9 +51,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import vtoi_start  # noqa: E402
-from benches.divider import final_lines, final_state, joined, restart_nodes  # noqa: E402
 from benches.mismatch import SUBCKT, with_offsets  # noqa: E402
-from benches.ngrun import SimulationFailed, corner, print_cost, run, work_folder  # noqa: E402
+from benches.ngrun import SimulationFailed, corner, final_lines, final_state, joined, print_cost, restart_nodes, run, work_folder  # noqa: E402
 from model import design, measure  # noqa: E402
 
 RING = ROOT / "analog" / "ring.spice"

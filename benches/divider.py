@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import vco, vtoi_start  # noqa: E402
-from benches.ngrun import SimulationFailed, corner, header_lines, print_cost, run, work_folder  # noqa: E402
+from benches.ngrun import (SimulationFailed, corner, final_lines, final_state, header_lines, joined,  # noqa: E402
+                           print_cost, restart_nodes, run, work_folder)
 from model import design, measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -209,19 +210,6 @@ def deck(name, freq, schedule, t_stop, probes, max_step="1p", start=None, final=
     return "\n".join(lines) + "\n"
 
 
-def final_lines(nodes):
-    """Control lines that print the last value of each of NODES into the log."""
-    return ["let last = length(time) - 1", *(f"print v({node})[last]" for node in nodes)] if nodes else []
-
-
-def restart_nodes(names, deck_text):
-    """Of the vector NAMES in a data file of DECK_TEXT, the nodes that a run can start from: every node
-    but those a voltage source sets and the devices' internal ones."""
-    sources = {line.split()[1].lower() for line in deck_text.splitlines() if line[:1] in "Vv" and len(line.split()) > 3}
-    # an operating point's data file repeats its first vector as the scale
-    return list(dict.fromkeys(name for name in names if name != "time" and "#" not in name and name.lower() not in sources))
-
-
 def node_names(folder, freq):
     """The divider deck's nodes that the next run can start from, as ngspice names them."""
     text = deck("div_nodes", freq, [(0.0, 8)], 0, [], analysis=["op", "wrdata div_nodes.dat all"])
@@ -232,34 +220,11 @@ def node_names(folder, freq):
     return nodes
 
 
-def final_state(log, nodes):
-    """The last value of each of NODES from a run's log."""
-    found = dict(re.findall(r"(?m)^v\(([^)\s]+)\)\[last\]\s*=\s*(\S+)", log))
-    missing = [node for node in nodes if node not in found]
-    if missing:
-        raise SimulationFailed(f"the run's log lacks the final voltage of {missing[:5]}")
-    try:
-        state = {node: float(found[node]) for node in nodes}
-    except ValueError as error:
-        raise SimulationFailed(f"a final voltage is not a number: {error}") from None
-    if not all(np.isfinite(list(state.values()))):
-        raise SimulationFailed("a final voltage is not finite")
-    return state
-
-
 def cut_time(freq, cycles):
     """The first start of a rising input edge at least CYCLES input cycles after T_START."""
     period = 1 / freq
     k = math.ceil((T_START + cycles * period - CLOCK_DELAY) / period - 1e-9)
     return CLOCK_DELAY + k * period
-
-
-def joined(before, after, t_cut):
-    """Waveforms of a run up to T_CUT and of the run started from its state there, on one time axis."""
-    keep = before["time"] < t_cut
-    if set(before) != set(after) or not keep.any() or len(after["time"]) < 2 or after["time"][0] != 0:
-        raise measure.MeasurementError("the two runs do not join: other columns, or an empty side")
-    return {key: np.concatenate([before[key][keep], after[key] + (t_cut if key == "time" else 0.0)]) for key in before}
 
 
 def clamp_frequency(folder, vdd):

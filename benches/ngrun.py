@@ -5,6 +5,7 @@ through here ends its .control block with `echo RUN_COMPLETE`, and a log without
 an error line, raises SimulationFailed.
 """
 
+import math
 import os
 import re
 import resource
@@ -81,3 +82,47 @@ def print_cost():
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - STARTED:.1f}")
+
+
+# A run continued from another's state
+
+
+def final_lines(nodes):
+    """Control lines that print the last value of each of NODES into the log."""
+    return ["let last = length(time) - 1", *(f"print v({node})[last]" for node in nodes)] if nodes else []
+
+
+def restart_nodes(names, deck_text):
+    """Of the vector NAMES in a data file of DECK_TEXT, the nodes that a run can start from: every node
+    but those a voltage source sets and the devices' internal ones."""
+    sources = {line.split()[1].lower() for line in deck_text.splitlines() if line[:1] in "Vv" and len(line.split()) > 3}
+    # an operating point's data file repeats its first vector as the scale
+    return list(dict.fromkeys(name for name in names if name != "time" and "#" not in name and name.lower() not in sources))
+
+
+def final_state(log, nodes):
+    """The last value of each of NODES from a run's log."""
+    found = dict(re.findall(r"(?m)^v\(([^)\s]+)\)\[last\]\s*=\s*(\S+)", log))
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise SimulationFailed(f"the run's log lacks the final voltage of {missing[:5]}")
+    try:
+        state = {node: float(found[node]) for node in nodes}
+    except ValueError as error:
+        raise SimulationFailed(f"a final voltage is not a number: {error}") from None
+    if not all(map(math.isfinite, state.values())):
+        raise SimulationFailed("a final voltage is not finite")
+    return state
+
+
+def joined(before, after, t_cut):
+    """Waveforms of a run up to T_CUT and of the run started from its state there, on one time axis."""
+    # imported here, so that this module's start time, which opens every bench's wall time, comes first
+    import numpy as np
+
+    from model.measure import MeasurementError
+
+    keep = before["time"] < t_cut
+    if set(before) != set(after) or not keep.any() or len(after["time"]) < 2 or after["time"][0] != 0:
+        raise MeasurementError("the two runs do not join: other columns, or an empty side")
+    return {key: np.concatenate([before[key][keep], after[key] + (t_cut if key == "time" else 0.0)]) for key in before}

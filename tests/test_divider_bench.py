@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benches import divider
+from benches import divider, ngrun
 from benches.ngrun import SimulationFailed
 from model import measure
 from model.measure import MeasurementError
@@ -115,27 +115,27 @@ def test_joined_runs_share_one_time_axis_and_refuse_a_bad_join():
     t = np.linspace(0, 1e-9, 11)
     before = {"time": t, "v(fb)": t * 1e9}
     after = {"time": t, "v(fb)": 1 + t * 1e9}
-    data = divider.joined(before, after, 0.5e-9)
+    data = ngrun.joined(before, after, 0.5e-9)
     assert np.all(np.diff(data["time"]) > 0)
     assert data["time"][-1] == pytest.approx(1.5e-9)
     assert data["v(fb)"][5] == pytest.approx(1.0) and data["v(fb)"][4] == pytest.approx(0.4)
     with pytest.raises(MeasurementError):
-        divider.joined(before, {"time": t, "v(clk)": t}, 0.5e-9)
+        ngrun.joined(before, {"time": t, "v(clk)": t}, 0.5e-9)
     with pytest.raises(MeasurementError):
-        divider.joined(before, {"time": t + 1e-12, "v(fb)": t}, 0.5e-9)
+        ngrun.joined(before, {"time": t + 1e-12, "v(fb)": t}, 0.5e-9)
     with pytest.raises(MeasurementError):
-        divider.joined(before, after, 0.0)
+        ngrun.joined(before, after, 0.0)
 
 
 def test_final_state_reads_each_node_and_refuses_a_missing_or_garbled_one():
     log = "v(clk)[last] = 6.999999876e-01\nv(xdiv.xc0.a1)[last] = 1.25e-02\nNo. of Data Rows : 10\n"
-    assert divider.final_state(log, ["clk", "xdiv.xc0.a1"]) == {"clk": pytest.approx(0.7), "xdiv.xc0.a1": 0.0125}
+    assert ngrun.final_state(log, ["clk", "xdiv.xc0.a1"]) == {"clk": pytest.approx(0.7), "xdiv.xc0.a1": 0.0125}
     with pytest.raises(SimulationFailed):
-        divider.final_state(log, ["clk", "fb"])
+        ngrun.final_state(log, ["clk", "fb"])
     with pytest.raises(SimulationFailed):
-        divider.final_state("v(clk)[last] = oops\n", ["clk"])
+        ngrun.final_state("v(clk)[last] = oops\n", ["clk"])
     with pytest.raises(SimulationFailed):
-        divider.final_state("v(clk)[last] = nan\n", ["clk"])
+        ngrun.final_state("v(clk)[last] = nan\n", ["clk"])
 
 
 def test_node_names_keep_circuit_nodes_only(monkeypatch, tmp_path):
@@ -171,8 +171,8 @@ def test_a_deck_from_a_state_starts_with_the_supplies_up_and_the_edge_at_once(mo
 def test_restart_nodes_leave_out_the_sources_nodes_and_internal_ones():
     deck = "* t\nVdd vdd 0 {vdd}\nVin src 0 pulse(0 1 0 1p 1p 1n 2n)\nRs src s1 200\nvp0 PD0 0 0.7\n.ic v(s1)=0\n"
     names = ["time", "s1", "s1", "vdd", "src", "pd0", "xdiv.a1", "n.xdiv.nm1#di", "vdd#branch"]
-    assert divider.restart_nodes(names, deck) == ["s1", "xdiv.a1"]
-    assert divider.restart_nodes(["time"], deck) == []
+    assert ngrun.restart_nodes(names, deck) == ["s1", "xdiv.a1"]
+    assert ngrun.restart_nodes(["time"], deck) == []
 
 
 def test_low_step_is_short_at_or_below_0_c():
