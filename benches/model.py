@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import centre, loop, ngrun, vco, vtoi_start  # noqa: E402
 from model import design, drift, measure, pll  # noqa: E402
-from model.loop import TRIM_STEP_LOW, Centring  # noqa: E402
+from model.loop import Centring  # noqa: E402
 
 RATIOS = range(design.N_MIN, design.N_MAX + 1)
 N_JITTER = design.N_MAX         # the jitter row is judged at 4.5 GHz
@@ -68,14 +68,17 @@ VTOI_GATE = "Nload vdd vctrl 0 0 nmos_lvt l=40n nfin=2 asej={ 2 *2.38e-16} adej=
 
 # Figure of merit of the ring's phase noise
 FOM_OFFSET = 1e6                # Hz
+RING_RAIL = "vdd_ring"          # the ring's supply pin on a source of its own in the kick and injection runs
+POWER_CEILING = 0.1             # W: no block of the IP draws this much, so a power in mW read as W fails
 BOLTZMANN = 1.380649e-23        # J/K
 # The textbook bound for a ring oscillator at room temperature, L >= 7.33 kT/P (f0/df)^2, as a figure of merit
 RING_FOM_BOUND = 10 * math.log10(7.33 * BOLTZMANN * 300.0 / 1e-3)
 
 
 def ring_lines(head, vdd, band, vctrl):
-    """The V-to-I in BAND at VCTRL driving the ring and its D2S load, as the vco bench builds them."""
-    return vco.bench_lines(head, vdd, band, vctrl)
+    """The V-to-I in BAND at VCTRL driving the ring and its D2S load, as the vco bench builds them, the
+    ring's supply pin on RING_RAIL."""
+    return vco.bench_lines(head, vdd, band, vctrl, ring_rail=RING_RAIL)
 
 
 def kick_times(period):
@@ -104,7 +107,7 @@ def kick_deck(head, ic, vdd, band, vctrl, period, charge, node="o0p"):
              f".ic v(vctrl)={vctrl:.4f} v(o0p)=0.30 v(o0n)=0.05",
              f".tran {ISF_STEP:.3g} {kick_stop(period):.6g} 0 {ISF_STEP:.3g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata ring.dat " + " ".join(f"v({n})" for n in RING_NODES) + " v(vbn) v(vbp)",
+             "wrdata ring.dat " + " ".join(f"v({n})" for n in RING_NODES) + f" v(vbn) v(vbp) i(v{RING_RAIL})",
              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -132,10 +135,30 @@ def phase_noise_fom(l_dbc_hz, f0_hz, offset_hz, power_w):
     """Figure of merit of an oscillator's phase noise L at OFFSET_HZ from F0_HZ, drawing POWER_W."""
     values = (l_dbc_hz, f0_hz, offset_hz, power_w)
     if not (all(isinstance(v, (int, float)) and math.isfinite(v) for v in values)
-            and 0 < offset_hz < f0_hz and power_w > 0 and l_dbc_hz < 0):
+            and 0 < offset_hz < f0_hz and 0 < power_w < POWER_CEILING and l_dbc_hz < 0):
         raise measure.MeasurementError(f"no figure of merit from L {l_dbc_hz!r} dBc/Hz at {offset_hz!r} Hz "
                                        f"from {f0_hz!r} Hz and {power_w!r} W")
     return l_dbc_hz - 20 * math.log10(f0_hz / offset_hz) + 10 * math.log10(power_w / 1e-3)
+
+
+def ring_supply_power(path, vdd):
+    """The ring's own supply power (W) over whole cycles of a run from ISF_START on: its rail's mean
+    current times VDD (V)."""
+    if not (isinstance(vdd, (int, float)) and 0.5 <= vdd <= 1.0):
+        raise measure.MeasurementError(f"the supply {vdd!r} is not a supply of this IP in volts")
+    data = measure.read_wrdata(path)
+    column = f"i(v{RING_RAIL})"
+    if column not in data:
+        raise measure.MeasurementError(f"{path} lacks the ring's supply current {column}")
+    t = data["time"]
+    rises = measure.crossings(t, data["v(o0p)"] - data["v(o0n)"], 0.0, "rise")
+    rises = rises[rises >= ISF_START]
+    if len(rises) < 3:
+        raise measure.MeasurementError(f"{path}: under two whole cycles after {ISF_START:g} s")
+    current = -measure.window_mean(t, data[column], rises[0], rises[-1])
+    if not current > 0:
+        raise measure.MeasurementError(f"the ring's rail delivers {current:.3g} A: no power to report")
+    return current * vdd
 
 
 # The ring's gain from each bias line
@@ -498,10 +521,10 @@ def loop_gain(head, corner, folder):
     if not (icp_up > 0 and icp_dn > 0):
         raise measure.MeasurementError(f"the pump's currents at code {code} are not both positive: "
                                        f"{icp_up:.3g} A up, {icp_dn:.3g} A down")
-    # ring and V-to-I supply current at the lock point, from the calibrated band's three taps
+    # ring, V-to-I and trim supply current at the lock point, from the calibrated band's three taps
     idd = float(np.interp(v_lock, taps, [p["idd"] for p in tuning[band]]))
     return {"ic": ic, "curves": curves, "vmid": vmid, "band": band, "code": code, "v_lock": v_lock, "kvco": kvco,
-            "ring_power": idd * vdd, "filter": filt, "filter_leak": filter_leak,
+            "ring_vtoi_power": idd * vdd, "filter": filt, "filter_leak": filter_leak,
             "icp": (icp_up + icp_dn) / 2, "icp_up": icp_up, "icp_dn": icp_dn}
 
 
@@ -582,7 +605,7 @@ def analyse(head, corner, folder, state):
                         {band: curves[band] for band in calibrated_bands(curves, vdd)}, vdd)
 
     return {
-        **state, "f_lock": f_lock,
+        **state, "f_lock": f_lock, "ring_power": ring_supply_power(folder / "isf_clean" / "ring.dat", vdd),
         "isf": isf, "ring": ring, "gains": gains, "kvco_bias": kvco_bias,
         "vtoi_white": vtoi_white, "vtoi_flicker": vtoi_flicker, "vtoi_density": (freqs, vtoi),
         "pump_white": pump_white, "pump_flicker": pump_flicker, "on_time": on_time, "divider_sigma": divider_sigma,
@@ -669,7 +692,8 @@ def report(m, corner):
             ("ring_node_white_pa_rthz", np.sqrt(m["ring"]["node_white"]) * 1e12),
             ("ring_node_flicker_pa_rthz_1mhz", np.sqrt(m["ring"]["node_flicker"] / 1e6) * 1e12),
             ("ring_dbc_1mhz_free", ring_dbc),
-            ("ring_vtoi_power_mw", m["ring_power"] * 1e3),
+            ("ring_vtoi_power_mw", m["ring_vtoi_power"] * 1e3), ("ring_power_mw", m["ring_power"] * 1e3),
+            ("ring_fom_band", m["band"]),
             ("ring_fom_dbc_hz", phase_noise_fom(ring_dbc, m["f_lock"], FOM_OFFSET, m["ring_power"])),
             ("ring_fom_bound_dbc_hz", RING_FOM_BOUND),
             ("vtoi_white_nv_rthz", np.sqrt(m["vtoi_white"]) * 1e9),
@@ -686,9 +710,11 @@ def report(m, corner):
 
 # The centring path and the ramps after calibration
 
-# The path's comparator loads vctrl in every loop figure; the trim's step enters only the ramps and
-# the step's disturbance, which take it from this run's trim deck.
-CENTRING = Centring(TRIM_STEP_LOW)
+# The loop figures and the lock runs take from the path only the comparator's load on vctrl and the
+# trim period. They hold the trim at its preset, where f is the band's own whatever the step, so the
+# plan's 0.5 % of f a code given here enters none of their figures (a test runs them at three times
+# it). The ramps and the trim step's disturbance take the steps that this run's trim deck measures.
+CENTRING = Centring(0.005)
 TEMPERATURE_FLOOR = 1e-4        # |ln f| moved at least this far by 65 K or more, or the deck's .temp did not take
 SUPPLY_FLOOR = 1e-3             # |ln f| moved at least this far by 35 mV or more, or the deck's supply did not take
 TRIM_TOP = 2 ** design.TRIM_BITS - 1

@@ -100,15 +100,16 @@ def load_lines():
             *wire("dout")]
 
 
-def bench_lines(head, vdd, band, vctrl):
+def bench_lines(head, vdd, band, vctrl, ring_rail="vdd"):
+    """RING_RAIL, when not vdd, puts the ring's supply pin on a source of its own at the same voltage."""
     bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
     return [*head, f".include \"{RING}\"",
-            "Vdd vdd 0 {vdd}",
+            "Vdd vdd 0 {vdd}", *([f"V{ring_rail} {ring_rail} 0 {{vdd}}"] if ring_rail != "vdd" else []),
             f"Vvc vcs 0 {vctrl:.4f}", "Rvc vcs vctrl {3.6k*rscale}", "Cvc vctrl 0 {1.9p*cscale}",
             *sources(vdd, **bits, en=1), *sources(vdd, **vtoi_start.trim_levels()),
             vtoi_start.trim_instance(),
             "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
-            "Xring vdd 0 vbn vbp " + " ".join(NODES) + " ring",
+            f"Xring {ring_rail} 0 vbn vbp " + " ".join(NODES) + " ring",
             *wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS), *load_lines()]
 
 

@@ -300,11 +300,63 @@ def test_phase_noise_fom_known_answer():
 
 
 @pytest.mark.parametrize("args", [(float("nan"), 4.5e9, 1e6, 1.45e-3), (-79.3, 4.5e9, 1e6, 0.0),
-                                  (-79.3, 1e6, 4.5e9, 1.45e-3), (79.3, 4.5e9, 1e6, 1.45e-3), (-79.3, "4.5e9", 1e6, 1e-3)])
+                                  (-79.3, 1e6, 4.5e9, 1.45e-3), (79.3, 4.5e9, 1e6, 1.45e-3), (-79.3, "4.5e9", 1e6, 1e-3),
+                                  (-79.3, 4.5e9, 1e6, 1.45)])
 def test_phase_noise_fom_refuses_garbled_input(args):
     from benches import model as bench
     with pytest.raises(MeasurementError):
         bench.phase_noise_fom(*args)
+
+
+def ring_record(path, current, start=0.0, stop=4e-9):
+    """o0p and o0n at F0 and the ring's rail delivering CURRENT(t) amperes."""
+    from benches import model as bench
+    t = np.arange(start, stop, 0.5e-12) + 0.2e-12
+    diff = np.sin(2 * np.pi * F0 * t)
+    column = f"i(v{bench.RING_RAIL})"
+    rows = "\n".join(f" {a:.9e} {b / 2:.9f} {-b / 2:.9f} {-c:.9e}" for a, b, c in zip(t, diff, current(t)))
+    path.write_text(f" time v(o0p) v(o0n) {column}\n" + rows + "\n")
+    return path
+
+
+def test_ring_supply_power_is_the_rail_s_mean_over_whole_cycles(tmp_path):
+    from benches import model as bench
+    # 3 mA with a 2 mA ripple at the ring's frequency, and a start-up surge before ISF_START
+    def current(t):
+        return 3e-3 + 2e-3 * np.sin(2 * np.pi * F0 * t + 0.7) + 50e-3 * (t < 0.8 * bench.ISF_START)
+    path = ring_record(tmp_path / "ring.dat", current)
+    assert bench.ring_supply_power(path, 0.7) == pytest.approx(2.1e-3, rel=2e-4)
+    assert bench.ring_supply_power(path, 0.735) == pytest.approx(2.205e-3, rel=2e-4)
+
+
+def test_ring_supply_power_refuses_a_missing_rail_a_reversed_current_and_a_supply_in_mv(tmp_path):
+    from benches import model as bench
+    path = ring_record(tmp_path / "ring.dat", lambda t: np.full_like(t, 3e-3))
+    for vdd in (700.0, 0.0, float("nan"), "0.7"):
+        with pytest.raises(MeasurementError):
+            bench.ring_supply_power(path, vdd)
+    reversed_path = ring_record(tmp_path / "reversed.dat", lambda t: np.full_like(t, -3e-3))
+    with pytest.raises(MeasurementError):
+        bench.ring_supply_power(reversed_path, 0.7)
+    text = path.read_text().replace(f"i(v{bench.RING_RAIL})", "i(vdd)")
+    (tmp_path / "other.dat").write_text(text)
+    with pytest.raises(MeasurementError):
+        bench.ring_supply_power(tmp_path / "other.dat", 0.7)
+    short = ring_record(tmp_path / "short.dat", lambda t: np.full_like(t, 3e-3), stop=bench.ISF_START + 1.5 / F0)
+    with pytest.raises(MeasurementError):
+        bench.ring_supply_power(short, 0.7)
+
+
+def test_the_kick_runs_feed_the_ring_alone_from_its_own_rail_and_record_its_current():
+    import re
+    from benches import model as bench
+    deck = bench.kick_deck(["* head"], "* ic", 0.7, 5, 0.44, 1 / 4.5e9, 0.0)
+    rail = bench.RING_RAIL
+    assert re.search(rf"(?m)^Xring {rail} 0 vbn vbp ", deck)
+    assert re.search(rf"(?m)^V{rail} {rail} 0 {{vdd}}$", deck)
+    assert re.search(r"(?m)^Xvtoi vdd 0 vctrl ", deck)
+    assert f"i(v{rail})" in re.search(r"(?m)^wrdata ring\.dat .*$", deck).group(0)
+    assert len(re.findall(rf"(?m)^\S+ .*\b{rail}\b", deck)) == 2
 
 
 # the trim's step
@@ -467,6 +519,26 @@ def test_the_gain_bench_s_bandwidth_and_margin_are_the_model_bench_s():
     halved = dict(bench.gain_report(dict(m, icp=m["icp"] / 2), corner))
     low = min(value for name, value in bench.gain_report(dict(m, icp=m["icp"] / 2), corner) if name == "bw_mhz")
     assert low < 7 and halved["icp_ua"] == pytest.approx(20)
+
+
+def test_the_plan_s_trim_step_moves_no_loop_figure_lock_run_or_centring_figure(monkeypatch, tmp_path):
+    from benches import model as bench
+    from model import pll
+    from model.loop import Centring
+    from tests.test_centring_model import bench_inputs, bench_moves
+    m = bench_inputs()
+    corner = {"name": "tt", "vdd": 0.70, "temp": 25.0, "rscale": 1.0, "cscale": 1.0}
+
+    def figures():
+        lock = pll.lock_time(m["curves"], 18, 0.70, iu=m["icp"] / 11, filt=m["filter"], centring=bench.CENTRING,
+                             start_error_s=-0.4 / 250e6)
+        return (bench.gain_report(m, corner), bench.centring_report(m, corner, bench_moves(m), tmp_path),
+                lock.lock_us, lock.errors_s.tolist())
+
+    planned = figures()
+    monkeypatch.setattr(bench, "CENTRING", Centring(3 * bench.CENTRING.step))
+    assert figures() == planned
+    assert planned[2] is not None
 
 
 def test_band_tuning_runs_every_band_at_vmid_then_the_weighed_spans_with_guesses_under_each_frequency(monkeypatch,
