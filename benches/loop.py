@@ -31,6 +31,7 @@ T_PRESET = 12e-9          # the preset holds at least this long, pump off and PF
 RELEASE_LEAD = 0.5e-9     # the release comes this long before the earlier edge of the first comparison
 START_ERROR = 0.7e-9      # magnitude of fb less ref at the first comparison
 TAIL_LIMIT = 5e-12        # hold_ps and spe_ps are printed only from a run with less than this still to move
+# and whose tail's time constant fits inside half to twice the model's slowest pole
 # Run length after the release. Above SETTLE_MAX a whole-transistor run would take over 30
 # minutes on a loaded machine (about 2.7 s per ns at 2 ps), so the two-run form serves.
 SETTLE_MIN, SETTLE_MAX = 200e-9, 560e-9
@@ -475,7 +476,8 @@ def phase_record(data, vdd, release, least=HOLD_CYCLES + 2):
 
 
 def figures(data, vdd, release, tau, least=HOLD_CYCLES + 10):
-    """The loop's figures: hold_ps and spe_ps only when the fitted tail is under TAIL_LIMIT."""
+    """The loop's figures: hold_ps and spe_ps only when the fitted tail is under TAIL_LIMIT and its time
+    constant did not end at either bound of its range."""
     ref, fb, errors = phase_record(data, vdd, release, least)
     slips = measure.cycle_slips(errors, TREF)
     away = np.abs(errors - errors[-HOLD_CYCLES:].mean()) > 10e-12
@@ -483,8 +485,9 @@ def figures(data, vdd, release, tau, least=HOLD_CYCLES + 10):
     tail_fb = fb[fb > ref[-HOLD_CYCLES - 1]]
     times = ref - release
     fit = measure.settling_tail(times, errors, tau, times[-1] / 2)
-    values = {"tail_ps": fit.tail * 1e12, "tau_fit_ns": fit.tau * 1e9, "tau_model_ns": tau * 1e9}
-    if fit.tail < TAIL_LIMIT:
+    values = {"tail_ps": fit.tail * 1e12, "tau_fit_ns": fit.tau * 1e9, "tau_model_ns": tau * 1e9,
+              "tau_fit_at_bound": abs(fit.at_bound)}
+    if fit.tail < TAIL_LIMIT and not fit.at_bound:
         values["hold_ps"] = measure.hold(errors, HOLD_CYCLES) * 1e12
         values["spe_ps"] = measure.static_phase_error(errors, HOLD_CYCLES) * 1e12
     values.update({

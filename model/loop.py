@@ -31,10 +31,6 @@ from scipy.optimize import brentq
 
 from model import design
 
-# Trim step, fraction of f at fixed vctrl per code: the plan's estimate from the DAC's 1.0 to 1.3 %
-# of the fixed legs' reference current, not yet measured; the ends of that estimate.
-TRIM_STEP_LOW, TRIM_STEP_HIGH = 0.005, 0.0065
-
 # Two 32-fin, 160 nm NMOS inputs on vctrl: 6.4 fF each with the source held at 0 V (the kit's device
 # at tt, an .ac run of one transistor), 0.7 fF in its pair with the tail following. Not yet measured
 # on the cell; the filter deck of the model bench does not hold the comparator.

@@ -460,11 +460,17 @@ def worst_offset(levels, targets):
 
 
 class Tail:
-    """A settling fit: errors = final + amplitude * exp(-(t - t_end) / tau) over the fitted window."""
+    """A settling fit: errors = final + amplitude * exp(-(t - t_end) / tau) over the fitted window.
+    AT_BOUND is -1 or 1 where tau ended at the lower or the upper bound of its range, else 0."""
 
-    def __init__(self, amplitude, final, tau, moved):
-        self.amplitude, self.final, self.tau, self.moved = amplitude, final, tau, moved
+    def __init__(self, amplitude, final, tau, moved, at_bound=0):
+        self.amplitude, self.final, self.tau, self.moved, self.at_bound = amplitude, final, tau, moved, at_bound
         self.tail = max(abs(amplitude), moved)
+
+
+# A fitted time constant within this fraction of either end of its range ended at that end: the
+# bounded search stops within about 1e-4 of a bound whose far side the record prefers.
+TAIL_BOUND_MARGIN = 0.01
 
 
 def settling_tail(times, errors, tau, t_from, spread=2.0):
@@ -473,7 +479,8 @@ def settling_tail(times, errors, tau, t_from, spread=2.0):
     TIMES and ERRORS are the record (s); the fit takes the points from T_FROM on, with the time
     constant free within TAU / SPREAD to TAU * SPREAD. The tail is the larger of the fitted amplitude
     still to come at the last point and the record's own movement over the fitted time constant
-    before it, so a time constant guessed short cannot hide what is left.
+    before it, so a time constant guessed short cannot hide what is left. A fit that ends at either
+    bound says so (Tail.at_bound): the record's own time constant then lies outside the range.
     """
     from scipy.optimize import minimize_scalar
 
@@ -493,14 +500,15 @@ def settling_tail(times, errors, tau, t_from, spread=2.0):
         coefficients, *_ = np.linalg.lstsq(basis, ew, rcond=None)
         return coefficients, float(np.sum((basis @ coefficients - ew) ** 2))
 
-    best = minimize_scalar(lambda x: solve(x)[1], bounds=(math.log(tau / spread), math.log(tau * spread)),
-                           method="bounded", options={"xatol": 1e-4})
+    low, high = math.log(tau / spread), math.log(tau * spread)
+    best = minimize_scalar(lambda x: solve(x)[1], bounds=(low, high), method="bounded", options={"xatol": 1e-4})
     fitted = math.exp(best.x)
     (final, amplitude), _ = solve(best.x)
     if t_end - fitted < t[0]:
         raise MeasurementError("the record is shorter than the fitted time constant")
     moved = abs(e[-1] - float(np.interp(t_end - fitted, t, e)))
-    return Tail(float(amplitude), float(final), fitted, moved)
+    at_bound = -1 if best.x - low < TAIL_BOUND_MARGIN else 1 if high - best.x < TAIL_BOUND_MARGIN else 0
+    return Tail(float(amplitude), float(final), fitted, moved, at_bound)
 
 
 def step_error_pct(model_errors, transistor_errors, step):

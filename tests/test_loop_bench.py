@@ -29,9 +29,16 @@ def waves(error_of_time, current=-1e-3, stop=400e-9, step=2e-12):
     return {"time": t, "v(xdut.refi)": ref, "v(fb)": fb, "v(vctrl)": np.zeros_like(t), "i(Vdd)": np.full_like(t, current)}
 
 
+def decaying(tau, amplitude, start=100e-9, final=20e-12):
+    """fb less ref: FINAL + AMPLITUDE until START, then decaying towards FINAL with TAU."""
+    return lambda when: final + amplitude * np.exp(-np.maximum(when - start, 0.0) / tau)
+
+
 def test_settled_loop_gives_its_offset_and_no_wander():
-    values, errors, times = loop.figures(waves(lambda when: np.full_like(when, 30e-12)), VDD, RELEASE, TAU)
-    assert values["spe_ps"] == pytest.approx(30, abs=2.5)
+    # 0.5 ps of the 20 ps step left at 400 ns
+    values, errors, times = loop.figures(waves(decaying(1.3 * TAU, 20e-12, final=30e-12), step=0.25e-12),
+                                         VDD, RELEASE, TAU)
+    assert values["spe_ps"] == pytest.approx(30.5, abs=1.0)
     assert values["hold_ps"] < 3
     assert values["tail_ps"] < 3
     assert values["slips"] == 0
@@ -40,9 +47,9 @@ def test_settled_loop_gives_its_offset_and_no_wander():
 
 
 def test_lagging_and_leading_give_one_magnitude():
-    lag, _, _ = loop.figures(waves(lambda when: np.full_like(when, 60e-12)), VDD, RELEASE, TAU)
-    lead, _, _ = loop.figures(waves(lambda when: np.full_like(when, -60e-12)), VDD, RELEASE, TAU)
-    assert lag["spe_ps"] == pytest.approx(60, abs=2.5) and lead["spe_ps"] == pytest.approx(60, abs=2.5)
+    lag, _, _ = loop.figures(waves(decaying(1.3 * TAU, 20e-12, final=60e-12), step=0.25e-12), VDD, RELEASE, TAU)
+    lead, _, _ = loop.figures(waves(decaying(1.3 * TAU, -20e-12, final=-60e-12), step=0.25e-12), VDD, RELEASE, TAU)
+    assert lag["spe_ps"] == pytest.approx(60.5, abs=1.0) and lead["spe_ps"] == pytest.approx(60.5, abs=1.0)
 
 
 def test_unsettled_run_prints_its_tail_and_no_hold_or_static_error():
@@ -125,7 +132,36 @@ def test_tail_is_the_fit_where_the_last_time_constant_moved_nothing():
 
 def test_tail_fit_time_constant_stays_in_its_bounds():
     t, e = record(30e-12, 400e-9)
-    assert measure.settling_tail(t, e, 66e-9, 200e-9).tau == pytest.approx(132e-9, rel=0.01)
+    fit = measure.settling_tail(t, e, 66e-9, 200e-9)
+    assert fit.tau == pytest.approx(132e-9, rel=0.01)
+    assert fit.at_bound == 1
+
+
+@pytest.mark.parametrize("ratio, bound", [(0.4, -1), (2.5, 1), (0.55, 0), (1.0, 0), (1.8, 0)])
+@pytest.mark.parametrize("amplitude", [30e-12, -30e-12])
+def test_tail_fit_says_when_it_ends_at_a_bound(ratio, bound, amplitude):
+    t, e = record(amplitude, ratio * TAU)
+    fit = measure.settling_tail(t, e, TAU, 200e-9)
+    assert fit.at_bound == bound
+    if not bound:
+        assert fit.tau == pytest.approx(ratio * TAU, rel=0.01)
+
+
+def test_loop_figures_print_hold_and_static_error_from_a_tail_that_fits_inside_its_range():
+    values, _, _ = loop.figures(waves(decaying(1.3 * TAU, 20e-12), step=0.25e-12), VDD, RELEASE, TAU)
+    assert values["tau_fit_ns"] == pytest.approx(1.3 * TAU * 1e9, rel=0.05)
+    assert values["tau_model_ns"] == pytest.approx(TAU * 1e9)
+    assert values["tau_fit_at_bound"] == 0
+    assert values["spe_ps"] == pytest.approx(20.5, abs=1.0) and "hold_ps" in values
+
+
+@pytest.mark.parametrize("ratio, amplitude", [(0.4, 30e-12), (2.5, 8e-12), (0.4, -30e-12), (2.5, -8e-12)])
+def test_loop_figures_withhold_hold_and_static_error_from_a_tail_fitted_at_a_bound(ratio, amplitude):
+    values, _, _ = loop.figures(waves(decaying(ratio * TAU, amplitude, start=180e-9), step=0.25e-12), VDD, RELEASE, TAU)
+    assert values["tail_ps"] < loop.TAIL_LIMIT * 1e12
+    assert values["tau_fit_at_bound"] == 1
+    assert values["tau_fit_ns"] == pytest.approx(TAU * 1e9 * (2 if ratio > 1 else 0.5), rel=0.02)
+    assert "hold_ps" not in values and "spe_ps" not in values
 
 
 def test_tail_fit_refuses_garbled_records():
