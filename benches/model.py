@@ -27,9 +27,11 @@ STAGE_DEVICES = ("nh", "npa", "npb", "nna", "nnb", "nt", "nca", "ncb", "nxa", "n
 # 1.4 %, the ring's jitter term 0.35 %, at about a third of the two runs' CPU. Reading a kick 1 to 2.5 cycles
 # on moves Gamma rms and mean by under 0.15 %: the ring's amplitude is back within a cycle. Per
 # nanosecond the runs cost least at 0.5 ps: 1.5 times as much at 0.35 ps, 1.15 at 0.7, 1.4 at 1.
+# Kicks of 0.5 fC at ff gave the ring's jitter term within 0.2 % of these (1.684 against 1.682 ps,
+# Gamma rms 0.551 against 0.547): the ring answers both linearly.
 KICKS = 20                      # charge kicks in one transient, one into o0p each
 KICK_SPACING = 2 + 1 / KICKS    # cycles from one kick to the next: the phase steps 1/KICKS of a cycle each time
-KICK_CHARGE = 0.05e-15          # C: about 1 % of the node's charge swing, small enough to stay linear
+KICK_CHARGE = 0.05e-15          # C: about 0.1 % of the node's charge swing (46 to 62 fC)
 KICK_WIDTH = 4e-12              # s: base of the triangular kick, under 2 % of the cycle
 KICK_SETTLE = 1.0               # cycles after a kick before its phase shift is read
 ISF_START = 1.0e-9              # s: the ring and its bias settle from the start-up kick within this

@@ -427,8 +427,29 @@ README; a figure from a one-off run names that run.
        pump bench's lock deck, which timed out on that ring, now holds the ring as a latch (the V-to-I's
        real load without a 4.5 GHz edge). The stretch row is met at every corner (3.05 ps at ff, sign-off
        run of commit 59544b8); the V-to-I at 1.25 times its current, for more margin, is not tried.
+       The ring's figure of merit is taken on the ring's own supply, its stages on a rail of their
+       own in the kick runs: -153.9, -157.5 and -152.5 dBc/Hz on 4.38, 4.66 and 3.66 mW at tt
+       (band 5), ss (band 7) and ff (band 2), against -153.5, -157.0 and -152.0 on the vco deck's
+       supply, which also feeds the V-to-I and the trim (model bench, schematic, commit bb55a35).
+       Kicks of 0.5 fC at ff gave the ring's jitter term within 0.2 % of the 0.05 fC kicks (1.684
+       against 1.682 ps, a one-off run on that run's folder), so the kick size stays.
      - Stretch row ``jitter_stretch`` (model, every corner); rows ``vco_cm_start_ss_cold`` and
-       ``vco_cm_start_ff_hot`` (vco bench at both crossings).
+       ``vco_cm_start_ff_hot`` (vco bench at both crossings); model bench figures ``ring_power_mw``,
+       ``ring_fom_band`` and ``ring_fom_dbc_hz``; ``tests/test_model_bench.py`` (the ring's rail:
+       a known power over whole cycles, a missing rail, a reversed current, a supply in mV, a power
+       in mW read as W).
+   * - G5
+     - A loop bench run at another ratio fitted the settling tail's time constant at the fit's upper
+       bound (91.2 against the model's 45.6 ns) and another at its lower bound (22.8 against
+       45.5 ns), and both printed hold and static error: a fit held between half and twice the
+       model's pole cannot tell agreement from a factor of two.
+     - binding
+     - A fit that ends within 1 % of either bound prints ``tau_fit_at_bound`` = 1 and no hold or
+       static error, so ``lock_corners`` and ``static_phase_error`` fail with it; the fitted and the
+       model's time constants are printed side by side. D3, D4, D5 and D7 stay open.
+     - Project row ``loop_tail_fit_inside`` (loop bench, every corner); ``tests/test_loop_bench.py``
+       (a tail at 1.3 times the model's fits it, tails at 0.4 and 2.5 times withhold hold and static
+       error, in both signs).
    * - G6
      - The test that every netlisted device carries its junction areas skips the hand-written SPICE
        above the leaves.
@@ -436,6 +457,17 @@ README; a figure from a one-off run names that run.
      - The test reads every ``analog/*.spice`` too, and checks that the divider's twelve hand-written
        devices are among those it reads.
      - ``tests/test_netlists.py``.
+   * - G7
+     - The model's trim step was still the plan's estimate, "not yet measured", though the model bench
+       measures it.
+     - minor
+     - The ramps and the trim step's disturbance take the steps that the model bench's own trim deck
+       measures (0.40 to 0.82 % of f a code over the codes that the ramps reach, commit bb55a35). The
+       plan's 0.5 % is left only where the trim stays at its preset, whose frequency no step moves:
+       the loop figures and lock runs, which take from the path only the comparator's load and the
+       trim period. The other G7 items are not answered here.
+     - ``tests/test_model_bench.py`` (the loop figures, a lock run and the centring figures alike at
+       three times the step).
    * - G9
      - A clean clone's ``.ci/run`` took 119.5 minutes and ended SIGNOFF FAIL: about ten core-hours of
        simulation, and twelve bench runs of two or three ngspice runs each on eight cores, so benches

@@ -67,8 +67,8 @@ pending list, the four planted faults were caught, and the run's last line was S
 
 Jitter is an estimate from simulated sensitivities and device noise, through the model (model
 bench): 2.46 ps at tt, 1.90 ps at ss and 3.05 ps at ff. At ff the V-to-I and its bias chain give
-2.46 ps, the ring's devices 1.68 ps (a figure of merit of -152.0 dBc/Hz against the ring-oscillator
-bound of -165.2), the filter resistor 0.61 ps, the pump 0.20 ps, the reference (stated -150 dBc/Hz
+2.46 ps, the ring's devices 1.68 ps (a figure of merit of -152.5 dBc/Hz on the ring's own 3.66 mW,
+model bench at ff on commit bb55a35, against the ring-oscillator bound of -165.2), the filter resistor 0.61 ps, the pump 0.20 ps, the reference (stated -150 dBc/Hz
 floor) 0.11 ps and the divider 0.03 ps. The cross-coupled pair at the clamp's size brought the ring's
 term at ff from 3.39 ps (CI run of commit 9524b73) to 1.68 ps (design failures, "Junction areas").
 
