@@ -64,8 +64,10 @@ The fractional-N and spread-spectrum rows (`frac_*`, `ssc_*`) are not built yet,
 the model's own stand-in. The run ended SIGNOFF OPEN with every planted fault caught.
 
 Jitter is an estimate from simulated sensitivities and device noise (model bench): 2.46 ps at tt,
-1.90 ps at ss and 3.05 ps at ff, where the V-to-I gives 2.46 ps and the ring 1.68 ps. Power locked at
-4.5 GHz at tt is 5.14 mW, of which the ring takes 4.39 mW and the V-to-I 0.49 mW (power bench).
+1.90 ps at ss and 3.05 ps at ff, where the V-to-I gives 2.46 ps and the ring 1.68 ps (a figure of
+merit of -152.5 dBc/Hz on the ring's own 3.66 mW, against the ring-oscillator bound of -165.2).
+Power locked at 4.5 GHz at tt is 5.14 mW, of which the ring takes 4.39 mW and the V-to-I 0.49 mW
+(power bench).
 
 The whole `.ci/run` took 30.3 minutes and 177 core-minutes of CPU on this 8-core machine (user plus
 system time around `.ci/run`). The specification aims at 30 minutes; CI stops a run at 120 minutes
