@@ -201,6 +201,9 @@ def preset_deck(head, vdd):
              "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", "Xlpf vdd 0 vctrl pre_en s0 s1 lpf",
              *load_lines(vdd), *wire("up", "upb", "dn", "dnb", "vctrl", "s0", "s1", "pre_en", "c0", "c1", "c2", "en"),
              f".ic v(vctrl)={design.presets(vdd)[1]:.4g} v(xlpf.z)={design.presets(vdd)[1]:.4g}",
+             "* At ss, -40 C Newton, gmin and source stepping all failed under the default DC iteration limit of 100",
+             "* (every node NaN), though not at -39.5 C; with 500 the point is found there and at eight points around it",
+             ".option itl1=500",
              f".tran 0.1n {len(PRESET_STEPS) * p:.4g} 0 0.1n",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata preset.dat v(vctrl)",
              "echo RUN_COMPLETE", ".endc", ".end"]

@@ -52,3 +52,9 @@ def test_lock_deck_loads_the_v_to_i_with_the_held_ring_at_its_step():
 def test_dummy_deck_runs_at_its_step():
     deck = pump.dummy_deck(["* corner"], 0.7)
     assert re.search(rf"(?m)^\.tran 2p 5\.33e-08 0 {pump.DUMMY_STEP}$", deck)
+
+
+def test_preset_deck_allows_its_operating_point_more_iterations():
+    deck = pump.preset_deck(["* corner"], 0.7)
+    assert re.search(r"(?m)^\.option itl1=500$", deck)
+    assert deck.index(".ic v(vctrl)") < deck.index(".option itl1=500") < deck.index(".tran 0.1n 6e-07")
