@@ -286,7 +286,8 @@ simulated sensitivities and device noise), `ring_phases.png` (vco bench, tt, the
 leading the NMOS input by one stage), `ring_reach.png` (vco bench at ss and at ss, -40 C with more
 wire load on the ring, schematic), `pushing.png` (pushing bench, tt, ss and ff, schematic) and
 `layout.png` (the logic's routed layout from the stock flow). `doc/crossings.md` was re-run on the present ring
-(two misses there stand in the pending list). The wire-load, pushing and dual-delay records, the
+(the bands' overlap at ss with the fast passives misses there and stands in the pending list, with
+its cause and a proposed mend of the V-to-I, not built). The wire-load, pushing and dual-delay records, the
 port record's results, `ring_reach.png` and `pushing.png` were made on earlier designs (each names
 its commit): before the cross-coupled pair went to the clamp's size,
 and the pushing and dual-delay records before the junction areas. They have not been re-run on

@@ -11,7 +11,9 @@ of the configuration, judged in every sign-off run.
 ## Results on the present ring
 
 Every figure is from the schematic, one `signoff sim signoff/klockring.toml BENCH` run each, made
-at commit 744ce5d (the cross-coupled pair at the clamp's size, 167 fF delay capacitors).
+at commit 744ce5d (the cross-coupled pair at the clamp's size, 167 fF delay capacitors). The pump at
+ss, -40 C is from the bench of commit f5d3821, whose preset deck has a higher DC iteration limit and
+the same circuits.
 
 | Bench | Row | Limit | ss, -40 C | ff, 125 C, 0.665 V | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|---|---|
@@ -21,23 +23,66 @@ at commit 744ce5d (the cross-coupled pair at the clamp's size, 167 fF delay capa
 | vco | vco_span_overlap | at least 1 % | 4.699 | 2.068 | 0.523 | 6.579 |
 | vco | vco_kvco_linearity | at most 6 % | 7.502 | 14.31 | 14.28 | 13.18 |
 | vco | vco_cm_start | 0 | 0 | 0 | 0 | 0 |
-| pump | ref_spur | at most -35 dBc | no figure | -48.96 | -51.42 | -49.69 |
-| pump | pump_window_mismatch | at most 10 % | no figure | 1.26 | 1.643 | 0.04273 |
-| pump | pump_leakage | at most 45 ps | no figure | 1.769 | 1.068 | 0.03107 |
-| pump | pump_dummy_node | at most 25 mV | no figure | 18.45 | 18.1 | 12.61 |
-| pump | pump_mismatch_worst | at most 10 % | no figure | 5.89 | 8.525 | 8.717 |
-| pump | pump_mismatch_spe | at most 45 ps | no figure | 4.966 | 7.618 | 3.72 |
+| pump | ref_spur | at most -35 dBc | -53.77 | -48.96 | -51.42 | -49.69 |
+| pump | pump_window_mismatch | at most 10 % | 0.05877 | 1.26 | 1.643 | 0.04273 |
+| pump | pump_leakage | at most 45 ps | 0.01262 | 1.769 | 1.068 | 0.03107 |
+| pump | pump_dummy_node | at most 25 mV | 11.29 | 18.45 | 18.1 | 12.61 |
+| pump | pump_mismatch_worst | at most 10 % | 7.59 | 5.89 | 8.525 | 8.717 |
+| pump | pump_mismatch_spe | at most 45 ps | 5.013 | 4.966 | 7.618 | 3.72 |
 | divider | divider_ratios | 0 | 0 | 0 | 0 | 0 |
 | buffer | duty_cycle | 45 to 55 % | 48.70 to 50.43 | 48.71 to 50.72 | 48.65 to 50.51 | 48.83 to 50.37 |
 
-Two cases miss. At ss with the fast passives the oscillator's worst band overlap is 3.62 % against
+One case misses. At ss with the fast passives the oscillator's worst band overlap is 3.62 % against
 the locked row's 5 %, and the worst V1..V2 span overlap 0.52 % against the project row's 1 %, so a
-target in that gap would get `band_fail`. The overlap rows are met at every sign-off corner and at
-the other three crossings. The ring of the earlier design (the 144-fin pair) was not run at this
-crossing with junction areas, so it is not known whether the change of the pair caused the miss.
-At ss, -40 C the pump bench stopped in its preset deck ("Transient op failed, timestep too small")
-before any figure. Both stand in the pending list. The gain linearity misses at every corner and
-crossing, as before.
+target in that gap would get `band_fail`. The same run at commit e4bc490 gave the same figures. The
+overlap rows are met at every sign-off corner and at the other three crossings. The gain linearity
+misses at every corner and crossing, as before.
+
+The resistors cause most of the miss. With one passive moved at a time (vco bench at ss, commit
+e4bc490), rscale 0.85 alone gives 3.84 % and 0.55 %, and cscale 0.90 alone 5.64 % and 1.96 %,
+against 5.97 % and 2.02 % at ss. The band steps do not widen (band 6 to band 7 is 1.141 at ss and
+1.120 with the fast passives), but every band tunes less. Band 6 tunes over 20.9 % of its lowest
+frequency at ss and 16.1 % with the fast passives, and band 7 over 19.2 % and 14.3 %. The window
+overlap of bands 6 and 7 is the worst one in every run, and so is the span overlap of bands 3 and 4.
+
+| Band 6 at ss | lowest | V1 | Vmid | V2 | highest (GHz) |
+|---|---|---|---|---|---|
+| sign-off corner | 3.531 | 3.605 | 3.912 | 4.203 | 4.269 |
+| fast passives | 4.725 | 4.802 | 5.121 | 5.418 | 5.485 |
+| rscale 0.85 alone | 4.060 | 4.130 | 4.421 | 4.693 | 4.754 |
+
+Two effects take the tuning away when every resistor is 26 % lower than at ss. First, the V-to-I's
+output tunes less. Its tuning legs are weakly degenerated (their slope is about a third of their
+resistors' conductance), so their current swing over the window rises by only 13 % while the fixed
+legs, which follow the reference resistor, rise by 25 %. Band 6's output current then spans 30.6 %
+of its value at the window's bottom, against 34.1 % at ss (DC sweeps of the V-to-I alone, scratch
+runs). Second, the ring takes a smaller part of the larger current at the top of the high bands,
+because its heads lose drain voltage (0.134 V at the top of band 6 at ss, 0.115 V with rscale 0.85,
+stage 0 in the vco bench's decks). With rscale 0.85 alone the first effect accounts for about 80 %
+of band 6's lost tuning and the second for about 40 %, while the ring's frequency per unit current
+gives back about 25 %. The lower delay capacitors add the small cscale part. At ff with the slow
+passives the same mechanism runs the other way (band 6's output current spans 44.7 % there against
+41.1 % at ff), which is why that crossing has the widest overlap (12.73 %).
+
+The mend changes the V-to-I's sizes, so it waits for a review and is not built. Stronger
+degeneration cannot make the tuning legs follow their resistors, since a leg's degeneration (gm times
+its resistor, in weak inversion) is about the resistor's drop over n·kT/q, and that drop is only about 20 mV at the window's bottom (86 mV at
+its top, band 7 at ss), bounded by the window and the tuning devices' 50 mV of overdrive there. Even
+with full tracking, the band overlap at this crossing would be an estimated 5.15 %. The smallest
+mend is a larger tuning share in every band: each tuning leg widened by about 12 % (fins up and
+resistor down in proportion, so its overdrive stays). Scaling every band's tuning in log frequency
+by 1.10 gives an estimated 5.2 % band overlap and 2.0 % span overlap at this crossing, and by 1.15
+gives 6.0 % and 2.7 % (the curves of this crossing's run, scaled about each band's lowest point).
+It raises Kvco/f by about as much at every corner, so the loop's bandwidth rows (11.9 MHz at V1 at
+ff against the row's 13 MHz in the sign-off run of commit 59544b8) and the gain linearity must be
+re-run with it. Each band's lowest frequency rises by about 1 % (range_low at ff 2.82 GHz, against
+3 GHz).
+
+The pump's stop at ss, -40 C was a convergence fault of its preset deck and is mended (see Runs
+that stopped). With the fast resistors at -40 C, which `signoff sim` also runs for the oscillator's cold
+rows, band 7 started into the common-mode oscillation from both 90-degree patterns (2 starts of 10,
+in both the fast-passives run and the rscale-only run, and none with cscale 0.90 alone). That
+pairing lies outside the four crossings above and stands in the pending list.
 
 ## Results of commit 00df190 (an earlier design)
 
@@ -93,3 +138,17 @@ inner nodes and `vbn`, `vbp`) with gmin stepping; at ss, -40 C seed 28 took the 
 converged, and the run went through all 30 seeds (duty 49.03 to 50.47 %, nominal 49.69 %, 10.5
 minutes, the bench of commit 01537fd, run before that commit was made). Where the hand hints
 converge the operating point is found as before, so the sign-off corners' figures do not move.
+
+On the present ring the pump bench stopped at ss, -40 C in its preset deck, where the filter's
+preset steps through its taps with the pump off and the V-to-I as the load. Newton, dynamic and true
+gmin stepping, source stepping and the transient operating point all failed with every node NaN,
+under ngspice's default DC iteration limit of 100. The point exists. A power-up transient of the
+same deck (supply and inputs ramped over 20 ns, 3 us in all) settles at vctrl 0.343622 V, with the
+pump's nodes within 10 nV of the operating point found later. The stop sits on a knife edge of
+convergence. The same deck converges at -39.5 C and -40.5 C and fails at -40.05 C and with cscale
+1.09, and first guesses taken from the pump's and the filter's own operating points converged or
+failed as the guess moved by 0.1 %. With a limit of 500 the deck converged at all nine points tried
+around ss, -40 C, so the preset deck now sets `.option itl1=500` (commit f5d3821). With it the bench
+gave every figure at tt, ss and ff as in the sign-off run of commit 59544b8, and the same preset
+waveform file byte for byte. At ss, -40 C the preset settles at V1 0.3436 V, V2 0.4947 V and Vmid
+0.4198 V, and the bench went through all 30 mismatch seeds (worst 7.59 % at seed 22).

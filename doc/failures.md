@@ -987,8 +987,16 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
 
 - **The bands' overlap fell short at ss with the fast passives.** One-off crossing runs of the vco
   bench at commit 744ce5d gave a worst band overlap of 3.62 % (the locked row asks 5 %) and a worst
-  V1..V2 span overlap of 0.52 % (project row 1 %) at ss with rscale 0.85 and cscale 0.90, while the
-  sign-off corners and the other crossings hold 5.88 % or more. Cause not run down; the ring with the
-  144-fin pair was not run there with junction areas. Not mended yet: it stands in the pending list.
-  In the same runs the pump bench stopped at ss, -40 C in its preset deck (a transient operating
-  point at 0.1 ns steps), before any figure.
+  V1..V2 span overlap of 0.52 % (project row 1 %) at ss with rscale 0.85 and cscale 0.90. Cause: the
+  resistors (rscale 0.85 alone gives 3.84 % and 0.55 %, cscale 0.90 alone 5.64 % and 1.96 %, commit
+  e4bc490). With every resistor 26 % below ss, the V-to-I's weakly degenerated tuning legs swing
+  13 % more current while its fixed legs carry 25 % more, and the ring's heads lose drain voltage at
+  the top of the high bands, so every band tunes less (band 6 16.1 % against 20.9 % at ss). Fix
+  proposed, not built, since it resizes the V-to-I: each tuning leg about 12 % wider, for an estimated
+  5.2 % to 6.0 % band overlap there (Crossings, "Results on the present ring").
+- **The pump bench's preset deck found no operating point at ss, -40 C** ("Transient op failed,
+  timestep too small", every node NaN, after gmin and source stepping). Cause: ngspice's default DC
+  iteration limit of 100. The deck converges at -39.5 C and fails at -40.05 C, and a power-up
+  transient settles at the point found later. Fix: `.option itl1=500` in the preset deck (commit
+  f5d3821), which converged at nine points around that crossing and left the figures at tt, ss and
+  ff unchanged.
