@@ -67,7 +67,20 @@ TRIM_PRESET = 64
 TRIM_PERIOD_CYCLES = 16384
 TRIM_SETTLE_CYCLES = 32768
 
+# The V-to-I's reference filter (Rf 2 Mohm and Cf 10 pF, scaled by the corner's passive spread) sits
+# between the trim and the fixed legs' gate, so the band current follows a trim change with this time
+# constant. A 30-code step of the trim in a transient of the V-to-I and trim alone settles with
+# 20.0 us at tt, 25.2 us at ss and 15.4 us at ff (one-off run at commit e4bc490, schematic).
+TRIM_FILTER_S = 2e6 * 10e-12
+
 
 def centre_thresholds(vdd):
     """The window comparator's lower and upper thresholds at supply VDD, volts."""
     return CENTRE_FRACTIONS[0] * vdd, CENTRE_FRACTIONS[1] * vdd
+
+
+def trim_filter_s(rscale=1.0, cscale=1.0):
+    """The reference filter's time constant at a corner's passive spread, seconds."""
+    if not (rscale > 0 and cscale > 0):
+        raise ValueError(f"passive scales {rscale}, {cscale} must be positive")
+    return TRIM_FILTER_S * rscale * cscale

@@ -71,6 +71,29 @@ def loaded_filter(filt, centring):
     return filt if centring is None else centring.loaded(filt)
 
 
+class TrimLag:
+    """The trim code as the fixed legs see it, behind the V-to-I's reference filter: a first-order lag
+    of time constant TAU, advanced one reference period at a time with the code held over it."""
+
+    def __init__(self, tau, level=design.TRIM_PRESET, fref=design.FREF_HZ):
+        if not (isinstance(tau, (int, float)) and math.isfinite(tau) and tau > 0):
+            raise ValueError(f"the reference filter's time constant {tau!r} is not a positive time")
+        if not (isinstance(fref, (int, float)) and math.isfinite(fref) and fref > 0):
+            raise ValueError(f"reference frequency {fref!r} is not a positive frequency")
+        if not math.isfinite(level):
+            raise ValueError(f"trim level {level!r} is not finite")
+        self.tau = float(tau)
+        self.level = float(level)
+        self._decay = math.exp(-1 / (fref * tau))
+
+    def advance(self, code):
+        """One reference period with CODE at the filter's input; the level at its end."""
+        if not math.isfinite(code):
+            raise ValueError(f"trim code {code!r} is not finite")
+        self.level = code + (self.level - code) * self._decay
+        return self.level
+
+
 class Plant:
     """Pump, filter, oscillator and divider, advanced one reference period at a time.
 

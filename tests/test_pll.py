@@ -13,7 +13,7 @@ from model.loop import Filter, Loop
 from model.pll import (SOURCES, LockDetector, LockRun, NoiseSources, Plant, RingNode, band_search, calibrate,
                        corner_figures,
                        design_filter, edge_jitter_to_dbc, lock_time, lock_times, loop_figures, phase_errors,
-                       phase_noise, pump_unit, ring_phase_noise, run_loop, slowest)
+                       phase_noise, pump_unit, ring_phase_noise, run_loop, slowest, TrimLag)
 
 TREF = 1 / design.FREF_HZ
 N = 18
@@ -152,6 +152,43 @@ def test_preset_holds_the_tap_at_the_corner_supply():
         for _ in range(3):
             plant.period()
         assert plant.vctrl == plant.vz == pytest.approx(tap)
+
+
+def test_trim_lag_reaches_one_over_e_after_one_time_constant():
+    tau = 20e-6
+    cycles = round(tau * design.FREF_HZ)
+    for start, code in ((94, 64), (34, 64)):
+        lag = TrimLag(tau, level=start)
+        for _ in range(cycles):
+            level = lag.advance(code)
+        assert (level - code) / (start - code) == pytest.approx(math.exp(-1), rel=1e-9)
+        for _ in range(4 * cycles):
+            level = lag.advance(code)
+        assert (level - code) / (start - code) == pytest.approx(math.exp(-5), rel=1e-6)
+
+
+def test_trim_lag_follows_the_corner_filter():
+    assert design.trim_filter_s() == pytest.approx(20e-6)
+    assert design.trim_filter_s(1.15, 1.10) == pytest.approx(25.3e-6)
+    slow, fast = TrimLag(design.trim_filter_s(1.15, 1.10), level=94), TrimLag(design.trim_filter_s(0.85, 0.90), level=94)
+    for _ in range(2500):
+        slow.advance(64)
+        fast.advance(64)
+    assert slow.level - 64 == pytest.approx(30 * math.exp(-10e-6 / 25.3e-6), rel=1e-9)
+    assert fast.level - 64 == pytest.approx(30 * math.exp(-10e-6 / 15.3e-6), rel=1e-9)
+
+
+def test_trim_lag_refuses_a_garbled_filter_or_code():
+    for tau in (0, -20e-6, math.nan, math.inf, None, "20u"):
+        with pytest.raises((ValueError, TypeError)):
+            TrimLag(tau)
+    with pytest.raises(ValueError):
+        TrimLag(20e-6, fref=0)
+    with pytest.raises(ValueError):
+        TrimLag(20e-6).advance(math.nan)
+    for scale in ((0, 1), (1, -1), (math.nan, 1)):
+        with pytest.raises(ValueError):
+            design.trim_filter_s(*scale)
 
 
 def test_pfd_held_in_reset_moves_no_charge():

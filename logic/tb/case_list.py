@@ -12,7 +12,8 @@ CASES = (
     + ["out_of_band", "cal_fail_low_gain", "cal_fail_high_gain",
        "slip_1pct", "slip_3pct", "lol_1pct", "lol_3pct",
        "drift_relock", "rail_recovery", "register_bad_writes", "n_write_during_lock", "reset_during_lock",
-       "centring_follows_drift", "centring_restart_waits", "centring_range_end"]
+       "centring_follows_drift", "centring_restart_waits", "centring_range_end",
+       "reset_trim_moved"]
 )
 
 OUTPUTS = ("reg_rdata", "ndiv", "band", "icp", "cp_en", "pre_en", "pre_sel", "lock", "lol",

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import design  # noqa: E402
-from model.pll import Curve, Plant  # noqa: E402
+from model.pll import Curve, Plant, TrimLag  # noqa: E402
 import case_list as cases  # noqa: E402
 import expect  # noqa: E402
 
@@ -33,6 +33,12 @@ RUN_STATE, TRIM_WAIT_STATE = 8, 10
 
 # The plant's frequency moves by this fraction per trim step (the trim's design step, about 1 %)
 TRIM_STEP = 0.01
+
+# A case that does not test the trim's wait cuts it to SHORT_WAIT cycles once the plant's reference
+# filter has settled to within SETTLED_CODES of the trim, because the wait then changes nothing that
+# the plant sees. The reset and restart cases of the wait run it whole.
+SHORT_WAIT = 16
+SETTLED_CODES = 1e-3
 
 # Limits, in reference cycles
 WINDOW = design.CAL_M + 32 + 4                  # one count with its settling wait
@@ -82,6 +88,8 @@ class Harness:
         self._tick = Event()
         self.scale = 1.0                # the plant's frequency scale before the trim
         self.trim_step = TRIM_STEP
+        self.trim_lag = TrimLag(design.trim_filter_s(case["rscale"], case["cscale"]))
+        self.whole_wait = False
         self.comparator = None          # (hi, lo) forced, in place of the plant's vctrl against the thresholds
 
     async def start(self, reset_cycles=4):
@@ -141,7 +149,10 @@ class Harness:
             for hook in self.on_cycle:
                 hook(self)
             trim = out.get("trim", design.TRIM_PRESET)
-            plant.freq_scale = self.scale * (1 + self.trim_step * (trim - design.TRIM_PRESET))
+            plant.freq_scale = self.scale * (1 + self.trim_step * (self.trim_lag.level - design.TRIM_PRESET))
+            self.trim_lag.advance(trim)
+            if not self.whole_wait and out.get("cp_en") == 0 and abs(self.trim_lag.level - trim) < SETTLED_CODES:
+                self._shorten_wait()
             low, high = design.centre_thresholds(plant.vdd)
             levels = self.comparator or (int(plant.vctrl > high), int(plant.vctrl < low))
             cocotb.start_soon(self._compare(*levels))
@@ -150,6 +161,16 @@ class Harness:
                 cocotb.start_soon(self._pulse(max(1, round(edge * 1e12)), width_ps))
             tick, self._tick = self._tick, Event()
             tick.set()
+
+    def _shorten_wait(self):
+        sequencer = self.dut.sequencer
+        state, left = sequencer.state.value, sequencer.trim_wait.value
+        if state.is_resolvable and int(state) == TRIM_WAIT_STATE and left.is_resolvable and int(left) > SHORT_WAIT:
+            cocotb.start_soon(self._deposit(sequencer.trim_wait, SHORT_WAIT))
+
+    async def _deposit(self, signal, value):
+        await Timer(1, unit="ps")
+        signal.value = Deposit(value)
 
     async def _compare(self, hi, lo):
         await Timer(1, unit="ps")
@@ -198,14 +219,14 @@ class Harness:
         return self.plant.frequency() / (n * FREF) - 1
 
 
-async def acquire(h, n, failures, scale=1.0, label=""):
-    """From a (re)start to lock at ratio N: the release, its band, code and tap, then lock and a hold.
-    Returns what the release set, or None when the loop was never released."""
+async def acquire(h, n, failures, scale=1.0, label="", limit=SEARCH_LIMIT):
+    """From a (re)start to lock at ratio N: the release within LIMIT cycles, its band, code and tap,
+    then lock and a hold. Returns what the release set, or None when the loop was never released."""
     case = h.case
-    cycles = await h.wait_for(lambda o: o.get("cp_en") == 1 or o.get("band_fail") == 1, SEARCH_LIMIT)
+    cycles = await h.wait_for(lambda o: o.get("cp_en") == 1 or o.get("band_fail") == 1, limit)
     out = dict(h.outputs)
     if cycles is None or out.get("cp_en") != 1:
-        failures.append(f"{label}no release within {SEARCH_LIMIT} cycles (band_fail {out.get('band_fail')})")
+        failures.append(f"{label}no release within {limit} cycles (band_fail {out.get('band_fail')})")
         return None
     release = {"band": out["band"], "code": out["icp"], "tap": out["pre_sel"], "cal_fail": out["cal_fail"],
                "search_cycles": cycles}
@@ -728,6 +749,7 @@ async def centring(dut):
         first = await acquire(h, n, failures, label="first lock: ")
         if not first or "lock_cycles" not in first:
             return
+        h.whole_wait = True
         low, high = design.centre_thresholds(h.plant.vdd)
         start = h.plant.vctrl
         info["start_vctrl"] = round(start, 4)
@@ -798,3 +820,61 @@ async def centring(dut):
         if await h.read(STATUS) >> 8 != TRIM_WAIT_STATE:
             failures.append("the range end's restart did not wait for the trim to settle")
     await run_case("centring_range_end", range_end)
+
+
+# A reset in lock with the trim 30 codes from its preset (design review G3): the code returns to the
+# preset at once, but the fixed legs follow it through the reference filter, so band search must wait
+# for the filter or calibrate a band that the settled loop no longer holds
+
+TRIM_MOVE = -30
+
+
+@bench_test
+async def reset_trim_moved(dut):
+    async def body(failures, info):
+        h = await started(dut, "ss")
+        n = design.N_RESET
+        first = await acquire(h, n, failures, label="first lock: ")
+        if not first or "lock_cycles" not in first:
+            return
+
+        # a drift that the trim has followed down 30 codes, its filter settled: the loop sees no change
+        code = design.TRIM_PRESET + TRIM_MOVE
+        h.whole_wait = True
+        await FallingEdge(dut.ref_clk)
+        dut.centre.code.value = Deposit(code)
+        h.trim_lag.level = float(code)
+        h.scale = 1 / (1 + h.trim_step * TRIM_MOVE)
+        info.update(first_band=first["band"], trim=code, scale=round(h.scale, 4))
+        disturbed = await h.wait_for(lambda o: o.get("lock") != 1 or o.get("trim") != code, 256)
+        if disturbed is not None:
+            failures.append(f"the moved trim disturbed the lock {disturbed} cycles before the reset")
+            return
+
+        await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 0
+        await h.cycles(4)
+        await h.release()
+        start = h.cycle
+        state = await h.read(STATUS) >> 8 & 0xF
+        if state != TRIM_WAIT_STATE:
+            failures.append(f"state {state} after the reset, not the trim's settling wait")
+        begin = h.cycle
+        again = await acquire(h, n, failures, scale=h.scale, label="after the reset: ",
+                              limit=design.TRIM_SETTLE_CYCLES + SEARCH_LIMIT)
+        if not again:
+            return
+        released = begin - start + again["search_cycles"]
+        info.update(band=again["band"], code=again["code"], released_cycles=released)
+        if released < design.TRIM_SETTLE_CYCLES:
+            failures.append(f"released {released} cycles after the reset, inside the {design.TRIM_SETTLE_CYCLES}-cycle wait")
+        if h.outputs.get("lock") != 1 and await h.wait_for(lambda o: o.get("lock") == 1, LOCK_LIMIT) is None:
+            failures.append("no lock after the reset")
+            return
+
+        # held through a whole trim period: no loss of lock and no second band search
+        lost = await h.wait_for(lambda o: o.get("lock") != 1 or o.get("lol") != 0 or o.get("cp_en") != 1, PERIOD)
+        if lost is not None:
+            failures.append(f"lock lost {lost} cycles into the hold after the reset (lock {h.outputs.get('lock')}, "
+                            f"lol {h.outputs.get('lol')}, cp_en {h.outputs.get('cp_en')})")
+    await run_case("reset_trim_moved", body)
