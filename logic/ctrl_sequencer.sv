@@ -5,8 +5,10 @@
 // and V2 counts of the band found set the pump code and the release tap; the preset and the PFD's
 // reset are released together. A loss of lock, a loop still unlocked ACQUIRE_CYCLES after its release
 // (vctrl held at a rail, for one), the centring trim's range end or a new N starts again from band
-// search. The trim returns to its preset on every restart, and the fixed legs follow it through the
-// V-to-I's reference filter, so a restart that finds the trim moved waits TRIM_SETTLE_CYCLES first.
+// search. The trim returns to its preset on every reset and restart, but the fixed legs follow it
+// through the V-to-I's reference filter, which after a reset may still hold any old code or be
+// charging from power-up, so every reset, and a restart that finds the trim moved, waits
+// TRIM_SETTLE_CYCLES before band search.
 module ctrl_sequencer #(
     parameter int BANDS         = 8,
     parameter int BAND_RESET    = 4,
@@ -20,7 +22,7 @@ module ctrl_sequencer #(
     parameter int CAL_K         = 515,
     parameter int SETTLE_CYCLES = 32,
     parameter int ACQUIRE_CYCLES = 2048,
-    parameter int TRIM_SETTLE_CYCLES = 32768,
+    parameter int TRIM_SETTLE_CYCLES = 40960,
     parameter int EDGE_WIDTH    = 6,
     parameter int COUNT_WIDTH   = 12
 ) (
@@ -158,20 +160,20 @@ module ctrl_sequencer #(
       settle       <= '0;
       acquire      <= '0;
       locked_once  <= 1'b0;
-      trim_wait    <= '0;
+      trim_wait    <= TRIM_WAIT_WIDTH'(TRIM_SETTLE_CYCLES);
       for (int b = 0; b < BANDS; b++) mid_count[b] <= '0;
     end else begin
       window_start <= 1'b0;
 
       if (restart || (state == RUN && (lock_lost || no_lock || trim_end))) begin
-        state <= trim_moved || state == TRIM_WAIT ? TRIM_WAIT : SEARCH_START;
+        state <= trim_moved || state == HOLD || state == TRIM_WAIT ? TRIM_WAIT : SEARCH_START;
         trim_wait <= TRIM_WAIT_WIDTH'(TRIM_SETTLE_CYCLES);
         cp_en <= 1'b0;
         pre_en <= 1'b1;
         pre_sel <= 2'(TAP_VMID);
       end else begin
         case (state)
-          HOLD: state <= SEARCH_START;
+          HOLD: state <= TRIM_WAIT;
 
           // Band search at Vmid, pump off and preset on
           SEARCH_START: begin

@@ -31,8 +31,9 @@ module klockring_ctrl #(
     // 65.5 us: over three time constants of the V-to-I's reference filter, so a step has settled
     // before the next decision
     parameter int TRIM_PERIOD_CYCLES = 16384,
-    // 131 us: five time constants of that filter at the slow passives
-    parameter int TRIM_SETTLE_CYCLES = 32768,
+    // 164 us after every reset and a restart with the trim moved: six and a half time constants of
+    // that filter at the slow passives, which also covers its charge from zero after power-up
+    parameter int TRIM_SETTLE_CYCLES = 40960,
     parameter int EDGE_WIDTH         = 6,
     parameter int COUNT_WIDTH        = 12,
     parameter int DIFF_WIDTH         = 12

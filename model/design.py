@@ -60,12 +60,13 @@ N_RESET = 18                    # divide ratio after reset
 
 # Centring of vctrl in lock. The window comparator's thresholds are fractions of vdd (0.42 and 0.46 V
 # at 0.70 V); the logic steps the 7-bit trim of the fixed legs' reference once a period while vctrl
-# lies outside them, and waits after a restart that finds the trim moved.
+# lies outside them, and waits for the V-to-I's reference filter after every reset and after a restart
+# that finds the trim moved.
 CENTRE_FRACTIONS = (42 / 70, 46 / 70)
 TRIM_BITS = 7
 TRIM_PRESET = 64
 TRIM_PERIOD_CYCLES = 16384
-TRIM_SETTLE_CYCLES = 32768
+TRIM_SETTLE_CYCLES = 40960
 
 # The V-to-I's reference filter (Rf 2 Mohm and Cf 10 pF, scaled by the corner's passive spread) sits
 # between the trim and the fixed legs' gate, so the band current follows a trim change with this time

@@ -296,6 +296,7 @@ async def reset_power_up(dut):
     async def body(failures, info):
         h = Harness(dut, curve_file("tt"))
         h.keep_samples = True
+        h.whole_wait = True
         dut.rst_n.value = 0
         await Timer(1, unit="ps")
         h.samples.append({name: str(getattr(dut, name).value) for name in OUTPUTS})
@@ -312,6 +313,10 @@ async def reset_power_up(dut):
             failures.append(f"unknown outputs after reset: {sorted(unknown)}")
         if h.outputs.get("pre_en") != 1 or h.outputs.get("cp_en") != 0:
             failures.append("the pump ran or the preset was released during band search")
+        state = await h.read(STATUS) >> 8 & 0xF
+        info["state"] = state
+        if state != TRIM_WAIT_STATE:
+            failures.append(f"state {state} 300 cycles after the power-up reset, not the trim's settling wait")
     await run_case("reset_power_up", body)
 
 
