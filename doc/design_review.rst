@@ -188,8 +188,9 @@ README; a figure from a one-off run names that run.
    * - V4
      - A 100 us reset is 3.75 time constants of the bias filter at the slow passive corner.
      - budget
-     - The reset after power-up must last at least 160 us; a requirement on the system.
-     - None in CI; stated in the README.
+     - First form: the reset after power-up must last at least 160 us, a requirement on the system.
+       Now the sequencer waits 40960 reference cycles (164 us) after every reset (G3).
+     - Logic bench cases ``reset_power_up`` and ``reset_trim_moved``.
    * - P1
      - A 64 uA dummy follower cannot hold the dummy node within 20 mV through a 3.3 ns pulse.
      - budget
@@ -285,7 +286,7 @@ README; a figure from a one-off run names that run.
      - First form: a restart begins band search before the reference filter (20 us) has settled from
        the trim's last value.
      - binding
-     - The sequencer waits ``TRIM_SETTLE_CYCLES`` (32768 reference cycles) after a restart that finds
+     - The sequencer waits ``TRIM_SETTLE_CYCLES`` (40960 reference cycles) after a restart that finds
        the trim moved, before band search.
      - Logic bench case ``centring_restart_waits``.
    * - C4
@@ -419,6 +420,16 @@ README; a figure from a one-off run names that run.
        ``records/``. The logic bench's band curves, the plots and the records are not yet re-run.
      - Rows ``ramp_lock_losses`` and ``ramp_window_distance`` (model bench, every corner);
        ``tests/test_centring_model.py``. The rest stays open with the drift hold's repairs.
+   * - G3
+     - A reset in lock with the trim moved returns the code to its preset and starts band search at
+       once, while the reference filter (20 to 25 us) still carries the old code: the loop locks in a
+       band calibrated on a frequency that is still moving, then loses lock.
+     - binding
+     - Every reset passes through the trim's wait (HOLD to TRIM_WAIT), 40960 reference cycles, which
+       also enforces the power-up reset; the logic bench's plant lags the trim by the filter's time
+       constant.
+     - Logic bench case ``reset_trim_moved`` (ss, trim 30 codes under its preset; it failed on the
+       sequencer before the fix), ``reset_power_up``.
    * - G4
      - The ring's noise rises as the band holding 4.5 GHz falls: the 144-fin cross-coupled pair
        regenerates a node's charge, and the stretch jitter is missed at ff (4.04 ps).

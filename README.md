@@ -149,8 +149,8 @@ stays within ±1 over four windows of 64 cycles (1.024 µs at least), loss of lo
 more than 2. A loss of lock, or no lock 2048 cycles after a release, sets the sticky `lol` and
 restarts at band search.
 
-The V-to-I's fixed legs sit behind a 2 MΩ, 10 pF filter (20 to 25 µs). The reset that follows
-power-up must therefore last at least 160 µs before band search starts.
+The V-to-I's fixed legs sit behind a 2 MΩ, 10 pF filter (Rf·Cf of 15 to 25 µs at the passive
+corners), so after every reset the sequencer waits 40960 reference cycles (164 µs) before band search.
 
 Calibration fixes band and pump code once, but the lock voltage drifts with supply and temperature
 (the fixed legs mirror (vdd - Vgs)/Rref, and the tuning device's threshold moves with temperature).
@@ -162,8 +162,8 @@ not at all inside it or with both outputs high. The trim sits beside the referen
 holds 1/8 of the preset conductance, the DAC 7/8), so code 64 gives the former reference current and
 one code moves it by 0.80 to 1.59 % (centre bench, schematic, the sign-off run above). The trim is held at 64 through band search and
 calibration, returned to 64 by a loss of lock or a restart, and a step past code 0 or 127 is a loss
-of lock; after a restart that finds the trim moved, the sequencer waits 32768 reference cycles for
-the reference filter before band search. The steps are static between updates and the comparator is
+of lock; after a restart that finds the trim moved, the sequencer waits the same 40960 reference
+cycles for the reference filter before band search. The steps are static between updates and the comparator is
 unclocked, so the path adds no noise in the loop's band; its rate, about 15 000 steps a second, is
 332 to 359 times under the loop's slowest crossover (model, the sign-off run above).
 
@@ -179,7 +179,7 @@ with `write_error` set. STATUS (address 1) carries `lock`, the sticky `lol` and 
 state. For two reference cycles after `rst_n` rises the reset synchronizer still holds the register
 block, so software must wait that long before its first write.
 
-The logic bench runs 40 cases around the model's plant with the tt, ss and ff band curves of the vco
+The logic bench runs 41 cases around the model's plant with the tt, ss and ff band curves of the vco
 bench (`tests/cases/`, generated from the vco runs by `tests/cases/make_band_curves.py`): every N 12
 to 18 at each corner (right band, code within the count's tolerance of the calibration's arithmetic,
 lock within 3 us), a target outside every band, calibration clamped at both ends, loops slipping 1 %
@@ -187,7 +187,9 @@ and 3 % off frequency, loss of lock from lock, a drift that only the next band c
 at vdd in lock, bad register writes, N written during lock, reset from power-up and during lock, and three cases
 of the centring path: a slow drift of the plant's frequency that the trim follows with the lock held,
 a restart with the trim moved that waits before band search, and a drift past the trim's range end,
-which is a loss of lock.
+which is a loss of lock. The plant's trim lags behind the reference filter's time constant, and a
+reset in lock at ss with the trim 30 codes under its preset must wait for the filter, lock and hold
+lock for a whole trim period.
 The planted fault `tests/faults/lock_window_cleared.patch` (a lock detector that clears its
 difference every window) makes the slipping case lock, and the sign-off run's fault check catches it.
 
@@ -210,7 +212,7 @@ a time, each deck at the step that its fastest edge needs, set against finer run
 | `loop` | band search and calibration on the oscillator, then the two-run form: the settling run (the analog top with the V-to-I, ring, D2S and divider as stand-ins fitted to that calibration, `klockring_ctrl` in Icarus through `d_cosim` releasing the preset with a 0.7 ns phase error and judging lock) and ten reference cycles with every block in transistors started in lock; the model from the settling run's start | hold, static phase error (settled runs only), the model's agreement, the logic's lock flag and time, the ten cycles' count and correction |
 | `centre` | the window comparator by bisected operating points at the corner, at 0.665 and 0.735 V and over 4 fixed mismatch seeds; the V-to-I's reference current at all 128 trim codes and at the supply and temperature ends | thresholds against 42/70 and 46/70 of vdd, polarity, offset, dead band in steps, the trim's monotonicity, steps and range, and its cover of the drift |
 | `drift` | calibration at the corner from the ring's frequency against its band current (transient points) and the V-to-I's current over `vctrl` and code (slow ramps), then the supply at 0.665 and 0.735 V and the temperature at -40 and 125 C, the trim settled by the logic's rule against the `centre` cell's thresholds there, every N 12 to 18 | the lock voltage's smallest distance from the window's nearer edge after each move, the worst point and the codes reached, and the same with the trim held at 64 |
-| `logic` | `klockring_ctrl` in Icarus with cocotb, closed around the model's plant with each corner's band curves (40 cases) | failures, out-of-band and calibration flags, unknown outputs after reset |
+| `logic` | `klockring_ctrl` in Icarus with cocotb, closed around the model's plant with each corner's band curves (41 cases) | failures, out-of-band and calibration flags, unknown outputs after reset |
 | `flow` | `klockring_ctrl` through the kit's stock OpenROAD flow (`flow/run.sh`), then the routed block timed at the slow and fast corners, one OpenROAD session each | worst setup and hold slack over both corners, detailed-routing violations, cell count and area (printed, never binding) |
 
 The loop bench takes the specification's two-run form at every corner. The settling run's V-to-I

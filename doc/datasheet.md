@@ -76,7 +76,7 @@ comparator's `hi` and `lo`, and counts the divider's output `fb`;
 | 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
 | 1 | STATUS | [3] cal_fail | 0 | RO | pump code clamped at 0 or 7 |
 | 1 | STATUS | [4] write_error | 0 | W1C | sticky: a write was refused (N out of range, or a read-only or unused address) |
-| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 10 (8 is run, 10 the wait for the trim's reference filter after a restart) |
+| 1 | STATUS | [11:8] state | 0 | RO | sequencer state, 0 to 10 (8 is run, 10 the wait for the trim's reference filter after a reset or restart) |
 | 2 | LOOP | [2:0] band, [6:4] icp, [9:8] pre_sel, [12] pre_en, [13] cp_en | 0x1044 | RO | what the sequencer drives |
 | 3 | CAL_COUNT | [11:0] | 0 | RO | count at V2 less count at V1 of the last calibration |
 | 4 | LOCK_DIFF | [15:0] | 0 | RO | running difference of fb and reference edges, signed |
@@ -85,7 +85,8 @@ comparator's `hi` and `lo`, and counts the divider's output `fb`;
 
 Writes are taken on the reference edge where `reg_we` is high. For two reference cycles after
 `rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
-10 pF filter: after power-up, hold `rst_n` low for at least 160 µs.
+10 pF filter, so after every reset the logic waits 40960 reference cycles (164 µs) before band
+search. The reference must run through that wait, and `rst_n` needs no longer low time.
 
 ## Start-up and lock
 
@@ -102,9 +103,9 @@ In lock a slow centring path holds `vctrl` near Vmid through supply and temperat
 every 16384 reference cycles (65.5 µs) the logic steps the 7-bit trim of the V-to-I's reference
 current by one code, up while the window comparator finds `vctrl` above 46/70 of vdd, down while it
 is below 42/70, and not at all between them. The trim is 64 through band search and calibration,
-returns to 64 on a loss of lock or a restart, and a step past code 0 or 127 is a loss of lock. After
-a restart that finds the trim moved, the sequencer waits 32768 reference cycles (131 µs) for the
-V-to-I's reference filter before band search.
+returns to 64 on a reset, a loss of lock or a restart, and a step past code 0 or 127 is a loss of
+lock. After every reset, and after a restart that finds the trim moved, the sequencer waits 40960
+reference cycles (164 µs) for the V-to-I's reference filter before band search.
 
 ## Frequency plan
 
@@ -262,7 +263,7 @@ the head current source take from that was not isolated.
 
 `klockring_ctrl` (SystemVerilog in `logic/`) runs in the reference domain; fb edges are counted by
 a 6-bit counter in fb's own domain and cross in Gray code through two flops. Its bench in Icarus
-closes 37 cases around the model's plant with each corner's band curves, and its reset test fails
+closes 41 cases around the model's plant with each corner's band curves, and its reset test fails
 on any unknown output: 0 failed checks and 0 unknown outputs after
 reset (RTL).
 

@@ -588,6 +588,12 @@ cycle. The swaps that broke the whole loop are below.
 - **Gray-to-binary loop refused by Yosys's own reader.** A function with a down-counting loop went
   through `read_slang` but not `read_verilog -sv`. Fix: each binary bit is the parity of the Gray
   bits from its own position up, so either front end takes the logic.
+- **A reset in lock with the trim moved lost lock after calibration.** The logic bench's reset at
+  ss with the trim 30 codes under its preset released the loop 2936 cycles after the reset in
+  band 6 instead of 5, and lock fell 6807 cycles into the hold (commit 6d6690e). Cause: a reset sent
+  the sequencer from HOLD straight to band search, while the fixed legs still followed the old code
+  through the V-to-I's 25 µs reference filter. Fix: every reset passes through TRIM_WAIT, now 40960
+  cycles (164 µs), which also covers the filter's charge from zero after power-up (commit c200c62).
 
 ## Supply pushing and the dual-delay comparison
 
