@@ -417,7 +417,9 @@ README; a figure from a one-off run names that run.
      - budget
      - The model bench measures the calibrated bands' frequency at both supply ends and the trim's
        step around its preset in its own run, and the ramps take those; no sign-off bench reads
-       ``records/``. The logic bench's band curves, the plots and the records are not yet re-run.
+       ``records/``. The logic bench's band curves come from vco runs of the present design at tt, ss
+       and ff (commit e4bc490), and every logic case passes on them; the plots and the records are
+       not yet re-run.
      - Rows ``ramp_lock_losses`` and ``ramp_window_distance`` (model bench, every corner);
        ``tests/test_centring_model.py``. The rest stays open with the drift hold's repairs.
    * - G3
