@@ -243,8 +243,10 @@ no run slipped a cycle, and the V-to-I and ring, the worst, held 5.5 ps.
 
 - **A slow supply drift within the specification's range takes the lock voltage out of the control
   window.** The settled pushing (pushing bench, commit f6f9c32) takes `vctrl` to the window's top
-  after 22 mV of fall at ss, against a ±5 % supply, since the fixed legs mirror (vdd − Vgs)/Rref. No
-  fix has been made yet.
+  after 22 mV of fall at ss, against a ±5 % supply, since the fixed legs mirror (vdd − Vgs)/Rref. The
+  centring path (window comparator and trim) now holds every lock point inside the window at both
+  supply ends, and the drift rows are met at every corner (drift bench, sign-off run of commit
+  59544b8).
 - **The dual-delay bench's polarity check met a singular matrix**, from Newton's start. The second
   deck starts from the first's V-to-I nodes by `.nodeset`.
 
@@ -310,9 +312,11 @@ left them.
 
 ## Rows missed after three attempts
 
-**`vco_kvco_linearity` (project row, at most 6 %) is missed at every corner.** Its best figures come
+**`vco_kvco_linearity` (project row, at most 6 %) is missed at every corner.** Its best figures came
 from the sign-off run of commit 01537fd (vco bench, schematic), with 6.72 % at tt, 9.70 % at ss,
-8.60 % at ff and 11.64 % at ss, -40 C. The three attempts, each with its runs in the notes above,
+8.60 % at ff and 11.64 % at ss, -40 C. With junction areas on every device and the cross-coupled pair
+at the clamp's size it reads 14.52 % at tt, 13.02 % at ss and 15.36 % at ff (sign-off run of commit
+59544b8). The three attempts, each with its runs in the notes above,
 were these:
 
 1. The first ring's V-to-I with a 192-fin and then a 256-fin head ("ss, band 7, with a 64-fin head",
