@@ -29,7 +29,8 @@ RESET_VALUES = {"ndiv": design.N_RESET, "band": 4, "icp": 4, "cp_en": 0, "pre_en
 # Registers
 NDIV, STATUS, LOOP, CAL_COUNT, LOCK_DIFF, TRIM = range(6)
 STATUS_LOL, STATUS_WRITE_ERROR = 1 << 1, 1 << 4
-RUN_STATE, TRIM_WAIT_STATE = 8, 10
+SEARCH_MID_STATE, PICK_STATE, SPAN_V1_STATE, SPAN_V2_STATE, CALIBRATE_STATE, PRESET_STATE = 2, 3, 4, 5, 6, 7
+RUN_STATE, NO_BAND_STATE, TRIM_WAIT_STATE = 8, 9, 10
 
 # The plant's frequency moves by this fraction per trim step (the trim's design step, about 1 %)
 TRIM_STEP = 0.01
@@ -44,6 +45,8 @@ SETTLED_CODES = 1e-3
 WINDOW = design.CAL_M + 32 + 4                  # one count with its settling wait
 SEARCH_LIMIT = (design.BANDS + 2 * design.BANDS) * WINDOW + 100
 LOCK_LIMIT = 750                                # 3 us, the specification's lock time
+# The shortest band search: a count in every band and at V1 and V2 of one, each with its settling wait
+SEARCH_LEAST = (design.BANDS + 2) * (design.CAL_M + expect.logic_parameters()["SETTLE_CYCLES"])
 ACQUIRE_LIMIT = expect.logic_parameters()["ACQUIRE_CYCLES"]
 HOLD = 512
 FB_HIGH_CYCLES = 2                              # the divider's fb is high for two or three ring cycles
@@ -91,6 +94,9 @@ class Harness:
         self.trim_lag = TrimLag(design.trim_filter_s(case["rscale"], case["cscale"]))
         self.whole_wait = False
         self.comparator = None          # (hi, lo) forced, in place of the plant's vctrl against the thresholds
+        self.dead_bands = set()         # bands whose oscillator gives no edges
+        self.releases = []              # the filter's charge across each period that raised cp_en
+        self.last_cp_en = 0
 
     async def start(self, reset_cycles=4):
         await self.begin()
@@ -150,17 +156,37 @@ class Harness:
                 hook(self)
             trim = out.get("trim", design.TRIM_PRESET)
             plant.freq_scale = self.scale * (1 + self.trim_step * (self.trim_lag.level - design.TRIM_PRESET))
+            if plant.band in self.dead_bands:
+                plant.freq_scale = 0.0
             self.trim_lag.advance(trim)
             if not self.whole_wait and out.get("cp_en") == 0 and abs(self.trim_lag.level - trim) < SETTLED_CODES:
                 self._shorten_wait()
             low, high = design.centre_thresholds(plant.vdd)
             levels = self.comparator or (int(plant.vctrl > high), int(plant.vctrl < low))
             cocotb.start_soon(self._compare(*levels))
-            width_ps = max(1, round(FB_HIGH_CYCLES / plant.frequency() * 1e12))
-            for edge in plant.period():
+            rising = plant.cp_en == 1 and self.last_cp_en == 0
+            self.last_cp_en = plant.cp_en
+            charge = self.charge()
+            edges = plant.period()
+            if rising:
+                self.releases.append({"cycle": self.cycle, "before": charge, "after": self.charge(),
+                                      "edges": len(edges)})
+            if edges:
+                width_ps = max(1, round(FB_HIGH_CYCLES / plant.frequency() * 1e12))
+            for edge in edges:
                 cocotb.start_soon(self._pulse(max(1, round(edge * 1e12)), width_ps))
             tick, self._tick = self._tick, Event()
             tick.set()
+
+    def charge(self):
+        """The filter's charge, C1 vz + C2 vctrl."""
+        filt = self.plant.filt
+        return filt.c1 * self.plant.vz + filt.c2 * self.plant.vctrl
+
+    def sequencer(self, name):
+        """An internal register of the sequencer, or None while it is unknown."""
+        value = getattr(self.dut.sequencer, name).value
+        return int(value) if value.is_resolvable else None
 
     def _shorten_wait(self):
         sequencer = self.dut.sequencer
@@ -204,6 +230,44 @@ class Harness:
         await FallingEdge(dut.ref_clk)
         dut.reg_we.value = 0
 
+    async def write_when(self, address, data, ready, limit):
+        """Writes on the first reference edge before which READY(harness) holds, looked at on each
+        falling edge; the cycles waited, or None after LIMIT."""
+        dut = self.dut
+        for k in range(limit):
+            await FallingEdge(dut.ref_clk)
+            if ready(self):
+                dut.reg_addr.value = address
+                dut.reg_wdata.value = data
+                dut.reg_we.value = 1
+                await FallingEdge(dut.ref_clk)
+                dut.reg_we.value = 0
+                return k
+        return None
+
+    async def write_then_read(self, address, data, read_address):
+        """A write, then a read of READ_ADDRESS on the next cycle, the first the port allows."""
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.reg_we.value = 0
+        dut.reg_addr.value = read_address
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        value = dut.reg_rdata.value
+        if not value.is_resolvable:
+            raise AssertionError(f"register {read_address} reads {value}")
+        return int(value)
+
+    def watch(self, *names):
+        """From now on, (cycle, {name: value}) of NAMES at every reference edge."""
+        seen = []
+        self.on_cycle.append(lambda h: seen.append((h.cycle, {k: h.outputs.get(k) for k in names})))
+        return seen
+
     async def read(self, address):
         dut = self.dut
         await FallingEdge(dut.ref_clk)
@@ -219,9 +283,10 @@ class Harness:
         return self.plant.frequency() / (n * FREF) - 1
 
 
-async def acquire(h, n, failures, scale=1.0, label="", limit=SEARCH_LIMIT):
-    """From a (re)start to lock at ratio N: the release within LIMIT cycles, its band, code and tap,
-    then lock and a hold. Returns what the release set, or None when the loop was never released."""
+async def acquire(h, n, failures, scale=1.0, label="", limit=SEARCH_LIMIT, bands=None):
+    """From a (re)start to lock at ratio N: the release within LIMIT cycles, its band (among BANDS'
+    curves, every band's if None), code and tap, then lock and a hold. Returns what the release set,
+    or None when the loop was never released."""
     case = h.case
     cycles = await h.wait_for(lambda o: o.get("cp_en") == 1 or o.get("band_fail") == 1, limit)
     out = dict(h.outputs)
@@ -231,7 +296,8 @@ async def acquire(h, n, failures, scale=1.0, label="", limit=SEARCH_LIMIT):
     release = {"band": out["band"], "code": out["icp"], "tap": out["pre_sel"], "cal_fail": out["cal_fail"],
                "search_cycles": cycles}
 
-    search = expect.expected_search(case["curves"], n, case["vdd"], scale)
+    curves = case["curves"] if bands is None else {b: case["curves"][b] for b in bands}
+    search = expect.expected_search(curves, n, case["vdd"], scale)
     if out["band"] not in search.bands:
         failures.append(f"{label}band {out['band']}, expected one of {sorted(search.bands)}")
         return release
@@ -553,7 +619,8 @@ def drift_end(case, n, band):
     that then hold it."""
     curve = Curve(*case["curves"][band])
     scale = n * FREF / max(curve.hz) / 1.015
-    search = expect.expected_search(case["curves"], n, case["vdd"], scale)
+    curves = case["curves"] if bands is None else {b: case["curves"][b] for b in bands}
+    search = expect.expected_search(curves, n, case["vdd"], scale)
     return scale, search
 
 
@@ -718,6 +785,252 @@ async def register_writes(dut):
         if h.outputs.get("ndiv") != design.N_RESET:
             failures.append(f"ndiv {h.outputs.get('ndiv')} after reset, not {design.N_RESET}")
     await run_case("reset_during_lock", reset_in_lock)
+
+
+# Writes of N in each part of the sequence (design review D7): lock falls on the write's own edge, a
+# window cut short leaves no count behind, and nothing of the old search reaches the loop
+
+@bench_test
+async def status_after_n_write(dut):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        n = 15
+        await h.write(NDIV, n)
+        first = await acquire(h, n, failures, label="first lock: ")
+        if not first or "lock_cycles" not in first:
+            return
+        seen = h.watch("ndiv", "lock")
+        status = await h.write_then_read(NDIV, 12, STATUS)
+        info["status"] = f"{status:#06x}"
+        if status & 1:
+            failures.append(f"STATUS {status:#06x} reads lock on the cycle after a write of N")
+        if status >> 8 & 0xF == RUN_STATE:
+            failures.append(f"STATUS {status:#06x} reads the run state on the cycle after a write of N")
+        taken = [values for _, values in seen if values["ndiv"] == 12]
+        if not taken:
+            failures.append("ndiv never took the new N")
+        elif taken[0]["lock"] != 0:
+            failures.append("lock still high on the edge that took the new N")
+        again = await acquire(h, 12, failures, label="after the write: ")
+        if again:
+            info["band"] = again["band"]
+    await run_case("status_after_n_write", body)
+
+
+def window_left(h):
+    """Reference edges left in the edge window's count, or None while it is idle."""
+    window = h.dut.sequencer.window
+    busy, timer = window.busy.value, window.timer.value
+    if not (busy.is_resolvable and timer.is_resolvable) or not int(busy):
+        return None
+    return int(timer)
+
+
+def mid_counts(h):
+    return [int(h.dut.sequencer.mid_count[b].value) for b in range(design.BANDS)]
+
+
+async def window_write_case(dut, name, state, band, lefts):
+    """A search at N = 12, then 18 written while STATE counts in BAND (None: any), LEFTS edges before
+    its window ends; each restarted search must count every band afresh at the new N."""
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        old, n = 12, 18
+        for left in lefts:
+            await h.write(NDIV, old)
+            ready = lambda hh, left=left: (hh.sequencer("state") == state and window_left(hh) == left
+                                           and band in (None, hh.sequencer("band")))
+            if await h.write_when(NDIV, n, ready, SEARCH_LIMIT) is None:
+                failures.append(f"no window of state {state} with {left} edges left")
+                return
+            if await h.wait_for(lambda o: h.sequencer("state") == PICK_STATE, SEARCH_LIMIT) is None:
+                failures.append(f"no band search after the write {left} edges before the window's end")
+                return
+            counts = mid_counts(h)
+            expected = [expect.tap_counts(h.case["curves"][b], n, h.case["vdd"])[1] for b in range(design.BANDS)]
+            info[f"counts_{left}"] = counts
+            wrong = [b for b in range(design.BANDS) if abs(counts[b] - expected[b]) > expect.COUNT_TOLERANCE]
+            for b in wrong:
+                failures.append(f"written {left} edges before the window's end: band {b}'s Vmid count "
+                                f"{counts[b]}, expected {expected[b]:.1f} at N = {n}")
+        again = await acquire(h, n, failures, label="after the writes: ")
+        if again:
+            info["band"] = again["band"]
+    await run_case(name, body)
+
+
+@bench_test
+async def n_write_search_window(dut):
+    await window_write_case(dut, "n_write_search_window", SEARCH_MID_STATE, 5, (1, 2, 3))
+
+
+@bench_test
+async def n_write_span_window(dut):
+    await window_write_case(dut, "n_write_span_window", SPAN_V1_STATE, None, (1, 2, 3))
+
+
+async def state_write_case(dut, name, ready, about):
+    """N written on the edge at which READY holds; no release before a whole search at the new N."""
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        await h.write(NDIV, 15)
+        n = 12
+        seen = h.watch("cp_en", "ndiv")
+        if await h.write_when(NDIV, n, ready, SEARCH_LIMIT) is None:
+            failures.append(f"the sequence never reached {about}")
+            return
+        written = next((cycle for cycle, values in seen if values["ndiv"] == n), None)
+        again = await acquire(h, n, failures, label=f"written {about}: ")
+        released = next((cycle for cycle, values in seen if values["cp_en"] == 1), None)
+        if written is None or released is None:
+            failures.append(f"no write seen or no release after the write {about}")
+            return
+        info["release_cycles"] = released - written
+        if released - written < SEARCH_LEAST:
+            failures.append(f"cp_en rose {released - written} cycles after a write of N {about}, "
+                            f"before a whole band search ({SEARCH_LEAST} cycles)")
+        if again:
+            info.update(band=again["band"], code=again["code"])
+    await run_case(name, body)
+
+
+@bench_test
+async def n_write_calibrate(dut):
+    await state_write_case(dut, "n_write_calibrate", lambda h: h.sequencer("state") == CALIBRATE_STATE,
+                           "in calibration")
+
+
+@bench_test
+async def n_write_preset(dut):
+    await state_write_case(dut, "n_write_preset",
+                           lambda h: h.sequencer("state") == PRESET_STATE and h.sequencer("settle") == 0,
+                           "on the preset's last cycle")
+
+
+@bench_test
+async def n_write_no_band(dut):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        await h.write(NDIV, out_of_band_ratio(h.case))
+        if await h.wait_for(lambda o: o.get("band_fail") == 1, SEARCH_LIMIT) is None:
+            failures.append("band_fail not set at a target outside every band")
+            return
+        await h.cycles(8)
+        if h.sequencer("state") != NO_BAND_STATE:
+            failures.append(f"state {h.sequencer('state')} after band_fail, not NO_BAND")
+        n = 15
+        await h.write(NDIV, n)
+        cleared = await h.wait_for(lambda o: o.get("band_fail") == 0, SEARCH_LIMIT)
+        if cleared is None:
+            failures.append("band_fail still set after a write of an N inside a band")
+        again = await acquire(h, n, failures, label="after band_fail: ")
+        if again:
+            info.update(band=again["band"], code=again["code"])
+        if h.outputs.get("band_fail") != 0 or h.outputs.get("lol") != 0:
+            failures.append(f"band_fail {h.outputs.get('band_fail')}, lol {h.outputs.get('lol')} in lock")
+    await run_case("n_write_no_band", body)
+
+
+# Reset while calibration counts: every output back to its reset value, then a whole new start
+
+@bench_test
+async def reset_during_calibration(dut):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        await h.write(NDIV, 15)
+        h.samples, h.unknown = [], set()
+        h.keep_samples = True
+        counting = await h.wait_for(lambda o: h.sequencer("state") == SPAN_V2_STATE and
+                                    window_left(h) is not None and window_left(h) < 100, SEARCH_LIMIT)
+        if counting is None:
+            failures.append("calibration's count at V2 never reached")
+            return
+        await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 0
+        await Timer(1, unit="ps")
+        h.samples.append({name: str(getattr(dut, name).value) for name in OUTPUTS})
+        await h.cycles(4)
+        for name, value in RESET_VALUES.items():
+            if h.outputs.get(name) != value:
+                failures.append(f"{name} is {h.outputs.get(name)} in reset, not {value}")
+        await h.release()
+        state = await h.read(STATUS) >> 8 & 0xF
+        if state != TRIM_WAIT_STATE:
+            failures.append(f"state {state} after the reset, not the trim's settling wait")
+        again = await acquire(h, design.N_RESET, failures, label="after the reset: ")
+        if again:
+            info.update(band=again["band"], code=again["code"])
+        unknown = expect.unknown_outputs(h.samples) | h.unknown
+        info["unknowns"] = len(unknown)
+        if unknown:
+            failures.append(f"unknown outputs after reset: {sorted(unknown)}")
+    await run_case("reset_during_calibration", body)
+
+
+# The locked band's oscillator stops (fb gives no edges): loss of lock, and a band search that sets
+# the dead band aside
+
+@bench_test
+async def dead_band(dut):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        n = 17
+        await h.write(NDIV, n)
+        first = await acquire(h, n, failures, label="first lock: ")
+        if not first or "lock_cycles" not in first:
+            return
+        dead = first["band"]
+        h.dead_bands = {dead}
+        live = {b: c for b, c in h.case["curves"].items() if b != dead}
+        search = expect.expected_search(live, n, h.case["vdd"])
+        info.update(dead=dead, bands=sorted(search.bands))
+        if search.may_fail and not search.must_fail:
+            failures.append(f"the case is undecided: the live bands hold N = {n} only within the count's tolerance")
+            return
+        lost = await h.wait_for(lambda o: o.get("lock") != 1, 16)
+        if lost is None:
+            failures.append("lock held with fb stopped")
+            return
+        info["loss_cycles"] = lost
+        if await h.wait_for(lambda o: o.get("cp_en") == 0, 4) is None:
+            failures.append("no restart when fb stopped")
+        if h.outputs.get("lol") != 1:
+            failures.append("lol not set when fb stopped")
+        if search.must_fail:
+            if await h.wait_for(lambda o: o.get("band_fail") == 1 or o.get("cp_en") == 1, SEARCH_LIMIT) is None \
+                    or h.outputs.get("band_fail") != 1:
+                failures.append("no band_fail with the only band that holds the target dead")
+            return
+        again = await acquire(h, n, failures, label="after fb stopped: ", bands=set(live))
+        if again:
+            info["new_band"] = again["band"]
+        counts = mid_counts(h)
+        if counts[dead] > expect.COUNT_TOLERANCE:
+            failures.append(f"the dead band {dead} counted {counts[dead]} edges")
+    await run_case("dead_band", body)
+
+
+# The plant's release: cp_en is registered on a reference edge, so the PFD leaves reset just after
+# it, as in the model and in the loop bench's co-simulation, and takes no up pulse from that edge
+
+@bench_test
+async def release_after_edge(dut):
+    async def body(failures, info):
+        h = await started(dut, "tt")
+        n = design.N_RESET
+        release = await acquire(h, n, failures)
+        if not h.releases:
+            failures.append("no release seen by the plant")
+            return
+        first = h.releases[0]
+        rise = (first["after"] - first["before"]) / abs(first["before"])
+        info.update(charge_change=f"{rise:.3g}", edges=first["edges"], lock_cycles=(release or {}).get("lock_cycles"))
+        if rise > 1e-9:
+            failures.append(f"the filter's charge rose {rise:.3g} of itself in the release's period: the PFD "
+                            "took the reference edge that raised cp_en")
+        if first["edges"] and rise > -1e-9:
+            failures.append("an fb edge after the release pumped no charge down")
+    await run_case("release_after_edge", body)
 
 
 # Centring in lock: the trim follows a drift and keeps vctrl inside the window comparator's thresholds
