@@ -619,8 +619,7 @@ def drift_end(case, n, band):
     that then hold it."""
     curve = Curve(*case["curves"][band])
     scale = n * FREF / max(curve.hz) / 1.015
-    curves = case["curves"] if bands is None else {b: case["curves"][b] for b in bands}
-    search = expect.expected_search(curves, n, case["vdd"], scale)
+    search = expect.expected_search(case["curves"], n, case["vdd"], scale)
     return scale, search
 
 
