@@ -1,6 +1,7 @@
 // Register block on a synchronous bus in the reference domain: NDIV, STATUS and read-only views of
 // the loop and the centring trim. A write of N outside the divider's range is refused, so N keeps
-// its old value and the sticky write error is set; an accepted write asks the sequencer to restart.
+// its old value and the sticky write error is set; an accepted write restarts the sequencer on the
+// edge that takes it, so STATUS never shows lock with the new N before the loop has locked to it.
 // lol is set by a loss of lock, by a loop that never locked or by the centring trim's range end.
 // Reads return the addressed register one cycle after reg_addr.
 module ctrl_registers #(
@@ -55,21 +56,16 @@ module ctrl_registers #(
   assign ndiv_write   = reg_we && reg_addr == ADDR_NDIV;
   assign status_write = reg_we && reg_addr == ADDR_STATUS;
   assign ndiv_valid   = reg_wdata >= DATA_WIDTH'(N_LOWEST) && reg_wdata <= DATA_WIDTH'(N_HIGHEST);
+  assign restart      = ndiv_write && ndiv_valid;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ndiv        <= 5'(N_RESET);
-      restart     <= 1'b0;
       lol         <= 1'b0;
       write_error <= 1'b0;
     end else begin
-      restart <= 1'b0;
-
       // NDIV
-      if (ndiv_write && ndiv_valid) begin
-        ndiv    <= reg_wdata[4:0];
-        restart <= 1'b1;
-      end
+      if (restart) ndiv <= reg_wdata[4:0];
 
       // Sticky flags: set wins over a clear in the same cycle
       if (lol_set) lol <= 1'b1;

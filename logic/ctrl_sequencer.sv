@@ -1,14 +1,15 @@
 // Start-up sequencer: band search, gain calibration, preset and release of the loop. Band search
 // counts fb over a window at Vmid in every band, then takes the band whose count is nearest the
-// target and counts it at V1 and V2; a band whose V1..V2 counts do not hold the target is set
-// aside and the next nearest is tried, and when none is left band_fail holds the pump off. The V1
-// and V2 counts of the band found set the pump code and the release tap; the preset and the PFD's
-// reset are released together. A loss of lock, a loop still unlocked ACQUIRE_CYCLES after its release
+// target and counts it at V1 and V2; a band whose V1..V2 counts do not hold the target is set aside
+// and the next nearest is tried, and when none is left band_fail holds the pump off. The V1 and V2
+// counts of the band found set the pump code and the release tap; the preset and the PFD's reset
+// are released together. A loss of lock, a loop still unlocked ACQUIRE_CYCLES after its release
 // (vctrl held at a rail, for one), the centring trim's range end or a new N starts again from band
-// search. The trim returns to its preset on every reset and restart, but the fixed legs follow it
-// through the V-to-I's reference filter, which after a reset may still hold any old code or be
-// charging from power-up, so every reset, and a restart that finds the trim moved, waits
-// TRIM_SETTLE_CYCLES before band search.
+// search, on the restart's own edge: the pump stops, the preset returns, the lock detector and the
+// centring trim are held and the edge window drops a count in progress. The trim returns to its
+// preset on every reset and restart, but the fixed legs follow it through the V-to-I's reference
+// filter, which after a reset may still hold any old code or be charging from power-up, so every
+// reset, and a restart that finds the trim moved, waits TRIM_SETTLE_CYCLES before band search.
 module ctrl_sequencer #(
     parameter int BANDS         = 8,
     parameter int BAND_RESET    = 4,
@@ -67,6 +68,7 @@ module ctrl_sequencer #(
   // SEARCH_CYCLES (both 256 in the design constants).
   localparam int WINDOW_CYCLES = SEARCH_CYCLES;
 
+  logic                   restarting;
   logic                   window_start;
   logic                   window_done;
   logic [COUNT_WIDTH-1:0] window_count;
@@ -98,6 +100,7 @@ module ctrl_sequencer #(
   ) window (
       .clk  (clk),
       .rst_n(rst_n),
+      .clear(restarting),
       .start(window_start),
       .edges(edges),
       .done (window_done),
@@ -139,8 +142,9 @@ module ctrl_sequencer #(
   end
 
   assign span_holds = count_v1 <= COUNT_WIDTH'(CAL_CYCLES) && count_v2 >= COUNT_WIDTH'(CAL_CYCLES);
-  assign running    = state == RUN;
-  assign no_lock    = running && !locked_once && !lock && acquire == ACQUIRE_WIDTH'(ACQUIRE_CYCLES);
+  assign no_lock    = state == RUN && !locked_once && !lock && acquire == ACQUIRE_WIDTH'(ACQUIRE_CYCLES);
+  assign restarting = restart || (state == RUN && (lock_lost || no_lock || trim_end));
+  assign running    = state == RUN && !restarting;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -165,7 +169,7 @@ module ctrl_sequencer #(
     end else begin
       window_start <= 1'b0;
 
-      if (restart || (state == RUN && (lock_lost || no_lock || trim_end))) begin
+      if (restarting) begin
         state <= trim_moved || state == HOLD || state == TRIM_WAIT ? TRIM_WAIT : SEARCH_START;
         trim_wait <= TRIM_WAIT_WIDTH'(TRIM_SETTLE_CYCLES);
         cp_en <= 1'b0;

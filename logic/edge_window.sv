@@ -1,4 +1,5 @@
-// Counts fb edges over a window of reference cycles, after a settling wait.
+// Counts fb edges over a window of reference cycles, after a settling wait. A clear ends the window
+// with no done and no count, so a window cut short by a restart never ends inside the next search.
 module edge_window #(
     parameter int WINDOW_CYCLES = 256,
     parameter int SETTLE_CYCLES = 32,
@@ -7,6 +8,7 @@ module edge_window #(
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
+    input  logic                   clear,
     input  logic                   start,
     input  logic [ EDGE_WIDTH-1:0] edges,
     output logic                   done,
@@ -29,7 +31,11 @@ module edge_window #(
       count <= '0;
     end else begin
       done <= 1'b0;
-      if (start) begin
+      if (clear) begin
+        busy  <= 1'b0;
+        timer <= '0;
+        count <= '0;
+      end else if (start) begin
         busy  <= 1'b1;
         timer <= TIMER_WIDTH'(WINDOW_CYCLES + SETTLE_CYCLES - 1);
         count <= '0;

@@ -137,6 +137,69 @@ def test_crossing_counts_a_slow_fb(tmp_path):
     assert pulses == 500 and pulses - 2 <= counted <= pulses
 
 
+WINDOW_BENCH = """
+module window_stream;
+  logic clk = 0, rst_n = 1, clear = 0, start = 0;
+  logic [5:0] edges = %(edges)d;
+  logic done;
+  logic [11:0] count;
+  edge_window #(.WINDOW_CYCLES(16), .SETTLE_CYCLES(4)) dut (.*);
+  always #2 clk = ~clk;
+  always @(posedge clk) if (done) $display("done %%0d", count);
+  initial begin
+    #1 rst_n = 0;
+    #5 rst_n = 1;
+    // a whole window
+    @(negedge clk) start = 1;
+    @(negedge clk) start = 0;
+    repeat (30) @(posedge clk);
+    $display("mark");
+    // a window cleared %(left)d edges before its end
+    @(negedge clk) start = 1;
+    @(negedge clk) start = 0;
+    repeat (20 - %(left)d - 1) @(posedge clk);
+    @(negedge clk) clear = 1;
+    @(negedge clk) clear = 0;
+    repeat (30) @(posedge clk);
+    $display("mark");
+    // a start and a clear on one edge
+    @(negedge clk) begin start = 1; clear = 1; end
+    @(negedge clk) begin start = 0; clear = 0; end
+    repeat (30) @(posedge clk);
+    $display("end");
+    $finish;
+  end
+endmodule
+"""
+
+
+def window_run(tmp_path, edges, left):
+    lines = icarus(tmp_path, "window_stream", WINDOW_BENCH % {"edges": edges, "left": left}, ["edge_window"])
+    assert "end" in lines, "the window bench did not finish"
+    parts, part = [], []
+    for line in lines:
+        if line in ("mark", "end"):
+            parts.append(part)
+            part = []
+        elif line.startswith("done"):
+            part.append(int(line.split()[1]))
+    return parts
+
+
+def test_window_counts_its_cycles_after_the_settling_wait(tmp_path):
+    whole, _, _ = window_run(tmp_path, 1, 2)
+    assert whole == [16]
+    whole, _, _ = window_run(tmp_path, 2, 2)
+    assert whole == [32]
+
+
+def test_cleared_window_ends_with_no_done(tmp_path):
+    for left in (0, 1, 2, 3):
+        _, cleared, both = window_run(tmp_path, 3, left)
+        assert cleared == [], f"a window cleared {left} edges before its end still gave a count"
+        assert both == [], "a start on the edge of a clear opened a window"
+
+
 CENTRING_BENCH = """
 module centring_stream;
   logic clk = 0, rst_n = 1, hold = 1, active = 0, hi = 0, lo = 0;
