@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import design  # noqa: E402
-from model.pll import Curve, Plant, TrimLag  # noqa: E402
+from model.pll import RELEASE_AFTER_EDGE, Curve, Plant, TrimLag  # noqa: E402
 import case_list as cases  # noqa: E402
 import expect  # noqa: E402
 
@@ -82,6 +82,8 @@ class Harness:
         self.dut = dut
         self.case = case
         self.plant = Plant(case["curves"], vdd=case["vdd"], rscale=case["rscale"], cscale=case["cscale"])
+        # cp_en leaves its flop after the reference edge, so the PFD first sees the edges after it
+        self.plant.release = RELEASE_AFTER_EDGE
         self.cycle = 0
         self.outputs = {}
         self.unknown = set()
