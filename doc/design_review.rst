@@ -243,6 +243,14 @@ README; a figure from a one-off run names that run.
      - Row ``jitter_stretch`` (model, every corner); model bench figures ``ring_fom_dbc_hz`` and
        ``ring_fom_bound_dbc_hz``; ``tests/test_model_bench.py`` (the figure of merit's known answer
        and garbled inputs).
+   * - D7
+     - After a write of N, ``lock`` stayed high two cycles (STATUS read at once showed lock with the
+       new N); a write two cycles before a window's end put that window's count into band 0's.
+     - minor
+     - A write of N restarts the sequencer on its own edge, where ``lock`` falls; every restart clears
+       the edge window; the bench's PFD leaves reset just after the edge that raised ``cp_en``.
+     - Logic bench cases ``status_after_n_write``, the six ``n_write_`` cases, ``reset_during_calibration``,
+       ``dead_band``, ``release_after_edge``; ``tests/test_logic_units.py`` (the window's clear).
    * - D8
      - Stale device notes (``vtoi.sch``, ``Nca``, ``Np3a``, the port record's 1.02 mW); the D2S's two
        ring outputs without their 4x wire load; the gain-linearity miss costs bandwidth and margin at
@@ -459,7 +467,7 @@ README; a figure from a one-off run names that run.
      - binding
      - A fit that ends within 1 % of either bound prints ``tau_fit_at_bound`` = 1 and no hold or
        static error, so ``lock_corners`` and ``static_phase_error`` fail with it; the fitted and the
-       model's time constants are printed side by side. D3, D4, D5 and D7 stay open.
+       model's time constants are printed side by side. D3, D4 and D5 stay open.
      - Project row ``loop_tail_fit_inside`` (loop bench, every corner); ``tests/test_loop_bench.py``
        (a tail at 1.3 times the model's fits it, tails at 0.4 and 2.5 times withhold hold and static
        error, in both signs).

@@ -70,7 +70,7 @@ comparator's `hi` and `lo`, and counts the divider's output `fb`;
 
 | address | name | bits | reset | access | meaning |
 |---|---|---|---|---|---|
-| 0 | NDIV | [4:0] | 18 | RW | divide ratio N. A write of 8 to 31 restarts band search and calibration; any other value is refused (N kept, write_error set) |
+| 0 | NDIV | [4:0] | 18 | RW | divide ratio N. A write of 8 to 31 restarts band search and calibration on the edge that takes it; any other value is refused (N kept, write_error set) |
 | 1 | STATUS | [0] lock | 0 | RO | lock detector |
 | 1 | STATUS | [1] lol | 0 | W1C | sticky: loss of lock, or no lock 2048 cycles after a release |
 | 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
@@ -83,8 +83,10 @@ comparator's `hi` and `lo`, and counts the divider's output `fb`;
 | 5 | TRIM | [6:0] | 64 | RO | the centring trim's code |
 | 6 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
 
-Writes are taken on the reference edge where `reg_we` is high. For two reference cycles after
-`rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
+Writes are taken on the reference edge where `reg_we` is high. An accepted write of N acts on that
+same edge: `lock` falls, the pump stops and the filter returns to its Vmid preset, so a STATUS read
+issued on the next cycle already shows lock 0 and the new state (1, or 10 when the trim had moved).
+For two reference cycles after `rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
 10 pF filter, so after every reset the logic waits 40960 reference cycles (164 µs) before band
 search. The reference must run through that wait, and `rst_n` needs no longer low time.
 
@@ -98,6 +100,12 @@ pump code to round(515 / (count at V2 - count at V1)) - 8, which holds Icp·Kvco
 releases the preset and the PFD together. `lock` rises when the running difference of fb and
 reference edges stays within ±1 over four windows of 64 cycles; a move of more than 2, or no lock
 2048 cycles after a release, sets `lol` and restarts at band search.
+
+A write of N restarts from any state, the hold after `band_fail` included. A count in progress is
+dropped and band search counts every band again at the new N, so the loop is never released before
+a whole band search at that N: eight counts at Vmid and two at V1 and V2, 288 reference cycles each
+with its settling wait, 11.5 µs at the least. A band whose oscillator gives no fb edges counts 0 and
+is never taken, and a locked loop whose fb stops loses lock within a few cycles and searches again.
 
 In lock a slow centring path holds `vctrl` near Vmid through supply and temperature drift: once
 every 16384 reference cycles (65.5 µs) the logic steps the 7-bit trim of the V-to-I's reference
@@ -263,7 +271,7 @@ the head current source take from that was not isolated.
 
 `klockring_ctrl` (SystemVerilog in `logic/`) runs in the reference domain; fb edges are counted by
 a 6-bit counter in fb's own domain and cross in Gray code through two flops. Its bench in Icarus
-closes 41 cases around the model's plant with each corner's band curves, and its reset test fails
+closes 50 cases around the model's plant with each corner's band curves, and its reset test fails
 on any unknown output: {{logic.failures@tt:.0f}} failed checks and {{logic.reset_unknowns@tt:.0f}} unknown outputs after
 reset (RTL).
 

@@ -238,6 +238,22 @@ no run slipped a cycle, and the V-to-I and ring, the worst, held 5.5 ps.
 - **A reset in lock with the trim moved lost lock after calibration** (logic bench, ss, commit
   6d6690e). The fixed legs still followed the old code through the 25 µs reference filter. Every
   reset passes through TRIM_WAIT, 164 µs (commit c200c62).
+- **Lock read high with a new N** (logic bench, commit c38161d). STATUS read on the cycle after a
+  write of N gave 0x0801, lock in the run state, because the restart was registered and the lock
+  detector stopped one edge later still. The write now restarts the sequencer on its own edge, where
+  lock falls (commit 3658d55).
+- **A write on the preset's last cycle released the loop for one cycle** (same run). cp_en rose on
+  the write's edge with the old band and code, from the same registered restart, and the same fix
+  holds it low.
+- **A window cut short became band 0's count** (same run). A write two edges before a band search or
+  span window ended let that window's done flag arrive in the new search, so band 0 read 396 or 228
+  against 125 at N = 18. With the restart unregistered and no clear, a scratch run showed the same
+  one edge before the end (397). Every restart now clears the edge window.
+- **The bench's plant took the edge that raised cp_en** (same run). Its PFD was released at the
+  period's start, so the filter's charge rose 0.68 % before the first fb edge, unlike the model and
+  the co-simulation. The plant now leaves reset just after that edge (commit afc576c).
+- **Drift case crashed on a name** (logic bench, commit 0922531). A bench edit reached the drift
+  case's expected bands. Reverted there (commit c38161d).
 
 ## Supply pushing and the dual-delay comparison
 
