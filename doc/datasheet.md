@@ -192,29 +192,32 @@ asks). The logic's power is not simulated.
 
 The ring's frequency with `vdd` stepped ±5 % around each corner's supply, `vctrl` held, every band at
 its Vmid preset and the frequency plan's two ends at their lock voltages (schematic, `make pushing`,
-commit f6f9c32; the document "Supply pushing of the ring" has every point). *Settled* lets the
-V-to-I's filtered bias follow the supply (drift slower than its 8 kHz filter, which the loop follows
-by moving `vctrl`); *held* keeps it at the nominal supply's value (ripple, such as at 250 MHz, that
-the loop does not correct). The spur is the FM sideband of 1 mV of supply ripple at 250 MHz,
+commit e4bc490, whose circuits are those of the sign-off run of commit 59544b8; the document "Supply
+pushing of the ring" has every point). *Settled* lets the V-to-I's filtered bias follow the supply
+(drift slower than its 8 kHz filter, which the loop follows by moving `vctrl`); *held* keeps it at
+the nominal supply's value (ripple, such as at 250 MHz, that the loop does not correct). The trim
+stays at its preset code. The spur is the FM sideband of 1 mV of supply ripple at 250 MHz,
 20·log10(Kvdd · 1 mV / (2 · 250 MHz)), with the held Kvdd on its steeper side.
 
 | quantity | tt | ss | ff | unit |
 |---|---|---|---|---|
-| pushing, settled, bands 0 to 7 | 3.63 to 8.63 | 2.86 to 7.30 | 4.83 to 10.95 | GHz/V |
-| pushing, settled, over frequency | 151 to 185 | 162 to 180 | 142 to 179 | %/V |
-| settled pushing over tuning gain Kvdd/Kvco | 1.20 to 1.58 | 1.26 to 1.54 | 1.31 to 1.65 | |
-| pushing, held, over frequency | -20.9 to 27.0 | -12.8 to 20.9 | -8.4 to 32.4 | %/V |
-| spur from 1 mV of supply ripple at 250 MHz, worst band | -50.2 | -57.9 | -51.1 | dBc |
-| spur from 1 mV on `vctrl` at 250 MHz, for comparison | -46.7 to -36.9 | -48.5 to -38.7 | -44.5 to -35.5 | dBc |
-| slow supply drift after calibration that takes `vctrl` to the window's edge, 4.5 GHz / 3.0 GHz | 33 / 61 | 75 / 22 | 27 / 48 | mV |
+| pushing, settled, bands 0 to 7 | 3.27 to 9.79 | 2.48 to 7.47 | 4.66 to 13.02 | GHz/V |
+| pushing, settled, over frequency | 148 to 160 | 152 to 168 | 137 to 146 | %/V |
+| settled pushing over tuning gain Kvdd/Kvco | 1.11 to 1.51 | 1.21 to 1.77 | 1.09 to 1.43 | |
+| pushing, held, over frequency | 13.6 to 47.6 | 14.1 to 58.9 | 17.3 to 43.3 | %/V |
+| spur from 1 mV of supply ripple at 250 MHz, worst band | -42.6 | -44.0 | -39.8 | dBc |
+| the same at the 4.5 GHz / 3.0 GHz lock points | -53.0 / -57.9 | -43.3 / -55.9 | -52.4 / -67.8 | dBc |
+| spur from 1 mV on `vctrl` at 250 MHz, for comparison | -44.6 to -37.7 | -47.8 to -41.5 | -41.4 to -34.8 | dBc |
+| slow supply drift after calibration that takes `vctrl` to the window's edge with the trim held, 4.5 GHz / 3.0 GHz | 60 / 76 | 43 / 60 | 75 / 42 | mV |
 
-The last line is short of the supply's ±5 % (33 to 37 mV) at 4.5 GHz at tt and ff and at 3.0 GHz
-at ss: the V-to-I's fixed current follows (vdd − Vgs)/Rref, so a slow drift of that size after
-calibration takes the lock voltage to the control window's edge. No loop was run there; past the
-edge the loop may lose lock, which sets `lol` and recalibrates. Ripple is not affected.
+The worst band for supply ripple is band 7 at every corner, which at ff runs at 8.9 GHz, far above
+the plan. At the 4.5 GHz lock point at ss the held pushing is 0.70 of the tuning gain, so 1 mV of
+ripple there costs about as much as 1 mV on `vctrl`.
 
-The last line is the design before the centring path. With it, the drift bench below holds every
-lock point at least 10 mV inside the window at each end of the supply range.
+With the trim held at its preset, the last line is above the supply's ±5 % (33 to 37 mV) at every
+lock point. The centring path moves the trim, and the drift bench below answers whether the lock
+voltage stays inside the window with it: the drift rows were met at every corner in the sign-off
+run of commit 59544b8.
 
 ### Holding lock after calibration
 
@@ -241,22 +244,23 @@ centre bench (schematic), the ramps from the model fed by the corner's measured 
 
 The same ring with each stage's PMOS loads taken from the stage before, at the NMOS inputs'
 polarity (the conventional voltage-clamped stage), beside the IP's ring, with the same V-to-I,
-band codes and `vctrl`, so equal band current (schematic, tt, `make dual-delay`, commit f6f9c32; the
-document "What the dual-delay ring buys" has every band). The conventional ring oscillates in every
-band.
+trim, band codes and `vctrl`, so equal band current (schematic, tt, `make dual-delay`, commit
+e4bc490, whose circuits are those of the sign-off run of commit 59544b8; the document "What the
+dual-delay ring buys" has every band). The conventional ring oscillates in every band.
 
 | point | skewed (IP) | conventional | speed-up |
 |---|---|---|---|
-| band 0 at Vmid | 1.965 GHz, 0.504 mW | 1.522 GHz, 0.501 mW | 1.29 |
-| band 7 at Vmid | 5.707 GHz, 1.894 mW | 4.195 GHz, 1.832 mW | 1.36 |
-| band 7 at the window's top | 6.398 GHz, 2.129 mW | 4.666 GHz, 2.040 mW | 1.37 |
-| band 7 at the V-to-I's clamp | 7.228 GHz, 2.401 mW | 5.206 GHz, 2.277 mW | 1.39 |
+| band 0 at Vmid | 2.195 GHz, 1.973 mW | 1.600 GHz, 1.969 mW | 1.37 |
+| band 7 at Vmid | 6.119 GHz, 7.119 mW | 4.169 GHz, 6.859 mW | 1.47 |
+| band 7 at the window's top | 6.705 GHz, 7.932 mW | 4.538 GHz, 7.535 mW | 1.48 |
+| band 7 at the V-to-I's clamp | 7.334 GHz, 8.821 mW | 4.936 GHz, 8.247 mW | 1.49 |
 
-Power is the ring's and the V-to-I's. The skewed loads give 1.29 to 1.39 times the frequency at
-0.5 to 5.5 % more power, 0.76 to 0.78 of the energy per cycle. The source paper ("A Design of
-Differential Voltage Clamped VCO for Improved Characteristics of Operating Frequency", section 2.2)
-reports 2.8 against 1.9 GHz, about 1.47, at 0.25 µm and 2.5 V; what the 0.7 V supply, the clamp and
-the head current source take from that was not isolated.
+Power is that of the ring, the V-to-I and the trim. The skewed loads give 1.37 to 1.49 times the
+frequency at 0.2 to 7.0 % more power, 0.70 to 0.73 of the energy per cycle. The source paper ("A
+Design of Differential Voltage Clamped VCO for Improved Characteristics of Operating Frequency",
+section 2.2) reports 2.8 against 1.9 GHz, about 1.47, at 0.25 µm and 2.5 V, which the top band now
+reaches. What the 0.7 V supply, the clamp and the head current source take from that was not
+isolated.
 
 ## Control logic
 
