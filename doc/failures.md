@@ -600,10 +600,10 @@ cycle. The swaps that broke the whole loop are below.
   supply's ±5 % (33 to 37 mV). Cause: the V-to-I's fixed legs, about 80 % of the band current,
   mirror (vdd − Vgs)/Rref, which moves by about 4 /V, chosen so that the band current keeps the
   resistor's temperature coefficient, and calibration places the lock voltage anywhere in the V1..V2
-  span. Fix: none made yet. Either a fixed current that does not follow the supply (a Vgs/R or
-  beta-multiplier reference, its temperature coefficient then set anew), or a recalibration that
-  the logic starts when vctrl nears the window's edge. Ripple above the bias filter's 8 kHz is
-  not affected: held, the pushing is −0.21 to 0.32 of the frequency per volt.
+  span. Fix: the centring path, which trims the fixed legs' reference in lock. The drift rows with
+  it settled were met at every corner in the sign-off run of commit 59544b8 (57.3 mV from the edge
+  at worst). On that design, with the trim held, the pushing bench (commit e4bc490) puts every lock
+  point 42 mV or more of slow drift from the edge.
 - **The dual-delay bench's polarity check met a singular matrix.** The operating point of one
   ring_stage with its loads crossed stopped on "singular matrix" at the V-to-I's enable node, from
   the V-to-I's usual hint, while the same deck with the loads at the inputs' polarity went through.

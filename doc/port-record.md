@@ -134,6 +134,7 @@ The ff run's `temp=-40` column is its corner itself.
 ## What the skew still buys at 0.7 V
 
 The paper's rings differ by 2.8/1.9 = 1.47 in their highest frequency. Our ring against the same
-ring with its PMOS loads on its inputs (`make dual-delay`, tt, commit f6f9c32, schematic) runs
-1.29 to 1.36 times faster at Vmid over the eight bands, 1.37 at the top band's window top and 1.39
-at the V-to-I's clamp, for the same bias current. `doc/dual-delay.md` gives the table.
+ring with its PMOS loads on its inputs (`make dual-delay`, tt, commit e4bc490, schematic) runs
+1.37 to 1.47 times faster at Vmid over the eight bands, 1.48 at the top band's window top and 1.49
+at the V-to-I's clamp, for the same bias current. The document "What the dual-delay ring buys"
+gives the table.
