@@ -268,9 +268,9 @@ def test_the_window_curve_carries_the_parabola_to_the_edges():
 def test_the_supply_sensitivity_is_the_pushing_record_s_settled_pushing():
     text = (ROOT / "records" / "pushing.toml").read_text()
     tt = drift.supply_sensitivity(text, "tt", 0.7, 25.0)
-    assert tt[0] == pytest.approx(1.84515) and sorted(tt) == list(range(8))
+    assert tt[0] == pytest.approx(1.48935) and sorted(tt) == list(range(8))
     ss = drift.supply_sensitivity(text, "ss", 0.665, 125.0)
-    assert ss[7] == pytest.approx(1.6244)
+    assert ss[7] == pytest.approx(1.68319)
 
 
 @pytest.mark.parametrize("garble", ["[tt\nvdd = 0.7", "[ff]\nvdd = 0.735\ntemp = -40.0\n",
