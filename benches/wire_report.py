@@ -222,8 +222,9 @@ def reach_points(base, runs):
                                                         run["name"]))
     for where, series in points.items():
         log = base_log(base, where)
-        if log.is_file():
-            series.append((1.0, *reach_figures(log), "sign-off"))
+        if not log.is_file():
+            raise ReportError(f"no oscillator log of the wscale 1 run at {where}: {log}")
+        series.append((1.0, *reach_figures(log), "sign-off"))
         series.sort()
     return points
 
@@ -233,28 +234,39 @@ LOOP_FIGURES = (("band", "band", "{:.0f}"), ("code", "code", "{:.0f}"), ("Kvco, 
                 ("run after release, ns", "run_ns", "{:.0f}"), ("slow pole fitted, ns", "tau_fit_ns", "{:.3g}"),
                 ("slow pole, model, ns", "tau_model_ns", "{:.3g}"), ("tail, ps", "tail_ps", "{:.2f}"),
                 ("wander, ps", "hold_ps", "{:.3g}"), ("static phase error, ps", "spe_ps", "{:.3g}"),
-                ("model against transistors, %", "step_error_pct", "{:.3g}"), ("ring node, fF", "node_capacitance_ff", "{:.4g}"),
-                ("jitter, ps (model estimate)", "jitter_ps", "{:.3g}"), ("bench wall time, min", "run_s", "{:.1f}"))
+                ("model against the run, %", "step_error_pct", "{:.3g}"), ("bench wall time, min", "wall_s", "{:.1f}"))
+
+
+def loop_form_name(log):
+    """How a loop bench's log says it ran: 'two-run form' or 'transistors'."""
+    flags = printed(log, "two_run_form")
+    if len(set(flags)) != 1 or flags[0] not in (0, 1):
+        raise ReportError(f"{log} prints two_run_form as {flags}")
+    return "two-run form" if flags[0] else "transistors"
 
 
 def loop_table(base, runs):
-    """The transistor loop runs at wscale 1 and 2 side by side, from what they printed."""
+    """The loop runs at wscale 1 and 2 side by side, from what they printed, each column with its form."""
     logs = {}
     for corner in CORNERS:
-        one = Path(base).parent / "loop" / corner / "command.log"
         two = [run for run in runs if run["bench"] == "loop" and run["where"] == corner and run["wscale"] == 2]
-        if one.is_file() and two:
-            logs[corner] = (one, command_log(two[0]["folder"]))
+        if not two:
+            continue
+        one = Path(base).parent / "loop" / corner / "command.log"
+        if not one.is_file():
+            raise ReportError(f"no loop log of the wscale 1 run at {corner}: {one}")
+        logs[corner] = (one, command_log(two[0]["folder"]))
     if not logs:
         return []
-    header = "| | " + " | ".join(f"{corner}, wscale 1 | {corner}, wscale 2" for corner in logs) + " |"
+    header = "| | " + " | ".join(f"{corner}, wscale {scale}, {loop_form_name(log)}" for corner, pair in logs.items()
+                                for scale, log in zip((1, 2), pair)) + " |"
     lines = [header, "|---|" + "---|" * (2 * len(logs))]
     for label, name, form in LOOP_FIGURES:
         cells = []
         for pair in logs.values():
             for log in pair:
                 value = printed(log, name)[-1]
-                cells.append(form.format(value / 60 if name == "run_s" else value))
+                cells.append(form.format(value / 60 if name == "wall_s" else value))
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
 
@@ -322,7 +334,7 @@ def main(argv=None):
     block += margin_table(specs, base, runs)
     loops = loop_table(args.base, runs)
     if loops:
-        block += ["", "The transistor loop runs (loop bench, N = 18, schematic):", ""] + loops
+        block += ["", "The loop runs (loop bench, N = 18, schematic):", ""] + loops
     block += ["", "The oscillator bench at larger wscale (schematic):", ""] + reach_table(points)
     if skipped:
         block += ["", "Runs without results: " + ", ".join(skipped) + "."]

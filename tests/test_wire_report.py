@@ -72,3 +72,56 @@ def test_run_name_and_wscale_agree(tmp_path):
 def test_extra_load_per_node():
     assert wire_report.extra_ff(2) == pytest.approx(0.15)
     assert wire_report.extra_ff(11) == pytest.approx(1.5)
+
+
+def oscillator_run(folder, fmax):
+    log = folder / "spec" / "vco" / "ss_wscale_2.0" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(f"fmax_ghz = {fmax}\nf_b7_v2_ghz = 4.9\noverlap_pct = 6.5\nspan_overlap_pct = 2.2\n")
+    return {"bench": "vco", "where": "ss", "wscale": 2.0, "name": folder.name, "folder": folder}
+
+
+def test_reach_needs_the_base_log(tmp_path):
+    base = tmp_path / "base" / "values.csv"
+    run = oscillator_run(tmp_path / "vco-ss", 5.01)
+    with pytest.raises(wire_report.ReportError):
+        wire_report.reach_points(base, [run])
+    log = base.parent / "vco" / "ss" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("fmax_ghz = 5.03\nf_b7_v2_ghz = 4.93\noverlap_pct = 6.4\nspan_overlap_pct = 2.3\n")
+    series = wire_report.reach_points(base, [run])["ss"]
+    assert [(point[0], point[1], point[-1]) for point in series] == [(1.0, 5.03, "sign-off"), (2.0, 5.01, "vco-ss")]
+
+
+LOOP_LOG = ("two_run_form = {form}\nband = 5\ncode = 3\nloop_kvco_ghz_per_v = 5.33\nloop_icp_ua = 38.5\nlock_v = 0.4157\n"
+            "tap_v = 0.44\nrun_ns = {run_ns}\ntau_fit_ns = 73.9\ntau_model_ns = 73.2\ntail_ps = 3.2\nhold_ps = 1.2\n"
+            "spe_ps = 1.2\nstep_error_pct = 5.7\nwall_s = {wall}\n")
+
+
+def loop_run(folder, form, run_ns, wall):
+    log = folder / "spec" / "loop" / "tt_wscale_2.0" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(LOOP_LOG.format(form=form, run_ns=run_ns, wall=wall))
+    return {"bench": "loop", "where": "tt", "wscale": 2.0, "name": folder.name, "folder": folder}
+
+
+def test_loop_table_names_each_form(tmp_path):
+    base = tmp_path / "base" / "values.csv"
+    run = loop_run(tmp_path / "loop-tt", 0, 492, 4200)
+    with pytest.raises(wire_report.ReportError):
+        wire_report.loop_table(base, [run])
+    log = base.parent / "loop" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(LOOP_LOG.format(form=1, run_ns=1064, wall=600))
+    lines = wire_report.loop_table(base, [run])
+    assert lines[0] == "| | tt, wscale 1, two-run form | tt, wscale 2, transistors |"
+    assert "| run after release, ns | 1064 | 492 |" in lines
+    assert "| bench wall time, min | 10.0 | 70.0 |" in lines
+
+
+@pytest.mark.parametrize("text", ["band = 5\n", "two_run_form = 2\n", "two_run_form = 0\ntwo_run_form = 1\n"])
+def test_garbled_loop_form_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(wire_report.ReportError):
+        wire_report.loop_form_name(log)
