@@ -94,7 +94,7 @@ WIRE_RUNS  := loop-tt loop-ss loop-ff vco-tt vco-ss vco-ff vco-ss-cold vco-ff-ho
               model-tt model-ss model-ff pump-tt pump-ss pump-ff buffer-tt buffer-ss buffer-ff \
               divider-tt divider-ss divider-ff power-tt
 # Bisection of the ring's reach, at fixed wscale points
-REACH_RUNS := vco-ss-w31 vco-ss-w41 vco-ss-cold-w9 vco-ss-cold-w13
+REACH_RUNS := vco-ss-w121 vco-ss-w165 vco-ss-cold-w111 vco-ss-cold-w151
 WIRES_BASE ?= build/signoff/klockring/spec/values.csv
 WIRES_BASE_RUN ?= the sign-off run
 COLD_AT    := --at temp=-40

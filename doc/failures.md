@@ -992,3 +992,13 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
   144-fin pair was not run there with junction areas. Not mended yet: it stands in the pending list.
   In the same runs the pump bench stopped at ss, -40 C in its preset deck (a transient operating
   point at 0.1 ns steps), before any figure.
+
+## Wire-load report
+
+- **The report dropped the sign-off run's points without a word.** Run against a sign-off run's
+  `values.csv` alone, it left out the wscale 1 oscillator points and the whole loop table, and with
+  the logs beside it, it stopped on figures that the loop bench no longer prints (the ring node,
+  the jitter, the wall time in minutes). Cause: a missing log was skipped rather than refused, and
+  the loop table's names were those of the bench before the model bench took them over. Fix: a
+  missing wscale 1 log stops the report, the loop table takes the loop bench's present figures and
+  names each column's form, and the sign-off run's logs were copied beside its `values.csv`.
