@@ -262,7 +262,8 @@ no run slipped a cycle, and the V-to-I and ring, the worst, held 5.5 ps.
   after 22 mV of fall at ss, against a ±5 % supply, since the fixed legs mirror (vdd − Vgs)/Rref. The
   centring path (window comparator and trim) now holds every lock point inside the window at both
   supply ends, and the drift rows are met at every corner (drift bench, sign-off run of commit
-  59544b8).
+  59544b8). With the trim held, the pushing bench at commit e4bc490 puts every lock point 42 mV or
+  more of slow drift from the edge.
 - **The dual-delay bench's polarity check met a singular matrix**, from Newton's start. The second
   deck starts from the first's V-to-I nodes by `.nodeset`.
 
@@ -413,3 +414,11 @@ gain of the parabola through V1, Vmid and V2 at the lock voltage, are met at eve
   not built (Crossings, "Results on the present ring").
 - **The pump bench's preset deck found no operating point at ss, -40 C**, as ngspice's DC iteration
   limit of 100 ran out. `.option itl1=500` fixes it (commit f5d3821).
+
+## Wire-load report
+
+- **The wire-load report dropped the sign-off run's points without a word.** Run against a sign-off
+  run's `values.csv` alone, it left out the wscale 1 oscillator points and the whole loop table, since
+  a missing log was skipped rather than refused, and the loop table still named figures that the loop
+  bench no longer prints. A missing wscale 1 log now stops the report, and the loop table takes the
+  loop bench's present figures and names each column's form (commit b7cae5f).
