@@ -530,6 +530,32 @@ def loop_gain(head, corner, folder):
             "icp": (icp_up + icp_dn) / 2, "icp_up": icp_up, "icp_dn": icp_dn}
 
 
+def rail_tuning(head, ic, vdd, folder, curves):
+    """Each band that calibration picks for N = 12 to 18 with vctrl at vdd, the start of design
+    review R7, where the tuning leg's clamp holds: {band: Hz}."""
+    out = {}
+    for band in calibrated_bands(curves, vdd):
+        out[band] = tune(head, ic, vdd, band, vdd, folder / f"tune_b{band}_vdd", curves[band][1][-1])["f"]
+    return out
+
+
+def lock_curves(curves, rail, vdd):
+    """The tuning that the lock runs take: each band of RAIL ({band: Hz at vdd}) carried on from its
+    last point to vdd by a straight line, every other band as CURVES give it. Calibration reads
+    these at V1, Vmid and V2 exactly as it reads CURVES."""
+    out = dict(curves)
+    for band, hz in rail.items():
+        if band not in curves:
+            raise measure.MeasurementError(f"band {band} was measured at vdd but not tuned")
+        volts, freqs = curves[band]
+        if not (isinstance(hz, (int, float)) and math.isfinite(hz) and hz > 0):
+            raise measure.MeasurementError(f"band {band} at vdd: {hz!r} is not a frequency")
+        if not volts[-1] < vdd:
+            raise measure.MeasurementError(f"band {band}'s tuning already reaches vdd ({vdd} V)")
+        out[band] = ([*volts, vdd], [*freqs, float(hz)])
+    return out
+
+
 def gain_report(m, corner):
     """Bandwidth and margin after calibration at every ratio, on the measured tuning, pump and filter."""
     iu = m["icp"] / (8 + m["code"])
@@ -554,6 +580,7 @@ def simulate(head, corner, folder):
     vdd = corner["vdd"]
     state = loop_gain(head, corner, folder)
     ic, band, code, v_lock = state["ic"], state["band"], state["code"], state["v_lock"]
+    state["rail"] = rail_tuning(head, ic, vdd, folder, state["curves"])
     period = 1 / (N_JITTER * design.FREF_HZ)
     for node in (None, "vbn", "vbp"):
         ngrun.run(inject_deck(head, ic, vdd, band, v_lock, period, node), folder / f"inject_{node or 'none'}", "inject")
@@ -633,12 +660,41 @@ def noise_sources(m, corner):
                             divider_dbc=pll.edge_jitter_to_dbc(m["divider_sigma"]), temperature_c=corner["temp"]), node
 
 
+def lock_report(starts, prefix, what):
+    """Lock runs from every start at each ratio ({n: [LockRun]}), times from the end of calibration:
+    the slowest lock, the slowest settling and the most dropped edges at each ratio, each under
+    PREFIX, then the worst start of all. A run that never locks or never settles fails the bench."""
+    out, worst = [], {}
+    for n, runs in sorted(starts.items()):
+        if not runs:
+            raise measure.MeasurementError(f"no lock runs {what} at N = {n}")
+        for run in runs:
+            if run.lock_us is None:
+                raise measure.MeasurementError(f"the model {what} does not lock, or loses lock, at N = {n} from a first "
+                                               f"comparison of {run.start_error_s * 1e9:.3f} ns")
+            if run.settle_us is None:
+                raise measure.MeasurementError(f"the model {what} locks at N = {n} but its phase error does not stay "
+                                               f"within 10 ps within its run ({run.start_error_s * 1e9:.3f} ns start)")
+        worst[n] = pll.worst_start(runs)
+        out += [(f"{prefix}lock_us", pll.slowest(runs).lock_us), (f"{prefix}settle_us", max(r.settle_us for r in runs)),
+                (f"{prefix}start_slips", max(r.slips for r in runs))]
+    for n, run in sorted(worst.items()):
+        out += [(f"{prefix}lock_n{n}_us", run.lock_us), (f"{prefix}settle_n{n}_us", run.settle_us),
+                (f"{prefix}slips_n{n}", run.slips), (f"{prefix}worst_start_n{n}_ns", run.start_error_s * 1e9)]
+    overall = pll.worst_start(list(worst.values()))
+    out += [(f"{prefix}starts", len(starts[overall.n])), (f"{prefix}worst_start_n", overall.n),
+            (f"{prefix}worst_start_ns", overall.start_error_s * 1e9), (f"{prefix}worst_start_lock_us", overall.lock_us),
+            (f"{prefix}worst_start_settle_us", overall.settle_us), (f"{prefix}worst_start_slips", overall.slips)]
+    return out
+
+
 def report(m, corner):
     """The model at the corner on the measured parameters: (name, value) in print order, and the phase noise."""
     sources, node = noise_sources(m, corner)
     iu = m["icp"] / (8 + m["code"])
     figures = pll.corner_figures(m["curves"], sources, corner["vdd"], corner["rscale"], corner["cscale"], iu,
-                                 filt=m["filter"], centring=CENTRING)
+                                 filt=m["filter"], centring=CENTRING,
+                                 lock_curves=lock_curves(m["curves"], m["rail"], corner["vdd"]))
     out = []
     for n in RATIOS:
         out.append(("bw_mhz", figures.loop[n].bw_hz / 1e6))
@@ -652,11 +708,8 @@ def report(m, corner):
         out += [(f"bw_window_{end}_mhz", ends[n][end].bw_hz / 1e6) for n in RATIOS]
     for end in ("low", "high"):
         out += [(f"pm_window_{end}_deg", ends[n][end].pm_deg) for n in RATIOS]
-    for n in RATIOS:
-        run = figures.lock[n]
-        if run.lock_us is None:
-            raise measure.MeasurementError(f"the model does not lock at N = {n} within its run")
-        out.append(("lock_us", run.lock_us))
+    out += lock_report(figures.lock, "", "from the preset tap")
+    out += lock_report(figures.rail_start, "vdd_", "from vctrl at vdd")
     # The V-to-I's white plus flicker bound lies above its table by up to 10 times between 10 kHz and
     # 1 MHz (the fixed legs' filter makes a 1/f^3 slope there): its spectrum is replaced by the table's own.
     noise = figures.noise
@@ -672,10 +725,7 @@ def report(m, corner):
                 (f"cal_fail_n{n}", int(point.calibration.cal_fail)),
                 (f"kvco_n{n}_ghz_per_v", point.kvco / 1e9), (f"kvco_over_f_n{n}_per_v", point.kvco / (n * design.FREF_HZ)),
                 (f"icp_n{n}_ua", point.icp * 1e6),
-                (f"bw_n{n}_mhz", point.bw_hz / 1e6), (f"pm_n{n}_deg", point.pm_deg),
-                (f"lock_n{n}_us", figures.lock[n].lock_us)]
-        rail = figures.rail_start[n].lock_us
-        out.append((f"lock_from_vdd_n{n}_us", rail if rail is not None else float("nan")))
+                (f"bw_n{n}_mhz", point.bw_hz / 1e6), (f"pm_n{n}_deg", point.pm_deg)]
     isf = m["isf"]
     fit = isf["fit"]
     gn, gp = m["gains"]
@@ -706,6 +756,7 @@ def report(m, corner):
             ("pump_on_ps", m["on_time"] * 1e12), ("divider_edge_jitter_fs", m["divider_sigma"] * 1e15),
             ("divider_dbc_hz", sources.divider_dbc), ("reference_dbc_hz", sources.reference_dbc)]
     out += [(f"f_b{band}_vmid_ghz", f / 1e9) for band, f in sorted(m["vmid"].items())]
+    out += [(f"f_b{band}_vdd_ghz", f / 1e9) for band, f in sorted(m["rail"].items())]
     out.append(("tuning_bands", len(m["curves"])))
     return out, noise
 

@@ -58,6 +58,13 @@ LOL_THRESHOLD = 2
 BAND_SEARCH_M = CAL_M           # reference cycles of each band-search count, at Vmid
 N_RESET = 18                    # divide ratio after reset
 
+# The sequencer loads PRESET_SETTLE_CYCLES on the edge that ends calibration (pump code and tap
+# set), counts it down in PRESET and releases the preset and the PFD's reset on the edge after it
+# reaches zero, so the pump starts PRESET_WAIT_CYCLES reference cycles after calibration ends. Lock
+# time counts from the end of calibration: 289 cycles (1.156 us) at the least.
+PRESET_SETTLE_CYCLES = 32
+PRESET_WAIT_CYCLES = PRESET_SETTLE_CYCLES + 1
+
 # Centring of vctrl in lock. The window comparator's thresholds are fractions of vdd (0.42 and 0.46 V
 # at 0.70 V); the logic steps the 7-bit trim of the fixed legs' reference once a period while vctrl
 # lies outside them, and waits for the V-to-I's reference filter after every reset and after a restart

@@ -138,6 +138,7 @@ class Plant:
         self.osc_phase = 0.0
         self.pfd = 0
         self._running = False
+        self.slips = 0          # edges the running PFD dropped: an edge of the input it already leads with
 
     @property
     def icp(self):
@@ -150,6 +151,13 @@ class Plant:
     def comparator(self):
         """(hi, lo) of the window comparator on vctrl."""
         return Centring.comparator(self.vctrl, self.vdd)
+
+    def place_divider(self, seconds):
+        """Place the divider so that its next edge falls SECONDS after this period's reference edge,
+        within one cycle of the divider at the present frequency."""
+        if not (math.isfinite(seconds) and 0 < self.frequency() * seconds < self.ndiv):
+            raise ValueError(f"the divider's next edge at {seconds!r} s lies outside its own cycle")
+        self.osc_phase = self.ndiv - self.frequency() * seconds
 
     def set_start_error(self, seconds):
         """Place the divider so that its next edge falls SECONDS after the next reference edge."""
@@ -211,6 +219,7 @@ class Plant:
         if not running:
             self.pfd = 0
         else:
+            self.slips += self.pfd > 0
             self.pfd = 0 if self.pfd < 0 else 1
         release = None if running or not self.cp_en else min(self.release, period)
 
@@ -234,6 +243,7 @@ class Plant:
             edges.append(t)
             self.osc_phase = 0.0
             if running:
+                self.slips += self.pfd < 0
                 self.pfd = 0 if self.pfd > 0 else -1
         self._running = running
 
@@ -608,12 +618,13 @@ class LockRun:
     code: int
     tap: str
     start_volts: float
-    start_error_s: float
-    lock_us: float          # None when the detector never declared lock
+    start_error_s: float    # the first comparison after the release, fb less ref as the PFD pairs them
+    lock_us: float          # from the end of calibration; None when the detector never declared lock or lost it
     lost: bool
     errors_s: np.ndarray    # fb less ref at each reference edge from the release
     vctrl: np.ndarray       # at each reference edge from the release
-    settle_us: float        # from the release until the error stays within 10 ps
+    settle_us: float        # from the end of calibration until the error stays within 10 ps; None when it never does
+    slips: int = 0          # edges the PFD dropped
 
 
 def edge_errors(ref_times, fb_times):
@@ -629,9 +640,14 @@ def edge_errors(ref_times, fb_times):
     return np.where(np.abs(errors) <= period, errors, np.nan)
 
 
-def run_loop(plant, cycles, detector=None, until_lock=False, hold_after_lock=0, earlier_fb=()):
+SETTLE_TOLERANCE = 10e-12       # s of phase error
+
+
+def run_loop(plant, cycles, detector=None, until_lock=False, hold_after_lock=0, earlier_fb=(), settle_tolerance=None):
     """Release PLANT (cp_en up, preset off), its divider already placed, and run it.
 
+    With UNTIL_LOCK the run ends HOLD_AFTER_LOCK cycles after the detector's lock, and with
+    SETTLE_TOLERANCE not before the error has stayed within it over that many cycles, or at CYCLES.
     Returns the error at each reference edge (EARLIER_FB: fb edges before the first), vctrl at
     each reference edge and the detector.
     """
@@ -647,19 +663,22 @@ def run_loop(plant, cycles, detector=None, until_lock=False, hold_after_lock=0, 
         if detector.step(len(edges)) and until_lock and stop == cycles:
             stop = k + 1 + hold_after_lock
         if k + 1 >= stop:
-            break
+            if settle_tolerance is None:
+                break
+            tail = edge_errors(period * np.arange(k + 1 - hold_after_lock, k + 1), fb_times)
+            if np.all(np.abs(tail) <= settle_tolerance):
+                break
     ref_times = period * np.arange(len(volts))
     return edge_errors(ref_times, fb_times), np.array(volts), detector
 
 
-def settle_time(errors, period, tolerance=10e-12):
+def settle_time(errors, period, tolerance=SETTLE_TOLERANCE):
+    """From the first error until the errors stay within TOLERANCE; None when the last lies outside it."""
+    errors = np.asarray(errors, dtype=float)
     outside = np.nonzero(~(np.abs(errors) <= tolerance))[0]
-    if len(outside) == len(errors):
+    if not len(errors) or (len(outside) and outside[-1] == len(errors) - 1):
         return None
     return float(outside[-1] + 1) * period if len(outside) else 0.0
-
-
-START_ERRORS = (-0.4, -0.2, 0.2, 0.4)       # of a reference period
 
 
 def slowest(runs):
@@ -667,6 +686,15 @@ def slowest(runs):
     if not runs:
         raise ValueError("no lock runs to compare")
     return max(runs, key=lambda run: math.inf if run.lock_us is None else run.lock_us)
+
+
+def worst_start(runs):
+    """The run that dropped the most edges, of those the one that locked last, and of those the one
+    that settled last; one that never locked or never settled is later than any."""
+    if not runs:
+        raise ValueError("no lock runs to compare")
+    return max(runs, key=lambda run: (run.slips, math.inf if run.lock_us is None else run.lock_us,
+                                      math.inf if run.settle_us is None else run.settle_us))
 
 
 def preset_plant(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
@@ -684,41 +712,77 @@ def preset_plant(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=N
     return plant, cal, tap
 
 
+# Starts across the first comparison's range, at each ratio. Lock time is a step function of the
+# start (the detector restarts its count at each departure of the difference): against 1024 starts
+# the 64 found the slowest lock at every ratio and corner of the sign-off run of commit 59544b8.
+START_COUNT = 64
+
+
+def first_comparisons(plant, count=START_COUNT):
+    """COUNT first comparisons evenly over all that the release can give PLANT (preset off, its
+    frequency held): fb's first edge anywhere in one divider cycle after the release, so fb leads by
+    up to a reference period less the release, or lags by as much as its cycle exceeds the period."""
+    if not (isinstance(count, int) and count >= 1):
+        raise ValueError(f"{count!r} is not a count of starts")
+    period, cycle = 1 / plant.fref, plant.ndiv / plant.frequency()
+    return [plant.release + (k + 0.5) / count * cycle - period for k in range(count)]
+
+
 def lock_time(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
               start_error_s=None, start_volts=None, max_cycles=1500, release=RELEASE_AFTER_EDGE, filt=None,
-              centring=None):
-    """From the end of calibration: the preset tap nearest the interpolated lock voltage, a start
-    phase error, then preset and PFD reset released together, until the detector declares lock.
+              centring=None, starts=START_COUNT):
+    """From the end of calibration: the preset tap nearest the interpolated lock voltage held
+    through the sequencer's preset wait, then preset and PFD reset released together with the
+    first comparison START_ERROR_S, until the detector declares lock and the error has stayed within
+    SETTLE_TOLERANCE for a detector window.
 
-    START_ERROR_S None runs each of START_ERRORS and returns the slowest. START_VOLTS puts
-    vctrl and C1's node there in place of the tap (design review R7: vdd). FILT and CENTRING as the
-    plant takes them; the trim first steps a whole trim period after lock, past the end of the run.
+    START_ERROR_S None runs STARTS first comparisons across their whole range and returns the
+    slowest. START_VOLTS puts vctrl and C1's node there in place of the tap (design review R7:
+    vdd). FILT and CENTRING as the plant takes them; the trim first steps a whole trim period after
+    lock, past the end of the run.
     """
     if start_error_s is None:
-        runs = [lock_time(curves, n, vdd, rscale, cscale, iu, fref, e / fref, start_volts, max_cycles, release, filt,
-                          centring)
-                for e in START_ERRORS]
-        return slowest(runs)
+        return slowest(lock_starts(curves, n, vdd, rscale, cscale, iu, fref, start_volts, max_cycles, release, filt,
+                                   centring, starts))
 
     plant, cal, tap = preset_plant(curves, n, vdd, rscale, cscale, iu, fref, release, filt, centring)
     if start_volts is not None:
         plant.pre_en = 0
         plant.vctrl = plant.vz = start_volts
     volts = plant.vctrl
-    plant.set_start_error(start_error_s)
-    earlier = [start_error_s] if start_error_s < 0 else []
-    errors, vctrl, detector = run_loop(plant, max_cycles, until_lock=True, earlier_fb=earlier,
-                                       hold_after_lock=design.LOCK_WINDOW_CYCLES)
     period = 1 / fref
-    lock_us = detector.locked_cycle * period * 1e6 if detector.locked_cycle else None
+    first_edge = period + start_error_s
+    if not first_edge > plant.release:
+        raise ValueError(f"no release gives a first comparison of {start_error_s!r} s: fb's edge before the release")
+    plant.place_divider(first_edge)
+    earlier = [first_edge - plant.ndiv / plant.frequency()]
+    errors, vctrl, detector = run_loop(plant, max_cycles, until_lock=True, earlier_fb=earlier,
+                                       hold_after_lock=design.LOCK_WINDOW_CYCLES, settle_tolerance=SETTLE_TOLERANCE)
+    wait = design.PRESET_WAIT_CYCLES * period
+    held = detector.locked_cycle is not None and not detector.lost
+    lock_us = (wait + detector.locked_cycle * period) * 1e6 if held else None
     settle = settle_time(errors, period)
     return LockRun(n, cal.band, cal.code, tap, volts, start_error_s, lock_us, detector.lost, errors, vctrl,
-                   None if settle is None else settle * 1e6)
+                   None if settle is None else (wait + settle) * 1e6, plant.slips)
+
+
+def lock_starts(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
+                start_volts=None, max_cycles=1500, release=RELEASE_AFTER_EDGE, filt=None, centring=None,
+                starts=START_COUNT):
+    """lock_time from each of STARTS first comparisons across their whole range: [LockRun]."""
+    plant, _, _ = preset_plant(curves, n, vdd, rscale, cscale, iu, fref, release, filt, centring)
+    if start_volts is not None:
+        plant.vctrl = plant.vz = start_volts
+        plant.pre_en = 0
+    return [lock_time(curves, n, vdd, rscale, cscale, iu, fref, error, start_volts, max_cycles, release, filt,
+                      centring)
+            for error in first_comparisons(plant, starts)]
 
 
 def lock_times(curves, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None, fref=design.FREF_HZ,
                ratios=range(design.N_MIN, design.N_MAX + 1), **options):
-    return {n: lock_time(curves, n, vdd, rscale, cscale, iu, fref, **options) for n in ratios}
+    """{n: [LockRun]} over each ratio's starts; OPTIONS as lock_starts takes them."""
+    return {n: lock_starts(curves, n, vdd, rscale, cscale, iu, fref, **options) for n in ratios}
 
 
 # One trim step in lock
@@ -833,8 +897,8 @@ def phase_errors(cycles, n, code, start_volts, start_error_s, vdd=design.VDD_NOM
 @dataclass
 class CornerFigures:
     loop: dict              # {n: LoopPoint}
-    lock: dict              # {n: LockRun} from the preset tap
-    rail_start: dict        # {n: LockRun} from vctrl at vdd
+    lock: dict              # {n: [LockRun]} from the preset tap, every start
+    rail_start: dict        # {n: [LockRun]} from vctrl at vdd, every start
     noise: PhaseNoise       # at N_MAX, 4.5 GHz
 
 
@@ -854,15 +918,20 @@ def missing_sources(sources):
 
 
 def corner_figures(curves, sources, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=None,
-                   fref=design.FREF_HZ, ratios=range(design.N_MIN, design.N_MAX + 1), filt=None, centring=None):
-    """Loop figures, lock times and phase noise of one corner; every noise source must be given.
+                   fref=design.FREF_HZ, ratios=range(design.N_MIN, design.N_MAX + 1), filt=None, centring=None,
+                   lock_curves=None, starts=START_COUNT):
+    """Loop figures, lock runs and phase noise of one corner; every noise source must be given.
     FILT is the corner's measured filter; without it, the design's scaled by RSCALE and CSCALE.
-    CENTRING (model/loop.py: Centring) puts the comparator's inputs on vctrl, or None."""
+    CENTRING (model/loop.py: Centring) puts the comparator's inputs on vctrl, or None. The lock runs
+    take LOCK_CURVES, the tuning up to vdd where it was measured, or CURVES; calibration reads both
+    alike at V1 and V2."""
     missing = missing_sources(sources)
     if missing:
         raise ValueError("phase noise needs every source: missing " + ", ".join(missing))
     loop = loop_figures(curves, vdd, rscale, cscale, iu, fref, ratios, filt, centring)
-    lock = lock_times(curves, vdd, rscale, cscale, iu, fref, ratios, filt=filt, centring=centring)
-    rail = lock_times(curves, vdd, rscale, cscale, iu, fref, ratios, start_volts=vdd, filt=filt, centring=centring)
+    lock_curves = curves if lock_curves is None else lock_curves
+    options = dict(filt=filt, centring=centring, starts=starts)
+    lock = lock_times(lock_curves, vdd, rscale, cscale, iu, fref, ratios, **options)
+    rail = lock_times(lock_curves, vdd, rscale, cscale, iu, fref, ratios, start_volts=vdd, **options)
     noise = phase_noise(loop[max(ratios)].loop, sources)
     return CornerFigures(loop, lock, rail, noise)

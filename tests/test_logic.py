@@ -51,6 +51,7 @@ def test_logic_parameters_are_the_design_constants():
     assert p["TRIM_WIDTH"] == design.TRIM_BITS and p["TRIM_PRESET"] == design.TRIM_PRESET
     assert p["TRIM_PERIOD_CYCLES"] == design.TRIM_PERIOD_CYCLES
     assert p["TRIM_SETTLE_CYCLES"] == design.TRIM_SETTLE_CYCLES
+    assert p["SETTLE_CYCLES"] == design.PRESET_SETTLE_CYCLES
 
 
 def test_parameter_reader_refuses_a_file_without_parameters(tmp_path):

@@ -214,3 +214,59 @@ def test_centring_bench_refuses_a_missing_module(tmp_path):
     import pytest
     with pytest.raises(subprocess.CalledProcessError):
         icarus(tmp_path, "centring_stream", CENTRING_BENCH % {"preset": 64, "up": 1, "down": 1}, ["lock_detector"])
+
+
+PRESET_BENCH = """
+module preset_stream;
+  logic clk = 0, rst_n = 1, restart = 0, lock = 0, lock_lost = 0, trim_end = 0, trim_moved = 0;
+  logic [5:0] edges = 6'd%(edges)d;
+  logic no_lock, cp_en, pre_en, band_fail, cal_fail, running;
+  logic [2:0] band, icp;
+  logic [1:0] pre_sel;
+  logic [3:0] state;
+  logic [11:0] dcount;
+  int cycle = 0;
+  ctrl_sequencer #(.SEARCH_CYCLES(16), .CAL_CYCLES(16), .SETTLE_CYCLES(%(settle)d), .TRIM_SETTLE_CYCLES(4)) dut (.*);
+  always #2 clk = ~clk;
+  always @(negedge clk) begin
+    cycle <= cycle + 1;
+    $display("%%0d %%0d %%0d %%0d", cycle, state, cp_en, pre_en);
+  end
+  initial begin
+    #1 rst_n = 0;
+    #5 rst_n = 1;
+    repeat (1200) @(posedge clk);
+    $display("done");
+    $finish;
+  end
+endmodule
+"""
+PRESET_STATE = 7
+
+
+def preset_wait(tmp_path, edges=1, settle=design.PRESET_SETTLE_CYCLES):
+    """Reference cycles from the sequencer's entry into PRESET (calibration's end) to the release,
+    and whether the pump and the preset switched on the same edge; None where it never released."""
+    lines = icarus(tmp_path, "preset_stream", PRESET_BENCH % {"edges": edges, "settle": settle},
+                   ["edge_window", "gain_calibration", "ctrl_sequencer"])
+    assert "done" in lines, "the preset bench did not finish"
+    rows = [tuple(int(x) for x in line.split()) for line in lines if line[:1].isdigit()]
+    entered = next((c for c, state, _, _ in rows if state == PRESET_STATE), None)
+    released = next((c for c, _, cp_en, _ in rows if cp_en == 1), None)
+    if entered is None or released is None:
+        return None
+    together = all(cp_en != pre_en for _, _, cp_en, pre_en in rows if cp_en or not pre_en)
+    return released - entered, together
+
+
+def test_the_model_s_preset_wait_is_the_sequencer_s(tmp_path):
+    # one fb edge a cycle: every count is the target, so band search and calibration pass at once
+    wait, together = preset_wait(tmp_path)
+    assert wait == design.PRESET_WAIT_CYCLES == 33 and together
+    # a shorter load moves the release by as much
+    assert preset_wait(tmp_path, settle=8) == (9, True)
+
+
+def test_the_preset_bench_finds_no_release_without_calibration(tmp_path):
+    # no fb edges: no band holds the target, so the sequencer never reaches PRESET
+    assert preset_wait(tmp_path, edges=0) is None

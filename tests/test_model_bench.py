@@ -676,3 +676,94 @@ def test_bias_points_are_spread_evenly_over_one_cycle_and_move_together(tmp_path
     shifted, moved = bench.bias_points(tmp_path / "ring.dat", kicks, 1 / 64)
     assert np.diff(shifted) == pytest.approx(np.full(15, 1 / 16)) and shifted[0] == pytest.approx(0.5 / 16 + 1 / 64)
     assert moved[0]["o0p"] - moved[0]["o0n"] == pytest.approx(0.3 * np.sin(2 * np.pi * (0.5 / 16 + 1 / 64)), abs=2e-3)
+
+
+# lock runs: the tuning up to vdd and the figures of every start
+
+def test_rail_tuning_runs_each_calibrated_band_at_vdd_guessed_from_its_last_point(monkeypatch, tmp_path):
+    from benches import model as bench
+    from tests.test_centring_model import bench_inputs
+    m = bench_inputs()
+    runs = []
+
+    def tune(head, ic, vdd, band, volts, folder, guess=None):
+        runs.append((band, volts, guess, folder.name))
+        return {"f": 1.1 * guess, "idd": 1e-3}
+
+    monkeypatch.setattr(bench, "tune", tune)
+    rail = bench.rail_tuning(["* head"], "* ic", 0.70, tmp_path, m["curves"])
+    bands = bench.calibrated_bands(m["curves"], 0.70)
+    assert sorted(rail) == bands and len(runs) == len(bands)
+    for band, volts, guess, name in runs:
+        assert volts == 0.70 and guess == m["curves"][band][1][-1] and name == f"tune_b{band}_vdd"
+        assert rail[band] == pytest.approx(1.1 * guess)
+
+
+def test_lock_curves_carry_each_rail_band_on_to_vdd_and_leave_calibration_alone():
+    from benches import model as bench
+    from model import pll
+    from tests.test_centring_model import bench_inputs
+    m = bench_inputs()
+    rail = {3: 4.2e9, 4: 4.9e9}
+    curves = bench.lock_curves(m["curves"], rail, 0.70)
+    assert curves[3][0][-1] == 0.70 and curves[3][1][-1] == 4.2e9 and len(curves[3][0]) == 4
+    assert curves[5] == m["curves"][5]
+    # halfway from V2 (0.52 V) to vdd: halfway in frequency
+    v2, f2 = m["curves"][4][0][-1], m["curves"][4][1][-1]
+    assert pll.Curve(*curves[4])((v2 + 0.70) / 2) == pytest.approx((f2 + 4.9e9) / 2)
+    for n in range(12, 19):
+        assert pll.calibrate(curves, n, 0.70) == pll.calibrate(m["curves"], n, 0.70)
+    for garbled in ({9: 4e9}, {3: float("nan")}, {3: -1.0}, {3: "4.2 GHz"}):
+        with pytest.raises(bench.measure.MeasurementError):
+            bench.lock_curves(m["curves"], garbled, 0.70)
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.lock_curves(curves, rail, 0.70)     # already tuned to vdd
+
+
+def lock_run(n, lock, settle, slips, start=-1e-9):
+    from model import pll
+    return pll.LockRun(n, 4, 3, "vmid", 0.44, start, lock, False, None, None, settle, slips)
+
+
+def test_lock_report_takes_the_worst_start_at_each_ratio_and_of_all_in_either_order():
+    from benches import model as bench
+    quick, slow = lock_run(12, 1.156, 0.5, 0, -3e-9), lock_run(12, 1.3, 0.7, 1, -2e-9)
+    other = [lock_run(13, 1.156, 0.9, 0, -1e-9), lock_run(13, 1.2, 0.6, 0, -0.5e-9)]
+    for runs in ([quick, slow], [slow, quick]):
+        for late in (other, other[::-1]):
+            printed = bench.lock_report({12: runs, 13: late}, "vdd_", "from vdd")
+            values = {}
+            for name, value in printed:
+                values.setdefault(name, []).append(value)
+            assert values["vdd_lock_us"] == [1.3, 1.2] and values["vdd_settle_us"] == [0.7, 0.9]
+            assert values["vdd_start_slips"] == [1, 0]
+            assert values["vdd_worst_start_n12_ns"] == [pytest.approx(-2.0)]
+            assert values["vdd_worst_start_n13_ns"] == [pytest.approx(-0.5)]
+            assert values["vdd_worst_start_n"] == [12] and values["vdd_worst_start_slips"] == [1]
+            assert values["vdd_starts"] == [2]
+
+
+def test_lock_report_fails_on_a_run_that_never_locks_or_never_settles_and_on_no_runs():
+    from benches import model as bench
+    good = lock_run(12, 1.156, 0.5, 0)
+    for bad in (lock_run(12, None, 0.5, 0), lock_run(12, 1.156, None, 0)):
+        for runs in ([good, bad], [bad, good]):
+            with pytest.raises(bench.measure.MeasurementError):
+                bench.lock_report({12: runs}, "", "from the tap")
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.lock_report({12: []}, "", "from the tap")
+    with pytest.raises(ValueError):
+        bench.lock_report({}, "", "from the tap")
+
+
+def test_the_bench_s_lock_runs_count_from_the_end_of_calibration_and_a_weak_pump_moves_them():
+    from benches import model as bench
+    from model import pll
+    from tests.test_centring_model import bench_inputs
+    m = bench_inputs()
+    options = dict(filt=m["filter"], centring=bench.CENTRING, starts=16, ratios=(15,))
+    own = pll.lock_times(m["curves"], 0.70, iu=m["icp"] / 11, **options)
+    tenth = pll.lock_times(m["curves"], 0.70, iu=m["icp"] / 110, **options)
+    own, tenth = dict(bench.lock_report(own, "", "own")), dict(bench.lock_report(tenth, "", "tenth"))
+    assert own["lock_us"] >= 1.156 - 1e-9 and own["start_slips"] == 0
+    assert tenth["lock_us"] > own["lock_us"] and tenth["settle_us"] > 3 * own["settle_us"]

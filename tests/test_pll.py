@@ -12,8 +12,9 @@ import numpy as np
 from model.loop import Filter, Loop
 from model.pll import (SOURCES, LockDetector, LockRun, NoiseSources, Plant, RingNode, band_search, calibrate,
                        corner_figures,
-                       design_filter, edge_jitter_to_dbc, lock_time, lock_times, loop_figures, phase_errors,
-                       phase_noise, pump_unit, ring_phase_noise, run_loop, slowest, TrimLag)
+                       design_filter, edge_jitter_to_dbc, first_comparisons, lock_starts, lock_time, lock_times,
+                       loop_figures, phase_errors, phase_noise, pump_unit, ring_phase_noise, run_loop, settle_time,
+                       slowest, worst_start, TrimLag)
 
 TREF = 1 / design.FREF_HZ
 N = 18
@@ -437,10 +438,35 @@ def test_plant_one_percent_off_never_locks_and_an_exact_loop_does():
     assert detector.locked
 
 
-def test_lock_time_from_the_preset_at_every_ratio():
-    for n, run in lock_times(geometric_bands()).items():
-        assert run.lock_us is not None and run.lock_us <= 3.0 and not run.lost
-        assert abs(run.errors_s[-1]) < 5e-12
+def test_lock_time_from_the_preset_at_every_ratio_and_start():
+    for n, runs in lock_times(geometric_bands(), starts=8).items():
+        assert len(runs) == 8
+        for run in runs:
+            assert run.lock_us is not None and 1.156 - 1e-9 <= run.lock_us <= 3.0 and not run.lost
+            assert run.slips == 0 and abs(run.errors_s[-1]) < 5e-12
+            assert run.settle_us is not None and run.settle_us < run.lock_us
+
+
+def test_lock_time_counts_the_preset_wait_from_the_end_of_calibration():
+    # a start that never leaves the detector's tolerance locks after its four windows, 256 cycles
+    # after the release, which comes 33 cycles after calibration ends: 289 cycles, 1.156 us
+    run = lock_time(geometric_bands(), 13, start_error_s=-0.4 * TREF)
+    assert run.lock_us == pytest.approx((33 + 256) * TREF * 1e6, rel=1e-12)
+    assert run.lock_us == pytest.approx(1.156, rel=1e-12)
+    # the settling time counts from the same edge
+    assert run.settle_us == pytest.approx(design.PRESET_WAIT_CYCLES * TREF * 1e6 + settle_time(run.errors_s, TREF) * 1e6)
+    assert design.PRESET_WAIT_CYCLES * TREF * 1e6 < run.settle_us < run.lock_us
+
+
+def test_a_tenth_of_the_pump_locks_later_and_settles_later():
+    # design review D4: at a tenth of its current the detector still declares lock at its floor
+    # from most starts, but not from all, and the phase takes several times as long to settle
+    curves = geometric_bands()
+    own = lock_starts(curves, 15, starts=16)
+    tenth = lock_starts(curves, 15, iu=pump_unit() / 10, starts=16)
+    assert max(run.lock_us for run in own) == pytest.approx(1.156)
+    assert slowest(tenth).lock_us > slowest(own).lock_us + 0.1
+    assert max(run.settle_us for run in tenth) > 3 * max(run.settle_us for run in own)
 
 
 def test_slowest_run_is_picked_in_either_order():
@@ -453,10 +479,94 @@ def test_slowest_run_is_picked_in_either_order():
         slowest([])
 
 
-def test_start_at_vdd_pulls_in():
-    run = lock_time(geometric_bands(), 18, start_error_s=0.2e-9, start_volts=0.70)
+def test_worst_start_takes_slips_then_lock_then_settling_in_either_order():
+    def run(lock, settle, slips):
+        return LockRun(18, 4, 3, "vmid", 0.44, 0.0, lock, False, None, None, settle, slips)
+
+    slipped, slow, late, early = run(1.2, 0.5, 2), run(1.7, 0.6, 0), run(1.156, 0.9, 0), run(1.156, 0.4, 0)
+    for pair, worse in (((slipped, slow), slipped), ((slow, late), slow), ((late, early), late)):
+        assert worst_start(list(pair)) is worse and worst_start(list(pair[::-1])) is worse
+    unsettled = run(1.156, None, 0)
+    assert worst_start([unsettled, late]) is unsettled and worst_start([late, unsettled]) is unsettled
+    with pytest.raises(ValueError):
+        worst_start([])
+
+
+def test_settle_time_known_answer_and_never():
+    errors = np.array([50e-12, -20e-12, 11e-12, 5e-12, -1e-12, 0.0])
+    assert settle_time(errors, TREF) == pytest.approx(3 * TREF)
+    assert settle_time(-errors, TREF) == pytest.approx(3 * TREF)
+    assert settle_time(errors[3:], TREF) == 0.0
+    # still outside at the record's end, or never read: not settled
+    assert settle_time(errors[::-1], TREF) is None
+    assert settle_time(np.array([5e-12, np.nan]), TREF) is None
+    assert settle_time(np.array([np.nan, 5e-12]), TREF) == pytest.approx(TREF)
+    assert settle_time(np.array([]), TREF) is None
+
+
+# starts across the first comparison's range
+
+def test_first_comparisons_span_one_divider_cycle_after_the_release():
+    plant = released(flat(TARGET))
+    plant.release = 1e-12
+    errors = first_comparisons(plant, 4)
+    assert errors == pytest.approx([1e-12 + (k + 0.5) / 4 * TREF - TREF for k in range(4)], abs=1e-18)
+    # a slow fb can lag: its cycle is 1.25 periods, so the last start has fb 0.11 periods late
+    slow = released(flat(0.8 * TARGET))
+    slow.release = 1e-12
+    late = first_comparisons(slow, 4)[-1]
+    assert late == pytest.approx(1e-12 + 0.875 * 1.25 * TREF - TREF, abs=1e-18) and late > 0
+    for garbled in (0, -4, 2.5, "64"):
+        with pytest.raises(ValueError):
+            first_comparisons(plant, garbled)
+
+
+def test_the_first_comparison_sets_the_first_correction():
+    # fb first, 0.9 of a period early: the pump pulls down from the release to the reference edge
+    curves = geometric_bands()
+    lead = lock_time(curves, 18, start_error_s=-0.9 * TREF, max_cycles=4)
+    assert lead.start_error_s == -0.9 * TREF and lead.vctrl[1] < lead.vctrl[0]
+    # a slow fb's first edge 0.1 period after the reference edge: up for that 0.1 period
+    slow = released(flat(0.8 * TARGET), volts=0.40)
+    slow.release = 1e-12
+    slow.place_divider(1.1 * TREF)
+    slow.period()
+    assert slow.vctrl == pytest.approx(0.40, abs=1e-12) and slow.pfd == 0
+    slow.period()
+    assert slow.vctrl > 0.40 + 1e-4 and slow.pfd == 0
+    with pytest.raises(ValueError):
+        lock_time(curves, 18, start_error_s=-TREF, max_cycles=4)     # fb's edge before the release
+    with pytest.raises(ValueError):
+        lock_time(curves, 18, start_error_s=2 * TREF, max_cycles=4)  # past the divider's own cycle
+
+
+def test_the_pfd_drops_one_edge_a_period_at_twice_or_half_the_frequency():
+    fast = released(flat(2 * TARGET))
+    fast.place_divider(0.3 * TREF)
+    run_loop(fast, 100)
+    assert fast.slips in (99, 100)
+    slow = released(flat(TARGET / 2))
+    slow.place_divider(0.3 * TREF)
+    run_loop(slow, 100)
+    assert slow.slips in (49, 50)
+    exact = released(sloped())
+    exact.place_divider(0.3 * TREF)
+    run_loop(exact, 400)
+    assert exact.slips == 0
+    for outside in (0.0, -1e-9, 2.1 * TREF, float("nan")):
+        with pytest.raises(ValueError):
+            exact.place_divider(outside)
+
+
+def test_start_at_vdd_pulls_in_with_slips_and_later():
+    curves = geometric_bands()
+    run = lock_time(curves, 18, start_error_s=-0.5 * TREF, start_volts=0.70)
     assert run.start_volts == 0.70 and run.vctrl[0] == 0.70
     assert run.lock_us is not None and abs(run.errors_s[-1]) < 5e-12
+    # the ring starts 7 % fast: edges drop before vctrl comes down, and lock comes later than from the tap
+    tap = lock_time(curves, 18, start_error_s=-0.5 * TREF)
+    assert run.slips > 0 and tap.slips == 0
+    assert run.lock_us > tap.lock_us and run.settle_us > tap.settle_us
 
 
 # phase errors from a given start
