@@ -682,7 +682,9 @@ def lock_report(starts, prefix, what):
         out += [(f"{prefix}lock_n{n}_us", run.lock_us), (f"{prefix}settle_n{n}_us", run.settle_us),
                 (f"{prefix}slips_n{n}", run.slips), (f"{prefix}worst_start_n{n}_ns", run.start_error_s * 1e9)]
     overall = pll.worst_start(list(worst.values()))
-    out += [(f"{prefix}starts", len(starts[overall.n])), (f"{prefix}worst_start_n", overall.n),
+    out += [(f"{prefix}starts", len(starts[overall.n])),
+            (f"{prefix}settle_slowest_us", max(r.settle_us for runs in starts.values() for r in runs)),
+            (f"{prefix}worst_start_n", overall.n),
             (f"{prefix}worst_start_ns", overall.start_error_s * 1e9), (f"{prefix}worst_start_lock_us", overall.lock_us),
             (f"{prefix}worst_start_settle_us", overall.settle_us), (f"{prefix}worst_start_slips", overall.slips)]
     return out

@@ -740,7 +740,7 @@ def test_lock_report_takes_the_worst_start_at_each_ratio_and_of_all_in_either_or
             assert values["vdd_worst_start_n12_ns"] == [pytest.approx(-2.0)]
             assert values["vdd_worst_start_n13_ns"] == [pytest.approx(-0.5)]
             assert values["vdd_worst_start_n"] == [12] and values["vdd_worst_start_slips"] == [1]
-            assert values["vdd_starts"] == [2]
+            assert values["vdd_starts"] == [2] and values["vdd_settle_slowest_us"] == [0.9]
 
 
 def test_lock_report_fails_on_a_run_that_never_locks_or_never_settles_and_on_no_runs():
