@@ -232,6 +232,30 @@ README; a figure from a one-off run names that run.
      - ``tests/test_netlists.py`` (every netlisted and bench-written device carries the four
        parameters); range, overlap and crossing rows (vco bench, every corner); every bench re-run
        in the sign-off run named in the README.
+   * - D4
+     - Lock time printed the lock detector's floor counted from the release: 1.024 us at every
+       corner and ratio, even with the pump at a tenth of its current, without the sequencer's
+       33-cycle preset wait after calibration.
+     - binding
+     - The model counts lock time from the end of calibration (the edge that sets the pump code
+       and the tap), the wait included, so 1.156 us is the floor, and prints the settling time (phase
+       error within 10 ps) beside it: 0.63 to 0.92 us over the corners. The model's wait is a design
+       constant checked against the sequencer in Icarus.
+     - Locked row ``lock_time`` (model, every corner); ``tests/test_pll.py`` (the floor's known
+       answer, a tenth of the pump locks later and settles over three times later),
+       ``tests/test_logic_units.py`` (33 cycles from PRESET to the release in the RTL),
+       ``tests/test_logic.py``; model bench runs at commit ff04303.
+   * - D5
+     - The lock runs started from four phase errors, while the release can give any first
+       comparison from fb a whole period early to fb a little late; the PFD near 2 pi was never run.
+     - binding
+     - The model's part: 64 first comparisons evenly over all that the release can give, at every
+       ratio and corner, the PFD's dropped edges counted; ``lock_time`` takes the slowest. No start
+       drops an edge; 64 starts give the same figures as 1024 within one reference cycle. The
+       transistor settling run still starts from 0.7 ns only.
+     - Project row ``start_slips`` (model, every corner); locked row ``lock_time``;
+       ``tests/test_pll.py`` (the starts' span, the PFD's dropped edges at twice and half the
+       frequency). The settling run's part stays open.
    * - D6
      - The ring's noise is about 14 dB from the ring-oscillator bound; the stretch jitter (3.5 ps) is
        missed at tt and ff (3.82 ps at tt).
@@ -254,6 +278,19 @@ README; a figure from a one-off run names that run.
        Bandwidth and margin with the lock at V1 and at V2 are project rows of the model bench.
      - Model rows ``bandwidth_window_low``, ``bandwidth_window_high``, ``phase_margin_window_low``,
        ``phase_margin_window_high``; the vco and buffer benches on ``analog/ring.spice``.
+   * - D8, vdd
+     - The model's start with ``vctrl`` at vdd (design review R7) printed NaN where it did not lock,
+       and no row read it; its tuning stopped at V2, so the ring at vdd ran at its V2 frequency.
+     - minor
+     - The model bench measures each calibrated band at vdd (14 to 18 % above V2) and carries the
+       tuning on to it; the start from vdd, no preset, runs over the same 64 first comparisons and
+       fails the bench where it does not lock or settle. It must lock within 3 us of the end of
+       calibration, the one time-out a user puts on the lock flag, and drop no more edges than the
+       whole-transistor run from vdd slipped (15). At ff, N = 12 it drops 19 (band 0 at vdd runs
+       43 % above 3.0 GHz); that row is open.
+     - Project rows ``vdd_start_lock_time`` (1.47 us at worst) and ``vdd_start_slips`` (model, every
+       corner); ``tests/test_model_bench.py`` (the tuning at vdd, the worst start in either order, a
+       run that never locks or settles fails the bench).
    * - F1
      - A replica-referenced bias has a stable zero-current state and needs 0.8 to 0.95 V.
      - binding

@@ -712,9 +712,10 @@ def preset_plant(curves, n, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0, iu=N
     return plant, cal, tap
 
 
-# Starts across the first comparison's range, at each ratio. Lock time is a step function of the
-# start (the detector restarts its count at each departure of the difference): against 1024 starts
-# the 64 found the slowest lock at every ratio and corner of the sign-off run of commit 59544b8.
+# Starts across the first comparison's range, at each ratio. Against 1024 starts on the measured
+# blocks of the sign-off run of commit 59544b8 (each band carried on to vdd at 1.12 times its V2
+# frequency), 64 gave the same most dropped edges from the tap and from vdd at every ratio and
+# corner, and the slowest lock and settling within one reference cycle; 32 missed an edge once.
 START_COUNT = 64
 
 

@@ -609,8 +609,17 @@ def test_phase_step_follows_the_continuous_loop():
 def test_corner_figures_need_every_noise_source():
     sources = NoiseSources(ring=(RingNode(0.3, 0.05, 5e-15, 1e-24, 1e-19, count=8),), vtoi_white=1e-16,
                            pump_white=1e-22, pump_on_time=60e-12, divider_dbc=-150.0)
-    figures = corner_figures(geometric_bands(), sources, ratios=(12, 18))
+    figures = corner_figures(geometric_bands(), sources, ratios=(12, 18), starts=4)
     assert set(figures.loop) == set(figures.lock) == set(figures.rail_start) == {12, 18}
+    assert all(len(runs) == 4 for runs in [*figures.lock.values(), *figures.rail_start.values()])
+    assert all(run.start_volts == 0.70 for runs in figures.rail_start.values() for run in runs)
+    # the lock runs take the tuning carried on to vdd where it is given; calibration is the same
+    faster = {b: (v + [0.70], f + [1.3 * f[-1]]) for b, (v, f) in geometric_bands().items()}
+    carried = corner_figures(geometric_bands(), sources, ratios=(18,), starts=2, lock_curves=faster)
+    plain = corner_figures(geometric_bands(), sources, ratios=(18,), starts=2)
+    assert carried.loop[18].bw_hz == plain.loop[18].bw_hz
+    assert carried.lock[18][0].band == plain.lock[18][0].band
+    assert max(r.slips for r in carried.rail_start[18]) > max(r.slips for r in plain.rail_start[18])
     assert figures.noise.f_out == pytest.approx(4.5e9)
     for missing in (dict(ring=()), dict(vtoi_white=0.0), dict(pump_on_time=0.0), dict(divider_dbc=None)):
         with pytest.raises(ValueError):

@@ -94,10 +94,22 @@ After reset the logic holds the pump off and the PFD in reset, presets the filte
 fb over 256 reference cycles in each band; it picks the band whose V1..V2 span holds the target and
 whose Vmid count is nearest it (`band_fail` if none does). It then counts at V1 and V2 and sets the
 pump code to round(515 / (count at V2 - count at V1)) - 8, which holds Icp·Kvco/N constant
-(`cal_fail` where the code clamps), presets the filter to the tap nearest the lock voltage, and
-releases the preset and the PFD together. `lock` rises when the running difference of fb and
-reference edges stays within ±1 over four windows of 64 cycles; a move of more than 2, or no lock
-2048 cycles after a release, sets `lol` and restarts at band search.
+(`cal_fail` where the code clamps), presets the filter to the tap nearest the lock voltage, holds
+it there for 33 reference cycles and releases the preset and the PFD together. `lock` rises when the
+running difference of fb and reference edges stays within ±1 over four windows of 64 cycles; a move
+of more than 2, or no lock 2048 cycles after a release, sets `lol` and restarts at band search.
+
+Lock time counts from the end of calibration, so it is at least 289 reference cycles (1.156 µs).
+The release can give the PFD any first comparison from fb almost a whole reference period early to
+fb a little late, and the model runs 64 such starts at every ratio. The slowest locks in
+{{spec.lock_time@tt|max:.3f}}, {{spec.lock_time@ss|max:.3f}} and {{spec.lock_time@ff|max:.3f}} µs at
+tt, ss and ff, and no start drops an edge. `lock` means that no edge was gained or lost over four
+windows, not that the phase has settled: the phase error is within 10 ps after
+{{model.settle_slowest_us@tt:.2f}}, {{model.settle_slowest_us@ss:.2f}} and
+{{model.settle_slowest_us@ff:.2f}} µs from the end of calibration, so a user who needs the phase
+settled waits that long (model). Started with `vctrl` at vdd and no preset, the loop drops edges
+while the pump pulls `vctrl` down and locks within {{spec.vdd_start_lock_time@tt|max:.2f}},
+{{spec.vdd_start_lock_time@ss|max:.2f}} and {{spec.vdd_start_lock_time@ff|max:.2f}} µs (model).
 
 In lock a slow centring path holds `vctrl` near Vmid through supply and temperature drift: once
 every 16384 reference cycles (65.5 µs) the logic steps the 7-bit trim of the V-to-I's reference
@@ -164,7 +176,11 @@ clamped maximum over N during band search and after a start at a rail; the logic
 | static phase error in lock, untrimmed | {{spec.static_phase_error@tt:.2f}} | {{spec.static_phase_error@ss:.2f}} | {{spec.static_phase_error@ff:.2f}} | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
 | static phase error, worst pump mismatch sample | {{pump.mismatch_spe_ps@tt:.2f}} | {{pump.mismatch_spe_ps@ss:.2f}} | {{pump.mismatch_spe_ps@ff:.2f}} | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
 | output duty cycle, 30 mismatch seeds | {{spec.duty_cycle@tt|min:.2f}} to {{spec.duty_cycle@tt|max:.2f}} | {{spec.duty_cycle@ss|min:.2f}} to {{spec.duty_cycle@ss|max:.2f}} | {{spec.duty_cycle@ff|min:.2f}} to {{spec.duty_cycle@ff|max:.2f}} | % | 45 to 55 | schematic, buffer bench |
-| lock time, end of calibration to lock, N = 12 to 18 | {{spec.lock_time@tt:.3f}} | {{spec.lock_time@ss:.3f}} | {{spec.lock_time@ff:.3f}} | µs | ≤ 3 | model |
+| lock time, end of calibration to lock, slowest of 64 starts, N = 12 to 18 | {{spec.lock_time@tt|max:.3f}} | {{spec.lock_time@ss|max:.3f}} | {{spec.lock_time@ff|max:.3f}} | µs | ≤ 3 | model |
+| settling to 10 ps, end of calibration, slowest start, N = 12 to 18 | {{model.settle_slowest_us@tt:.3f}} | {{model.settle_slowest_us@ss:.3f}} | {{model.settle_slowest_us@ff:.3f}} | µs | | model |
+| edges dropped by the PFD locking from the preset, 64 starts, N = 12 to 18 | {{spec.start_slips@tt|max:.0f}} | {{spec.start_slips@ss|max:.0f}} | {{spec.start_slips@ff|max:.0f}} | | 0 (project row) | model |
+| lock time from `vctrl` at vdd, no preset, N = 12 to 18 | {{spec.vdd_start_lock_time@tt|max:.3f}} | {{spec.vdd_start_lock_time@ss|max:.3f}} | {{spec.vdd_start_lock_time@ff|max:.3f}} | µs | ≤ 3 (project row) | model, tuning measured at vdd |
+| edges dropped by the PFD from `vctrl` at vdd, N = 12 to 18 | {{spec.vdd_start_slips@tt|max:.0f}} | {{spec.vdd_start_slips@ss|max:.0f}} | {{spec.vdd_start_slips@ff|max:.0f}} | | ≤ 15 (project row) | model, tuning measured at vdd; **missed** at ff |
 | logic's lock flag after its own release, N = 18 | {{loop.logic_lock_us@tt:.3f}} | {{loop.logic_lock_us@ss:.3f}} | {{loop.logic_lock_us@ff:.3f}} | µs | ≤ 3 | RTL in the schematic loop's settling run |
 | settling after the release, no slip | {{loop.settle_ns@tt:.0f}} | {{loop.settle_ns@ss:.0f}} | {{loop.settle_ns@ff:.0f}} | ns | | schematic loop, settling run |
 | ring and V-to-I at 4.5 GHz | {{vco.power_4g5_mw@tt:.2f}} | {{vco.power_4g5_mw@ss:.2f}} | {{vco.power_4g5_mw@ff:.2f}} | mW | | schematic, vco bench |
@@ -316,6 +332,11 @@ bench gives it.
 - **Ring stage swing below the plan's 0.35 V**: {{vco.swing_min_v@ss:.3f}} V at ss, and 0.293 V at ff,
   125 °C, 0.665 V (vco bench, sign-off run of commit 59544b8). No row of the specification binds it;
   the D2S is driven rail to rail and the duty-cycle row is met.
+- **Edges dropped from `vctrl` at vdd (project row, at most 15): missed at ff**, {{spec.vdd_start_slips@ff|max:.0f}}
+  at N = 12, where band 0 at vdd runs 43 % above 3.0 GHz (model bench on the block runs of commit
+  ff04303). The limit is what the whole-transistor run from vdd slipped at tt, N = 18. The loop
+  still locks within {{spec.vdd_start_lock_time@ff|max:.2f}} µs there, and no start from the preset
+  drops an edge.
 - **The trim's range where supply and temperature move together** is not run, since the drift bench
   finds no operating point at those combined ends. At the single ends the walks reach codes 37 to 105
   of 0 to 127 (drift bench, sign-off run of commit 59544b8).

@@ -22,11 +22,32 @@ the filter to Vmid, counts fb over 256 reference cycles in each band, and picks 
 is nearest the target and whose V1..V2 span holds it. The counts at V1 and V2 then set the pump code,
 code = round(515 / (count at V2 - count at V1)) - 8, which holds Icp·Kvco/N constant because the
 counts already carry Kvco/N. The filter is preset to the tap nearest the lock voltage interpolated
-from the two counts, and the preset and the PFD's reset are released together. Lock is judged on a
-running difference of fb and reference edges that is never cleared while the pump runs: lock when it
-stays within ±1 over four windows of 64 cycles (1.024 µs at least), loss of lock when it moves by
-more than 2. A loss of lock, or no lock 2048 cycles after a release, sets the sticky `lol` and
-restarts at band search.
+from the two counts and held there for 33 reference cycles, and then the preset and the PFD's reset
+are released together. Lock is judged on a running difference of fb and reference edges that is
+never cleared while the pump runs: lock when it stays within ±1 over four windows of 64 cycles, loss
+of lock when it moves by more than 2. A loss of lock, or no lock 2048 cycles after a release, sets
+the sticky `lol` and restarts at band search.
+
+Lock time counts from the end of calibration, the reference edge on which the sequencer sets the
+pump code and the tap, so it is never under 33 + 256 cycles (1.156 µs). The lock flag says that no
+fb edge was gained or lost over four windows, not that the phase has settled, so the model prints
+the settling time (phase error within 10 ps, from the same edge) beside it. The release frees the
+PFD just after a reference edge, and the first comparison can be anything from fb almost a whole
+reference period early (its first edge just after the release) to fb late by as much as its cycle at
+the tap exceeds the period. The model runs 64 starts evenly over that range at every ratio and takes
+the slowest. At every corner each start locks at 1.156 µs with no edge dropped by the PFD, and the
+phase settles within 0.77 µs at tt, 0.92 µs at ss and 0.63 µs at ff, at nearly every ratio slowest
+from fb almost a period early (model bench on the schematic blocks, commit ff04303). A weak loop shows up in the
+settling time first: with the pump at a tenth of its current the flag still rises at 1.156 µs from
+most starts, while the phase takes over three times as long to settle (the model's tests).
+
+We also start the model with `vctrl` at vdd and no preset (design review R7). The model bench
+measures each calibrated band at vdd, 14 to 18 % above its V2 frequency, and carries the tuning on
+to it. The PFD then drops 3 to 19 edges while the pump brings `vctrl` down, and the loop locks within
+1.47 µs of the end of calibration. Two project rows hold this start: lock within 3 µs, the one
+time-out a user puts on the lock flag, and no more dropped edges than the whole-transistor run from
+vdd slipped (15, below). The second is missed at ff, N = 12 with 19, because band 0 at vdd runs 43 %
+above 3.0 GHz there, and it stands open.
 
 The V-to-I's fixed legs sit behind a 2 MΩ, 10 pF filter (Rf·Cf of 15 to 25 µs at the passive
 corners), so after every reset the sequencer waits 40960 reference cycles (164 µs) before band search.
@@ -101,7 +122,7 @@ a time, each deck at the step that its fastest edge needs, set against finer run
 | `pump` | PFD, pump and filter: currents over the window at every code, leakage, preset, dummy node, a lock deck with fb 45 ps late into the V-to-I loaded by the ring's stages held as a latch (their heads and tails on vbp and vbn, no 4.5 GHz edge; the oscillating ring gives the same spur to five digits at tt and ff); the currents again over 30 fixed mismatch seeds | mismatch, leakage's static error, spur with the oscillator's gain; the worst seed's mismatch and the static error it implies |
 | `buffer` | ring, D2S and output buffer at 4.5 GHz over 30 fixed mismatch seeds | duty cycle |
 | `power` | the whole analog top in lock at 4.5 GHz | total power |
-| `model` | tuning of the bands that calibration needs, the calibrated bands at both supply ends and both temperature ends, the trim's step, 20 charge kicks for the ring's impulse sensitivity, `.noise` at 16 bias points of the cycle, the V-to-I's noise at `vctrl`, the pump's current, noise and on-time, the filter's impedance at `vctrl` (preset off, idle pump, at the lock voltage) with R, C1 and C2 fitted to it; then the phase-domain model (`model/pll.py`) on those | bandwidth and margin at every N 12 to 18, jitter by source, lock time, the fitted filter |
+| `model` | tuning of the bands that calibration needs, the calibrated bands at vdd, at both supply ends and both temperature ends, the trim's step, 20 charge kicks for the ring's impulse sensitivity, `.noise` at 16 bias points of the cycle, the V-to-I's noise at `vctrl`, the pump's current, noise and on-time, the filter's impedance at `vctrl` (preset off, idle pump, at the lock voltage) with R, C1 and C2 fitted to it; then the phase-domain model (`model/pll.py`) on those | bandwidth and margin at every N 12 to 18, jitter by source, lock and settling times and dropped edges over 64 starts from the preset tap and from vdd, the fitted filter |
 | `gain` | tuning for calibration, the filter and the pump's current, then the model (tt only; the pump fault's short bench) | bandwidth and margin at every N 12 to 18 |
 | `loop` | band search and calibration on the oscillator, then the two-run form: the settling run (the analog top with the V-to-I, ring, D2S and divider as stand-ins fitted to that calibration, `klockring_ctrl` in Icarus through `d_cosim` releasing the preset with a 0.7 ns phase error and judging lock) and ten reference cycles with every block in transistors started in lock; the model from the settling run's start | hold, static phase error (settled runs only), the model's agreement, the logic's lock flag and time, the ten cycles' count and correction |
 | `centre` | the window comparator by bisected operating points at the corner, at 0.665 and 0.735 V and over 4 fixed mismatch seeds; the V-to-I's reference current at all 128 trim codes and at the supply and temperature ends | thresholds against 42/70 and 46/70 of vdd, polarity, offset, dead band in steps, the trim's monotonicity, steps and range, and its cover of the drift |

@@ -203,6 +203,15 @@ no run slipped a cycle, and the V-to-I and ring, the worst, held 5.5 ps.
   ps).
 - **The plan's lock-time budget was below the lock detector's own least time.** The detector needs
   1.024 us against the plan's 1 us. Nothing changed, since the row's 3 us holds.
+- **Lock time printed the detector's floor, counted from the release** (design review D4), 1.024 us
+  at every corner and ratio even with a tenth of the pump, and without the 33-cycle preset wait. It
+  counts from the end of calibration now (1.156 us at least), over 64 starts, with the settling time
+  beside it.
+- **The model's start from vdd held the ring at its V2 frequency**, since the tuning stopped at V2.
+  Measured at vdd the calibrated bands run 14 to 18 % faster, and the PFD drops up to 19 edges (ff,
+  N = 12, band 0 at 43 % over 3.0 GHz) against the 15 that the whole-transistor run from vdd slipped
+  (model bench, commit ff04303). The loop locks within 1.47 us at every corner. The clamp of the
+  tuning leg sets the count, and tightening it is a V-to-I change not made here.
 - **The model held the loop filter at its design values**, so a wrong filter part moved no row. The
   bench fits R, C1 and C2 to the netlisted filter (3.600 kohm, 30.00 pF, 1.903 pF at tt), and with
   C1 at 3 pF in a copy the bandwidth, margin and jitter rows failed.
