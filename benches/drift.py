@@ -1,5 +1,5 @@
-"""The lock voltage of every lock point N = 12 to 18 after the supply or the temperature moves, with
-the centring path settled.
+"""The lock voltage of every lock point N = 12 to 18 after the supply or the temperature moves, or both
+to a corner of their ranges, with the centring path settled.
 
 The ring sees the V-to-I only through vbp and vbn, which the head diode sets from the band current,
 so at one supply and temperature the ring's frequency is one function of that current. The bench
@@ -28,15 +28,24 @@ walk's end is found from a few codes (settle_fast), which equals the walk wherev
 moves monotonically with the code. Distances are from the nearer edge of V1..V2 at the moved supply.
 A walk that ends at a range end has lost lock: its row's figure is not printed, and the point is.
 
+The supply and the temperature moved together (0.665 and 0.735 V, each with -40 and 125 C) are a row
+of their own, since a user reads the hold as the whole of both ranges and the locked rows each move
+one. A walk that settles inside the window leaves the lock voltage about 60 mV from V1..V2 whatever
+the trim has left, so the codes left to the nearer end of 0..127 after every move are a figure too.
+
 The V-to-I's current comes from a slow ramp of vctrl after an operating point, since ngspice's
 Newton loses this circuit part-way through some DC sweeps (-40 C, high vctrl). At 1.28 V/us the
 current is within 0.01 % of a ramp four times slower (tt at 25 and -40 C, ss and ff at -40 C). The
 ramps that a step of the bench needs run in one deck. A ramp whose operating point fails there runs
 again with the V-to-I's start hints and then from a lifted vctrl that is brought down to the ramp's
-start, and the deck's other ramps are kept unless its log shows a fault of another kind. The
-comparator's thresholds are where lo falls and hi rises through vdd/2 in a DC sweep of the centre
-cell. Where the sweep stops (ss, 0.665 V, -40 C, at the lower switch) they come from operating points
-bisected to 0.1 mV, each started from a solved neighbour.
+start, and the deck's other ramps are kept unless its log shows a fault of another kind. A ramp that
+fails from all of these (ss, 0.735 V, -40 C, band 7 at code 48) runs alone, Newton started from the
+circuit's state after a transient start from zero. The comparator's thresholds are where lo falls
+and hi rises through vdd/2 in a DC sweep of the centre cell. Where the sweep stops (ss, 0.665 V,
+-40 C, at the lower switch; tt, 0.735 V, -40 C, at its first point) they come from operating points
+bisected to 0.1 mV, each started from a solved neighbour, or from the cell's state after a transient
+start where Newton finds none from zero. Both transient starts settle, so the circuit has its
+operating point there and only Newton misses it.
 """
 
 import math
@@ -54,6 +63,7 @@ from model import design, measure, pll  # noqa: E402
 
 SUPPLY_ENDS = (0.665, 0.735)            # V
 TEMP_ENDS = (-40.0, 125.0)              # C
+ROWS = ("supply", "temp", "combined")   # the supply moved, the temperature moved, both to a corner of the two
 WIDE = (0.40, 0.86)                     # code 64 sweep, fractions of vdd
 GRID_STEP = 0.0025                       # V, of the tables made from the ramps
 NARROW_MARGIN = 0.025                   # V beyond each threshold, codes other than 64
@@ -63,6 +73,9 @@ RAMP_HOLD = 5e-9                        # s at the operating point, and again at
 RAMP_DOWN = 20e-9                       # s from a lifted operating point down to the ramp's start
 RAMP_START = 2 * RAMP_HOLD + RAMP_DOWN
 RAMP_TRIES = ((False, 0.0), (True, 0.0), (True, 0.02), (False, 0.02), (True, 0.05), (True, 0.08), (True, 0.15))
+# then from a transient start's state: (lift, Newton first); band 7 at code 127 at ss, 0.735 V, -40 C
+# converged from some of these and not others, 0.3 mV of vctrl apart
+START_TRIES = ((0.0, True), (0.0, False), (0.05, False), (0.15, False))
 OP_FAILURE = re.compile(r"^(Error: Transient op failed, timestep too small|Error: The operating point could "
                         r"not be simulated successfully\.|doAnalyses: TRAN:  Timestep too small; initial timepoint:|"
                         r"tran simulation\(s\) aborted|Error: no such vector v\(vctrl\)|"
@@ -71,6 +84,10 @@ CENTRE_SPAN = (0.54, 0.74)              # centre cell sweep, fractions of vdd
 CENTRE_STEP = 0.5e-3                    # V, the centre cell's DC sweep
 CENTRE_TOL = 0.1e-3                     # V, the thresholds' bisection
 CENTRE_LIMIT = 1.0e-3                   # V, widest bracket left where Newton finds no operating point
+START_STEP = 3e-12                      # s, a transient start from zero: at 10 ps ngspice's step control loses it
+START_TIME = 10e-9                      # s, the centre cell settles from zero within this
+START_KEPT = 50e-12                     # s kept at the end of a start, over which it must be still
+START_SETTLED = 1e-3                    # V, the most a node may move over START_KEPT
 OWN_SPAN_HZ = (2.4e9, 5.3e9)            # ring map at the corner's own conditions (band search's reach)
 MOVED_SPAN_HZ = (2.85e9, 4.75e9)        # ring map at a moved supply or temperature: the targets and 5 %
 MAP_RATIO = 1.2                         # widest frequency ratio between neighbouring map points
@@ -309,20 +326,24 @@ def static_sources(supply, band, code):
     return [*vco.sources(supply, **bits, en=1), *vco.sources(supply, **vtoi_start.trim_levels(code))]
 
 
-def ramp_deck(head, cond, ramps, hints=False, lift=0.0):
+def ramp_deck(head, cond, ramps, hints=False, lift=0.0, start=()):
     """The V-to-I and its trim from its operating point, vctrl held, then ramped slowly (RAMP_RATE);
     RAMPS: (name, band, code, v_from, v_to), each run at its band and trim code and written to
-    NAME.dat. HINTS: the operating point's hints, for a deck whose first operating point failed without
-    them. LIFT: the operating point taken LIFT volts above the ramp's start, and vctrl brought down to
-    it before the ramp (Newton fails at some starts and not at others near them)."""
+    NAME.dat, the first of them also set in the netlist. HINTS: the operating point's hints, for a deck
+    whose first operating point failed without them. LIFT: the operating point taken LIFT volts above
+    the ramp's start, and vctrl brought down to it before the ramp (Newton fails at some starts and not
+    at others near them). START: lines that set Newton's first guess, in place of the hints."""
     supply, temp = cond
+    _, band, code, v_from, _ = ramps[0]
+    given = list(start) or (["* the operating point's hints of benches/vtoi_start.py: enb low, more iterations",
+                             ".nodeset v(xvtoi.enb)=0", ".option itl1=500"] if hints else [])
     lines = [f"* drift: V-to-I and trim, vctrl ramped, {supply:.4f} V, {temp:g} C",
-             *head, f".temp {temp:g}", f"Vdd vdd 0 {supply:.6f}", "Vvc vctrl 0 PWL(0 0.4 1u 0.4)",
-             *static_sources(supply, 0, ramps[0][2]), vtoi_start.trim_instance(),
+             *head, f".temp {temp:g}", f"Vdd vdd 0 {supply:.6f}",
+             f"Vvc vctrl 0 PWL(0 {v_from + lift:.5f} 1u {v_from + lift:.5f})",
+             *static_sources(supply, band, code), vtoi_start.trim_instance(),
              "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
              *vco.wire("vctrl", "b0", "b1", "b2", "en", "vbn", "vbp", "vr", *vtoi_start.TRIM_NETS),
-             *(["* the operating point's hints of benches/vtoi_start.py: enb low, more iterations",
-                ".nodeset v(xvtoi.enb)=0", ".option itl1=500"] if hints else []),
+             *given,
              ".control", "set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]"]
     for name, band, code, v_from, v_to in ramps:
         t_end = RAMP_START + (v_to - v_from) / RAMP_RATE
@@ -330,7 +351,8 @@ def ramp_deck(head, cond, ramps, hints=False, lift=0.0):
         lines += [f"alter v{net} dc={supply * level:.6f}" for net, level in vtoi_start.trim_levels(code).items()]
         lines += [f"alter @vvc[pwl] = [ 0 {v_from + lift:.5f} {RAMP_HOLD:.4g} {v_from + lift:.5f} "
                   f"{RAMP_HOLD + RAMP_DOWN:.4g} {v_from:.5f} {RAMP_START:.4g} {v_from:.5f} {t_end:.4g} {v_to:.5f} ]",
-                  f"tran 1p {t_end:.4g} 0 {RAMP_MAX_STEP:.4g}", f"wrdata {name}.dat v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]",
+                  f"tran 1p {t_end:.4g} 0 {RAMP_MAX_STEP:.4g}",
+                  f"wrdata {name}.dat v(vctrl) v(xvtoi.vbf) @n.xvtoi.nbp[ids]",
                   "destroy all"]
     lines += ["echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -406,8 +428,9 @@ def sweep_thresholds(volts, hi, lo, vdd):
     return found[0], found[1], CENTRE_STEP
 
 
-def centre_deck(head, cond, vctrl, start=()):
-    """The centre cell's operating point with vctrl at VCTRL; START: lines that set Newton's first guess."""
+def centre_deck(head, cond, vctrl, start=(), control=("op", "print all")):
+    """The centre cell's operating point with vctrl at VCTRL; START: lines that set Newton's first guess,
+    CONTROL: the analysis in place of the operating point."""
     supply, temp = cond
     lines = [f"* drift: centre cell at vctrl {vctrl:.6f} V, {supply:.4f} V, {temp:g} C", *head, f".temp {temp:g}",
              f"Vdd vdd 0 {supply:.6f}", f"Vvc vctrl 0 {vctrl:.6f}", *vco.sources(supply, en=1),
@@ -417,20 +440,47 @@ def centre_deck(head, cond, vctrl, start=()):
              "Nhi_n hi_sync hi 0 0 nmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
              "Nlo_p lo_sync lo vdd vdd pmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
              "Nlo_n lo_sync lo 0 0 nmos_lvt l=20n nfin=1 asej={ 1 *2.38e-16} adej={ 1 *2.38e-16} psej={ 1 *8.2e-8} pdej={ 1 *8.2e-8}",
-             *start, ".control", "op", "print all", "echo RUN_COMPLETE", ".endc", ".end"]
+             *start, ".control", *control, "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def centre_start(head, cond, vctrl, folder, name):
+    """The centre cell's state after a transient start from every node at zero, supply and en on: a
+    first guess for Newton where it finds no operating point from zero."""
+    control = ("set wr_singlescale", "set wr_vecnames",
+               f"tran {START_STEP:.3g} {START_TIME:.3g} {START_TIME - START_KEPT:.4g} {START_STEP:.3g} uic",
+               "wrdata start.dat all")
+    deck = centre_deck(head, cond, vctrl, control=control)
+    ngrun.run(deck, folder, name)
+    data = measure.read_wrdata(folder / "start.dat")
+    state = {node: float(data[node][-1]) for node in ngrun.restart_nodes(list(data), deck)}
+    moved = {node: abs(float(data[node][-1] - data[node][0])) for node in state}
+    if not state or max(moved.values()) > START_SETTLED:
+        worst = max(moved, key=moved.get) if moved else None
+        raise ngrun.SimulationFailed(f"the centre cell has not settled {START_TIME * 1e9:g} ns after its start at "
+                                     f"{vctrl:.4f} V ({worst} still moving)")
+    return state
 
 
 def centre_outputs(head, cond, folder):
     """OUTPUTS(v, near) for thresholds: the centre cell's hi and lo at vctrl v, Newton started from the
-    solution found at vctrl NEAR (None: from zero), or None where ngspice finds no operating point.
-    At ss, 0.665 V, -40 C Newton from zero finds none within a few mV of the lower switch, and from a
-    neighbour on the same side it does."""
-    count, solved = [0], {}
+    solution found at vctrl NEAR (None: from zero, then from a transient start), or None where ngspice
+    finds no operating point. At ss, 0.665 V, -40 C Newton from zero finds none within a few mV of the
+    lower switch, and from a neighbour on the same side it does; at tt, 0.735 V, -40 C it finds none from
+    zero at the span's bottom, and does from the cell's state after a transient start."""
+    count, solved, started = [0], {}, {}
 
     def outputs(v, near):
+        got = solve(v, [mismatch.nodeset_line(solved[near])] if near in solved else [])
+        if got is None and near is None:
+            if v not in started:
+                count[0] += 1
+                started[v] = centre_start(head, cond, v, folder / f"start{count[0]}", f"drift_centre_start{count[0]}")
+            got = solve(v, [mismatch.nodeset_line(started[v])])
+        return got
+
+    def solve(v, start):
         count[0] += 1
-        start = [mismatch.nodeset_line(solved[near])] if near in solved else []
         try:
             log = ngrun.run(centre_deck(head, cond, v, start), folder / f"op{count[0]}", f"drift_centre{count[0]}")
         except ngrun.SimulationFailed:
@@ -503,6 +553,24 @@ class Condition:
             for ramp_name, band, code, _, v_to in done:
                 self.sweeps[(band, code)] = ramp_table(sub / f"{ramp_name}.dat", GRID_STEP, v_to)
             ramps = [r for r in ramps if r not in done]
+
+        # the last starts: each ramp alone, from the circuit's state after a transient start
+        for ramp in list(ramps):
+            for lift, newton in START_TRIES:
+                self.decks += 1
+                sub, name = self.folder / f"ramp{self.decks}", f"drift_ramp{self.decks}"
+                try:
+                    state = vtoi_start.transient_start(ramp_deck(self.head, self.cond, [ramp], lift=lift), sub / "start",
+                                                       f"{name}_start")
+                    start = ["* first guess: the state after a transient start", mismatch.nodeset_line(state),
+                             ".option itl1=500" if newton else ".option itl1=500 noopiter"]
+                    ngrun.run(ramp_deck(self.head, self.cond, [ramp], lift=lift, start=start), sub, name)
+                except ngrun.SimulationFailed as error:
+                    print(f"drift: {error}; tried from a transient start, lift {lift} V", file=sys.stderr)
+                    continue
+                self.sweeps[ramp[1:3]] = ramp_table(sub / f"{ramp[0]}.dat", GRID_STEP, ramp[4])
+                ramps.remove(ramp)
+                break
         if ramps:
             raise ngrun.SimulationFailed(f"{condition_name(self.cond)}: the ramps {', '.join(r[0] for r in ramps)} "
                                          f"failed from every start")
@@ -643,8 +711,9 @@ def targets():
 def simulate(corner, folder):
     head = ngrun.header_lines()
     own = (corner["vdd"], corner["temp"])
-    moves = {"supply": [(v, corner["temp"]) for v in SUPPLY_ENDS], "temp": [(corner["vdd"], t) for t in TEMP_ENDS]}
-    unique = list(dict.fromkeys([own, *moves["supply"], *moves["temp"]]))
+    moves = {"supply": [(v, corner["temp"]) for v in SUPPLY_ENDS], "temp": [(corner["vdd"], t) for t in TEMP_ENDS],
+             "combined": [(v, t) for v in SUPPLY_ENDS for t in TEMP_ENDS]}
+    unique = list(dict.fromkeys([own, *(cond for ends in moves.values() for cond in ends)]))
     step = RING_STEPS.get(corner["process"], 1e-12)
     conds = {c: Condition(c, head, folder, step).prepare() for c in unique}
 
@@ -725,10 +794,28 @@ def slope_hz_per_v(c, band, code, vlock):
     return didv * dfdi
 
 
-def end_tag(row, end):
-    if row == "supply":
-        return f"v{round(end * 1000)}"
-    return f"t{'m' if end < 0 else ''}{abs(round(end))}"
+def end_tag(row, cond):
+    supply, temp = (f"v{round(cond[0] * 1000)}", f"t{'m' if cond[1] < 0 else ''}{abs(round(cond[1]))}")
+    return {"supply": supply, "temp": temp}.get(row, f"{supply}_{temp}")
+
+
+def end_text(row, cond):
+    supply, temp = f"{cond[0]:g} V", f"{cond[1]:g} C"
+    return {"supply": supply, "temp": temp}.get(row, f"{supply}, {temp}")
+
+
+def codes_left(codes, top=2 ** design.TRIM_BITS - 1):
+    """The fewest codes between any of CODES and the nearer end of the trim's range 0..TOP: (codes
+    left, the index of the code that leaves them, the first of equals)."""
+    codes = list(codes)
+    if not codes:
+        raise measure.MeasurementError("no trim codes to count the codes left from")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= top:
+            raise measure.MeasurementError(f"{code!r} is not a trim code of 0 to {top}")
+    left = [min(int(code), top - int(code)) for code in codes]
+    k = left.index(min(left))
+    return left[k], k
 
 
 def report(corner, conds, cal, results, checks):
@@ -743,11 +830,15 @@ def report(corner, conds, cal, results, checks):
         out[f"{tag}_threshold_bracket_mv"] = c.bracket * 1e3
         out[f"{tag}_map_points"] = len(c.points)
     lines = []
-    for row, ends in (("supply", SUPPLY_ENDS), ("temp", TEMP_ENDS)):
+    for row in ROWS:
         rs = [r for r in results.values() if r["row"] == row]
+        if not rs:
+            raise measure.MeasurementError(f"no lock points moved to the {row} ends")
+        for cond in dict.fromkeys(r["cond"] for r in rs):
+            codes = " ".join(f"{r['n']}:{r['code']}" for r in sorted(rs, key=lambda r: r["n"]) if r["cond"] == cond)
+            lines.append(f"{row} at {end_text(row, cond)}: codes reached (N:code) {codes}")
         for r in rs:
-            r["end"] = r["cond"][0] if row == "supply" else r["cond"][1]
-            tag = f"{row}_{end_tag(row, r['end'])}_n{r['n']}"
+            tag = f"{row}_{end_tag(row, r['cond'])}_n{r['n']}"
             out[f"{tag}_code"] = r["code"]
             if math.isfinite(r["vlock"]):
                 out[f"{tag}_vlock_v"] = r["vlock"]
@@ -760,21 +851,24 @@ def report(corner, conds, cal, results, checks):
         codes = [r["code"] for r in rs]
         out[f"{row}_code_min"], out[f"{row}_code_max"] = min(codes), max(codes)
         for r in ends_hit:
-            lines.append(f"{row}: N = {r['n']} at {r['end']:g} ({r['status']}): band {r['band']}, code {r['code']}, "
-                         f"lock voltage {r['vlock']:.4f} V outside {r['lower']:.4f} to {r['upper']:.4f} V: lock lost")
+            lines.append(f"{row}: N = {r['n']} at {end_text(row, r['cond'])} ({r['status']}): band {r['band']}, "
+                         f"code {r['code']}, lock voltage {r['vlock']:.4f} V outside {r['lower']:.4f} to "
+                         f"{r['upper']:.4f} V: lock lost")
         if not ends_hit:
             w = worst(rs)
             out[f"{row}_mv"] = w["distance_mv"]
-            out[f"{row}_worst_n"], out[f"{row}_worst_end"] = w["n"], w["end"]
+            out[f"{row}_worst_n"] = w["n"]
+            out.update(end_figures(f"{row}_worst", row, w["cond"]))
             out[f"{row}_worst_band"], out[f"{row}_worst_code"] = w["band"], w["code"]
             out[f"{row}_worst_vlock_v"] = w["vlock"]
-            lines.append(f"{row}: worst N = {w['n']} at {w['end']:g}: band {w['band']}, code {w['code']}, "
+            lines.append(f"{row}: worst N = {w['n']} at {end_text(row, w['cond'])}: band {w['band']}, code {w['code']}, "
                          f"lock voltage {w['vlock']:.4f} V, {w['distance_mv']:.2f} mV from V1..V2")
         w = worst([dict(r, distance_mv=r["held_mv"]) for r in rs])
         out[f"{row}_held_mv"] = w["distance_mv"]
         out[f"{row}_held_is_bound"] = int(not math.isfinite(w["held_vlock"]))
         out[f"{row}_held_beyond_sweep"] = sum(not math.isfinite(r["held_vlock"]) for r in rs)
-        out[f"{row}_held_worst_n"], out[f"{row}_held_worst_end"] = w["n"], w["end"]
+        out[f"{row}_held_worst_n"] = w["n"]
+        out.update(end_figures(f"{row}_held_worst", row, w["cond"]))
         if math.isfinite(w["held_vlock"]):
             out[f"{row}_held_worst_vlock_v"] = w["held_vlock"]
         if row in checks:
@@ -784,7 +878,24 @@ def report(corner, conds, cal, results, checks):
             out[f"{row}_check_ghz"] = f / 1e9
             out[f"{row}_check_error_pct"] = (f / target - 1) * 100
             out[f"{row}_check_error_mv"] = (f - target) / slope_hz_per_v(c, w["band"], w["code"], w["vlock"]) * 1e3
+
+    # the trim's codes left to its nearer range end, every move and ratio
+    every = [r for row in ROWS for r in results.values() if r["row"] == row]
+    left, k = codes_left(r["code"] for r in every)
+    w = every[k]
+    out["codes_left"], out["codes_left_n"], out["codes_left_code"] = left, w["n"], w["code"]
+    out["codes_left_vdd"], out["codes_left_temp"] = w["cond"]
+    lines.append(f"codes left: {left}, N = {w['n']} at {end_text(w['row'], w['cond'])} ({w['row']}), code {w['code']}")
     return out, lines
+
+
+def end_figures(prefix, row, cond):
+    """The moved end of a worst point: the supply, the temperature, or both for the combined ends."""
+    if row == "supply":
+        return {f"{prefix}_end": cond[0]}
+    if row == "temp":
+        return {f"{prefix}_end": cond[1]}
+    return {f"{prefix}_vdd": cond[0], f"{prefix}_temp": cond[1]}
 
 
 def main(argv):

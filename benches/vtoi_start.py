@@ -15,11 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import mismatch, ngrun  # noqa: E402
-from model import design  # noqa: E402
+from model import design, measure  # noqa: E402
 
 FILTER_NODE = "vbf"
 TRIM_NETS = tuple(f"t{k}" for k in range(design.TRIM_BITS))
 _VALUE = re.compile(rf"(?im)^v\(xop\.{FILTER_NODE}\)\s*=\s*(\S+)")
+START_STEP = 3e-12              # s, a transient start from zero: at 10 ps ngspice's step control loses it
+START_TIME = 2e-9               # s, every node but vbf settles from zero within this
+START_KEPT = 50e-12             # s kept at the start's end, over which it must be still
+START_SETTLED = 1e-3            # V, the most a node may move over START_KEPT
 
 
 def trim_levels(code=design.TRIM_PRESET):
@@ -105,3 +109,39 @@ def filter_ic(include_lines, folder, instances=("xvtoi",), start=(), supply="{vd
         log = ngrun.run(operating_point_deck(include_lines, start, supply), folder, "vtoi_filter_op_started")
     volts = filter_volts(log)
     return ".ic " + " ".join(f"v({path}.{FILTER_NODE})={volts:.6f}" for path in instances)
+
+
+def transient_start(deck_text, folder, name, instance="xvtoi", time=START_TIME):
+    """Every node of DECK_TEXT's circuit after a transient start from zero with its sources on, its
+    .control block replaced: a first guess for Newton where it finds no operating point (ss, 0.735 V,
+    -40 C at code 127 went to NaN from zero and from the code before). The filter's node of the V-to-I
+    INSTANCE reaches its reference's voltage only after 20 us, so a first start finds that voltage and
+    a second starts the filter there. The filter's charging current lowers the first start's reference
+    by about a millivolt, so the filter is left at the second's."""
+    head, _, rest = deck_text.partition(".control")
+    if not rest or ".endc" not in rest:
+        raise ngrun.SimulationFailed(f"deck {name} has no .control block to replace")
+    filtered, folder = f"{instance}.{FILTER_NODE}", Path(folder)
+    kept = [line for line in head.splitlines() if not line.lower().startswith(".ic")]
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"tran {START_STEP:.3g} {time:.3g} {time - START_KEPT:.4g} {START_STEP:.3g} uic",
+               "wrdata start.dat all", f"echo {ngrun.END_MARK}"]
+
+    def start(volts, sub):
+        deck = "\n".join([*kept, f".ic v({filtered})={volts:.6f}", ".control", *control, ".endc", ".end"]) + "\n"
+        ngrun.run(deck, sub, f"{name}_{sub.name}")
+        data = measure.read_wrdata(sub / "start.dat")
+        state = {node: float(data[node][-1]) for node in ngrun.restart_nodes(list(data), deck)}
+        reference = "vr" if "vr" in state else f"{instance}.vr"
+        if filtered not in state or reference not in state:
+            raise ngrun.SimulationFailed(f"the start {name} shows no {filtered} or {reference}")
+        return state, state[reference], {node: abs(float(data[node][-1] - data[node][0])) for node in state}
+
+    _, volts, _ = start(0.0, folder / "first")
+    state, again, moved = start(volts, folder / "second")
+    worst = max(moved, key=moved.get)
+    if moved[worst] > START_SETTLED:
+        raise ngrun.SimulationFailed(f"the start {name} has not settled in {time * 1e9:g} ns ({worst} still moving)")
+    state[filtered] = again
+    return state
+

@@ -221,12 +221,13 @@ def test_fast_walk_runs_few_codes_on_a_line():
 
 
 def fake_results(statuses):
-    """Two rows of three points at 0.70 V: lock voltages 0.40, 0.45 and 0.50 V (distances 40, 70, 20 mV)."""
+    """Three rows of three points at 0.70 V: lock voltages 0.40, 0.45 and 0.50 V (distances 40, 70, 20 mV),
+    codes 64 to 66 moved by 20 in the combined row."""
     results = {}
-    for row, cond in (("supply", (0.665, 25.0)), ("temp", (0.70, 125.0))):
+    for row, cond, shift in (("supply", (0.665, 25.0), 0), ("temp", (0.70, 125.0), 0), ("combined", (0.665, -40.0), 20)):
         for k, (n, v) in enumerate(((12, 0.40), (13, 0.45), (14, 0.50))):
             status = statuses.get((row, n), "inside")
-            r = {"row": row, "cond": cond, "n": n, "band": 3, "code": 64 + k, "vlock": v, "status": status,
+            r = {"row": row, "cond": cond, "n": n, "band": 3, "code": 64 + k + shift, "vlock": v, "status": status,
                  "held_vlock": v + 0.03, "held_sweep": (0.28, 0.60), "presets": PRESETS, "lower": LOWER,
                  "upper": UPPER}
             if status == "inside":
@@ -243,6 +244,36 @@ def test_report_known_answer_and_a_range_end_that_fails():
     assert out["temp_mv"] == pytest.approx(20.0)    # 0.50 V, 20 mV under V2
     assert out["temp_worst_n"] == 14
     assert out["temp_held_mv"] == pytest.approx(-10.0)   # held 0.53 V, past V2
+    assert out["combined_mv"] == pytest.approx(20.0)
+    assert (out["combined_worst_vdd"], out["combined_worst_temp"]) == (0.665, -40.0)
+    assert out["combined_v665_tm40_n14_code"] == 86
+    # code 86 of the combined row leaves 41 codes to 127
+    assert (out["codes_left"], out["codes_left_n"], out["codes_left_code"]) == (41, 14, 86)
+    assert (out["codes_left_vdd"], out["codes_left_temp"]) == (0.665, -40.0)
+    assert any(line.startswith("combined at 0.665 V, -40 C: codes reached") and "14:86" in line for line in lines)
+
+
+def test_report_refuses_a_row_without_points():
+    results = {key: r for key, r in fake_results({}).items() if r["row"] != "combined"}
+    with pytest.raises(MeasurementError):
+        drift.report({}, {}, {}, results, {})
+
+
+def test_codes_left_known_answer_in_both_orders():
+    # 40 leaves 40 to 0; 100 leaves 27 to 127; 64 leaves 63
+    assert drift.codes_left([40, 100, 64]) == (27, 1)
+    assert drift.codes_left([100, 40, 64]) == (27, 0)
+    assert drift.codes_left([64, 20, 110]) == (17, 2)
+    assert drift.codes_left([110, 20, 64]) == (17, 0)
+    assert drift.codes_left([0, 64]) == (0, 0)
+    assert drift.codes_left([64, 127]) == (0, 1)
+    assert drift.codes_left(np.array([16, 111])) == (16, 0)
+
+
+@pytest.mark.parametrize("codes", [[], [64, 128], [-1, 64], [64.0], [None], [True]])
+def test_codes_left_refuses_what_is_not_a_trim_code(codes):
+    with pytest.raises(MeasurementError):
+        drift.codes_left(codes)
 
 
 def test_sweep_thresholds_known_answer_and_refusals():
@@ -413,14 +444,21 @@ def test_ramp_table_refuses_a_ramp_that_stops_short(tmp_path):
 
 def ramp_runs(monkeypatch, tmp_path, fails):
     """A condition whose ramp decks are faked: FAILS(band, code, try) tells whether a ramp's operating
-    point fails. Returns the condition and the decks run, each as (try, ramps)."""
+    point fails, the try after RAMP_TRIES being the one from a transient start's state. Returns the condition
+    and the decks run, each as (try, ramps), and ("start", band) for a transient start."""
     decks = []
 
     def run(text, folder, name):
         folder.mkdir(parents=True, exist_ok=True)
+        if "wrdata start.dat" in text:
+            band = sum((float(re.search(rf"(?m)^Vb{k} b{k}_s 0 (\S+)", text).group(1)) > 0) << k for k in range(3))
+            decks.append(("start", band))
+            (folder / "start.dat").write_text("time vr xvtoi.vbf vbp\n1.95e-9 0.41 0 0.3\n2e-9 0.41 0 0.3\n")
+            return "RUN_COMPLETE\n"
         pwl = [float(x) for x in re.search(r"alter @vvc\[pwl\] = \[ ([^\]]*) \]", text).group(1).split()]
         tried = ("nodeset" in text, round(pwl[1] - pwl[5], 3))
-        k = [(hints, round(lift, 3)) for hints, lift in drift.RAMP_TRIES].index(tried)
+        k = len(drift.RAMP_TRIES) if "v(vr)=0.41" in text else \
+            [(hints, round(lift, 3)) for hints, lift in drift.RAMP_TRIES].index(tried)
         names = re.findall(r"wrdata (ramp_b(\d)_c(\d+))\.dat", text)
         decks.append((k, [n for n, _, _ in names]))
         log = "RUN_COMPLETE\n"
@@ -454,4 +492,66 @@ def test_a_ramp_that_fails_from_every_start_fails_the_bench(monkeypatch, tmp_pat
     cond, decks = ramp_runs(monkeypatch, tmp_path, lambda band, code, k: band == 7)
     with pytest.raises(drift.ngrun.SimulationFailed, match="ramp_b7_c67"):
         cond.run_dc([(5, 67, False), (7, 67, False)])
-    assert len(decks) == len(drift.RAMP_TRIES) and (5, 67) in cond.sweeps
+    # each start tried: two transient starts and the ramp from their state
+    assert len(decks) == len(drift.RAMP_TRIES) + 3 * len(drift.START_TRIES) and (5, 67) in cond.sweeps
+    assert decks[-3:] == [("start", 7), ("start", 7), (len(drift.RAMP_TRIES), ["ramp_b7_c67"])]
+
+
+def test_a_ramp_that_fails_from_every_hint_runs_from_a_transient_start(monkeypatch, tmp_path):
+    last = len(drift.RAMP_TRIES)
+    cond, decks = ramp_runs(monkeypatch, tmp_path, lambda band, code, k: band == 7 and k < last)
+    cond.run_dc([(5, 67, False), (7, 67, False)])
+    assert cond.sweeps == {(5, 67): "ramp_b5_c67.dat", (7, 67): "ramp_b7_c67.dat"}
+    assert decks[-3:] == [("start", 7), ("start", 7), (last, ["ramp_b7_c67"])]
+
+
+def test_ramp_deck_sets_the_first_ramps_band_and_start_in_the_netlist():
+    deck = drift.ramp_deck([], (0.735, -40.0), [("ramp_b6_c127", 6, 127, 0.42, 0.51)], start=[".nodeset v(vr)=0.41"])
+    assert "Vvc vctrl 0 PWL(0 0.42000 1u 0.42000)" in deck and "Vb1 b1_s 0 0.735" in deck and "Vb0 b0_s 0 0\n" in deck
+    assert ".nodeset v(vr)=0.41" in deck and "v(xvtoi.enb)=0" not in deck
+
+
+def fake_start(monkeypatch, moving=0.0, fails_from_zero=()):
+    """ngspice faked for the centre cell: a transient start writes its last 50 ps (hi, lo and a node that
+    moves MOVING volts over them), and an operating point fails from zero at FAILS_FROM_ZERO but not
+    from a nodeset. Returns the decks run, as (kind, vctrl)."""
+    runs = []
+
+    def run(text, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        vctrl = float(re.search(r"(?m)^Vvc vctrl 0 (\S+)", text).group(1))
+        hi, lo = (0.70, 0.0) if vctrl > UPPER else (0.0, 0.70) if vctrl < LOWER else (0.0, 0.0)
+        if " uic" in text:
+            runs.append(("start", vctrl))
+            rows = [f"{t:.4e} {hi:.4f} {lo:.4f} {0.3 + moving * k:.6f} 0.7 0.5 0.1" for k, t in enumerate((9.95e-9, 1e-8))]
+            (folder / "start.dat").write_text("time hi lo xcentre.ah vdd n.xcentre.nh1#di en\n" + "\n".join(rows) + "\n")
+            return "RUN_COMPLETE\n"
+        runs.append(("op" if ".nodeset" not in text else "op_from_start", vctrl))
+        if ".nodeset" not in text and round(vctrl, 4) in fails_from_zero:
+            raise drift.ngrun.SimulationFailed("op failed")
+        return f"hi = {hi}\nlo = {lo}\nxcentre.ah = 0.3\nRUN_COMPLETE\n"
+    monkeypatch.setattr(drift.ngrun, "run", run)
+    return runs
+
+
+def test_a_transient_start_gives_the_settled_nodes_without_sources_or_internals(monkeypatch, tmp_path):
+    fake_start(monkeypatch)
+    state = drift.centre_start([], (0.735, -40.0), 0.3969, tmp_path, "start")
+    assert state == {"hi": 0.0, "lo": 0.70, "xcentre.ah": 0.3, "en": 0.1}
+
+
+def test_a_transient_start_still_moving_fails(monkeypatch, tmp_path):
+    fake_start(monkeypatch, moving=2e-3)
+    with pytest.raises(drift.ngrun.SimulationFailed, match="xcentre.ah"):
+        drift.centre_start([], (0.735, -40.0), 0.3969, tmp_path, "start")
+
+
+def test_thresholds_start_from_a_transient_where_newton_fails_from_zero(monkeypatch, tmp_path):
+    # at 0.735 V the span's bottom is 0.54 * 0.735 = 0.3969 V
+    runs = fake_start(monkeypatch, fails_from_zero=(0.3969,))
+    outputs = drift.centre_outputs([], (0.70, 25.0), tmp_path)
+    assert outputs(0.3969, None) == (0.0, 0.70)
+    assert outputs(0.3969, None) == (0.0, 0.70)
+    assert runs == [("op", 0.3969), ("start", 0.3969), ("op_from_start", 0.3969), ("op", 0.3969),
+                    ("op_from_start", 0.3969)]
+    assert outputs(0.50, None) == (0.70, 0.0) and runs[-1] == ("op", 0.50)
