@@ -1,4 +1,5 @@
-"""centre bench: the window comparator and the trim DAC of the centring path, by operating points."""
+"""centre bench: the window comparator and the trim DAC of the centring path by operating points, and
+the trim's range in frequency against the drift that it must hold by ring runs."""
 
 import re
 import subprocess
@@ -10,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import mismatch, ngrun, vtoi_start  # noqa: E402
-from model import design  # noqa: E402
+from benches import drift, mismatch, ngrun, vco, vtoi_start  # noqa: E402
+from model import design, measure  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
 
 SUPPLY_ENDS = (0.665, 0.735)
@@ -25,17 +26,25 @@ FAILED = 1.0                   # A: printed for an operating point that failed
 NUDGES = (0.0, 3e-4, -3e-4, 6e-4, -6e-4)     # V: where a failed search point is tried again
 OP_FAILURE = re.compile(r'(?i)(error: transient op failed, timestep too small|error: the operating point could '
                         r'not be simulated successfully\.|doanalyses: op: +timestep too small; trouble with node "\S+"|'
-                        r'op simulation\(s\) aborted|error: rhs "[^"]+" invalid|warning: singular matrix: +check nodes? \S+( and \S+)?)')
+                        r'op simulation\(s\) aborted|error: rhs "[^"]+" invalid|warning: singular matrix: +check nodes? \S+( and \S+)?|'
+                        r'error: incomplete or empty netlist)')
 PRESET = design.TRIM_PRESET
 TOP = 2 ** design.TRIM_BITS - 1
 STEP_CODES = {"low": 0, "mid": PRESET - 1, "high": TOP - 1}     # code k steps to k + 1
 HEAD_BANDS = (0, 7)
 HEAD_CODES = (0, 1, PRESET - 1, PRESET, PRESET + 1, TOP - 1, TOP)
 SLOPE_DV = 5e-3                # V each side of Vmid for the tuning slope
-# A band's frequency drift at a fixed vctrl from 125 to -40 C at ss, 0.665 V (design review D1), which
-# the band current's range must hold with DRIFT_MARGIN to spare; the frequency follows the band current.
-DRIFT_PCT = {0: 19.4, 7: 7.5}
-DRIFT_MARGIN = 1.25
+RANGE_CODES = (0, PRESET, TOP)
+RING_BANDS = (0, 7)
+DRIFT_MARGIN = 1.25            # the trim's range over the drift it must hold
+FIRST_GUESS_HZ = 1.5e9         # under band 0's Vmid frequency at code 64 at every corner
+# run-length guesses from a measured point, each under the ring's frequency: code 0 runs at about half
+# of code 64's frequency, an end within 16 % of the corner's own, band 7 at 2.7 to 2.8 times band 0
+GUESS_CODE0, GUESS_END, GUESS_BAND7 = 0.4, 0.8, 2.5
+RING_CYCLES = 4                # four cycles read within 0.06 % of seven (tt, bands 0 and 7, codes 0 to 127)
+# A run steps at 50 a cycle of STEP_MARGIN times its guess (vco.max_step, 3 ps at most). At tt 3 ps
+# read the needs and ranges within 0.08 % of f of 0.5 ps runs (bands 0 and 7).
+STEP_MARGIN = 1.7
 
 # (hi, lo) expected at V1, Vmid and V2 with en high, and everywhere with en low
 EXPECTED = {("on", "v1"): (0, 1), ("on", "vmid"): (0, 0), ("on", "v2"): (1, 0),
@@ -132,6 +141,42 @@ def range_cover(range_pct, drift_pct):
     return range_pct / (DRIFT_MARGIN * drift_pct)
 
 
+def frequency_span(bottom, preset, top):
+    """The trim's range in frequency at one condition, in % of code 64's frequency: up to code 127 and
+    down to code 0 (either negative where the code moves the ring the wrong way)."""
+    hz = np.array([bottom, preset, top], dtype=float)
+    if not (np.all(np.isfinite(hz)) and np.all(hz > 0)):
+        raise MeasurementError("a frequency range needs three finite, positive frequencies")
+    return {"up": 100 * (top / preset - 1), "down": 100 * (1 - bottom / preset)}
+
+
+def drift_needs(own_hz, end_hz):
+    """What the trim must bring back at each end, in % of the end's code-64 frequency: up where the end
+    runs slower than the corner's own condition (OWN_HZ), down where faster. END_HZ: {end: Hz}. Returns
+    {"up": (need, end), "down": (need, end)}, each the largest need and its end (the first of equals),
+    a need of 0 where no end moves the ring that way."""
+    if not end_hz:
+        raise MeasurementError("no ends to measure the drift against")
+    values = [own_hz, *end_hz.values()]
+    if not (np.all(np.isfinite(values)) and np.all(np.array(values) > 0)):
+        raise MeasurementError("the drift needs finite, positive frequencies")
+    found = {"up": (0.0, None), "down": (0.0, None)}
+    for end, hz in end_hz.items():
+        for way, need in (("up", 100 * (own_hz / hz - 1)), ("down", 100 * (1 - own_hz / hz))):
+            if need > found[way][0]:
+                found[way] = (need, end)
+    return found
+
+
+def least_cover(cases):
+    """The least of CASES [(range_pct, need_pct, label)]: (cover, label); a need of 0 is left out, since
+    no move asks for that range, and no case left is an error."""
+    judged = [(range_cover(span, need), label) for span, need, label in cases if need > 0]
+    if not judged:
+        raise MeasurementError("no end asks for this range, so nothing judges it")
+    return min(judged, key=lambda case: case[0])
+
+
 def vctrl_step_mv(step_current, slope):
     """A trim step as the move of vctrl that gives the same band current (SLOPE: A per V), mV."""
     if not (np.isfinite(step_current) and np.isfinite(slope)) or slope <= 0:
@@ -182,7 +227,8 @@ def search_lines(tag, output, start, high_above, vdd):
 def run_deck(deck_text, folder, name, searches=()):
     """ngrun.run for a deck of operating points. A singular matrix met on the way to a converged point
     is allowed, and so are the lines of each failed point of the threshold SEARCHES, which the search
-    tried again aside; the failed points must match the searches' -1 points one for one."""
+    tried again aside, and of each point that printed 'retry' or 'failed_twice'; the failed points must
+    match those lines one for one."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
@@ -195,7 +241,7 @@ def run_deck(deck_text, folder, name, searches=()):
         reason = bad[0] if bad else f"exit code {done.returncode}" if done.returncode else "the run stopped before its end"
         raise ngrun.SimulationFailed(f"ngspice on {deck}: {reason} (log: {log})")
     aborted = len(re.findall(r"(?m)^\s*op simulation\(s\) aborted", text))
-    failed = sum(1 for line in text.splitlines() if line.strip() == "retry")
+    failed = sum(1 for line in text.splitlines() if line.strip() in ("retry", "failed_twice"))
     failed += sum(1 for tag in searches for line in text.splitlines()
                   if line.split()[:1] == [tag] and len(line.split()) == 3 and line.split()[2] == "-1")
     if aborted != failed:
@@ -249,11 +295,11 @@ def point_lines(expression, label):
     """An operating point that prints 'LABEL value' of EXPRESSION. Newton can run off to NaN from the
     last point (the models have no step limiting), so the deck finds every point by gmin stepping
     (noopiter), a failed point prints 'retry' and runs once more, and a point that fails twice prints
-    FAILED. A device's current can be read from a failed point, a node voltage cannot, so EXPRESSION is
-    read through v(vr)."""
+    'failed_twice' and FAILED as its value. A device's current can be read from a failed point, a
+    node voltage cannot, so EXPRESSION is read through v(vr)."""
     expression = f"v(vr) * 0 + {expression}"
     return [f"let i = {FAILED:g}", "op", f"let i = {expression}", f"if i > {FAILED / 2:g}", "echo retry", "destroy", "option noopiter", "op",
-            f"let i = {expression}", "end", f"echo {label} $&i", "destroy"]
+            f"let i = {expression}", f"if i > {FAILED / 2:g}", "echo failed_twice", "end", "end", f"echo {label} $&i", "destroy"]
 
 
 def dac_deck(include_lines, vdd, temp):
@@ -261,7 +307,6 @@ def dac_deck(include_lines, vdd, temp):
     band current that the heads copy around the preset and the ends, then the ends at the other
     supplies and temperatures."""
     _, vmid, _ = design.presets(vdd)
-    nets = vtoi_start.TRIM_NETS
 
     def code_lines(code, high):
         return [f"alter v{net} dc = {high * level:.6g}" for net, level in vtoi_start.trim_levels(code).items()]
@@ -269,9 +314,15 @@ def dac_deck(include_lines, vdd, temp):
     def point(device, label):
         return point_lines(f"@n.xvtoi.{device}[ids]", label)
 
+    def with_bias(lines, label):
+        """LINES of a point, and the filtered bias read from the same operating point (-1 where it failed)."""
+        return [*lines[:-1], "let vb = -1", f"if i < {FAILED / 2:g}", "let vb = v(xvtoi.vbf)", "end",
+                f"echo vbf_{label} $&vb", lines[-1]]
+
     control = []
     for code in range(TOP + 1):
-        control += [*code_lines(code, vdd), *point("nref", f"code {code}")]
+        lines = point("nref", f"code {code}")
+        control += [*code_lines(code, vdd), *(with_bias(lines, f"own {code}") if code in RANGE_CODES else lines)]
     for band in HEAD_BANDS:
         control += [f"alter v{net} dc = {vdd * ((band >> k) & 1):.6g}" for k, net in enumerate(("b0", "b1", "b2"))]
         for code in HEAD_CODES:
@@ -282,26 +333,93 @@ def dac_deck(include_lines, vdd, temp):
         control.append(f"alter vvc dc = {vmid:.6g}")
     # band 0 again: with every leg on, Newton failed at ss, -40 C
     control += [f"alter v{net} dc = 0" for net in ("b0", "b1", "b2")]
-    cases = [(supply, temp) for supply in SUPPLY_ENDS if abs(supply - vdd) > 1e-6]
-    cases += [(vdd, other) for other in TEMP_ENDS if abs(other - temp) > 1e-6]
-    for index, (supply, case_temp) in enumerate(cases):
+    for index, (supply, case_temp) in enumerate(end_conditions(vdd, temp)):
         control += [f"alter vdd dc = {supply:.6g}", f"alter ven dc = {supply:.6g}",
                     f"alter vvc dc = {design.presets(supply)[1]:.6g}", f"option temp = {case_temp:.6g}"]
-        for code in (0, PRESET, TOP):
-            control += [*code_lines(code, supply), *point("nref", f"case {index} {supply:.6g} {case_temp:.6g} {code}")]
-    return "\n".join([
-        f"* centre bench: trim DAC beside the V-to-I at {vdd:.4g} V",
-        *include_lines,
-        f"Vdd vdd 0 {vdd:.6g}",
-        f"Vvc vcs 0 {vmid:.6g}", "Rvc vcs vctrl {3.6k*rscale}",
-        *sources(vdd, en=1, b0=0, b1=0, b2=0, **vtoi_start.trim_levels(PRESET)),
-        vtoi_start.trim_instance(),
-        "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
-        *wire("vctrl", "en", "b0", "b1", "b2", "vr", "vbn", "vbp", *nets),
-        "* the V-to-I's enable hint, as in its own operating-point deck", ".nodeset v(xvtoi.enb)=0", ".option itl1=500",
-        "* Newton alone failed from the last point at every code at tt before gmin stepping found it",
-        ".option noopiter",
-        ".control", *control, "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
+        for code in RANGE_CODES:
+            label = f"case {index} {supply:.6g} {case_temp:.6g} {code}"
+            control += [*code_lines(code, supply), *with_bias(point("nref", label), label)]
+    # ngspice exits 1 in batch mode when the last analysis failed: end on the corner's own preset
+    control += [f"alter vdd dc = {vdd:.6g}", f"alter ven dc = {vdd:.6g}", f"alter vvc dc = {vmid:.6g}",
+                f"option temp = {temp:.6g}", *code_lines(PRESET, vdd), *point("nref", "final")]
+    return "\n".join([f"* centre bench: trim DAC beside the V-to-I at {vdd:.4g} V",
+                      *dac_circuit(include_lines, vdd, vmid, 0, PRESET),
+                      ".control", *control, "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
+
+
+def dac_circuit(include_lines, supply, vctrl, band, code, start=()):
+    """The trim and the V-to-I with their sources at SUPPLY, VCTRL, BAND and CODE; START: lines that set
+    Newton's first guess, in place of the hints."""
+    bits = {f"b{k}": (band >> k) & 1 for k in range(3)}
+    hints = list(start) or ["* the V-to-I's enable hint, as in its own operating-point deck", ".nodeset v(xvtoi.enb)=0"]
+    return [*include_lines,
+            f"Vdd vdd 0 {supply:.6g}",
+            f"Vvc vcs 0 {vctrl:.6g}", "Rvc vcs vctrl {3.6k*rscale}",
+            *sources(supply, en=1, **bits, **vtoi_start.trim_levels(code)),
+            vtoi_start.trim_instance(),
+            "Xvtoi vdd 0 vctrl b0 b1 b2 en vr vbn vbp vtoi",
+            *wire("vctrl", "en", "b0", "b1", "b2", "vr", "vbn", "vbp", *vtoi_start.TRIM_NETS),
+            *hints, ".option itl1=500",
+            "* Newton alone failed from the last point at every code at tt before gmin stepping found it",
+            ".option noopiter"]
+
+
+def dac_point(tag, fields, vdd, temp):
+    """Where a point of the DAC deck ran, from its record: (supply, temp, band, code, vctrl, device)."""
+    vmid = design.presets(vdd)[1]
+    if tag == "code":
+        return vdd, temp, 0, int(fields[0]), vmid, "nref"
+    if tag.startswith("head_"):
+        return vdd, temp, int(tag[5:]), int(fields[0]), vmid, "nbp"
+    if tag.startswith("slope_"):
+        return vdd, temp, int(tag[6:]), PRESET, vmid + int(fields[0]) * SLOPE_DV, "nbp"
+    if tag == "case":
+        supply, case_temp, code = fields[1], fields[2], int(fields[3])
+        return supply, case_temp, 0, code, design.presets(supply)[1], "nref"
+    raise MeasurementError(f"no point of the DAC deck is tagged '{tag}'")
+
+
+def rescued(log, include_lines, vdd, temp, folder):
+    """LOG with every point that failed twice run again alone, from the trim and V-to-I's state after a
+    transient start there (gmin stepping from it), and its lines replaced by that run's."""
+    tags = ["code", "case", *(f"{kind}_{band}" for kind in ("head", "slope") for band in HEAD_BANDS)]
+    lines = log.splitlines()
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0] not in tags:
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasurementError(f"'{fields[0]}' line that is not numbers: {line!r}") from None
+        if not values or abs(values[-1]) < FAILED / 2:
+            continue
+        supply, case_temp, band, code, vctrl, device = dac_point(fields[0], values[:-1], vdd, temp)
+        where = " ".join(fields[1:-1])
+        bias = f"vbf_{'own' if fields[0] == 'code' else fields[0]} {where}"
+
+        def deck(start=()):
+            return "\n".join([f"* centre bench: {fields[0]} {where} alone",
+                              *dac_circuit(include_lines, supply, vctrl, band, code, start), f".temp {case_temp:g}",
+                              ".control", "op", f"let i = @n.xvtoi.{device}[ids]", "let vb = v(xvtoi.vbf)",
+                              "echo point $&i $&vb", "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
+        sub = Path(folder) / f"rescue{k}"
+        state = vtoi_start.transient_start(deck(), sub / "start", "dac_start")
+        current, volts = records(run_deck(deck([mismatch.nodeset_line(state)]), sub, "dac_point"), "point", 2)[0]
+        lines[k] = f"{fields[0]} {where} {current:.6g}"
+        lines = [f"{bias} {volts:.6g}" if other.startswith(bias + " ") else other for other in lines]
+        print(f"centre: {fields[0]} {where} failed twice in the DAC deck; run again from a transient start",
+              file=sys.stderr)
+    return "\n".join(lines) + "\n"
+
+
+def end_conditions(vdd, temp):
+    """The supply and temperature ends that the centring path must hold from (VDD, TEMP): each supply
+    end, each temperature end, and the four where both move, without repeats or the corner itself."""
+    ends = [(supply, temp) for supply in SUPPLY_ENDS] + [(vdd, other) for other in TEMP_ENDS]
+    ends += [(supply, other) for supply in SUPPLY_ENDS for other in TEMP_ENDS]
+    own = (round(vdd, 6), round(temp, 6))
+    return [end for end in dict.fromkeys((round(a, 6), round(b, 6)) for a, b in ends) if end != own]
 
 
 def dac_records(log, tag, width):
@@ -312,7 +430,9 @@ def dac_records(log, tag, width):
     return rows
 
 
-def dac_results(log):
+def dac_results(log, vdd, temp):
+    """The DAC deck's figures, and the filtered bias {((supply, temp), code): volts} at codes 0, 64 and
+    127 at the corner (VDD, TEMP) and at every end."""
     rows = dac_records(log, "code", 2)
     codes = [int(code) for code, _ in rows]
     if codes != list(range(TOP + 1)):
@@ -320,9 +440,11 @@ def dac_results(log):
     currents = [current for _, current in rows]
     figures = dac_figures(currents)
     figures["iref_preset_ua"] = 1e6 * currents[PRESET]
+    own = (round(vdd, 6), round(temp, 6))
+    biases = {(own, int(code)): volts for code, volts in records(log, "vbf_own", 2)}
 
     # the heads' current is the band current's copy: its steps against its slope on vctrl
-    largest, covers_up, covers_down = 0.0, [], []
+    largest = 0.0
     for band in HEAD_BANDS:
         head = {int(code): -current for code, current in dac_records(log, f"head_{band}", 2)}
         slope = {int(sign): -current for sign, current in dac_records(log, f"slope_{band}", 2)}
@@ -333,22 +455,103 @@ def dac_results(log):
             largest = max(largest, vctrl_step_mv(head[code + 1] - head[code], per_volt))
         spans = range_figures(head[0], head[PRESET], head[TOP])
         figures[f"head_up_b{band}_pct"], figures[f"head_down_b{band}_pct"] = spans["range_up_pct"], spans["range_down_pct"]
-        covers_up.append(range_cover(spans["range_up_pct"], DRIFT_PCT[band]))
-        covers_down.append(range_cover(spans["range_down_pct"], DRIFT_PCT[band]))
-    figures.update(vctrl_step_mv=largest, cover_up=min(covers_up), cover_down=min(covers_down))
+    figures["vctrl_step_mv"] = largest
 
+    # the reference current's range at each end
     ups, downs = [figures["range_up_pct"]], [figures["range_down_pct"]]
     by_case = {}
-    for index, supply, temp, code, current in dac_records(log, "case", 5):
-        by_case.setdefault((int(index), supply, temp), {})[int(code)] = current
-    for (_, supply, temp), currents in sorted(by_case.items()):
-        if set(currents) != {0, PRESET, TOP}:
-            raise MeasurementError(f"the range at {supply} V, {temp} C lacks a code")
+    for index, supply, case_temp, code, current in dac_records(log, "case", 5):
+        by_case.setdefault((int(index), round(supply, 6), round(case_temp, 6)), {})[int(code)] = current
+    for _, supply, case_temp, code, volts in records(log, "vbf_case", 5):
+        biases[((round(supply, 6), round(case_temp, 6)), int(code))] = volts
+    ends = end_conditions(vdd, temp)
+    if sorted(by_case) != [(k, *end) for k, end in enumerate(ends)]:
+        raise MeasurementError("the DAC deck's ends are not the supply and temperature ends")
+    for (_, supply, case_temp), currents in sorted(by_case.items()):
+        if set(currents) != set(RANGE_CODES):
+            raise MeasurementError(f"the range at {supply} V, {case_temp} C lacks a code")
         spans = range_figures(currents[0], currents[PRESET], currents[TOP])
         ups.append(spans["range_up_pct"])
         downs.append(spans["range_down_pct"])
-    figures.update(range_up_least_pct=min(ups), range_down_least_pct=min(downs))
-    return figures
+    if set(biases) != {(cond, code) for cond in (own, *ends) for code in RANGE_CODES}:
+        raise MeasurementError("the filtered bias is missing at a code or an end")
+    figures.update(iref_up_least_pct=min(ups), iref_down_least_pct=min(downs))
+    return figures, biases
+
+
+def ring_hz(head, cond, band, code, bias, step, guess, folder):
+    """The ring's frequency at band BAND, trim CODE and vctrl at the condition's Vmid, where the
+    centring path holds it; BIAS is vbf's operating point at that code and condition."""
+    vmid = design.presets(cond[0])[1]
+    name = f"ring_b{band}_c{code}_{drift.condition_name(cond)}"
+
+    def make(t_stop):
+        return drift.ring_deck(head, f".ic v(xvtoi.vbf)={bias:.6f}", cond, band, code, vmid, t_stop, step)
+    path = vco.run_until(make, folder / name, f"centre_{name}", guess, RING_CYCLES)
+    data = measure.read_wrdata(path)
+    return measure.frequency(data["time"], data["v(o2p)"] - data["v(o2n)"], 0.0, t_from=vco.SETTLE,
+                             min_cycles=RING_CYCLES)
+
+
+def trim_in_frequency(head, corner, biases, folder):
+    """The trim's range in frequency against the drift it must hold, bands 0 and 7 at Vmid: codes 0, 64
+    and 127 at the corner's own condition, code 64 at every end, and at the end that needs the most of
+    each direction the code at that range end. Returns the figures and the lines to print.
+
+    vctrl sits at each supply's own Vmid, where the centring path holds it. The window's taps follow
+    vdd, so a supply end's drift counts the tap's move as well, which moves the ring the same way as
+    the supply does: the drift is larger than at one fixed voltage."""
+    own = (round(corner["vdd"], 6), round(corner["temp"], 6))
+    ends = end_conditions(*own)
+    figures, lines, hz = {}, [], {}
+
+    def at(cond, band, code, guess):
+        if (cond, code) not in biases:
+            raise MeasurementError(f"no filtered bias at code {code}, {cond[0]:g} V, {cond[1]:g} C")
+        if (cond, band, code) not in hz:
+            step = vco.max_step(STEP_MARGIN * guess)
+            hz[(cond, band, code)] = ring_hz(head, cond, band, code, biases[(cond, code)], step, guess, folder)
+        return hz[(cond, band, code)]
+
+    own_spans, end_spans, needs = {}, {}, {}
+    guess = FIRST_GUESS_HZ
+    for band in RING_BANDS:
+        preset = at(own, band, PRESET, guess)
+        guess = GUESS_BAND7 * preset
+        own_spans[band] = frequency_span(at(own, band, 0, GUESS_CODE0 * preset), preset, at(own, band, TOP, preset))
+        needs[band] = drift_needs(preset, {end: at(end, band, PRESET, GUESS_END * preset) for end in ends})
+        end_spans[band] = {}
+        for way, code, scale in (("up", TOP, 1.0), ("down", 0, GUESS_CODE0)):
+            need, end = needs[band][way]
+            if end is not None:
+                middle = hz[(end, band, PRESET)]
+                far = at(end, band, code, scale * middle)
+                three = (far, middle, middle) if code == 0 else (middle, middle, far)
+                end_spans[band][way] = frequency_span(*three)[way]
+
+        for code in RANGE_CODES:
+            figures[f"own_b{band}_c{code}_ghz"] = hz[(own, band, code)] / 1e9
+        for end in ends:
+            figures[f"end_b{band}_{drift.condition_name(end)}_ghz"] = hz[(end, band, PRESET)] / 1e9
+        for way in ("up", "down"):
+            need, end = needs[band][way]
+            figures[f"span_{way}_b{band}_pct"] = own_spans[band][way]
+            figures[f"need_{way}_b{band}_pct"] = need
+            if end is None:
+                lines.append(f"band {band}: no end needs the trim {way}")
+                continue
+            figures[f"need_{way}_b{band}_vdd"], figures[f"need_{way}_b{band}_temp"] = end
+            figures[f"end_span_{way}_b{band}_pct"] = end_spans[band][way]
+            lines.append(f"band {band}: {way} {need:.2f} % needed at {end[0]:g} V, {end[1]:g} C; the trim gives "
+                         f"{own_spans[band][way]:.2f} % at the corner and {end_spans[band][way]:.2f} % there")
+
+    for way in ("up", "down"):
+        cover, band = least_cover([(own_spans[b][way], needs[b][way][0], b) for b in RING_BANDS])
+        figures[f"cover_{way}"], figures[f"cover_{way}_band"] = cover, band
+        cover, band = least_cover([(end_spans[b][way], needs[b][way][0], b) for b in RING_BANDS
+                                   if way in end_spans[b]])
+        figures[f"end_cover_{way}"], figures[f"end_cover_{way}_band"] = cover, band
+    return figures, lines
 
 
 def simulate():
@@ -357,12 +560,15 @@ def simulate():
     head = ngrun.header_lines()
     vdd = corner["vdd"]
 
-    dac = dac_results(run_deck(dac_deck(head, vdd, corner["temp"]), folder, "trim"))
+    log = rescued(run_deck(dac_deck(head, vdd, corner["temp"]), folder, "trim"), head, vdd, corner["temp"], folder)
+    dac, biases = dac_results(log, vdd, corner["temp"])
     figures = comparator_runs(head, vdd, folder)
     figures.update(dac)
     figures["deadband_steps"] = (1e3 * (design.CENTRE_FRACTIONS[1] - design.CENTRE_FRACTIONS[0]) * vdd
                                  + figures.pop("min_band_mv")) / dac["vctrl_step_mv"]
-    return figures
+    ring, lines = trim_in_frequency(head, corner, biases, folder)
+    figures.update(ring)
+    return figures, lines
 
 
 def comparator_runs(head, vdd, folder):
@@ -396,10 +602,12 @@ def main(argv):
         print("usage: centre.py  (under signoff)", file=sys.stderr)
         return 2
     try:
-        figures = simulate()
+        figures, lines = simulate()
     except (ngrun.SimulationFailed, MeasurementError) as error:
         print(f"centre bench failed: {error}", file=sys.stderr)
         return 1
+    for line in lines:
+        print(line, file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     ngrun.print_cost()

@@ -419,6 +419,21 @@ README; a figure from a one-off run names that run.
        ``records/``. The logic bench's band curves, the plots and the records are not yet re-run.
      - Rows ``ramp_lock_losses`` and ``ramp_window_distance`` (model bench, every corner);
        ``tests/test_centring_model.py``. The rest stays open with the drift hold's repairs.
+   * - G2
+     - The trim's range is judged against a fixed drift from an earlier design, in current, without
+       the supply's move; the drift rows print about 60 mV whatever the trim has left.
+     - binding
+     - The centre bench measures the band's frequency at Vmid over the code (bands 0 and 7) and its
+       drift from the corner to every supply, temperature and combined end, plus 25 %; the drift
+       bench counts the codes left to the nearer range end after every move.
+     - Rows ``trim_range_up``, ``trim_range_down``, ``trim_cover_up``, ``trim_cover_down`` (centre
+       bench) and ``drift_codes_left`` (drift bench), every corner.
+   * - G10
+     - The drift bench finds no operating point where supply and temperature move together.
+     - binding
+     - The four combined ends are drift cases; where Newton fails from zero, the comparator and the
+       V-to-I start from their state after a transient start from zero, which settles there.
+     - Row ``drift_combined`` (drift bench, every corner).
    * - G4
      - The ring's noise rises as the band holding 4.5 GHz falls: the 144-fin cross-coupled pair
        regenerates a node's charge, and the stretch jitter is missed at ff (4.04 ps).

@@ -208,8 +208,8 @@ a time, each deck at the step that its fastest edge needs, set against finer run
 | `model` | tuning of the bands that calibration needs, the calibrated bands at both supply ends and both temperature ends, the trim's step, 20 charge kicks for the ring's impulse sensitivity, `.noise` at 16 bias points of the cycle, the V-to-I's noise at `vctrl`, the pump's current, noise and on-time, the filter's impedance at `vctrl` (preset off, idle pump, at the lock voltage) with R, C1 and C2 fitted to it; then the phase-domain model (`model/pll.py`) on those | bandwidth and margin at every N 12 to 18, jitter by source, lock time, the fitted filter |
 | `gain` | tuning for calibration, the filter and the pump's current, then the model (tt only; the pump fault's short bench) | bandwidth and margin at every N 12 to 18 |
 | `loop` | band search and calibration on the oscillator, then the two-run form: the settling run (the analog top with the V-to-I, ring, D2S and divider as stand-ins fitted to that calibration, `klockring_ctrl` in Icarus through `d_cosim` releasing the preset with a 0.7 ns phase error and judging lock) and ten reference cycles with every block in transistors started in lock; the model from the settling run's start | hold, static phase error (settled runs only), the model's agreement, the logic's lock flag and time, the ten cycles' count and correction |
-| `centre` | the window comparator by bisected operating points at the corner, at 0.665 and 0.735 V and over 4 fixed mismatch seeds; the V-to-I's reference current at all 128 trim codes and at the supply and temperature ends | thresholds against 42/70 and 46/70 of vdd, polarity, offset, dead band in steps, the trim's monotonicity, steps and range, and its cover of the drift |
-| `drift` | calibration at the corner from the ring's frequency against its band current (transient points) and the V-to-I's current over `vctrl` and code (slow ramps), then the supply at 0.665 and 0.735 V and the temperature at -40 and 125 C, the trim settled by the logic's rule against the `centre` cell's thresholds there, every N 12 to 18 | the lock voltage's smallest distance from the window's nearer edge after each move, the worst point and the codes reached, and the same with the trim held at 64 |
+| `centre` | the window comparator by bisected operating points at the corner, at 0.665 and 0.735 V and over 4 fixed mismatch seeds; the V-to-I's reference current at all 128 trim codes and at the supply and temperature ends; ring runs in bands 0 and 7 at Vmid, codes 0, 64 and 127 at the corner and code 64 at every supply, temperature and combined end | thresholds against 42/70 and 46/70 of vdd, polarity, offset, dead band in steps, the trim's monotonicity and steps, its range in frequency against the frequency drift to the ends plus 25 % |
+| `drift` | calibration at the corner from the ring's frequency against its band current (transient points) and the V-to-I's current over `vctrl` and code (slow ramps), then the supply at 0.665 and 0.735 V, the temperature at -40 and 125 C, and both together at the four corners of their ranges, the trim settled by the logic's rule against the `centre` cell's thresholds there, every N 12 to 18 | the lock voltage's smallest distance from the window's nearer edge after each kind of move, the worst point, the codes reached and the fewest codes left to a range end, and the same with the trim held at 64 |
 | `logic` | `klockring_ctrl` in Icarus with cocotb, closed around the model's plant with each corner's band curves (40 cases) | failures, out-of-band and calibration flags, unknown outputs after reset |
 | `flow` | `klockring_ctrl` through the kit's stock OpenROAD flow (`flow/run.sh`), then the routed block timed at the slow and fast corners, one OpenROAD session each | worst setup and hold slack over both corners, detailed-routing violations, cell count and area (printed, never binding) |
 

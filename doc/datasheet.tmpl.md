@@ -219,20 +219,26 @@ lock point at least 10 mV inside the window at each end of the supply range.
 ### Holding lock after calibration
 
 Band and code from calibration at the corner's own supply and temperature, then the supply moved
-to 0.665 and 0.735 V, or the temperature to -40 and 125 °C, and the centring trim settled by the
-logic's rule against the window comparator's thresholds there, every N 12 to 18 (drift bench,
-schematic: V-to-I, trim, comparator, ring and D2S). The comparator and trim figures come from the
-centre bench (schematic), the ramps from the model fed by the corner's measured tuning.
+to 0.665 and 0.735 V, or the temperature to -40 and 125 °C, or both to a corner of their ranges,
+and the centring trim settled by the logic's rule against the window comparator's thresholds
+there, every N 12 to 18 (drift bench, schematic: V-to-I, trim, comparator, ring and D2S). The
+comparator and trim figures come from the centre bench (schematic), where the trim's range is the
+band's frequency at Vmid from code 64 to 0 and 127 (bands 0 and 7), over 1.25 times the largest
+drift of that frequency from the corner to an end. The ramps come from the model fed by the
+corner's measured tuning.
 
 | quantity | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
 | lock voltage from the window's nearer edge, supply moved | {{drift.supply_mv@tt:.1f}} | {{drift.supply_mv@ss:.1f}} | {{drift.supply_mv@ff:.1f}} | mV | ≥ 10 | schematic, drift bench |
 | lock voltage from the window's nearer edge, temperature moved | {{drift.temp_mv@tt:.1f}} | {{drift.temp_mv@ss:.1f}} | {{drift.temp_mv@ff:.1f}} | mV | ≥ 10 | schematic, drift bench |
+| lock voltage from the window's nearer edge, both moved | {{drift.combined_mv@tt:.1f}} | {{drift.combined_mv@ss:.1f}} | {{drift.combined_mv@ff:.1f}} | mV | ≥ 10 (project row) | schematic, drift bench |
+| trim codes left to the nearer end of 0 to 127, every move | {{drift.codes_left@tt:.0f}} | {{drift.codes_left@ss:.0f}} | {{drift.codes_left@ff:.0f}} | | ≥ 16 (project row) | schematic, drift bench |
 | comparator's upper threshold less 46/70 of vdd | {{centre.upper_err_mv@tt:.2f}} | {{centre.upper_err_mv@ss:.2f}} | {{centre.upper_err_mv@ff:.2f}} | mV | ±3 (project row) | schematic, centre bench |
 | comparator's lower threshold less 42/70 of vdd | {{centre.lower_err_mv@tt:.2f}} | {{centre.lower_err_mv@ss:.2f}} | {{centre.lower_err_mv@ff:.2f}} | mV | ±3 (project row) | schematic, centre bench |
 | comparator's offset, rms over 4 seeds | {{centre.offset_sigma_mv@tt:.2f}} | {{centre.offset_sigma_mv@ss:.2f}} | {{centre.offset_sigma_mv@ff:.2f}} | mV | ≤ 7 (project row) | schematic, centre bench |
 | trim step, code 0 to 1 / 63 to 64 / 126 to 127 | {{centre.step_low_pct@tt:.2f}} / {{centre.step_mid_pct@tt:.2f}} / {{centre.step_high_pct@tt:.2f}} | {{centre.step_low_pct@ss:.2f}} / {{centre.step_mid_pct@ss:.2f}} / {{centre.step_high_pct@ss:.2f}} | {{centre.step_low_pct@ff:.2f}} / {{centre.step_mid_pct@ff:.2f}} / {{centre.step_high_pct@ff:.2f}} | % of the preset reference | ≤ 3.5 (project rows) | schematic, centre bench |
-| trim range up / down, least over the supply and temperature ends | {{centre.range_up_least_pct@tt:.1f}} / {{centre.range_down_least_pct@tt:.1f}} | {{centre.range_up_least_pct@ss:.1f}} / {{centre.range_down_least_pct@ss:.1f}} | {{centre.range_up_least_pct@ff:.1f}} / {{centre.range_down_least_pct@ff:.1f}} | % of the preset reference | ≥ 24.3 (project rows) | schematic, centre bench |
+| trim range over the drift plus 25 %, up / down, at the corner | {{centre.cover_up@tt:.2f}} / {{centre.cover_down@tt:.2f}} | {{centre.cover_up@ss:.2f}} / {{centre.cover_down@ss:.2f}} | {{centre.cover_up@ff:.2f}} / {{centre.cover_down@ff:.2f}} | | ≥ 1 (project rows) | schematic, centre bench |
+| the same at the end that needs the most, up / down | {{centre.end_cover_up@tt:.2f}} / {{centre.end_cover_down@tt:.2f}} | {{centre.end_cover_up@ss:.2f}} / {{centre.end_cover_down@ss:.2f}} | {{centre.end_cover_up@ff:.2f}} / {{centre.end_cover_down@ff:.2f}} | | ≥ 1 (project rows) | schematic, centre bench |
 | losses of lock over the supply and temperature ramps, with the path | {{model.ramp_losses@tt:.0f}} | {{model.ramp_losses@ss:.0f}} | {{model.ramp_losses@ff:.0f}} | | 0 (project row) | model |
 | lock voltage from the window's edge over the ramps | {{model.ramp_distance_mv@tt:.1f}} | {{model.ramp_distance_mv@ss:.1f}} | {{model.ramp_distance_mv@ff:.1f}} | mV | ≥ 10 (project row) | model |
 | slowest crossover over the trim's steps a second | {{model.centre_crossover_over_steps@tt:.0f}} | {{model.centre_crossover_over_steps@ss:.0f}} | {{model.centre_crossover_over_steps@ff:.0f}} | | ≥ 300 (project row) | model |
@@ -315,9 +321,6 @@ bench gives it.
 - **Ring stage swing below the plan's 0.35 V**: {{vco.swing_min_v@ss:.3f}} V at ss, and 0.293 V at ff,
   125 °C, 0.665 V (vco bench, sign-off run of commit 59544b8). No row of the specification binds it;
   the D2S is driven rail to rail and the duty-cycle row is met.
-- **The trim's range where supply and temperature move together** is not run, since the drift bench
-  finds no operating point at those combined ends. At the single ends the walks reach codes 37 to 105
-  of 0 to 127 (drift bench, sign-off run of commit 59544b8).
 - **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
   figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
   are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its

@@ -907,6 +907,10 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
   a failed point is run again by gmin stepping from the start; at ss, −40 C codes 64 and 127 still
   failed twice while the band code was left at 7 (every leg on), and pass with band 0, which the
   reference current does not depend on.
+- **The DAC's deck failed whole where its last point failed.** With the combined ends added, the
+  deck's last point (ss, 0.735 V, -40 C, code 127) failed twice, and ngspice in batch mode then
+  exits 1 and prints "incomplete or empty netlist". Fix: a point that fails twice runs again alone
+  from a transient start, and the deck ends on the corner's own preset.
 
 ## Drift bench
 
@@ -967,6 +971,20 @@ centre bench (`signoff sim signoff/klockring.toml centre`), as each note says.
   map's points moved, and every start failed (without and with the hints, vctrl lifted by up to
   80 mV), with NaN at the band inputs. Lifted by 120 to 180 mV with the hints, the operating point
   converged and the three ramps agree within 0.0002 %. Fix: a start lifted by 150 mV, tried last.
+- **The combined supply and temperature ends found no operating point.** At tt, 0.735 V, -40 C the
+  comparator's sweep and its operating point from zero failed at the sweep's first point; at ss,
+  0.735 V, -40 C the V-to-I failed at band 7, code 48 from every hint and lift, and the centre
+  bench's trim DAC at code 127 twice. Transient starts from every node at zero settle there (the
+  comparator in 10 ns at 3 ps steps, the V-to-I and trim in 2 ns), so the circuit has its operating
+  point and Newton misses it. Fix: where Newton fails from zero, it starts from the state after a
+  transient start. At 10 ps steps ngspice's step control lost those starts, hence 3 ps.
+- **The V-to-I's start gave a guess that Newton left, or a current 0.3 % high.** With the 20 us
+  filter's node at zero, the filter's charging current lowers vr by about 1 mV, and Newton from that
+  state failed at band 7; the ramp run with `uic` from a settled state read the band current 0.3 %
+  high, since the filter's node lacks the gate leakage's 0.23 mV drop. Fix: a second start with the
+  filter at the first's vr, then Newton from its state (within 0.0001 % of a ramp that converged
+  from the hints). Band 7 at code 127 converged from some starts and not from others 0.3 mV of vctrl
+  apart, so four are tried (lifted by 0, 50 and 150 mV, Newton or gmin stepping first).
 
 ## Sign-off cost
 
