@@ -467,6 +467,15 @@ README; a figure from a one-off run names that run.
        not yet re-run.
      - Rows ``ramp_lock_losses`` and ``ramp_window_distance`` (model bench, every corner);
        ``tests/test_centring_model.py``. The rest stays open with the drift hold's repairs.
+   * - G2
+     - The trim's range is judged against a fixed drift from an earlier design, in current, without
+       the supply's move; the drift rows print about 60 mV whatever the trim has left.
+     - binding
+     - The centre bench measures the band's frequency at Vmid over the code (bands 0 and 7) and its
+       drift from the corner to every supply, temperature and combined end, plus 25 %; the drift
+       bench counts the codes left to the nearer range end after every move.
+     - Rows ``trim_range_up``, ``trim_range_down``, ``trim_cover_up``, ``trim_cover_down`` (centre
+       bench) and ``drift_codes_left`` (drift bench), every corner.
    * - G3
      - A reset in lock with the trim moved returns the code to its preset and starts band search at
        once, while the reference filter (20 to 25 us) still carries the old code: the loop locks in a
@@ -537,3 +546,9 @@ README; a figure from a one-off run names that run.
        bench. Every bench prints ``cpu_s`` and ``wall_s``.
      - ``.ci/run`` in a fresh clone, wall time and CPU in the README with the CPU of every bench run
        (``make cost``); ``tests/test_cost.py``, ``tests/test_cost_table.py``.
+   * - G10
+     - The drift bench finds no operating point where supply and temperature move together.
+     - binding
+     - The four combined ends are drift cases; where Newton fails from zero, the comparator and the
+       V-to-I start from their state after a transient start from zero, which settles there.
+     - Row ``drift_combined`` (drift bench, every corner).

@@ -376,6 +376,9 @@ gain of the parabola through V1, Vmid and V2 at the lock voltage, are met at eve
 - **The preset code gave 6 % more reference current than the single resistor** (15.47 against 14.57
   µA at tt). The former Rref hung 26 mV under vdd behind the enable switch. Rref 125k and a 1.15 MΩ
   unit give 14.56 µA at tt.
+- **The trim DAC's deck failed whole where its last point failed** (ss, 0.735 V, -40 C, code 127),
+  since ngspice in batch mode exits 1 when the last analysis fails. A point that fails twice runs
+  again alone from a transient start, and the deck ends on the corner's own preset (commit 1b9f166).
 - **The trim's steps compressed and its range fell short** (+30 % and −48 % at tt), as the reference
   diode's Vgs rises with the code. Rref holds 1/8 of the preset conductance and the DAC 7/8, for +42
   % and −80 % at tt (centre bench).
@@ -398,7 +401,9 @@ gain of the parabola through V1, Vmid and V2 at the lock voltage, are met at eve
 - **The trim's range is nearly used up at ff, 0.665 V.** The centring path settles N = 15 at code
   126 of 127 (drift bench, ff, commit 8208b75), since the fixed legs follow the supply. The rows
   hold, but one code is left where the plan asks for the drift plus 25 %, and more trim range or
-  fixed legs that follow the supply less, still open, would fix it.
+  fixed legs that follow the supply less, still open, would fix it. On the present design the
+  fewest codes left is 22, at ff with the supply at 0.665 V, against the 16 that the row
+  `drift_codes_left` asks (drift bench, commit 1b9f166).
 - **Near-repeated points bent the ring map**, moving the calibrated lock voltage of N = 16 by 0.9 mV
   at tt. The map's points fill the gaps, no more than 20 % apart in frequency.
 - **The ring map's first points ran short and ran again**, guessed in proportion to the band
@@ -407,6 +412,15 @@ gain of the parabola through V1, Vmid and V2 at the lock voltage, are met at eve
   ramps that reached their end are kept.
 - **Band 7 at code 67 found no operating point at ss, 0.665 V, -40 C.** A start lifted by 150 mV is
   tried last.
+- **The combined supply and temperature ends found no operating point** (tt, 0.735 V, -40 C for the
+  comparator, ss, 0.735 V, -40 C for the V-to-I and the trim DAC). Transient starts from every node
+  at zero settle there in 2 to 10 ns, so the circuit has its operating point and Newton misses it.
+  Where Newton fails from zero, it now starts from the state after such a start, at 3 ps steps, since
+  ngspice's step control lost those starts at 10 ps (commit cf57f7f).
+- **The V-to-I's start gave a guess that Newton left, or a band current 0.3 % high**, because the
+  20 us filter's node at zero lowers the reference by about 1 mV while it charges. A second start
+  with the filter at the first start's reference fixes both, and four starts are tried where Newton
+  succeeds or fails on 0.3 mV of `vctrl` (commit cf57f7f).
 
 ## Sign-off cost
 
