@@ -463,10 +463,13 @@ README; a figure from a one-off run names that run.
      - The model bench measures the calibrated bands' frequency at both supply ends and the trim's
        step around its preset in its own run, and the ramps take those; no sign-off bench reads
        ``records/``. The logic bench's band curves come from vco runs of the present design at tt, ss
-       and ff (commit e4bc490), and every logic case passes on them; the plots and the records are
-       not yet re-run.
+       and ff (commit e4bc490), and every logic case passes on them. Supply pushing, the dual-delay
+       comparison and the wire-load report with the ring's reach were re-run at commit e4bc490, and
+       the crossings of the changed blocks at commits 744ce5d and e4bc490; the plots come from those
+       runs and the final sign-off run.
      - Rows ``ramp_lock_losses`` and ``ramp_window_distance`` (model bench, every corner);
-       ``tests/test_centring_model.py``. The rest stays open with the drift hold's repairs.
+       ``tests/test_centring_model.py``; ``make pushing``, ``make dual-delay``, ``make wires``,
+       ``make wires-reach``, ``make crossings`` (their documents name the commit).
    * - G2
      - The trim's range is judged against a fixed drift from an earlier design, in current, without
        the supply's move; the drift rows print about 60 mV whatever the trim has left.
@@ -532,9 +535,19 @@ README; a figure from a one-off run names that run.
        measures (0.40 to 0.82 % of f a code over the codes that the ramps reach, commit bb55a35). The
        plan's 0.5 % is left only where the trim stays at its preset, whose frequency no step moves:
        the loop figures and lock runs, which take from the path only the comparator's load and the
-       trim period. The other G7 items are not answered here.
+       trim period. ``pump_leakage`` is held to the plan's leakage share, 35.7 ps; the README gives
+       the specification's aim of 30 minutes beside CI's budget; the stretch jitter's pending line is
+       gone, since the row is met.
      - ``tests/test_model_bench.py`` (the loop figures, a lock run and the centring figures alike at
-       three times the step).
+       three times the step); row ``pump_leakage`` (pump bench, every corner).
+   * - G8
+     - The README had grown to 356 lines with about 75 result rows that repeat the datasheet, and the
+       design failures to 833 lines strung along colons and semicolons.
+     - minor
+     - The README gives the design, its diagram, a short table of the locked rows at their worst
+       corner, the two commands and where the rest lives; how the IP works, its blocks and benches
+       moved to the design document. Each design failure is a few plain sentences.
+     - README about 120 lines; design failures under 400 lines.
    * - G9
      - A clean clone's ``.ci/run`` took 119.5 minutes and ended SIGNOFF FAIL: about ten core-hours of
        simulation, and twelve bench runs of two or three ngspice runs each on eight cores, so benches
