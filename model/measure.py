@@ -101,6 +101,61 @@ def phase_errors(ref_edges, fb_edges):
     return errors
 
 
+def pfd_errors(ref_edges, fb_edges, start):
+    """fb less ref at each reference edge after START, as a three-state PFD released at START pairs
+    them, and the cycles it slipped.
+
+    A reference edge that ends a down pulse gets that pulse's fb edge (negative: fb led); any other
+    gets the first fb edge after it (positive), and is left out when the record holds none. A second
+    edge of one input while its own pulse is still open is a slip: the PFD holds its state and that
+    edge is lost. An input that stops more than a period before the other fails. Unlike nearest-edge
+    pairing, a start near a whole period stays one.
+    Returns (the reference edges kept, their errors, slips).
+    """
+    ref, fb = np.asarray(ref_edges, dtype=float), np.asarray(fb_edges, dtype=float)
+    if ref.ndim != 1 or fb.ndim != 1 or not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
+        raise MeasurementError("edge times must be 1-D and finite")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(fb) <= 0):
+        raise MeasurementError("edge times must rise strictly")
+    if not math.isfinite(start):
+        raise MeasurementError(f"the PFD's release {start!r} is not a time")
+    ref, fb = ref[ref > start], fb[fb > start]
+    if len(ref) < 2 or not len(fb):
+        raise MeasurementError("the PFD needs two reference edges and an fb edge after its release")
+    period = float(np.median(np.diff(ref)))
+    if ref[-1] > fb[-1] + period or fb[-1] > ref[-1] + period:
+        raise MeasurementError(f"{'fb' if ref[-1] > fb[-1] else 'the reference'} stopped more than a period before "
+                               "the record's end")
+    # past the earlier of the two records' ends a second edge of one input is no slip: the other's
+    # edge may lie past the record
+    end = min(ref[-1], fb[-1])
+    events = sorted([(t, 1) for t in ref] + [(t, -1) for t in fb])
+    state, opened, slips, kept, errors = 0, 0.0, 0, [], []
+    for t, side in events:
+        if state == -side:                  # closes the other input's pulse
+            if side > 0:
+                kept.append(t)
+                errors.append(opened - t)
+            state = 0
+        elif state == side:                 # a second edge of the open side
+            slips += int(t <= end)
+            if side > 0:
+                later = fb[fb > t]
+                if len(later):
+                    kept.append(t)
+                    errors.append(later[0] - t)
+        else:                               # opens a pulse
+            state, opened = side, t
+            if side > 0:
+                later = fb[fb > t]
+                if len(later):
+                    kept.append(t)
+                    errors.append(later[0] - t)
+    if len(kept) < 2:
+        raise MeasurementError(f"the PFD paired {len(kept)} reference edges after the release: it needs two or more")
+    return np.array(kept), np.array(errors), slips
+
+
 def cycle_slips(errors, period):
     """Cycles slipped: steps of more than half a PERIOD between successive phase errors.
 

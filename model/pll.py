@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import design
+from model import design, measure
 from model.loop import Centring, Filter, Loop
 
 R_FILTER, C1_FILTER, C2_FILTER = 3.6e3, 30e-12, 1.9e-12
@@ -788,12 +788,14 @@ def trim_step(curves, n, centring, move=1, trim=None, vdd=design.VDD_NOMINAL, rs
 
 def phase_errors(cycles, n, code, start_volts, start_error_s, vdd=design.VDD_NOMINAL, rscale=1.0, cscale=1.0,
                  curve=None, kvco=None, v_lock=None, iu=None, fref=design.FREF_HZ, release=None):
-    """fb less ref (s) at each of CYCLES reference edges from the release, the first at the release.
+    """fb less ref (s) at each of CYCLES reference edges from the release, the first at the release,
+    paired as the three-state PFD pairs them (model/measure.py: pfd_errors).
 
     The oscillator is the band's CURVE (volts, hz), or a straight line of gain KVCO through
     N * fref at V_LOCK. vctrl and C1's node start at START_VOLTS, the divider at START_ERROR_S.
-    RELEASE (s after the first reference edge) defaults to half a period, where the PFD takes the
-    first pair in order whatever the sign of the start error.
+    RELEASE (s after a reference edge) is when the PFD leaves reset; it then takes the next
+    reference edge, a period after that one, and the first fb edge after the release. It defaults
+    to half a period. A release at 0 sees the reference edge itself, so fb can only lag there.
     """
     if (curve is None) == (kvco is None):
         raise ValueError("give either the band's curve or a gain with its lock voltage")
@@ -810,22 +812,31 @@ def phase_errors(cycles, n, code, start_volts, start_error_s, vdd=design.VDD_NOM
     plant.pre_en = 0
     plant.vctrl = plant.vz = start_volts
     period = 1 / fref
+    if not 0 <= plant.release < period:
+        raise ValueError(f"the release {plant.release!r} must lie within the period after a reference edge")
     if plant.release > 0:
         # the first fb edge after the release pairs with the next reference edge, at Tref + error
         f, first = plant.frequency(), period + start_error_s
         plant.osc_phase = (-f * first) % n
         if not first - n / f <= plant.release < first:
             raise ValueError("the start error puts the first fb edge on the wrong side of the release")
-        errors, _, _ = run_loop(plant, cycles + 1)
-        errors = errors[1:]
+        periods, seen_from = cycles + 1, plant.release
     else:
         if start_error_s < 0:
             raise ValueError("a PFD released before the reference edge takes a leading fb edge out of order")
         plant.set_start_error(start_error_s)
-        errors, _, _ = run_loop(plant, cycles)
-    if np.any(np.isnan(errors)):
-        raise ValueError("the model's divided clock has no edge within a period of some reference edge")
-    return errors
+        periods, seen_from = cycles, -0.5 * period
+    plant.pre_en, plant.cp_en = 0, 1
+    fb_times = []
+    for k in range(periods + 1):
+        fb_times.extend(k * period + t for t in plant.period())
+    try:
+        _, errors, _ = measure.pfd_errors(period * np.arange(periods + 1), fb_times, seen_from)
+    except measure.MeasurementError as error:
+        raise ValueError(f"the model's PFD paired no edges: {error}") from None
+    if len(errors) < cycles:
+        raise ValueError(f"the model's PFD paired {len(errors)} reference edges, not {cycles}")
+    return errors[:cycles]
 
 
 # One corner's figures from its measured blocks

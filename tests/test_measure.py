@@ -1,5 +1,7 @@
 """Short tests of the benches' measurements: known answers, both orders of a worst, bad input."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -59,6 +61,70 @@ def test_phase_error_refuses_unpaired_edges():
     slipped = np.r_[ref[:5] + 1.9e-9, ref[5:] - 1.9e-9 + 4e-9]
     errors = measure.phase_errors(ref, slipped)
     assert np.allclose(errors[:5], 1.9e-9) and measure.cycle_slips(errors, 4e-9) == 1
+
+
+# the PFD's pairing: the reference at 4 ns, released 70 ps after the edge at 8 ns
+PFD_REF = 4e-9 * np.arange(2, 40)
+PFD_RELEASE = 8.07e-9
+
+
+@pytest.mark.parametrize("start", [-3.83e-9, -2.5e-9, -0.7e-9, 0.05e-9])
+def test_pfd_pairs_each_reference_edge_with_its_comparison_from_either_side(start):
+    # the error shrinks by a quarter a cycle from START at the first reference edge after the release
+    errors = start * 0.75 ** np.arange(len(PFD_REF) - 1)
+    fb = PFD_REF[1:] + errors
+    kept, found, slips = measure.pfd_errors(PFD_REF, fb, PFD_RELEASE)
+    assert slips == 0 and kept[0] == pytest.approx(12e-9)
+    assert found == pytest.approx(errors[:len(found)], abs=1e-18) and len(found) >= len(errors) - 1
+    # held at a lead past half a period, nearest-edge pairing wraps it into a lag
+    if start < -2e-9:
+        assert measure.pfd_errors(PFD_REF, PFD_REF[1:] + start, PFD_RELEASE)[1] == pytest.approx(start)
+        assert measure.phase_errors(PFD_REF[1:], PFD_REF[1:] + start)[:-1] == pytest.approx(start + 4e-9)
+
+
+@pytest.mark.parametrize("start, gain, slips, kept, after", [(-0.3e-9, -0.5e-9, 5, 8, -0.8e-9),
+                                                              (0.3e-9, 0.5e-9, 4, 9, 0.3e-9)])
+def test_pfd_counts_a_slip_when_fb_gains_or_loses_a_whole_cycle(start, gain, slips, kept, after):
+    # fb 0.5 ns a cycle fast from a 0.3 ns lead, or as slow from a 0.3 ns lag: the error grows by 0.5 ns
+    # a cycle until a second edge of one input comes while its own pulse is still open: the PFD loses
+    # that edge (an fb edge, so the next error is a period and one step on; a reference edge, which
+    # takes the fb edge that ends the open pulse)
+    fb = np.arange(12e-9 + start, PFD_REF[-1] + 1e-9, 4e-9 + gain)
+    _, found, counted = measure.pfd_errors(PFD_REF, fb, PFD_RELEASE)
+    assert counted == slips
+    assert found[:kept] == pytest.approx(start + gain * np.arange(kept), abs=1e-18)
+    assert found[kept] == pytest.approx(after, abs=1e-18)
+    assert measure.cycle_slips(found, 4e-9) >= 1
+    assert measure.pfd_errors(PFD_REF, PFD_REF[1:] + start, PFD_RELEASE)[2] == 0
+
+
+def test_pfd_keeps_a_last_reference_edge_that_closes_a_pulse_and_drops_one_that_opens_it():
+    leading = PFD_REF[1:] - 0.2e-9                  # the record ends on the edge that closes the last
+    kept, found, slips = measure.pfd_errors(PFD_REF, leading, PFD_RELEASE)
+    assert len(kept) == len(PFD_REF) - 1 and kept[-1] == PFD_REF[-1] and slips == 0
+    assert found == pytest.approx(-0.2e-9, abs=1e-18)
+    lagging = PFD_REF[1:-1] + 0.2e-9                # the last reference edge opens a pulse past the end
+    kept, found, slips = measure.pfd_errors(PFD_REF, lagging, PFD_RELEASE)
+    assert len(kept) == len(PFD_REF) - 2 and kept[-1] == PFD_REF[-2] and slips == 0
+    assert found == pytest.approx(0.2e-9, abs=1e-18)
+
+
+def test_pfd_takes_no_edge_before_its_release_and_refuses_a_dead_or_garbled_input():
+    fb = PFD_REF - 0.2e-9
+    kept, found, slips = measure.pfd_errors(PFD_REF, np.r_[8.05e-9, fb[1:]], PFD_RELEASE)
+    assert slips == 0 and kept[0] == pytest.approx(12e-9) and found[0] == pytest.approx(-0.2e-9)
+    with pytest.raises(MeasurementError):
+        measure.pfd_errors(PFD_REF, np.array([]), PFD_RELEASE)          # no fb
+    with pytest.raises(MeasurementError):
+        measure.pfd_errors(PFD_REF, fb[:20], PFD_RELEASE)               # fb stopped halfway
+    with pytest.raises(MeasurementError):
+        measure.pfd_errors(PFD_REF[:20], fb, PFD_RELEASE)               # the reference stopped
+    with pytest.raises(MeasurementError):
+        measure.pfd_errors(PFD_REF, fb[::-1], PFD_RELEASE)
+    with pytest.raises(MeasurementError):
+        measure.pfd_errors(np.r_[PFD_REF[:3], np.nan], fb, PFD_RELEASE)
+    with pytest.raises(MeasurementError):
+        measure.pfd_errors(PFD_REF, fb, math.nan)
 
 
 def test_hold_and_static_phase_error():

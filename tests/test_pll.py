@@ -478,6 +478,30 @@ def test_phase_errors_start_at_the_given_error_and_settle():
         phase_errors(10, 18, 3, 0.45, 0.3e-9, kvco=5e9)
 
 
+@pytest.mark.parametrize("start, release", [(-3.83e-9, 0.07e-9), (-2.5e-9, 0.07e-9), (0.05e-9, 0.07e-9),
+                                            (-0.7e-9, TREF - 0.7e-9 - 0.5e-9), (0.2e-9, TREF - 0.5e-9)])
+def test_phase_errors_start_where_released_as_the_logic_releases_and_pull_in_without_a_slip(start, release):
+    # a release 70 ps after a reference edge, as the logic's, takes the first fb edge after it against
+    # the next reference edge: fb may lead by nearly a whole period, or lag a little
+    errors = phase_errors(300, N, 3, 0.45, start, kvco=5e9, v_lock=0.45, release=release)
+    assert errors[0] == pytest.approx(start, abs=1.5e-12)
+    assert np.all(np.abs(errors) <= abs(start) + 2e-12)
+    assert np.all(np.abs(np.diff(errors)) < TREF / 2)
+    assert abs(errors[-1]) < 1e-12 and len(errors) == 300
+
+
+def test_phase_errors_fast_oscillator_from_the_hardest_lead_keeps_the_pfd_pairing():
+    # vctrl 20 mV above the lock voltage (100 MHz fast) and fb 3.83 ns ahead: the pairing stays the
+    # PFD's, never wrapped to a lag as nearest-edge pairing would, and the loop pulls in
+    errors = phase_errors(300, N, 3, 0.47, -3.83e-9, kvco=5e9, v_lock=0.45, release=0.07e-9)
+    assert errors[0] == pytest.approx(-3.83e-9, abs=1.5e-12)
+    assert errors.min() > -TREF and abs(errors[-1]) < 1e-12
+    with pytest.raises(ValueError):             # the fb edge before the release: not that start
+        phase_errors(10, N, 3, 0.45, -3.95e-9, kvco=5e9, v_lock=0.45, release=0.07e-9)
+    with pytest.raises(ValueError):
+        phase_errors(10, N, 3, 0.45, -1e-9, kvco=5e9, v_lock=0.45, release=TREF)
+
+
 def test_phase_step_follows_the_continuous_loop():
     # a small step through E = 1 / (1 + L): the sampled loop tracks it within a few percent of the step
     from scipy import signal
