@@ -29,18 +29,35 @@ OSCILLATOR = ("vtoi", "ring", "d2s", "divider", "centre")    # the behavioural b
 TREF = 1 / design.FREF_HZ
 T_PRESET = 12e-9          # the preset holds at least this long, pump off and PFD in reset
 RELEASE_LEAD = 0.5e-9     # the release comes this long before the earlier edge of the first comparison
-START_ERROR = 0.7e-9      # magnitude of fb less ref at the first comparison
+START_ERROR = 0.7e-9      # the whole-transistor form's start: magnitude of fb less ref at the first comparison
+# The settling run starts from the hardest first comparison that the logic's release can give. The
+# sequencer drops pre_en and raises cp_en on one reference edge after its preset wait, and the
+# oscillator runs free at the tap's frequency through that wait, so fb's phase at the release can be
+# anything: the first comparison is the next reference edge against the first fb edge that the PFD
+# takes. fb leads most when that edge comes as soon as the PFD can take it, PFD_READY after cp_en
+# reaches the top's pin: a whole reference period less the logic's release after its reference edge
+# (refi to cp_en at the pin, measured in the pre-run: 68, 96 and 50 ps at tt, ss and ff) and less
+# PFD_READY. The PFD alone, its en on a 30 ps ramp, took an fb edge 40 ps after en's midpoint as
+# later ones at tt and ff, and 5 ps slow at ss; 60 ps at every corner; 30 ps was late at tt and lost
+# at ss, 20 ps lost at every corner (one-off runs at commit b12cba3, schematic). In the run an fb
+# edge under PFD_TAKES after cp_en fails the start.
+PFD_READY = 100e-12
+PFD_TAKES = 60e-12
 TAIL_LIMIT = 5e-12        # hold_ps and spe_ps are printed only from a run with less than this still to move
 # and whose tail's time constant fits inside half to twice the model's slowest pole
 # Run length after the release. Above SETTLE_MAX a whole-transistor run would take over 30
 # minutes on a loaded machine (about 2.7 s per ns at 2 ps), so the two-run form serves.
 SETTLE_MIN, SETTLE_MAX = 200e-9, 560e-9
+# The model that plans the run length runs this many reference cycles (2.8 us) and must have settled
+# within the first half of them; a start from vdd settles in about 230.
+MODEL_CYCLES = 700
 HOLD_CYCLES = 10
 START_BAND = 5            # band search walks from here; the bands rise monotonically
 CAL_GUESS_PLAN, CAL_GUESS_STEP = 0.8, 0.9
 POWER_CYCLES = 12
 TEN_CYCLES = 10           # the two-run form's transistor run: cycles after a release in lock
 TEN_CYCLE_ERROR = 0.2e-9  # its start error
+START_PASSES = 3          # the model's start corrected this many times to the run's first error
 
 # Runs started in lock (the ten cycles, the power bench) set their own start (plan_lines): fb's
 # start-up edges come before 2.1 ns at tt, ss and ff, and its first edge after PLAN_WATCH begins a
@@ -97,6 +114,16 @@ def step_for(temp, power=False):
     if temp <= 0:
         return STEP_COLD
     return STEP_POWER if power else STEP_WARM
+
+
+def run_waves(text, folder, name, waves="loop.dat"):
+    """Run the deck TEXT, which writes WAVES in FOLDER, and read that file. Any earlier file of that
+    name is deleted first (the pre-run and the run write the same one), so a run that writes none
+    fails rather than leave a stale record to be read. Returns (log, data)."""
+    path = Path(folder) / waves
+    path.unlink(missing_ok=True)
+    log = ngrun.run(text, folder, name)
+    return log, measure.read_wrdata(path)
 
 
 @dataclass(frozen=True)
@@ -466,34 +493,41 @@ def first_comparison(data, vdd, release):
 
 
 def phase_record(data, vdd, release, least=HOLD_CYCLES + 2):
+    """The reference edges after RELEASE, fb's edges, fb less ref at each as the PFD pairs them, and
+    the cycles it slipped."""
     t = data["time"]
     ref = measure.crossings(t, data["v(xdut.refi)"], vdd / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    ref = ref[ref > release]
+    if len(ref[ref > release]) < least:
+        raise measure.MeasurementError(f"only {len(ref[ref > release])} reference edges after the release")
+    ref, errors, slips = measure.pfd_errors(ref, fb, release)
     if len(ref) < least:
-        raise measure.MeasurementError(f"only {len(ref)} reference edges after the release")
-    return ref, fb, measure.phase_errors(ref, fb)
+        raise measure.MeasurementError(f"only {len(ref)} reference edges after the release have an fb edge to pair")
+    return ref, fb, errors, slips
 
 
 def figures(data, vdd, release, tau, least=HOLD_CYCLES + 10):
-    """The loop's figures: hold_ps and spe_ps only when the fitted tail is under TAIL_LIMIT and its time
-    constant did not end at either bound of its range."""
-    ref, fb, errors = phase_record(data, vdd, release, least)
-    slips = measure.cycle_slips(errors, TREF)
-    away = np.abs(errors - errors[-HOLD_CYCLES:].mean()) > 10e-12
-    last_out = ref[int(np.nonzero(away)[0][-1])] if away.any() else ref[0]
+    """The loop's figures. The run has settled when the one-pole fit of its tail leaves under
+    TAIL_LIMIT to move with its time constant inside its range, and its error has stayed within 10 ps
+    of its final mean over more than the last HOLD_CYCLES cycles; only then are hold_ps, spe_ps and
+    settle_ns printed (settled = 1)."""
+    ref, fb, errors, slips = phase_record(data, vdd, release, least)
+    away = np.nonzero(np.abs(errors - errors[-HOLD_CYCLES:].mean()) > 10e-12)[0]
     tail_fb = fb[fb > ref[-HOLD_CYCLES - 1]]
     times = ref - release
     fit = measure.settling_tail(times, errors, tau, times[-1] / 2)
+    held = not len(away) or away[-1] < len(errors) - HOLD_CYCLES
+    settled = fit.tail < TAIL_LIMIT and not fit.at_bound and held
     values = {"tail_ps": fit.tail * 1e12, "tau_fit_ns": fit.tau * 1e9, "tau_model_ns": tau * 1e9,
-              "tau_fit_at_bound": abs(fit.at_bound)}
-    if fit.tail < TAIL_LIMIT and not fit.at_bound:
+              "tau_fit_at_bound": abs(fit.at_bound), "settled": int(settled)}
+    if settled:
         values["hold_ps"] = measure.hold(errors, HOLD_CYCLES) * 1e12
         values["spe_ps"] = measure.static_phase_error(errors, HOLD_CYCLES) * 1e12
+        values["settle_ns"] = ((ref[away[-1]] if len(away) else ref[0]) - release) * 1e9
     values.update({
         "start_error_ns": abs(errors[0]) * 1e9,
+        "start_lead_ns": -errors[0] * 1e9,
         "fb_mhz": (len(tail_fb) - 1) / (tail_fb[-1] - tail_fb[0]) / 1e6,
-        "settle_ns": (last_out - release) * 1e9,
         "slips": slips,
         "run_ns": (data["time"][-1] - release) * 1e9,
     })
@@ -532,15 +566,33 @@ def split_supplies(text):
     return "\n".join(lines) + "\n", names
 
 
-def settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error, start_v=None):
+def settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error, start_v=None, release=None):
     """Run length after the release: the model's time for its own error to come within half the
-    tail limit of its end, and ten cycles more, within SETTLE_MIN..SETTLE_MAX."""
-    cycles = int(SETTLE_MAX * 1.6 / TREF) * (1 if start_v is None else 3)
-    model = phase_errors(cycles, ndiv, cal.code, cal.tap_v if start_v is None else start_v, start_error, vdd, rscale, cscale,
-                         kvco=cal.kvco_hz_per_v, v_lock=cal.lock_v, iu=icp / (8 + cal.code))
-    away = np.nonzero(np.abs(model - model[-1]) > TAIL_LIMIT / 2)[0]
-    needed = ((away[-1] + 1) if len(away) else 0) * TREF + HOLD_CYCLES * TREF
+    tail limit of its end, and ten cycles more; and that within SETTLE_MIN..SETTLE_MAX. The model
+    starts at START_V (None: the tap) with START_ERROR, its PFD released RELEASE after a reference
+    edge (None: RELEASE_LEAD before the earlier edge of the first comparison). A model that has not
+    settled within the first half of its MODEL_CYCLES cannot plan a run, and fails."""
+    if release is None:
+        release = TREF + min(start_error, 0.0) - RELEASE_LEAD
+    model = phase_errors(MODEL_CYCLES, ndiv, cal.code, cal.tap_v if start_v is None else start_v, start_error, vdd,
+                         rscale, cscale, kvco=cal.kvco_hz_per_v, v_lock=cal.lock_v, iu=icp / (8 + cal.code),
+                         release=release)
+    needed = (settled_cycles(model) + HOLD_CYCLES) * TREF
     return needed, min(max(needed, SETTLE_MIN), SETTLE_MAX)
+
+
+def settled_cycles(errors, tolerance=TAIL_LIMIT / 2):
+    """Cycles until ERRORS stay within TOLERANCE of their last value. A record still moving in its
+    second half has not settled, and fails."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("a settling record needs two or more finite errors")
+    away = np.nonzero(np.abs(errors - errors[-1]) > tolerance)[0]
+    cycles = int(away[-1]) + 1 if len(away) else 0
+    if cycles > len(errors) // 2:
+        raise measure.MeasurementError(f"the model moves more than {tolerance * 1e12:.1f} ps until cycle {cycles} of "
+                                       f"{len(errors)}: it has not settled, so it cannot plan the run's length")
+    return cycles
 
 
 def plan_stop(after):
@@ -553,15 +605,16 @@ def ten_cycles(includes, vdd, ndiv, cal, folder, step, bias, vtoi_ic):
     """The two-run form's transistor run: every block in transistors, released in lock (filter at the
     calibrated lock voltage, no preset) with a small phase error, for ten reference cycles. It must
     show N clock cycles in every fb cycle and a first correction of the right sign. The run sets its
-    own start (plan_lines), so no pre-run repeats its first nanoseconds."""
+    own start (plan_lines), so no pre-run repeats its first nanoseconds. Returns its figures, its
+    record and the clock's frequency before the release."""
     after = TEN_CYCLES * TREF + TEN_CYCLE_ERROR + RELEASE_LEAD + PLAN_TAIL
     run = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, None, plan_stop(after), step, bias,
                save_clock=True, vtoi_ic=vtoi_ic, plan=(TEN_CYCLE_ERROR, after))
-    plan = read_plan(ngrun.run(run, folder, "ten_cycles"))
-    data = measure.read_wrdata(folder / "loop.dat")
+    log, data = run_waves(run, folder, "ten_cycles")
+    plan = read_plan(log)
     check_plan(data, vdd, plan)
     release = plan["release"]
-    ref, fb, errors = phase_record(data, vdd, release, TEN_CYCLES)
+    ref, fb, errors, _ = phase_record(data, vdd, release, TEN_CYCLES)
     clock = measure.crossings(data["time"], data["v(xdut.ck)"], vdd / 2, "rise")
     counts = measure.counts_after(clock, fb, release, 0, len(fb[fb > release]) - 1)
     # A lagging fb (positive error) must raise vctrl through the up pulse, and the error must shrink.
@@ -569,9 +622,53 @@ def ten_cycles(includes, vdd, ndiv, cal, folder, step, bias, vtoi_ic):
     before = float(np.interp(release, t, data["v(vctrl)"]))
     after = float(np.interp(ref[1] - 0.1 * TREF, t, data["v(vctrl)"]))
     right_sign = (after - before) * errors[0] > 0 and abs(errors[-1]) < abs(errors[0])
-    return {"ten_count_errors": sum(c != ndiv for c in counts), "ten_counted_cycles": len(counts),
-            "ten_start_error_ps": errors[0] * 1e12, "ten_end_error_ps": errors[-1] * 1e12,
-            "ten_vctrl_step_mv": (after - before) * 1e3, "ten_correction_right": int(right_sign)}
+    return ({"ten_count_errors": sum(c != ndiv for c in counts), "ten_counted_cycles": len(counts),
+             "ten_start_error_ps": errors[0] * 1e12, "ten_end_error_ps": errors[-1] * 1e12,
+             "ten_vctrl_step_mv": (after - before) * 1e3, "ten_correction_right": int(right_sign)},
+            record_of(data, release, ref, errors), PLAN_SPAN_CYCLES / plan["ck_span"])
+
+
+@dataclass
+class Record:
+    times: np.ndarray          # reference edges after the release, s from the release
+    errors: np.ndarray         # fb less ref at each, as the PFD pairs them, s
+    start_v: float             # vctrl at the release
+    model_release: float       # the release after the reference edge a period before the first comparison's, s
+
+
+def record_of(data, release, ref, errors):
+    """A run's record from RELEASE: its errors at the reference edges REF, vctrl at the release, and
+    the release as the model's PFD takes it, after the reference edge a period before REF[0]."""
+    ref, errors = np.asarray(ref, dtype=float), np.asarray(errors, dtype=float)
+    if not len(ref) or ref.shape != errors.shape or not 0 < ref[0] - release <= TREF:
+        raise measure.MeasurementError("the record's first reference edge is not within a period after the release")
+    start_v = float(np.interp(release, data["time"], data["v(vctrl)"]))
+    return Record(ref - release, errors, start_v, TREF - (ref[0] - release))
+
+
+def model_step(record, code, icp, ndiv, vdd, rscale, cscale, curve):
+    """The model started as RECORD's run was (vctrl and the first comparison at the release, its PFD
+    released as long after a reference edge as the run's) over the record's length, on the
+    oscillator CURVE (volts, hz): its largest difference from the run in % of the start error, and
+    its errors. An up pulse that opens the first comparison moves the fb edge that closes it, so the
+    divider's start is corrected START_PASSES times until the model's first error is the run's."""
+    target = float(record.errors[0])
+    start = target
+    try:
+        for _ in range(START_PASSES):
+            model = phase_errors(len(record.errors), ndiv, code, record.start_v, start, vdd, rscale, cscale,
+                                 curve=curve, iu=icp / (8 + code), release=record.model_release)
+            start += target - model[0]
+    except measure.MeasurementError:
+        raise
+    except ValueError as error:
+        raise measure.MeasurementError(f"the model cannot start as the run did: {error}") from None
+    return measure.step_error_pct(model, record.errors, target), model
+
+
+def calibration_curve(cal, vdd):
+    """The calibrated band's tuning as measured: its frequencies at V1, Vmid and V2."""
+    return list(design.presets(vdd)), [cal.f_v1, cal.f_vmid, cal.f_v2]
 
 
 # The logic in the settling run
@@ -738,35 +835,59 @@ def logic_lock(data, vdd, release):
     return int(stayed), float(rises[0] - release)
 
 
-def logic_start(data, vdd, ref_delay, extra, start_error):
-    """From the pre-run (its logic holding the preset EXTRA cycles longer): the reference edge at which
-    the run's logic will release, and the reference delay that puts the first comparison at START_ERROR.
+@dataclass(frozen=True)
+class LogicStart:
+    edge: int                  # the reference edge, from the first, at which the run's logic releases
+    delay: float               # the reference source's delay that gives the start, s
+    through: float             # a reference edge's delay through the refbuf, s
+    start_error: float         # fb less refi at the first comparison, as planned, s
+    release_lag: float         # the logic's release after its reference edge (refi to cp_en at the pin), s
 
-    The logic releases just after a reference edge, with the PFD still in reset on it, so the first
-    comparison is the next reference edge against the fb edge after the release: fb can only lead
-    there, and START_ERROR must be negative. Every logic output changes before the release at fixed
-    times, so the pre-run's fb edges up to its own release are the run's, whatever the delay.
-    Returns (release edge index, reference delay, reference edge delay through the refbuf)."""
-    if not -(TREF - RELEASE_LEAD) < start_error < 0:
-        raise measure.MeasurementError("the logic's release lets fb only lead at the first comparison: "
-                                       f"a start error of {start_error * 1e9:.2f} ns cannot be set")
+
+def logic_start(data, vdd, ref_delay, extra, start_error=None):
+    """From the pre-run (its logic holding the preset EXTRA cycles longer): where the run's logic will
+    release, and the reference delay that puts the first comparison at START_ERROR (fb less ref).
+
+    The logic releases a little after a reference edge, with the PFD in reset on it, so the first
+    comparison is the next reference edge against the first fb edge after the release. Every logic
+    output changes at fixed times in reference cycles and the oscillator runs free until the
+    release, so the pre-run's fb edges up to its own release are the run's, whatever the delay.
+    START_ERROR None: the hardest start, fb leading by a reference period less the release's lag
+    after its edge and less PFD_READY. A larger lead (an fb edge too soon after the release for the
+    PFD), or a lag whose fb edge before it would come after the release, cannot be set."""
     ref = measure.crossings(data["time"], data["v(refi)"], vdd / 2, "rise")
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     pre_release = release_time(data, vdd)
-    edge = release_edge(ref, pre_release) - extra
+    pre_edge = release_edge(ref, pre_release)
+    lag = float(pre_release - ref[pre_edge])
+    edge = pre_edge - extra
     through = float(np.median(ref - (ref_delay + TREF * np.arange(len(ref)))))
+    hardest = -(TREF - lag - PFD_READY)
+    start_error = hardest if start_error is None else start_error
+    if start_error < hardest - 1e-15:
+        raise measure.MeasurementError(f"the logic releases {lag * 1e12:.0f} ps after its reference edge, so fb can "
+                                       f"lead by at most {-hardest * 1e9:.3f} ns at the first comparison, not "
+                                       f"{-start_error * 1e9:.3f} ns")
     target = (edge + 1) * TREF + through + start_error
-    usable = fb[(fb >= target) & (fb < pre_release)]
-    if edge < 1 or not len(usable):
+    usable = np.nonzero((fb >= target) & (fb < pre_release))[0]
+    if edge < 1 or not len(usable) or usable[0] < 1:
         raise measure.MeasurementError("the pre-run shows no fb edge before its own release to pair with the "
                                        "first reference edge after the run's release")
-    return edge, float(usable[0] - target), through
+    chosen = int(usable[0])
+    delay = float(fb[chosen] - target)
+    release = delay + edge * TREF + through + lag
+    if fb[chosen - 1] >= release:
+        raise measure.MeasurementError(f"a lag of {start_error * 1e9:.3f} ns puts the fb edge before it after the "
+                                       "release, where the PFD would take it first")
+    return LogicStart(edge, delay, through, start_error, lag)
 
 
-def settling_run(includes, vdd, rscale, ndiv, cal, folder, step, needed, start_error=-START_ERROR, process="tt"):
+def settling_run(includes, vdd, rscale, ndiv, cal, folder, step, run_length, start_error=None, process="tt"):
     """The two-run form's settling run with the logic: a pre-run to find the oscillator's phase at the
-    logic's release, then the run, on past the lock detector's four windows. Returns (data, release,
-    release edge index, logic figures)."""
+    logic's release, then the run, on past the lock detector's four windows. START_ERROR None: the
+    hardest start that the release can give (logic_start). RUN_LENGTH(start error, release after its
+    reference edge) is the time that the settling needs after the release. Returns (data, release,
+    the logic's figures, the planned start)."""
     folder = Path(folder)
     params = standin_params(cal, vdd, rscale, ndiv)
     bias = pump_bias(includes, vdd, cal.code, cal.tap_v, folder)
@@ -778,38 +899,52 @@ def settling_run(includes, vdd, rscale, ndiv, cal, folder, step, needed, start_e
     # Before the release the PFD is held in reset and the pump is off, so the pre-run leaves them
     # out: 2.5 times faster, and its fb edges were within 3 ps of the whole deck's over 150 ns (tt,
     # scratch run with the wave stand-ins).
-    ngrun.run(logic_deck(includes, vdd, ndiv, cal, pre_delay, pre_stop, STEP_PRERUN, None, params, program, process,
-                         left_out=PRERUN_LEFT_OUT), folder, "prerun")
-    edge, delay, through = logic_start(measure.read_wrdata(folder / "loop.dat"), vdd, pre_delay, PRERUN_EXTRA, start_error)
+    _, pre = run_waves(logic_deck(includes, vdd, ndiv, cal, pre_delay, pre_stop, STEP_PRERUN, None, params, program,
+                                  process, left_out=PRERUN_LEFT_OUT), folder, "prerun")
+    start = logic_start(pre, vdd, pre_delay, PRERUN_EXTRA, start_error)
 
+    # whole reference cycles: the settling's, and at least the lock detector's four windows
     lock_cycles = design.LOCK_WINDOWS * design.LOCK_WINDOW_CYCLES + LOCK_MARGIN
-    stop = delay + edge * TREF + max(needed, lock_cycles * TREF)
+    cycles = max(math.ceil(run_length(start.start_error, start.release_lag) / TREF - 1e-6), lock_cycles)
+    stop = start.delay + start.edge * TREF + cycles * TREF
     program = build_logic(folder, "ctrl", load)
-    ngrun.run(logic_deck(includes, vdd, ndiv, cal, delay, stop, step, bias, params, program, process), folder, "loop")
-    data = measure.read_wrdata(folder / "loop.dat")
+    _, data = run_waves(logic_deck(includes, vdd, ndiv, cal, start.delay, stop, step, bias, params, program, process),
+                        folder, "loop")
     data["v(xdut.refi)"] = data["v(refi)"]
     release = release_time(data, vdd)
     ref = measure.crossings(data["time"], data["v(refi)"], vdd / 2, "rise")
-    if release_edge(ref, release) != edge:
+    if release_edge(ref, release) != start.edge:
         raise measure.MeasurementError(f"the logic released at reference edge {release_edge(ref, release)}, "
-                                       f"not at edge {edge} as the pre-run showed")
+                                       f"not at edge {start.edge} as the pre-run showed")
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    taken = fb[fb > release]
+    if not len(taken) or taken[0] - release < PFD_TAKES:
+        raise measure.MeasurementError("the first fb edge after the release comes under "
+                                       f"{PFD_TAKES * 1e12:.0f} ps after cp_en, where the PFD may miss it")
     locked, lock_time = logic_lock(data, vdd, release)
-    values = {"logic_lock": locked, "logic_release_edge": edge, "logic_release_ns": release * 1e9,
-              "logic_lol": int(measure.crossings(data["time"], data["v(lol)"], vdd / 2, "rise").size > 0)}
+    values = {"logic_lock": locked, "logic_release_edge": start.edge, "logic_release_ns": release * 1e9,
+              "logic_release_lag_ps": (release - ref[start.edge]) * 1e12,
+              "logic_lol": int(measure.crossings(data["time"], data["v(lol)"], vdd / 2, "rise").size > 0),
+              "start_planned_ns": start.start_error * 1e9, "first_fb_after_release_ps": (taken[0] - release) * 1e12}
     if lock_time is not None:
         values["logic_lock_us"] = lock_time * 1e6
-    return data, release, values
+    return data, release, values, start
 
 
 def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=None, step=STEP_WARM,
                     settle=None, calibration=None, standins=(), form=None, process="tt", start_rail=False):
-    """Calibration, then the whole loop from the preset tap nearest the lock voltage, to a settled lock.
+    """Calibration, then the whole loop from the preset tap nearest the lock voltage, to a settled lock,
+    and the model started as each run was.
 
-    START_ERROR None: START_ERROR in the direction of the drift that the tap's offset from the lock
-    voltage gives (a tap below it runs slow, so fb lags). SETTLE None: the model's run length. FORM
-    None: the specification's two-run form ("two runs") unless STANDINS are named: the settling run with the oscillator and divider as
-    behavioural stand-ins fitted to calibration and klockring_ctrl releasing the loop, then ten
-    reference cycles on transistors alone, started in lock. START_RAIL: no preset; the filter starts
+    FORM None: the specification's two-run form ("two runs") unless STANDINS are named: the settling
+    run with the oscillator and divider as behavioural stand-ins fitted to calibration and
+    klockring_ctrl releasing the loop, then ten reference cycles on transistors alone, started in
+    lock; the model's agreement (step_error_pct) is judged on those ten cycles, and the settling
+    run's is printed as settling_step_error_pct. "transistors": one run with every block in
+    transistors, its step_error_pct over its whole length. START_ERROR None: in the two-run form the
+    hardest start that the logic's release can give (logic_start); in the other, START_ERROR in the
+    direction of the drift that the tap's offset from the lock voltage gives (a tap below it runs
+    slow, so fb lags). SETTLE None: the model's run length. START_RAIL: no preset; the filter starts
     at vdd (design review R7) and the run is every block in transistors for the model's whole run
     length from there.
     """
@@ -823,46 +958,60 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
         form = "transistors"
     if form is None:
         form = "two runs" if not standins else "transistors"
+    ten, logic, steps = {}, {}, {}
     if form == "two runs":
-        start_error = -START_ERROR if start_error is None else start_error
-    elif start_error is None:
-        start_error = math.copysign(START_ERROR, cal.lock_v - start_v)
-    needed, planned = settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error, vdd if start_rail else None)
-    if start_rail:
-        planned = needed
-    ten, logic = {}, {}
-    if form == "two runs":
-        data, release, logic = settling_run(includes, vdd, rscale, ndiv, cal, folder, STEP_STANDINS, settle or needed,
-                                            start_error, process)
-        ten = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step,
-                         pump_bias(includes, vdd, cal.code, cal.lock_v, folder / "ten"),
-                         filter_start(includes, folder / "ten", ("xdut.xvtoi",)))
+        model_needs = {}
+
+        def run_length(error, lag):
+            model_needs["ns"] = settle_time(cal, icp, ndiv, vdd, rscale, cscale, error, release=lag)[0] * 1e9
+            return settle or model_needs["ns"] * 1e-9
+
+        data, release, logic, _ = settling_run(includes, vdd, rscale, ndiv, cal, folder, STEP_STANDINS, run_length,
+                                               start_error, process)
+        needed = model_needs["ns"] * 1e-9
+        ten, ten_record, ten_ck_hz = ten_cycles(includes, vdd, ndiv, cal, folder / "ten", step,
+                                                pump_bias(includes, vdd, cal.code, cal.lock_v, folder / "ten"),
+                                                filter_start(includes, folder / "ten", ("xdut.xvtoi",)))
+        curve = calibration_curve(cal, vdd)
+        ten["step_error_pct"], ten_model = model_step(ten_record, cal.code, icp, ndiv, vdd, rscale, cscale, curve)
+        ten["ten_model_f_offset_pct"] = (np.interp(ten_record.start_v, *curve) / (ten_ck_hz) - 1) * 100
+        steps["ten"] = {"times_s": ten_record.times.tolist(), "transistors_s": ten_record.errors.tolist(),
+                        "model_s": ten_model.tolist(), "curve": "calibration"}
     else:
-        settle = settle or planned
+        if start_error is None:
+            start_error = math.copysign(START_ERROR, cal.lock_v - start_v)
+        needed, planned = settle_time(cal, icp, ndiv, vdd, rscale, cscale, start_error, vdd if start_rail else None)
+        settle = settle or (needed if start_rail else planned)
         params = standin_params(cal, vdd, rscale, ndiv) if standins else ""
         bias = pump_bias(includes, vdd, cal.code, start_v, folder) if "cp" not in standins else None
         select = None if start_rail else design.PRESET_SELECT[cal.tap]
         vtoi_ic = filter_start(includes, folder, ("xdut.xvtoi",))
         common = (includes, vdd, ndiv, cal.band, cal.code, start_v)
-        ngrun.run(deck(*common, 1e-9, T_PRESET + 2 * TREF, step, bias, select=select, standins=standins,
-                       params=params, save_pfd=False, vtoi_ic=vtoi_ic), folder, "prerun")
-        release, delay = release_for(measure.read_wrdata(folder / "loop.dat"), vdd, start_error)
-        ngrun.run(deck(*common, delay, release + settle, step, bias, release=release, select=select,
-                       standins=standins, params=params, vtoi_ic=vtoi_ic), folder, "loop")
-        data = measure.read_wrdata(folder / "loop.dat")
+        _, pre = run_waves(deck(*common, 1e-9, T_PRESET + 2 * TREF, step, bias, select=select, standins=standins,
+                                params=params, save_pfd=False, vtoi_ic=vtoi_ic), folder, "prerun")
+        release, delay = release_for(pre, vdd, start_error)
+        _, data = run_waves(deck(*common, delay, release + settle, step, bias, release=release, select=select,
+                                 standins=standins, params=params, vtoi_ic=vtoi_ic), folder, "loop")
     values, errors, times = figures(data, vdd, release, tau)
     compared = first_comparison(data, vdd, release)
     if abs(compared - errors[0]) > 20e-12:
         raise measure.MeasurementError(f"the PFD's first comparison ({compared * 1e9:.3f} ns) is not the start error "
                                        f"({errors[0] * 1e9:.3f} ns)")
     values["pfd_first_ns"] = compared * 1e9
-    start_v = float(np.interp(release, data["time"], data["v(vctrl)"]))
-    values["release_vctrl_v"] = start_v
+    record = record_of(data, release, release + times, errors)
+    values["release_vctrl_v"] = record.start_v
     values.update(logic)
+    # The settling run's oscillator is the stand-in, so there the model takes the stand-in's tuning
+    curve = standin_curve(cal, vdd) if form == "two runs" else calibration_curve(cal, vdd)
+    agreement, model = model_step(record, cal.code, icp, ndiv, vdd, rscale, cscale, curve)
+    values["settling_step_error_pct" if form == "two runs" else "step_error_pct"] = agreement
+    steps["run"] = {"times_s": times.tolist(), "transistors_s": errors.tolist(), "model_s": model.tolist(),
+                    "curve": "stand-in" if form == "two runs" else "calibration"}
     (folder / "loop.json").write_text(json.dumps({"release_s": release, "tau_s": tau, "form": form, "figures": values}))
+    (folder / "step.json").write_text(json.dumps({"form": form, **steps}))
     values["settle_model_ns"] = needed * 1e9
     return LoopRun(values, times, errors, cal.band, cal.code, cal.kvco_hz_per_v, icp, cal.tap, cal.tap_v, cal.lock_v,
-                   float(errors[0]), ndiv, vdd, rscale, cscale, filt, tau, form, ten, start_v)
+                   float(errors[0]), ndiv, vdd, rscale, cscale, filt, tau, form, ten, record.start_v)
 
 
 def power_run(includes, vdd, ndiv, folder, step):
@@ -874,16 +1023,16 @@ def power_run(includes, vdd, ndiv, folder, step):
     after = POWER_CYCLES * TREF
     run = deck(includes, vdd, ndiv, cal.band, cal.code, cal.lock_v, None, plan_stop(after), step, bias,
                save_pfd=False, vtoi_ic=vtoi_ic, split=True, plan=(0.0, after))
-    plan = read_plan(ngrun.run(run, folder, "loop"))
-    data = measure.read_wrdata(folder / "loop.dat")
+    log, data = run_waves(run, folder, "loop")
+    plan = read_plan(log)
     check_plan(data, vdd, plan)
     release = plan["release"]
-    ref, fb, errors = phase_record(data, vdd, release, HOLD_CYCLES + 1)
+    ref, fb, errors, slips = phase_record(data, vdd, release, HOLD_CYCLES + 1)
     tail_fb = fb[fb > ref[-HOLD_CYCLES - 1]]
     blocks = {name: power(data, vdd, ref, f"Vdd_{name}") for name in POWER_BLOCKS}
     return cal, {"total_mw": sum(blocks.values()), **{f"{name}_mw": mw for name, mw in blocks.items()},
                  "fb_mhz": (len(tail_fb) - 1) / (tail_fb[-1] - tail_fb[0]) / 1e6,
-                 "slips": measure.cycle_slips(errors, TREF), "lock_v": cal.lock_v}
+                 "slips": slips, "lock_v": cal.lock_v}
 
 
 def main():

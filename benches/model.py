@@ -978,26 +978,15 @@ def plot(data_path, png_path):
 
 
 def compare_loop(corner, head, folder, form=None):
-    """Band search and gain calibration on the oscillator at the corner, the loop bench's runs from the
-    preset, and the model on the same start and the calibrated band's measured tuning: (name, value)
-    in print order."""
+    """Band search and gain calibration on the oscillator at the corner, then the loop bench's runs
+    and the model started as each was (benches/loop.py: transistor_loop): (name, value) in print
+    order."""
     vdd = corner["vdd"]
     cal = loop.calibrate(head, vdd, N_JITTER, folder)
     run = loop.transistor_loop(head, vdd, corner["rscale"], corner["cscale"], folder, N_JITTER,
                                step=loop.step_for(corner["temp"]), calibration=cal, process=corner["process"],
                                form=form)
-    # The settling run's oscillator is the stand-in, so the model takes the stand-in's tuning; the
-    # three measured points alone would hold the model's gain at zero below V1.
-    curve = (loop.standin_curve(cal, vdd) if run.form == "two runs"
-             else (list(design.presets(vdd)), [cal.f_v1, cal.f_vmid, cal.f_v2]))
-    # In the two-run form the model starts where the logic's preset left vctrl (a few mV from the tap)
-    start_v = run.start_v if run.form == "two runs" else run.tap_v
-    model = pll.phase_errors(len(run.errors), N_JITTER, run.code, start_v, run.start_error_s, vdd,
-                             corner["rscale"], corner["cscale"], curve=curve, iu=run.icp_a / (8 + run.code))
-    (folder / "step.json").write_text(json.dumps({"times_s": run.times.tolist(), "transistors_s": run.errors.tolist(),
-                                                  "model_s": model.tolist(), "form": run.form}))
-    out = [("step_error_pct", measure.step_error_pct(model, run.errors, run.start_error_s)),
-           ("two_run_form", int(run.form == "two runs")), ("band", run.band), ("code", run.code),
+    out = [("two_run_form", int(run.form == "two runs")), ("band", run.band), ("code", run.code),
            ("loop_kvco_ghz_per_v", run.kvco_hz_per_v / 1e9), ("loop_icp_ua", run.icp_a * 1e6),
            ("lock_v", run.lock_v), ("tap_v", run.tap_v)]
     return out + list(run.figures.items()) + list(run.ten_cycles.items())

@@ -2,16 +2,18 @@
 
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import loop, ngrun
 from model import design, measure
+from model.pll import phase_errors
 from model.measure import MeasurementError
 
 VDD = 0.7
-RELEASE = 12e-9
+RELEASE = 11.5e-9         # half a nanosecond before a reference edge, as the benches release
 TAU = 66e-9
 
 
@@ -85,7 +87,7 @@ def test_first_comparison_reads_the_pfd_outputs_in_order():
 
 def test_power_is_current_times_supply_and_refuses_none():
     data = waves(lambda when: np.zeros_like(when), current=-2e-3, stop=100e-9)
-    ref, _, _ = loop.phase_record(data, VDD, RELEASE)
+    ref, _, _, _ = loop.phase_record(data, VDD, RELEASE)
     assert loop.power(data, VDD, ref) == pytest.approx(1.4, rel=1e-3)
     data["i(Vdd)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasurementError):
@@ -102,6 +104,142 @@ def test_too_short_or_dead_inputs_fail():
         loop.figures(dead, VDD, RELEASE, TAU)
     with pytest.raises(MeasurementError):
         loop.release_for(dead, VDD, 0.7e-9)
+
+
+def square(t, rises):
+    """A clock that rises at RISES and stays high for half a reference period."""
+    rises = np.asarray(rises)
+    k = np.searchsorted(rises, t, side="right") - 1
+    return np.where((k >= 0) & (t - rises[np.maximum(k, 0)] < loop.TREF / 2), VDD, 0.0)
+
+
+def hard_start(start=-3.8e-9, release=12.07e-9, tau=1.3 * TAU, final=0.0, stop=800e-9, step=0.5e-12):
+    """A settling record released 70 ps after the reference edge at 12 ns, its first comparison the
+    edge at 16 ns against an fb edge START from it, the error decaying from there with TAU."""
+    t = np.arange(0.0, stop, step)
+    ref = loop.TREF * np.arange(1, int(stop / loop.TREF))
+    after = ref[ref > 13e-9]
+    fb = np.r_[8.3e-9, after + final + (start - final) * np.exp(-(after - after[0]) / tau)]
+    return {"time": t, "v(xdut.refi)": square(t, ref), "v(fb)": square(t, fb), "v(vctrl)": np.zeros_like(t),
+            "i(Vdd)": np.full_like(t, -1e-3)}, release
+
+
+@pytest.mark.parametrize("start", [-3.8e-9, -2.5e-9, 0.03e-9])
+def test_hardest_start_pulls_in_without_a_slip_and_gives_its_lead(start):
+    data, release = hard_start(start)
+    values, errors, times = loop.figures(data, VDD, release, TAU)
+    assert errors[0] == pytest.approx(start, abs=1e-12) and times[0] == pytest.approx(16e-9 - release, abs=1e-12)
+    assert values["start_lead_ns"] == pytest.approx(-start * 1e9, abs=1e-3)
+    assert values["start_error_ns"] == pytest.approx(abs(start) * 1e9, abs=1e-3)
+    assert values["slips"] == 0 and values["settled"] == 1
+    # nearest-edge pairing takes a lead past half a period for a lag, and its pull-in for a slip
+    nearest = measure.phase_errors(release + times, measure.crossings(data["time"], data["v(fb)"], VDD / 2))
+    assert measure.cycle_slips(nearest, loop.TREF) == (1 if start < -2e-9 else 0)
+
+
+def test_settling_time_is_printed_only_for_a_settled_record():
+    # 3.8 ns decaying with 86 ns: within 10 ps of its end after about 440 ns, the last point outside
+    # at the reference edge before that
+    data, release = hard_start()
+    values, errors, times = loop.figures(data, VDD, release, TAU)
+    outside = times[np.abs(errors - errors[-10:].mean()) > 10e-12][-1]
+    assert values["settle_ns"] == pytest.approx(outside * 1e9, abs=1e-6)
+    assert values["settle_ns"] == pytest.approx((16e-9 - release + 1.3 * TAU * math.log(380)) * 1e9, abs=10)
+    # cut at 300 ns the record has not settled: neither its end nor anything else is printed
+    short, release = hard_start(stop=300e-9)
+    values, _, _ = loop.figures(short, VDD, release, TAU)
+    assert values["settled"] == 0
+    assert "settle_ns" not in values and "hold_ps" not in values and "spe_ps" not in values
+
+
+def test_settled_cycles_known_answer_and_a_record_still_moving_fails():
+    errors = 1e-9 * 0.9 ** np.arange(400)
+    # 1 ns falls under 2.5 ps after ln(400) / ln(1 / 0.9) = 56.9 cycles
+    assert loop.settled_cycles(errors) == 57
+    assert loop.settled_cycles(-errors) == 57
+    assert loop.settled_cycles(np.full(10, 3e-12)) == 0
+    with pytest.raises(MeasurementError):
+        loop.settled_cycles(1e-9 * 0.99 ** np.arange(400))      # 2.5 ps only after 596 cycles
+    with pytest.raises(MeasurementError):
+        loop.settled_cycles(np.r_[errors[:-1], np.nan])
+    with pytest.raises(MeasurementError):
+        loop.settled_cycles(errors[:1])
+
+
+@pytest.mark.parametrize("start, release", [(-3.83e-9, 68e-12), (-3.8e-9, 96e-12), (0.02e-9, 150e-12)])
+def test_run_length_from_the_hardest_start_released_as_the_logic_releases(start, release):
+    cal = loop.Calibration(5, 3, 4.3e9, 4.55e9, 4.8e9, 5.33e9, 0.415, "vmid", 0.44, 48.0)
+    icp = 3.5e-6 * (8 + cal.code)
+    needed, planned = loop.settle_time(cal, icp, 18, VDD, 1.0, 1.0, start, release=release)
+    assert loop.SETTLE_MIN < needed < loop.MODEL_CYCLES / 2 * loop.TREF
+    assert planned == min(max(needed, loop.SETTLE_MIN), loop.SETTLE_MAX)
+    with pytest.raises(ValueError):         # released as the old bench did, half a period in
+        loop.settle_time(cal, icp, 18, VDD, 1.0, 1.0, -2.5e-9, release=loop.TREF / 2)
+
+
+def test_each_run_reads_only_its_own_waveform_file(tmp_path, monkeypatch):
+    (tmp_path / "loop.dat").write_text("time v(fb)\n0 0\n1e-9 0.7\n2e-9 0\n")     # the pre-run's
+    monkeypatch.setattr(ngrun, "run", lambda text, folder, name: "RUN_COMPLETE\n")  # writes nothing
+    with pytest.raises(MeasurementError):
+        loop.run_waves("* deck\n", tmp_path, "loop")
+    assert not (tmp_path / "loop.dat").exists()
+
+    def writes(text, folder, name):
+        (Path(folder) / "loop.dat").write_text("time v(fb)\n0 0\n1e-9 0.35\n2e-9 0.7\n")
+        return "RUN_COMPLETE\n"
+    monkeypatch.setattr(ngrun, "run", writes)
+    log, data = loop.run_waves("* deck\n", tmp_path, "loop")
+    assert data["v(fb)"][1] == pytest.approx(0.35)
+
+
+def model_record(start, release, cycles=40, **moved):
+    """The model's own response from START as a run's record, its PFD released RELEASE after an edge."""
+    errors = phase_errors(cycles, 18, 3, 0.44, start, VDD, kvco=5.3e9, v_lock=0.415, iu=38.5e-6 / 11,
+                          release=release)
+    times = loop.TREF - release + loop.TREF * np.arange(cycles)
+    return loop.Record(times, errors, 0.44, release)
+
+
+@pytest.mark.parametrize("start, release", [(-3.83e-9, 68e-12), (-2.5e-9, 68e-12), (0.2e-9, loop.TREF - 0.5e-9)])
+def test_model_step_is_zero_on_the_models_own_response_and_the_largest_difference_in_both_orders(start, release):
+    record = model_record(start, release)
+    curve = ([0.0, VDD], [4.5e9 + 5.3e9 * (v - 0.415) for v in (0.0, VDD)])
+    pct, model = loop.model_step(record, 3, 38.5e-6, 18, VDD, 1.0, 1.0, curve)
+    assert pct == pytest.approx(0.0, abs=1e-4) and len(model) == 40
+    step = record.errors[0]
+    bumped = record.errors.copy()
+    bumped[7] += 0.1 * step
+    bumped[20] -= 0.05 * step
+    pct, _ = loop.model_step(loop.Record(record.times, bumped, 0.44, release), 3, 38.5e-6, 18, VDD, 1.0, 1.0, curve)
+    assert pct == pytest.approx(10.0, rel=1e-6)
+    bumped[7], bumped[20] = record.errors[7] - 0.05 * step, record.errors[20] + 0.1 * step
+    pct, _ = loop.model_step(loop.Record(record.times, bumped, 0.44, release), 3, 38.5e-6, 18, VDD, 1.0, 1.0, curve)
+    assert pct == pytest.approx(10.0, rel=1e-6)
+
+
+def test_model_step_refuses_a_start_that_the_release_cannot_give_and_a_garbled_record():
+    record = model_record(-3.83e-9, 68e-12)
+    curve = ([0.0, VDD], [4.5e9 + 5.3e9 * (v - 0.415) for v in (0.0, VDD)])
+    late = loop.Record(record.times, record.errors, 0.44, 0.2e-9)      # fb's edge before the PFD's release
+    with pytest.raises(MeasurementError):
+        loop.model_step(late, 3, 38.5e-6, 18, VDD, 1.0, 1.0, curve)
+    bad = record.errors.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.model_step(loop.Record(record.times, bad, 0.44, 68e-12), 3, 38.5e-6, 18, VDD, 1.0, 1.0, curve)
+
+
+def test_record_takes_the_release_after_the_reference_edge_a_period_before_the_first_comparison():
+    t = np.arange(0.0, 40e-9, 1e-12)
+    data = {"time": t, "v(vctrl)": 0.40 + 1e6 * t}
+    ref = 16e-9 + loop.TREF * np.arange(5)
+    record = loop.record_of(data, 12.07e-9, ref, np.full(5, -3.8e-9))
+    assert record.model_release == pytest.approx(70e-12) and record.start_v == pytest.approx(0.41207)
+    assert record.times[0] == pytest.approx(3.93e-9)
+    with pytest.raises(MeasurementError):                 # more than a period after the release
+        loop.record_of(data, 11.9e-9, ref, np.full(5, -3.8e-9))
+    with pytest.raises(MeasurementError):
+        loop.record_of(data, 12.07e-9, ref, np.full(4, -3.8e-9))
 
 
 # settling_tail
@@ -281,30 +419,59 @@ def test_lock_flag_refuses_a_missing_or_garbled_record():
         loop.logic_lock(logic_record(stop=100e-9), VDD, 150e-9)
 
 
-def prerun(fb_offset, release_edge=42, ref_delay=1e-9, through=20e-12, stop=190e-9):
+def prerun(fb_offset, release_edge=42, ref_delay=1e-9, through=20e-12, stop=190e-9, lag=60e-12):
     """A pre-run: the reference through the refbuf, fb edges at FB_OFFSET + k * TREF, and the logic's
-    release 60 ps after reference edge RELEASE_EDGE."""
+    release LAG after reference edge RELEASE_EDGE."""
     t = np.arange(0.0, stop, 5e-12)
     ref = clock(t - ref_delay - through, loop.TREF, lambda when: 0.0 * when) * (t >= ref_delay + through)
     fb = clock(t - fb_offset, loop.TREF, lambda when: 0.0 * when) * (t >= fb_offset)
-    release = ref_delay + through + release_edge * loop.TREF + 60e-12
+    release = ref_delay + through + release_edge * loop.TREF + lag
     return {"time": t, "v(refi)": ref, "v(fb)": fb, "v(cp_en)": pin(t, (1e-12, release), (50e-12,))}
 
 
-@pytest.mark.parametrize("fb_offset", [0.45e-9, 2.9e-9])
-def test_start_puts_the_fb_edge_the_start_error_before_the_first_reference_edge_after_the_release(fb_offset):
-    edge, delay, through = loop.logic_start(prerun(fb_offset), VDD, 1e-9, 3, -0.7e-9)
-    assert edge == 39 and through == pytest.approx(20e-12, abs=6e-12)
-    first_ref = delay + (edge + 1) * loop.TREF + through
+def first_comparison_of(start, fb_offset, through=20e-12):
+    """fb less ref at the first comparison of a run with START's reference delay (the first fb edge
+    after the release against the reference edge after it), that fb edge after the release, and the
+    fb edge before the release."""
     fb_edges = fb_offset + loop.TREF * np.arange(60)
-    after_release = fb_edges[fb_edges > delay + edge * loop.TREF + through + 60e-12]
-    assert after_release[0] - first_ref == pytest.approx(-0.7e-9, abs=6e-12)
-    assert 0 <= delay < loop.TREF
+    edge = start.delay + start.edge * loop.TREF + through
+    release = edge + start.release_lag
+    after = fb_edges[fb_edges > release]
+    return after[0] - (edge + loop.TREF), after[0] - release, fb_edges[fb_edges < release][-1]
 
 
-def test_start_refuses_a_lagging_start_error_and_a_pre_run_without_a_release():
-    with pytest.raises(MeasurementError):
-        loop.logic_start(prerun(0.45e-9), VDD, 1e-9, 3, 0.7e-9)
+@pytest.mark.parametrize("fb_offset", [0.45e-9, 2.9e-9])
+@pytest.mark.parametrize("error", [-0.7e-9, -3.2e-9, 30e-12])
+def test_start_puts_the_fb_edge_the_start_error_from_the_first_reference_edge_after_the_release(fb_offset, error):
+    start = loop.logic_start(prerun(fb_offset), VDD, 1e-9, 3, error)
+    assert start.edge == 39 and start.through == pytest.approx(20e-12, abs=6e-12)
+    assert start.release_lag == pytest.approx(67.5e-12, abs=3e-12) and start.start_error == error
+    compared, _, before = first_comparison_of(start, fb_offset)
+    assert compared == pytest.approx(error, abs=6e-12)
+    assert before < start.delay + 39 * loop.TREF + 20e-12 + start.release_lag
+    assert 0 <= start.delay < loop.TREF
+
+
+@pytest.mark.parametrize("fb_offset", [0.45e-9, 2.9e-9])
+def test_hardest_start_is_a_period_less_the_release_lag_and_the_pfd_readiness(fb_offset):
+    start = loop.logic_start(prerun(fb_offset), VDD, 1e-9, 3)
+    # the release lag reads 67.5 ps: the pin's 20 ps ramp crosses half the supply 10 ps after it
+    # starts, and the reference sampled every 5 ps crosses 2.5 ps late
+    assert start.start_error == pytest.approx(-(loop.TREF - 67.5e-12 - loop.PFD_READY), abs=3e-12)
+    assert -3.84e-9 < start.start_error < -3.82e-9
+    compared, after_release, _ = first_comparison_of(start, fb_offset)
+    assert compared == pytest.approx(start.start_error, abs=6e-12)
+    assert after_release == pytest.approx(loop.PFD_READY, abs=6e-12)
+    # a slower release gives a smaller lead
+    later = loop.logic_start(prerun(fb_offset, lag=160e-12), VDD, 1e-9, 3)
+    assert later.start_error == pytest.approx(start.start_error + 100e-12, abs=6e-12)
+
+
+def test_start_refuses_what_the_release_cannot_give_and_a_pre_run_without_a_release():
+    with pytest.raises(MeasurementError):       # fb under PFD_READY after the release
+        loop.logic_start(prerun(0.45e-9), VDD, 1e-9, 3, -3.9e-9)
+    with pytest.raises(MeasurementError):       # its fb edge before would come after the release
+        loop.logic_start(prerun(0.45e-9), VDD, 1e-9, 3, 0.1e-9)
     data = prerun(0.45e-9)
     data["v(cp_en)"] = pin(data["time"], (1e-12,), (50e-12,))
     with pytest.raises(MeasurementError):
@@ -500,7 +667,7 @@ def test_split_supplies_gives_each_block_its_own_port():
 def test_power_of_one_block_reads_its_own_source_and_fails_without_it():
     data = waves(lambda when: np.zeros_like(when), current=-2e-3, stop=100e-9)
     data["i(Vdd_ring)"] = np.full_like(data["time"], -1e-3)
-    ref, _, _ = loop.phase_record(data, VDD, RELEASE)
+    ref, _, _, _ = loop.phase_record(data, VDD, RELEASE)
     assert loop.power(data, VDD, ref, "Vdd_ring") == pytest.approx(0.7, rel=1e-3)
     assert loop.power(data, VDD, ref) == pytest.approx(1.4, rel=1e-3)
     with pytest.raises(MeasurementError):
