@@ -882,6 +882,16 @@ def logic_start(data, vdd, ref_delay, extra, start_error=None):
     return LogicStart(edge, delay, through, start_error, lag)
 
 
+def run_cycles(settling):
+    """The settling run's reference cycles after the release: those that SETTLING (s) needs, then the
+    lock detector's four windows and LOCK_MARGIN. The detector restarts its windows whenever its
+    edge count moves by two, which a pull-in from a large start can do once it crosses a reference
+    edge, so its windows must follow the settling."""
+    if not (math.isfinite(settling) and settling > 0):
+        raise measure.MeasurementError(f"the settling time {settling!r} is not a positive time")
+    return math.ceil(settling / TREF - 1e-6) + design.LOCK_WINDOWS * design.LOCK_WINDOW_CYCLES + LOCK_MARGIN
+
+
 def settling_run(includes, vdd, rscale, ndiv, cal, folder, step, run_length, start_error=None, process="tt"):
     """The two-run form's settling run with the logic: a pre-run to find the oscillator's phase at the
     logic's release, then the run, on past the lock detector's four windows. START_ERROR None: the
@@ -903,9 +913,7 @@ def settling_run(includes, vdd, rscale, ndiv, cal, folder, step, run_length, sta
                                   process, left_out=PRERUN_LEFT_OUT), folder, "prerun")
     start = logic_start(pre, vdd, pre_delay, PRERUN_EXTRA, start_error)
 
-    # whole reference cycles: the settling's, and at least the lock detector's four windows
-    lock_cycles = design.LOCK_WINDOWS * design.LOCK_WINDOW_CYCLES + LOCK_MARGIN
-    cycles = max(math.ceil(run_length(start.start_error, start.release_lag) / TREF - 1e-6), lock_cycles)
+    cycles = run_cycles(run_length(start.start_error, start.release_lag))
     stop = start.delay + start.edge * TREF + cycles * TREF
     program = build_logic(folder, "ctrl", load)
     _, data = run_waves(logic_deck(includes, vdd, ndiv, cal, start.delay, stop, step, bias, params, program, process),

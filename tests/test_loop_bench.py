@@ -177,6 +177,15 @@ def test_run_length_from_the_hardest_start_released_as_the_logic_releases(start,
         loop.settle_time(cal, icp, 18, VDD, 1.0, 1.0, -2.5e-9, release=loop.TREF / 2)
 
 
+def test_settling_run_gives_the_lock_detector_its_windows_after_the_settling():
+    assert loop.run_cycles(504e-9) == 126 + 4 * 64 + loop.LOCK_MARGIN
+    assert loop.run_cycles(501e-9) == 126 + 4 * 64 + loop.LOCK_MARGIN
+    assert loop.run_cycles(752e-9) - loop.run_cycles(376e-9) == 94
+    for bad in (0.0, -1e-9, math.nan):
+        with pytest.raises(MeasurementError):
+            loop.run_cycles(bad)
+
+
 def test_each_run_reads_only_its_own_waveform_file(tmp_path, monkeypatch):
     (tmp_path / "loop.dat").write_text("time v(fb)\n0 0\n1e-9 0.7\n2e-9 0\n")     # the pre-run's
     monkeypatch.setattr(ngrun, "run", lambda text, folder, name: "RUN_COMPLETE\n")  # writes nothing
