@@ -506,16 +506,22 @@ def phase_record(data, vdd, release, least=HOLD_CYCLES + 2):
     return ref, fb, errors, slips
 
 
-def figures(data, vdd, release, tau, least=HOLD_CYCLES + 10):
-    """The loop's figures. The run has settled when the one-pole fit of its tail leaves under
-    TAIL_LIMIT to move with its time constant inside its range, and its error has stayed within 10 ps
-    of its final mean over more than the last HOLD_CYCLES cycles; only then are hold_ps, spe_ps and
-    settle_ns printed (settled = 1)."""
+def figures(data, vdd, release, tau, least=HOLD_CYCLES + 10, fit_until=None):
+    """The loop's figures. The one-pole fit of the settling tail takes the second half of the record
+    up to FIT_UNTIL after the release (None: its end). The run has settled when that fit leaves
+    under TAIL_LIMIT to move with its time constant inside its range, and the error has stayed within
+    10 ps of its final mean over more than the record's last HOLD_CYCLES cycles; only then are
+    hold_ps, spe_ps and settle_ns printed (settled = 1)."""
     ref, fb, errors, slips = phase_record(data, vdd, release, least)
     away = np.nonzero(np.abs(errors - errors[-HOLD_CYCLES:].mean()) > 10e-12)[0]
     tail_fb = fb[fb > ref[-HOLD_CYCLES - 1]]
     times = ref - release
-    fit = measure.settling_tail(times, errors, tau, times[-1] / 2)
+    fit_until = times[-1] if fit_until is None else fit_until
+    if not 0 < fit_until <= times[-1]:
+        raise measure.MeasurementError(f"the tail's fit cannot end at {fit_until * 1e9:.1f} ns, outside the "
+                                       f"record's {times[-1] * 1e9:.1f} ns")
+    fitted = times <= fit_until
+    fit = measure.settling_tail(times[fitted], errors[fitted], tau, fit_until / 2)
     held = not len(away) or away[-1] < len(errors) - HOLD_CYCLES
     settled = fit.tail < TAIL_LIMIT and not fit.at_bound and held
     values = {"tail_ps": fit.tail * 1e12, "tau_fit_ns": fit.tau * 1e9, "tau_model_ns": tau * 1e9,
@@ -1000,12 +1006,17 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
         release, delay = release_for(pre, vdd, start_error)
         _, data = run_waves(deck(*common, delay, release + settle, step, bias, release=release, select=select,
                                  standins=standins, params=params, vtoi_ic=vtoi_ic), folder, "loop")
-    values, errors, times = figures(data, vdd, release, tau)
+    # The settling run goes on past the settling for the lock detector's windows, where the tail is
+    # too small for a fit of its time constant: there the fit ends where the model settles.
+    fit_until = needed if form == "two runs" else None
+    values, errors, times = figures(data, vdd, release, tau, fit_until=fit_until)
+    fit_until = times[-1] if fit_until is None else fit_until
     compared = first_comparison(data, vdd, release)
     if abs(compared - errors[0]) > 20e-12:
         raise measure.MeasurementError(f"the PFD's first comparison ({compared * 1e9:.3f} ns) is not the start error "
                                        f"({errors[0] * 1e9:.3f} ns)")
     values["pfd_first_ns"] = compared * 1e9
+    values["tail_fit_until_ns"] = fit_until * 1e9
     record = record_of(data, release, release + times, errors)
     values["release_vctrl_v"] = record.start_v
     values.update(logic)
@@ -1015,7 +1026,8 @@ def transistor_loop(includes, vdd, rscale, cscale, folder, ndiv=18, start_error=
     values["settling_step_error_pct" if form == "two runs" else "step_error_pct"] = agreement
     steps["run"] = {"times_s": times.tolist(), "transistors_s": errors.tolist(), "model_s": model.tolist(),
                     "curve": "stand-in" if form == "two runs" else "calibration"}
-    (folder / "loop.json").write_text(json.dumps({"release_s": release, "tau_s": tau, "form": form, "figures": values}))
+    (folder / "loop.json").write_text(json.dumps({"release_s": release, "tau_s": tau, "fit_until_s": fit_until,
+                                                  "form": form, "figures": values}))
     (folder / "step.json").write_text(json.dumps({"form": form, **steps}))
     values["settle_model_ns"] = needed * 1e9
     return LoopRun(values, times, errors, cal.band, cal.code, cal.kvco_hz_per_v, icp, cal.tap, cal.tap_v, cal.lock_v,

@@ -22,7 +22,7 @@ def main(folder, out, title="klockring lock transient"):
     if "v(xdut.refi)" not in data:                  # the settling run saves the top's refi pin
         data["v(xdut.refi)"] = data["v(refi)"]
     vdd = float(data["v(xdut.refi)"].max())
-    values, errors, times = figures(data, vdd, run["release_s"], run["tau_s"])
+    values, errors, times = figures(data, vdd, run["release_s"], run["tau_s"], fit_until=run.get("fit_until_s"))
     values = run.get("figures", values)             # the bench's own figures, at its supply
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot((data["time"] - run["release_s"]) * 1e9, data["v(vctrl)"], lw=0.8)

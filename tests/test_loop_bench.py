@@ -152,6 +152,27 @@ def test_settling_time_is_printed_only_for_a_settled_record():
     assert "settle_ns" not in values and "hold_ps" not in values and "spe_ps" not in values
 
 
+def test_tail_fit_ends_where_asked_so_a_long_settled_record_still_shows_its_time_constant():
+    # 3.8 ns decaying with 0.9 times the model's pole, settled long before 1.3 us but for a 0.5 ps
+    # disturbance of 10 ns at 700 ns: the fit over the record's second half sees little but that and
+    # ends at a bound, while the fit up to 500 ns finds the pole and leaves 2 ps to move there
+    data, release = hard_start(tau=0.9 * TAU, stop=1300e-9)
+    fb = measure.crossings(data["time"], data["v(fb)"], VDD / 2)
+    late = fb > 700e-9
+    fb[late] += 0.5e-12 * np.exp(-(fb[late] - 700e-9) / 10e-9)
+    data["v(fb)"] = square(data["time"], fb)
+    whole, _, _ = loop.figures(data, VDD, release, TAU)
+    assert whole["tau_fit_at_bound"] == 1 and whole["settled"] == 0 and "hold_ps" not in whole
+    early, _, _ = loop.figures(data, VDD, release, TAU, fit_until=500e-9)
+    assert early["tau_fit_ns"] == pytest.approx(0.9 * TAU * 1e9, rel=0.03) and early["tau_fit_at_bound"] == 0
+    assert early["settled"] == 1 and early["hold_ps"] < 1 and early["tail_ps"] < loop.TAIL_LIMIT * 1e12
+    slow, _ = hard_start(tau=2.6 * TAU, stop=1300e-9)
+    values, _, _ = loop.figures(slow, VDD, release, TAU, fit_until=700e-9)
+    assert values["tau_fit_at_bound"] == 1 and values["settled"] == 0
+    with pytest.raises(MeasurementError):
+        loop.figures(data, VDD, release, TAU, fit_until=1400e-9)
+
+
 def test_settled_cycles_known_answer_and_a_record_still_moving_fails():
     errors = 1e-9 * 0.9 ** np.arange(400)
     # 1 ns falls under 2.5 ps after ln(400) / ln(1 / 0.9) = 56.9 cycles

@@ -166,7 +166,7 @@ clamped maximum over N during band search and after a start at a rail; the logic
 | output duty cycle, 30 mismatch seeds | {{spec.duty_cycle@tt|min:.2f}} to {{spec.duty_cycle@tt|max:.2f}} | {{spec.duty_cycle@ss|min:.2f}} to {{spec.duty_cycle@ss|max:.2f}} | {{spec.duty_cycle@ff|min:.2f}} to {{spec.duty_cycle@ff|max:.2f}} | % | 45 to 55 | schematic, buffer bench |
 | lock time, end of calibration to lock, N = 12 to 18 | {{spec.lock_time@tt:.3f}} | {{spec.lock_time@ss:.3f}} | {{spec.lock_time@ff:.3f}} | µs | ≤ 3 | model |
 | logic's lock flag after its own release, N = 18 | {{loop.logic_lock_us@tt:.3f}} | {{loop.logic_lock_us@ss:.3f}} | {{loop.logic_lock_us@ff:.3f}} | µs | ≤ 3 | RTL in the schematic loop's settling run |
-| settling after the release, no slip | {{loop.settle_ns@tt:.0f}} | {{loop.settle_ns@ss:.0f}} | {{loop.settle_ns@ff:.0f}} | ns | | schematic loop, settling run |
+| settling after the release, fb leading by the most the release allows, no slip | {{loop.settle_ns@tt:.0f}} | {{loop.settle_ns@ss:.0f}} | {{loop.settle_ns@ff:.0f}} | ns | | schematic loop, settling run |
 | ring and V-to-I at 4.5 GHz | {{vco.power_4g5_mw@tt:.2f}} | {{vco.power_4g5_mw@ss:.2f}} | {{vco.power_4g5_mw@ff:.2f}} | mW | | schematic, vco bench |
 | ring and V-to-I at 3.0 GHz | {{vco.power_3g0_mw@tt:.2f}} | {{vco.power_3g0_mw@ss:.2f}} | {{vco.power_3g0_mw@ff:.2f}} | mW | | schematic, vco bench |
 
