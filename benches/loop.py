@@ -31,16 +31,12 @@ T_PRESET = 12e-9          # the preset holds at least this long, pump off and PF
 RELEASE_LEAD = 0.5e-9     # the release comes this long before the earlier edge of the first comparison
 START_ERROR = 0.7e-9      # the whole-transistor form's start: magnitude of fb less ref at the first comparison
 # The settling run starts from the hardest first comparison that the logic's release can give. The
-# sequencer drops pre_en and raises cp_en on one reference edge after its preset wait, and the
-# oscillator runs free at the tap's frequency through that wait, so fb's phase at the release can be
-# anything: the first comparison is the next reference edge against the first fb edge that the PFD
-# takes. fb leads most when that edge comes as soon as the PFD can take it, PFD_READY after cp_en
-# reaches the top's pin: a whole reference period less the logic's release after its reference edge
-# (refi to cp_en at the pin, measured in the pre-run: 68, 96 and 50 ps at tt, ss and ff) and less
-# PFD_READY. The PFD alone, its en on a 30 ps ramp, took an fb edge 40 ps after en's midpoint as
-# later ones at tt and ff, and 5 ps slow at ss; 60 ps at every corner; 30 ps was late at tt and lost
-# at ss, 20 ps lost at every corner (one-off runs at commit b12cba3, schematic). In the run an fb
-# edge under PFD_TAKES after cp_en fails the start.
+# ring runs free through the preset wait, so fb can stand anywhere in the period at the release, and
+# fb leads most when its first edge comes PFD_READY after cp_en reaches the top's pin. That lead is a
+# reference period less the release's lag after its reference edge (50 to 95 ps, from the pre-run)
+# and less PFD_READY. The PFD alone, its en on a 30 ps ramp, took an fb edge 60 ps after en's
+# midpoint as later ones at every corner and lost one at 20 ps (one-off runs at commit b12cba3,
+# schematic), so a run whose first fb edge comes under PFD_TAKES after cp_en fails.
 PFD_READY = 100e-12
 PFD_TAKES = 60e-12
 TAIL_LIMIT = 5e-12        # hold_ps and spe_ps are printed only from a run with less than this still to move

@@ -232,6 +232,41 @@ README; a figure from a one-off run names that run.
      - ``tests/test_netlists.py`` (every netlisted and bench-written device carries the four
        parameters); range, overlap and crossing rows (vco bench, every corner); every bench re-run
        in the sign-off run named in the README.
+   * - D3
+     - ``model_agreement`` compared the model with the settling run, whose oscillator is the model's
+       own parabola, so only the PFD and pump switching were compared (1.8 to 2.7 %, sign-off run of
+       commit 59544b8); against the ten cycles with every block in transistors the model differs by
+       4.7 to 8.4 %.
+     - binding
+     - ``step_error_pct`` comes from the ten cycles with every block in transistors, against the model
+       started as that run was (``vctrl`` and the first comparison at the release, its PFD released
+       as long before the reference edge, the calibration's three measured frequencies, the divider's
+       start corrected until the first comparison matches). The settling run's agreement is printed as
+       ``settling_step_error_pct``, and the whole-transistor form (``--form transistors``, the recorded
+       runs) prints its own over the whole run. The recorded runs were not re-run.
+     - Row ``model_agreement`` (loop bench, every corner): 12.0, 4.9 and 11.6 % at tt, ss and ff
+       (loop bench at commit 7bdec27, schematic); ``tests/test_loop_bench.py`` (the model's own
+       response gives 0 %, a known difference in both orders, a start the release cannot give and a
+       garbled record fail).
+   * - D5
+     - The settling run always started with fb 0.7 ns ahead, though the logic's release can give a
+       lead of nearly a period; the bench refused 2.5 ns (the model's PFD released half a period in),
+       and pairing each reference edge with the nearest fb edge would have read a lead past half a
+       period as a lag and its pull-in as a slip.
+     - binding
+     - The settling run starts from the largest lead that the release can give, a reference period
+       less the release's lag after its edge (50 to 95 ps, measured in the pre-run) and less 100 ps
+       for the PFD, which took fb cleanly 60 ps after its ``en`` alone; the run fails if fb's first
+       edge comes under 60 ps after ``cp_en``. Records and the model's response are paired as the
+       three-state PFD pairs them, slips counted as edges that it loses, and the model is released as
+       the logic releases. The lock detector gets its four windows after the model's settling, since
+       the pull-in can restart them (ff). The model over every start across the period is not run.
+     - Rows ``loop_start_error`` (now the lead, at least 3.75 ns; it was 0.70 ns at least 0.5),
+       ``loop_no_slip``, ``lock_typical`` and ``lock_corners`` from that start: leads of 3.835, 3.808
+       and 3.853 ns, no slip, hold 0.059, 0.103 and 0.088 ps at tt, ss and ff (loop bench at commit
+       7bdec27, schematic); ``tests/test_measure.py`` (the PFD's pairing from either side, a slip
+       either way, a stopped input), ``tests/test_pll.py`` and ``tests/test_loop_bench.py`` (starts
+       of both signs, the hardest start, what the release cannot give).
    * - D6
      - The ring's noise is about 14 dB from the ring-oscillator bound; the stretch jitter (3.5 ps) is
        missed at tt and ff (3.82 ps at tt).
@@ -254,6 +289,16 @@ README; a figure from a one-off run names that run.
        Bandwidth and margin with the lock at V1 and at V2 are project rows of the model bench.
      - Model rows ``bandwidth_window_low``, ``bandwidth_window_high``, ``phase_margin_window_low``,
        ``phase_margin_window_high``; the vco and buffer benches on ``analog/ring.spice``.
+   * - D8 (loop)
+     - ``settle_time`` and ``settle_ns`` reported the record's end for a loop that had not settled; the
+       pre-run and the run wrote the same ``loop.dat``, which was not deleted first.
+     - minor
+     - The run's length comes only from a model that has settled within the first half of its 700
+       cycles, else the bench fails; ``settle_ns`` is printed, with hold and static error, only from a
+       settled record (``settled`` = 1). Each run deletes its waveform file before it starts, so one
+       that writes none fails.
+     - ``tests/test_loop_bench.py`` (the settling cycles' known answer and a model still moving, a
+       settling time only from a settled record, a run that writes no waveform file).
    * - F1
      - A replica-referenced bias has a stable zero-current state and needs 0.8 to 0.95 V.
      - binding
@@ -459,7 +504,8 @@ README; a figure from a one-off run names that run.
      - binding
      - A fit that ends within 1 % of either bound prints ``tau_fit_at_bound`` = 1 and no hold or
        static error, so ``lock_corners`` and ``static_phase_error`` fail with it; the fitted and the
-       model's time constants are printed side by side. D3, D4, D5 and D7 stay open.
+       model's time constants are printed side by side. The fit ends where the model settles, since
+       the settling run goes on for the lock detector's windows (D5). D4 and D7 stay open.
      - Project row ``loop_tail_fit_inside`` (loop bench, every corner); ``tests/test_loop_bench.py``
        (a tail at 1.3 times the model's fits it, tails at 0.4 and 2.5 times withhold hold and static
        error, in both signs).

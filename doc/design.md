@@ -103,7 +103,7 @@ a time, each deck at the step that its fastest edge needs, set against finer run
 | `power` | the whole analog top in lock at 4.5 GHz | total power |
 | `model` | tuning of the bands that calibration needs, the calibrated bands at both supply ends and both temperature ends, the trim's step, 20 charge kicks for the ring's impulse sensitivity, `.noise` at 16 bias points of the cycle, the V-to-I's noise at `vctrl`, the pump's current, noise and on-time, the filter's impedance at `vctrl` (preset off, idle pump, at the lock voltage) with R, C1 and C2 fitted to it; then the phase-domain model (`model/pll.py`) on those | bandwidth and margin at every N 12 to 18, jitter by source, lock time, the fitted filter |
 | `gain` | tuning for calibration, the filter and the pump's current, then the model (tt only; the pump fault's short bench) | bandwidth and margin at every N 12 to 18 |
-| `loop` | band search and calibration on the oscillator, then the two-run form: the settling run (the analog top with the V-to-I, ring, D2S and divider as stand-ins fitted to that calibration, `klockring_ctrl` in Icarus through `d_cosim` releasing the preset with a 0.7 ns phase error and judging lock) and ten reference cycles with every block in transistors started in lock; the model from the settling run's start | hold, static phase error (settled runs only), the model's agreement, the logic's lock flag and time, the ten cycles' count and correction |
+| `loop` | band search and calibration on the oscillator, then the two-run form: the settling run (the analog top with the V-to-I, ring, D2S and divider as stand-ins fitted to that calibration, `klockring_ctrl` in Icarus through `d_cosim` releasing the preset with fb as far ahead as its release allows, and judging lock) and ten reference cycles with every block in transistors started in lock; the model started as each run was | the start's lead, slips, hold, static phase error and settling time (settled runs only), the model's agreement on the ten cycles (on the settling run printed), the logic's lock flag and time, the ten cycles' count and correction |
 | `centre` | the window comparator by bisected operating points at the corner, at 0.665 and 0.735 V and over 4 fixed mismatch seeds; the V-to-I's reference current at all 128 trim codes and at the supply and temperature ends | thresholds against 42/70 and 46/70 of vdd, polarity, offset, dead band in steps, the trim's monotonicity, steps and range, and its cover of the drift |
 | `drift` | calibration at the corner from the ring's frequency against its band current (transient points) and the V-to-I's current over `vctrl` and code (slow ramps), then the supply at 0.665 and 0.735 V and the temperature at -40 and 125 C, the trim settled by the logic's rule against the `centre` cell's thresholds there, every N 12 to 18 | the lock voltage's smallest distance from the window's nearer edge after each move, the worst point and the codes reached, and the same with the trim held at 64 |
 | `logic` | `klockring_ctrl` in Icarus with cocotb, closed around the model's plant with each corner's band curves (41 cases) | failures, out-of-band and calibration flags, unknown outputs after reset |
@@ -116,10 +116,53 @@ multiple of N), so no node carries 4.5 GHz; the output buffer, outside the loop,
 The reference buffer, PFD, pump and filter are transistors, and `klockring_ctrl` runs from the end
 of calibration: it loads the calibration's state, holds the preset, releases it with the PFD's reset
 and the pump, and raises `lock` after its four windows. Its outputs reach the analog top through the
-kit's `INVx1_ASAP7_75t_L`. The run lasts until the model, started the same way, has settled and
-the lock flag has had time to rise, and prints hold and static error only when a one-pole fit of
-the record's end leaves under 5 ps to move. The ten cycles on transistors alone start in lock with
-a 0.2 ns error and show the count of fb edges and the sign of the correction.
+kit's `INVx1_ASAP7_75t_L`.
+
+The settling run starts from the hardest first comparison that the logic's release can give. The
+sequencer drops `pre_en` and raises `cp_en` on one reference edge after its preset wait, and the
+ring runs free at the tap's frequency through that wait, so fb can stand anywhere in the period
+when the loop is released. The PFD then pairs the next reference edge with the first fb edge it
+takes, and fb leads most when that edge comes as soon as the PFD can take it. That lead is a
+reference period less the release's lag after its own reference edge (`refi` to `cp_en` at the
+top's pin, 68, 95 and 50 ps at tt, ss and ff) and less 100 ps for the PFD, about 3.8 ns. The PFD
+alone took an fb edge cleanly 60 ps after its `en` at every corner and lost one at 20 ps, so the
+run fails if fb's first edge comes under 60 ps after `cp_en`. A pre-run without the PFD and pump
+finds the ring's phase and the release's lag, and the reference's delay then puts fb's edge 100 ps
+after the release. The row `loop_start_error` holds the lead to at least 3.75 ns. The records are
+paired as the three-state PFD pairs them, so a lead near a whole period stays a lead, and a slip is
+an edge that the PFD loses; pairing each reference edge with the nearest fb edge would have turned
+this start into a lag and its pull-in into a slip. The model is released as the logic releases, as
+long after a reference edge as the run's lag.
+
+The run lasts for whole reference cycles, those that the model from the same start needs to come
+within 2.5 ps of its end and ten more, then the lock detector's four windows and ten cycles. The
+windows must follow the settling because a pull-in from a large start can restart them. At ff the
+fb edge crosses a reference edge about ten cycles after the release, and one cycle of the preset's
+drift still sits in the detector's first count through the edge synchroniser, so its difference
+moves by two and the lock flag rises 269 cycles after the release. A model still moving in the
+second half of its 700 cycles fails the bench. The one-pole fit of the tail covers the second half
+of the model's settling, where the decay is still clear of the simulator's sub-picosecond wobble.
+Hold, static error and the settling time are printed only when that fit leaves under 5 ps to move
+with its time constant inside half to twice the model's slowest pole, and the error has kept
+within 10 ps of its final mean over the record's last ten cycles. Each run deletes its waveform
+file before it starts, since the pre-run and the run write the same one.
+
+The ten cycles on transistors alone start in lock with a 0.2 ns error and show the count of fb
+edges and the sign of the correction. The row `model_agreement` is judged on them. The model starts
+as that run did, with `vctrl` and the first comparison at the release, its PFD released as long
+before the reference edge, and the calibration's three measured frequencies as its oscillator, and
+the largest difference over the eleven comparisons is taken in % of the start. The settling run's
+oscillator is the model's own parabola, so its agreement (`settling_step_error_pct`) is printed and
+binds nothing. Started in lock, the model corrects about a tenth faster than the transistors at tt
+and ff, though its ring is within 0.1 % of theirs at the release.
+
+The loop bench at commit 7bdec27 (schematic, settling run on stand-ins, ten cycles on transistors):
+
+| corner | fb ahead at the first comparison | release's lag | slips | settled after | tail fit, model's pole | hold | static error | lock flag | model's agreement, ten cycles | settling run's agreement | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.835 ns | 68 ps | 0 | 320 ns | 73.1 ns, 73.2 ns | 0.059 ps | 0.67 ps | 1.024 us | 12.0 % | 2.0 % | 557 s |
+| ss | 3.808 ns | 95 ps | 0 | 548 ns | 98.8 ns, 101.7 ns | 0.103 ps | 3.63 ps | 1.024 us | 4.9 % | 2.0 % | 575 s |
+| ff | 3.853 ns | 50 ps | 0 | 292 ns | 42.9 ns, 45.5 ns | 0.088 ps | 0.39 ps | 1.076 us | 11.6 % | 1.8 % | 570 s |
 
 The whole loop in transistors (every block, no stand-in) runs outside CI as recorded runs, each a
 `signoff sim` of `benches/loop_records.toml` or `benches/pump_records.toml` (schematic, noiseless):
@@ -135,4 +178,8 @@ pump pulls `vctrl` down, then settles (1.3 us run; one-pole fit of the end 70.9 
 model's 70.6 ns). The N = 12 run left 1.0 ps still to move (fit 73.5 ns against the model's 70.3
 ns). The pump of commit 00df190 is the pump of this design (later commits changed its bench's first
 guesses, not its circuit).
+
+These runs keep their 0.7 ns start. They now also print `step_error_pct`, the model started as the
+run was over the whole run, and their slips as the PFD pairs the edges; the figures above predate
+both, and the runs have not been made again.
 

@@ -191,6 +191,23 @@ no run slipped a cycle, and the V-to-I and ring, the worst, held 5.5 ps.
 - **Loop bench 11 to 17 core-minutes a corner, power bench 5.8** (1017 CPU-s at ff, commit 2945d81).
   Pre-runs repeated their run's start and calibration ran bands it did not need. A run started in
   lock sets its own start, for 563 CPU-s at ff.
+- **The settling run could start only from a mild phase error.** It started with fb 0.7 ns ahead,
+  and a 2.5 ns start was refused, since the model's PFD was released half a period after a
+  reference edge. Nearest-edge pairing would also have read a lead past half a period as a lag and
+  its pull-in as a slip. Records are now paired as the PFD pairs them, the model is released as the
+  logic releases, and the run starts with fb 3.8 ns ahead (commit 8ef0bf7).
+- **From the hardest start the ff lock flag rose after the run's end** (loop bench at ff,
+  commit 8ef0bf7). The pull-in moved fb across a reference edge, and a cycle without an fb edge from the
+  preset's drift reached the lock detector's first count through the edge synchroniser, so its
+  difference moved by two and its windows restarted. The run now gives the detector its four
+  windows after the model's settling, and the flag rose 269 cycles after the release (loop
+  bench at ff, commit ba80978). A detector that ignored the synchroniser's first counts after the release is not built.
+- **The tail fit on a long, settled record ended at a bound** (22.7 ns against the model's 45.5,
+  loop bench at ff, commit ba80978), as the record's second half held only sub-picosecond wobble. The fit now ends where
+  the model settles (42.9 ns on the same record).
+- **The first PFD pairing dropped the ten cycles' last comparison** (loop bench at tt, a development run). Edges
+  past the earlier end of the two records were discarded, though the last reference edge closed a
+  pulse. Only slips are ignored there now.
 
 ## Model and its bench
 
