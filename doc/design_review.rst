@@ -232,6 +232,22 @@ README; a figure from a one-off run names that run.
      - ``tests/test_netlists.py`` (every netlisted and bench-written device carries the four
        parameters); range, overlap and crossing rows (vco bench, every corner); every bench re-run
        in the sign-off run named in the README.
+   * - D3
+     - ``model_agreement`` compared the model with the settling run, whose oscillator is the model's
+       own parabola, so only the PFD and pump switching were compared (1.8 to 2.7 %, sign-off run of
+       commit 59544b8); against the ten cycles with every block in transistors the model differs by
+       4.7 to 8.4 %.
+     - binding
+     - ``step_error_pct`` comes from the ten cycles with every block in transistors, against the model
+       started as that run was (``vctrl`` and the first comparison at the release, its PFD released
+       as long before the reference edge, the calibration's three measured frequencies, the divider's
+       start corrected until the first comparison matches). The settling run's agreement is printed as
+       ``settling_step_error_pct``, and the whole-transistor form (``--form transistors``, the recorded
+       runs) prints its own over the whole run. The recorded runs were not re-run.
+     - Row ``model_agreement`` (loop bench, every corner): 12.0, 4.9 and 11.6 % at tt, ss and ff
+       (loop bench at commit 7bdec27, schematic); ``tests/test_loop_bench.py`` (the model's own
+       response gives 0 %, a known difference in both orders, a start the release cannot give and a
+       garbled record fail).
    * - D4
      - Lock time printed the lock detector's floor counted from the release: 1.024 us at every
        corner and ratio, even with the pump at a tenth of its current, without the sequencer's
@@ -246,16 +262,27 @@ README; a figure from a one-off run names that run.
        ``tests/test_logic_units.py`` (33 cycles from PRESET to the release in the RTL),
        ``tests/test_logic.py``; model bench runs at commit ff04303.
    * - D5
-     - The lock runs started from four phase errors, while the release can give any first
-       comparison from fb a whole period early to fb a little late; the PFD near 2 pi was never run.
+     - The settling run always started with fb 0.7 ns ahead, though the logic's release can give a
+       lead of nearly a period; the bench refused 2.5 ns (the model's PFD released half a period in),
+       and pairing each reference edge with the nearest fb edge would have read a lead past half a
+       period as a lag and its pull-in as a slip.
      - binding
-     - The model's part: 64 first comparisons evenly over all that the release can give, at every
-       ratio and corner, the PFD's dropped edges counted; ``lock_time`` takes the slowest. No start
-       drops an edge; 64 starts give the same figures as 1024 within one reference cycle. The
-       transistor settling run still starts from 0.7 ns only.
-     - Project row ``start_slips`` (model, every corner); locked row ``lock_time``;
-       ``tests/test_pll.py`` (the starts' span, the PFD's dropped edges at twice and half the
-       frequency). The settling run's part stays open.
+     - The settling run starts from the largest lead that the release can give, a reference period
+       less the release's lag after its edge (50 to 95 ps, measured in the pre-run) and less 100 ps
+       for the PFD, which took fb cleanly 60 ps after its ``en`` alone; the run fails if fb's first
+       edge comes under 60 ps after ``cp_en``. Records and the model's response are paired as the
+       three-state PFD pairs them, slips counted as edges that it loses, and the model is released as
+       the logic releases. The lock detector gets its four windows after the model's settling, since
+       the pull-in can restart them (ff). The model runs 64 first comparisons evenly over all that the
+        release can give, at every ratio and corner, and ``lock_time`` takes the slowest; no start drops
+        an edge.
+     - Rows ``loop_start_error`` (now the lead, at least 3.75 ns; it was 0.70 ns at least 0.5),
+       ``loop_no_slip``, ``lock_typical`` and ``lock_corners`` from that start: leads of 3.835, 3.808
+       and 3.853 ns, no slip, hold 0.059, 0.103 and 0.088 ps at tt, ss and ff (loop bench at commit
+       7bdec27, schematic); ``tests/test_measure.py`` (the PFD's pairing from either side, a slip
+       either way, a stopped input), ``tests/test_pll.py`` and ``tests/test_loop_bench.py`` (starts
+       of both signs, the hardest start, what the release cannot give); project row ``start_slips``
+        (model, every corner), locked row ``lock_time``.
    * - D6
      - The ring's noise is about 14 dB from the ring-oscillator bound; the stretch jitter (3.5 ps) is
        missed at tt and ff (3.82 ps at tt).
@@ -299,6 +326,16 @@ README; a figure from a one-off run names that run.
      - Project rows ``vdd_start_lock_time`` (1.47 us at worst) and ``vdd_start_slips`` (model, every
        corner); ``tests/test_model_bench.py`` (the tuning at vdd, the worst start in either order, a
        run that never locks or settles fails the bench).
+   * - D8 (loop)
+     - ``settle_time`` and ``settle_ns`` reported the record's end for a loop that had not settled; the
+       pre-run and the run wrote the same ``loop.dat``, which was not deleted first.
+     - minor
+     - The run's length comes only from a model that has settled within the first half of its 700
+       cycles, else the bench fails; ``settle_ns`` is printed, with hold and static error, only from a
+       settled record (``settled`` = 1). Each run deletes its waveform file before it starts, so one
+       that writes none fails.
+     - ``tests/test_loop_bench.py`` (the settling cycles' known answer and a model still moving, a
+       settling time only from a settled record, a run that writes no waveform file).
    * - F1
      - A replica-referenced bias has a stable zero-current state and needs 0.8 to 0.95 V.
      - binding
@@ -516,7 +553,8 @@ README; a figure from a one-off run names that run.
      - binding
      - A fit that ends within 1 % of either bound prints ``tau_fit_at_bound`` = 1 and no hold or
        static error, so ``lock_corners`` and ``static_phase_error`` fail with it; the fitted and the
-       model's time constants are printed side by side. D3, D4 and D5 stay open.
+       model's time constants are printed side by side. The fit ends where the model settles, since
+       the settling run goes on for the lock detector's windows (D5).
      - Project row ``loop_tail_fit_inside`` (loop bench, every corner); ``tests/test_loop_bench.py``
        (a tail at 1.3 times the model's fits it, tails at 0.4 and 2.5 times withhold hold and static
        error, in both signs).

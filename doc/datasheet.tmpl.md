@@ -190,7 +190,7 @@ clamped maximum over N during band search and after a start at a rail; the logic
 | lock time from `vctrl` at vdd, no preset, N = 12 to 18 | {{spec.vdd_start_lock_time@tt|max:.3f}} | {{spec.vdd_start_lock_time@ss|max:.3f}} | {{spec.vdd_start_lock_time@ff|max:.3f}} | µs | ≤ 3 (project row) | model, tuning measured at vdd |
 | edges dropped by the PFD from `vctrl` at vdd, N = 12 to 18 | {{spec.vdd_start_slips@tt|max:.0f}} | {{spec.vdd_start_slips@ss|max:.0f}} | {{spec.vdd_start_slips@ff|max:.0f}} | | ≤ 15 (project row) | model, tuning measured at vdd; **missed** at ff |
 | logic's lock flag after its own release, N = 18 | {{loop.logic_lock_us@tt:.3f}} | {{loop.logic_lock_us@ss:.3f}} | {{loop.logic_lock_us@ff:.3f}} | µs | ≤ 3 | RTL in the schematic loop's settling run |
-| settling after the release, no slip | {{loop.settle_ns@tt:.0f}} | {{loop.settle_ns@ss:.0f}} | {{loop.settle_ns@ff:.0f}} | ns | | schematic loop, settling run |
+| settling after the release, fb leading by the most the release allows, no slip | {{loop.settle_ns@tt:.0f}} | {{loop.settle_ns@ss:.0f}} | {{loop.settle_ns@ff:.0f}} | ns | | schematic loop, settling run |
 | ring and V-to-I at 4.5 GHz | {{vco.power_4g5_mw@tt:.2f}} | {{vco.power_4g5_mw@ss:.2f}} | {{vco.power_4g5_mw@ff:.2f}} | mW | | schematic, vco bench |
 | ring and V-to-I at 3.0 GHz | {{vco.power_3g0_mw@tt:.2f}} | {{vco.power_3g0_mw@ss:.2f}} | {{vco.power_3g0_mw@ff:.2f}} | mW | | schematic, vco bench |
 
