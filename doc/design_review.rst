@@ -274,15 +274,15 @@ README; a figure from a one-off run names that run.
        three-state PFD pairs them, slips counted as edges that it loses, and the model is released as
        the logic releases. The lock detector gets its four windows after the model's settling, since
        the pull-in can restart them (ff). The model runs 64 first comparisons evenly over all that the
-        release can give, at every ratio and corner, and ``lock_time`` takes the slowest; no start drops
-        an edge.
+       release can give, at every ratio and corner, and ``lock_time`` takes the slowest; no start drops
+       an edge.
      - Rows ``loop_start_error`` (now the lead, at least 3.75 ns; it was 0.70 ns at least 0.5),
        ``loop_no_slip``, ``lock_typical`` and ``lock_corners`` from that start: leads of 3.835, 3.808
        and 3.853 ns, no slip, hold 0.059, 0.103 and 0.088 ps at tt, ss and ff (loop bench at commit
        7bdec27, schematic); ``tests/test_measure.py`` (the PFD's pairing from either side, a slip
        either way, a stopped input), ``tests/test_pll.py`` and ``tests/test_loop_bench.py`` (starts
        of both signs, the hardest start, what the release cannot give); project row ``start_slips``
-        (model, every corner), locked row ``lock_time``.
+       (model, every corner), locked row ``lock_time``.
    * - D6
      - The ring's noise is about 14 dB from the ring-oscillator bound; the stretch jitter (3.5 ps) is
        missed at tt and ff (3.82 ps at tt).
