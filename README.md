@@ -23,7 +23,7 @@ Nothing analog is drawn.
 
 ## Results
 
-From `signoff run signoff/klockring.toml` as `.ci/run` ran it in a fresh clone of commit 59544b8,
+From `signoff run signoff/klockring.toml` as `.ci/run` ran it in a fresh clone of commit bb1fa13,
 with an empty HOME and `../shared` beside it. Schematic rows are ngspice simulations on ASAP7 with
 every device's junction areas, model rows the phase-domain model fed by that corner's block
 simulations, logic rows RTL in Icarus, flow rows the logic's routed layout. "Worst" is the worst
@@ -36,44 +36,47 @@ figure over tt, ss and ff and "Where" its corner; the datasheet gives every row 
 | `band_overlap` | at least 5 % | 5.9705 % | ss | met | vco bench, schematic |
 | `bandwidth` | at least 7, at most 13 MHz | 10.857 MHz | ff | met | model bench, model on this corner's block simulations |
 | `phase_margin` | at least 55 deg | 57.287 deg | ff | met | model bench, model on this corner's block simulations |
-| `jitter` | at most 5 ps | 3.047 ps | ff | met | model bench, model on this corner's block simulations |
-| `jitter_stretch` | at most 3.5 ps | 3.047 ps | ff | met (stretch) | model bench, model on this corner's block simulations |
-| `lock_time` | at most 3 us | 1.024 us | tt | met | model bench, model on this corner's block simulations |
+| `jitter` | at most 5 ps | 3.0476 ps | ff | met | model bench, model on this corner's block simulations |
+| `jitter_stretch` | at most 3.5 ps | 3.0476 ps | ff | met (stretch) | model bench, model on this corner's block simulations |
+| `lock_time` | at most 3 us | 1.156 us | tt | met | model bench, model on this corner's block simulations |
 | `ref_spur` | at most -35 dBc | -47.522 dBc | ff | met | pump bench, schematic |
 | `duty_cycle` | at least 45, at most 55 % | 48.654 % | ff | met | buffer bench, schematic, 30 seeds |
 | `duty_samples` | at least 30  | 30 | tt | met | buffer bench, schematic, 30 seeds |
 | `power` | at most 13 mW | 5.1402 mW | tt | met | power bench, schematic |
 | `power_stretch` | at most 9 mW | 5.1402 mW | tt | met (stretch) | power bench, schematic |
-| `lock_typical` | at most 10 ps | 0.089339 ps | tt | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
-| `lock_corners` | at most 10 ps | 0.12087 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
-| `static_phase_error` | at most 100 ps | 3.6458 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
-| `model_agreement` | at most 20 % | 2.7038 % | tt | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `lock_typical` | at most 10 ps | 0.05945 ps | tt | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `lock_corners` | at most 10 ps | 0.1031 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `static_phase_error` | at most 100 ps | 3.625 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `model_agreement` | at most 20 % | 12.012 % | tt | met | loop bench, schematic (ten cycles, every block in transistors) |
 | `logic_bench` | at most 0  | 0 | tt | met | logic bench, RTL in Icarus |
 | `logic_out_of_band` | at least 1  | 1 | tt | met | logic bench, RTL in Icarus |
 | `logic_cal_fail` | at least 1  | 1 | tt | met | logic bench, RTL in Icarus |
 | `logic_reset` | at most 0  | 0 | tt | met | logic bench, RTL in Icarus |
-| `logic_setup_slack` | at least 0 ns | 0.3256 ns | tt | met | flow, routed layout |
-| `logic_hold_slack` | at least 0 ns | 0.0198 ns | tt | met | flow, routed layout |
+| `logic_setup_slack` | at least 0 ns | 0.2526 ns | tt | met | flow, routed layout |
+| `logic_hold_slack` | at least 0 ns | 0.0199 ns | tt | met | flow, routed layout |
 | `logic_routed` | at most 0  | 0 | tt | met | flow, routed layout |
 | `drift_supply` | at least 10 mV | 57.287 mV | ss | met | drift bench, schematic |
 | `drift_temperature` | at least 10 mV | 57.287 mV | ss | met | drift bench, schematic |
 
-The fractional-N and spread-spectrum rows (`frac_*`, `ssc_*`) are not built yet, and the project row
-`vco_kvco_linearity` (13.0 to 15.4 %) is missed after three attempts; all stand in
-`signoff/pending`. `model_agreement` is still judged against the settling run, whose oscillator is
-the model's own stand-in. The run ended SIGNOFF OPEN with every planted fault caught.
+The fractional-N and spread-spectrum rows (`frac_*`, `ssc_*`) are not built yet. Two project rows
+are missed and stand in `signoff/pending` with them: `vco_kvco_linearity` (13.0 to 15.4 %, after
+three attempts) and `vdd_start_slips` (19 edges dropped at ff, N = 12, from `vctrl` at vdd, against
+15). The run ended SIGNOFF OPEN with every planted fault caught. Lock time counts from the end of
+calibration over 64 starts across a reference period, and the loop bench's settling run starts from
+the largest lead of fb that the logic's release can give.
 
 Jitter is an estimate from simulated sensitivities and device noise (model bench): 2.46 ps at tt,
 1.90 ps at ss and 3.05 ps at ff, where the V-to-I gives 2.46 ps and the ring 1.68 ps (a figure of
 merit of -152.5 dBc/Hz on the ring's own 3.66 mW, against the ring-oscillator bound of -165.2).
 Power locked at 4.5 GHz at tt is 5.14 mW, of which the ring takes 4.39 mW and the V-to-I 0.49 mW
-(power bench).
+(power bench, schematic).
 
-The whole `.ci/run` took 30.3 minutes and 177 core-minutes of CPU on this 8-core machine (user plus
-system time around `.ci/run`). The specification aims at 30 minutes; CI stops a run at 120 minutes
-and a later machine may have 2 cores, so the budget is 35 minutes and 240 core-minutes. Each bench
-runs one ngspice at a time and signoff one bench a core, and `make cost` prints each bench's CPU
-from the last sign-off run.
+The whole `.ci/run` took 30.4 minutes (1826 s) and 191 core-minutes of CPU on this 8-core machine
+(user plus system time around `.ci/run`), of which the spec checks took 22.3 minutes and the four
+planted faults 7.4. The specification aims at 30 minutes; CI stops a run at 120 minutes and a later
+machine may have 2 cores, so the budget is 35 minutes and 240 core-minutes. Each bench runs one
+ngspice at a time and signoff one bench a core, and `make cost` prints each bench's CPU from the
+last sign-off run.
 
 ## Use
 
@@ -105,15 +108,19 @@ sign-off run in `build/signoff/klockring`.
 
 ## Documents
 
-- `doc/design.md`: how the IP works, its blocks, the control logic and every bench.
-- `doc/datasheet.md`: pins, registers, frequency plan, operating conditions and every figure at
+The documents live in `doc/`, each under its title:
+
+- "klockring design": how the IP works, its blocks, the control logic, every bench and the
+  sign-off's cost.
+- "klockring datasheet": pins, registers, frequency plan, operating conditions and every figure at
   each corner with its run.
-- `doc/design_review.rst`: every fault found in the reviews, its fix and the test or run for it.
-- `doc/failures.md`: each design failure met, its cause and its fix.
-- `doc/crossings.md`, `doc/wire-loads.md`, `doc/pushing.md`, `doc/dual-delay.md`: the blocks at the
-  crossings of the ranges, with the ring's wire loads doubled, the supply pushing by band, and what
-  the skewed loads buy. Each names the commit it was run on.
-- `doc/port-record.md`: what 0.7 V did to the published 2.5 V cell; `doc/flow.md`: the logic's
-  layout from the kit's stock OpenROAD flow.
+- "Design review": every fault found in the reviews, its fix and the test or run for it.
+- "Design failures": each design failure met, its cause and its fix.
+- "Crossings", "The ring's wire loads, doubled", "Supply pushing of the ring" and "What the
+  dual-delay ring buys": the blocks at the crossings of the ranges, the ring with its wire loads
+  doubled and how much load it can take, the supply pushing by band, and what the skewed loads buy.
+  Each names the commit it was run on.
+- "Port record": what 0.7 V did to the published 2.5 V cell; "Logic layout": the logic's layout
+  from the kit's stock OpenROAD flow.
 - `doc/plots/`: tuning curves, the lock transient, phase noise by source, the ring's phases, its
   reach under wire load, supply pushing and the logic's layout.

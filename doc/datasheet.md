@@ -18,7 +18,7 @@ Every figure names the run that made it and where it comes from:
 - *layout*: the control logic routed by the kit's stock OpenROAD flow;
 - *RTL*: the control logic in Icarus Verilog.
 
-Unless a line says otherwise, the figures come from the sign-off run of commit 59544b8 (.ci/run in a fresh clone), at its three corners:
+Unless a line says otherwise, the figures come from the sign-off run of commit bb1fa13 (.ci/run in a fresh clone), at its three corners:
 tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives at their corner spread
 (resistors ×1.00, ×1.15, ×0.85; capacitors ×1.00, ×1.10, ×0.90).
 
@@ -70,7 +70,7 @@ comparator's `hi` and `lo`, and counts the divider's output `fb`;
 
 | address | name | bits | reset | access | meaning |
 |---|---|---|---|---|---|
-| 0 | NDIV | [4:0] | 18 | RW | divide ratio N. A write of 8 to 31 restarts band search and calibration; any other value is refused (N kept, write_error set) |
+| 0 | NDIV | [4:0] | 18 | RW | divide ratio N. A write of 8 to 31 restarts band search and calibration on the edge that takes it; any other value is refused (N kept, write_error set) |
 | 1 | STATUS | [0] lock | 0 | RO | lock detector |
 | 1 | STATUS | [1] lol | 0 | W1C | sticky: loss of lock, or no lock 2048 cycles after a release |
 | 1 | STATUS | [2] band_fail | 0 | RO | no band holds the target; pump off |
@@ -83,8 +83,10 @@ comparator's `hi` and `lo`, and counts the divider's output `fb`;
 | 5 | TRIM | [6:0] | 64 | RO | the centring trim's code |
 | 6 to 7 | | | 0 | | unused; reads 0, a write sets write_error |
 
-Writes are taken on the reference edge where `reg_we` is high. For two reference cycles after
-`rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
+Writes are taken on the reference edge where `reg_we` is high. An accepted write of N acts on that
+same edge: `lock` falls, the pump stops and the filter returns to its Vmid preset, so a STATUS read
+issued on the next cycle already shows lock 0 and the new state (1, or 10 when the trim had moved).
+For two reference cycles after `rst_n` rises the register block is still in reset. The V-to-I's fixed legs sit behind a 2 MΩ,
 10 pF filter, so after every reset the logic waits 40960 reference cycles (164 µs) before band
 search. The reference must run through that wait, and `rst_n` needs no longer low time.
 
@@ -94,10 +96,28 @@ After reset the logic holds the pump off and the PFD in reset, presets the filte
 fb over 256 reference cycles in each band; it picks the band whose V1..V2 span holds the target and
 whose Vmid count is nearest it (`band_fail` if none does). It then counts at V1 and V2 and sets the
 pump code to round(515 / (count at V2 - count at V1)) - 8, which holds Icp·Kvco/N constant
-(`cal_fail` where the code clamps), presets the filter to the tap nearest the lock voltage, and
-releases the preset and the PFD together. `lock` rises when the running difference of fb and
-reference edges stays within ±1 over four windows of 64 cycles; a move of more than 2, or no lock
-2048 cycles after a release, sets `lol` and restarts at band search.
+(`cal_fail` where the code clamps), presets the filter to the tap nearest the lock voltage, holds
+it there for 33 reference cycles and releases the preset and the PFD together. `lock` rises when the
+running difference of fb and reference edges stays within ±1 over four windows of 64 cycles; a move
+of more than 2, or no lock 2048 cycles after a release, sets `lol` and restarts at band search.
+
+Lock time counts from the end of calibration, so it is at least 289 reference cycles (1.156 µs).
+The release can give the PFD any first comparison from fb almost a whole reference period early to
+fb a little late, and the model runs 64 such starts at every ratio. The slowest locks in
+1.156, 1.156 and 1.156 µs at
+tt, ss and ff, and no start drops an edge. `lock` means that no edge was gained or lost over four
+windows, not that the phase has settled: the phase error is within 10 ps after
+0.77, 0.92 and
+0.63 µs from the end of calibration, so a user who needs the phase
+settled waits that long (model). Started with `vctrl` at vdd and no preset, the loop drops edges
+while the pump pulls `vctrl` down and locks within 1.47,
+1.41 and 1.45 µs (model).
+
+A write of N restarts from any state, the hold after `band_fail` included. A count in progress is
+dropped and band search counts every band again at the new N, so the loop is never released before
+a whole band search at that N: eight counts at Vmid and two at V1 and V2, 288 reference cycles each
+with its settling wait, 11.5 µs at the least. A band whose oscillator gives no fb edges counts 0 and
+is never taken, and a locked loop whose fb stops loses lock within a few cycles and searches again.
 
 In lock a slow centring path holds `vctrl` near Vmid through supply and temperature drift: once
 every 16384 reference cycles (65.5 µs) the logic steps the 7-bit trim of the V-to-I's reference
@@ -161,12 +181,16 @@ clamped maximum over N during band search and after a start at a rail; the logic
 | … from the reference (-150 dBc/Hz floor, stated) | 0.11 | 0.10 | 0.11 | ps | | model, an estimate |
 | … from the divider | 0.042 | 0.058 | 0.031 | ps | | model, an estimate |
 | reference spur in lock | -49.8 | -55.5 | -47.5 | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
-| static phase error in lock, untrimmed | 0.67 | 3.65 | 0.39 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
+| static phase error in lock, untrimmed | 0.67 | 3.63 | 0.39 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
 | static phase error, worst pump mismatch sample | 3.59 | 5.14 | 3.39 | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
 | output duty cycle, 30 mismatch seeds | 48.83 to 50.58 | 48.66 to 50.52 | 48.65 to 50.42 | % | 45 to 55 | schematic, buffer bench |
-| lock time, end of calibration to lock, N = 12 to 18 | 1.024 | 1.024 | 1.024 | µs | ≤ 3 | model |
-| logic's lock flag after its own release, N = 18 | 1.024 | 1.024 | 1.024 | µs | ≤ 3 | RTL in the schematic loop's settling run |
-| settling after the release, no slip | 372 | 456 | 260 | ns | | schematic loop, settling run |
+| lock time, end of calibration to lock, slowest of 64 starts, N = 12 to 18 | 1.156 | 1.156 | 1.156 | µs | ≤ 3 | model |
+| settling to 10 ps, end of calibration, slowest start, N = 12 to 18 | 0.768 | 0.916 | 0.632 | µs | | model |
+| edges dropped by the PFD locking from the preset, 64 starts, N = 12 to 18 | 0 | 0 | 0 | | 0 (project row) | model |
+| lock time from `vctrl` at vdd, no preset, N = 12 to 18 | 1.468 | 1.408 | 1.448 | µs | ≤ 3 (project row) | model, tuning measured at vdd |
+| edges dropped by the PFD from `vctrl` at vdd, N = 12 to 18 | 15 | 11 | 19 | | ≤ 15 (project row) | model, tuning measured at vdd; **missed** at ff |
+| logic's lock flag after its own release, N = 18 | 1.024 | 1.024 | 1.076 | µs | ≤ 3 | RTL in the schematic loop's settling run |
+| settling after the release, fb leading by the most the release allows, no slip | 320 | 548 | 292 | ns | | schematic loop, settling run |
 | ring and V-to-I at 4.5 GHz | 4.88 | 5.26 | 4.05 | mW | | schematic, vco bench |
 | ring and V-to-I at 3.0 GHz | 2.92 | 3.28 | 2.42 | mW | | schematic, vco bench |
 
@@ -223,20 +247,26 @@ run of commit 59544b8.
 ### Holding lock after calibration
 
 Band and code from calibration at the corner's own supply and temperature, then the supply moved
-to 0.665 and 0.735 V, or the temperature to -40 and 125 °C, and the centring trim settled by the
-logic's rule against the window comparator's thresholds there, every N 12 to 18 (drift bench,
-schematic: V-to-I, trim, comparator, ring and D2S). The comparator and trim figures come from the
-centre bench (schematic), the ramps from the model fed by the corner's measured tuning.
+to 0.665 and 0.735 V, or the temperature to -40 and 125 °C, or both to a corner of their ranges,
+and the centring trim settled by the logic's rule against the window comparator's thresholds
+there, every N 12 to 18 (drift bench, schematic: V-to-I, trim, comparator, ring and D2S). The
+comparator and trim figures come from the centre bench (schematic), where the trim's range is the
+band's frequency at Vmid from code 64 to 0 and 127 (bands 0 and 7), over 1.25 times the largest
+drift of that frequency from the corner to an end. The ramps come from the model fed by the
+corner's measured tuning.
 
 | quantity | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
 | lock voltage from the window's nearer edge, supply moved | 57.7 | 57.3 | 57.6 | mV | ≥ 10 | schematic, drift bench |
 | lock voltage from the window's nearer edge, temperature moved | 61.4 | 57.3 | 63.6 | mV | ≥ 10 | schematic, drift bench |
+| lock voltage from the window's nearer edge, both moved | 56.7 | 57.3 | 57.1 | mV | ≥ 10 (project row) | schematic, drift bench |
+| trim codes left to the nearer end of 0 to 127, every move | 39 | 37 | 22 | | ≥ 16 (project row) | schematic, drift bench |
 | comparator's upper threshold less 46/70 of vdd | 0.23 | 0.23 | 0.08 | mV | ±3 (project row) | schematic, centre bench |
 | comparator's lower threshold less 42/70 of vdd | 0.08 | 0.08 | 0.08 | mV | ±3 (project row) | schematic, centre bench |
 | comparator's offset, rms over 4 seeds | 4.03 | 3.92 | 4.07 | mV | ≤ 7 (project row) | schematic, centre bench |
 | trim step, code 0 to 1 / 63 to 64 / 126 to 127 | 1.59 / 1.13 / 0.93 | 1.54 / 1.02 / 0.80 | 1.55 / 1.18 / 1.00 | % of the preset reference | ≤ 3.5 (project rows) | schematic, centre bench |
-| trim range up / down, least over the supply and temperature ends | 58.5 / 78.7 | 56.9 / 78.6 | 59.9 / 78.8 | % of the preset reference | ≥ 24.3 (project rows) | schematic, centre bench |
+| trim range over the drift plus 25 %, up / down, at the corner | 2.34 / 3.09 | 1.87 / 2.85 | 1.15 / 10.92 | | ≥ 1 (project rows) | schematic, centre bench |
+| the same at the end that needs the most, up / down | 2.31 / 2.72 | 2.34 / 2.81 | 1.14 / 9.55 | | ≥ 1 (project rows) | schematic, centre bench |
 | losses of lock over the supply and temperature ramps, with the path | 0 | 0 | 0 | | 0 (project row) | model |
 | lock voltage from the window's edge over the ramps | 76.0 | 76.0 | 76.0 | mV | ≥ 10 (project row) | model |
 | slowest crossover over the trim's steps a second | 356 | 332 | 359 | | ≥ 300 (project row) | model |
@@ -267,7 +297,7 @@ isolated.
 
 `klockring_ctrl` (SystemVerilog in `logic/`) runs in the reference domain; fb edges are counted by
 a 6-bit counter in fb's own domain and cross in Gray code through two flops. Its bench in Icarus
-closes 41 cases around the model's plant with each corner's band curves, and its reset test fails
+closes 50 cases around the model's plant with each corner's band curves, and its reset test fails
 on any unknown output: 0 failed checks and 0 unknown outputs after
 reset (RTL).
 
@@ -281,12 +311,12 @@ and nets carry a 5 % derate, early and late.
 
 | figure | value | from |
 |---|---|---|
-| worst setup slack, slow and fast corners | 0.326 ns | layout, flow bench |
+| worst setup slack, slow and fast corners | 0.253 ns | layout, flow bench |
 | worst hold slack, slow and fast corners | 0.020 ns | layout, flow bench |
 | detailed routing violations | 0 | layout, flow bench |
-| logic cells (fillers, decaps and taps left out) | 4013 | layout, flow bench |
-| cell area | 476.6 µm² | layout, flow bench |
-| core area, utilisation | 1128.1 µm², 42.2 % | layout, flow bench |
+| logic cells (fillers, decaps and taps left out) | 4107 | layout, flow bench |
+| cell area | 485.9 µm² | layout, flow bench |
+| core area, utilisation | 1148.2 µm², 42.3 % | layout, flow bench |
 
 ## Plots
 
@@ -320,9 +350,10 @@ bench gives it.
 - **Ring stage swing below the plan's 0.35 V**: 0.318 V at ss, and 0.293 V at ff,
   125 °C, 0.665 V (vco bench, sign-off run of commit 59544b8). No row of the specification binds it;
   the D2S is driven rail to rail and the duty-cycle row is met.
-- **The trim's range where supply and temperature move together** is not run, since the drift bench
-  finds no operating point at those combined ends. At the single ends the walks reach codes 37 to 105
-  of 0 to 127 (drift bench, sign-off run of commit 59544b8).
+- **Edges dropped from `vctrl` at vdd (project row, at most 15): missed at ff**, 19
+  at N = 12, where band 0 at vdd runs 43 % above 3.0 GHz (model bench, the sign-off run named above). The limit is what the whole-transistor run from vdd slipped at tt, N = 18. The loop
+  still locks within 1.45 µs there, and no start from the preset
+  drops an edge.
 - **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
   figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
   are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its
@@ -330,4 +361,4 @@ bench gives it.
   every block in transistors at ss and ff (recorded runs at tt, and at ss with the pump's worst
   mismatch seed, are in the README); supply pushing and the dual-delay comparison at the crossings.
 
-<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit 59544b8 (.ci/run in a fresh clone): edit the template -->
+<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit bb1fa13 (.ci/run in a fresh clone): edit the template -->

@@ -351,8 +351,7 @@ bench gives it.
   125 °C, 0.665 V (vco bench, sign-off run of commit 59544b8). No row of the specification binds it;
   the D2S is driven rail to rail and the duty-cycle row is met.
 - **Edges dropped from `vctrl` at vdd (project row, at most 15): missed at ff**, {{spec.vdd_start_slips@ff|max:.0f}}
-  at N = 12, where band 0 at vdd runs 43 % above 3.0 GHz (model bench on the block runs of commit
-  ff04303). The limit is what the whole-transistor run from vdd slipped at tt, N = 18. The loop
+  at N = 12, where band 0 at vdd runs 43 % above 3.0 GHz (model bench, the sign-off run named above). The limit is what the whole-transistor run from vdd slipped at tt, N = 18. The loop
   still locks within {{spec.vdd_start_lock_time@ff|max:.2f}} µs there, and no start from the preset
   drops an edge.
 - **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise

@@ -219,3 +219,25 @@ These runs keep their 0.7 ns start. They now also print `step_error_pct`, the mo
 run was over the whole run, and their slips as the PFD pairs the edges; the figures above predate
 both, and the runs have not been made again.
 
+### Sign-off cost
+
+CPU minutes of every bench run in the sign-off run of commit bb1fa13 (`.ci/run` in a fresh clone,
+8 cores), as `make cost` prints them. The crossings are the vco bench at ss, -40 C and at ff,
+125 C, 0.665 V, and the faults column is each planted fault's rerun. Every bench's time-out is at
+least twice its longest wall time here.
+
+| bench | tt | ss | ff | crossings | faults | longest wall |
+|---|---|---|---|---|---|---|
+| buffer | 3.7 | 3.8 | 3.8 | 0.0 | 0.0 | 3.8 |
+| centre | 2.8 | 2.8 | 4.5 | 0.0 | 0.0 | 4.5 |
+| divider | 3.6 | 3.7 | 4.6 | 0.0 | 9.4 | 4.6 |
+| drift | 8.6 | 7.8 | 5.5 | 0.0 | 0.0 | 9.2 |
+| flow | 12.9 | 0.0 | 0.0 | 0.0 | 12.1 | 8.6 |
+| gain | 1.6 | 0.0 | 0.0 | 0.0 | 1.7 | 1.7 |
+| logic | 2.6 | 0.0 | 0.0 | 0.0 | 2.5 | 2.6 |
+| loop | 9.3 | 10.0 | 11.0 | 0.0 | 0.0 | 11.9 |
+| model | 8.1 | 7.0 | 8.0 | 0.0 | 0.0 | 8.1 |
+| power | 3.2 | 0.0 | 0.0 | 0.0 | 0.0 | 3.2 |
+| pump | 2.8 | 3.1 | 4.0 | 0.0 | 0.0 | 4.0 |
+| vco | 5.0 | 6.2 | 3.7 | 10.1 | 0.0 | 6.6 |
+| all | 64.2 | 44.2 | 45.1 | 10.1 | 25.7 | 189.4 in all |
