@@ -47,11 +47,16 @@ test: netlists pytest pending signoff
 clean:
 	rm -rf build spec
 
-# Recorded transistor loop runs at tt, outside CI (benches/loop_records.toml): N = 12, and N = 18
-# started with the filter at vdd (design review R7).
-.PHONY: loop-n12 loop-rail
+# Recorded transistor loop runs, outside CI (benches/loop_records.toml): N = 12 at tt, N = 15 at ss
+# and ff, and N = 18 at tt started with the filter at vdd (design review R7).
+.PHONY: loop-n12 loop-n15 loop-rail
 loop-n12: netlists
 	signoff sim benches/loop_records.toml loop_n12 --corner tt --out build/sim-loop_n12-tt
+
+loop-n15: loop-n15-ss loop-n15-ff
+
+loop-n15-%: netlists
+	signoff sim benches/loop_records.toml loop_n15 --corner $* --out build/sim-loop_n15-$*
 
 loop-rail: netlists
 	signoff sim benches/loop_records.toml loop_rail --corner tt --out build/sim-loop_rail-tt
