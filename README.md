@@ -63,7 +63,10 @@ are missed and stand in `signoff/pending` with them: `vco_kvco_linearity` (13.0 
 three attempts) and `vdd_start_slips` (19 edges dropped at ff, N = 12, from `vctrl` at vdd, against
 15). The run ended SIGNOFF OPEN with every planted fault caught. Lock time counts from the end of
 calibration over 64 starts across a reference period, and the loop bench's settling run starts from
-the largest lead of fb that the logic's release can give.
+the largest lead of fb that the logic's release can give. Recorded runs of the whole loop in transistors
+at N = 12 (tt), N = 15 (ss, ff) and N = 18 (ss, pump at its worst mismatch seed) slipped no cycle,
+with the model's step error 1.1 to 5.1 % over each run (28 to 45 minutes each, outside CI; the
+design document has them).
 
 Jitter is an estimate from simulated sensitivities and device noise (model bench): 2.46 ps at tt,
 1.90 ps at ss and 3.05 ps at ff, where the V-to-I gives 2.46 ps and the ring 1.68 ps (a figure of

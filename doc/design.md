@@ -215,9 +215,21 @@ model's 70.6 ns). The N = 12 run left 1.0 ps still to move (fit 73.5 ns against 
 ns). The pump of commit 00df190 is the pump of this design (later commits changed its bench's first
 guesses, not its circuit).
 
-These runs keep their 0.7 ns start. They now also print `step_error_pct`, the model started as the
-run was over the whole run, and their slips as the PFD pairs the edges; the figures above predate
-both, and the runs have not been made again.
+These runs keep their 0.7 ns start. They now also print `step_error_pct` (the model started as the
+run was, over the whole run) and their slips as the PFD pairs the edges. Four of them were run again
+on commit 2bcc1b7 (the circuits of the sign-off run of commit bb1fa13), with N = 15 at ss and ff added
+(`make loop-n15`); the run from vdd did not finish in time and keeps its figures above.
+
+| run | start | calibrated | slips | step error | settling tail | hold | static error | wall time |
+|---|---|---|---|---|---|---|---|---|
+| N = 12, tt | fb 0.67 ns late | band 2, code 2, lock 0.450 V | 0 | 2.36 % | fit 34.6 ns against the model's 69.2 ns, at the fit's lower bound, so not judged | none printed | none printed | 28.2 min |
+| N = 15, ss | fb 0.67 ns late | band 6, code 5, lock 0.379 V | 0 | 5.06 % | fit 104.8 against 104.5 ns; 11.2 ps still to move at the run's end, so not settled | none printed | none printed | 45.1 min |
+| N = 15, ff | fb 0.72 ns ahead | band 1, code 1, lock 0.449 V | 0 | 1.09 % | fit 33.5 against 46.6 ns, settled 185 ns after the release | 0.90 ps | 3.40 ps | 31.6 min |
+| N = 18, ss, pump at seed 22 | fb 0.67 ns late | band 7, code 6, lock 0.437 V | 0 | 1.25 % | fit 99.9 against 102.5 ns, settled 329 ns after the release | 0.50 ps | 9.82 ps | 45.4 min |
+
+No run slipped a cycle, and the model's step error stays within 5.1 % over each whole run. The N = 12
+run at tt fits a settling tail half as long as the model's, which the fit's bound refuses, and the
+N = 15 run at ss is too short for its slow pole; neither failure has been run down.
 
 ### Sign-off cost
 
