@@ -231,6 +231,20 @@ def plan_band(curves, target, volts, presets):
     return min(held, key=lambda b: abs(np.interp(vmid, volts, curves[b]["f"]) - target))
 
 
+def plan_misses(curves, volts, presets):
+    """How many ratios of the frequency plan have no band whose V1..V2 span holds their output."""
+    if not curves:
+        raise measure.MeasurementError("no tuning curves")
+    if len(volts) < 2 or not np.all(np.diff(volts) > 0):
+        raise measure.MeasurementError(f"tuning points must rise: {volts!r}")
+    for band, c in curves.items():
+        f = np.asarray(c["f"], dtype=float)
+        if len(f) != len(volts) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+            raise measure.MeasurementError(f"band {band}: {len(f)} points, or one that is not positive and finite")
+    ratios = range(design.N_MIN, design.N_MAX + 1)
+    return sum(plan_band(curves, n * design.FREF_HZ, volts, presets) is None for n in ratios)
+
+
 def predict(freqs, volts, band, i):
     """First guess of the ring's frequency at point I of BAND, and the factor either way that holds it.
 
@@ -307,6 +321,7 @@ def report(corner, volts, curves, failures):
         out[f"tune_b{b}_pct"] = (window[b][1] / window[b][0] - 1) * 100
         out[f"kvco_over_f_b{b}_per_v"] = secant / float(np.interp(vmid, volts, f))
         out[f"kvco_linearity_b{b}_pct"] = lin[b]
+    out["plan_misses"] = plan_misses(curves, volts, (v1, vmid, v2))
     for target, tag in ((4.5e9, "4g5"), (3.0e9, "3g0")):
         band = plan_band(curves, target, volts, (v1, vmid, v2))
         if band is None:

@@ -193,3 +193,41 @@ def test_worst_in_both_orders():
     assert vtoi_noise.worst({"v1": b, "v2": a}, "white")[0] == "v1"
     with pytest.raises(MeasurementError):
         vtoi_noise.worst({}, "white")
+
+
+def band_curve(volts, bottom, v1, v2, top):
+    """A band through BOTTOM, V1, V2 and TOP (GHz) at the window's bottom, V1, V2 and top, straight between."""
+    low, first, _, _, _, second, high = volts
+    return {"f": list(np.interp(volts, [low, first, second, high], [bottom * 1e9, v1 * 1e9, v2 * 1e9, top * 1e9]))}
+
+
+def test_plan_misses_counts_ratios_outside_every_span():
+    volts = vco.points(0.70)
+    presets = (volts[1], volts[3], volts[5])
+    covered = {0: band_curve(volts, 2.8, 2.9, 3.6, 3.7), 1: band_curve(volts, 3.4, 3.5, 4.6, 4.7)}
+    assert vco.plan_misses(covered, volts, presets) == 0
+    gap = {0: band_curve(volts, 2.8, 2.9, 3.6, 3.7), 1: band_curve(volts, 3.7, 3.8, 4.6, 4.7)}
+    assert vco.plan_misses(gap, volts, presets) == 1          # 3.75 GHz between the spans
+
+
+def test_plan_misses_takes_v1_and_v2_not_the_window():
+    volts = vco.points(0.70)
+    presets = (volts[1], volts[3], volts[5])
+    # 3.0 GHz lies above band 0's window bottom but under its V1, and 4.5 GHz under band 1's top but above its V2
+    edges = {0: band_curve(volts, 2.95, 3.05, 3.6, 3.7), 1: band_curve(volts, 3.4, 3.5, 4.45, 4.55)}
+    assert vco.plan_misses(edges, volts, presets) == 2
+
+
+def test_plan_misses_refuses_garbled_curves():
+    volts = vco.points(0.70)
+    presets = (volts[1], volts[3], volts[5])
+    with pytest.raises(MeasurementError):
+        vco.plan_misses({}, volts, presets)
+    bad = band_curve(volts, 2.8, 2.9, 3.6, 3.7)
+    bad["f"][3] = float("nan")
+    with pytest.raises(MeasurementError):
+        vco.plan_misses({0: bad}, volts, presets)
+    with pytest.raises(MeasurementError):
+        vco.plan_misses({0: {"f": [3e9, 4e9]}}, volts, presets)
+    with pytest.raises(MeasurementError):
+        vco.plan_misses({0: band_curve(volts, 2.8, 2.9, 3.6, 3.7)}, volts[::-1], presets)
