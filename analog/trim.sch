@@ -47,10 +47,10 @@ C {lab_pin.sym} 1220 130 0 0 {name=l18 lab=d0}
 C {lab_pin.sym} 1180 100 0 0 {name=l19 lab=g0}
 C {lab_pin.sym} 1220 100 0 0 {name=l20 lab=vdd}
 T {Ns0: switch 0: 1 fin, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1250 80 0 0 0.15 0.15 {}
-C {res.sym} 1500 100 0 0 {name=Rb0 value=\{1800k*rscale\}}
+C {res.sym} 1500 100 0 0 {name=Rb0 value=\{1440k*rscale\}}
 C {lab_pin.sym} 1500 70 0 0 {name=l21 lab=d0}
 C {lab_pin.sym} 1500 130 0 0 {name=l22 lab=vr}
-T {Rb0: branch 0: one unit, 1800k, scaled by Rref's 197/125 so the trim's step and range in percent of the reference current stay as before; 64 units are 7/8 of the preset conductance} 1520 135 0 0 0.15 0.15 {}
+T {Rb0: branch 0: one unit, 1440k beside the V-to-I's 157.5k fixed part, so 64 units are 7/8 of the preset conductance} 1520 135 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1800 100 0 0 {name=Ng1a l=20n nfin=1}
 C {lab_pin.sym} 1820 70 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1820 130 0 0 {name=l24 lab=g1}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l40 lab=d1}
 C {lab_pin.sym} 580 340 0 0 {name=l41 lab=g1}
 C {lab_pin.sym} 620 340 0 0 {name=l42 lab=vdd}
 T {Ns1: switch 1: 2 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 650 320 0 0 0.15 0.15 {}
-C {res.sym} 900 340 0 0 {name=Rb1 value=\{900k*rscale\}}
+C {res.sym} 900 340 0 0 {name=Rb1 value=\{720k*rscale\}}
 C {lab_pin.sym} 900 310 0 0 {name=l43 lab=d1}
 C {lab_pin.sym} 900 370 0 0 {name=l44 lab=vr}
 T {Rb1: branch 1: conductance 2^1 units} 920 375 0 0 0.15 0.15 {}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 20 610 0 0 {name=l62 lab=d2}
 C {lab_pin.sym} -20 580 0 0 {name=l63 lab=g2}
 C {lab_pin.sym} 20 580 0 0 {name=l64 lab=vdd}
 T {Ns2: switch 2: 4 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 50 560 0 0 0.15 0.15 {}
-C {res.sym} 300 580 0 0 {name=Rb2 value=\{450k*rscale\}}
+C {res.sym} 300 580 0 0 {name=Rb2 value=\{360k*rscale\}}
 C {lab_pin.sym} 300 550 0 0 {name=l65 lab=d2}
 C {lab_pin.sym} 300 610 0 0 {name=l66 lab=vr}
 T {Rb2: branch 2: conductance 2^2 units} 320 615 0 0 0.15 0.15 {}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1820 610 0 0 {name=l84 lab=d3}
 C {lab_pin.sym} 1780 580 0 0 {name=l85 lab=g3}
 C {lab_pin.sym} 1820 580 0 0 {name=l86 lab=vdd}
 T {Ns3: switch 3: 8 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1850 560 0 0 0.15 0.15 {}
-C {res.sym} 2100 580 0 0 {name=Rb3 value=\{225k*rscale\}}
+C {res.sym} 2100 580 0 0 {name=Rb3 value=\{180k*rscale\}}
 C {lab_pin.sym} 2100 550 0 0 {name=l87 lab=d3}
 C {lab_pin.sym} 2100 610 0 0 {name=l88 lab=vr}
 T {Rb3: branch 3: conductance 2^3 units} 2120 615 0 0 0.15 0.15 {}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 1220 850 0 0 {name=l106 lab=d4}
 C {lab_pin.sym} 1180 820 0 0 {name=l107 lab=g4}
 C {lab_pin.sym} 1220 820 0 0 {name=l108 lab=vdd}
 T {Ns4: switch 4: 16 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 1250 800 0 0 0.15 0.15 {}
-C {res.sym} 1500 820 0 0 {name=Rb4 value=\{112.5k*rscale\}}
+C {res.sym} 1500 820 0 0 {name=Rb4 value=\{90k*rscale\}}
 C {lab_pin.sym} 1500 790 0 0 {name=l109 lab=d4}
 C {lab_pin.sym} 1500 850 0 0 {name=l110 lab=vr}
 T {Rb4: branch 4: conductance 2^4 units} 1520 855 0 0 0.15 0.15 {}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 620 1090 0 0 {name=l128 lab=d5}
 C {lab_pin.sym} 580 1060 0 0 {name=l129 lab=g5}
 C {lab_pin.sym} 620 1060 0 0 {name=l130 lab=vdd}
 T {Ns5: switch 5: 32 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 650 1040 0 0 0.15 0.15 {}
-C {res.sym} 900 1060 0 0 {name=Rb5 value=\{56.25k*rscale\}}
+C {res.sym} 900 1060 0 0 {name=Rb5 value=\{45k*rscale\}}
 C {lab_pin.sym} 900 1030 0 0 {name=l131 lab=d5}
 C {lab_pin.sym} 900 1090 0 0 {name=l132 lab=vr}
 T {Rb5: branch 5: conductance 2^5 units} 920 1095 0 0 0.15 0.15 {}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 20 1330 0 0 {name=l150 lab=d6}
 C {lab_pin.sym} -20 1300 0 0 {name=l151 lab=g6}
 C {lab_pin.sym} 20 1300 0 0 {name=l152 lab=vdd}
 T {Ns6: switch 6: 64 fins, scaled with the branch, so every branch loses the same fraction and the steps stay binary} 50 1280 0 0 0.15 0.15 {}
-C {res.sym} 300 1300 0 0 {name=Rb6 value=\{28.125k*rscale\}}
+C {res.sym} 300 1300 0 0 {name=Rb6 value=\{22.5k*rscale\}}
 C {lab_pin.sym} 300 1270 0 0 {name=l153 lab=d6}
 C {lab_pin.sym} 300 1330 0 0 {name=l154 lab=vr}
 T {Rb6: branch 6: conductance 2^6 units} 320 1335 0 0 0.15 0.15 {}

@@ -169,12 +169,24 @@ def drift_needs(own_hz, end_hz):
 
 
 def least_cover(cases):
-    """The least of CASES [(range_pct, need_pct, label)]: (cover, label); a need of 0 is left out, since
-    no move asks for that range, and no case left is an error."""
-    judged = [(range_cover(span, need), label) for span, need, label in cases if need > 0]
-    if not judged:
-        raise MeasurementError("no end asks for this range, so nothing judges it")
+    """The least of CASES [(range_pct, need_pct, step_pct, label)]: (cover, label). A need under one
+    trim step (STEP_PCT of f) is judged as one step, since the trim moves by no less; where no end moves
+    the ring that way, that step is all the range is asked for."""
+    if not cases:
+        raise MeasurementError("no case to judge the range against")
+    judged = []
+    for span, need, step, label in cases:
+        if not (np.isfinite(step) and step > 0):
+            raise MeasurementError(f"a trim step of {step!r} % judges nothing")
+        judged.append((range_cover(span, max(need, step)), label))
     return min(judged, key=lambda case: case[0])
+
+
+def code_step_pct(span_pct, codes):
+    """The trim's mean step over CODES codes, in % of f, from its span that way."""
+    if not (np.isfinite(span_pct) and span_pct > 0 and codes > 0):
+        raise MeasurementError(f"a span of {span_pct!r} % over {codes} codes gives no step")
+    return span_pct / codes
 
 
 def vctrl_step_mv(step_current, slope):
@@ -404,8 +416,19 @@ def rescued(log, include_lines, vdd, temp, folder):
                               ".control", "op", f"let i = @n.xvtoi.{device}[ids]", "let vb = v(xvtoi.vbf)",
                               "echo point $&i $&vb", "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
         sub = Path(folder) / f"rescue{k}"
-        state = vtoi_start.transient_start(deck(), sub / "start", "dac_start")
-        current, volts = records(run_deck(deck([mismatch.nodeset_line(state)]), sub, "dac_point"), "point", 2)[0]
+        # alone, from the hints and then from no first guess, before a transient start: at ss, 0.735 V,
+        # -40 C the transient start's state failed where one of those converged
+        found = None
+        for attempt, start in enumerate(((), ("* Newton from zero, without the hints",))):
+            try:
+                found = records(run_deck(deck(start), sub, f"dac_alone{attempt}"), "point", 2)[0]
+                break
+            except (ngrun.SimulationFailed, MeasurementError):
+                continue
+        if found is None:
+            state = vtoi_start.transient_start(deck(), sub / "start", "dac_start")
+            found = records(run_deck(deck([mismatch.nodeset_line(state)]), sub, "dac_point"), "point", 2)[0]
+        current, volts = found
         lines[k] = f"{fields[0]} {where} {current:.6g}"
         lines = [f"{bias} {volts:.6g}" if other.startswith(bias + " ") else other for other in lines]
         print(f"centre: {fields[0]} {where} failed twice in the DAC deck; run again from a transient start",
@@ -545,11 +568,13 @@ def trim_in_frequency(head, corner, biases, folder):
             lines.append(f"band {band}: {way} {need:.2f} % needed at {end[0]:g} V, {end[1]:g} C; the trim gives "
                          f"{own_spans[band][way]:.2f} % at the corner and {end_spans[band][way]:.2f} % there")
 
-    for way in ("up", "down"):
-        cover, band = least_cover([(own_spans[b][way], needs[b][way][0], b) for b in RING_BANDS])
+    for way, codes in (("up", TOP - PRESET), ("down", PRESET)):
+        steps = {b: code_step_pct(own_spans[b][way], codes) for b in RING_BANDS}
+        cover, band = least_cover([(own_spans[b][way], needs[b][way][0], steps[b], b) for b in RING_BANDS])
         figures[f"cover_{way}"], figures[f"cover_{way}_band"] = cover, band
-        cover, band = least_cover([(end_spans[b][way], needs[b][way][0], b) for b in RING_BANDS
-                                   if way in end_spans[b]])
+        # no end that way: the corner's own span is the only one there is
+        cover, band = least_cover([(end_spans[b].get(way, own_spans[b][way]), needs[b][way][0], steps[b], b)
+                                   for b in RING_BANDS])
         figures[f"end_cover_{way}"], figures[f"end_cover_{way}_band"] = cover, band
     return figures, lines
 

@@ -322,6 +322,10 @@ def report(corner, volts, curves, failures):
         out[f"kvco_over_f_b{b}_per_v"] = secant / float(np.interp(vmid, volts, f))
         out[f"kvco_linearity_b{b}_pct"] = lin[b]
     out["plan_misses"] = plan_misses(curves, volts, (v1, vmid, v2))
+    for n in range(design.N_MIN, design.N_MAX + 1):
+        band = plan_band(curves, n * design.FREF_HZ, volts, (v1, vmid, v2))
+        if band is not None:
+            out[f"plan_band_n{n}"] = band
     for target, tag in ((4.5e9, "4g5"), (3.0e9, "3g0")):
         band = plan_band(curves, target, volts, (v1, vmid, v2))
         if band is None:

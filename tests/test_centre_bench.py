@@ -184,20 +184,39 @@ def test_drift_needs_refuses_missing_or_garbled_frequencies(own, ends):
 
 def test_least_cover_known_answer_in_both_orders():
     # 30 % against 20 % needs 25 % more: 30 / 25 = 1.2; 20 % against 10 %: 20 / 12.5 = 1.6
-    cases = [(30.0, 20.0, 0), (20.0, 10.0, 7)]
+    cases = [(30.0, 20.0, 0.5, 0), (20.0, 10.0, 0.5, 7)]
     assert centre.least_cover(cases) == (pytest.approx(1.2), 0)
     assert centre.least_cover(cases[::-1]) == (pytest.approx(1.2), 0)
     # half the range is half the cover, not a pass
-    assert centre.least_cover([(15.0, 20.0, 0)])[0] == pytest.approx(0.6)
+    assert centre.least_cover([(15.0, 20.0, 0.5, 0)])[0] == pytest.approx(0.6)
 
 
-def test_least_cover_leaves_out_what_no_end_needs_and_refuses_nothing():
-    assert centre.least_cover([(30.0, 0.0, 0), (20.0, 10.0, 7)]) == (pytest.approx(1.6), 7)
+def test_least_cover_judges_a_need_under_one_step_as_one_step():
+    # no end asks: 30 % against one 0.5 % step is 48; a 0.2 % need is judged as the step too
+    assert centre.least_cover([(30.0, 0.0, 0.5, 0), (20.0, 10.0, 0.5, 7)]) == (pytest.approx(1.6), 7)
+    assert centre.least_cover([(30.0, 0.0, 0.5, 0)]) == (pytest.approx(48.0), 0)
+    assert centre.least_cover([(30.0, 0.2, 0.5, 0)])[0] == pytest.approx(48.0)
+    # a need over the step is the need
+    assert centre.least_cover([(30.0, 2.0, 0.5, 0)])[0] == pytest.approx(12.0)
+
+
+def test_least_cover_refuses_garbled_cases():
     with pytest.raises(MeasurementError):
-        centre.least_cover([(30.0, 0.0, 0)])
+        centre.least_cover([])
     with pytest.raises(MeasurementError):
-        centre.least_cover([(np.nan, 10.0, 0)])
+        centre.least_cover([(np.nan, 10.0, 0.5, 0)])
+    with pytest.raises(MeasurementError):
+        centre.least_cover([(30.0, 0.0, 0.0, 0)])
+    with pytest.raises(MeasurementError):
+        centre.least_cover([(30.0, 0.0, np.nan, 0)])
 
+
+def test_code_step_is_the_span_over_its_codes():
+    assert centre.code_step_pct(63.0, 63) == pytest.approx(1.0)
+    assert centre.code_step_pct(32.0, 64) == pytest.approx(0.5)
+    for span, codes in ((0.0, 63), (-5.0, 63), (np.nan, 63), (30.0, 0)):
+        with pytest.raises(MeasurementError):
+            centre.code_step_pct(span, codes)
 
 def test_end_conditions_at_each_corner():
     assert centre.end_conditions(0.70, 25.0) == [(0.665, 25.0), (0.735, 25.0), (0.70, -40.0), (0.70, 125.0),
@@ -270,7 +289,24 @@ vbf_case 2 0.735 -40 0 0.29
 """
 
 
-def test_points_that_failed_twice_run_again_from_a_transient_start(monkeypatch, tmp_path):
+def test_points_that_failed_twice_run_again_alone_from_the_hints(monkeypatch, tmp_path):
+    starts, decks = [], []
+
+    def start(deck, folder, name):
+        starts.append(deck)
+        return {"vr": 0.41}
+
+    def run(deck, folder, name, searches=()):
+        decks.append(deck)
+        return "point 1.25e-5 0.37\nRUN_COMPLETE\n"
+    monkeypatch.setattr(centre.vtoi_start, "transient_start", start)
+    monkeypatch.setattr(centre, "run_deck", run)
+    log = centre.rescued(DAC_LOG, [], 0.665, 125.0, tmp_path)
+    assert log.splitlines()[1:3] == ["code 64 1.25e-05", "vbf_own 64 0.37"]
+    assert not starts and len(decks) == 2 and all(".nodeset v(xvtoi.enb)=0" in deck for deck in decks)
+
+
+def test_points_that_fail_alone_run_again_from_a_transient_start(monkeypatch, tmp_path):
     starts, decks = [], []
 
     def start(deck, folder, name):
@@ -279,6 +315,8 @@ def test_points_that_failed_twice_run_again_from_a_transient_start(monkeypatch, 
 
     def run(deck, folder, name, searches=()):
         decks.append(deck)
+        if "v(vr)=0.41" not in deck:
+            raise centre.ngrun.SimulationFailed("no operating point from the hints")
         vdd = float(deck.split("Vdd vdd 0 ")[1].split()[0])
         return f"point {2.08e-5 if vdd > 0.7 else 1.25e-5} {0.417 if vdd > 0.7 else 0.37}\nRUN_COMPLETE\n"
     monkeypatch.setattr(centre.vtoi_start, "transient_start", start)
@@ -286,7 +324,9 @@ def test_points_that_failed_twice_run_again_from_a_transient_start(monkeypatch, 
     log = centre.rescued(DAC_LOG, [], 0.665, 125.0, tmp_path)
     assert log.splitlines() == ["code 63 1.1e-05", "code 64 1.25e-05", "vbf_own 64 0.37", "case 2 0.735 -40 127 2.08e-05",
                                 "vbf_case 2 0.735 -40 127 0.417", "case 2 0.735 -40 0 2e-06", "vbf_case 2 0.735 -40 0 0.29"]
-    assert len(starts) == 2 and ".nodeset" in decks[0] and ".temp -40" in decks[1] and "Vt6 t6_s 0 0.735" in decks[1]
+    assert len(starts) == 2 and len(decks) == 6
+    assert ".nodeset v(xvtoi.enb)=0" in decks[0] and ".nodeset" not in decks[1] and "v(vr)=0.41" in decks[2]
+    assert ".temp -40" in decks[5] and "Vt6 t6_s 0 0.735" in decks[5]
 
 
 def test_a_failed_point_whose_start_fails_fails_the_bench(monkeypatch, tmp_path):
@@ -352,3 +392,21 @@ def test_run_deck_counts_each_failed_point_against_its_mark(monkeypatch, tmp_pat
         with pytest.raises(centre.ngrun.SimulationFailed):
             centre.run_deck("* deck\n", tmp_path, "deck")
 
+
+
+def test_a_point_that_fails_from_the_hints_runs_from_no_first_guess(monkeypatch, tmp_path):
+    starts, decks = [], []
+
+    def start(deck, folder, name):
+        starts.append(deck)
+        return {"vr": 0.41}
+
+    def run(deck, folder, name, searches=()):
+        decks.append(deck)
+        if ".nodeset" in deck:
+            raise centre.ngrun.SimulationFailed("no operating point from the hints")
+        return "point 1.25e-5 0.37\nRUN_COMPLETE\n"
+    monkeypatch.setattr(centre.vtoi_start, "transient_start", start)
+    monkeypatch.setattr(centre, "run_deck", run)
+    log = centre.rescued(DAC_LOG, [], 0.665, 125.0, tmp_path)
+    assert log.splitlines()[1] == "code 64 1.25e-05" and not starts and len(decks) == 4
