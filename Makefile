@@ -70,12 +70,13 @@ loop-pump-seed: netlists
 	@cat build/sim-loop-pump-seed/spec/table.md
 
 # Each block's shortest bench at the crossings, outside CI, two runs at once. Each --at sets one
-# name, since a comma in it makes a sweep. The oscillator's two
+# name, since a comma in it makes a sweep. The oscillator's three
 # temperature crossings are also rows of the configuration; the rest are recorded in the docs.
 CROSSING_BENCHES := vco pump divider buffer
-CROSSING_CASES := ss-cold ff-hot-low ss-fast-passives ff-slow-passives
+CROSSING_CASES := ss-cold ff-hot-low ff-hot-high ss-fast-passives ff-slow-passives
 CROSSING_AT_ss-cold := --corner ss --at temp=-40
 CROSSING_AT_ff-hot-low := --corner ff --at temp=125 --at vdd=0.665
+CROSSING_AT_ff-hot-high := --corner ff --at temp=125
 CROSSING_AT_ss-fast-passives := --corner ss --at rscale=0.85 --at cscale=0.90
 CROSSING_AT_ff-slow-passives := --corner ff --at rscale=1.15 --at cscale=1.10
 CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CASES),crossing-$(b)-$(c)))

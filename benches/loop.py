@@ -273,7 +273,13 @@ def pump_bias(head, vdd, code, vctrl, folder):
     lines = ["* the pump's operating point", *head, "Vdd vdd 0 {vdd}", *sources, f"Vvc vctrl 0 {vctrl:.4g}",
              f".nodeset v(xcp.half)={vdd / 2:.4g}", "Xcp vdd 0 up upb dn dnb c0 c1 c2 en vctrl cp", ".control", "op",
              *(f"print v(xcp.{node})" for node in nodes), "echo RUN_COMPLETE", ".endc", ".end"]
-    log = ngrun.run("\n".join(lines) + "\n", folder, "pump_op")
+    # At ss, vctrl 0.4319 V, the first Newton steps met a singular matrix at x0 where 0.432 V did not:
+    # gmin stepping from the start finds the same point within 2 nV
+    try:
+        log = ngrun.run("\n".join(lines) + "\n", folder, "pump_op")
+    except ngrun.SimulationFailed:
+        lines.insert(lines.index(".control"), ".option noopiter")
+        log = ngrun.run("\n".join(lines) + "\n", folder, "pump_op_gmin")
     found = dict(re.findall(r"(?m)^v\(xcp\.(\w+)\)\s*=\s*(\S+)", log))
     if set(found) != set(nodes):
         raise ngrun.SimulationFailed(f"the pump's operating point lacks {sorted(set(nodes) - set(found))[:5]}")

@@ -9,8 +9,9 @@ V-to-I and loop plan (V-rows), the "Review of the built specification" (D-rows) 
 the modes plan" (F-rows) where this design answers them, and the two readings of the centring
 path's plan before it was built (C1 to C6 on its first, analog form, which was dropped; C7 to C13
 on the digital form that was built), the reading of the oscillator's change for junction
-areas before it was built (J1 to J8), and the "Review of the drift hold and the junction areas"
-(G-rows) where this design answers them. Severity is *binding* where a locked row of the specification fails,
+areas before it was built (J1 to J8), the "Review of the drift hold and the junction areas"
+(G-rows) where this design answers them, and the three readings of the V-to-I's reference bleeds
+before they were built (H2 to H5; H1 is the fault that they answer). Severity is *binding* where a locked row of the specification fails,
 *budget* where a budget of the plan fails with the row still met, and *minor* otherwise. A row
 means a row of ``signoff/klockring.toml`` or of the locked limits, judged by ``signoff run`` at
 every corner unless it says otherwise. States are those of the last whole sign-off run named in the
@@ -603,3 +604,37 @@ README; a figure from a one-off run names that run.
      - The four combined ends are drift cases; where Newton fails from zero, the comparator and the
        V-to-I start from their state after a transient start from zero, which settles there.
      - Row ``drift_combined`` (drift bench, every corner).
+   * - H1
+     - Band 0 starts at 3.048 GHz at ff, 125 C, 0.735 V, so N = 12 ends in ``band_fail``.
+     - binding
+     - Two bleeds on the V-to-I's reference, one subthreshold and one on a tap.
+     - Rows ``range_low_ff_hot_high``, ``vco_plan_covered_ff_hot_high``.
+   * - H2
+     - The reference mirror's offset (Nref, about 5.5 mV at one sigma) moves every band by 3 to 5 % of
+       frequency, more than the margins at the range's ends (band 0's V1 2.3 % under 3.0 GHz at ff,
+       125 C, 0.735 V; band 7's V2 3.7 % over 4.5 GHz at ss, -40 C), so some parts would find no band
+       for N = 12 or 18 there.
+     - budget
+     - Not mended: a reference device four times larger leaves about 1.6 % at one sigma, and band
+       search stepping the trim is a change of the logic. No row judges the range over mismatch.
+     - Listed in ``signoff/pending`` (``range-mismatch``).
+   * - H3
+     - The trim's reach was thought compared with the fall of the frequency rather than the lift that
+       the fallen frequency needs.
+     - minor
+     - No change: the centre bench's need is already that lift (the corner's frequency over the end's,
+       less 1), and its end cover takes the reach at the end itself.
+     - Rows ``trim_range_up``, ``trim_cover_up`` (centre bench, every corner).
+   * - H4
+     - An exponential bleed could put band 0's highest V1 at ff, 0.735 V inside the temperature range,
+       above its value at 125 C.
+     - minor
+     - None needed: band 0's V1 at ff, 0.735 V rises monotonically to 125 C with the bleeds.
+     - Oscillator runs at ff, 0.735 V, 25, 65 and 95 C (Crossings).
+   * - H5
+     - Band 0 fails its start-up check at ff, 125 C, 0.665 V with the slow passives (5 of 5 starts),
+       with or without the bleeds.
+     - minor
+     - Not mended: a crossing of two crossings, outside the four that the sign-off and the crossing
+       runs hold.
+     - Listed in ``signoff/pending`` (``crossing-ff-hot-low-slow-passives``).

@@ -709,3 +709,34 @@ def test_step_is_the_cold_one_below_zero_and_the_power_bench_own_above():
     assert loop.step_for(25, power=True) == loop.STEP_POWER
     assert loop.step_for(-40) == loop.STEP_COLD and loop.step_for(-40, power=True) == loop.STEP_COLD
     assert loop.STEP_COLD < loop.STEP_WARM < loop.STEP_POWER
+
+
+CP_CELLS = """.subckt cp vdd vss up upb dn dnb c0 c1 c2 en vctrl
+Nm1 x0 half vss vss nmos_lvt l=20n nfin=2
+Rla vdd half 10k
+.ends
+"""
+
+
+def test_pump_bias_runs_again_with_gmin_stepping_where_newton_fails(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CP_CELLS)
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if ".option noopiter" not in deck:
+            raise ngrun.SimulationFailed("singular matrix: check node xcp.x0")
+        return "v(xcp.half) = 0.35\nv(xcp.x0) = 0.33\nRUN_COMPLETE\n"
+    monkeypatch.setattr(loop.ngrun, "run", run)
+    bias = loop.pump_bias(['.include "h"', f'.include "{cells}"'], VDD, 3, 0.4319, tmp_path)
+    assert bias == {"half": 0.35, "x0": 0.33} and len(decks) == 2
+    assert decks[1].index(".option noopiter") < decks[1].index(".control")
+
+
+def test_pump_bias_refuses_a_point_missing_a_node(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CP_CELLS)
+    monkeypatch.setattr(loop.ngrun, "run", lambda deck, folder, name: "v(xcp.half) = 0.35\nRUN_COMPLETE\n")
+    with pytest.raises(ngrun.SimulationFailed):
+        loop.pump_bias(['.include "h"', f'.include "{cells}"'], VDD, 3, 0.4319, tmp_path)

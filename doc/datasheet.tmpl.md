@@ -181,7 +181,7 @@ clamped maximum over N during band search and after a start at a rail; the logic
 | … from the reference (-150 dBc/Hz floor, stated) | {{model.jitter_reference_ps@tt:.2f}} | {{model.jitter_reference_ps@ss:.2f}} | {{model.jitter_reference_ps@ff:.2f}} | ps | | model, an estimate |
 | … from the divider | {{model.jitter_divider_ps@tt:.3f}} | {{model.jitter_divider_ps@ss:.3f}} | {{model.jitter_divider_ps@ff:.3f}} | ps | | model, an estimate |
 | reference spur in lock | {{pump.spur_dbc@tt:.1f}} | {{pump.spur_dbc@ss:.1f}} | {{pump.spur_dbc@ff:.1f}} | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
-| static phase error in lock, untrimmed | {{spec.static_phase_error@tt:.2f}} | {{spec.static_phase_error@ss:.2f}} | {{spec.static_phase_error@ff:.2f}} | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
+| static phase error in lock, untrimmed | {{spec.static_phase_error@tt:.2f}} | {{spec.static_phase_error@ss:.2f}} | {{spec.static_phase_error@ff:.2f}} | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider); with every block in transistors it is several times larger: 3.40 ps at ff, N = 15, and 9.82 ps at ss, N = 18 with the pump at its worst mismatch seed (recorded runs of commit 2bcc1b7, design document) |
 | static phase error, worst pump mismatch sample | {{pump.mismatch_spe_ps@tt:.2f}} | {{pump.mismatch_spe_ps@ss:.2f}} | {{pump.mismatch_spe_ps@ff:.2f}} | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
 | output duty cycle, 30 mismatch seeds | {{spec.duty_cycle@tt|min:.2f}} to {{spec.duty_cycle@tt|max:.2f}} | {{spec.duty_cycle@ss|min:.2f}} to {{spec.duty_cycle@ss|max:.2f}} | {{spec.duty_cycle@ff|min:.2f}} to {{spec.duty_cycle@ff|max:.2f}} | % | 45 to 55 | schematic, buffer bench |
 | lock time, end of calibration to lock, slowest of 64 starts, N = 12 to 18 | {{spec.lock_time@tt|max:.3f}} | {{spec.lock_time@ss|max:.3f}} | {{spec.lock_time@ff|max:.3f}} | µs | ≤ 3 | model |

@@ -12,7 +12,13 @@ speeds the ring and makes its frequency fall with temperature (design failures, 
 The V-to-I sums eight band legs, each a fixed NMOS whose gate is a filtered bias from a reference
 diode run under its zero-temperature-coefficient density, so that the band current rises with
 temperature against the ring, and a degenerated tuning NMOS on `vctrl`, straight into the diode
-that biases the ring's heads. Every band tunes by about 25 % over
+that biases the ring's heads. The reference current is (vdd - Vgs)/R, so on its own it would also
+rise with the supply, and with fast transistors hot at 0.735 V band 0 would start above 3.0 GHz.
+Two bleeds on the reference node take that back. A subthreshold NMOS whose gate sits two PMOS
+diode drops under the supply takes 12 % of the reference there, 5 % at 0.665 V and nothing cold.
+A copy of the reference diode whose gate is lifted a fifth of the way up the fixed reference
+resistor takes 16 to 23 %, more at the high supply and with fast transistors at any temperature,
+which keeps the drift from fast and cold at 0.735 V to hot at 0.665 V inside the trim's reach. Every band tunes by about 25 % over
 the control window, with a V1..V2 gain of 1.0 to 1.5 times the frequency per volt over the corners
 and crossings (vco bench; the port record, "Results").
 
@@ -73,7 +79,7 @@ unclocked, so the path adds no noise in the loop's band; its rate, about 15 000 
 |---|---|---|
 | `ring_stage` | `analog/ring_stage.sch` | NMOS inputs from stage k-1, skewed PMOS loads from stage k-2 steering a PMOS head current, NMOS clamp across the pair, cross-coupled NMOS pair at the clamp's size for the common mode, 167 fF delay capacitors; six times its first size, every device with its junction areas |
 | `ring` | `analog/ring.spice` | four stages, one crossing |
-| `vtoi` | `analog/vtoi.sch` | eight NMOS band legs (fixed NMOS on a filtered bias from a reference diode under its zero-temperature-coefficient density, so the band current rises with temperature, degenerated tuning NMOS and PMOS compensator on `vctrl`) into the diode of the ring's heads, tuning cascode as the clamp |
+| `vtoi` | `analog/vtoi.sch` | eight NMOS band legs (fixed NMOS on a filtered bias from a reference diode under its zero-temperature-coefficient density, so the band current rises with temperature, degenerated tuning NMOS and PMOS compensator on `vctrl`) into the diode of the ring's heads, tuning cascode as the clamp; two bleeds on the reference (subthreshold under two PMOS diodes, and a lifted copy of the diode on a tap of its resistor) |
 | `d2s`, `outbuf` | `analog/d2s.sch`, `analog/outbuf.sch` | AC-coupled self-biased inverters (no input-pair offset), output buffer for 20 fF |
 | `div23`, `div23s`, `divider` | `analog/div23.sch`, `analog/div23s.sch`, `analog/divider.spice` | four ÷2/3 cells of the Vaucher kind (TSPC at positions 1 and 2, static with keepers at 3 and 4) with range extension, ratios 8 to 31 |
 | `pfd`, `cp`, `lpf`, `refbuf` | `analog/*.sch` | NAND-reset tri-state PFD held in reset while `cp_en` is low, current-steering pump with a dummy branch, a vdd/R-referenced unit current and a full-size replica of both source arrays for up/down matching, passive second-order filter with a vdd-ladder preset, reference buffer |

@@ -368,6 +368,32 @@ gain of the parabola through V1, Vmid and V2 at the lock voltage, are met at eve
 - **The pump bench's preset deck found no operating point at ss, -40 C**, as ngspice's DC iteration
   limit of 100 ran out. `.option itl1=500` fixes it (commit f5d3821).
 
+## Range at fast, hot and high supply
+
+- **Band 0 stayed above 3.0 GHz at ff, 125 C, 0.735 V** (vco bench, commit 79f61b9: lowest 3.048 GHz,
+  V1 3.121 GHz), so band search for N = 12 ended in `band_fail` there. The reference current
+  (vdd - Vgs)/R rises with the supply and, by design, with temperature, and no run paired fast
+  transistors, heat and the high supply. Two bleeds on the reference mend it (last note).
+- **A bleed whose gate was a fixed fraction of the supply broke the ring's start-up check** at ff,
+  125 C, 0.665 V (stage 3's amplitude 0.2999 V against 0.3 V, 0.3032 V before). It took 12 % of the
+  reference there, since that crossing is as hot as the failing one.
+- **A bleed gated two PMOS diodes under the supply missed the trim's reach at ff** (`trim_range_up`
+  0.90 against 1). It took 3 % at 0.665 V, 125 C and nothing at ff's own -40 C, so band 7's fall
+  to that end grew from about 17 % to 19.2 %, where code 127 reaches only 21.7 %. The trim cannot
+  reach further, as code 127 is at most 127/64 of the preset conductance.
+- **The stacked diodes stopped Newton at -40 C** (centre and drift benches at ss and tt) while each
+  diode's bulk floated at its source. Both bulks are at vde, which moves vgb by under 0.1 mV.
+- **The centre bench refused ff once no end ran faster than the corner** ("no end asks for this
+  range"). A need under one trim step is now judged as one step, so such a corner asks the range
+  for one step.
+- **The centre bench's rescue of a failed point failed at ss, 0.735 V, -40 C**, since the state of
+  its transient start did not converge where plain Newton from zero did. It now tries the hints,
+  then no first guess, then the transient start.
+- **The fix:** the subthreshold bleed above, and a second one (`Nbt`) on a tap a fifth of the way
+  up the fixed reference resistor, which takes a share that follows the supply at every
+  temperature. The reference resistors went to 0.80 of their value. The fall from ff to 0.665 V,
+  125 C returned to about 14 %, and band 0's V1 at ff, 125 C, 0.735 V is 2.931 GHz.
+
 ## Wire-load report
 
 - **The wire-load report dropped the sign-off run's points without a word.** Against a sign-off
