@@ -106,7 +106,15 @@ def filter_ic(include_lines, folder, instances=("xvtoi",), start=(), supply="{vd
     except ngrun.SimulationFailed:
         if not start:
             raise
-        log = ngrun.run(operating_point_deck(include_lines, start, supply), folder, "vtoi_filter_op_started")
+        try:
+            log = ngrun.run(operating_point_deck(include_lines, start, supply), folder, "vtoi_filter_op_started")
+        except ngrun.SimulationFailed:
+            # ss, -40 C, seed 1 of the buffer bench: Newton failed from both first guesses and from a
+            # transient start's state, while the transient itself settles, so its settled vbf is taken
+            state = transient_start(operating_point_deck(include_lines, supply=supply), Path(folder) / "transient",
+                                    "vtoi_filter_start", instance="xop")
+            volts = state[f"xop.{FILTER_NODE}"]
+            return ".ic " + " ".join(f"v({path}.{FILTER_NODE})={volts:.6f}" for path in instances)
     volts = filter_volts(log)
     return ".ic " + " ".join(f"v({path}.{FILTER_NODE})={volts:.6f}" for path in instances)
 

@@ -160,6 +160,12 @@ def test_filter_ic_tries_the_start_only_where_the_hints_fail(monkeypatch, tmp_pa
     with pytest.raises(SimulationFailed):
         vtoi_start.filter_ic([], tmp_path, ("xa",))
     monkeypatch.setattr(vtoi_start.ngrun, "run", lambda d, f, n: run(d, f, n, ("vtoi_filter_op", "vtoi_filter_op_started")))
+    monkeypatch.setattr(vtoi_start, "transient_start", lambda d, f, n, instance: {"vr": 0.4651, "xop.vbf": 0.4651})
+    assert vtoi_start.filter_ic([], tmp_path, ("xa", "xb"), start) == ".ic v(xa.vbf)=0.465100 v(xb.vbf)=0.465100"
+
+    def unsettled(deck, folder, name, instance):
+        raise SimulationFailed("the start has not settled")
+    monkeypatch.setattr(vtoi_start, "transient_start", unsettled)
     with pytest.raises(SimulationFailed):
         vtoi_start.filter_ic([], tmp_path, ("xa",), start)
 

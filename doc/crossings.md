@@ -2,50 +2,59 @@
 
 The sign-off corners pair slow transistors with heat and fast transistors with cold. The
 specification's ranges also allow the other pairings, so each block's shortest bench is run once,
-outside CI, at four crossings: slow and cold (ss at -40 C), fast and hot at the low supply (ff at
-125 C and 0.665 V, where the pump's leakage row binds), and the passives against the transistors
-(ss with the fast spread rscale 0.85, cscale 0.90; ff with the slow spread rscale 1.15, cscale
-1.10). `make crossings` runs them. The oscillator's two temperature crossings are also project rows
-of the configuration, judged in every sign-off run.
+outside CI, at five crossings: slow and cold (ss at -40 C), fast and hot at either supply (ff at
+125 C with 0.665 V, where the pump's leakage row binds, and with 0.735 V, where band 0 runs
+fastest), and the passives against the transistors (ss with the fast spread rscale 0.85, cscale
+0.90; ff with the slow spread rscale 1.15, cscale 1.10). `make crossings` runs them. The
+oscillator's three temperature crossings are also project rows of the configuration, judged in
+every sign-off run.
 
-## Results on the present ring
+## Results on the present design
 
-Every figure is from the schematic, one `signoff sim signoff/klockring.toml BENCH` run each, made
-at commit 744ce5d (the cross-coupled pair at the clamp's size, 167 fF delay capacitors). The pump at
-ss, -40 C is from the bench of commit f5d3821, whose preset deck has a higher DC iteration limit and
-the same circuits.
+Every figure is from the schematic, one `signoff sim signoff/klockring.toml BENCH` run each, on the
+circuits of commit ab01162 (the V-to-I's reference with its two bleeds). The pump and buffer
+figures are the worst of their 30 mismatch seeds where the row says so.
 
-| Bench | Row | Limit | ss, -40 C | ff, 125 C, 0.665 V | ss, fast passives | ff, slow passives |
-|---|---|---|---|---|---|---|
-| vco | range_low | at most 3 GHz | 1.243 | 2.658 | 2.03 | 1.828 |
-| vco | range_high | at least 4.5 GHz | 4.747 | 8.249 | 6.051 | 7.171 |
-| vco | band_overlap | at least 5 % | 9.524 | 5.883 | 3.624 | 12.73 |
-| vco | vco_span_overlap | at least 1 % | 4.699 | 2.068 | 0.523 | 6.579 |
-| vco | vco_kvco_linearity | at most 6 % | 7.502 | 14.31 | 14.28 | 13.18 |
-| vco | vco_cm_start | 0 | 0 | 0 | 0 | 0 |
-| pump | ref_spur | at most -35 dBc | -53.77 | -48.96 | -51.42 | -49.69 |
-| pump | pump_window_mismatch | at most 10 % | 0.05877 | 1.26 | 1.643 | 0.04273 |
-| pump | pump_leakage | at most 45 ps | 0.01262 | 1.769 | 1.068 | 0.03107 |
-| pump | pump_dummy_node | at most 25 mV | 11.29 | 18.45 | 18.1 | 12.61 |
-| pump | pump_mismatch_worst | at most 10 % | 7.59 | 5.89 | 8.525 | 8.717 |
-| pump | pump_mismatch_spe | at most 45 ps | 5.013 | 4.966 | 7.618 | 3.72 |
-| divider | divider_ratios | 0 | 0 | 0 | 0 | 0 |
-| buffer | duty_cycle | 45 to 55 % | 48.70 to 50.43 | 48.71 to 50.72 | 48.65 to 50.51 | 48.83 to 50.37 |
+| Bench | Row | Limit | ss, -40 C | ff, 125 C, 0.665 V | ff, 125 C, 0.735 V | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|---|---|
+| vco | range_low | at most 3 GHz | 1.248 | 2.606 | 2.856 | 2.066 | 1.741 |
+| vco | range_high | at least 4.5 GHz | 4.756 | 8.161 | 9.096 | 6.098 | 6.969 |
+| vco | band_overlap | at least 5 % | 9.41 | 6.42 | 7.92 | 3.25 | 14.54 |
+| vco | vco_span_overlap | at least 1 % | 4.61 | 2.49 | 3.60 | 0.20 | 7.92 |
+| vco | vco_plan_covered | 0 | 0 | 0 | 0 | 0 | 0 |
+| vco | vco_kvco_linearity | at most 6 % | 7.48 | 14.32 | 15.55 | 14.33 | 13.17 |
+| vco | vco_cm_start | 0 | 0 | 0 | 0 | 0 | 0 |
+| pump | ref_spur | at most -35 dBc | -53.77 | -48.97 | -48.79 | -51.51 | -49.88 |
+| pump | pump_window_mismatch | at most 10 % | 0.059 | 1.260 | 0.704 | 1.643 | 0.043 |
+| pump | pump_leakage | at most 35.7 ps | 0.013 | 1.769 | 1.072 | 1.068 | 0.031 |
+| pump | pump_dummy_node | at most 25 mV | 11.29 | 18.45 | 20.39 | 18.10 | 12.61 |
+| pump | pump_mismatch_worst | at most 10 % | 7.59 | 5.89 | 5.04 | 8.53 | 8.72 |
+| pump | pump_mismatch_spe | at most 45 ps | 5.01 | 4.97 | 3.56 | 7.62 | 3.72 |
+| divider | divider_ratios | 0 | 0 | 0 | 0 | 0 | 0 |
+| buffer | duty_cycle | 45 to 55 % | 48.12 to 51.10 | 48.33 to 51.35 | 48.51 to 51.23 | 48.00 to 51.12 | 48.80 to 50.98 |
 
-One case misses. At ss with the fast passives the oscillator's worst band overlap is 3.62 % against
-the locked row's 5 %, and the worst V1..V2 span overlap 0.52 % against the project row's 1 %, so a
-target in that gap would get `band_fail`. The same run at commit e4bc490 gave the same figures. The
-overlap rows are met at every sign-off corner and at the other three crossings. The gain linearity
-misses at every corner and crossing, as before.
+Two figures miss, both at ss with the fast passives: the oscillator's worst band overlap is 3.25 %
+against the locked row's 5 %, and its worst V1..V2 span overlap 0.20 % against the project row's
+1 %, so a target in that gap would get `band_fail`. The gain linearity misses at every corner and
+crossing, as it does at the sign-off corners. Both stand in the pending list.
 
-The resistors cause most of the miss. With one passive moved at a time (vco bench at ss, commit
-e4bc490), rscale 0.85 alone gives 3.84 % and 0.55 %, and cscale 0.90 alone 5.64 % and 1.96 %,
+Band 0's V1 frequency at ff, 0.735 V rises monotonically over the temperature range: 2.843,
+2.869, 2.889, 2.904 and 2.931 GHz at -40, 25, 65, 95 and 125 C (vco bench, the same commit), so
+the crossing at 125 C is the binding one and no temperature inside the range is worse. At ff,
+125 C, 0.665 V the ring's start-up check in band 0 reads a smallest stage amplitude of 0.3017 V
+against its 0.3 V (0.3032 V before the bleeds). With the slow passives at that same hot, low-supply
+corner, a pairing of two crossings, band 0 fails the start-up check in 5 of 5 starts, with or
+without the bleeds; it stands in the pending list.
+
+The resistors cause most of the overlap miss at ss with the fast passives. These figures were
+taken on the design before the bleeds (vco bench at ss, commit e4bc490), where the run gave 3.62 %
+and 0.52 %: rscale 0.85 alone gave 3.84 % and 0.55 %, and cscale 0.90 alone 5.64 % and 1.96 %,
 against 5.97 % and 2.02 % at ss. The band steps do not widen (band 6 to band 7 is 1.141 at ss and
 1.120 with the fast passives), but every band tunes less. Band 6 tunes over 20.9 % of its lowest
 frequency at ss and 16.1 % with the fast passives, and band 7 over 19.2 % and 14.3 %. The window
 overlap of bands 6 and 7 is the worst one in every run, and so is the span overlap of bands 3 and 4.
 
-| Band 6 at ss | lowest | V1 | Vmid | V2 | highest (GHz) |
+| Band 6 at ss, commit e4bc490 | lowest | V1 | Vmid | V2 | highest (GHz) |
 |---|---|---|---|---|---|
 | sign-off corner | 3.531 | 3.605 | 3.912 | 4.203 | 4.269 |
 | fast passives | 4.725 | 4.802 | 5.121 | 5.418 | 5.485 |
@@ -61,28 +70,24 @@ because its heads lose drain voltage (0.134 V at the top of band 6 at ss, 0.115 
 stage 0 in the vco bench's decks). With rscale 0.85 alone the first effect accounts for about 80 %
 of band 6's lost tuning and the second for about 40 %, while the ring's frequency per unit current
 gives back about 25 %. The lower delay capacitors add the small cscale part. At ff with the slow
-passives the same mechanism runs the other way (band 6's output current spans 44.7 % there against
-41.1 % at ff), which is why that crossing has the widest overlap (12.73 %).
+passives the same mechanism runs the other way, which is why that crossing has the widest overlap.
 
-The mend changes the V-to-I's sizes, so it waits for a review and is not built. Stronger
+The mend changes the V-to-I's tuning legs, so it waits for a review and is not built. Stronger
 degeneration cannot make the tuning legs follow their resistors, since a leg's degeneration (gm times
 its resistor, in weak inversion) is about the resistor's drop over n·kT/q, and that drop is only about 20 mV at the window's bottom (86 mV at
-its top, band 7 at ss), bounded by the window and the tuning devices' 50 mV of overdrive there. Even
-with full tracking, the band overlap at this crossing would be an estimated 5.15 %. The smallest
-mend is a larger tuning share in every band: each tuning leg widened by about 12 % (fins up and
-resistor down in proportion, so its overdrive stays). Scaling every band's tuning in log frequency
-by 1.10 gives an estimated 5.2 % band overlap and 2.0 % span overlap at this crossing, and by 1.15
-gives 6.0 % and 2.7 % (the curves of this crossing's run, scaled about each band's lowest point).
-It raises Kvco/f by about as much at every corner, so the loop's bandwidth rows (11.9 MHz at V1 at
-ff against the row's 13 MHz in the sign-off run of commit 59544b8) and the gain linearity must be
-re-run with it. Each band's lowest frequency rises by about 1 % (range_low at ff 2.82 GHz, against
-3 GHz).
+its top, band 7 at ss), bounded by the window and the tuning devices' 50 mV of overdrive there. The
+smallest mend is a larger tuning share in every band: each tuning leg widened by about 12 % (fins
+up and resistor down in proportion, so its overdrive stays). On the design before the bleeds,
+scaling every band's tuning in log frequency by 1.10 gave an estimated 5.2 % band overlap and 2.0 %
+span overlap at this crossing, and by 1.15 gave 6.0 % and 2.7 %. It raises Kvco/f by about as much
+at every corner, so the loop's bandwidth rows and the gain linearity must be re-run with it.
 
 The pump's stop at ss, -40 C was a convergence fault of its preset deck and is mended (see Runs
 that stopped). With the fast resistors at -40 C, which `signoff sim` also runs for the oscillator's cold
 rows, band 7 started into the common-mode oscillation from both 90-degree patterns (2 starts of 10,
-in both the fast-passives run and the rscale-only run, and none with cscale 0.90 alone). That
-pairing lies outside the four crossings above and stands in the pending list.
+in both the fast-passives run and the rscale-only run at commit e4bc490, none with cscale 0.90
+alone, and again 2 of 10 on the present design). That pairing lies outside the five crossings
+above and stands in the pending list.
 
 ## Results of commit 00df190 (an earlier design)
 

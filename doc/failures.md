@@ -389,6 +389,11 @@ gain of the parabola through V1, Vmid and V2 at the lock voltage, are met at eve
 - **The centre bench's rescue of a failed point failed at ss, 0.735 V, -40 C**, since the state of
   its transient start did not converge where plain Newton from zero did. It now tries the hints,
   then no first guess, then the transient start.
+- **Two operating points stopped on the new design.** The model bench's pump operating point met a
+  singular matrix at ss (vctrl 0.4319 V, where 0.432 V did not), and the buffer bench's V-to-I at
+  ss, -40 C, seed 1 found no operating point from its hints, from the nominal V-to-I's state or from a
+  transient start's state. The pump's point now runs again with gmin stepping, and the V-to-I's
+  filter takes its settled transient value where Newton fails.
 - **The fix:** the subthreshold bleed above, and a second one (`Nbt`) on a tap a fifth of the way
   up the fixed reference resistor, which takes a share that follows the supply at every
   temperature. The reference resistors went to 0.80 of their value. The fall from ff to 0.665 V,
