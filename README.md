@@ -46,7 +46,7 @@ figure over tt, ss and ff and "Where" its corner; the datasheet gives every row 
 | `power_stretch` | at most 9 mW | 5.1402 mW | tt | met (stretch) | power bench, schematic |
 | `lock_typical` | at most 10 ps | 0.05945 ps | tt | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
 | `lock_corners` | at most 10 ps | 0.1031 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
-| `static_phase_error` | at most 100 ps | 3.625 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider) |
+| `static_phase_error` | at most 100 ps | 3.625 ps | ss | met | loop bench, schematic (settling run: stand-in oscillator and divider); with every block in transistors: 3.40 ps at ff, N = 15, and 9.82 ps at ss, N = 18 with the pump at its worst mismatch seed (recorded runs of commit 2bcc1b7) |
 | `model_agreement` | at most 20 % | 12.012 % | tt | met | loop bench, schematic (ten cycles, every block in transistors) |
 | `logic_bench` | at most 0  | 0 | tt | met | logic bench, RTL in Icarus |
 | `logic_out_of_band` | at least 1  | 1 | tt | met | logic bench, RTL in Icarus |
