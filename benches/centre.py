@@ -416,23 +416,25 @@ def rescued(log, include_lines, vdd, temp, folder):
                               ".control", "op", f"let i = @n.xvtoi.{device}[ids]", "let vb = v(xvtoi.vbf)",
                               "echo point $&i $&vb", "echo RUN_COMPLETE", ".endc", ".end"]) + "\n"
         sub = Path(folder) / f"rescue{k}"
-        # alone, from the hints and then from no first guess, before a transient start: at ss, 0.735 V,
-        # -40 C the transient start's state failed where one of those converged
+        # alone, from no first guess and then from the hints, before a transient start: at ss, 0.735 V,
+        # -40 C the transient start's state failed where one of those converged; the hints failed there
+        # as in the DAC deck, after 45 to 55 s of continuation on NaN, where no first guess took 3 s
         found = None
-        for attempt, start in enumerate(((), ("* Newton from zero, without the hints",))):
+        for attempt, (start, how) in enumerate(((("* Newton from zero, without the hints",), "alone, from no first guess"),
+                                                ((), "alone, from the hints"))):
             try:
                 found = records(run_deck(deck(start), sub, f"dac_alone{attempt}"), "point", 2)[0]
                 break
             except (ngrun.SimulationFailed, MeasurementError):
                 continue
         if found is None:
+            how = "from a transient start"
             state = vtoi_start.transient_start(deck(), sub / "start", "dac_start")
             found = records(run_deck(deck([mismatch.nodeset_line(state)]), sub, "dac_point"), "point", 2)[0]
         current, volts = found
         lines[k] = f"{fields[0]} {where} {current:.6g}"
         lines = [f"{bias} {volts:.6g}" if other.startswith(bias + " ") else other for other in lines]
-        print(f"centre: {fields[0]} {where} failed twice in the DAC deck; run again from a transient start",
-              file=sys.stderr)
+        print(f"centre: {fields[0]} {where} failed twice in the DAC deck; run again {how}", file=sys.stderr)
     return "\n".join(lines) + "\n"
 
 

@@ -36,9 +36,10 @@ the trim has left, so the codes left to the nearer end of 0..127 after every mov
 The V-to-I's current comes from a slow ramp of vctrl after an operating point, since ngspice's
 Newton loses this circuit part-way through some DC sweeps (-40 C, high vctrl). At 1.28 V/us the
 current is within 0.01 % of a ramp four times slower (tt at 25 and -40 C, ss and ff at -40 C). The
-ramps that a step of the bench needs run in one deck. A ramp whose operating point fails there runs
-again with the V-to-I's start hints and then from a lifted vctrl that is brought down to the ramp's
-start, and the deck's other ramps are kept unless its log shows a fault of another kind. A ramp that
+ramps that a step of the bench needs run in one deck, its operating point found by gmin stepping from
+the V-to-I's start hints. A ramp whose operating point fails there runs again by Newton, without and
+with the hints, and then from a lifted vctrl that is brought down to the ramp's start, and the deck's
+other ramps are kept unless its log shows a fault of another kind. A ramp that
 fails from all of these (ss, 0.735 V, -40 C, band 7 at code 48) runs alone, Newton started from the
 circuit's state after a transient start from zero. The comparator's thresholds are where lo falls
 and hi rises through vdd/2 in a DC sweep of the centre cell. Where the sweep stops (ss, 0.665 V,
@@ -72,7 +73,10 @@ RAMP_MAX_STEP = 2e-9                    # s, 2.56 mV of vctrl a step on the ramp
 RAMP_HOLD = 5e-9                        # s at the operating point, and again at the ramp's start
 RAMP_DOWN = 20e-9                       # s from a lifted operating point down to the ramp's start
 RAMP_START = 2 * RAMP_HOLD + RAMP_DOWN
-RAMP_TRIES = ((False, 0.0), (True, 0.0), (True, 0.02), (False, 0.02), (True, 0.05), (True, 0.08), (True, 0.15))
+# (hints, lift, gmin stepping first); the first try at ss, -40 C converged in 6 of 11 decks where
+# Newton from zero failed in all, and it took the same time at ss, 125 C
+RAMP_TRIES = ((True, 0.0, True), (False, 0.0, False), (True, 0.0, False), (True, 0.02, False), (False, 0.02, False),
+              (True, 0.05, False), (True, 0.08, False), (True, 0.15, False))
 # then from a transient start's state: (lift, Newton first); band 7 at code 127 at ss, 0.735 V, -40 C
 # converged from some of these and not others, 0.3 mV of vctrl apart
 START_TRIES = ((0.0, True), (0.0, False), (0.05, False), (0.15, False))
@@ -326,17 +330,19 @@ def static_sources(supply, band, code):
     return [*vco.sources(supply, **bits, en=1), *vco.sources(supply, **vtoi_start.trim_levels(code))]
 
 
-def ramp_deck(head, cond, ramps, hints=False, lift=0.0, start=()):
+def ramp_deck(head, cond, ramps, hints=False, lift=0.0, start=(), gmin_first=False):
     """The V-to-I and its trim from its operating point, vctrl held, then ramped slowly (RAMP_RATE);
     RAMPS: (name, band, code, v_from, v_to), each run at its band and trim code and written to
     NAME.dat, the first of them also set in the netlist. HINTS: the operating point's hints, for a deck
     whose first operating point failed without them. LIFT: the operating point taken LIFT volts above
     the ramp's start, and vctrl brought down to it before the ramp (Newton fails at some starts and not
-    at others near them). START: lines that set Newton's first guess, in place of the hints."""
+    at others near them). START: lines that set Newton's first guess, in place of the hints. GMIN_FIRST:
+    the operating point by gmin stepping from the start, Newton alone left out."""
     supply, temp = cond
     _, band, code, v_from, _ = ramps[0]
     given = list(start) or (["* the operating point's hints of benches/vtoi_start.py: enb low, more iterations",
                              ".nodeset v(xvtoi.enb)=0", ".option itl1=500"] if hints else [])
+    given += [".option noopiter"] if gmin_first else []
     lines = [f"* drift: V-to-I and trim, vctrl ramped, {supply:.4f} V, {temp:g} C",
              *head, f".temp {temp:g}", f"Vdd vdd 0 {supply:.6f}",
              f"Vvc vctrl 0 PWL(0 {v_from + lift:.5f} 1u {v_from + lift:.5f})",
@@ -539,16 +545,17 @@ class Condition:
             span = (WIDE[0] * self.vdd, WIDE[1] * self.vdd) if wide else \
                 (self.lower - NARROW_MARGIN, self.upper + NARROW_MARGIN)
             ramps.append((f"ramp_b{band}_c{code}", band, code, *span))
-        for hints, lift in RAMP_TRIES:
+        for hints, lift, gmin_first in RAMP_TRIES:
             if not ramps:
                 break
             self.decks += 1
             sub, name = self.folder / f"ramp{self.decks}", f"drift_ramp{self.decks}"
             try:
-                ngrun.run(ramp_deck(self.head, self.cond, ramps, hints, lift), sub, name)
+                ngrun.run(ramp_deck(self.head, self.cond, ramps, hints, lift, gmin_first=gmin_first), sub, name)
                 done = ramps
             except ngrun.SimulationFailed as error:
-                print(f"drift: {error}; tried with hints {hints}, lift {lift} V", file=sys.stderr)
+                print(f"drift: {error}; tried with hints {hints}, lift {lift} V, gmin stepping first {gmin_first}",
+                      file=sys.stderr)
                 done = ramps_through(sub / f"{name}.log", ramps)
             for ramp_name, band, code, _, v_to in done:
                 self.sweeps[(band, code)] = ramp_table(sub / f"{ramp_name}.dat", GRID_STEP, v_to)

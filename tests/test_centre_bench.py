@@ -289,7 +289,9 @@ vbf_case 2 0.735 -40 0 0.29
 """
 
 
-def test_points_that_failed_twice_run_again_alone_from_the_hints(monkeypatch, tmp_path):
+def rescue_with(monkeypatch, tmp_path, converges):
+    """centre.rescued on DAC_LOG with decks that converge where CONVERGES(deck) holds: the log, the
+    transient starts and the decks run."""
     starts, decks = [], []
 
     def start(deck, folder, name):
@@ -298,15 +300,29 @@ def test_points_that_failed_twice_run_again_alone_from_the_hints(monkeypatch, tm
 
     def run(deck, folder, name, searches=()):
         decks.append(deck)
+        if not converges(deck):
+            raise centre.ngrun.SimulationFailed("no operating point")
         return "point 1.25e-5 0.37\nRUN_COMPLETE\n"
     monkeypatch.setattr(centre.vtoi_start, "transient_start", start)
     monkeypatch.setattr(centre, "run_deck", run)
-    log = centre.rescued(DAC_LOG, [], 0.665, 125.0, tmp_path)
+    return centre.rescued(DAC_LOG, [], 0.665, 125.0, tmp_path), starts, decks
+
+
+def test_points_that_failed_twice_run_again_alone_from_no_first_guess(monkeypatch, tmp_path, capsys):
+    log, starts, decks = rescue_with(monkeypatch, tmp_path, lambda deck: True)
+    assert "code 64 failed twice in the DAC deck; run again alone, from no first guess" in capsys.readouterr().err
     assert log.splitlines()[1:3] == ["code 64 1.25e-05", "vbf_own 64 0.37"]
-    assert not starts and len(decks) == 2 and all(".nodeset v(xvtoi.enb)=0" in deck for deck in decks)
+    assert not starts and len(decks) == 2 and not any(".nodeset" in deck for deck in decks)
 
 
-def test_points_that_fail_alone_run_again_from_a_transient_start(monkeypatch, tmp_path):
+def test_a_point_that_fails_from_no_first_guess_runs_from_the_hints(monkeypatch, tmp_path, capsys):
+    log, starts, decks = rescue_with(monkeypatch, tmp_path, lambda deck: ".nodeset v(xvtoi.enb)=0" in deck)
+    assert "run again alone, from the hints" in capsys.readouterr().err
+    assert log.splitlines()[1] == "code 64 1.25e-05" and not starts and len(decks) == 4
+    assert [".nodeset" in deck for deck in decks] == [False, True, False, True]
+
+
+def test_points_that_fail_alone_run_again_from_a_transient_start(monkeypatch, tmp_path, capsys):
     starts, decks = [], []
 
     def start(deck, folder, name):
@@ -325,8 +341,9 @@ def test_points_that_fail_alone_run_again_from_a_transient_start(monkeypatch, tm
     assert log.splitlines() == ["code 63 1.1e-05", "code 64 1.25e-05", "vbf_own 64 0.37", "case 2 0.735 -40 127 2.08e-05",
                                 "vbf_case 2 0.735 -40 127 0.417", "case 2 0.735 -40 0 2e-06", "vbf_case 2 0.735 -40 0 0.29"]
     assert len(starts) == 2 and len(decks) == 6
-    assert ".nodeset v(xvtoi.enb)=0" in decks[0] and ".nodeset" not in decks[1] and "v(vr)=0.41" in decks[2]
+    assert ".nodeset" not in decks[0] and ".nodeset v(xvtoi.enb)=0" in decks[1] and "v(vr)=0.41" in decks[2]
     assert ".temp -40" in decks[5] and "Vt6 t6_s 0 0.735" in decks[5]
+    assert capsys.readouterr().err.count("run again from a transient start") == 2
 
 
 def test_a_failed_point_whose_start_fails_fails_the_bench(monkeypatch, tmp_path):
@@ -391,22 +408,3 @@ def test_run_deck_counts_each_failed_point_against_its_mark(monkeypatch, tmp_pat
     else:
         with pytest.raises(centre.ngrun.SimulationFailed):
             centre.run_deck("* deck\n", tmp_path, "deck")
-
-
-
-def test_a_point_that_fails_from_the_hints_runs_from_no_first_guess(monkeypatch, tmp_path):
-    starts, decks = [], []
-
-    def start(deck, folder, name):
-        starts.append(deck)
-        return {"vr": 0.41}
-
-    def run(deck, folder, name, searches=()):
-        decks.append(deck)
-        if ".nodeset" in deck:
-            raise centre.ngrun.SimulationFailed("no operating point from the hints")
-        return "point 1.25e-5 0.37\nRUN_COMPLETE\n"
-    monkeypatch.setattr(centre.vtoi_start, "transient_start", start)
-    monkeypatch.setattr(centre, "run_deck", run)
-    log = centre.rescued(DAC_LOG, [], 0.665, 125.0, tmp_path)
-    assert log.splitlines()[1] == "code 64 1.25e-05" and not starts and len(decks) == 4

@@ -456,9 +456,9 @@ def ramp_runs(monkeypatch, tmp_path, fails):
             (folder / "start.dat").write_text("time vr xvtoi.vbf vbp\n1.95e-9 0.41 0 0.3\n2e-9 0.41 0 0.3\n")
             return "RUN_COMPLETE\n"
         pwl = [float(x) for x in re.search(r"alter @vvc\[pwl\] = \[ ([^\]]*) \]", text).group(1).split()]
-        tried = ("nodeset" in text, round(pwl[1] - pwl[5], 3))
+        tried = ("v(xvtoi.enb)=0" in text, round(pwl[1] - pwl[5], 3), "noopiter" in text)
         k = len(drift.RAMP_TRIES) if "v(vr)=0.41" in text else \
-            [(hints, round(lift, 3)) for hints, lift in drift.RAMP_TRIES].index(tried)
+            [(hints, round(lift, 3), gmin) for hints, lift, gmin in drift.RAMP_TRIES].index(tried)
         names = re.findall(r"wrdata (ramp_b(\d)_c(\d+))\.dat", text)
         decks.append((k, [n for n, _, _ in names]))
         log = "RUN_COMPLETE\n"
@@ -503,6 +503,18 @@ def test_a_ramp_that_fails_from_every_hint_runs_from_a_transient_start(monkeypat
     cond.run_dc([(5, 67, False), (7, 67, False)])
     assert cond.sweeps == {(5, 67): "ramp_b5_c67.dat", (7, 67): "ramp_b7_c67.dat"}
     assert decks[-3:] == [("start", 7), ("start", 7), (last, ["ramp_b7_c67"])]
+
+
+def test_the_first_try_of_a_ramp_deck_is_gmin_stepping_from_the_hints(monkeypatch, tmp_path):
+    cond, decks = ramp_runs(monkeypatch, tmp_path, lambda band, code, k: False)
+    texts = []
+    run = drift.ngrun.run
+    monkeypatch.setattr(drift.ngrun, "run", lambda text, folder, name: texts.append(text) or run(text, folder, name))
+    cond.run_dc([(5, 67, False), (7, 67, False)])
+    assert decks == [(0, ["ramp_b5_c67", "ramp_b7_c67"])]
+    assert ".nodeset v(xvtoi.enb)=0" in texts[0] and ".option noopiter" in texts[0]
+    plain = drift.ramp_deck([], (0.70, 25.0), [("ramp_b5_c67", 5, 67, 0.42, 0.46)])
+    assert "noopiter" not in plain and "nodeset" not in plain
 
 
 def test_ramp_deck_sets_the_first_ramps_band_and_start_in_the_netlist():
