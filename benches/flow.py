@@ -146,7 +146,7 @@ def main():
     print(f"utilisation_pct = {100 * slow['cell_area_um2'] / slow['core_area_um2']:.1f}")
     print(f"flow_minutes = {minutes:.2f}")
     ngrun.print_cost()
-    print(f"flow_cores = {os.environ.get('FLOW_CORES', 2)}")
+    print(f"flow_cores = {os.environ.get('FLOW_CORES', 4)}")
 
 
 if __name__ == "__main__":

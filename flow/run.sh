@@ -3,4 +3,4 @@
 set -e
 cd "$(dirname "$0")/.."
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk NUM_CORES="${FLOW_CORES:-2}" "$@"
+exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk NUM_CORES="${FLOW_CORES:-4}" "$@"

@@ -78,7 +78,10 @@ from the run at 839 ps.
 | utilisation | 42.1 % |
 | flow run time | 6.6 minutes on two cores; the whole bench 6.8 minutes |
 
-Detailed routing takes most of the run time (3.8 of 6.6 minutes). One-off runs of the flow alone
+Detailed routing takes most of the run time (3.8 of 6.6 minutes). The flow now runs on four threads
+(`FLOW_CORES`, default 4): on commit 54ab9bb the flow bench alone took 17.1 minutes on two and 12.0 on
+four (1736 and 1810 CPU-seconds), and both wrote the same final DEF (equal checksums), with 0.2526 ns
+of setup slack, 0.0199 ns of hold slack and no routing violation. One-off runs of the flow alone
 with the inputs of commit 1067e05 at 30 % and 55 % utilisation (two cores) took 6.7 and 7.5
 minutes, against 6.6 at 40 %, so 40 % stays.
 
