@@ -333,8 +333,8 @@ def static_sources(supply, band, code):
 def ramp_deck(head, cond, ramps, hints=False, lift=0.0, start=(), gmin_first=False):
     """The V-to-I and its trim from its operating point, vctrl held, then ramped slowly (RAMP_RATE);
     RAMPS: (name, band, code, v_from, v_to), each run at its band and trim code and written to
-    NAME.dat, the first of them also set in the netlist. HINTS: the operating point's hints, for a deck
-    whose first operating point failed without them. LIFT: the operating point taken LIFT volts above
+    NAME.dat, the first of them also set in the netlist. HINTS: the operating point's hints (enb low,
+    more iterations). LIFT: the operating point taken LIFT volts above
     the ramp's start, and vctrl brought down to it before the ramp (Newton fails at some starts and not
     at others near them). START: lines that set Newton's first guess, in place of the hints. GMIN_FIRST:
     the operating point by gmin stepping from the start, Newton alone left out."""

@@ -18,7 +18,7 @@ Every figure names the run that made it and where it comes from:
 - *layout*: the control logic routed by the kit's stock OpenROAD flow;
 - *RTL*: the control logic in Icarus Verilog.
 
-Unless a line says otherwise, the figures come from the sign-off run of commit bb1fa13 (.ci/run in a fresh clone), at its three corners:
+Unless a line says otherwise, the figures come from the sign-off run of commit afabe63 (.ci/run in a fresh clone), at its three corners:
 tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, -40 °C), passives at their corner spread
 (resistors ×1.00, ×1.15, ×0.85; capacitors ×1.00, ×1.10, ×0.90).
 
@@ -107,11 +107,11 @@ fb a little late, and the model runs 64 such starts at every ratio. The slowest 
 1.156, 1.156 and 1.156 µs at
 tt, ss and ff, and no start drops an edge. `lock` means that no edge was gained or lost over four
 windows, not that the phase has settled: the phase error is within 10 ps after
-0.77, 0.92 and
-0.63 µs from the end of calibration, so a user who needs the phase
+0.78, 0.93 and
+0.56 µs from the end of calibration, so a user who needs the phase
 settled waits that long (model). Started with `vctrl` at vdd and no preset, the loop drops edges
 while the pump pulls `vctrl` down and locks within 1.47,
-1.41 and 1.45 µs (model).
+1.46 and 1.45 µs (model).
 
 A write of N restarts from any state, the hold after `band_fail` included. A count in progress is
 dropped and band search counts every band again at the new N, so the loop is never released before
@@ -133,7 +133,7 @@ reference cycles (164 µs) for the V-to-I's reference filter before band search.
 |---|---|---|---|---|
 | 12 | 3.00 GHz | 2, 2 | 4, 4 | 0, 0 |
 | 13 | 3.25 GHz | 3, 2 | 5, 4 | 0, 1 |
-| 14 | 3.50 GHz | 3, 3 | 5, 5 | 0, 2 |
+| 14 | 3.50 GHz | 3, 3 | 5, 5 | 1, 1 |
 | 15 | 3.75 GHz | 4, 2 | 6, 5 | 1, 1 |
 | 16 | 4.00 GHz | 4, 3 | 6, 5 | 1, 2 |
 | 17 | 4.25 GHz | 4, 3 | 7, 6 | 2, 2 |
@@ -160,39 +160,42 @@ clamped maximum over N during band search and after a start at a rail; the logic
 
 | quantity | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0, window bottom | 1.9 | 1.45 | 2.82 | GHz | ≤ 3.0 | schematic, vco bench |
-| highest frequency, band 7, window top | 6.71 | 4.8 | 9.81 | GHz | ≥ 4.5 | schematic, vco bench |
-| worst adjacent band overlap | 8.59 | 5.97 | 9.49 | % | ≥ 5 | schematic, vco bench |
+| lowest frequency, band 0, window bottom | 1.9 | 1.45 | 2.75 | GHz | ≤ 3.0 | schematic, vco bench |
+| highest frequency, band 7, window top | 6.71 | 4.81 | 9.67 | GHz | ≥ 4.5 | schematic, vco bench |
+| lowest frequency, band 0, at ff, 125 °C, 0.735 V / 0.665 V | | | 2.856 / 2.606 | GHz | ≤ 3.0 (project rows) | schematic, vco bench |
+| highest frequency, band 7, at ss, -40 °C, 0.665 V | | 4.756 | | GHz | ≥ 4.5 (project row) | schematic, vco bench |
+| ratios N = 12 to 18 in no band's V1..V2 span, at the corner / at its crossings | 0 | 0 / 0 | 0 / 0, 0 | | 0 (project rows) | schematic, vco bench |
+| worst adjacent band overlap | 8.54 | 5.91 | 10.3 | % | ≥ 5 | schematic, vco bench |
 | control window (bottom to top) | 0.340 to 0.540 | 0.323 to 0.513 | 0.357 to 0.567 | V | | design (fractions of vdd) |
-| band at 4.5 GHz, its lock voltage | 5, 0.413 | 7, 0.433 | 2, 0.475 | V | | schematic, vco bench |
-| Kvco at 4.5 GHz | 5.51 | 4.09 | 5.2 | GHz/V | | schematic, vco bench |
-| Kvco at 3.0 GHz | 3.67 | 3.28 | 4.55 | GHz/V | | schematic, vco bench |
+| band at 4.5 GHz, its lock voltage | 5, 0.412 | 7, 0.432 | 2, 0.493 | V | | schematic, vco bench |
+| Kvco at 4.5 GHz | 5.5 | 4.09 | 5.13 | GHz/V | | schematic, vco bench |
+| Kvco at 3.0 GHz | 3.67 | 3.28 | 4.57 | GHz/V | | schematic, vco bench |
 | Kvco linearity, worst band (local gain at V1, Vmid, V2 against the V1..V2 secant) | 14.5 | 13 | 15.4 | % | ≤ 6 (project row) | schematic, vco bench; **missed** |
-| smallest differential stage swing | 0.33 | 0.318 | 0.329 | V | ≥ 0.35 (plan) | schematic, vco bench |
-| closed-loop bandwidth, N = 12 to 18 | 9.37 to 10.43 | 9.18 to 10.15 | 9.90 to 10.86 | MHz | 7 to 13 | model |
+| smallest differential stage swing | 0.33 | 0.318 | 0.327 | V | ≥ 0.35 (plan) | schematic, vco bench |
+| closed-loop bandwidth, N = 12 to 18 | 9.36 to 10.43 | 9.16 to 10.13 | 9.91 to 11.01 | MHz | 7 to 13 | model |
 | phase margin, N = 12 to 18 | 58.0 to 58.3 | 57.6 to 58.3 | 57.3 to 57.3 | deg | ≥ 55 | model |
-| pump current at N = 18 | 38.5 | 39.6 | 44.2 | µA | | model bench (schematic pump) |
+| pump current at N = 18 | 38.5 | 39.6 | 44.3 | µA | | model bench (schematic pump) |
 | filter R, C1, C2 fitted at `vctrl` | 3.60 kΩ, 30.0, 1.91 pF | 4.14 kΩ, 33.0, 2.10 pF | 3.06 kΩ, 27.0, 1.72 pF | | | schematic, `.ac` of the filter |
-| integrated rms jitter, 10 kHz to 100 MHz, 4.5 GHz | 2.46 | 1.90 | 3.05 | ps | ≤ 5 (stretch 3.5) | model, an estimate |
+| integrated rms jitter, 10 kHz to 100 MHz, 4.5 GHz | 2.46 | 1.90 | 3.07 | ps | ≤ 5 (stretch 3.5) | model, an estimate |
 | … from the ring's devices | 1.29 | 0.88 | 1.68 | ps | | model, an estimate |
-| … from the V-to-I and its bias | 1.94 | 1.48 | 2.46 | ps | | model, an estimate |
+| … from the V-to-I and its bias | 1.94 | 1.48 | 2.49 | ps | | model, an estimate |
 | … from the filter resistor | 0.76 | 0.74 | 0.61 | ps | | model, an estimate |
-| … from the pump | 0.26 | 0.28 | 0.20 | ps | | model, an estimate |
+| … from the pump | 0.26 | 0.28 | 0.21 | ps | | model, an estimate |
 | … from the reference (-150 dBc/Hz floor, stated) | 0.11 | 0.10 | 0.11 | ps | | model, an estimate |
 | … from the divider | 0.042 | 0.058 | 0.031 | ps | | model, an estimate |
-| reference spur in lock | -49.8 | -55.5 | -47.5 | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
-| static phase error in lock, untrimmed | 0.67 | 3.63 | 0.39 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider) |
+| reference spur in lock | -49.8 | -55.5 | -47.7 | dBc | ≤ -35 | schematic pump and PFD, with the oscillator's gain |
+| static phase error in lock, untrimmed | 0.66 | 3.60 | 0.66 | ps | ≤ 100 | schematic loop, settling run (stand-in oscillator and divider); with every block in transistors it is several times larger: 3.40 ps at ff, N = 15, and 9.82 ps at ss, N = 18 with the pump at its worst mismatch seed (recorded runs of commit 2bcc1b7, design document) |
 | static phase error, worst pump mismatch sample | 3.59 | 5.14 | 3.39 | ps | ≤ 45 (project row) | schematic pump, 30 fixed seeds |
-| output duty cycle, 30 mismatch seeds | 48.83 to 50.58 | 48.66 to 50.52 | 48.65 to 50.42 | % | 45 to 55 | schematic, buffer bench |
+| output duty cycle, 30 mismatch seeds | 48.40 to 51.24 | 47.94 to 51.14 | 48.35 to 51.02 | % | 45 to 55 | schematic, buffer bench |
 | lock time, end of calibration to lock, slowest of 64 starts, N = 12 to 18 | 1.156 | 1.156 | 1.156 | µs | ≤ 3 | model |
-| settling to 10 ps, end of calibration, slowest start, N = 12 to 18 | 0.768 | 0.916 | 0.632 | µs | | model |
+| settling to 10 ps, end of calibration, slowest start, N = 12 to 18 | 0.780 | 0.928 | 0.556 | µs | | model |
 | edges dropped by the PFD locking from the preset, 64 starts, N = 12 to 18 | 0 | 0 | 0 | | 0 (project row) | model |
-| lock time from `vctrl` at vdd, no preset, N = 12 to 18 | 1.468 | 1.408 | 1.448 | µs | ≤ 3 (project row) | model, tuning measured at vdd |
-| edges dropped by the PFD from `vctrl` at vdd, N = 12 to 18 | 15 | 11 | 19 | | ≤ 15 (project row) | model, tuning measured at vdd; **missed** at ff |
-| logic's lock flag after its own release, N = 18 | 1.024 | 1.024 | 1.076 | µs | ≤ 3 | RTL in the schematic loop's settling run |
-| settling after the release, fb leading by the most the release allows, no slip | 320 | 548 | 292 | ns | | schematic loop, settling run |
-| ring and V-to-I at 4.5 GHz | 4.88 | 5.26 | 4.05 | mW | | schematic, vco bench |
-| ring and V-to-I at 3.0 GHz | 2.92 | 3.28 | 2.42 | mW | | schematic, vco bench |
+| lock time from `vctrl` at vdd, no preset, N = 12 to 18 | 1.468 | 1.460 | 1.448 | µs | ≤ 3 (project row) | model, tuning measured at vdd |
+| edges dropped by the PFD from `vctrl` at vdd, N = 12 to 18 | 15 | 12 | 17 | | ≤ 15 (project row) | model, tuning measured at vdd; **missed** at ff |
+| logic's lock flag after its own release, N = 18 | 1.024 | 1.024 | 1.072 | µs | ≤ 3 | RTL in the schematic loop's settling run |
+| settling after the release, fb leading by the most the release allows, no slip | 312 | 544 | 292 | ns | | schematic loop, settling run |
+| ring and V-to-I at 4.5 GHz | 4.88 | 5.26 | 4.06 | mW | | schematic, vco bench |
+| ring and V-to-I at 3.0 GHz | 2.92 | 3.29 | 2.42 | mW | | schematic, vco bench |
 
 ### Power by block, locked at 4.5 GHz (tt)
 
@@ -204,20 +207,20 @@ asks). The logic's power is not simulated.
 |---|---|
 | reference buffer | 0.0003 mW |
 | PFD | 0.0016 mW |
-| charge pump | 0.1093 mW |
+| charge pump | 0.1092 mW |
 | filter and preset ladder | 0.0070 mW |
-| V-to-I | 0.4913 mW |
+| V-to-I | 0.4918 mW |
 | ring | 4.3858 mW |
-| D2S | 0.0521 mW |
+| D2S | 0.0520 mW |
 | divider | 0.0159 mW |
 | output buffer into 20 fF | 0.0659 mW |
-| **total** | **5.140 mW** (limit 13 mW, stretch 9 mW) |
+| **total** | **5.143 mW** (limit 13 mW, stretch 9 mW) |
 
 ### Supply pushing
 
 The ring's frequency with `vdd` stepped ±5 % around each corner's supply, `vctrl` held, every band at
 its Vmid preset and the frequency plan's two ends at their lock voltages (schematic, `make pushing`,
-commit e4bc490, whose circuits are those of the sign-off run of commit 59544b8; the document "Supply
+commit e4bc490, whose circuits are those of the sign-off run of commit 59544b8, before the V-to-I reference's bleeds; the document "Supply
 pushing of the ring" has every point). *Settled* lets the V-to-I's filtered bias follow the supply
 (drift slower than its 8 kHz filter, which the loop follows by moving `vctrl`); *held* keeps it at
 the nominal supply's value (ripple, such as at 250 MHz, that the loop does not correct). The trim
@@ -241,8 +244,7 @@ ripple there costs about as much as 1 mV on `vctrl`.
 
 With the trim held at its preset, the last line is above the supply's ±5 % (33 to 37 mV) at every
 lock point. The centring path moves the trim, and the drift bench below answers whether the lock
-voltage stays inside the window with it: the drift rows were met at every corner in the sign-off
-run of commit 59544b8.
+voltage stays inside the window with it: the drift rows were met at every corner in the sign-off run of commit afabe63 (.ci/run in a fresh clone).
 
 ### Holding lock after calibration
 
@@ -257,26 +259,26 @@ corner's measured tuning.
 
 | quantity | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| lock voltage from the window's nearer edge, supply moved | 57.7 | 57.3 | 57.6 | mV | ≥ 10 | schematic, drift bench |
-| lock voltage from the window's nearer edge, temperature moved | 61.4 | 57.3 | 63.6 | mV | ≥ 10 | schematic, drift bench |
-| lock voltage from the window's nearer edge, both moved | 56.7 | 57.3 | 57.1 | mV | ≥ 10 (project row) | schematic, drift bench |
-| trim codes left to the nearer end of 0 to 127, every move | 39 | 37 | 22 | | ≥ 16 (project row) | schematic, drift bench |
+| lock voltage from the window's nearer edge, supply moved | 56.7 | 56.9 | 56.9 | mV | ≥ 10 | schematic, drift bench |
+| lock voltage from the window's nearer edge, temperature moved | 60.5 | 56.9 | 63.1 | mV | ≥ 10 | schematic, drift bench |
+| lock voltage from the window's nearer edge, both moved | 57.9 | 56.9 | 56.9 | mV | ≥ 10 (project row) | schematic, drift bench |
+| trim codes left to the nearer end of 0 to 127, every move | 43 | 42 | 27 | | ≥ 16 (project row) | schematic, drift bench |
 | comparator's upper threshold less 46/70 of vdd | 0.23 | 0.23 | 0.08 | mV | ±3 (project row) | schematic, centre bench |
 | comparator's lower threshold less 42/70 of vdd | 0.08 | 0.08 | 0.08 | mV | ±3 (project row) | schematic, centre bench |
 | comparator's offset, rms over 4 seeds | 4.03 | 3.92 | 4.07 | mV | ≤ 7 (project row) | schematic, centre bench |
-| trim step, code 0 to 1 / 63 to 64 / 126 to 127 | 1.59 / 1.13 / 0.93 | 1.54 / 1.02 / 0.80 | 1.55 / 1.18 / 1.00 | % of the preset reference | ≤ 3.5 (project rows) | schematic, centre bench |
-| trim range over the drift plus 25 %, up / down, at the corner | 2.34 / 3.09 | 1.87 / 2.85 | 1.15 / 10.92 | | ≥ 1 (project rows) | schematic, centre bench |
-| the same at the end that needs the most, up / down | 2.31 / 2.72 | 2.34 / 2.81 | 1.14 / 9.55 | | ≥ 1 (project rows) | schematic, centre bench |
+| trim step, code 0 to 1 / 63 to 64 / 126 to 127 | 1.53 / 1.21 / 0.99 | 1.58 / 1.11 / 0.86 | 1.45 / 1.29 / 1.10 | % of the preset reference | ≤ 3.5 (project rows) | schematic, centre bench |
+| trim range over the drift plus 25 %, up / down, at the corner | 2.58 / 4.37 | 2.03 / 3.26 | 1.33 / 51.20 | | ≥ 1 (project rows) | schematic, centre bench |
+| the same at the end that needs the most, up / down | 2.53 / 4.16 | 2.51 / 3.55 | 1.30 / 48.83 | | ≥ 1 (project rows) | schematic, centre bench |
 | losses of lock over the supply and temperature ramps, with the path | 0 | 0 | 0 | | 0 (project row) | model |
 | lock voltage from the window's edge over the ramps | 76.0 | 76.0 | 76.0 | mV | ≥ 10 (project row) | model |
-| slowest crossover over the trim's steps a second | 356 | 332 | 359 | | ≥ 300 (project row) | model |
+| slowest crossover over the trim's steps a second | 355 | 331 | 363 | | ≥ 300 (project row) | model |
 
 ### What the dual-delay loads buy
 
 The same ring with each stage's PMOS loads taken from the stage before, at the NMOS inputs'
 polarity (the conventional voltage-clamped stage), beside the IP's ring, with the same V-to-I,
 trim, band codes and `vctrl`, so equal band current (schematic, tt, `make dual-delay`, commit
-e4bc490, whose circuits are those of the sign-off run of commit 59544b8; the document "What the
+e4bc490, whose circuits are those of the sign-off run of commit 59544b8, before the V-to-I reference's bleeds; the document "What the
 dual-delay ring buys" has every band). The conventional ring oscillates in every band.
 
 | point | skewed (IP) | conventional | speed-up |
@@ -305,8 +307,8 @@ The logic is taken to a routed layout by the ASAP7 kit's stock OpenROAD flow (`f
 `flow/config.mk`, `flow/klockring_ctrl.sdc`; the document "Logic layout" has the settings and why).
 `ref_clk` is constrained at 4000 ps; `fb_clk` at 839 ps with a 210 ps high time, the ring's clamped
 maximum of 9.53 GHz at ff over N = 8, the smallest ratio the register block accepts, with the
-divider's two-input-cycle pulse (the divider bench puts fb's high time at N = 8 at 173 ps at
-its 11.79 GHz test frequency at ff, schematic). The Gray count's crossing is bounded under one fb period; cells
+divider's two-input-cycle pulse (the divider bench puts fb's high time at N = 8 at 175 ps at
+its 11.66 GHz test frequency at ff, schematic). The Gray count's crossing is bounded under one fb period; cells
 and nets carry a 5 % derate, early and late.
 
 | figure | value | from |
@@ -322,7 +324,7 @@ and nets carry a 5 % derate, early and late.
 
 - `doc/plots/tuning.png`: the eight bands over the control window at tt (schematic, vco bench).
 - `doc/plots/lock.png`: the settling run at tt (stand-in oscillator and divider, transistor
-  PFD, pump and filter, the logic in Icarus), with the model's trace.
+  PFD, pump and filter, the logic in Icarus), `vctrl` and the phase error at each reference edge.
 - `doc/plots/phase_noise.png`: phase noise by source at the worst corner (model, an estimate from
   simulated sensitivities and device noise).
 - `doc/plots/pushing.png`: supply pushing of every band at each corner (schematic).
@@ -341,24 +343,26 @@ against the transistors). Both are schematic results, each naming its runs.
 Open items stand in the project's pending list, which CI prints; each is run and printed where a
 bench gives it.
 
-- **Kvco linearity (project row, at most 6 %): missed at every corner**, 14.52 %
-  at tt, 13.02 % at ss and 15.36 % at ff
+- **Kvco linearity (project row, at most 6 %): missed at every corner**, 14.54 %
+  at tt, 13.05 % at ss and 15.39 % at ff
   (schematic). Three attempts are recorded in the design failures; the next step is a change of the
   ladder's V1. Calibration measures the V1..V2 secant, so the gain at the lock point differs from
   the calibrated one by up to that figure; bandwidth and margin, judged with the local gain, are
   met at every corner.
-- **Ring stage swing below the plan's 0.35 V**: 0.318 V at ss, and 0.293 V at ff,
-  125 °C, 0.665 V (vco bench, sign-off run of commit 59544b8). No row of the specification binds it;
-  the D2S is driven rail to rail and the duty-cycle row is met.
-- **Edges dropped from `vctrl` at vdd (project row, at most 15): missed at ff**, 19
-  at N = 12, where band 0 at vdd runs 43 % above 3.0 GHz (model bench, the sign-off run named above). The limit is what the whole-transistor run from vdd slipped at tt, N = 18. The loop
+- **Ring stage swing below the plan's 0.35 V**: 0.330 V at tt, 0.318 V at ss,
+  0.327 V at ff, 0.300 V at ff, 125 °C, 0.735 V and
+  0.292 V at ff, 125 °C, 0.665 V (vco bench, schematic). No row of the
+  specification binds it; the D2S is driven rail to rail and the duty-cycle row is met.
+- **Edges dropped from `vctrl` at vdd (project row, at most 15): missed at ff**, 17
+  at N = 12, where band 0 runs at 4.24 GHz with `vctrl` at vdd (model bench, schematic tuning). The limit is what the whole-transistor run from vdd slipped at tt, N = 18. The loop
   still locks within 1.45 µs there, and no start from the preset
   drops an edge.
 - **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
   figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
   are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its
   LVS (the flow's `make lvs` fails as installed), gate-level simulation and power; the loop with
-  every block in transistors at ss and ff (recorded runs at tt, and at ss with the pump's worst
-  mismatch seed, are in the README); supply pushing and the dual-delay comparison at the crossings.
+  every block in transistors over its whole lock on the present V-to-I (the recorded runs at N = 12,
+  15 and 18 in the design document are of commit 2bcc1b7, before the reference's bleeds; the sign-off
+  run's ten cycles in transistors are of the present circuits); supply pushing and the dual-delay comparison at the crossings.
 
-<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit bb1fa13 (.ci/run in a fresh clone): edit the template -->
+<!-- written by benches/datasheet.py from doc/datasheet.tmpl.md and the figures of the sign-off run of commit afabe63 (.ci/run in a fresh clone): edit the template -->

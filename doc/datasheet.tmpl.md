@@ -162,6 +162,9 @@ clamped maximum over N during band search and after a start at a rail; the logic
 |---|---|---|---|---|---|---|
 | lowest frequency, band 0, window bottom | {{vco.fmin_ghz@tt}} | {{vco.fmin_ghz@ss}} | {{vco.fmin_ghz@ff}} | GHz | ≤ 3.0 | schematic, vco bench |
 | highest frequency, band 7, window top | {{vco.fmax_ghz@tt}} | {{vco.fmax_ghz@ss}} | {{vco.fmax_ghz@ff}} | GHz | ≥ 4.5 | schematic, vco bench |
+| lowest frequency, band 0, at ff, 125 °C, 0.735 V / 0.665 V | | | {{vco.fmin_ghz@ff_temp_125:.3f}} / {{vco.fmin_ghz@ff_temp_125_vdd_0.665:.3f}} | GHz | ≤ 3.0 (project rows) | schematic, vco bench |
+| highest frequency, band 7, at ss, -40 °C, 0.665 V | | {{vco.fmax_ghz@ss_temp_-40:.3f}} | | GHz | ≥ 4.5 (project row) | schematic, vco bench |
+| ratios N = 12 to 18 in no band's V1..V2 span, at the corner / at its crossings | {{vco.plan_misses@tt:.0f}} | {{vco.plan_misses@ss:.0f}} / {{vco.plan_misses@ss_temp_-40:.0f}} | {{vco.plan_misses@ff:.0f}} / {{vco.plan_misses@ff_temp_125:.0f}}, {{vco.plan_misses@ff_temp_125_vdd_0.665:.0f}} | | 0 (project rows) | schematic, vco bench |
 | worst adjacent band overlap | {{vco.overlap_pct@tt}} | {{vco.overlap_pct@ss}} | {{vco.overlap_pct@ff}} | % | ≥ 5 | schematic, vco bench |
 | control window (bottom to top) | {{vco.vctrl_bottom_v@tt:.3f}} to {{vco.vctrl_top_v@tt:.3f}} | {{vco.vctrl_bottom_v@ss:.3f}} to {{vco.vctrl_top_v@ss:.3f}} | {{vco.vctrl_bottom_v@ff:.3f}} to {{vco.vctrl_top_v@ff:.3f}} | V | | design (fractions of vdd) |
 | band at 4.5 GHz, its lock voltage | {{vco.band_4g5@tt:.0f}}, {{vco.vctrl_4g5_v@tt:.3f}} | {{vco.band_4g5@ss:.0f}}, {{vco.vctrl_4g5_v@ss:.3f}} | {{vco.band_4g5@ff:.0f}}, {{vco.vctrl_4g5_v@ff:.3f}} | V | | schematic, vco bench |
@@ -217,7 +220,7 @@ asks). The logic's power is not simulated.
 
 The ring's frequency with `vdd` stepped ±5 % around each corner's supply, `vctrl` held, every band at
 its Vmid preset and the frequency plan's two ends at their lock voltages (schematic, `make pushing`,
-commit e4bc490, whose circuits are those of the sign-off run of commit 59544b8; the document "Supply
+commit e4bc490, whose circuits are those of the sign-off run of commit 59544b8, before the V-to-I reference's bleeds; the document "Supply
 pushing of the ring" has every point). *Settled* lets the V-to-I's filtered bias follow the supply
 (drift slower than its 8 kHz filter, which the loop follows by moving `vctrl`); *held* keeps it at
 the nominal supply's value (ripple, such as at 250 MHz, that the loop does not correct). The trim
@@ -241,8 +244,7 @@ ripple there costs about as much as 1 mV on `vctrl`.
 
 With the trim held at its preset, the last line is above the supply's ±5 % (33 to 37 mV) at every
 lock point. The centring path moves the trim, and the drift bench below answers whether the lock
-voltage stays inside the window with it: the drift rows were met at every corner in the sign-off
-run of commit 59544b8.
+voltage stays inside the window with it: the drift rows were met at every corner in {{run}}.
 
 ### Holding lock after calibration
 
@@ -276,7 +278,7 @@ corner's measured tuning.
 The same ring with each stage's PMOS loads taken from the stage before, at the NMOS inputs'
 polarity (the conventional voltage-clamped stage), beside the IP's ring, with the same V-to-I,
 trim, band codes and `vctrl`, so equal band current (schematic, tt, `make dual-delay`, commit
-e4bc490, whose circuits are those of the sign-off run of commit 59544b8; the document "What the
+e4bc490, whose circuits are those of the sign-off run of commit 59544b8, before the V-to-I reference's bleeds; the document "What the
 dual-delay ring buys" has every band). The conventional ring oscillates in every band.
 
 | point | skewed (IP) | conventional | speed-up |
@@ -322,7 +324,7 @@ and nets carry a 5 % derate, early and late.
 
 - `doc/plots/tuning.png`: the eight bands over the control window at tt (schematic, vco bench).
 - `doc/plots/lock.png`: the settling run at tt (stand-in oscillator and divider, transistor
-  PFD, pump and filter, the logic in Icarus), with the model's trace.
+  PFD, pump and filter, the logic in Icarus), `vctrl` and the phase error at each reference edge.
 - `doc/plots/phase_noise.png`: phase noise by source at the worst corner (model, an estimate from
   simulated sensitivities and device noise).
 - `doc/plots/pushing.png`: supply pushing of every band at each corner (schematic).
@@ -347,16 +349,18 @@ bench gives it.
   ladder's V1. Calibration measures the V1..V2 secant, so the gain at the lock point differs from
   the calibrated one by up to that figure; bandwidth and margin, judged with the local gain, are
   met at every corner.
-- **Ring stage swing below the plan's 0.35 V**: {{vco.swing_min_v@ss:.3f}} V at ss, and 0.293 V at ff,
-  125 °C, 0.665 V (vco bench, sign-off run of commit 59544b8). No row of the specification binds it;
-  the D2S is driven rail to rail and the duty-cycle row is met.
+- **Ring stage swing below the plan's 0.35 V**: {{vco.swing_min_v@tt:.3f}} V at tt, {{vco.swing_min_v@ss:.3f}} V at ss,
+  {{vco.swing_min_v@ff:.3f}} V at ff, {{vco.swing_min_v@ff_temp_125:.3f}} V at ff, 125 °C, 0.735 V and
+  {{vco.swing_min_v@ff_temp_125_vdd_0.665:.3f}} V at ff, 125 °C, 0.665 V (vco bench, schematic). No row of the
+  specification binds it; the D2S is driven rail to rail and the duty-cycle row is met.
 - **Edges dropped from `vctrl` at vdd (project row, at most 15): missed at ff**, {{spec.vdd_start_slips@ff|max:.0f}}
-  at N = 12, where band 0 at vdd runs 43 % above 3.0 GHz (model bench, the sign-off run named above). The limit is what the whole-transistor run from vdd slipped at tt, N = 18. The loop
+  at N = 12, where band 0 runs at {{model.f_b0_vdd_ghz@ff:.2f}} GHz with `vctrl` at vdd (model bench, schematic tuning). The limit is what the whole-transistor run from vdd slipped at tt, N = 18. The loop
   still locks within {{spec.vdd_start_lock_time@ff|max:.2f}} µs there, and no start from the preset
   drops an edge.
 - **Not simulated or not run**: phase noise as a periodic analysis (ngspice has none; every noise
   figure is an estimate); the analog blocks' layout (nothing analog is drawn on ASAP7; wire loads
   are estimated and doubled in the wire-load report); the logic layout's DRC by the kit's deck, its
   LVS (the flow's `make lvs` fails as installed), gate-level simulation and power; the loop with
-  every block in transistors at ss and ff (recorded runs at tt, and at ss with the pump's worst
-  mismatch seed, are in the README); supply pushing and the dual-delay comparison at the crossings.
+  every block in transistors over its whole lock on the present V-to-I (the recorded runs at N = 12,
+  15 and 18 in the design document are of commit 2bcc1b7, before the reference's bleeds; the sign-off
+  run's ten cycles in transistors are of the present circuits); supply pushing and the dual-delay comparison at the crossings.

@@ -48,11 +48,11 @@ settling time first: with the pump at a tenth of its current the flag still rise
 most starts, while the phase takes over three times as long to settle (the model's tests).
 
 We also start the model with `vctrl` at vdd and no preset (design review R7). The model bench
-measures each calibrated band at vdd, 14 to 18 % above its V2 frequency, and carries the tuning on
-to it. The PFD then drops 3 to 19 edges while the pump brings `vctrl` down, and the loop locks within
-1.47 µs of the end of calibration. Two project rows hold this start: lock within 3 µs, the one
+measures each calibrated band at vdd, 10 to 19 % above its V2 frequency, and carries the tuning on
+to it. The PFD then drops 3 to 17 edges while the pump brings `vctrl` down, and the loop locks within
+1.47 µs of the end of calibration (model and vco benches, the sign-off run of commit afabe63). Two project rows hold this start: lock within 3 µs, the one
 time-out a user puts on the lock flag, and no more dropped edges than the whole-transistor run from
-vdd slipped (15, below). The second is missed at ff, N = 12 with 19, because band 0 at vdd runs 43 %
+vdd slipped (15, below). The second is missed at ff, N = 12 with 17, because band 0 at vdd runs 41 %
 above 3.0 GHz there, and it stands open.
 
 The V-to-I's fixed legs sit behind a 2 MΩ, 10 pF filter (Rf·Cf of 15 to 25 µs at the passive
@@ -66,12 +66,12 @@ steps the 7-bit trim of the V-to-I's reference current by one code: up while `vc
 window (more fixed current, so the loop answers with a lower `vctrl`), down while it is below, and
 not at all inside it or with both outputs high. The trim sits beside the reference resistor (Rref
 holds 1/8 of the preset conductance, the DAC 7/8), so code 64 gives the former reference current and
-one code moves it by 0.80 to 1.59 % (centre bench, schematic, the sign-off run above). The trim is held at 64 through band search and
+one code moves it by 0.86 to 1.58 % (centre bench, schematic, the sign-off run of commit afabe63). The trim is held at 64 through band search and
 calibration, returned to 64 by a loss of lock or a restart, and a step past code 0 or 127 is a loss
 of lock; after a restart that finds the trim moved, the sequencer waits the same 40960 reference
 cycles for the reference filter before band search. The steps are static between updates and the comparator is
 unclocked, so the path adds no noise in the loop's band; its rate, about 15 000 steps a second, is
-332 to 359 times under the loop's slowest crossover (model, the sign-off run above).
+331 to 363 times under the loop's slowest crossover (model, the same run).
 
 ## Blocks
 
@@ -235,27 +235,36 @@ on commit 2bcc1b7 (the circuits of the sign-off run of commit bb1fa13), with N =
 
 No run slipped a cycle, and the model's step error stays within 5.1 % over each whole run. The N = 12
 run at tt fits a settling tail half as long as the model's, which the fit's bound refuses, and the
-N = 15 run at ss is too short for its slow pole; neither failure has been run down.
+N = 15 run at ss is too short for its slow pole; neither failure has been run down. These runs predate the
+V-to-I reference's two bleeds (commit ab01162), and none has been repeated on them.
 
 ### Sign-off cost
 
-CPU minutes of every bench run in the sign-off run of commit bb1fa13 (`.ci/run` in a fresh clone,
+CPU minutes of every bench run in the sign-off run of commit afabe63 (`.ci/run` in a fresh clone,
 8 cores), as `make cost` prints them. The crossings are the vco bench at ss, -40 C and at ff,
-125 C, 0.665 V, and the faults column is each planted fault's rerun. Every bench's time-out is at
-least twice its longest wall time here.
+125 C at either supply, and the faults column is each planted fault's rerun. Every bench's
+time-out is at least twice its longest wall time here. The run took 57.9 minutes and 376
+core-minutes on a machine that ran the flow bench twice as slow as in the run of commit bb1fa13
+(30.4 minutes, 191 core-minutes), so the run is over its budget and stands in the pending list.
+
+signoff starts the runs in the order of the rows, the specification's first: the oscillator, model,
+pump, buffer, power, loop, logic, flow and drift benches at every corner, then the project's rows,
+where the oscillator's crossings, the centre bench and the divider bench come in that order. The
+flow runs on four threads, so that the planted layout fault's rerun (the whole flow) no longer holds
+the fault stage as long (15.8 minutes on two threads in the run of commit 54ab9bb, 11.2 here).
 
 | bench | tt | ss | ff | crossings | faults | longest wall |
 |---|---|---|---|---|---|---|
-| buffer | 3.7 | 3.8 | 3.8 | 0.0 | 0.0 | 3.8 |
-| centre | 2.8 | 2.8 | 4.5 | 0.0 | 0.0 | 4.5 |
-| divider | 3.6 | 3.7 | 4.6 | 0.0 | 9.4 | 4.6 |
-| drift | 8.6 | 7.8 | 5.5 | 0.0 | 0.0 | 9.2 |
-| flow | 12.9 | 0.0 | 0.0 | 0.0 | 12.1 | 8.6 |
-| gain | 1.6 | 0.0 | 0.0 | 0.0 | 1.7 | 1.7 |
-| logic | 2.6 | 0.0 | 0.0 | 0.0 | 2.5 | 2.6 |
-| loop | 9.3 | 10.0 | 11.0 | 0.0 | 0.0 | 11.9 |
-| model | 8.1 | 7.0 | 8.0 | 0.0 | 0.0 | 8.1 |
-| power | 3.2 | 0.0 | 0.0 | 0.0 | 0.0 | 3.2 |
-| pump | 2.8 | 3.1 | 4.0 | 0.0 | 0.0 | 4.0 |
-| vco | 5.0 | 6.2 | 3.7 | 10.1 | 0.0 | 6.6 |
-| all | 64.2 | 44.2 | 45.1 | 10.1 | 25.7 | 189.4 in all |
+| buffer | 6.5 | 5.8 | 6.6 | 0.0 | 0.0 | 6.6 |
+| centre | 6.1 | 7.0 | 9.7 | 0.0 | 0.0 | 9.7 |
+| divider | 6.9 | 6.7 | 8.2 | 0.0 | 16.9 | 8.2 |
+| drift | 15.7 | 10.1 | 10.0 | 0.0 | 0.0 | 17.9 |
+| flow | 29.6 | 0.0 | 0.0 | 0.0 | 26.2 | 15.2 |
+| gain | 3.0 | 0.0 | 0.0 | 0.0 | 2.8 | 3.0 |
+| logic | 4.1 | 0.0 | 0.0 | 0.0 | 4.9 | 4.9 |
+| loop | 17.1 | 17.9 | 20.1 | 0.0 | 0.0 | 22.2 |
+| model | 15.8 | 14.2 | 15.8 | 0.0 | 0.0 | 15.9 |
+| power | 5.2 | 0.0 | 0.0 | 0.0 | 0.0 | 5.2 |
+| pump | 7.1 | 8.0 | 5.9 | 0.0 | 0.0 | 8.1 |
+| vco | 10.1 | 12.9 | 8.9 | 27.1 | 0.0 | 14.0 |
+| all | 127.1 | 82.6 | 85.1 | 27.1 | 50.7 | 372.6 in all |
