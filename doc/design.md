@@ -49,11 +49,12 @@ most starts, while the phase takes over three times as long to settle (the model
 
 We also start the model with `vctrl` at vdd and no preset (design review R7). The model bench
 measures each calibrated band at vdd, 10 to 19 % above its V2 frequency, and carries the tuning on
-to it. The PFD then drops 3 to 17 edges while the pump brings `vctrl` down, and the loop locks within
-1.47 µs of the end of calibration (model and vco benches, the sign-off run of commit afabe63). Two project rows hold this start: lock within 3 µs, the one
-time-out a user puts on the lock flag, and no more dropped edges than the whole-transistor run from
-vdd slipped (15, below). The second is missed at ff, N = 12 with 17, because band 0 at vdd runs 41 %
-above 3.0 GHz there, and it stands open.
+to it. The PFD then drops 3 to 17 edges while the pump brings `vctrl` down, and the loop locks
+within 1.47 µs of the end of calibration (model and vco benches, the sign-off run of commit
+afabe63). Two project rows hold this start: lock within 3 µs, the one time-out a user puts on the
+lock flag, and no more dropped edges than the whole-transistor run from vdd slipped (15, below). The
+second is missed at ff, N = 12 with 17, because band 0 at vdd runs 41 % above 3.0 GHz there, and it
+stands open.
 
 The V-to-I's fixed legs sit behind a 2 MΩ, 10 pF filter (Rf·Cf of 15 to 25 µs at the passive
 corners), so after every reset the sequencer waits 40960 reference cycles (164 µs) before band search.
@@ -66,12 +67,13 @@ steps the 7-bit trim of the V-to-I's reference current by one code: up while `vc
 window (more fixed current, so the loop answers with a lower `vctrl`), down while it is below, and
 not at all inside it or with both outputs high. The trim sits beside the reference resistor (Rref
 holds 1/8 of the preset conductance, the DAC 7/8), so code 64 gives the former reference current and
-one code moves it by 0.86 to 1.58 % (centre bench, schematic, the sign-off run of commit afabe63). The trim is held at 64 through band search and
-calibration, returned to 64 by a loss of lock or a restart, and a step past code 0 or 127 is a loss
-of lock; after a restart that finds the trim moved, the sequencer waits the same 40960 reference
-cycles for the reference filter before band search. The steps are static between updates and the comparator is
-unclocked, so the path adds no noise in the loop's band; its rate, about 15 000 steps a second, is
-331 to 363 times under the loop's slowest crossover (model, the same run).
+one code moves it by 0.86 to 1.58 % (centre bench, schematic, the sign-off run of commit afabe63).
+The trim is held at 64 through band search and calibration, returned to 64 by a loss of lock or a
+restart, and a step past code 0 or 127 is a loss of lock; after a restart that finds the trim moved,
+the sequencer waits the same 40960 reference cycles for the reference filter before band search. The
+steps are static between updates and the comparator is unclocked, so the path adds no noise in the
+loop's band; its rate, about 15 000 steps a second, is 331 to 363 times under the loop's slowest
+crossover (model, the same run).
 
 ## Blocks
 
@@ -244,8 +246,9 @@ CPU minutes of every bench run in the sign-off run of commit afabe63 (`.ci/run` 
 8 cores), as `make cost` prints them. The crossings are the vco bench at ss, -40 C and at ff,
 125 C at either supply, and the faults column is each planted fault's rerun. Every bench's
 time-out is at least twice its longest wall time here. The run took 57.9 minutes and 376
-core-minutes on a machine that ran the flow bench twice as slow as in the run of commit bb1fa13
-(30.4 minutes, 191 core-minutes), so the run is over its budget and stands in the pending list.
+core-minutes, over its budget, and stands in the pending list. The machine was slow: in its run of
+commit 54ab9bb the flow bench, on the inputs and threads of commit bb1fa13, took twice its time in
+that commit's run (17.6 against 8.6 minutes; 30.4 minutes and 191 core-minutes in all there).
 
 signoff starts the runs in the order of the rows, the specification's first: the oscillator, model,
 pump, buffer, power, loop, logic, flow and drift benches at every corner, then the project's rows,

@@ -360,13 +360,13 @@ gain of the parabola through V1, Vmid and V2 at the lock voltage, are met at eve
   after 119.5 minutes, every deck at 1 ps. Each bench now runs one ngspice at a time, each deck at
   its fastest edge's step, for 30.4 minutes and 164 core-minutes (commit 37081c5).
 - **CI over 35 minutes again** (63.4 minutes, 369 core-minutes, commit 54ab9bb). This machine ran
-  the flow bench, on unchanged inputs, twice as slow as at commit bb1fa13, and the whole flow's rerun
-  for the planted layout fault held the fault stage for 15.8 minutes. The drift bench's ramps at
-  -40 C failed 27 first starts at ss, 335 of its 775 CPU-seconds (one-off run at commit ca413b3),
+  the flow bench, on unchanged inputs, twice as slow as at commit bb1fa13, and the whole flow's
+  rerun for the planted layout fault held the fault stage for 15.8 minutes. The drift bench's ramps
+  at -40 C failed 27 first starts at ss, 335 of its 775 CPU-seconds (one-off run at commit ca413b3),
   and the centre bench's rescue tried the hints first, which fail there after 45 to 55 s. The flow
-  now runs on four threads (same layout), the ramps start by gmin stepping from the hints (14
-  failed starts, 142 s, one-off run at commit 54ab9bb) and the rescue from no first guess (3 s): 57.9 minutes and 376 core-minutes at commit afabe63 on the same
-  machine, still over, and pending.
+  now runs on four threads (same layout), the ramps start by gmin stepping from the hints (14 failed
+  starts, 142 s, one-off run at commit 54ab9bb) and the rescue from no first guess (3 s): 57.9
+  minutes and 376 core-minutes at commit afabe63 on the same machine, still over, and pending.
 
 ## Crossings
 
